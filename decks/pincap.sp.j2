@@ -1,0 +1,37 @@
+* opal-drift pin capacitance of {{ cell.name }} at {{ corner.name }}
+{% for line in provenance -%}
+* {{ line }}
+{% endfor -%}
+.lib {{ corner_lib }} {{ corner.section }}
+.include {{ netlist }}
+.temp {{ corner.temp }}
+.option {{ options }}
+.param vdd={{ vdd }} slew={{ slew }}{% for name in cell.inputs %} start_{{ name|lower }}=0 end_{{ name|lower }}=0{% endfor %}
+
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+{% for name in cell.inputs -%}
+vin_{{ name|lower }} in_{{ name|lower }} 0 pwl(0 {start_{{ name|lower }}} {{ tedge }} {start_{{ name|lower }}} {{ '{' }}{{ tedge }}+slew/{{ ramp_share }}{{ '}' }} {end_{{ name|lower }}})
+{% endfor -%}
+xdut {{ ports }} {{ cell.name }}
+cload out 0 {{ load }}
+
+.control
+set num_threads=1
+let charge = 0
+{% for case in cases %}
+* case {{ loop.index0 }}: pin {{ case.pin }} {{ case.edge }}
+{% for name, levels in case.levels.items() -%}
+alterparam start_{{ name|lower }}={{ levels[0] * vdd }}
+alterparam end_{{ name|lower }}={{ levels[1] * vdd }}
+{% endfor -%}
+reset
+tran {{ step }} {{ stop }}
+meas tran c{{ loop.index0 }}_charge integ i(vin_{{ case.pin|lower }}) from=0 to={{ stop }}
+echo "opal case {{ loop.index0 }} done"
+destroy all
+{% endfor %}
+echo "opal deck end"
+quit
+.endc
+.end

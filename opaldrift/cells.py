@@ -1,0 +1,236 @@
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class CellError(Exception):
+    pass
+
+
+# liberty function strings
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()*+'])|(\S))")
+
+
+def _tokens(text):
+    tokens = []
+    for name, operator, junk in TOKEN.findall(text):
+        if junk:
+            raise CellError(f"cannot parse function {text!r} at {junk!r}")
+        tokens.append(name or operator)
+    return tokens
+
+
+class Function:
+    """A Liberty function string, evaluated on a dict of pin levels."""
+
+    def __init__(self, text):
+        self.text = text
+        self._tokens = _tokens(text)
+        self._position = 0
+        self._tree = self._or()
+        if self._position != len(self._tokens):
+            raise CellError(f"cannot parse function {text!r}: unexpected {self._tokens[self._position]!r}")
+        self.pins = sorted(self._names(self._tree))
+
+    def _peek(self):
+        return self._tokens[self._position] if self._position < len(self._tokens) else None
+
+    def _take(self):
+        token = self._peek()
+        if token is None:
+            raise CellError(f"cannot parse function {self.text!r}: it ends early")
+        self._position += 1
+        return token
+
+    def _or(self):
+        node = self._xor()
+        while self._peek() in ("|", "+"):
+            self._take()
+            node = ("or", node, self._xor())
+        return node
+
+    def _xor(self):
+        node = self._and()
+        while self._peek() == "^":
+            self._take()
+            node = ("xor", node, self._and())
+        return node
+
+    def _and(self):
+        node = self._unary()
+        while True:
+            token = self._peek()
+            if token in ("&", "*"):
+                self._take()
+                node = ("and", node, self._unary())
+            elif token is not None and (token == "(" or token == "!" or token[0].isalpha() or token[0] == "_"):
+                # juxtaposition is AND in Liberty
+                node = ("and", node, self._unary())
+            else:
+                return node
+
+    def _unary(self):
+        token = self._take()
+        if token == "!":
+            node = ("not", self._unary())
+        elif token == "(":
+            node = self._or()
+            if self._take() != ")":
+                raise CellError(f"cannot parse function {self.text!r}: missing ')'")
+        elif token[0].isalpha() or token[0] == "_":
+            node = ("pin", token)
+        else:
+            raise CellError(f"cannot parse function {self.text!r}: unexpected {token!r}")
+        while self._peek() == "'":
+            self._take()
+            node = ("not", node)
+        return node
+
+    def _names(self, node):
+        if node[0] == "pin":
+            return {node[1]}
+        return set().union(*(self._names(child) for child in node[1:]))
+
+    def __call__(self, levels):
+        return self._evaluate(self._tree, levels)
+
+    def _evaluate(self, node, levels):
+        kind = node[0]
+        if kind == "pin":
+            if node[1] not in levels:
+                raise CellError(f"function {self.text!r} needs pin {node[1]}")
+            return 1 if levels[node[1]] else 0
+        if kind == "not":
+            return 1 - self._evaluate(node[1], levels)
+        left = self._evaluate(node[1], levels)
+        right = self._evaluate(node[2], levels)
+        if kind == "and":
+            return left & right
+        if kind == "or":
+            return left | right
+        return left ^ right
+
+
+# cells and arcs
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    pins: tuple
+    inputs: tuple
+    output: str
+    function: str
+    three_state: str | None = None
+    built: bool = False
+
+    def evaluate(self, levels):
+        return Function(self.function)(levels)
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One related pin, one side state and one output edge of a cell."""
+
+    cell: str
+    pin: str
+    output: str
+    side: tuple
+    output_edge: str
+    input_edge: str
+    timing_type: str = "combinational"
+
+    @property
+    def when(self):
+        return " & ".join(name if level else f"!{name}" for name, level in self.side)
+
+    @property
+    def sense(self):
+        return "positive_unate" if self.output_edge == self.input_edge else "negative_unate"
+
+    @property
+    def side_text(self):
+        return "_".join(f"{name}{level}" for name, level in self.side) or "none"
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.pin}-{self.output}/{self.side_text}/{self.output_edge}"
+
+
+def load_cells(path=None):
+    path = Path(path) if path else ROOT / "config" / "cells.toml"
+    try:
+        table = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise CellError(f"{path}: no such cell table")
+    except tomllib.TOMLDecodeError as error:
+        raise CellError(f"{path}: {error}")
+    cells = {}
+    for name, entry in table.get("cell", {}).items():
+        for key in ("pins", "inputs", "output", "function"):
+            if key not in entry:
+                raise CellError(f"{path}: cell {name} has no {key}")
+        function = Function(entry["function"])
+        unknown = set(function.pins) - set(entry["inputs"])
+        if unknown:
+            raise CellError(f"{path}: function of {name} names {', '.join(sorted(unknown))}, not among its inputs")
+        for pin in list(entry["inputs"]) + [entry["output"], "VDD", "VSS"]:
+            if pin not in entry["pins"]:
+                raise CellError(f"{path}: pin {pin} of {name} is not in its subcircuit pin order")
+        cells[name] = Cell(
+            name=name,
+            pins=tuple(entry["pins"]),
+            inputs=tuple(entry["inputs"]),
+            output=entry["output"],
+            function=entry["function"],
+            three_state=entry.get("three_state"),
+            built=bool(entry.get("built", False)),
+        )
+    if not cells:
+        raise CellError(f"{path}: no cells")
+    return cells
+
+
+def side_states(cell, pin):
+    """Levels of the other inputs at which the output follows pin (Boolean difference)."""
+    function = Function(cell.function)
+    others = [name for name in cell.inputs if name != pin]
+    states = []
+    for levels in itertools.product((0, 1), repeat=len(others)):
+        state = dict(zip(others, levels))
+        low = function({**state, pin: 0})
+        high = function({**state, pin: 1})
+        if low != high:
+            states.append((tuple(zip(others, levels)), "positive_unate" if high > low else "negative_unate"))
+    return states
+
+
+def combinational_arcs(cell):
+    """Every arc of the cell's combinational pins, both output edges for each side state."""
+    if cell.three_state:
+        raise CellError(f"{cell.name}: three-state arcs are not built yet")
+    arcs = []
+    for pin in cell.inputs:
+        states = side_states(cell, pin)
+        if not states:
+            raise CellError(f"{cell.name}: output does not depend on {pin}")
+        for side, sense in states:
+            for output_edge in ("rise", "fall"):
+                if sense == "positive_unate":
+                    input_edge = output_edge
+                else:
+                    input_edge = "fall" if output_edge == "rise" else "rise"
+                arcs.append(Arc(cell.name, pin, cell.output, side, output_edge, input_edge))
+    return arcs
+
+
+def truth_vectors(cell):
+    vectors = []
+    for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
+        state = dict(zip(cell.inputs, levels))
+        vectors.append((state, cell.evaluate(state)))
+    return vectors

@@ -1,0 +1,100 @@
+import json
+import sys
+from pathlib import Path
+
+from . import cells as cellmod
+from . import decks, kit, liberty, measure
+from .spice import Runner, SpiceError, ngspice_version
+
+
+def log(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def make_setup(corner_name, build, cell_names=None, options=decks.DEFAULT_OPTIONS, netlist=None, cell_table=None):
+    corner = kit.get_corner(corner_name)
+    table = cellmod.load_cells(cell_table)
+    if cell_names:
+        unknown = [name for name in cell_names if name not in table]
+        if unknown:
+            raise cellmod.CellError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(table)}")
+        chosen = [table[name] for name in cell_names]
+    else:
+        chosen = [cell for cell in table.values() if cell.built]
+    header = kit.read_header(kit.shipped_liberty(corner), [cell.name for cell in chosen])
+    staged = kit.stage_netlist(chosen, Path(build) / "stage" / corner.name / "cells.sp", source=netlist)
+    setup = decks.Setup(corner, header, staged, options=options, ngspice_version=ngspice_version())
+    return setup, chosen
+
+
+def characterize_cell(runner, setup, cell, budget):
+    """Truth table, tables with refinement and pin capacitances of one cell."""
+    measure.check_truth(runner, setup, cell)
+    header = setup.header
+    arcs = cellmod.combinational_arcs(cell)
+    tables, misses = [], {}
+    for edge in ("rise", "fall"):
+        slews, loads = header.grids[cell.name][edge]
+        grid = measure.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
+        edge_arcs = [arc for arc in arcs if arc.output_edge == edge]
+        found, missed = measure.refine(runner, setup, cell, edge_arcs, grid, budget, log=log)
+        tables += found
+        misses.update(missed)
+    first_slew = header.grids[cell.name]["rise"][0][0] * header.time_scale
+    first_load = header.grids[cell.name]["rise"][1][0] * header.cap_scale
+    capacitances = measure.pin_capacitances(runner, setup, cell, first_slew, first_load)
+    return tables, misses, capacitances
+
+
+def characterize(corner_name, build="build", cell_names=None, ceiling=14000, jobs=None,
+                 options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None):
+    build = Path(build)
+    setup, chosen = make_setup(corner_name, build, cell_names, options, netlist, cell_table)
+    runner = Runner(build, jobs=jobs)
+    budget = measure.Budget(ceiling)
+    out = Path(out) if out else build / "lib" / corner_name
+    out.mkdir(parents=True, exist_ok=True)
+    areas = kit.cell_areas([cell.name for cell in chosen])
+    summary = {"corner": corner_name, "options": options, "cells": {}}
+    failed = []
+    pending = []
+
+    for cell in chosen:
+        path = out / f"{cell.name}.lib"
+        if path.exists():
+            path.unlink()
+        log(f"{cell.name} at {corner_name}")
+        try:
+            tables, misses, capacitances = characterize_cell(runner, setup, cell, budget)
+        except measure.CountError:
+            raise
+        except (SpiceError, measure.MeasureError, cellmod.CellError) as error:
+            failed.append(str(error))
+            log(f"  failed: {error}")
+            continue
+        for arc, ratio in misses.items():
+            pending.append(f"opal-drift:arcs:{arc.name}/{corner_name}  centre error {ratio:.2f} times its bound after refinement")
+        if tables:
+            liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances,
+                                       areas[cell.name], command=f"opal-drift characterize --corner {corner_name}")
+        else:
+            pending.append(f"sg13g2:liberty:{cell.name}/{corner_name}/present  every arc missed its bound")
+        summary["cells"][cell.name] = {
+            "arcs": len(tables),
+            "missed": {arc.name: round(ratio, 3) for arc, ratio in misses.items()},
+            "slews": len(tables[0].slews) if tables else 0,
+            "loads": len(tables[0].loads) if tables else 0,
+            "worst_centre": round(max((table.worst_centre for table in tables), default=0.0), 3),
+        }
+
+    summary["table_points"] = budget.spent
+    summary["simulated_decks"] = runner.simulated
+    summary["cached_decks"] = runner.from_cache
+    (out / "characterize.json").write_text(json.dumps(summary, indent=1) + "\n")
+    log(f"table points simulated or read from cache: {budget.spent} (ceiling {ceiling}); "
+        f"decks run {runner.simulated}, from cache {runner.from_cache}")
+    for row in pending:
+        print(f"pending: {row}")
+    if failed:
+        raise SpiceError("; ".join(failed))
+    return summary

@@ -1,0 +1,161 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from . import cells as cellmod
+from . import measure
+from .characterize import make_setup
+from .spice import Runner
+
+# keys of accuracy gates, which may never stand on the pending list
+GATE_KEYS = (
+    re.compile(r"^[^:\s]+:(arcs|reference)(:|$)"),
+    re.compile(r"^opal-drift:(unseen|centres|playback|timed-paths|paths)(:|$)"),
+)
+
+
+class CheckError(Exception):
+    pass
+
+
+def pending_rows(path):
+    path = Path(path)
+    if not path.exists():
+        raise CheckError(f"{path}: no pending list")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise CheckError(f"{path}:{number}: row {line.strip()!r} has no reason")
+        rows.append((number, parts[0], parts[1].strip()))
+    return rows
+
+
+def gate_rows(rows):
+    return [(number, key) for number, key, _ in rows if any(pattern.match(key) for pattern in GATE_KEYS)]
+
+
+# written tables
+
+def _floats(value):
+    if isinstance(value, list):
+        value = ",".join(str(item) for item in value)
+    return [float(item) for item in str(value).replace('"', "").replace("\\", "").split(",") if item.strip()]
+
+
+def read_tables(path, time_scale, cap_scale):
+    """Every delay and slew table of a written per-cell file, keyed by related pin and output edge."""
+    library = parse_liberty(Path(path).read_text())
+    found = []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                related = str(timing["related_pin"]).strip('"')
+                when = timing["when"]
+                sense = str(timing["timing_sense"])
+                for edge in ("rise", "fall"):
+                    tables = {}
+                    for kind, label in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+                        groups = timing.get_groups(kind)
+                        if len(groups) != 1:
+                            raise CheckError(f"{path}: {cell.args[0]} {related} has {len(groups)} {kind} tables")
+                        table = groups[0]
+                        slews = [value * time_scale for value in _floats(table["index_1"])]
+                        loads = [value * cap_scale for value in _floats(table["index_2"])]
+                        values = np.array(_floats(table["values"])) * time_scale
+                        if values.size != len(slews) * len(loads):
+                            raise CheckError(f"{path}: {kind} of {related} has {values.size} values for a "
+                                             f"{len(slews)} by {len(loads)} index")
+                        tables[label] = (slews, loads, values.reshape(len(slews), len(loads)))
+                    if tables["delay"][:2] != tables["slew"][:2]:
+                        raise CheckError(f"{path}: delay and slew of {related} {edge} have different indices")
+                    found.append({
+                        "cell": str(cell.args[0]),
+                        "pin": related,
+                        "output": str(pin.args[0]),
+                        "when": str(when).strip('"') if when is not None else "",
+                        "sense": sense,
+                        "edge": edge,
+                        "slews": tables["delay"][0],
+                        "loads": tables["delay"][1],
+                        "delay": tables["delay"][2],
+                        "slew": tables["slew"][2],
+                    })
+    return found
+
+
+def arc_of(cell, entry):
+    """The simulated arc behind a written timing group."""
+    if entry["when"]:
+        raise CheckError(f"{cell.name} {entry['pin']}: when groups are not built yet")
+    states = cellmod.side_states(cell, entry["pin"])
+    if len(states) != 1:
+        raise CheckError(f"{cell.name} {entry['pin']}: a group with no when stands for {len(states)} side states")
+    side, sense = states[0]
+    if sense != entry["sense"]:
+        raise CheckError(f"{cell.name} {entry['pin']}: written sense {entry['sense']} differs from the function's {sense}")
+    output_edge = entry["edge"]
+    input_edge = output_edge if sense == "positive_unate" else ("fall" if output_edge == "rise" else "rise")
+    return cellmod.Arc(cell.name, entry["pin"], cell.output, side, output_edge, input_edge)
+
+
+def unseen_points(arguments):
+    """Worst interpolation error at every centre of every written table, against fresh ngspice runs."""
+    lib = Path(arguments.lib) if arguments.lib else Path(arguments.build) / "lib" / arguments.corner
+    files = sorted(lib.glob("*.lib"))
+    if not files:
+        raise CheckError(f"{lib}: no written Liberty to check")
+    names = [path.stem for path in files]
+    setup, chosen = make_setup(arguments.corner, arguments.build, names)
+    runner = Runner(arguments.build, jobs=arguments.jobs)
+    header = setup.header
+    rows = []
+    for cell, path in zip(chosen, files):
+        entries = read_tables(path, header.time_scale, header.cap_scale)
+        if not entries:
+            raise CheckError(f"{path}: no timing table")
+        requests = []
+        for entry in entries:
+            grid = measure.Grid(entry["slews"], entry["loads"])
+            requests.append((arc_of(cell, entry), [point for _, point in measure.centres(grid)], entry))
+        found = measure.simulate(runner, setup, cell, [(arc, points) for arc, points, _ in requests], label=f"{cell.name} centres")
+        for arc, points, entry in requests:
+            worst = (0.0, None, None, None)
+            for point in points:
+                simulated = found[arc][point]
+                for quantity in ("delay", "slew"):
+                    table = measure.bilinear(entry["slews"], entry["loads"], entry[quantity], *point)
+                    reference = getattr(simulated, quantity)
+                    ratio = measure.error_ratio(table, reference)
+                    if ratio > worst[0]:
+                        worst = (ratio, quantity, point, (table, reference))
+            rows.append((arc.name, len(points), *worst))
+    return rows
+
+
+def run_checks(arguments):
+    failed = False
+
+    rows = pending_rows(arguments.pending)
+    gates = gate_rows(rows)
+    print(f"pending list: {len(rows)} rows")
+    for number, key in gates:
+        print(f"FAIL  pending row {number} names an accuracy gate: {key}")
+        failed = True
+
+    results = unseen_points(arguments)
+    print("unseen points: worst centre error of each written table, as a share of 5% or 2 ps")
+    print(f"  {'arc':44} {'centres':>7} {'share':>6}  quantity  at (slew ps, load fF)  table / ngspice ps")
+    worst = max(results, key=lambda row: row[2])
+    for name, count, ratio, quantity, point, values in results:
+        where = f"({point[0] * 1e12:.1f}, {point[1] * 1e15:.2f})"
+        print(f"  {name:44} {count:7d} {ratio:6.3f}  {quantity:8}  {where:22} {values[0] * 1e12:.2f} / {values[1] * 1e12:.2f}")
+    verdict = "PASS" if worst[2] <= 1 else "FAIL"
+    print(f"{verdict}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}")
+    failed |= worst[2] > 1
+    return 1 if failed else 0

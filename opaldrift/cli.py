@@ -1,0 +1,53 @@
+import argparse
+import sys
+
+from . import cells, decks, kit, measure
+from .liberty import LibertyError
+from .spice import SpiceError
+from .checks import CheckError
+
+FAILURES = (SpiceError, measure.MeasureError, cells.CellError, kit.KitError, LibertyError, CheckError)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="opal-drift", description="re-characterise SG13G2 cells with ngspice")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("characterize", help="write per-cell Liberty for one corner")
+    run.add_argument("--corner", default="tt_1p20V_25C")
+    run.add_argument("--cells", nargs="*", help="cells to characterise (default: the built cells of the cell table)")
+    run.add_argument("--build", default="build")
+    run.add_argument("--out", help="folder of the written Liberty (default: BUILD/lib/CORNER)")
+    run.add_argument("--ceiling", type=int, default=14000, help="most table points the run may simulate")
+    run.add_argument("--jobs", type=int, help="ngspice runs at once (default: every core)")
+    run.add_argument("--options", default=decks.DEFAULT_OPTIONS, help="ngspice .option line")
+    run.add_argument("--netlist", help="cell netlist in place of the kit's")
+    run.add_argument("--cell-table", help="cell table in place of config/cells.toml")
+
+    check = commands.add_parser("check", help="the project's own gates on a written library")
+    check.add_argument("--corner", default="tt_1p20V_25C")
+    check.add_argument("--build", default="build")
+    check.add_argument("--lib", help="folder of the written Liberty (default: BUILD/lib/CORNER)")
+    check.add_argument("--jobs", type=int)
+    check.add_argument("--pending", default="signoff/pending")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "characterize":
+            from .characterize import characterize
+            characterize(
+                arguments.corner, build=arguments.build, cell_names=arguments.cells, ceiling=arguments.ceiling,
+                jobs=arguments.jobs, options=arguments.options, netlist=arguments.netlist, out=arguments.out,
+                cell_table=arguments.cell_table,
+            )
+        elif arguments.command == "check":
+            from .checks import run_checks
+            return run_checks(arguments)
+    except FAILURES as error:
+        print(f"opal-drift: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

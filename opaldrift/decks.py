@@ -1,0 +1,171 @@
+from pathlib import Path
+
+import jinja2
+
+from . import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = ROOT / "decks"
+
+ECSM_LEVELS = (5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 95)
+DEFAULT_OPTIONS = "method=gear reltol=1e-4"
+
+# the input edge starts after a short flat so the operating point is settled
+EDGE_START = 10e-12
+STEPS_PER_RUN = 1000
+RETRIES = 3
+FIRST_SPAN = 100e-12
+PINCAP_SETTLE = 500e-12
+
+_environment = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+class Setup:
+    """What every deck of one configuration shares: corner, options, staged netlist, provenance."""
+
+    def __init__(self, corner, header, netlist, options=DEFAULT_OPTIONS, kit_name="ihp-sg13g2", ngspice_version=""):
+        self.corner = corner
+        self.header = header
+        self.netlist = Path(netlist).resolve()
+        self.options = options
+        self.kit_name = kit_name
+        self.corner_lib = kit.KITS[kit_name]["corner_lib"]
+        self.ngspice_version = ngspice_version
+        self.vdd = corner.vdd
+        self._provenance = None
+
+    def provenance(self):
+        if self._provenance is None:
+            lines = [f"ngspice {self.ngspice_version}"]
+            files = kit.model_files(self.kit_name) + [self.netlist, kit.kit_path("spiceinit", self.kit_name)]
+            lines += [f"sha256 {kit.file_digest(path)} {path.name}" for path in files]
+            self._provenance = lines
+        return self._provenance
+
+    def common(self):
+        return {
+            "corner": self.corner,
+            "corner_lib": self.corner_lib,
+            "netlist": str(self.netlist),
+            "options": self.options,
+            "vdd": float(self.vdd),
+            "provenance": self.provenance(),
+        }
+
+
+def ports(cell, names):
+    """Subcircuit connection in kit pin order; names maps a pin to its net."""
+    return " ".join(names.get(pin, pin.lower()) for pin in cell.pins)
+
+
+def threshold(header, key, edge):
+    return header.thresholds[f"{key}_{edge}"] / 100.0
+
+
+def levels_of(setup, arc):
+    """Output levels measured at every point: the ECSM levels and the header's thresholds."""
+    header = setup.header
+    edge = arc.output_edge
+    shares = set(ECSM_LEVELS)
+    shares.add(threshold(header, "output_threshold_pct", edge) * 100)
+    shares.add(threshold(header, "slew_lower_threshold_pct", edge) * 100)
+    shares.add(threshold(header, "slew_upper_threshold_pct", edge) * 100)
+    levels = []
+    for share in sorted(shares):
+        levels.append({"share": share, "tag": f"{share:g}".replace(".", "p"), "volts": number(setup.vdd * share / 100)})
+    return levels
+
+
+def ramp_share(header, edge):
+    """Share of the swing that a slew index spans, so the full ramp is slew over it."""
+    lower = threshold(header, "slew_lower_threshold_pct", edge)
+    upper = threshold(header, "slew_upper_threshold_pct", edge)
+    return (upper - lower) / header.thresholds["slew_derate_from_library"]
+
+
+def render_arc(setup, cell, arc, points):
+    """One arc over a list of (slew, load) points in seconds and farads."""
+    header = setup.header
+    share = ramp_share(header, arc.input_edge)
+    ordered = sorted(points)
+    rendered = []
+    previous = None
+    for slew, load in ordered:
+        row_start = previous is None or previous[0] != slew
+        ratio = 1.0 if row_start else max(1.0, load / previous[1])
+        rendered.append({
+            "slew": number(slew),
+            "load": number(load),
+            "settle": number(EDGE_START + slew / share + 20e-12),
+            "ratio": number(ratio),
+            "row_start": row_start,
+        })
+        previous = (slew, load)
+    levels = levels_of(setup, arc)
+    tags = {level["share"]: level["tag"] for level in levels}
+    edge = arc.output_edge
+    low = threshold(header, "slew_lower_threshold_pct", edge) * 100
+    high = threshold(header, "slew_upper_threshold_pct", edge) * 100
+    names = {arc.pin: "in", cell.output: "out"}
+    names.update({name: f"side_{name.lower()}" for name, _ in arc.side})
+    v_in_mid = setup.vdd * threshold(header, "input_threshold_pct", arc.input_edge)
+    start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
+    text = _environment.get_template("arc.sp.j2").render(
+        **setup.common(),
+        arc=arc,
+        side=arc.side,
+        ports=ports(cell, names),
+        points=rendered,
+        levels=levels,
+        mid_tag=tags[threshold(header, "output_threshold_pct", edge) * 100],
+        low_tag=tags[low],
+        high_tag=tags[high],
+        v_in_mid=number(v_in_mid),
+        v_start=number(start),
+        v_end=number(end),
+        tedge=number(EDGE_START),
+        ramp_share=number(share),
+        first_span=number(FIRST_SPAN),
+        steps=STEPS_PER_RUN,
+        retries=RETRIES,
+    )
+    return text, [(slew, load) for slew, load in ordered], levels
+
+
+def render_truth(setup, cell, vectors):
+    names = {cell.output: "out"}
+    names.update({name: f"in_{name.lower()}" for name in cell.inputs})
+    return _environment.get_template("truth.sp.j2").render(
+        **setup.common(),
+        cell=cell,
+        ports=ports(cell, names),
+        vectors=[state for state, _ in vectors],
+    )
+
+
+def render_pincap(setup, cell, cases, slew, load):
+    """cases: dicts with pin, edge and levels {pin: (start, end)} for every input."""
+    names = {cell.output: "out"}
+    names.update({name: f"in_{name.lower()}" for name in cell.inputs})
+    share = ramp_share(setup.header, "rise")
+    stop = EDGE_START + slew / share + PINCAP_SETTLE
+    return _environment.get_template("pincap.sp.j2").render(
+        **setup.common(),
+        cell=cell,
+        ports=ports(cell, names),
+        cases=cases,
+        slew=number(slew),
+        load=number(load),
+        tedge=number(EDGE_START),
+        ramp_share=number(share),
+        stop=number(stop),
+        step=number(stop / STEPS_PER_RUN),
+    )

@@ -1,0 +1,304 @@
+import hashlib
+import os
+import re
+import shutil
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+
+KITS = {
+    "ihp-sg13g2": {
+        "models": "libs.tech/ngspice/models",
+        "osdi": "libs.tech/ngspice/osdi",
+        "spiceinit": "libs.tech/ngspice/.spiceinit",
+        "netlist": "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+        "lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
+        "liberty": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{name}.lib",
+        "corner_lib": "cornerMOSlv.lib",
+    },
+}
+
+HEADER_UNITS = (
+    "time_unit",
+    "voltage_unit",
+    "current_unit",
+    "capacitive_load_unit",
+    "pulling_resistance_unit",
+    "leakage_power_unit",
+)
+
+HEADER_THRESHOLDS = (
+    "input_threshold_pct_rise",
+    "input_threshold_pct_fall",
+    "output_threshold_pct_rise",
+    "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise",
+    "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise",
+    "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+
+HEADER_NOMINAL = ("nom_process", "nom_temperature", "nom_voltage")
+
+TIME_SCALE = {"1ns": 1e-9, "1ps": 1e-12, "10ps": 1e-11, "100ps": 1e-10}
+CAP_SCALE = {"pf": 1e-12, "ff": 1e-15}
+
+
+class KitError(Exception):
+    pass
+
+
+class HeaderError(KitError):
+    pass
+
+
+# kit and corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    process: str
+    vdd: float
+    temp: float
+    shipped: str | None
+    header_from: str
+    ci: bool
+
+
+def kit_root(kit="ihp-sg13g2"):
+    if kit not in KITS:
+        raise KitError(f"unknown kit {kit!r}; known kits: {', '.join(sorted(KITS))}")
+    base = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / kit
+    if not base.is_dir():
+        raise KitError(f"kit {kit} is not installed at {base} (set PDK_ROOT)")
+    return base
+
+
+def kit_path(item, kit="ihp-sg13g2", **names):
+    return kit_root(kit) / KITS[kit][item].format(**names)
+
+
+def load_corners(path=None):
+    path = Path(path) if path else ROOT / "config" / "corners.toml"
+    table = tomllib.loads(path.read_text())
+    corners = {}
+    for name, entry in table.get("corner", {}).items():
+        shipped = entry.get("shipped")
+        corners[name] = Corner(
+            name=name,
+            section=entry["section"],
+            process=entry["process"],
+            vdd=float(entry["vdd"]),
+            temp=float(entry["temp"]),
+            shipped=shipped,
+            header_from=shipped or entry["header_from"],
+            ci=bool(entry.get("ci", False)),
+        )
+    return corners
+
+
+def get_corner(name, corners=None):
+    corners = corners if corners is not None else load_corners()
+    if name not in corners:
+        raise KitError(f"unknown corner {name!r}; known corners: {', '.join(corners)}")
+    return corners[name]
+
+
+def shipped_liberty(corner, kit="ihp-sg13g2"):
+    return kit_path("liberty", kit, name=corner.header_from)
+
+
+# shipped liberty header
+
+@dataclass
+class Header:
+    path: Path
+    units: dict
+    thresholds: dict
+    nominal: dict
+    grids: dict = field(default_factory=dict)
+
+    @property
+    def time_scale(self):
+        return TIME_SCALE[self.units["time_unit"]]
+
+    @property
+    def cap_scale(self):
+        scale, unit = self.units["capacitive_load_unit"]
+        return float(scale) * CAP_SCALE[unit]
+
+
+def _attribute(group, name, path):
+    try:
+        value = group[name]
+    except (KeyError, IndexError):
+        value = None
+    if value is None:
+        raise HeaderError(f"{path}: the header has no attribute {name}")
+    return value
+
+
+def _number_list(value, path, name):
+    if isinstance(value, list) and len(value) == 1:
+        value = value[0]
+    text = str(value)
+    try:
+        numbers = [float(item) for item in text.replace('"', "").replace("\\", "").split(",")]
+    except ValueError:
+        raise HeaderError(f"{path}: cannot read {name} {text!r}")
+    if len(numbers) < 2 or any(b <= a for a, b in zip(numbers, numbers[1:])):
+        raise HeaderError(f"{path}: {name} {text!r} is not a rising index")
+    return numbers
+
+
+def _table_grid(table, templates, path, where):
+    template = templates.get(str(table.args[0]) if table.args else "")
+    grid = []
+    for index in ("index_1", "index_2"):
+        value = None
+        try:
+            value = table[index]
+        except (KeyError, IndexError):
+            pass
+        if value is None and template is not None:
+            try:
+                value = template[index]
+            except (KeyError, IndexError):
+                value = None
+        if value is None:
+            raise HeaderError(f"{path}: {where} has no {index}")
+        grid.append(tuple(_number_list(value, path, f"{where} {index}")))
+    return tuple(grid)
+
+
+def read_header(path, cells=()):
+    """Units, thresholds and each cell's index grid of a shipped Liberty; never its table values."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise HeaderError(f"{path}: no such shipped Liberty")
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise HeaderError(f"{path}: cannot parse the Liberty ({str(error).splitlines()[0]})")
+
+    units = {}
+    for name in HEADER_UNITS:
+        value = _attribute(library, name, path)
+        if name == "capacitive_load_unit":
+            scale, unit = value
+            unit = str(unit).lower()
+            if unit not in CAP_SCALE:
+                raise HeaderError(f"{path}: unknown capacitive_load_unit {value!r}")
+            units[name] = (float(scale), unit)
+        else:
+            units[name] = str(value).strip('"')
+    if units["time_unit"] not in TIME_SCALE:
+        raise HeaderError(f"{path}: unknown time_unit {units['time_unit']!r}")
+
+    thresholds = {}
+    for name in HEADER_THRESHOLDS:
+        try:
+            thresholds[name] = float(_attribute(library, name, path))
+        except (TypeError, ValueError):
+            raise HeaderError(f"{path}: attribute {name} is not a number")
+    nominal = {}
+    for name in HEADER_NOMINAL:
+        try:
+            nominal[name] = float(_attribute(library, name, path))
+        except (TypeError, ValueError):
+            raise HeaderError(f"{path}: attribute {name} is not a number")
+
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    header = Header(path=path, units=units, thresholds=thresholds, nominal=nominal)
+    for cell in cells:
+        groups = [group for group in library.get_groups("cell") if str(group.args[0]) == cell]
+        if not groups:
+            raise HeaderError(f"{path}: no cell {cell}")
+        grids = {"rise": set(), "fall": set()}
+        for pin in groups[0].get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for kind, edge in (("cell_rise", "rise"), ("rise_transition", "rise"),
+                                   ("cell_fall", "fall"), ("fall_transition", "fall")):
+                    for table in timing.get_groups(kind):
+                        grids[edge].add(_table_grid(table, templates, path, f"{cell} {kind}"))
+        header.grids[cell] = {}
+        for edge, found in grids.items():
+            if not found:
+                raise HeaderError(f"{path}: cell {cell} has no {edge} timing table to take an index from")
+            if len(found) > 1:
+                raise HeaderError(f"{path}: cell {cell} has {len(found)} different {edge} index grids")
+            header.grids[cell][edge] = found.pop()
+    return header
+
+
+# staging
+
+def read_subcircuits(path):
+    blocks = {}
+    current = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            current = words[1]
+            blocks[current] = [line]
+        elif current is not None:
+            blocks[current].append(line)
+            if words and words[0].lower() == ".ends":
+                current = None
+    return {name: "\n".join(lines) + "\n" for name, lines in blocks.items()}
+
+
+def stage_netlist(cells, dest, source=None, kit="ihp-sg13g2"):
+    """Copy the named subcircuits out of the kit netlist, checking each port order."""
+    source = Path(source) if source else kit_path("netlist", kit)
+    blocks = read_subcircuits(source)
+    parts = []
+    for cell in cells:
+        if cell.name not in blocks:
+            raise KitError(f"{source}: no subcircuit {cell.name}")
+        ports = blocks[cell.name].split("\n", 1)[0].split()[2:]
+        if [port.upper() for port in ports] != [pin.upper() for pin in cell.pins]:
+            raise KitError(f"{source}: {cell.name} has ports {' '.join(ports)}, the cell table says {' '.join(cell.pins)}")
+        parts.append(blocks[cell.name])
+    dest = Path(dest)
+    dest.parent.mkdir(parents=True, exist_ok=True)
+    dest.write_text("".join(parts))
+    return dest
+
+
+def copy_spiceinit(folder, kit="ihp-sg13g2"):
+    target = Path(folder) / ".spiceinit"
+    shutil.copyfile(kit_path("spiceinit", kit), target)
+    return target
+
+
+def cell_areas(names, kit="ihp-sg13g2"):
+    """Cell area from the SIZE of each LEF macro."""
+    text = kit_path("lef", kit).read_text()
+    areas = {}
+    for name in names:
+        match = re.search(rf"^MACRO {re.escape(name)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)
+        if not match:
+            raise KitError(f"no SIZE for {name} in the kit LEF")
+        areas[name] = round(float(match[1]) * float(match[2]), 6)
+    return areas
+
+
+def file_digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def model_files(kit="ihp-sg13g2"):
+    """Every file a run can load from the kit: the model and OSDI folders."""
+    files = []
+    for item in ("models", "osdi"):
+        files += sorted(p for p in kit_path(item, kit).iterdir() if p.is_file())
+    return files

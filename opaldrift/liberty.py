@@ -1,0 +1,150 @@
+from pathlib import Path
+
+import numpy as np
+
+from . import kit
+
+
+class LibertyError(Exception):
+    pass
+
+
+def library_name(cell, corner):
+    return f"{cell}_{corner}"
+
+
+def _numbers(values, scale):
+    return ", ".join(f"{value / scale:.6g}" for value in values)
+
+
+def _table(name, slews, loads, values, time_scale, cap_scale, indent):
+    pad = " " * indent
+    rows = ", \\\n".join(f'{pad}    "{_numbers(row, time_scale)}"' for row in values)
+    return (
+        f"{pad}{name} (delay_template) {{\n"
+        f'{pad}  index_1 ("{_numbers(slews, time_scale)}");\n'
+        f'{pad}  index_2 ("{_numbers(loads, cap_scale)}");\n'
+        f"{pad}  values ( \\\n{rows} \\\n{pad}  );\n"
+        f"{pad}}}\n"
+    )
+
+
+def _group_name(arc_tables):
+    arcs = [table.arc for table in arc_tables]
+    senses = {arc.sense for arc in arcs}
+    return "non_unate" if len(senses) > 1 else senses.pop()
+
+
+def write_cell_library(path, cell, corner, header, tables, capacitances, area, command=""):
+    """One library per cell and corner, named after both so that no two files share a name."""
+    time_scale = header.time_scale
+    cap_scale = header.cap_scale
+    units = header.units
+    thresholds = header.thresholds
+    name = library_name(cell.name, corner.name)
+
+    for table in tables:
+        if not np.all(np.isfinite(table.delay)) or not np.all(np.isfinite(table.slew)):
+            raise LibertyError(f"{table.arc.name}: table holds a value that is not a number")
+        if np.any(table.slew <= 0):
+            raise LibertyError(f"{table.arc.name}: slew table holds a value that is not positive")
+
+    lines = [
+        f"/* written by opal-drift characterize{(' (' + command + ')') if command else ''} */",
+        f"library ({name}) {{",
+        "  delay_model : table_lookup;",
+        f'  time_unit : "{units["time_unit"]}";',
+        f'  voltage_unit : "{units["voltage_unit"]}";',
+        f'  current_unit : "{units["current_unit"]}";',
+        f'  pulling_resistance_unit : "{units["pulling_resistance_unit"]}";',
+        f'  leakage_power_unit : "{units["leakage_power_unit"]}";',
+        f"  capacitive_load_unit ({units['capacitive_load_unit'][0]:g},{units['capacitive_load_unit'][1]});",
+    ]
+    for key in kit.HEADER_THRESHOLDS:
+        lines.append(f"  {key} : {thresholds[key]:g};")
+    lines += [
+        f"  nom_process : {header.nominal['nom_process']:g};",
+        f"  nom_temperature : {corner.temp:g};",
+        f"  nom_voltage : {corner.vdd:g};",
+        f"  voltage_map (VDD, {corner.vdd:g});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({corner.name}) {{",
+        f"    process : {header.nominal['nom_process']:g};",
+        f"    temperature : {corner.temp:g};",
+        f"    voltage : {corner.vdd:g};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+        "  lu_table_template (delay_template) {",
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        "  }",
+        f"  cell ({cell.name}) {{",
+        f"    area : {area:g};",
+        "    pg_pin (VDD) {",
+        "      pg_type : primary_power;",
+        "      voltage_name : VDD;",
+        "    }",
+        "    pg_pin (VSS) {",
+        "      pg_type : primary_ground;",
+        "      voltage_name : VSS;",
+        "    }",
+    ]
+
+    largest_slew = max(max(table.slews) for table in tables) if tables else None
+    for pin in cell.inputs:
+        if pin not in capacitances:
+            raise LibertyError(f"{cell.name}: no capacitance measured for pin {pin}")
+        rise = capacitances[pin]["rise"]
+        fall = capacitances[pin]["fall"]
+        lines += [
+            f"    pin ({pin}) {{",
+            "      direction : input;",
+            "      related_power_pin : VDD;",
+            "      related_ground_pin : VSS;",
+            f"      capacitance : {(rise + fall) / 2 / cap_scale:.6g};",
+            f"      rise_capacitance : {rise / cap_scale:.6g};",
+            f"      fall_capacitance : {fall / cap_scale:.6g};",
+        ]
+        if largest_slew is not None:
+            lines.append(f"      max_transition : {largest_slew / time_scale:.6g};")
+        lines.append("    }")
+
+    lines += [
+        f"    pin ({cell.output}) {{",
+        "      direction : output;",
+        f'      function : "{cell.function}";',
+        "      related_power_pin : VDD;",
+        "      related_ground_pin : VSS;",
+    ]
+    if tables:
+        largest_load = max(max(table.loads) for table in tables)
+        lines.append(f"      max_capacitance : {largest_load / cap_scale:.6g};")
+
+    for pin in cell.inputs:
+        by_state = {}
+        for table in tables:
+            if table.arc.pin == pin:
+                by_state.setdefault(table.arc.side, {})[table.arc.output_edge] = table
+        if not by_state:
+            continue
+        for side, edges in by_state.items():
+            if len(by_state) > 1:
+                raise LibertyError(f"{cell.name}: pin {pin} has {len(by_state)} side states; when groups are not built yet")
+            lines += [
+                "      timing () {",
+                f'        related_pin : "{pin}";',
+                f"        timing_sense : {_group_name(edges.values())};",
+                "        timing_type : combinational;",
+            ]
+            for edge in ("rise", "fall"):
+                if edge not in edges:
+                    continue
+                table = edges[edge]
+                lines.append(_table(f"cell_{edge}", table.slews, table.loads, table.delay, time_scale, cap_scale, 8).rstrip("\n"))
+                lines.append(_table(f"{edge}_transition", table.slews, table.loads, table.slew, time_scale, cap_scale, 8).rstrip("\n"))
+            lines.append("      }")
+    lines += ["    }", "  }", "}", ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path

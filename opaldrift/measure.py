@@ -1,0 +1,361 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import cells as cellmod
+from . import decks
+from .spice import SpiceError
+
+ERROR_PCT = 5.0
+ERROR_FLOOR = 2e-12
+MAX_ADDED = 4
+POINTS_PER_DECK = 64
+
+
+class MeasureError(Exception):
+    pass
+
+
+class CountError(MeasureError):
+    pass
+
+
+class Budget:
+    """Ceiling on simulated table points, counted, never timed."""
+
+    def __init__(self, ceiling):
+        self.ceiling = ceiling
+        self.spent = 0
+
+    def spend(self, cell, count):
+        if self.spent + count > self.ceiling:
+            raise CountError(
+                f"{cell}: {self.spent + count} table points would pass the ceiling of {self.ceiling}; "
+                f"refinement of {cell} took the run there"
+            )
+        self.spent += count
+
+
+# interpolation
+
+def bilinear(xs, ys, values, x, y):
+    """Liberty's lookup between table points; clamps nothing, extrapolates from the edge interval."""
+    xs = np.asarray(xs, float)
+    ys = np.asarray(ys, float)
+    values = np.asarray(values, float)
+    if values.shape != (len(xs), len(ys)):
+        raise MeasureError(f"table of shape {values.shape} does not fit a {len(xs)} by {len(ys)} index")
+    i = int(np.clip(np.searchsorted(xs, x, side="right") - 1, 0, len(xs) - 2))
+    j = int(np.clip(np.searchsorted(ys, y, side="right") - 1, 0, len(ys) - 2))
+    tx = (x - xs[i]) / (xs[i + 1] - xs[i])
+    ty = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return float(
+        values[i, j] * (1 - tx) * (1 - ty)
+        + values[i + 1, j] * tx * (1 - ty)
+        + values[i, j + 1] * (1 - tx) * ty
+        + values[i + 1, j + 1] * tx * ty
+    )
+
+
+def allowed(reference):
+    return max(ERROR_PCT / 100.0 * abs(reference), ERROR_FLOOR)
+
+
+def error_ratio(estimate, reference):
+    """Error as a share of the allowed error: above 1 misses the bound."""
+    return abs(estimate - reference) / allowed(reference)
+
+
+# point results
+
+@dataclass
+class Point:
+    delay: float
+    slew: float
+    crossings: dict
+
+
+def _point_from(values, index, levels, arc, header):
+    prefix = f"p{index}_"
+    tin = values.get(prefix + "tin")
+    if tin is None:
+        return None
+    crossings = {}
+    for level in levels:
+        value = values.get(prefix + "t" + level["tag"].lower())
+        if value is None:
+            return None
+        crossings[level["share"]] = value - tin
+    edge = arc.output_edge
+    mid = header.thresholds[f"output_threshold_pct_{edge}"]
+    low = header.thresholds[f"slew_lower_threshold_pct_{edge}"]
+    high = header.thresholds[f"slew_upper_threshold_pct_{edge}"]
+    derate = header.thresholds["slew_derate_from_library"]
+    return Point(
+        delay=crossings[mid],
+        slew=abs(crossings[high] - crossings[low]) * derate,
+        crossings=crossings,
+    )
+
+
+def simulate(runner, setup, cell, requests, budget=None, label="points"):
+    """requests: list of (arc, points); returns {arc: {(slew, load): Point}}."""
+    jobs = []
+    for arc, points in requests:
+        points = sorted(set(points))
+        if budget is not None and points:
+            budget.spend(cell.name, len(points))
+        for start in range(0, len(points), POINTS_PER_DECK):
+            chunk = points[start:start + POINTS_PER_DECK]
+            text, ordered, levels = decks.render_arc(setup, cell, arc, chunk)
+            jobs.append((arc, ordered, levels, f"{arc.name}[{start // POINTS_PER_DECK}]", text))
+    results = runner.run_all([(name, text) for _, _, _, name, text in jobs], label=label)
+    found = {}
+    for (arc, ordered, levels, name, _), result in zip(jobs, results):
+        markers = {index: rest for kind, index, rest in result["markers"] if kind == "point"}
+        table = found.setdefault(arc, {})
+        for index, point in enumerate(ordered):
+            marker = markers.get(index, "")
+            if not marker.startswith("done 1"):
+                raise SpiceError(f"{name}: point {index} (slew {point[0]:.4g} s, load {point[1]:.4g} F) "
+                                 f"did not cross after {decks.RETRIES} retries ({marker or 'no marker'})")
+            measured = _point_from(result["values"], index, levels, arc, setup.header)
+            if measured is None:
+                raise SpiceError(f"{name}: point {index} has no measured crossings")
+            table[point] = measured
+    return found
+
+
+# tables and refinement
+
+@dataclass
+class ArcTable:
+    arc: cellmod.Arc
+    slews: list
+    loads: list
+    delay: np.ndarray
+    slew: np.ndarray
+    crossings: list
+    worst_centre: float = 0.0
+
+
+@dataclass
+class Grid:
+    slews: list
+    loads: list
+    added_slews: int = 0
+    added_loads: int = 0
+
+
+def midpoints(values):
+    return [(a + b) / 2 for a, b in zip(values, values[1:])]
+
+
+def centres(grid):
+    return [((i, j), (s, l)) for i, s in enumerate(midpoints(grid.slews)) for j, l in enumerate(midpoints(grid.loads))]
+
+
+def table_of(measured, grid):
+    delay = np.array([[measured[(s, l)].delay for l in grid.loads] for s in grid.slews])
+    slew = np.array([[measured[(s, l)].slew for l in grid.loads] for s in grid.slews])
+    return delay, slew
+
+
+def centre_ratio(measured, grid, delay, slew, point):
+    found = measured[point]
+    return max(
+        error_ratio(bilinear(grid.slews, grid.loads, delay, *point), found.delay),
+        error_ratio(bilinear(grid.slews, grid.loads, slew, *point), found.slew),
+    )
+
+
+def edge_errors(measured, grid, delay, slew, cell_index):
+    """Interpolation error at the four edge midpoints of one grid cell, for each axis."""
+    i, j = cell_index
+    s0, s1 = grid.slews[i], grid.slews[i + 1]
+    l0, l1 = grid.loads[j], grid.loads[j + 1]
+    slew_mid, load_mid = (s0 + s1) / 2, (l0 + l1) / 2
+    slew_axis = [centre_ratio(measured, grid, delay, slew, (slew_mid, l0)),
+                 centre_ratio(measured, grid, delay, slew, (slew_mid, l1))]
+    load_axis = [centre_ratio(measured, grid, delay, slew, (s0, load_mid)),
+                 centre_ratio(measured, grid, delay, slew, (s1, load_mid))]
+    return max(slew_axis), max(load_axis)
+
+
+def edge_points(grid, cell_index):
+    i, j = cell_index
+    s0, s1 = grid.slews[i], grid.slews[i + 1]
+    l0, l1 = grid.loads[j], grid.loads[j + 1]
+    slew_mid, load_mid = (s0 + s1) / 2, (l0 + l1) / 2
+    return [(slew_mid, l0), (slew_mid, l1), (s0, load_mid), (s1, load_mid)]
+
+
+def choose_axis(slew_error, load_error):
+    """The axis whose edge midpoints miss more gains the point."""
+    return "slew" if slew_error > load_error else "load"
+
+
+def check_monotonic(arc, grid, values, what):
+    for i, row in enumerate(values):
+        for j in range(len(row) - 1):
+            if row[j + 1] < row[j]:
+                raise MeasureError(
+                    f"{arc.name}: {what} falls with load at slew {grid.slews[i]:.4g} s "
+                    f"({row[j]:.4g} s at {grid.loads[j]:.4g} F, {row[j + 1]:.4g} s at {grid.loads[j + 1]:.4g} F)"
+                )
+
+
+def refine(runner, setup, cell, arcs, grid, budget, log=print):
+    """Measure arcs on the grid, then add slew or load points until every centre is within bounds.
+
+    All arcs given share the grid. Returns the tables and the arcs that still miss, with their error.
+    """
+    measured = {arc: {} for arc in arcs}
+    misses = {}
+
+    while True:
+        wanted = []
+        for arc in arcs:
+            if arc in misses:
+                continue
+            points = [(s, l) for s in grid.slews for l in grid.loads]
+            points += [point for _, point in centres(grid)]
+            points = [point for point in points if point not in measured[arc]]
+            if points:
+                wanted.append((arc, points))
+        if wanted:
+            for arc, found in simulate(runner, setup, cell, wanted, budget, label=cell.name).items():
+                measured[arc].update(found)
+
+        failing = {}
+        for arc in arcs:
+            if arc in misses:
+                continue
+            delay, slew = table_of(measured[arc], grid)
+            for cell_index, point in centres(grid):
+                ratio = centre_ratio(measured[arc], grid, delay, slew, point)
+                if ratio > 1:
+                    failing.setdefault(cell_index, []).append((arc, ratio))
+        if not failing:
+            break
+
+        extra = []
+        for cell_index, entries in failing.items():
+            for arc, _ in entries:
+                points = [p for p in edge_points(grid, cell_index) if p not in measured[arc]]
+                if points:
+                    extra.append((arc, points))
+        merged = {}
+        for arc, points in extra:
+            merged.setdefault(arc, set()).update(points)
+        if merged:
+            for arc, found in simulate(runner, setup, cell, [(a, sorted(p)) for a, p in merged.items()],
+                                       budget, label=f"{cell.name} edges").items():
+                measured[arc].update(found)
+
+        proposals = {"slew": {}, "load": {}}
+        for cell_index, entries in failing.items():
+            worst_arc, worst = max(entries, key=lambda entry: entry[1])
+            delay, slew = table_of(measured[worst_arc], grid)
+            slew_error, load_error = edge_errors(measured[worst_arc], grid, delay, slew, cell_index)
+            axis = choose_axis(slew_error, load_error)
+            if (axis == "slew" and grid.added_slews >= MAX_ADDED) or (axis == "load" and grid.added_loads >= MAX_ADDED):
+                axis = "load" if axis == "slew" else "slew"
+            if (axis == "slew" and grid.added_slews >= MAX_ADDED) or (axis == "load" and grid.added_loads >= MAX_ADDED):
+                for arc, ratio in entries:
+                    misses[arc] = max(misses.get(arc, 0.0), ratio)
+                continue
+            i, j = cell_index
+            if axis == "slew":
+                value = (grid.slews[i] + grid.slews[i + 1]) / 2
+            else:
+                value = (grid.loads[j] + grid.loads[j + 1]) / 2
+            proposals[axis][value] = max(proposals[axis].get(value, 0.0), worst)
+
+        added = False
+        for axis in ("slew", "load"):
+            room = MAX_ADDED - (grid.added_slews if axis == "slew" else grid.added_loads)
+            ranked = sorted(proposals[axis].items(), key=lambda item: (-item[1], item[0]))[:room]
+            for value, ratio in ranked:
+                log(f"  {cell.name}: {axis} {value:.4g} joins the grid (centre missed by {ratio:.2f} of its bound)")
+                if axis == "slew":
+                    grid.slews = sorted(grid.slews + [value])
+                    grid.added_slews += 1
+                else:
+                    grid.loads = sorted(grid.loads + [value])
+                    grid.added_loads += 1
+                added = True
+        if not added:
+            break
+
+    tables = []
+    for arc in arcs:
+        if arc in misses:
+            continue
+        delay, slew = table_of(measured[arc], grid)
+        check_monotonic(arc, grid, delay, "delay")
+        check_monotonic(arc, grid, slew, "slew")
+        worst = max(centre_ratio(measured[arc], grid, delay, slew, point) for _, point in centres(grid))
+        crossings = [[measured[arc][(s, l)].crossings for l in grid.loads] for s in grid.slews]
+        tables.append(ArcTable(arc, list(grid.slews), list(grid.loads), delay, slew, crossings, worst))
+    return tables, misses
+
+
+# truth table and pin capacitance
+
+def check_truth(runner, setup, cell):
+    vectors = cellmod.truth_vectors(cell)
+    text = decks.render_truth(setup, cell, vectors)
+    result = runner.run_all([(f"{cell.name} truth", text)], label="truth")[0]
+    outputs = {index: rest for kind, index, rest in result["markers"] if kind == "vector"}
+    for index, (state, expected) in enumerate(vectors):
+        if index not in outputs:
+            raise MeasureError(f"{cell.name}: truth vector {index} has no output")
+        volts = float(outputs[index].split()[-1])
+        if volts > 0.9 * setup.vdd:
+            level = 1
+        elif volts < 0.1 * setup.vdd:
+            level = 0
+        else:
+            raise MeasureError(f"{cell.name}: output at {volts:.3f} V for {state}, not within 10% of a rail")
+        if level != expected:
+            raise MeasureError(
+                f"{cell.name}: output is {level} for {state}, the function {cell.function!r} gives {expected}"
+            )
+    return len(vectors)
+
+
+def pin_capacitances(runner, setup, cell, slew, load):
+    """Charge drawn from the input source over the swing, for each input and edge, in farads."""
+    cases = []
+    for pin in cell.inputs:
+        side, _ = cellmod.side_states(cell, pin)[0]
+        side = dict(side)
+        for edge in ("rise", "fall"):
+            levels = {name: (side[name], side[name]) for name in cell.inputs if name != pin}
+            levels[pin] = (0, 1) if edge == "rise" else (1, 0)
+            cases.append({"pin": pin, "edge": edge, "levels": levels})
+    text = decks.render_pincap(setup, cell, cases, slew, load)
+    result = runner.run_all([(f"{cell.name} pincap", text)], label="pincap")[0]
+    found = {}
+    for index, case in enumerate(cases):
+        charge = result["values"].get(f"c{index}_charge")
+        if charge is None:
+            raise MeasureError(f"{cell.name}: no charge measured for {case['pin']} {case['edge']}")
+        capacitance = abs(charge) / setup.vdd
+        if capacitance <= 0:
+            raise MeasureError(f"{cell.name}: pin {case['pin']} drew no charge on its {case['edge']} edge")
+        found.setdefault(case["pin"], {})[case["edge"]] = capacitance
+    return found
+
+
+def largest_over_states(tables):
+    """Default group of a pin: the pointwise largest delay and, separately, the largest slew over its states."""
+    if not tables:
+        raise MeasureError("no side state to take the largest over")
+    shapes = {(tuple(table.slews), tuple(table.loads)) for table in tables}
+    if len(shapes) > 1:
+        raise MeasureError(f"{tables[0].arc.cell}: side states of one pin have different grids")
+    delay = np.maximum.reduce([table.delay for table in tables])
+    slew = np.maximum.reduce([table.slew for table in tables])
+    return delay, slew
