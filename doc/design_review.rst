@@ -20,12 +20,12 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - Playback bounded the arrival at the receiver output, which contains the cell's own delay. An ``sg13g2_xor2_1`` A to X rising waveform (B low, 0.4851 ns, 86.4 fF) stretched 1.3 times about its 50 % point moved that arrival by only 30.3 ps of 958 ps, so it passed while the receiver's delay was 11.4 % off.
      - serious
      - The playback figure is the receiver's own delay (its input 50 % crossing to its output 50 % crossing) with a bound of 5 % or 2 ps. The waveform is read back from the written file. Unseen points are placed one third into their intervals, away from the refinement centres.
-     - not built yet; pending row ``opal-drift:playback``
+     - not built yet; pending rows ``opal-drift:ecsm`` and ``opal-drift:fixture``, with which the playback gate comes
    * - R2
      - Fixture chains were timed in OpenSTA without their side states, so OpenSTA used the largest delay of all ``when`` groups. ``sg13g2_a221oi_1`` C1 to Y with A1, A2, B1 and B2 low came out 22 % slower than ngspice, and a correct arc would fail the 10 % path bound.
      - serious
      - Every side input gets ``set_case_analysis`` at the arc's state, and every ``a`` and ``b`` input of the adder does too.
-     - not built yet; pending row ``opal-drift:timed-paths``
+     - not built yet; pending rows ``opal-drift:fixture`` and ``opal-drift:adder``, with which the timed-path gate comes
    * - R3
      - Yosys ``write_spice`` writes instances in Liberty's pin order without supplies (``X0 a.3 b.3 1 sg13g2_nand2_1`` against the kit's ``Y A B VDD VSS``). ngspice stops on ``sg13g2_a221oi_1``, and appending the supplies would tie outputs to inputs.
      - serious
@@ -65,7 +65,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - Playback was judged only where interpolation was already exact (middle cells, last intervals), and never at the fixture's own load of 2.2 to 8.6 fF in the first load interval, where the largest errors remain.
      - moderate
      - Playback points include the fixture's own load at two slews and a point one third into the first load interval.
-     - not built yet; pending row ``opal-drift:playback``
+     - not built yet; pending rows ``opal-drift:ecsm`` and ``opal-drift:fixture``, with which the playback gate comes
    * - R11
      - The ``sg13g2_nand3b_1`` netlist fault ran twice, once in a pytest copy and once as a signoff fault entry, each with its own cache.
      - moderate

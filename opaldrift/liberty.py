@@ -50,7 +50,7 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
             raise LibertyError(f"{table.arc.name}: slew table holds a value that is not positive")
 
     lines = [
-        f"/* written by opal-drift characterize{(' (' + command + ')') if command else ''} */",
+        f"/* written by {command or 'opal-drift characterize'} */",
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
         f'  time_unit : "{units["time_unit"]}";',

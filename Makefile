@@ -1,0 +1,36 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(VENV)/bin
+CORNER ?= tt_1p20V_25C
+RELEASE_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p50V_25C ss_1p35V_125C ff_1p65V_m40C sf_1p20V_25C fs_1p20V_25C
+
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: lib check test gates signoff release clean
+
+$(BIN)/opal-drift: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -e '.[test]'
+	touch $@
+
+lib: $(BIN)/opal-drift
+	$(BIN)/opal-drift characterize --corner $(CORNER)
+
+test: $(BIN)/opal-drift
+	$(BIN)/python -m pytest -q
+
+gates: lib
+	$(BIN)/opal-drift check --corner $(CORNER)
+
+signoff: lib
+	signoff run signoff/sg13g2.toml
+
+check: test gates signoff
+
+release: $(BIN)/opal-drift
+	for corner in $(RELEASE_CORNERS); do $(BIN)/opal-drift characterize --corner $$corner || exit 1; done
+	signoff run signoff/sg13g2_corners.toml --release
+
+clean:
+	rm -rf build

@@ -1,0 +1,63 @@
+# opal-drift
+
+opal-drift re-characterises IHP SG13G2 standard cells with ngspice 45 on the kit's own transistor netlists and PSP models, writes one Liberty file per cell and corner, and holds the result to the kit's tables and to fresh transistor-level runs. Every number in a written file comes from the project's own ngspice runs. Only the index grids, units and thresholds are read from the kit's shipped Liberty, never its table values.
+
+## Set-up
+
+On a fresh machine two commands do everything:
+
+    make lib      # installs into .venv and writes the CI library to build/lib/tt_1p20V_25C/
+    make check    # the tests, the project's own gates and signoff on the library just written
+
+`make check` is also the test command that CI runs (`.ci/run`).
+
+## Tools
+
+The machine must provide these, on PATH:
+
+| tool | used for |
+|---|---|
+| ngspice 45 | every simulation, in batch mode, one thread a run |
+| OpenSTA (`sta`) | reading the written Liberty, in the tests and in signoff |
+| Yosys | reading the written Liberty, in signoff |
+| `signoff` | the project's sign-off (see below) |
+
+The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). ngspice runs with `PDK=ihp-sg13g2` and the kit's `.spiceinit` copied beside each deck.
+
+The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplotlib and pytest. PyPI serves all of them under these names, so none was replaced.
+
+## Sign-off
+
+`signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
+
+`signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it: `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates.
+
+## Commands
+
+| command | does |
+|---|---|
+| `opal-drift characterize --corner C` | truth table, tables with grid refinement and pin capacitances of the built cells, written to `build/lib/C/CELL.lib` |
+| `opal-drift check --corner C` | the pending-list rule and the unseen-point gate on the written library |
+
+`characterize` exits 1 and writes nothing for a cell when an ngspice run fails, a measure still fails after its retries, or an output line does not parse. It also fails, naming the cell, when the run would pass its count of table points (`--ceiling`, 14,000 for CI).
+
+## Runs and budget
+
+Each deck runs in its own folder under `build/runs/`, and its result is cached in `build/cache/` by the SHA-256 of the deck text. The deck begins with the ngspice version and the SHA-256 of every model, OSDI, netlist and `.spiceinit` file it can load, so a kit or simulator change misses the cache.
+
+| figure | value | run |
+|---|---|---|
+| table points of the CI library | 1,238 | `make lib` on a clean clone |
+| `make check` wall time | not measured yet | |
+
+## Layout
+
+| path | contents |
+|---|---|
+| `opaldrift/` | the Python package |
+| `decks/` | Jinja2 SPICE deck templates |
+| `config/` | cell and corner tables |
+| `signoff/` | signoff configurations, the locked limits and `pending` |
+| `results/baseline/` | the committed CI library, held equal to a fresh build by signoff's `rebuilt` check |
+| `doc/` | method and the design review table |
+| `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted patches |
