@@ -47,32 +47,34 @@ class Function:
         self._position += 1
         return token
 
+    # precedence from low to high: or, and, xor, inversion
+
     def _or(self):
-        node = self._xor()
+        node = self._and()
         while self._peek() in ("|", "+"):
             self._take()
-            node = ("or", node, self._xor())
-        return node
-
-    def _xor(self):
-        node = self._and()
-        while self._peek() == "^":
-            self._take()
-            node = ("xor", node, self._and())
+            node = ("or", node, self._and())
         return node
 
     def _and(self):
-        node = self._unary()
+        node = self._xor()
         while True:
             token = self._peek()
             if token in ("&", "*"):
                 self._take()
-                node = ("and", node, self._unary())
+                node = ("and", node, self._xor())
             elif token is not None and (token == "(" or token == "!" or token[0].isalpha() or token[0] == "_"):
                 # juxtaposition is AND in Liberty
-                node = ("and", node, self._unary())
+                node = ("and", node, self._xor())
             else:
                 return node
+
+    def _xor(self):
+        node = self._unary()
+        while self._peek() == "^":
+            self._take()
+            node = ("xor", node, self._unary())
+        return node
 
     def _unary(self):
         token = self._take()
@@ -174,7 +176,10 @@ def load_cells(path=None):
         for key in ("pins", "inputs", "output", "function"):
             if key not in entry:
                 raise CellError(f"{path}: cell {name} has no {key}")
-        function = Function(entry["function"])
+        try:
+            function = Function(entry["function"])
+        except CellError as error:
+            raise CellError(f"{path}: cell {name}: {error}")
         unknown = set(function.pins) - set(entry["inputs"])
         if unknown:
             raise CellError(f"{path}: function of {name} names {', '.join(sorted(unknown))}, not among its inputs")

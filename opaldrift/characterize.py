@@ -73,7 +73,7 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             log(f"  failed: {error}")
             continue
         for arc, ratio in misses.items():
-            pending.append(f"opal-drift:arcs:{arc.name}/{corner_name}  centre error {ratio:.2f} times its bound after refinement")
+            pending.append(f"opal-drift:left-out:{arc.name}/{corner_name}  centre error {ratio:.2f} times its bound after refinement")
         if tables:
             liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances,
                                        areas[cell.name], command=f"opal-drift characterize --corner {corner_name}")

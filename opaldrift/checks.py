@@ -50,7 +50,12 @@ def _floats(value):
 
 def read_tables(path, time_scale, cap_scale):
     """Every delay and slew table of a written per-cell file, keyed by related pin and output edge."""
-    library = parse_liberty(Path(path).read_text())
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except FileNotFoundError:
+        raise CheckError(f"{path}: no such Liberty file")
+    except Exception as error:
+        raise CheckError(f"{path}: cannot parse the written Liberty ({str(error).splitlines()[0]})")
     found = []
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
@@ -125,17 +130,32 @@ def unseen_points(arguments):
             requests.append((arc_of(cell, entry), [point for _, point in measure.centres(grid)], entry))
         found = measure.simulate(runner, setup, cell, [(arc, points) for arc, points, _ in requests], label=f"{cell.name} centres")
         for arc, points, entry in requests:
-            worst = (0.0, None, None, None)
+            candidates = []
             for point in points:
                 simulated = found[arc][point]
                 for quantity in ("delay", "slew"):
                     table = measure.bilinear(entry["slews"], entry["loads"], entry[quantity], *point)
                     reference = getattr(simulated, quantity)
-                    ratio = measure.error_ratio(table, reference)
-                    if ratio > worst[0]:
-                        worst = (ratio, quantity, point, (table, reference))
-            rows.append((arc.name, len(points), *worst))
+                    candidates.append((measure.error_ratio(table, reference), quantity, point, (table, reference)))
+            rows.append((arc.name, len(points), *worst_of(candidates)))
     return rows
+
+
+def worst_of(candidates):
+    """The candidate with the largest error ratio (its first item); the first one found wins a tie."""
+    if not candidates:
+        raise CheckError("nothing to pick a worst from")
+    worst = candidates[0]
+    for candidate in candidates[1:]:
+        if candidate[0] > worst[0]:
+            worst = candidate
+    return worst
+
+
+def unseen_verdict(rows):
+    """Worst row over every arc and whether it is within its bound (ratio at most 1)."""
+    worst = worst_of([(row[2], row) for row in rows])[1]
+    return worst, worst[2] <= 1
 
 
 def run_checks(arguments):
@@ -151,11 +171,10 @@ def run_checks(arguments):
     results = unseen_points(arguments)
     print("unseen points: worst centre error of each written table, as a share of 5% or 2 ps")
     print(f"  {'arc':44} {'centres':>7} {'share':>6}  quantity  at (slew ps, load fF)  table / ngspice ps")
-    worst = max(results, key=lambda row: row[2])
+    worst, passed = unseen_verdict(results)
     for name, count, ratio, quantity, point, values in results:
         where = f"({point[0] * 1e12:.1f}, {point[1] * 1e15:.2f})"
         print(f"  {name:44} {count:7d} {ratio:6.3f}  {quantity:8}  {where:22} {values[0] * 1e12:.2f} / {values[1] * 1e12:.2f}")
-    verdict = "PASS" if worst[2] <= 1 else "FAIL"
-    print(f"{verdict}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}")
-    failed |= worst[2] > 1
+    print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}")
+    failed |= not passed
     return 1 if failed else 0

@@ -177,6 +177,17 @@ def _table_grid(table, templates, path, where):
     return tuple(grid)
 
 
+def _parse_location(text, error):
+    # liberty-parser counts lines from 0
+    match = re.search(r"line (\d+)", str(error))
+    if not match:
+        return f" ({str(error).splitlines()[0]})"
+    number = int(match[1])
+    lines = text.splitlines()
+    source = lines[number].strip() if number < len(lines) else ""
+    return f" at line {number + 1}: {source!r}"
+
+
 def read_header(path, cells=()):
     """Units, thresholds and each cell's index grid of a shipped Liberty; never its table values."""
     path = Path(path)
@@ -187,7 +198,7 @@ def read_header(path, cells=()):
     try:
         library = parse_liberty(text)
     except Exception as error:
-        raise HeaderError(f"{path}: cannot parse the Liberty ({str(error).splitlines()[0]})")
+        raise HeaderError(f"{path}: cannot parse the Liberty{_parse_location(text, error)}")
 
     units = {}
     for name in HEADER_UNITS:

@@ -260,8 +260,6 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
             slew_error, load_error = edge_errors(measured[worst_arc], grid, delay, slew, cell_index)
             axis = choose_axis(slew_error, load_error)
             if (axis == "slew" and grid.added_slews >= MAX_ADDED) or (axis == "load" and grid.added_loads >= MAX_ADDED):
-                axis = "load" if axis == "slew" else "slew"
-            if (axis == "slew" and grid.added_slews >= MAX_ADDED) or (axis == "load" and grid.added_loads >= MAX_ADDED):
                 for arc, ratio in entries:
                     misses[arc] = max(misses.get(arc, 0.0), ratio)
                 continue

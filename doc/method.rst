@@ -1,0 +1,96 @@
+Measurement method
+==================
+
+Each cell is characterised on the kit's transistor netlist (``sg13g2_stdcell.spice``, unextracted) with the PSP models of ``cornerMOSlv.lib``, so that the written tables describe the same circuit that signoff simulates again. The tables follow Liberty's own definitions, and OpenSTA reads them as they were measured.
+
+Corners
+-------
+
+Corners are listed in ``config/corners.toml``. Each names its section of ``cornerMOSlv.lib``, its supply and temperature, and the shipped Liberty of the same conditions, from which the header is read. CI characterises ``tt_1p20V_25C`` only.
+
+Shipped header
+--------------
+
+The header of the matching shipped Liberty is read with liberty-parser. It supplies the units, the delay and slew thresholds, ``slew_derate_from_library`` and each cell's own slew and load indices (``sg13g2_buf_8`` runs to 2.4 pF). Table values are never read. A missing or unreadable attribute stops the run with the file and attribute named.
+
+============================  =====================
+header item                   ``typ_1p20V_25C``
+============================  =====================
+time, capacitance units       1 ns, 1 pF
+delay thresholds              50 % in, 50 % out
+slew thresholds               20 % and 80 %
+``slew_derate_from_library``  1
+============================  =====================
+
+Stimulus and load
+-----------------
+
+The related pin is driven by a straight ramp whose 20 to 80 % time equals the slew index, so the full swing takes slew/0.6. The output carries one lumped capacitor equal to the load index (``total_output_net_capacitance``). Side inputs are tied to the rails at the arc's side state. Delay runs from the input's 50 % crossing to the output's, and slew from the output's 20 % to its 80 % crossing. The ECSM levels (5 to 95 %) are measured at every point as well, but they are not written yet.
+
+Side states and timing sense come from the cell's function by Boolean difference. Before any arc runs, a DC run over every input vector must give each output within 10 % of the rail that the function names. An output that moves the other way than its sense never crosses its level, so its measure fails and the run stops.
+
+Decks
+-----
+
+Every deck is rendered from a Jinja2 template in ``decks/``. A deck loads the models once and sweeps its points in a ``.control`` block with ``alterparam``, ``reset`` and ``tran``. The stop time of a point is the input edge plus three times the delay and slew found at the previous point of its row, scaled by the load ratio, and the time step is a thousandth of the stop time. A point whose levels have not all been crossed is run again with twice the stop time, at most three times. A point that still fails fails its deck, and ``opal-drift characterize`` then exits 1 and writes nothing for that cell.
+
+============  ==============================================================
+template      purpose
+============  ==============================================================
+truth.sp.j2   DC truth table of a cell
+arc.sp.j2     one arc, side state and edge over a list of slew and load points
+pincap.sp.j2  input charge over the swing, for each pin and edge
+============  ==============================================================
+
+Grid refinement
+---------------
+
+Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. A centre misses when its delay or slew is off by more than 5 % or 2 ps, whichever is larger. For a centre that misses, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre passes. Each axis gains at most four points. An arc that still misses is left out of the written library and printed as a pending row with its measured error. The shipped grid always stays a subset of the written one.
+
+The run counts the table points it needs, cached or not, and stops with the cell named once the count would pass its ceiling (14,000 for CI). Nothing in the run is limited by seconds.
+
+Pin capacitance
+---------------
+
+The capacitance of an input is the charge drawn from its ramp source over the swing, divided by VDD, with the other inputs at the pin's first sensitising state and the output loaded by the first load index. This charge includes the Miller charge of the switching output. ``capacitance`` is the mean of ``rise_capacitance`` and ``fall_capacitance``.
+
+Runs and cache
+--------------
+
+A pool of workers runs the decks, one single-threaded ngspice in its own folder under ``build/runs/`` with the kit's ``.spiceinit`` beside it. A result is cached in ``build/cache/`` under the SHA-256 of the deck text, together with a checksum of its own. The deck's first lines hold the ngspice version and the SHA-256 of every file of the kit's model and OSDI folders, the staged netlist and the ``.spiceinit``, so a kit drop or an ngspice update misses the cache. An entry that fails its checksum is run again, and a failed run is never cached.
+
+Liberty output
+--------------
+
+Each cell and corner is written as its own library, named ``CELL_CORNER`` (for example ``sg13g2_inv_1_tt_1p20V_25C``), because OpenSTA warns when two files share a library name. The header repeats the shipped units, thresholds and derate, and adds ``voltage_map`` entries for VDD and VSS. Every pin names its ``related_power_pin`` and ``related_ground_pin``. Cell area is the width times the height of the cell's LEF macro. Each table carries its own ``index_1`` and ``index_2``, so that refined grids need no extra template.
+
+Checks
+------
+
+``opal-drift check`` reads the written files back with liberty-parser and runs two checks of the project's own.
+
+* The unseen-point gate simulates the centre of every grid cell of every written table afresh and fails when any delay or slew is off by more than 5 % or 2 ps, whichever is larger.
+* The pending rule fails when ``signoff/pending`` holds a row that names an accuracy gate: signoff's ``arcs`` or ``reference`` checks, or the project's unseen-point, playback or timed-path gates.
+
+signoff then reads every file with OpenSTA and Yosys, checks the logic, simulates delays and slews at grid points, between points and at sharp bends, compares pin capacitances roughly, and takes the median error against the kit's shipped tables.
+
+Results
+-------
+
+The figures below come from ``make check`` on a clean clone, on two cores (``taskset -c 0,1``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - made by
+   * - kit median error, ``tt_1p20V_25C``, three cells
+     - 5.16 %
+     - signoff ``reference``
+   * - worst centre error of the written tables
+     - 0.90 of its bound (``sg13g2_buf_8`` A to X rise, 951.9 ps, 47.55 fF)
+     - ``opal-drift check``
+   * - table points of the CI library
+     - 1,238
+     - ``opal-drift characterize``

@@ -1,0 +1,141 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from opaldrift import checks, kit, measure
+from opaldrift.cli import main
+
+CASES = Path(__file__).parent / "cases"
+CORNER = "tt_1p20V_25C"
+CELL = "sg13g2_inv_1"
+
+# off-grid lookup point in seconds and farads, away from the interval centres
+STA_SLEW = 0.21e-9
+STA_LOAD = 0.03e-12
+STA_SHARE = 0.001
+
+ARC_LINE = re.compile(r"^A ([\^v]) -> Y ([\^v])$", re.M)
+NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
+
+
+@pytest.fixture(scope="module")
+def kit_environment():
+    with pytest.MonkeyPatch.context() as patch:
+        if "PDK_ROOT" not in os.environ:
+            patch.setenv("PDK_ROOT", "/opt/pdk")
+        yield
+
+
+def characterize(build, *extra):
+    return main(["characterize", "--cells", CELL, "--build", str(build), "--jobs", "2", *extra])
+
+
+def error_line(text):
+    lines = [line for line in text.splitlines() if line.startswith("opal-drift: ")]
+    assert len(lines) == 1, text[-3000:]
+    return lines[0]
+
+
+@pytest.fixture(scope="module")
+def inv_library(kit_environment, tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    assert characterize(build) == 0
+    written = build / "lib" / CORNER
+    summary = json.loads((written / "characterize.json").read_text())
+
+    # keep a copy, because a run that fails in this build removes the cell's file
+    kept = tmp_path_factory.mktemp("kept") / f"{CELL}.lib"
+    shutil.copyfile(written / f"{CELL}.lib", kept)
+    return {"build": build, "points": summary["table_points"], "liberty": kept}
+
+
+# failed measure
+
+def test_failed_measure_exits_1(kit_environment, tmp_path, capsys):
+    netlist = CASES / "inv_slow.sp"
+    assert characterize(tmp_path, "--netlist", str(netlist)) == 1
+
+    message = error_line(capsys.readouterr().err)
+    assert f"{CELL}/A-Y" in message
+    assert not (tmp_path / "lib" / CORNER / f"{CELL}.lib").exists()
+
+
+# count ceiling
+
+def test_ceiling_below_count_fails_naming_cell(inv_library, capsys):
+    build = inv_library["build"]
+    assert characterize(build, "--ceiling", str(inv_library["points"] - 1)) == 1
+
+    message = error_line(capsys.readouterr().err)
+    assert CELL in message
+    assert "ceiling" in message
+    assert not (build / "lib" / CORNER / f"{CELL}.lib").exists()
+
+
+def test_ceiling_equal_to_count_passes(inv_library):
+    build = inv_library["build"]
+    assert characterize(build, "--ceiling", str(inv_library["points"])) == 0
+
+    # every deck comes from the cache, yet its points still count
+    summary = json.loads((build / "lib" / CORNER / "characterize.json").read_text())
+    assert summary["table_points"] == inv_library["points"]
+    assert summary["simulated_decks"] == 0
+    assert (build / "lib" / CORNER / f"{CELL}.lib").exists()
+
+
+# opensta lookup
+
+def parse_dcalc(text):
+    """Delay and slew of each output edge; every line must be there exactly once."""
+    headers = list(ARC_LINE.finditer(text))
+    assert len(headers) == 2, text
+    found = {}
+    for index, header in enumerate(headers):
+        end = headers[index + 1].start() if index + 1 < len(headers) else len(text)
+        block = text[header.end():end]
+        input_edge, output_edge = header[1], header[2]
+        assert input_edge != output_edge, header[0]
+        delays = re.findall(rf"^Delay = {NUMBER}$", block, re.M)
+        slews = re.findall(rf"^Slew = {NUMBER}$", block, re.M)
+        assert len(delays) == 1 and len(slews) == 1, block
+        found["rise" if output_edge == "^" else "fall"] = (float(delays[0]), float(slews[0]))
+    assert set(found) == {"rise", "fall"}, text
+    return found
+
+
+def test_opensta_lookup_matches_bilinear(inv_library, tmp_path):
+    header = kit.read_header(kit.shipped_liberty(kit.get_corner(CORNER)))
+    entries = checks.read_tables(inv_library["liberty"], header.time_scale, header.cap_scale)
+    assert sorted(entry["edge"] for entry in entries) == ["fall", "rise"]
+
+    environment = dict(
+        os.environ,
+        OPAL_LIBERTY=str(inv_library["liberty"]),
+        OPAL_VERILOG=str(CASES / "inv_1_top.v"),
+        OPAL_SLEW=f"{STA_SLEW / header.time_scale:.6g}",
+        OPAL_LOAD=f"{STA_LOAD / header.cap_scale:.6g}",
+    )
+    process = subprocess.run(
+        ["sta", "-no_init", "-no_splash", "-exit", str(CASES / "inv_1_dcalc.tcl")],
+        cwd=tmp_path, env=environment, capture_output=True, text=True,
+    )
+    assert process.returncode == 0, process.stdout + process.stderr
+    assert f"Cell: {CELL}" in process.stdout
+    reported = parse_dcalc(process.stdout)
+
+    for entry in entries:
+        slews, loads = entry["slews"], entry["loads"]
+        assert STA_SLEW not in slews and STA_LOAD not in loads
+        assert slews[1] < STA_SLEW < slews[-2]
+        assert loads[1] < STA_LOAD < loads[-2]
+
+        delay, slew = reported[entry["edge"]]
+        expected_delay = measure.bilinear(slews, loads, entry["delay"], STA_SLEW, STA_LOAD)
+        expected_slew = measure.bilinear(slews, loads, entry["slew"], STA_SLEW, STA_LOAD)
+        assert delay * header.time_scale == pytest.approx(expected_delay, rel=STA_SHARE), entry["edge"]
+        assert slew * header.time_scale == pytest.approx(expected_slew, rel=STA_SHARE), entry["edge"]

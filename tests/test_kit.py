@@ -1,0 +1,87 @@
+from pathlib import Path
+
+import pytest
+
+from opaldrift import kit
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_minimal_header_reads():
+    header = kit.read_header(CASES / "header_minimal.lib", ["sg13g2_inv_1"])
+    assert header.units["time_unit"] == "1ns"
+    assert header.thresholds["slew_derate_from_library"] == 1.0
+    assert header.grids["sg13g2_inv_1"]["rise"] == ((0.02, 0.1), (0.001, 0.06))
+
+
+@pytest.mark.parametrize("case", ["header_garbled.lib", "header_garbled_value.lib"])
+def test_garbled_header_names_file_and_attribute(case):
+    path = CASES / case
+    with pytest.raises(kit.HeaderError) as caught:
+        kit.read_header(path)
+    assert str(path) in str(caught.value)
+    assert "slew_derate_from_library" in str(caught.value)
+
+
+@pytest.mark.parametrize("case, attribute", [
+    ("header_no_derate.lib", "slew_derate_from_library"),
+    ("header_no_time_unit.lib", "time_unit"),
+])
+def test_missing_attribute_names_file_and_attribute(case, attribute):
+    path = CASES / case
+    with pytest.raises(kit.HeaderError) as caught:
+        kit.read_header(path)
+    assert str(path) in str(caught.value)
+    assert attribute in str(caught.value)
+
+
+def test_missing_liberty_names_file(tmp_path):
+    path = tmp_path / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    with pytest.raises(kit.HeaderError) as caught:
+        kit.read_header(path)
+    assert str(path) in str(caught.value)
+
+
+def test_unknown_kit_lists_known_kits():
+    with pytest.raises(kit.KitError) as caught:
+        kit.kit_root("nokit")
+    assert "nokit" in str(caught.value)
+    assert "ihp-sg13g2" in str(caught.value)
+
+
+def test_unknown_corner_lists_known_corners():
+    known = kit.load_corners()
+    assert len(known) == 8
+    with pytest.raises(kit.KitError) as caught:
+        kit.get_corner("nocorner")
+    for name in known:
+        assert name in str(caught.value)
+
+
+# shipped typ header
+
+def test_shipped_units(typ_header):
+    assert typ_header.units["time_unit"] == "1ns"
+    assert typ_header.units["capacitive_load_unit"] == (1.0, "pf")
+    assert typ_header.time_scale == 1e-9
+    assert typ_header.cap_scale == 1e-12
+
+
+def test_shipped_thresholds(typ_header):
+    expected = {"input_threshold_pct": 50, "output_threshold_pct": 50,
+                "slew_lower_threshold_pct": 20, "slew_upper_threshold_pct": 80}
+    for key, value in expected.items():
+        for edge in ("rise", "fall"):
+            assert typ_header.thresholds[f"{key}_{edge}"] == value
+    assert typ_header.thresholds["slew_derate_from_library"] == 1.0
+
+
+def test_shipped_load_index_per_cell(typ_header):
+    for edge in ("rise", "fall"):
+        inv_slews, inv_loads = typ_header.grids["sg13g2_inv_1"][edge]
+        buf_slews, buf_loads = typ_header.grids["sg13g2_buf_8"][edge]
+        assert inv_loads == (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+        assert buf_loads[0] == 0.001
+        assert buf_loads[-1] == 2.4
+        assert inv_slews == buf_slews
+        assert inv_slews[-1] == 2.5074

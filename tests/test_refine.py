@@ -1,0 +1,211 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.interpolate import RegularGridInterpolator
+
+from opaldrift import cells, measure
+
+PS = 1e-12
+FF = 1e-15
+SLEW_SCALE = 200 * PS
+LOAD_SCALE = 100 * FF
+
+# the same shares of both axes, so that a table and its exchange sit on one grid
+SHARES = [0.01, 0.25, 0.5, 1.0]
+
+
+def on_grid():
+    return measure.Grid([share * SLEW_SCALE for share in SHARES], [share * LOAD_SCALE for share in SHARES])
+
+
+def holds(values, target):
+    return any(math.isclose(value, target, rel_tol=1e-9) for value in values)
+
+
+def exchanged(function):
+    return lambda u, v: function(v, u)
+
+
+def point_of(delay, slew):
+    def evaluate(point):
+        u, v = point[0] / SLEW_SCALE, point[1] / LOAD_SCALE
+        return measure.Point(delay(u, v), slew(u, v), {})
+    return evaluate
+
+
+def curved_in_slew(u, v):
+    return 10 * PS + 200 * PS * u * u + 100 * PS * v
+
+
+def slew_linear(u, v):
+    return 8 * PS + 60 * PS * u + 150 * PS * v
+
+
+@pytest.fixture(scope="module")
+def nand2_rise_arcs():
+    cell = cells.load_cells()["sg13g2_nand2_1"]
+    arcs = [arc for arc in cells.combinational_arcs(cell) if arc.output_edge == "rise"]
+    return cell, arcs
+
+
+# axis choice
+
+def edge_errors_of(delay, slew, cell_index):
+    grid = on_grid()
+    evaluate = point_of(delay, slew)
+    points = [(s, l) for s in grid.slews for l in grid.loads] + measure.edge_points(grid, cell_index)
+    measured = {point: evaluate(point) for point in points}
+    delay_table, slew_table = measure.table_of(measured, grid)
+    return measure.edge_errors(measured, grid, delay_table, slew_table, cell_index)
+
+
+@pytest.mark.parametrize("cell_index", [(0, 0), (1, 2), (2, 1)])
+def test_slew_curvature_chooses_slew(cell_index):
+    slew_error, load_error = edge_errors_of(curved_in_slew, slew_linear, cell_index)
+    assert slew_error > 0.1
+    assert load_error == pytest.approx(0.0, abs=1e-9)
+    assert measure.choose_axis(slew_error, load_error) == "slew"
+
+
+@pytest.mark.parametrize("cell_index", [(0, 0), (1, 2), (2, 1)])
+def test_load_curvature_chooses_load(cell_index):
+    slew_error, load_error = edge_errors_of(exchanged(curved_in_slew), exchanged(slew_linear), cell_index)
+    assert load_error > 0.1
+    assert slew_error == pytest.approx(0.0, abs=1e-9)
+    assert measure.choose_axis(slew_error, load_error) == "load"
+
+
+def test_choose_axis_both_orders():
+    assert measure.choose_axis(2.5, 0.4) == "slew"
+    assert measure.choose_axis(0.4, 2.5) == "load"
+
+
+# point budget
+
+def test_count_ceiling():
+    budget = measure.Budget(100)
+    budget.spend("sg13g2_inv_1", 60)
+    budget.spend("sg13g2_inv_1", 40)
+    assert budget.spent == 100
+    with pytest.raises(measure.CountError) as caught:
+        budget.spend("sg13g2_buf_8", 1)
+    assert "sg13g2_buf_8" in str(caught.value)
+
+    whole = measure.Budget(100)
+    whole.spend("sg13g2_nand2_1", 100)
+    with pytest.raises(measure.CountError, match="sg13g2_nand2_1"):
+        whole.spend("sg13g2_nand2_1", 1)
+
+
+# refinement with an analytic stand-in for ngspice
+
+def fake_simulate(models):
+    def simulate(runner, setup, cell, requests, budget=None, label="points"):
+        found = {}
+        for arc, points in requests:
+            points = sorted(set(points))
+            if budget is not None:
+                budget.spend(cell.name, len(points))
+            found[arc] = {point: models[arc](point) for point in points}
+        return found
+    return simulate
+
+
+def sqrt_in_load(u, v):
+    return 10 * PS + 50 * PS * u + 100 * PS * v + 126 * PS * math.sqrt(v)
+
+
+def steep_in_load(u, v):
+    # nearly a step at the first load, which four halvings cannot follow
+    return 2 * PS + 950 * PS * math.sqrt(max(v - 0.009, 0.0))
+
+
+def worst_centre(model, slews, loads):
+    grid = measure.Grid(slews, loads)
+    delay = np.array([[model((s, l)).delay for l in loads] for s in slews])
+    slew = np.array([[model((s, l)).slew for l in loads] for s in slews])
+    delay_at = RegularGridInterpolator((slews, loads), delay)
+    slew_at = RegularGridInterpolator((slews, loads), slew)
+    ratios = []
+    for _, point in measure.centres(grid):
+        found = model(point)
+        ratios.append(max(
+            abs(delay_at([point])[0] - found.delay) / max(0.05 * found.delay, 2 * PS),
+            abs(slew_at([point])[0] - found.slew) / max(0.05 * found.slew, 2 * PS),
+        ))
+    return max(ratios)
+
+
+@pytest.mark.parametrize("axis", ["load", "slew"])
+def test_refine_adds_point_on_curved_axis(monkeypatch, nand2_rise_arcs, axis):
+    cell, arcs = nand2_rise_arcs
+    delay, slew = sqrt_in_load, slew_linear
+    if axis == "slew":
+        delay, slew = exchanged(delay), exchanged(slew)
+    models = {arc: point_of(delay, slew) for arc in arcs}
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+    shipped = on_grid()
+    assert worst_centre(models[arcs[0]], shipped.slews, shipped.loads) > 1
+
+    tables, misses = measure.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert misses == {}
+    assert [table.arc for table in tables] == arcs
+    if axis == "load":
+        added, other = grid.added_loads, grid.added_slews
+        assert holds(grid.loads, 0.13 * LOAD_SCALE)
+    else:
+        added, other = grid.added_slews, grid.added_loads
+        assert holds(grid.slews, 0.13 * SLEW_SCALE)
+    assert 1 <= added <= measure.MAX_ADDED
+    assert other == 0
+    assert set(shipped.slews) <= set(grid.slews)
+    assert set(shipped.loads) <= set(grid.loads)
+    for table in tables:
+        assert table.slews == grid.slews and table.loads == grid.loads
+        assert worst_centre(models[table.arc], table.slews, table.loads) <= 1
+
+
+def test_refine_stops_at_four_points_per_axis(monkeypatch, nand2_rise_arcs):
+    cell, (good, bad) = nand2_rise_arcs
+    models = {good: point_of(sqrt_in_load, slew_linear), bad: point_of(steep_in_load, slew_linear)}
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+
+    tables, misses = measure.refine(None, None, cell, [good, bad], grid, measure.Budget(10_000),
+                                    log=lambda text: None)
+
+    assert grid.added_loads == measure.MAX_ADDED == 4
+    assert grid.added_slews == 0
+    assert len(grid.loads) == len(SHARES) + 4
+    assert [table.arc for table in tables] == [good]
+    assert worst_centre(models[good], grid.slews, grid.loads) <= 1
+    assert list(misses) == [bad]
+    expected = worst_centre(models[bad], grid.slews, grid.loads)
+    assert expected > 1
+    assert misses[bad] == pytest.approx(expected, rel=1e-9)
+
+
+# default group of a pin
+
+def test_largest_over_states():
+    xor = cells.load_cells()["sg13g2_xor2_1"]
+    first, second = [arc for arc in cells.combinational_arcs(xor) if arc.pin == "A" and arc.output_edge == "fall"]
+    slews, loads = [20 * PS, 100 * PS], [1 * FF, 25 * FF, 50 * FF]
+    # P is slower than Q in delay except at the largest load, and faster in slew everywhere
+    p = measure.ArcTable(first, slews, loads,
+                         delay=np.array([[40.0, 90.0, 120.0], [60.0, 110.0, 150.0]]) * PS,
+                         slew=np.array([[10.0, 50.0, 80.0], [30.0, 70.0, 95.0]]) * PS, crossings=[])
+    q = measure.ArcTable(second, slews, loads,
+                         delay=np.array([[35.0, 80.0, 125.0], [50.0, 100.0, 160.0]]) * PS,
+                         slew=np.array([[18.0, 90.0, 150.0], [40.0, 120.0, 180.0]]) * PS, crossings=[])
+    expected_delay = np.array([[40.0, 90.0, 125.0], [60.0, 110.0, 160.0]]) * PS
+    for order in ([p, q], [q, p]):
+        delay, slew = measure.largest_over_states(order)
+        np.testing.assert_array_equal(delay, expected_delay)
+        np.testing.assert_array_equal(slew, q.slew)
+
+    with pytest.raises(measure.MeasureError):
+        measure.largest_over_states([])

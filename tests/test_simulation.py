@@ -1,0 +1,195 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pytest
+
+from opaldrift import cells, characterize, kit, measure, spice
+
+CASES = Path(__file__).parent / "cases"
+CORNER = "tt_1p20V_25C"
+CELL = "sg13g2_inv_1"
+
+# table point, shipped grid
+SLEW = 96.6e-12
+LOAD = 23.4e-15
+
+# reference edge
+RAMP_SHARE = 0.6
+EDGE_START = 10e-12
+FINE_STEP = 0.05e-12
+STOP = 800e-12
+DELAY_SHARE = 0.01
+DELAY_FLOOR = 0.3e-12
+
+# pin capacitance point and bias sweep
+PINCAP_SLEW = 18.6e-12
+PINCAP_LOAD = 1e-15
+BIAS_STEPS = 240
+FREQUENCY = 1e3
+
+# the gate charge depends only on the settled end points, so the output lag at 18.6 ps
+# changes when the charge flows but not how much flows. The methods then differ only by
+# gate leakage over the window and the transient's integration error (0.04 percent when
+# measured), and 0.5 percent leaves room for kit and simulator updates.
+PINCAP_SHARE = 0.005
+
+templates = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(str(CASES)),
+    undefined=jinja2.StrictUndefined,
+    keep_trailing_newline=True,
+)
+
+
+@pytest.fixture(scope="module")
+def kit_environment():
+    with pytest.MonkeyPatch.context() as patch:
+        if "PDK_ROOT" not in os.environ:
+            patch.setenv("PDK_ROOT", "/opt/pdk")
+        yield
+
+
+@pytest.fixture(scope="module")
+def corner(kit_environment):
+    return kit.get_corner(CORNER)
+
+
+def run_deck(folder, template, **values):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(templates.get_template(template).render(**values))
+    kit.copy_spiceinit(folder)
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    process = subprocess.run(
+        ["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
+    )
+    assert process.returncode == 0, f"ngspice exited {process.returncode}\n{process.stdout[-3000:]}{process.stderr[-3000:]}"
+    return process.stdout
+
+
+def crossing(times, volts, level, direction):
+    """First crossing of level in the given direction, linear between samples."""
+    above = volts >= level if direction == "rise" else volts <= level
+    found = np.nonzero(~above[:-1] & above[1:])[0]
+    assert found.size, f"no {direction} crossing of {level:.4g} V"
+    index = found[0]
+    return times[index] + (level - volts[index]) * (times[index + 1] - times[index]) / (volts[index + 1] - volts[index])
+
+
+# product
+
+@pytest.fixture(scope="module")
+def product(kit_environment, tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    setup, (cell,) = characterize.make_setup(CORNER, build, [CELL])
+    runner = spice.Runner(build, jobs=2, quiet=True)
+    return setup, cell, runner
+
+
+@pytest.fixture(scope="module")
+def product_points(product):
+    setup, cell, runner = product
+    arcs = cells.combinational_arcs(cell)
+    assert sorted(arc.output_edge for arc in arcs) == ["fall", "rise"]
+    found = measure.simulate(runner, setup, cell, [(arc, [(SLEW, LOAD)]) for arc in arcs])
+    return {arc.output_edge: found[arc][(SLEW, LOAD)] for arc in arcs}
+
+
+@pytest.fixture(scope="module")
+def product_pincap(product):
+    setup, cell, runner = product
+    return measure.pin_capacitances(runner, setup, cell, PINCAP_SLEW, PINCAP_LOAD)
+
+
+# second calculations
+
+@pytest.fixture(scope="module")
+def reference_edges(corner, tmp_path_factory):
+    netlist = kit.kit_path("netlist")
+    found = {}
+    for output_edge in ("rise", "fall"):
+        start, end = (corner.vdd, 0.0) if output_edge == "rise" else (0.0, corner.vdd)
+        folder = tmp_path_factory.mktemp(f"reference_{output_edge}")
+        run_deck(
+            folder, "inv_1_edge.sp.j2",
+            section=corner.section, netlist=netlist, temp=corner.temp, vdd=corner.vdd,
+            start=start, end=end, edge_start=EDGE_START, edge_end=EDGE_START + SLEW / RAMP_SHARE,
+            load=LOAD, step=FINE_STEP, stop=STOP,
+        )
+        wave = np.loadtxt(folder / "wave.txt", skiprows=1)
+        times, volts_in, volts_out = wave[:, 0], wave[:, 1], wave[:, 2]
+        assert times[-1] == pytest.approx(STOP)
+        assert np.diff(times).max() <= FINE_STEP * 1.001
+
+        input_edge = "fall" if output_edge == "rise" else "rise"
+        time_in = crossing(times, volts_in, 0.5 * corner.vdd, input_edge)
+        time_mid = crossing(times, volts_out, 0.5 * corner.vdd, output_edge)
+        time_low = crossing(times, volts_out, 0.2 * corner.vdd, output_edge)
+        time_high = crossing(times, volts_out, 0.8 * corner.vdd, output_edge)
+        found[output_edge] = {"delay": time_mid - time_in, "slew": abs(time_high - time_low)}
+    return found
+
+
+@pytest.fixture(scope="module")
+def quasi_static_capacitance(corner, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("input_capacitance")
+    log = run_deck(
+        folder, "inv_1_cin.sp.j2",
+        section=corner.section, netlist=kit.kit_path("netlist"), temp=corner.temp, vdd=corner.vdd,
+        load=PINCAP_LOAD, steps=BIAS_STEPS, frequency=FREQUENCY,
+    )
+    rows = re.findall(r"^bias (\d+) cap (\S+) gain (\S+)$", log, re.M)
+    assert "bias sweep end" in log
+    assert [int(index) for index, _, _ in rows] == list(range(BIAS_STEPS + 1))
+    bias = corner.vdd * np.arange(BIAS_STEPS + 1) / BIAS_STEPS
+    capacitance = np.array([float(value) for _, value, _ in rows])
+    gain = np.array([float(value) for _, _, value in rows])
+    assert np.all(capacitance > 0)
+
+    # the output must swing rail to rail over the sweep, or the miller part is missed
+    swing = np.trapezoid(gain, bias)
+    assert swing == pytest.approx(-corner.vdd, rel=0.01)
+    return np.trapezoid(capacitance, bias) / corner.vdd
+
+
+# delay and slew
+
+def delay_tolerance(reference):
+    return max(DELAY_SHARE * reference, DELAY_FLOOR)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_inv_1_delay_matches_fine_step_reference(product_points, reference_edges, edge):
+    measured = product_points[edge].delay
+    reference = reference_edges[edge]["delay"]
+    assert abs(measured - reference) <= delay_tolerance(reference), (
+        f"{edge} delay {measured * 1e12:.3f} ps, reference {reference * 1e12:.3f} ps"
+    )
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_inv_1_slew_matches_fine_step_reference(product_points, reference_edges, edge):
+    measured = product_points[edge].slew
+    reference = reference_edges[edge]["slew"]
+    assert abs(measured - reference) <= delay_tolerance(reference), (
+        f"{edge} slew {measured * 1e12:.3f} ps, reference {reference * 1e12:.3f} ps"
+    )
+
+
+def test_inv_1_rise_and_fall_delays_differ_beyond_tolerance(reference_edges):
+    rise = reference_edges["rise"]["delay"]
+    fall = reference_edges["fall"]["delay"]
+    assert abs(rise - fall) > delay_tolerance(rise) + delay_tolerance(fall)
+
+
+# pin capacitance
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_inv_1_pin_capacitance_matches_quasi_static_charge(product_pincap, quasi_static_capacitance, edge):
+    assert set(product_pincap) == {"A"}
+    measured = product_pincap["A"][edge]
+    assert abs(measured - quasi_static_capacitance) <= PINCAP_SHARE * quasi_static_capacitance, (
+        f"A {edge} {measured * 1e15:.4f} fF, quasi-static {quasi_static_capacitance * 1e15:.4f} fF"
+    )
