@@ -1,4 +1,4 @@
-/* written by opal-drift characterize (opal-drift characterize --corner tt_1p20V_25C) */
+/* written by opal-drift characterize --corner tt_1p20V_25C */
 library (sg13g2_buf_8_tt_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";
