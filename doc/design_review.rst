@@ -55,12 +55,12 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - A centre's interpolation error is the sum of the errors along both axes, so the plan could not tell which axis should gain the point. On an ``sg13g2_a221oi_1`` arc, added slew points used up the cap and still missed, while 12.2 fF added alone passed every new centre.
      - serious
      - For a centre that misses, the four edge midpoints around it are simulated, and the point is added on the axis with the larger edge error.
-     - ``tests/test_refine.py`` on a synthetic table. The ``sg13g2_a221oi_1`` arc itself is not built yet; pending row ``sg13g2:liberty:sg13g2_a221oi_1/tt_1p20V_25C/present``
+     - ``tests/test_refine.py`` on synthetic tables in both orders (``test_choose_axis_both_orders``, ``test_refine_adds_point_on_curved_axis``). The ``sg13g2_a221oi_1`` arc itself is not built yet; pending row ``sg13g2:liberty:sg13g2_a221oi_1/tt_1p20V_25C/present``
    * - R9
      - Refinement was missing from the run budget. With one or two added load points per cell the tables need 8,500 to 10,100 runs, and a cap of four points per axis allowed 18,100 runs, about 60 minutes on 2 cores before any other step.
      - serious
      - The budget counts two added load points per cell. A run that would pass 14,000 table points stops and fails, naming the cell. The transient step is set from the stop time so that the per-point time holds.
-     - ``tests/test_refine.py::test_count_ceiling`` and the CI run on 2 cores, which prints the count
+     - ``tests/test_refine.py::test_count_ceiling``, ``tests/test_characterize.py::test_ceiling_below_count_fails_naming_cell`` and the CI run on 2 cores, which prints the count (1,238 table points)
    * - R10
      - Playback was judged only where interpolation was already exact (middle cells, last intervals), and never at the fixture's own load of 2.2 to 8.6 fF in the first load interval, where the largest errors remain.
      - moderate

@@ -77,7 +77,7 @@ signoff then reads every file with OpenSTA and Yosys, checks the logic, simulate
 Results
 -------
 
-The figures below come from ``make check`` on a clean clone, on two cores (``taskset -c 0,1``).
+The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit c1f000b, on two cores (``taskset -c 0,1``).
 
 .. list-table::
    :header-rows: 1
@@ -91,6 +91,37 @@ The figures below come from ``make check`` on a clean clone, on two cores (``tas
    * - worst centre error of the written tables
      - 0.90 of its bound (``sg13g2_buf_8`` A to X rise, 951.9 ps, 47.55 fF)
      - ``opal-drift check``
+   * - signoff ``arcs`` items
+     - 36 of 36 passed
+     - signoff ``arcs``
    * - table points of the CI library
      - 1,238
      - ``opal-drift characterize``
+
+The median errors per cell and table below were computed from signoff's ``models/reference.tt_1p20V_25C.csv`` of the same run, as the absolute difference over the kit's value. They cover every point of the written grids, refined points included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ``cell_rise``
+     - ``cell_fall``
+     - ``rise_transition``
+     - ``fall_transition``
+   * - ``sg13g2_inv_1``
+     - 5.3 %
+     - 6.3 %
+     - 5.1 %
+     - 7.7 %
+   * - ``sg13g2_nand2_1``
+     - 5.2 %
+     - 3.6 %
+     - 5.3 %
+     - 3.8 %
+   * - ``sg13g2_buf_8``
+     - 6.0 %
+     - 7.8 %
+     - 2.2 %
+     - 4.7 %
+
+Second calculations in the tests compare one point of each kind of figure with an independent run. The product's ``sg13g2_inv_1`` delay and slew at 96.6 ps and 23.4 fF agree with a fixed 0.05 ps step, trapezoidal run whose crossings are found in Python within 0.003 %, on both edges (``tests/test_simulation.py``). Its pin capacitance (3.75 fF on both edges) agrees within 0.04 % with the quasi-static charge integrated from AC analyses over the input bias. OpenSTA's own lookup of a written table at an off-grid point agrees with the project's bilinear interpolation within 3e-6 (``tests/test_characterize.py``).

@@ -47,8 +47,9 @@ Each deck runs in its own folder under `build/runs/`, and its result is cached i
 
 | figure | value | run |
 |---|---|---|
-| table points of the CI library | 1,238 | `make lib` on a clean clone |
-| `make check` wall time | not measured yet | |
+| table points of the CI library | 1,238 (ceiling 14,000) | `.ci/run` on a clean clone of commit c1f000b |
+| `make check` wall time, with the venv install | 4 min 33 s on 2 cores (`taskset -c 0,1`) | the same run |
+| pytest | 95 tests, 66 s | the same run |
 
 ## Layout
 
