@@ -124,4 +124,24 @@ The median errors per cell and table below were computed from signoff's ``models
      - 2.2 %
      - 4.7 %
 
-Second calculations in the tests compare one point of each kind of figure with an independent run. The product's ``sg13g2_inv_1`` delay and slew at 96.6 ps and 23.4 fF agree with a fixed 0.05 ps step, trapezoidal run whose crossings are found in Python within 0.003 %, on both edges (``tests/test_simulation.py``). Its pin capacitance (3.75 fF on both edges) agrees within 0.04 % with the quasi-static charge integrated from AC analyses over the input bias. OpenSTA's own lookup of a written table at an off-grid point agrees with the project's bilinear interpolation within 3e-6 (``tests/test_characterize.py``).
+Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The figures quoted here are from a run of those tests on the same code as commit c1f000b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second calculation
+     - difference seen
+     - test bound
+   * - ``sg13g2_inv_1`` delay and slew at 96.6 ps and 23.4 fF, both edges
+     - fixed 0.05 ps step, trapezoidal integration, crossings found in Python (``tests/test_simulation.py``)
+     - 0.003 % at most
+     - 1 % or 0.3 ps
+   * - ``sg13g2_inv_1`` pin capacitance, both edges (3.75 fF)
+     - quasi-static charge, integrated from AC analyses over the input bias (``tests/test_simulation.py``)
+     - 0.04 %
+     - 0.5 %
+   * - delay and slew between grid points of a written table
+     - OpenSTA's own lookup (``report_dcalc``) against the project's bilinear interpolation (``tests/test_characterize.py``)
+     - 3e-6
+     - 0.1 %
