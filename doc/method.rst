@@ -124,6 +124,37 @@ The median errors per cell and table below were computed from signoff's ``models
      - 2.2 %
      - 4.7 %
 
+Input pin capacitances of the same run stand beside the kit's shipped values below. The kit's values were read for this comparison only and are never written. The project's values are higher because the charge over the swing contains the Miller charge of the full output swing into the first load index, and the quasi-static second calculation below gives the same charge. signoff compares pin capacitance within a factor of 1.35 of its own charge measurement, and every item passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - rise (fF)
+     - fall (fF)
+     - kit rise (fF)
+     - kit fall (fF)
+   * - ``sg13g2_inv_1`` A
+     - 3.748
+     - 3.750
+     - 2.919
+     - 2.816
+   * - ``sg13g2_nand2_1`` A
+     - 3.749
+     - 3.749
+     - 2.928
+     - 2.844
+   * - ``sg13g2_nand2_1`` B
+     - 3.692
+     - 3.607
+     - 3.096
+     - 2.860
+   * - ``sg13g2_buf_8`` A
+     - 9.686
+     - 9.694
+     - 8.709
+     - 8.423
+
 Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The figures quoted here are from a run of those tests on the same code as commit c1f000b.
 
 .. list-table::

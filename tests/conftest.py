@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from opaldrift import kit
@@ -10,3 +12,11 @@ SHIPPED_CELLS = ("sg13g2_inv_1", "sg13g2_buf_8")
 def typ_header():
     corner = kit.get_corner("tt_1p20V_25C")
     return kit.read_header(kit.shipped_liberty(corner), SHIPPED_CELLS)
+
+
+@pytest.fixture(scope="session")
+def kit_environment():
+    with pytest.MonkeyPatch.context() as patch:
+        if "PDK_ROOT" not in os.environ:
+            patch.setenv("PDK_ROOT", "/opt/pdk")
+        yield

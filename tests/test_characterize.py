@@ -23,14 +23,6 @@ ARC_LINE = re.compile(r"^A ([\^v]) -> Y ([\^v])$", re.M)
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
 
-@pytest.fixture(scope="module")
-def kit_environment():
-    with pytest.MonkeyPatch.context() as patch:
-        if "PDK_ROOT" not in os.environ:
-            patch.setenv("PDK_ROOT", "/opt/pdk")
-        yield
-
-
 def characterize(build, *extra):
     return main(["characterize", "--cells", CELL, "--build", str(build), "--jobs", "2", *extra])
 

@@ -45,14 +45,6 @@ templates = jinja2.Environment(
 
 
 @pytest.fixture(scope="module")
-def kit_environment():
-    with pytest.MonkeyPatch.context() as patch:
-        if "PDK_ROOT" not in os.environ:
-            patch.setenv("PDK_ROOT", "/opt/pdk")
-        yield
-
-
-@pytest.fixture(scope="module")
 def corner(kit_environment):
     return kit.get_corner(CORNER)
 
@@ -160,21 +152,13 @@ def delay_tolerance(reference):
     return max(DELAY_SHARE * reference, DELAY_FLOOR)
 
 
+@pytest.mark.parametrize("quantity", ["delay", "slew"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_inv_1_delay_matches_fine_step_reference(product_points, reference_edges, edge):
-    measured = product_points[edge].delay
-    reference = reference_edges[edge]["delay"]
+def test_inv_1_matches_fine_step_reference(product_points, reference_edges, edge, quantity):
+    measured = getattr(product_points[edge], quantity)
+    reference = reference_edges[edge][quantity]
     assert abs(measured - reference) <= delay_tolerance(reference), (
-        f"{edge} delay {measured * 1e12:.3f} ps, reference {reference * 1e12:.3f} ps"
-    )
-
-
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_inv_1_slew_matches_fine_step_reference(product_points, reference_edges, edge):
-    measured = product_points[edge].slew
-    reference = reference_edges[edge]["slew"]
-    assert abs(measured - reference) <= delay_tolerance(reference), (
-        f"{edge} slew {measured * 1e12:.3f} ps, reference {reference * 1e12:.3f} ps"
+        f"{edge} {quantity} {measured * 1e12:.3f} ps, reference {reference * 1e12:.3f} ps"
     )
 
 
