@@ -195,6 +195,20 @@ def choose_axis(slew_error, load_error):
     return "slew" if slew_error > load_error else "load"
 
 
+def axis_for_centre(measured, grid, cell_index, entries):
+    """Axis that gains a point for a failing centre, decided by the arc that misses it most.
+
+    entries: (arc, ratio) of every arc that misses this centre; a tie goes to the first.
+    """
+    worst_arc, worst = entries[0]
+    for arc, ratio in entries[1:]:
+        if ratio > worst:
+            worst_arc, worst = arc, ratio
+    delay, slew = table_of(measured[worst_arc], grid)
+    slew_error, load_error = edge_errors(measured[worst_arc], grid, delay, slew, cell_index)
+    return choose_axis(slew_error, load_error), worst
+
+
 def check_monotonic(arc, grid, values, what):
     for i, row in enumerate(values):
         for j in range(len(row) - 1):
@@ -255,10 +269,7 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
 
         proposals = {"slew": {}, "load": {}}
         for cell_index, entries in failing.items():
-            worst_arc, worst = max(entries, key=lambda entry: entry[1])
-            delay, slew = table_of(measured[worst_arc], grid)
-            slew_error, load_error = edge_errors(measured[worst_arc], grid, delay, slew, cell_index)
-            axis = choose_axis(slew_error, load_error)
+            axis, worst = axis_for_centre(measured, grid, cell_index, entries)
             if (axis == "slew" and grid.added_slews >= MAX_ADDED) or (axis == "load" and grid.added_loads >= MAX_ADDED):
                 for arc, ratio in entries:
                     misses[arc] = max(misses.get(arc, 0.0), ratio)

@@ -209,3 +209,31 @@ def test_largest_over_states():
 
     with pytest.raises(measure.MeasureError):
         measure.largest_over_states([])
+
+
+# the arc that misses a centre most decides its axis
+
+def mild_in_load(u, v):
+    return 10 * PS + 50 * PS * u + 100 * PS * v + 30 * PS * math.sqrt(v)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_arc_decides_the_axis_in_both_orders(nand2_rise_arcs, order):
+    cell, (first, second) = nand2_rise_arcs
+    models = {first: point_of(mild_in_load, slew_linear), second: point_of(curved_in_slew, slew_linear)}
+    grid = on_grid()
+    cell_index = (0, 0)
+    measured = {}
+    entries = []
+    for arc, model in models.items():
+        points = [(s, l) for s in grid.slews for l in grid.loads] + measure.edge_points(grid, cell_index)
+        points.append(measure.centres(grid)[0][1])
+        measured[arc] = {point: model(point) for point in points}
+        delay, slew = measure.table_of(measured[arc], grid)
+        entries.append((arc, measure.centre_ratio(measured[arc], grid, delay, slew, measure.centres(grid)[0][1])))
+    ratios = dict(entries)
+    assert ratios[second] > ratios[first] > 0
+
+    axis, worst = measure.axis_for_centre(measured, grid, cell_index, entries[::order])
+    assert axis == "slew"
+    assert worst == ratios[second]
