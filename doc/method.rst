@@ -64,6 +64,8 @@ Liberty output
 
 Each cell and corner is written as its own library, named ``CELL_CORNER`` (for example ``sg13g2_inv_1_tt_1p20V_25C``), because OpenSTA warns when two files share a library name. The header repeats the shipped units, thresholds and derate, and adds ``voltage_map`` entries for VDD and VSS. Every pin names its ``related_power_pin`` and ``related_ground_pin``. Cell area is the width times the height of the cell's LEF macro. Each table carries its own ``index_1`` and ``index_2``, so that refined grids need no extra template.
 
+No SPEF is written, because every netlist the project simulates is the kit's unextracted one.
+
 Checks
 ------
 

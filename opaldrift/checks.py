@@ -145,11 +145,7 @@ def worst_of(candidates):
     """The candidate with the largest error ratio (its first item); the first one found wins a tie."""
     if not candidates:
         raise CheckError("nothing to pick a worst from")
-    worst = candidates[0]
-    for candidate in candidates[1:]:
-        if candidate[0] > worst[0]:
-            worst = candidate
-    return worst
+    return measure.first_largest(candidates, key=lambda candidate: candidate[0])
 
 
 def unseen_verdict(rows):

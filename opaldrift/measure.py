@@ -195,15 +195,23 @@ def choose_axis(slew_error, load_error):
     return "slew" if slew_error > load_error else "load"
 
 
+def first_largest(items, key):
+    """The item with the largest key; the first one found wins a tie."""
+    if not items:
+        raise MeasureError("nothing to pick the largest from")
+    best = items[0]
+    for item in items[1:]:
+        if key(item) > key(best):
+            best = item
+    return best
+
+
 def axis_for_centre(measured, grid, cell_index, entries):
     """Axis that gains a point for a failing centre, decided by the arc that misses it most.
 
     entries: (arc, ratio) of every arc that misses this centre; a tie goes to the first.
     """
-    worst_arc, worst = entries[0]
-    for arc, ratio in entries[1:]:
-        if ratio > worst:
-            worst_arc, worst = arc, ratio
+    worst_arc, worst = first_largest(entries, key=lambda entry: entry[1])
     delay, slew = table_of(measured[worst_arc], grid)
     slew_error, load_error = edge_errors(measured[worst_arc], grid, delay, slew, cell_index)
     return choose_axis(slew_error, load_error), worst
