@@ -19,10 +19,13 @@ cload out 0 {load}
 
 .control
 set num_threads=1
-let span = {{ first_span }}
-let rowspan = {{ first_span }}
+
+* largest time step of a measured run, as a share of the shorter of the point's input and output slews
+let steps_per_slew = 25
+
 let stop = 0
 let step = 0
+let shortest = 0
 let tries = 0
 let done = 0
 let ok = 0
@@ -32,26 +35,34 @@ let ok = 0
 alterparam slew={{ point.slew }}
 alterparam load={{ point.load }}
 reset
-{% if point.row_start -%}
-let span = rowspan
-{% endif -%}
-let stop = {{ point.settle }} + 3 * span * {{ point.ratio }}
+
+* pilot: its length follows this point's own load, never a neighbour's result
+let stop = {{ point.pilot_stop }}
 let tries = 0
 let done = 0
 while done = 0
-  let step = stop / {{ steps }}
-  tran $&step $&stop
-  let {{ p }}_tin = -1
-{% for level in levels %}  let {{ p }}_t{{ level.tag }} = -1
-{% endfor %}  meas tran {{ p }}_tin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
-{% for level in levels %}  meas tran {{ p }}_t{{ level.tag }} when v(out)={{ level.volts }} {{ arc.output_edge }}=1
-{% endfor %}  let ok = ({{ p }}_tin gt 0){% for level in levels %} * ({{ p }}_t{{ level.tag }} gt 0){% endfor %}
-
+  let step = stop / {{ pilot_steps }}
+  tran $&step $&stop 0 $&step
+  let {{ p }}_pin = -1
+  let {{ p }}_plow = -1
+  let {{ p }}_phigh = -1
+  let {{ p }}_pfirst = -1
+  let {{ p }}_plast = -1
+  meas tran {{ p }}_pin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
+  meas tran {{ p }}_plow when v(out)={{ v_low }} {{ arc.output_edge }}=1
+  meas tran {{ p }}_phigh when v(out)={{ v_high }} {{ arc.output_edge }}=1
+  meas tran {{ p }}_pfirst when v(out)={{ v_first }} {{ arc.output_edge }}=1
+  meas tran {{ p }}_plast when v(out)={{ v_last }} {{ arc.output_edge }}=1
+  let ok = ({{ p }}_pin gt 0) * ({{ p }}_plow gt 0) * ({{ p }}_phigh gt 0) * ({{ p }}_pfirst gt 0) * ({{ p }}_plast gt 0)
   if ok gt 0
+    let shortest = mag({{ p }}_phigh - {{ p }}_plow)
+    if shortest gt {{ point.slew }}
+      let shortest = {{ point.slew }}
+    end
+    let step = shortest / steps_per_slew
+    let stop = {{ p }}_plast + mag({{ p }}_plast - {{ p }}_pfirst)
     let done = 1
-    let span = mag({{ p }}_t{{ mid_tag }} - {{ p }}_tin) + mag({{ p }}_t{{ high_tag }} - {{ p }}_t{{ low_tag }})
-{% if point.row_start %}    let rowspan = span
-{% endif %}  else
+  else
     let stop = stop * 2
     let tries = tries + 1
     if tries gt {{ retries }}
@@ -60,7 +71,43 @@ while done = 0
   end
   destroy all
 end
-echo "opal point {{ p[1:] }} done $&done tries $&tries"
+
+* measured run: the step follows the pilot, and is made finer until it is within twice its share of the run's own slews
+if done = 1
+  let tries = 0
+  let done = 0
+  while done = 0
+    tran $&step $&stop 0 $&step
+    let {{ p }}_tin = -1
+{% for level in levels %}    let {{ p }}_t{{ level.tag }} = -1
+{% endfor %}    meas tran {{ p }}_tin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
+{% for level in levels %}    meas tran {{ p }}_t{{ level.tag }} when v(out)={{ level.volts }} {{ arc.output_edge }}=1
+{% endfor %}    let ok = ({{ p }}_tin gt 0){% for level in levels %} * ({{ p }}_t{{ level.tag }} gt 0){% endfor %}
+
+    if ok gt 0
+      let shortest = mag({{ p }}_t{{ high_tag }} - {{ p }}_t{{ low_tag }})
+      if shortest gt {{ point.slew }}
+        let shortest = {{ point.slew }}
+      end
+      if step gt 2 * shortest / steps_per_slew
+        let step = shortest / steps_per_slew
+        let tries = tries + 1
+      else
+        let done = 1
+      end
+    else
+      let stop = stop * 2
+      let tries = tries + 1
+    end
+    if done = 0
+      if tries gt {{ retries }}
+        let done = 2
+      end
+    end
+    destroy all
+  end
+end
+echo "opal point {{ p[1:] }} done $&done tries $&tries step $&step"
 {% endfor %}
 echo "opal deck end"
 quit

@@ -1,4 +1,5 @@
 import json
+import resource
 import sys
 from pathlib import Path
 
@@ -9,6 +10,13 @@ from .spice import Runner, SpiceError, ngspice_version
 
 def log(message):
     print(message, file=sys.stderr, flush=True)
+
+
+def cpu_seconds():
+    """User and system time of this process and of every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
 def make_setup(corner_name, build, cell_names=None, options=decks.DEFAULT_OPTIONS, netlist=None, cell_table=None):
@@ -48,6 +56,7 @@ def characterize_cell(runner, setup, cell, budget):
 
 def characterize(corner_name, build="build", cell_names=None, ceiling=14000, jobs=None,
                  options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None):
+    started = cpu_seconds()
     build = Path(build)
     setup, chosen = make_setup(corner_name, build, cell_names, options, netlist, cell_table)
     runner = Runner(build, jobs=jobs)
@@ -90,9 +99,11 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
     summary["table_points"] = budget.spent
     summary["simulated_decks"] = runner.simulated
     summary["cached_decks"] = runner.from_cache
+    summary["cpu_seconds"] = round(cpu_seconds() - started, 1)
     (out / "characterize.json").write_text(json.dumps(summary, indent=1) + "\n")
     log(f"table points simulated or read from cache: {budget.spent} (ceiling {ceiling}); "
-        f"decks run {runner.simulated}, from cache {runner.from_cache}")
+        f"decks run {runner.simulated}, from cache {runner.from_cache}; "
+        f"{summary['cpu_seconds']:.1f} CPU seconds with ngspice's")
     for row in pending:
         print(f"pending: {row}")
     if failed:

@@ -14,8 +14,14 @@ DEFAULT_OPTIONS = "method=gear reltol=1e-4"
 EDGE_START = 10e-12
 STEPS_PER_RUN = 1000
 RETRIES = 3
-FIRST_SPAN = 100e-12
 PINCAP_SETTLE = 500e-12
+
+# The pilot run of a point lasts its input ramp plus a span grown with its own load, as if a
+# 20 kohm driver charged it, which is slower than any built cell. Its length must never come
+# from a neighbouring point, or the point's result would depend on which points share its deck.
+PILOT_SPAN = 200e-12
+PILOT_OHMS = 20e3
+PILOT_STEPS = 200
 
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(TEMPLATES)),
@@ -91,33 +97,31 @@ def ramp_share(header, edge):
     return (upper - lower) / header.thresholds["slew_derate_from_library"]
 
 
+def pilot_stop(header, arc, slew, load):
+    """Length of a point's pilot run, from its own slew and load only."""
+    return EDGE_START + slew / ramp_share(header, arc.input_edge) + PILOT_SPAN + PILOT_OHMS * load
+
+
 def render_arc(setup, cell, arc, points):
     """One arc over a list of (slew, load) points in seconds and farads."""
     header = setup.header
     share = ramp_share(header, arc.input_edge)
     ordered = sorted(points)
-    rendered = []
-    previous = None
-    for slew, load in ordered:
-        row_start = previous is None or previous[0] != slew
-        ratio = 1.0 if row_start else max(1.0, load / previous[1])
-        rendered.append({
-            "slew": number(slew),
-            "load": number(load),
-            "settle": number(EDGE_START + slew / share + 20e-12),
-            "ratio": number(ratio),
-            "row_start": row_start,
-        })
-        previous = (slew, load)
+    rendered = [{
+        "slew": number(slew),
+        "load": number(load),
+        "pilot_stop": number(pilot_stop(header, arc, slew, load)),
+    } for slew, load in ordered]
     levels = levels_of(setup, arc)
     tags = {level["share"]: level["tag"] for level in levels}
     edge = arc.output_edge
-    low = threshold(header, "slew_lower_threshold_pct", edge) * 100
-    high = threshold(header, "slew_upper_threshold_pct", edge) * 100
+    low = threshold(header, "slew_lower_threshold_pct", edge)
+    high = threshold(header, "slew_upper_threshold_pct", edge)
     names = {arc.pin: "in", cell.output: "out"}
     names.update({name: f"side_{name.lower()}" for name, _ in arc.side})
     v_in_mid = setup.vdd * threshold(header, "input_threshold_pct", arc.input_edge)
     start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
+    first, last = (levels[0], levels[-1]) if edge == "rise" else (levels[-1], levels[0])
     text = _environment.get_template("arc.sp.j2").render(
         **setup.common(),
         arc=arc,
@@ -125,16 +129,18 @@ def render_arc(setup, cell, arc, points):
         ports=ports(cell, names),
         points=rendered,
         levels=levels,
-        mid_tag=tags[threshold(header, "output_threshold_pct", edge) * 100],
-        low_tag=tags[low],
-        high_tag=tags[high],
+        low_tag=tags[low * 100],
+        high_tag=tags[high * 100],
         v_in_mid=number(v_in_mid),
+        v_low=number(setup.vdd * low),
+        v_high=number(setup.vdd * high),
+        v_first=first["volts"],
+        v_last=last["volts"],
         v_start=number(start),
         v_end=number(end),
         tedge=number(EDGE_START),
         ramp_share=number(share),
-        first_span=number(FIRST_SPAN),
-        steps=STEPS_PER_RUN,
+        pilot_steps=PILOT_STEPS,
         retries=RETRIES,
     )
     return text, [(slew, load) for slew, load in ordered], levels

@@ -7,7 +7,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from opaldrift import cells, characterize, kit, measure, spice
+from opaldrift import cells, characterize, decks, kit, measure, spice
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_1p20V_25C"
@@ -24,6 +24,19 @@ FINE_STEP = 0.05e-12
 STOP = 800e-12
 DELAY_SHARE = 0.01
 DELAY_FLOOR = 0.3e-12
+
+# sg13g2_buf_8 points whose stop time once scaled with the load ratio to a 1 fF neighbour
+BUFFER = "sg13g2_buf_8"
+BUFFER_FIRST_LOAD = 1e-15
+BUFFER_POINTS = {"rise": (96.6e-12, 187.2e-15), "fall": (1.263e-9, 187.2e-15)}
+BUFFER_STEP = 0.1e-12
+BUFFER_STOP = 4e-9
+ALONE_SHARE = 0.002
+FINE_SHARE = 0.005
+
+# a fast input into a large load, where a step set by the output slew alone measured 0.8 % short
+FAST_INPUT_POINT = (18.6e-12, 108e-15)
+FAST_INPUT_STOP = 1.5e-9
 
 # pin capacitance point and bias sweep
 PINCAP_SLEW = 18.6e-12
@@ -97,30 +110,37 @@ def product_pincap(product):
 
 # second calculations
 
-@pytest.fixture(scope="module")
-def reference_edges(corner, tmp_path_factory):
-    netlist = kit.kit_path("netlist")
-    found = {}
-    for output_edge in ("rise", "fall"):
-        start, end = (corner.vdd, 0.0) if output_edge == "rise" else (0.0, corner.vdd)
-        folder = tmp_path_factory.mktemp(f"reference_{output_edge}")
-        run_deck(
-            folder, "inv_1_edge.sp.j2",
-            section=corner.section, netlist=netlist, temp=corner.temp, vdd=corner.vdd,
-            start=start, end=end, edge_start=EDGE_START, edge_end=EDGE_START + SLEW / RAMP_SHARE,
-            load=LOAD, step=FINE_STEP, stop=STOP,
-        )
-        wave = np.loadtxt(folder / "wave.txt", skiprows=1)
-        times, volts_in, volts_out = wave[:, 0], wave[:, 1], wave[:, 2]
-        assert times[-1] == pytest.approx(STOP)
-        assert np.diff(times).max() <= FINE_STEP * 1.001
+def fine_edge(corner, folder, cell, arc, slew, load, step, stop):
+    """Delay and slew of one arc at one point, from a fixed fine step and crossings found here."""
+    names = {arc.pin: "in", cell.output: "out"}
+    names.update({name: f"side_{name.lower()}" for name, _ in arc.side})
+    start, end = (0.0, corner.vdd) if arc.input_edge == "rise" else (corner.vdd, 0.0)
+    run_deck(
+        folder, "edge_reference.sp.j2",
+        section=corner.section, netlist=kit.kit_path("netlist"), temp=corner.temp, vdd=corner.vdd,
+        start=start, end=end, edge_start=EDGE_START, edge_end=EDGE_START + slew / RAMP_SHARE,
+        side=[(name, level * corner.vdd) for name, level in arc.side], ports=decks.ports(cell, names), cell=cell.name,
+        load=load, step=step, stop=stop,
+    )
+    wave = np.loadtxt(folder / "wave.txt", skiprows=1)
+    times, volts_in, volts_out = wave[:, 0], wave[:, 1], wave[:, 2]
+    assert times[-1] == pytest.approx(stop)
+    assert np.diff(times).max() <= step * 1.001
 
-        input_edge = "fall" if output_edge == "rise" else "rise"
-        time_in = crossing(times, volts_in, 0.5 * corner.vdd, input_edge)
-        time_mid = crossing(times, volts_out, 0.5 * corner.vdd, output_edge)
-        time_low = crossing(times, volts_out, 0.2 * corner.vdd, output_edge)
-        time_high = crossing(times, volts_out, 0.8 * corner.vdd, output_edge)
-        found[output_edge] = {"delay": time_mid - time_in, "slew": abs(time_high - time_low)}
+    time_in = crossing(times, volts_in, 0.5 * corner.vdd, arc.input_edge)
+    time_mid = crossing(times, volts_out, 0.5 * corner.vdd, arc.output_edge)
+    time_low = crossing(times, volts_out, 0.2 * corner.vdd, arc.output_edge)
+    time_high = crossing(times, volts_out, 0.8 * corner.vdd, arc.output_edge)
+    return {"delay": time_mid - time_in, "slew": abs(time_high - time_low)}
+
+
+@pytest.fixture(scope="module")
+def reference_edges(corner, product, tmp_path_factory):
+    _, cell, _ = product
+    found = {}
+    for arc in cells.combinational_arcs(cell):
+        folder = tmp_path_factory.mktemp(f"reference_{arc.output_edge}")
+        found[arc.output_edge] = fine_edge(corner, folder, cell, arc, SLEW, LOAD, FINE_STEP, STOP)
     return found
 
 
@@ -177,3 +197,53 @@ def test_inv_1_pin_capacitance_matches_quasi_static_charge(product_pincap, quasi
     assert abs(measured - quasi_static_capacitance) <= PINCAP_SHARE * quasi_static_capacitance, (
         f"A {edge} {measured * 1e15:.4f} fF, quasi-static {quasi_static_capacitance * 1e15:.4f} fF"
     )
+
+
+# a point measures the same alone and after a neighbour, and as a fine fixed step does
+
+@pytest.fixture(scope="module")
+def buffer(kit_environment, tmp_path_factory):
+    build = tmp_path_factory.mktemp("buffer")
+    setup, (cell,) = characterize.make_setup(CORNER, build, [BUFFER])
+    runner = spice.Runner(build, jobs=2, quiet=True)
+    arcs = {arc.output_edge: arc for arc in cells.combinational_arcs(cell)}
+    return setup, cell, runner, arcs
+
+
+def buffer_point(buffer, edge, points):
+    setup, cell, runner, arcs = buffer
+    return measure.simulate(runner, setup, cell, [(arcs[edge], points)])[arcs[edge]]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_point_alone_and_after_a_small_neighbour_agree(buffer, edge):
+    point = BUFFER_POINTS[edge]
+    alone = buffer_point(buffer, edge, [point])[point]
+    shared = buffer_point(buffer, edge, [(point[0], BUFFER_FIRST_LOAD), point])[point]
+    for quantity in ("delay", "slew"):
+        assert getattr(shared, quantity) == pytest.approx(getattr(alone, quantity), rel=ALONE_SHARE), quantity
+    for share, value in alone.crossings.items():
+        assert shared.crossings[share] == pytest.approx(value, rel=ALONE_SHARE), share
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_buffer_point_matches_fine_step(buffer, corner, tmp_path, edge):
+    _, cell, _, arcs = buffer
+    point = BUFFER_POINTS[edge]
+    measured = buffer_point(buffer, edge, [(point[0], BUFFER_FIRST_LOAD), point])[point]
+    reference = fine_edge(corner, tmp_path, cell, arcs[edge], *point, BUFFER_STEP, BUFFER_STOP)
+    for quantity in ("delay", "slew"):
+        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=FINE_SHARE), (
+            f"{quantity} {getattr(measured, quantity) * 1e12:.3f} ps, fine step {reference[quantity] * 1e12:.3f} ps"
+        )
+
+
+def test_fast_input_into_a_large_load_matches_fine_step(product, corner, tmp_path):
+    setup, cell, runner = product
+    (arc,) = [arc for arc in cells.combinational_arcs(cell) if arc.output_edge == "fall"]
+    measured = measure.simulate(runner, setup, cell, [(arc, [FAST_INPUT_POINT])])[arc][FAST_INPUT_POINT]
+    reference = fine_edge(corner, tmp_path, cell, arc, *FAST_INPUT_POINT, BUFFER_STEP, FAST_INPUT_STOP)
+    for quantity in ("delay", "slew"):
+        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=FINE_SHARE), (
+            f"{quantity} {getattr(measured, quantity) * 1e12:.3f} ps, fine step {reference[quantity] * 1e12:.3f} ps"
+        )

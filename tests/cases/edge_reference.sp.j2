@@ -1,13 +1,16 @@
-* sg13g2_inv_1 reference edge at a fixed fine time step
+* single edge of one cell at a fixed fine time step
 .lib cornerMOSlv.lib {{ section }}
 .include {{ netlist }}
 .temp {{ temp }}
-.option method=trap
+.option method=trap reltol=1e-5
 
 vvdd vdd 0 {{ vdd }}
 vvss vss 0 0
 vin in 0 pwl(0 {{ start }} {{ edge_start }} {{ start }} {{ edge_end }} {{ end }})
-xdut out in vdd vss sg13g2_inv_1
+{% for name, level in side -%}
+vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level }}
+{% endfor -%}
+xdut {{ ports }} {{ cell }}
 cload out 0 {{ load }}
 
 .control
