@@ -32,7 +32,13 @@ Side states and timing sense come from the cell's function by Boolean difference
 Decks
 -----
 
-Every deck is rendered from a Jinja2 template in ``decks/``. A deck loads the models once and sweeps its points in a ``.control`` block with ``alterparam``, ``reset`` and ``tran``. The stop time of a point is the input edge plus three times the delay and slew found at the previous point of its row, scaled by the load ratio, and the time step is a thousandth of the stop time. A point whose levels have not all been crossed is run again with twice the stop time, at most three times. A point that still fails fails its deck, and ``opal-drift characterize`` then exits 1 and writes nothing for that cell.
+Every deck is rendered from a Jinja2 template in ``decks/``. A deck loads the models once and sweeps its points in a ``.control`` block with ``alterparam``, ``reset`` and ``tran``.
+
+Each point is simulated twice. A pilot run finds roughly where the output crosses its levels, and a measured run with a bounded time step gives the point's values. The pilot lasts the input ramp plus 200 ps plus the time a 20 kohm driver would take to charge the point's own load, which is longer than any built cell needs. Its largest step is a 200th of its length. A pilot whose output has not crossed 5 % and 95 % of the swing is run again with twice the length, at most three times.
+
+The largest time step of the measured run is a 25th of the shorter of the point's input slew and its output slew. The output slew is taken from the pilot, and after the run it is checked against the run's own slew. When the step is more than twice its share of that slew, the run is repeated with the step set from its own slew. The measured run lasts until the pilot's last crossing plus the pilot's 5 to 95 % span, and a run whose levels have not all been crossed is repeated with twice the length and the same step. Both the input and the output edge set the step, because the delay also depends on how finely the input ramp is followed. With the output slew alone, ``sg13g2_inv_1`` fall at 18.6 ps and 108 fF measured 0.8 % short against a fixed 0.1 ps step.
+
+Nothing in a point's runs comes from another point, so a point measures the same whichever points share its deck. The step is the one constant ``steps_per_slew`` in ``arc.sp.j2``. A point that still fails after its retries fails its deck, and ``opal-drift characterize`` then exits 1 and writes nothing for that cell.
 
 ============  ==============================================================
 template      purpose
@@ -71,7 +77,7 @@ Checks
 
 ``opal-drift check`` reads the written files back with liberty-parser and runs two checks of the project's own.
 
-* The unseen-point gate simulates the centre of every grid cell of every written table afresh and fails when any delay or slew is off by more than 5 % or 2 ps, whichever is larger.
+* The unseen-point gate judges every written table at points that refinement never simulated. Their slews lie one third into every slew interval of the written table and two thirds into the last one, and their loads likewise, so a table of 8 slews and 10 loads is judged at 80 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its points lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, and when a written index cannot be read. The centres of the grid cells stay refinement's own criterion and are not judged again.
 * The pending rule fails when ``signoff/pending`` holds a row that names an accuracy gate: signoff's ``arcs`` or ``reference`` checks, or the project's unseen-point, playback or timed-path gates.
 
 signoff then reads every file with OpenSTA and Yosys, checks the logic, simulates delays and slews at grid points, between points and at sharp bends, compares pin capacitances roughly, and takes the median error against the kit's shipped tables.

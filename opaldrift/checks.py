@@ -42,10 +42,21 @@ def gate_rows(rows):
 
 # written tables
 
-def _floats(value):
+def _floats(value, path, what):
     if isinstance(value, list):
         value = ",".join(str(item) for item in value)
-    return [float(item) for item in str(value).replace('"', "").replace("\\", "").split(",") if item.strip()]
+    text = str(value).replace('"', "").replace("\\", "")
+    try:
+        return [float(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise CheckError(f"{path}: cannot read {what} {text.strip()!r}")
+
+
+def _index(value, path, what):
+    numbers = _floats(value, path, what)
+    if len(numbers) < 2 or any(b <= a for a, b in zip(numbers, numbers[1:])):
+        raise CheckError(f"{path}: {what} {numbers} is not a rising index")
+    return numbers
 
 
 def read_tables(path, time_scale, cap_scale):
@@ -70,9 +81,10 @@ def read_tables(path, time_scale, cap_scale):
                         if len(groups) != 1:
                             raise CheckError(f"{path}: {cell.args[0]} {related} has {len(groups)} {kind} tables")
                         table = groups[0]
-                        slews = [value * time_scale for value in _floats(table["index_1"])]
-                        loads = [value * cap_scale for value in _floats(table["index_2"])]
-                        values = np.array(_floats(table["values"])) * time_scale
+                        where = f"{kind} of {related}"
+                        slews = [value * time_scale for value in _index(table["index_1"], path, f"index_1 of {where}")]
+                        loads = [value * cap_scale for value in _index(table["index_2"], path, f"index_2 of {where}")]
+                        values = np.array(_floats(table["values"], path, f"values of {where}")) * time_scale
                         if values.size != len(slews) * len(loads):
                             raise CheckError(f"{path}: {kind} of {related} has {values.size} values for a "
                                              f"{len(slews)} by {len(loads)} index")
@@ -109,36 +121,59 @@ def arc_of(cell, entry):
     return cellmod.Arc(cell.name, entry["pin"], cell.output, side, output_edge, input_edge)
 
 
-def unseen_points(arguments):
-    """Worst interpolation error at every centre of every written table, against fresh ngspice runs."""
-    lib = Path(arguments.lib) if arguments.lib else Path(arguments.build) / "lib" / arguments.corner
-    files = sorted(lib.glob("*.lib"))
+def written_files(lib, cells, corner, pending):
+    """The written file of every cell, failing on one that is neither written nor listed as left out."""
+    listed = {key for _, key, _ in pending}
+    files = []
+    for cell in cells:
+        path = Path(lib) / f"{cell.name}.lib"
+        if path.exists():
+            files.append((cell, path))
+        elif f"sg13g2:liberty:{cell.name}/{corner}/present" not in listed:
+            raise CheckError(f"{path}: no written Liberty, and no pending row leaves {cell.name} out")
     if not files:
         raise CheckError(f"{lib}: no written Liberty to check")
-    names = [path.stem for path in files]
-    setup, chosen = make_setup(arguments.corner, arguments.build, names)
+    return files
+
+
+def unseen_points(arguments, pending=()):
+    """Worst interpolation error of every written table at points that refinement never simulated."""
+    lib = Path(arguments.lib) if arguments.lib else Path(arguments.build) / "lib" / arguments.corner
+    built = [cell for cell in cellmod.load_cells().values() if cell.built]
+    files = written_files(lib, built, arguments.corner, pending)
+    setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
     runner = Runner(arguments.build, jobs=arguments.jobs)
     header = setup.header
     rows = []
-    for cell, path in zip(chosen, files):
+    for cell, (_, path) in zip(chosen, files):
         entries = read_tables(path, header.time_scale, header.cap_scale)
         if not entries:
             raise CheckError(f"{path}: no timing table")
         requests = []
         for entry in entries:
-            grid = measure.Grid(entry["slews"], entry["loads"])
-            requests.append((arc_of(cell, entry), [point for _, point in measure.centres(grid)], entry))
-        found = measure.simulate(runner, setup, cell, [(arc, points) for arc, points, _ in requests], label=f"{cell.name} centres")
+            slews, loads = header.grids[cell.name][entry["edge"]]
+            shipped = measure.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
+            try:
+                points = measure.check_unseen(measure.Grid(entry["slews"], entry["loads"]), shipped)
+            except measure.MeasureError as error:
+                raise CheckError(f"{path}: {entry['pin']} {entry['edge']}: {error}")
+            requests.append((arc_of(cell, entry), points, entry))
+        found = measure.simulate(runner, setup, cell, [(arc, points) for arc, points, _ in requests],
+                                 label=f"{cell.name} unseen")
         for arc, points, entry in requests:
-            candidates = []
-            for point in points:
-                simulated = found[arc][point]
-                for quantity in ("delay", "slew"):
-                    table = measure.bilinear(entry["slews"], entry["loads"], entry[quantity], *point)
-                    reference = getattr(simulated, quantity)
-                    candidates.append((measure.error_ratio(table, reference), quantity, point, (table, reference)))
-            rows.append((arc.name, len(points), *worst_of(candidates)))
+            rows.append((arc.name, len(points), *table_error(entry, {point: found[arc][point] for point in points})))
     return rows
+
+
+def table_error(entry, simulated):
+    """Worst error of a written table against simulated points: (ratio, quantity, point, (table, ngspice))."""
+    candidates = []
+    for point, found in simulated.items():
+        for quantity in ("delay", "slew"):
+            table = measure.bilinear(entry["slews"], entry["loads"], entry[quantity], *point)
+            reference = getattr(found, quantity)
+            candidates.append((measure.error_ratio(table, reference), quantity, point, (table, reference)))
+    return worst_of(candidates)
 
 
 def worst_of(candidates):
@@ -164,13 +199,16 @@ def run_checks(arguments):
         print(f"FAIL  pending row {number} names an accuracy gate: {key}")
         failed = True
 
-    results = unseen_points(arguments)
-    print("unseen points: worst centre error of each written table, as a share of 5% or 2 ps")
-    print(f"  {'arc':44} {'centres':>7} {'share':>6}  quantity  at (slew ps, load fF)  table / ngspice ps")
+    results = unseen_points(arguments, rows)
+    print("unseen points: worst error of each written table at points one third into every interval "
+          "and two thirds into the last, as a share of 5% or 2 ps")
+    print(f"  {'arc':44} {'points':>7} {'share':>6}  quantity  at (slew ps, load fF)  table / ngspice ps")
     worst, passed = unseen_verdict(results)
     for name, count, ratio, quantity, point, values in results:
         where = f"({point[0] * 1e12:.1f}, {point[1] * 1e15:.2f})"
         print(f"  {name:44} {count:7d} {ratio:6.3f}  {quantity:8}  {where:22} {values[0] * 1e12:.2f} / {values[1] * 1e12:.2f}")
-    print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}")
+    total = sum(row[1] for row in results)
+    print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}, "
+          f"over {total} points of {len(results)} tables")
     failed |= not passed
     return 1 if failed else 0

@@ -155,6 +155,56 @@ def centres(grid):
     return [((i, j), (s, l)) for i, s in enumerate(midpoints(grid.slews)) for j, l in enumerate(midpoints(grid.loads))]
 
 
+# unseen points
+
+# refinement bisects an interval at most this deep: four added points and then the midpoints
+# of the finest intervals, for centres and edges
+REFINED_DEPTH = MAX_ADDED + 1
+COINCIDENCE = 1e-6
+
+
+def thirds(values):
+    """One third into every interval, and two thirds into the last one."""
+    if len(values) < 2:
+        raise MeasureError(f"an index of {len(values)} value cannot be interpolated")
+    found = [a + (b - a) / 3 for a, b in zip(values, values[1:])]
+    found.append(values[-2] + 2 * (values[-1] - values[-2]) / 3)
+    return found
+
+
+def unseen_points(grid):
+    return [(s, l) for s in thirds(grid.slews) for l in thirds(grid.loads)]
+
+
+def refined_point_near(value, shipped):
+    """A point that refinement could have simulated, within COINCIDENCE of value, or None.
+
+    Refinement only bisects, so every coordinate it simulates is a dyadic fraction of a shipped
+    interval with a denominator of at most 2 to the REFINED_DEPTH.
+    """
+    if not shipped[0] <= value <= shipped[-1]:
+        raise MeasureError(f"{value:.6g} lies outside the shipped index {shipped[0]:.6g} to {shipped[-1]:.6g}")
+    i = min(int(np.searchsorted(shipped, value, side="right")) - 1, len(shipped) - 2)
+    low, high = shipped[i], shipped[i + 1]
+    scaled = (value - low) / (high - low) * 2 ** REFINED_DEPTH
+    if abs(scaled - round(scaled)) < COINCIDENCE * 2 ** REFINED_DEPTH:
+        return low + round(scaled) / 2 ** REFINED_DEPTH * (high - low)
+    return None
+
+
+def check_unseen(grid, shipped):
+    """Gate points of a written grid, failing if any could be a point that refinement simulated."""
+    for axis, written, original in (("slew", grid.slews, shipped.slews), ("load", grid.loads, shipped.loads)):
+        missing = [value for value in original if not any(np.isclose(value, item, rtol=1e-9, atol=0) for item in written)]
+        if missing:
+            raise MeasureError(f"the written {axis} index lacks the shipped point {missing[0]:.6g}")
+        for value in thirds(written):
+            near = refined_point_near(value, original)
+            if near is not None:
+                raise MeasureError(f"gate {axis} {value:.6g} falls on {near:.6g}, a point refinement can simulate")
+    return unseen_points(grid)
+
+
 def table_of(measured, grid):
     delay = np.array([[measured[(s, l)].delay for l in grid.loads] for s in grid.slews])
     slew = np.array([[measured[(s, l)].slew for l in grid.loads] for s in grid.slews])

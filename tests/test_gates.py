@@ -1,6 +1,11 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
 import pytest
 
-from opaldrift import checks, measure
+from opaldrift import cells, checks, measure
+from opaldrift.cli import main
 
 PS = 1e-12
 
@@ -62,3 +67,151 @@ def test_garbled_written_library_fails(tmp_path):
 def test_missing_written_library_fails(tmp_path):
     with pytest.raises(checks.CheckError, match="no such Liberty"):
         checks.read_tables(tmp_path / "sg13g2_inv_1.lib", 1e-9, 1e-12)
+
+
+# gate points
+
+FF = 1e-15
+SHIPPED = measure.Grid([20 * PS, 100 * PS, 400 * PS], [1 * FF, 30 * FF, 90 * FF])
+
+
+def bump(v):
+    """Zero at both ends and the middle of the first load interval, 2/27 one third in."""
+    return v * (1 - v) * (1 - 2 * v) if 0 <= v <= 1 else 0.0
+
+
+def synthetic(height):
+    """A table exact at every grid point and centre, off only one third into the first load interval."""
+    slews, loads = SHIPPED.slews, SHIPPED.loads
+
+    def delay(s, l):
+        v = (l - loads[0]) / (loads[1] - loads[0])
+        return 100 * PS + 0.2 * s + 2000 * l + height * bump(v)
+
+    def slew(s, l):
+        return 40 * PS + 0.1 * s + 3000 * l
+
+    entry = {
+        "slews": slews, "loads": loads,
+        "delay": np.array([[delay(s, l) for l in loads] for s in slews]),
+        "slew": np.array([[slew(s, l) for l in loads] for s in slews]),
+    }
+    return entry, lambda point: measure.Point(delay(*point), slew(*point), {})
+
+
+def bump_height(share):
+    """Bump whose error at the gate's first load is share of its bound, on the first slew."""
+    l = SHIPPED.loads[0] + (SHIPPED.loads[1] - SHIPPED.loads[0]) / 3
+    flat = 100 * PS + 0.2 * (SHIPPED.slews[0] + (SHIPPED.slews[1] - SHIPPED.slews[0]) / 3) + 2000 * l
+    allowed = measure.ERROR_PCT / 100
+    return share * allowed * flat / ((2 / 27) * (1 - share * allowed))
+
+
+@pytest.mark.parametrize("share, passes", [(1.02, False), (0.98, True)])
+def test_gate_judges_one_third_points_that_centres_miss(share, passes):
+    entry, model = synthetic(bump_height(share))
+    grid = measure.Grid(entry["slews"], entry["loads"])
+    centres = {point: model(point) for _, point in measure.centres(grid)}
+    assert checks.table_error(entry, centres)[0] == pytest.approx(0.0, abs=1e-9)
+
+    points = measure.check_unseen(grid, SHIPPED)
+    ratio, quantity, point, _ = checks.table_error(entry, {point: model(point) for point in points})
+    assert quantity == "delay"
+    assert point[1] == pytest.approx(SHIPPED.loads[0] + (SHIPPED.loads[1] - SHIPPED.loads[0]) / 3)
+    assert ratio == pytest.approx(share, rel=1e-6)
+    assert checks.unseen_verdict([("sg13g2_inv_1/A-Y/none/fall", len(points), ratio, quantity, point, (0, 0))])[1] == passes
+
+
+def test_thirds_hold_every_interval_and_two_thirds_of_the_last():
+    assert measure.thirds([0.0, 3.0, 9.0]) == pytest.approx([1.0, 5.0, 7.0])
+    with pytest.raises(measure.MeasureError):
+        measure.thirds([1.0])
+
+
+def bisect(values, index):
+    return sorted(values + [(values[index] + values[index + 1]) / 2])
+
+
+def test_gate_points_miss_every_point_of_a_twice_refined_grid():
+    grids = [SHIPPED]
+    slews, loads = SHIPPED.slews, SHIPPED.loads
+    for slew_index, load_index in ((0, 0), (1, 0)):
+        slews, loads = bisect(slews, slew_index), bisect(loads, load_index)
+        grids.append(measure.Grid(slews, loads))
+    refined = grids[-1]
+    assert len(refined.slews) == len(refined.loads) == 5
+
+    simulated = set()
+    for grid in grids:
+        simulated |= {(s, l) for s in grid.slews for l in grid.loads}
+        simulated |= {point for _, point in measure.centres(grid)}
+        for cell_index, _ in measure.centres(grid):
+            simulated |= set(measure.edge_points(grid, cell_index))
+
+    points = measure.check_unseen(refined, SHIPPED)
+    assert len(points) == 25
+    for point in points:
+        for other in simulated:
+            assert not (np.isclose(point[0], other[0], rtol=1e-6, atol=0) and np.isclose(point[1], other[1], rtol=1e-6, atol=0))
+
+
+def test_a_refined_coordinate_is_recognised():
+    low, high = SHIPPED.loads[0], SHIPPED.loads[1]
+    assert measure.refined_point_near(low + 5 / 16 * (high - low), SHIPPED.loads) == pytest.approx(low + 5 / 16 * (high - low))
+    assert measure.refined_point_near(low + (high - low) / 3, SHIPPED.loads) is None
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.refined_point_near(high * 10, SHIPPED.loads)
+
+
+def test_written_grid_without_a_shipped_point_fails():
+    written = measure.Grid(SHIPPED.slews, [SHIPPED.loads[0], SHIPPED.loads[2]])
+    with pytest.raises(measure.MeasureError, match="shipped point"):
+        measure.check_unseen(written, SHIPPED)
+
+
+# opal-drift check on written files
+
+BASELINE = Path(__file__).resolve().parent.parent / "results" / "baseline" / "tt_1p20V_25C"
+CASES = Path(__file__).parent / "cases"
+BUILT = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_8")
+
+
+def written_copy(folder, leave_out=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in BUILT:
+        if name not in leave_out:
+            shutil.copyfile(BASELINE / f"{name}.lib", folder / f"{name}.lib")
+    return folder
+
+
+def run_check(folder, build, pending):
+    return main(["check", "--lib", str(folder), "--build", str(build), "--pending", str(pending), "--jobs", "2"])
+
+
+def test_check_fails_naming_a_missing_file(kit_environment, tmp_path, capsys):
+    folder = written_copy(tmp_path / "lib", leave_out=["sg13g2_nand2_1"])
+    assert run_check(folder, tmp_path / "build", CASES / "pending_plain") == 1
+    assert str(folder / "sg13g2_nand2_1.lib") in capsys.readouterr().err
+
+
+def test_cell_left_out_by_a_pending_row_needs_no_file(tmp_path):
+    cells_built = [cell for cell in cells.load_cells().values() if cell.name in BUILT]
+    folder = written_copy(tmp_path / "lib", leave_out=["sg13g2_nand2_1"])
+    rows = checks.pending_rows(CASES / "pending_nand2_left_out")
+    found = checks.written_files(folder, cells_built, "tt_1p20V_25C", rows)
+    assert [cell.name for cell, _ in found] == ["sg13g2_inv_1", "sg13g2_buf_8"]
+    with pytest.raises(checks.CheckError, match="sg13g2_nand2_1.lib"):
+        checks.written_files(folder, cells_built, "tt_1p20V_25C", [])
+
+
+@pytest.mark.parametrize("garble", [("0.0576, 0.0966", "0.0576, 0.09x66"), ("0.0576, 0.0966", "0.0966, 0.0576")])
+def test_check_fails_naming_a_garbled_index(kit_environment, tmp_path, capsys, garble):
+    folder = written_copy(tmp_path / "lib")
+    path = folder / "sg13g2_inv_1.lib"
+    text = path.read_text()
+    assert garble[0] in text
+    path.write_text(text.replace(garble[0], garble[1], 1))
+    assert run_check(folder, tmp_path / "build", CASES / "pending_plain") == 1
+    message = capsys.readouterr().err
+    assert str(path) in message
+    assert "index_1" in message
