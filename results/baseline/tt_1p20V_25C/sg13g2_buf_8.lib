@@ -64,52 +64,52 @@ library (sg13g2_buf_8_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0443651, 0.0821838, 0.114877, 0.157858, 0.228966, 0.34786, 0.545901, 0.87607", \
-            "0.0779176, 0.115668, 0.148313, 0.19149, 0.262713, 0.381738, 0.579927, 0.910128", \
-            "0.102315, 0.142501, 0.174663, 0.218069, 0.289258, 0.408299, 0.606565, 0.936945", \
-            "0.136916, 0.182043, 0.214351, 0.257497, 0.328484, 0.447326, 0.645489, 0.975818", \
-            "0.184076, 0.237819, 0.270653, 0.313351, 0.384073, 0.502768, 0.700591, 1.03063", \
-            "0.247343, 0.313596, 0.349211, 0.392344, 0.46248, 0.580615, 0.778148, 1.10791", \
-            "0.332018, 0.413905, 0.457059, 0.504587, 0.575193, 0.69328, 0.890601, 1.21985" \
+            "0.0443646, 0.0821769, 0.114717, 0.157873, 0.229011, 0.34798, 0.546176, 0.876451", \
+            "0.0779168, 0.115684, 0.148223, 0.191455, 0.262673, 0.381704, 0.579941, 0.910242", \
+            "0.102315, 0.142536, 0.174999, 0.218222, 0.289392, 0.408408, 0.606642, 0.936944", \
+            "0.136916, 0.182073, 0.214514, 0.257612, 0.328788, 0.44757, 0.645672, 0.975903", \
+            "0.184076, 0.237832, 0.270749, 0.313457, 0.384383, 0.503335, 0.700891, 1.0308", \
+            "0.247346, 0.313595, 0.349637, 0.392422, 0.462662, 0.581286, 0.779147, 1.10819", \
+            "0.332027, 0.413914, 0.458306, 0.504605, 0.575316, 0.693617, 0.89184, 1.22133" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0113728, 0.0552115, 0.103669, 0.163567, 0.266634, 0.439254, 0.726973, 1.20652", \
-            "0.0132763, 0.0553448, 0.103953, 0.16357, 0.266634, 0.439253, 0.726976, 1.20652", \
-            "0.0176219, 0.0566806, 0.103694, 0.163644, 0.266637, 0.439256, 0.726974, 1.20653", \
-            "0.0247536, 0.0605681, 0.105154, 0.164656, 0.267123, 0.439383, 0.726978, 1.20653", \
-            "0.0357998, 0.0694607, 0.111428, 0.167218, 0.268688, 0.440379, 0.7275, 1.2066", \
-            "0.052991, 0.087602, 0.125092, 0.174218, 0.272208, 0.442612, 0.729059, 1.2076", \
-            "0.079015, 0.119002, 0.153198, 0.19425, 0.284321, 0.44963, 0.733662, 1.21047" \
+            "0.0113785, 0.0552122, 0.101326, 0.163566, 0.266631, 0.439249, 0.726967, 1.20651", \
+            "0.0132672, 0.0553726, 0.101354, 0.163596, 0.266644, 0.43926, 0.726974, 1.20651", \
+            "0.0176169, 0.0567306, 0.101796, 0.163722, 0.266679, 0.439288, 0.726992, 1.20653", \
+            "0.0247489, 0.060653, 0.103763, 0.1647, 0.267206, 0.439515, 0.727043, 1.20654", \
+            "0.0357813, 0.0695599, 0.108531, 0.167367, 0.268758, 0.440508, 0.727811, 1.20675", \
+            "0.052656, 0.087635, 0.120698, 0.174372, 0.272431, 0.442853, 0.729461, 1.20815", \
+            "0.078939, 0.118967, 0.148515, 0.194343, 0.284543, 0.449988, 0.733919, 1.21092" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0517204, 0.0870103, 0.113219, 0.148309, 0.205078, 0.299826, 0.457523, 0.720147", \
-            "0.084401, 0.119542, 0.145988, 0.181028, 0.237877, 0.332718, 0.490558, 0.753464", \
-            "0.109083, 0.146755, 0.173353, 0.208287, 0.265102, 0.35994, 0.517804, 0.780783", \
-            "0.143078, 0.185366, 0.212866, 0.24783, 0.30469, 0.399257, 0.556956, 0.819844", \
-            "0.18728, 0.237121, 0.265799, 0.301033, 0.357728, 0.452431, 0.610049, 0.872519", \
-            "0.242723, 0.303432, 0.335364, 0.372037, 0.428703, 0.522891, 0.680167, 0.942755", \
-            "0.309776, 0.384547, 0.422151, 0.465041, 0.523912, 0.618801, 0.77623, 1.03834" \
+            "0.0517187, 0.0870027, 0.113681, 0.14832, 0.205109, 0.29991, 0.457735, 0.72067", \
+            "0.0844006, 0.119552, 0.146316, 0.181017, 0.23786, 0.332701, 0.490553, 0.753506", \
+            "0.109081, 0.146771, 0.173665, 0.208346, 0.265192, 0.360013, 0.517853, 0.780802", \
+            "0.143079, 0.185381, 0.212951, 0.247897, 0.304832, 0.399543, 0.557199, 0.820038", \
+            "0.187279, 0.237125, 0.266003, 0.301089, 0.35785, 0.452698, 0.610354, 0.87245", \
+            "0.242722, 0.303435, 0.335793, 0.372068, 0.428798, 0.523116, 0.680679, 0.943158", \
+            "0.309774, 0.384552, 0.424309, 0.465045, 0.52396, 0.618949, 0.776604, 1.03924" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0127439, 0.0459469, 0.0802636, 0.12507, 0.201358, 0.329482, 0.543143, 0.89929", \
-            "0.01377, 0.046139, 0.0802165, 0.125087, 0.20136, 0.329484, 0.543145, 0.899292", \
-            "0.018132, 0.0481244, 0.081313, 0.125367, 0.201404, 0.329487, 0.543146, 0.899291", \
-            "0.0253787, 0.0532912, 0.0858858, 0.127718, 0.20261, 0.329931, 0.543157, 0.899293", \
-            "0.0365893, 0.0631108, 0.094227, 0.132138, 0.20558, 0.331985, 0.544478, 0.899759", \
-            "0.053682, 0.081001, 0.110165, 0.141975, 0.211433, 0.33546, 0.547197, 0.901771", \
-            "0.079605, 0.111032, 0.139375, 0.165242, 0.227957, 0.346143, 0.553835, 0.906203" \
+            "0.0127481, 0.0459495, 0.0793686, 0.125069, 0.201355, 0.329477, 0.543137, 0.89928", \
+            "0.0137671, 0.0461663, 0.0794658, 0.125103, 0.201379, 0.329494, 0.543148, 0.899286", \
+            "0.0181296, 0.0481596, 0.0803687, 0.125439, 0.201478, 0.329532, 0.543171, 0.899301", \
+            "0.0253729, 0.0533581, 0.0839551, 0.1278, 0.202711, 0.330092, 0.543269, 0.899352", \
+            "0.0365902, 0.0631695, 0.0906445, 0.132254, 0.205714, 0.332093, 0.544803, 0.900001", \
+            "0.053533, 0.081017, 0.104806, 0.14204, 0.211611, 0.335634, 0.547496, 0.902104", \
+            "0.079539, 0.110981, 0.133029, 0.16526, 0.228101, 0.34638, 0.554161, 0.906767" \
           );
         }
       }

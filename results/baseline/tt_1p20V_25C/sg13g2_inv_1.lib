@@ -64,56 +64,56 @@ library (sg13g2_inv_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0194016, 0.027721, 0.0357753, 0.0515471, 0.0825525, 0.125723, 0.196793, 0.315661, 0.513637, 0.843457", \
-            "0.0318423, 0.0437038, 0.0521983, 0.0679467, 0.0990831, 0.14239, 0.213591, 0.332604, 0.530774, 0.86088", \
-            "0.0393197, 0.0554558, 0.0671283, 0.0847612, 0.115874, 0.159169, 0.230431, 0.349509, 0.547754, 0.877967", \
-            "0.0492869, 0.0718891, 0.0884426, 0.113511, 0.149499, 0.192735, 0.263998, 0.38312, 0.581433, 0.911743", \
-            "0.0618551, 0.0934702, 0.117206, 0.153672, 0.20619, 0.259791, 0.331761, 0.450844, 0.64916, 0.97952", \
-            "0.0765443, 0.120202, 0.153654, 0.206187, 0.283473, 0.36294, 0.461291, 0.58703, 0.785282, 1.11556", \
-            "0.091643, 0.151187, 0.197475, 0.271327, 0.382784, 0.499968, 0.646698, 0.830153, 1.05766, 1.38803", \
-            "0.10321, 0.183262, 0.246395, 0.348307, 0.504732, 0.672984, 0.888572, 1.1626, 1.5033, 1.92454" \
+            "0.0194014, 0.0277142, 0.035768, 0.0515381, 0.0826484, 0.125732, 0.196835, 0.315788, 0.513976, 0.844248", \
+            "0.0318404, 0.0437014, 0.0521962, 0.0679264, 0.099145, 0.142355, 0.213572, 0.332612, 0.530861, 0.861172", \
+            "0.0393169, 0.0554496, 0.0671209, 0.0847568, 0.115901, 0.159119, 0.230382, 0.349472, 0.547764, 0.878105", \
+            "0.0492812, 0.0718758, 0.0884279, 0.113494, 0.149532, 0.192679, 0.263915, 0.383029, 0.581359, 0.911739", \
+            "0.0618468, 0.093454, 0.11719, 0.153645, 0.206236, 0.259763, 0.331693, 0.45068, 0.648978, 0.979359", \
+            "0.0765378, 0.120181, 0.153623, 0.20615, 0.283545, 0.362882, 0.461234, 0.586959, 0.785007, 1.11521", \
+            "0.091656, 0.151162, 0.197447, 0.271284, 0.382807, 0.499877, 0.64662, 0.830016, 1.05757, 1.38758", \
+            "0.103213, 0.183241, 0.246353, 0.348246, 0.504842, 0.672881, 0.888426, 1.1624, 1.50304, 1.92436" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.010934, 0.0219096, 0.0330973, 0.0554749, 0.100247, 0.162574, 0.265678, 0.43832, 0.726051, 1.20561", \
-            "0.0203391, 0.0276708, 0.0361359, 0.0560037, 0.100269, 0.162574, 0.26568, 0.43832, 0.726051, 1.20561", \
-            "0.0280298, 0.037804, 0.0450006, 0.0613843, 0.101262, 0.162575, 0.26568, 0.438319, 0.726053, 1.20561", \
-            "0.0402671, 0.0540898, 0.0641174, 0.079635, 0.11202, 0.165845, 0.265681, 0.438321, 0.726056, 1.20561", \
-            "0.0594107, 0.0796607, 0.0943573, 0.116504, 0.149489, 0.191674, 0.27673, 0.438788, 0.726059, 1.20562", \
-            "0.0898196, 0.118963, 0.140697, 0.173803, 0.221712, 0.269724, 0.337491, 0.471569, 0.731418, 1.20562", \
-            "0.139956, 0.180693, 0.211948, 0.26065, 0.332575, 0.403855, 0.493176, 0.609191, 0.817922, 1.23145", \
-            "0.225494, 0.281449, 0.325347, 0.395019, 0.500256, 0.607685, 0.742137, 0.909082, 1.11931, 1.44411" \
+            "0.0109365, 0.0219142, 0.0331015, 0.0554776, 0.100233, 0.162574, 0.265677, 0.438316, 0.726047, 1.2056", \
+            "0.0203615, 0.0276991, 0.0361725, 0.0560619, 0.100251, 0.162582, 0.265684, 0.438319, 0.726049, 1.2056", \
+            "0.0280627, 0.0378671, 0.045056, 0.0614509, 0.101173, 0.162595, 0.265697, 0.438322, 0.726052, 1.2056", \
+            "0.0403052, 0.0541721, 0.0642232, 0.0797338, 0.111908, 0.166018, 0.265746, 0.438352, 0.726064, 1.20561", \
+            "0.0594674, 0.0797643, 0.0944507, 0.116688, 0.149279, 0.191896, 0.277033, 0.438966, 0.726132, 1.20565", \
+            "0.0898875, 0.119104, 0.14086, 0.174046, 0.221438, 0.270155, 0.337839, 0.472119, 0.732021, 1.20574", \
+            "0.139747, 0.180864, 0.212131, 0.260973, 0.332207, 0.404413, 0.493792, 0.609977, 0.8188, 1.23259", \
+            "0.225621, 0.281624, 0.325603, 0.395449, 0.499836, 0.608412, 0.743092, 0.910292, 1.12116, 1.44565" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0180522, 0.0247753, 0.0312041, 0.0437514, 0.0684093, 0.102761, 0.159325, 0.25395, 0.411566, 0.674116", \
-            "0.0306621, 0.0410325, 0.0484833, 0.0610673, 0.0858616, 0.120327, 0.176988, 0.271708, 0.429451, 0.692237", \
-            "0.038746, 0.0529758, 0.0632143, 0.0786405, 0.103505, 0.137979, 0.194685, 0.28945, 0.447239, 0.710095", \
-            "0.0501116, 0.0703361, 0.0850096, 0.107088, 0.138511, 0.173247, 0.229935, 0.324719, 0.482545, 0.745455", \
-            "0.0655216, 0.0944276, 0.115819, 0.148345, 0.194664, 0.241711, 0.30112, 0.395779, 0.553554, 0.816464", \
-            "0.0857642, 0.126573, 0.157387, 0.205133, 0.274289, 0.344803, 0.431293, 0.538929, 0.696353, 0.959035", \
-            "0.111684, 0.168409, 0.211943, 0.280535, 0.382246, 0.487847, 0.618463, 0.780325, 0.979526, 1.24495", \
-            "0.144559, 0.221925, 0.282338, 0.378864, 0.524731, 0.679435, 0.874662, 1.11969, 1.42131, 1.7912" \
+            "0.0180522, 0.0247704, 0.031196, 0.0437419, 0.0684838, 0.102762, 0.159347, 0.254025, 0.411776, 0.674667", \
+            "0.0306591, 0.0410299, 0.0484789, 0.0610525, 0.0859038, 0.120288, 0.176959, 0.271697, 0.429488, 0.692405", \
+            "0.0387406, 0.052967, 0.0632065, 0.0786289, 0.103541, 0.137923, 0.194625, 0.2894, 0.447218, 0.710153", \
+            "0.0501049, 0.0703259, 0.0849957, 0.107072, 0.138579, 0.173203, 0.229835, 0.324613, 0.482447, 0.745402", \
+            "0.0655136, 0.094411, 0.1158, 0.148311, 0.194762, 0.241674, 0.301068, 0.395597, 0.553354, 0.816272", \
+            "0.0857543, 0.12655, 0.157354, 0.205095, 0.274436, 0.344729, 0.431226, 0.538845, 0.696097, 0.958631", \
+            "0.111716, 0.168379, 0.211918, 0.280493, 0.382396, 0.487766, 0.618352, 0.780162, 0.979321, 1.24464", \
+            "0.144552, 0.221896, 0.282318, 0.378783, 0.524917, 0.679309, 0.874527, 1.11946, 1.42108, 1.79095" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00819591, 0.0161715, 0.02448, 0.0411002, 0.0743604, 0.120644, 0.197221, 0.325442, 0.539142, 0.895311", \
-            "0.0165888, 0.0222773, 0.0280047, 0.0420676, 0.0744018, 0.120643, 0.197221, 0.325443, 0.539144, 0.895314", \
-            "0.0237239, 0.0314138, 0.0371089, 0.0480165, 0.0761517, 0.120646, 0.197223, 0.325444, 0.539143, 0.895313", \
-            "0.0354219, 0.0465353, 0.054415, 0.0664773, 0.0882507, 0.125736, 0.197421, 0.325443, 0.539147, 0.895315", \
-            "0.0542183, 0.0709943, 0.0828104, 0.100296, 0.126013, 0.154112, 0.212358, 0.327712, 0.539148, 0.895316", \
-            "0.0845117, 0.109643, 0.127706, 0.154525, 0.192591, 0.229709, 0.277921, 0.367498, 0.550358, 0.895325", \
-            "0.134692, 0.171298, 0.198359, 0.239289, 0.297942, 0.354555, 0.42436, 0.512506, 0.649295, 0.935994", \
-            "0.220649, 0.272666, 0.312154, 0.37312, 0.462385, 0.550216, 0.657987, 0.78934, 0.951583, 1.17078" \
+            "0.00819268, 0.0161782, 0.0244876, 0.0411046, 0.074344, 0.120644, 0.197219, 0.325438, 0.539138, 0.895303", \
+            "0.016605, 0.0222954, 0.0280304, 0.0421136, 0.0743698, 0.120661, 0.197228, 0.325444, 0.539141, 0.895306", \
+            "0.0237471, 0.0314522, 0.0371487, 0.0480655, 0.0760773, 0.120694, 0.197242, 0.325457, 0.539149, 0.895307", \
+            "0.0354526, 0.0465916, 0.0544865, 0.0665509, 0.088121, 0.125851, 0.197563, 0.325489, 0.539172, 0.895317", \
+            "0.0542584, 0.0710639, 0.0829046, 0.100427, 0.125623, 0.154297, 0.212594, 0.327986, 0.539224, 0.895377", \
+            "0.0845649, 0.109738, 0.127809, 0.154705, 0.192225, 0.229988, 0.278236, 0.367856, 0.55091, 0.895556", \
+            "0.1346, 0.17144, 0.198543, 0.239538, 0.297513, 0.35495, 0.424854, 0.513085, 0.649867, 0.936982", \
+            "0.220775, 0.272866, 0.312428, 0.373371, 0.461669, 0.550726, 0.658713, 0.79018, 0.952779, 1.1719" \
           );
         }
       }

@@ -73,56 +73,56 @@ library (sg13g2_nand2_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0221378, 0.030515, 0.0385753, 0.0543378, 0.0852833, 0.128482, 0.199542, 0.318404, 0.51638, 0.846218", \
-            "0.0360196, 0.0467235, 0.0548662, 0.0707137, 0.101884, 0.145213, 0.216407, 0.335408, 0.533569, 0.863666", \
-            "0.0448292, 0.0593764, 0.0703675, 0.0874175, 0.118629, 0.161987, 0.23326, 0.352331, 0.550566, 0.880768", \
-            "0.0566828, 0.0771609, 0.0927568, 0.116894, 0.15214, 0.195481, 0.266806, 0.385948, 0.584258, 0.91456", \
-            "0.0715596, 0.10052, 0.123005, 0.15819, 0.209605, 0.26255, 0.334452, 0.453623, 0.651976, 0.982343", \
-            "0.0885165, 0.129031, 0.161015, 0.21201, 0.287862, 0.366505, 0.464185, 0.58962, 0.787995, 1.11834", \
-            "0.104617, 0.160673, 0.205426, 0.277751, 0.38781, 0.504127, 0.650139, 0.83302, 1.06005, 1.39061", \
-            "0.11305, 0.189584, 0.251398, 0.352288, 0.508073, 0.676047, 0.891391, 1.16521, 1.50572, 1.92673" \
+            "0.0221366, 0.030509, 0.0385679, 0.0543289, 0.0854222, 0.128494, 0.199588, 0.318534, 0.516718, 0.846987", \
+            "0.0360166, 0.0467213, 0.0548599, 0.0706918, 0.101961, 0.145179, 0.216388, 0.335418, 0.533657, 0.863962", \
+            "0.0448241, 0.0593692, 0.0703622, 0.0874104, 0.118674, 0.16194, 0.233208, 0.352296, 0.550577, 0.88091", \
+            "0.0566736, 0.0771496, 0.092741, 0.116879, 0.152165, 0.195409, 0.266712, 0.385854, 0.584187, 0.914556", \
+            "0.0715515, 0.100501, 0.122982, 0.158168, 0.209649, 0.262522, 0.33437, 0.453454, 0.651796, 0.982188", \
+            "0.088504, 0.129016, 0.160992, 0.211963, 0.28797, 0.366448, 0.464136, 0.589551, 0.787725, 1.118", \
+            "0.104648, 0.160646, 0.205396, 0.277712, 0.387866, 0.504051, 0.650012, 0.832887, 1.05995, 1.39016", \
+            "0.113048, 0.189555, 0.251351, 0.352212, 0.508183, 0.675947, 0.891272, 1.165, 1.50549, 1.92652" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0140798, 0.0252647, 0.0364525, 0.0588302, 0.103603, 0.165931, 0.269035, 0.441675, 0.729408, 1.20897", \
-            "0.0227236, 0.0298021, 0.0387239, 0.0590978, 0.103644, 0.165929, 0.269035, 0.441674, 0.72941, 1.20897", \
-            "0.0313226, 0.0399633, 0.0469071, 0.0638725, 0.104357, 0.165932, 0.269037, 0.441677, 0.729409, 1.20896", \
-            "0.0452725, 0.0573195, 0.0665868, 0.0814266, 0.11454, 0.168795, 0.269038, 0.441676, 0.729412, 1.20897", \
-            "0.0672407, 0.0849524, 0.0984212, 0.119355, 0.151405, 0.19393, 0.2795, 0.442047, 0.729414, 1.20897", \
-            "0.101943, 0.127746, 0.147746, 0.178918, 0.225345, 0.272073, 0.339649, 0.474184, 0.734513, 1.20897", \
-            "0.158159, 0.194965, 0.224049, 0.270119, 0.339434, 0.408582, 0.496393, 0.6115, 0.820471, 1.2344", \
-            "0.251712, 0.30371, 0.345322, 0.412059, 0.513748, 0.618029, 0.749555, 0.914069, 1.12256, 1.44687" \
+            "0.0140834, 0.0252699, 0.0364561, 0.0588319, 0.103589, 0.165929, 0.269033, 0.441671, 0.729402, 1.20895", \
+            "0.0227533, 0.0298307, 0.0387639, 0.0591239, 0.103604, 0.165936, 0.269039, 0.441674, 0.729405, 1.20896", \
+            "0.031361, 0.0400283, 0.046948, 0.0639462, 0.104286, 0.165954, 0.269047, 0.441682, 0.729407, 1.20896", \
+            "0.0453235, 0.0574071, 0.0666729, 0.081556, 0.114331, 0.168889, 0.269079, 0.441712, 0.729426, 1.20897", \
+            "0.0673017, 0.0850671, 0.0985571, 0.119508, 0.151061, 0.194156, 0.279811, 0.442271, 0.729471, 1.209", \
+            "0.102035, 0.127889, 0.147925, 0.179181, 0.224821, 0.272382, 0.340028, 0.474712, 0.735096, 1.20914", \
+            "0.158022, 0.195111, 0.224254, 0.270424, 0.3389, 0.40909, 0.497124, 0.612251, 0.821417, 1.23565", \
+            "0.2519, 0.3039, 0.345667, 0.412489, 0.513218, 0.618682, 0.750474, 0.915317, 1.12438, 1.44824" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0291281, 0.0532518, 0.0764532, 0.12205, 0.185771, 0.290581, 0.465898, 0.7579, 1.24443", \
-            "0.0432151, 0.0676362, 0.0909936, 0.137111, 0.200839, 0.30586, 0.481397, 0.773704, 1.26061", \
-            "0.0536172, 0.0829864, 0.106171, 0.15215, 0.216078, 0.321199, 0.496839, 0.789259, 1.27635", \
-            "0.0685816, 0.108618, 0.136745, 0.182891, 0.246704, 0.351846, 0.527564, 0.820086, 1.30732", \
-            "0.0894429, 0.145065, 0.184366, 0.243764, 0.309281, 0.414065, 0.589635, 0.882143, 1.36944", \
-            "0.118218, 0.194931, 0.250334, 0.334635, 0.424645, 0.540663, 0.715314, 1.00726, 1.49429", \
-            "0.157833, 0.26262, 0.339409, 0.458359, 0.586996, 0.752152, 0.965946, 1.25983, 1.74537", \
-            "0.213254, 0.355176, 0.460305, 0.625015, 0.805955, 1.04198, 1.34861, 1.74128, 2.25277" \
+            "0.0291232, 0.0532453, 0.0764457, 0.122277, 0.185799, 0.290664, 0.466126, 0.758478, 1.24568", \
+            "0.0432117, 0.0676222, 0.0909686, 0.137082, 0.200821, 0.305859, 0.481443, 0.773877, 1.26113", \
+            "0.0536123, 0.0829799, 0.106148, 0.152227, 0.216038, 0.321166, 0.496831, 0.789326, 1.27662", \
+            "0.0685721, 0.108599, 0.136722, 0.182951, 0.24663, 0.35177, 0.527498, 0.82006, 1.30741", \
+            "0.0894288, 0.14504, 0.184336, 0.243862, 0.309226, 0.413927, 0.589492, 0.882007, 1.36936", \
+            "0.118205, 0.194892, 0.250281, 0.334767, 0.424571, 0.540591, 0.715082, 1.00697, 1.49401", \
+            "0.157878, 0.262576, 0.339345, 0.458572, 0.586878, 0.752024, 0.965817, 1.25956, 1.74483", \
+            "0.213243, 0.355115, 0.460217, 0.625257, 0.805792, 1.04184, 1.34834, 1.74093, 2.25241" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0194642, 0.0498166, 0.0801257, 0.140764, 0.225131, 0.364712, 0.598427, 0.987948, 1.63716", \
-            "0.0246219, 0.0502309, 0.0801252, 0.140727, 0.22513, 0.364712, 0.598429, 0.98795, 1.63716", \
-            "0.0332269, 0.0554684, 0.0817529, 0.140826, 0.225132, 0.364712, 0.598428, 0.987949, 1.63715", \
-            "0.0467424, 0.07281, 0.0939036, 0.145131, 0.225175, 0.364715, 0.598431, 0.987949, 1.63716", \
-            "0.0682437, 0.104018, 0.129232, 0.17198, 0.238954, 0.366729, 0.598433, 0.987954, 1.63716", \
-            "0.102162, 0.152953, 0.188328, 0.242915, 0.301388, 0.405217, 0.609396, 0.987962, 1.63717", \
-            "0.157521, 0.228476, 0.279062, 0.356719, 0.436726, 0.543061, 0.706321, 1.02866, 1.63903", \
-            "0.24979, 0.348848, 0.419993, 0.530814, 0.646095, 0.795566, 0.990135, 1.25858, 1.76342" \
+            "0.0194737, 0.0498203, 0.0801273, 0.140728, 0.225128, 0.364707, 0.598419, 0.987936, 1.63713", \
+            "0.0246455, 0.0502797, 0.0801494, 0.140745, 0.225136, 0.364714, 0.598423, 0.987939, 1.63713", \
+            "0.0332697, 0.0555291, 0.0818363, 0.140769, 0.225156, 0.36472, 0.59843, 0.987945, 1.63714", \
+            "0.0467902, 0.0729272, 0.0939958, 0.14501, 0.225275, 0.36477, 0.598449, 0.98796, 1.63714", \
+            "0.0682959, 0.104118, 0.129403, 0.171626, 0.239167, 0.366953, 0.598518, 0.988017, 1.63717", \
+            "0.102234, 0.153088, 0.188579, 0.242344, 0.301778, 0.405638, 0.609999, 0.988205, 1.63733", \
+            "0.157245, 0.228678, 0.279366, 0.356081, 0.437322, 0.543754, 0.707098, 1.02984, 1.63984", \
+            "0.249937, 0.349116, 0.420339, 0.529792, 0.646537, 0.796519, 0.991614, 1.26013, 1.76529" \
           );
         }
       }
@@ -134,56 +134,56 @@ library (sg13g2_nand2_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0261043, 0.0344375, 0.0424857, 0.0582712, 0.0892035, 0.132553, 0.203684, 0.322605, 0.520623, 0.850476", \
-            "0.0418333, 0.0509162, 0.0589982, 0.0748657, 0.105992, 0.149363, 0.220574, 0.339599, 0.537784, 0.867899", \
-            "0.0532385, 0.0655887, 0.0754288, 0.0916969, 0.122869, 0.166244, 0.237501, 0.356567, 0.554805, 0.885016", \
-            "0.0691676, 0.0865521, 0.100462, 0.122745, 0.156552, 0.199906, 0.271182, 0.390279, 0.588559, 0.918843", \
-            "0.0899737, 0.114759, 0.134866, 0.167318, 0.21606, 0.267441, 0.339028, 0.458117, 0.656397, 0.986706", \
-            "0.11527, 0.150181, 0.178952, 0.226145, 0.298142, 0.374256, 0.469913, 0.594344, 0.792606, 1.12284", \
-            "0.143383, 0.19185, 0.232184, 0.299255, 0.403739, 0.516436, 0.659285, 0.839683, 1.06492, 1.39533", \
-            "0.170202, 0.23645, 0.292098, 0.38547, 0.533336, 0.695699, 0.906183, 1.17601, 1.51348, 1.93229" \
+            "0.0260977, 0.0344293, 0.0424769, 0.0582614, 0.0894239, 0.132567, 0.203732, 0.322743, 0.52098, 0.851289", \
+            "0.0418292, 0.0509129, 0.0589872, 0.0748371, 0.106106, 0.149328, 0.220555, 0.33961, 0.537876, 0.868205", \
+            "0.0532289, 0.0655781, 0.0754188, 0.0916857, 0.122949, 0.166194, 0.23745, 0.356532, 0.554819, 0.885161", \
+            "0.0691534, 0.0865347, 0.100443, 0.122726, 0.15661, 0.199838, 0.271094, 0.390187, 0.588488, 0.918843", \
+            "0.0899518, 0.114728, 0.134842, 0.167279, 0.216181, 0.267407, 0.33894, 0.457961, 0.656222, 0.986554", \
+            "0.115237, 0.15014, 0.178903, 0.2261, 0.298278, 0.374215, 0.469848, 0.594265, 0.792329, 1.1225", \
+            "0.143418, 0.191806, 0.232119, 0.299195, 0.403959, 0.516338, 0.659166, 0.839543, 1.06481, 1.39488", \
+            "0.170151, 0.236401, 0.292032, 0.385364, 0.533454, 0.695544, 0.906017, 1.17584, 1.51324, 1.93205" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0182224, 0.0294819, 0.0407181, 0.0631667, 0.108042, 0.170443, 0.273636, 0.446369, 0.7342, 1.21386", \
-            "0.0240014, 0.0325531, 0.0422186, 0.0632835, 0.108097, 0.170442, 0.273637, 0.446371, 0.734204, 1.21386", \
-            "0.0330188, 0.0413337, 0.0491637, 0.0672384, 0.108629, 0.170445, 0.273638, 0.446373, 0.734202, 1.21386", \
-            "0.0475794, 0.0591, 0.0681965, 0.0833187, 0.117879, 0.172921, 0.273639, 0.446374, 0.734202, 1.21386", \
-            "0.0705859, 0.0874973, 0.10055, 0.121132, 0.153411, 0.196928, 0.283467, 0.446675, 0.734208, 1.21386", \
-            "0.10582, 0.131125, 0.150728, 0.181349, 0.227456, 0.273823, 0.342253, 0.477941, 0.739077, 1.21387", \
-            "0.160344, 0.197478, 0.226731, 0.272858, 0.342107, 0.41068, 0.49829, 0.613675, 0.823972, 1.23885", \
-            "0.246998, 0.301117, 0.343845, 0.411933, 0.515489, 0.619815, 0.75145, 0.915941, 1.12438, 1.45001" \
+            "0.018235, 0.0294882, 0.0407207, 0.0631695, 0.108019, 0.170442, 0.273634, 0.446366, 0.734196, 1.21385", \
+            "0.0240227, 0.0325855, 0.0422593, 0.0633386, 0.108031, 0.170452, 0.273639, 0.44637, 0.734198, 1.21385", \
+            "0.0330539, 0.0414011, 0.0492309, 0.0673158, 0.108515, 0.170471, 0.273652, 0.446377, 0.734202, 1.21385", \
+            "0.0476322, 0.0591873, 0.0683014, 0.083417, 0.117663, 0.173099, 0.273674, 0.446402, 0.73422, 1.21386", \
+            "0.0706553, 0.0876211, 0.10071, 0.121337, 0.15277, 0.197094, 0.283661, 0.446907, 0.73427, 1.21389", \
+            "0.105904, 0.131285, 0.15091, 0.181617, 0.226772, 0.274175, 0.342724, 0.478355, 0.739541, 1.21405", \
+            "0.160231, 0.197656, 0.22701, 0.273185, 0.341286, 0.411108, 0.49898, 0.614599, 0.824963, 1.24019", \
+            "0.247119, 0.301433, 0.344176, 0.412305, 0.514364, 0.62048, 0.752178, 0.917085, 1.12624, 1.45135" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0350614, 0.0587617, 0.0818122, 0.127239, 0.190957, 0.295732, 0.471029, 0.762978, 1.2497", \
-            "0.0496209, 0.0734088, 0.0966535, 0.142565, 0.206257, 0.311212, 0.486725, 0.779059, 1.26604", \
-            "0.0609407, 0.0874728, 0.110747, 0.156783, 0.220565, 0.325623, 0.501222, 0.793642, 1.2808", \
-            "0.0776022, 0.111785, 0.13832, 0.184835, 0.24874, 0.353946, 0.529681, 0.822216, 1.3095", \
-            "0.0997854, 0.14814, 0.18313, 0.239212, 0.305336, 0.410768, 0.586708, 0.879422, 1.36685", \
-            "0.127858, 0.19843, 0.248318, 0.324422, 0.408655, 0.524505, 0.701047, 0.994058, 1.48172", \
-            "0.167433, 0.26674, 0.338132, 0.446646, 0.563525, 0.716159, 0.924174, 1.22312, 1.71129", \
-            "0.225928, 0.362624, 0.462412, 0.615966, 0.782643, 0.997295, 1.27815, 1.65182, 2.16991" \
+            "0.0350566, 0.058756, 0.081806, 0.127521, 0.190983, 0.29581, 0.471247, 0.763584, 1.25078", \
+            "0.0496218, 0.073409, 0.0966509, 0.142616, 0.206252, 0.311212, 0.486742, 0.779141, 1.26637", \
+            "0.06094, 0.087477, 0.110743, 0.156808, 0.220551, 0.32561, 0.50122, 0.793674, 1.28094", \
+            "0.0775984, 0.111779, 0.138317, 0.184854, 0.248714, 0.353914, 0.529649, 0.822203, 1.30954", \
+            "0.0997768, 0.148117, 0.183112, 0.239259, 0.305327, 0.410715, 0.586639, 0.879353, 1.36681", \
+            "0.127843, 0.198392, 0.248277, 0.324603, 0.408617, 0.524488, 0.700978, 0.993935, 1.48158", \
+            "0.167521, 0.266671, 0.338062, 0.446957, 0.563414, 0.716086, 0.924113, 1.22305, 1.71107", \
+            "0.225908, 0.362532, 0.462296, 0.616503, 0.78245, 0.997129, 1.27799, 1.65166, 2.16981" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0194694, 0.0498166, 0.0801256, 0.14076, 0.22513, 0.364713, 0.598428, 0.987951, 1.63716", \
-            "0.0211035, 0.049842, 0.0801256, 0.140795, 0.225132, 0.364712, 0.598428, 0.987951, 1.63716", \
-            "0.0264514, 0.0524639, 0.0808107, 0.140854, 0.225133, 0.364713, 0.598427, 0.987947, 1.63715", \
-            "0.0368246, 0.063582, 0.0883256, 0.143638, 0.22516, 0.364715, 0.598431, 0.987948, 1.63716", \
-            "0.0568714, 0.0877916, 0.113472, 0.162099, 0.234751, 0.366441, 0.598432, 0.987955, 1.63716", \
-            "0.0925497, 0.131691, 0.162101, 0.215497, 0.280086, 0.394219, 0.607336, 0.987961, 1.63717", \
-            "0.149657, 0.203588, 0.244228, 0.311084, 0.38489, 0.496588, 0.678638, 1.01999, 1.64", \
-            "0.236152, 0.314671, 0.373204, 0.466063, 0.563276, 0.698133, 0.89278, 1.19141, 1.73469" \
+            "0.0194767, 0.0498198, 0.0801281, 0.140728, 0.225128, 0.364708, 0.598419, 0.987936, 1.63713", \
+            "0.0211177, 0.0498702, 0.0801562, 0.140743, 0.225137, 0.364714, 0.598423, 0.987939, 1.63713", \
+            "0.026466, 0.0525185, 0.0808829, 0.14076, 0.225159, 0.364723, 0.598431, 0.987944, 1.63714", \
+            "0.0368464, 0.0636725, 0.0884064, 0.143431, 0.225227, 0.364753, 0.598459, 0.987959, 1.63715", \
+            "0.0569109, 0.0878815, 0.11364, 0.161603, 0.235018, 0.366707, 0.598538, 0.988002, 1.63718", \
+            "0.0926171, 0.131844, 0.162285, 0.214519, 0.280394, 0.394771, 0.608055, 0.988261, 1.63729", \
+            "0.149356, 0.203814, 0.244545, 0.309678, 0.385487, 0.497388, 0.679493, 1.02113, 1.64079", \
+            "0.236322, 0.31495, 0.373609, 0.464386, 0.56386, 0.69904, 0.894163, 1.19305, 1.73668" \
           );
         }
       }
