@@ -27,6 +27,7 @@ let stop = 0
 let step = 0
 let shortest = 0
 let tries = 0
+let pilots = 0
 let done = 0
 let ok = 0
 {% for point in points %}
@@ -43,16 +44,19 @@ let done = 0
 while done = 0
   let step = stop / {{ pilot_steps }}
   tran $&step $&stop 0 $&step
+
+  * output levels take their last crossing, because a fast input couples through
+  * and can cross the first levels the wrong way before the edge arrives
   let {{ p }}_pin = -1
   let {{ p }}_plow = -1
   let {{ p }}_phigh = -1
   let {{ p }}_pfirst = -1
   let {{ p }}_plast = -1
   meas tran {{ p }}_pin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
-  meas tran {{ p }}_plow when v(out)={{ v_low }} {{ arc.output_edge }}=1
-  meas tran {{ p }}_phigh when v(out)={{ v_high }} {{ arc.output_edge }}=1
-  meas tran {{ p }}_pfirst when v(out)={{ v_first }} {{ arc.output_edge }}=1
-  meas tran {{ p }}_plast when v(out)={{ v_last }} {{ arc.output_edge }}=1
+  meas tran {{ p }}_plow when v(out)={{ v_low }} {{ arc.output_edge }}=last
+  meas tran {{ p }}_phigh when v(out)={{ v_high }} {{ arc.output_edge }}=last
+  meas tran {{ p }}_pfirst when v(out)={{ v_first }} {{ arc.output_edge }}=last
+  meas tran {{ p }}_plast when v(out)={{ v_last }} {{ arc.output_edge }}=last
   let ok = ({{ p }}_pin gt 0) * ({{ p }}_plow gt 0) * ({{ p }}_phigh gt 0) * ({{ p }}_pfirst gt 0) * ({{ p }}_plast gt 0)
   if ok gt 0
     let shortest = mag({{ p }}_phigh - {{ p }}_plow)
@@ -73,6 +77,7 @@ while done = 0
 end
 
 * measured run: the step follows the pilot, and is made finer until it is within twice its share of the run's own slews
+let pilots = tries
 if done = 1
   let tries = 0
   let done = 0
@@ -81,7 +86,7 @@ if done = 1
     let {{ p }}_tin = -1
 {% for level in levels %}    let {{ p }}_t{{ level.tag }} = -1
 {% endfor %}    meas tran {{ p }}_tin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
-{% for level in levels %}    meas tran {{ p }}_t{{ level.tag }} when v(out)={{ level.volts }} {{ arc.output_edge }}=1
+{% for level in levels %}    meas tran {{ p }}_t{{ level.tag }} when v(out)={{ level.volts }} {{ arc.output_edge }}=last
 {% endfor %}    let ok = ({{ p }}_tin gt 0){% for level in levels %} * ({{ p }}_t{{ level.tag }} gt 0){% endfor %}
 
     if ok gt 0
@@ -107,7 +112,7 @@ if done = 1
     destroy all
   end
 end
-echo "opal point {{ p[1:] }} done $&done tries $&tries step $&step"
+echo "opal point {{ p[1:] }} done $&done pilots $&pilots tries $&tries step $&step"
 {% endfor %}
 echo "opal deck end"
 quit

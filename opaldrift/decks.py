@@ -17,10 +17,11 @@ RETRIES = 3
 PINCAP_SETTLE = 500e-12
 
 # The pilot run of a point lasts its input ramp plus a span grown with its own load, as if a
-# 20 kohm driver charged it, which is slower than any built cell. Its length must never come
-# from a neighbouring point, or the point's result would depend on which points share its deck.
+# 40 kohm driver charged it. 20 kohm was too short for sg13g2_a221oi_1 C1 rise at ss, whose pilots
+# then ran twice. Its length must never come from a neighbouring point, or the point's result
+# would depend on which points share its deck.
 PILOT_SPAN = 200e-12
-PILOT_OHMS = 20e3
+PILOT_OHMS = 40e3
 PILOT_STEPS = 200
 
 _environment = jinja2.Environment(

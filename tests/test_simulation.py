@@ -38,6 +38,12 @@ FINE_SHARE = 0.005
 FAST_INPUT_POINT = (18.6e-12, 108e-15)
 FAST_INPUT_STOP = 1.5e-9
 
+# B falling with A low couples through to X, which dips below 95 % of the swing before it falls
+FEEDTHROUGH_CELL = "sg13g2_xor2_1"
+FEEDTHROUGH_POINT = (18.6e-12, 1e-15)
+FEEDTHROUGH_STOP = 400e-12
+SPAN_SHARE = 0.005
+
 # pin capacitance point and bias sweep
 PINCAP_SLEW = 18.6e-12
 PINCAP_LOAD = 1e-15
@@ -75,11 +81,11 @@ def run_deck(folder, template, **values):
 
 
 def crossing(times, volts, level, direction):
-    """First crossing of level in the given direction, linear between samples."""
+    """Last crossing of level in the given direction, linear between samples."""
     above = volts >= level if direction == "rise" else volts <= level
     found = np.nonzero(~above[:-1] & above[1:])[0]
     assert found.size, f"no {direction} crossing of {level:.4g} V"
-    index = found[0]
+    index = found[-1]
     return times[index] + (level - volts[index]) * (times[index + 1] - times[index]) / (volts[index + 1] - volts[index])
 
 
@@ -128,10 +134,9 @@ def fine_edge(corner, folder, cell, arc, slew, load, step, stop):
     assert np.diff(times).max() <= step * 1.001
 
     time_in = crossing(times, volts_in, 0.5 * corner.vdd, arc.input_edge)
-    time_mid = crossing(times, volts_out, 0.5 * corner.vdd, arc.output_edge)
-    time_low = crossing(times, volts_out, 0.2 * corner.vdd, arc.output_edge)
-    time_high = crossing(times, volts_out, 0.8 * corner.vdd, arc.output_edge)
-    return {"delay": time_mid - time_in, "slew": abs(time_high - time_low)}
+    crossings = {share: crossing(times, volts_out, share / 100 * corner.vdd, arc.output_edge) - time_in
+                 for share in decks.ECSM_LEVELS}
+    return {"delay": crossings[50], "slew": abs(crossings[80] - crossings[20]), "crossings": crossings}
 
 
 @pytest.fixture(scope="module")
@@ -246,4 +251,21 @@ def test_fast_input_into_a_large_load_matches_fine_step(product, corner, tmp_pat
     for quantity in ("delay", "slew"):
         assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=FINE_SHARE), (
             f"{quantity} {getattr(measured, quantity) * 1e12:.3f} ps, fine step {reference[quantity] * 1e12:.3f} ps"
+        )
+
+
+def test_feedthrough_before_the_edge_is_not_a_crossing(kit_environment, corner, tmp_path):
+    setup, (cell,) = characterize.make_setup(CORNER, tmp_path / "build", [FEEDTHROUGH_CELL])
+    runner = spice.Runner(tmp_path / "build", jobs=2, quiet=True)
+    (arc,) = [arc for arc in cells.combinational_arcs(cell)
+              if arc.pin == "B" and arc.side == (("A", 0),) and arc.output_edge == "fall"]
+    measured = measure.simulate(runner, setup, cell, [(arc, [FEEDTHROUGH_POINT])])[arc][FEEDTHROUGH_POINT]
+    reference = fine_edge(corner, tmp_path / "reference", cell, arc, *FEEDTHROUGH_POINT, BUFFER_STEP, FEEDTHROUGH_STOP)
+
+    times = [measured.crossings[share] for share in sorted(measured.crossings, reverse=True)]
+    assert times == sorted(times) and times[0] > 0, measured.crossings
+    span = reference["crossings"][10] - reference["crossings"][90]
+    for share, value in reference["crossings"].items():
+        assert abs(measured.crossings[share] - value) <= SPAN_SHARE * span, (
+            f"{share} % at {measured.crossings[share] * 1e12:.2f} ps, fine step {value * 1e12:.2f} ps"
         )
