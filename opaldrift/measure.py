@@ -9,6 +9,11 @@ from .spice import SpiceError
 ERROR_PCT = 5.0
 ERROR_FLOOR = 2e-12
 MAX_ADDED = 4
+
+# Refinement adds points until every centre is within this share of the bound, because the error
+# between points peaks away from the centre where the delay bends near the smallest load: on
+# sg13g2_buf_8 a centre at 0.90 of the bound left 1.005 a quarter of the way into its load interval.
+REFINE_SHARE = 0.8
 POINTS_PER_DECK = 64
 
 
@@ -173,7 +178,11 @@ def thirds(values):
 
 
 def unseen_points(grid):
-    return [(s, l) for s in thirds(grid.slews) for l in thirds(grid.loads)]
+    """Off the grid in both axes, and along every grid line, where no other row dilutes the error."""
+    slews, loads = thirds(grid.slews), thirds(grid.loads)
+    return ([(s, l) for s in slews for l in loads]
+            + [(s, l) for s in grid.slews for l in loads]
+            + [(s, l) for s in slews for l in grid.loads])
 
 
 def refined_point_near(value, shipped):
@@ -278,7 +287,7 @@ def check_monotonic(arc, grid, values, what):
 
 
 def refine(runner, setup, cell, arcs, grid, budget, log=print):
-    """Measure arcs on the grid, then add slew or load points until every centre is within bounds.
+    """Measure arcs on the grid, then add slew or load points until every centre is within REFINE_SHARE of its bound.
 
     All arcs given share the grid. Returns the tables and the arcs that still miss, with their error.
     """
@@ -306,7 +315,7 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
             delay, slew = table_of(measured[arc], grid)
             for cell_index, point in centres(grid):
                 ratio = centre_ratio(measured[arc], grid, delay, slew, point)
-                if ratio > 1:
+                if ratio > REFINE_SHARE:
                     failing.setdefault(cell_index, []).append((arc, ratio))
         if not failing:
             break
@@ -329,8 +338,10 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
         for cell_index, entries in failing.items():
             axis, worst = axis_for_centre(measured, grid, cell_index, entries)
             if (axis == "slew" and grid.added_slews >= MAX_ADDED) or (axis == "load" and grid.added_loads >= MAX_ADDED):
+                # a centre past the refinement share but within the bound keeps its arc
                 for arc, ratio in entries:
-                    misses[arc] = max(misses.get(arc, 0.0), ratio)
+                    if ratio > 1:
+                        misses[arc] = max(misses.get(arc, 0.0), ratio)
                 continue
             i, j = cell_index
             if axis == "slew":

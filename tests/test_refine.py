@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 from scipy.interpolate import RegularGridInterpolator
+from scipy.optimize import brentq
 
 from opaldrift import cells, measure
 
@@ -237,3 +238,45 @@ def test_worst_arc_decides_the_axis_in_both_orders(nand2_rise_arcs, order):
     axis, worst = measure.axis_for_centre(measured, grid, cell_index, entries[::order])
     assert axis == "slew"
     assert worst == ratios[second]
+
+
+# centres between the refinement share and the bound
+
+def bent_in_load(height):
+    return lambda u, v: 10 * PS + 50 * PS * u + 100 * PS * v + height * math.sqrt(v)
+
+
+def height_for(share):
+    """Height of the bend whose worst centre on the shipped grid is share of its bound."""
+    grid = on_grid()
+    return brentq(lambda height: worst_centre(point_of(bent_in_load(height), slew_linear), grid.slews, grid.loads) - share,
+                  1 * PS, 200 * PS)
+
+
+def test_centre_within_the_bound_but_past_the_share_gains_a_point(monkeypatch, nand2_rise_arcs):
+    cell, arcs = nand2_rise_arcs
+    height = height_for(0.9)
+    models = {arc: point_of(bent_in_load(height), slew_linear) for arc in arcs}
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+
+    tables, misses = measure.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert misses == {}
+    assert grid.added_loads >= 1
+    assert worst_centre(models[arcs[0]], grid.slews, grid.loads) <= measure.REFINE_SHARE
+
+
+@pytest.mark.parametrize("share, kept", [(0.9, True), (1.05, False)])
+def test_spent_axis_keeps_an_arc_only_within_the_bound(monkeypatch, nand2_rise_arcs, share, kept):
+    cell, arcs = nand2_rise_arcs
+    models = {arc: point_of(bent_in_load(height_for(share)), slew_linear) for arc in arcs}
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+    grid.added_loads = measure.MAX_ADDED
+
+    tables, misses = measure.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert grid.loads == on_grid().loads
+    assert [table.arc for table in tables] == (arcs if kept else [])
+    assert sorted(misses, key=lambda arc: arc.name) == ([] if kept else sorted(arcs, key=lambda arc: arc.name))
