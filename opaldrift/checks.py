@@ -143,6 +143,7 @@ def unseen_points(arguments, pending=()):
     files = written_files(lib, built, arguments.corner, pending)
     setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
     runner = Runner(arguments.build, jobs=arguments.jobs)
+    budget = measure.Budget(arguments.ceiling)
     header = setup.header
     rows = []
     for cell, (_, path) in zip(chosen, files):
@@ -159,7 +160,7 @@ def unseen_points(arguments, pending=()):
                 raise CheckError(f"{path}: {entry['pin']} {entry['edge']}: {error}")
             requests.append((arc_of(cell, entry), points, entry))
         found = measure.simulate(runner, setup, cell, [(arc, points) for arc, points, _ in requests],
-                                 label=f"{cell.name} unseen")
+                                 budget, label=f"{cell.name} unseen")
         for arc, points, entry in requests:
             rows.append((arc.name, len(points), *table_error(entry, {point: found[arc][point] for point in points})))
     return rows
@@ -200,8 +201,8 @@ def run_checks(arguments):
         failed = True
 
     results = unseen_points(arguments, rows)
-    print("unseen points: worst error of each written table at points one third into every interval "
-          "and two thirds into the last, as a share of 5% or 2 ps")
+    print("unseen points: worst error of each written table one third into every interval and two thirds "
+          "into the last, off the grid in both axes and along every grid line, as a share of 5% or 2 ps")
     print(f"  {'arc':44} {'points':>7} {'share':>6}  quantity  at (slew ps, load fF)  table / ngspice ps")
     worst, passed = unseen_verdict(results)
     for name, count, ratio, quantity, point, values in results:
@@ -209,6 +210,6 @@ def run_checks(arguments):
         print(f"  {name:44} {count:7d} {ratio:6.3f}  {quantity:8}  {where:22} {values[0] * 1e12:.2f} / {values[1] * 1e12:.2f}")
     total = sum(row[1] for row in results)
     print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}, "
-          f"over {total} points of {len(results)} tables")
+          f"over {total} points of {len(results)} tables (ceiling {arguments.ceiling})")
     failed |= not passed
     return 1 if failed else 0

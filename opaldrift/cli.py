@@ -30,6 +30,7 @@ def main(argv=None):
     check.add_argument("--lib", help="folder of the written Liberty (default: BUILD/lib/CORNER)")
     check.add_argument("--jobs", type=int)
     check.add_argument("--pending", default="signoff/pending")
+    check.add_argument("--ceiling", type=int, default=14000, help="most points the unseen-point gate may simulate")
 
     arguments = parser.parse_args(argv)
     try:

@@ -80,13 +80,17 @@ def bump(v):
     return v * (1 - v) * (1 - 2 * v) if 0 <= v <= 1 else 0.0
 
 
-def synthetic(height):
-    """A table exact at every grid point and centre, off only one third into the first load interval."""
+def synthetic(height, fade=False):
+    """A table exact at every grid point and centre, off only one third into the first load interval.
+
+    With fade the bump shrinks to nothing at the second slew, so it stands on the first slew row alone.
+    """
     slews, loads = SHIPPED.slews, SHIPPED.loads
 
     def delay(s, l):
         v = (l - loads[0]) / (loads[1] - loads[0])
-        return 100 * PS + 0.2 * s + 2000 * l + height * bump(v)
+        u = min((s - slews[0]) / (slews[1] - slews[0]), 1.0)
+        return 100 * PS + 0.2 * s + 2000 * l + height * bump(v) * ((1 - u) if fade else 1)
 
     def slew(s, l):
         return 40 * PS + 0.1 * s + 3000 * l
@@ -99,10 +103,12 @@ def synthetic(height):
     return entry, lambda point: measure.Point(delay(*point), slew(*point), {})
 
 
+FIRST_THIRD = SHIPPED.loads[0] + (SHIPPED.loads[1] - SHIPPED.loads[0]) / 3
+
+
 def bump_height(share):
-    """Bump whose error at the gate's first load is share of its bound, on the first slew."""
-    l = SHIPPED.loads[0] + (SHIPPED.loads[1] - SHIPPED.loads[0]) / 3
-    flat = 100 * PS + 0.2 * (SHIPPED.slews[0] + (SHIPPED.slews[1] - SHIPPED.slews[0]) / 3) + 2000 * l
+    """Bump whose error one third into the first load interval, on the first slew, is share of its bound."""
+    flat = 100 * PS + 0.2 * SHIPPED.slews[0] + 2000 * FIRST_THIRD
     allowed = measure.ERROR_PCT / 100
     return share * allowed * flat / ((2 / 27) * (1 - share * allowed))
 
@@ -117,9 +123,22 @@ def test_gate_judges_one_third_points_that_centres_miss(share, passes):
     points = measure.check_unseen(grid, SHIPPED)
     ratio, quantity, point, _ = checks.table_error(entry, {point: model(point) for point in points})
     assert quantity == "delay"
-    assert point[1] == pytest.approx(SHIPPED.loads[0] + (SHIPPED.loads[1] - SHIPPED.loads[0]) / 3)
+    assert point == pytest.approx((SHIPPED.slews[0], FIRST_THIRD))
     assert ratio == pytest.approx(share, rel=1e-6)
     assert checks.unseen_verdict([("sg13g2_inv_1/A-Y/none/fall", len(points), ratio, quantity, point, (0, 0))])[1] == passes
+
+
+def test_error_on_one_row_is_judged_on_that_row():
+    entry, model = synthetic(bump_height(1.2), fade=True)
+    grid = measure.Grid(entry["slews"], entry["loads"])
+    slews, loads = measure.thirds(grid.slews), measure.thirds(grid.loads)
+    both = {(s, l): model((s, l)) for s in slews for l in loads}
+    assert checks.table_error(entry, both)[0] < 1
+
+    points = measure.check_unseen(grid, SHIPPED)
+    ratio, _, point, _ = checks.table_error(entry, {point: model(point) for point in points})
+    assert ratio == pytest.approx(1.2, rel=1e-6)
+    assert point == pytest.approx((SHIPPED.slews[0], FIRST_THIRD))
 
 
 def test_thirds_hold_every_interval_and_two_thirds_of_the_last():
@@ -149,7 +168,7 @@ def test_gate_points_miss_every_point_of_a_twice_refined_grid():
             simulated |= set(measure.edge_points(grid, cell_index))
 
     points = measure.check_unseen(refined, SHIPPED)
-    assert len(points) == 25
+    assert len(points) == 3 * 25
     for point in points:
         for other in simulated:
             assert not (np.isclose(point[0], other[0], rtol=1e-6, atol=0) and np.isclose(point[1], other[1], rtol=1e-6, atol=0))
@@ -184,8 +203,8 @@ def written_copy(folder, leave_out=()):
     return folder
 
 
-def run_check(folder, build, pending):
-    return main(["check", "--lib", str(folder), "--build", str(build), "--pending", str(pending), "--jobs", "2"])
+def run_check(folder, build, pending, *extra):
+    return main(["check", "--lib", str(folder), "--build", str(build), "--pending", str(pending), "--jobs", "2", *extra])
 
 
 def test_check_fails_naming_a_missing_file(kit_environment, tmp_path, capsys):
@@ -215,3 +234,12 @@ def test_check_fails_naming_a_garbled_index(kit_environment, tmp_path, capsys, g
     message = capsys.readouterr().err
     assert str(path) in message
     assert "index_1" in message
+
+
+def test_check_stops_at_its_ceiling_naming_the_cell(kit_environment, tmp_path, capsys):
+    folder = written_copy(tmp_path / "lib")
+    entries = checks.read_tables(folder / "sg13g2_inv_1.lib", 1e-9, 1e-12)
+    first = sum(len(measure.unseen_points(measure.Grid(entry["slews"], entry["loads"]))) for entry in entries)
+    assert run_check(folder, tmp_path / "build", CASES / "pending_plain", "--ceiling", str(first - 1)) == 1
+    message = capsys.readouterr().err
+    assert "sg13g2_inv_1" in message and "ceiling" in message
