@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -59,8 +59,8 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R9
      - Refinement was missing from the run budget. With one or two added load points per cell the tables need 8,500 to 10,100 runs, and a cap of four points per axis allowed 18,100 runs, about 60 minutes on 2 cores before any other step.
      - serious
-     - The budget counts two added load points per cell. A run that would pass 14,000 table points stops and fails, naming the cell. The transient step is set from the stop time so that the per-point time holds.
-     - ``tests/test_refine.py::test_count_ceiling``, ``tests/test_characterize.py::test_ceiling_below_count_fails_naming_cell`` and the CI run on 2 cores, which prints the count (1,238 table points)
+     - The budget counts two added load points per cell. A run that would pass 14,000 table points stops and fails, naming the cell. The time per point is recorded by every run (see R15 for the step).
+     - ``tests/test_refine.py::test_count_ceiling``, ``tests/test_characterize.py::test_ceiling_below_count_fails_naming_cell`` and the CI run on 2 cores, which prints the count and the CPU seconds
    * - R10
      - Playback was judged only where interpolation was already exact (middle cells, last intervals), and never at the fixture's own load of 2.2 to 8.6 fF in the first load interval, where the largest errors remain.
      - moderate
@@ -106,13 +106,48 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - serious
      - Writer faults are planted after the writer's consistency check, in the written library that drift reads. A fault counts as caught only when the finished drift report names the patched arc and quantity as out of tolerance, and the ``[[fault]]`` entry's expected output is that report line.
      - not built yet; pending row ``opal-drift:drift:fault-after-check``
+   * - R15
+     - The largest time step of a point was a thousandth of its stop time, and the stop time grew with the load ratio to the previous point of its row. ``sg13g2_buf_8`` A to X rise at 96.6 ps and 187.2 fF, measured after its 1 fF neighbour, gave a slew of 103.95 ps, while the same point alone gave 101.35 ps and a fixed fine step 101.34 ps. A to X fall at 1.263 ns and 187.2 fF was written as 110.2 ps against 104.6 ps, past the 5 % bound at a grid point that signoff did not simulate.
+     - serious
+     - Each point has a pilot run whose length follows its own load, and the largest step of its measured run is a 25th of the shorter of its input slew and its output slew. No value of a point's runs comes from another point.
+     - ``tests/test_simulation.py``: ``test_point_alone_and_after_a_small_neighbour_agree`` and ``test_buffer_point_matches_fine_step``, both edges, which fail on the earlier deck. The sweep of every shipped grid point in `Runs behind the figures`_.
+   * - R16
+     - The unseen-point gate simulated the centres of the grid cells with the same deck that refinement used, and refinement runs until those centres pass, so the gate could not fail on a written arc.
+     - serious
+     - The gate judges points one third into every interval of both axes and two thirds into the last, which bisection never reaches, and asserts that before it simulates.
+     - ``tests/test_gates.py``: ``test_gate_judges_one_third_points_that_centres_miss`` (just past and just inside the bound) and ``test_gate_points_miss_every_point_of_a_twice_refined_grid``, and the gate in every CI run
+   * - R17
+     - A step set by the output slew alone follows a fast input edge too coarsely when the load is large. ``sg13g2_inv_1`` fall at 18.6 ps and 108 fF measured 251.97 ps against 254.04 ps with a fixed 0.1 ps step (0.8 % short), while its slew agreed within 0.06 %.
+     - moderate
+     - The step is bounded by the input slew as well as the output slew.
+     - ``tests/test_simulation.py::test_fast_input_into_a_large_load_matches_fine_step``, which fails when the input slew is left out of the rule
+   * - R18
+     - The unseen-point gate passed a written table that missed the bound. ``sg13g2_buf_8`` A to X fall on the 18.6 ps row at 27.07 fF read 61.60 ps from the table against 64.88 ps (1.0095 of the bound), and A to X rise at 459.15 ps and 28.15 fF 1.004, while the gate's worst points were 0.951 and 0.989. Refinement had stopped at a centre of 0.90, the error peaked a quarter of the way into the 1 to 94.1 fF interval, and points off the grid in both axes mixed the 18.6 ps row with the milder 96.6 ps row.
+     - moderate
+     - Refinement aims every centre at 0.8 of the bound, which adds 47.55 fF to ``sg13g2_buf_8``. The gate also judges its points along every grid line.
+     - ``tests/test_gates.py::test_error_on_one_row_is_judged_on_that_row``, ``tests/test_refine.py::test_centre_within_the_bound_but_past_the_share_gains_a_point`` and ``test_spent_axis_keeps_an_arc_only_within_the_bound``, and the dense scans in `Runs behind the figures`_
+   * - R19
+     - ``sg13g2_xor2_1`` B to X fall with A low at 18.6 ps and 1 fF dips below 95 % of the swing while B falls, then rises to 1.285 V before the edge. The first falling crossing put the 95 % point at -5.03 ps, ahead of the input's 50 % point, while the 90 % point lay at 62.86 ps.
+     - moderate
+     - Every output level is taken at its last crossing in the direction of the edge.
+     - ``tests/test_simulation.py::test_feedthrough_before_the_edge_is_not_a_crossing``, which fails with the first crossing
+   * - R20
+     - The gate's points were simulated without a count. On the three built cells they took 33.3 CPU seconds against 64.6 for the whole characterisation, and no ceiling or budget row held them.
+     - moderate
+     - The gate counts its points against its own ceiling of 14,000, fails naming the cell beyond it, and prints its count in the CI log.
+     - ``tests/test_gates.py::test_check_stops_at_its_ceiling_naming_the_cell`` and the count in every CI run
+   * - R21
+     - A pilot sized for a 20 kohm driver was too short for ``sg13g2_a221oi_1`` C1 rise. At tt, 21 of its 49 shipped points needed a second pilot, and at ss_1p08V_125C 40 of 49, where the arc cost 0.29 CPU seconds a point.
+     - minor
+     - The pilot is sized for 40 kohm. Each point's marker counts its pilot repeats.
+     - the pilot runs in `Runs behind the figures`_
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 
 Runs behind the figures
 -----------------------
 
-Rows D1 and D3 rest on scratch ngspice 45 runs made outside the repository, and row D2 on a few lines of Python arithmetic. Row D4 follows from the plan's text alone and has no run.
+Rows D1 and D3 rest on scratch ngspice 45 runs made outside the repository, and row D2 on a few lines of Python arithmetic. Row D4 follows from the plan's text alone and has no run. The sweep behind R15 and R17 is described at the end of this section.
 
 Every deck loads ``.lib cornerMOSlv.lib mos_tt`` once, contains the kit's subcircuit unchanged with its own pin order, and sweeps its points with ``alterparam`` and ``reset``. The related pin is driven by a straight ramp that starts at 50 ps and makes its full swing in slew/0.6, the output carries a lumped capacitor, VDD is 1.2 V and the temperature 25 C. ngspice runs with ``-b``, ``set num_threads=1``, ``PDK=ihp-sg13g2`` and the kit's ``.spiceinit`` beside the deck. The ``tran`` step is a 500th of the stop time (0.5 ns for ``sg13g2_inv_1``, 1 ns for ``sg13g2_xor2_1``), as in the plan's decks. Delay is taken from the input's 50 % crossing to the output's, slew from 20 to 80 %.
 
@@ -143,3 +178,56 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
    * - ranking arithmetic in Python, tolerance 1 % or 0.5 ps
      - relative drift and drift over tolerance of three arcs (0.1 to 0.4 ps, 100 to 150 ps, 0 to 0.3 ps)
      - Relative drift 300 %, 50 % and infinite, drift over tolerance 0.6, 50 and 0.6. Ranking by relative drift gives the zero reference, the 0.1 ps arc, then the 100 ps arc. Ranking by drift over tolerance puts the 100 ps arc first.
+
+The sweep behind R15 and R17 was a scratch script outside the repository, run on the project's own ``measure.simulate`` at commit ec5e2e9 and, for R17, on the same deck with the input slew left out of the step rule. It simulated every point of the shipped grids of ``sg13g2_inv_1`` and ``sg13g2_buf_8``, both edges (196 points), and compared each with ``tests/cases/edge_reference.sp.j2`` at a fixed 0.1 ps step with ``method=trap`` and ``reltol=1e-5``, crossings found by linear interpolation in Python. That reference moved by less than 0.001 ps between 0.2 ps and 0.025 ps steps at ``sg13g2_buf_8`` A to X rise, 96.6 ps and 187.2 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 23 23 24
+
+   * - step rule
+     - worst delay error
+     - worst slew error
+     - worst crossing error, 5 to 95 %, share of the 10 to 90 % span
+   * - a 25th of the output slew
+     - 0.82 % (``sg13g2_inv_1`` fall, 18.6 ps, 108 fF)
+     - 0.21 % (``sg13g2_buf_8`` rise, 1.263 ns, 187.2 fF)
+     - 0.46 % (``sg13g2_inv_1`` fall at 95 %, 18.6 ps, 64.8 fF)
+   * - a 25th of the shorter of input and output slew
+     - 0.15 % (``sg13g2_buf_8`` rise, 2.507 ns, 1.44 pF)
+     - 0.21 % (``sg13g2_buf_8`` rise, 1.263 ns, 187.2 fF)
+     - 0.21 % (``sg13g2_buf_8`` rise at 5 %, 329.4 ps, 312 fF)
+
+The reviewer of R18 to R21 also found the following sound. Every arc of the three built cells on its full shipped grid (392 points) measured bit for bit the same alone and inside a 49-point deck. 56 points at the grid corners of eight cells and side states agreed with a fixed fine step within 0.28 % in delay and 0.22 % in slew. The step rule's repeat never fired in 28,006 points, and its loop is capped by the retry count. The gate's points stay at least 1/96 of a shipped interval from any point that refinement can simulate.
+
+The runs behind R18 and R21 were scratch scripts outside the repository, run on the project's own ``measure.simulate`` and ``checks.read_tables``. After the fix, the committed library (equal to the one written by ``make lib`` at commit 8b99c26) was scanned at every twelfth of every interval along every grid line (1,042 intervals) and at every sixth of both axes inside every grid cell (11,500 points). The worst errors were 0.716 of the bound along the lines (``sg13g2_nand2_1`` A to Y fall slew at 1 fF, 0.42 of the way from 18.6 to 57.6 ps) and 0.827 inside the cells (``sg13g2_nand2_1`` A to Y fall slew at 38.1 ps and 2.87 fF). The same line scan of the library before the fix found 1.005 of the bound on ``sg13g2_buf_8`` A to X fall, as in R18.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - pilot run, one arc or cell at a corner
+     - repeated pilots, 20 kohm
+     - repeated pilots, 40 kohm
+     - CPU seconds a point, 20 and 40 kohm
+   * - ``sg13g2_a221oi_1`` C1 rise, A2 and B2 high, tt_1p20V_25C (49 points)
+     - 19
+     - 0
+     - 0.197 and 0.186
+   * - the same at ss_1p08V_125C
+     - 37
+     - 0
+     - 0.323 and 0.302
+   * - ``sg13g2_inv_1``, both arcs (98 points)
+     - 0
+     - 0
+     - 0.039 and 0.035
+   * - ``sg13g2_nand2_1``, four arcs (196 points)
+     - 0
+     - 0
+     - 0.066 and 0.059
+   * - ``sg13g2_buf_8``, both arcs (98 points)
+     - 0
+     - 0
+     - 0.064 and 0.076
+

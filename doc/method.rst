@@ -34,9 +34,11 @@ Decks
 
 Every deck is rendered from a Jinja2 template in ``decks/``. A deck loads the models once and sweeps its points in a ``.control`` block with ``alterparam``, ``reset`` and ``tran``.
 
-Each point is simulated twice. A pilot run finds roughly where the output crosses its levels, and a measured run with a bounded time step gives the point's values. The pilot lasts the input ramp plus 200 ps plus the time a 20 kohm driver would take to charge the point's own load, which is longer than any built cell needs. Its largest step is a 200th of its length. A pilot whose output has not crossed 5 % and 95 % of the swing is run again with twice the length, at most three times.
+Each point is simulated twice. A pilot run finds roughly where the output crosses its levels, and a measured run with a bounded time step gives the point's values. The pilot lasts the input ramp plus 200 ps plus the time a 40 kohm driver would take to charge the point's own load. Its largest step is a 200th of its length. A pilot whose output has not crossed 5 % and 95 % of the swing is run again with twice the length, at most three times, and each point's marker line in the ngspice log counts these repeats. With 20 kohm, 37 of the 49 pilots of ``sg13g2_a221oi_1`` C1 rise at ss_1p08V_125C ran twice. With 40 kohm none did, and none of the built cells' pilots repeat.
 
 The largest time step of the measured run is a 25th of the shorter of the point's input slew and its output slew. The output slew is taken from the pilot, and after the run it is checked against the run's own slew. When the step is more than twice its share of that slew, the run is repeated with the step set from its own slew. The measured run lasts until the pilot's last crossing plus the pilot's 5 to 95 % span, and a run whose levels have not all been crossed is repeated with twice the length and the same step. Both the input and the output edge set the step, because the delay also depends on how finely the input ramp is followed. With the output slew alone, ``sg13g2_inv_1`` fall at 18.6 ps and 108 fF measured 0.8 % short against a fixed 0.1 ps step.
+
+Every output level is taken at its last crossing in the direction of the edge, because a fast input couples through the cell. With B falling and A low, the output of ``sg13g2_xor2_1`` dips below 95 % of the swing before it falls, and its first crossing of that level lay 5 ps ahead of the input's 50 % point.
 
 Nothing in a point's runs comes from another point, so a point measures the same whichever points share its deck. The step is the one constant ``steps_per_slew`` in ``arc.sp.j2``. A point that still fails after its retries fails its deck, and ``opal-drift characterize`` then exits 1 and writes nothing for that cell.
 
@@ -51,7 +53,7 @@ pincap.sp.j2  input charge over the swing, for each pin and edge
 Grid refinement
 ---------------
 
-Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. A centre misses when its delay or slew is off by more than 5 % or 2 ps, whichever is larger. For a centre that misses, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre passes. Each axis gains at most four points. An arc that still misses is left out of the written library and printed as a pending row with its measured error. The shipped grid always stays a subset of the written one.
+Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. Refinement aims at 0.8 of the bound (5 % or 2 ps, whichever is larger), and a centre misses when its delay or slew error is larger than that. The share is below 1 because the error between points peaks away from the centre where the delay bends near the smallest load. On ``sg13g2_buf_8`` A to X fall, a centre at 0.90 of the bound left 1.005 of it a quarter of the way into the load interval from 1 to 94.1 fF, on the 18.6 ps row. For a centre that misses, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre passes. Each axis gains at most four points. Once the axis that a centre needs has no points left, an arc whose centre is still within the bound itself is kept, and the unseen-point gate judges it. An arc whose centre misses the bound is left out of the written library and printed as a pending row with its measured error. The shipped grid always stays a subset of the written one.
 
 The run counts the table points it needs, cached or not, and stops with the cell named once the count would pass its ceiling (14,000 for CI). Nothing in the run is limited by seconds.
 
@@ -77,7 +79,7 @@ Checks
 
 ``opal-drift check`` reads the written files back with liberty-parser and runs two checks of the project's own.
 
-* The unseen-point gate judges every written table at points that refinement never simulated. Their slews lie one third into every slew interval of the written table and two thirds into the last one, and their loads likewise, so a table of 8 slews and 10 loads is judged at 80 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its points lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, and when a written index cannot be read. The centres of the grid cells stay refinement's own criterion and are not judged again.
+* The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling (``--ceiling``, 14,000), naming the cell.
 * The pending rule fails when ``signoff/pending`` holds a row that names an accuracy gate: signoff's ``arcs`` or ``reference`` checks, or the project's unseen-point, playback or timed-path gates.
 
 signoff then reads every file with OpenSTA and Yosys, checks the logic, simulates delays and slews at grid points, between points and at sharp bends, compares pin capacitances roughly, and takes the median error against the kit's shipped tables.
@@ -85,7 +87,7 @@ signoff then reads every file with OpenSTA and Yosys, checks the logic, simulate
 Results
 -------
 
-The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit c1f000b, on two cores (``taskset -c 0,1``).
+The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit 2968dd4, on two cores (``taskset -c 0,1``).
 
 .. list-table::
    :header-rows: 1
@@ -94,17 +96,27 @@ The figures below come from ``.ci/run`` (``make check``) on a clean clone of com
      - value
      - made by
    * - kit median error, ``tt_1p20V_25C``, three cells
-     - 5.16 %
+     - 5.21 %
      - signoff ``reference``
-   * - worst centre error of the written tables
-     - 0.90 of its bound (``sg13g2_buf_8`` A to X rise, 951.9 ps, 47.55 fF)
+   * - worst error at the unseen points, 1,770 points of 8 tables
+     - 0.804 of its bound (``sg13g2_nand2_1`` A to Y fall delay, 433.2 ps, 2.87 fF, table 119.90 ps against 124.92 ps)
      - ``opal-drift check``
+   * - worst centre error after refinement
+     - 0.785 of its bound (``sg13g2_nand2_1``)
+     - ``opal-drift characterize`` (``characterize.json``)
    * - signoff ``arcs`` items
      - 36 of 36 passed
      - signoff ``arcs``
    * - table points of the CI library
-     - 1,238
+     - 1,282
      - ``opal-drift characterize``
+   * - CPU time, ngspice included
+     - 57.4 s, 0.045 s a table point
+     - ``opal-drift characterize``
+
+Before the time step was repaired, the same command took 89.7 CPU seconds for 1,238 table points (0.072 s a point) at commit 9fc9776. At commit ec5e2e9, with the pilot run and the bounded step, it took 76.7 s for 1,234 points (0.062 s a point). Both were timed with ``/usr/bin/time`` on a fresh build folder with ``--jobs 4`` on an 8-core machine. The pilot run costs less than the thousand steps that every point took before.
+
+Scans of the same library far denser than the gate, at every twelfth of every interval along every grid line and every sixth of both axes inside every grid cell, found at most 0.827 of the bound. They are described in the design review.
 
 The median errors per cell and table below were computed from signoff's ``models/reference.tt_1p20V_25C.csv`` of the same run, as the absolute difference over the kit's value. They cover every point of the written grids, refined points included.
 
@@ -119,18 +131,18 @@ The median errors per cell and table below were computed from signoff's ``models
    * - ``sg13g2_inv_1``
      - 5.3 %
      - 6.3 %
-     - 5.1 %
+     - 5.2 %
      - 7.7 %
    * - ``sg13g2_nand2_1``
-     - 5.2 %
+     - 5.1 %
      - 3.6 %
      - 5.3 %
      - 3.8 %
    * - ``sg13g2_buf_8``
-     - 6.0 %
-     - 7.8 %
-     - 2.2 %
-     - 4.7 %
+     - 5.8 %
+     - 7.5 %
+     - 3.1 %
+     - 5.7 %
 
 Input pin capacitances of the same run stand beside the kit's shipped values below. The kit's values were read for this comparison only and are never written. The project's values are higher because the charge over the swing contains the Miller charge of the full output swing into the first load index, and the quasi-static second calculation below gives the same charge. signoff compares pin capacitance within a factor of 1.35 of its own charge measurement, and every item passed.
 
@@ -163,7 +175,7 @@ Input pin capacitances of the same run stand beside the kit's shipped values bel
      - 8.709
      - 8.423
 
-Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The figures quoted here are from a run of those tests on the same code as commit c1f000b.
+Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The delay and slew rows were run on the code of commit 2968dd4. The pin capacitance and lookup rows are from a run at commit c1f000b, and the code they test has not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -173,9 +185,25 @@ Second calculations in the tests compare one point of each kind of figure with a
      - difference seen
      - test bound
    * - ``sg13g2_inv_1`` delay and slew at 96.6 ps and 23.4 fF, both edges
-     - fixed 0.05 ps step, trapezoidal integration, crossings found in Python (``tests/test_simulation.py``)
-     - 0.003 % at most
+     - fixed 0.05 ps step, trapezoidal integration, ``reltol`` 1e-5, crossings found in Python (``tests/test_simulation.py``)
+     - 0.10 % at most (fall slew)
      - 1 % or 0.3 ps
+   * - ``sg13g2_inv_1`` fall delay and slew at 18.6 ps and 108 fF
+     - the same, at a fixed 0.1 ps step
+     - 0.006 %
+     - 0.5 %
+   * - ``sg13g2_buf_8`` delay and slew, rise at 96.6 ps and fall at 1.263 ns, both at 187.2 fF, measured after the 1 fF point of the row
+     - the same, at a fixed 0.1 ps step
+     - 0.18 % at most (fall slew, 104.81 ps against 104.62 ps)
+     - 0.5 %
+   * - ``sg13g2_xor2_1`` B to X fall with A low at 18.6 ps and 1 fF, every level from 5 to 95 %, where the output dips before the edge
+     - the same, at a fixed 0.1 ps step, each level at its last crossing
+     - 0.05 % of the 10 to 90 % span (31.4 ps) at most, and the 95 % point at 60.09 ps against 60.11 ps
+     - 0.5 % of that span
+   * - the same ``sg13g2_buf_8`` points, alone and after the 1 fF point in one deck
+     - the point measured alone
+     - none (equal to the last printed digit)
+     - 0.2 %
    * - ``sg13g2_inv_1`` pin capacitance, both edges (3.75 fF)
      - quasi-static charge, integrated from AC analyses over the input bias (``tests/test_simulation.py``)
      - 0.04 %

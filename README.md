@@ -37,7 +37,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 | command | does |
 |---|---|
 | `opal-drift characterize --corner C` | truth table, tables with grid refinement and pin capacitances of the built cells, written to `build/lib/C/CELL.lib` |
-| `opal-drift check --corner C` | the pending-list rule and the unseen-point gate on the written library |
+| `opal-drift check --corner C` | the pending-list rule, and the unseen-point gate one third into every interval of the written tables (`--ceiling`, 14,000 points) |
 
 `characterize` exits 1 and writes nothing for a cell when an ngspice run fails, a measure still fails after its retries, or an output line does not parse. It also fails, naming the cell, when the run would pass its count of table points (`--ceiling`, 14,000 for CI).
 
@@ -47,9 +47,11 @@ Each deck runs in its own folder under `build/runs/`, and its result is cached i
 
 | figure | value | run |
 |---|---|---|
-| table points of the CI library | 1,238 (ceiling 14,000) | `.ci/run` on a clean clone of commit c1f000b |
-| `make check` wall time, with the venv install | 4 min 33 s on 2 cores (`taskset -c 0,1`) | the same run |
-| pytest | 95 tests, 66 s | the same run |
+| table points of the CI library | 1,282 (ceiling 14,000) | `.ci/run` on a clean clone of commit 2968dd4 |
+| CPU time of `opal-drift characterize`, ngspice included | 57.4 s, 0.045 s a table point | the same run |
+| worst unseen-point error | 0.804 of 5 % or 2 ps, over 1,770 points of 8 tables (ceiling 14,000) | the same run |
+| `make check` wall time, with the venv install | 2 min 23 s on 2 cores (`taskset -c 0,1`) | the same run |
+| pytest | 118 tests, 32 s | the same run |
 
 ## Layout
 
