@@ -53,7 +53,7 @@ pincap.sp.j2  input charge over the swing, for each pin and edge
 Grid refinement
 ---------------
 
-Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. Refinement aims at 0.8 of the bound (5 % or 2 ps, whichever is larger), and a centre misses when its delay or slew error is larger than that. The share is below 1 because the error between points peaks away from the centre where the delay bends near the smallest load. On ``sg13g2_buf_8`` A to X fall, a centre at 0.90 of the bound left 1.005 of it a quarter of the way into the load interval from 1 to 94.1 fF, on the 18.6 ps row. For a centre that misses, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre passes. Each axis gains at most four points. Once the axis that a centre needs has no points left, an arc whose centre is still within the bound itself is kept, and the unseen-point gate judges it. An arc whose centre misses the bound is left out of the written library and printed as a pending row with its measured error. The shipped grid always stays a subset of the written one.
+Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. Refinement aims at 0.8 of the bound (5 % or 2 ps, whichever is larger), and a centre needs a point when its delay or slew error is larger than that. The share is below 1 because the error between points peaks away from the centre where the delay bends near the smallest load. On ``sg13g2_buf_8`` A to X fall, a centre at 0.90 of the bound left 1.005 of it a quarter of the way into the load interval from 1 to 94.1 fF, on the 18.6 ps row. For a centre that needs a point, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre is within 0.8 of the bound. Each axis gains at most four points. Once the axis that a centre needs has no points left, an arc whose centre is still within the bound itself is kept, and the unseen-point gate judges it. An arc whose centre misses the bound is left out of the written library and printed as a pending row with its measured error. The shipped grid always stays a subset of the written one.
 
 The run counts the table points it needs, cached or not, and stops with the cell named once the count would pass its ceiling (14,000 for CI). Nothing in the run is limited by seconds.
 
