@@ -10,7 +10,12 @@
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vin in 0 pwl(0 {{ v_start }} {{ tedge }} {{ v_start }} {{ '{' }}{{ tedge }}+slew/{{ ramp_share }}{{ '}' }} {{ v_end }})
+* a straight ramp cut into equal segments, whose corners are breakpoints that hold the time
+* step within the input edge, so the step of the rest of the run can follow the output alone
+vin in 0 pwl(0 {{ v_start }} {{ tedge }} {{ v_start }}
+{%- for k in range(1, ramp_segments + 1) %}
++ {{ '{' }}{{ tedge }}+{{ k }}*slew/{{ ramp_share }}/{{ ramp_segments }}{{ '}' }} {{ '{' }}{{ v_start }}+({{ v_end }}-({{ v_start }}))*{{ k }}/{{ ramp_segments }}{{ '}' }}
+{%- endfor %})
 {% for name, level in side -%}
 vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
 {% endfor -%}
@@ -20,12 +25,12 @@ cload out 0 {load}
 .control
 set num_threads=1
 
-* largest time step of a measured run, as a share of the shorter of the point's input and output slews
+* largest time step of a measured run, as a share of the point's output slew
 let steps_per_slew = 25
 
 let stop = 0
 let step = 0
-let shortest = 0
+let output_slew = 0
 let tries = 0
 let pilots = 0
 let done = 0
@@ -59,11 +64,8 @@ while done = 0
   meas tran {{ p }}_plast when v(out)={{ v_last }} {{ arc.output_edge }}=last
   let ok = ({{ p }}_pin gt 0) * ({{ p }}_plow gt 0) * ({{ p }}_phigh gt 0) * ({{ p }}_pfirst gt 0) * ({{ p }}_plast gt 0)
   if ok gt 0
-    let shortest = mag({{ p }}_phigh - {{ p }}_plow)
-    if shortest gt {{ point.slew }}
-      let shortest = {{ point.slew }}
-    end
-    let step = shortest / steps_per_slew
+    let output_slew = mag({{ p }}_phigh - {{ p }}_plow)
+    let step = output_slew / steps_per_slew
     let stop = {{ p }}_plast + mag({{ p }}_plast - {{ p }}_pfirst)
     let done = 1
   else
@@ -76,7 +78,7 @@ while done = 0
   destroy all
 end
 
-* measured run: the step follows the pilot, and is made finer until it is within twice its share of the run's own slews
+* measured run: the step follows the pilot, and is made finer until it is within twice its share of the run's own output slew
 let pilots = tries
 if done = 1
   let tries = 0
@@ -90,12 +92,9 @@ if done = 1
 {% endfor %}    let ok = ({{ p }}_tin gt 0){% for level in levels %} * ({{ p }}_t{{ level.tag }} gt 0){% endfor %}
 
     if ok gt 0
-      let shortest = mag({{ p }}_t{{ high_tag }} - {{ p }}_t{{ low_tag }})
-      if shortest gt {{ point.slew }}
-        let shortest = {{ point.slew }}
-      end
-      if step gt 2 * shortest / steps_per_slew
-        let step = shortest / steps_per_slew
+      let output_slew = mag({{ p }}_t{{ high_tag }} - {{ p }}_t{{ low_tag }})
+      if step gt 2 * output_slew / steps_per_slew
+        let step = output_slew / steps_per_slew
         let tries = tries + 1
       else
         let done = 1

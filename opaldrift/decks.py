@@ -13,6 +13,7 @@ DEFAULT_OPTIONS = "method=gear reltol=1e-4"
 # the input edge starts after a short flat so the operating point is settled
 EDGE_START = 10e-12
 STEPS_PER_RUN = 1000
+RAMP_SEGMENTS = 25
 RETRIES = 3
 PINCAP_SETTLE = 500e-12
 
@@ -142,6 +143,7 @@ def render_arc(setup, cell, arc, points):
         tedge=number(EDGE_START),
         ramp_share=number(share),
         pilot_steps=PILOT_STEPS,
+        ramp_segments=RAMP_SEGMENTS,
         retries=RETRIES,
     )
     return text, [(slew, load) for slew, load in ordered], levels
