@@ -148,11 +148,19 @@ class Arc:
 
     @property
     def when(self):
-        return " & ".join(name if level else f"!{name}" for name, level in self.side)
+        return "&".join(name if level else f"!{name}" for name, level in self.side)
+
+    @property
+    def sdf_cond(self):
+        return "(" + " && ".join(f"{name} == 1'b{level}" for name, level in self.side) + ")"
 
     @property
     def sense(self):
         return "positive_unate" if self.output_edge == self.input_edge else "negative_unate"
+
+    @property
+    def states(self):
+        return (self,)
 
     @property
     def side_text(self):
@@ -161,6 +169,38 @@ class Arc:
     @property
     def name(self):
         return f"{self.cell}/{self.pin}-{self.output}/{self.side_text}/{self.output_edge}"
+
+
+@dataclass(frozen=True)
+class DefaultGroup:
+    """The group with no when of a pin that has several side states, on one output edge."""
+
+    cell: str
+    pin: str
+    output: str
+    output_edge: str
+    states: tuple
+    timing_type: str = "combinational"
+    side = ()
+    when = ""
+
+    @property
+    def sense(self):
+        senses = {arc.sense for arc in self.states}
+        return senses.pop() if len(senses) == 1 else "non_unate"
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.pin}-{self.output}/default/{self.output_edge}"
+
+
+def default_groups(arcs):
+    """A default group for each pin and output edge that has more than one side state among arcs."""
+    found = {}
+    for arc in arcs:
+        found.setdefault((arc.pin, arc.output_edge), []).append(arc)
+    return [DefaultGroup(states[0].cell, pin, states[0].output, edge, tuple(states))
+            for (pin, edge), states in found.items() if len(states) > 1]
 
 
 def load_cells(path=None):
@@ -200,27 +240,35 @@ def load_cells(path=None):
     return cells
 
 
-def side_states(cell, pin):
-    """Levels of the other inputs at which the output follows pin (Boolean difference)."""
-    function = Function(cell.function)
+def side_states(cell, pin, outputs=None):
+    """Levels of the other inputs at which the output follows pin (Boolean difference), with the sense.
+
+    outputs maps each input vector (levels in the order of cell.inputs) to the output level; by
+    default it is the cell's function, and characterisation passes the simulated truth table.
+    """
+    if outputs is None:
+        outputs = {tuple(state[name] for name in cell.inputs): level for state, level in truth_vectors(cell)}
     others = [name for name in cell.inputs if name != pin]
     states = []
     for levels in itertools.product((0, 1), repeat=len(others)):
         state = dict(zip(others, levels))
-        low = function({**state, pin: 0})
-        high = function({**state, pin: 1})
+        vectors = [tuple({**state, pin: value}[name] for name in cell.inputs) for value in (0, 1)]
+        missing = [vector for vector in vectors if vector not in outputs]
+        if missing:
+            raise CellError(f"{cell.name}: no output level for inputs {dict(zip(cell.inputs, missing[0]))}")
+        low, high = (outputs[vector] for vector in vectors)
         if low != high:
             states.append((tuple(zip(others, levels)), "positive_unate" if high > low else "negative_unate"))
     return states
 
 
-def combinational_arcs(cell):
+def combinational_arcs(cell, outputs=None):
     """Every arc of the cell's combinational pins, both output edges for each side state."""
     if cell.three_state:
         raise CellError(f"{cell.name}: three-state arcs are not built yet")
     arcs = []
     for pin in cell.inputs:
-        states = side_states(cell, pin)
+        states = side_states(cell, pin, outputs)
         if not states:
             raise CellError(f"{cell.name}: output does not depend on {pin}")
         for side, sense in states:

@@ -37,9 +37,9 @@ def make_setup(corner_name, build, cell_names=None, options=decks.DEFAULT_OPTION
 
 def characterize_cell(runner, setup, cell, budget):
     """Truth table, tables with refinement and pin capacitances of one cell."""
-    measure.check_truth(runner, setup, cell)
+    outputs = measure.check_truth(runner, setup, cell)
     header = setup.header
-    arcs = cellmod.combinational_arcs(cell)
+    arcs = cellmod.combinational_arcs(cell, outputs)
     tables, misses = [], {}
     for edge in ("rise", "fall"):
         slews, loads = header.grids[cell.name][edge]

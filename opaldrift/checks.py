@@ -6,7 +6,7 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from . import cells as cellmod
-from . import measure
+from . import measure, synth
 from .characterize import make_setup
 from .spice import Runner
 
@@ -106,19 +106,40 @@ def read_tables(path, time_scale, cap_scale):
     return found
 
 
-def arc_of(cell, entry):
-    """The simulated arc behind a written timing group."""
-    if entry["when"]:
-        raise CheckError(f"{cell.name} {entry['pin']}: when groups are not built yet")
+def when_levels(text, path):
+    """Levels of a when string that is a conjunction of pins and inverted pins."""
+    levels = {}
+    for literal in text.split("&"):
+        literal = literal.strip()
+        name = literal[1:].strip() if literal.startswith("!") else literal
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name) or name in levels:
+            raise CheckError(f"{path}: cannot read when {text!r}")
+        levels[name] = 0 if literal.startswith("!") else 1
+    return levels
+
+
+def view_of(cell, entry, path=""):
+    """The simulated arc behind a written timing group, or the default group of all its side states."""
     states = cellmod.side_states(cell, entry["pin"])
-    if len(states) != 1:
-        raise CheckError(f"{cell.name} {entry['pin']}: a group with no when stands for {len(states)} side states")
-    side, sense = states[0]
-    if sense != entry["sense"]:
-        raise CheckError(f"{cell.name} {entry['pin']}: written sense {entry['sense']} differs from the function's {sense}")
-    output_edge = entry["edge"]
-    input_edge = output_edge if sense == "positive_unate" else ("fall" if output_edge == "rise" else "rise")
-    return cellmod.Arc(cell.name, entry["pin"], cell.output, side, output_edge, input_edge)
+    arcs = []
+    for side, sense in states:
+        input_edge = entry["edge"] if sense == "positive_unate" else ("fall" if entry["edge"] == "rise" else "rise")
+        arcs.append(cellmod.Arc(cell.name, entry["pin"], cell.output, side, entry["edge"], input_edge))
+    if entry["when"]:
+        levels = when_levels(entry["when"], path)
+        chosen = [arc for arc in arcs if dict(arc.side) == levels]
+        if not chosen:
+            raise CheckError(f"{path}: {cell.name} {entry['pin']}: when {entry['when']!r} is not a side state "
+                             f"at which the output follows {entry['pin']}")
+        view = chosen[0]
+    elif len(arcs) == 1:
+        view = arcs[0]
+    else:
+        view = cellmod.DefaultGroup(cell.name, entry["pin"], cell.output, entry["edge"], tuple(arcs))
+    if view.sense != entry["sense"]:
+        raise CheckError(f"{path}: {cell.name} {entry['pin']} {entry['when'] or 'default'}: written sense "
+                         f"{entry['sense']} differs from the function's {view.sense}")
+    return view
 
 
 def written_files(lib, cells, corner, pending):
@@ -136,11 +157,18 @@ def written_files(lib, cells, corner, pending):
     return files
 
 
+def library_folder(arguments):
+    return Path(arguments.lib) if arguments.lib else Path(arguments.build) / "lib" / arguments.corner
+
+
+def built_files(arguments, pending=()):
+    built = [cell for cell in cellmod.load_cells().values() if cell.built]
+    return written_files(library_folder(arguments), built, arguments.corner, pending)
+
+
 def unseen_points(arguments, pending=()):
     """Worst interpolation error of every written table at points that refinement never simulated."""
-    lib = Path(arguments.lib) if arguments.lib else Path(arguments.build) / "lib" / arguments.corner
-    built = [cell for cell in cellmod.load_cells().values() if cell.built]
-    files = written_files(lib, built, arguments.corner, pending)
+    files = built_files(arguments, pending)
     setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
     runner = Runner(arguments.build, jobs=arguments.jobs)
     budget = measure.Budget(arguments.ceiling)
@@ -158,12 +186,19 @@ def unseen_points(arguments, pending=()):
                 points = measure.check_unseen(measure.Grid(entry["slews"], entry["loads"]), shipped)
             except measure.MeasureError as error:
                 raise CheckError(f"{path}: {entry['pin']} {entry['edge']}: {error}")
-            requests.append((arc_of(cell, entry), points, entry))
-        found = measure.simulate(runner, setup, cell, [(arc, points) for arc, points, _ in requests],
+            requests.append((view_of(cell, entry, path), points, entry))
+
+        # a default group is judged against its states at its own points, simulated once for all groups
+        wanted = {}
+        for view, points, _ in requests:
+            for arc in view.states:
+                wanted.setdefault(arc, set()).update(points)
+        found = measure.simulate(runner, setup, cell, [(arc, sorted(points)) for arc, points in wanted.items()],
                                  budget, label=f"{cell.name} unseen")
-        for arc, points, entry in requests:
-            rows.append((arc.name, len(points), *table_error(entry, {point: found[arc][point] for point in points})))
-    return rows
+        for view, points, entry in requests:
+            simulated = measure.measured_views(found, [view])[view]
+            rows.append((view.name, len(points), *table_error(entry, {point: simulated[point] for point in points})))
+    return rows, budget.spent
 
 
 def table_error(entry, simulated):
@@ -200,9 +235,22 @@ def run_checks(arguments):
         print(f"FAIL  pending row {number} names an accuracy gate: {key}")
         failed = True
 
-    results = unseen_points(arguments, rows)
+    files = built_files(arguments, rows)
+    folder = Path(arguments.build) / "synth" / arguments.corner
+    try:
+        counts = synth.map_design([path for _, path in files], folder)
+    except synth.SynthError as error:
+        print(f"FAIL  yosys mapping: {error}")
+        failed = True
+    else:
+        listed = ", ".join(f"{name} {count}" for name, count in counts.items())
+        print(f"PASS  yosys mapping: {synth.TOP} maps onto the written library with {sum(counts.values())} cells "
+              f"and none unmapped ({listed}); script and log in {folder}")
+
+    results, simulated = unseen_points(arguments, rows)
     print("unseen points: worst error of each written table one third into every interval and two thirds "
-          "into the last, off the grid in both axes and along every grid line, as a share of 5% or 2 ps")
+          "into the last, off the grid in both axes and along every grid line, as a share of 5% or 2 ps; "
+          "a default group is judged against the largest delay and the largest slew over its side states")
     print(f"  {'arc':44} {'points':>7} {'share':>6}  quantity  at (slew ps, load fF)  table / ngspice ps")
     worst, passed = unseen_verdict(results)
     for name, count, ratio, quantity, point, values in results:
@@ -210,6 +258,6 @@ def run_checks(arguments):
         print(f"  {name:44} {count:7d} {ratio:6.3f}  {quantity:8}  {where:22} {values[0] * 1e12:.2f} / {values[1] * 1e12:.2f}")
     total = sum(row[1] for row in results)
     print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}, "
-          f"over {total} points of {len(results)} tables (ceiling {arguments.ceiling})")
+          f"over {total} points of {len(results)} tables, from {simulated} simulated points (ceiling {arguments.ceiling})")
     failed |= not passed
     return 1 if failed else 0

@@ -5,8 +5,9 @@ from . import cells, decks, kit, measure
 from .liberty import LibertyError
 from .spice import SpiceError
 from .checks import CheckError
+from .synth import SynthError
 
-FAILURES = (SpiceError, measure.MeasureError, cells.CellError, kit.KitError, LibertyError, CheckError)
+FAILURES = (SpiceError, measure.MeasureError, cells.CellError, kit.KitError, LibertyError, CheckError, SynthError)
 
 
 def main(argv=None):
@@ -30,7 +31,7 @@ def main(argv=None):
     check.add_argument("--lib", help="folder of the written Liberty (default: BUILD/lib/CORNER)")
     check.add_argument("--jobs", type=int)
     check.add_argument("--pending", default="signoff/pending")
-    check.add_argument("--ceiling", type=int, default=14000, help="most points the unseen-point gate may simulate")
+    check.add_argument("--ceiling", type=int, default=20000, help="most points the unseen-point gate may simulate")
 
     arguments = parser.parse_args(argv)
     try:

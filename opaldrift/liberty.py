@@ -2,6 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import cells as cellmod
 from . import kit
 
 
@@ -17,11 +18,15 @@ def _numbers(values, scale):
     return ", ".join(f"{value / scale:.6g}" for value in values)
 
 
+def template_name(slews, loads):
+    return f"delay_template_{len(slews)}x{len(loads)}"
+
+
 def _table(name, slews, loads, values, time_scale, cap_scale, indent):
     pad = " " * indent
     rows = ", \\\n".join(f'{pad}    "{_numbers(row, time_scale)}"' for row in values)
     return (
-        f"{pad}{name} (delay_template) {{\n"
+        f"{pad}{name} ({template_name(slews, loads)}) {{\n"
         f'{pad}  index_1 ("{_numbers(slews, time_scale)}");\n'
         f'{pad}  index_2 ("{_numbers(loads, cap_scale)}");\n'
         f"{pad}  values ( \\\n{rows} \\\n{pad}  );\n"
@@ -74,10 +79,23 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
         f"    voltage : {corner.vdd:g};",
         "  }",
         f"  default_operating_conditions : {corner.name};",
-        "  lu_table_template (delay_template) {",
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        "  }",
+    ]
+
+    # ABC asserts that a table has as many index values as its template, so every shape has its own
+    shapes = {}
+    for table in tables:
+        shapes.setdefault(template_name(table.slews, table.loads), table)
+    for name, table in shapes.items():
+        lines += [
+            f"  lu_table_template ({name}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{_numbers(table.slews, time_scale)}");',
+            f'    index_2 ("{_numbers(table.loads, cap_scale)}");',
+            "  }",
+        ]
+
+    lines += [
         f"  cell ({cell.name}) {{",
         f"    area : {area:g};",
         "    pg_pin (VDD) {",
@@ -121,21 +139,27 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
         lines.append(f"      max_capacitance : {largest_load / cap_scale:.6g};")
 
     for pin in cell.inputs:
-        by_state = {}
+        # a pin with one side state has one group with no when, as its function leaves nothing to choose
+        several = len(cellmod.side_states(cell, pin)) > 1
+        groups = {}
         for table in tables:
-            if table.arc.pin == pin:
-                by_state.setdefault(table.arc.side, {})[table.arc.output_edge] = table
-        if not by_state:
-            continue
-        for side, edges in by_state.items():
-            if len(by_state) > 1:
-                raise LibertyError(f"{cell.name}: pin {pin} has {len(by_state)} side states; when groups are not built yet")
+            if table.arc.pin != pin:
+                continue
+            edges = groups.setdefault(table.arc.when if several else "", {})
+            if table.arc.output_edge in edges:
+                raise LibertyError(f"{table.arc.name}: two {table.arc.output_edge} tables for one timing group")
+            edges[table.arc.output_edge] = table
+        for when in sorted(groups, key=lambda key: (key == "", key)):
+            edges = groups[when]
             lines += [
                 "      timing () {",
                 f'        related_pin : "{pin}";',
                 f"        timing_sense : {_group_name(edges.values())};",
                 "        timing_type : combinational;",
             ]
+            if when:
+                some = next(iter(edges.values())).arc
+                lines += [f'        when : "{when}";', f'        sdf_cond : "{some.sdf_cond}";']
             for edge in ("rise", "fall"):
                 if edge not in edges:
                     continue

@@ -286,18 +286,46 @@ def check_monotonic(arc, grid, values, what):
                 )
 
 
+def largest_point(points):
+    """A default group at one point: the largest delay and, separately, the largest slew over its states.
+
+    The crossings are those of the largest-slew state, shifted so that its delay becomes the largest
+    delay. A tie goes to the first state.
+    """
+    slowest = first_largest(points, key=lambda point: point.delay)
+    widest = first_largest(points, key=lambda point: point.slew)
+    shift = slowest.delay - widest.delay
+    return Point(slowest.delay, widest.slew, {share: time + shift for share, time in widest.crossings.items()})
+
+
+def measured_views(measured, views):
+    """Points of every view: an arc's own, and a default group's largest over its states where all have one."""
+    found = {}
+    for view in views:
+        if isinstance(view, cellmod.DefaultGroup):
+            common = set.intersection(*(set(measured[arc]) for arc in view.states))
+            found[view] = {point: largest_point([measured[arc][point] for arc in view.states]) for point in common}
+        else:
+            found[view] = measured[view]
+    return found
+
+
 def refine(runner, setup, cell, arcs, grid, budget, log=print):
     """Measure arcs on the grid, then add slew or load points until every centre is within REFINE_SHARE of its bound.
 
-    All arcs given share the grid. Returns the tables and the arcs that still miss, with their error.
+    All arcs given share the grid, and the default group of each pin with several side states is
+    judged with them. Returns the tables of arcs and default groups and those that still miss, with
+    their error. An arc that misses is still simulated, because its pin's default group covers it.
     """
     measured = {arc: {} for arc in arcs}
+    views = list(arcs) + cellmod.default_groups(arcs)
     misses = {}
 
     while True:
         wanted = []
+        needed = {arc for view in views if view not in misses for arc in view.states}
         for arc in arcs:
-            if arc in misses:
+            if arc not in needed:
                 continue
             points = [(s, l) for s in grid.slews for l in grid.loads]
             points += [point for _, point in centres(grid)]
@@ -307,41 +335,41 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
         if wanted:
             for arc, found in simulate(runner, setup, cell, wanted, budget, label=cell.name).items():
                 measured[arc].update(found)
+        current = measured_views(measured, views)
 
         failing = {}
-        for arc in arcs:
-            if arc in misses:
+        for view in views:
+            if view in misses:
                 continue
-            delay, slew = table_of(measured[arc], grid)
+            delay, slew = table_of(current[view], grid)
             for cell_index, point in centres(grid):
-                ratio = centre_ratio(measured[arc], grid, delay, slew, point)
+                ratio = centre_ratio(current[view], grid, delay, slew, point)
                 if ratio > REFINE_SHARE:
-                    failing.setdefault(cell_index, []).append((arc, ratio))
+                    failing.setdefault(cell_index, []).append((view, ratio))
         if not failing:
             break
 
-        extra = []
-        for cell_index, entries in failing.items():
-            for arc, _ in entries:
-                points = [p for p in edge_points(grid, cell_index) if p not in measured[arc]]
-                if points:
-                    extra.append((arc, points))
         merged = {}
-        for arc, points in extra:
-            merged.setdefault(arc, set()).update(points)
+        for cell_index, entries in failing.items():
+            for view, _ in entries:
+                for arc in view.states:
+                    points = [p for p in edge_points(grid, cell_index) if p not in measured[arc]]
+                    merged.setdefault(arc, set()).update(points)
+        merged = {arc: points for arc, points in merged.items() if points}
         if merged:
             for arc, found in simulate(runner, setup, cell, [(a, sorted(p)) for a, p in merged.items()],
                                        budget, label=f"{cell.name} edges").items():
                 measured[arc].update(found)
+        current = measured_views(measured, views)
 
         proposals = {"slew": {}, "load": {}}
         for cell_index, entries in failing.items():
-            axis, worst = axis_for_centre(measured, grid, cell_index, entries)
+            axis, worst = axis_for_centre(current, grid, cell_index, entries)
             if (axis == "slew" and grid.added_slews >= MAX_ADDED) or (axis == "load" and grid.added_loads >= MAX_ADDED):
                 # a centre past the refinement share but within the bound keeps its arc
-                for arc, ratio in entries:
+                for view, ratio in entries:
                     if ratio > 1:
-                        misses[arc] = max(misses.get(arc, 0.0), ratio)
+                        misses[view] = max(misses.get(view, 0.0), ratio)
                 continue
             i, j = cell_index
             if axis == "slew":
@@ -367,29 +395,38 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
             break
 
     tables = []
-    for arc in arcs:
-        if arc in misses:
+    for view in views:
+        if view in misses:
             continue
-        delay, slew = table_of(measured[arc], grid)
-        check_monotonic(arc, grid, delay, "delay")
-        check_monotonic(arc, grid, slew, "slew")
-        worst = max(centre_ratio(measured[arc], grid, delay, slew, point) for _, point in centres(grid))
-        crossings = [[measured[arc][(s, l)].crossings for l in grid.loads] for s in grid.slews]
-        tables.append(ArcTable(arc, list(grid.slews), list(grid.loads), delay, slew, crossings, worst))
+        points = current[view]
+        delay, slew = table_of(points, grid)
+        check_monotonic(view, grid, delay, "delay")
+        check_monotonic(view, grid, slew, "slew")
+        worst = max(centre_ratio(points, grid, delay, slew, point) for _, point in centres(grid))
+        crossings = [[points[(s, l)].crossings for l in grid.loads] for s in grid.slews]
+        tables.append(ArcTable(view, list(grid.slews), list(grid.loads), delay, slew, crossings, worst))
     return tables, misses
 
 
 # truth table and pin capacitance
 
 def check_truth(runner, setup, cell):
+    """Simulated output level of every input vector, keyed by the levels in the order of cell.inputs.
+
+    Fails before any arc runs where a level is not within 10% of a rail or differs from the function.
+    """
     vectors = cellmod.truth_vectors(cell)
     text = decks.render_truth(setup, cell, vectors)
     result = runner.run_all([(f"{cell.name} truth", text)], label="truth")[0]
     outputs = {index: rest for kind, index, rest in result["markers"] if kind == "vector"}
+    simulated = {}
     for index, (state, expected) in enumerate(vectors):
         if index not in outputs:
             raise MeasureError(f"{cell.name}: truth vector {index} has no output")
-        volts = float(outputs[index].split()[-1])
+        try:
+            volts = float(outputs[index].split()[-1])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{cell.name}: truth vector {index} output {outputs[index]!r} is not a number")
         if volts > 0.9 * setup.vdd:
             level = 1
         elif volts < 0.1 * setup.vdd:
@@ -400,7 +437,8 @@ def check_truth(runner, setup, cell):
             raise MeasureError(
                 f"{cell.name}: output is {level} for {state}, the function {cell.function!r} gives {expected}"
             )
-    return len(vectors)
+        simulated[tuple(state[name] for name in cell.inputs)] = level
+    return simulated
 
 
 def pin_capacitances(runner, setup, cell, slew, load):
@@ -425,15 +463,3 @@ def pin_capacitances(runner, setup, cell, slew, load):
             raise MeasureError(f"{cell.name}: pin {case['pin']} drew no charge on its {case['edge']} edge")
         found.setdefault(case["pin"], {})[case["edge"]] = capacitance
     return found
-
-
-def largest_over_states(tables):
-    """Default group of a pin: the pointwise largest delay and, separately, the largest slew over its states."""
-    if not tables:
-        raise MeasureError("no side state to take the largest over")
-    shapes = {(tuple(table.slews), tuple(table.loads)) for table in tables}
-    if len(shapes) > 1:
-        raise MeasureError(f"{tables[0].arc.cell}: side states of one pin have different grids")
-    delay = np.maximum.reduce([table.delay for table in tables])
-    slew = np.maximum.reduce([table.slew for table in tables])
-    return delay, slew

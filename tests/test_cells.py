@@ -119,3 +119,58 @@ def test_broken_cell_table(case, words):
     assert str(path) in message
     for word in words:
         assert word in message
+
+
+# side states from a truth table
+
+def outputs_of(cell, rule):
+    return {levels: int(rule(dict(zip(cell.inputs, levels)))) for levels in itertools.product((0, 1), repeat=len(cell.inputs))}
+
+
+def test_states_follow_the_given_outputs(table):
+    cell = table["sg13g2_nand3b_1"]
+    inverted = outputs_of(cell, lambda p: not EXPECTED["sg13g2_nand3b_1"](p))
+    assert cells.side_states(cell, "A_N", inverted) == [((("B", 1), ("C", 1)), "negative_unate")]
+    assert cells.side_states(cell, "B", inverted) == [((("A_N", 0), ("C", 1)), "positive_unate")]
+
+
+def test_missing_output_level_fails(table):
+    cell = table["sg13g2_xor2_1"]
+    outputs = outputs_of(cell, EXPECTED["sg13g2_xor2_1"])
+    del outputs[(1, 0)]
+    with pytest.raises(cells.CellError, match="sg13g2_xor2_1"):
+        cells.side_states(cell, "A", outputs)
+
+
+@pytest.mark.parametrize("name, groups", [
+    ("sg13g2_xor2_1", {"A": 2, "B": 2}),
+    ("sg13g2_mux2_1", {"A0": 2, "A1": 2, "S": 2}),
+    ("sg13g2_a221oi_1", {"A1": 3, "A2": 3, "B1": 3, "B2": 3, "C1": 9}),
+    ("sg13g2_nand3b_1", {"A_N": 1, "B": 1, "C": 1}),
+])
+def test_when_groups_per_pin(table, name, groups):
+    arcs = cells.combinational_arcs(table[name])
+    for pin, count in groups.items():
+        states = {arc.side for arc in arcs if arc.pin == pin}
+        assert len(states) == count, pin
+    assert sum(groups.values()) == len({(arc.pin, arc.side) for arc in arcs})
+
+
+def test_default_group_senses(table):
+    defaults = {(group.cell, group.pin, group.output_edge): group
+                for name in ("sg13g2_xor2_1", "sg13g2_mux2_1", "sg13g2_a221oi_1", "sg13g2_nand3b_1")
+                for group in cells.default_groups(cells.combinational_arcs(table[name]))}
+    assert defaults[("sg13g2_xor2_1", "A", "fall")].sense == "non_unate"
+    assert defaults[("sg13g2_mux2_1", "S", "rise")].sense == "non_unate"
+    assert defaults[("sg13g2_mux2_1", "A0", "rise")].sense == "positive_unate"
+    assert defaults[("sg13g2_a221oi_1", "C1", "fall")].sense == "negative_unate"
+    assert len(defaults[("sg13g2_a221oi_1", "C1", "fall")].states) == 9
+    assert not any(cell == "sg13g2_nand3b_1" for cell, _, _ in defaults)
+    assert len([key for key in defaults if key[0] == "sg13g2_a221oi_1"]) == 10
+
+
+def test_when_and_sdf_cond_strings(table):
+    arcs = cells.combinational_arcs(table["sg13g2_a221oi_1"])
+    arc = next(arc for arc in arcs if arc.pin == "A1" and dict(arc.side) == {"A2": 1, "B1": 0, "B2": 1, "C1": 0})
+    assert arc.when == "A2&!B1&B2&!C1"
+    assert arc.sdf_cond == "(A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1 && C1 == 1'b0)"

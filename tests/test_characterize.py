@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from opaldrift import checks, kit, measure
+from opaldrift import cells, checks, kit, measure
+from opaldrift.characterize import make_setup
+from opaldrift.spice import Runner
 from opaldrift.cli import main
 
 CASES = Path(__file__).parent / "cases"
@@ -131,3 +133,30 @@ def test_opensta_lookup_matches_bilinear(inv_library, tmp_path):
         expected_slew = measure.bilinear(slews, loads, entry["slew"], STA_SLEW, STA_LOAD)
         assert delay * header.time_scale == pytest.approx(expected_delay, rel=STA_SHARE), entry["edge"]
         assert slew * header.time_scale == pytest.approx(expected_slew, rel=STA_SHARE), entry["edge"]
+
+
+# truth table before any arc
+
+def test_wrong_function_fails_the_truth_check_before_any_arc(kit_environment, tmp_path, capsys):
+    case = CASES / "cells_a221oi_wrong_function.toml"
+    assert main(["characterize", "--cells", "sg13g2_a221oi_1", "--build", str(tmp_path), "--jobs", "2",
+                 "--cell-table", str(case)]) == 1
+
+    message = error_line(capsys.readouterr().err)
+    assert "sg13g2_a221oi_1" in message and "the function" in message
+    summary = json.loads((tmp_path / "lib" / CORNER / "characterize.json").read_text())
+    assert summary["simulated_decks"] == 1
+    assert summary["table_points"] == 0
+    assert not (tmp_path / "lib" / CORNER / "sg13g2_a221oi_1.lib").exists()
+
+
+def test_nand3b_senses_come_from_the_simulated_truth_table(kit_environment, tmp_path):
+    setup, (cell,) = make_setup(CORNER, tmp_path, ["sg13g2_nand3b_1"])
+    outputs = measure.check_truth(Runner(tmp_path, jobs=1, quiet=True), setup, cell)
+    assert len(outputs) == 8 and outputs[(0, 1, 1)] == 0 and sum(outputs.values()) == 7
+
+    senses = {(arc.pin, arc.output_edge): (arc.sense, arc.input_edge) for arc in cells.combinational_arcs(cell, outputs)}
+    assert senses[("A_N", "rise")] == ("positive_unate", "rise")
+    assert senses[("A_N", "fall")] == ("positive_unate", "fall")
+    assert senses[("B", "rise")] == ("negative_unate", "fall")
+    assert senses[("C", "fall")] == ("negative_unate", "rise")

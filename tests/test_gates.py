@@ -192,7 +192,7 @@ def test_written_grid_without_a_shipped_point_fails():
 
 BASELINE = Path(__file__).resolve().parent.parent / "results" / "baseline" / "tt_1p20V_25C"
 CASES = Path(__file__).parent / "cases"
-BUILT = ("sg13g2_inv_1", "sg13g2_nand2_1", "sg13g2_buf_8")
+BUILT = tuple(name for name, cell in cells.load_cells().items() if cell.built)
 
 
 def written_copy(folder, leave_out=()):
@@ -218,7 +218,7 @@ def test_cell_left_out_by_a_pending_row_needs_no_file(tmp_path):
     folder = written_copy(tmp_path / "lib", leave_out=["sg13g2_nand2_1"])
     rows = checks.pending_rows(CASES / "pending_nand2_left_out")
     found = checks.written_files(folder, cells_built, "tt_1p20V_25C", rows)
-    assert [cell.name for cell, _ in found] == ["sg13g2_inv_1", "sg13g2_buf_8"]
+    assert [cell.name for cell, _ in found] == [name for name in BUILT if name != "sg13g2_nand2_1"]
     with pytest.raises(checks.CheckError, match="sg13g2_nand2_1.lib"):
         checks.written_files(folder, cells_built, "tt_1p20V_25C", [])
 
@@ -228,8 +228,10 @@ def test_check_fails_naming_a_garbled_index(kit_environment, tmp_path, capsys, g
     folder = written_copy(tmp_path / "lib")
     path = folder / "sg13g2_inv_1.lib"
     text = path.read_text()
-    assert garble[0] in text
-    path.write_text(text.replace(garble[0], garble[1], 1))
+    # the first table's index, past the templates, which only OpenSTA and ABC read
+    start = text.index("cell_rise (")
+    assert garble[0] in text[start:]
+    path.write_text(text[:start] + text[start:].replace(garble[0], garble[1], 1))
     assert run_check(folder, tmp_path / "build", CASES / "pending_plain") == 1
     message = capsys.readouterr().err
     assert str(path) in message
@@ -243,3 +245,66 @@ def test_check_stops_at_its_ceiling_naming_the_cell(kit_environment, tmp_path, c
     assert run_check(folder, tmp_path / "build", CASES / "pending_plain", "--ceiling", str(first - 1)) == 1
     message = capsys.readouterr().err
     assert "sg13g2_inv_1" in message and "ceiling" in message
+
+
+# written groups and the arcs behind them
+
+def entry_of(pin, edge, when, sense):
+    return {"pin": pin, "edge": edge, "when": when, "sense": sense}
+
+
+@pytest.fixture(scope="module")
+def xor():
+    return cells.load_cells()["sg13g2_xor2_1"]
+
+
+def test_when_group_is_its_side_state(xor):
+    view = checks.view_of(xor, entry_of("A", "fall", "B", "negative_unate"))
+    assert isinstance(view, cells.Arc)
+    assert view.side == (("B", 1),) and view.input_edge == "rise"
+    view = checks.view_of(xor, entry_of("B", "rise", " !A ", "positive_unate"))
+    assert view.side == (("A", 0),) and view.input_edge == "rise"
+
+
+def test_group_with_no_when_is_the_default_of_its_states(xor):
+    view = checks.view_of(xor, entry_of("A", "fall", "", "non_unate"))
+    assert isinstance(view, cells.DefaultGroup)
+    assert [arc.input_edge for arc in view.states] == ["fall", "rise"]
+    nand = cells.load_cells()["sg13g2_nand3b_1"]
+    assert checks.view_of(nand, entry_of("A_N", "rise", "", "positive_unate")).side == (("B", 1), ("C", 1))
+
+
+@pytest.mark.parametrize("entry, words", [
+    (entry_of("A", "fall", "", "positive_unate"), ["positive_unate", "non_unate"]),
+    (entry_of("A", "fall", "B", "positive_unate"), ["positive_unate", "negative_unate"]),
+    (entry_of("A", "fall", "C", "negative_unate"), ["not a side state"]),
+    (entry_of("A", "fall", "A", "negative_unate"), ["not a side state"]),
+    (entry_of("A", "fall", "B|!B", "negative_unate"), ["cannot read when"]),
+    (entry_of("A", "fall", "B&&B", "negative_unate"), ["cannot read when"]),
+])
+def test_wrong_or_garbled_group_fails(xor, entry, words):
+    with pytest.raises(checks.CheckError) as caught:
+        checks.view_of(xor, entry, "sg13g2_xor2_1.lib")
+    for word in words:
+        assert word in str(caught.value)
+
+
+@pytest.mark.parametrize("picked, passes", [(np.maximum, True), (np.minimum, False)])
+def test_default_group_is_judged_against_its_largest_state(xor, picked, passes):
+    # the first state is slower, the second has the larger slew, as sg13g2_xor2_1 A to X fall at 23.4 fF
+    slower = lambda s, l: measure.Point(100 * PS + 0.2 * s + 2000 * l, 40 * PS + 3000 * l, {})
+    wider = lambda s, l: measure.Point(90 * PS + 0.2 * s + 2000 * l, 60 * PS + 5000 * l, {})
+    view = checks.view_of(xor, entry_of("A", "fall", "", "non_unate"))
+    grid = SHIPPED
+    entry = {"slews": grid.slews, "loads": grid.loads}
+    for quantity in ("delay", "slew"):
+        entry[quantity] = picked(*[np.array([[getattr(state(s, l), quantity) for l in grid.loads] for s in grid.slews])
+                                   for state in (slower, wider)])
+    points = measure.check_unseen(grid, SHIPPED)
+    found = {view.states[0]: {p: slower(*p) for p in points}, view.states[1]: {p: wider(*p) for p in points}}
+    simulated = measure.measured_views(found, [view])[view]
+
+    ratio, quantity, _, _ = checks.table_error(entry, simulated)
+    assert (ratio <= 1) == passes
+    if not passes:
+        assert quantity == "slew"

@@ -99,3 +99,88 @@ def test_missing_pin_capacitance(tmp_path, table, corner, typ_header):
     with pytest.raises(liberty.LibertyError, match=r"sg13g2_inv_1.*\bA\b"):
         write(path, cell, corner, typ_header, fake_tables(cell, 1.0), capacitances={})
     assert not path.exists()
+
+
+# when groups and default groups
+
+def fake_tables_with_defaults(cell, scale):
+    tables = fake_tables(cell, scale)
+    arcs = [table.arc for table in tables]
+    for group in cells.default_groups(arcs):
+        states = [table for table in tables if table.arc in group.states]
+        tables.append(measure.ArcTable(group, list(SLEWS), list(LOADS),
+                                       np.maximum.reduce([table.delay for table in states]),
+                                       np.maximum.reduce([table.slew for table in states]), crossings=[]))
+    return tables
+
+
+def timing_groups(path):
+    library = parse_liberty(path.read_text())
+    [written] = library.get_groups("cell")
+    [output] = [pin for pin in written.get_groups("pin") if str(pin["direction"]) == "output"]
+    return output.get_groups("timing")
+
+
+@pytest.mark.parametrize("name, when_groups, defaults", [
+    ("sg13g2_xor2_1", 4, 2),
+    ("sg13g2_mux2_1", 6, 3),
+    ("sg13g2_a221oi_1", 21, 5),
+    ("sg13g2_nand3b_1", 0, 0),
+])
+def test_when_and_default_groups_written(tmp_path, table, corner, typ_header, name, when_groups, defaults):
+    cell = table[name]
+    path = write(tmp_path / f"{name}.lib", cell, corner, typ_header, fake_tables_with_defaults(cell, 1.0))
+    groups = timing_groups(path)
+    with_when = [group for group in groups if group["when"] is not None]
+    assert len(with_when) == when_groups
+    assert len(groups) - len(with_when) == defaults + (len(cell.inputs) if not defaults else 0)
+    for group in with_when:
+        assert str(group["sdf_cond"]).startswith('"(') and "1'b" in str(group["sdf_cond"])
+        assert len(group.get_groups("cell_rise")) == len(group.get_groups("cell_fall")) == 1
+
+    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    assert len(entries) == 2 * len(groups)
+    for entry in entries:
+        checks.view_of(cell, entry, path)
+
+
+def test_xor_default_group_is_non_unate_and_largest(tmp_path, table, corner, typ_header):
+    cell = table["sg13g2_xor2_1"]
+    tables = fake_tables_with_defaults(cell, 1.0)
+    path = write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
+    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    [default] = [entry for entry in entries if entry["pin"] == "A" and not entry["when"] and entry["edge"] == "fall"]
+    assert default["sense"] == "non_unate"
+    states = [table for table in tables if table.arc.pin == "A" and table.arc.output_edge == "fall"
+              and isinstance(table.arc, cells.Arc)]
+    np.testing.assert_allclose(default["delay"], np.maximum(states[0].delay, states[1].delay), rtol=5e-6)
+    senses = {entry["when"]: entry["sense"] for entry in entries if entry["pin"] == "A"}
+    assert senses == {"!B": "positive_unate", "B": "negative_unate", "": "non_unate"}
+
+
+def test_every_table_shape_has_its_template(tmp_path, table, corner, typ_header):
+    cell = table["sg13g2_xor2_1"]
+    tables = fake_tables_with_defaults(cell, 1.0)
+    wide = [table for table in tables if table.arc.output_edge == "rise"]
+    for table in wide:
+        table.loads = table.loads + [90 * FF]
+        table.delay = np.hstack([table.delay, table.delay[:, -1:] + 5 * PS])
+        table.slew = np.hstack([table.slew, table.slew[:, -1:] + 5 * PS])
+    path = write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
+    library = parse_liberty(path.read_text())
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    assert set(templates) == {"delay_template_3x3", "delay_template_3x4"}
+    for group in timing_groups(path):
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            [lookup] = group.get_groups(kind)
+            template = templates[str(lookup.args[0])]
+            for index in ("index_1", "index_2"):
+                assert len(str(lookup[index]).split(",")) == len(str(template[index]).split(","))
+
+
+def test_two_tables_for_one_group_fail(tmp_path, table, corner, typ_header):
+    cell = table["sg13g2_inv_1"]
+    tables = fake_tables(cell, 1.0)
+    tables.append(tables[0])
+    with pytest.raises(liberty.LibertyError, match="two rise tables|two fall tables"):
+        write(tmp_path / "sg13g2_inv_1.lib", cell, corner, typ_header, tables)

@@ -191,25 +191,74 @@ def test_refine_stops_at_four_points_per_axis(monkeypatch, nand2_rise_arcs):
 
 # default group of a pin
 
-def test_largest_over_states():
-    xor = cells.load_cells()["sg13g2_xor2_1"]
-    first, second = [arc for arc in cells.combinational_arcs(xor) if arc.pin == "A" and arc.output_edge == "fall"]
-    slews, loads = [20 * PS, 100 * PS], [1 * FF, 25 * FF, 50 * FF]
-    # P is slower than Q in delay except at the largest load, and faster in slew everywhere
-    p = measure.ArcTable(first, slews, loads,
-                         delay=np.array([[40.0, 90.0, 120.0], [60.0, 110.0, 150.0]]) * PS,
-                         slew=np.array([[10.0, 50.0, 80.0], [30.0, 70.0, 95.0]]) * PS, crossings=[])
-    q = measure.ArcTable(second, slews, loads,
-                         delay=np.array([[35.0, 80.0, 125.0], [50.0, 100.0, 160.0]]) * PS,
-                         slew=np.array([[18.0, 90.0, 150.0], [40.0, 120.0, 180.0]]) * PS, crossings=[])
-    expected_delay = np.array([[40.0, 90.0, 125.0], [60.0, 110.0, 160.0]]) * PS
-    for order in ([p, q], [q, p]):
-        delay, slew = measure.largest_over_states(order)
-        np.testing.assert_array_equal(delay, expected_delay)
-        np.testing.assert_array_equal(slew, q.slew)
+@pytest.fixture(scope="module")
+def xor_fall_states():
+    cell = cells.load_cells()["sg13g2_xor2_1"]
+    return cell, [arc for arc in cells.combinational_arcs(cell) if arc.pin == "A" and arc.output_edge == "fall"]
 
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_point_takes_delay_and_slew_separately(order):
+    # the first is slower, the second has the larger slew and its own waveform
+    slower = measure.Point(150 * PS, 85 * PS, {10: 110 * PS, 50: 150 * PS, 90: 205 * PS})
+    wider = measure.Point(140 * PS, 151 * PS, {10: 60 * PS, 50: 140 * PS, 90: 250 * PS})
+    found = measure.largest_point([slower, wider][::order])
+    assert found.delay == 150 * PS
+    assert found.slew == 151 * PS
+    assert found.crossings == pytest.approx({10: 70 * PS, 50: 150 * PS, 90: 260 * PS}, abs=1e-18)
+
+
+def test_largest_point_tie_goes_to_the_first():
+    first = measure.Point(100 * PS, 80 * PS, {50: 100 * PS})
+    second = measure.Point(100 * PS, 80 * PS, {50: 100 * PS, 90: 1 * PS})
+    assert measure.largest_point([first, second]).crossings == {50: 100 * PS}
     with pytest.raises(measure.MeasureError):
-        measure.largest_over_states([])
+        measure.largest_point([])
+
+
+def crossing_in_load(offset, gain):
+    return lambda u, v: offset + 20 * PS * u + gain * v
+
+
+def kinked_states(states):
+    # each state is linear, so only the largest of the two bends, where they cross at a third of the load scale
+    first, second = states
+    return {first: point_of(crossing_in_load(10 * PS, 200 * PS), slew_linear),
+            second: point_of(crossing_in_load(60 * PS, 50 * PS), slew_linear)}
+
+
+def test_refine_adds_a_point_where_the_slowest_state_changes(monkeypatch, xor_fall_states):
+    cell, states = xor_fall_states
+    models = kinked_states(states)
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    for arc in states:
+        assert worst_centre(models[arc], on_grid().slews, on_grid().loads) < 1e-9
+    grid = on_grid()
+
+    tables, misses = measure.refine(None, None, cell, states, grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert misses == {}
+    assert grid.added_loads >= 1 and grid.added_slews == 0
+    [default] = [table for table in tables if isinstance(table.arc, cells.DefaultGroup)]
+    assert default.arc.states == tuple(states)
+    assert default.worst_centre <= measure.REFINE_SHARE
+    largest = lambda point: measure.largest_point([models[arc](point) for arc in states])
+    assert worst_centre(largest, grid.slews, grid.loads) <= measure.REFINE_SHARE
+    np.testing.assert_array_equal(default.delay, np.maximum(*[table.delay for table in tables[:2]]))
+
+
+def test_spent_axis_leaves_out_the_default_group_and_keeps_its_states(monkeypatch, xor_fall_states):
+    cell, states = xor_fall_states
+    monkeypatch.setattr(measure, "simulate", fake_simulate(kinked_states(states)))
+    grid = on_grid()
+    grid.added_loads = measure.MAX_ADDED
+
+    tables, misses = measure.refine(None, None, cell, states, grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert [table.arc for table in tables] == states
+    [(missed, ratio)] = misses.items()
+    assert missed.name == "sg13g2_xor2_1/A-X/default/fall"
+    assert ratio > 1
 
 
 # the arc that misses a centre most decides its axis

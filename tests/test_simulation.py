@@ -269,3 +269,47 @@ def test_feedthrough_before_the_edge_is_not_a_crossing(kit_environment, corner, 
         assert abs(measured.crossings[share] - value) <= SPAN_SHARE * span, (
             f"{share} % at {measured.crossings[share] * 1e12:.2f} ps, fine step {value * 1e12:.2f} ps"
         )
+
+
+# sg13g2_xor2_1 A to X fall: B low is slower below about 28.9 fF and B high above, while B high
+# has the larger slew throughout, so a default slew taken from the slowest state would step there
+CROSSING_CELL = "sg13g2_xor2_1"
+CROSSING_SLEW = 18.6e-12
+CROSSING_LOADS = [23.4e-15, 26e-15, 28e-15, 30e-15, 32e-15, 39e-15]
+CROSSING_GRID = ([18.6e-12, 96.6e-12], [23.4e-15, 39e-15])
+
+
+@pytest.fixture(scope="module")
+def crossing_cell(kit_environment, tmp_path_factory):
+    build = tmp_path_factory.mktemp("crossing")
+    setup, (cell,) = characterize.make_setup(CORNER, build, [CROSSING_CELL])
+    runner = spice.Runner(build, jobs=2, quiet=True)
+    states = [arc for arc in cells.combinational_arcs(cell) if arc.pin == "A" and arc.output_edge == "fall"]
+    return setup, cell, runner, states
+
+
+def test_default_tables_are_continuous_where_the_slowest_state_changes(crossing_cell):
+    setup, cell, runner, states = crossing_cell
+    points = [(CROSSING_SLEW, load) for load in CROSSING_LOADS]
+    found = measure.simulate(runner, setup, cell, [(arc, points) for arc in states])
+    low, high = ([found[arc][point] for point in points] for arc in states)
+    assert [arc.side for arc in states] == [(("B", 0),), (("B", 1),)]
+    assert low[0].delay > high[0].delay and low[-1].delay < high[-1].delay
+    assert all(b.slew > 1.3 * a.slew for a, b in zip(low, high))
+
+    default = [measure.largest_point([a, b]) for a, b in zip(low, high)]
+    for quantity in ("delay", "slew"):
+        values = [getattr(point, quantity) for point in default]
+        for index in range(len(points) - 1):
+            own = max(abs(getattr(state[index + 1], quantity) - getattr(state[index], quantity)) for state in (low, high))
+            assert abs(values[index + 1] - values[index]) <= own * (1 + 1e-9), (quantity, index)
+
+
+def test_refinement_converges_where_the_slowest_state_changes(crossing_cell):
+    setup, cell, runner, states = crossing_cell
+    grid = measure.Grid(*[list(axis) for axis in CROSSING_GRID])
+    tables, misses = measure.refine(runner, setup, cell, states, grid, measure.Budget(400), log=lambda text: None)
+    assert misses == {}
+    [default] = [table for table in tables if isinstance(table.arc, cells.DefaultGroup)]
+    assert default.worst_centre <= measure.REFINE_SHARE
+    assert len(tables) == 3
