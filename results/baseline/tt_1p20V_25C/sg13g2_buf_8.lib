@@ -27,9 +27,11 @@ library (sg13g2_buf_8_tt_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : tt_1p20V_25C;
-  lu_table_template (delay_template) {
+  lu_table_template (delay_template_7x9) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
   }
   cell (sg13g2_buf_8) {
     area : 23.5872;
@@ -60,56 +62,56 @@ library (sg13g2_buf_8_tt_1p20V_25C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
-        cell_rise (delay_template) {
+        cell_rise (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0443646, 0.0653201, 0.0821769, 0.114717, 0.157873, 0.229011, 0.34798, 0.546176, 0.876451", \
-            "0.077917, 0.0989053, 0.115681, 0.148223, 0.191455, 0.262673, 0.381704, 0.579941, 0.910242", \
-            "0.102315, 0.125609, 0.142535, 0.174999, 0.21823, 0.289392, 0.408408, 0.606642, 0.936944", \
-            "0.136916, 0.164503, 0.182071, 0.214516, 0.257611, 0.328831, 0.44757, 0.645672, 0.975903", \
-            "0.184077, 0.218082, 0.237832, 0.27075, 0.313445, 0.384389, 0.503263, 0.700891, 1.0308", \
-            "0.247348, 0.289179, 0.313599, 0.349637, 0.392423, 0.46267, 0.58129, 0.779161, 1.10813", \
-            "0.332026, 0.38234, 0.413907, 0.458302, 0.504607, 0.575317, 0.693632, 0.89187, 1.22152" \
+            "0.0443651, 0.0653352, 0.0822102, 0.114807, 0.157972, 0.229111, 0.348136, 0.54633, 0.876744", \
+            "0.0779158, 0.0989018, 0.115678, 0.148236, 0.19149, 0.262721, 0.3818, 0.580103, 0.910531", \
+            "0.102314, 0.1256, 0.142515, 0.174939, 0.218063, 0.28922, 0.408287, 0.606543, 0.937031", \
+            "0.136915, 0.164499, 0.182062, 0.214477, 0.257522, 0.328489, 0.44734, 0.645474, 0.975867", \
+            "0.184076, 0.218078, 0.237824, 0.27073, 0.313405, 0.384199, 0.502936, 0.700725, 1.03068", \
+            "0.247347, 0.289181, 0.313591, 0.349625, 0.392386, 0.462544, 0.580857, 0.778412, 1.10801", \
+            "0.332029, 0.382343, 0.413916, 0.458297, 0.504586, 0.575255, 0.693428, 0.891056, 1.22032" \
           );
         }
-        rise_transition (delay_template) {
+        rise_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0113783, 0.0326767, 0.0552122, 0.101326, 0.163566, 0.266631, 0.439249, 0.726967, 1.20651", \
-            "0.0132681, 0.0331271, 0.0553722, 0.101354, 0.163596, 0.266644, 0.43926, 0.726974, 1.20651", \
-            "0.0176186, 0.0358022, 0.0567297, 0.101794, 0.163719, 0.266679, 0.439288, 0.726992, 1.20653", \
-            "0.0247521, 0.0418241, 0.0606445, 0.10377, 0.164709, 0.26726, 0.439515, 0.727043, 1.20654", \
-            "0.035775, 0.0535067, 0.0695543, 0.108533, 0.167362, 0.268761, 0.44057, 0.727811, 1.20675", \
-            "0.052655, 0.072758, 0.087643, 0.120646, 0.174372, 0.27244, 0.442783, 0.729468, 1.20826", \
-            "0.078931, 0.101952, 0.118984, 0.148447, 0.194318, 0.28457, 0.44997, 0.733913, 1.21087" \
+            "0.0113783, 0.0326938, 0.055232, 0.101364, 0.16363, 0.266758, 0.439523, 0.727286, 1.2071", \
+            "0.0132671, 0.0331223, 0.0553689, 0.101352, 0.16363, 0.266724, 0.439502, 0.727327, 1.20723", \
+            "0.0176163, 0.0357867, 0.0567237, 0.101815, 0.163742, 0.266728, 0.439468, 0.727206, 1.20729", \
+            "0.0247548, 0.0418258, 0.0606232, 0.103756, 0.164696, 0.267279, 0.439649, 0.727215, 1.20726", \
+            "0.0357812, 0.0534907, 0.0695354, 0.108502, 0.167288, 0.268741, 0.440526, 0.727925, 1.20707", \
+            "0.052657, 0.072724, 0.087627, 0.120629, 0.174333, 0.272368, 0.442828, 0.729421, 1.20821", \
+            "0.07893, 0.101916, 0.118978, 0.148443, 0.194239, 0.284527, 0.449863, 0.733994, 1.21101" \
           );
         }
-        cell_fall (delay_template) {
+        cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0517187, 0.0723466, 0.0870027, 0.113681, 0.14832, 0.205109, 0.29991, 0.457735, 0.72067", \
-            "0.0844006, 0.104856, 0.119552, 0.146315, 0.181017, 0.23786, 0.332701, 0.490553, 0.753506", \
-            "0.109081, 0.13162, 0.146771, 0.173665, 0.208346, 0.265192, 0.360013, 0.517853, 0.780802", \
-            "0.143079, 0.169246, 0.185381, 0.212952, 0.247898, 0.304832, 0.399543, 0.557199, 0.820038", \
-            "0.187279, 0.21887, 0.237125, 0.266004, 0.301087, 0.357843, 0.452704, 0.610354, 0.87245", \
-            "0.242722, 0.281193, 0.303435, 0.335795, 0.372068, 0.428792, 0.523115, 0.68067, 0.943152", \
-            "0.309775, 0.356081, 0.384554, 0.424307, 0.465044, 0.52396, 0.618948, 0.776618, 1.03927" \
+            "0.0517194, 0.0723512, 0.087013, 0.113692, 0.148321, 0.20513, 0.299941, 0.457795, 0.720776", \
+            "0.0843998, 0.104854, 0.11955, 0.146321, 0.181043, 0.237948, 0.332829, 0.490686, 0.753674", \
+            "0.109081, 0.131616, 0.146759, 0.173636, 0.208273, 0.265063, 0.359868, 0.517739, 0.780747", \
+            "0.143078, 0.169242, 0.185374, 0.212932, 0.247841, 0.304693, 0.399178, 0.556881, 0.819743", \
+            "0.18728, 0.218868, 0.237122, 0.265991, 0.301055, 0.357768, 0.452471, 0.609998, 0.872352", \
+            "0.242721, 0.281188, 0.303428, 0.335788, 0.372051, 0.42875, 0.522965, 0.680275, 0.942635", \
+            "0.309776, 0.356087, 0.384556, 0.424306, 0.465029, 0.523927, 0.618862, 0.776398, 1.03859" \
           );
         }
-        fall_transition (delay_template) {
+        fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0127481, 0.0296299, 0.0459495, 0.0793686, 0.125069, 0.201355, 0.329477, 0.543137, 0.89928", \
-            "0.0137669, 0.0300178, 0.0461691, 0.079465, 0.125103, 0.201379, 0.329494, 0.543148, 0.899286", \
-            "0.0181297, 0.0330948, 0.0481697, 0.080366, 0.125439, 0.201478, 0.329532, 0.543171, 0.899301", \
-            "0.0253729, 0.0395247, 0.0533628, 0.0839446, 0.127799, 0.202711, 0.330092, 0.543269, 0.899352", \
-            "0.0365848, 0.0509976, 0.0631545, 0.0906857, 0.132242, 0.205717, 0.332085, 0.544803, 0.900001", \
-            "0.053531, 0.069551, 0.081018, 0.104807, 0.142091, 0.21158, 0.335597, 0.547477, 0.902097", \
-            "0.079546, 0.098017, 0.11098, 0.133056, 0.16524, 0.228164, 0.346377, 0.554161, 0.906733" \
+            "0.0127488, 0.0296435, 0.0459662, 0.0794023, 0.125092, 0.201408, 0.329676, 0.543439, 0.899783", \
+            "0.0137675, 0.0300136, 0.046167, 0.0794583, 0.125117, 0.201436, 0.329652, 0.543489, 0.899858", \
+            "0.0181305, 0.0330906, 0.0481536, 0.0803686, 0.125448, 0.201497, 0.329679, 0.543486, 0.899795", \
+            "0.0253673, 0.0394999, 0.0533362, 0.0839259, 0.127785, 0.202725, 0.330142, 0.543474, 0.899858", \
+            "0.0365884, 0.0509797, 0.0631473, 0.0906602, 0.132189, 0.205644, 0.332098, 0.544819, 0.900286", \
+            "0.053534, 0.069535, 0.081014, 0.104753, 0.142047, 0.211605, 0.335549, 0.547343, 0.902074", \
+            "0.079551, 0.098005, 0.110965, 0.133025, 0.165196, 0.228049, 0.346372, 0.554107, 0.906669" \
           );
         }
       }

@@ -27,9 +27,11 @@ library (sg13g2_inv_1_tt_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : tt_1p20V_25C;
-  lu_table_template (delay_template) {
+  lu_table_template (delay_template_8x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (sg13g2_inv_1) {
     area : 5.4432;
@@ -60,60 +62,60 @@ library (sg13g2_inv_1_tt_1p20V_25C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template) {
+        cell_rise (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0194014, 0.0277142, 0.035768, 0.0515381, 0.0826484, 0.125732, 0.196835, 0.315788, 0.513976, 0.844248", \
-            "0.0318407, 0.0437017, 0.0521961, 0.0679262, 0.099145, 0.142355, 0.213572, 0.332612, 0.530861, 0.861172", \
-            "0.039317, 0.0554508, 0.0671213, 0.0847566, 0.115901, 0.159119, 0.230382, 0.349472, 0.547764, 0.878105", \
-            "0.0492815, 0.071876, 0.0884289, 0.113494, 0.149532, 0.192679, 0.263915, 0.383029, 0.581359, 0.911739", \
-            "0.0618468, 0.0934528, 0.117192, 0.153648, 0.206231, 0.259762, 0.331693, 0.45068, 0.648978, 0.979359", \
-            "0.0765395, 0.120179, 0.153623, 0.206146, 0.283547, 0.362892, 0.46124, 0.586958, 0.785007, 1.11521", \
-            "0.091655, 0.151162, 0.197448, 0.271282, 0.382806, 0.499872, 0.646609, 0.830019, 1.05757, 1.38758", \
-            "0.1032, 0.18324, 0.246355, 0.348248, 0.504839, 0.672871, 0.888415, 1.1624, 1.50306, 1.92435" \
+            "0.0194015, 0.0277187, 0.0357737, 0.0515468, 0.08267, 0.125761, 0.196874, 0.315873, 0.514137, 0.844475", \
+            "0.0318387, 0.0436979, 0.0521943, 0.0679349, 0.0991566, 0.142387, 0.213616, 0.332711, 0.531023, 0.861438", \
+            "0.0393159, 0.055448, 0.0671177, 0.0847522, 0.115913, 0.159151, 0.230422, 0.349549, 0.547915, 0.878376", \
+            "0.0492815, 0.0718755, 0.088432, 0.113489, 0.149523, 0.1927, 0.263953, 0.383116, 0.58149, 0.912009", \
+            "0.0618444, 0.0934508, 0.117181, 0.15364, 0.206218, 0.259742, 0.33171, 0.450748, 0.64911, 0.979642", \
+            "0.0765376, 0.120177, 0.153633, 0.206135, 0.283556, 0.362887, 0.461204, 0.586949, 0.785091, 1.11543", \
+            "0.091653, 0.151171, 0.197447, 0.271267, 0.382834, 0.499861, 0.64659, 0.829987, 1.05748, 1.38775", \
+            "0.103195, 0.183236, 0.246383, 0.348234, 0.504842, 0.67287, 0.888426, 1.16231, 1.50297, 1.92424" \
           );
         }
-        rise_transition (delay_template) {
+        rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0109366, 0.0219142, 0.0331015, 0.0554776, 0.100233, 0.162574, 0.265677, 0.438316, 0.726047, 1.2056", \
-            "0.020363, 0.0276991, 0.036175, 0.0560606, 0.100251, 0.162582, 0.265684, 0.438319, 0.726049, 1.2056", \
-            "0.028063, 0.0378684, 0.0450582, 0.0614507, 0.101173, 0.162595, 0.265697, 0.438322, 0.726052, 1.2056", \
-            "0.0403037, 0.0541735, 0.0642232, 0.0797406, 0.111902, 0.166018, 0.265746, 0.438352, 0.726064, 1.20561", \
-            "0.0594674, 0.0797675, 0.0944531, 0.116673, 0.149275, 0.1919, 0.277037, 0.438966, 0.726132, 1.20565", \
-            "0.0898839, 0.119102, 0.140859, 0.174053, 0.221428, 0.27013, 0.337859, 0.47213, 0.732021, 1.20574", \
-            "0.139755, 0.180859, 0.212133, 0.260975, 0.332192, 0.404427, 0.493704, 0.61003, 0.81883, 1.23264", \
-            "0.225663, 0.281628, 0.325577, 0.395452, 0.499834, 0.608424, 0.743119, 0.910248, 1.12117, 1.44559" \
+            "0.010937, 0.021916, 0.0331147, 0.0555027, 0.100288, 0.162666, 0.265813, 0.438487, 0.726397, 1.20629", \
+            "0.0203487, 0.0276918, 0.036166, 0.0560408, 0.100277, 0.162664, 0.265827, 0.438543, 0.726388, 1.20616", \
+            "0.0280517, 0.0378368, 0.0450403, 0.0614236, 0.10119, 0.162665, 0.265804, 0.438516, 0.726459, 1.20623", \
+            "0.0402994, 0.0541453, 0.064176, 0.0797177, 0.111894, 0.165949, 0.265773, 0.438498, 0.72636, 1.20623", \
+            "0.0594427, 0.0797339, 0.0944496, 0.116631, 0.14917, 0.191793, 0.276912, 0.438969, 0.726462, 1.20614", \
+            "0.0898585, 0.119041, 0.140835, 0.173928, 0.221337, 0.269999, 0.33769, 0.471882, 0.731819, 1.20629", \
+            "0.139729, 0.180784, 0.212168, 0.260833, 0.332127, 0.404242, 0.493625, 0.609719, 0.818488, 1.23236", \
+            "0.225596, 0.28162, 0.325629, 0.395331, 0.499721, 0.608153, 0.742845, 0.910104, 1.12055, 1.44514" \
           );
         }
-        cell_fall (delay_template) {
+        cell_fall (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0180521, 0.0247705, 0.031196, 0.0437419, 0.0684838, 0.102762, 0.159347, 0.254025, 0.411776, 0.674667", \
-            "0.0306599, 0.0410292, 0.0484788, 0.0610524, 0.0859038, 0.120288, 0.176959, 0.271697, 0.429488, 0.692405", \
-            "0.0387406, 0.0529678, 0.0632044, 0.0786292, 0.10354, 0.137923, 0.194625, 0.2894, 0.447218, 0.710153", \
-            "0.0501048, 0.0703234, 0.0849938, 0.10707, 0.138575, 0.173203, 0.229835, 0.324613, 0.482447, 0.745402", \
-            "0.065513, 0.0944143, 0.115804, 0.148311, 0.194758, 0.241672, 0.301068, 0.395597, 0.553354, 0.816272", \
-            "0.0857513, 0.12655, 0.157353, 0.205091, 0.274433, 0.344731, 0.431209, 0.538846, 0.696097, 0.958631", \
-            "0.111718, 0.168383, 0.211921, 0.280497, 0.382389, 0.487782, 0.618375, 0.78019, 0.979324, 1.24464", \
-            "0.144548, 0.221891, 0.282297, 0.378782, 0.524922, 0.679302, 0.874509, 1.11949, 1.42106, 1.79088" \
+            "0.018052, 0.0247731, 0.0311988, 0.0437486, 0.068494, 0.102777, 0.159374, 0.254071, 0.411843, 0.674746", \
+            "0.0306584, 0.041028, 0.0484774, 0.0610558, 0.0859173, 0.120306, 0.176988, 0.271727, 0.429556, 0.692513", \
+            "0.0387426, 0.0529667, 0.0632037, 0.078626, 0.10355, 0.137943, 0.194656, 0.289434, 0.447289, 0.710247", \
+            "0.0501052, 0.0703266, 0.0849952, 0.107065, 0.138577, 0.173211, 0.229879, 0.324661, 0.482502, 0.745519", \
+            "0.06551, 0.0944079, 0.115792, 0.148315, 0.19476, 0.241658, 0.30107, 0.395676, 0.553417, 0.81642", \
+            "0.085756, 0.126558, 0.157363, 0.20508, 0.274421, 0.344737, 0.431204, 0.538836, 0.69619, 0.958815", \
+            "0.111701, 0.168372, 0.21192, 0.280478, 0.38241, 0.487741, 0.618327, 0.78015, 0.979356, 1.24471", \
+            "0.14454, 0.221906, 0.282311, 0.378811, 0.52492, 0.67929, 0.874495, 1.11945, 1.42109, 1.79087" \
           );
         }
-        fall_transition (delay_template) {
+        fall_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00819303, 0.0161781, 0.0244876, 0.0411046, 0.074344, 0.120644, 0.197219, 0.325438, 0.539138, 0.895303", \
-            "0.016602, 0.0222946, 0.0280281, 0.0421135, 0.0743698, 0.120661, 0.197228, 0.325444, 0.539141, 0.895306", \
-            "0.0237471, 0.0314474, 0.0371565, 0.0480708, 0.0760781, 0.120694, 0.197242, 0.325457, 0.539149, 0.895307", \
-            "0.0354524, 0.0465925, 0.0544884, 0.0665707, 0.0881179, 0.125856, 0.197563, 0.325489, 0.539172, 0.895317", \
-            "0.0542576, 0.0710695, 0.0829089, 0.100423, 0.125628, 0.15428, 0.212579, 0.327954, 0.539224, 0.895377", \
-            "0.0845517, 0.109739, 0.1278, 0.154701, 0.192224, 0.229935, 0.278258, 0.36787, 0.55088, 0.895556", \
-            "0.1346, 0.171447, 0.198542, 0.239538, 0.297501, 0.354961, 0.424894, 0.513086, 0.649882, 0.93694", \
-            "0.220762, 0.272796, 0.312394, 0.373365, 0.461703, 0.55071, 0.658702, 0.790276, 0.952888, 1.17193" \
+            "0.00819273, 0.0161781, 0.024494, 0.0411165, 0.0743889, 0.12072, 0.197342, 0.325604, 0.539412, 0.895846", \
+            "0.0165956, 0.022289, 0.0280261, 0.0420997, 0.0743801, 0.120694, 0.197301, 0.325642, 0.539425, 0.895779", \
+            "0.0237369, 0.0314389, 0.0371399, 0.0480547, 0.0760586, 0.120719, 0.197343, 0.325638, 0.539481, 0.895835", \
+            "0.0354361, 0.04657, 0.0544541, 0.0665443, 0.088095, 0.125812, 0.197557, 0.325605, 0.539472, 0.895874", \
+            "0.05424, 0.0710466, 0.082876, 0.100379, 0.125541, 0.154268, 0.212541, 0.327977, 0.539394, 0.895816", \
+            "0.0845375, 0.109713, 0.127799, 0.154651, 0.192154, 0.229934, 0.278094, 0.367792, 0.550681, 0.895701", \
+            "0.134589, 0.17142, 0.1985, 0.239425, 0.297381, 0.354812, 0.424613, 0.512867, 0.649736, 0.936658", \
+            "0.220715, 0.272825, 0.31237, 0.373427, 0.461582, 0.550701, 0.658431, 0.789833, 0.952444, 1.17175" \
           );
         }
       }

@@ -27,9 +27,17 @@ library (sg13g2_nand2_1_tt_1p20V_25C) {
     voltage : 1.2;
   }
   default_operating_conditions : tt_1p20V_25C;
-  lu_table_template (delay_template) {
+  lu_table_template (delay_template_8x10) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
+  lu_table_template (delay_template_8x9) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
   cell (sg13g2_nand2_1) {
     area : 7.2576;
@@ -69,60 +77,60 @@ library (sg13g2_nand2_1_tt_1p20V_25C) {
         related_pin : "A";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template) {
+        cell_rise (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0221366, 0.030509, 0.0385679, 0.0543289, 0.0854222, 0.128494, 0.199588, 0.318534, 0.516718, 0.846987", \
-            "0.0360167, 0.0467211, 0.05486, 0.0706918, 0.101961, 0.145179, 0.216388, 0.335418, 0.533657, 0.863962", \
-            "0.0448249, 0.059369, 0.0703614, 0.0874103, 0.118674, 0.16194, 0.233208, 0.352296, 0.550577, 0.88091", \
-            "0.0566735, 0.0771502, 0.092741, 0.116877, 0.152165, 0.195409, 0.266712, 0.385854, 0.584187, 0.914556", \
-            "0.0715503, 0.1005, 0.122983, 0.158165, 0.209648, 0.262517, 0.33437, 0.453454, 0.651796, 0.982188", \
-            "0.0885048, 0.129016, 0.160988, 0.211962, 0.287971, 0.366441, 0.464127, 0.589552, 0.787725, 1.118", \
-            "0.104644, 0.160648, 0.205397, 0.277716, 0.387861, 0.504039, 0.650008, 0.832899, 1.05994, 1.39016", \
-            "0.113047, 0.189552, 0.251347, 0.352211, 0.508183, 0.675962, 0.891254, 1.16499, 1.50552, 1.9265" \
+            "0.0221372, 0.0305131, 0.038573, 0.054341, 0.0854463, 0.128528, 0.199622, 0.318617, 0.516877, 0.84724", \
+            "0.0360159, 0.0467171, 0.0548583, 0.0706959, 0.101976, 0.145214, 0.216439, 0.335517, 0.533819, 0.864227", \
+            "0.0448232, 0.0593664, 0.0703573, 0.0874142, 0.118687, 0.161972, 0.233241, 0.352366, 0.550732, 0.881181", \
+            "0.0566754, 0.0771488, 0.0927374, 0.11687, 0.152172, 0.195433, 0.266753, 0.385941, 0.584311, 0.914829", \
+            "0.0715469, 0.100504, 0.122984, 0.158155, 0.209652, 0.2625, 0.334389, 0.45356, 0.651934, 0.982464", \
+            "0.0884987, 0.129006, 0.160975, 0.211961, 0.287968, 0.366451, 0.464094, 0.589542, 0.787816, 1.11822", \
+            "0.104634, 0.160647, 0.205386, 0.277688, 0.387879, 0.504049, 0.650007, 0.832861, 1.05987, 1.39033", \
+            "0.113031, 0.189559, 0.251383, 0.352204, 0.508207, 0.675911, 0.891223, 1.16492, 1.50537, 1.92642" \
           );
         }
-        rise_transition (delay_template) {
+        rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0140833, 0.0252699, 0.0364561, 0.0588319, 0.103589, 0.165929, 0.269033, 0.441671, 0.729402, 1.20895", \
-            "0.0227528, 0.029829, 0.0387628, 0.0591239, 0.103604, 0.165936, 0.269039, 0.441674, 0.729405, 1.20896", \
-            "0.0313643, 0.0400268, 0.046951, 0.0639436, 0.104286, 0.165954, 0.269047, 0.441682, 0.729407, 1.20896", \
-            "0.0453243, 0.0574056, 0.0666824, 0.0815523, 0.114327, 0.168894, 0.269079, 0.441712, 0.729426, 1.20897", \
-            "0.067306, 0.0850678, 0.0985512, 0.119492, 0.151068, 0.194149, 0.279808, 0.442271, 0.729471, 1.209", \
-            "0.102034, 0.127882, 0.147932, 0.179179, 0.224817, 0.272397, 0.340035, 0.474715, 0.735096, 1.20914", \
-            "0.158003, 0.195123, 0.22426, 0.270433, 0.338906, 0.409131, 0.497167, 0.612287, 0.821451, 1.23568", \
-            "0.251901, 0.303932, 0.345633, 0.412485, 0.513214, 0.618724, 0.750518, 0.915366, 1.12431, 1.4483" \
+            "0.0140836, 0.0252717, 0.036469, 0.0588622, 0.103638, 0.166023, 0.269176, 0.441854, 0.729716, 1.20963", \
+            "0.0227407, 0.0298249, 0.0387517, 0.0591389, 0.103646, 0.166009, 0.269186, 0.441886, 0.729734, 1.20951", \
+            "0.0313438, 0.0399926, 0.0469454, 0.0639131, 0.104246, 0.166005, 0.269176, 0.441887, 0.729812, 1.20958", \
+            "0.045301, 0.0573839, 0.0666387, 0.0815265, 0.114325, 0.168852, 0.269147, 0.441829, 0.729735, 1.20958", \
+            "0.067272, 0.0850468, 0.098511, 0.119475, 0.151013, 0.19405, 0.279668, 0.442275, 0.72982, 1.20948", \
+            "0.102013, 0.127882, 0.14788, 0.179067, 0.224655, 0.272289, 0.339839, 0.474469, 0.734976, 1.20964", \
+            "0.158031, 0.195108, 0.224228, 0.270286, 0.338807, 0.409008, 0.496764, 0.611902, 0.821095, 1.23536", \
+            "0.25186, 0.303953, 0.345632, 0.412459, 0.513169, 0.61858, 0.750211, 0.915128, 1.12379, 1.44788" \
           );
         }
-        cell_fall (delay_template) {
+        cell_fall (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0291232, 0.0532453, 0.0764457, 0.122277, 0.185799, 0.290664, 0.466126, 0.758478, 1.24568", \
-            "0.0432115, 0.0676222, 0.0909686, 0.137082, 0.200821, 0.305859, 0.481443, 0.773877, 1.26113", \
-            "0.0536119, 0.0829799, 0.106147, 0.152227, 0.216038, 0.321166, 0.496831, 0.789326, 1.27662", \
-            "0.068572, 0.1086, 0.136723, 0.18295, 0.24663, 0.35177, 0.527498, 0.82006, 1.30741", \
-            "0.0894288, 0.145041, 0.184339, 0.243862, 0.309226, 0.413927, 0.589492, 0.882007, 1.36936", \
-            "0.118204, 0.194892, 0.250281, 0.334764, 0.424564, 0.540591, 0.715083, 1.00697, 1.49401", \
-            "0.157878, 0.262573, 0.339343, 0.45857, 0.586875, 0.752044, 0.965802, 1.25956, 1.74483", \
-            "0.213236, 0.355118, 0.460218, 0.625255, 0.805799, 1.04184, 1.34833, 1.74094, 2.25242" \
+            "0.0291241, 0.0532501, 0.0764532, 0.122289, 0.185825, 0.290703, 0.466183, 0.758592, 1.24586", \
+            "0.0432092, 0.0676247, 0.0909724, 0.137093, 0.20084, 0.305897, 0.4815, 0.773975, 1.26132", \
+            "0.0536088, 0.0829761, 0.106151, 0.152235, 0.216053, 0.321198, 0.496892, 0.789435, 1.2768", \
+            "0.0685747, 0.108601, 0.136718, 0.182955, 0.246638, 0.351774, 0.52755, 0.820154, 1.30758", \
+            "0.0894324, 0.145041, 0.18433, 0.243835, 0.30922, 0.413952, 0.589506, 0.882058, 1.36947", \
+            "0.1182, 0.194904, 0.250272, 0.334777, 0.424551, 0.540562, 0.715124, 1.00702, 1.49415", \
+            "0.157873, 0.262575, 0.339367, 0.458595, 0.586872, 0.751995, 0.965775, 1.25957, 1.74484", \
+            "0.213234, 0.355145, 0.460248, 0.62521, 0.805762, 1.04174, 1.34835, 1.74091, 2.25233" \
           );
         }
-        fall_transition (delay_template) {
+        fall_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0194737, 0.0498203, 0.0801273, 0.140728, 0.225128, 0.364707, 0.598419, 0.987936, 1.63713", \
-            "0.0246453, 0.05028, 0.0801494, 0.140745, 0.225136, 0.364714, 0.598423, 0.987939, 1.63713", \
-            "0.0332706, 0.0555288, 0.0818399, 0.140769, 0.225156, 0.36472, 0.59843, 0.987945, 1.63714", \
-            "0.0467916, 0.0729318, 0.0939906, 0.145004, 0.225275, 0.36477, 0.598449, 0.98796, 1.63714", \
-            "0.0682961, 0.104125, 0.129387, 0.171626, 0.239177, 0.366953, 0.598518, 0.988017, 1.63717", \
-            "0.102234, 0.15309, 0.188576, 0.242348, 0.301795, 0.405626, 0.610011, 0.988205, 1.63733", \
-            "0.157262, 0.22867, 0.27936, 0.356075, 0.437308, 0.543646, 0.707069, 1.02982, 1.63984", \
-            "0.249894, 0.349131, 0.420344, 0.529787, 0.646607, 0.796561, 0.991628, 1.26016, 1.76537" \
+            "0.0194761, 0.0498452, 0.0801797, 0.140836, 0.225275, 0.364955, 0.598879, 0.988583, 1.63814", \
+            "0.0246397, 0.0502661, 0.0801796, 0.140804, 0.225277, 0.364949, 0.598872, 0.98868, 1.63821", \
+            "0.0332404, 0.0555098, 0.0818188, 0.140814, 0.22528, 0.364972, 0.598801, 0.988588, 1.63827", \
+            "0.0467666, 0.0728735, 0.0939647, 0.144966, 0.225352, 0.364987, 0.598778, 0.988571, 1.63828", \
+            "0.0682965, 0.104111, 0.129355, 0.17157, 0.239105, 0.367075, 0.598875, 0.988702, 1.63839", \
+            "0.102227, 0.153063, 0.188477, 0.242144, 0.301711, 0.405514, 0.609934, 0.988455, 1.63811", \
+            "0.157262, 0.228626, 0.279348, 0.355952, 0.437005, 0.543555, 0.706755, 1.02964, 1.64034", \
+            "0.249952, 0.349123, 0.42032, 0.529664, 0.646551, 0.796201, 0.99082, 1.25951, 1.76513" \
           );
         }
       }
@@ -130,60 +138,60 @@ library (sg13g2_nand2_1_tt_1p20V_25C) {
         related_pin : "B";
         timing_sense : negative_unate;
         timing_type : combinational;
-        cell_rise (delay_template) {
+        cell_rise (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0260977, 0.0344293, 0.0424769, 0.0582614, 0.0894239, 0.132567, 0.203732, 0.322743, 0.52098, 0.851289", \
-            "0.0418292, 0.0509129, 0.0589873, 0.0748371, 0.106106, 0.149328, 0.220555, 0.33961, 0.537876, 0.868205", \
-            "0.0532294, 0.0655777, 0.0754185, 0.0916858, 0.122949, 0.166194, 0.23745, 0.356532, 0.554819, 0.885161", \
-            "0.0691535, 0.0865359, 0.100445, 0.122724, 0.156617, 0.199838, 0.271094, 0.390187, 0.588488, 0.918843", \
-            "0.0899522, 0.114728, 0.134845, 0.167279, 0.216178, 0.267404, 0.338939, 0.457961, 0.656222, 0.986554", \
-            "0.115237, 0.150138, 0.178903, 0.226107, 0.298273, 0.374204, 0.46984, 0.594264, 0.792329, 1.1225", \
-            "0.143415, 0.191817, 0.232122, 0.299189, 0.403967, 0.516345, 0.659156, 0.839556, 1.06481, 1.39487", \
-            "0.170147, 0.236392, 0.292035, 0.385366, 0.533456, 0.695544, 0.90603, 1.17581, 1.51327, 1.93203" \
+            "0.026101, 0.0344324, 0.0424839, 0.0582733, 0.0894447, 0.132603, 0.203785, 0.322803, 0.521098, 0.851538", \
+            "0.0418288, 0.0509108, 0.0589883, 0.0748528, 0.106125, 0.149359, 0.220612, 0.339708, 0.538035, 0.868468", \
+            "0.0532298, 0.0655778, 0.0754182, 0.0916844, 0.122968, 0.166219, 0.237497, 0.35659, 0.554978, 0.885432", \
+            "0.0691519, 0.0865386, 0.100446, 0.122727, 0.156603, 0.199867, 0.271111, 0.390263, 0.588601, 0.919115", \
+            "0.0899571, 0.11474, 0.134845, 0.167293, 0.216171, 0.267382, 0.338963, 0.458035, 0.656364, 0.986824", \
+            "0.115237, 0.15016, 0.178901, 0.226095, 0.298266, 0.37418, 0.46983, 0.59426, 0.792442, 1.12273", \
+            "0.143432, 0.191798, 0.232138, 0.299208, 0.403937, 0.516314, 0.65916, 0.839522, 1.06474, 1.39506", \
+            "0.170163, 0.236406, 0.291997, 0.385358, 0.533487, 0.695595, 0.905968, 1.1758, 1.51312, 1.93197" \
           );
         }
-        rise_transition (delay_template) {
+        rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018235, 0.0294882, 0.0407207, 0.0631695, 0.108019, 0.170442, 0.273634, 0.446366, 0.734196, 1.21385", \
-            "0.0240227, 0.0325889, 0.042257, 0.0633386, 0.108031, 0.170452, 0.273639, 0.44637, 0.734198, 1.21385", \
-            "0.0330549, 0.0414025, 0.0492299, 0.0673174, 0.108515, 0.170471, 0.273652, 0.446377, 0.734202, 1.21385", \
-            "0.0476321, 0.0591913, 0.068286, 0.0834184, 0.117687, 0.173094, 0.273674, 0.446402, 0.73422, 1.21386", \
-            "0.0706533, 0.087623, 0.100712, 0.121326, 0.152775, 0.197094, 0.283676, 0.446907, 0.73427, 1.21389", \
-            "0.105906, 0.131292, 0.15092, 0.181625, 0.226778, 0.274126, 0.342725, 0.478346, 0.739541, 1.21405", \
-            "0.160212, 0.197632, 0.227011, 0.273167, 0.341311, 0.411147, 0.499028, 0.614555, 0.824989, 1.2402", \
-            "0.247154, 0.301439, 0.34417, 0.41229, 0.514403, 0.620454, 0.752247, 0.917196, 1.12618, 1.45144" \
+            "0.018235, 0.0295014, 0.0407439, 0.0632033, 0.108072, 0.170543, 0.273795, 0.446604, 0.734531, 1.21432", \
+            "0.0240135, 0.0325776, 0.0422537, 0.0633386, 0.108074, 0.170521, 0.273796, 0.446589, 0.734535, 1.21441", \
+            "0.033045, 0.0413781, 0.0492103, 0.0673005, 0.108513, 0.170503, 0.273791, 0.446596, 0.734614, 1.21448", \
+            "0.0476056, 0.0591451, 0.0682698, 0.0833908, 0.117609, 0.173034, 0.27378, 0.446525, 0.734544, 1.21448", \
+            "0.070657, 0.0875837, 0.100661, 0.121253, 0.152735, 0.197032, 0.283603, 0.446983, 0.734621, 1.21438", \
+            "0.105877, 0.131235, 0.15087, 0.181534, 0.226647, 0.27403, 0.34253, 0.478166, 0.739583, 1.21453", \
+            "0.160226, 0.197658, 0.226946, 0.273132, 0.341138, 0.411064, 0.498654, 0.61424, 0.824646, 1.23985", \
+            "0.247144, 0.30135, 0.344034, 0.412276, 0.514337, 0.620183, 0.752264, 0.916956, 1.12561, 1.451" \
           );
         }
-        cell_fall (delay_template) {
+        cell_fall (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0350566, 0.058756, 0.081806, 0.127521, 0.190983, 0.29581, 0.471247, 0.763584, 1.25078", \
-            "0.0496218, 0.073409, 0.0966509, 0.142616, 0.206252, 0.311212, 0.486742, 0.779141, 1.26637", \
-            "0.06094, 0.0874782, 0.110743, 0.156808, 0.220551, 0.32561, 0.50122, 0.793674, 1.28094", \
-            "0.0775991, 0.111779, 0.138317, 0.184852, 0.248714, 0.353914, 0.529649, 0.822203, 1.30954", \
-            "0.0997768, 0.148117, 0.183114, 0.239257, 0.305327, 0.410715, 0.586639, 0.879353, 1.36681", \
-            "0.127841, 0.198395, 0.248271, 0.32461, 0.40862, 0.524486, 0.700978, 0.993935, 1.48158", \
-            "0.167518, 0.26667, 0.33807, 0.446961, 0.563415, 0.716072, 0.924118, 1.22305, 1.71107", \
-            "0.225912, 0.362532, 0.462306, 0.616504, 0.782454, 0.997117, 1.27799, 1.65165, 2.16987" \
+            "0.0350609, 0.0587734, 0.0818344, 0.127561, 0.191026, 0.295874, 0.471342, 0.763714, 1.25093", \
+            "0.0496197, 0.0733986, 0.096634, 0.142608, 0.20625, 0.311217, 0.486766, 0.779194, 1.26652", \
+            "0.0609383, 0.0874682, 0.110729, 0.156787, 0.220535, 0.325603, 0.501258, 0.793749, 1.28109", \
+            "0.0775973, 0.111773, 0.138303, 0.18483, 0.248671, 0.353882, 0.529657, 0.822257, 1.30966", \
+            "0.0997781, 0.148119, 0.183101, 0.239233, 0.305287, 0.410677, 0.586587, 0.879343, 1.36685", \
+            "0.127842, 0.198388, 0.248258, 0.324597, 0.408602, 0.524409, 0.700894, 0.993792, 1.48155", \
+            "0.167518, 0.266672, 0.33806, 0.446992, 0.563412, 0.716066, 0.924028, 1.22289, 1.71086", \
+            "0.225908, 0.362537, 0.462277, 0.616521, 0.782483, 0.997066, 1.27795, 1.65166, 2.16954" \
           );
         }
-        fall_transition (delay_template) {
+        fall_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0194767, 0.0498198, 0.0801281, 0.140728, 0.225128, 0.364708, 0.598419, 0.987936, 1.63713", \
-            "0.0211175, 0.0498704, 0.0801562, 0.140743, 0.225137, 0.364714, 0.598423, 0.987939, 1.63713", \
-            "0.0264638, 0.0525218, 0.080881, 0.14076, 0.225159, 0.364723, 0.598431, 0.987944, 1.63714", \
-            "0.0368399, 0.0636684, 0.0884055, 0.143411, 0.225227, 0.364753, 0.598459, 0.987959, 1.63715", \
-            "0.0569109, 0.087884, 0.113651, 0.161595, 0.235026, 0.366707, 0.598538, 0.988002, 1.63718", \
-            "0.0926096, 0.131826, 0.162313, 0.214512, 0.280384, 0.394764, 0.608062, 0.988261, 1.63729", \
-            "0.149353, 0.203808, 0.244559, 0.309635, 0.385498, 0.497364, 0.679485, 1.02117, 1.64079", \
-            "0.236338, 0.314958, 0.37363, 0.464404, 0.563768, 0.699076, 0.894079, 1.19304, 1.73695" \
+            "0.0194791, 0.0498458, 0.0801872, 0.140807, 0.225296, 0.364974, 0.598769, 0.988596, 1.63841", \
+            "0.0211203, 0.0498713, 0.0801837, 0.140801, 0.2253, 0.364989, 0.598876, 0.988704, 1.63835", \
+            "0.0264554, 0.0525064, 0.0808763, 0.140805, 0.225292, 0.364987, 0.59875, 0.988653, 1.63833", \
+            "0.0368383, 0.0636334, 0.0884028, 0.143395, 0.225332, 0.364969, 0.598821, 0.98853, 1.63831", \
+            "0.05689, 0.0878602, 0.113576, 0.161576, 0.234929, 0.366724, 0.598883, 0.988705, 1.6384", \
+            "0.0925927, 0.131829, 0.162263, 0.214414, 0.280295, 0.394581, 0.60781, 0.988681, 1.63832", \
+            "0.149316, 0.203794, 0.244465, 0.309589, 0.385223, 0.497032, 0.679183, 1.02076, 1.64099", \
+            "0.236249, 0.314924, 0.373476, 0.464401, 0.56374, 0.698669, 0.893535, 1.19243, 1.73649" \
           );
         }
       }
