@@ -10,11 +10,12 @@
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-* a straight ramp cut into equal segments, whose corners are breakpoints that hold the time
-* step within the input edge, so the step of the rest of the run can follow the output alone
+* a straight ramp cut into equal segments and held at its end for as many again. The corners are
+* breakpoints that hold the time step within the input edge and just after it, where an internal
+* stage switches, so the step of the rest of the run can follow the output alone.
 vin in 0 pwl(0 {{ v_start }} {{ tedge }} {{ v_start }}
-{%- for k in range(1, ramp_segments + 1) %}
-+ {{ '{' }}{{ tedge }}+{{ k }}*slew/{{ ramp_share }}/{{ ramp_segments }}{{ '}' }} {{ '{' }}{{ v_start }}+({{ v_end }}-({{ v_start }}))*{{ k }}/{{ ramp_segments }}{{ '}' }}
+{%- for k in range(1, 2 * ramp_segments + 1) %}
++ {{ '{' }}{{ tedge }}+{{ k }}*slew/{{ ramp_share }}/{{ ramp_segments }}{{ '}' }} {{ '{' }}{{ v_start }}+({{ v_end }}-({{ v_start }}))*{{ [k, ramp_segments]|min }}/{{ ramp_segments }}{{ '}' }}
 {%- endfor %})
 {% for name, level in side -%}
 vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}

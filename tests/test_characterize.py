@@ -131,8 +131,8 @@ def test_opensta_lookup_matches_bilinear(inv_library, tmp_path):
         delay, slew = reported[entry["edge"]]
         expected_delay = measure.bilinear(slews, loads, entry["delay"], STA_SLEW, STA_LOAD)
         expected_slew = measure.bilinear(slews, loads, entry["slew"], STA_SLEW, STA_LOAD)
-        assert delay * header.time_scale == pytest.approx(expected_delay, rel=STA_SHARE), entry["edge"]
-        assert slew * header.time_scale == pytest.approx(expected_slew, rel=STA_SHARE), entry["edge"]
+        assert delay * header.time_scale == pytest.approx(expected_delay, rel=STA_SHARE, abs=0), entry["edge"]
+        assert slew * header.time_scale == pytest.approx(expected_slew, rel=STA_SHARE, abs=0), entry["edge"]
 
 
 # truth table before any arc

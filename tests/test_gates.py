@@ -23,10 +23,10 @@ def test_error_at_five_percent_passes_and_just_past_fails():
 
 
 def test_two_picosecond_floor_applies_below_forty_picoseconds():
-    assert measure.allowed(10 * PS) == pytest.approx(2 * PS)
+    assert measure.allowed(10 * PS) == pytest.approx(2 * PS, abs=0)
     assert measure.error_ratio(12 * PS, 10 * PS) == pytest.approx(1.0)
     assert measure.error_ratio(12.01 * PS, 10 * PS) > 1
-    assert measure.allowed(60 * PS) == pytest.approx(3 * PS)
+    assert measure.allowed(60 * PS) == pytest.approx(3 * PS, abs=0)
 
 
 # worst pick
@@ -123,7 +123,7 @@ def test_gate_judges_one_third_points_that_centres_miss(share, passes):
     points = measure.check_unseen(grid, SHIPPED)
     ratio, quantity, point, _ = checks.table_error(entry, {point: model(point) for point in points})
     assert quantity == "delay"
-    assert point == pytest.approx((SHIPPED.slews[0], FIRST_THIRD))
+    assert point == pytest.approx((SHIPPED.slews[0], FIRST_THIRD), abs=0)
     assert ratio == pytest.approx(share, rel=1e-6)
     assert checks.unseen_verdict([("sg13g2_inv_1/A-Y/none/fall", len(points), ratio, quantity, point, (0, 0))])[1] == passes
 
@@ -138,7 +138,7 @@ def test_error_on_one_row_is_judged_on_that_row():
     points = measure.check_unseen(grid, SHIPPED)
     ratio, _, point, _ = checks.table_error(entry, {point: model(point) for point in points})
     assert ratio == pytest.approx(1.2, rel=1e-6)
-    assert point == pytest.approx((SHIPPED.slews[0], FIRST_THIRD))
+    assert point == pytest.approx((SHIPPED.slews[0], FIRST_THIRD), abs=0)
 
 
 def test_thirds_hold_every_interval_and_two_thirds_of_the_last():
@@ -176,7 +176,7 @@ def test_gate_points_miss_every_point_of_a_twice_refined_grid():
 
 def test_a_refined_coordinate_is_recognised():
     low, high = SHIPPED.loads[0], SHIPPED.loads[1]
-    assert measure.refined_point_near(low + 5 / 16 * (high - low), SHIPPED.loads) == pytest.approx(low + 5 / 16 * (high - low))
+    assert measure.refined_point_near(low + 5 / 16 * (high - low), SHIPPED.loads) == pytest.approx(low + 5 / 16 * (high - low), abs=0)
     assert measure.refined_point_near(low + (high - low) / 3, SHIPPED.loads) is None
     with pytest.raises(measure.MeasureError, match="outside"):
         measure.refined_point_near(high * 10, SHIPPED.loads)

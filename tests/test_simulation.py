@@ -38,6 +38,12 @@ FINE_SHARE = 0.005
 FAST_INPUT_POINT = (18.6e-12, 108e-15)
 FAST_INPUT_STOP = 1.5e-9
 
+# B falling with A low switches an internal stage after the input edge has ended, which a step set
+# by the output slew alone followed too coarsely (0.38 % long)
+INTERNAL_STAGE_POINT = (18.6e-12, 23.4e-15)
+INTERNAL_STAGE_STOP = 1e-9
+INTERNAL_STAGE_SHARE = 0.002
+
 # B falling with A low couples through to X, which dips below 95 % of the swing before it falls
 FEEDTHROUGH_CELL = "sg13g2_xor2_1"
 FEEDTHROUGH_POINT = (18.6e-12, 1e-15)
@@ -226,9 +232,9 @@ def test_point_alone_and_after_a_small_neighbour_agree(buffer, edge):
     alone = buffer_point(buffer, edge, [point])[point]
     shared = buffer_point(buffer, edge, [(point[0], BUFFER_FIRST_LOAD), point])[point]
     for quantity in ("delay", "slew"):
-        assert getattr(shared, quantity) == pytest.approx(getattr(alone, quantity), rel=ALONE_SHARE), quantity
+        assert getattr(shared, quantity) == pytest.approx(getattr(alone, quantity), rel=ALONE_SHARE, abs=0), quantity
     for share, value in alone.crossings.items():
-        assert shared.crossings[share] == pytest.approx(value, rel=ALONE_SHARE), share
+        assert shared.crossings[share] == pytest.approx(value, rel=ALONE_SHARE, abs=0), share
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -238,7 +244,7 @@ def test_buffer_point_matches_fine_step(buffer, corner, tmp_path, edge):
     measured = buffer_point(buffer, edge, [(point[0], BUFFER_FIRST_LOAD), point])[point]
     reference = fine_edge(corner, tmp_path, cell, arcs[edge], *point, BUFFER_STEP, BUFFER_STOP)
     for quantity in ("delay", "slew"):
-        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=FINE_SHARE), (
+        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=FINE_SHARE, abs=0), (
             f"{quantity} {getattr(measured, quantity) * 1e12:.3f} ps, fine step {reference[quantity] * 1e12:.3f} ps"
         )
 
@@ -249,7 +255,20 @@ def test_fast_input_into_a_large_load_matches_fine_step(product, corner, tmp_pat
     measured = measure.simulate(runner, setup, cell, [(arc, [FAST_INPUT_POINT])])[arc][FAST_INPUT_POINT]
     reference = fine_edge(corner, tmp_path, cell, arc, *FAST_INPUT_POINT, BUFFER_STEP, FAST_INPUT_STOP)
     for quantity in ("delay", "slew"):
-        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=FINE_SHARE), (
+        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=FINE_SHARE, abs=0), (
+            f"{quantity} {getattr(measured, quantity) * 1e12:.3f} ps, fine step {reference[quantity] * 1e12:.3f} ps"
+        )
+
+
+def test_internal_stage_after_the_input_edge_matches_fine_step(kit_environment, corner, tmp_path):
+    setup, (cell,) = characterize.make_setup(CORNER, tmp_path / "build", [FEEDTHROUGH_CELL])
+    runner = spice.Runner(tmp_path / "build", jobs=2, quiet=True)
+    (arc,) = [arc for arc in cells.combinational_arcs(cell)
+              if arc.pin == "B" and arc.side == (("A", 0),) and arc.output_edge == "rise"]
+    measured = measure.simulate(runner, setup, cell, [(arc, [INTERNAL_STAGE_POINT])])[arc][INTERNAL_STAGE_POINT]
+    reference = fine_edge(corner, tmp_path / "reference", cell, arc, *INTERNAL_STAGE_POINT, BUFFER_STEP, INTERNAL_STAGE_STOP)
+    for quantity in ("delay", "slew"):
+        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=INTERNAL_STAGE_SHARE, abs=0), (
             f"{quantity} {getattr(measured, quantity) * 1e12:.3f} ps, fine step {reference[quantity] * 1e12:.3f} ps"
         )
 
