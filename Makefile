@@ -6,6 +6,14 @@ RELEASE_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p50V_25C ss_1p35
 
 export PDK_ROOT ?= /opt/pdk
 
+define PRINT_REFERENCE
+import json
+report = json.load(open("build/signoff/sg13g2/report.json"))
+for item in report["checks"]["reference"]["items"]:
+    print("signoff reference " + item["name"] + ": " + item["text"])
+endef
+export PRINT_REFERENCE
+
 .PHONY: lib check test gates signoff release clean
 
 $(BIN)/opal-drift: pyproject.toml
@@ -23,8 +31,11 @@ test: $(BIN)/opal-drift
 gates: lib
 	$(BIN)/opal-drift check --corner $(CORNER)
 
+# the kit median is printed from signoff's report, because signoff prints only passed and failed items
 signoff: lib
-	signoff run signoff/sg13g2.toml
+	status=0; signoff run signoff/sg13g2.toml || status=$$?; \
+	$(BIN)/python -c "$$PRINT_REFERENCE" || status=1; \
+	exit $$status
 
 check: test gates signoff
 

@@ -3,10 +3,9 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from . import cells as cellmod
-from . import measure, synth
+from . import liberty, measure, synth
 from .characterize import make_setup
 from .spice import Runner
 
@@ -61,12 +60,7 @@ def _index(value, path, what):
 
 def read_tables(path, time_scale, cap_scale):
     """Every delay and slew table of a written per-cell file, keyed by related pin and output edge."""
-    try:
-        library = parse_liberty(Path(path).read_text())
-    except FileNotFoundError:
-        raise CheckError(f"{path}: no such Liberty file")
-    except Exception as error:
-        raise CheckError(f"{path}: cannot parse the written Liberty ({str(error).splitlines()[0]})")
+    library = liberty.parse_written(path, CheckError)
     found = []
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
@@ -74,7 +68,12 @@ def read_tables(path, time_scale, cap_scale):
                 related = str(timing["related_pin"]).strip('"')
                 when = timing["when"]
                 sense = str(timing["timing_sense"])
+                edges = 0
                 for edge in ("rise", "fall"):
+                    # an edge left out after refinement has neither table, and the group keeps the other edge
+                    if not any(timing.get_groups(kind) for kind in (f"cell_{edge}", f"{edge}_transition")):
+                        continue
+                    edges += 1
                     tables = {}
                     for kind, label in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
                         groups = timing.get_groups(kind)
@@ -103,6 +102,8 @@ def read_tables(path, time_scale, cap_scale):
                         "delay": tables["delay"][2],
                         "slew": tables["slew"][2],
                     })
+                if not edges:
+                    raise CheckError(f"{path}: {cell.args[0]} {related} {when or ''} has a timing group with no table")
     return found
 
 

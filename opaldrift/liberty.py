@@ -1,6 +1,7 @@
 from pathlib import Path
 
 import numpy as np
+from liberty.parser import parse_liberty
 
 from . import cells as cellmod
 from . import kit
@@ -8,6 +9,16 @@ from . import kit
 
 class LibertyError(Exception):
     pass
+
+
+def parse_written(path, error=LibertyError):
+    """A written Liberty file read back with liberty-parser, failing with error and the file named."""
+    try:
+        return parse_liberty(Path(path).read_text())
+    except FileNotFoundError:
+        raise error(f"{path}: no such Liberty file")
+    except Exception as caught:
+        raise error(f"{path}: cannot parse the written Liberty ({str(caught).splitlines()[0]})")
 
 
 def library_name(cell, corner):

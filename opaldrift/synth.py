@@ -3,7 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from . import liberty
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "synth" / "adder4.v"
@@ -30,12 +30,7 @@ def merge_libraries(paths, name):
     merged = None
     others, templates, cells = [], {}, []
     for path in paths:
-        try:
-            library = parse_liberty(Path(path).read_text())
-        except FileNotFoundError:
-            raise SynthError(f"{path}: no such Liberty file")
-        except Exception as error:
-            raise SynthError(f"{path}: cannot parse the written Liberty ({str(error).splitlines()[0]})")
+        library = liberty.parse_written(path, SynthError)
         if merged is None:
             merged = library
             others = [group for group in library.groups if group.group_name not in ("cell", "lu_table_template")]

@@ -184,3 +184,33 @@ def test_two_tables_for_one_group_fail(tmp_path, table, corner, typ_header):
     tables.append(tables[0])
     with pytest.raises(liberty.LibertyError, match="two rise tables|two fall tables"):
         write(tmp_path / "sg13g2_inv_1.lib", cell, corner, typ_header, tables)
+
+
+# an edge left out after refinement
+
+def test_group_with_one_edge_left_out_reads_back(tmp_path, table, corner, typ_header):
+    cell = table["sg13g2_xor2_1"]
+    tables = [table for table in fake_tables_with_defaults(cell, 1.0)
+              if table.arc.name != "sg13g2_xor2_1/A-X/default/fall"]
+    path = write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
+    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    assert len(entries) == len(tables) == 11
+    defaults = [(entry["pin"], entry["edge"]) for entry in entries if not entry["when"]]
+    assert sorted(defaults) == [("A", "rise"), ("B", "fall"), ("B", "rise")]
+    for entry in entries:
+        checks.view_of(cell, entry, path)
+
+
+@pytest.mark.parametrize("cut", ["fall_transition", "both"])
+def test_group_with_half_an_edge_or_no_table_fails(tmp_path, table, corner, typ_header, cut):
+    cell = table["sg13g2_inv_1"]
+    path = write(tmp_path / "sg13g2_inv_1.lib", cell, corner, typ_header, fake_tables(cell, 1.0))
+    kinds = ["fall_transition"] if cut == "fall_transition" else ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+    text = path.read_text()
+    for kind in kinds:
+        start = text.index(f"        {kind} (")
+        end = text.index("        }\n", start) + len("        }\n")
+        text = text[:start] + text[end:]
+    path.write_text(text)
+    with pytest.raises(checks.CheckError, match="0 fall_transition tables" if cut != "both" else "no table"):
+        checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
