@@ -6,7 +6,7 @@ import numpy as np
 
 from . import cells as cellmod
 from . import liberty, measure, synth
-from .characterize import make_setup
+from .characterize import cpu_seconds, make_setup
 from .spice import Runner
 
 # keys of accuracy gates, which may never stand on the pending list
@@ -227,6 +227,7 @@ def unseen_verdict(rows):
 
 
 def run_checks(arguments):
+    started = cpu_seconds()
     failed = False
 
     rows = pending_rows(arguments.pending)
@@ -260,5 +261,6 @@ def run_checks(arguments):
     total = sum(row[1] for row in results)
     print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}, "
           f"over {total} points of {len(results)} tables, from {simulated} simulated points (ceiling {arguments.ceiling})")
+    print(f"checks took {cpu_seconds() - started:.1f} CPU seconds with ngspice's")
     failed |= not passed
     return 1 if failed else 0
