@@ -66,12 +66,12 @@ library (sg13g2_buf_8_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0443651, 0.0653352, 0.0822102, 0.114807, 0.157972, 0.229111, 0.348136, 0.54633, 0.876744", \
-            "0.0779158, 0.0989018, 0.115678, 0.148236, 0.19149, 0.262721, 0.3818, 0.580103, 0.910531", \
-            "0.102314, 0.1256, 0.142515, 0.174939, 0.218063, 0.28922, 0.408287, 0.606543, 0.937031", \
-            "0.136915, 0.164499, 0.182062, 0.214477, 0.257522, 0.328489, 0.44734, 0.645474, 0.975867", \
-            "0.184076, 0.218078, 0.237824, 0.27073, 0.313405, 0.384199, 0.502936, 0.700725, 1.03068", \
-            "0.247347, 0.289181, 0.313591, 0.349625, 0.392386, 0.462544, 0.580857, 0.778412, 1.10801", \
+            "0.0443635, 0.0653261, 0.0821952, 0.114746, 0.157925, 0.229066, 0.348079, 0.546343, 0.87674", \
+            "0.0779158, 0.0988984, 0.115667, 0.14822, 0.19145, 0.262691, 0.381777, 0.580071, 0.910502", \
+            "0.102314, 0.1256, 0.142515, 0.174932, 0.218048, 0.289206, 0.408229, 0.606561, 0.936968", \
+            "0.136915, 0.164499, 0.182062, 0.214477, 0.257521, 0.328473, 0.447262, 0.645392, 0.975764", \
+            "0.184076, 0.218078, 0.237824, 0.27073, 0.313405, 0.384199, 0.502936, 0.700667, 1.03062", \
+            "0.247347, 0.289181, 0.313591, 0.349625, 0.392386, 0.462544, 0.580857, 0.778412, 1.10802", \
             "0.332029, 0.382343, 0.413916, 0.458297, 0.504586, 0.575255, 0.693428, 0.891056, 1.22032" \
           );
         }
@@ -79,12 +79,12 @@ library (sg13g2_buf_8_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0113783, 0.0326938, 0.055232, 0.101364, 0.16363, 0.266758, 0.439523, 0.727286, 1.2071", \
-            "0.0132671, 0.0331223, 0.0553689, 0.101352, 0.16363, 0.266724, 0.439502, 0.727327, 1.20723", \
-            "0.0176163, 0.0357867, 0.0567237, 0.101815, 0.163742, 0.266728, 0.439468, 0.727206, 1.20729", \
-            "0.0247548, 0.0418258, 0.0606232, 0.103756, 0.164696, 0.267279, 0.439649, 0.727215, 1.20726", \
-            "0.0357812, 0.0534907, 0.0695354, 0.108502, 0.167288, 0.268741, 0.440526, 0.727925, 1.20707", \
-            "0.052657, 0.072724, 0.087627, 0.120629, 0.174333, 0.272368, 0.442828, 0.729421, 1.20821", \
+            "0.0113758, 0.0326942, 0.055236, 0.101352, 0.163642, 0.266725, 0.439505, 0.72736, 1.20725", \
+            "0.0132671, 0.0331174, 0.0553697, 0.101377, 0.163643, 0.266741, 0.439501, 0.72733, 1.20726", \
+            "0.0176163, 0.0357867, 0.0567164, 0.101787, 0.163689, 0.266715, 0.439458, 0.727395, 1.20709", \
+            "0.0247548, 0.0418258, 0.0606232, 0.103756, 0.164702, 0.267208, 0.439509, 0.727107, 1.2071", \
+            "0.0357812, 0.0534907, 0.0695354, 0.108502, 0.167288, 0.268741, 0.440494, 0.727771, 1.20709", \
+            "0.052657, 0.072724, 0.087627, 0.120629, 0.174333, 0.272368, 0.442828, 0.729452, 1.20791", \
             "0.07893, 0.101916, 0.118978, 0.148443, 0.194239, 0.284527, 0.449863, 0.733994, 1.21101" \
           );
         }
@@ -92,12 +92,12 @@ library (sg13g2_buf_8_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0517194, 0.0723512, 0.087013, 0.113692, 0.148321, 0.20513, 0.299941, 0.457795, 0.720776", \
-            "0.0843998, 0.104854, 0.11955, 0.146321, 0.181043, 0.237948, 0.332829, 0.490686, 0.753674", \
-            "0.109081, 0.131616, 0.146759, 0.173636, 0.208273, 0.265063, 0.359868, 0.517739, 0.780747", \
-            "0.143078, 0.169242, 0.185374, 0.212932, 0.247841, 0.304693, 0.399178, 0.556881, 0.819743", \
-            "0.18728, 0.218868, 0.237122, 0.265991, 0.301055, 0.357768, 0.452471, 0.609998, 0.872352", \
-            "0.242721, 0.281188, 0.303428, 0.335788, 0.372051, 0.42875, 0.522965, 0.680275, 0.942635", \
+            "0.0517192, 0.0723549, 0.0870223, 0.11372, 0.14839, 0.205246, 0.300072, 0.457933, 0.720904", \
+            "0.0843998, 0.10485, 0.11954, 0.146297, 0.180991, 0.237828, 0.332705, 0.49058, 0.753538", \
+            "0.109081, 0.131616, 0.146759, 0.173631, 0.208273, 0.265051, 0.359849, 0.51773, 0.780742", \
+            "0.143078, 0.169242, 0.185374, 0.212932, 0.247841, 0.30469, 0.399185, 0.556817, 0.819686", \
+            "0.18728, 0.218868, 0.237122, 0.265991, 0.301055, 0.357768, 0.452471, 0.609992, 0.872306", \
+            "0.242721, 0.281188, 0.303428, 0.335788, 0.372051, 0.42875, 0.522965, 0.680275, 0.942627", \
             "0.309776, 0.356087, 0.384556, 0.424306, 0.465029, 0.523927, 0.618862, 0.776398, 1.03859" \
           );
         }
@@ -105,12 +105,12 @@ library (sg13g2_buf_8_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0127488, 0.0296435, 0.0459662, 0.0794023, 0.125092, 0.201408, 0.329676, 0.543439, 0.899783", \
-            "0.0137675, 0.0300136, 0.046167, 0.0794583, 0.125117, 0.201436, 0.329652, 0.543489, 0.899858", \
-            "0.0181305, 0.0330906, 0.0481536, 0.0803686, 0.125448, 0.201497, 0.329679, 0.543486, 0.899795", \
-            "0.0253673, 0.0394999, 0.0533362, 0.0839259, 0.127785, 0.202725, 0.330142, 0.543474, 0.899858", \
-            "0.0365884, 0.0509797, 0.0631473, 0.0906602, 0.132189, 0.205644, 0.332098, 0.544819, 0.900286", \
-            "0.053534, 0.069535, 0.081014, 0.104753, 0.142047, 0.211605, 0.335549, 0.547343, 0.902074", \
+            "0.0127467, 0.029641, 0.045971, 0.0793857, 0.1251, 0.201418, 0.329674, 0.543407, 0.89984", \
+            "0.013767, 0.0300085, 0.0461659, 0.079455, 0.125114, 0.201458, 0.329661, 0.543477, 0.899877", \
+            "0.0181305, 0.0330906, 0.0481505, 0.0803407, 0.125397, 0.201442, 0.32962, 0.543466, 0.899671", \
+            "0.0253673, 0.0394999, 0.0533362, 0.0839259, 0.127768, 0.202677, 0.330012, 0.543323, 0.899783", \
+            "0.0365884, 0.0509797, 0.0631473, 0.0906602, 0.132189, 0.205644, 0.332101, 0.544618, 0.899925", \
+            "0.053534, 0.069535, 0.081014, 0.104753, 0.142047, 0.211605, 0.335549, 0.547343, 0.902087", \
             "0.079551, 0.098005, 0.110965, 0.133025, 0.165196, 0.228049, 0.346372, 0.554107, 0.906669" \
           );
         }

@@ -90,12 +90,12 @@ library (sg13g2_nand3b_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0511123, 0.0681089, 0.0839853, 0.115194, 0.158494, 0.229539, 0.34849, 0.546706, 0.877031", \
-            "0.0679144, 0.0849371, 0.100917, 0.132243, 0.175442, 0.24662, 0.36562, 0.563841, 0.894208", \
-            "0.0830588, 0.100048, 0.116017, 0.147305, 0.190514, 0.261718, 0.380744, 0.578999, 0.909382", \
-            "0.105926, 0.12338, 0.139462, 0.170806, 0.213946, 0.285103, 0.404134, 0.602435, 0.932749", \
-            "0.138677, 0.157406, 0.173532, 0.204866, 0.248145, 0.31932, 0.438152, 0.636358, 0.966646", \
-            "0.183067, 0.205157, 0.222067, 0.253326, 0.296341, 0.367435, 0.486426, 0.684444, 1.01455", \
+            "0.0511034, 0.0680845, 0.0839472, 0.115094, 0.158193, 0.229313, 0.348288, 0.546502, 0.87687", \
+            "0.067909, 0.0849102, 0.100857, 0.132095, 0.175266, 0.246441, 0.365454, 0.563661, 0.894049", \
+            "0.0830588, 0.100046, 0.116012, 0.147294, 0.190486, 0.26169, 0.380737, 0.579017, 0.909412", \
+            "0.105926, 0.12338, 0.139462, 0.170794, 0.213925, 0.285065, 0.404073, 0.602353, 0.93279", \
+            "0.138677, 0.157406, 0.173532, 0.204866, 0.248146, 0.31929, 0.438106, 0.636243, 0.966623", \
+            "0.183067, 0.205157, 0.222067, 0.253326, 0.296341, 0.367435, 0.486426, 0.684388, 1.01438", \
             "0.241821, 0.269827, 0.289645, 0.322378, 0.365341, 0.436243, 0.55506, 0.752948, 1.08295", \
             "0.319538, 0.355749, 0.381301, 0.420164, 0.46533, 0.536872, 0.656346, 0.854768, 1.18473" \
           );
@@ -104,13 +104,13 @@ library (sg13g2_nand3b_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0204159, 0.0421217, 0.064311, 0.108978, 0.171314, 0.274472, 0.447175, 0.735083, 1.21486", \
-            "0.0205384, 0.0421491, 0.0643196, 0.10899, 0.171334, 0.274483, 0.447115, 0.735046, 1.2148", \
-            "0.0215726, 0.0424193, 0.0644032, 0.108998, 0.171334, 0.274476, 0.447144, 0.735094, 1.21492", \
-            "0.0246206, 0.0440988, 0.0654028, 0.109447, 0.171472, 0.274477, 0.447124, 0.735042, 1.21483", \
-            "0.0308198, 0.0477198, 0.0677093, 0.110804, 0.172396, 0.275073, 0.447441, 0.735061, 1.21492", \
-            "0.0414957, 0.0562566, 0.0735615, 0.113755, 0.174086, 0.276401, 0.448358, 0.735652, 1.21495", \
-            "0.057795, 0.07295, 0.087557, 0.122566, 0.179022, 0.279062, 0.450174, 0.737153, 1.2161", \
+            "0.0204163, 0.0421326, 0.0643259, 0.108982, 0.171331, 0.274466, 0.447107, 0.735021, 1.21473", \
+            "0.0205363, 0.0421521, 0.064319, 0.108994, 0.171345, 0.27445, 0.447206, 0.73506, 1.21477", \
+            "0.0215735, 0.0424212, 0.0643863, 0.108976, 0.171279, 0.274413, 0.447215, 0.734936, 1.2147", \
+            "0.0246206, 0.0440988, 0.0654003, 0.109423, 0.17144, 0.274415, 0.447059, 0.735098, 1.21496", \
+            "0.0308198, 0.0477198, 0.0677093, 0.110804, 0.172402, 0.275025, 0.447277, 0.734983, 1.21485", \
+            "0.0414957, 0.0562566, 0.0735615, 0.113755, 0.174086, 0.276401, 0.4484, 0.735541, 1.21463", \
+            "0.057795, 0.07295, 0.087557, 0.122566, 0.179022, 0.279062, 0.450174, 0.737087, 1.21598", \
             "0.08235, 0.100671, 0.115347, 0.145181, 0.194951, 0.289104, 0.456916, 0.741515, 1.2186" \
           );
         }
@@ -118,26 +118,26 @@ library (sg13g2_nand3b_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0744499, 0.109967, 0.143964, 0.211148, 0.304308, 0.45762, 0.714126, 1.14149, 1.85366", \
-            "0.103981, 0.139247, 0.173429, 0.240844, 0.334019, 0.487545, 0.744176, 1.17161, 1.88382", \
-            "0.125051, 0.160379, 0.194431, 0.261784, 0.354994, 0.508609, 0.765346, 1.19283, 1.90509", \
-            "0.154351, 0.189446, 0.223514, 0.291069, 0.384092, 0.537622, 0.794407, 1.22199, 1.93428", \
-            "0.192902, 0.228613, 0.262207, 0.32922, 0.422437, 0.57614, 0.832611, 1.26, 1.97233", \
-            "0.240471, 0.279613, 0.313291, 0.379563, 0.472203, 0.625583, 0.88226, 1.30948, 2.02112", \
-            "0.295093, 0.341751, 0.37829, 0.44519, 0.537754, 0.691205, 0.947892, 1.37544, 2.08732" \
+            "0.0744425, 0.109952, 0.143949, 0.211005, 0.303876, 0.457155, 0.713626, 1.14097, 1.85309", \
+            "0.103979, 0.139236, 0.173411, 0.240806, 0.333972, 0.487497, 0.744138, 1.1716, 1.88378", \
+            "0.125051, 0.160378, 0.194425, 0.261775, 0.354967, 0.508578, 0.765334, 1.19282, 1.9051", \
+            "0.154351, 0.189446, 0.223514, 0.291069, 0.384071, 0.537585, 0.794344, 1.22193, 1.9343", \
+            "0.192902, 0.228613, 0.262207, 0.32922, 0.422437, 0.576116, 0.832541, 1.25992, 1.97225", \
+            "0.240471, 0.279613, 0.313291, 0.379563, 0.472203, 0.625583, 0.88226, 1.30945, 2.02095", \
+            "0.295093, 0.341751, 0.37829, 0.44519, 0.537754, 0.691205, 0.947892, 1.37544, 2.08733" \
           );
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0383053, 0.0824472, 0.126555, 0.214692, 0.337482, 0.540423, 0.880157, 1.44639, 2.39025", \
-            "0.0386326, 0.0824601, 0.126563, 0.214732, 0.337498, 0.540453, 0.880266, 1.44658, 2.39046", \
-            "0.0404367, 0.0832366, 0.126896, 0.214749, 0.337439, 0.540409, 0.880174, 1.44659, 2.39046", \
-            "0.0438489, 0.0848845, 0.128193, 0.215593, 0.337897, 0.540432, 0.880191, 1.4462, 2.3903", \
-            "0.051389, 0.088665, 0.130173, 0.216796, 0.339073, 0.54135, 0.88047, 1.44657, 2.39024", \
-            "0.065263, 0.098701, 0.136534, 0.219844, 0.340758, 0.542734, 0.881803, 1.44754, 2.39024", \
-            "0.087818, 0.120744, 0.154099, 0.230817, 0.347787, 0.547422, 0.884453, 1.44891, 2.39118" \
+            "0.0383029, 0.0824241, 0.126571, 0.21474, 0.337471, 0.540451, 0.880252, 1.44655, 2.39045", \
+            "0.0386212, 0.0824479, 0.126513, 0.214723, 0.337499, 0.540427, 0.880243, 1.44644, 2.39042", \
+            "0.0404367, 0.0832029, 0.126851, 0.214639, 0.337422, 0.540442, 0.8802, 1.44657, 2.39039", \
+            "0.0438489, 0.0848845, 0.128189, 0.215539, 0.337769, 0.540145, 0.880157, 1.44655, 2.39001", \
+            "0.051389, 0.088665, 0.130173, 0.216796, 0.339093, 0.541221, 0.880154, 1.44611, 2.39033", \
+            "0.065263, 0.098701, 0.136534, 0.219844, 0.340758, 0.542734, 0.881569, 1.44676, 2.38979", \
+            "0.087818, 0.120744, 0.154099, 0.230817, 0.347787, 0.547422, 0.884453, 1.44891, 2.39098" \
           );
         }
       }
@@ -149,54 +149,54 @@ library (sg13g2_nand3b_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.028367, 0.0449217, 0.0607996, 0.0920473, 0.13525, 0.206458, 0.325494, 0.523822, 0.854269", \
-            "0.0445973, 0.0613979, 0.0773653, 0.108738, 0.152029, 0.223324, 0.34244, 0.540783, 0.871226", \
-            "0.056961, 0.0780392, 0.0941451, 0.125547, 0.168872, 0.240205, 0.35933, 0.557733, 0.888197", \
-            "0.0743049, 0.104032, 0.125674, 0.159111, 0.202461, 0.273792, 0.392975, 0.591341, 0.921879", \
-            "0.0970191, 0.139779, 0.171327, 0.219345, 0.26996, 0.34155, 0.460708, 0.659084, 0.989569", \
-            "0.124312, 0.185358, 0.231419, 0.302479, 0.377632, 0.472613, 0.596768, 0.79507, 1.12542", \
-            "0.153538, 0.239328, 0.305261, 0.408886, 0.520511, 0.662647, 0.842387, 1.06714, 1.39758", \
-            "0.177837, 0.296841, 0.389423, 0.537058, 0.698943, 0.90913, 1.17874, 1.51573, 1.93423" \
+            "0.0283667, 0.0449185, 0.0607965, 0.0920451, 0.135237, 0.20646, 0.325505, 0.523846, 0.854269", \
+            "0.0445973, 0.0613977, 0.0773629, 0.10873, 0.152014, 0.223313, 0.342397, 0.540744, 0.871214", \
+            "0.056961, 0.0780393, 0.0941397, 0.12554, 0.168863, 0.240168, 0.35932, 0.557667, 0.888142", \
+            "0.0743049, 0.104032, 0.125674, 0.159102, 0.202444, 0.27377, 0.392925, 0.591348, 0.921816", \
+            "0.0970191, 0.139779, 0.171327, 0.219345, 0.26996, 0.341521, 0.460682, 0.658982, 0.98947", \
+            "0.124312, 0.185358, 0.231419, 0.302479, 0.377632, 0.472613, 0.596761, 0.794993, 1.12526", \
+            "0.153538, 0.239328, 0.305261, 0.408886, 0.520511, 0.662647, 0.842387, 1.06714, 1.39744", \
+            "0.177837, 0.296841, 0.389423, 0.537058, 0.698943, 0.90913, 1.17874, 1.51573, 1.93424" \
           );
         }
         rise_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.022329, 0.044693, 0.0670255, 0.111738, 0.174108, 0.277286, 0.45004, 0.737894, 1.21782", \
-            "0.0269745, 0.0456928, 0.0669729, 0.111716, 0.174069, 0.277284, 0.450018, 0.737931, 1.21778", \
-            "0.0364592, 0.0520347, 0.0704179, 0.111967, 0.174088, 0.277287, 0.450048, 0.738019, 1.21786", \
-            "0.0523089, 0.0709899, 0.085828, 0.120488, 0.176262, 0.277284, 0.449992, 0.737968, 1.21786", \
-            "0.0776588, 0.104713, 0.124225, 0.154872, 0.199597, 0.286562, 0.450271, 0.738023, 1.21775", \
-            "0.116896, 0.157554, 0.186507, 0.229972, 0.276448, 0.344818, 0.48092, 0.742799, 1.21791", \
-            "0.177494, 0.238527, 0.282175, 0.347451, 0.415578, 0.501679, 0.616644, 0.827231, 1.24289", \
-            "0.273897, 0.363885, 0.42892, 0.527175, 0.630101, 0.759227, 0.921264, 1.12855, 1.45363" \
+            "0.0223215, 0.044691, 0.0670232, 0.111738, 0.174082, 0.277288, 0.450056, 0.738003, 1.21783", \
+            "0.0269761, 0.0456734, 0.0669538, 0.111714, 0.174058, 0.277284, 0.450043, 0.738025, 1.21793", \
+            "0.0364592, 0.0520179, 0.0703972, 0.111951, 0.174049, 0.277211, 0.450062, 0.737982, 1.21794", \
+            "0.0523089, 0.0709899, 0.0857995, 0.120451, 0.176213, 0.277193, 0.450003, 0.738032, 1.21768", \
+            "0.0776588, 0.104713, 0.124225, 0.154872, 0.199553, 0.28653, 0.450164, 0.7379, 1.21759", \
+            "0.116896, 0.157554, 0.186507, 0.229972, 0.276448, 0.344821, 0.480946, 0.742541, 1.21779", \
+            "0.177494, 0.238527, 0.282175, 0.347451, 0.415578, 0.501679, 0.616613, 0.827006, 1.24253", \
+            "0.273897, 0.363885, 0.42892, 0.527175, 0.630101, 0.759227, 0.921264, 1.12855, 1.45358" \
           );
         }
         cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0565386, 0.0912373, 0.124964, 0.191818, 0.284604, 0.437839, 0.694282, 1.12161, 1.8338", \
-            "0.0813084, 0.116521, 0.150637, 0.218057, 0.31128, 0.464892, 0.721609, 1.14913, 1.86143", \
-            "0.0998297, 0.141523, 0.176186, 0.24378, 0.337196, 0.491049, 0.747961, 1.17565, 1.88803", \
-            "0.126636, 0.181507, 0.224199, 0.29624, 0.389877, 0.543903, 0.80115, 1.22906, 1.94163", \
-            "0.16233, 0.239104, 0.296832, 0.389034, 0.495117, 0.650935, 0.908388, 1.33644, 2.04917", \
-            "0.214486, 0.319391, 0.399151, 0.52543, 0.665075, 0.854457, 1.12392, 1.55214, 2.26487", \
-            "0.294616, 0.436172, 0.544558, 0.717588, 0.909621, 1.16476, 1.50867, 1.98358, 2.69848" \
+            "0.0565307, 0.0912156, 0.124936, 0.191793, 0.284575, 0.43781, 0.694254, 1.1216, 1.83379", \
+            "0.0813084, 0.116517, 0.150629, 0.218038, 0.311274, 0.464876, 0.721596, 1.1491, 1.86137", \
+            "0.0998297, 0.141523, 0.176177, 0.243774, 0.337185, 0.491022, 0.747955, 1.17563, 1.88797", \
+            "0.126636, 0.181507, 0.224199, 0.296238, 0.389869, 0.543885, 0.801074, 1.22903, 1.94162", \
+            "0.16233, 0.239104, 0.296832, 0.389034, 0.495118, 0.650915, 0.908304, 1.33633, 2.04919", \
+            "0.214486, 0.319391, 0.399151, 0.52543, 0.665075, 0.854457, 1.1239, 1.55208, 2.26471", \
+            "0.294616, 0.436172, 0.544558, 0.717588, 0.909621, 1.16476, 1.50867, 1.98358, 2.69843" \
           );
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0381104, 0.0824181, 0.12655, 0.214739, 0.337416, 0.540438, 0.880266, 1.44659, 2.39029", \
-            "0.0416355, 0.0828763, 0.126578, 0.214715, 0.337475, 0.540382, 0.880218, 1.44645, 2.38998", \
-            "0.0524435, 0.0903912, 0.130302, 0.214898, 0.337491, 0.540325, 0.880226, 1.44639, 2.39035", \
-            "0.0736696, 0.114752, 0.150695, 0.226153, 0.340665, 0.540457, 0.880057, 1.44637, 2.39018", \
-            "0.112281, 0.161386, 0.201754, 0.273921, 0.372976, 0.554233, 0.881037, 1.44627, 2.39044", \
-            "0.17405, 0.238338, 0.289402, 0.374531, 0.477468, 0.636459, 0.925796, 1.4557, 2.39024", \
-            "0.268631, 0.356859, 0.426305, 0.538661, 0.667145, 0.847587, 1.1179, 1.57668, 2.43067" \
+            "0.0381149, 0.0824318, 0.126555, 0.2147, 0.337489, 0.540458, 0.880266, 1.44657, 2.39019", \
+            "0.0416168, 0.0828663, 0.126525, 0.214726, 0.337456, 0.540438, 0.880224, 1.44658, 2.39043", \
+            "0.0524435, 0.0903979, 0.130249, 0.214781, 0.337385, 0.540392, 0.880212, 1.44654, 2.39046", \
+            "0.0736696, 0.114752, 0.150655, 0.226067, 0.34053, 0.540142, 0.880206, 1.44646, 2.39018", \
+            "0.112281, 0.161386, 0.201754, 0.273921, 0.372898, 0.554173, 0.880722, 1.44608, 2.39001", \
+            "0.17405, 0.238338, 0.289402, 0.374531, 0.477468, 0.636345, 0.925502, 1.45486, 2.38962", \
+            "0.268631, 0.356859, 0.426305, 0.538661, 0.667145, 0.847587, 1.1179, 1.57601, 2.42984" \
           );
         }
       }
@@ -208,13 +208,13 @@ library (sg13g2_nand3b_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0309283, 0.0478594, 0.0639657, 0.0955013, 0.138945, 0.210384, 0.329644, 0.528106, 0.858591", \
-            "0.0476256, 0.0643993, 0.0805866, 0.11221, 0.155695, 0.227191, 0.346483, 0.54498, 0.875542", \
-            "0.0616571, 0.0813059, 0.0974237, 0.129077, 0.172596, 0.244101, 0.3634, 0.561935, 0.892516", \
-            "0.0817597, 0.10931, 0.12991, 0.16272, 0.206243, 0.277754, 0.397056, 0.59555, 0.926205", \
-            "0.108758, 0.148306, 0.178224, 0.224552, 0.274006, 0.345611, 0.464895, 0.663366, 0.993924", \
-            "0.142401, 0.198894, 0.242553, 0.310955, 0.384174, 0.477586, 0.601054, 0.799457, 1.12986", \
-            "0.181108, 0.260348, 0.322845, 0.422525, 0.531156, 0.670716, 0.848401, 1.07171, 1.40214", \
+            "0.0309276, 0.0478551, 0.0639628, 0.095504, 0.138939, 0.210386, 0.329641, 0.528139, 0.858697", \
+            "0.0476256, 0.0643983, 0.0805821, 0.1122, 0.155693, 0.227176, 0.346455, 0.544962, 0.875551", \
+            "0.0616571, 0.0813059, 0.0974214, 0.129068, 0.172578, 0.244059, 0.363394, 0.561859, 0.892473", \
+            "0.0817597, 0.10931, 0.12991, 0.162722, 0.206241, 0.277721, 0.397023, 0.595578, 0.926129", \
+            "0.108758, 0.148306, 0.178224, 0.224552, 0.274006, 0.345586, 0.464862, 0.66326, 0.993812", \
+            "0.142401, 0.198894, 0.242553, 0.310955, 0.384174, 0.477586, 0.601068, 0.799372, 1.12969", \
+            "0.181108, 0.260348, 0.322845, 0.422525, 0.531156, 0.670716, 0.848401, 1.0717, 1.402", \
             "0.220462, 0.329973, 0.417394, 0.55901, 0.716321, 0.922565, 1.18859, 1.523, 1.9395" \
           );
         }
@@ -222,40 +222,40 @@ library (sg13g2_nand3b_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0263041, 0.0486642, 0.0710053, 0.11576, 0.178193, 0.281445, 0.454306, 0.742351, 1.22229", \
-            "0.0293383, 0.0491716, 0.070922, 0.11576, 0.178165, 0.281442, 0.45425, 0.742239, 1.22213", \
-            "0.0381329, 0.0545528, 0.0736707, 0.115893, 0.178192, 0.281447, 0.454299, 0.742348, 1.22228", \
-            "0.0541535, 0.0725015, 0.087837, 0.123562, 0.179986, 0.281459, 0.454254, 0.742312, 1.22228", \
-            "0.0801314, 0.106439, 0.125705, 0.156506, 0.202282, 0.290173, 0.454565, 0.742351, 1.22216", \
-            "0.120326, 0.15992, 0.188349, 0.231505, 0.277836, 0.347067, 0.484302, 0.746911, 1.22233", \
-            "0.181544, 0.241274, 0.284476, 0.34928, 0.417096, 0.503166, 0.618467, 0.830113, 1.24686", \
-            "0.276568, 0.365239, 0.430032, 0.528371, 0.631442, 0.760545, 0.922769, 1.12986, 1.45623" \
+            "0.0262885, 0.0486563, 0.0709998, 0.115771, 0.178188, 0.281447, 0.454304, 0.742327, 1.22225", \
+            "0.0293366, 0.0491498, 0.0709127, 0.115733, 0.178188, 0.281418, 0.454303, 0.742362, 1.22235", \
+            "0.0381329, 0.0545448, 0.0736392, 0.115864, 0.178166, 0.281407, 0.454317, 0.742338, 1.22237", \
+            "0.0541535, 0.0725015, 0.0878106, 0.123532, 0.179959, 0.281355, 0.454273, 0.742353, 1.22215", \
+            "0.0801314, 0.106439, 0.125705, 0.156506, 0.202238, 0.290118, 0.454354, 0.742271, 1.22209", \
+            "0.120326, 0.15992, 0.188349, 0.231505, 0.277836, 0.347, 0.484221, 0.746648, 1.22222", \
+            "0.181544, 0.241274, 0.284476, 0.34928, 0.417096, 0.503166, 0.618411, 0.829959, 1.24646", \
+            "0.276568, 0.365239, 0.430032, 0.528371, 0.631442, 0.760545, 0.922769, 1.12986, 1.45643" \
           );
         }
         cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0614238, 0.0960951, 0.129812, 0.196648, 0.289434, 0.442677, 0.699124, 1.12645, 1.83859", \
-            "0.0866955, 0.121564, 0.155621, 0.222987, 0.316197, 0.469777, 0.72648, 1.154, 1.8663", \
-            "0.105427, 0.144094, 0.178326, 0.245797, 0.339146, 0.492949, 0.74984, 1.17751, 1.88987", \
-            "0.132489, 0.180053, 0.219974, 0.29091, 0.384402, 0.538347, 0.795528, 1.22343, 1.93597", \
-            "0.16697, 0.232813, 0.284041, 0.369846, 0.473577, 0.629659, 0.887001, 1.31503, 2.0278", \
-            "0.209332, 0.304432, 0.37579, 0.489245, 0.618379, 0.801064, 1.07102, 1.49909, 2.21168", \
-            "0.274921, 0.405714, 0.504869, 0.661535, 0.834685, 1.06819, 1.39463, 1.86538, 2.58235" \
+            "0.0613993, 0.0960388, 0.129744, 0.196579, 0.289359, 0.442601, 0.699044, 1.12636, 1.83856", \
+            "0.0866943, 0.121562, 0.155614, 0.222974, 0.316188, 0.46978, 0.72649, 1.15396, 1.86623", \
+            "0.105427, 0.144094, 0.178325, 0.245787, 0.339128, 0.492926, 0.749833, 1.17748, 1.88981", \
+            "0.132489, 0.180053, 0.219974, 0.290909, 0.38438, 0.538312, 0.795462, 1.22337, 1.93597", \
+            "0.16697, 0.232813, 0.284041, 0.369846, 0.473577, 0.629643, 0.886933, 1.31491, 2.02775", \
+            "0.209332, 0.304432, 0.37579, 0.489245, 0.618379, 0.801064, 1.07102, 1.49902, 2.21157", \
+            "0.274921, 0.405714, 0.504869, 0.661535, 0.834685, 1.06819, 1.39463, 1.86538, 2.58222" \
           );
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0381031, 0.0824284, 0.126574, 0.214751, 0.337456, 0.540311, 0.880178, 1.44645, 2.39038", \
-            "0.0395622, 0.0825116, 0.126566, 0.214742, 0.337441, 0.540448, 0.88026, 1.44652, 2.39009", \
-            "0.0465001, 0.0871257, 0.128798, 0.214794, 0.337476, 0.540337, 0.880203, 1.44643, 2.39037", \
-            "0.0615302, 0.104291, 0.143405, 0.223203, 0.340074, 0.540435, 0.880174, 1.44624, 2.39027", \
-            "0.0948221, 0.141466, 0.182591, 0.259746, 0.365534, 0.552529, 0.881573, 1.44626, 2.39021", \
-            "0.15972, 0.2137, 0.259518, 0.341687, 0.448594, 0.619305, 0.920019, 1.45702, 2.39041", \
-            "0.262239, 0.334385, 0.392725, 0.490907, 0.609829, 0.79007, 1.07698, 1.55955, 2.4315" \
+            "0.0381161, 0.0824256, 0.126559, 0.214749, 0.337483, 0.540428, 0.880243, 1.44659, 2.39027", \
+            "0.0395499, 0.0824671, 0.126512, 0.214702, 0.337456, 0.540352, 0.880149, 1.44659, 2.39045", \
+            "0.0465001, 0.087109, 0.128753, 0.214718, 0.337406, 0.540356, 0.880182, 1.44656, 2.39046", \
+            "0.0615302, 0.104291, 0.143405, 0.223093, 0.339983, 0.540142, 0.88017, 1.44654, 2.39005", \
+            "0.0948221, 0.141466, 0.182591, 0.259746, 0.365501, 0.552333, 0.881227, 1.44621, 2.39002", \
+            "0.15972, 0.2137, 0.259518, 0.341687, 0.448594, 0.619305, 0.919917, 1.45633, 2.38916", \
+            "0.262239, 0.334385, 0.392725, 0.490907, 0.609829, 0.79007, 1.07698, 1.55914, 2.43094" \
           );
         }
       }
