@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -44,8 +44,8 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R6
      - A default group that took its slew from the state with the largest delay had a step in the ``sg13g2_xor2_1`` A to X fall slews near 28.9 fF (about 100 ps to 181 ps at an input slew of 18.6 ps). Refinement used up its four points there and the cell was left out.
      - serious
-     - The default group holds the pointwise largest delay and the pointwise largest slew over its states. The slew that signoff compares is taken from its report when the cell is built.
-     - not built yet; pending row ``sg13g2:liberty:sg13g2_xor2_1/tt_1p20V_25C/present``
+     - The default group holds the pointwise largest delay and the pointwise largest slew over its states. signoff's report showed that it compares a default group with the whole range over its states (R24).
+     - ``tests/test_simulation.py``: ``test_default_tables_are_continuous_where_the_slowest_state_changes`` and ``test_refinement_converges_where_the_slowest_state_changes``, and ``tests/test_refine.py::test_largest_point_takes_delay_and_slew_separately`` in both orders
    * - R7
      - A failed ngspice run or measure was turned into a pending row. The cell's ``present`` item then stood open, signoff ended with SIGNOFF OPEN and exit 0, and CI passed with a cell lost to a simulator error.
      - serious
@@ -100,7 +100,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - A default group's ECSM waveform contradicts its own slew table where the slowest states for delay and slew differ. On ``sg13g2_xor2_1`` A to X falling at 18.6 ps and 23.4 fF, the B=0 state (A falling) has the larger delay (147.8 ps against 137.9 ps) and the B=1 state (A rising) the larger slew (151.0 ps against 85.4 ps). The default waveform's 20 to 80 % span is then 85.4 ps while its slew table holds 151.0 ps. The slowest delay state changes to B=1 between 26.0 and 28.9 fF.
      - serious
      - The default group carries the waveform of the state with the largest slew, shifted in time so that its 50 % crossing equals the largest delay. Default groups are included in playback, with that state's transistor-level driver as the reference.
-     - not built yet; pending rows ``opal-drift:ecsm:default-waveform`` and ``sg13g2:liberty:sg13g2_xor2_1/tt_1p20V_25C/present``
+     - not built yet; pending row ``opal-drift:ecsm:default-waveform``. The shifted crossings are computed with the default group's tables and tested in ``tests/test_refine.py::test_largest_point_takes_delay_and_slew_separately``, but no waveform is written yet.
    * - D4
      - The planted fault that scales an ECSM time axis by 1000 can count as caught without any comparison. Planted in the writer ahead of its consistency check, it trips the check on the 20 to 80 % span, and the drift command exits non-zero before it compares anything.
      - serious
@@ -119,8 +119,8 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R17
      - A step set by the output slew alone follows a fast input edge too coarsely when the load is large. ``sg13g2_inv_1`` fall at 18.6 ps and 108 fF measured 251.97 ps against 254.04 ps with a fixed 0.1 ps step (0.8 % short), while its slew agreed within 0.06 %.
      - moderate
-     - The step is bounded by the input slew as well as the output slew.
-     - ``tests/test_simulation.py::test_fast_input_into_a_large_load_matches_fine_step``, which fails when the input slew is left out of the rule
+     - The step was bounded by the input slew as well as the output slew. Since R26 the input ramp is cut into segments whose corners are breakpoints, and since R28 they are held for one more ramp length.
+     - ``tests/test_simulation.py::test_fast_input_into_a_large_load_matches_fine_step``, which failed when the input slew was left out of the rule on a ramp of one segment. With the segments it no longer fails without the input slew, and ``test_internal_stage_after_the_input_edge_matches_fine_step`` guards the rule instead.
    * - R18
      - The unseen-point gate passed a written table that missed the bound. ``sg13g2_buf_8`` A to X fall on the 18.6 ps row at 27.07 fF read 61.60 ps from the table against 64.88 ps (1.0095 of the bound), and A to X rise at 459.15 ps and 28.15 fF 1.004, while the gate's worst points were 0.951 and 0.989. Refinement had stopped at a centre of 0.90, the error peaked a quarter of the way into the 1 to 94.1 fF interval, and points off the grid in both axes mixed the 18.6 ps row with the milder 96.6 ps row.
      - moderate
@@ -134,13 +134,59 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R20
      - The gate's points were simulated without a count. On the three built cells they took 33.3 CPU seconds against 64.6 for the whole characterisation, and no ceiling or budget row held them.
      - moderate
-     - The gate counts its points against its own ceiling of 14,000, fails naming the cell beyond it, and prints its count in the CI log.
+     - The gate counts its points against its own ceiling, first 14,000 and now 20,000 (R25), fails naming the cell beyond it, and prints its count in the CI log.
      - ``tests/test_gates.py::test_check_stops_at_its_ceiling_naming_the_cell`` and the count in every CI run
    * - R21
      - A pilot sized for a 20 kohm driver was too short for ``sg13g2_a221oi_1`` C1 rise. At tt, 21 of its 49 shipped points needed a second pilot, and at ss_1p08V_125C 40 of 49, where the arc cost 0.29 CPU seconds a point.
      - minor
      - The pilot is sized for 40 kohm. Each point's marker counts its pilot repeats.
      - the pilot runs in `Runs behind the figures`_
+
+   * - R22
+     - ABC, as Yosys 0.69 runs it with ``abc -liberty``, could not read the written files. A ``lu_table_template`` with no index values crashed its Liberty reader (segmentation fault). With the shipped 7 by 7 grid as the template's index, it stopped on an assertion that a table has as many index values as its template, because refined tables are 8 by 10 and the like.
+     - serious
+     - Each shape of table in a file has its own template (``delay_template_8x10``) with as many index values, and every table still carries its own index.
+     - ``tests/test_liberty.py::test_every_table_shape_has_its_template`` and the mapping gate in every CI run
+   * - R23
+     - ABC drops a library of one cell ("Library with only 1 cell classes cannot be used"), so ``abc`` with one ``-liberty`` for each written per-cell file failed whichever cells were given.
+     - serious
+     - The mapping gate merges the written files into one library, with their cell groups unchanged, their headers required to agree, and one template of each shape.
+     - ``tests/test_synth.py``, and the mapping gate in every CI run
+   * - R24
+     - signoff's ``arcs`` items compare a default group with the range over its side states. A copy of ``sg13g2_xor2_1`` whose default delay tables held the smallest delay over the states passed all 50 items (a table of 782.6 ps against ``ngspice 784.6 to 1293 ps``), and so did one whose default slew tables held the smallest slew. signoff's manual says that a delay must be that of the slowest state that its ``when`` allows.
+     - moderate
+     - signoff is not edited. The pending row ``opal-drift:default-groups`` records what was seen with a reason that starts with 'tool:', and the unseen-point gate judges every default group against the largest delay and slew over its states.
+     - ``tests/test_gates.py::test_default_group_is_judged_against_its_largest_state`` (largest and smallest), and the gate in every CI run
+   * - R25
+     - The seven-cell library needs 16,779 gate points (9,576 of them for ``sg13g2_a221oi_1``), and the gate stopped at its ceiling of 14,000 in ``sg13g2_a221oi_1``.
+     - moderate
+     - The gate's ceiling is 20,000 points, and its count and CPU time are recorded in the README beside the characterisation's. The characterisation keeps its ceiling of 14,000.
+     - the counts printed in every CI run
+   * - R26
+     - A step held below a 25th of the input slew for the whole run made slow outputs after fast inputs expensive. Four ``sg13g2_a221oi_1`` arcs over the shipped 7 by 7 grid took 30.5 CPU seconds (0.16 s a point).
+     - minor
+     - The input ramp is written as 25 straight segments whose corners are breakpoints, and the measured run's step follows the output slew alone. The same 196 points took 17.2 s and moved by 0.15 % at most.
+     - ``tests/test_simulation.py``: the fine-step comparisons of ``sg13g2_inv_1``, ``sg13g2_buf_8`` and ``sg13g2_xor2_1``
+   * - R27
+     - A timing group written with one edge left out could not be read back. When refinement leaves out ``sg13g2_xor2_1/A-X/default/fall``, the writer keeps the A default group with its rise tables only, which OpenSTA reads without a warning, but the gate stopped with "sg13g2_xor2_1 A has 0 cell_fall tables". Every miss is for one edge, so no left-out arc could pass CI.
+     - moderate
+     - The gate skips an edge that has neither of its tables, and fails on an edge with one of the two or on a group with no table.
+     - ``tests/test_liberty.py``: ``test_group_with_one_edge_left_out_reads_back`` and ``test_group_with_half_an_edge_or_no_table_fails``
+   * - R28
+     - With the breakpoints of R26 on the input ramp only, an internal stage that switches after the ramp was followed with the output slew's step. ``sg13g2_xor2_1`` B to X rise with A low at 18.6 ps and 23.4 fF measured 200.89 ps against 200.13 ps at a fixed 0.1 ps step (+0.38 %), at ss_1p08V_125C +0.40 % and at ff_1p32V_m40C +0.35 %, while the earlier deck gave 0.005 %. ``sg13g2_mux2_1`` S and ``sg13g2_nand3b_1`` A_N were biased the same way, by up to +0.23 %.
+     - minor
+     - The ramp's breakpoints continue at its end value for one more ramp length. The reviewer's 270 points on the cells with an internal stage then agreed with the fixed step within 0.13 % in delay and 0.14 % in slew, and the cost of ``sg13g2_xor2_1`` over its 7 by 7 grid rose from 21.5 to 25.0 CPU seconds (31.4 s with the step bounded by the input slew).
+     - ``tests/test_simulation.py::test_internal_stage_after_the_input_edge_matches_fine_step``, at 0.2 %, which fails on the deck of R26
+   * - R29
+     - The README, the method document and R20 still gave the gate's ceiling as 14,000 after it was raised, and no document held the gate's count or time.
+     - minor
+     - The documents give 20,000 and the run's counts and CPU time.
+     - this table and the README
+   * - R30
+     - ``pytest.approx`` adds an absolute tolerance of 1e-12 unless told otherwise. On values in seconds that is a whole picosecond, so every relative bound on a delay or slew in the tests was looser than written, and the internal-stage case of R28 passed even at a bound of 0.001 %. Comparisons of loads in farads were not bounded at all.
+     - moderate
+     - Every such comparison passes ``abs=0``.
+     - the tests of ``tests/test_simulation.py``, ``tests/test_gates.py`` and ``tests/test_characterize.py``, and the internal-stage test failing on the deck of R26
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 
@@ -231,3 +277,7 @@ The runs behind R18 and R21 were scratch scripts outside the repository, run on 
      - 0
      - 0.064 and 0.076
 
+
+The reviewer of R27 to R29 also found the following sound. On cells of one stage (``sg13g2_inv_1``, ``sg13g2_nand2_1``, ``sg13g2_a221oi_1`` and ``sg13g2_buf_8`` up to 2.4 pF) the deck of R26 agreed with a fixed 0.1 ps step within 0.07 % in delay at fast inputs into large loads, and slow inputs into small loads matched the earlier deck within 0.06 % in delay and 0.22 % in slew. A line scan of ten committed default groups of ``sg13g2_xor2_1`` and ``sg13g2_mux2_1`` at every sixth of every interval found at most 0.776 of the bound, at the bend where the slowest state of ``sg13g2_xor2_1`` A to X fall changes (18.6 ps, 28.6 fF). OpenSTA read all seven committed files without a warning, and with A1, A2, B1 and B2 held low by ``set_case_analysis`` it timed ``sg13g2_a221oi_1`` C1 to Y rise from the matching ``when`` group (0.16781 ns) rather than the default group (0.28397 ns). The side states, senses, ``when`` and ``sdf_cond`` strings agreed with the committed files, and Yosys mapped the adder onto 25 cells with none unmapped.
+
+The runs behind R28 were scripts outside the repository on the project's own ``measure.simulate``, comparing 490 points of the seven cells (both edges, fast inputs into large loads and slow inputs into small ones, with some at ss_1p08V_125C and ff_1p32V_m40C) with ``tests/cases/edge_reference.sp.j2`` at a fixed 0.1 ps step with ``method=trap`` and ``reltol=1e-5``. After the fix, the 270 points on cells with an internal stage were run again in the same way. The CPU figures of R26 and R28 come from four arcs over the shipped 7 by 7 grid on fresh build folders with four to six jobs on an 8-core machine. The copies of R24 were checked with ``signoff run --only arcs`` on a one-cell configuration outside the repository, on the file written at commit f04b5fc.

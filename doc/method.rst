@@ -27,7 +27,7 @@ Stimulus and load
 
 The related pin is driven by a straight ramp whose 20 to 80 % time equals the slew index, so the full swing takes slew/0.6. The output carries one lumped capacitor equal to the load index (``total_output_net_capacitance``). Side inputs are tied to the rails at the arc's side state. Delay runs from the input's 50 % crossing to the output's, and slew from the output's 20 % to its 80 % crossing. The ECSM levels (5 to 95 %) are measured at every point as well, but they are not written yet.
 
-Side states and timing sense come from the cell's function by Boolean difference. Before any arc runs, a DC run over every input vector must give each output within 10 % of the rail that the function names. An output that moves the other way than its sense never crosses its level, so its measure fails and the run stops.
+Before any arc runs, a DC run over every input vector must give each output within 10 % of the rail that the function names. The side states of each pin are then taken from that simulated truth table by Boolean difference. A state of the other inputs sensitises the pin when the pin's two levels give two output levels, and the arc's timing sense follows from which level gives the high output. An output that moves the other way than its sense never crosses its level, so its measure fails and the run stops.
 
 Decks
 -----
@@ -36,7 +36,7 @@ Every deck is rendered from a Jinja2 template in ``decks/``. A deck loads the mo
 
 Each point is simulated twice. A pilot run finds roughly where the output crosses its levels, and a measured run with a bounded time step gives the point's values. The pilot lasts the input ramp plus 200 ps plus the time a 40 kohm driver would take to charge the point's own load. Its largest step is a 200th of its length. A pilot whose output has not crossed 5 % and 95 % of the swing is run again with twice the length, at most three times, and each point's marker line in the ngspice log counts these repeats. With 20 kohm, 37 of the 49 pilots of ``sg13g2_a221oi_1`` C1 rise at ss_1p08V_125C ran twice. With 40 kohm none did, and none of the built cells' pilots repeat.
 
-The largest time step of the measured run is a 25th of the shorter of the point's input slew and its output slew. The output slew is taken from the pilot, and after the run it is checked against the run's own slew. When the step is more than twice its share of that slew, the run is repeated with the step set from its own slew. The measured run lasts until the pilot's last crossing plus the pilot's 5 to 95 % span, and a run whose levels have not all been crossed is repeated with twice the length and the same step. Both the input and the output edge set the step, because the delay also depends on how finely the input ramp is followed. With the output slew alone, ``sg13g2_inv_1`` fall at 18.6 ps and 108 fF measured 0.8 % short against a fixed 0.1 ps step.
+The input ramp is written as 25 equal straight segments and held at its end value for 25 more of the same length. Each corner is a breakpoint of the simulator, which shortens the step after it, so the input edge and an internal stage that switches just after it are followed finely whatever the output does. The largest time step of the measured run is a 25th of the point's output slew. The output slew is taken from the pilot, and after the run it is checked against the run's own slew. When the step is more than twice its share of that slew, the run is repeated with the step set from its own slew. The measured run lasts until the pilot's last crossing plus the pilot's 5 to 95 % span, and a run whose levels have not all been crossed is repeated with twice the length and the same step. With a ramp of one segment and the step set by the output slew, ``sg13g2_inv_1`` fall at 18.6 ps and 108 fF measured 0.8 % short against a fixed 0.1 ps step, and it now agrees within 0.05 % (table below). Before the segments, the step was held below a 25th of the input slew for the whole run. Four ``sg13g2_xor2_1`` arcs over the shipped 7 by 7 grid then took 31.4 CPU seconds, against 25.0 s with the segments, and 21.5 s when the segments ended with the ramp. Without the held segments, ``sg13g2_xor2_1`` B to X rise with A low at 18.6 ps and 23.4 fF measured 0.38 % long, because its internal stage switches after the ramp. All three were run from the Python API on fresh build folders with six jobs on an 8-core machine, on the templates of commits 90cf646, f56330a and 9be5738.
 
 Every output level is taken at its last crossing in the direction of the edge, because a fast input couples through the cell. With B falling and A low, the output of ``sg13g2_xor2_1`` dips below 95 % of the swing before it falls, and its first crossing of that level lay 5 ps ahead of the input's 50 % point.
 
@@ -50,10 +50,41 @@ arc.sp.j2     one arc, side state and edge over a list of slew and load points
 pincap.sp.j2  input charge over the swing, for each pin and edge
 ============  ==============================================================
 
+State-dependent groups
+----------------------
+
+Each sensitising side state of a pin is simulated on both output edges and written as its own timing group, whose ``when`` and ``sdf_cond`` name the levels of every other input. A pin with one side state has one group with no ``when``, because its function leaves nothing to choose. A pin with several also gets a default group with no ``when``, which holds at each point the largest delay over its states and, separately, the largest slew. Taking both from the slowest state would put a step in the slew table where the slowest state changes. On ``sg13g2_xor2_1`` A to X fall at 18.6 ps, B low is slower below about 28.9 fF and B high above, while B high has the larger slew throughout (151.1 against 85.5 ps at 23.4 fF). The default group's sense is ``non_unate`` where its states disagree. Its ECSM crossings are those of the largest-slew state, shifted so that its delay becomes the largest delay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ``when`` groups
+     - default groups
+     - groups of pins with one state
+   * - ``sg13g2_xor2_1``
+     - 4
+     - 2, both ``non_unate``
+     - none
+   * - ``sg13g2_mux2_1``
+     - 6
+     - 3, that of S ``non_unate``
+     - none
+   * - ``sg13g2_a221oi_1``
+     - 21 (nine of them C1's)
+     - 5
+     - none
+   * - ``sg13g2_nand3b_1``
+     - none
+     - none
+     - 3
+
+signoff's ``arcs`` items compare a default group with the range over its side states. For the ``sg13g2_xor2_1`` default groups they print, for example, ``ngspice 907.5 to 1650 ps`` against a table slew of 1648 ps (A to X fall at 96.6 ps and 300 fF). No single state's slew is compared: a copy of the file whose default slew tables held the smallest slew over the states passed every item, and so did a copy whose default delay tables held the smallest delay, although signoff's manual says that a delay must be that of the slowest state its ``when`` allows. A default group is what a timing tool uses when no state is known, so it must bound every state, and the bench keeps the largest. The pending row ``opal-drift:default-groups`` records this with a reason that starts with 'tool:', and the unseen-point gate below stands in for it. These two copies were checked with ``signoff run --only arcs`` on a one-cell configuration outside the repository, on the file written at commit f04b5fc.
+
 Grid refinement
 ---------------
 
-Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. Refinement aims at 0.8 of the bound (5 % or 2 ps, whichever is larger), and a centre needs a point when its delay or slew error is larger than that. The share is below 1 because the error between points peaks away from the centre where the delay bends near the smallest load. On ``sg13g2_buf_8`` A to X fall, a centre at 0.90 of the bound left 1.005 of it a quarter of the way into the load interval from 1 to 94.1 fF, on the 18.6 ps row. For a centre that needs a point, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre is within 0.8 of the bound. Each axis gains at most four points. Once the axis that a centre needs has no points left, an arc whose centre is still within the bound itself is kept, and the unseen-point gate judges it. An arc whose centre misses the bound is left out of the written library and printed as a pending row with its measured error. The shipped grid always stays a subset of the written one.
+Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. Refinement aims at 0.8 of the bound (5 % or 2 ps, whichever is larger), and a centre needs a point when its delay or slew error is larger than that. The share is below 1 because the error between points peaks away from the centre where the delay bends near the smallest load. On ``sg13g2_buf_8`` A to X fall, a centre at 0.90 of the bound left 1.005 of it a quarter of the way into the load interval from 1 to 94.1 fF, on the 18.6 ps row. For a centre that needs a point, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre is within 0.8 of the bound. A default group is judged with its states on the grid they share, from the largest delay and slew over its states at each point, so a bend where the slowest state changes gains points like any other. Each axis gains at most four points. Once the axis that a centre needs has no points left, an arc whose centre is still within the bound itself is kept, and the unseen-point gate judges it. An arc whose centre misses the bound is left out of the written library and printed as a pending row with its measured error. A default group that misses is left out by its own name, and its states are kept. The shipped grid always stays a subset of the written one.
 
 The run counts the table points it needs, cached or not, and stops with the cell named once the count would pass its ceiling (14,000 for CI). Nothing in the run is limited by seconds.
 
@@ -70,16 +101,17 @@ A pool of workers runs the decks, one single-threaded ngspice in its own folder 
 Liberty output
 --------------
 
-Each cell and corner is written as its own library, named ``CELL_CORNER`` (for example ``sg13g2_inv_1_tt_1p20V_25C``), because OpenSTA warns when two files share a library name. The header repeats the shipped units, thresholds and derate, and adds ``voltage_map`` entries for VDD and VSS. Every pin names its ``related_power_pin`` and ``related_ground_pin``. Cell area is the width times the height of the cell's LEF macro. Each table carries its own ``index_1`` and ``index_2``, so that refined grids need no extra template.
+Each cell and corner is written as its own library, named ``CELL_CORNER`` (for example ``sg13g2_inv_1_tt_1p20V_25C``), because OpenSTA warns when two files share a library name. The header repeats the shipped units, thresholds and derate, and adds ``voltage_map`` entries for VDD and VSS. Every pin names its ``related_power_pin`` and ``related_ground_pin``. Cell area is the width times the height of the cell's LEF macro. Each table carries its own ``index_1`` and ``index_2``, and each shape of table has its own ``lu_table_template`` with as many index values, because ABC stops on a table whose index is longer or shorter than its template's.
 
 No SPEF is written, because every netlist the project simulates is the kit's unextracted one.
 
 Checks
 ------
 
-``opal-drift check`` reads the written files back with liberty-parser and runs two checks of the project's own.
+``opal-drift check`` reads the written files back with liberty-parser and runs three checks of the project's own.
 
-* The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling (``--ceiling``, 14,000), naming the cell.
+* The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling (``--ceiling``, 20,000), naming the cell. A default group is judged against the largest delay and the largest slew over its side states at its points, which are simulated once for all the pin's groups.
+* The mapping gate synthesises ``synth/adder4.v`` (a 4-bit ripple-carry adder whose sum passes a multiplexer, with an AND-OR-INVERT flag) with Yosys and maps it with ABC onto the written cells, with ``synth/map.ys``. It fails when Yosys fails or when any cell of the result is not a written one, and prints the count of each cell. ABC drops a library of one cell ("Library with only 1 cell classes cannot be used"), so the per-cell files are merged into one library for the mapping. Their cell groups are copied unchanged, their headers must agree attribute for attribute, and one template of each shape is kept.
 * The pending rule fails when ``signoff/pending`` holds a row that names an accuracy gate: signoff's ``arcs`` or ``reference`` checks, or the project's unseen-point, playback or timed-path gates.
 
 signoff then reads every file with OpenSTA and Yosys, checks the logic, simulates delays and slews at grid points, between points and at sharp bends, compares pin capacitances roughly, and takes the median error against the kit's shipped tables.
@@ -87,7 +119,7 @@ signoff then reads every file with OpenSTA and Yosys, checks the logic, simulate
 Results
 -------
 
-The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit 2968dd4, on two cores (``taskset -c 0,1``).
+The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit 7884008, on two cores (``taskset -c 0,1``). Other simulations ran on the machine's remaining cores during that run, which raises CPU times.
 
 .. list-table::
    :header-rows: 1
@@ -95,30 +127,36 @@ The figures below come from ``.ci/run`` (``make check``) on a clean clone of com
    * - figure
      - value
      - made by
-   * - kit median error, ``tt_1p20V_25C``, three cells
-     - 5.21 %
+   * - kit median error, ``tt_1p20V_25C``, seven cells
+     - 2.69 % of 14,112 entries, ``sg13g2_buf_8`` furthest at 5.93 %
      - signoff ``reference``
-   * - worst error at the unseen points, 1,770 points of 8 tables
-     - 0.804 of its bound (``sg13g2_nand2_1`` A to Y fall delay, 433.2 ps, 2.87 fF, table 119.90 ps against 124.92 ps)
+   * - worst error at the unseen points, 21,168 points of 96 tables from 16,779 simulated points
+     - 0.882 of its bound (``sg13g2_xor2_1`` B to X default group, fall delay at 2507.4 ps and 2.87 fF, table 345.02 ps against 330.45 ps)
      - ``opal-drift check``
    * - worst centre error after refinement
-     - 0.785 of its bound (``sg13g2_nand2_1``)
+     - 0.786 of its bound (``sg13g2_nand2_1``)
      - ``opal-drift characterize`` (``characterize.json``)
    * - signoff ``arcs`` items
-     - 36 of 36 passed
+     - 401 of 401 passed
      - signoff ``arcs``
+   * - cells of ``adder4`` after mapping
+     - 25: ``sg13g2_a221oi_1`` 1, ``sg13g2_mux2_1`` 4, ``sg13g2_nand2_1`` 12, ``sg13g2_xor2_1`` 8, none unmapped
+     - ``opal-drift check``
    * - table points of the CI library
-     - 1,282
+     - 11,962 in 538 decks
      - ``opal-drift characterize``
-   * - CPU time, ngspice included
-     - 57.4 s, 0.045 s a table point
+   * - CPU time of the characterisation, ngspice included
+     - 1,962.5 s, 0.164 s a table point
      - ``opal-drift characterize``
+   * - CPU time of the checks, ngspice and Yosys included
+     - 2,575.8 s, 0.154 s a gate point
+     - ``opal-drift check``
 
-Before the time step was repaired, the same command took 89.7 CPU seconds for 1,238 table points (0.072 s a point) at commit 9fc9776. At commit ec5e2e9, with the pilot run and the bounded step, it took 76.7 s for 1,234 points (0.062 s a point). Both were timed with ``/usr/bin/time`` on a fresh build folder with ``--jobs 4`` on an 8-core machine. The pilot run costs less than the thousand steps that every point took before.
+Before the time step was repaired, the three-cell library took 89.7 CPU seconds for 1,238 table points (0.072 s a point) at commit 9fc9776, timed with ``/usr/bin/time`` on a fresh build folder with ``--jobs 4`` on an 8-core machine. The multi-input cells cost more a point than the three single-stage cells did, because their netlists are larger and refinement runs more decks of a few points, each of which loads the models.
 
-Scans of the same library far denser than the gate, at every twelfth of every interval along every grid line and every sixth of both axes inside every grid cell, found at most 0.827 of the bound. They are described in the design review.
+Scans of the three-cell library far denser than the gate, at every twelfth of every interval along every grid line and every sixth of both axes inside every grid cell, found at most 0.827 of the bound. They are described in the design review, with a line scan of ten default groups at every sixth of every interval.
 
-The median errors per cell and table below were computed from signoff's ``models/reference.tt_1p20V_25C.csv`` of the same run, as the absolute difference over the kit's value. They cover every point of the written grids, refined points included.
+The median errors per cell and table below were computed from signoff's ``models/reference.tt_1p20V_25C.csv`` of the same run, as the absolute difference over the kit's value. They cover every point of the written grids, refined points included, and every ``when`` and default group.
 
 .. list-table::
    :header-rows: 1
@@ -131,7 +169,7 @@ The median errors per cell and table below were computed from signoff's ``models
    * - ``sg13g2_inv_1``
      - 5.3 %
      - 6.3 %
-     - 5.2 %
+     - 5.1 %
      - 7.7 %
    * - ``sg13g2_nand2_1``
      - 5.1 %
@@ -139,12 +177,32 @@ The median errors per cell and table below were computed from signoff's ``models
      - 5.3 %
      - 3.8 %
    * - ``sg13g2_buf_8``
-     - 5.8 %
+     - 5.9 %
      - 7.5 %
      - 3.1 %
      - 5.7 %
+   * - ``sg13g2_xor2_1``
+     - 1.6 %
+     - 2.1 %
+     - 1.3 %
+     - 1.7 %
+   * - ``sg13g2_mux2_1``
+     - 1.6 %
+     - 1.5 %
+     - 1.5 %
+     - 1.9 %
+   * - ``sg13g2_a221oi_1``
+     - 2.4 %
+     - 4.5 %
+     - 2.7 %
+     - 4.6 %
+   * - ``sg13g2_nand3b_1``
+     - 2.8 %
+     - 1.4 %
+     - 2.2 %
+     - 1.1 %
 
-Input pin capacitances of the same run stand beside the kit's shipped values below. The kit's values were read for this comparison only and are never written. The project's values are higher because the charge over the swing contains the Miller charge of the full output swing into the first load index, and the quasi-static second calculation below gives the same charge. signoff compares pin capacitance within a factor of 1.35 of its own charge measurement, and every item passed.
+Input pin capacitances of the same run stand beside the kit's shipped values below. The kit's values were read for this comparison only and are never written. The project's values are mostly higher because the charge over the swing contains the Miller charge of the full output swing into the first load index, and the quasi-static second calculation below gives the same charge for ``sg13g2_inv_1``. The inputs of ``sg13g2_xor2_1`` drive internal inverters as well as the output stage, so their Miller share is small and they agree with the kit within 6 %. signoff compares pin capacitance within a factor of 1.35 of its own charge measurement, and every item passed.
 
 .. list-table::
    :header-rows: 1
@@ -174,8 +232,73 @@ Input pin capacitances of the same run stand beside the kit's shipped values bel
      - 9.694
      - 8.709
      - 8.423
+   * - ``sg13g2_xor2_1`` A
+     - 5.800
+     - 5.801
+     - 5.814
+     - 5.677
+   * - ``sg13g2_xor2_1`` B
+     - 4.919
+     - 5.050
+     - 5.217
+     - 5.054
+   * - ``sg13g2_mux2_1`` A0
+     - 3.524
+     - 3.525
+     - 2.823
+     - 2.738
+   * - ``sg13g2_mux2_1`` A1
+     - 3.524
+     - 3.525
+     - 2.927
+     - 2.842
+   * - ``sg13g2_mux2_1`` S
+     - 6.118
+     - 6.119
+     - 5.097
+     - 5.004
+   * - ``sg13g2_a221oi_1`` A1
+     - 3.553
+     - 3.668
+     - 2.941
+     - 2.992
+   * - ``sg13g2_a221oi_1`` A2
+     - 3.497
+     - 3.523
+     - 3.051
+     - 2.954
+   * - ``sg13g2_a221oi_1`` B1
+     - 3.579
+     - 3.674
+     - 2.916
+     - 2.933
+   * - ``sg13g2_a221oi_1`` B2
+     - 3.522
+     - 3.529
+     - 3.085
+     - 2.956
+   * - ``sg13g2_a221oi_1`` C1
+     - 3.748
+     - 3.750
+     - 2.933
+     - 2.778
+   * - ``sg13g2_nand3b_1`` A_N
+     - 2.798
+     - 2.799
+     - 2.253
+     - 2.193
+   * - ``sg13g2_nand3b_1`` B
+     - 3.693
+     - 3.607
+     - 3.079
+     - 2.867
+   * - ``sg13g2_nand3b_1`` C
+     - 3.683
+     - 3.587
+     - 3.111
+     - 2.869
 
-Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The delay and slew rows were run on the code of commit 2968dd4. The pin capacitance and lookup rows are from a run at commit c1f000b, and the code they test has not changed since.
+Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The delay and slew rows were run on the code of commit 7884008, from the Python API with the tests' own reference decks. The pin capacitance and lookup rows are from a run at commit c1f000b, and the code they test has not changed since.
 
 .. list-table::
    :header-rows: 1
@@ -186,19 +309,23 @@ Second calculations in the tests compare one point of each kind of figure with a
      - test bound
    * - ``sg13g2_inv_1`` delay and slew at 96.6 ps and 23.4 fF, both edges
      - fixed 0.05 ps step, trapezoidal integration, ``reltol`` 1e-5, crossings found in Python (``tests/test_simulation.py``)
-     - 0.10 % at most (fall slew)
+     - 0.059 % at most (rise slew)
      - 1 % or 0.3 ps
    * - ``sg13g2_inv_1`` fall delay and slew at 18.6 ps and 108 fF
      - the same, at a fixed 0.1 ps step
-     - 0.006 %
+     - 0.063 % at most (slew)
      - 0.5 %
    * - ``sg13g2_buf_8`` delay and slew, rise at 96.6 ps and fall at 1.263 ns, both at 187.2 fF, measured after the 1 fF point of the row
      - the same, at a fixed 0.1 ps step
-     - 0.18 % at most (fall slew, 104.81 ps against 104.62 ps)
+     - 0.128 % at most (fall slew, 104.75 ps against 104.62 ps)
      - 0.5 %
+   * - ``sg13g2_xor2_1`` B to X rise with A low at 18.6 ps and 23.4 fF, whose internal stage switches after the input edge
+     - the same, at a fixed 0.1 ps step
+     - 0.058 % at most (slew), delay 200.14 ps against 200.13 ps
+     - 0.2 %
    * - ``sg13g2_xor2_1`` B to X fall with A low at 18.6 ps and 1 fF, every level from 5 to 95 %, where the output dips before the edge
      - the same, at a fixed 0.1 ps step, each level at its last crossing
-     - 0.05 % of the 10 to 90 % span (31.4 ps) at most, and the 95 % point at 60.09 ps against 60.11 ps
+     - 0.073 % of the 10 to 90 % span (31.4 ps) at most, and the 95 % point at 60.09 ps against 60.11 ps
      - 0.5 % of that span
    * - the same ``sg13g2_buf_8`` points, alone and after the 1 fF point in one deck
      - the point measured alone

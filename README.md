@@ -19,7 +19,7 @@ The machine must provide these, on PATH:
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread a run |
 | OpenSTA (`sta`) | reading the written Liberty, in the tests and in signoff |
-| Yosys | reading the written Liberty, in signoff |
+| Yosys | mapping `synth/adder4.v` onto the written library, in `opal-drift check`, and reading the written Liberty, in signoff |
 | `signoff` | the project's sign-off (see below) |
 
 The kit is read from `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`). ngspice runs with `PDK=ihp-sg13g2` and the kit's `.spiceinit` copied beside each deck.
@@ -37,7 +37,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 | command | does |
 |---|---|
 | `opal-drift characterize --corner C` | truth table, tables with grid refinement and pin capacitances of the built cells, written to `build/lib/C/CELL.lib` |
-| `opal-drift check --corner C` | the pending-list rule, and the unseen-point gate one third into every interval of the written tables (`--ceiling`, 14,000 points) |
+| `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, and the unseen-point gate one third into every interval of the written tables (`--ceiling`, 20,000 points) |
 
 `characterize` exits 1 and writes nothing for a cell when an ngspice run fails, a measure still fails after its retries, or an output line does not parse. It also fails, naming the cell, when the run would pass its count of table points (`--ceiling`, 14,000 for CI).
 
@@ -47,11 +47,14 @@ Each deck runs in its own folder under `build/runs/`, and its result is cached i
 
 | figure | value | run |
 |---|---|---|
-| table points of the CI library | 1,282 (ceiling 14,000) | `.ci/run` on a clean clone of commit 2968dd4 |
-| CPU time of `opal-drift characterize`, ngspice included | 57.4 s, 0.045 s a table point | the same run |
-| worst unseen-point error | 0.804 of 5 % or 2 ps, over 1,770 points of 8 tables (ceiling 14,000) | the same run |
-| `make check` wall time, with the venv install | 2 min 23 s on 2 cores (`taskset -c 0,1`) | the same run |
-| pytest | 118 tests, 32 s | the same run |
+| table points of the CI library, seven cells | 11,962 (ceiling 14,000) | `.ci/run` on a clean clone of commit 7884008 |
+| CPU time of `opal-drift characterize`, ngspice included | 1,962.5 s, 0.164 s a table point | the same run |
+| unseen-point gate | worst 0.882 of 5 % or 2 ps, over 21,168 points of 96 tables from 16,779 simulated points (ceiling 20,000) | the same run |
+| CPU time of `opal-drift check`, ngspice and Yosys included | 2,575.8 s | the same run |
+| `make check` wall time, with the venv install | 40 min 41 s on 2 cores (`taskset -c 0,1`) | the same run |
+| pytest | 164 tests, 70 s | the same run |
+
+Other simulations ran on the machine's remaining six cores during that run, which raises the CPU and wall times. CI is planned for 45 minutes on 2 cores, and `sg13g2_ebufn_2` still has to fit in what is left.
 
 ## Layout
 
@@ -59,6 +62,7 @@ Each deck runs in its own folder under `build/runs/`, and its result is cached i
 |---|---|
 | `opaldrift/` | the Python package |
 | `decks/` | Jinja2 SPICE deck templates |
+| `synth/` | the small design that Yosys maps, and its Yosys script |
 | `config/` | cell and corner tables |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `results/baseline/` | the committed CI library, held equal to a fresh build by signoff's `rebuilt` check |
