@@ -179,6 +179,13 @@ def quasi_static_capacitance(corner, tmp_path_factory):
 
 # delay and slew
 
+def assert_near_fine_step(measured, reference, share):
+    for quantity in ("delay", "slew"):
+        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=share, abs=0), (
+            f"{quantity} {getattr(measured, quantity) * 1e12:.3f} ps, fine step {reference[quantity] * 1e12:.3f} ps"
+        )
+
+
 def delay_tolerance(reference):
     return max(DELAY_SHARE * reference, DELAY_FLOOR)
 
@@ -243,10 +250,7 @@ def test_buffer_point_matches_fine_step(buffer, corner, tmp_path, edge):
     point = BUFFER_POINTS[edge]
     measured = buffer_point(buffer, edge, [(point[0], BUFFER_FIRST_LOAD), point])[point]
     reference = fine_edge(corner, tmp_path, cell, arcs[edge], *point, BUFFER_STEP, BUFFER_STOP)
-    for quantity in ("delay", "slew"):
-        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=FINE_SHARE, abs=0), (
-            f"{quantity} {getattr(measured, quantity) * 1e12:.3f} ps, fine step {reference[quantity] * 1e12:.3f} ps"
-        )
+    assert_near_fine_step(measured, reference, FINE_SHARE)
 
 
 def test_fast_input_into_a_large_load_matches_fine_step(product, corner, tmp_path):
@@ -254,10 +258,7 @@ def test_fast_input_into_a_large_load_matches_fine_step(product, corner, tmp_pat
     (arc,) = [arc for arc in cells.combinational_arcs(cell) if arc.output_edge == "fall"]
     measured = measure.simulate(runner, setup, cell, [(arc, [FAST_INPUT_POINT])])[arc][FAST_INPUT_POINT]
     reference = fine_edge(corner, tmp_path, cell, arc, *FAST_INPUT_POINT, BUFFER_STEP, FAST_INPUT_STOP)
-    for quantity in ("delay", "slew"):
-        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=FINE_SHARE, abs=0), (
-            f"{quantity} {getattr(measured, quantity) * 1e12:.3f} ps, fine step {reference[quantity] * 1e12:.3f} ps"
-        )
+    assert_near_fine_step(measured, reference, FINE_SHARE)
 
 
 def test_internal_stage_after_the_input_edge_matches_fine_step(kit_environment, corner, tmp_path):
@@ -267,10 +268,7 @@ def test_internal_stage_after_the_input_edge_matches_fine_step(kit_environment, 
               if arc.pin == "B" and arc.side == (("A", 0),) and arc.output_edge == "rise"]
     measured = measure.simulate(runner, setup, cell, [(arc, [INTERNAL_STAGE_POINT])])[arc][INTERNAL_STAGE_POINT]
     reference = fine_edge(corner, tmp_path / "reference", cell, arc, *INTERNAL_STAGE_POINT, BUFFER_STEP, INTERNAL_STAGE_STOP)
-    for quantity in ("delay", "slew"):
-        assert getattr(measured, quantity) == pytest.approx(reference[quantity], rel=INTERNAL_STAGE_SHARE, abs=0), (
-            f"{quantity} {getattr(measured, quantity) * 1e12:.3f} ps, fine step {reference[quantity] * 1e12:.3f} ps"
-        )
+    assert_near_fine_step(measured, reference, INTERNAL_STAGE_SHARE)
 
 
 def test_feedthrough_before_the_edge_is_not_a_crossing(kit_environment, corner, tmp_path):
