@@ -289,22 +289,31 @@ def test_wrong_or_garbled_group_fails(xor, entry, words):
         assert word in str(caught.value)
 
 
-@pytest.mark.parametrize("picked, passes", [(np.maximum, True), (np.minimum, False)])
-def test_default_group_is_judged_against_its_largest_state(xor, picked, passes):
+def slower_state(first, second):
+    return first
+
+
+# the largest of both, the smallest of both, and the slowest state's slew with the largest delay
+@pytest.mark.parametrize("delay_pick, slew_pick, failing", [
+    (np.maximum, np.maximum, None),
+    (np.minimum, np.minimum, "delay or slew"),
+    (np.maximum, slower_state, "slew"),
+])
+def test_default_group_is_judged_against_its_largest_state(xor, delay_pick, slew_pick, failing):
     # the first state is slower, the second has the larger slew, as sg13g2_xor2_1 A to X fall at 23.4 fF
     slower = lambda s, l: measure.Point(100 * PS + 0.2 * s + 2000 * l, 40 * PS + 3000 * l, {})
     wider = lambda s, l: measure.Point(90 * PS + 0.2 * s + 2000 * l, 60 * PS + 5000 * l, {})
     view = checks.view_of(xor, entry_of("A", "fall", "", "non_unate"))
     grid = SHIPPED
     entry = {"slews": grid.slews, "loads": grid.loads}
-    for quantity in ("delay", "slew"):
-        entry[quantity] = picked(*[np.array([[getattr(state(s, l), quantity) for l in grid.loads] for s in grid.slews])
-                                   for state in (slower, wider)])
+    for quantity, pick in (("delay", delay_pick), ("slew", slew_pick)):
+        entry[quantity] = pick(*[np.array([[getattr(state(s, l), quantity) for l in grid.loads] for s in grid.slews])
+                                 for state in (slower, wider)])
     points = measure.check_unseen(grid, SHIPPED)
     found = {view.states[0]: {p: slower(*p) for p in points}, view.states[1]: {p: wider(*p) for p in points}}
     simulated = measure.measured_views(found, [view])[view]
 
     ratio, quantity, _, _ = checks.table_error(entry, simulated)
-    assert (ratio <= 1) == passes
-    if not passes:
-        assert quantity == "slew"
+    assert (ratio <= 1) == (failing is None)
+    if failing is not None:
+        assert quantity in failing.split(" or ")
