@@ -156,7 +156,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - signoff's ``arcs`` items compare a default group with the range over its side states. A copy of ``sg13g2_xor2_1`` whose default delay tables held the smallest delay over the states passed all 50 items (a table of 782.6 ps against ``ngspice 784.6 to 1293 ps``), and so did one whose default slew tables held the smallest slew. signoff's manual says that a delay must be that of the slowest state that its ``when`` allows.
      - moderate
      - signoff is not edited. The pending row ``opal-drift:default-groups`` records what was seen with a reason that starts with 'tool:', and the unseen-point gate judges every default group against the largest delay and slew over its states.
-     - ``tests/test_gates.py::test_default_group_is_judged_against_its_largest_state`` (largest and smallest), and the gate in every CI run
+     - ``tests/test_gates.py::test_default_group_is_judged_against_its_largest_state`` (the largest, the smallest, and the slowest state's slew with the largest delay), and the gate in every CI run
    * - R25
      - The seven-cell library needs 16,779 gate points (9,576 of them for ``sg13g2_a221oi_1``), and the gate stopped at its ceiling of 14,000 in ``sg13g2_a221oi_1``.
      - moderate

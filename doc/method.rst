@@ -119,7 +119,7 @@ signoff then reads every file with OpenSTA and Yosys, checks the logic, simulate
 Results
 -------
 
-The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit 7884008, on two cores (``taskset -c 0,1``). Other simulations ran on the machine's remaining cores during that run, which raises CPU times.
+The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit ae78a88, on two cores (``taskset -c 0,1``) of an otherwise idle machine. The library it wrote equals the committed baseline, written at commit 6bdab50. An earlier run at commit 7884008, which wrote the same library while other simulations used the remaining cores, took 1,962.5 and 2,575.8 CPU seconds for the two CPU figures below.
 
 .. list-table::
    :header-rows: 1
@@ -146,13 +146,13 @@ The figures below come from ``.ci/run`` (``make check``) on a clean clone of com
      - 11,962 in 538 decks
      - ``opal-drift characterize``
    * - CPU time of the characterisation, ngspice included
-     - 1,962.5 s, 0.164 s a table point
+     - 1,868.0 s, 0.156 s a table point
      - ``opal-drift characterize``
    * - CPU time of the checks, ngspice and Yosys included
-     - 2,575.8 s, 0.154 s a gate point
+     - 2,484.1 s, 0.148 s a gate point
      - ``opal-drift check``
 
-Before the time step was repaired, the three-cell library took 89.7 CPU seconds for 1,238 table points (0.072 s a point) at commit 9fc9776, timed with ``/usr/bin/time`` on a fresh build folder with ``--jobs 4`` on an 8-core machine. The multi-input cells cost more a point than the three single-stage cells did, because their netlists are larger and refinement runs more decks of a few points, each of which loads the models.
+Before the time step was repaired, the three-cell library took 89.7 CPU seconds for 1,238 table points (0.072 s a point) at commit 9fc9776, timed with ``/usr/bin/time`` on a fresh build folder with ``--jobs 4`` on an 8-core machine. The pilot runs take about as much of that time as the measured runs. Over the 49 shipped points of ``sg13g2_a221oi_1`` A1 rise, the pilots took 18,561 time points and the measured runs 15,453, counted with ``length(time)`` after each ``tran`` of the deck of commit f56330a, in a copy of the deck outside the repository.
 
 Scans of the three-cell library far denser than the gate, at every twelfth of every interval along every grid line and every sixth of both axes inside every grid cell, found at most 0.827 of the bound. They are described in the design review, with a line scan of ten default groups at every sixth of every interval.
 
@@ -202,7 +202,7 @@ The median errors per cell and table below were computed from signoff's ``models
      - 2.2 %
      - 1.1 %
 
-Input pin capacitances of the same run stand beside the kit's shipped values below. The kit's values were read for this comparison only and are never written. The project's values are mostly higher because the charge over the swing contains the Miller charge of the full output swing into the first load index, and the quasi-static second calculation below gives the same charge for ``sg13g2_inv_1``. The inputs of ``sg13g2_xor2_1`` drive internal inverters as well as the output stage, so their Miller share is small and they agree with the kit within 6 %. signoff compares pin capacitance within a factor of 1.35 of its own charge measurement, and every item passed.
+Input pin capacitances of the same run stand beside the kit's shipped values below. The kit's values were read for this comparison only and are never written. The project's values are mostly higher because the charge over the swing contains the Miller charge of the full output swing into the first load index, and the quasi-static second calculation below gives the same charge for ``sg13g2_inv_1``. The inputs of ``sg13g2_xor2_1`` agree with the kit within 6 %, and why their share of Miller charge is smaller was not examined. signoff compares pin capacitance within a factor of 1.35 of its own charge measurement, and every item passed.
 
 .. list-table::
    :header-rows: 1
@@ -298,7 +298,7 @@ Input pin capacitances of the same run stand beside the kit's shipped values bel
      - 3.111
      - 2.869
 
-Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The delay and slew rows were run on the code of commit 7884008, from the Python API with the tests' own reference decks. The pin capacitance and lookup rows are from a run at commit c1f000b, and the code they test has not changed since.
+Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The delay and slew rows were run on the decks and code of commit 7884008, which ae78a88 does not change, from the Python API with the tests' own reference decks. The pin capacitance and lookup rows are from a run at commit c1f000b, and the code they test has not changed since.
 
 .. list-table::
    :header-rows: 1

@@ -47,14 +47,14 @@ Each deck runs in its own folder under `build/runs/`, and its result is cached i
 
 | figure | value | run |
 |---|---|---|
-| table points of the CI library, seven cells | 11,962 (ceiling 14,000) | `.ci/run` on a clean clone of commit 7884008 |
-| CPU time of `opal-drift characterize`, ngspice included | 1,962.5 s, 0.164 s a table point | the same run |
+| table points of the CI library, seven cells | 11,962 (ceiling 14,000) | `.ci/run` on a clean clone of commit ae78a88 |
+| CPU time of `opal-drift characterize`, ngspice included | 1,868.0 s, 0.156 s a table point | the same run |
 | unseen-point gate | worst 0.882 of 5 % or 2 ps, over 21,168 points of 96 tables from 16,779 simulated points (ceiling 20,000) | the same run |
-| CPU time of `opal-drift check`, ngspice and Yosys included | 2,575.8 s | the same run |
-| `make check` wall time, with the venv install | 40 min 41 s on 2 cores (`taskset -c 0,1`) | the same run |
-| pytest | 164 tests, 70 s | the same run |
+| CPU time of `opal-drift check`, ngspice and Yosys included | 2,484.1 s | the same run |
+| `make check` wall time, with the venv install | 38 min 58 s on 2 cores (`taskset -c 0,1`) | the same run |
+| pytest | 164 tests, 71 s | the same run |
 
-Other simulations ran on the machine's remaining six cores during that run, which raises the CPU and wall times. CI is planned for 45 minutes on 2 cores, and `sg13g2_ebufn_2` still has to fit in what is left.
+The machine's other cores were idle during that run. An earlier run at commit 7884008, with other simulations on those cores, took 40 min 41 s. CI is planned for 45 minutes on 2 cores, and `sg13g2_ebufn_2` still has to fit in what is left.
 
 ## Layout
 
