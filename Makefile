@@ -31,10 +31,12 @@ test: $(BIN)/opal-drift
 gates: lib
 	$(BIN)/opal-drift check --corner $(CORNER)
 
-# the kit median is printed from signoff's report, because signoff prints only passed and failed items
+# the kit median is printed from signoff's report, because signoff prints only passed and failed items;
+# the delays and slews of a three-state output are judged again at the load that OpenSTA sums
 signoff: lib
 	status=0; signoff run signoff/sg13g2.toml || status=$$?; \
 	$(BIN)/python -c "$$PRINT_REFERENCE" || status=1; \
+	$(BIN)/opal-drift convention --corner $(CORNER) || status=1; \
 	exit $$status
 
 check: test gates signoff

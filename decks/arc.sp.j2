@@ -22,6 +22,10 @@ vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
 {% endfor -%}
 xdut {{ ports }} {{ arc.cell }}
 cload out 0 {load}
+{%- if initial is not none %}
+* the output starts released and held at the other rail
+.ic v(out)={{ initial }}
+{%- endif %}
 
 .control
 set num_threads=1

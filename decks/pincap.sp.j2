@@ -6,15 +6,17 @@
 .include {{ netlist }}
 .temp {{ corner.temp }}
 .option {{ options }}
-.param vdd={{ vdd }} slew={{ slew }}{% for name in cell.inputs %} start_{{ name|lower }}=0 end_{{ name|lower }}=0{% endfor %}
+.param vdd={{ vdd }} slew={{ slew }}{% for name in driven %} start_{{ name|lower }}=0 end_{{ name|lower }}=0{% endfor %}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-{% for name in cell.inputs -%}
+{% for name in driven -%}
 vin_{{ name|lower }} in_{{ name|lower }} 0 pwl(0 {start_{{ name|lower }}} {{ tedge }} {start_{{ name|lower }}} {{ '{' }}{{ tedge }}+slew/{{ ramp_share }}{{ '}' }} {end_{{ name|lower }}})
 {% endfor -%}
 xdut {{ ports }} {{ cell.name }}
+{%- if load is not none %}
 cload out 0 {{ load }}
+{%- endif %}
 
 .control
 set num_threads=1

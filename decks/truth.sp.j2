@@ -14,6 +14,11 @@ vvss vss 0 0
 vin_{{ name|lower }} in_{{ name|lower }} 0 {level_{{ name|lower }}}
 {% endfor -%}
 xdut {{ ports }} {{ cell.name }}
+{%- if cell.three_state %}
+* a weak path to mid-rail shows a released output, and moves a driven one by well under 10%
+vmid mid 0 {vdd/2}
+rmid out mid 1meg
+{%- endif %}
 
 .control
 set num_threads=1

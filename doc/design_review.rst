@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -35,12 +35,12 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - Senses read from simulated edges made both three-state groups of ``sg13g2_ebufn_2`` ``non_unate``. OpenSTA then timed a rising ``TE_B``, which turns the output off, with the enable table and gave no warning. The Boolean difference of ``Z = A`` with respect to ``TE_B`` is zero, so no side state was derived for ``TE_B``.
      - serious
      - Senses and side states of three-state groups are taken from the ``three_state`` expression. The enable group is ``negative_unate`` and the disable group ``positive_unate``, each with both output edges.
-     - not built yet; pending row ``sg13g2:liberty:sg13g2_ebufn_2/tt_1p20V_25C/present``
+     - ``tests/test_cells.py``: ``test_ebufn_enable_and_disable_arcs`` and ``test_three_state_senses_ignore_the_simulated_output_edges``, and ``tests/test_liberty.py::test_opensta_enables_only_on_falling_and_disables_only_on_rising_te_b``
    * - R5
      - The fixture fed the released ``Z`` of ``sg13g2_ebufn_2`` into the receiver's ``TE_B``. With A high the disable run never reached its 10 % point (``Z`` stayed near 1.28 V for 100 ns), and the enable run left the receiver floating.
      - serious
      - The receiver chain takes the net under test on pin ``A`` with ``TE_B`` low. A disable arc's fixture carries the pull resistor and is timed at its own net. Disable arcs have no playback or sensitivity figure, and the reports state this.
-     - not built yet; pending rows ``opal-drift:fixture`` and ``sg13g2:liberty:sg13g2_ebufn_2/tt_1p20V_25C/present``
+     - the disable run with A high reaching its 10 % point through the pull resistor, and the enable run with A high, in ``tests/test_simulation.py`` (``test_disable_delay_matches_fine_step_reference``, ``test_enable_with_a_high_matches_fine_step_reference``); the fixture is not built yet, pending row ``opal-drift:fixture``
    * - R6
      - A default group that took its slew from the state with the largest delay had a step in the ``sg13g2_xor2_1`` A to X fall slews near 28.9 fF (about 100 ps to 181 ps at an input slew of 18.6 ps). Refinement used up its four points there and the cell was left out.
      - serious
@@ -187,6 +187,42 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - moderate
      - Every such comparison passes ``abs=0``.
      - the tests of ``tests/test_simulation.py``, ``tests/test_gates.py`` and ``tests/test_characterize.py``, and the internal-stage test failing on the deck of R26
+
+   * - R31
+     - A disable arc timed with a 10 kohm pull resistor measured a driver that is weakening, not one that is off. As TE_B rises the driver's resistance grows, and Z moved 10 % of the swing while TE_B was still below its 50 % point. ``sg13g2_ebufn_2`` A high at 2.507 ns and the index 8.4 fF gave -794 ps, and the disable transition tables, which then held the delay, had slews below zero.
+     - serious
+     - 100 kohm, and the 10 % is counted from the level Z is driven to, measured just before the edge. Every delay of the grid is then positive.
+     - ``tests/test_simulation.py``: ``test_disable_delay_matches_fine_step_reference`` and ``test_disable_edges_differ_beyond_tolerance``
+   * - R32
+     - signoff's ``arcs`` re-simulation places a three-state output's load index as its capacitor, while OpenSTA adds the pin's own capacitance to the net and the kit's index includes it. Six ``sg13g2_ebufn_2`` items failed at small loads by -5.1 to -25.1 % although the tables are right under OpenSTA's convention.
+     - serious
+     - The decks place the index less the written capacitance. The six items stand on pending rows whose reason starts with 'tool:', and ``opal-drift convention`` judges every delay and slew item of the cell at the index plus the written capacitance against signoff's own ngspice value, within 5 % or 2 ps (worst 0.48 of the bound). The pending rule accepts such a row on one named item only.
+     - ``tests/test_convention.py``, ``tests/test_liberty.py::test_opensta_adds_the_three_state_pin_to_its_load``, ``tests/test_pending.py::test_tool_row_on_one_arcs_item`` and ``make signoff``
+   * - R33
+     - The charge of Z with A high on a rising edge (5.72 fF) lies above the first rise load index, 5.4993 fF, so the deck's capacitor for that index would have been negative.
+     - moderate
+     - Each edge takes the largest charge over the released states that lies at or below its first load index, and a deck whose index is below the pin's capacitance stops the run.
+     - ``tests/test_refine.py::test_released_capacitance_takes_the_largest_below_the_first_index`` in both orders, and ``tests/test_cells.py::test_deck_load_is_the_index_less_the_pin``
+   * - R34
+     - The enable rise of ``sg13g2_ebufn_2`` (TE_B falling with A high) bends too sharply for bilinear interpolation. Nothing opposes the pull-up of a released output, so with a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF. After refinement a centre missed by 5.62 times its bound, and with six points per axis in place of four by 1.73 times.
+     - moderate
+     - None yet. The arc is left out of the written library and stands on the pending list with its error.
+     - pending row ``opal-drift:left-out:sg13g2_ebufn_2/TE_B-Z/enable/A1/rise/tt_1p20V_25C``
+   * - R35
+     - OpenSTA takes the largest slew over every arc into Z for every path through Z, and the disable groups' transition tables held the delay. ``sg13g2_ebufn_2`` driving ``sg13g2_inv_1`` at 5 fF with 18.6 ps inputs gave 145.0 and 152.1 ps from A to the inverter's output against 98.0 and 99.5 ps in ngspice, because Z's slew came out 194.9 ps against 29.9 ps. With 300 fF on Z the paths were 9.9 and 14.6 % slow, and OpenSTA reported a false slew violation of 3.44 ns.
+     - serious
+     - A disable group's transition tables hold, at each load, the smallest slew of the same output edge over the slew index of the driven table.
+     - ``tests/test_liberty.py::test_disable_transition_leaves_the_data_path_slew``, which fails with the delay in the tables, and ``tests/test_refine.py::test_disable_transition_is_the_least_driven_slew_at_each_load`` in both row orders
+   * - R36
+     - The disable delay measures the pull resistor's RC as much as the cell. With A high at 18.6 ps it is 18.6, 177 and 1,689 ps at 1 fF and 0.79, 6.61 and 65.0 ns at 600 fF, for 10 kohm, 100 kohm and 1 Mohm. The written table grows 10.6 ps per fF, against 10.64 ps per fF from R ln(V0 / (V0 - 0.1 VDD)), while the kit's disable tables are flat in load.
+     - moderate
+     - None. The plan defines the delay with the load capacitor and one named resistor, and a smaller resistor times a driver that is still on (R31). The method document states what the tables measure.
+     - ``tests/test_simulation.py::test_disable_delay_grows_with_the_rc_of_the_released_net``, which holds the slope to the hand figure within 2 %
+   * - R37
+     - Charge over the swing understates what released outputs load a bus with. ``sg13g2_inv_1`` at 18.6 ps driving three released ``sg13g2_ebufn_2`` outputs was 12.0 % (fall, A high) and 8.0 % (rise, A low) slower in ngspice than OpenSTA predicted from the capacitance then written, 4.86 fF fall and 4.42 fF rise, both with A low, because with A high the stack node gives up 6.25 to 6.69 fF of charge before the 50 % point at 100 to 400 ps ramps.
+     - moderate
+     - The fall capacitance now takes A high (R33), which leaves the fall case 8.5 % and the rise case 8.0 % slow when three written capacitances stand in for the outputs in ngspice. No single capacitance removes the rest, and the case stands as a listed miss.
+     - ``tests/test_simulation.py::test_released_outputs_load_a_bus_as_written``, a strict expected failure
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 

@@ -27,7 +27,7 @@ Stimulus and load
 
 The related pin is driven by a straight ramp whose 20 to 80 % time equals the slew index, so the full swing takes slew/0.6. The output carries one lumped capacitor equal to the load index (``total_output_net_capacitance``). Side inputs are tied to the rails at the arc's side state. Delay runs from the input's 50 % crossing to the output's, and slew from the output's 20 % to its 80 % crossing. The ECSM levels (5 to 95 %) are measured at every point as well, but they are not written yet.
 
-Before any arc runs, a DC run over every input vector must give each output within 10 % of the rail that the function names. The side states of each pin are then taken from that simulated truth table by Boolean difference. A state of the other inputs sensitises the pin when the pin's two levels give two output levels, and the arc's timing sense follows from which level gives the high output. An output that moves the other way than its sense never crosses its level, so its measure fails and the run stops.
+Before any arc runs, a DC run over every input vector must give each output within 10 % of the rail that the function names. A three-state output is tied to mid-rail through 1 Mohm in this run, and it must sit within 10 % of mid-rail exactly where its ``three_state`` expression holds. The side states of each pin are then taken from that simulated truth table by Boolean difference. A state of the other inputs sensitises the pin when the pin's two levels give two output levels, and the arc's timing sense follows from which level gives the high output. An output that moves the other way than its sense never crosses its level, so its measure fails and the run stops.
 
 Decks
 -----
@@ -42,13 +42,14 @@ Every output level is taken at its last crossing in the direction of the edge, b
 
 Nothing in a point's runs comes from another point, so a point measures the same whichever points share its deck. The step is the one constant ``steps_per_slew`` in ``arc.sp.j2``. A point that still fails after its retries fails its deck, and ``opal-drift characterize`` then exits 1 and writes nothing for that cell.
 
-============  ==============================================================
-template      purpose
-============  ==============================================================
-truth.sp.j2   DC truth table of a cell
-arc.sp.j2     one arc, side state and edge over a list of slew and load points
-pincap.sp.j2  input charge over the swing, for each pin and edge
-============  ==============================================================
+=============  ==============================================================
+template       purpose
+=============  ==============================================================
+truth.sp.j2    DC truth table of a cell
+arc.sp.j2      one arc, side state and edge over a list of slew and load points
+pincap.sp.j2   charge over the swing, for each input and edge, or for a three-state output
+disable.sp.j2  a disable arc, released into its load and the pull resistor
+=============  ==============================================================
 
 State-dependent groups
 ----------------------
@@ -80,6 +81,89 @@ Each sensitising side state of a pin is simulated on both output edges and writt
      - 3
 
 signoff's ``arcs`` items compare a default group with the range over its side states. For the ``sg13g2_xor2_1`` default groups they print, for example, ``ngspice 907.5 to 1650 ps`` against a table slew of 1648 ps (A to X fall at 96.6 ps and 300 fF). No single state's slew is compared: a copy of the file whose default slew tables held the smallest slew over the states passed every item, and so did a copy whose default delay tables held the smallest delay, although signoff's manual says that a delay must be that of the slowest state its ``when`` allows. A default group is what a timing tool uses when no state is known, so it must bound every state, and the bench keeps the largest. The pending row ``opal-drift:default-groups`` records this with a reason that starts with 'tool:', and the unseen-point gate below stands in for it. These two copies were checked with ``signoff run --only arcs`` on a one-cell configuration outside the repository, on the file written at commit f04b5fc.
+
+Three-state outputs
+-------------------
+
+``sg13g2_ebufn_2`` drives Z from A while TE_B is low and releases it while TE_B is high, as its ``three_state`` expression (``TE_B``) states. Its A to Z arc is simulated with TE_B low, the only state in which Z follows A. The groups of TE_B take their side states and senses from the ``three_state`` expression, never from the simulated edges, because Z = A does not depend on TE_B. The edge of TE_B that makes the expression true disables Z and the other edge enables it. Each group holds both output edges, with A as its only side input, so it needs no ``when``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - sense
+     - TE_B
+     - A
+     - Z
+     - tables
+   * - ``three_state_enable``
+     - ``negative_unate``
+     - falls
+     - high
+     - rises from 0 V (Z1)
+     - ``cell_rise``, ``rise_transition``
+   * - ``three_state_enable``
+     - ``negative_unate``
+     - falls
+     - low
+     - falls from VDD (Z0)
+     - ``cell_fall``, ``fall_transition``
+   * - ``three_state_disable``
+     - ``positive_unate``
+     - rises
+     - low
+     - released from 0 V (0Z)
+     - ``cell_rise``, ``rise_transition``
+   * - ``three_state_disable``
+     - ``positive_unate``
+     - rises
+     - high
+     - released from VDD (1Z)
+     - ``cell_fall``, ``fall_transition``
+
+OpenSTA reads the groups so. On a written file, ``report_edges`` lists ``v -> Z1`` and ``v -> Z0`` as the enable arcs and ``^ -> 0Z`` and ``^ -> 1Z`` as the disable arcs, and a test keeps this.
+
+An enable arc starts with Z released and held at the other rail by an initial condition (``.ic``), and is then measured like a combinational arc.
+
+A disable arc starts with Z driven. When TE_B rises, Z is released into its load capacitor and a 100 kohm resistor to the rail it was not driven to, the constant ``pull_ohms`` of ``disable.sp.j2``. The delay runs from TE_B's 50 % crossing until Z has moved 10 % of the swing away from its driven level. That level is measured just before the edge, because the resistor holds Z off the rail (1.7 % below VDD with A high, 1.0 % above 0 V with A low). The step of the measured run is a fifth of the time Z takes to move from 5 to 10 % of the swing.
+
+A released output has no slew of its own, but OpenSTA needs transition tables in every group (it warns "missing rise_transition" without them), and it takes the largest slew over every arc into Z for every path through Z. A disable group's transition tables therefore hold, at each load, the smallest slew of the same output edge over the slew index of the A to Z table, so that a disable arc never slows a data path. With the delay in them, ``sg13g2_ebufn_2`` driving ``sg13g2_inv_1`` at 5 fF came out 48 % slower in OpenSTA than in ngspice, because Z's slew became 194.9 ps against 29.9 ps (design review R35).
+
+The resistor sets what a disable delay means. Z moves 10 % of the swing once the driver's resistance has grown to about an eighth of the resistor's, so a small resistor times a driver that is weakening, not one that is off. With 10 kohm, A high, a 2.507 ns TE_B slew and the index 8.4 fF gave -794 ps. With 100 kohm every delay of the grid is positive, and the delay grows by R ln(V0 / (V0 - 0.1 VDD)), about 10.7 ps per fF, because the released net's RC dominates above the smallest loads. The disable tables therefore describe the release into this resistor as much as the cell itself.
+
+The enable rise (TE_B falling with A high) is left out of the written library and stands on the pending list with its centre error. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF, and the bend is too sharp for bilinear interpolation within 2 ps. After refinement a centre still missed by 5.62 times its bound. With six points per axis in place of four it still missed by 1.73 times, in a run of ``measure.refine`` on that arc alone outside the repository, on the code of this change.
+
+The capacitance of Z is the charge drawn from a ramp on Z over the swing with TE_B high, for both levels of A, and is written as the pin's ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``. Each edge takes the larger of the two charges, because the other drivers of a bus see the released output in either state, unless it lies above the edge's first load index, which must hold the pin (below). With A high the output stage's pMOS conducts once Z passes its threshold and adds its stack node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge
+     - A low
+     - A high
+     - first load index
+     - written
+   * - rise
+     - 4.416 fF
+     - 5.72 fF
+     - 5.4993 fF
+     - 4.416 fF (A low)
+   * - fall
+     - 4.86 fF
+     - 5.153 fF
+     - 8.40361 fF
+     - 5.153 fF (A high)
+
+Charge over the swing still understates what released outputs load a bus with, because the stack node gives up its charge early in the edge. An ``sg13g2_inv_1`` driving three released outputs at 18.6 ps is 8.0 % (rise) and 8.5 % (fall) slower than the same inverter driving three written capacitances, and the test that compares them stands as a listed miss (design review R37).
+
+Load of a three-state output
+----------------------------
+
+The kit's load index of Z is 1 fF plus the kit's own capacitance of Z (4.4993 fF rise, 7.40361 fF fall), so the index includes the pin. OpenSTA does the same. It sums the rise or fall capacitance of a driving three-state pin into the net's ``total_output_net_capacitance``, which ``report_dcalc`` prints as 0.016716 pF for a ``set_load`` of 12.3 fF on a pin of 4.416 fF rise, and a test keeps this. The decks therefore place the load index less the written capacitance of Z for the output edge as the load capacitor, and a load index below that capacitance stops the run.
+
+signoff's ``arcs`` re-simulation places the load index itself as the capacitor (``alter cload_z = 8.40361e-15`` at the index 8.40361 fF in its deck), so its circuit holds the pin's capacitance twice. Items that are right under OpenSTA's convention then fail at small loads. Each such item stands on a pending row whose reason starts with 'tool:' and says what was seen. ``opal-drift convention`` runs after signoff in ``make signoff``. It reads signoff's ``report.json`` and judges every delay and slew item of a three-state output at the load index plus the written capacitance, against signoff's own ngspice value, within 5 % or 2 ps. It fails when an item misses, when the report lacks the cell's items or cannot be read, and when a 'tool:' row names an item that it does not judge. The pending rule accepts a 'tool:' row on exactly one signoff ``arcs`` item, never on a wildcard, a whole check or the ``reference`` check.
+
+signoff's report shows which three-state items it simulates. It simulated the A to Z and enable delays and slews, at a grid point and between points, and the capacitance of A and TE_B. It noted "entry types that are not simulated: three_state_disable", and it has no item for the capacitance of Z, because its manual says that an output's value is not compared. The disable delays and the capacitance of Z are compared with second simulations in the tests (table at the end).
 
 Grid refinement
 ---------------

@@ -133,6 +133,10 @@ class Cell:
     def evaluate(self, levels):
         return Function(self.function)(levels)
 
+    def released(self, levels):
+        """True where the three_state expression holds, so the output is not driven."""
+        return bool(self.three_state) and Function(self.three_state)(levels) == 1
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -148,6 +152,8 @@ class Arc:
 
     @property
     def when(self):
+        if self.timing_type != "combinational":
+            return ""
         return "&".join(name if level else f"!{name}" for name, level in self.side)
 
     @property
@@ -156,7 +162,21 @@ class Arc:
 
     @property
     def sense(self):
+        # a three-state arc takes its sense from the edge of the enable pin, which the
+        # three_state expression chose, because its output edge only follows the data
+        if self.timing_type == "three_state_enable":
+            return "negative_unate" if self.input_edge == "fall" else "positive_unate"
+        if self.timing_type == "three_state_disable":
+            return "positive_unate" if self.input_edge == "rise" else "negative_unate"
         return "positive_unate" if self.output_edge == self.input_edge else "negative_unate"
+
+    @property
+    def released(self):
+        return self.timing_type == "three_state_disable"
+
+    @property
+    def starts_released(self):
+        return self.timing_type == "three_state_enable"
 
     @property
     def states(self):
@@ -168,7 +188,8 @@ class Arc:
 
     @property
     def name(self):
-        return f"{self.cell}/{self.pin}-{self.output}/{self.side_text}/{self.output_edge}"
+        kind = {"three_state_enable": "enable/", "three_state_disable": "disable/"}.get(self.timing_type, "")
+        return f"{self.cell}/{self.pin}-{self.output}/{kind}{self.side_text}/{self.output_edge}"
 
 
 @dataclass(frozen=True)
@@ -183,6 +204,7 @@ class DefaultGroup:
     timing_type: str = "combinational"
     side = ()
     when = ""
+    released = False
 
     @property
     def sense(self):
@@ -198,7 +220,8 @@ def default_groups(arcs):
     """A default group for each pin and output edge that has more than one side state among arcs."""
     found = {}
     for arc in arcs:
-        found.setdefault((arc.pin, arc.output_edge), []).append(arc)
+        if arc.timing_type == "combinational":
+            found.setdefault((arc.pin, arc.output_edge), []).append(arc)
     return [DefaultGroup(states[0].cell, pin, states[0].output, edge, tuple(states))
             for (pin, edge), states in found.items() if len(states) > 1]
 
@@ -223,6 +246,21 @@ def load_cells(path=None):
         unknown = set(function.pins) - set(entry["inputs"])
         if unknown:
             raise CellError(f"{path}: function of {name} names {', '.join(sorted(unknown))}, not among its inputs")
+        three_state = entry.get("three_state")
+        if three_state is not None:
+            try:
+                enable = Function(three_state)
+            except CellError as error:
+                raise CellError(f"{path}: cell {name}: three_state: {error}")
+            unknown = set(enable.pins) - set(entry["inputs"])
+            if unknown:
+                raise CellError(f"{path}: three_state of {name} names {', '.join(sorted(unknown))}, "
+                                f"not among its inputs")
+        named = set(function.pins) | (set(enable.pins) if three_state is not None else set())
+        unused = [pin for pin in entry["inputs"] if pin not in named]
+        if unused:
+            raise CellError(f"{path}: input {', '.join(unused)} of {name} is named by neither its function "
+                            f"nor a three_state expression")
         for pin in list(entry["inputs"]) + [entry["output"], "VDD", "VSS"]:
             if pin not in entry["pins"]:
                 raise CellError(f"{path}: pin {pin} of {name} is not in its subcircuit pin order")
@@ -232,7 +270,7 @@ def load_cells(path=None):
             inputs=tuple(entry["inputs"]),
             output=entry["output"],
             function=entry["function"],
-            three_state=entry.get("three_state"),
+            three_state=three_state,
             built=bool(entry.get("built", False)),
         )
     if not cells:
@@ -243,11 +281,12 @@ def load_cells(path=None):
 def side_states(cell, pin, outputs=None):
     """Levels of the other inputs at which the output follows pin (Boolean difference), with the sense.
 
-    outputs maps each input vector (levels in the order of cell.inputs) to the output level; by
-    default it is the cell's function, and characterisation passes the simulated truth table.
+    outputs maps each input vector (levels in the order of cell.inputs) to the output level, or None
+    where the output is released; by default it is the cell's function, and characterisation passes
+    the simulated truth table. A state in which either vector releases the output is not sensitising.
     """
     if outputs is None:
-        outputs = {tuple(state[name] for name in cell.inputs): level for state, level in truth_vectors(cell)}
+        outputs = truth_levels(cell)
     others = [name for name in cell.inputs if name != pin]
     states = []
     for levels in itertools.product((0, 1), repeat=len(others)):
@@ -257,6 +296,8 @@ def side_states(cell, pin, outputs=None):
         if missing:
             raise CellError(f"{cell.name}: no output level for inputs {dict(zip(cell.inputs, missing[0]))}")
         low, high = (outputs[vector] for vector in vectors)
+        if low is None or high is None:
+            continue
         if low != high:
             states.append((tuple(zip(others, levels)), "positive_unate" if high > low else "negative_unate"))
     return states
@@ -264,11 +305,12 @@ def side_states(cell, pin, outputs=None):
 
 def combinational_arcs(cell, outputs=None):
     """Every arc of the cell's combinational pins, both output edges for each side state."""
-    if cell.three_state:
-        raise CellError(f"{cell.name}: three-state arcs are not built yet")
     arcs = []
+    enable_pins = Function(cell.three_state).pins if cell.three_state else []
     for pin in cell.inputs:
         states = side_states(cell, pin, outputs)
+        if not states and pin in enable_pins:
+            continue
         if not states:
             raise CellError(f"{cell.name}: output does not depend on {pin}")
         for side, sense in states:
@@ -281,9 +323,60 @@ def combinational_arcs(cell, outputs=None):
     return arcs
 
 
+def three_state_arcs(cell, outputs=None):
+    """Enable and disable arcs of every pin of the three_state expression.
+
+    Side states and senses come from the expression, never from simulated edges, because the output
+    function does not depend on an enable pin. The edge of the pin that makes the expression true
+    disables the output and the other edge enables it. Both output edges share one group of each
+    type, so a group may hold one side state per output edge only.
+    """
+    if not cell.three_state:
+        return []
+    if outputs is None:
+        outputs = truth_levels(cell)
+    condition = Function(cell.three_state)
+    arcs = []
+    for pin in condition.pins:
+        others = [name for name in cell.inputs if name != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, levels))
+            at_low, at_high = (condition({**state, pin: value}) for value in (0, 1))
+            if at_low == at_high:
+                continue
+            driving = {**state, pin: 1 if at_low else 0}
+            level = outputs.get(tuple(driving[name] for name in cell.inputs))
+            if level is None:
+                raise CellError(f"{cell.name}: no driven output level for inputs {driving}")
+            released_by = "rise" if at_high else "fall"
+            driven_by = "fall" if at_high else "rise"
+            side = tuple(state.items())
+            arcs.append(Arc(cell.name, pin, cell.output, side, "rise" if level else "fall", driven_by,
+                            "three_state_enable"))
+            arcs.append(Arc(cell.name, pin, cell.output, side, "fall" if level else "rise", released_by,
+                            "three_state_disable"))
+    seen = set()
+    for arc in arcs:
+        key = (arc.pin, arc.timing_type, arc.output_edge)
+        if key in seen:
+            raise CellError(f"{cell.name}: {arc.pin} has several side states for one {arc.output_edge} edge of "
+                            f"its {arc.timing_type} group, which needs when groups that are not built")
+        seen.add(key)
+    return arcs
+
+
+def all_arcs(cell, outputs=None):
+    return combinational_arcs(cell, outputs) + three_state_arcs(cell, outputs)
+
+
 def truth_vectors(cell):
+    """Every input vector with its output level by the function, or None where the output is released."""
     vectors = []
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
         state = dict(zip(cell.inputs, levels))
-        vectors.append((state, cell.evaluate(state)))
+        vectors.append((state, None if cell.released(state) else cell.evaluate(state)))
     return vectors
+
+
+def truth_levels(cell):
+    return {tuple(state[name] for name in cell.inputs): level for state, level in truth_vectors(cell)}

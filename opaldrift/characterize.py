@@ -39,18 +39,27 @@ def characterize_cell(runner, setup, cell, budget):
     """Truth table, tables with refinement and pin capacitances of one cell."""
     outputs = measure.check_truth(runner, setup, cell)
     header = setup.header
-    arcs = cellmod.combinational_arcs(cell, outputs)
+    first_slew = header.grids[cell.name]["rise"][0][0] * header.time_scale
+    capacitances = {}
+    if cell.three_state:
+        # the load index of a three-state output includes the pin, so it is measured first
+        first_loads = {edge: header.grids[cell.name][edge][1][0] * header.cap_scale for edge in ("rise", "fall")}
+        capacitances[cell.output], states = measure.output_capacitance(runner, setup, cell, first_slew, first_loads)
+        setup.pin_loads[cell.name] = capacitances[cell.output]
+        for edge, state in states.items():
+            log(f"  {cell.name}: {cell.output} {edge} capacitance {capacitances[cell.output][edge] * 1e15:.3f} fF "
+                f"with {', '.join(f'{name}={level}' for name, level in state.items())}")
+    arcs = cellmod.all_arcs(cell, outputs)
     tables, misses = [], {}
     for edge in ("rise", "fall"):
         slews, loads = header.grids[cell.name][edge]
         grid = measure.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
         edge_arcs = [arc for arc in arcs if arc.output_edge == edge]
         found, missed = measure.refine(runner, setup, cell, edge_arcs, grid, budget, log=log)
-        tables += found
+        tables += measure.released_transitions(found)
         misses.update(missed)
-    first_slew = header.grids[cell.name]["rise"][0][0] * header.time_scale
-    first_load = header.grids[cell.name]["rise"][1][0] * header.cap_scale
-    capacitances = measure.pin_capacitances(runner, setup, cell, first_slew, first_load)
+    first_load = header.grids[cell.name]["rise"][1][0] * header.cap_scale - setup.own_load(cell, "rise")
+    capacitances.update(measure.pin_capacitances(runner, setup, cell, first_slew, first_load))
     return tables, misses, capacitances
 
 
@@ -77,7 +86,7 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             tables, misses, capacitances = characterize_cell(runner, setup, cell, budget)
         except measure.CountError:
             raise
-        except (SpiceError, measure.MeasureError, cellmod.CellError) as error:
+        except (SpiceError, measure.MeasureError, cellmod.CellError, decks.DeckError) as error:
             failed.append(str(error))
             log(f"  failed: {error}")
             continue

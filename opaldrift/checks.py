@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import liberty, measure, synth
+from . import kit, liberty, measure, synth
 from .characterize import cpu_seconds, make_setup
 from .spice import Runner
 
@@ -34,8 +34,18 @@ def pending_rows(path):
     return rows
 
 
+# a signoff arcs item of a three-state output may stand open on a 'tool:' row, because signoff
+# simulates its load index without the pin's own capacitance; opal-drift convention judges each one
+TOOL_ITEM = re.compile(r"^[^:\s]+:arcs:[^*\s]+$")
+
+
 def gate_rows(rows):
-    return [(number, key) for number, key, _ in rows if any(pattern.match(key) for pattern in GATE_KEYS)]
+    return [(number, key) for number, key, reason in rows
+            if any(pattern.match(key) for pattern in GATE_KEYS) and not tool_item(key, reason)]
+
+
+def tool_item(key, reason):
+    return bool(TOOL_ITEM.match(key)) and reason.startswith("tool:")
 
 
 # written tables
@@ -67,6 +77,7 @@ def read_tables(path, time_scale, cap_scale):
                 related = str(timing["related_pin"]).strip('"')
                 when = timing["when"]
                 sense = str(timing["timing_sense"])
+                timing_type = str(timing["timing_type"]) if timing["timing_type"] is not None else "combinational"
                 edges = 0
                 for edge in ("rise", "fall"):
                     # an edge left out after refinement has neither table, and the group keeps the other edge
@@ -95,6 +106,7 @@ def read_tables(path, time_scale, cap_scale):
                         "output": str(pin.args[0]),
                         "when": str(when).strip('"') if when is not None else "",
                         "sense": sense,
+                        "type": timing_type,
                         "edge": edge,
                         "slews": tables["delay"][0],
                         "loads": tables["delay"][1],
@@ -120,6 +132,16 @@ def when_levels(text, path):
 
 def view_of(cell, entry, path=""):
     """The simulated arc behind a written timing group, or the default group of all its side states."""
+    if entry["type"] != "combinational":
+        chosen = [arc for arc in cellmod.three_state_arcs(cell)
+                  if (arc.pin, arc.timing_type, arc.output_edge) == (entry["pin"], entry["type"], entry["edge"])]
+        if not chosen:
+            raise CheckError(f"{path}: {cell.name} {entry['pin']} has a {entry['type']} {entry['edge']} table "
+                             f"that its three_state expression does not give")
+        if chosen[0].sense != entry["sense"]:
+            raise CheckError(f"{path}: {cell.name} {entry['pin']} {entry['type']}: written sense {entry['sense']} "
+                             f"differs from the three_state expression's {chosen[0].sense}")
+        return chosen[0]
     states = cellmod.side_states(cell, entry["pin"])
     arcs = []
     for side, sense in states:
@@ -157,6 +179,33 @@ def written_files(lib, cells, corner, pending):
     return files
 
 
+def written_pin_loads(path, cell):
+    """Rise and fall capacitance of a three-state output as written, which its load index includes."""
+    library = liberty.parse_written(path, CheckError)
+    for group in library.get_groups("cell"):
+        for pin in group.get_groups("pin"):
+            if str(pin.args[0]) != cell.output:
+                continue
+            found = {}
+            for edge in ("rise", "fall"):
+                value = pin[f"{edge}_capacitance"]
+                if value is None:
+                    raise CheckError(f"{path}: three-state pin {cell.output} has no {edge}_capacitance")
+                found[edge] = float(value)
+            return found
+    raise CheckError(f"{path}: no pin {cell.output} in {cell.name}")
+
+
+def written_scales(path):
+    """Seconds and farads per unit of a written library, from its own header."""
+    library = liberty.parse_written(path, CheckError)
+    time_unit = str(library["time_unit"]).strip('"') if library["time_unit"] is not None else None
+    load_unit = library["capacitive_load_unit"]
+    if time_unit not in kit.TIME_SCALE or not load_unit or str(load_unit[1]).lower() not in kit.CAP_SCALE:
+        raise CheckError(f"{path}: cannot read time_unit {time_unit!r} or capacitive_load_unit {load_unit!r}")
+    return kit.TIME_SCALE[time_unit], float(load_unit[0]) * kit.CAP_SCALE[str(load_unit[1]).lower()]
+
+
 def library_folder(arguments):
     return Path(arguments.lib) if arguments.lib else Path(arguments.build) / "lib" / arguments.corner
 
@@ -178,6 +227,9 @@ def unseen_points(arguments, pending=()):
         entries = read_tables(path, header.time_scale, header.cap_scale)
         if not entries:
             raise CheckError(f"{path}: no timing table")
+        if cell.three_state:
+            setup.pin_loads[cell.name] = {edge: value * header.cap_scale
+                                          for edge, value in written_pin_loads(path, cell).items()}
         requests = []
         for entry in entries:
             slews, loads = header.grids[cell.name][entry["edge"]]
@@ -197,15 +249,18 @@ def unseen_points(arguments, pending=()):
                                  budget, label=f"{cell.name} unseen")
         for view, points, entry in requests:
             simulated = measure.measured_views(found, [view])[view]
-            rows.append((view.name, len(points), *table_error(entry, {point: simulated[point] for point in points})))
+            # a disable table's transition is taken from the driven tables, which are judged themselves
+            quantities = ("delay",) if view.released else ("delay", "slew")
+            rows.append((view.name, len(points),
+                         *table_error(entry, {point: simulated[point] for point in points}, quantities)))
     return rows, budget.spent
 
 
-def table_error(entry, simulated):
+def table_error(entry, simulated, quantities=("delay", "slew")):
     """Worst error of a written table against simulated points: (ratio, quantity, point, (table, ngspice))."""
     candidates = []
     for point, found in simulated.items():
-        for quantity in ("delay", "slew"):
+        for quantity in quantities:
             table = measure.bilinear(entry["slews"], entry["loads"], entry[quantity], *point)
             reference = getattr(found, quantity)
             candidates.append((measure.error_ratio(table, reference), quantity, point, (table, reference)))
@@ -235,6 +290,10 @@ def run_checks(arguments):
     for number, key in gates:
         print(f"FAIL  pending row {number} names an accuracy gate: {key}")
         failed = True
+    for number, key, reason in rows:
+        if tool_item(key, reason):
+            print(f"note: pending row {number} leaves signoff item {key} open; opal-drift convention judges it "
+                  f"after signoff runs")
 
     files = built_files(arguments, rows)
     folder = Path(arguments.build) / "synth" / arguments.corner
@@ -251,7 +310,8 @@ def run_checks(arguments):
     results, simulated = unseen_points(arguments, rows)
     print("unseen points: worst error of each written table one third into every interval and two thirds "
           "into the last, off the grid in both axes and along every grid line, as a share of 5% or 2 ps; "
-          "a default group is judged against the largest delay and the largest slew over its side states")
+          "a default group is judged against the largest delay and the largest slew over its side states, "
+          "and a disable group by its delay")
     print(f"  {'arc':44} {'points':>7} {'share':>6}  quantity  at (slew ps, load fF)  table / ngspice ps")
     worst, passed = unseen_verdict(results)
     for name, count, ratio, quantity, point, values in results:

@@ -7,7 +7,8 @@ from .spice import SpiceError
 from .checks import CheckError
 from .synth import SynthError
 
-FAILURES = (SpiceError, measure.MeasureError, cells.CellError, kit.KitError, LibertyError, CheckError, SynthError)
+FAILURES = (SpiceError, measure.MeasureError, cells.CellError, kit.KitError, decks.DeckError, LibertyError, CheckError,
+            SynthError)
 
 
 def main(argv=None):
@@ -33,6 +34,14 @@ def main(argv=None):
     check.add_argument("--pending", default="signoff/pending")
     check.add_argument("--ceiling", type=int, default=20000, help="most points the unseen-point gate may simulate")
 
+    convention = commands.add_parser(
+        "convention", help="judge signoff's delays and slews of three-state outputs at the load OpenSTA sums")
+    convention.add_argument("--corner", default="tt_1p20V_25C")
+    convention.add_argument("--build", default="build")
+    convention.add_argument("--lib", help="folder of the written Liberty (default: BUILD/lib/CORNER)")
+    convention.add_argument("--report", default="build/signoff/sg13g2/report.json")
+    convention.add_argument("--pending", default="signoff/pending")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
@@ -45,6 +54,9 @@ def main(argv=None):
         elif arguments.command == "check":
             from .checks import run_checks
             return run_checks(arguments)
+        elif arguments.command == "convention":
+            from .convention import run_convention
+            return run_convention(arguments)
     except FAILURES as error:
         print(f"opal-drift: {error}", file=sys.stderr)
         return 1

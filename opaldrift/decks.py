@@ -1,5 +1,7 @@
 from pathlib import Path
 
+import re
+
 import jinja2
 
 from . import kit
@@ -25,6 +27,16 @@ PILOT_SPAN = 200e-12
 PILOT_OHMS = 40e3
 PILOT_STEPS = 200
 
+# a disable arc is timed to its output moving this share of the swing from where it was driven;
+# the earlier level sets the time step
+DISABLE_MOVE = 0.10
+DISABLE_EARLY = 0.05
+
+
+class DeckError(Exception):
+    pass
+
+
 _environment = jinja2.Environment(
     loader=jinja2.FileSystemLoader(str(TEMPLATES)),
     undefined=jinja2.StrictUndefined,
@@ -48,7 +60,17 @@ class Setup:
         self.corner_lib = kit.KITS[kit_name]["corner_lib"]
         self.ngspice_version = ngspice_version
         self.vdd = corner.vdd
+        self.pin_loads = {}
         self._provenance = None
+
+    def own_load(self, cell, edge):
+        """Capacitance of a three-state output with its driver off, which its load index includes."""
+        if not cell.three_state:
+            return 0.0
+        if cell.name not in self.pin_loads:
+            raise DeckError(f"{cell.name}: the capacitance of {cell.output} must be known before its arcs run, "
+                            f"because its load index includes it")
+        return self.pin_loads[cell.name][edge]
 
     def provenance(self):
         if self._provenance is None:
@@ -104,40 +126,74 @@ def pilot_stop(header, arc, slew, load):
     return EDGE_START + slew / ramp_share(header, arc.input_edge) + PILOT_SPAN + PILOT_OHMS * load
 
 
+def pull_ohms():
+    """The pull resistor of the disable deck, a named constant in its template."""
+    text = (TEMPLATES / "disable.sp.j2").read_text()
+    match = re.search(r"^\.param pull_ohms=([0-9.]+)(k?)\s*$", text, re.M)
+    if not match:
+        raise DeckError("disable.sp.j2 has no .param pull_ohms line")
+    return float(match[1]) * (1e3 if match[2] else 1)
+
+
+def external_loads(setup, cell, arc, points):
+    """The capacitor of each point: the load index less the output's own capacitance, as OpenSTA sums it."""
+    own = setup.own_load(cell, arc.output_edge)
+    loads = []
+    for slew, load in points:
+        if load - own < 0:
+            raise DeckError(f"{arc.name}: load index {load:.4g} F is below the {own:.4g} F of {cell.output} "
+                            f"that it includes")
+        loads.append(load - own)
+    return loads
+
+
 def render_arc(setup, cell, arc, points):
-    """One arc over a list of (slew, load) points in seconds and farads."""
+    """One arc over a list of (slew, load) points in seconds and farads; the load is the index."""
+    if arc.released:
+        return render_disable(setup, cell, arc, points)
     header = setup.header
     share = ramp_share(header, arc.input_edge)
     ordered = sorted(points)
     rendered = [{
         "slew": number(slew),
-        "load": number(load),
+        "load": number(external),
         "pilot_stop": number(pilot_stop(header, arc, slew, load)),
-    } for slew, load in ordered]
+    } for (slew, load), external in zip(ordered, external_loads(setup, cell, arc, ordered))]
     levels = levels_of(setup, arc)
     tags = {level["share"]: level["tag"] for level in levels}
     edge = arc.output_edge
     low = threshold(header, "slew_lower_threshold_pct", edge)
     high = threshold(header, "slew_upper_threshold_pct", edge)
-    names = {arc.pin: "in", cell.output: "out"}
-    names.update({name: f"side_{name.lower()}" for name, _ in arc.side})
-    v_in_mid = setup.vdd * threshold(header, "input_threshold_pct", arc.input_edge)
-    start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
     first, last = (levels[0], levels[-1]) if edge == "rise" else (levels[-1], levels[0])
+    initial = None
+    if arc.starts_released:
+        initial = number(0.0 if edge == "rise" else setup.vdd)
     text = _environment.get_template("arc.sp.j2").render(
-        **setup.common(),
-        arc=arc,
-        side=arc.side,
-        ports=ports(cell, names),
+        **_stimulus(setup, cell, arc, share),
         points=rendered,
         levels=levels,
         low_tag=tags[low * 100],
         high_tag=tags[high * 100],
-        v_in_mid=number(v_in_mid),
         v_low=number(setup.vdd * low),
         v_high=number(setup.vdd * high),
         v_first=first["volts"],
         v_last=last["volts"],
+        initial=initial,
+    )
+    return text, [(slew, load) for slew, load in ordered], levels
+
+
+def _stimulus(setup, cell, arc, share):
+    names = {arc.pin: "in", cell.output: "out"}
+    names.update({name: f"side_{name.lower()}" for name, _ in arc.side})
+    v_in_mid = setup.vdd * threshold(setup.header, "input_threshold_pct", arc.input_edge)
+    start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
+    return dict(
+        **setup.common(),
+        arc=arc,
+        side=arc.side,
+        ports=ports(cell, names),
+        v_in_mid=number(v_in_mid),
         v_start=number(start),
         v_end=number(end),
         tedge=number(EDGE_START),
@@ -146,7 +202,29 @@ def render_arc(setup, cell, arc, points):
         ramp_segments=RAMP_SEGMENTS,
         retries=RETRIES,
     )
-    return text, [(slew, load) for slew, load in ordered], levels
+
+
+def render_disable(setup, cell, arc, points):
+    """A disable arc: the output is released into its load and the pull resistor, and timed to moving DISABLE_MOVE."""
+    header = setup.header
+    share = ramp_share(header, arc.input_edge)
+    ordered = sorted(points)
+    resistance = pull_ohms()
+    rendered = [{
+        "slew": number(slew),
+        "load": number(external),
+        "pilot_stop": number(EDGE_START + slew / share + PILOT_SPAN + resistance * load),
+    } for (slew, load), external in zip(ordered, external_loads(setup, cell, arc, ordered))]
+    rising = arc.output_edge == "rise"
+    text = _environment.get_template("disable.sp.j2").render(
+        **_stimulus(setup, cell, arc, share),
+        points=rendered,
+        pull_rail="vdd" if rising else "vss",
+        sign="+" if rising else "-",
+        v_early=number(setup.vdd * DISABLE_EARLY),
+        v_move=number(setup.vdd * DISABLE_MOVE),
+    )
+    return text, [(slew, load) for slew, load in ordered], []
 
 
 def render_truth(setup, cell, vectors):
@@ -161,18 +239,24 @@ def render_truth(setup, cell, vectors):
 
 
 def render_pincap(setup, cell, cases, slew, load):
-    """cases: dicts with pin, edge and levels {pin: (start, end)} for every input."""
-    names = {cell.output: "out"}
-    names.update({name: f"in_{name.lower()}" for name in cell.inputs})
+    """cases: dicts with pin, edge and levels {pin: (start, end)} for every driven pin.
+
+    With a load, the inputs are driven and the output carries the load; without one, the output
+    is driven too, for a three-state output with its driver off.
+    """
+    driven = list(cell.inputs) if load is not None else list(cell.inputs) + [cell.output]
+    names = {} if load is None else {cell.output: "out"}
+    names.update({name: f"in_{name.lower()}" for name in driven})
     share = ramp_share(setup.header, "rise")
     stop = EDGE_START + slew / share + PINCAP_SETTLE
     return _environment.get_template("pincap.sp.j2").render(
         **setup.common(),
         cell=cell,
+        driven=driven,
         ports=ports(cell, names),
         cases=cases,
         slew=number(slew),
-        load=number(load),
+        load=None if load is None else number(load),
         tedge=number(EDGE_START),
         ramp_share=number(share),
         stop=number(stop),

@@ -21,6 +21,9 @@ def parse_written(path, error=LibertyError):
         raise error(f"{path}: cannot parse the written Liberty ({str(caught).splitlines()[0]})")
 
 
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+
+
 def library_name(cell, corner):
     return f"{cell}_{corner}"
 
@@ -142,6 +145,19 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
         f"    pin ({cell.output}) {{",
         "      direction : output;",
         f'      function : "{cell.function}";',
+    ]
+    if cell.three_state:
+        if cell.output not in capacitances:
+            raise LibertyError(f"{cell.name}: no capacitance measured for three-state pin {cell.output}")
+        rise = capacitances[cell.output]["rise"]
+        fall = capacitances[cell.output]["fall"]
+        lines += [
+            f'      three_state : "{cell.three_state}";',
+            f"      capacitance : {(rise + fall) / 2 / cap_scale:.6g};",
+            f"      rise_capacitance : {rise / cap_scale:.6g};",
+            f"      fall_capacitance : {fall / cap_scale:.6g};",
+        ]
+    lines += [
         "      related_power_pin : VDD;",
         "      related_ground_pin : VSS;",
     ]
@@ -156,17 +172,19 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
         for table in tables:
             if table.arc.pin != pin:
                 continue
-            edges = groups.setdefault(table.arc.when if several else "", {})
+            kind = table.arc.timing_type
+            when = table.arc.when if several and kind == "combinational" else ""
+            edges = groups.setdefault((TIMING_TYPES.index(kind), when), {})
             if table.arc.output_edge in edges:
                 raise LibertyError(f"{table.arc.name}: two {table.arc.output_edge} tables for one timing group")
             edges[table.arc.output_edge] = table
-        for when in sorted(groups, key=lambda key: (key == "", key)):
-            edges = groups[when]
+        for order, when in sorted(groups, key=lambda key: (key[0], key[1] == "", key[1])):
+            edges = groups[(order, when)]
             lines += [
                 "      timing () {",
                 f'        related_pin : "{pin}";',
                 f"        timing_sense : {_group_name(edges.values())};",
-                "        timing_type : combinational;",
+                f"        timing_type : {TIMING_TYPES[order]};",
             ]
             if when:
                 some = next(iter(edges.values())).arc

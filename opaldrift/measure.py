@@ -85,6 +85,12 @@ def _point_from(values, index, levels, arc, header):
     tin = values.get(prefix + "tin")
     if tin is None:
         return None
+    if arc.released:
+        # a released output has no slew of its own, so its transition tables hold the delay
+        moved = values.get(prefix + "tmove")
+        if moved is None:
+            return None
+        return Point(delay=moved - tin, slew=moved - tin, crossings={})
     crossings = {}
     for level in levels:
         value = values.get(prefix + "t" + level["tag"].lower())
@@ -408,12 +414,39 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
     return tables, misses
 
 
+def released_transitions(tables):
+    """Disable tables whose transition is, at each load, the least driven slew of that output edge.
+
+    OpenSTA takes the largest slew over every arc into an output for every path through it, so a
+    disable group's transition must never pass what the output's own data arcs drive. A released
+    output has no slew of its own. The least over the slew index of every combinational table of the
+    edge keeps the merged slew that of the data arc.
+    """
+    driven = [table for table in tables if table.arc.timing_type == "combinational"]
+    kept = []
+    for table in tables:
+        if not table.arc.released:
+            kept.append(table)
+            continue
+        if not driven:
+            raise MeasureError(f"{table.arc.name}: no driven table of its edge to take its transition from")
+        least = np.min([np.min(other.slew, axis=0) for other in driven], axis=0)
+        if any(other.loads != table.loads for other in driven):
+            raise MeasureError(f"{table.arc.name}: its loads differ from those of the driven tables")
+        slew = np.tile(least, (len(table.slews), 1))
+        kept.append(ArcTable(table.arc, table.slews, table.loads, table.delay, slew, table.crossings,
+                             table.worst_centre))
+    return kept
+
+
 # truth table and pin capacitance
 
 def check_truth(runner, setup, cell):
     """Simulated output level of every input vector, keyed by the levels in the order of cell.inputs.
 
     Fails before any arc runs where a level is not within 10% of a rail or differs from the function.
+    A three-state output must sit within 10% of mid-rail, where a weak resistor holds it, exactly
+    where the three_state expression releases it; such a vector has the level None.
     """
     vectors = cellmod.truth_vectors(cell)
     text = decks.render_truth(setup, cell, vectors)
@@ -431,8 +464,16 @@ def check_truth(runner, setup, cell):
             level = 1
         elif volts < 0.1 * setup.vdd:
             level = 0
+        elif cell.three_state and abs(volts - setup.vdd / 2) < 0.1 * setup.vdd:
+            level = None
         else:
             raise MeasureError(f"{cell.name}: output at {volts:.3f} V for {state}, not within 10% of a rail")
+        if level is None and expected is not None:
+            raise MeasureError(f"{cell.name}: output is released for {state}, the function {cell.function!r} "
+                               f"gives {expected}")
+        if level is not None and expected is None:
+            raise MeasureError(f"{cell.name}: output is driven to {level} for {state}, where the three_state "
+                               f"expression {cell.three_state!r} releases it")
         if level != expected:
             raise MeasureError(
                 f"{cell.name}: output is {level} for {state}, the function {cell.function!r} gives {expected}"
@@ -441,19 +482,22 @@ def check_truth(runner, setup, cell):
     return simulated
 
 
-def pin_capacitances(runner, setup, cell, slew, load):
-    """Charge drawn from the input source over the swing, for each input and edge, in farads."""
-    cases = []
-    for pin in cell.inputs:
-        side, _ = cellmod.side_states(cell, pin)[0]
-        side = dict(side)
-        for edge in ("rise", "fall"):
-            levels = {name: (side[name], side[name]) for name in cell.inputs if name != pin}
-            levels[pin] = (0, 1) if edge == "rise" else (1, 0)
-            cases.append({"pin": pin, "edge": edge, "levels": levels})
+def quiet_state(cell, pin):
+    """Levels of the other inputs while pin switches: its first side state, or its first three-state arc's."""
+    states = cellmod.side_states(cell, pin)
+    if states:
+        return dict(states[0][0])
+    arcs = [arc for arc in cellmod.three_state_arcs(cell) if arc.pin == pin]
+    if not arcs:
+        raise MeasureError(f"{cell.name}: output does not follow {pin} in any state")
+    return dict(arcs[0].side)
+
+
+def _charges(runner, setup, cell, cases, slew, load, label):
+    """Charge over swing of each case, in farads, in the order of cases."""
     text = decks.render_pincap(setup, cell, cases, slew, load)
-    result = runner.run_all([(f"{cell.name} pincap", text)], label="pincap")[0]
-    found = {}
+    result = runner.run_all([(f"{cell.name} {label}", text)], label=label)[0]
+    found = []
     for index, case in enumerate(cases):
         charge = result["values"].get(f"c{index}_charge")
         if charge is None:
@@ -461,5 +505,57 @@ def pin_capacitances(runner, setup, cell, slew, load):
         capacitance = abs(charge) / setup.vdd
         if capacitance <= 0:
             raise MeasureError(f"{cell.name}: pin {case['pin']} drew no charge on its {case['edge']} edge")
+        found.append(capacitance)
+    return found
+
+
+def pin_capacitances(runner, setup, cell, slew, load):
+    """Charge drawn from the input source over the swing, for each input and edge, in farads."""
+    cases = []
+    for pin in cell.inputs:
+        side = quiet_state(cell, pin)
+        for edge in ("rise", "fall"):
+            levels = {name: (side[name], side[name]) for name in cell.inputs if name != pin}
+            levels[pin] = (0, 1) if edge == "rise" else (1, 0)
+            cases.append({"pin": pin, "edge": edge, "levels": levels})
+    found = {}
+    for case, capacitance in zip(cases, _charges(runner, setup, cell, cases, slew, load, "pincap")):
         found.setdefault(case["pin"], {})[case["edge"]] = capacitance
     return found
+
+
+def largest_below(candidates, limit):
+    """The largest (capacitance, state) whose capacitance is at most limit; the first one found wins a tie."""
+    fitting = [candidate for candidate in candidates if candidate[0] <= limit]
+    if not fitting:
+        raise MeasureError(f"every released state draws more than {limit:.4g} F")
+    return first_largest(fitting, key=lambda candidate: candidate[0])
+
+
+def output_capacitance(runner, setup, cell, slew, first_loads):
+    """Charge over swing of a three-state output driven by a ramp with its driver off, for each edge.
+
+    Every released input vector is measured. Each edge takes the largest charge, because the other
+    drivers of a bus see the released output in any state, unless that charge passes the edge's
+    first load index, which must include the pin. Returns the capacitances and the chosen vectors.
+    """
+    if not cell.three_state:
+        raise MeasureError(f"{cell.name} has no three-state output")
+    released = [state for state, level in cellmod.truth_vectors(cell) if level is None]
+    if not released:
+        raise MeasureError(f"{cell.name}: no input vector releases {cell.output}")
+    cases = []
+    for state in released:
+        for edge in ("rise", "fall"):
+            levels = {name: (level, level) for name, level in state.items()}
+            levels[cell.output] = (0, 1) if edge == "rise" else (1, 0)
+            cases.append({"pin": cell.output, "edge": edge, "levels": levels, "state": state})
+    charges = _charges(runner, setup, cell, cases, slew, None, "output capacitance")
+    capacitances, states = {}, {}
+    for edge in ("rise", "fall"):
+        candidates = [(charge, case["state"]) for case, charge in zip(cases, charges) if case["edge"] == edge]
+        try:
+            capacitances[edge], states[edge] = largest_below(candidates, first_loads[edge])
+        except MeasureError as error:
+            raise MeasureError(f"{cell.name}: {cell.output} {edge}: {error}, its first load index")
+    return capacitances, states

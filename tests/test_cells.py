@@ -110,6 +110,8 @@ def test_nand2_one_state_per_pin(table):
     ("cells_function_unknown_pin.toml", ["sg13g2_nand2_1", "C"]),
     ("cells_missing_port.toml", ["sg13g2_nand2_1", "B", "pin order"]),
     ("cells_garbled_function.toml", ["sg13g2_nand2_1", "!(A&)"]),
+    ("cells_ebufn_no_three_state.toml", ["sg13g2_ebufn_2", "TE_B", "three_state"]),
+    ("cells_ebufn_garbled_three_state.toml", ["sg13g2_ebufn_2", "three_state", "EN"]),
 ])
 def test_broken_cell_table(case, words):
     path = CASES / case
@@ -174,3 +176,61 @@ def test_when_and_sdf_cond_strings(table):
     arc = next(arc for arc in arcs if arc.pin == "A1" and dict(arc.side) == {"A2": 1, "B1": 0, "B2": 1, "C1": 0})
     assert arc.when == "A2&!B1&B2&!C1"
     assert arc.sdf_cond == "(A2 == 1'b1 && B1 == 1'b0 && B2 == 1'b1 && C1 == 1'b0)"
+
+
+# three-state arcs come from the three_state expression
+
+def test_ebufn_data_pin_is_sensitised_only_while_enabled(table):
+    cell = table["sg13g2_ebufn_2"]
+    assert cells.side_states(cell, "A") == [((("TE_B", 0),), "positive_unate")]
+    assert cells.side_states(cell, "TE_B") == []
+    assert [(arc.pin, arc.side, arc.output_edge) for arc in cells.combinational_arcs(cell)] == [
+        ("A", (("TE_B", 0),), "rise"), ("A", (("TE_B", 0),), "fall")]
+
+
+def test_ebufn_enable_and_disable_arcs(table):
+    arcs = {(arc.timing_type, arc.output_edge): arc for arc in cells.three_state_arcs(table["sg13g2_ebufn_2"])}
+    assert set(arcs) == {(kind, edge) for kind in ("three_state_enable", "three_state_disable")
+                         for edge in ("rise", "fall")}
+    for (kind, edge), arc in arcs.items():
+        assert arc.pin == "TE_B"
+        assert arc.when == ""
+        if kind == "three_state_enable":
+            assert (arc.input_edge, arc.sense) == ("fall", "negative_unate")
+            assert arc.side == (("A", 1 if edge == "rise" else 0),)
+        else:
+            # the output released from 0 moves up (0Z is Liberty's cell_rise), from 1 down
+            assert (arc.input_edge, arc.sense) == ("rise", "positive_unate")
+            assert arc.side == (("A", 0 if edge == "rise" else 1),)
+    assert not cells.default_groups(list(arcs.values()))
+
+
+def test_three_state_senses_ignore_the_simulated_output_edges(table):
+    cell = table["sg13g2_ebufn_2"]
+    inverted = {vector: None if level is None else 1 - level for vector, level in cells.truth_levels(cell).items()}
+    arcs = {(arc.timing_type, arc.output_edge): arc for arc in cells.three_state_arcs(cell, inverted)}
+    assert arcs[("three_state_enable", "rise")].side == (("A", 0),)
+    assert {arc.sense for (kind, _), arc in arcs.items() if kind == "three_state_enable"} == {"negative_unate"}
+    assert {arc.sense for (kind, _), arc in arcs.items() if kind == "three_state_disable"} == {"positive_unate"}
+
+
+def test_released_vectors_have_no_level(table):
+    cell = table["sg13g2_ebufn_2"]
+    levels = cells.truth_levels(cell)
+    assert levels == {(0, 0): 0, (1, 0): 1, (0, 1): None, (1, 1): None}
+
+
+# the load index of a three-state output includes the pin, so the deck's capacitor is the difference
+
+def test_deck_load_is_the_index_less_the_pin(table):
+    from opaldrift import decks, kit
+    cell = table["sg13g2_ebufn_2"]
+    setup = decks.Setup(kit.get_corner("tt_1p20V_25C"), None, "cells.sp")
+    arc = next(arc for arc in cells.all_arcs(cell) if arc.output_edge == "fall")
+    with pytest.raises(decks.DeckError, match="capacitance of Z must be known"):
+        decks.external_loads(setup, cell, arc, [(18.6e-12, 8.4e-15)])
+    setup.pin_loads[cell.name] = {"rise": 4.4e-15, "fall": 4.9e-15}
+    assert decks.external_loads(setup, cell, arc, [(18.6e-12, 8.4e-15)]) == [pytest.approx(3.5e-15, rel=1e-12, abs=0)]
+    with pytest.raises(decks.DeckError, match="below"):
+        decks.external_loads(setup, cell, arc, [(18.6e-12, 4.8e-15)])
+    assert decks.external_loads(setup, cell, arc, [(18.6e-12, 4.9e-15)]) == [0.0]

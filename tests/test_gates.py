@@ -250,7 +250,7 @@ def test_check_stops_at_its_ceiling_naming_the_cell(kit_environment, tmp_path, c
 # written groups and the arcs behind them
 
 def entry_of(pin, edge, when, sense):
-    return {"pin": pin, "edge": edge, "when": when, "sense": sense}
+    return {"pin": pin, "edge": edge, "when": when, "sense": sense, "type": "combinational"}
 
 
 @pytest.fixture(scope="module")

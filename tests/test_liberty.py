@@ -1,3 +1,8 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -214,3 +219,124 @@ def test_group_with_half_an_edge_or_no_table_fails(tmp_path, table, corner, typ_
     path.write_text(text)
     with pytest.raises(checks.CheckError, match="0 fall_transition tables" if cut != "both" else "no table"):
         checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+
+
+# three-state groups
+
+CASES = Path(__file__).parent / "cases"
+Z_CAPACITANCE = {"rise": 4.41597 * FF, "fall": 4.86171 * FF}
+STA_LOAD = 0.0123
+
+
+def fake_three_state_tables(cell):
+    tables = []
+    for number, arc in enumerate(cells.all_arcs(cell)):
+        delay = np.array([[20.0 + 5 * i + 2 * j + 0.3 * i * j for j in range(3)] for i in range(3)]) * PS
+        delay += 1.5 * PS * number
+        slew = delay if arc.released else delay * 0.8
+        tables.append(measure.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew, crossings=[]))
+    return tables
+
+
+@pytest.fixture
+def ebufn_file(tmp_path, table, corner, typ_header):
+    cell = table["sg13g2_ebufn_2"]
+    capacitances = {pin: CAPACITANCE for pin in cell.inputs}
+    capacitances[cell.output] = Z_CAPACITANCE
+    return write(tmp_path / "sg13g2_ebufn_2.lib", cell, corner, typ_header, fake_three_state_tables(cell),
+                 capacitances)
+
+
+def test_three_state_groups_written(ebufn_file):
+    library = parse_liberty(ebufn_file.read_text())
+    [pin] = [pin for pin in library.get_groups("cell")[0].get_groups("pin") if str(pin.args[0]) == "Z"]
+    assert str(pin["three_state"]).strip('"') == "TE_B"
+    assert float(pin["rise_capacitance"]) == pytest.approx(4.41597e-3, rel=5e-6)
+    assert float(pin["fall_capacitance"]) == pytest.approx(4.86171e-3, rel=5e-6)
+    groups = [(str(timing["related_pin"]).strip('"'), str(timing["timing_type"]), str(timing["timing_sense"]),
+               timing["when"], sorted(group.group_name for group in timing.groups))
+              for timing in pin.get_groups("timing")]
+    tables = ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    assert groups == [
+        ("A", "combinational", "positive_unate", None, tables),
+        ("TE_B", "three_state_enable", "negative_unate", None, tables),
+        ("TE_B", "three_state_disable", "positive_unate", None, tables),
+    ]
+
+
+def run_sta(ebufn_file, tmp_path):
+    environment = dict(os.environ, OPAL_LIBERTY=str(ebufn_file), OPAL_VERILOG=str(CASES / "ebufn_2_top.v"),
+                       OPAL_LOAD=f"{STA_LOAD:g}")
+    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "ebufn_2_edges.tcl")],
+                             cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert process.returncode == 0, process.stdout + process.stderr
+    assert "Warning" not in process.stdout + process.stderr, process.stdout + process.stderr
+    edges, dcalc = process.stdout.split("== edges", 1)[1].split("== dcalc", 1)
+    return edges, dcalc
+
+
+def test_opensta_enables_only_on_falling_and_disables_only_on_rising_te_b(ebufn_file, tmp_path):
+    edges, _ = run_sta(ebufn_file, tmp_path)
+    found = re.findall(r"^TE_B -> Z tristate (enable|disable)$|^\s+([\^v]) -> (\S+) ", edges, re.M)
+    kinds = {}
+    current = None
+    for kind, input_edge, output in found:
+        if kind:
+            current = kind
+            kinds[current] = set()
+        else:
+            kinds[current].add((input_edge, output))
+    assert kinds == {"enable": {("v", "Z1"), ("v", "Z0")}, "disable": {("^", "0Z"), ("^", "1Z")}}
+
+
+def test_opensta_adds_the_three_state_pin_to_its_load(ebufn_file, tmp_path):
+    _, dcalc = run_sta(ebufn_file, tmp_path)
+    loads = re.findall(r"^A ([\^v]) -> Z [\^v]\n.*?total_output_net_capacitance = ([0-9.]+)", dcalc, re.M | re.S)
+    assert {edge: float(value) for edge, value in loads} == {
+        "^": pytest.approx(STA_LOAD + 4.41597e-3, rel=0, abs=1e-6),
+        "v": pytest.approx(STA_LOAD + 4.86171e-3, rel=0, abs=1e-6),
+    }
+
+
+# OpenSTA takes the largest slew over every arc into Z, so a disable arc must not raise it
+
+def merged_slew_tables(cell):
+    tables = []
+    for arc in cells.all_arcs(cell):
+        grid = np.array([[1.0 + 0.2 * i + 0.1 * j + 0.01 * i * j for j in range(3)] for i in range(3)])
+        if arc.released:
+            delay = slew = 500 * PS * grid
+        elif arc.timing_type == "three_state_enable":
+            delay, slew = 40 * PS * grid, 10 * PS * grid
+        else:
+            delay, slew = 30 * PS * grid, 25 * PS * grid
+        tables.append(measure.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew, crossings=[]))
+    written = []
+    for edge in ("rise", "fall"):
+        written += measure.released_transitions([table for table in tables if table.arc.output_edge == edge])
+    return written
+
+
+def test_disable_transition_leaves_the_data_path_slew(tmp_path, table, corner, typ_header):
+    cell = table["sg13g2_ebufn_2"]
+    capacitances = {pin: CAPACITANCE for pin in cell.inputs}
+    capacitances[cell.output] = Z_CAPACITANCE
+    tables = merged_slew_tables(cell)
+    path = write(tmp_path / "sg13g2_ebufn_2.lib", cell, corner, typ_header, tables, capacitances)
+    inverter = table["sg13g2_inv_1"]
+    receiver = write(tmp_path / "sg13g2_inv_1.lib", inverter, corner, typ_header, fake_tables(inverter, 1.0))
+    slew = 50 * PS
+    environment = dict(os.environ, OPAL_LIBERTY=str(path), OPAL_RECEIVER=str(receiver),
+                       OPAL_VERILOG=str(CASES / "ebufn_2_inv_top.v"), OPAL_SLEW=f"{slew / typ_header.time_scale:g}")
+    process = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(CASES / "ebufn_2_inv_slew.tcl")],
+                             cwd=tmp_path, env=environment, capture_output=True, text=True)
+    assert process.returncode == 0, process.stdout + process.stderr
+    receiver_part = process.stdout.split("Cell: sg13g2_inv_1", 1)[1]
+    seen = [float(value) * typ_header.time_scale
+            for value in re.findall(r"input_net_transition = ([0-9.]+)", receiver_part)]
+    assert seen
+    edge_load = {edge: CAPACITANCE[edge] + Z_CAPACITANCE[edge] for edge in ("rise", "fall")}
+    data = [measure.bilinear(SLEWS, LOADS, table.slew, slew, edge_load[table.arc.output_edge])
+            for table in tables if table.arc.timing_type == "combinational"]
+    assert sorted(set(seen)) == [pytest.approx(value, rel=1e-4, abs=0) for value in sorted(data)]
+    assert max(seen) < 100 * PS

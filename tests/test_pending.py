@@ -65,3 +65,15 @@ def test_missed_arc_row_is_not_a_gate_row(tmp_path, monkeypatch, capsys):
     rows = checks.pending_rows(pending)
     assert len(rows) == len(printed)
     assert checks.gate_rows(rows) == []
+
+
+# one signoff arcs item may stand open on a 'tool:' row, which opal-drift convention judges
+@pytest.mark.parametrize("key, reason, gate", [
+    ("sg13g2:arcs:sg13g2_ebufn_2/tt_1p20V_25C/slew/A-Z/fall", "tool: load index without the pin", False),
+    ("sg13g2:arcs:sg13g2_ebufn_2/tt_1p20V_25C/slew/A-Z/fall", "load index without the pin", True),
+    ("sg13g2:arcs:sg13g2_ebufn_2/tt_1p20V_25C/*", "tool: load index without the pin", True),
+    ("sg13g2:arcs", "tool: load index without the pin", True),
+    ("sg13g2:reference", "tool: load index without the pin", True),
+])
+def test_tool_row_on_one_arcs_item(key, reason, gate):
+    assert bool(checks.gate_rows([(1, key, reason)])) is gate

@@ -329,3 +329,48 @@ def test_spent_axis_keeps_an_arc_only_within_the_bound(monkeypatch, nand2_rise_a
     assert grid.loads == on_grid().loads
     assert [table.arc for table in tables] == (arcs if kept else [])
     assert sorted(misses, key=lambda arc: arc.name) == ([] if kept else sorted(arcs, key=lambda arc: arc.name))
+
+
+# three-state outputs
+
+def test_released_capacitance_takes_the_largest_below_the_first_index():
+    low, high = (4.42e-15, {"A": 0}), (5.72e-15, {"A": 1})
+    for candidates in ([low, high], [high, low]):
+        assert measure.largest_below(candidates, 5.4993e-15) == low
+        assert measure.largest_below(candidates, 5.72e-15) == high
+        assert measure.largest_below(candidates, 5.7199e-15) == low
+    with pytest.raises(measure.MeasureError, match="more than"):
+        measure.largest_below([low, high], 4.41e-15)
+
+
+def three_state_tables():
+    cell = cells.load_cells()["sg13g2_ebufn_2"]
+    arcs = [arc for arc in cells.all_arcs(cell) if arc.output_edge == "fall"]
+    slews, loads = [18.6e-12, 96.6e-12, 329.4e-12], [8.4e-15, 54.2e-15, 85.4e-15]
+    tables = []
+    for number, arc in enumerate(arcs):
+        delay = np.array([[100.0 + 10 * i + 5 * j + number for j in range(3)] for i in range(3)]) * 1e-12
+        # driven slews with a row that is not the smallest everywhere, so the least is taken per load
+        slew = np.array([[30.0, 60.0, 90.0], [28.0, 64.0, 95.0], [40.0, 59.0, 99.0]]) * 1e-12
+        tables.append(measure.ArcTable(arc, slews, loads, delay, delay if arc.released else slew, crossings=[]))
+    return tables
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_disable_transition_is_the_least_driven_slew_at_each_load(reverse):
+    tables = three_state_tables()
+    if reverse:
+        for table in tables:
+            table.slew = table.slew[::-1].copy()
+    found = {table.arc.timing_type: table for table in measure.released_transitions(tables)}
+    disable = found["three_state_disable"]
+    np.testing.assert_array_equal(disable.slew, np.tile(np.array([28.0, 59.0, 90.0]) * 1e-12, (3, 1)))
+    [original] = [table for table in tables if table.arc.released]
+    np.testing.assert_array_equal(disable.delay, original.delay)
+    assert found["combinational"] is tables[0]
+
+
+def test_disable_transition_needs_a_driven_table():
+    tables = [table for table in three_state_tables() if table.arc.timing_type != "combinational"]
+    with pytest.raises(measure.MeasureError, match="no driven table"):
+        measure.released_transitions(tables)

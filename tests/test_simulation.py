@@ -330,3 +330,174 @@ def test_refinement_converges_where_the_slowest_state_changes(crossing_cell):
     [default] = [table for table in tables if isinstance(table.arc, cells.DefaultGroup)]
     assert default.worst_centre <= measure.REFINE_SHARE
     assert len(tables) == 3
+
+
+# three-state output: the disable and enable runs, and the output's capacitance with its driver off
+
+THREE_STATE = "sg13g2_ebufn_2"
+PULL_OHMS = 100e3
+THREE_STATE_SLEW = 18.6e-12
+FIRST_INDEX = {"rise": 5.4993e-15, "fall": 8.40361e-15}
+LARGE_INDICES = (367.404e-15, 607.404e-15)
+THREE_STATE_STEP = 0.05e-12
+THREE_STATE_STOP = 1.5e-9
+RC_STEP = 1e-12
+RC_STOP = 12e-9
+RC_SHARE = 0.02
+ZCAP_STOP = 550e-12
+
+
+@pytest.fixture(scope="module")
+def three_state(kit_environment, tmp_path_factory):
+    build = tmp_path_factory.mktemp("three_state")
+    setup, (cell,) = characterize.make_setup(CORNER, build, [THREE_STATE])
+    runner = spice.Runner(build, jobs=2, quiet=True)
+    capacitances, states = measure.output_capacitance(runner, setup, cell, THREE_STATE_SLEW, FIRST_INDEX)
+    setup.pin_loads[cell.name] = capacitances
+    arcs = {(arc.timing_type, arc.output_edge): arc for arc in cells.all_arcs(cell)}
+    return setup, cell, runner, arcs, states
+
+
+def three_state_point(three_state, kind, edge, points):
+    setup, cell, runner, arcs, _ = three_state
+    arc = arcs[(kind, edge)]
+    return measure.simulate(runner, setup, cell, [(arc, points)])[arc]
+
+
+def three_state_reference(corner, folder, arc, load, step, stop, **values):
+    """Waveforms of one TE_B edge of the kit's sg13g2_ebufn_2 at a fixed step, read back here."""
+    start, end = (0.0, corner.vdd) if arc.input_edge == "rise" else (corner.vdd, 0.0)
+    settings = dict(
+        pull_rail=None, initial=None, z=None, load=load, a=dict(arc.side)["A"] * corner.vdd,
+        te=f"pwl(0 {start} {EDGE_START} {start} {EDGE_START + THREE_STATE_SLEW / RAMP_SHARE} {end})",
+    )
+    settings.update(values)
+    run_deck(
+        folder, "three_state_reference.sp.j2",
+        section=corner.section, netlist=kit.kit_path("netlist"), temp=corner.temp, vdd=corner.vdd,
+        pull_ohms=PULL_OHMS, step=step, stop=stop, **settings,
+    )
+    wave = np.loadtxt(folder / "wave.txt", skiprows=1)
+    assert np.diff(wave[:, 0]).max() <= step * 1.001
+    return wave
+
+
+def disable_reference(corner, folder, arc, external, step, stop):
+    """Delay to the output moving 10 % of the swing from its driven level, and that level."""
+    rail = "vdd" if arc.output_edge == "rise" else "vss"
+    wave = three_state_reference(corner, folder, arc, external, step, stop, pull_rail=rail)
+    times, volts_in, volts_out = wave[:, 0], wave[:, 1], wave[:, 2]
+    driven = float(np.interp(EDGE_START, times, volts_out))
+    sign = 1 if arc.output_edge == "rise" else -1
+    moved = crossing(times, volts_out, driven + sign * 0.1 * corner.vdd, arc.output_edge)
+    return moved - crossing(times, volts_in, 0.5 * corner.vdd, "rise"), driven
+
+
+def test_pull_resistor_is_the_template_constant():
+    assert decks.pull_ohms() == PULL_OHMS
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_disable_delay_matches_fine_step_reference(three_state, corner, tmp_path, edge):
+    setup, cell, _, arcs, _ = three_state
+    point = (THREE_STATE_SLEW, FIRST_INDEX[edge])
+    measured = three_state_point(three_state, "three_state_disable", edge, [point])[point]
+    external = FIRST_INDEX[edge] - setup.pin_loads[cell.name][edge]
+    reference, _ = disable_reference(corner, tmp_path, arcs[("three_state_disable", edge)], external,
+                                     THREE_STATE_STEP, THREE_STATE_STOP)
+    assert measured.delay == pytest.approx(reference, rel=DELAY_SHARE, abs=0)
+    assert measured.slew == measured.delay
+
+
+def test_disable_edges_differ_beyond_tolerance(three_state):
+    delays = {edge: three_state_point(three_state, "three_state_disable", edge,
+                                      [(THREE_STATE_SLEW, FIRST_INDEX[edge])])[(THREE_STATE_SLEW, FIRST_INDEX[edge])].delay
+              for edge in ("rise", "fall")}
+    assert abs(delays["rise"] - delays["fall"]) > delay_tolerance(delays["rise"]) + delay_tolerance(delays["fall"])
+
+
+# once released, the output moves as the pull resistor discharges the load, so between two
+# large loads the delay grows by R ln(V0 / (V0 - 0.1 VDD)) per farad
+def test_disable_delay_grows_with_the_rc_of_the_released_net(three_state, corner, tmp_path):
+    setup, cell, _, arcs, _ = three_state
+    points = [(THREE_STATE_SLEW, index) for index in LARGE_INDICES]
+    found = three_state_point(three_state, "three_state_disable", "fall", points)
+    slope = (found[points[1]].delay - found[points[0]].delay) / (LARGE_INDICES[1] - LARGE_INDICES[0])
+    _, driven = disable_reference(corner, tmp_path, arcs[("three_state_disable", "fall")],
+                                  LARGE_INDICES[0] - setup.pin_loads[cell.name]["fall"], RC_STEP, RC_STOP)
+    assert driven > 0.95 * corner.vdd
+    expected = PULL_OHMS * np.log(driven / (driven - 0.1 * corner.vdd))
+    assert slope == pytest.approx(expected, rel=RC_SHARE, abs=0)
+
+
+def test_enable_with_a_high_matches_fine_step_reference(three_state, corner, tmp_path):
+    setup, cell, _, arcs, _ = three_state
+    point = (THREE_STATE_SLEW, FIRST_INDEX["rise"])
+    measured = three_state_point(three_state, "three_state_enable", "rise", [point])[point]
+    external = FIRST_INDEX["rise"] - setup.pin_loads[cell.name]["rise"]
+    wave = three_state_reference(corner, tmp_path, arcs[("three_state_enable", "rise")], external,
+                                 THREE_STATE_STEP, THREE_STATE_STOP, initial=0)
+    times, volts_in, volts_out = wave[:, 0], wave[:, 1], wave[:, 2]
+    assert volts_out[0] == pytest.approx(0, abs=1e-3)
+    time_in = crossing(times, volts_in, 0.5 * corner.vdd, "fall")
+    levels = {share: crossing(times, volts_out, share / 100 * corner.vdd, "rise") - time_in for share in (20, 50, 80)}
+    reference = {"delay": levels[50], "slew": levels[80] - levels[20]}
+    assert_near_fine_step(measured, reference, DELAY_SHARE)
+
+
+# with A high the rise charge (5.72 fF) passes the first rise index, 5.4993 fF, so rise takes A low
+RELEASED_A = {"rise": 0, "fall": 1}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_released_output_capacitance_matches_fine_step_charge(three_state, corner, tmp_path, edge):
+    setup, cell, _, arcs, states = three_state
+    assert states[edge] == {"A": RELEASED_A[edge], "TE_B": 1}
+    start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    ramp = f"pwl(0 {start} {EDGE_START} {start} {EDGE_START + THREE_STATE_SLEW / RAMP_SHARE} {end})"
+    wave = three_state_reference(corner, tmp_path, arcs[("three_state_enable", "fall")], 0, THREE_STATE_STEP,
+                                 ZCAP_STOP, te=corner.vdd, z=ramp, a=RELEASED_A[edge] * corner.vdd)
+    charge = np.trapezoid(wave[:, 3], wave[:, 0])
+    reference = abs(charge) / corner.vdd
+    measured = setup.pin_loads[cell.name][edge]
+    assert measured == pytest.approx(reference, rel=PINCAP_SHARE, abs=0)
+
+
+def test_released_output_capacitance_edges_differ(three_state):
+    setup, cell, _, _, _ = three_state
+    rise, fall = setup.pin_loads[cell.name]["rise"], setup.pin_loads[cell.name]["fall"]
+    assert abs(rise - fall) > PINCAP_SHARE * (rise + fall)
+
+
+# Three released outputs on one net load its driver as three written capacitances should. Charge
+# over the swing spreads the charge that the released stack node gives up early in the edge over
+# the whole swing, so the lumped net is faster than the real one; this is a listed miss.
+BUS_COUNT = 3
+BUS_STOP = 600e-12
+
+
+def bus_delay(corner, folder, edge, released_a, lumped):
+    # the driving inverter's output makes the edge, so its input moves the other way
+    start, end = (corner.vdd, 0.0) if edge == "rise" else (0.0, corner.vdd)
+    run_deck(
+        folder, "bus_reference.sp.j2",
+        section=corner.section, netlist=kit.kit_path("netlist"), temp=corner.temp, vdd=corner.vdd,
+        start=start, end=end, edge_start=EDGE_START, edge_end=EDGE_START + THREE_STATE_SLEW / RAMP_SHARE,
+        a=released_a * corner.vdd, count=BUS_COUNT, lumped=lumped, step=THREE_STATE_STEP, stop=BUS_STOP,
+    )
+    wave = np.loadtxt(folder / "wave.txt", skiprows=1)
+    times, volts_in, volts_out = wave[:, 0], wave[:, 1], wave[:, 2]
+    input_edge = "fall" if edge == "rise" else "rise"
+    return (crossing(times, volts_out, 0.5 * corner.vdd, edge)
+            - crossing(times, volts_in, 0.5 * corner.vdd, input_edge))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: three released outputs on a bus delay their driver 8.0 to 8.5 % more than "
+                                       "their written capacitance does (design review R37)")
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_released_outputs_load_a_bus_as_written(three_state, corner, tmp_path, edge):
+    setup, cell, _, _, states = three_state
+    real = bus_delay(corner, tmp_path / "bus", edge, states[edge]["A"], None)
+    lumped = bus_delay(corner, tmp_path / "lumped", edge, states[edge]["A"],
+                       BUS_COUNT * setup.pin_loads[cell.name][edge])
+    assert lumped == pytest.approx(real, rel=measure.ERROR_PCT / 100, abs=measure.ERROR_FLOOR)

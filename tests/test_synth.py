@@ -17,15 +17,17 @@ def written(folder, names, typ_header):
     paths = []
     for name in names:
         cell = table[name]
-        arcs = cells.combinational_arcs(cell)
+        arcs = cells.all_arcs(cell)
         tables = []
         for view in arcs + cells.default_groups(arcs):
             delay = np.array([[20 + 0.3 * i + 2 * j for j in range(3)] for i in range(3)]) * PS * areas[name] / 5
             slew = np.array([[10 + 0.2 * i + 3 * j for j in range(3)] for i in range(3)]) * PS
             tables.append(measure.ArcTable(view, list(SLEWS), list(LOADS), delay, slew, crossings=[]))
+        capacitances = {pin: CAPACITANCE for pin in cell.inputs}
+        if cell.three_state:
+            capacitances[cell.output] = CAPACITANCE
         path = folder / f"{name}.lib"
-        liberty.write_cell_library(path, cell, corner, typ_header, tables,
-                                   {pin: CAPACITANCE for pin in cell.inputs}, areas[name])
+        liberty.write_cell_library(path, cell, corner, typ_header, tables, capacitances, areas[name])
         paths.append(path)
     return paths
 

@@ -30,7 +30,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 
 `signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
 
-`signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it: `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates.
+`signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it, and `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates. The one exception is a row whose reason starts with 'tool:' and which names exactly one signoff `arcs` item of a three-state output. signoff simulates such an output's load index without the pin's own capacitance, which OpenSTA adds, and `opal-drift convention` judges each of these items again after signoff runs (see `doc/method.rst`, Load of a three-state output).
 
 ## Commands
 
@@ -38,6 +38,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 |---|---|
 | `opal-drift characterize --corner C` | truth table, tables with grid refinement and pin capacitances of the built cells, written to `build/lib/C/CELL.lib` |
 | `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, and the unseen-point gate one third into every interval of the written tables (`--ceiling`, 20,000 points) |
+| `opal-drift convention --corner C` | after signoff, every signoff delay and slew of a three-state output judged at its load index plus the pin's own capacitance, within 5 % or 2 ps |
 
 `characterize` exits 1 and writes nothing for a cell when an ngspice run fails, a measure still fails after its retries, or an output line does not parse. It also fails, naming the cell, when the run would pass its count of table points (`--ceiling`, 14,000 for CI).
 
