@@ -6,22 +6,16 @@
 .include {{ netlist }}
 .temp {{ corner.temp }}
 .option {{ options }}
-.param vdd={{ vdd }} slew={{ points[0].slew }} load={{ points[0].load }}
+.param vdd={{ vdd }}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-* a straight ramp cut into equal segments and held at its end for as many again. The corners are
-* breakpoints that hold the time step within the input edge and just after it, where an internal
-* stage switches, so the step of the rest of the run can follow the output alone.
-vin in 0 pwl(0 {{ v_start }} {{ tedge }} {{ v_start }}
-{%- for k in range(1, 2 * ramp_segments + 1) %}
-+ {{ '{' }}{{ tedge }}+{{ k }}*slew/{{ ramp_share }}/{{ ramp_segments }}{{ '}' }} {{ '{' }}{{ v_start }}+({{ v_end }}-({{ v_start }}))*{{ [k, ramp_segments]|min }}/{{ ramp_segments }}{{ '}' }}
-{%- endfor %})
+vin in 0 pwl(0 {{ v_start }} 1 {{ v_start }})
 {% for name, level in side -%}
 vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
 {% endfor -%}
 xdut {{ ports }} {{ arc.cell }}
-cload out 0 {load}
+cload out 0 {{ points[0].load }}
 {%- if initial is not none %}
 * the output starts released and held at the other rail
 .ic v(out)={{ initial }}
@@ -40,12 +34,17 @@ let tries = 0
 let pilots = 0
 let done = 0
 let ok = 0
-{% for point in points %}
+
+* points are set with alter, because a reset reads the models again and costs about a sixth of a
+* point. The pilot takes a plain ramp. The measured run takes the same ramp cut into equal segments
+* and held at its end for as many again, whose corners are breakpoints that hold the time step within
+* the input edge and just after it, where an internal stage switches, so that the step of the rest of
+* the run can follow the output alone.
+{%- for point in points %}
 {% set p = 'p' ~ loop.index0 -%}
 * point {{ p }}: slew {{ point.slew }} load {{ point.load }}
-alterparam slew={{ point.slew }}
-alterparam load={{ point.load }}
-reset
+alter cload = {{ point.load }}
+alter @vin[pwl] = [ {{ point.pilot_ramp }} ]
 
 * pilot: its length follows this point's own load, never a neighbour's result
 let stop = {{ point.pilot_stop }}
@@ -85,6 +84,7 @@ end
 
 * measured run: the step follows the pilot, and is made finer until it is within twice its share of the run's own output slew
 let pilots = tries
+alter @vin[pwl] = [ {{ point.ramp }} ]
 if done = 1
   let tries = 0
   let done = 0

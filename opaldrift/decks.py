@@ -135,6 +135,22 @@ def pull_ohms():
     return float(match[1]) * (1e3 if match[2] else 1)
 
 
+def ramp(slew, share, start, end, segments=None):
+    """PWL pairs of an input edge: a plain ramp, or one cut into equal segments and held for as many again.
+
+    The slew and share are rounded as a deck prints them, so the corners fall where a deck that
+    computed them from its own parameters would put them.
+    """
+    slew, share = float(number(slew)), float(number(share))
+    pairs = [(0.0, start), (EDGE_START, start)]
+    if segments is None:
+        pairs.append((EDGE_START + slew / share, end))
+    else:
+        for k in range(1, 2 * segments + 1):
+            pairs.append((EDGE_START + k * slew / share / segments, start + (end - start) * min(k, segments) / segments))
+    return " ".join(f"{time!r} {volts!r}" for time, volts in pairs)
+
+
 def external_loads(setup, cell, arc, points):
     """The capacitor of each point: the load index less the output's own capacitance, as OpenSTA sums it."""
     own = setup.own_load(cell, arc.output_edge)
@@ -154,10 +170,13 @@ def render_arc(setup, cell, arc, points):
     header = setup.header
     share = ramp_share(header, arc.input_edge)
     ordered = sorted(points)
+    start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
     rendered = [{
         "slew": number(slew),
         "load": number(external),
         "pilot_stop": number(pilot_stop(header, arc, slew, load)),
+        "pilot_ramp": ramp(slew, share, start, end),
+        "ramp": ramp(slew, share, start, end, RAMP_SEGMENTS),
     } for (slew, load), external in zip(ordered, external_loads(setup, cell, arc, ordered))]
     levels = levels_of(setup, arc)
     tags = {level["share"]: level["tag"] for level in levels}
@@ -169,7 +188,7 @@ def render_arc(setup, cell, arc, points):
     if arc.starts_released:
         initial = number(0.0 if edge == "rise" else setup.vdd)
     text = _environment.get_template("arc.sp.j2").render(
-        **_stimulus(setup, cell, arc, share),
+        **_stimulus(setup, cell, arc),
         points=rendered,
         levels=levels,
         low_tag=tags[low * 100],
@@ -183,11 +202,11 @@ def render_arc(setup, cell, arc, points):
     return text, [(slew, load) for slew, load in ordered], levels
 
 
-def _stimulus(setup, cell, arc, share):
+def _stimulus(setup, cell, arc):
     names = {arc.pin: "in", cell.output: "out"}
     names.update({name: f"side_{name.lower()}" for name, _ in arc.side})
     v_in_mid = setup.vdd * threshold(setup.header, "input_threshold_pct", arc.input_edge)
-    start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
+    start = 0.0 if arc.input_edge == "rise" else setup.vdd
     return dict(
         **setup.common(),
         arc=arc,
@@ -195,11 +214,8 @@ def _stimulus(setup, cell, arc, share):
         ports=ports(cell, names),
         v_in_mid=number(v_in_mid),
         v_start=number(start),
-        v_end=number(end),
         tedge=number(EDGE_START),
-        ramp_share=number(share),
         pilot_steps=PILOT_STEPS,
-        ramp_segments=RAMP_SEGMENTS,
         retries=RETRIES,
     )
 
@@ -210,14 +226,17 @@ def render_disable(setup, cell, arc, points):
     share = ramp_share(header, arc.input_edge)
     ordered = sorted(points)
     resistance = pull_ohms()
+    start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
     rendered = [{
         "slew": number(slew),
         "load": number(external),
         "pilot_stop": number(EDGE_START + slew / share + PILOT_SPAN + resistance * load),
+        "pilot_ramp": ramp(slew, share, start, end),
+        "ramp": ramp(slew, share, start, end, RAMP_SEGMENTS),
     } for (slew, load), external in zip(ordered, external_loads(setup, cell, arc, ordered))]
     rising = arc.output_edge == "rise"
     text = _environment.get_template("disable.sp.j2").render(
-        **_stimulus(setup, cell, arc, share),
+        **_stimulus(setup, cell, arc),
         points=rendered,
         pull_rail="vdd" if rising else "vss",
         sign="+" if rising else "-",

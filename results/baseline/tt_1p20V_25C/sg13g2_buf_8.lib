@@ -66,52 +66,52 @@ library (sg13g2_buf_8_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0443635, 0.0653261, 0.0821952, 0.114746, 0.157925, 0.229066, 0.348079, 0.546343, 0.87674", \
-            "0.0779158, 0.0988984, 0.115667, 0.14822, 0.19145, 0.262691, 0.381777, 0.580071, 0.910502", \
-            "0.102314, 0.1256, 0.142515, 0.174932, 0.218048, 0.289206, 0.408229, 0.606561, 0.936968", \
-            "0.136915, 0.164499, 0.182062, 0.214477, 0.257521, 0.328473, 0.447262, 0.645392, 0.975764", \
-            "0.184076, 0.218078, 0.237824, 0.27073, 0.313405, 0.384199, 0.502936, 0.700667, 1.03062", \
-            "0.247347, 0.289181, 0.313591, 0.349625, 0.392386, 0.462544, 0.580857, 0.778412, 1.10802", \
-            "0.332029, 0.382343, 0.413916, 0.458297, 0.504586, 0.575255, 0.693428, 0.891056, 1.22032" \
+            "0.0443635, 0.0653263, 0.0821952, 0.114744, 0.157925, 0.229064, 0.34808, 0.546339, 0.876736", \
+            "0.0779158, 0.0988989, 0.115668, 0.148219, 0.191446, 0.262692, 0.381775, 0.580069, 0.910501", \
+            "0.102314, 0.1256, 0.142515, 0.174932, 0.218042, 0.289204, 0.408229, 0.606555, 0.936967", \
+            "0.136915, 0.1645, 0.182063, 0.214478, 0.257522, 0.328472, 0.447286, 0.645392, 0.975771", \
+            "0.184076, 0.218079, 0.237824, 0.270733, 0.31341, 0.384202, 0.502937, 0.700666, 1.03062", \
+            "0.247346, 0.289179, 0.313591, 0.349627, 0.392387, 0.462547, 0.580868, 0.778412, 1.10801", \
+            "0.332026, 0.382345, 0.413916, 0.458299, 0.504589, 0.575245, 0.693444, 0.891057, 1.2203" \
           );
         }
         rise_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0113758, 0.0326942, 0.055236, 0.101352, 0.163642, 0.266725, 0.439505, 0.72736, 1.20725", \
-            "0.0132671, 0.0331174, 0.0553697, 0.101377, 0.163643, 0.266741, 0.439501, 0.72733, 1.20726", \
-            "0.0176163, 0.0357867, 0.0567164, 0.101787, 0.163689, 0.266715, 0.439458, 0.727395, 1.20709", \
-            "0.0247548, 0.0418258, 0.0606232, 0.103756, 0.164702, 0.267208, 0.439509, 0.727107, 1.2071", \
-            "0.0357812, 0.0534907, 0.0695354, 0.108502, 0.167288, 0.268741, 0.440494, 0.727771, 1.20709", \
-            "0.052657, 0.072724, 0.087627, 0.120629, 0.174333, 0.272368, 0.442828, 0.729452, 1.20791", \
-            "0.07893, 0.101916, 0.118978, 0.148443, 0.194239, 0.284527, 0.449863, 0.733994, 1.21101" \
+            "0.0113761, 0.0326932, 0.0552348, 0.101346, 0.163646, 0.266736, 0.439508, 0.727321, 1.20728", \
+            "0.0132673, 0.0331189, 0.0553703, 0.101376, 0.163638, 0.266778, 0.43947, 0.727305, 1.20723", \
+            "0.0176157, 0.0357848, 0.0567173, 0.101786, 0.163692, 0.266718, 0.439441, 0.727304, 1.20708", \
+            "0.024755, 0.0418276, 0.0606283, 0.103755, 0.164699, 0.267208, 0.439479, 0.727197, 1.20721", \
+            "0.0357811, 0.0535013, 0.0695465, 0.108502, 0.167291, 0.268742, 0.440496, 0.727771, 1.20712", \
+            "0.052667, 0.07275, 0.087612, 0.120638, 0.174328, 0.2724, 0.442831, 0.729459, 1.20795", \
+            "0.078931, 0.101923, 0.118976, 0.148504, 0.194265, 0.28449, 0.449871, 0.734001, 1.211" \
           );
         }
         cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0517192, 0.0723549, 0.0870223, 0.11372, 0.14839, 0.205246, 0.300072, 0.457933, 0.720904", \
-            "0.0843998, 0.10485, 0.11954, 0.146297, 0.180991, 0.237828, 0.332705, 0.49058, 0.753538", \
-            "0.109081, 0.131616, 0.146759, 0.173631, 0.208273, 0.265051, 0.359849, 0.51773, 0.780742", \
-            "0.143078, 0.169242, 0.185374, 0.212932, 0.247841, 0.30469, 0.399185, 0.556817, 0.819686", \
-            "0.18728, 0.218868, 0.237122, 0.265991, 0.301055, 0.357768, 0.452471, 0.609992, 0.872306", \
-            "0.242721, 0.281188, 0.303428, 0.335788, 0.372051, 0.42875, 0.522965, 0.680275, 0.942627", \
-            "0.309776, 0.356087, 0.384556, 0.424306, 0.465029, 0.523927, 0.618862, 0.776398, 1.03859" \
+            "0.0517192, 0.0723549, 0.0870214, 0.113721, 0.148391, 0.205245, 0.300073, 0.457932, 0.720908", \
+            "0.0843999, 0.10485, 0.11954, 0.146297, 0.18099, 0.237838, 0.332705, 0.490575, 0.753544", \
+            "0.109081, 0.131615, 0.14676, 0.173632, 0.208272, 0.26505, 0.359849, 0.517731, 0.780742", \
+            "0.143078, 0.169242, 0.185374, 0.212929, 0.247842, 0.30469, 0.399185, 0.556844, 0.819686", \
+            "0.18728, 0.21887, 0.237122, 0.265992, 0.301058, 0.357768, 0.452471, 0.609988, 0.872297", \
+            "0.242722, 0.281192, 0.303429, 0.335786, 0.372055, 0.428752, 0.522967, 0.680278, 0.94264", \
+            "0.309773, 0.35608, 0.384552, 0.424306, 0.465031, 0.523935, 0.618866, 0.776389, 1.03861" \
           );
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0127467, 0.029641, 0.045971, 0.0793857, 0.1251, 0.201418, 0.329674, 0.543407, 0.89984", \
-            "0.013767, 0.0300085, 0.0461659, 0.079455, 0.125114, 0.201458, 0.329661, 0.543477, 0.899877", \
-            "0.0181305, 0.0330906, 0.0481505, 0.0803407, 0.125397, 0.201442, 0.32962, 0.543466, 0.899671", \
-            "0.0253673, 0.0394999, 0.0533362, 0.0839259, 0.127768, 0.202677, 0.330012, 0.543323, 0.899783", \
-            "0.0365884, 0.0509797, 0.0631473, 0.0906602, 0.132189, 0.205644, 0.332101, 0.544618, 0.899925", \
-            "0.053534, 0.069535, 0.081014, 0.104753, 0.142047, 0.211605, 0.335549, 0.547343, 0.902087", \
-            "0.079551, 0.098005, 0.110965, 0.133025, 0.165196, 0.228049, 0.346372, 0.554107, 0.906669" \
+            "0.0127466, 0.0296391, 0.0459706, 0.0793826, 0.125097, 0.201424, 0.329674, 0.543429, 0.899795", \
+            "0.0137669, 0.0300078, 0.0461655, 0.0794549, 0.125115, 0.201482, 0.329655, 0.543498, 0.899872", \
+            "0.0181305, 0.0330956, 0.04815, 0.0803414, 0.125397, 0.201444, 0.329613, 0.543449, 0.899674", \
+            "0.0253676, 0.0395058, 0.053344, 0.0839335, 0.127766, 0.202678, 0.330016, 0.543246, 0.899764", \
+            "0.0365884, 0.0509753, 0.0631698, 0.0906619, 0.132197, 0.205653, 0.332102, 0.544624, 0.899928", \
+            "0.053535, 0.069549, 0.081002, 0.104771, 0.142078, 0.211618, 0.335562, 0.547345, 0.902094", \
+            "0.079549, 0.097995, 0.110961, 0.13305, 0.16524, 0.228115, 0.346368, 0.55412, 0.90668" \
           );
         }
       }
