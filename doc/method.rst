@@ -32,11 +32,11 @@ Before any arc runs, a DC run over every input vector must give each output with
 Decks
 -----
 
-Every deck is rendered from a Jinja2 template in ``decks/``. A deck loads the models once and sweeps its points in a ``.control`` block with ``alterparam``, ``reset`` and ``tran``.
+Every deck is rendered from a Jinja2 template in ``decks/``. A deck loads the models once and sweeps its points in a ``.control`` block. An arc deck sets each point's load capacitor and input source with ``alter`` and runs ``tran``. It never calls ``reset``, which reads the models again. On a deck of ten ``sg13g2_a221oi_1`` points, ``alterparam`` with a ``reset`` for each point took 7.47 billion instructions and ``alter`` 6.30 billion, with equal crossing times, counted with valgrind's callgrind on copies of the deck outside the repository. The truth and pin capacitance decks still use ``alterparam`` and ``reset``, once for each vector or case.
 
 Each point is simulated twice. A pilot run finds roughly where the output crosses its levels, and a measured run with a bounded time step gives the point's values. The pilot lasts the input ramp plus 200 ps plus the time a 40 kohm driver would take to charge the point's own load. Its largest step is a 200th of its length. A pilot whose output has not crossed 5 % and 95 % of the swing is run again with twice the length, at most three times, and each point's marker line in the ngspice log counts these repeats. With 20 kohm, 37 of the 49 pilots of ``sg13g2_a221oi_1`` C1 rise at ss_1p08V_125C ran twice. With 40 kohm none did, and none of the built cells' pilots repeat.
 
-The input ramp is written as 25 equal straight segments and held at its end value for 25 more of the same length. Each corner is a breakpoint of the simulator, which shortens the step after it, so the input edge and an internal stage that switches just after it are followed finely whatever the output does. The largest time step of the measured run is a 25th of the point's output slew. The output slew is taken from the pilot, and after the run it is checked against the run's own slew. When the step is more than twice its share of that slew, the run is repeated with the step set from its own slew. The measured run lasts until the pilot's last crossing plus the pilot's 5 to 95 % span, and a run whose levels have not all been crossed is repeated with twice the length and the same step. With a ramp of one segment and the step set by the output slew, ``sg13g2_inv_1`` fall at 18.6 ps and 108 fF measured 0.8 % short against a fixed 0.1 ps step, and it now agrees within 0.05 % (table below). Before the segments, the step was held below a 25th of the input slew for the whole run. Four ``sg13g2_xor2_1`` arcs over the shipped 7 by 7 grid then took 31.4 CPU seconds, against 25.0 s with the segments, and 21.5 s when the segments ended with the ramp. Without the held segments, ``sg13g2_xor2_1`` B to X rise with A low at 18.6 ps and 23.4 fF measured 0.38 % long, because its internal stage switches after the ramp. All three were run from the Python API on fresh build folders with six jobs on an 8-core machine, on the templates of commits 90cf646, f56330a and 9be5738.
+The pilot's input is a plain straight ramp. The measured run's input is the same ramp written as 25 equal straight segments and held at its end value for 25 more of the same length. The pilot only estimates the step and length of the measured run, and the segments' breakpoints made up about a third of its time points. The plain pilot ramp cut the instructions of the ten-point deck above from 6.30 to 5.47 billion, and moved its crossing times by 4e-5 at most through the measured run's step. Each corner of the segmented ramp is a breakpoint of the simulator, which shortens the step after it, so the input edge and an internal stage that switches just after it are followed finely whatever the output does. The largest time step of the measured run is a 25th of the point's output slew. The output slew is taken from the pilot, and after the run it is checked against the run's own slew. When the step is more than twice its share of that slew, the run is repeated with the step set from its own slew. The measured run lasts until the pilot's last crossing plus the pilot's 5 to 95 % span, and a run whose levels have not all been crossed is repeated with twice the length and the same step. With a ramp of one segment and the step set by the output slew, ``sg13g2_inv_1`` fall at 18.6 ps and 108 fF measured 0.8 % short against a fixed 0.1 ps step, and it now agrees within 0.05 % (table below). Before the segments, the step was held below a 25th of the input slew for the whole run. Four ``sg13g2_xor2_1`` arcs over the shipped 7 by 7 grid then took 31.4 CPU seconds, against 25.0 s with the segments, and 21.5 s when the segments ended with the ramp. Without the held segments, ``sg13g2_xor2_1`` B to X rise with A low at 18.6 ps and 23.4 fF measured 0.38 % long, because its internal stage switches after the ramp. All three were run from the Python API on fresh build folders with six jobs on an 8-core machine, on the templates of commits 90cf646, f56330a and 9be5738.
 
 Every output level is taken at its last crossing in the direction of the edge, because a fast input couples through the cell. With B falling and A low, the output of ``sg13g2_xor2_1`` dips below 95 % of the swing before it falls, and its first crossing of that level lay 5 ps ahead of the input's 50 % point.
 
@@ -161,9 +161,9 @@ Load of a three-state output
 
 The kit's load index of Z is 1 fF plus the kit's own capacitance of Z (4.4993 fF rise, 7.40361 fF fall), so the index includes the pin. OpenSTA does the same. It sums the rise or fall capacitance of a driving three-state pin into the net's ``total_output_net_capacitance``, which ``report_dcalc`` prints as 0.016716 pF for a ``set_load`` of 12.3 fF on a pin of 4.416 fF rise, and a test keeps this. The decks therefore place the load index less the written capacitance of Z for the output edge as the load capacitor, and a load index below that capacitance stops the run.
 
-signoff's ``arcs`` re-simulation places the load index itself as the capacitor (``alter cload_z = 8.40361e-15`` at the index 8.40361 fF in its deck), so its circuit holds the pin's capacitance twice. Items that are right under OpenSTA's convention then fail at small loads. Each such item stands on a pending row whose reason starts with 'tool:' and says what was seen. ``opal-drift convention`` runs after signoff in ``make signoff``. It reads signoff's ``report.json`` and judges every delay and slew item of a three-state output at the load index plus the written capacitance, against signoff's own ngspice value, within 5 % or 2 ps. It fails when an item misses, when the report lacks the cell's items or cannot be read, and when a 'tool:' row names an item that it does not judge. The pending rule accepts a 'tool:' row on exactly one signoff ``arcs`` item, never on a wildcard, a whole check or the ``reference`` check.
+signoff's ``arcs`` re-simulation places the load index itself as the capacitor (``alter cload_z = 8.40361e-15`` at the index 8.40361 fF in its deck), so its circuit holds the pin's capacitance twice. Items that are right under OpenSTA's convention then fail at small loads. Six of the twelve delay and slew items of ``sg13g2_ebufn_2`` failed by -5.1 to -25.1 % (the A to Z fall slew at 329.4 ps and 8.404 fF gave 32.75 ps against 43.72 ps), and with the pin's capacitance added to the load every one of the twelve agreed within 0.48 of the bound (44.77 ps for that slew). Each such item stands on a pending row whose reason starts with 'tool:' and says what was seen. ``opal-drift convention`` runs after signoff in ``make signoff``. It reads signoff's ``report.json`` and judges every delay and slew item of a three-state output at the load index plus the written capacitance, against signoff's own ngspice value, within 5 % or 2 ps. It fails when an item misses, when the report lacks the cell's items or cannot be read, and when a 'tool:' row names an item that it does not judge. The pending rule accepts a 'tool:' row on exactly one signoff ``arcs`` item, never on a wildcard, a whole check or the ``reference`` check.
 
-signoff's report shows which three-state items it simulates. It simulated the A to Z and enable delays and slews, at a grid point and between points, and the capacitance of A and TE_B. It noted "entry types that are not simulated: three_state_disable", and it has no item for the capacitance of Z, because its manual says that an output's value is not compared. The disable delays and the capacitance of Z are compared with second simulations in the tests (table at the end).
+signoff's report shows which three-state items it simulates. It simulated the A to Z and enable delays and slews, at a grid point and between points, and the capacitance of A and TE_B. It noted "entry types that are not simulated: three_state_disable", it leaves the disable groups out of its median against the kit, and it has no item for the capacitance of Z, because its manual says that an output's value is not compared. The disable delays and the capacitance of Z are compared with second simulations in the tests (table at the end).
 
 Grid refinement
 ---------------
@@ -196,14 +196,16 @@ Checks
 
 * The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling (``--ceiling``, 20,000), naming the cell. A default group is judged against the largest delay and the largest slew over its side states at its points, which are simulated once for all the pin's groups.
 * The mapping gate synthesises ``synth/adder4.v`` (a 4-bit ripple-carry adder whose sum passes a multiplexer, with an AND-OR-INVERT flag) with Yosys and maps it with ABC onto the written cells, with ``synth/map.ys``. It fails when Yosys fails or when any cell of the result is not a written one, and prints the count of each cell. ABC drops a library of one cell ("Library with only 1 cell classes cannot be used"), so the per-cell files are merged into one library for the mapping. Their cell groups are copied unchanged, their headers must agree attribute for attribute, and one template of each shape is kept.
-* The pending rule fails when ``signoff/pending`` holds a row that names an accuracy gate: signoff's ``arcs`` or ``reference`` checks, or the project's unseen-point, playback or timed-path gates.
+* The pending rule fails when ``signoff/pending`` holds a row that names an accuracy gate: signoff's ``arcs`` or ``reference`` checks, or the project's unseen-point, playback or timed-path gates. A row whose reason starts with 'tool:' and which names exactly one signoff ``arcs`` item is printed instead, and ``opal-drift convention`` must judge that item after signoff runs (see Load of a three-state output).
+
+A disable group is judged by its delay alone, because its transition tables are taken from the driven tables, which the gate judges themselves.
 
 signoff then reads every file with OpenSTA and Yosys, checks the logic, simulates delays and slews at grid points, between points and at sharp bends, compares pin capacitances roughly, and takes the median error against the kit's shipped tables.
 
 Results
 -------
 
-The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit ae78a88, on two cores (``taskset -c 0,1``) of an otherwise idle machine. The library it wrote equals the committed baseline, written at commit 6bdab50. An earlier run at commit 7884008, which wrote the same library while other simulations used the remaining cores, took 1,962.5 and 2,575.8 CPU seconds for the two CPU figures below.
+The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit 42fc734, on two cores (``taskset -c 0,1``) of a machine whose other cores were idle for most of the run. The library it wrote equals the committed baseline. CPU seconds on this machine ran about 1.8 times those of the machine of earlier runs (0.261 against 0.142 s a table point at commits 59092b7 and 298c1d1, whose decks differ only by the added cell), so CPU figures compare only within one machine.
 
 .. list-table::
    :header-rows: 1
@@ -211,36 +213,42 @@ The figures below come from ``.ci/run`` (``make check``) on a clean clone of com
    * - figure
      - value
      - made by
-   * - kit median error, ``tt_1p20V_25C``, seven cells
-     - 2.69 % of 14,112 entries, ``sg13g2_buf_8`` furthest at 5.93 %
+   * - kit median error, ``tt_1p20V_25C``, eight cells
+     - 2.67 % of 14,578 entries, ``sg13g2_buf_8`` furthest at 5.93 %
      - signoff ``reference``
-   * - worst error at the unseen points, 21,168 points of 96 tables from 16,779 simulated points
-     - 0.882 of its bound (``sg13g2_xor2_1`` B to X default group, fall delay at 2507.4 ps and 2.87 fF, table 345.02 ps against 330.45 ps)
+   * - worst error at the unseen points, 22,398 points of 101 tables from 18,009 simulated points
+     - 0.881 of its bound (``sg13g2_xor2_1`` B to X default group, fall delay at 2507.4 ps and 2.87 fF, table 345.02 ps against 330.46 ps)
      - ``opal-drift check``
    * - worst centre error after refinement
-     - 0.786 of its bound (``sg13g2_nand2_1``)
+     - 0.787 of its bound (``sg13g2_ebufn_2``)
      - ``opal-drift characterize`` (``characterize.json``)
    * - signoff ``arcs`` items
-     - 401 of 401 passed
+     - 409 of 415 passed, and the other 6 stand on 'tool:' rows
      - signoff ``arcs``
+   * - signoff items of ``sg13g2_ebufn_2`` at the load OpenSTA sums
+     - 12 of 12 passed, worst 0.48 of the bound
+     - ``opal-drift convention``
+   * - arcs left out
+     - ``sg13g2_ebufn_2`` enable rise, centre error 5.62 times its bound
+     - ``opal-drift characterize``
    * - cells of ``adder4`` after mapping
      - 25: ``sg13g2_a221oi_1`` 1, ``sg13g2_mux2_1`` 4, ``sg13g2_nand2_1`` 12, ``sg13g2_xor2_1`` 8, none unmapped
      - ``opal-drift check``
    * - table points of the CI library
-     - 11,962 in 538 decks
+     - 13,070 in 578 decks
      - ``opal-drift characterize``
    * - CPU time of the characterisation, ngspice included
-     - 1,868.0 s, 0.156 s a table point
+     - 2,638.0 s, 0.202 s a table point
      - ``opal-drift characterize``
    * - CPU time of the checks, ngspice and Yosys included
-     - 2,484.1 s, 0.148 s a gate point
+     - 3,671.6 s, 0.204 s a gate point
      - ``opal-drift check``
 
-Before the time step was repaired, the three-cell library took 89.7 CPU seconds for 1,238 table points (0.072 s a point) at commit 9fc9776, timed with ``/usr/bin/time`` on a fresh build folder with ``--jobs 4`` on an 8-core machine. The pilot runs take about as much of that time as the measured runs. Over the 49 shipped points of ``sg13g2_a221oi_1`` A1 rise, the pilots took 18,561 time points and the measured runs 15,453, counted with ``length(time)`` after each ``tran`` of the deck of commit f56330a, in a copy of the deck outside the repository.
+Before the time step was repaired, the three-cell library took 89.7 CPU seconds for 1,238 table points (0.072 s a point) at commit 9fc9776, timed with ``/usr/bin/time`` on a fresh build folder with ``--jobs 4`` on an 8-core machine. The pilot runs took about as much of that time as the measured runs. Over the 49 shipped points of ``sg13g2_a221oi_1`` A1 rise, the pilots took 18,561 time points and the measured runs 15,453, counted with ``length(time)`` after each ``tran`` of the deck of commit f56330a, in a copy of the deck outside the repository. On a deck of ten ``sg13g2_a221oi_1`` points counted the same way, the plain pilot ramp of commit 42fc734 took 2,148 time points against 3,269 before, and the measured runs 3,181.
 
 Scans of the three-cell library far denser than the gate, at every twelfth of every interval along every grid line and every sixth of both axes inside every grid cell, found at most 0.827 of the bound. They are described in the design review, with a line scan of ten default groups at every sixth of every interval.
 
-The median errors per cell and table below were computed from signoff's ``models/reference.tt_1p20V_25C.csv`` of the same run, as the absolute difference over the kit's value. They cover every point of the written grids, refined points included, and every ``when`` and default group.
+The median errors per cell and table below were computed from signoff's ``models/reference.tt_1p20V_25C.csv`` of the same run, as the absolute difference over the kit's value. They cover every point of the written grids, refined points included, and every ``when`` and default group. signoff leaves the disable groups out of this comparison. The enable fall of ``sg13g2_ebufn_2`` is 31.4 % faster than the kit's in median (1.27 ns against 2.18 ns at 18.6 ps and 607.4 fF), although its A to Z fall agrees with the kit within 2.5 % and goes through the same pull-down stack, and signoff's own simulation of the enable fall agrees with the table within 0.29 of the bound once the pin's capacitance is added. How the kit's enable tables were measured is not known.
 
 .. list-table::
    :header-rows: 1
@@ -285,8 +293,13 @@ The median errors per cell and table below were computed from signoff's ``models
      - 1.4 %
      - 2.2 %
      - 1.1 %
+   * - ``sg13g2_ebufn_2``
+     - 1.8 %
+     - 6.8 %
+     - 1.5 %
+     - 1.5 %
 
-Input pin capacitances of the same run stand beside the kit's shipped values below. The kit's values were read for this comparison only and are never written. The project's values are mostly higher because the charge over the swing contains the Miller charge of the full output swing into the first load index, and the quasi-static second calculation below gives the same charge for ``sg13g2_inv_1``. The inputs of ``sg13g2_xor2_1`` agree with the kit within 6 %, and why their share of Miller charge is smaller was not examined. signoff compares pin capacitance within a factor of 1.35 of its own charge measurement, and every item passed.
+Pin capacitances of the same run stand beside the kit's shipped values below, the capacitance of Z with its driver off included. The kit's values were read for this comparison only and are never written. The project's values are mostly higher because the charge over the swing contains the Miller charge of the full output swing into the first load index, and the quasi-static second calculation below gives the same charge for ``sg13g2_inv_1``. The inputs of ``sg13g2_xor2_1`` agree with the kit within 6 %, and why their share of Miller charge is smaller was not examined. signoff compares the capacitance of every input within a factor of 1.35 of its own charge measurement, and every item passed. It does not compare Z's, and the kit's fall value of Z (7.404 fF) lies above both of the project's charges (4.86 and 5.153 fF).
 
 .. list-table::
    :header-rows: 1
@@ -381,8 +394,23 @@ Input pin capacitances of the same run stand beside the kit's shipped values bel
      - 3.587
      - 3.111
      - 2.869
+   * - ``sg13g2_ebufn_2`` A
+     - 3.299
+     - 3.301
+     - 2.655
+     - 2.578
+   * - ``sg13g2_ebufn_2`` TE_B
+     - 6.085
+     - 6.298
+     - 6.580
+     - 6.181
+   * - ``sg13g2_ebufn_2`` Z, driver off
+     - 4.416
+     - 5.153
+     - 4.499
+     - 7.404
 
-Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The delay and slew rows were run on the decks and code of commit 7884008, which ae78a88 does not change, from the Python API with the tests' own reference decks. The pin capacitance and lookup rows are from a run at commit c1f000b, and the code they test has not changed since.
+Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The delay and slew rows of the combinational cells were run on the decks and code of commit 7884008 from the Python API with the tests' own reference decks. The decks have since been changed to set each point with ``alter`` and to give the pilot a plain ramp, which moved the crossing times of the deck measured by 4e-5 at most, and the tests pass on them with the bounds shown, but those differences were not measured again. The pin capacitance and lookup rows are from a run at commit c1f000b, and the code they test has not changed since. The rows of ``sg13g2_ebufn_2`` were run on the decks and code of commit 42fc734 in the same way.
 
 .. list-table::
    :header-rows: 1
@@ -423,3 +451,27 @@ Second calculations in the tests compare one point of each kind of figure with a
      - OpenSTA's own lookup (``report_dcalc``) against the project's bilinear interpolation (``tests/test_characterize.py``)
      - 3e-6
      - 0.1 %
+   * - ``sg13g2_ebufn_2`` disable delays at 18.6 ps and the first load index, both edges (162.17 ps 0Z, 206.65 ps 1Z)
+     - fixed 0.05 ps step, the pull resistor, the driven level and the 10 % crossing found in Python (``tests/test_simulation.py``)
+     - 0.005 % at most
+     - 1 % or 0.3 ps, and the two edges must differ by more than both bounds
+   * - ``sg13g2_ebufn_2`` disable delay's growth with load, 1Z at 18.6 ps between 367.4 and 607.4 fF
+     - R ln(V0 / (V0 - 0.1 VDD)) with R = 100 kohm and V0 = 1.1795 V from the fine-step run, 10.729 ps per fF
+     - 10.722 ps per fF, -0.07 %
+     - 2 %
+   * - ``sg13g2_ebufn_2`` enable rise with A high at 18.6 ps and 5.4993 fF, from Z held at 0 V
+     - fixed 0.05 ps step with the same initial condition
+     - 0.044 % at most (slew)
+     - 1 %
+   * - capacitance of Z with the driver off, rise with A low and fall with A high (4.416 and 5.153 fF)
+     - fixed 0.05 ps step, the source current integrated in Python
+     - 0.048 % at most
+     - 0.5 %, and the two edges must differ by more than that
+   * - ``sg13g2_inv_1`` driving three released outputs at 18.6 ps, both edges
+     - the same inverter driving three written capacitances of Z in ngspice
+     - 8.0 % (rise) and 8.5 % (fall) fast, a listed miss (design review R37)
+     - 5 % or 2 ps, expected to fail
+   * - delay and slew of ``sg13g2_ebufn_2`` at signoff's points
+     - signoff's own ngspice runs, with the written capacitance of Z added to the load (``opal-drift convention``)
+     - 0.48 of the bound at most (A to Z fall slew at 329.4 ps and 8.404 fF, 44.77 against 43.72 ps)
+     - 5 % or 2 ps

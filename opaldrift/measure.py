@@ -86,7 +86,8 @@ def _point_from(values, index, levels, arc, header):
     if tin is None:
         return None
     if arc.released:
-        # a released output has no slew of its own, so its transition tables hold the delay
+        # a released output has no slew of its own, so refinement judges the delay twice; the written
+        # transition is taken from the driven tables (released_transitions)
         moved = values.get(prefix + "tmove")
         if moved is None:
             return None

@@ -48,14 +48,14 @@ Each deck runs in its own folder under `build/runs/`, and its result is cached i
 
 | figure | value | run |
 |---|---|---|
-| table points of the CI library, seven cells | 11,962 (ceiling 14,000) | `.ci/run` on a clean clone of commit ae78a88 |
-| CPU time of `opal-drift characterize`, ngspice included | 1,868.0 s, 0.156 s a table point | the same run |
-| unseen-point gate | worst 0.882 of 5 % or 2 ps, over 21,168 points of 96 tables from 16,779 simulated points (ceiling 20,000) | the same run |
-| CPU time of `opal-drift check`, ngspice and Yosys included | 2,484.1 s | the same run |
-| `make check` wall time, with the venv install | 38 min 58 s on 2 cores (`taskset -c 0,1`) | the same run |
-| pytest | 164 tests, 71 s | the same run |
+| table points of the CI library, eight cells | 13,070 in 578 decks (ceiling 14,000) | `.ci/run` on a clean clone of commit 42fc734 |
+| CPU time of `opal-drift characterize`, ngspice included | 2,638.0 s, 0.202 s a table point | the same run |
+| unseen-point gate | worst 0.881 of 5 % or 2 ps, over 22,398 points of 101 tables from 18,009 simulated points (ceiling 20,000) | the same run |
+| CPU time of `opal-drift check`, ngspice and Yosys included | 3,671.6 s | the same run |
+| `make check` wall time, with the venv install | 57 min 48 s on 2 cores (`taskset -c 0,1`) | the same run |
+| pytest | 208 passed and 2 expected failures, 154 s | the same run |
 
-The machine's other cores were idle during that run. An earlier run at commit 7884008, with other simulations on those cores, took 40 min 41 s. CI is planned for 45 minutes on 2 cores, and `sg13g2_ebufn_2` still has to fit in what is left.
+The machine's other cores were idle for most of that run, and in its last four minutes three ngspice runs used three of them. In an earlier session a machine of the same kind ran the seven-cell library at commit ae78a88 in 38 min 58 s, with 1,868.0 CPU seconds for 11,962 table points (0.156 s a point). On the machine of the run above, the eight-cell library at commit 59092b7, whose decks called `reset` for every point, took 3,413.6 CPU seconds for the same 13,070 points (its run was stopped during the gates). On this machine 57.8 minutes leaves little of the 60-minute limit. A pilot with a largest step of a hundredth of its length in place of a two-hundredth took 14 % less CPU time over three cells with no repeated run, in a trial outside the repository, and is the next saving.
 
 ## Layout
 
