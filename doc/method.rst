@@ -125,15 +125,15 @@ OpenSTA reads the groups so. On a written file, ``report_edges`` lists ``v -> Z1
 
 An enable arc starts with Z released and held at the other rail by an initial condition (``.ic``), and is then measured like a combinational arc.
 
-A disable arc starts with Z driven. When TE_B rises, Z is released into its load capacitor and a 100 kohm resistor to the rail it was not driven to, the constant ``pull_ohms`` of ``disable.sp.j2``. The delay runs from TE_B's 50 % crossing until Z has moved 10 % of the swing away from its driven level. That level is measured just before the edge, because the resistor holds Z off the rail (1.7 % below VDD with A high, 1.0 % above 0 V with A low). The step of the measured run is a fifth of the time Z takes to move from 5 to 10 % of the swing.
+A disable arc starts with Z driven. When TE_B rises, Z is released into its load capacitor and a 100 kohm resistor to the rail it was not driven to, the constant ``pull_ohms`` of ``disable.sp.j2``. The delay runs from TE_B's 50 % crossing until Z has moved 10 % of the swing away from its driven level. That level is measured just before the edge, because the resistor holds Z off the rail (1.7 % below VDD with A high, 1.0 % above 0 V with A low, in the fine-step runs of the second calculations below at commit 42fc734). The step of the measured run is a fifth of the time Z takes to move from 5 to 10 % of the swing.
 
 A released output has no slew of its own, but OpenSTA needs transition tables in every group (it warns "missing rise_transition" without them), and it takes the largest slew over every arc into Z for every path through Z. A disable group's transition tables therefore hold, at each load, the smallest slew of the same output edge over the slew index of the A to Z table, so that a disable arc never slows a data path. With the delay in them, ``sg13g2_ebufn_2`` driving ``sg13g2_inv_1`` at 5 fF came out 48 % slower in OpenSTA than in ngspice, because Z's slew became 194.9 ps against 29.9 ps (design review R35).
 
-The resistor sets what a disable delay means. Z moves 10 % of the swing once the driver's resistance has grown to about an eighth of the resistor's, so a small resistor times a driver that is weakening, not one that is off. With 10 kohm, A high, a 2.507 ns TE_B slew and the index 8.4 fF gave -794 ps. With 100 kohm every delay of the grid is positive, and the delay grows by R ln(V0 / (V0 - 0.1 VDD)), about 10.7 ps per fF, because the released net's RC dominates above the smallest loads. The disable tables therefore describe the release into this resistor as much as the cell itself.
+The resistor sets what a disable delay means. Z moves 10 % of the swing once the driver's resistance has grown to about an eighth of the resistor's, so a small resistor times a driver that is weakening, not one that is off. With 10 kohm, A high, a 2.507 ns TE_B slew and the index 8.4 fF gave -794 ps, in a run of the project's disable deck with that resistor from the Python API outside the repository, before commit 59092b7. With 100 kohm every delay of the grid is positive, and the delay grows by R ln(V0 / (V0 - 0.1 VDD)), 10.72 ps per fF in the second calculation below, because the released net's RC dominates above the smallest loads. The disable tables therefore describe the release into this resistor as much as the cell itself.
 
-The enable rise (TE_B falling with A high) is left out of the written library and stands on the pending list with its centre error. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF, and the bend is too sharp for bilinear interpolation within 2 ps. After refinement a centre still missed by 5.62 times its bound. With six points per axis in place of four it still missed by 1.73 times, in a run of ``measure.refine`` on that arc alone outside the repository, on the code of this change.
+The enable rise (TE_B falling with A high) is left out of the written library and stands on the pending list with its centre error. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (the same kind of run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps. After refinement a centre still missed by 5.62 times its bound. With six points per axis in place of four it still missed by 1.73 times, in a run of ``measure.refine`` on that arc alone outside the repository, on the code of this change.
 
-The capacitance of Z is the charge drawn from a ramp on Z over the swing with TE_B high, for both levels of A, and is written as the pin's ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``. Each edge takes the larger of the two charges, because the other drivers of a bus see the released output in either state, unless it lies above the edge's first load index, which must hold the pin (below). With A high the output stage's pMOS conducts once Z passes its threshold and adds its stack node.
+The capacitance of Z is the charge drawn from a ramp on Z over the swing with TE_B high, for both levels of A, and is written as the pin's ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``. The charges in the table below come from the output capacitance deck of the run at commit 42fc734 (Results). Each edge takes the larger of the two charges, because the other drivers of a bus see the released output in either state, unless it lies above the edge's first load index, which must hold the pin (below). With A high the output stage's pMOS conducts once Z passes its threshold and adds its stack node.
 
 .. list-table::
    :header-rows: 1
@@ -159,9 +159,9 @@ Charge over the swing still understates what released outputs load a bus with, b
 Load of a three-state output
 ----------------------------
 
-The kit's load index of Z is 1 fF plus the kit's own capacitance of Z (4.4993 fF rise, 7.40361 fF fall), so the index includes the pin. OpenSTA does the same. It sums the rise or fall capacitance of a driving three-state pin into the net's ``total_output_net_capacitance``, which ``report_dcalc`` prints as 0.016716 pF for a ``set_load`` of 12.3 fF on a pin of 4.416 fF rise, and a test keeps this. The decks therefore place the load index less the written capacitance of Z for the output edge as the load capacitor, and a load index below that capacitance stops the run.
+The kit's load index of Z is 1 fF plus the kit's own capacitance of Z (4.4993 fF rise, 7.40361 fF fall), so the index includes the pin. OpenSTA does the same. It sums the rise or fall capacitance of a driving three-state pin into the net's ``total_output_net_capacitance``, which ``report_dcalc`` prints as 0.016716 pF for a ``set_load`` of 12.3 fF on a pin of 4.416 fF rise in ``tests/test_liberty.py::test_opensta_adds_the_three_state_pin_to_its_load``, which keeps this. The decks therefore place the load index less the written capacitance of Z for the output edge as the load capacitor, and a load index below that capacitance stops the run.
 
-signoff's ``arcs`` re-simulation places the load index itself as the capacitor (``alter cload_z = 8.40361e-15`` at the index 8.40361 fF in its deck), so its circuit holds the pin's capacitance twice. Items that are right under OpenSTA's convention then fail at small loads. Six of the twelve delay and slew items of ``sg13g2_ebufn_2`` failed by -5.1 to -25.1 % (the A to Z fall slew at 329.4 ps and 8.404 fF gave 32.75 ps against 43.72 ps), and with the pin's capacitance added to the load every one of the twelve agreed within 0.48 of the bound (44.77 ps for that slew). Each such item stands on a pending row whose reason starts with 'tool:' and says what was seen. ``opal-drift convention`` runs after signoff in ``make signoff``. It reads signoff's ``report.json`` and judges every delay and slew item of a three-state output at the load index plus the written capacitance, against signoff's own ngspice value, within 5 % or 2 ps. It fails when an item misses, when the report lacks the cell's items or cannot be read, and when a 'tool:' row names an item that it does not judge. The pending rule accepts a 'tool:' row on exactly one signoff ``arcs`` item, never on a wildcard, a whole check or the ``reference`` check.
+signoff's ``arcs`` re-simulation places the load index itself as the capacitor (``alter cload_z = 8.40361e-15`` at the index 8.40361 fF in its deck), so its circuit holds the pin's capacitance twice. Items that are right under OpenSTA's convention then fail at small loads. In the run at commit 42fc734 (Results), six of the twelve delay and slew items of ``sg13g2_ebufn_2`` failed by -5.1 to -25.1 % (the A to Z fall slew at 329.4 ps and 8.404 fF gave 32.75 ps against 43.72 ps), and with the pin's capacitance added to the load every one of the twelve agreed within 0.48 of the bound (44.77 ps for that slew). Each such item stands on a pending row whose reason starts with 'tool:' and says what was seen. ``opal-drift convention`` runs after signoff in ``make signoff``. It reads signoff's ``report.json`` and judges every delay and slew item of a three-state output at the load index plus the written capacitance, against signoff's own ngspice value, within 5 % or 2 ps. It fails when an item misses, when the report lacks the cell's items or cannot be read, and when a 'tool:' row names an item that it does not judge. The pending rule accepts a 'tool:' row on exactly one signoff ``arcs`` item, never on a wildcard, a whole check or the ``reference`` check.
 
 signoff's report shows which three-state items it simulates. It simulated the A to Z and enable delays and slews, at a grid point and between points, and the capacitance of A and TE_B. It noted "entry types that are not simulated: three_state_disable", it leaves the disable groups out of its median against the kit, and it has no item for the capacitance of Z, because its manual says that an output's value is not compared. The disable delays and the capacitance of Z are compared with second simulations in the tests (table at the end).
 
