@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import cells as cellmod
-from . import decks, kit, liberty, measure
+from . import decks, kit, liberty, measure, refine
 from .spice import Runner, SpiceError, ngspice_version
 
 
@@ -53,10 +53,10 @@ def characterize_cell(runner, setup, cell, budget):
     tables, misses = [], {}
     for edge in ("rise", "fall"):
         slews, loads = header.grids[cell.name][edge]
-        grid = measure.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
+        grid = refine.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
         edge_arcs = [arc for arc in arcs if arc.output_edge == edge]
-        found, missed = measure.refine(runner, setup, cell, edge_arcs, grid, budget, log=log)
-        tables += measure.released_transitions(found)
+        found, missed = refine.refine(runner, setup, cell, edge_arcs, grid, budget, log=log)
+        tables += refine.released_transitions(found)
         misses.update(missed)
     first_load = header.grids[cell.name]["rise"][1][0] * header.cap_scale - setup.own_load(cell, "rise")
     capacitances.update(measure.pin_capacitances(runner, setup, cell, first_slew, first_load))

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import kit, liberty, measure, synth
+from . import kit, liberty, measure, refine, synth
 from .characterize import cpu_seconds, make_setup
 from .spice import Runner
 
@@ -233,9 +233,9 @@ def unseen_points(arguments, pending=()):
         requests = []
         for entry in entries:
             slews, loads = header.grids[cell.name][entry["edge"]]
-            shipped = measure.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
+            shipped = refine.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
             try:
-                points = measure.check_unseen(measure.Grid(entry["slews"], entry["loads"]), shipped)
+                points = refine.check_unseen(refine.Grid(entry["slews"], entry["loads"]), shipped)
             except measure.MeasureError as error:
                 raise CheckError(f"{path}: {entry['pin']} {entry['edge']}: {error}")
             requests.append((view_of(cell, entry, path), points, entry))

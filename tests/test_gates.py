@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from opaldrift import cells, checks, measure
+from opaldrift import cells, checks, measure, refine
 from opaldrift.cli import main
 
 PS = 1e-12
@@ -72,7 +72,7 @@ def test_missing_written_library_fails(tmp_path):
 # gate points
 
 FF = 1e-15
-SHIPPED = measure.Grid([20 * PS, 100 * PS, 400 * PS], [1 * FF, 30 * FF, 90 * FF])
+SHIPPED = refine.Grid([20 * PS, 100 * PS, 400 * PS], [1 * FF, 30 * FF, 90 * FF])
 
 
 def bump(v):
@@ -116,11 +116,11 @@ def bump_height(share):
 @pytest.mark.parametrize("share, passes", [(1.02, False), (0.98, True)])
 def test_gate_judges_one_third_points_that_centres_miss(share, passes):
     entry, model = synthetic(bump_height(share))
-    grid = measure.Grid(entry["slews"], entry["loads"])
-    centres = {point: model(point) for _, point in measure.centres(grid)}
+    grid = refine.Grid(entry["slews"], entry["loads"])
+    centres = {point: model(point) for _, point in refine.centres(grid)}
     assert checks.table_error(entry, centres)[0] == pytest.approx(0.0, abs=1e-9)
 
-    points = measure.check_unseen(grid, SHIPPED)
+    points = refine.check_unseen(grid, SHIPPED)
     ratio, quantity, point, _ = checks.table_error(entry, {point: model(point) for point in points})
     assert quantity == "delay"
     assert point == pytest.approx((SHIPPED.slews[0], FIRST_THIRD), abs=0)
@@ -130,21 +130,21 @@ def test_gate_judges_one_third_points_that_centres_miss(share, passes):
 
 def test_error_on_one_row_is_judged_on_that_row():
     entry, model = synthetic(bump_height(1.2), fade=True)
-    grid = measure.Grid(entry["slews"], entry["loads"])
-    slews, loads = measure.thirds(grid.slews), measure.thirds(grid.loads)
+    grid = refine.Grid(entry["slews"], entry["loads"])
+    slews, loads = refine.thirds(grid.slews), refine.thirds(grid.loads)
     both = {(s, l): model((s, l)) for s in slews for l in loads}
     assert checks.table_error(entry, both)[0] < 1
 
-    points = measure.check_unseen(grid, SHIPPED)
+    points = refine.check_unseen(grid, SHIPPED)
     ratio, _, point, _ = checks.table_error(entry, {point: model(point) for point in points})
     assert ratio == pytest.approx(1.2, rel=1e-6)
     assert point == pytest.approx((SHIPPED.slews[0], FIRST_THIRD), abs=0)
 
 
 def test_thirds_hold_every_interval_and_two_thirds_of_the_last():
-    assert measure.thirds([0.0, 3.0, 9.0]) == pytest.approx([1.0, 5.0, 7.0])
+    assert refine.thirds([0.0, 3.0, 9.0]) == pytest.approx([1.0, 5.0, 7.0])
     with pytest.raises(measure.MeasureError):
-        measure.thirds([1.0])
+        refine.thirds([1.0])
 
 
 def bisect(values, index):
@@ -156,18 +156,18 @@ def test_gate_points_miss_every_point_of_a_twice_refined_grid():
     slews, loads = SHIPPED.slews, SHIPPED.loads
     for slew_index, load_index in ((0, 0), (1, 0)):
         slews, loads = bisect(slews, slew_index), bisect(loads, load_index)
-        grids.append(measure.Grid(slews, loads))
+        grids.append(refine.Grid(slews, loads))
     refined = grids[-1]
     assert len(refined.slews) == len(refined.loads) == 5
 
     simulated = set()
     for grid in grids:
         simulated |= {(s, l) for s in grid.slews for l in grid.loads}
-        simulated |= {point for _, point in measure.centres(grid)}
-        for cell_index, _ in measure.centres(grid):
-            simulated |= set(measure.edge_points(grid, cell_index))
+        simulated |= {point for _, point in refine.centres(grid)}
+        for cell_index, _ in refine.centres(grid):
+            simulated |= set(refine.edge_points(grid, cell_index))
 
-    points = measure.check_unseen(refined, SHIPPED)
+    points = refine.check_unseen(refined, SHIPPED)
     assert len(points) == 3 * 25
     for point in points:
         for other in simulated:
@@ -176,16 +176,16 @@ def test_gate_points_miss_every_point_of_a_twice_refined_grid():
 
 def test_a_refined_coordinate_is_recognised():
     low, high = SHIPPED.loads[0], SHIPPED.loads[1]
-    assert measure.refined_point_near(low + 5 / 16 * (high - low), SHIPPED.loads) == pytest.approx(low + 5 / 16 * (high - low), abs=0)
-    assert measure.refined_point_near(low + (high - low) / 3, SHIPPED.loads) is None
+    assert refine.refined_point_near(low + 5 / 16 * (high - low), SHIPPED.loads) == pytest.approx(low + 5 / 16 * (high - low), abs=0)
+    assert refine.refined_point_near(low + (high - low) / 3, SHIPPED.loads) is None
     with pytest.raises(measure.MeasureError, match="outside"):
-        measure.refined_point_near(high * 10, SHIPPED.loads)
+        refine.refined_point_near(high * 10, SHIPPED.loads)
 
 
 def test_written_grid_without_a_shipped_point_fails():
-    written = measure.Grid(SHIPPED.slews, [SHIPPED.loads[0], SHIPPED.loads[2]])
+    written = refine.Grid(SHIPPED.slews, [SHIPPED.loads[0], SHIPPED.loads[2]])
     with pytest.raises(measure.MeasureError, match="shipped point"):
-        measure.check_unseen(written, SHIPPED)
+        refine.check_unseen(written, SHIPPED)
 
 
 # opal-drift check on written files
@@ -241,7 +241,7 @@ def test_check_fails_naming_a_garbled_index(kit_environment, tmp_path, capsys, g
 def test_check_stops_at_its_ceiling_naming_the_cell(kit_environment, tmp_path, capsys):
     folder = written_copy(tmp_path / "lib")
     entries = checks.read_tables(folder / "sg13g2_inv_1.lib", 1e-9, 1e-12)
-    first = sum(len(measure.unseen_points(measure.Grid(entry["slews"], entry["loads"]))) for entry in entries)
+    first = sum(len(refine.unseen_points(refine.Grid(entry["slews"], entry["loads"]))) for entry in entries)
     assert run_check(folder, tmp_path / "build", CASES / "pending_plain", "--ceiling", str(first - 1)) == 1
     message = capsys.readouterr().err
     assert "sg13g2_inv_1" in message and "ceiling" in message
@@ -309,7 +309,7 @@ def test_default_group_is_judged_against_its_largest_state(xor, delay_pick, slew
     for quantity, pick in (("delay", delay_pick), ("slew", slew_pick)):
         entry[quantity] = pick(*[np.array([[getattr(state(s, l), quantity) for l in grid.loads] for s in grid.slews])
                                  for state in (slower, wider)])
-    points = measure.check_unseen(grid, SHIPPED)
+    points = refine.check_unseen(grid, SHIPPED)
     found = {view.states[0]: {p: slower(*p) for p in points}, view.states[1]: {p: wider(*p) for p in points}}
     simulated = measure.measured_views(found, [view])[view]
 

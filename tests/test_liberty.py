@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from opaldrift import cells, checks, kit, liberty, measure
+from opaldrift import cells, checks, kit, liberty, measure, refine
 
 PS = 1e-12
 FF = 1e-15
@@ -22,7 +22,7 @@ def fake_tables(cell, scale):
         offset = 3.14159265 * PS * (number + 1)
         delay = np.array([[10.0 + 3 * i + 0.7 * j * j + 0.11 * i * j for j in range(3)] for i in range(3)])
         slew = np.array([[6.0 + 2 * i + 1.3 * j + 0.05 * i * j * j for j in range(3)] for i in range(3)])
-        tables.append(measure.ArcTable(arc, list(SLEWS), list(LOADS), delay * scale * PS + offset,
+        tables.append(refine.ArcTable(arc, list(SLEWS), list(LOADS), delay * scale * PS + offset,
                                        slew * scale * PS + offset, crossings=[]))
     return tables
 
@@ -113,7 +113,7 @@ def fake_tables_with_defaults(cell, scale):
     arcs = [table.arc for table in tables]
     for group in cells.default_groups(arcs):
         states = [table for table in tables if table.arc in group.states]
-        tables.append(measure.ArcTable(group, list(SLEWS), list(LOADS),
+        tables.append(refine.ArcTable(group, list(SLEWS), list(LOADS),
                                        np.maximum.reduce([table.delay for table in states]),
                                        np.maximum.reduce([table.slew for table in states]), crossings=[]))
     return tables
@@ -234,7 +234,7 @@ def fake_three_state_tables(cell):
         delay = np.array([[20.0 + 5 * i + 2 * j + 0.3 * i * j for j in range(3)] for i in range(3)]) * PS
         delay += 1.5 * PS * number
         slew = delay if arc.released else delay * 0.8
-        tables.append(measure.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew, crossings=[]))
+        tables.append(refine.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew, crossings=[]))
     return tables
 
 
@@ -310,10 +310,10 @@ def merged_slew_tables(cell):
             delay, slew = 40 * PS * grid, 10 * PS * grid
         else:
             delay, slew = 30 * PS * grid, 25 * PS * grid
-        tables.append(measure.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew, crossings=[]))
+        tables.append(refine.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew, crossings=[]))
     written = []
     for edge in ("rise", "fall"):
-        written += measure.released_transitions([table for table in tables if table.arc.output_edge == edge])
+        written += refine.released_transitions([table for table in tables if table.arc.output_edge == edge])
     return written
 
 

@@ -5,7 +5,7 @@ import pytest
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
-from opaldrift import cells, measure
+from opaldrift import cells, measure, refine
 
 PS = 1e-12
 FF = 1e-15
@@ -17,7 +17,7 @@ SHARES = [0.01, 0.25, 0.5, 1.0]
 
 
 def on_grid():
-    return measure.Grid([share * SLEW_SCALE for share in SHARES], [share * LOAD_SCALE for share in SHARES])
+    return refine.Grid([share * SLEW_SCALE for share in SHARES], [share * LOAD_SCALE for share in SHARES])
 
 
 def holds(values, target):
@@ -55,10 +55,10 @@ def nand2_rise_arcs():
 def edge_errors_of(delay, slew, cell_index):
     grid = on_grid()
     evaluate = point_of(delay, slew)
-    points = [(s, l) for s in grid.slews for l in grid.loads] + measure.edge_points(grid, cell_index)
+    points = [(s, l) for s in grid.slews for l in grid.loads] + refine.edge_points(grid, cell_index)
     measured = {point: evaluate(point) for point in points}
-    delay_table, slew_table = measure.table_of(measured, grid)
-    return measure.edge_errors(measured, grid, delay_table, slew_table, cell_index)
+    delay_table, slew_table = refine.table_of(measured, grid)
+    return refine.edge_errors(measured, grid, delay_table, slew_table, cell_index)
 
 
 @pytest.mark.parametrize("cell_index", [(0, 0), (1, 2), (2, 1)])
@@ -66,7 +66,7 @@ def test_slew_curvature_chooses_slew(cell_index):
     slew_error, load_error = edge_errors_of(curved_in_slew, slew_linear, cell_index)
     assert slew_error > 0.1
     assert load_error == pytest.approx(0.0, abs=1e-9)
-    assert measure.choose_axis(slew_error, load_error) == "slew"
+    assert refine.choose_axis(slew_error, load_error) == "slew"
 
 
 @pytest.mark.parametrize("cell_index", [(0, 0), (1, 2), (2, 1)])
@@ -74,12 +74,12 @@ def test_load_curvature_chooses_load(cell_index):
     slew_error, load_error = edge_errors_of(exchanged(curved_in_slew), exchanged(slew_linear), cell_index)
     assert load_error > 0.1
     assert slew_error == pytest.approx(0.0, abs=1e-9)
-    assert measure.choose_axis(slew_error, load_error) == "load"
+    assert refine.choose_axis(slew_error, load_error) == "load"
 
 
 def test_choose_axis_both_orders():
-    assert measure.choose_axis(2.5, 0.4) == "slew"
-    assert measure.choose_axis(0.4, 2.5) == "load"
+    assert refine.choose_axis(2.5, 0.4) == "slew"
+    assert refine.choose_axis(0.4, 2.5) == "load"
 
 
 # point budget
@@ -123,13 +123,13 @@ def steep_in_load(u, v):
 
 
 def worst_centre(model, slews, loads):
-    grid = measure.Grid(slews, loads)
+    grid = refine.Grid(slews, loads)
     delay = np.array([[model((s, l)).delay for l in loads] for s in slews])
     slew = np.array([[model((s, l)).slew for l in loads] for s in slews])
     delay_at = RegularGridInterpolator((slews, loads), delay)
     slew_at = RegularGridInterpolator((slews, loads), slew)
     ratios = []
-    for _, point in measure.centres(grid):
+    for _, point in refine.centres(grid):
         found = model(point)
         ratios.append(max(
             abs(delay_at([point])[0] - found.delay) / max(0.05 * found.delay, 2 * PS),
@@ -150,7 +150,7 @@ def test_refine_adds_point_on_curved_axis(monkeypatch, nand2_rise_arcs, axis):
     shipped = on_grid()
     assert worst_centre(models[arcs[0]], shipped.slews, shipped.loads) > 1
 
-    tables, misses = measure.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+    tables, misses = refine.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
 
     assert misses == {}
     assert [table.arc for table in tables] == arcs
@@ -160,7 +160,7 @@ def test_refine_adds_point_on_curved_axis(monkeypatch, nand2_rise_arcs, axis):
     else:
         added, other = grid.added_slews, grid.added_loads
         assert holds(grid.slews, 0.13 * SLEW_SCALE)
-    assert 1 <= added <= measure.MAX_ADDED
+    assert 1 <= added <= refine.MAX_ADDED
     assert other == 0
     assert set(shipped.slews) <= set(grid.slews)
     assert set(shipped.loads) <= set(grid.loads)
@@ -175,10 +175,10 @@ def test_refine_stops_at_four_points_per_axis(monkeypatch, nand2_rise_arcs):
     monkeypatch.setattr(measure, "simulate", fake_simulate(models))
     grid = on_grid()
 
-    tables, misses = measure.refine(None, None, cell, [good, bad], grid, measure.Budget(10_000),
+    tables, misses = refine.refine(None, None, cell, [good, bad], grid, measure.Budget(10_000),
                                     log=lambda text: None)
 
-    assert grid.added_loads == measure.MAX_ADDED == 4
+    assert grid.added_loads == refine.MAX_ADDED == 4
     assert grid.added_slews == 0
     assert len(grid.loads) == len(SHARES) + 4
     assert [table.arc for table in tables] == [good]
@@ -235,15 +235,15 @@ def test_refine_adds_a_point_where_the_slowest_state_changes(monkeypatch, xor_fa
         assert worst_centre(models[arc], on_grid().slews, on_grid().loads) < 1e-9
     grid = on_grid()
 
-    tables, misses = measure.refine(None, None, cell, states, grid, measure.Budget(10_000), log=lambda text: None)
+    tables, misses = refine.refine(None, None, cell, states, grid, measure.Budget(10_000), log=lambda text: None)
 
     assert misses == {}
     assert grid.added_loads >= 1 and grid.added_slews == 0
     [default] = [table for table in tables if isinstance(table.arc, cells.DefaultGroup)]
     assert default.arc.states == tuple(states)
-    assert default.worst_centre <= measure.REFINE_SHARE
+    assert default.worst_centre <= refine.REFINE_SHARE
     largest = lambda point: measure.largest_point([models[arc](point) for arc in states])
-    assert worst_centre(largest, grid.slews, grid.loads) <= measure.REFINE_SHARE
+    assert worst_centre(largest, grid.slews, grid.loads) <= refine.REFINE_SHARE
     np.testing.assert_array_equal(default.delay, np.maximum(*[table.delay for table in tables[:2]]))
 
 
@@ -251,9 +251,9 @@ def test_spent_axis_leaves_out_the_default_group_and_keeps_its_states(monkeypatc
     cell, states = xor_fall_states
     monkeypatch.setattr(measure, "simulate", fake_simulate(kinked_states(states)))
     grid = on_grid()
-    grid.added_loads = measure.MAX_ADDED
+    grid.added_loads = refine.MAX_ADDED
 
-    tables, misses = measure.refine(None, None, cell, states, grid, measure.Budget(10_000), log=lambda text: None)
+    tables, misses = refine.refine(None, None, cell, states, grid, measure.Budget(10_000), log=lambda text: None)
 
     assert [table.arc for table in tables] == states
     [(missed, ratio)] = misses.items()
@@ -276,15 +276,15 @@ def test_worst_arc_decides_the_axis_in_both_orders(nand2_rise_arcs, order):
     measured = {}
     entries = []
     for arc, model in models.items():
-        points = [(s, l) for s in grid.slews for l in grid.loads] + measure.edge_points(grid, cell_index)
-        points.append(measure.centres(grid)[0][1])
+        points = [(s, l) for s in grid.slews for l in grid.loads] + refine.edge_points(grid, cell_index)
+        points.append(refine.centres(grid)[0][1])
         measured[arc] = {point: model(point) for point in points}
-        delay, slew = measure.table_of(measured[arc], grid)
-        entries.append((arc, measure.centre_ratio(measured[arc], grid, delay, slew, measure.centres(grid)[0][1])))
+        delay, slew = refine.table_of(measured[arc], grid)
+        entries.append((arc, refine.centre_ratio(measured[arc], grid, delay, slew, refine.centres(grid)[0][1])))
     ratios = dict(entries)
     assert ratios[second] > ratios[first] > 0
 
-    axis, worst = measure.axis_for_centre(measured, grid, cell_index, entries[::order])
+    axis, worst = refine.axis_for_centre(measured, grid, cell_index, entries[::order])
     assert axis == "slew"
     assert worst == ratios[second]
 
@@ -309,11 +309,11 @@ def test_centre_within_the_bound_but_past_the_share_gains_a_point(monkeypatch, n
     monkeypatch.setattr(measure, "simulate", fake_simulate(models))
     grid = on_grid()
 
-    tables, misses = measure.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+    tables, misses = refine.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
 
     assert misses == {}
     assert grid.added_loads >= 1
-    assert worst_centre(models[arcs[0]], grid.slews, grid.loads) <= measure.REFINE_SHARE
+    assert worst_centre(models[arcs[0]], grid.slews, grid.loads) <= refine.REFINE_SHARE
 
 
 @pytest.mark.parametrize("share, kept", [(0.9, True), (1.05, False)])
@@ -322,9 +322,9 @@ def test_spent_axis_keeps_an_arc_only_within_the_bound(monkeypatch, nand2_rise_a
     models = {arc: point_of(bent_in_load(height_for(share)), slew_linear) for arc in arcs}
     monkeypatch.setattr(measure, "simulate", fake_simulate(models))
     grid = on_grid()
-    grid.added_loads = measure.MAX_ADDED
+    grid.added_loads = refine.MAX_ADDED
 
-    tables, misses = measure.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+    tables, misses = refine.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
 
     assert grid.loads == on_grid().loads
     assert [table.arc for table in tables] == (arcs if kept else [])
@@ -352,7 +352,7 @@ def three_state_tables():
         delay = np.array([[100.0 + 10 * i + 5 * j + number for j in range(3)] for i in range(3)]) * 1e-12
         # driven slews with a row that is not the smallest everywhere, so the least is taken per load
         slew = np.array([[30.0, 60.0, 90.0], [28.0, 64.0, 95.0], [40.0, 59.0, 99.0]]) * 1e-12
-        tables.append(measure.ArcTable(arc, slews, loads, delay, delay if arc.released else slew, crossings=[]))
+        tables.append(refine.ArcTable(arc, slews, loads, delay, delay if arc.released else slew, crossings=[]))
     return tables
 
 
@@ -362,7 +362,7 @@ def test_disable_transition_is_the_least_driven_slew_at_each_load(reverse):
     if reverse:
         for table in tables:
             table.slew = table.slew[::-1].copy()
-    found = {table.arc.timing_type: table for table in measure.released_transitions(tables)}
+    found = {table.arc.timing_type: table for table in refine.released_transitions(tables)}
     disable = found["three_state_disable"]
     np.testing.assert_array_equal(disable.slew, np.tile(np.array([28.0, 59.0, 90.0]) * 1e-12, (3, 1)))
     [original] = [table for table in tables if table.arc.released]
@@ -373,4 +373,4 @@ def test_disable_transition_is_the_least_driven_slew_at_each_load(reverse):
 def test_disable_transition_needs_a_driven_table():
     tables = [table for table in three_state_tables() if table.arc.timing_type != "combinational"]
     with pytest.raises(measure.MeasureError, match="no driven table"):
-        measure.released_transitions(tables)
+        refine.released_transitions(tables)

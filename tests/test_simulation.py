@@ -7,7 +7,7 @@ import jinja2
 import numpy as np
 import pytest
 
-from opaldrift import cells, characterize, decks, kit, measure, spice
+from opaldrift import cells, characterize, decks, kit, measure, refine, spice
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_1p20V_25C"
@@ -324,11 +324,11 @@ def test_default_tables_are_continuous_where_the_slowest_state_changes(crossing_
 
 def test_refinement_converges_where_the_slowest_state_changes(crossing_cell):
     setup, cell, runner, states = crossing_cell
-    grid = measure.Grid(*[list(axis) for axis in CROSSING_GRID])
-    tables, misses = measure.refine(runner, setup, cell, states, grid, measure.Budget(400), log=lambda text: None)
+    grid = refine.Grid(*[list(axis) for axis in CROSSING_GRID])
+    tables, misses = refine.refine(runner, setup, cell, states, grid, measure.Budget(400), log=lambda text: None)
     assert misses == {}
     [default] = [table for table in tables if isinstance(table.arc, cells.DefaultGroup)]
-    assert default.worst_centre <= measure.REFINE_SHARE
+    assert default.worst_centre <= refine.REFINE_SHARE
     assert len(tables) == 3
 
 
