@@ -24,100 +24,69 @@ cload out 0 {{ points[0].load }}
 .control
 set num_threads=1
 
-* largest time step of a measured run, as a share of the point's output slew
-let steps_per_slew = 25
-
-let stop = 0
 let step = 0
-let output_slew = 0
+let run_end = 0
+let bound = 0
 let tries = 0
-let pilots = 0
 let done = 0
 let ok = 0
 
-* points are set with alter, because a reset reads the models again and costs about a sixth of a
-* point. The pilot takes a plain ramp. The measured run takes the same ramp cut into equal segments
-* and held at its end for as many again, whose corners are breakpoints that hold the time step within
-* the input edge and just after it, where an internal stage switches, so that the step of the rest of
-* the run can follow the output alone.
+* Points are set with alter, because a reset reads the models again. Each point is one run that
+* halts once its input ramp has ended and its output has passed its last level. The ramp's end is
+* found by its level, because a stop at a time earlier than the last run's end sets no breakpoint
+* and ngspice warns. The truncation
+* error tolerance of the options sets the time step. The largest step starts from the point's own
+* input ramp and load, and the run is repeated once that step proves larger than twice the share
+* of the input ramp and output transition that the run itself measured.
 {%- for point in points %}
 {% set p = 'p' ~ loop.index0 -%}
 * point {{ p }}: slew {{ point.slew }} load {{ point.load }}
 alter cload = {{ point.load }}
-alter @vin[pwl] = [ {{ point.pilot_ramp }} ]
-
-* pilot: its length follows this point's own load, never a neighbour's result
-let stop = {{ point.pilot_stop }}
+alter @vin[pwl] = [ {{ point.ramp }} ]
+delete all
+stop when v(in) {{ ramp_done }} {{ v_end }} when v(out) {{ beyond }} {{ v_last }}
+let step = {{ point.step }}
+let run_end = {{ point.run_end }}
 let tries = 0
 let done = 0
 while done = 0
-  let step = stop / {{ pilot_steps }}
-  tran $&step $&stop 0 $&step
+  tran $&step $&run_end 0 $&step
 
   * output levels take their last crossing, because a fast input couples through
   * and can cross the first levels the wrong way before the edge arrives
-  let {{ p }}_pin = -1
-  let {{ p }}_plow = -1
-  let {{ p }}_phigh = -1
-  let {{ p }}_pfirst = -1
-  let {{ p }}_plast = -1
-  meas tran {{ p }}_pin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
-  meas tran {{ p }}_plow when v(out)={{ v_low }} {{ arc.output_edge }}=last
-  meas tran {{ p }}_phigh when v(out)={{ v_high }} {{ arc.output_edge }}=last
-  meas tran {{ p }}_pfirst when v(out)={{ v_first }} {{ arc.output_edge }}=last
-  meas tran {{ p }}_plast when v(out)={{ v_last }} {{ arc.output_edge }}=last
-  let ok = ({{ p }}_pin gt 0) * ({{ p }}_plow gt 0) * ({{ p }}_phigh gt 0) * ({{ p }}_pfirst gt 0) * ({{ p }}_plast gt 0)
-  if ok gt 0
-    let output_slew = mag({{ p }}_phigh - {{ p }}_plow)
-    let step = output_slew / steps_per_slew
-    let stop = {{ p }}_plast + mag({{ p }}_plast - {{ p }}_pfirst)
-    let done = 1
+  let {{ p }}_tin = -1
+{% for level in levels %}  let {{ p }}_t{{ level.tag }} = -1
+{% endfor %}  meas tran {{ p }}_tin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
+{% for level in levels %}  meas tran {{ p }}_t{{ level.tag }} when v(out)={{ level.volts }} {{ arc.output_edge }}=last
+{% endfor %}  let ok = ({{ p }}_tin gt 0){% for level in levels %} * ({{ p }}_t{{ level.tag }} gt 0){% endfor %}
+
+  * a missing input crossing is an error in the deck, never a retry
+  if {{ p }}_tin lt 0
+    let done = 3
   else
-    let stop = stop * 2
-    let tries = tries + 1
+    if ok gt 0
+      let bound = ({{ point.ramp_time }} + mag({{ p }}_t{{ last_tag }} - {{ p }}_t{{ first_tag }})) / {{ steps_per_transition }}
+      if step gt 2 * bound
+        let step = bound
+        let tries = tries + 1
+      else
+        let done = 1
+      end
+    else
+      let run_end = run_end * 2
+      let tries = tries + 1
+    end
+  end
+  if done = 0
     if tries gt {{ retries }}
       let done = 2
     end
   end
   destroy all
 end
-
-* measured run: the step follows the pilot, and is made finer until it is within twice its share of the run's own output slew
-let pilots = tries
-alter @vin[pwl] = [ {{ point.ramp }} ]
-if done = 1
-  let tries = 0
-  let done = 0
-  while done = 0
-    tran $&step $&stop 0 $&step
-    let {{ p }}_tin = -1
-{% for level in levels %}    let {{ p }}_t{{ level.tag }} = -1
-{% endfor %}    meas tran {{ p }}_tin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
-{% for level in levels %}    meas tran {{ p }}_t{{ level.tag }} when v(out)={{ level.volts }} {{ arc.output_edge }}=last
-{% endfor %}    let ok = ({{ p }}_tin gt 0){% for level in levels %} * ({{ p }}_t{{ level.tag }} gt 0){% endfor %}
-
-    if ok gt 0
-      let output_slew = mag({{ p }}_t{{ high_tag }} - {{ p }}_t{{ low_tag }})
-      if step gt 2 * output_slew / steps_per_slew
-        let step = output_slew / steps_per_slew
-        let tries = tries + 1
-      else
-        let done = 1
-      end
-    else
-      let stop = stop * 2
-      let tries = tries + 1
-    end
-    if done = 0
-      if tries gt {{ retries }}
-        let done = 2
-      end
-    end
-    destroy all
-  end
-end
-echo "opal point {{ p[1:] }} done $&done pilots $&pilots tries $&tries step $&step"
+echo "opal point {{ p[1:] }} done $&done tries $&tries step $&step"
 {% endfor %}
+rusage accept traniter
 echo "opal deck end"
 quit
 .endc

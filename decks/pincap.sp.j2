@@ -33,6 +33,7 @@ meas tran c{{ loop.index0 }}_charge integ i(vin_{{ case.pin|lower }}) from=0 to=
 echo "opal case {{ loop.index0 }} done"
 destroy all
 {% endfor %}
+rusage accept traniter
 echo "opal deck end"
 quit
 .endc

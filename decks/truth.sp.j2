@@ -33,6 +33,7 @@ let out = v(out)
 echo "opal vector {{ loop.index0 }} out $&out"
 destroy all
 {% endfor %}
+rusage accept traniter
 echo "opal deck end"
 quit
 .endc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -228,6 +228,36 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - serious
      - Each point is set with ``alter`` and never reset, and the pilot runs on a plain ramp. A ten-point ``sg13g2_a221oi_1`` deck fell from 7.47 to 5.47 billion instructions, with crossing times moved by 4e-5 at most, and CI took 57 min 48 s.
      - the CI run on 2 cores, and the fine-step and alone-against-shared tests of ``tests/test_simulation.py`` on the new decks
+   * - C1
+     - A run that stops once the output passes its last level can stop before the input's 50 % crossing. ``sg13g2_ebufn_2`` enable rise (A high, Z held at 0, TE_B falling over 2.5074 ns, 1 fF) reaches 95 % at 1.803 ns at tt_1p50V_25C, 1.884 ns at ff_1p32V_m40C and 1.579 ns at ff_1p65V_m40C, while TE_B crosses 50 % at 2.0995 ns. The input measure fails on every retry, and the cell is lost at three corners.
+     - serious
+     - A run halts only once its input has reached the ramp's end level and its output has passed its last level. A missing input crossing is an error in the deck and is never retried.
+     - ``tests/test_simulation.py::test_enable_arc_that_finishes_before_its_input_is_measured``, which also shows that the same deck stopped on its output alone fails on the input crossing
+   * - C2
+     - The whole-mission budget summed to 33 minutes from 6-core figures. With the 2-core figures (2,638 and 3,672 CPU s), 99 driven sets for playback, pytest and signoff run one after the other, and 2 minutes of installs, it came to 44.8 minutes, with no room for a slower machine.
+     - serious
+     - Wall time is the pool's CPU time over the cores plus the serial steps plus installs, from 2-core figures. Each point is one run whose step follows the truncation error, which cut the work of a point from 554 to the figure in the budget table of the method document.
+     - the budget table of ``doc/method.rst`` (CI budget), renewed with each part's run
+   * - C3
+     - Decks included the staged netlist by its absolute path, so a deck's text and its cache key changed with the folder. signoff plants each fault in a copy of the project and its build, so every deck of a fault copy missed the cache.
+     - serious
+     - Decks include the netlist by a path relative to their run folder.
+     - ``tests/test_cache.py::test_deck_text_does_not_depend_on_the_build_folder``
+   * - C4
+     - A disable arc's last level is relative to its driven start voltage (1.1795 V, so the 10 % point is 1.0595 V), which a stop condition set before the run cannot hold. ``stop when v(out) < 1.08`` stopped at 1.0799 V and the measure failed on every retry.
+     - moderate
+     - A disable run keeps its own rule. It lasts its ramp plus a quarter of the pull resistor's time constant with the load, and is doubled when the output has not moved far enough.
+     - ``tests/test_simulation.py``: ``test_disable_delay_matches_fine_step_reference`` and ``test_disable_delay_grows_with_the_rc_of_the_released_net``
+   * - C5
+     - Staged files shared by corners running side by side were rewritten in place. A file rewritten every 5 ms while ngspice read it gave "unknown subckt" in 4 of 40 runs.
+     - moderate
+     - A cell is staged under a name from the hash of its text, written under a temporary name and renamed, and left alone when it is already there.
+     - ``tests/test_characterize.py::test_runs_side_by_side_finish_and_their_decks_still_run`` and ``tests/test_kit.py::test_staged_file_is_named_by_its_text_and_left_alone``
+   * - C6
+     - Staging only the cell's own subcircuit fails on cells that call others (``sg13g2_IOPadOut4mA`` calls five), and a netlist override of a called subcircuit would be lost under the caller's name.
+     - moderate
+     - A cell is staged together with every subcircuit it calls, and the file's name hashes all of that text.
+     - ``tests/test_kit.py::test_cell_is_staged_with_the_subcircuits_it_calls``, on a buffer made of two calls to one inverter subcircuit
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 

@@ -34,13 +34,15 @@ Decks
 
 Every deck is rendered from a Jinja2 template in ``decks/``. A deck loads the models once and sweeps its points in a ``.control`` block. An arc deck sets each point's load capacitor and input source with ``alter`` and runs ``tran``. It never calls ``reset``, which reads the models again. On a deck of ten ``sg13g2_a221oi_1`` points, ``alterparam`` with a ``reset`` for each point took 7.47 billion instructions and ``alter`` 6.30 billion, with equal crossing times, counted with valgrind's callgrind on copies of the deck outside the repository. The truth and pin capacitance decks still use ``alterparam`` and ``reset``, once for each vector or case.
 
-Each point is simulated twice. A pilot run finds roughly where the output crosses its levels, and a measured run with a bounded time step gives the point's values. The pilot lasts the input ramp plus 200 ps plus the time a 40 kohm driver would take to charge the point's own load. Its largest step is a 200th of its length. A pilot whose output has not crossed 5 % and 95 % of the swing is run again with twice the length, at most three times, and each point's marker line in the ngspice log counts these repeats. With 20 kohm, 37 of the 49 pilots of ``sg13g2_a221oi_1`` C1 rise at ss_1p08V_125C ran twice. With 40 kohm none did, and none of the built cells' pilots repeat.
+Each point is one run. Its input is a plain straight ramp, and the run halts (``stop when``) once the input has reached its end level and the output has passed its last level, 5 % of the swing for a falling output and 95 % for a rising one. Both conditions are needed, because an enable arc can pass its last level before its input's 50 % crossing (design review C1). The ramp's end is found by its level, because a ``stop when time`` earlier than the previous run's end sets no breakpoint and ngspice warns. The run's end time only has to be late enough. It is the ramp plus 200 ps plus the time a 40 kohm driver would take to charge the point's own load, and a run whose output has not crossed every level by then is repeated with twice the length, at most three times. A run in which the input never crosses its 50 % level is an error in the deck and is never repeated.
 
-The pilot's input is a plain straight ramp. The measured run's input is the same ramp written as 25 equal straight segments and held at its end value for 25 more of the same length. The pilot only estimates the step and length of the measured run, and the segments' breakpoints made up about a third of its time points. The plain pilot ramp cut the instructions of the ten-point deck above from 6.30 to 5.47 billion, and moved its crossing times by 4e-5 at most through the measured run's step. Each corner of the segmented ramp is a breakpoint of the simulator, which shortens the step after it, so the input edge and an internal stage that switches just after it are followed finely whatever the output does. The largest time step of the measured run is a 25th of the point's output slew. The output slew is taken from the pilot, and after the run it is checked against the run's own slew. When the step is more than twice its share of that slew, the run is repeated with the step set from its own slew. The measured run lasts until the pilot's last crossing plus the pilot's 5 to 95 % span, and a run whose levels have not all been crossed is repeated with twice the length and the same step. With a ramp of one segment and the step set by the output slew, ``sg13g2_inv_1`` fall at 18.6 ps and 108 fF measured 0.8 % short against a fixed 0.1 ps step, and it now agrees within 0.05 % (table below). Before the segments, the step was held below a 25th of the input slew for the whole run. Four ``sg13g2_xor2_1`` arcs over the shipped 7 by 7 grid then took 31.4 CPU seconds, against 25.0 s with the segments, and 21.5 s when the segments ended with the ramp. Without the held segments, ``sg13g2_xor2_1`` B to X rise with A low at 18.6 ps and 23.4 fF measured 0.38 % long, because its internal stage switches after the ramp. All three were run from the Python API on fresh build folders with six jobs on an 8-core machine, on the templates of commits 90cf646, f56330a and 9be5738.
+The time step follows the truncation error of the trapezoidal method with ``trtol=0.005``, far below ngspice's default of 7 (``DEFAULT_OPTIONS`` in ``decks.py``). The error estimate shortens the step wherever a node bends, at the output's levels and at internal stages that switch during or after the input edge, and lengthens it where nothing moves, such as the first part of a slow ramp. A largest step (``tmax``) still holds a quarter of the point's own input ramp plus its output's 5 to 95 % transition. The first run takes the ramp plus the transition that a 1 kohm driver would make into the load, and when the run's own transition shows that step to be more than twice the bound, the run is repeated with the step from its own figures. Neither the first step nor the run's end comes from another point.
+
+The earlier deck ran every point twice. A pilot of 200 steps found the output's span, and a measured run on a ramp cut into 25 segments and held for 25 more bounded the step by a 25th of the output slew. At commit 79b6f5b that cost 554 accepted time points a point over every ``sg13g2_xor2_1`` deck. With default tolerances a bound on the largest step is the only thing that keeps the output crossings fine, and such a bound costs the whole run whatever moves. With ``trtol=0.01`` and no bound from the output slew, ``sg13g2_xor2_1`` A to X fall with B low took 162 time points a point over its 7 by 7 grid, and its delays and slews agreed with the earlier deck within 0.19 %. At 2.5074 ns and 1 fF, the slowest input into the smallest load, the slews are hardest to measure. Against a fixed 0.02 ps step, ``sg13g2_inv_1`` rise measured 0.25 % long with ``trtol=0.01``, above the 0.2 % of its test, and 0.141 % with ``trtol=0.007``, where ``sg13g2_xor2_1`` A to X fall with B low measured 0.197 %. With ``trtol=0.005`` the two measure 0.168 % and 0.113 %. These runs were scripts outside the repository on the project's own decks and the tests' reference deck.
 
 Every output level is taken at its last crossing in the direction of the edge, because a fast input couples through the cell. With B falling and A low, the output of ``sg13g2_xor2_1`` dips below 95 % of the swing before it falls, and its first crossing of that level lay 5 ps ahead of the input's 50 % point.
 
-Nothing in a point's runs comes from another point, so a point measures the same whichever points share its deck. The step is the one constant ``steps_per_slew`` in ``arc.sp.j2``. A point that still fails after its retries fails its deck, and ``opal-drift characterize`` then exits 1 and writes nothing for that cell.
+Nothing in a point's run comes from another point, so a point measures the same whichever points share its deck. A point that still fails after its retries fails its deck, and ``opal-drift characterize`` then exits 1 and writes nothing for that cell.
 
 =============  ==============================================================
 template       purpose
@@ -125,7 +127,7 @@ OpenSTA reads the groups so. On a written file, ``report_edges`` lists ``v -> Z1
 
 An enable arc starts with Z released and held at the other rail by an initial condition (``.ic``), and is then measured like a combinational arc.
 
-A disable arc starts with Z driven. When TE_B rises, Z is released into its load capacitor and a 100 kohm resistor to the rail it was not driven to, the constant ``pull_ohms`` of ``disable.sp.j2``. The delay runs from TE_B's 50 % crossing until Z has moved 10 % of the swing away from its driven level. That level is measured just before the edge, because the resistor holds Z off the rail (1.7 % below VDD with A high, 1.0 % above 0 V with A low, in the fine-step runs of the second calculations below at commit 42fc734). The step of the measured run is a fifth of the time Z takes to move from 5 to 10 % of the swing.
+A disable arc starts with Z driven. When TE_B rises, Z is released into its load capacitor and a 100 kohm resistor to the rail it was not driven to, the constant ``pull_ohms`` of ``disable.sp.j2``. The delay runs from TE_B's 50 % crossing until Z has moved 10 % of the swing away from its driven level. That level is measured just before the edge, because the resistor holds Z off the rail (1.7 % below VDD with A high, 1.0 % above 0 V with A low, in the fine-step runs of the second calculations below at commit 42fc734). Because the level is known only once the run has begun, a disable run keeps a stop rule of its own. It lasts the ramp plus 200 ps plus a quarter of the time constant of the resistor and the load, in which Z moves about a fifth of the swing, and is doubled when Z has not moved far enough. Its step follows the same tolerance as an arc run, with a largest step of a quarter of the ramp plus the time Z takes to move from 5 to 10 % of the swing.
 
 A released output has no slew of its own, but OpenSTA needs transition tables in every group (it warns "missing rise_transition" without them), and it takes the largest slew over every arc into Z for every path through Z. A disable group's transition tables therefore hold, at each load, the smallest slew of the same output edge over the slew index of the A to Z table, so that a disable arc never slows a data path. With the delay in them, ``sg13g2_ebufn_2`` driving ``sg13g2_inv_1`` at 5 fF came out 48 % slower in OpenSTA than in ngspice, because Z's slew became 194.9 ps against 29.9 ps (design review R35).
 
@@ -180,7 +182,11 @@ The capacitance of an input is the charge drawn from its ramp source over the sw
 Runs and cache
 --------------
 
-A pool of workers runs the decks, one single-threaded ngspice in its own folder under ``build/runs/`` with the kit's ``.spiceinit`` beside it. A result is cached in ``build/cache/`` under the SHA-256 of the deck text, together with a checksum of its own. The deck's first lines hold the ngspice version and the SHA-256 of every file of the kit's model and OSDI folders, the staged netlist and the ``.spiceinit``, so a kit drop or an ngspice update misses the cache. An entry that fails its checksum is run again, and a failed run is never cached.
+A pool of workers runs the decks, one single-threaded ngspice in its own folder under ``build/runs/`` with the kit's ``.spiceinit`` beside it. The pool has as many workers as the process may use cores, taken from its CPU affinity, so ``taskset -c 0,1`` gives two. A result is cached in ``build/cache/`` under the SHA-256 of the deck text, together with a checksum of its own. The deck's first lines hold the ngspice version and the SHA-256 of every file of the kit's model and OSDI folders, the cell's staged netlist and the ``.spiceinit``, so a kit drop or an ngspice update misses the cache. An entry that fails its checksum is run again, and a failed run is never cached.
+
+Each cell is staged once in ``build/stage/``, together with every subcircuit it calls, in a file named after the cell and the SHA-256 of that text. The file is written under a temporary name and renamed, and it is left alone when it is already there, so two runs side by side in one build folder never see it change. A deck includes it by a path relative to its own run folder (``../../stage/``). A deck's text therefore depends on its own cell only, never on the build folder or on the other cells of the run, so a ``--cells`` run reads every deck of a full run from the cache, and a copy of the project with its build reads the copied cache.
+
+Every deck ends with ngspice's ``rusage``, and the runner adds up its accepted time points and transient iterations. These counts do not depend on the machine, so the budget is kept in them. A log without both counts fails its deck. ``opal-drift characterize`` and ``opal-drift check`` print each step's counts, its time points a point and its CPU seconds.
 
 Liberty output
 --------------

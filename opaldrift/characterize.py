@@ -19,6 +19,15 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
+def work_line(step, runner, points, seconds):
+    """ngspice's own count of a step's work, which does not depend on the machine."""
+    counts, fresh = runner.counts, runner.fresh
+    share = f"{counts['time_points'] / points:.1f}" if points else "none"
+    return (f"work of {step}: {counts['time_points']} accepted time points and {counts['iterations']} transient "
+            f"iterations over {points} points ({share} time points a point, truth and pin capacitance decks "
+            f"included), {fresh['time_points']} of them simulated in this run; {seconds:.1f} CPU seconds")
+
+
 def make_setup(corner_name, build, cell_names=None, options=decks.DEFAULT_OPTIONS, netlist=None, cell_table=None):
     corner = kit.get_corner(corner_name)
     table = cellmod.load_cells(cell_table)
@@ -30,7 +39,7 @@ def make_setup(corner_name, build, cell_names=None, options=decks.DEFAULT_OPTION
     else:
         chosen = [cell for cell in table.values() if cell.built]
     header = kit.read_header(kit.shipped_liberty(corner), [cell.name for cell in chosen])
-    staged = kit.stage_netlist(chosen, Path(build) / "stage" / corner.name / "cells.sp", source=netlist)
+    staged = {cell.name: kit.stage_cell(cell, Path(build) / "stage", source=netlist) for cell in chosen}
     setup = decks.Setup(corner, header, staged, options=options, ngspice_version=ngspice_version())
     return setup, chosen
 
@@ -69,7 +78,7 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
     build = Path(build)
     setup, chosen = make_setup(corner_name, build, cell_names, options, netlist, cell_table)
     runner = Runner(build, jobs=jobs)
-    budget = measure.Budget(ceiling)
+    budget = measure.Budget(ceiling, "characterisation")
     out = Path(out) if out else build / "lib" / corner_name
     out.mkdir(parents=True, exist_ok=True)
     areas = kit.cell_areas([cell.name for cell in chosen])
@@ -108,11 +117,14 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
     summary["table_points"] = budget.spent
     summary["simulated_decks"] = runner.simulated
     summary["cached_decks"] = runner.from_cache
+    summary["time_points"] = runner.counts["time_points"]
+    summary["iterations"] = runner.counts["iterations"]
     summary["cpu_seconds"] = round(cpu_seconds() - started, 1)
     (out / "characterize.json").write_text(json.dumps(summary, indent=1) + "\n")
     log(f"table points simulated or read from cache: {budget.spent} (ceiling {ceiling}); "
         f"decks run {runner.simulated}, from cache {runner.from_cache}; "
         f"{summary['cpu_seconds']:.1f} CPU seconds with ngspice's")
+    log(work_line("characterisation", runner, budget.spent, summary["cpu_seconds"]))
     for row in pending:
         print(f"pending: {row}")
     if failed:

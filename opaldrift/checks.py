@@ -5,7 +5,7 @@ import numpy as np
 
 from . import cells as cellmod
 from . import kit, liberty, measure, refine, synth
-from .characterize import cpu_seconds, make_setup
+from .characterize import cpu_seconds, make_setup, work_line
 from .spice import Runner
 
 # keys of accuracy gates, which may never stand on the pending list
@@ -220,7 +220,7 @@ def unseen_points(arguments, pending=()):
     files = built_files(arguments, pending)
     setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
     runner = Runner(arguments.build, jobs=arguments.jobs)
-    budget = measure.Budget(arguments.ceiling)
+    budget = measure.Budget(arguments.ceiling, "the unseen-point gate")
     header = setup.header
     rows = []
     for cell, (_, path) in zip(chosen, files):
@@ -253,7 +253,7 @@ def unseen_points(arguments, pending=()):
             quantities = ("delay",) if view.released else ("delay", "slew")
             rows.append((view.name, len(points),
                          *table_error(entry, {point: simulated[point] for point in points}, quantities)))
-    return rows, budget.spent
+    return rows, budget.spent, runner
 
 
 def table_error(entry, simulated, quantities=("delay", "slew")):
@@ -307,7 +307,7 @@ def run_checks(arguments):
         print(f"PASS  yosys mapping: {synth.TOP} maps onto the written library with {sum(counts.values())} cells "
               f"and none unmapped ({listed}); script and log in {folder}")
 
-    results, simulated = unseen_points(arguments, rows)
+    results, simulated, runner = unseen_points(arguments, rows)
     print("unseen points: worst error of each written table one third into every interval and two thirds "
           "into the last, off the grid in both axes and along every grid line, as a share of 5% or 2 ps; "
           "a default group is judged against the largest delay and the largest slew over its side states, "
@@ -320,6 +320,7 @@ def run_checks(arguments):
     total = sum(row[1] for row in results)
     print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}, "
           f"over {total} points of {len(results)} tables, from {simulated} simulated points (ceiling {arguments.ceiling})")
+    print(work_line("the unseen-point gate", runner, simulated, cpu_seconds() - started))
     print(f"checks took {cpu_seconds() - started:.1f} CPU seconds with ngspice's")
     failed |= not passed
     return 1 if failed else 0

@@ -21,7 +21,7 @@ def main(argv=None):
     run.add_argument("--build", default="build")
     run.add_argument("--out", help="folder of the written Liberty (default: BUILD/lib/CORNER)")
     run.add_argument("--ceiling", type=int, default=14000, help="most table points the run may simulate")
-    run.add_argument("--jobs", type=int, help="ngspice runs at once (default: every core)")
+    run.add_argument("--jobs", type=int, help="ngspice runs at once (default: every core this process may use)")
     run.add_argument("--options", default=decks.DEFAULT_OPTIONS, help="ngspice .option line")
     run.add_argument("--netlist", help="cell netlist in place of the kit's")
     run.add_argument("--cell-table", help="cell table in place of config/cells.toml")

@@ -10,27 +10,46 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "decks"
 
 ECSM_LEVELS = (5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 95)
-DEFAULT_OPTIONS = "method=gear reltol=1e-4"
+
+# The time step follows the truncation error, with trtol far below its default of 7, because a bound
+# on the largest step from the output slew costs the whole run whatever moves. The slowest input into
+# the smallest load is the hardest case: trtol 0.007 measured the sg13g2_xor2_1 fall slew there
+# 0.197 percent long against a fine fixed step, and 0.005 measures it 0.113 percent long.
+DEFAULT_OPTIONS = "method=trap reltol=1e-4 trtol=0.005"
 
 # the input edge starts after a short flat so the operating point is settled
 EDGE_START = 10e-12
 STEPS_PER_RUN = 1000
-RAMP_SEGMENTS = 25
 RETRIES = 3
 PINCAP_SETTLE = 500e-12
 
-# The pilot run of a point lasts its input ramp plus a span grown with its own load, as if a
-# 40 kohm driver charged it. 20 kohm was too short for sg13g2_a221oi_1 C1 rise at ss, whose pilots
-# then ran twice. Its length must never come from a neighbouring point, or the point's result
-# would depend on which points share its deck.
-PILOT_SPAN = 200e-12
-PILOT_OHMS = 40e3
-PILOT_STEPS = 200
+# The largest step is this share of the input ramp plus the output transition (5 to 95 percent,
+# or 5 to 10 percent for a disable arc). A run starts with the ramp plus a transition that a
+# 1 kohm driver would make, which few cells beat, and is repeated when its own transition shows that
+# step to be more than twice too large. The first step and the run's end come from the point's own
+# slew and load only, never from a neighbouring point, or its result would depend on which points
+# share its deck.
+STEPS_PER_TRANSITION = 4
+FIRST_STEP_OHMS = 1e3
+
+# An arc run halts once its output has passed its last level, so its end only has to be late
+# enough: its ramp plus a span grown with its own load, as if a 40 kohm driver charged it, and
+# doubled when the output has not crossed every level by then.
+RUN_SPAN = 200e-12
+RUN_OHMS = 40e3
 
 # a disable arc is timed to its output moving this share of the swing from where it was driven;
-# the earlier level sets the time step
+# the earlier level bounds the time step
 DISABLE_MOVE = 0.10
 DISABLE_EARLY = 0.05
+
+# a disable run lasts its ramp and this share of the time constant of the pull resistor and the load,
+# in which the released output moves about a fifth of the swing
+DISABLE_RC_SHARE = 0.25
+
+
+# a deck runs in build/runs/KEY/ and its cell's netlist is staged in build/stage/
+RUN_TO_STAGE = "../../stage"
 
 
 class DeckError(Exception):
@@ -49,19 +68,23 @@ def number(value):
 
 
 class Setup:
-    """What every deck of one configuration shares: corner, options, staged netlist, provenance."""
+    """What every deck of one configuration shares: corner, options, staged netlists, provenance.
 
-    def __init__(self, corner, header, netlist, options=DEFAULT_OPTIONS, kit_name="ihp-sg13g2", ngspice_version=""):
+    netlists maps a cell name to its staged netlist in the build's stage folder. A deck includes it
+    by a path relative to its own run folder, so the same deck in two build folders has the same text.
+    """
+
+    def __init__(self, corner, header, netlists, options=DEFAULT_OPTIONS, kit_name="ihp-sg13g2", ngspice_version=""):
         self.corner = corner
         self.header = header
-        self.netlist = Path(netlist).resolve()
+        self.netlists = {name: Path(path) for name, path in netlists.items()}
         self.options = options
         self.kit_name = kit_name
         self.corner_lib = kit.KITS[kit_name]["corner_lib"]
         self.ngspice_version = ngspice_version
         self.vdd = corner.vdd
         self.pin_loads = {}
-        self._provenance = None
+        self._models = None
 
     def own_load(self, cell, edge):
         """Capacitance of a three-state output with its driver off, which its load index includes."""
@@ -72,22 +95,26 @@ class Setup:
                             f"because its load index includes it")
         return self.pin_loads[cell.name][edge]
 
-    def provenance(self):
-        if self._provenance is None:
-            lines = [f"ngspice {self.ngspice_version}"]
-            files = kit.model_files(self.kit_name) + [self.netlist, kit.kit_path("spiceinit", self.kit_name)]
-            lines += [f"sha256 {kit.file_digest(path)} {path.name}" for path in files]
-            self._provenance = lines
-        return self._provenance
+    def netlist(self, cell):
+        if cell.name not in self.netlists:
+            raise DeckError(f"{cell.name} has no staged netlist")
+        return self.netlists[cell.name]
 
-    def common(self):
+    def provenance(self, cell):
+        if self._models is None:
+            files = kit.model_files(self.kit_name) + [kit.kit_path("spiceinit", self.kit_name)]
+            self._models = [f"sha256 {kit.file_digest(path)} {path.name}" for path in files]
+        staged = self.netlist(cell)
+        return [f"ngspice {self.ngspice_version}"] + self._models + [f"sha256 {kit.file_digest(staged)} {staged.name}"]
+
+    def common(self, cell):
         return {
             "corner": self.corner,
             "corner_lib": self.corner_lib,
-            "netlist": str(self.netlist),
+            "netlist": RUN_TO_STAGE + "/" + self.netlist(cell).name,
             "options": self.options,
             "vdd": float(self.vdd),
-            "provenance": self.provenance(),
+            "provenance": self.provenance(cell),
         }
 
 
@@ -121,9 +148,19 @@ def ramp_share(header, edge):
     return (upper - lower) / header.thresholds["slew_derate_from_library"]
 
 
-def pilot_stop(header, arc, slew, load):
-    """Length of a point's pilot run, from its own slew and load only."""
-    return EDGE_START + slew / ramp_share(header, arc.input_edge) + PILOT_SPAN + PILOT_OHMS * load
+def ramp_time(header, edge, slew):
+    """Full swing time of the input ramp whose 20 to 80 percent time is the slew index."""
+    return slew / ramp_share(header, edge)
+
+
+def run_end(header, arc, slew, load):
+    """End of a point's run, late enough for its output to pass its last level, from its own slew and load."""
+    return EDGE_START + ramp_time(header, arc.input_edge, slew) + RUN_SPAN + RUN_OHMS * load
+
+
+def first_step(header, arc, slew, load):
+    """Largest step of a point's first run, from its own input ramp and load."""
+    return (ramp_time(header, arc.input_edge, slew) + FIRST_STEP_OHMS * load) / STEPS_PER_TRANSITION
 
 
 def pull_ohms():
@@ -135,19 +172,14 @@ def pull_ohms():
     return float(match[1]) * (1e3 if match[2] else 1)
 
 
-def ramp(slew, share, start, end, segments=None):
-    """PWL pairs of an input edge: a plain ramp, or one cut into equal segments and held for as many again.
+def ramp(slew, share, start, end):
+    """PWL pairs of an input edge that starts at EDGE_START.
 
     The slew and share are rounded as a deck prints them, so the corners fall where a deck that
     computed them from its own parameters would put them.
     """
     slew, share = float(number(slew)), float(number(share))
-    pairs = [(0.0, start), (EDGE_START, start)]
-    if segments is None:
-        pairs.append((EDGE_START + slew / share, end))
-    else:
-        for k in range(1, 2 * segments + 1):
-            pairs.append((EDGE_START + k * slew / share / segments, start + (end - start) * min(k, segments) / segments))
+    pairs = [(0.0, start), (EDGE_START, start), (EDGE_START + slew / share, end)]
     return " ".join(f"{time!r} {volts!r}" for time, volts in pairs)
 
 
@@ -163,26 +195,32 @@ def external_loads(setup, cell, arc, points):
     return loads
 
 
+def _points(setup, cell, arc, ordered, end_of_run):
+    header = setup.header
+    share = ramp_share(header, arc.input_edge)
+    start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
+    rendered = []
+    for (slew, load), external in zip(ordered, external_loads(setup, cell, arc, ordered)):
+        rendered.append({
+            "slew": number(slew),
+            "load": number(external),
+            "ramp": ramp(slew, share, start, end),
+            "ramp_time": number(ramp_time(header, arc.input_edge, slew)),
+            "step": number(first_step(header, arc, slew, external)),
+            "run_end": number(end_of_run(slew, load, external)),
+        })
+    return rendered
+
+
 def render_arc(setup, cell, arc, points):
     """One arc over a list of (slew, load) points in seconds and farads; the load is the index."""
     if arc.released:
         return render_disable(setup, cell, arc, points)
     header = setup.header
-    share = ramp_share(header, arc.input_edge)
     ordered = sorted(points)
-    start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
-    rendered = [{
-        "slew": number(slew),
-        "load": number(external),
-        "pilot_stop": number(pilot_stop(header, arc, slew, load)),
-        "pilot_ramp": ramp(slew, share, start, end),
-        "ramp": ramp(slew, share, start, end, RAMP_SEGMENTS),
-    } for (slew, load), external in zip(ordered, external_loads(setup, cell, arc, ordered))]
+    rendered = _points(setup, cell, arc, ordered, lambda slew, load, external: run_end(header, arc, slew, external))
     levels = levels_of(setup, arc)
-    tags = {level["share"]: level["tag"] for level in levels}
     edge = arc.output_edge
-    low = threshold(header, "slew_lower_threshold_pct", edge)
-    high = threshold(header, "slew_upper_threshold_pct", edge)
     first, last = (levels[0], levels[-1]) if edge == "rise" else (levels[-1], levels[0])
     initial = None
     if arc.starts_released:
@@ -191,12 +229,12 @@ def render_arc(setup, cell, arc, points):
         **_stimulus(setup, cell, arc),
         points=rendered,
         levels=levels,
-        low_tag=tags[low * 100],
-        high_tag=tags[high * 100],
-        v_low=number(setup.vdd * low),
-        v_high=number(setup.vdd * high),
-        v_first=first["volts"],
+        first_tag=first["tag"],
+        last_tag=last["tag"],
         v_last=last["volts"],
+        beyond=">" if edge == "rise" else "<",
+        ramp_done="ge" if arc.input_edge == "rise" else "le",
+        v_end=number(setup.vdd if arc.input_edge == "rise" else 0.0),
         initial=initial,
     )
     return text, [(slew, load) for slew, load in ordered], levels
@@ -208,14 +246,14 @@ def _stimulus(setup, cell, arc):
     v_in_mid = setup.vdd * threshold(setup.header, "input_threshold_pct", arc.input_edge)
     start = 0.0 if arc.input_edge == "rise" else setup.vdd
     return dict(
-        **setup.common(),
+        **setup.common(cell),
         arc=arc,
         side=arc.side,
         ports=ports(cell, names),
         v_in_mid=number(v_in_mid),
         v_start=number(start),
         tedge=number(EDGE_START),
-        pilot_steps=PILOT_STEPS,
+        steps_per_transition=STEPS_PER_TRANSITION,
         retries=RETRIES,
     )
 
@@ -223,21 +261,18 @@ def _stimulus(setup, cell, arc):
 def render_disable(setup, cell, arc, points):
     """A disable arc: the output is released into its load and the pull resistor, and timed to moving DISABLE_MOVE."""
     header = setup.header
-    share = ramp_share(header, arc.input_edge)
     ordered = sorted(points)
     resistance = pull_ohms()
-    start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
-    rendered = [{
-        "slew": number(slew),
-        "load": number(external),
-        "pilot_stop": number(EDGE_START + slew / share + PILOT_SPAN + resistance * load),
-        "pilot_ramp": ramp(slew, share, start, end),
-        "ramp": ramp(slew, share, start, end, RAMP_SEGMENTS),
-    } for (slew, load), external in zip(ordered, external_loads(setup, cell, arc, ordered))]
+    own = setup.own_load(cell, arc.output_edge)
+
+    def end_of_run(slew, load, external):
+        return (EDGE_START + ramp_time(header, arc.input_edge, slew) + RUN_SPAN
+                + DISABLE_RC_SHARE * resistance * (external + own))
+
     rising = arc.output_edge == "rise"
     text = _environment.get_template("disable.sp.j2").render(
         **_stimulus(setup, cell, arc),
-        points=rendered,
+        points=_points(setup, cell, arc, ordered, end_of_run),
         pull_rail="vdd" if rising else "vss",
         sign="+" if rising else "-",
         v_early=number(setup.vdd * DISABLE_EARLY),
@@ -250,7 +285,7 @@ def render_truth(setup, cell, vectors):
     names = {cell.output: "out"}
     names.update({name: f"in_{name.lower()}" for name in cell.inputs})
     return _environment.get_template("truth.sp.j2").render(
-        **setup.common(),
+        **setup.common(cell),
         cell=cell,
         ports=ports(cell, names),
         vectors=[state for state, _ in vectors],
@@ -269,7 +304,7 @@ def render_pincap(setup, cell, cases, slew, load):
     share = ramp_share(setup.header, "rise")
     stop = EDGE_START + slew / share + PINCAP_SETTLE
     return _environment.get_template("pincap.sp.j2").render(
-        **setup.common(),
+        **setup.common(cell),
         cell=cell,
         driven=driven,
         ports=ports(cell, names),

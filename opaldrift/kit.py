@@ -2,6 +2,7 @@ import hashlib
 import os
 import re
 import shutil
+import threading
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -267,21 +268,47 @@ def read_subcircuits(path):
     return {name: "\n".join(lines) + "\n" for name, lines in blocks.items()}
 
 
-def stage_netlist(cells, dest, source=None, kit="ihp-sg13g2"):
-    """Copy the named subcircuits out of the kit netlist, checking each port order."""
+def called_subcircuits(name, blocks):
+    """name and every subcircuit of blocks that it calls, directly or through another, callers first."""
+    found = []
+    waiting = [name]
+    while waiting:
+        current = waiting.pop(0)
+        if current in found:
+            continue
+        found.append(current)
+        for line in blocks[current].splitlines()[1:]:
+            words = line.split()
+            if not words or words[0][0].lower() != "x":
+                continue
+            # the subcircuit is the last word before the first parameter
+            names = [word for word in words[1:] if "=" not in word]
+            if names and names[-1] in blocks:
+                waiting.append(names[-1])
+    return found
+
+
+def stage_cell(cell, folder, source=None, kit="ihp-sg13g2"):
+    """Copy one cell's subcircuit and every one it calls into folder, under a name from the hash of that text.
+
+    The file is written under a temporary name and renamed, and left alone when a file of that name
+    is already there, so runs side by side in one build folder never see it change.
+    """
     source = Path(source) if source else kit_path("netlist", kit)
     blocks = read_subcircuits(source)
-    parts = []
-    for cell in cells:
-        if cell.name not in blocks:
-            raise KitError(f"{source}: no subcircuit {cell.name}")
-        ports = blocks[cell.name].split("\n", 1)[0].split()[2:]
-        if [port.upper() for port in ports] != [pin.upper() for pin in cell.pins]:
-            raise KitError(f"{source}: {cell.name} has ports {' '.join(ports)}, the cell table says {' '.join(cell.pins)}")
-        parts.append(blocks[cell.name])
-    dest = Path(dest)
-    dest.parent.mkdir(parents=True, exist_ok=True)
-    dest.write_text("".join(parts))
+    if cell.name not in blocks:
+        raise KitError(f"{source}: no subcircuit {cell.name}")
+    ports = blocks[cell.name].split("\n", 1)[0].split()[2:]
+    if [port.upper() for port in ports] != [pin.upper() for pin in cell.pins]:
+        raise KitError(f"{source}: {cell.name} has ports {' '.join(ports)}, the cell table says {' '.join(cell.pins)}")
+    text = "".join(blocks[name] for name in called_subcircuits(cell.name, blocks))
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    dest = folder / f"{cell.name}-{hashlib.sha256(text.encode()).hexdigest()[:16]}.sp"
+    if not dest.exists():
+        temporary = folder / f".{dest.name}.{os.getpid()}.{threading.get_ident()}"
+        temporary.write_text(text)
+        temporary.replace(dest)
     return dest
 
 

@@ -20,17 +20,18 @@ class CountError(MeasureError):
 
 
 class Budget:
-    """Ceiling on simulated table points, counted, never timed."""
+    """Ceiling on the simulated points of one step, counted, never timed."""
 
-    def __init__(self, ceiling):
+    def __init__(self, ceiling, step="this step"):
         self.ceiling = ceiling
+        self.step = step
         self.spent = 0
 
     def spend(self, cell, count):
         if self.spent + count > self.ceiling:
             raise CountError(
-                f"{cell}: {self.spent + count} table points would pass the ceiling of {self.ceiling}; "
-                f"refinement of {cell} took the run there"
+                f"{cell}: {self.spent + count} points of {self.step} would pass its ceiling of {self.ceiling}; "
+                f"{cell} took the run there"
             )
         self.spent += count
 
@@ -122,6 +123,9 @@ def simulate(runner, setup, cell, requests, budget=None, label="points"):
         table = found.setdefault(arc, {})
         for index, point in enumerate(ordered):
             marker = markers.get(index, "")
+            if marker.startswith("done 3"):
+                raise SpiceError(f"{name}: point {index} (slew {point[0]:.4g} s, load {point[1]:.4g} F): the input "
+                                 f"never crossed its threshold, which is an error in the deck")
             if not marker.startswith("done 1"):
                 raise SpiceError(f"{name}: point {index} (slew {point[0]:.4g} s, load {point[1]:.4g} F) "
                                  f"did not cross after {decks.RETRIES} retries ({marker or 'no marker'})")

@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -12,6 +13,13 @@ from . import kit
 
 VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 ECHO = re.compile(r"^opal (\w+) (\d+) (.*)$")
+
+# the simulator's own count of its work, printed by rusage at the end of every deck; accepted time
+# points do not depend on the machine, so budgets are counted in them
+RUSAGE = {
+    "time_points": re.compile(r"^Accepted timepoints\s*=\s*(\d+)\s*$"),
+    "iterations": re.compile(r"^Transient iterations\s*=\s*(\d+)\s*$"),
+}
 
 # lines ngspice prints for a measure that has not crossed yet; the deck retries those points
 EXPECTED_ERRORS = (
@@ -39,14 +47,20 @@ def deck_key(text):
 
 
 def parse_output(text, deck_name):
-    """Measured values and echo markers of one ngspice log; any other error fails the deck."""
+    """Measured values, echo markers and work counts of one ngspice log; any other error fails the deck."""
     values = {}
     markers = []
+    counts = {}
     ended = False
     for line in text.splitlines():
         stripped = line.strip()
         if stripped == "opal deck end":
             ended = True
+            continue
+        counted = [(name, pattern.match(stripped)) for name, pattern in RUSAGE.items()]
+        counted = [(name, match) for name, match in counted if match]
+        if counted:
+            counts[counted[0][0]] = int(counted[0][1][1])
             continue
         match = ECHO.match(stripped)
         if match:
@@ -61,7 +75,18 @@ def parse_output(text, deck_name):
             values[match[1].lower()] = float(match[2])
     if not ended:
         raise SpiceError(f"{deck_name}: ngspice stopped before the end of the deck")
-    return values, markers
+    missing = [name for name in RUSAGE if name not in counts]
+    if missing:
+        raise SpiceError(f"{deck_name}: the log has no rusage count of {' and '.join(missing).replace('_', ' ')}")
+    return values, markers, counts
+
+
+def usable_cores():
+    """Cores this process may run on, from its CPU affinity rather than the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:
+        return os.cpu_count() or 1
 
 
 class Runner:
@@ -72,10 +97,14 @@ class Runner:
         self.runs = self.build / "runs"
         self.cache = self.build / "cache"
         self.kit_name = kit_name
-        self.jobs = jobs or os.cpu_count() or 1
+        self.jobs = jobs or usable_cores()
         self.quiet = quiet
         self.simulated = 0
         self.from_cache = 0
+        self._lock = threading.Lock()
+        # work behind every result returned, and the part of it simulated in this run
+        self.counts = {"time_points": 0, "iterations": 0}
+        self.fresh = {"time_points": 0, "iterations": 0}
         self.runs.mkdir(parents=True, exist_ok=True)
         self.cache.mkdir(parents=True, exist_ok=True)
 
@@ -107,11 +136,22 @@ class Runner:
 
     # runs
 
+    def _count(self, result, fresh):
+        with self._lock:
+            for name in self.counts:
+                self.counts[name] += result["counts"][name]
+                if fresh:
+                    self.fresh[name] += result["counts"][name]
+            if fresh:
+                self.simulated += 1
+            else:
+                self.from_cache += 1
+
     def run(self, name, text):
         key = deck_key(text)
         result = self.cached(key)
-        if result is not None:
-            self.from_cache += 1
+        if result is not None and "counts" in result:
+            self._count(result, fresh=False)
             return result
         folder = self.runs / key[:20]
         if folder.exists():
@@ -130,10 +170,10 @@ class Runner:
         (folder / "deck.out").write_text(log)
         if process.returncode != 0:
             raise SpiceError(f"{name}: ngspice exited {process.returncode} (see {folder / 'deck.out'})")
-        values, markers = parse_output(log, name)
-        result = {"values": values, "markers": markers}
+        values, markers, counts = parse_output(log, name)
+        result = {"values": values, "markers": markers, "counts": counts}
         self.store(key, result)
-        self.simulated += 1
+        self._count(result, fresh=True)
         return result
 
     def run_all(self, decks, label="decks"):

@@ -12,6 +12,7 @@ r2 out 0 3k
 op
 let quarter = v(out)
 print quarter
+rusage accept traniter
 echo "opal deck end"
 quit
 .endc
@@ -22,7 +23,10 @@ BROKEN = {
     "unknown subcircuit": DIVIDER.replace("r2 out 0 3k", "x2 out 0 nosuchcell"),
     "control error": DIVIDER.replace("v(out)", "v(nosuchnode)"),
     "no end marker": DIVIDER.replace('echo "opal deck end"\n', ""),
+    "no rusage count": DIVIDER.replace("rusage accept traniter\n", ""),
 }
+
+RUSAGE = ["Accepted timepoints = 146", "Transient iterations = 583"]
 
 OUT_OF_INTERVAL = [
     "Error: measure  p0_t60  when(WHEN) : out of interval",
@@ -80,7 +84,7 @@ def test_failed_run_is_not_cached(runner, case):
 # deck key follows the model files
 
 def render(tmp_path, corner, cell):
-    setup = decks.Setup(corner, None, tmp_path / "cells.sp", ngspice_version="ngspice-45")
+    setup = decks.Setup(corner, None, {cell.name: tmp_path / "cells.sp"}, ngspice_version="ngspice-45")
     return decks.render_truth(setup, cell, cells.truth_vectors(cell))
 
 
@@ -111,19 +115,61 @@ def test_model_change_changes_key(tmp_path, monkeypatch):
 
 # ngspice logs
 
-def test_parse_output_reads_values_and_markers():
-    log = "\n".join(OUT_OF_INTERVAL + ["p0_tin = 1.25e-11", "opal point 0 done 1", "opal deck end"])
-    values, markers = spice.parse_output(log, "deck")
+def test_parse_output_reads_values_markers_and_counts():
+    log = "\n".join(OUT_OF_INTERVAL + ["p0_tin = 1.25e-11", "opal point 0 done 1", *RUSAGE, "opal deck end"])
+    values, markers, counts = spice.parse_output(log, "deck")
     assert values == {"p0_tin": 1.25e-11}
     assert markers == [("point", 0, "done 1")]
+    assert counts == {"time_points": 146, "iterations": 583}
 
 
 def test_parse_output_fails_on_other_errors():
-    log = "\n".join(OUT_OF_INTERVAL + ["Error: unknown subckt: x1 in out nosuchcell", "opal deck end"])
+    log = "\n".join(OUT_OF_INTERVAL + ["Error: unknown subckt: x1 in out nosuchcell", *RUSAGE, "opal deck end"])
     with pytest.raises(spice.SpiceError, match="sg13g2_inv_1 truth.*unknown subckt"):
         spice.parse_output(log, "sg13g2_inv_1 truth")
 
 
 def test_parse_output_needs_end_marker():
     with pytest.raises(spice.SpiceError, match="sg13g2_inv_1 truth"):
-        spice.parse_output("p0_tin = 1.25e-11\nopal point 0 done 1\n", "sg13g2_inv_1 truth")
+        spice.parse_output("\n".join(["p0_tin = 1.25e-11", "opal point 0 done 1", *RUSAGE]), "sg13g2_inv_1 truth")
+
+
+@pytest.mark.parametrize("kept", [[], RUSAGE[:1], RUSAGE[1:], ["Accepted timepoints = many", RUSAGE[1]]])
+def test_parse_output_needs_both_counts(kept):
+    log = "\n".join(["p0_tin = 1.25e-11", "opal point 0 done 1", *kept, "opal deck end"])
+    with pytest.raises(spice.SpiceError, match="sg13g2_inv_1 truth: the log has no rusage count"):
+        spice.parse_output(log, "sg13g2_inv_1 truth")
+
+
+def test_runner_adds_up_counts_of_fresh_and_cached_runs(runner):
+    first = runner.run("divider", DIVIDER)
+    runner.run("divider", DIVIDER)
+    assert first["counts"] == {"time_points": 0, "iterations": 0}
+    assert runner.counts == runner.fresh == {"time_points": 0, "iterations": 0}
+    assert (runner.simulated, runner.from_cache) == (1, 1)
+
+
+# workers follow the cores this process may use
+
+def test_worker_count_follows_the_cpu_set(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spice.Runner(tmp_path / "build", quiet=True).jobs == 2
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: {3, 5, 6})
+    assert spice.Runner(tmp_path / "build", quiet=True).jobs == 3
+    assert spice.Runner(tmp_path / "build", jobs=1, quiet=True).jobs == 1
+
+
+# staged netlists and the deck text
+
+def test_deck_text_does_not_depend_on_the_build_folder(kit_environment, tmp_path):
+    from opaldrift.characterize import make_setup
+    texts = []
+    for folder in ("first", "second"):
+        setup, (cell,) = make_setup("tt_1p20V_25C", tmp_path / folder / "build", ["sg13g2_inv_1"])
+        arc = cells.combinational_arcs(cell)[0]
+        text, _, _ = decks.render_arc(setup, cell, arc, [(18.6e-12, 1e-15), (96.6e-12, 23.4e-15)])
+        texts.append(text)
+        staged = setup.netlist(cell)
+        assert staged.parent == tmp_path / folder / "build" / "stage"
+        assert f".include ../../stage/{staged.name}\n" in text
+    assert texts[0] == texts[1]

@@ -225,7 +225,7 @@ def test_released_vectors_have_no_level(table):
 def test_deck_load_is_the_index_less_the_pin(table):
     from opaldrift import decks, kit
     cell = table["sg13g2_ebufn_2"]
-    setup = decks.Setup(kit.get_corner("tt_1p20V_25C"), None, "cells.sp")
+    setup = decks.Setup(kit.get_corner("tt_1p20V_25C"), None, {cell.name: "cells.sp"})
     arc = next(arc for arc in cells.all_arcs(cell) if arc.output_edge == "fall")
     with pytest.raises(decks.DeckError, match="capacitance of Z must be known"):
         decks.external_loads(setup, cell, arc, [(18.6e-12, 8.4e-15)])

@@ -67,7 +67,7 @@ def test_ceiling_below_count_fails_naming_cell(inv_library, capsys):
 
     message = error_line(capsys.readouterr().err)
     assert CELL in message
-    assert "ceiling" in message
+    assert "ceiling" in message and "characterisation" in message
     assert not (build / "lib" / CORNER / f"{CELL}.lib").exists()
 
 
@@ -80,6 +80,76 @@ def test_ceiling_equal_to_count_passes(inv_library):
     assert summary["table_points"] == inv_library["points"]
     assert summary["simulated_decks"] == 0
     assert (build / "lib" / CORNER / f"{CELL}.lib").exists()
+
+
+# runs side by side in one build folder, and the cache across cell selections
+
+SIDE_BY_SIDE = ("sg13g2_inv_1", "sg13g2_nand2_1")
+
+
+def table_building(names, folder):
+    """The cell table with only the named cells built."""
+    blocks = (cells.ROOT / "config" / "cells.toml").read_text().split("\n[cell.")
+    kept = [blocks[0]]
+    for block in blocks[1:]:
+        name = block.split("]", 1)[0]
+        kept.append(block if name in names else block.replace("built = true", "built = false"))
+    path = folder / "cells.toml"
+    path.write_text("\n[cell.".join(kept))
+    assert [cell.name for cell in cells.load_cells(path).values() if cell.built] == list(names)
+    return path
+
+
+@pytest.fixture(scope="module")
+def side_by_side(kit_environment, tmp_path_factory):
+    from concurrent.futures import ThreadPoolExecutor
+    from opaldrift.characterize import characterize as run
+    build = tmp_path_factory.mktemp("shared")
+    with ThreadPoolExecutor(2) as pool:
+        futures = [pool.submit(run, CORNER, build=build, cell_names=[name], jobs=2, out=build / name)
+                   for name in SIDE_BY_SIDE]
+        summaries = [future.result() for future in futures]
+    return build, summaries
+
+
+def test_runs_side_by_side_finish_and_their_decks_still_run(side_by_side):
+    build, summaries = side_by_side
+    for name, summary in zip(SIDE_BY_SIDE, summaries):
+        assert list(summary["cells"]) == [name]
+        assert summary["simulated_decks"] > 0 and summary["cached_decks"] == 0
+        assert (build / name / f"{name}.lib").exists()
+
+    folders = sorted(path.parent for path in (build / "runs").glob("*/deck.sp"))
+    assert len(folders) == sum(summary["simulated_decks"] for summary in summaries)
+    again = {}
+    for folder in folders:
+        text = (folder / "deck.sp").read_text()
+        include = re.search(r"^\.include (\S+)$", text, re.M)[1]
+        assert (folder / include).resolve().parent == (build / "stage").resolve()
+        assert kit.file_digest(folder / include) in text
+        title = text.splitlines()[0]
+        if "truth table" in title or title not in again:
+            again[title] = folder
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    for folder in again.values():
+        process = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                 capture_output=True, text=True)
+        assert process.returncode == 0 and "opal deck end" in process.stdout, folder
+
+
+def test_full_run_and_cells_run_take_every_deck_from_the_cache(side_by_side, tmp_path):
+    build, summaries = side_by_side
+    table = table_building(SIDE_BY_SIDE, tmp_path)
+    from opaldrift.characterize import characterize as run
+    full = run(CORNER, build=build, jobs=2, out=tmp_path / "full", cell_table=table)
+    assert sorted(full["cells"]) == sorted(SIDE_BY_SIDE)
+    assert full["simulated_decks"] == 0
+    assert full["cached_decks"] == sum(summary["simulated_decks"] for summary in summaries)
+    assert full["time_points"] == sum(summary["time_points"] for summary in summaries)
+
+    single = run(CORNER, build=build, cell_names=[CELL], jobs=2, out=tmp_path / "single")
+    assert single["simulated_decks"] == 0
+    assert single["cached_decks"] == summaries[0]["simulated_decks"]
 
 
 # opensta lookup

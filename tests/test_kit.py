@@ -85,3 +85,31 @@ def test_shipped_load_index_per_cell(typ_header):
         assert buf_loads[-1] == 2.4
         assert inv_slews == buf_slews
         assert inv_slews[-1] == 2.5074
+
+
+# staging
+
+def test_cell_is_staged_with_the_subcircuits_it_calls(kit_environment, tmp_path):
+    from opaldrift import characterize, measure, spice
+    source = CASES / "buf_two_stages.sp"
+    setup, (cell,) = characterize.make_setup("tt_1p20V_25C", tmp_path, ["sg13g2_buf_8"], netlist=source)
+    staged = setup.netlist(cell)
+    assert staged.parent == tmp_path / "stage"
+    names = [line.split()[1] for line in staged.read_text().splitlines() if line.lower().startswith(".subckt")]
+    assert names == ["sg13g2_buf_8", "opal_inverter_stage"]
+
+    runner = spice.Runner(tmp_path, jobs=1, quiet=True)
+    assert measure.check_truth(runner, setup, cell) == {(0,): 0, (1,): 1}
+
+
+def test_staged_file_is_named_by_its_text_and_left_alone(kit_environment, tmp_path):
+    from opaldrift import cells
+    table = cells.load_cells()
+    first = kit.stage_cell(table["sg13g2_inv_1"], tmp_path)
+    written = first.stat().st_mtime_ns
+    assert kit.stage_cell(table["sg13g2_inv_1"], tmp_path) == first
+    assert first.stat().st_mtime_ns == written
+    other = kit.stage_cell(table["sg13g2_buf_8"], tmp_path, source=CASES / "buf_two_stages.sp")
+    kit_buffer = kit.stage_cell(table["sg13g2_buf_8"], tmp_path)
+    assert len({first.name, other.name, kit_buffer.name}) == 3
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted([first.name, other.name, kit_buffer.name])

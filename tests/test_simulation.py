@@ -288,6 +288,73 @@ def test_feedthrough_before_the_edge_is_not_a_crossing(kit_environment, corner, 
         )
 
 
+# the slowest input into the smallest load, where a step bound set by the output slew alone and the
+# length of the run differ most
+SLOWEST_POINT = (2.5074e-9, 1e-15)
+SLOWEST_STEP = 0.02e-12
+SLOWEST_STOP = 5e-9
+SLOWEST_SHARE = 0.002
+SLOWEST_ARCS = [("sg13g2_xor2_1", "A", (("B", 0),), "fall"), ("sg13g2_inv_1", "A", (), "rise")]
+
+
+@pytest.mark.parametrize("name, pin, side, edge", SLOWEST_ARCS)
+def test_slowest_input_into_the_smallest_load_matches_fine_step(kit_environment, corner, tmp_path, name, pin, side, edge):
+    setup, (cell,) = characterize.make_setup(CORNER, tmp_path / "build", [name])
+    runner = spice.Runner(tmp_path / "build", jobs=1, quiet=True)
+    (arc,) = [arc for arc in cells.combinational_arcs(cell)
+              if arc.pin == pin and arc.side == side and arc.output_edge == edge]
+    measured = measure.simulate(runner, setup, cell, [(arc, [SLOWEST_POINT])])[arc][SLOWEST_POINT]
+    reference = fine_edge(corner, tmp_path / "reference", cell, arc, *SLOWEST_POINT, SLOWEST_STEP, SLOWEST_STOP)
+    assert_near_fine_step(measured, reference, SLOWEST_SHARE)
+
+
+# ngspice's count of a deck's work adds up over its points, because each point runs as if alone
+
+def test_deck_count_is_the_sum_of_its_points_run_alone(buffer):
+    setup, cell, runner, arcs = buffer
+    points = [(BUFFER_POINTS["rise"][0], BUFFER_FIRST_LOAD), BUFFER_POINTS["rise"]]
+    counts = []
+    for chosen in ([points[0]], [points[1]], points):
+        text, _, _ = decks.render_arc(setup, cell, arcs["rise"], chosen)
+        result = runner.run(f"count of {len(chosen)} points", text)
+        printed = re.findall(r"^Accepted timepoints = (\d+)$", (runner.runs / spice.deck_key(text)[:20] / "deck.out").read_text(), re.M)
+        assert [int(value) for value in printed] == [result["counts"]["time_points"]]
+        counts.append(result["counts"])
+    assert 0 < counts[0]["time_points"] < counts[1]["time_points"]
+    for name in ("time_points", "iterations"):
+        assert counts[2][name] == counts[0][name] + counts[1][name], name
+
+
+# An enable arc can pass its last output level before its input's 50 percent crossing. At
+# ff_1p65V_m40C with A high, Z rises to 95 percent before TE_B, falling over 2.5074 ns, is half way,
+# so a run that stops on the output alone never sees the input cross.
+EARLY_CORNER = "ff_1p65V_m40C"
+EARLY_SLEW = 2.5074e-9
+
+
+def test_enable_arc_that_finishes_before_its_input_is_measured(kit_environment, tmp_path):
+    setup, (cell,) = characterize.make_setup(EARLY_CORNER, tmp_path / "build", [THREE_STATE])
+    runner = spice.Runner(tmp_path / "build", jobs=1, quiet=True)
+    header = setup.header
+    first = {edge: header.grids[cell.name][edge][1][0] * header.cap_scale for edge in ("rise", "fall")}
+    setup.pin_loads[cell.name], _ = measure.output_capacitance(runner, setup, cell, THREE_STATE_SLEW, first)
+    (arc,) = [arc for arc in cells.all_arcs(cell) if arc.timing_type == "three_state_enable" and arc.output_edge == "rise"]
+    assert arc.input_edge == "fall" and dict(arc.side) == {"A": 1}
+    point = (EARLY_SLEW, first["rise"])
+
+    measured = measure.simulate(runner, setup, cell, [(arc, [point])])[arc][point]
+    assert measured.delay < 0
+    assert measured.crossings[95] < 0
+
+    text, _, _ = decks.render_arc(setup, cell, arc, [point])
+    rule = re.search(r"^stop when v\(in\) le 0 (when v\(out\) > \S+)$", text, re.M)
+    assert rule, "the stop rule of the deck waits for the end of the input ramp"
+    output_alone = text.replace(rule[0], f"stop {rule[1]}")
+    result = runner.run("enable stopped on its output alone", output_alone)
+    markers = [rest for kind, _, rest in result["markers"] if kind == "point"]
+    assert markers and markers[0].startswith("done 3"), markers
+
+
 # sg13g2_xor2_1 A to X fall: B low is slower below about 28.9 fF and B high above, while B high
 # has the larger slew throughout, so a default slew taken from the slowest state would step there
 CROSSING_CELL = "sg13g2_xor2_1"
