@@ -47,9 +47,9 @@ library (sg13g2_buf_8_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00968988;
-      rise_capacitance : 0.00968617;
-      fall_capacitance : 0.00969358;
+      capacitance : 0.00968996;
+      rise_capacitance : 0.00968992;
+      fall_capacitance : 0.00969;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -66,52 +66,52 @@ library (sg13g2_buf_8_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0443635, 0.0653263, 0.0821952, 0.114744, 0.157925, 0.229064, 0.34808, 0.546339, 0.876736", \
-            "0.0779158, 0.0988989, 0.115668, 0.148219, 0.191446, 0.262692, 0.381775, 0.580069, 0.910501", \
-            "0.102314, 0.1256, 0.142515, 0.174932, 0.218042, 0.289204, 0.408229, 0.606555, 0.936967", \
-            "0.136915, 0.1645, 0.182063, 0.214478, 0.257522, 0.328472, 0.447286, 0.645392, 0.975771", \
-            "0.184076, 0.218079, 0.237824, 0.270733, 0.31341, 0.384202, 0.502937, 0.700666, 1.03062", \
-            "0.247346, 0.289179, 0.313591, 0.349627, 0.392387, 0.462547, 0.580868, 0.778412, 1.10801", \
-            "0.332026, 0.382345, 0.413916, 0.458299, 0.504589, 0.575245, 0.693444, 0.891057, 1.2203" \
+            "0.0443656, 0.0653256, 0.0821865, 0.114734, 0.157886, 0.22903, 0.348022, 0.546252, 0.876572", \
+            "0.0779131, 0.0988898, 0.115669, 0.148249, 0.191493, 0.262735, 0.381779, 0.580042, 0.910409", \
+            "0.102311, 0.12559, 0.142498, 0.174927, 0.218059, 0.289245, 0.408311, 0.606547, 0.936939", \
+            "0.136911, 0.164489, 0.182037, 0.214448, 0.25749, 0.328465, 0.447331, 0.64547, 0.975796", \
+            "0.184069, 0.218075, 0.237808, 0.270677, 0.31333, 0.384063, 0.502762, 0.70057, 1.03064", \
+            "0.24734, 0.289177, 0.31359, 0.349582, 0.392298, 0.462453, 0.580579, 0.778142, 1.10783", \
+            "0.332016, 0.382337, 0.413908, 0.458289, 0.504513, 0.57511, 0.693221, 0.890545, 1.21976" \
           );
         }
         rise_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0113761, 0.0326932, 0.0552348, 0.101346, 0.163646, 0.266736, 0.439508, 0.727321, 1.20728", \
-            "0.0132673, 0.0331189, 0.0553703, 0.101376, 0.163638, 0.266778, 0.43947, 0.727305, 1.20723", \
-            "0.0176157, 0.0357848, 0.0567173, 0.101786, 0.163692, 0.266718, 0.439441, 0.727304, 1.20708", \
-            "0.024755, 0.0418276, 0.0606283, 0.103755, 0.164699, 0.267208, 0.439479, 0.727197, 1.20721", \
-            "0.0357811, 0.0535013, 0.0695465, 0.108502, 0.167291, 0.268742, 0.440496, 0.727771, 1.20712", \
-            "0.052667, 0.07275, 0.087612, 0.120638, 0.174328, 0.2724, 0.442831, 0.729459, 1.20795", \
-            "0.078931, 0.101923, 0.118976, 0.148504, 0.194265, 0.28449, 0.449871, 0.734001, 1.211" \
+            "0.011372, 0.032678, 0.0552272, 0.101362, 0.163601, 0.266685, 0.439409, 0.727223, 1.20694", \
+            "0.0132608, 0.0331038, 0.0553549, 0.101372, 0.163586, 0.26671, 0.43927, 0.727232, 1.20682", \
+            "0.0176136, 0.0357584, 0.0566945, 0.101781, 0.163682, 0.266701, 0.439396, 0.727198, 1.20693", \
+            "0.0247385, 0.0417795, 0.0605723, 0.10371, 0.164703, 0.267182, 0.439475, 0.7271, 1.20695", \
+            "0.0357685, 0.0534412, 0.0694437, 0.10837, 0.167249, 0.268697, 0.440533, 0.727729, 1.20687", \
+            "0.052654, 0.072664, 0.087516, 0.120473, 0.174129, 0.272264, 0.442695, 0.729222, 1.20803", \
+            "0.078928, 0.101854, 0.118855, 0.148294, 0.194025, 0.284139, 0.449612, 0.733772, 1.21073" \
           );
         }
         cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0517192, 0.0723549, 0.0870214, 0.113721, 0.148391, 0.205245, 0.300073, 0.457932, 0.720908", \
-            "0.0843999, 0.10485, 0.11954, 0.146297, 0.18099, 0.237838, 0.332705, 0.490575, 0.753544", \
-            "0.109081, 0.131615, 0.14676, 0.173632, 0.208272, 0.26505, 0.359849, 0.517731, 0.780742", \
-            "0.143078, 0.169242, 0.185374, 0.212929, 0.247842, 0.30469, 0.399185, 0.556844, 0.819686", \
-            "0.18728, 0.21887, 0.237122, 0.265992, 0.301058, 0.357768, 0.452471, 0.609988, 0.872297", \
-            "0.242722, 0.281192, 0.303429, 0.335786, 0.372055, 0.428752, 0.522967, 0.680278, 0.94264", \
-            "0.309773, 0.35608, 0.384552, 0.424306, 0.465031, 0.523935, 0.618866, 0.776389, 1.03861" \
+            "0.0517208, 0.0723548, 0.0870132, 0.113694, 0.148338, 0.205125, 0.299949, 0.457787, 0.720722", \
+            "0.0843965, 0.104846, 0.11954, 0.146315, 0.181032, 0.237888, 0.332742, 0.490617, 0.753561", \
+            "0.109076, 0.131609, 0.146751, 0.173623, 0.208284, 0.265098, 0.35993, 0.517812, 0.780815", \
+            "0.143074, 0.169238, 0.185362, 0.212909, 0.247817, 0.304676, 0.399253, 0.556952, 0.819801", \
+            "0.187274, 0.218868, 0.237115, 0.265964, 0.301012, 0.357708, 0.452411, 0.610022, 0.872468", \
+            "0.242717, 0.281188, 0.303427, 0.335769, 0.372003, 0.428671, 0.522857, 0.680136, 0.942733", \
+            "0.309768, 0.356077, 0.384555, 0.424306, 0.465007, 0.523847, 0.618742, 0.776182, 1.0383" \
           );
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.04755, 0.0941, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");
           values ( \
-            "0.0127466, 0.0296391, 0.0459706, 0.0793826, 0.125097, 0.201424, 0.329674, 0.543429, 0.899795", \
-            "0.0137669, 0.0300078, 0.0461655, 0.0794549, 0.125115, 0.201482, 0.329655, 0.543498, 0.899872", \
-            "0.0181305, 0.0330956, 0.04815, 0.0803414, 0.125397, 0.201444, 0.329613, 0.543449, 0.899674", \
-            "0.0253676, 0.0395058, 0.053344, 0.0839335, 0.127766, 0.202678, 0.330016, 0.543246, 0.899764", \
-            "0.0365884, 0.0509753, 0.0631698, 0.0906619, 0.132197, 0.205653, 0.332102, 0.544624, 0.899928", \
-            "0.053535, 0.069549, 0.081002, 0.104771, 0.142078, 0.211618, 0.335562, 0.547345, 0.902094", \
-            "0.079549, 0.097995, 0.110961, 0.13305, 0.16524, 0.228115, 0.346368, 0.55412, 0.90668" \
+            "0.012744, 0.0296238, 0.0459498, 0.0793754, 0.125078, 0.201369, 0.329517, 0.543178, 0.899333", \
+            "0.0137638, 0.0299946, 0.0461402, 0.0794343, 0.1251, 0.20138, 0.329503, 0.543184, 0.899353", \
+            "0.0181267, 0.0330627, 0.0481249, 0.0803158, 0.125376, 0.201411, 0.329507, 0.543191, 0.899329", \
+            "0.0253666, 0.0394818, 0.0532964, 0.083873, 0.127717, 0.202621, 0.329961, 0.543191, 0.899366", \
+            "0.0365839, 0.0509452, 0.063092, 0.090552, 0.13212, 0.205583, 0.332005, 0.544487, 0.899815", \
+            "0.053522, 0.069503, 0.080958, 0.104647, 0.141898, 0.211391, 0.335472, 0.547223, 0.901838", \
+            "0.079541, 0.097957, 0.110921, 0.13292, 0.165031, 0.227822, 0.346084, 0.553835, 0.906232" \
           );
         }
       }

@@ -53,27 +53,27 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00329992;
-      rise_capacitance : 0.00329887;
-      fall_capacitance : 0.00330097;
+      capacitance : 0.0033;
+      rise_capacitance : 0.00329999;
+      fall_capacitance : 0.0033;
       max_transition : 2.5074;
     }
     pin (TE_B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00619126;
-      rise_capacitance : 0.00608485;
-      fall_capacitance : 0.00629767;
+      capacitance : 0.00619133;
+      rise_capacitance : 0.00608543;
+      fall_capacitance : 0.00629723;
       max_transition : 2.5074;
     }
     pin (Z) {
       direction : output;
       function : "A";
       three_state : "TE_B";
-      capacitance : 0.00478433;
-      rise_capacitance : 0.00441597;
-      fall_capacitance : 0.00515269;
+      capacitance : 0.00478188;
+      rise_capacitance : 0.00441288;
+      fall_capacitance : 0.00515088;
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_capacitance : 0.607404;
@@ -85,60 +85,60 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0054993, 0.0112243, 0.0169493, 0.0226743, 0.0283993, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
           values ( \
-            "0.0554868, 0.0753967, 0.0932534, 0.110437, 0.127306, 0.193751, 0.283519, 0.431621, 0.6794, 1.09222, 1.78011", \
-            "0.0725595, 0.0919552, 0.10967, 0.126857, 0.143788, 0.210448, 0.300393, 0.448611, 0.696452, 1.1093, 1.79732", \
-            "0.0887532, 0.107732, 0.125304, 0.142456, 0.159387, 0.226136, 0.316221, 0.464522, 0.712475, 1.1253, 1.81331", \
-            "0.113912, 0.133263, 0.150673, 0.167655, 0.184491, 0.251145, 0.341218, 0.489639, 0.737647, 1.15066, 1.83872", \
-            "0.149871, 0.170985, 0.188273, 0.205075, 0.221785, 0.288283, 0.378124, 0.526425, 0.774415, 1.18751, 1.87549", \
-            "0.198873, 0.223772, 0.24208, 0.258797, 0.275203, 0.340906, 0.430639, 0.578657, 0.826259, 1.23914, 1.92726", \
-            "0.235083, 0.262766, 0.282708, 0.299948, 0.316353, 0.381412, 0.470713, 0.618714, 0.866142, 1.27872, 1.96644", \
-            "0.264933, 0.294689, 0.316244, 0.334369, 0.351077, 0.415763, 0.504615, 0.652158, 0.899606, 1.31206, 1.99958", \
-            "0.290814, 0.322183, 0.345219, 0.364337, 0.381558, 0.446315, 0.53488, 0.682357, 0.929723, 1.34198, 2.02924", \
-            "0.313943, 0.346613, 0.370955, 0.391079, 0.408955, 0.474114, 0.562449, 0.70979, 0.956953, 1.36885, 2.05607", \
-            "0.354476, 0.389203, 0.415753, 0.437733, 0.457011, 0.523866, 0.611879, 0.758832, 1.00558, 1.41728, 2.10453" \
+            "0.0555027, 0.0754069, 0.0932616, 0.110436, 0.127304, 0.193724, 0.283491, 0.431564, 0.679312, 1.09205, 1.77993", \
+            "0.0725712, 0.0919712, 0.109699, 0.1269, 0.143833, 0.210482, 0.300404, 0.448597, 0.696387, 1.10916, 1.79704", \
+            "0.0887592, 0.107735, 0.125312, 0.142483, 0.159426, 0.226211, 0.31626, 0.464552, 0.712432, 1.12524, 1.81317", \
+            "0.113919, 0.133258, 0.150662, 0.16765, 0.184495, 0.251215, 0.341335, 0.489734, 0.737719, 1.15063, 1.83861", \
+            "0.149876, 0.170979, 0.188255, 0.205048, 0.221758, 0.28827, 0.378208, 0.526578, 0.774597, 1.18756, 1.87556", \
+            "0.198881, 0.223771, 0.242064, 0.258759, 0.275158, 0.340839, 0.430553, 0.578776, 0.826565, 1.23945, 1.92739", \
+            "0.235084, 0.262768, 0.282697, 0.299921, 0.316305, 0.381311, 0.470554, 0.618521, 0.866259, 1.27893, 1.96677", \
+            "0.264928, 0.294686, 0.316242, 0.334347, 0.351029, 0.415685, 0.504515, 0.652143, 0.899719, 1.31227, 1.99997", \
+            "0.290818, 0.322181, 0.345215, 0.36432, 0.381526, 0.446206, 0.534702, 0.682051, 0.9294, 1.34191, 2.02945", \
+            "0.313934, 0.346614, 0.370962, 0.39107, 0.408925, 0.473999, 0.562246, 0.7094, 0.956495, 1.36894, 2.05642", \
+            "0.354476, 0.389209, 0.415746, 0.437732, 0.457005, 0.523768, 0.611742, 0.758711, 1.00561, 1.4177, 2.10501" \
           );
         }
         rise_transition (delay_template_11x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0054993, 0.0112243, 0.0169493, 0.0226743, 0.0283993, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
           values ( \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875695, 0.11049, 0.202294, 0.327265, 0.534, 0.880158, 1.45703, 2.41827", \
-            "0.0195492, 0.0418184, 0.0646426, 0.0875681, 0.110499, 0.202282, 0.327328, 0.534058, 0.880188, 1.45702, 2.41861", \
-            "0.0203903, 0.0419774, 0.0646847, 0.0875634, 0.110491, 0.202284, 0.327323, 0.533938, 0.880203, 1.45681, 2.41818", \
-            "0.0240098, 0.0437258, 0.065494, 0.0879888, 0.110756, 0.202227, 0.327211, 0.533985, 0.880025, 1.45702, 2.41848", \
-            "0.0306203, 0.0481717, 0.0682082, 0.0897904, 0.112127, 0.202893, 0.327452, 0.533809, 0.879951, 1.45707, 2.41806", \
-            "0.0410151, 0.0581121, 0.0753571, 0.0947513, 0.115597, 0.204422, 0.328559, 0.53453, 0.88004, 1.4567, 2.41849", \
-            "0.049494, 0.067242, 0.083336, 0.100977, 0.120313, 0.20623, 0.329622, 0.535336, 0.880618, 1.45677, 2.41811", \
-            "0.057011, 0.07537, 0.091297, 0.107812, 0.125873, 0.20876, 0.330745, 0.536261, 0.881181, 1.4573, 2.41795", \
-            "0.063927, 0.082759, 0.09892, 0.114819, 0.131935, 0.211736, 0.332325, 0.537117, 0.881802, 1.45748, 2.41797", \
-            "0.070392, 0.089577, 0.106101, 0.121827, 0.138208, 0.215383, 0.334138, 0.538245, 0.88253, 1.45803, 2.41834", \
-            "0.082363, 0.101939, 0.119422, 0.135302, 0.151036, 0.223443, 0.338772, 0.540853, 0.884501, 1.45894, 2.41873" \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.327235, 0.533751, 0.879889, 1.45621, 2.4175", \
+            "0.019565, 0.0418298, 0.0646596, 0.0875752, 0.110497, 0.202212, 0.327227, 0.533902, 0.879644, 1.45664, 2.4179", \
+            "0.0203972, 0.0419958, 0.0646994, 0.0875905, 0.110487, 0.202269, 0.327207, 0.533907, 0.87964, 1.45657, 2.41791", \
+            "0.0240165, 0.0437154, 0.0654867, 0.0880052, 0.11074, 0.202268, 0.32713, 0.53388, 0.879968, 1.4562, 2.41739", \
+            "0.0306337, 0.0481254, 0.0681832, 0.0897718, 0.112077, 0.202815, 0.327401, 0.533747, 0.879827, 1.45629, 2.41793", \
+            "0.041033, 0.0580746, 0.0752982, 0.0946706, 0.115515, 0.204407, 0.328553, 0.534492, 0.880238, 1.45674, 2.41794", \
+            "0.049506, 0.06719, 0.083286, 0.100872, 0.120214, 0.206195, 0.32958, 0.535335, 0.880549, 1.45678, 2.41798", \
+            "0.057026, 0.075315, 0.09122, 0.1077, 0.125761, 0.208598, 0.330691, 0.536216, 0.8813, 1.45731, 2.41805", \
+            "0.063923, 0.082676, 0.098843, 0.114708, 0.131814, 0.211585, 0.332197, 0.537011, 0.881865, 1.45771, 2.41754", \
+            "0.070402, 0.089494, 0.106033, 0.12168, 0.138082, 0.215109, 0.333947, 0.538122, 0.882554, 1.45772, 2.41827", \
+            "0.082367, 0.101888, 0.119326, 0.135109, 0.150854, 0.223227, 0.338498, 0.540857, 0.884228, 1.45902, 2.41858" \
           );
         }
         cell_fall (delay_template_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
           values ( \
-            "0.0657336, 0.117432, 0.16465, 0.228382, 0.333428, 0.508972, 0.801423, 1.28872", \
-            "0.0976805, 0.149243, 0.196608, 0.260432, 0.365514, 0.541114, 0.833604, 1.32094", \
-            "0.122776, 0.174889, 0.222215, 0.286014, 0.391107, 0.566778, 0.85928, 1.34658", \
-            "0.157617, 0.211286, 0.258786, 0.322583, 0.427468, 0.602972, 0.895442, 1.38277", \
-            "0.202721, 0.260277, 0.307422, 0.371042, 0.476108, 0.651419, 0.9434, 1.43056", \
-            "0.258117, 0.324053, 0.371669, 0.434673, 0.539128, 0.714407, 1.00657, 1.49304", \
-            "0.322794, 0.402604, 0.45445, 0.518121, 0.62234, 0.797312, 1.08912, 1.57588" \
+            "0.0657398, 0.117403, 0.164569, 0.228229, 0.333187, 0.508713, 0.801112, 1.28838", \
+            "0.0976798, 0.149263, 0.196661, 0.260476, 0.365553, 0.541162, 0.833604, 1.32092", \
+            "0.122774, 0.174881, 0.222246, 0.286096, 0.391221, 0.566872, 0.859335, 1.34666", \
+            "0.157617, 0.211267, 0.258773, 0.322594, 0.427553, 0.603137, 0.895595, 1.38285", \
+            "0.202719, 0.260252, 0.307375, 0.370989, 0.476071, 0.651518, 0.943711, 1.43086", \
+            "0.258113, 0.324041, 0.371613, 0.43459, 0.538976, 0.714194, 1.00648, 1.49324", \
+            "0.322784, 0.402603, 0.45442, 0.518024, 0.622179, 0.797015, 1.08864, 1.57524" \
           );
         }
         fall_transition (delay_template_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
           values ( \
-            "0.0223248, 0.0826006, 0.144359, 0.228764, 0.368518, 0.602406, 0.992029, 1.6417", \
-            "0.0228606, 0.0826611, 0.144369, 0.228817, 0.368475, 0.602413, 0.992157, 1.6416", \
-            "0.0262771, 0.083361, 0.144466, 0.228738, 0.368482, 0.602359, 0.992205, 1.64193", \
-            "0.0327529, 0.0861531, 0.146089, 0.229594, 0.368582, 0.602236, 0.992138, 1.64189", \
-            "0.0437408, 0.0917615, 0.14909, 0.231623, 0.370199, 0.603061, 0.991929, 1.64173", \
-            "0.060603, 0.104665, 0.156447, 0.235628, 0.372604, 0.605329, 0.993638, 1.64203", \
-            "0.086373, 0.131345, 0.17619, 0.248508, 0.380442, 0.60995, 0.996976, 1.64413" \
+            "0.0223207, 0.0825976, 0.144323, 0.228687, 0.368268, 0.601965, 0.991507, 1.64073", \
+            "0.0228581, 0.0826465, 0.144322, 0.228697, 0.368269, 0.601989, 0.99157, 1.64074", \
+            "0.0262681, 0.0833505, 0.144448, 0.228689, 0.368287, 0.601963, 0.991609, 1.6408", \
+            "0.0327384, 0.0860994, 0.146035, 0.229513, 0.368559, 0.60202, 0.991562, 1.64082", \
+            "0.0437327, 0.0916555, 0.148989, 0.231557, 0.370092, 0.603003, 0.991764, 1.64085", \
+            "0.060585, 0.104532, 0.156309, 0.235461, 0.37245, 0.60505, 0.993418, 1.64159", \
+            "0.086356, 0.131181, 0.175932, 0.248221, 0.380138, 0.609728, 0.996599, 1.64383" \
           );
         }
       }
@@ -150,26 +150,26 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
           values ( \
-            "0.0544534, 0.104054, 0.150884, 0.214384, 0.319241, 0.494718, 0.787108, 1.27436", \
-            "0.0834595, 0.133349, 0.180183, 0.243688, 0.348558, 0.524042, 0.816414, 1.30367", \
-            "0.101547, 0.152623, 0.199567, 0.263068, 0.367919, 0.543424, 0.835798, 1.32305", \
-            "0.125962, 0.178884, 0.226212, 0.290038, 0.394945, 0.570307, 0.862698, 1.35002", \
-            "0.156772, 0.213829, 0.26153, 0.325442, 0.430701, 0.606463, 0.898784, 1.38603", \
-            "0.192797, 0.258324, 0.307548, 0.371915, 0.477317, 0.653238, 0.946167, 1.43351", \
-            "0.229919, 0.311004, 0.364644, 0.431065, 0.537951, 0.714926, 1.00843, 1.49686" \
+            "0.0544651, 0.10405, 0.150878, 0.214372, 0.319213, 0.494678, 0.787017, 1.27426", \
+            "0.083459, 0.133367, 0.180231, 0.243738, 0.348597, 0.524063, 0.816425, 1.30367", \
+            "0.101547, 0.152606, 0.19958, 0.26313, 0.368013, 0.543474, 0.835874, 1.32313", \
+            "0.125965, 0.178864, 0.226183, 0.290027, 0.394963, 0.570473, 0.862859, 1.35009", \
+            "0.156777, 0.213817, 0.261513, 0.325419, 0.430678, 0.606472, 0.898901, 1.38616", \
+            "0.192807, 0.25832, 0.307528, 0.371897, 0.477319, 0.653241, 0.946074, 1.4335", \
+            "0.229928, 0.311012, 0.364621, 0.431006, 0.53783, 0.714697, 1.00784, 1.49562" \
           );
         }
         fall_transition (delay_template_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
           values ( \
-            "0.0215003, 0.0826644, 0.144402, 0.228822, 0.36852, 0.602369, 0.992102, 1.64185", \
-            "0.0219911, 0.082709, 0.144358, 0.228813, 0.368504, 0.60232, 0.992219, 1.64187", \
-            "0.0231085, 0.0833047, 0.144614, 0.228751, 0.368469, 0.602297, 0.992248, 1.64191", \
-            "0.0254825, 0.0842183, 0.145263, 0.229269, 0.368639, 0.602161, 0.992066, 1.64183", \
-            "0.0301319, 0.0864095, 0.146094, 0.229714, 0.369127, 0.60266, 0.991907, 1.64136", \
-            "0.038333, 0.092189, 0.149333, 0.231178, 0.369737, 0.603229, 0.992531, 1.64151", \
-            "0.052096, 0.105257, 0.158814, 0.23761, 0.373592, 0.605509, 0.994033, 1.64254" \
+            "0.021495, 0.0826574, 0.144331, 0.228697, 0.368293, 0.601978, 0.991605, 1.64082", \
+            "0.0219838, 0.082706, 0.144352, 0.228685, 0.368264, 0.601948, 0.99152, 1.64079", \
+            "0.0230964, 0.0832649, 0.144574, 0.228711, 0.368265, 0.602035, 0.991535, 1.64067", \
+            "0.0254696, 0.0841823, 0.145218, 0.229212, 0.368554, 0.602048, 0.99162, 1.64091", \
+            "0.0301276, 0.0863209, 0.146012, 0.229646, 0.369039, 0.60255, 0.991804, 1.64081", \
+            "0.038305, 0.092092, 0.149169, 0.231025, 0.369521, 0.603077, 0.992407, 1.64139", \
+            "0.052089, 0.105097, 0.158592, 0.237293, 0.373284, 0.605182, 0.993554, 1.64209" \
           );
         }
       }
@@ -181,60 +181,60 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0054993, 0.0112243, 0.0169493, 0.0226743, 0.0283993, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
           values ( \
-            "0.162169, 0.232556, 0.296469, 0.358387, 0.419566, 0.662339, 0.99261, 1.53931, 2.45606, 3.98548, 6.53722", \
-            "0.170701, 0.240428, 0.305568, 0.368911, 0.431375, 0.677549, 1.01029, 1.55921, 2.47769, 4.00844, 6.56074", \
-            "0.177145, 0.24592, 0.310978, 0.374489, 0.437147, 0.684398, 1.01794, 1.56778, 2.4871, 4.01871, 6.57126", \
-            "0.188734, 0.255942, 0.320411, 0.383694, 0.446339, 0.693944, 1.02816, 1.57867, 2.49895, 4.03128, 6.58481", \
-            "0.206877, 0.272079, 0.33593, 0.398589, 0.460819, 0.70773, 1.04203, 1.59269, 2.51353, 4.04653, 6.60095", \
-            "0.235123, 0.297739, 0.359511, 0.421082, 0.48247, 0.727828, 1.06095, 1.6111, 2.53164, 4.06487, 6.61951", \
-            "0.25683, 0.317583, 0.378109, 0.43872, 0.499354, 0.7425, 1.07459, 1.62374, 2.54333, 4.07633, 6.63035", \
-            "0.274798, 0.334636, 0.394531, 0.454673, 0.51516, 0.756555, 1.08765, 1.6356, 2.5542, 4.08656, 6.64056", \
-            "0.2896, 0.349657, 0.408931, 0.468652, 0.528489, 0.768886, 1.09779, 1.64456, 2.56214, 4.09323, 6.64665", \
-            "0.301303, 0.362981, 0.42154, 0.480542, 0.539917, 0.778499, 1.10603, 1.65213, 2.56864, 4.09885, 6.6522", \
-            "0.319928, 0.385352, 0.44309, 0.500941, 0.559234, 0.79521, 1.12106, 1.66521, 2.58019, 4.10887, 6.66027" \
+            "0.162207, 0.232598, 0.296505, 0.358439, 0.419635, 0.662441, 0.992668, 1.5394, 2.45616, 3.9858, 6.53718", \
+            "0.17075, 0.240479, 0.305629, 0.36897, 0.431429, 0.677638, 1.01032, 1.55915, 2.47755, 4.00844, 6.56068", \
+            "0.177291, 0.246127, 0.311142, 0.374634, 0.437301, 0.68448, 1.01807, 1.56783, 2.48708, 4.01874, 6.57155", \
+            "0.188836, 0.256082, 0.320673, 0.384059, 0.446614, 0.694168, 1.02833, 1.57885, 2.49885, 4.03127, 6.58483", \
+            "0.206912, 0.272157, 0.33609, 0.39872, 0.461136, 0.708131, 1.04229, 1.59307, 2.51349, 4.04651, 6.60061", \
+            "0.2351, 0.297701, 0.359494, 0.421052, 0.482609, 0.72806, 1.06113, 1.6117, 2.53164, 4.06508, 6.61934", \
+            "0.256776, 0.317657, 0.378274, 0.439016, 0.499788, 0.743305, 1.07563, 1.625, 2.54499, 4.07723, 6.6315", \
+            "0.274625, 0.334447, 0.394241, 0.454261, 0.514445, 0.756391, 1.08735, 1.63588, 2.55477, 4.08664, 6.64003", \
+            "0.289371, 0.349169, 0.408225, 0.467667, 0.527447, 0.767944, 1.0978, 1.64526, 2.5634, 4.0951, 6.64849", \
+            "0.301178, 0.362404, 0.420841, 0.479788, 0.539164, 0.778477, 1.10722, 1.6533, 2.57081, 4.10151, 6.65477", \
+            "0.319941, 0.385445, 0.443216, 0.501302, 0.559915, 0.797175, 1.12391, 1.6681, 2.58339, 4.11298, 6.66301" \
           );
         }
         rise_transition (delay_template_11x11) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.5074");
           index_2 ("0.0054993, 0.0112243, 0.0169493, 0.0226743, 0.0283993, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
           values ( \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795", \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795", \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795", \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795", \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795", \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795", \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795", \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795", \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795", \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795", \
-            "0.0194843, 0.0417907, 0.0646239, 0.0875634, 0.11049, 0.202227, 0.327211, 0.533809, 0.879951, 1.4567, 2.41795" \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739", \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739", \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739", \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739", \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739", \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739", \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739", \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739", \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739", \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739", \
+            "0.0195, 0.0418008, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739" \
           );
         }
         cell_fall (delay_template_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
           values ( \
-            "0.206654, 0.463739, 0.710469, 1.04506, 1.59769, 2.52324, 4.06601, 6.63917", \
-            "0.180854, 0.439907, 0.689938, 1.02697, 1.58167, 2.50875, 4.05289, 6.62625", \
-            "0.178875, 0.427972, 0.676642, 1.01351, 1.56866, 2.49628, 4.04089, 6.61493", \
-            "0.167584, 0.420242, 0.661861, 0.994796, 1.54729, 2.47335, 4.01747, 6.59123", \
-            "0.183484, 0.419915, 0.658713, 0.97938, 1.52101, 2.43865, 3.97686, 6.54671", \
-            "0.238738, 0.456016, 0.675303, 0.990723, 1.51074, 2.40359, 3.92073, 6.47479", \
-            "0.346338, 0.577419, 0.783043, 1.06504, 1.55579, 2.41386, 3.87894, 6.38502" \
+            "0.206688, 0.463776, 0.710499, 1.04504, 1.59771, 2.52314, 4.06614, 6.63884", \
+            "0.181046, 0.439962, 0.689974, 1.02696, 1.58174, 2.50877, 4.05296, 6.62642", \
+            "0.178913, 0.428018, 0.676754, 1.01362, 1.5687, 2.49626, 4.04091, 6.61471", \
+            "0.167602, 0.4205, 0.662413, 0.994993, 1.54738, 2.47338, 4.01744, 6.59101", \
+            "0.183664, 0.42009, 0.658925, 0.980536, 1.52189, 2.43912, 3.97688, 6.54673", \
+            "0.239084, 0.456128, 0.67565, 0.991133, 1.51186, 2.40431, 3.92205, 6.47514", \
+            "0.346987, 0.577626, 0.783071, 1.06539, 1.55655, 2.41457, 3.88123, 6.38784" \
           );
         }
         fall_transition (delay_template_7x8) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
           values ( \
-            "0.0223248, 0.0826006, 0.144359, 0.228738, 0.368475, 0.602236, 0.991929, 1.6416", \
-            "0.0223248, 0.0826006, 0.144359, 0.228738, 0.368475, 0.602236, 0.991929, 1.6416", \
-            "0.0223248, 0.0826006, 0.144359, 0.228738, 0.368475, 0.602236, 0.991929, 1.6416", \
-            "0.0223248, 0.0826006, 0.144359, 0.228738, 0.368475, 0.602236, 0.991929, 1.6416", \
-            "0.0223248, 0.0826006, 0.144359, 0.228738, 0.368475, 0.602236, 0.991929, 1.6416", \
-            "0.0223248, 0.0826006, 0.144359, 0.228738, 0.368475, 0.602236, 0.991929, 1.6416", \
-            "0.0223248, 0.0826006, 0.144359, 0.228738, 0.368475, 0.602236, 0.991929, 1.6416" \
+            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073" \
           );
         }
       }

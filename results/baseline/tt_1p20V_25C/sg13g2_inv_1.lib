@@ -47,9 +47,9 @@ library (sg13g2_inv_1_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00374871;
-      rise_capacitance : 0.00374751;
-      fall_capacitance : 0.00374992;
+      capacitance : 0.00374893;
+      rise_capacitance : 0.00374894;
+      fall_capacitance : 0.00374893;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -66,56 +66,56 @@ library (sg13g2_inv_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0194002, 0.027717, 0.0357697, 0.0515436, 0.0826689, 0.125763, 0.196872, 0.315855, 0.514129, 0.844512", \
-            "0.0318387, 0.0436979, 0.0521905, 0.0679283, 0.0991472, 0.142361, 0.213612, 0.332697, 0.530944, 0.86141", \
-            "0.0393158, 0.055448, 0.0671176, 0.0847521, 0.115906, 0.159131, 0.230393, 0.349546, 0.547912, 0.878306", \
-            "0.0492814, 0.0718756, 0.0884323, 0.113489, 0.149523, 0.192683, 0.263921, 0.383047, 0.581418, 0.911971", \
-            "0.0618444, 0.0934507, 0.117181, 0.15364, 0.206217, 0.259741, 0.331697, 0.450697, 0.649025, 0.979561", \
-            "0.0765374, 0.120177, 0.153633, 0.206135, 0.283556, 0.362887, 0.461204, 0.586913, 0.785053, 1.11528", \
-            "0.091654, 0.151171, 0.197447, 0.271267, 0.382834, 0.499861, 0.64659, 0.829987, 1.05748, 1.38762", \
-            "0.103195, 0.183236, 0.246382, 0.348234, 0.504842, 0.672871, 0.888426, 1.16231, 1.50297, 1.92424" \
+            "0.0194023, 0.0277221, 0.0357805, 0.0515542, 0.0826656, 0.125756, 0.196863, 0.31581, 0.514031, 0.84435", \
+            "0.0318396, 0.0437013, 0.0522006, 0.0679491, 0.099182, 0.142392, 0.213629, 0.332665, 0.530921, 0.861311", \
+            "0.0393117, 0.0554498, 0.0671245, 0.0847624, 0.115946, 0.159181, 0.230449, 0.349575, 0.547883, 0.878252", \
+            "0.0492766, 0.0718846, 0.0884362, 0.113506, 0.14954, 0.192744, 0.264024, 0.383175, 0.581506, 0.911978", \
+            "0.0618307, 0.0934554, 0.117201, 0.153665, 0.20625, 0.259789, 0.331779, 0.450886, 0.649215, 0.979681", \
+            "0.0765071, 0.12018, 0.153635, 0.206176, 0.283597, 0.362935, 0.461296, 0.587063, 0.785353, 1.1157", \
+            "0.09162, 0.15116, 0.197479, 0.271316, 0.382869, 0.499965, 0.646691, 0.830149, 1.05767, 1.3881", \
+            "0.103167, 0.183216, 0.246355, 0.348282, 0.504935, 0.672958, 0.888554, 1.16261, 1.50328, 1.92455" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0109339, 0.0219136, 0.033106, 0.0554988, 0.100285, 0.162666, 0.265813, 0.43853, 0.72645, 1.20621", \
-            "0.0203489, 0.0276887, 0.0361534, 0.056028, 0.100251, 0.162655, 0.265773, 0.438477, 0.726435, 1.20629", \
-            "0.0280519, 0.037837, 0.0450293, 0.0614159, 0.101162, 0.162646, 0.265793, 0.438566, 0.726453, 1.20614", \
-            "0.0402994, 0.0541455, 0.0641759, 0.0797177, 0.111876, 0.165904, 0.265747, 0.438516, 0.726438, 1.20607", \
-            "0.0594428, 0.0797341, 0.0944498, 0.116631, 0.149171, 0.191791, 0.276873, 0.438918, 0.726277, 1.20611", \
-            "0.0898588, 0.11904, 0.140835, 0.173929, 0.221338, 0.270001, 0.33762, 0.471728, 0.731702, 1.20598", \
-            "0.139726, 0.180783, 0.212168, 0.260833, 0.332127, 0.404241, 0.493626, 0.609722, 0.818226, 1.23203", \
-            "0.225594, 0.281624, 0.325629, 0.395331, 0.499722, 0.608154, 0.742847, 0.910104, 1.12055, 1.44481" \
+            "0.0109536, 0.0219145, 0.0331193, 0.0555094, 0.100241, 0.162696, 0.265872, 0.438578, 0.726282, 1.20568", \
+            "0.0203667, 0.0277096, 0.0362088, 0.0560273, 0.100298, 0.162661, 0.265721, 0.438552, 0.726473, 1.2057", \
+            "0.0281056, 0.0378267, 0.045077, 0.0614671, 0.101162, 0.162696, 0.265808, 0.438423, 0.726125, 1.20647", \
+            "0.0403609, 0.0541953, 0.0641457, 0.0796816, 0.11187, 0.166013, 0.265758, 0.438504, 0.726548, 1.2062", \
+            "0.0595418, 0.0798233, 0.0944336, 0.116557, 0.149101, 0.191746, 0.276925, 0.439102, 0.726556, 1.20646", \
+            "0.0898964, 0.119198, 0.140717, 0.173925, 0.221117, 0.269773, 0.337703, 0.471961, 0.731707, 1.20609", \
+            "0.139909, 0.181027, 0.211996, 0.260852, 0.331888, 0.404008, 0.493212, 0.609636, 0.818464, 1.23222", \
+            "0.225764, 0.281626, 0.325773, 0.395517, 0.499368, 0.607751, 0.742265, 0.909069, 1.11934, 1.44489" \
           );
         }
         cell_fall (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0180515, 0.0247726, 0.031198, 0.043745, 0.068494, 0.102779, 0.159373, 0.254051, 0.411841, 0.674754", \
-            "0.0306584, 0.041028, 0.0484773, 0.0610547, 0.0859129, 0.120296, 0.176971, 0.271739, 0.429561, 0.69251", \
-            "0.0387425, 0.0529668, 0.0632036, 0.0786259, 0.10355, 0.137935, 0.194644, 0.289439, 0.447261, 0.710262", \
-            "0.0501053, 0.0703265, 0.084995, 0.107065, 0.138577, 0.173212, 0.229868, 0.324633, 0.482495, 0.745469", \
-            "0.06551, 0.0944077, 0.115792, 0.148315, 0.19476, 0.241657, 0.301059, 0.395665, 0.553375, 0.816333", \
-            "0.0857561, 0.126557, 0.157363, 0.20508, 0.274422, 0.344738, 0.431204, 0.538836, 0.696168, 0.958753", \
-            "0.111702, 0.168372, 0.21192, 0.280477, 0.38241, 0.487741, 0.618326, 0.780149, 0.979355, 1.24466", \
-            "0.14454, 0.221906, 0.282312, 0.378812, 0.524921, 0.67929, 0.874495, 1.11945, 1.42109, 1.79087" \
+            "0.0180517, 0.0247772, 0.0312056, 0.0437543, 0.0684989, 0.102778, 0.159373, 0.254061, 0.411831, 0.674743", \
+            "0.030654, 0.0410288, 0.0484818, 0.0610656, 0.0859387, 0.120325, 0.177009, 0.271752, 0.429553, 0.692489", \
+            "0.0387397, 0.0529708, 0.0632079, 0.0786355, 0.103572, 0.137976, 0.194691, 0.289473, 0.447307, 0.71026", \
+            "0.0500893, 0.0703235, 0.0850007, 0.107078, 0.138595, 0.173247, 0.229932, 0.324722, 0.482574, 0.745529", \
+            "0.0655161, 0.0944074, 0.115811, 0.148334, 0.194781, 0.241695, 0.301118, 0.39578, 0.553555, 0.816507", \
+            "0.0857234, 0.126541, 0.15736, 0.205113, 0.274463, 0.344776, 0.431264, 0.538905, 0.696349, 0.958995", \
+            "0.111698, 0.168379, 0.211911, 0.280498, 0.382432, 0.487815, 0.618428, 0.780267, 0.979462, 1.24494", \
+            "0.144508, 0.221883, 0.282298, 0.378837, 0.524985, 0.679375, 0.874605, 1.1196, 1.42124, 1.79108" \
           );
         }
         fall_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.00819238, 0.0161744, 0.0244846, 0.0411168, 0.074373, 0.120695, 0.19734, 0.325642, 0.539478, 0.895826", \
-            "0.0165959, 0.0222892, 0.0280262, 0.0420836, 0.0743582, 0.120697, 0.197341, 0.325577, 0.5394, 0.895775", \
-            "0.0237369, 0.0314392, 0.0371397, 0.0480388, 0.0760323, 0.12067, 0.197273, 0.325591, 0.53948, 0.895765", \
-            "0.0354362, 0.04657, 0.0544546, 0.0665444, 0.0880684, 0.125773, 0.197512, 0.325534, 0.539478, 0.895876", \
-            "0.0542402, 0.0710472, 0.0828764, 0.100379, 0.12554, 0.15424, 0.212464, 0.327905, 0.539263, 0.895649", \
-            "0.0845374, 0.109714, 0.127799, 0.154651, 0.192159, 0.229935, 0.278093, 0.367732, 0.550541, 0.895507", \
-            "0.134589, 0.17142, 0.1985, 0.239425, 0.297381, 0.354812, 0.424613, 0.512867, 0.649731, 0.936289", \
-            "0.220722, 0.272825, 0.31237, 0.373428, 0.461583, 0.550701, 0.658432, 0.789836, 0.952449, 1.17176" \
+            "0.00820393, 0.0161762, 0.0244844, 0.0411059, 0.074346, 0.120651, 0.197225, 0.325449, 0.539158, 0.895314", \
+            "0.0166135, 0.0222833, 0.0280334, 0.0421135, 0.0743474, 0.120652, 0.197224, 0.325455, 0.539143, 0.895313", \
+            "0.0237355, 0.0314579, 0.0371439, 0.0480528, 0.0760237, 0.120656, 0.197231, 0.325446, 0.539169, 0.895367", \
+            "0.0354776, 0.0465647, 0.0544574, 0.0665162, 0.0880575, 0.125809, 0.19747, 0.325435, 0.539146, 0.89535", \
+            "0.0543036, 0.071061, 0.082867, 0.100368, 0.125487, 0.154164, 0.212485, 0.327958, 0.539207, 0.895357", \
+            "0.0846748, 0.109694, 0.127722, 0.154608, 0.192026, 0.229808, 0.277934, 0.367703, 0.550639, 0.895391", \
+            "0.134731, 0.171431, 0.198436, 0.239313, 0.297226, 0.354617, 0.424554, 0.512717, 0.649588, 0.936566", \
+            "0.220696, 0.272713, 0.312252, 0.373292, 0.461494, 0.550469, 0.658036, 0.789702, 0.951975, 1.17098" \
           );
         }
       }

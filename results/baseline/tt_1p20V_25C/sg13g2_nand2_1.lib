@@ -53,18 +53,18 @@ library (sg13g2_nand2_1_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00374901;
-      rise_capacitance : 0.00374854;
-      fall_capacitance : 0.00374948;
+      capacitance : 0.00374898;
+      rise_capacitance : 0.00374904;
+      fall_capacitance : 0.00374893;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00364955;
-      rise_capacitance : 0.0036919;
-      fall_capacitance : 0.00360719;
+      capacitance : 0.00364978;
+      rise_capacitance : 0.00369351;
+      fall_capacitance : 0.00360604;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -81,56 +81,56 @@ library (sg13g2_nand2_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0221359, 0.0305094, 0.0385695, 0.0543327, 0.0854373, 0.12853, 0.199624, 0.318594, 0.516874, 0.847252", \
-            "0.0360159, 0.0467171, 0.0548608, 0.070693, 0.101964, 0.145185, 0.216413, 0.335496, 0.533751, 0.864204", \
-            "0.0448231, 0.0593663, 0.0703573, 0.0874078, 0.118681, 0.161952, 0.233223, 0.352375, 0.550727, 0.881103", \
-            "0.0566753, 0.0771488, 0.0927373, 0.11687, 0.152172, 0.195428, 0.266726, 0.385877, 0.584265, 0.914784", \
-            "0.0715468, 0.100504, 0.122984, 0.158155, 0.209651, 0.2625, 0.334376, 0.453486, 0.651842, 0.98238", \
-            "0.0884987, 0.129006, 0.160975, 0.211961, 0.287968, 0.366451, 0.464094, 0.589493, 0.787764, 1.11807", \
-            "0.104634, 0.160646, 0.205386, 0.277687, 0.387879, 0.50405, 0.650007, 0.83286, 1.05987, 1.3902", \
-            "0.113032, 0.189559, 0.251383, 0.352204, 0.508207, 0.675911, 0.891223, 1.16492, 1.50537, 1.92642" \
+            "0.0221434, 0.0305211, 0.038579, 0.0543407, 0.0854374, 0.128518, 0.19962, 0.318583, 0.516799, 0.847088", \
+            "0.0360168, 0.0467215, 0.054869, 0.070712, 0.101994, 0.145222, 0.216442, 0.335483, 0.533723, 0.864116", \
+            "0.0448206, 0.0593714, 0.0703631, 0.0874179, 0.118718, 0.162002, 0.233292, 0.352373, 0.550714, 0.881068", \
+            "0.056672, 0.0771555, 0.0927484, 0.116888, 0.15218, 0.195494, 0.266829, 0.385992, 0.584355, 0.914779", \
+            "0.0715458, 0.10051, 0.122991, 0.158184, 0.209676, 0.262548, 0.334455, 0.453652, 0.652063, 0.982512", \
+            "0.0885115, 0.129004, 0.161006, 0.211997, 0.288017, 0.366505, 0.464182, 0.589651, 0.788029, 1.11848", \
+            "0.104615, 0.16063, 0.205404, 0.277726, 0.387919, 0.504118, 0.650132, 0.833012, 1.06006, 1.39067", \
+            "0.112984, 0.189596, 0.251358, 0.352248, 0.508297, 0.676022, 0.891361, 1.16521, 1.50571, 1.92676" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0140808, 0.0252707, 0.0364606, 0.0588611, 0.103639, 0.166013, 0.26918, 0.4419, 0.7298, 1.20955", \
-            "0.022741, 0.0298212, 0.0387403, 0.0591324, 0.103615, 0.165983, 0.269174, 0.441844, 0.729801, 1.20964", \
-            "0.0313438, 0.0399929, 0.0469564, 0.0639032, 0.104232, 0.166008, 0.269107, 0.441901, 0.729787, 1.20951", \
-            "0.0453011, 0.0573841, 0.0666385, 0.0815266, 0.114316, 0.168869, 0.269114, 0.441823, 0.729814, 1.20938", \
-            "0.0672721, 0.0850468, 0.0985116, 0.119476, 0.151013, 0.19404, 0.279587, 0.442231, 0.729544, 1.20941", \
-            "0.102013, 0.127882, 0.14788, 0.179067, 0.224655, 0.27229, 0.339802, 0.474362, 0.734814, 1.20942", \
-            "0.158031, 0.195109, 0.224228, 0.270287, 0.338807, 0.409008, 0.496763, 0.611904, 0.820822, 1.23505", \
-            "0.25188, 0.303954, 0.345631, 0.412459, 0.513169, 0.618581, 0.750213, 0.91513, 1.1238, 1.44758" \
+            "0.0141007, 0.0252999, 0.0364611, 0.0588783, 0.103589, 0.165978, 0.269234, 0.441988, 0.729856, 1.20907", \
+            "0.0227463, 0.0298811, 0.0388033, 0.0591585, 0.103613, 0.165942, 0.269232, 0.441992, 0.729781, 1.20944", \
+            "0.0313623, 0.0400149, 0.04699, 0.0639337, 0.104294, 0.165989, 0.269226, 0.441909, 0.729779, 1.20983", \
+            "0.0453112, 0.0574614, 0.0666519, 0.0814911, 0.114291, 0.168934, 0.269238, 0.441716, 0.729447, 1.20911", \
+            "0.0673646, 0.0851251, 0.0984803, 0.119378, 0.150929, 0.194079, 0.279654, 0.442405, 0.729581, 1.2092", \
+            "0.102152, 0.128058, 0.147788, 0.179138, 0.224567, 0.272127, 0.339865, 0.47459, 0.734912, 1.20949", \
+            "0.158089, 0.195109, 0.224416, 0.270305, 0.338644, 0.408715, 0.496478, 0.61207, 0.820843, 1.23499", \
+            "0.251737, 0.304095, 0.345707, 0.412366, 0.513258, 0.618355, 0.74973, 0.914232, 1.12274, 1.44785" \
           );
         }
         cell_fall (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0291234, 0.0532472, 0.0764536, 0.122293, 0.185817, 0.29069, 0.466195, 0.758583, 1.24585", \
-            "0.0432092, 0.0676217, 0.0909675, 0.137079, 0.200836, 0.305888, 0.481507, 0.77394, 1.26127", \
-            "0.0536088, 0.0829761, 0.106145, 0.152224, 0.216033, 0.321191, 0.496886, 0.789416, 1.27678", \
-            "0.0685747, 0.108601, 0.136718, 0.182952, 0.246629, 0.351761, 0.527528, 0.820136, 1.30758", \
-            "0.0894324, 0.145041, 0.18433, 0.243835, 0.309217, 0.413946, 0.589481, 0.882042, 1.36949", \
-            "0.1182, 0.194904, 0.250272, 0.334777, 0.424551, 0.540562, 0.715108, 1.00694, 1.49401", \
-            "0.157873, 0.262575, 0.339353, 0.458595, 0.586871, 0.751995, 0.965775, 1.25954, 1.74478", \
-            "0.213234, 0.355144, 0.460249, 0.62521, 0.805762, 1.04174, 1.34835, 1.74091, 2.25229" \
+            "0.0291281, 0.053256, 0.0764552, 0.122293, 0.185821, 0.290695, 0.466169, 0.758514, 1.24574", \
+            "0.0432076, 0.0676377, 0.0909928, 0.13711, 0.200854, 0.3059, 0.481505, 0.773956, 1.26126", \
+            "0.0536016, 0.0829845, 0.106171, 0.152272, 0.216089, 0.321227, 0.496911, 0.789413, 1.27675", \
+            "0.068579, 0.108609, 0.136741, 0.182995, 0.246708, 0.35186, 0.52759, 0.820177, 1.30756", \
+            "0.0894006, 0.145055, 0.184354, 0.243878, 0.30928, 0.414069, 0.589649, 0.88218, 1.36959", \
+            "0.118169, 0.194907, 0.250306, 0.334812, 0.424629, 0.540648, 0.715309, 1.00724, 1.49432", \
+            "0.157905, 0.262613, 0.339387, 0.458628, 0.586955, 0.7521, 0.965896, 1.25982, 1.74536", \
+            "0.213162, 0.355146, 0.460258, 0.625324, 0.805898, 1.04191, 1.34858, 1.7412, 2.25278" \
           );
         }
         fall_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0194702, 0.0498528, 0.0801657, 0.140808, 0.225296, 0.364988, 0.598741, 0.98866, 1.63835", \
-            "0.02464, 0.0502445, 0.080146, 0.140819, 0.22527, 0.364989, 0.598763, 0.9887, 1.6384", \
-            "0.0332405, 0.0555035, 0.0817772, 0.140753, 0.225222, 0.364911, 0.598799, 0.98863, 1.63837", \
-            "0.0467666, 0.0728734, 0.0939462, 0.144907, 0.225236, 0.364863, 0.598815, 0.988621, 1.63802", \
-            "0.0682965, 0.104111, 0.129355, 0.1715, 0.239034, 0.366868, 0.598655, 0.988595, 1.63836", \
-            "0.102227, 0.153063, 0.188477, 0.242143, 0.3017, 0.405503, 0.609657, 0.988197, 1.63821", \
-            "0.157262, 0.228626, 0.279327, 0.355952, 0.437005, 0.543556, 0.706624, 1.02914, 1.63958", \
-            "0.249952, 0.349123, 0.420319, 0.529665, 0.64655, 0.796203, 0.99082, 1.25948, 1.76425" \
+            "0.019477, 0.049822, 0.0801381, 0.140744, 0.225156, 0.364724, 0.59848, 0.988037, 1.63731", \
+            "0.024657, 0.0502587, 0.0801453, 0.14074, 0.225151, 0.364739, 0.598423, 0.988046, 1.63731", \
+            "0.0332559, 0.0555596, 0.0817792, 0.140754, 0.225149, 0.364716, 0.598475, 0.988029, 1.63721", \
+            "0.0468294, 0.0728296, 0.0939786, 0.144885, 0.225198, 0.364742, 0.598488, 0.988054, 1.6372", \
+            "0.0683135, 0.104221, 0.129359, 0.171467, 0.238977, 0.366817, 0.598499, 0.988054, 1.63716", \
+            "0.102283, 0.153174, 0.188665, 0.242299, 0.301683, 0.405655, 0.609554, 0.988066, 1.63736", \
+            "0.157348, 0.228581, 0.279083, 0.355782, 0.4372, 0.543099, 0.706603, 1.02913, 1.63937", \
+            "0.250187, 0.34886, 0.420067, 0.529635, 0.646058, 0.79679, 0.991391, 1.25953, 1.76573" \
           );
         }
       }
@@ -142,56 +142,56 @@ library (sg13g2_nand2_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0261004, 0.0344302, 0.0424799, 0.0582712, 0.0894441, 0.132597, 0.203781, 0.322804, 0.521136, 0.851552", \
-            "0.0418288, 0.0509108, 0.0589882, 0.0748477, 0.106113, 0.149339, 0.220598, 0.339674, 0.537988, 0.868452", \
-            "0.0532298, 0.0655778, 0.0754182, 0.0916821, 0.122962, 0.166207, 0.237464, 0.356609, 0.554967, 0.885341", \
-            "0.0691519, 0.0865386, 0.100446, 0.122727, 0.156602, 0.199857, 0.271105, 0.390206, 0.588591, 0.91906", \
-            "0.0899572, 0.11474, 0.134844, 0.167294, 0.216171, 0.267382, 0.338946, 0.457998, 0.656267, 0.986733", \
-            "0.115237, 0.15016, 0.178901, 0.226095, 0.298265, 0.37418, 0.46983, 0.594238, 0.792369, 1.12258", \
-            "0.143432, 0.191798, 0.232138, 0.299208, 0.403937, 0.516314, 0.65916, 0.839522, 1.06474, 1.39492", \
-            "0.170167, 0.236408, 0.291997, 0.385358, 0.533487, 0.695595, 0.905967, 1.17579, 1.51312, 1.93197" \
+            "0.0261042, 0.0344381, 0.0424869, 0.0582765, 0.0894422, 0.132583, 0.203767, 0.322799, 0.521065, 0.851416", \
+            "0.0418264, 0.0509136, 0.0589992, 0.0748644, 0.106148, 0.149377, 0.220613, 0.33969, 0.537989, 0.868362", \
+            "0.0532266, 0.0655791, 0.0754238, 0.0916951, 0.122997, 0.166263, 0.237537, 0.356642, 0.554923, 0.88528", \
+            "0.0691532, 0.0865381, 0.100448, 0.122739, 0.156633, 0.199916, 0.271201, 0.390338, 0.588627, 0.919087", \
+            "0.0899555, 0.114738, 0.134853, 0.167308, 0.216209, 0.267438, 0.339041, 0.458141, 0.656481, 0.986877", \
+            "0.115249, 0.150163, 0.178928, 0.226137, 0.298315, 0.374248, 0.469907, 0.59438, 0.792676, 1.12297", \
+            "0.143446, 0.191845, 0.23218, 0.299249, 0.404017, 0.516413, 0.659265, 0.839674, 1.06494, 1.39544", \
+            "0.170167, 0.236413, 0.292074, 0.385419, 0.533574, 0.695678, 0.906167, 1.17599, 1.51346, 1.93229" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0182273, 0.0294959, 0.0407407, 0.063206, 0.108087, 0.170515, 0.273794, 0.446607, 0.734601, 1.21445", \
-            "0.0240093, 0.0325687, 0.0422423, 0.0633128, 0.10806, 0.170535, 0.2738, 0.446576, 0.73461, 1.21454", \
-            "0.033045, 0.0413784, 0.0491921, 0.067283, 0.108475, 0.170509, 0.273775, 0.446569, 0.734564, 1.21443", \
-            "0.0476056, 0.0591452, 0.0682697, 0.0833954, 0.117593, 0.172977, 0.273706, 0.446497, 0.734625, 1.21425", \
-            "0.0706569, 0.087584, 0.100661, 0.121251, 0.152735, 0.196998, 0.283547, 0.446836, 0.734423, 1.21425", \
-            "0.105877, 0.131236, 0.15087, 0.181534, 0.226647, 0.27403, 0.342442, 0.478152, 0.739332, 1.21438", \
-            "0.160226, 0.197657, 0.226947, 0.273132, 0.341138, 0.411065, 0.498655, 0.614223, 0.824374, 1.23952", \
-            "0.247146, 0.30135, 0.344034, 0.412276, 0.514339, 0.620182, 0.752264, 0.916961, 1.12561, 1.45076" \
+            "0.0182241, 0.0294988, 0.0407228, 0.0631823, 0.10807, 0.170461, 0.273646, 0.446558, 0.734308, 1.2143", \
+            "0.0240532, 0.0326035, 0.0422735, 0.0633373, 0.108088, 0.170546, 0.273673, 0.446618, 0.734298, 1.21405", \
+            "0.0330772, 0.0413992, 0.0492198, 0.0673116, 0.108501, 0.170552, 0.273815, 0.44639, 0.734708, 1.21471", \
+            "0.0476117, 0.0591262, 0.0682325, 0.0833794, 0.117633, 0.173059, 0.273725, 0.446419, 0.734717, 1.214", \
+            "0.0707151, 0.0876552, 0.100666, 0.121215, 0.152622, 0.196992, 0.283688, 0.446996, 0.734585, 1.21447", \
+            "0.105976, 0.131369, 0.150895, 0.18153, 0.226493, 0.273867, 0.342408, 0.478115, 0.739605, 1.21441", \
+            "0.160339, 0.197551, 0.226856, 0.273086, 0.341051, 0.410769, 0.498275, 0.613857, 0.824382, 1.23935", \
+            "0.247309, 0.301236, 0.344161, 0.411962, 0.514051, 0.620192, 0.751498, 0.91601, 1.12438, 1.4501" \
           );
         }
         cell_fall (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0350565, 0.0587586, 0.0818099, 0.127535, 0.191007, 0.29585, 0.471311, 0.763673, 1.25093", \
-            "0.0496198, 0.0733969, 0.096632, 0.142595, 0.206244, 0.311221, 0.486781, 0.779206, 1.26647", \
-            "0.0609383, 0.0874657, 0.110726, 0.156778, 0.220522, 0.325609, 0.501251, 0.793747, 1.28105", \
-            "0.0775973, 0.111774, 0.138303, 0.184824, 0.248666, 0.353858, 0.529633, 0.822241, 1.30967", \
-            "0.099778, 0.148119, 0.183101, 0.239233, 0.305284, 0.410656, 0.586559, 0.879307, 1.36688", \
-            "0.127843, 0.198388, 0.248258, 0.324597, 0.408602, 0.524409, 0.700856, 0.993755, 1.48144", \
-            "0.167518, 0.266672, 0.33806, 0.446992, 0.563412, 0.716066, 0.924028, 1.22284, 1.71076", \
-            "0.225908, 0.362537, 0.462277, 0.616521, 0.782483, 0.997065, 1.27795, 1.65154, 2.16954" \
+            "0.0350657, 0.0587664, 0.0818166, 0.127536, 0.191004, 0.295836, 0.471275, 0.763652, 1.25088", \
+            "0.0496197, 0.0734117, 0.0966578, 0.142627, 0.206273, 0.311244, 0.486786, 0.779213, 1.26647", \
+            "0.0609374, 0.087472, 0.110752, 0.156827, 0.220584, 0.325659, 0.501284, 0.793768, 1.28109", \
+            "0.0775945, 0.11178, 0.138319, 0.18487, 0.248761, 0.353979, 0.529748, 0.822339, 1.30972", \
+            "0.0997714, 0.148125, 0.183123, 0.239268, 0.305342, 0.410798, 0.586766, 0.879527, 1.36704", \
+            "0.127837, 0.198407, 0.248298, 0.324634, 0.408652, 0.524508, 0.701089, 0.994118, 1.48187", \
+            "0.167515, 0.266723, 0.338102, 0.447046, 0.563501, 0.716136, 0.924165, 1.22316, 1.71136", \
+            "0.225902, 0.362614, 0.462378, 0.616627, 0.782596, 0.997231, 1.2781, 1.6518, 2.16996" \
           );
         }
         fall_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019472, 0.0498495, 0.0801855, 0.140815, 0.225282, 0.364923, 0.598845, 0.988699, 1.63839", \
-            "0.0211156, 0.0498571, 0.0801408, 0.140822, 0.225302, 0.364974, 0.598855, 0.988665, 1.6384", \
-            "0.0264557, 0.052493, 0.0808476, 0.140761, 0.225282, 0.364961, 0.598755, 0.988555, 1.6384", \
-            "0.0368382, 0.0636305, 0.0883867, 0.143329, 0.225213, 0.364834, 0.598848, 0.988583, 1.63807", \
-            "0.0568904, 0.0878603, 0.113576, 0.161553, 0.234844, 0.366545, 0.598686, 0.988629, 1.63834", \
-            "0.0925926, 0.131829, 0.162265, 0.214414, 0.280296, 0.394466, 0.607596, 0.98815, 1.63799", \
-            "0.149316, 0.203795, 0.244467, 0.309589, 0.385222, 0.497035, 0.679168, 1.0204, 1.6405", \
-            "0.236249, 0.314923, 0.373476, 0.464403, 0.563737, 0.698669, 0.893535, 1.19253, 1.73604" \
+            "0.0194832, 0.0498222, 0.0801456, 0.140747, 0.225157, 0.36473, 0.598491, 0.988042, 1.63736", \
+            "0.0211193, 0.0498578, 0.0801388, 0.140746, 0.225138, 0.364733, 0.59844, 0.987949, 1.63733", \
+            "0.0264793, 0.0524788, 0.0808249, 0.140755, 0.225149, 0.364704, 0.59844, 0.98795, 1.63722", \
+            "0.0368569, 0.0636188, 0.0883467, 0.143306, 0.225177, 0.36474, 0.598465, 0.987993, 1.63738", \
+            "0.0569343, 0.0878273, 0.11352, 0.161447, 0.23478, 0.366471, 0.598487, 0.988041, 1.63716", \
+            "0.092692, 0.131744, 0.162193, 0.214275, 0.280085, 0.394294, 0.607369, 0.988082, 1.63721", \
+            "0.149264, 0.203685, 0.244349, 0.309416, 0.385063, 0.496925, 0.678747, 1.02018, 1.64024", \
+            "0.236286, 0.314745, 0.373215, 0.464113, 0.563455, 0.698308, 0.892886, 1.19179, 1.73503" \
           );
         }
       }

@@ -53,27 +53,27 @@ library (sg13g2_nand3b_1_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00279847;
-      rise_capacitance : 0.00279756;
-      fall_capacitance : 0.00279937;
+      capacitance : 0.00279854;
+      rise_capacitance : 0.00279853;
+      fall_capacitance : 0.00279854;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00364999;
-      rise_capacitance : 0.00369286;
-      fall_capacitance : 0.00360713;
+      capacitance : 0.00364998;
+      rise_capacitance : 0.00369353;
+      fall_capacitance : 0.00360643;
       max_transition : 2.5074;
     }
     pin (C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00363487;
-      rise_capacitance : 0.00368281;
-      fall_capacitance : 0.00358693;
+      capacitance : 0.00363516;
+      rise_capacitance : 0.00368457;
+      fall_capacitance : 0.00358576;
       max_transition : 2.5074;
     }
     pin (Y) {
@@ -90,54 +90,54 @@ library (sg13g2_nand3b_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0511034, 0.0680844, 0.0839472, 0.115092, 0.158193, 0.229313, 0.348288, 0.546502, 0.87687", \
-            "0.067909, 0.0849102, 0.100857, 0.132095, 0.175266, 0.246441, 0.365454, 0.56366, 0.894048", \
-            "0.0830588, 0.100046, 0.116012, 0.147294, 0.190486, 0.261692, 0.380704, 0.579024, 0.909421", \
-            "0.105926, 0.123381, 0.139462, 0.170794, 0.213925, 0.285065, 0.404073, 0.602353, 0.93279", \
-            "0.138676, 0.157406, 0.173532, 0.204866, 0.248145, 0.319289, 0.43811, 0.636243, 0.966578", \
-            "0.183067, 0.205157, 0.222068, 0.253326, 0.296341, 0.367436, 0.486426, 0.684388, 1.01438", \
-            "0.24182, 0.269827, 0.289645, 0.322378, 0.365341, 0.436251, 0.555061, 0.752948, 1.08295", \
-            "0.319538, 0.355746, 0.381307, 0.420164, 0.46533, 0.536875, 0.656346, 0.854771, 1.18473" \
+            "0.0511124, 0.0680924, 0.0839494, 0.115085, 0.158172, 0.229287, 0.34823, 0.546422, 0.876771", \
+            "0.067908, 0.0849171, 0.100872, 0.132127, 0.175282, 0.246437, 0.365413, 0.563674, 0.893998", \
+            "0.083051, 0.10004, 0.116011, 0.147318, 0.190534, 0.261719, 0.380745, 0.578993, 0.909336", \
+            "0.105919, 0.123362, 0.139443, 0.170786, 0.213958, 0.285151, 0.404169, 0.602393, 0.932787", \
+            "0.138668, 0.157383, 0.173499, 0.204818, 0.248117, 0.319319, 0.438196, 0.636394, 0.966685", \
+            "0.183056, 0.20514, 0.222029, 0.253263, 0.296274, 0.367362, 0.486404, 0.684435, 1.01457", \
+            "0.241799, 0.269815, 0.289619, 0.322314, 0.365229, 0.436042, 0.554742, 0.752748, 1.08285", \
+            "0.319516, 0.355736, 0.381287, 0.420124, 0.465228, 0.536708, 0.656089, 0.854386, 1.18425" \
           );
         }
         rise_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0204166, 0.0421329, 0.0643257, 0.108996, 0.171332, 0.274465, 0.447109, 0.735021, 1.21473", \
-            "0.0205362, 0.0421521, 0.064319, 0.108998, 0.171345, 0.274448, 0.447207, 0.735061, 1.21478", \
-            "0.0215737, 0.0424214, 0.0643864, 0.108976, 0.171279, 0.274471, 0.447193, 0.735101, 1.21489", \
-            "0.0246203, 0.0440989, 0.0654005, 0.109423, 0.17144, 0.274415, 0.447057, 0.735097, 1.21496", \
-            "0.0308198, 0.0477228, 0.0677097, 0.110804, 0.172402, 0.275025, 0.447276, 0.734857, 1.21469", \
-            "0.0414964, 0.056256, 0.0735584, 0.113753, 0.174085, 0.276401, 0.4484, 0.735541, 1.21463", \
-            "0.057803, 0.072952, 0.087546, 0.122568, 0.179025, 0.279061, 0.450175, 0.737088, 1.21599", \
-            "0.082345, 0.10069, 0.115334, 0.145207, 0.194963, 0.289075, 0.456915, 0.741516, 1.2186" \
+            "0.0204145, 0.0421187, 0.0643262, 0.108971, 0.171364, 0.274485, 0.447267, 0.735178, 1.2146", \
+            "0.0205563, 0.0421591, 0.0643332, 0.109022, 0.171319, 0.274426, 0.447229, 0.734968, 1.21497", \
+            "0.0215824, 0.0424179, 0.0644084, 0.108967, 0.17135, 0.274431, 0.446986, 0.734752, 1.215", \
+            "0.0246263, 0.0440719, 0.0654071, 0.109426, 0.1715, 0.274385, 0.447124, 0.735143, 1.21484", \
+            "0.0308503, 0.0476951, 0.0676926, 0.110827, 0.172364, 0.275075, 0.447413, 0.735219, 1.21509", \
+            "0.0415215, 0.0561891, 0.0734795, 0.113714, 0.174108, 0.276448, 0.44845, 0.735571, 1.2152", \
+            "0.05784, 0.072894, 0.087453, 0.122385, 0.178956, 0.278947, 0.450339, 0.737137, 1.21551", \
+            "0.082365, 0.100592, 0.115268, 0.145026, 0.194723, 0.288826, 0.456932, 0.741365, 1.21897" \
           );
         }
         cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0744425, 0.109952, 0.143949, 0.211005, 0.303876, 0.457155, 0.713626, 1.14097, 1.85309", \
-            "0.103979, 0.139236, 0.173411, 0.240806, 0.333981, 0.487492, 0.744151, 1.17156, 1.88381", \
-            "0.125051, 0.160378, 0.194425, 0.261775, 0.354967, 0.508578, 0.765334, 1.19282, 1.9051", \
-            "0.154351, 0.189446, 0.223514, 0.291069, 0.384071, 0.537585, 0.794344, 1.22193, 1.9343", \
-            "0.192903, 0.228614, 0.262207, 0.32922, 0.422437, 0.576116, 0.832549, 1.25992, 1.97225", \
-            "0.240471, 0.279612, 0.313291, 0.379563, 0.472203, 0.625583, 0.88226, 1.30945, 2.02095", \
-            "0.295093, 0.34175, 0.378289, 0.445191, 0.537754, 0.691205, 0.947892, 1.37544, 2.08732" \
+            "0.0744501, 0.109951, 0.143939, 0.210971, 0.303826, 0.45709, 0.713551, 1.14082, 1.85295", \
+            "0.103981, 0.139254, 0.173458, 0.240867, 0.334019, 0.487522, 0.744146, 1.17157, 1.88377", \
+            "0.125047, 0.160367, 0.194439, 0.261842, 0.355074, 0.508689, 0.765408, 1.19288, 1.9051", \
+            "0.154346, 0.189424, 0.22349, 0.291054, 0.384158, 0.537754, 0.794511, 1.22205, 1.93435", \
+            "0.192897, 0.228584, 0.26216, 0.329155, 0.422369, 0.576131, 0.832735, 1.26019, 1.97248", \
+            "0.240455, 0.279594, 0.313244, 0.379474, 0.472054, 0.6254, 0.882162, 1.30963, 2.02169", \
+            "0.295068, 0.341747, 0.37826, 0.445095, 0.53757, 0.69079, 0.947101, 1.37429, 2.0865" \
           );
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0383027, 0.0824242, 0.126571, 0.21474, 0.337471, 0.540451, 0.880252, 1.44655, 2.39045", \
-            "0.0386211, 0.0824479, 0.126513, 0.214723, 0.337472, 0.540462, 0.88005, 1.44659, 2.39041", \
-            "0.0404366, 0.083203, 0.126851, 0.214639, 0.337422, 0.540442, 0.880201, 1.44657, 2.39039", \
-            "0.0438483, 0.0848847, 0.128189, 0.215538, 0.33777, 0.540145, 0.880155, 1.44655, 2.39001", \
-            "0.0513899, 0.0886673, 0.130173, 0.216796, 0.339093, 0.541221, 0.880151, 1.44611, 2.39033", \
-            "0.065264, 0.098706, 0.136533, 0.219844, 0.340758, 0.542734, 0.881569, 1.44676, 2.38975", \
-            "0.087816, 0.120736, 0.154113, 0.230816, 0.347787, 0.547422, 0.884454, 1.44892, 2.39098" \
+            "0.0382997, 0.0824419, 0.126506, 0.214609, 0.337247, 0.540088, 0.879681, 1.44564, 2.38888", \
+            "0.0386284, 0.0824716, 0.126525, 0.214627, 0.337273, 0.540058, 0.879654, 1.44552, 2.38874", \
+            "0.0404213, 0.0832172, 0.126853, 0.214638, 0.337256, 0.540069, 0.879613, 1.44557, 2.38876", \
+            "0.0438423, 0.0848577, 0.128169, 0.215501, 0.337701, 0.540121, 0.879684, 1.44546, 2.38863", \
+            "0.0513776, 0.0885876, 0.130097, 0.216734, 0.338959, 0.541147, 0.880106, 1.4456, 2.38878", \
+            "0.065274, 0.098599, 0.136398, 0.219673, 0.340587, 0.542523, 0.881393, 1.44643, 2.38908", \
+            "0.087791, 0.120621, 0.153902, 0.230484, 0.347468, 0.547109, 0.88422, 1.44833, 2.39041" \
           );
         }
       }
@@ -149,54 +149,54 @@ library (sg13g2_nand3b_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0283667, 0.0449185, 0.0607965, 0.0920451, 0.135236, 0.20646, 0.325505, 0.523846, 0.854269", \
-            "0.0445973, 0.0613977, 0.0773628, 0.10873, 0.152014, 0.223313, 0.342397, 0.540745, 0.871215", \
-            "0.056961, 0.0780392, 0.0941396, 0.12554, 0.168863, 0.240169, 0.359336, 0.557718, 0.888097", \
-            "0.0743051, 0.104032, 0.125674, 0.159102, 0.202444, 0.27377, 0.392925, 0.591348, 0.921817", \
-            "0.0970188, 0.139779, 0.171327, 0.219346, 0.269959, 0.341521, 0.46067, 0.658982, 0.98947", \
-            "0.124313, 0.185359, 0.231419, 0.302479, 0.377632, 0.472613, 0.596761, 0.794992, 1.12526", \
-            "0.153538, 0.239327, 0.305261, 0.408886, 0.52051, 0.662647, 0.842387, 1.06715, 1.39744", \
-            "0.17784, 0.296841, 0.389423, 0.537059, 0.698944, 0.909128, 1.17874, 1.51573, 1.93423" \
+            "0.0283719, 0.0449287, 0.060806, 0.0920499, 0.135237, 0.206427, 0.325495, 0.523774, 0.854126", \
+            "0.0445944, 0.0614094, 0.0773872, 0.108759, 0.152054, 0.223312, 0.342412, 0.540737, 0.871124", \
+            "0.0569551, 0.0780506, 0.0941615, 0.125585, 0.168917, 0.240242, 0.359354, 0.557664, 0.888111", \
+            "0.0743037, 0.104047, 0.125695, 0.159135, 0.202519, 0.273885, 0.393048, 0.591423, 0.921845", \
+            "0.0970168, 0.139794, 0.171351, 0.219381, 0.270013, 0.341611, 0.460813, 0.6592, 0.989587", \
+            "0.124314, 0.18539, 0.231467, 0.302545, 0.377695, 0.472704, 0.596899, 0.795285, 1.12566", \
+            "0.153564, 0.239388, 0.30531, 0.408992, 0.520595, 0.662767, 0.842556, 1.06731, 1.39798", \
+            "0.177854, 0.296913, 0.389534, 0.537155, 0.699022, 0.909316, 1.17892, 1.51608, 1.93457" \
           );
         }
         rise_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0223215, 0.044691, 0.0670231, 0.111738, 0.174082, 0.277288, 0.450056, 0.738004, 1.21784", \
-            "0.0269762, 0.0456734, 0.0669538, 0.111714, 0.174057, 0.277285, 0.450044, 0.738026, 1.21792", \
-            "0.0364589, 0.0520179, 0.0703971, 0.111952, 0.174049, 0.277265, 0.44996, 0.737945, 1.21783", \
-            "0.0523091, 0.07099, 0.0857999, 0.120451, 0.176213, 0.277193, 0.450002, 0.738032, 1.21768", \
-            "0.0776588, 0.104713, 0.124225, 0.154892, 0.199553, 0.28653, 0.450192, 0.7379, 1.21758", \
-            "0.116896, 0.157554, 0.186507, 0.229973, 0.276448, 0.344821, 0.480946, 0.742541, 1.21779", \
-            "0.177494, 0.238527, 0.282175, 0.347451, 0.415581, 0.501679, 0.616611, 0.826968, 1.24254", \
-            "0.2739, 0.363884, 0.428919, 0.527176, 0.630102, 0.759237, 0.921383, 1.12855, 1.45357" \
+            "0.02232, 0.0446696, 0.067029, 0.111725, 0.174094, 0.277274, 0.44992, 0.737678, 1.21765", \
+            "0.0270174, 0.0457024, 0.0669736, 0.11172, 0.174111, 0.277271, 0.450068, 0.737683, 1.21748", \
+            "0.0364824, 0.0520575, 0.0703846, 0.111975, 0.17406, 0.277263, 0.45012, 0.738128, 1.21747", \
+            "0.0522985, 0.0709858, 0.0858055, 0.120472, 0.17627, 0.277267, 0.450029, 0.737698, 1.21744", \
+            "0.0777127, 0.104684, 0.124128, 0.154817, 0.199597, 0.286669, 0.450392, 0.737971, 1.21806", \
+            "0.116972, 0.157684, 0.186484, 0.229775, 0.2762, 0.344672, 0.480746, 0.742793, 1.21785", \
+            "0.177785, 0.238527, 0.282131, 0.347455, 0.415209, 0.501453, 0.616273, 0.82683, 1.24205", \
+            "0.274252, 0.363715, 0.428813, 0.527006, 0.629553, 0.758389, 0.920705, 1.12752, 1.45285" \
           );
         }
         cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0565307, 0.0912156, 0.124936, 0.191793, 0.284575, 0.43781, 0.694254, 1.1216, 1.83379", \
-            "0.0813084, 0.116517, 0.150629, 0.218038, 0.311263, 0.464877, 0.721601, 1.14913, 1.86142", \
-            "0.0998303, 0.141523, 0.176177, 0.243774, 0.337185, 0.491022, 0.747955, 1.17563, 1.88797", \
-            "0.126636, 0.181507, 0.224199, 0.296237, 0.389869, 0.543885, 0.801074, 1.22903, 1.94162", \
-            "0.16233, 0.239104, 0.296832, 0.389034, 0.495117, 0.650914, 0.908309, 1.33633, 2.04918", \
-            "0.214486, 0.319391, 0.399151, 0.52543, 0.665075, 0.854457, 1.1239, 1.55208, 2.26471", \
-            "0.294611, 0.436171, 0.544558, 0.717587, 0.909621, 1.16476, 1.50867, 1.98358, 2.69842" \
+            "0.0565426, 0.0912183, 0.124939, 0.191786, 0.284559, 0.437804, 0.694244, 1.12153, 1.83366", \
+            "0.081315, 0.11654, 0.150671, 0.218098, 0.311315, 0.46491, 0.721628, 1.1491, 1.86135", \
+            "0.099833, 0.14154, 0.176212, 0.243853, 0.33729, 0.491134, 0.748028, 1.17571, 1.88806", \
+            "0.126644, 0.181522, 0.224224, 0.296291, 0.39, 0.544106, 0.801282, 1.22918, 1.9417", \
+            "0.162328, 0.239123, 0.296871, 0.389089, 0.495198, 0.651095, 0.908579, 1.33673, 2.04947", \
+            "0.21448, 0.319426, 0.399216, 0.525529, 0.665189, 0.854605, 1.12413, 1.55259, 2.2655", \
+            "0.294603, 0.436237, 0.544641, 0.717713, 0.909771, 1.16496, 1.50897, 1.98396, 2.69924" \
           );
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0381149, 0.0824318, 0.126555, 0.2147, 0.337489, 0.540458, 0.880266, 1.44657, 2.39019", \
-            "0.0416167, 0.0828663, 0.126525, 0.214726, 0.337495, 0.540456, 0.880239, 1.44634, 2.39006", \
-            "0.0524559, 0.0903979, 0.130249, 0.214781, 0.337385, 0.540392, 0.880212, 1.44654, 2.39046", \
-            "0.0736697, 0.114752, 0.150656, 0.226067, 0.34053, 0.540142, 0.880206, 1.44646, 2.39018", \
-            "0.112297, 0.161387, 0.201754, 0.273922, 0.372898, 0.554173, 0.880701, 1.44609, 2.39002", \
-            "0.174049, 0.238338, 0.289404, 0.374531, 0.477467, 0.636345, 0.925502, 1.45486, 2.3896", \
-            "0.268635, 0.356863, 0.426305, 0.538664, 0.667146, 0.847587, 1.11791, 1.57601, 2.42985" \
+            "0.0381038, 0.082411, 0.126526, 0.21463, 0.337267, 0.540104, 0.879675, 1.44563, 2.38874", \
+            "0.0416224, 0.0828699, 0.126546, 0.214628, 0.337283, 0.540067, 0.879641, 1.4455, 2.38882", \
+            "0.0524845, 0.0903597, 0.130227, 0.214764, 0.337272, 0.540088, 0.879672, 1.44558, 2.38865", \
+            "0.0736645, 0.114831, 0.15061, 0.226043, 0.340447, 0.540107, 0.879647, 1.4456, 2.38871", \
+            "0.112398, 0.161389, 0.201673, 0.27383, 0.372662, 0.553882, 0.880667, 1.44563, 2.38877", \
+            "0.174199, 0.238132, 0.289208, 0.374184, 0.477487, 0.63606, 0.925013, 1.45471, 2.38893", \
+            "0.268548, 0.356824, 0.425901, 0.538464, 0.666804, 0.847411, 1.11831, 1.57523, 2.42951" \
           );
         }
       }
@@ -208,54 +208,54 @@ library (sg13g2_nand3b_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0309276, 0.0478551, 0.0639628, 0.095504, 0.138939, 0.210386, 0.329641, 0.528139, 0.858697", \
-            "0.0476256, 0.0643983, 0.0805821, 0.1122, 0.155693, 0.227176, 0.346456, 0.544962, 0.875551", \
-            "0.0616571, 0.0813058, 0.0974214, 0.129068, 0.172578, 0.24406, 0.363373, 0.56191, 0.892401", \
-            "0.0817597, 0.10931, 0.12991, 0.162722, 0.206241, 0.277721, 0.397023, 0.595578, 0.92613", \
-            "0.108758, 0.148306, 0.178224, 0.224549, 0.274006, 0.345586, 0.464845, 0.66326, 0.993812", \
-            "0.1424, 0.198894, 0.242553, 0.310955, 0.384174, 0.477586, 0.601068, 0.799372, 1.12969", \
-            "0.181109, 0.260348, 0.322845, 0.422525, 0.531156, 0.670716, 0.848401, 1.07171, 1.402", \
-            "0.22046, 0.329971, 0.417394, 0.559011, 0.716321, 0.922564, 1.18859, 1.52299, 1.9395" \
+            "0.0309321, 0.047863, 0.0639678, 0.0955023, 0.138931, 0.210363, 0.329619, 0.52806, 0.858556", \
+            "0.0476263, 0.0644131, 0.0806051, 0.112233, 0.155718, 0.227193, 0.346479, 0.544916, 0.875371", \
+            "0.06165, 0.081314, 0.0974419, 0.12911, 0.172632, 0.244133, 0.363426, 0.561886, 0.892412", \
+            "0.0817565, 0.10931, 0.129931, 0.162753, 0.206317, 0.277838, 0.397154, 0.595608, 0.92609", \
+            "0.108754, 0.148309, 0.17824, 0.224574, 0.274051, 0.34568, 0.465011, 0.663472, 0.993997", \
+            "0.142384, 0.198916, 0.242604, 0.310989, 0.384258, 0.477688, 0.601211, 0.799653, 1.13011", \
+            "0.181073, 0.260401, 0.322879, 0.422638, 0.531263, 0.670853, 0.848594, 1.07186, 1.40254", \
+            "0.22045, 0.330024, 0.417431, 0.559112, 0.716455, 0.922721, 1.1888, 1.52331, 1.93986" \
           );
         }
         rise_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0262885, 0.0486564, 0.0709996, 0.115771, 0.178188, 0.281448, 0.454305, 0.742328, 1.22225", \
-            "0.0293364, 0.0491498, 0.0709128, 0.115733, 0.178188, 0.281415, 0.454303, 0.742362, 1.22235", \
-            "0.0381328, 0.0545451, 0.0736391, 0.115864, 0.178167, 0.281373, 0.454233, 0.742249, 1.22227", \
-            "0.0541536, 0.0725011, 0.0878107, 0.123532, 0.179959, 0.281355, 0.454273, 0.742352, 1.22214", \
-            "0.0801315, 0.106439, 0.125705, 0.156506, 0.202238, 0.290119, 0.454385, 0.742271, 1.22209", \
-            "0.120326, 0.159921, 0.18835, 0.231506, 0.277838, 0.347, 0.484221, 0.746648, 1.22221", \
-            "0.181545, 0.241276, 0.284476, 0.34928, 0.417095, 0.503166, 0.618411, 0.829952, 1.24646", \
-            "0.276571, 0.365239, 0.430033, 0.528371, 0.631443, 0.760545, 0.922691, 1.12987, 1.45643" \
+            "0.0263077, 0.0486398, 0.0709938, 0.115733, 0.178196, 0.281304, 0.454336, 0.742426, 1.22241", \
+            "0.0293392, 0.0491734, 0.0708915, 0.115728, 0.178106, 0.281453, 0.454328, 0.742429, 1.22246", \
+            "0.0381572, 0.0545739, 0.0736418, 0.115913, 0.178097, 0.281367, 0.454314, 0.74243, 1.22212", \
+            "0.0541678, 0.0724857, 0.087777, 0.123534, 0.180007, 0.281423, 0.454323, 0.742313, 1.22245", \
+            "0.0801175, 0.106418, 0.125667, 0.156439, 0.202254, 0.290176, 0.454556, 0.742445, 1.22231", \
+            "0.12042, 0.159875, 0.188258, 0.231326, 0.277652, 0.346947, 0.484302, 0.746908, 1.22228", \
+            "0.181584, 0.241292, 0.284426, 0.349275, 0.416884, 0.502904, 0.61806, 0.829706, 1.24675", \
+            "0.276803, 0.36519, 0.429731, 0.528319, 0.631306, 0.75999, 0.921921, 1.12898, 1.45628" \
           );
         }
         cell_fall (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0613993, 0.0960388, 0.129744, 0.196579, 0.289359, 0.442601, 0.699044, 1.12636, 1.83856", \
-            "0.0866943, 0.121562, 0.155614, 0.222974, 0.316188, 0.469764, 0.726469, 1.154, 1.86629", \
-            "0.105427, 0.144094, 0.178325, 0.245787, 0.339128, 0.492926, 0.749833, 1.17748, 1.88981", \
-            "0.132489, 0.180053, 0.219974, 0.290909, 0.38438, 0.538312, 0.795462, 1.22337, 1.93597", \
-            "0.16697, 0.232818, 0.284041, 0.369846, 0.473577, 0.629643, 0.886936, 1.31491, 2.02775", \
-            "0.209332, 0.304432, 0.37579, 0.489245, 0.618379, 0.801064, 1.07102, 1.49902, 2.21157", \
-            "0.27492, 0.405714, 0.50487, 0.661545, 0.834684, 1.06819, 1.39463, 1.86538, 2.58222" \
+            "0.0614098, 0.0960474, 0.129746, 0.196584, 0.289349, 0.442575, 0.699005, 1.12633, 1.83836", \
+            "0.0866936, 0.121581, 0.155654, 0.22303, 0.316215, 0.469798, 0.726504, 1.15398, 1.86618", \
+            "0.105428, 0.144103, 0.178351, 0.245853, 0.33923, 0.493024, 0.749905, 1.17754, 1.88989", \
+            "0.132493, 0.180061, 0.219996, 0.290951, 0.384516, 0.538536, 0.795665, 1.22356, 1.93608", \
+            "0.166961, 0.232823, 0.284063, 0.369887, 0.47366, 0.629835, 0.887228, 1.31536, 2.02814", \
+            "0.20932, 0.304473, 0.375824, 0.48932, 0.618459, 0.801172, 1.07126, 1.49954, 2.21242", \
+            "0.274924, 0.405762, 0.504933, 0.661651, 0.834799, 1.06831, 1.39483, 1.86574, 2.58311" \
           );
         }
         fall_transition (delay_template_7x9) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0381161, 0.0824255, 0.126559, 0.214749, 0.337484, 0.540428, 0.880243, 1.44659, 2.39027", \
-            "0.03955, 0.0824671, 0.126512, 0.214702, 0.337426, 0.540454, 0.880265, 1.44644, 2.39016", \
-            "0.0465001, 0.087109, 0.128753, 0.214718, 0.337406, 0.540355, 0.880182, 1.44656, 2.39046", \
-            "0.0615303, 0.104291, 0.143405, 0.223093, 0.339984, 0.540142, 0.88017, 1.44654, 2.39005", \
-            "0.0948223, 0.141463, 0.182592, 0.259747, 0.365502, 0.552333, 0.881223, 1.44621, 2.39002", \
-            "0.159719, 0.2137, 0.259519, 0.341687, 0.448594, 0.619305, 0.919916, 1.45633, 2.38927", \
-            "0.262241, 0.334386, 0.392725, 0.490902, 0.609831, 0.79007, 1.07698, 1.55915, 2.43094" \
+            "0.0381184, 0.0823856, 0.126514, 0.214616, 0.337259, 0.540073, 0.879687, 1.4456, 2.38871", \
+            "0.0395654, 0.0824567, 0.126491, 0.214628, 0.337262, 0.5401, 0.879663, 1.44556, 2.38889", \
+            "0.0464998, 0.087111, 0.128716, 0.214674, 0.337255, 0.540089, 0.879576, 1.44551, 2.38873", \
+            "0.0615108, 0.104268, 0.143313, 0.223039, 0.339925, 0.540115, 0.879642, 1.44557, 2.38874", \
+            "0.0948073, 0.141514, 0.182467, 0.259617, 0.365335, 0.552256, 0.881166, 1.4456, 2.38879", \
+            "0.159727, 0.2136, 0.259353, 0.341559, 0.44828, 0.618821, 0.919605, 1.45603, 2.38892", \
+            "0.262386, 0.334163, 0.392434, 0.490497, 0.609507, 0.789485, 1.07624, 1.55847, 2.43005" \
           );
         }
       }

@@ -53,18 +53,18 @@ library (sg13g2_xor2_1_tt_1p20V_25C) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00580061;
-      rise_capacitance : 0.00580042;
-      fall_capacitance : 0.00580081;
+      capacitance : 0.00580069;
+      rise_capacitance : 0.00580249;
+      fall_capacitance : 0.00579889;
       max_transition : 2.5074;
     }
     pin (B) {
       direction : input;
       related_power_pin : VDD;
       related_ground_pin : VSS;
-      capacitance : 0.00498455;
-      rise_capacitance : 0.00491912;
-      fall_capacitance : 0.00504998;
+      capacitance : 0.00498484;
+      rise_capacitance : 0.00492068;
+      fall_capacitance : 0.00504899;
       max_transition : 2.5074;
     }
     pin (X) {
@@ -83,56 +83,56 @@ library (sg13g2_xor2_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0694556, 0.0872167, 0.104245, 0.137441, 0.202561, 0.292476, 0.440694, 0.688568, 1.10144, 1.78939", \
-            "0.102846, 0.120189, 0.137011, 0.170068, 0.235274, 0.325421, 0.473878, 0.721922, 1.13489, 1.82291", \
-            "0.117359, 0.134564, 0.151306, 0.184291, 0.249458, 0.339608, 0.488147, 0.736255, 1.14926, 1.83744", \
-            "0.130182, 0.147259, 0.163927, 0.196846, 0.261961, 0.352067, 0.500609, 0.748743, 1.16189, 1.85005", \
-            "0.170873, 0.188258, 0.204727, 0.237297, 0.302062, 0.392022, 0.540444, 0.788591, 1.20179, 1.89011", \
-            "0.227564, 0.246618, 0.263264, 0.295533, 0.359936, 0.449565, 0.597656, 0.845514, 1.25846, 1.94674", \
-            "0.304009, 0.326754, 0.344983, 0.377575, 0.441308, 0.530574, 0.678395, 0.925531, 1.33814, 2.02599", \
-            "0.407852, 0.435611, 0.457509, 0.493504, 0.55732, 0.645756, 0.793131, 1.04002, 1.45217, 2.13883" \
+            "0.0694642, 0.0872063, 0.104228, 0.137395, 0.202477, 0.292384, 0.440585, 0.688412, 1.10122, 1.78913", \
+            "0.102845, 0.120188, 0.137028, 0.170112, 0.235349, 0.325467, 0.473891, 0.72188, 1.13479, 1.82281", \
+            "0.11735, 0.134556, 0.151303, 0.184317, 0.249537, 0.339695, 0.488162, 0.736238, 1.14923, 1.83725", \
+            "0.130176, 0.147242, 0.163914, 0.196849, 0.262024, 0.352177, 0.500701, 0.748807, 1.16185, 1.84985", \
+            "0.170866, 0.188239, 0.204698, 0.23725, 0.302048, 0.39209, 0.540595, 0.788769, 1.20189, 1.89002", \
+            "0.227552, 0.246598, 0.263226, 0.295477, 0.359854, 0.449478, 0.597622, 0.845677, 1.25881, 1.94698", \
+            "0.303991, 0.326738, 0.344949, 0.377498, 0.441181, 0.530382, 0.67821, 0.925772, 1.33858, 2.02654", \
+            "0.407833, 0.435584, 0.457485, 0.493448, 0.557183, 0.645567, 0.792846, 1.04008, 1.45249, 2.13985" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0314131, 0.0537592, 0.0762014, 0.12111, 0.210835, 0.335782, 0.542487, 0.888627, 1.46539, 2.42644", \
-            "0.0315873, 0.053811, 0.0762291, 0.121089, 0.210818, 0.335818, 0.542568, 0.888673, 1.46545, 2.42651", \
-            "0.0320987, 0.0539737, 0.0762836, 0.121127, 0.210842, 0.335806, 0.542573, 0.888722, 1.46534, 2.42701", \
-            "0.0328094, 0.0542296, 0.0763788, 0.121179, 0.210832, 0.33577, 0.542545, 0.888638, 1.46561, 2.42707", \
-            "0.0370028, 0.056421, 0.0774819, 0.121462, 0.210919, 0.335779, 0.542501, 0.888651, 1.46538, 2.42712", \
-            "0.0453561, 0.0625678, 0.0817003, 0.123509, 0.211524, 0.336036, 0.542534, 0.888304, 1.46525, 2.42678", \
-            "0.05834, 0.07519, 0.091859, 0.129563, 0.21425, 0.337493, 0.543163, 0.888848, 1.46504, 2.42648", \
-            "0.077039, 0.09577, 0.11207, 0.144965, 0.222043, 0.341485, 0.545899, 0.890656, 1.46587, 2.42651" \
+            "0.0314144, 0.0537646, 0.0762062, 0.12111, 0.210811, 0.335823, 0.542413, 0.888235, 1.46498, 2.42583", \
+            "0.0315968, 0.053807, 0.0762428, 0.121094, 0.210816, 0.335782, 0.542589, 0.888609, 1.46497, 2.42592", \
+            "0.0321148, 0.0539924, 0.0763135, 0.121125, 0.210814, 0.335723, 0.542323, 0.888611, 1.46541, 2.42663", \
+            "0.0328068, 0.05424, 0.0763809, 0.121174, 0.210852, 0.3357, 0.542596, 0.888707, 1.46566, 2.42591", \
+            "0.0370159, 0.0564129, 0.0774709, 0.121482, 0.210919, 0.335859, 0.542493, 0.888775, 1.4655, 2.42706", \
+            "0.0453882, 0.0625762, 0.0816168, 0.123469, 0.21158, 0.336015, 0.542427, 0.888399, 1.46568, 2.42681", \
+            "0.0583, 0.075187, 0.091752, 0.129431, 0.214177, 0.337561, 0.543308, 0.889066, 1.46571, 2.42611", \
+            "0.076991, 0.095732, 0.111936, 0.144831, 0.221773, 0.341265, 0.546073, 0.890367, 1.46643, 2.42704" \
           );
         }
         cell_fall (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0873912, 0.106522, 0.121367, 0.147887, 0.182909, 0.239881, 0.334956, 0.493335, 0.756347", \
-            "0.10169, 0.120763, 0.13563, 0.162182, 0.19721, 0.254112, 0.348928, 0.506775, 0.769744", \
-            "0.114435, 0.133489, 0.148421, 0.175031, 0.210074, 0.266996, 0.361833, 0.51968, 0.782637", \
-            "0.136163, 0.156029, 0.171241, 0.198075, 0.233206, 0.290131, 0.38494, 0.542805, 0.80578", \
-            "0.166377, 0.188087, 0.204356, 0.232341, 0.268266, 0.325571, 0.420305, 0.578067, 0.840912", \
-            "0.204359, 0.229534, 0.247474, 0.277043, 0.313714, 0.371542, 0.466985, 0.625045, 0.887704", \
-            "0.249666, 0.280724, 0.301942, 0.334908, 0.373533, 0.432284, 0.527784, 0.685953, 0.949324", \
-            "0.303316, 0.342312, 0.368956, 0.408675, 0.452169, 0.514501, 0.612232, 0.771587, 1.03517" \
+            "0.0873953, 0.10652, 0.121357, 0.147861, 0.182857, 0.239744, 0.33456, 0.492373, 0.755356", \
+            "0.101692, 0.120765, 0.135646, 0.162203, 0.197226, 0.254121, 0.348953, 0.506766, 0.769691", \
+            "0.114435, 0.13349, 0.148426, 0.175053, 0.210116, 0.267037, 0.361883, 0.519724, 0.782674", \
+            "0.136161, 0.156021, 0.171232, 0.19807, 0.233225, 0.290191, 0.385038, 0.542872, 0.805851", \
+            "0.166369, 0.188073, 0.204338, 0.232319, 0.268245, 0.325574, 0.420383, 0.57819, 0.841095", \
+            "0.204337, 0.229514, 0.247452, 0.277006, 0.313666, 0.371487, 0.466961, 0.625132, 0.887827", \
+            "0.249642, 0.280702, 0.301925, 0.334879, 0.373478, 0.43221, 0.527708, 0.685914, 0.949333", \
+            "0.303284, 0.342279, 0.368937, 0.408644, 0.452132, 0.514411, 0.612095, 0.771378, 1.03482" \
           );
         }
         fall_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.021917, 0.03822, 0.0539215, 0.0854605, 0.130344, 0.205887, 0.33368, 0.547341, 0.903722", \
-            "0.0219324, 0.0382247, 0.0539296, 0.0854977, 0.130363, 0.205944, 0.333756, 0.547456, 0.903706", \
-            "0.0220538, 0.0383057, 0.0539379, 0.0854692, 0.130366, 0.20593, 0.333785, 0.547422, 0.903757", \
-            "0.0241242, 0.0397291, 0.0548888, 0.0859037, 0.130515, 0.205932, 0.333736, 0.547438, 0.903784", \
-            "0.0284548, 0.0439626, 0.0588518, 0.089313, 0.132969, 0.207327, 0.334121, 0.547378, 0.903603", \
-            "0.036841, 0.052091, 0.0660474, 0.0947231, 0.136977, 0.210339, 0.336492, 0.548798, 0.904071", \
-            "0.050692, 0.067073, 0.080337, 0.106602, 0.145749, 0.215715, 0.339421, 0.551207, 0.906143", \
-            "0.070851, 0.090505, 0.104824, 0.129999, 0.165982, 0.231272, 0.350093, 0.557466, 0.910125" \
+            "0.0219239, 0.0382017, 0.0538983, 0.0854404, 0.130304, 0.205838, 0.333564, 0.547141, 0.903271", \
+            "0.0219492, 0.0382208, 0.0538949, 0.0854375, 0.130306, 0.205847, 0.333596, 0.547167, 0.903305", \
+            "0.0220535, 0.038288, 0.0539272, 0.0854426, 0.130304, 0.205845, 0.333605, 0.547192, 0.903333", \
+            "0.0241358, 0.0397093, 0.0548677, 0.0858812, 0.130488, 0.205909, 0.333596, 0.547182, 0.903329", \
+            "0.0284447, 0.0439436, 0.0588113, 0.0892593, 0.13292, 0.20726, 0.334068, 0.547218, 0.90336", \
+            "0.036865, 0.0520505, 0.0659927, 0.0946309, 0.136871, 0.210255, 0.336369, 0.548714, 0.903881", \
+            "0.050685, 0.067047, 0.080284, 0.106492, 0.145605, 0.215546, 0.3393, 0.551077, 0.905978", \
+            "0.070887, 0.090471, 0.10477, 0.129854, 0.165753, 0.230992, 0.349776, 0.557162, 0.909677" \
           );
         }
       }
@@ -146,56 +146,56 @@ library (sg13g2_xor2_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0582757, 0.0753153, 0.0918914, 0.124557, 0.189267, 0.27899, 0.427123, 0.674927, 1.08777, 1.77582", \
-            "0.0855662, 0.102772, 0.119463, 0.152327, 0.217286, 0.307235, 0.455527, 0.703426, 1.11641, 1.80447", \
-            "0.096039, 0.114885, 0.131773, 0.164685, 0.229697, 0.319687, 0.468069, 0.716022, 1.12906, 1.81697", \
-            "0.104833, 0.1253, 0.14357, 0.176852, 0.241938, 0.331963, 0.480374, 0.728443, 1.14139, 1.82946", \
-            "0.130601, 0.157386, 0.180488, 0.220894, 0.290495, 0.380788, 0.52937, 0.777532, 1.19075, 1.87891", \
-            "0.160447, 0.198195, 0.22998, 0.283837, 0.372128, 0.475644, 0.627224, 0.875729, 1.28907, 1.97749", \
-            "0.19439, 0.247282, 0.29172, 0.36638, 0.485982, 0.620605, 0.806314, 1.07187, 1.48591, 2.17435", \
-            "0.239673, 0.310914, 0.371227, 0.473093, 0.636843, 0.819734, 1.06568, 1.40273, 1.87323, 2.56925" \
+            "0.0582796, 0.0753174, 0.0918907, 0.124557, 0.189256, 0.278975, 0.427096, 0.67484, 1.08768, 1.77557", \
+            "0.0855654, 0.102781, 0.119484, 0.152367, 0.217344, 0.307259, 0.45554, 0.703434, 1.11631, 1.80425", \
+            "0.0960397, 0.114893, 0.131786, 0.164719, 0.229769, 0.319753, 0.468103, 0.71604, 1.12896, 1.81692", \
+            "0.104836, 0.125306, 0.143584, 0.176884, 0.242009, 0.332068, 0.480453, 0.728446, 1.14141, 1.82941", \
+            "0.130588, 0.157392, 0.180496, 0.22092, 0.29053, 0.380906, 0.529545, 0.777734, 1.19082, 1.87889", \
+            "0.160427, 0.198196, 0.229991, 0.283862, 0.372165, 0.475715, 0.627379, 0.876053, 1.28938, 1.9777", \
+            "0.194397, 0.247278, 0.291736, 0.366433, 0.486037, 0.620692, 0.806419, 1.07208, 1.48644, 2.17511", \
+            "0.23967, 0.310958, 0.371248, 0.473185, 0.636954, 0.819834, 1.06584, 1.40294, 1.87358, 2.57013" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039168, 0.0620265, 0.084701, 0.129853, 0.219871, 0.345016, 0.551896, 0.898185, 1.47518, 2.43706", \
-            "0.0416373, 0.0631407, 0.0849634, 0.129801, 0.219837, 0.34508, 0.551959, 0.898139, 1.4754, 2.43708", \
-            "0.0462881, 0.0666106, 0.0875507, 0.130635, 0.219821, 0.345043, 0.552011, 0.898202, 1.47548, 2.43655", \
-            "0.0512098, 0.0714673, 0.0915066, 0.133166, 0.22005, 0.344991, 0.551968, 0.898377, 1.47514, 2.43673", \
-            "0.0706343, 0.0933869, 0.114094, 0.152502, 0.231467, 0.348856, 0.551778, 0.898258, 1.47532, 2.43676", \
-            "0.107752, 0.134696, 0.158462, 0.201165, 0.278252, 0.382262, 0.568373, 0.900222, 1.47487, 2.43689", \
-            "0.170775, 0.205116, 0.23469, 0.286342, 0.374994, 0.48459, 0.653176, 0.951043, 1.48927, 2.43584", \
-            "0.263484, 0.311419, 0.352163, 0.421329, 0.534423, 0.666517, 0.857089, 1.14605, 1.62217, 2.49183" \
+            "0.0391702, 0.0620306, 0.0846617, 0.129816, 0.219853, 0.345, 0.551692, 0.89799, 1.47473, 2.43605", \
+            "0.0416357, 0.0631291, 0.0849595, 0.129822, 0.21986, 0.345075, 0.551906, 0.898381, 1.47538, 2.43581", \
+            "0.0462865, 0.066605, 0.0875678, 0.130649, 0.219849, 0.345075, 0.551789, 0.898332, 1.47474, 2.4362", \
+            "0.0512165, 0.0714826, 0.0915182, 0.133112, 0.220077, 0.344966, 0.552003, 0.898286, 1.47543, 2.43711", \
+            "0.0706062, 0.0933948, 0.114033, 0.152443, 0.231498, 0.348832, 0.551992, 0.898355, 1.47453, 2.43664", \
+            "0.10774, 0.134614, 0.15848, 0.201243, 0.278097, 0.38212, 0.568478, 0.9005, 1.47499, 2.43571", \
+            "0.170857, 0.205159, 0.234571, 0.286184, 0.374826, 0.484262, 0.652927, 0.951137, 1.48987, 2.43606", \
+            "0.263558, 0.311131, 0.351796, 0.420889, 0.534132, 0.666022, 0.856948, 1.14528, 1.62124, 2.49281" \
           );
         }
         cell_fall (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0433247, 0.0680932, 0.0916761, 0.137967, 0.201845, 0.307038, 0.482775, 0.775354, 1.26277", \
-            "0.05809, 0.0830661, 0.106767, 0.153179, 0.217134, 0.322379, 0.498143, 0.79078, 1.27817", \
-            "0.0716336, 0.0972725, 0.121051, 0.167538, 0.231554, 0.336852, 0.512668, 0.805327, 1.29273", \
-            "0.0927655, 0.123772, 0.149109, 0.195814, 0.259925, 0.365287, 0.541179, 0.833899, 1.32139", \
-            "0.123235, 0.165011, 0.197456, 0.251396, 0.316775, 0.422337, 0.59833, 0.891137, 1.37869", \
-            "0.163562, 0.2235, 0.268844, 0.340946, 0.422415, 0.536389, 0.712854, 1.00576, 1.49344", \
-            "0.217048, 0.302334, 0.367456, 0.469996, 0.582096, 0.731418, 0.936983, 1.23501, 1.7229", \
-            "0.291549, 0.409702, 0.501442, 0.647445, 0.807654, 1.01737, 1.2943, 1.66521, 2.18157" \
+            "0.0433302, 0.0680994, 0.0916809, 0.13797, 0.201847, 0.307031, 0.482748, 0.775324, 1.26271", \
+            "0.0580941, 0.083085, 0.106797, 0.15321, 0.21716, 0.322395, 0.498165, 0.790764, 1.27817", \
+            "0.0716363, 0.0972869, 0.121082, 0.167593, 0.231613, 0.336903, 0.512713, 0.805328, 1.29273", \
+            "0.092763, 0.123781, 0.149131, 0.195869, 0.260014, 0.365411, 0.541296, 0.833976, 1.32142", \
+            "0.123237, 0.165024, 0.19748, 0.25143, 0.316843, 0.422475, 0.598518, 0.891323, 1.37887", \
+            "0.16356, 0.223522, 0.268878, 0.340999, 0.42248, 0.536485, 0.713084, 1.00616, 1.49382", \
+            "0.217064, 0.30236, 0.367529, 0.470039, 0.582195, 0.731505, 0.937154, 1.23534, 1.72354", \
+            "0.291624, 0.409789, 0.501502, 0.647561, 0.807762, 1.01752, 1.2945, 1.66547, 2.18197" \
           );
         }
         fall_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029396, 0.0599057, 0.0903099, 0.151103, 0.235727, 0.375527, 0.609698, 0.999781, 1.64973", \
-            "0.0297602, 0.059842, 0.0902775, 0.151088, 0.235685, 0.375511, 0.609717, 0.999706, 1.64973", \
-            "0.0335789, 0.0613073, 0.0905424, 0.151015, 0.235654, 0.375589, 0.609687, 0.999558, 1.64974", \
-            "0.0439801, 0.0701421, 0.0964139, 0.152809, 0.23563, 0.375504, 0.609705, 0.999537, 1.6495", \
-            "0.0643746, 0.0940672, 0.119692, 0.168951, 0.243857, 0.376765, 0.609481, 0.999548, 1.64973", \
-            "0.101065, 0.138526, 0.168408, 0.220377, 0.286699, 0.403, 0.617497, 0.999264, 1.64952", \
-            "0.160494, 0.213138, 0.25266, 0.316616, 0.391726, 0.503416, 0.687168, 1.03025, 1.65145", \
-            "0.249831, 0.328811, 0.386616, 0.47588, 0.573477, 0.70698, 0.901144, 1.20038, 1.7456" \
+            "0.029389, 0.0598728, 0.0902602, 0.151001, 0.235554, 0.375342, 0.609282, 0.999089, 1.64858", \
+            "0.0297709, 0.0598403, 0.0902621, 0.150994, 0.235553, 0.375296, 0.609298, 0.999074, 1.64864", \
+            "0.0335861, 0.0612947, 0.0905151, 0.15101, 0.23556, 0.375321, 0.609297, 0.998999, 1.64864", \
+            "0.0439674, 0.0701208, 0.0963814, 0.152779, 0.23558, 0.375334, 0.609266, 0.999116, 1.64849", \
+            "0.0643454, 0.0940362, 0.119721, 0.168816, 0.243754, 0.376686, 0.609309, 0.999066, 1.64859", \
+            "0.101013, 0.138482, 0.168274, 0.220272, 0.286468, 0.402744, 0.617398, 0.999145, 1.64854", \
+            "0.16054, 0.213055, 0.252533, 0.316405, 0.391537, 0.503063, 0.686768, 1.02986, 1.65119", \
+            "0.249755, 0.328682, 0.386428, 0.475472, 0.573047, 0.706569, 0.900193, 1.19952, 1.74469" \
           );
         }
       }
@@ -207,56 +207,56 @@ library (sg13g2_xor2_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0694556, 0.0872167, 0.104245, 0.137441, 0.202561, 0.292476, 0.440694, 0.688568, 1.10144, 1.78939", \
-            "0.102846, 0.120189, 0.137011, 0.170068, 0.235274, 0.325421, 0.473878, 0.721922, 1.13489, 1.82291", \
-            "0.117359, 0.134564, 0.151306, 0.184291, 0.249458, 0.339608, 0.488147, 0.736255, 1.14926, 1.83744", \
-            "0.130182, 0.147259, 0.163927, 0.196846, 0.261961, 0.352067, 0.500609, 0.748743, 1.16189, 1.85005", \
-            "0.170873, 0.188258, 0.204727, 0.237297, 0.302062, 0.392022, 0.540444, 0.788591, 1.20179, 1.89011", \
-            "0.227564, 0.246618, 0.263264, 0.295533, 0.372128, 0.475644, 0.627224, 0.875729, 1.28907, 1.97749", \
-            "0.304009, 0.326754, 0.344983, 0.377575, 0.485982, 0.620605, 0.806314, 1.07187, 1.48591, 2.17435", \
-            "0.407852, 0.435611, 0.457509, 0.493504, 0.636843, 0.819734, 1.06568, 1.40273, 1.87323, 2.56925" \
+            "0.0694642, 0.0872063, 0.104228, 0.137395, 0.202477, 0.292384, 0.440585, 0.688412, 1.10122, 1.78913", \
+            "0.102845, 0.120188, 0.137028, 0.170112, 0.235349, 0.325467, 0.473891, 0.72188, 1.13479, 1.82281", \
+            "0.11735, 0.134556, 0.151303, 0.184317, 0.249537, 0.339695, 0.488162, 0.736238, 1.14923, 1.83725", \
+            "0.130176, 0.147242, 0.163914, 0.196849, 0.262024, 0.352177, 0.500701, 0.748807, 1.16185, 1.84985", \
+            "0.170866, 0.188239, 0.204698, 0.23725, 0.302048, 0.39209, 0.540595, 0.788769, 1.20189, 1.89002", \
+            "0.227552, 0.246598, 0.263226, 0.295477, 0.372165, 0.475715, 0.627379, 0.876053, 1.28938, 1.9777", \
+            "0.303991, 0.326738, 0.344949, 0.377498, 0.486037, 0.620692, 0.806419, 1.07208, 1.48644, 2.17511", \
+            "0.407833, 0.435584, 0.457485, 0.493448, 0.636954, 0.819834, 1.06584, 1.40294, 1.87358, 2.57013" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.039168, 0.0620265, 0.084701, 0.129853, 0.219871, 0.345016, 0.551896, 0.898185, 1.47518, 2.43706", \
-            "0.0416373, 0.0631407, 0.0849634, 0.129801, 0.219837, 0.34508, 0.551959, 0.898139, 1.4754, 2.43708", \
-            "0.0462881, 0.0666106, 0.0875507, 0.130635, 0.219821, 0.345043, 0.552011, 0.898202, 1.47548, 2.43655", \
-            "0.0512098, 0.0714673, 0.0915066, 0.133166, 0.22005, 0.344991, 0.551968, 0.898377, 1.47514, 2.43673", \
-            "0.0706343, 0.0933869, 0.114094, 0.152502, 0.231467, 0.348856, 0.551778, 0.898258, 1.47532, 2.43676", \
-            "0.107752, 0.134696, 0.158462, 0.201165, 0.278252, 0.382262, 0.568373, 0.900222, 1.47487, 2.43689", \
-            "0.170775, 0.205116, 0.23469, 0.286342, 0.374994, 0.48459, 0.653176, 0.951043, 1.48927, 2.43584", \
-            "0.263484, 0.311419, 0.352163, 0.421329, 0.534423, 0.666517, 0.857089, 1.14605, 1.62217, 2.49183" \
+            "0.0391702, 0.0620306, 0.0846617, 0.129816, 0.219853, 0.345, 0.551692, 0.89799, 1.47473, 2.43605", \
+            "0.0416357, 0.0631291, 0.0849595, 0.129822, 0.21986, 0.345075, 0.551906, 0.898381, 1.47538, 2.43581", \
+            "0.0462865, 0.066605, 0.0875678, 0.130649, 0.219849, 0.345075, 0.551789, 0.898332, 1.47474, 2.4362", \
+            "0.0512165, 0.0714826, 0.0915182, 0.133112, 0.220077, 0.344966, 0.552003, 0.898286, 1.47543, 2.43711", \
+            "0.0706062, 0.0933948, 0.114033, 0.152443, 0.231498, 0.348832, 0.551992, 0.898355, 1.47453, 2.43664", \
+            "0.10774, 0.134614, 0.15848, 0.201243, 0.278097, 0.38212, 0.568478, 0.9005, 1.47499, 2.43571", \
+            "0.170857, 0.205159, 0.234571, 0.286184, 0.374826, 0.484262, 0.652927, 0.951137, 1.48987, 2.43606", \
+            "0.263558, 0.311131, 0.351796, 0.420889, 0.534132, 0.666022, 0.856948, 1.14528, 1.62124, 2.49281" \
           );
         }
         cell_fall (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0873912, 0.106522, 0.121367, 0.147887, 0.201845, 0.307038, 0.482775, 0.775354, 1.26277", \
-            "0.10169, 0.120763, 0.13563, 0.162182, 0.217134, 0.322379, 0.498143, 0.79078, 1.27817", \
-            "0.114435, 0.133489, 0.148421, 0.175031, 0.231554, 0.336852, 0.512668, 0.805327, 1.29273", \
-            "0.136163, 0.156029, 0.171241, 0.198075, 0.259925, 0.365287, 0.541179, 0.833899, 1.32139", \
-            "0.166377, 0.188087, 0.204356, 0.251396, 0.316775, 0.422337, 0.59833, 0.891137, 1.37869", \
-            "0.204359, 0.229534, 0.268844, 0.340946, 0.422415, 0.536389, 0.712854, 1.00576, 1.49344", \
-            "0.249666, 0.302334, 0.367456, 0.469996, 0.582096, 0.731418, 0.936983, 1.23501, 1.7229", \
-            "0.303316, 0.409702, 0.501442, 0.647445, 0.807654, 1.01737, 1.2943, 1.66521, 2.18157" \
+            "0.0873953, 0.10652, 0.121357, 0.147861, 0.201847, 0.307031, 0.482748, 0.775324, 1.26271", \
+            "0.101692, 0.120765, 0.135646, 0.162203, 0.21716, 0.322395, 0.498165, 0.790764, 1.27817", \
+            "0.114435, 0.13349, 0.148426, 0.175053, 0.231613, 0.336903, 0.512713, 0.805328, 1.29273", \
+            "0.136161, 0.156021, 0.171232, 0.19807, 0.260014, 0.365411, 0.541296, 0.833976, 1.32142", \
+            "0.166369, 0.188073, 0.204338, 0.25143, 0.316843, 0.422475, 0.598518, 0.891323, 1.37887", \
+            "0.204337, 0.229514, 0.268878, 0.340999, 0.42248, 0.536485, 0.713084, 1.00616, 1.49382", \
+            "0.249642, 0.30236, 0.367529, 0.470039, 0.582195, 0.731505, 0.937154, 1.23534, 1.72354", \
+            "0.303284, 0.409789, 0.501502, 0.647561, 0.807762, 1.01752, 1.2945, 1.66547, 2.18197" \
           );
         }
         fall_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.029396, 0.0599057, 0.0903099, 0.151103, 0.235727, 0.375527, 0.609698, 0.999781, 1.64973", \
-            "0.0297602, 0.059842, 0.0902775, 0.151088, 0.235685, 0.375511, 0.609717, 0.999706, 1.64973", \
-            "0.0335789, 0.0613073, 0.0905424, 0.151015, 0.235654, 0.375589, 0.609687, 0.999558, 1.64974", \
-            "0.0439801, 0.0701421, 0.0964139, 0.152809, 0.23563, 0.375504, 0.609705, 0.999537, 1.6495", \
-            "0.0643746, 0.0940672, 0.119692, 0.168951, 0.243857, 0.376765, 0.609481, 0.999548, 1.64973", \
-            "0.101065, 0.138526, 0.168408, 0.220377, 0.286699, 0.403, 0.617497, 0.999264, 1.64952", \
-            "0.160494, 0.213138, 0.25266, 0.316616, 0.391726, 0.503416, 0.687168, 1.03025, 1.65145", \
-            "0.249831, 0.328811, 0.386616, 0.47588, 0.573477, 0.70698, 0.901144, 1.20038, 1.7456" \
+            "0.029389, 0.0598728, 0.0902602, 0.151001, 0.235554, 0.375342, 0.609282, 0.999089, 1.64858", \
+            "0.0297709, 0.0598403, 0.0902621, 0.150994, 0.235553, 0.375296, 0.609298, 0.999074, 1.64864", \
+            "0.0335861, 0.0612947, 0.0905151, 0.15101, 0.23556, 0.375321, 0.609297, 0.998999, 1.64864", \
+            "0.0439674, 0.0701208, 0.0963814, 0.152779, 0.23558, 0.375334, 0.609266, 0.999116, 1.64849", \
+            "0.0643454, 0.0940362, 0.119721, 0.168816, 0.243754, 0.376686, 0.609309, 0.999066, 1.64859", \
+            "0.101013, 0.138482, 0.168274, 0.220272, 0.286468, 0.402744, 0.617398, 0.999145, 1.64854", \
+            "0.16054, 0.213055, 0.252533, 0.316405, 0.391537, 0.503063, 0.686768, 1.02986, 1.65119", \
+            "0.249755, 0.328682, 0.386428, 0.475472, 0.573047, 0.706569, 0.900193, 1.19952, 1.74469" \
           );
         }
       }
@@ -270,56 +270,56 @@ library (sg13g2_xor2_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0731739, 0.0897935, 0.105772, 0.137238, 0.200142, 0.288397, 0.43523, 0.682044, 1.09422, 1.78178", \
-            "0.101885, 0.118776, 0.13522, 0.167587, 0.231642, 0.32061, 0.467786, 0.714651, 1.12664, 1.81402", \
-            "0.113783, 0.130768, 0.147261, 0.179738, 0.243982, 0.333122, 0.480469, 0.727406, 1.13947, 1.82671", \
-            "0.124639, 0.141351, 0.15783, 0.19036, 0.254717, 0.343946, 0.491389, 0.738396, 1.15042, 1.83773", \
-            "0.158669, 0.175874, 0.192333, 0.224785, 0.288788, 0.378143, 0.525759, 0.772892, 1.1851, 1.87238", \
-            "0.205887, 0.224733, 0.241395, 0.273702, 0.338064, 0.427415, 0.57427, 0.821478, 1.23357, 1.92083", \
-            "0.268658, 0.291582, 0.310103, 0.342993, 0.406762, 0.495914, 0.643582, 0.890505, 1.30189, 1.9889", \
-            "0.351066, 0.379733, 0.402622, 0.440183, 0.505036, 0.593668, 0.741112, 0.988168, 1.39995, 2.08554" \
+            "0.0731844, 0.0898036, 0.105781, 0.137241, 0.200133, 0.288369, 0.43519, 0.681968, 1.09405, 1.78149", \
+            "0.10188, 0.118782, 0.135246, 0.167637, 0.23172, 0.32065, 0.467808, 0.714608, 1.12657, 1.81386", \
+            "0.113775, 0.130763, 0.147264, 0.179778, 0.24408, 0.33322, 0.480523, 0.727386, 1.13937, 1.82664", \
+            "0.12463, 0.14134, 0.157823, 0.190377, 0.2548, 0.344075, 0.491476, 0.73845, 1.15044, 1.83758", \
+            "0.158655, 0.175855, 0.192309, 0.224757, 0.288756, 0.378244, 0.525929, 0.773072, 1.1851, 1.87233", \
+            "0.205872, 0.224707, 0.24136, 0.273649, 0.33799, 0.427394, 0.574384, 0.821728, 1.23389, 1.92107", \
+            "0.268627, 0.29156, 0.310077, 0.342925, 0.406666, 0.495807, 0.643476, 0.890546, 1.30184, 1.98909", \
+            "0.351021, 0.379702, 0.402605, 0.440148, 0.504932, 0.593537, 0.740897, 0.987998, 1.40001, 2.08576" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0391871, 0.062032, 0.0847007, 0.129817, 0.219838, 0.345082, 0.551985, 0.8983, 1.47541, 2.43717", \
-            "0.0394967, 0.0620751, 0.0846922, 0.129797, 0.219851, 0.345083, 0.551991, 0.898342, 1.47523, 2.43695", \
-            "0.0388775, 0.0615789, 0.0844621, 0.129806, 0.219775, 0.345052, 0.551924, 0.898309, 1.47545, 2.43678", \
-            "0.0382035, 0.0609332, 0.0835478, 0.129112, 0.219772, 0.344979, 0.551922, 0.898304, 1.47523, 2.4369", \
-            "0.0401794, 0.0606937, 0.0823041, 0.127107, 0.217476, 0.343494, 0.551748, 0.898136, 1.47545, 2.43709", \
-            "0.0473414, 0.0656139, 0.0852055, 0.127411, 0.215934, 0.341368, 0.548797, 0.8963, 1.47475, 2.43683", \
-            "0.060635, 0.078727, 0.095888, 0.133572, 0.217901, 0.341236, 0.547453, 0.894, 1.47198, 2.43535", \
-            "0.081589, 0.10209, 0.11946, 0.152725, 0.228355, 0.34626, 0.550036, 0.894618, 1.47068, 2.43216" \
+            "0.0391811, 0.0620216, 0.0846945, 0.129827, 0.219848, 0.34496, 0.551656, 0.897769, 1.47458, 2.43607", \
+            "0.0395012, 0.0620961, 0.0847069, 0.129836, 0.219843, 0.345026, 0.551719, 0.897872, 1.47517, 2.43582", \
+            "0.0388939, 0.0615799, 0.0844557, 0.129846, 0.219862, 0.344942, 0.551718, 0.898042, 1.47528, 2.43677", \
+            "0.0381929, 0.0609084, 0.083567, 0.129157, 0.219853, 0.344856, 0.551931, 0.898347, 1.47489, 2.43594", \
+            "0.0401828, 0.0606505, 0.0822779, 0.127101, 0.217532, 0.343632, 0.552023, 0.898293, 1.47498, 2.4372", \
+            "0.0473411, 0.0655826, 0.0851125, 0.127342, 0.215944, 0.341319, 0.548876, 0.896177, 1.47451, 2.43612", \
+            "0.060632, 0.078666, 0.095837, 0.133453, 0.217827, 0.341252, 0.547284, 0.893905, 1.47193, 2.43528", \
+            "0.081599, 0.102043, 0.119321, 0.152581, 0.228103, 0.345961, 0.549978, 0.894636, 1.47018, 2.43193" \
           );
         }
         cell_fall (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0786425, 0.0975865, 0.112226, 0.13852, 0.173401, 0.230269, 0.325233, 0.483288, 0.74628", \
-            "0.0918759, 0.11066, 0.125371, 0.151731, 0.186617, 0.243391, 0.338123, 0.495914, 0.758811", \
-            "0.106053, 0.124867, 0.139684, 0.166146, 0.201065, 0.257854, 0.352594, 0.510376, 0.773282", \
-            "0.129551, 0.14955, 0.164907, 0.191726, 0.226756, 0.283552, 0.378238, 0.536009, 0.79893", \
-            "0.161966, 0.183407, 0.199409, 0.227215, 0.263231, 0.32078, 0.415347, 0.572969, 0.835704", \
-            "0.20355, 0.228407, 0.245682, 0.274301, 0.310381, 0.367994, 0.463672, 0.622099, 0.884581", \
-            "0.254825, 0.285256, 0.305531, 0.336748, 0.373836, 0.431531, 0.526628, 0.684882, 0.948789", \
-            "0.315347, 0.35349, 0.379094, 0.416668, 0.457684, 0.517623, 0.61392, 0.772686, 1.03615" \
+            "0.0786439, 0.0975804, 0.112209, 0.138481, 0.17332, 0.230079, 0.324807, 0.482568, 0.745494", \
+            "0.0918785, 0.110667, 0.125387, 0.151756, 0.186635, 0.243416, 0.33815, 0.495925, 0.758804", \
+            "0.10605, 0.124865, 0.139687, 0.166166, 0.201099, 0.257898, 0.35263, 0.510405, 0.773278", \
+            "0.129545, 0.149541, 0.164896, 0.19172, 0.226775, 0.28361, 0.378341, 0.536087, 0.798987", \
+            "0.161955, 0.1834, 0.199395, 0.227193, 0.263211, 0.320778, 0.415433, 0.573083, 0.835856", \
+            "0.203538, 0.228402, 0.245673, 0.274272, 0.310334, 0.367944, 0.463619, 0.622134, 0.884652", \
+            "0.254806, 0.285252, 0.30553, 0.336727, 0.373787, 0.431453, 0.526542, 0.684792, 0.948685", \
+            "0.315316, 0.353482, 0.379092, 0.416655, 0.457653, 0.517539, 0.613789, 0.772469, 1.03574" \
           );
         }
         fall_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0219495, 0.038428, 0.0541735, 0.0856699, 0.130454, 0.205929, 0.33371, 0.547436, 0.903836", \
-            "0.0220485, 0.0384715, 0.0541624, 0.0856746, 0.130466, 0.206007, 0.333758, 0.547372, 0.903833", \
-            "0.0224327, 0.0386504, 0.0542251, 0.0856481, 0.130458, 0.205995, 0.333774, 0.54749, 0.903836", \
-            "0.0255533, 0.0411254, 0.0560626, 0.0866024, 0.130824, 0.206049, 0.333773, 0.547403, 0.903655", \
-            "0.0313761, 0.0455191, 0.059934, 0.0903296, 0.134186, 0.208284, 0.33472, 0.547395, 0.903749", \
-            "0.0412354, 0.0543754, 0.0670742, 0.0948749, 0.137155, 0.211151, 0.337905, 0.549969, 0.904654", \
-            "0.056085, 0.070138, 0.081623, 0.10592, 0.144508, 0.214985, 0.339753, 0.552607, 0.907774", \
-            "0.078704, 0.095717, 0.107939, 0.130077, 0.163975, 0.228848, 0.348767, 0.557615, 0.911266" \
+            "0.0219514, 0.0384067, 0.0541433, 0.0856386, 0.130416, 0.205894, 0.333596, 0.547186, 0.903345", \
+            "0.0220619, 0.0384566, 0.0541392, 0.0856134, 0.130402, 0.205883, 0.333616, 0.547198, 0.903328", \
+            "0.022447, 0.0386381, 0.0542105, 0.0856318, 0.130404, 0.205882, 0.333609, 0.54718, 0.903328", \
+            "0.0255747, 0.0410947, 0.0560338, 0.0865596, 0.130798, 0.206009, 0.333628, 0.547197, 0.903326", \
+            "0.0313872, 0.0454829, 0.0598881, 0.0902747, 0.134108, 0.208237, 0.334626, 0.547266, 0.90333", \
+            "0.0412701, 0.054324, 0.0670185, 0.0947945, 0.137057, 0.211029, 0.337778, 0.549909, 0.904434", \
+            "0.056062, 0.070128, 0.081551, 0.105805, 0.144356, 0.214823, 0.339641, 0.552468, 0.907621", \
+            "0.078777, 0.095693, 0.107859, 0.129929, 0.163758, 0.228617, 0.348508, 0.557356, 0.910852" \
           );
         }
       }
@@ -333,56 +333,56 @@ library (sg13g2_xor2_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0494879, 0.0669989, 0.0837591, 0.116556, 0.181321, 0.271045, 0.419139, 0.666934, 1.07979, 1.76786", \
-            "0.0751753, 0.0931544, 0.110049, 0.143183, 0.208476, 0.298657, 0.447133, 0.695206, 1.1083, 1.79643", \
-            "0.084043, 0.104372, 0.121985, 0.155202, 0.220572, 0.31085, 0.459484, 0.707665, 1.12083, 1.80886", \
-            "0.091373, 0.113659, 0.132954, 0.167093, 0.232559, 0.322895, 0.471607, 0.71991, 1.13307, 1.82124", \
-            "0.111495, 0.141586, 0.166489, 0.208904, 0.280372, 0.371061, 0.519982, 0.768532, 1.18208, 1.87041", \
-            "0.132113, 0.175303, 0.210146, 0.26745, 0.358953, 0.464472, 0.617173, 0.866109, 1.27984, 1.96864", \
-            "0.152923, 0.213843, 0.262865, 0.342854, 0.467657, 0.605632, 0.793953, 1.06148, 1.47602, 2.1649", \
-            "0.179418, 0.261671, 0.328452, 0.438103, 0.609766, 0.79809, 1.04852, 1.38897, 1.86195, 2.55913" \
+            "0.0494938, 0.0670056, 0.0837586, 0.116549, 0.181301, 0.27101, 0.419107, 0.66688, 1.07968, 1.7676", \
+            "0.0751772, 0.0931589, 0.110058, 0.143217, 0.208532, 0.2987, 0.447142, 0.695196, 1.10817, 1.79614", \
+            "0.0840403, 0.104375, 0.121993, 0.15523, 0.220635, 0.310922, 0.459515, 0.707651, 1.12069, 1.80881", \
+            "0.0913703, 0.11366, 0.132959, 0.167114, 0.232619, 0.322985, 0.471674, 0.719927, 1.13308, 1.8212", \
+            "0.111482, 0.141584, 0.166493, 0.208917, 0.280411, 0.371178, 0.520179, 0.768703, 1.18212, 1.87043", \
+            "0.132096, 0.1753, 0.210154, 0.267468, 0.358981, 0.464537, 0.617334, 0.866417, 1.28021, 1.9688", \
+            "0.152911, 0.213856, 0.262888, 0.342898, 0.4677, 0.605719, 0.79406, 1.06169, 1.47653, 2.16566", \
+            "0.179387, 0.261711, 0.328497, 0.438196, 0.609887, 0.798254, 1.04869, 1.38919, 1.86229, 2.55991" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0311104, 0.0536578, 0.0761543, 0.121079, 0.210853, 0.335795, 0.542468, 0.888542, 1.46529, 2.42696", \
-            "0.0348551, 0.0555265, 0.0768971, 0.121212, 0.210843, 0.335836, 0.542471, 0.888511, 1.46555, 2.427", \
-            "0.0402503, 0.0596784, 0.0800238, 0.122399, 0.210907, 0.335788, 0.542595, 0.88863, 1.46562, 2.42647", \
-            "0.044973, 0.0654432, 0.084557, 0.125348, 0.211388, 0.335869, 0.542589, 0.888735, 1.46533, 2.42664", \
-            "0.0643226, 0.0873211, 0.108155, 0.146481, 0.223902, 0.340253, 0.54252, 0.888616, 1.4656, 2.4265", \
-            "0.101759, 0.128718, 0.152585, 0.195388, 0.27235, 0.375127, 0.560037, 0.891011, 1.46528, 2.42693", \
-            "0.168153, 0.2007, 0.229657, 0.28075, 0.369189, 0.478818, 0.646611, 0.942944, 1.48023, 2.4262", \
-            "0.267683, 0.311736, 0.350816, 0.418084, 0.529721, 0.660923, 0.851166, 1.13991, 1.6142, 2.48275" \
+            "0.0311147, 0.0536581, 0.0761554, 0.121058, 0.210808, 0.335696, 0.542245, 0.888293, 1.46499, 2.426", \
+            "0.0348568, 0.0555152, 0.0769042, 0.121253, 0.210881, 0.335891, 0.542252, 0.888611, 1.46522, 2.42622", \
+            "0.0402653, 0.0596794, 0.0800138, 0.122391, 0.210954, 0.335776, 0.542615, 0.888578, 1.46482, 2.42667", \
+            "0.0449766, 0.0654173, 0.0845202, 0.125315, 0.211322, 0.335881, 0.542417, 0.888674, 1.46562, 2.42665", \
+            "0.06432, 0.0873225, 0.108114, 0.146405, 0.223761, 0.340342, 0.54267, 0.888376, 1.46525, 2.42611", \
+            "0.101794, 0.128789, 0.152489, 0.195255, 0.272222, 0.375186, 0.560111, 0.891378, 1.46569, 2.42654", \
+            "0.168259, 0.200688, 0.229503, 0.280648, 0.368952, 0.478293, 0.646358, 0.942743, 1.48052, 2.42694", \
+            "0.267776, 0.311752, 0.350494, 0.417815, 0.529314, 0.660538, 0.851239, 1.13913, 1.61428, 2.48279" \
           );
         }
         cell_fall (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0376952, 0.062721, 0.0863861, 0.132741, 0.196654, 0.301865, 0.477627, 0.77022, 1.25764", \
-            "0.0523014, 0.0774141, 0.101229, 0.147755, 0.211779, 0.317074, 0.492889, 0.78552, 1.27294", \
-            "0.0665313, 0.0927367, 0.11653, 0.163075, 0.227144, 0.332477, 0.508346, 0.801019, 1.28846", \
-            "0.0873545, 0.121748, 0.147537, 0.193938, 0.257938, 0.363251, 0.539113, 0.831832, 1.31933", \
-            "0.116645, 0.164227, 0.200009, 0.256093, 0.320592, 0.425619, 0.601284, 0.893905, 1.38133", \
-            "0.156404, 0.222432, 0.272928, 0.352364, 0.438726, 0.552157, 0.727021, 1.01895, 1.50604", \
-            "0.209533, 0.300308, 0.370815, 0.483369, 0.606861, 0.767909, 0.978394, 1.27147, 1.75687", \
-            "0.280525, 0.404354, 0.501347, 0.658013, 0.832483, 1.06321, 1.36524, 1.75444, 2.26387" \
+            "0.0377019, 0.0627262, 0.086391, 0.132743, 0.196652, 0.301859, 0.477604, 0.770188, 1.25757", \
+            "0.0523055, 0.0774346, 0.101258, 0.147782, 0.2118, 0.317082, 0.492896, 0.785512, 1.27293", \
+            "0.0665194, 0.0927524, 0.116559, 0.163126, 0.227188, 0.332526, 0.508361, 0.801005, 1.28846", \
+            "0.087352, 0.12175, 0.147558, 0.193985, 0.258008, 0.363344, 0.539203, 0.83186, 1.31932", \
+            "0.11665, 0.164241, 0.200025, 0.25612, 0.32066, 0.425734, 0.601448, 0.894031, 1.38147", \
+            "0.156379, 0.222456, 0.272972, 0.352415, 0.438788, 0.552245, 0.727216, 1.01928, 1.50633", \
+            "0.209511, 0.300338, 0.370832, 0.48344, 0.606938, 0.768041, 0.978538, 1.27175, 1.75746", \
+            "0.280563, 0.40439, 0.501441, 0.65811, 0.832647, 1.06333, 1.36548, 1.75465, 2.26434" \
           );
         }
         fall_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0294101, 0.0599111, 0.090323, 0.151109, 0.235682, 0.375584, 0.609618, 0.999756, 1.6497", \
-            "0.0309699, 0.0597595, 0.0902804, 0.151096, 0.235728, 0.375597, 0.609665, 0.999764, 1.64974", \
-            "0.0383379, 0.0628872, 0.0908781, 0.151017, 0.235709, 0.375602, 0.609602, 0.999643, 1.64972", \
-            "0.0530038, 0.0772523, 0.100466, 0.153772, 0.235621, 0.375531, 0.609713, 0.999589, 1.64945", \
-            "0.0771515, 0.109774, 0.13405, 0.177457, 0.247308, 0.376867, 0.609522, 0.999478, 1.64974", \
-            "0.115056, 0.161876, 0.195444, 0.247475, 0.306744, 0.412987, 0.619318, 0.999179, 1.64962", \
-            "0.173981, 0.24212, 0.290807, 0.364713, 0.443958, 0.548965, 0.713754, 1.03831, 1.65052", \
-            "0.267651, 0.366731, 0.437389, 0.54503, 0.65919, 0.805956, 0.998476, 1.26666, 1.77365" \
+            "0.029414, 0.0598782, 0.0902642, 0.151002, 0.235548, 0.375323, 0.609314, 0.999107, 1.64861", \
+            "0.0309696, 0.05974, 0.0902584, 0.151007, 0.235554, 0.375341, 0.609282, 0.999065, 1.64859", \
+            "0.0383191, 0.0628882, 0.0908911, 0.151006, 0.235552, 0.375324, 0.60924, 0.99903, 1.6486", \
+            "0.0530355, 0.0772102, 0.100474, 0.153815, 0.235579, 0.375324, 0.609254, 0.999001, 1.6485", \
+            "0.0771616, 0.109805, 0.134018, 0.177458, 0.247237, 0.376852, 0.609315, 0.999118, 1.64861", \
+            "0.115135, 0.161862, 0.195411, 0.24753, 0.306637, 0.412936, 0.619196, 0.999101, 1.64864", \
+            "0.174004, 0.242077, 0.290753, 0.36447, 0.44415, 0.548677, 0.714036, 1.03832, 1.65052", \
+            "0.267443, 0.366532, 0.437225, 0.544804, 0.659133, 0.806108, 0.998072, 1.26684, 1.77425" \
           );
         }
       }
@@ -394,56 +394,56 @@ library (sg13g2_xor2_1_tt_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0731739, 0.0897935, 0.105772, 0.137238, 0.200142, 0.288397, 0.43523, 0.682044, 1.09422, 1.78178", \
-            "0.101885, 0.118776, 0.13522, 0.167587, 0.231642, 0.32061, 0.467786, 0.714651, 1.12664, 1.81402", \
-            "0.113783, 0.130768, 0.147261, 0.179738, 0.243982, 0.333122, 0.480469, 0.727406, 1.13947, 1.82671", \
-            "0.124639, 0.141351, 0.15783, 0.19036, 0.254717, 0.343946, 0.491389, 0.738396, 1.15042, 1.83773", \
-            "0.158669, 0.175874, 0.192333, 0.224785, 0.288788, 0.378143, 0.525759, 0.772892, 1.1851, 1.87238", \
-            "0.205887, 0.224733, 0.241395, 0.273702, 0.358953, 0.464472, 0.617173, 0.866109, 1.27984, 1.96864", \
-            "0.268658, 0.291582, 0.310103, 0.342993, 0.467657, 0.605632, 0.793953, 1.06148, 1.47602, 2.1649", \
-            "0.351066, 0.379733, 0.402622, 0.440183, 0.609766, 0.79809, 1.04852, 1.38897, 1.86195, 2.55913" \
+            "0.0731844, 0.0898036, 0.105781, 0.137241, 0.200133, 0.288369, 0.43519, 0.681968, 1.09405, 1.78149", \
+            "0.10188, 0.118782, 0.135246, 0.167637, 0.23172, 0.32065, 0.467808, 0.714608, 1.12657, 1.81386", \
+            "0.113775, 0.130763, 0.147264, 0.179778, 0.24408, 0.33322, 0.480523, 0.727386, 1.13937, 1.82664", \
+            "0.12463, 0.14134, 0.157823, 0.190377, 0.2548, 0.344075, 0.491476, 0.73845, 1.15044, 1.83758", \
+            "0.158655, 0.175855, 0.192309, 0.224757, 0.288756, 0.378244, 0.525929, 0.773072, 1.1851, 1.87233", \
+            "0.205872, 0.224707, 0.24136, 0.273649, 0.358981, 0.464537, 0.617334, 0.866417, 1.28021, 1.9688", \
+            "0.268627, 0.29156, 0.310077, 0.342925, 0.4677, 0.605719, 0.79406, 1.06169, 1.47653, 2.16566", \
+            "0.351021, 0.379702, 0.402605, 0.440148, 0.609887, 0.798254, 1.04869, 1.38919, 1.86229, 2.55991" \
           );
         }
         rise_transition (delay_template_8x10) {
           index_1 ("0.0186, 0.0966, 0.1353, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0038, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0391871, 0.062032, 0.0847007, 0.129817, 0.219838, 0.345082, 0.551985, 0.8983, 1.47541, 2.43717", \
-            "0.0394967, 0.0620751, 0.0846922, 0.129797, 0.219851, 0.345083, 0.551991, 0.898342, 1.47523, 2.43695", \
-            "0.0402503, 0.0615789, 0.0844621, 0.129806, 0.219775, 0.345052, 0.551924, 0.898309, 1.47545, 2.43678", \
-            "0.044973, 0.0654432, 0.084557, 0.129112, 0.219772, 0.344979, 0.551922, 0.898304, 1.47523, 2.4369", \
-            "0.0643226, 0.0873211, 0.108155, 0.146481, 0.223902, 0.343494, 0.551748, 0.898136, 1.47545, 2.43709", \
-            "0.101759, 0.128718, 0.152585, 0.195388, 0.27235, 0.375127, 0.560037, 0.8963, 1.47475, 2.43683", \
-            "0.168153, 0.2007, 0.229657, 0.28075, 0.369189, 0.478818, 0.646611, 0.942944, 1.48023, 2.43535", \
-            "0.267683, 0.311736, 0.350816, 0.418084, 0.529721, 0.660923, 0.851166, 1.13991, 1.6142, 2.48275" \
+            "0.0391811, 0.0620216, 0.0846945, 0.129827, 0.219848, 0.34496, 0.551656, 0.897769, 1.47458, 2.43607", \
+            "0.0395012, 0.0620961, 0.0847069, 0.129836, 0.219843, 0.345026, 0.551719, 0.897872, 1.47517, 2.43582", \
+            "0.0402653, 0.0615799, 0.0844557, 0.129846, 0.219862, 0.344942, 0.551718, 0.898042, 1.47528, 2.43677", \
+            "0.0449766, 0.0654173, 0.0845202, 0.129157, 0.219853, 0.344856, 0.551931, 0.898347, 1.47489, 2.43594", \
+            "0.06432, 0.0873225, 0.108114, 0.146405, 0.223761, 0.343632, 0.552023, 0.898293, 1.47498, 2.4372", \
+            "0.101794, 0.128789, 0.152489, 0.195255, 0.272222, 0.375186, 0.560111, 0.896177, 1.47451, 2.43612", \
+            "0.168259, 0.200688, 0.229503, 0.280648, 0.368952, 0.478293, 0.646358, 0.942743, 1.48052, 2.43528", \
+            "0.267776, 0.311752, 0.350494, 0.417815, 0.529314, 0.660538, 0.851239, 1.13913, 1.61428, 2.48279" \
           );
         }
         cell_fall (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0786425, 0.0975865, 0.112226, 0.13852, 0.196654, 0.301865, 0.477627, 0.77022, 1.25764", \
-            "0.0918759, 0.11066, 0.125371, 0.151731, 0.211779, 0.317074, 0.492889, 0.78552, 1.27294", \
-            "0.106053, 0.124867, 0.139684, 0.166146, 0.227144, 0.332477, 0.508346, 0.801019, 1.28846", \
-            "0.129551, 0.14955, 0.164907, 0.193938, 0.257938, 0.363251, 0.539113, 0.831832, 1.31933", \
-            "0.161966, 0.183407, 0.200009, 0.256093, 0.320592, 0.425619, 0.601284, 0.893905, 1.38133", \
-            "0.20355, 0.228407, 0.272928, 0.352364, 0.438726, 0.552157, 0.727021, 1.01895, 1.50604", \
-            "0.254825, 0.300308, 0.370815, 0.483369, 0.606861, 0.767909, 0.978394, 1.27147, 1.75687", \
-            "0.315347, 0.404354, 0.501347, 0.658013, 0.832483, 1.06321, 1.36524, 1.75444, 2.26387" \
+            "0.0786439, 0.0975804, 0.112209, 0.138481, 0.196652, 0.301859, 0.477604, 0.770188, 1.25757", \
+            "0.0918785, 0.110667, 0.125387, 0.151756, 0.2118, 0.317082, 0.492896, 0.785512, 1.27293", \
+            "0.10605, 0.124865, 0.139687, 0.166166, 0.227188, 0.332526, 0.508361, 0.801005, 1.28846", \
+            "0.129545, 0.149541, 0.164896, 0.193985, 0.258008, 0.363344, 0.539203, 0.83186, 1.31932", \
+            "0.161955, 0.1834, 0.200025, 0.25612, 0.32066, 0.425734, 0.601448, 0.894031, 1.38147", \
+            "0.203538, 0.228402, 0.272972, 0.352415, 0.438788, 0.552245, 0.727216, 1.01928, 1.50633", \
+            "0.254806, 0.300338, 0.370832, 0.48344, 0.606938, 0.768041, 0.978538, 1.27175, 1.75746", \
+            "0.315316, 0.40439, 0.501441, 0.65811, 0.832647, 1.06333, 1.36548, 1.75465, 2.26434" \
           );
         }
         fall_transition (delay_template_8x9) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0066, 0.0122, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0294101, 0.0599111, 0.090323, 0.151109, 0.235682, 0.375584, 0.609618, 0.999756, 1.6497", \
-            "0.0309699, 0.0597595, 0.0902804, 0.151096, 0.235728, 0.375597, 0.609665, 0.999764, 1.64974", \
-            "0.0383379, 0.0628872, 0.0908781, 0.151017, 0.235709, 0.375602, 0.609602, 0.999643, 1.64972", \
-            "0.0530038, 0.0772523, 0.100466, 0.153772, 0.235621, 0.375531, 0.609713, 0.999589, 1.64945", \
-            "0.0771515, 0.109774, 0.13405, 0.177457, 0.247308, 0.376867, 0.609522, 0.999478, 1.64974", \
-            "0.115056, 0.161876, 0.195444, 0.247475, 0.306744, 0.412987, 0.619318, 0.999179, 1.64962", \
-            "0.173981, 0.24212, 0.290807, 0.364713, 0.443958, 0.548965, 0.713754, 1.03831, 1.65052", \
-            "0.267651, 0.366731, 0.437389, 0.54503, 0.65919, 0.805956, 0.998476, 1.26666, 1.77365" \
+            "0.029414, 0.0598782, 0.0902642, 0.151002, 0.235548, 0.375323, 0.609314, 0.999107, 1.64861", \
+            "0.0309696, 0.05974, 0.0902584, 0.151007, 0.235554, 0.375341, 0.609282, 0.999065, 1.64859", \
+            "0.0383191, 0.0628882, 0.0908911, 0.151006, 0.235552, 0.375324, 0.60924, 0.99903, 1.6486", \
+            "0.0530355, 0.0772102, 0.100474, 0.153815, 0.235579, 0.375324, 0.609254, 0.999001, 1.6485", \
+            "0.0771616, 0.109805, 0.134018, 0.177458, 0.247237, 0.376852, 0.609315, 0.999118, 1.64861", \
+            "0.115135, 0.161862, 0.195411, 0.24753, 0.306637, 0.412936, 0.619196, 0.999101, 1.64864", \
+            "0.174004, 0.242077, 0.290753, 0.36447, 0.44415, 0.548677, 0.714036, 1.03832, 1.65052", \
+            "0.267443, 0.366532, 0.437225, 0.544804, 0.659133, 0.806108, 0.998072, 1.26684, 1.77425" \
           );
         }
       }
