@@ -230,3 +230,55 @@ def test_nand3b_senses_come_from_the_simulated_truth_table(kit_environment, tmp_
     assert senses[("A_N", "fall")] == ("positive_unate", "fall")
     assert senses[("B", "rise")] == ("negative_unate", "fall")
     assert senses[("C", "fall")] == ("negative_unate", "rise")
+
+    # the truth check makes the simulated table equal the function's, so an inverted table shows that
+    # the senses follow the table they are given
+    inverted = {vector: 1 - level for vector, level in outputs.items()}
+    flipped = {(arc.pin, arc.output_edge): (arc.sense, arc.input_edge) for arc in cells.combinational_arcs(cell, inverted)}
+    assert flipped[("A_N", "rise")] == ("negative_unate", "fall")
+    assert flipped[("B", "rise")] == ("positive_unate", "rise")
+    assert flipped[("C", "fall")] == ("positive_unate", "fall")
+
+
+# limits of the truth check
+
+class TruthRunner:
+    def __init__(self, volts):
+        self.volts = volts
+
+    def run_all(self, decks, label="decks"):
+        markers = [("vector", index, f"out {value!r}") for index, value in enumerate(self.volts)]
+        return [{"values": {}, "markers": markers, "counts": {"time_points": 0, "iterations": 0}}]
+
+
+class TruthSetup:
+    vdd = 1.2
+
+
+@pytest.mark.parametrize("high, low, passes", [
+    (1.0801, 0.1199, True), (1.0799, 0.1199, False), (1.0801, 0.1201, False),
+])
+def test_truth_check_rail_windows_just_inside_and_just_past(monkeypatch, high, low, passes):
+    monkeypatch.setattr(measure.decks, "render_truth", lambda setup, cell, vectors: "")
+    cell = cells.load_cells()[CELL]
+    assert [expected for _, expected in cells.truth_vectors(cell)] == [1, 0]
+    runner = TruthRunner([high, low])
+    if passes:
+        assert measure.check_truth(runner, TruthSetup(), cell) == {(0,): 1, (1,): 0}
+    else:
+        with pytest.raises(measure.MeasureError, match="not within 10% of a rail"):
+            measure.check_truth(runner, TruthSetup(), cell)
+
+
+@pytest.mark.parametrize("released, passes", [(0.7199, True), (0.4801, True), (0.7201, False), (0.4799, False)])
+def test_truth_check_mid_rail_window_just_inside_and_just_past(monkeypatch, released, passes):
+    monkeypatch.setattr(measure.decks, "render_truth", lambda setup, cell, vectors: "")
+    cell = cells.load_cells()["sg13g2_ebufn_2"]
+    volts = [{None: released, 0: 0.0, 1: 1.2}[expected] for _, expected in cells.truth_vectors(cell)]
+    runner = TruthRunner(volts)
+    if passes:
+        found = measure.check_truth(runner, TruthSetup(), cell)
+        assert sorted(found.values(), key=str) == sorted([0, 1, None, None], key=str)
+    else:
+        with pytest.raises(measure.MeasureError, match="not within 10% of a rail"):
+            measure.check_truth(runner, TruthSetup(), cell)

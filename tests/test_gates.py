@@ -29,6 +29,14 @@ def test_two_picosecond_floor_applies_below_forty_picoseconds():
     assert measure.allowed(60 * PS) == pytest.approx(3 * PS, abs=0)
 
 
+@pytest.mark.parametrize("reference, allowed", [(39.9 * PS, 2 * PS), (40 * PS, 2 * PS), (40.1 * PS, 2.005 * PS)])
+def test_floor_and_share_meet_at_forty_picoseconds(reference, allowed):
+    assert measure.allowed(reference) == pytest.approx(allowed, rel=1e-9, abs=0)
+    assert measure.error_ratio(reference + allowed * 0.999, reference) < 1
+    assert measure.error_ratio(reference + allowed * 1.001, reference) > 1
+    assert measure.error_ratio(reference - allowed * 1.001, reference) > 1
+
+
 # worst pick
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -41,7 +49,8 @@ def test_unseen_verdict_picks_the_worst_in_both_orders(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_of_candidates_in_both_orders(order):
-    candidates = [(0.7, "slew"), (0.9, "delay"), (0.2, "delay")][::order]
+    # the worst stands first in one order and last in the other
+    candidates = [(0.9, "delay"), (0.7, "slew"), (0.2, "delay")][::order]
     assert checks.worst_of(candidates) == (0.9, "delay")
 
 

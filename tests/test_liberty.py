@@ -151,14 +151,31 @@ def test_when_and_default_groups_written(tmp_path, table, corner, typ_header, na
 
 def test_xor_default_group_is_non_unate_and_largest(tmp_path, table, corner, typ_header):
     cell = table["sg13g2_xor2_1"]
-    tables = fake_tables_with_defaults(cell, 1.0)
+    tables = fake_tables(cell, 1.0)
+
+    # the slower state alternates from point to point, so the largest table is neither state's
+    states = [table for table in tables if table.arc.pin == "A" and table.arc.output_edge == "fall"]
+    checker = np.indices((3, 3)).sum(axis=0) % 2
+    for number, state in enumerate(states):
+        lead = checker if number == 0 else 1 - checker
+        state.delay = state.delay + lead * 20 * PS
+        state.slew = state.slew + (1 - lead) * 25 * PS
+    for group in cells.default_groups([table.arc for table in tables]):
+        members = [table for table in tables if table.arc in group.states]
+        tables.append(refine.ArcTable(group, list(SLEWS), list(LOADS), np.maximum.reduce([t.delay for t in members]),
+                                       np.maximum.reduce([t.slew for t in members]), crossings=[]))
+    largest_delay = np.maximum(states[0].delay, states[1].delay)
+    largest_slew = np.maximum(states[0].slew, states[1].slew)
+    for state in states:
+        assert np.abs(largest_delay - state.delay).max() > 10 * PS
+        assert np.abs(largest_slew - state.slew).max() > 10 * PS
+
     path = write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
     entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
     [default] = [entry for entry in entries if entry["pin"] == "A" and not entry["when"] and entry["edge"] == "fall"]
     assert default["sense"] == "non_unate"
-    states = [table for table in tables if table.arc.pin == "A" and table.arc.output_edge == "fall"
-              and isinstance(table.arc, cells.Arc)]
-    np.testing.assert_allclose(default["delay"], np.maximum(states[0].delay, states[1].delay), rtol=5e-6)
+    np.testing.assert_allclose(default["delay"], largest_delay, rtol=5e-6)
+    np.testing.assert_allclose(default["slew"], largest_slew, rtol=5e-6)
     senses = {entry["when"]: entry["sense"] for entry in entries if entry["pin"] == "A"}
     assert senses == {"!B": "positive_unate", "B": "negative_unate", "": "non_unate"}
 

@@ -297,9 +297,10 @@ def bent_in_load(height):
 
 def height_for(share):
     """Height of the bend whose worst centre on the shipped grid is share of its bound."""
+    # brentq's default xtol of 2e-12 is two picoseconds here, which put a share of 0.999 past the bound
     grid = on_grid()
     return brentq(lambda height: worst_centre(point_of(bent_in_load(height), slew_linear), grid.slews, grid.loads) - share,
-                  1 * PS, 200 * PS)
+                  1 * PS, 200 * PS, xtol=1e-9 * PS, rtol=1e-12)
 
 
 def test_centre_within_the_bound_but_past_the_share_gains_a_point(monkeypatch, nand2_rise_arcs):
@@ -316,10 +317,11 @@ def test_centre_within_the_bound_but_past_the_share_gains_a_point(monkeypatch, n
     assert worst_centre(models[arcs[0]], grid.slews, grid.loads) <= refine.REFINE_SHARE
 
 
-@pytest.mark.parametrize("share, kept", [(0.9, True), (1.05, False)])
+@pytest.mark.parametrize("share, kept", [(0.9, True), (0.999, True), (1.001, False), (1.05, False)])
 def test_spent_axis_keeps_an_arc_only_within_the_bound(monkeypatch, nand2_rise_arcs, share, kept):
     cell, arcs = nand2_rise_arcs
     models = {arc: point_of(bent_in_load(height_for(share)), slew_linear) for arc in arcs}
+    assert worst_centre(models[arcs[0]], on_grid().slews, on_grid().loads) == pytest.approx(share, rel=1e-6, abs=0)
     monkeypatch.setattr(measure, "simulate", fake_simulate(models))
     grid = on_grid()
     grid.added_loads = refine.MAX_ADDED
@@ -374,3 +376,17 @@ def test_disable_transition_needs_a_driven_table():
     tables = [table for table in three_state_tables() if table.arc.timing_type != "combinational"]
     with pytest.raises(measure.MeasureError, match="no driven table"):
         refine.released_transitions(tables)
+
+
+# monotonic tables
+
+@pytest.mark.parametrize("last, passes", [(30 * PS, True), (30 * PS * (1 - 1e-9), False)])
+def test_table_flat_in_load_passes_and_just_falling_fails(nand2_rise_arcs, last, passes):
+    _, arcs = nand2_rise_arcs
+    grid = refine.Grid([20 * PS, 100 * PS], [1 * FF, 10 * FF, 20 * FF])
+    values = np.array([[10 * PS, 20 * PS, 30 * PS], [12 * PS, 30 * PS, last]])
+    if passes:
+        refine.check_monotonic(arcs[0], grid, values, "delay")
+    else:
+        with pytest.raises(measure.MeasureError, match="falls with load at slew 1e-10 s"):
+            refine.check_monotonic(arcs[0], grid, values, "delay")

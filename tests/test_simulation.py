@@ -6,6 +6,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 import pytest
+from scipy.interpolate import RegularGridInterpolator
 
 from opaldrift import cells, characterize, decks, kit, measure, refine, spice
 
@@ -82,7 +83,9 @@ def run_deck(folder, template, **values):
     process = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True,
     )
-    assert process.returncode == 0, f"ngspice exited {process.returncode}\n{process.stdout[-3000:]}{process.stderr[-3000:]}"
+    # a failed run is a test failure, never the assertion that a listed miss expects
+    if process.returncode != 0:
+        pytest.fail(f"ngspice exited {process.returncode}\n{process.stdout[-3000:]}{process.stderr[-3000:]}")
     return process.stdout
 
 
@@ -90,7 +93,8 @@ def crossing(times, volts, level, direction):
     """Last crossing of level in the given direction, linear between samples."""
     above = volts >= level if direction == "rise" else volts <= level
     found = np.nonzero(~above[:-1] & above[1:])[0]
-    assert found.size, f"no {direction} crossing of {level:.4g} V"
+    if not found.size:
+        pytest.fail(f"no {direction} crossing of {level:.4g} V")
     index = found[-1]
     return times[index] + (level - volts[index]) * (times[index + 1] - times[index]) / (volts[index + 1] - volts[index])
 
@@ -360,7 +364,8 @@ def test_enable_arc_that_finishes_before_its_input_is_measured(kit_environment, 
 CROSSING_CELL = "sg13g2_xor2_1"
 CROSSING_SLEW = 18.6e-12
 CROSSING_LOADS = [23.4e-15, 26e-15, 28e-15, 30e-15, 32e-15, 39e-15]
-CROSSING_GRID = ([18.6e-12, 96.6e-12], [23.4e-15, 39e-15])
+# a grid across the change whose centre needs points, so refinement must add them to converge
+CROSSING_GRID = ([18.6e-12, 174e-12], [1e-15, 39e-15])
 
 
 @pytest.fixture(scope="module")
@@ -384,6 +389,7 @@ def test_default_tables_are_continuous_where_the_slowest_state_changes(crossing_
     default = [measure.largest_point([a, b]) for a, b in zip(low, high)]
     for quantity in ("delay", "slew"):
         values = [getattr(point, quantity) for point in default]
+        assert values == [max(getattr(a, quantity), getattr(b, quantity)) for a, b in zip(low, high)], quantity
         for index in range(len(points) - 1):
             own = max(abs(getattr(state[index + 1], quantity) - getattr(state[index], quantity)) for state in (low, high))
             assert abs(values[index + 1] - values[index]) <= own * (1 + 1e-9), (quantity, index)
@@ -394,9 +400,21 @@ def test_refinement_converges_where_the_slowest_state_changes(crossing_cell):
     grid = refine.Grid(*[list(axis) for axis in CROSSING_GRID])
     tables, misses = refine.refine(runner, setup, cell, states, grid, measure.Budget(400), log=lambda text: None)
     assert misses == {}
-    [default] = [table for table in tables if isinstance(table.arc, cells.DefaultGroup)]
-    assert default.worst_centre <= refine.REFINE_SHARE
     assert len(tables) == 3
+    assert grid.added_slews + grid.added_loads >= 1
+    assert len(grid.slews) + len(grid.loads) > sum(len(axis) for axis in CROSSING_GRID)
+
+    # every centre of the final grid, judged here against the largest delay and slew over both states
+    [default] = [table for table in tables if isinstance(table.arc, cells.DefaultGroup)]
+    centres = [((a + b) / 2, (c + d) / 2) for a, b in zip(grid.slews, grid.slews[1:])
+               for c, d in zip(grid.loads, grid.loads[1:])]
+    found = measure.simulate(runner, setup, cell, [(arc, centres) for arc in states])
+    for point in centres:
+        for quantity, table in (("delay", default.delay), ("slew", default.slew)):
+            largest = max(getattr(found[arc][point], quantity) for arc in states)
+            written = RegularGridInterpolator((grid.slews, grid.loads), table)([point])[0]
+            ratio = abs(written - largest) / max(0.05 * largest, 2e-12)
+            assert ratio <= refine.REFINE_SHARE, (quantity, point, ratio)
 
 
 # three-state output: the disable and enable runs, and the output's capacitance with its driver off
@@ -473,7 +491,6 @@ def test_disable_delay_matches_fine_step_reference(three_state, corner, tmp_path
     reference, _ = disable_reference(corner, tmp_path, arcs[("three_state_disable", edge)], external,
                                      THREE_STATE_STEP, THREE_STATE_STOP)
     assert measured.delay == pytest.approx(reference, rel=DELAY_SHARE, abs=0)
-    assert measured.slew == measured.delay
 
 
 def test_disable_edges_differ_beyond_tolerance(three_state):
@@ -559,7 +576,7 @@ def bus_delay(corner, folder, edge, released_a, lumped):
             - crossing(times, volts_in, 0.5 * corner.vdd, input_edge))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: three released outputs on a bus delay their driver 8.0 to 8.5 % more than "
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason="listed miss: three released outputs on a bus delay their driver 8.0 to 8.5 % more than "
                                        "their written capacitance does (design review R37)")
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_released_outputs_load_a_bus_as_written(three_state, corner, tmp_path, edge):

@@ -52,9 +52,14 @@ def test_merged_library_keeps_every_cell_and_one_template_a_shape(kit_environmen
 
 
 def test_library_without_an_inverter_fails_to_map(kit_environment, tmp_path, typ_header):
-    paths = written(tmp_path / "lib", ["sg13g2_buf_8", "sg13g2_xor2_1"], typ_header)
-    with pytest.raises(synth.SynthError, match="yosys exited"):
-        synth.map_design(paths, tmp_path / "map")
+    # the same cells map once the inverter is added, so the failure is the inverter's absence
+    paths = written(tmp_path / "lib", ["sg13g2_buf_8", "sg13g2_xor2_1", "sg13g2_nand2_1", "sg13g2_inv_1"], typ_header)
+    counts = synth.map_design(paths, tmp_path / "with")
+    assert "sg13g2_inv_1" in counts
+
+    with pytest.raises(synth.SynthError, match="yosys exited .* mapping adder4 .*ABC") as caught:
+        synth.map_design(paths[:3], tmp_path / "without")
+    assert str(tmp_path / "without" / "yosys.log") in str(caught.value)
 
 
 def test_unequal_headers_fail(kit_environment, tmp_path, typ_header):
