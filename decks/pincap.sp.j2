@@ -31,9 +31,10 @@ reset
 tran {{ step }} {{ stop }}
 meas tran c{{ loop.index0 }}_charge integ i(vin_{{ case.pin|lower }}) from=0 to={{ stop }}
 echo "opal case {{ loop.index0 }} done"
+* reset clears the simulator's counts, so each case prints its own and the parser adds them up
+rusage accept traniter
 destroy all
 {% endfor %}
-rusage accept traniter
 echo "opal deck end"
 quit
 .endc

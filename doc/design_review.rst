@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -258,6 +258,16 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - moderate
      - A cell is staged together with every subcircuit it calls, and the file's name hashes all of that text.
      - ``tests/test_kit.py::test_cell_is_staged_with_the_subcircuits_it_calls``, on a buffer made of two calls to one inverter subcircuit
+   * - R39
+     - ngspice's ``reset`` clears its counts, so the pin capacitance deck, which resets before each case, reported only its last case. The ``sg13g2_a221oi_1`` deck's ten cases took 10,390 time points and the runner counted 1,039.
+     - minor
+     - Each case of that deck prints its own count, and the parser adds up every count line of a log.
+     - ``tests/test_simulation.py::test_pin_capacitance_count_is_the_sum_of_its_cases_run_alone`` and ``tests/test_cache.py::test_parse_output_adds_the_counts_of_every_case``
+   * - R40
+     - At the slowest input into the smallest load (2.5074 ns, 1 fF), 19 of 75 arcs measured their slew more than 0.2 % long against a fixed fine step, all at that point, with every slew long and every delay short. The worst was ``sg13g2_a221oi_1`` C1 rise with B2 high at ss_1p08V_125C, 363.25 against 362.22 ps (0.285 %). A bound on the largest step of a tenth of the output's own 5 to 95 % transition left it at 0.273 % and about tripled the time points of ``sg13g2_mux2_1`` there, in runs of the project's decks with that bound outside the repository.
+     - minor
+     - None. ``trtol=0.003`` brings the worst case to 0.108 % for about 15 % more time points, which the CI budget cannot spare, and the error is about 1 ps against the gates' 5 % or 2 ps. The worst case stands as a listed miss.
+     - ``tests/test_simulation.py::test_slowest_input_into_the_smallest_load_matches_fine_step``, whose ss case is a strict expected failure
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 
@@ -348,6 +358,8 @@ The runs behind R18 and R21 were scratch scripts outside the repository, run on 
      - 0
      - 0.064 and 0.076
 
+
+The reviewer of R39 and R40 also found the following sound. Delays above 50 ps were within 0.054 % of the fine step, fast inputs into large loads within 0.04 % in slew, and every ECSM crossing from 5 to 95 % within 1.15 ps (0.19 % of its 5 to 95 % span). ``sg13g2_buf_8`` at 18.6 ps into 2.4 pF agreed within 0.035 % at all three corners. A 7 by 7 ``sg13g2_xor2_1`` deck and 16-point ``sg13g2_ebufn_2`` enable and disable decks measured bit for bit the same as their points alone. The stop rule halted after the ramp's end and the last level at supplies from 1.08 to 1.65 V, disable arcs agreed within 0.04 % at tt and ss, and ``sg13g2_IOPadOut4mA`` staged with all 12 subcircuits it calls.
 
 The reviewer of R27 to R29 also found the following sound. On cells of one stage (``sg13g2_inv_1``, ``sg13g2_nand2_1``, ``sg13g2_a221oi_1`` and ``sg13g2_buf_8`` up to 2.4 pF) the deck of R26 agreed with a fixed 0.1 ps step within 0.07 % in delay at fast inputs into large loads, and slow inputs into small loads matched the earlier deck within 0.06 % in delay and 0.22 % in slew. A line scan of ten committed default groups of ``sg13g2_xor2_1`` and ``sg13g2_mux2_1`` at every sixth of every interval found at most 0.776 of the bound, at the bend where the slowest state of ``sg13g2_xor2_1`` A to X fall changes (18.6 ps, 28.6 fF). OpenSTA read all seven committed files without a warning, and with A1, A2, B1 and B2 held low by ``set_case_analysis`` it timed ``sg13g2_a221oi_1`` C1 to Y rise from the matching ``when`` group (0.16781 ns) rather than the default group (0.28397 ns). The side states, senses, ``when`` and ``sdf_cond`` strings agreed with the committed files, and Yosys mapped the adder onto 25 cells with none unmapped.
 

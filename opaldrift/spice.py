@@ -14,8 +14,9 @@ from . import kit
 VALUE = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
 ECHO = re.compile(r"^opal (\w+) (\d+) (.*)$")
 
-# the simulator's own count of its work, printed by rusage at the end of every deck; accepted time
-# points do not depend on the machine, so budgets are counted in them
+# the simulator's own count of its work, printed by rusage at the end of every deck, or after each
+# case of a deck that calls reset, which clears it; accepted time points do not depend on the
+# machine, so budgets are counted in them
 RUSAGE = {
     "time_points": re.compile(r"^Accepted timepoints\s*=\s*(\d+)\s*$"),
     "iterations": re.compile(r"^Transient iterations\s*=\s*(\d+)\s*$"),
@@ -60,7 +61,7 @@ def parse_output(text, deck_name):
         counted = [(name, pattern.match(stripped)) for name, pattern in RUSAGE.items()]
         counted = [(name, match) for name, match in counted if match]
         if counted:
-            counts[counted[0][0]] = int(counted[0][1][1])
+            counts[counted[0][0]] = counts.get(counted[0][0], 0) + int(counted[0][1][1])
             continue
         match = ECHO.match(stripped)
         if match:

@@ -134,6 +134,12 @@ def test_parse_output_needs_end_marker():
         spice.parse_output("\n".join(["p0_tin = 1.25e-11", "opal point 0 done 1", *RUSAGE]), "sg13g2_inv_1 truth")
 
 
+def test_parse_output_adds_the_counts_of_every_case():
+    log = "\n".join([*RUSAGE, "opal case 0 done", "Accepted timepoints = 1040", "Transient iterations = 2210",
+                     "opal deck end"])
+    assert spice.parse_output(log, "deck")[2] == {"time_points": 1186, "iterations": 2793}
+
+
 @pytest.mark.parametrize("kept", [[], RUSAGE[:1], RUSAGE[1:], ["Accepted timepoints = many", RUSAGE[1]]])
 def test_parse_output_needs_both_counts(kept):
     log = "\n".join(["p0_tin = 1.25e-11", "opal point 0 done 1", *kept, "opal deck end"])

@@ -298,12 +298,22 @@ SLOWEST_POINT = (2.5074e-9, 1e-15)
 SLOWEST_STEP = 0.02e-12
 SLOWEST_STOP = 5e-9
 SLOWEST_SHARE = 0.002
-SLOWEST_ARCS = [("sg13g2_xor2_1", "A", (("B", 0),), "fall"), ("sg13g2_inv_1", "A", (), "rise")]
+SLOWEST_ARCS = [
+    (CORNER, "sg13g2_xor2_1", "A", (("B", 0),), "fall"),
+    (CORNER, "sg13g2_inv_1", "A", (), "rise"),
+    # listed miss: at ss the trapezoidal step measures this slew 0.285 % long (363.25 against
+    # 362.22 ps), and trtol 0.003 would bring it to 0.108 % for about 15 % more time points
+    pytest.param("ss_1p08V_125C", "sg13g2_a221oi_1", "C1", (("A1", 0), ("A2", 0), ("B1", 0), ("B2", 1)), "rise",
+                 marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                         reason="listed miss: slew 0.285 % long at ss (design review R40)")),
+]
 
 
-@pytest.mark.parametrize("name, pin, side, edge", SLOWEST_ARCS)
-def test_slowest_input_into_the_smallest_load_matches_fine_step(kit_environment, corner, tmp_path, name, pin, side, edge):
-    setup, (cell,) = characterize.make_setup(CORNER, tmp_path / "build", [name])
+@pytest.mark.parametrize("corner_name, name, pin, side, edge", SLOWEST_ARCS)
+def test_slowest_input_into_the_smallest_load_matches_fine_step(kit_environment, tmp_path, corner_name, name, pin, side,
+                                                                edge):
+    corner = kit.get_corner(corner_name)
+    setup, (cell,) = characterize.make_setup(corner_name, tmp_path / "build", [name])
     runner = spice.Runner(tmp_path / "build", jobs=1, quiet=True)
     (arc,) = [arc for arc in cells.combinational_arcs(cell)
               if arc.pin == pin and arc.side == side and arc.output_edge == edge]
@@ -325,6 +335,20 @@ def test_deck_count_is_the_sum_of_its_points_run_alone(buffer):
         assert [int(value) for value in printed] == [result["counts"]["time_points"]]
         counts.append(result["counts"])
     assert 0 < counts[0]["time_points"] < counts[1]["time_points"]
+    for name in ("time_points", "iterations"):
+        assert counts[2][name] == counts[0][name] + counts[1][name], name
+
+
+# a deck that resets between its cases prints each case's count, and the counts add up
+
+def test_pin_capacitance_count_is_the_sum_of_its_cases_run_alone(product):
+    setup, cell, runner = product
+    cases = [{"pin": "A", "edge": edge, "levels": {"A": (0, 1) if edge == "rise" else (1, 0)}} for edge in ("rise", "fall")]
+    counts = []
+    for chosen in (cases[:1], cases[1:], cases):
+        text = decks.render_pincap(setup, cell, chosen, PINCAP_SLEW, PINCAP_LOAD)
+        counts.append(runner.run(f"pin capacitance count of {len(chosen)} cases", text)["counts"])
+    assert counts[0]["time_points"] > 0 and counts[1]["time_points"] > 0
     for name in ("time_points", "iterations"):
         assert counts[2][name] == counts[0][name] + counts[1][name], name
 
