@@ -133,7 +133,7 @@ A released output has no slew of its own, but OpenSTA needs transition tables in
 
 The resistor sets what a disable delay means. Z moves 10 % of the swing once the driver's resistance has grown to about an eighth of the resistor's, so a small resistor times a driver that is weakening, not one that is off. With 10 kohm, A high, a 2.507 ns TE_B slew and the index 8.4 fF gave -794 ps, in a run of the project's disable deck with that resistor from the Python API outside the repository, before commit 59092b7. With 100 kohm every delay of the grid is positive, and the delay grows by R ln(V0 / (V0 - 0.1 VDD)), 10.72 ps per fF in the second calculation below, because the released net's RC dominates above the smallest loads. The disable tables therefore describe the release into this resistor as much as the cell itself.
 
-The enable rise (TE_B falling with A high) is left out of the written library and stands on the pending list with its centre error. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (the same kind of run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps. After refinement a centre still missed by 5.62 times its bound. With six points per axis in place of four it still missed by 1.73 times, in a run of ``measure.refine`` on that arc alone outside the repository, on the code of this change.
+The enable rise (TE_B falling with A high) is left out of the written library and stands on the pending list with its centre error. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (the same kind of run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps. After refinement a centre still missed by 5.62 times its bound, and by 5.63 times with the one-run decks of commit 7406af1. With six points per axis in place of four it still missed by 1.73 times, in a run of ``measure.refine`` on that arc alone outside the repository, on the code of this change.
 
 The capacitance of Z is the charge drawn from a ramp on Z over the swing with TE_B high, for both levels of A, and is written as the pin's ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``. The charges in the table below come from the output capacitance deck of the run at commit 42fc734 (Results). Each edge takes the larger of the two charges, because the other drivers of a bus see the released output in either state, unless it lies above the edge's first load index, which must hold the pin (below). With A high the output stage's pMOS conducts once Z passes its threshold and adds its stack node.
 
@@ -188,6 +188,83 @@ Each cell is staged once in ``build/stage/``, together with every subcircuit it 
 
 Every deck ends with ngspice's ``rusage``, and the runner adds up its accepted time points and transient iterations. These counts do not depend on the machine, so the budget is kept in them. A log without both counts fails its deck. ``opal-drift characterize`` and ``opal-drift check`` print each step's counts, its time points a point and its CPU seconds.
 
+CI budget
+---------
+
+``make check`` installs the virtual environment, runs pytest, writes the library, runs the project's gates and then signoff, one after the other. The characterisation and the gates share one pool of as many ngspice runs as the process may use cores, so on two cores the wall time is the pool's CPU time over two, plus the steps that run alone, plus the install. Every pooled step has a ceiling on its simulated points, a count that stops the run with the step and the cell named once it would be passed. Its cost is counted in ngspice's accepted time points, which do not depend on the machine, and CPU seconds follow them at about 0.4 ms a time point. Before the one-run decks, the characterisation took 7,095,325 accepted time points for 13,070 table points (543 a point), counted with ``rusage`` added to a copy of the decks of commit 79b6f5b, against 2,169,055 (166 a point) at commit 2c148c5. Every ``sg13g2_xor2_1`` deck of both steps at commit 79b6f5b took 554 a point.
+
+The table gives the figures of ``.ci/run`` on a clean clone of commit 2c148c5 on two cores (``taskset -c 0,1``) for the steps built. The machine's other cores ran other simulations during that run, which raises the CPU seconds by an amount that was not measured, and leaves the counts as they are. Rows marked as estimates are parts not built yet, taken from the plan's figures, and each is replaced by its measured figure with its run when its part lands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - ceiling
+     - simulated points
+     - accepted time points
+     - CPU s
+     - wall on 2 cores
+   * - install of the virtual environment
+     - none
+     - none
+     - none
+     - 
+     - in the signoff row
+   * - pytest
+     - none
+     - 
+     - 
+     - 
+     - 246 s for the 224 tests of commit 2c148c5
+   * - characterisation
+     - 14,000 table points
+     - 13,070
+     - 2,169,055 (166.0 a point)
+     - 853.1
+     - 7.1 min
+   * - unseen-point gate and mapping
+     - 20,000 gate points
+     - 18,009
+     - 3,025,430 (168.0 a point)
+     - 1,284.1
+     - 10.7 min
+   * - signoff and ``opal-drift convention``
+     - none
+     - signoff's own
+     - 
+     - 
+     - about 2.4 min with the install, by difference
+   * - ECSM playback, 99 driven sets with the default groups at 6 points, model and reference (estimate)
+     - 1,300 runs
+     - 1,188 runs
+     - about 0.8 million
+     - about 600
+     - 5 min
+   * - fixture timed paths and the adder path (estimate)
+     - 120 runs
+     - 100 runs
+     - about 0.1 million
+     - about 120
+     - 1 min
+   * - supply sensitivity sample, ring oscillator and one arc per cell at both steps (estimate)
+     - 60 runs
+     - 50 runs
+     - about 0.05 million
+     - about 60
+     - 0.5 min
+   * - signoff's four fault entries, which read the copied cache (estimate)
+     - four
+     - 
+     - 
+     - 
+     - 3 min
+   * - total
+     - 
+     - 
+     - 
+     - 
+     - 24 min 20 s built, about 34 min with the estimates
+
 Liberty output
 --------------
 
@@ -211,7 +288,7 @@ signoff then reads every file with OpenSTA and Yosys, checks the logic, simulate
 Results
 -------
 
-The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit 42fc734, on two cores (``taskset -c 0,1``) of a machine whose other cores were idle for most of the run. The library it wrote equals the committed baseline. CPU seconds on this machine ran about 1.8 times those of the machine of earlier runs (0.261 against 0.142 s a table point at commits 59092b7 and 298c1d1, whose decks differ only by the added cell), so CPU figures compare only within one machine.
+The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit 2c148c5, on two cores (``taskset -c 0,1``) of a machine whose other cores ran other simulations during the run. The library it wrote equals the committed baseline. The per-cell median errors and pin capacitances further down are from the run at commit 42fc734, whose library the one-run decks moved by 0.065 of the bound at most (see Decks).
 
 .. list-table::
    :header-rows: 1
@@ -220,41 +297,41 @@ The figures below come from ``.ci/run`` (``make check``) on a clean clone of com
      - value
      - made by
    * - kit median error, ``tt_1p20V_25C``, eight cells
-     - 2.67 % of 14,578 entries, ``sg13g2_buf_8`` furthest at 5.93 %
+     - 2.68 % of 14,578 entries, ``sg13g2_inv_1`` furthest at 5.94 %
      - signoff ``reference``
    * - worst error at the unseen points, 22,398 points of 101 tables from 18,009 simulated points
-     - 0.881 of its bound (``sg13g2_xor2_1`` B to X default group, fall delay at 2507.4 ps and 2.87 fF, table 345.02 ps against 330.46 ps)
+     - 0.882 of its bound (``sg13g2_xor2_1`` B to X default group, fall delay at 2507.4 ps and 2.87 fF, table 345.01 ps against 330.44 ps)
      - ``opal-drift check``
    * - worst centre error after refinement
-     - 0.787 of its bound (``sg13g2_ebufn_2``)
+     - 0.788 of its bound (``sg13g2_nand2_1``)
      - ``opal-drift characterize`` (``characterize.json``)
    * - signoff ``arcs`` items
      - 409 of 415 passed, and the other 6 stand on 'tool:' rows
      - signoff ``arcs``
    * - signoff items of ``sg13g2_ebufn_2`` at the load OpenSTA sums
-     - 12 of 12 passed, worst 0.48 of the bound
+     - 12 of 12 passed, worst 0.47 of the bound
      - ``opal-drift convention``
    * - arcs left out
-     - ``sg13g2_ebufn_2`` enable rise, centre error 5.62 times its bound
+     - ``sg13g2_ebufn_2`` enable rise, centre error 5.63 times its bound
      - ``opal-drift characterize``
    * - cells of ``adder4`` after mapping
      - 25: ``sg13g2_a221oi_1`` 1, ``sg13g2_mux2_1`` 4, ``sg13g2_nand2_1`` 12, ``sg13g2_xor2_1`` 8, none unmapped
      - ``opal-drift check``
    * - table points of the CI library
-     - 13,070 in 578 decks
+     - 13,070 in 579 decks
      - ``opal-drift characterize``
    * - CPU time of the characterisation, ngspice included
-     - 2,638.0 s, 0.202 s a table point
+     - 853.1 s, 0.065 s a table point, 166.0 accepted time points a table point
      - ``opal-drift characterize``
    * - CPU time of the checks, ngspice and Yosys included
-     - 3,671.6 s, 0.204 s a gate point
+     - 1,284.1 s, 0.071 s a gate point, 168.0 accepted time points a gate point
      - ``opal-drift check``
 
 Before the time step was repaired, the three-cell library took 89.7 CPU seconds for 1,238 table points (0.072 s a point) at commit 9fc9776, timed with ``/usr/bin/time`` on a fresh build folder with ``--jobs 4`` on an 8-core machine. The pilot runs took about as much of that time as the measured runs. Over the 49 shipped points of ``sg13g2_a221oi_1`` A1 rise, the pilots took 18,561 time points and the measured runs 15,453, counted with ``length(time)`` after each ``tran`` of the deck of commit f56330a, in a copy of the deck outside the repository. On a deck of ten ``sg13g2_a221oi_1`` points counted the same way, the plain pilot ramp of commit 42fc734 took 2,148 time points against 3,269 before, and the measured runs 3,181.
 
 Scans of the three-cell library far denser than the gate, at every twelfth of every interval along every grid line and every sixth of both axes inside every grid cell, found at most 0.827 of the bound. They are described in the design review, with a line scan of ten default groups at every sixth of every interval.
 
-The median errors per cell and table below were computed from signoff's ``models/reference.tt_1p20V_25C.csv`` of the same run, as the absolute difference over the kit's value. They cover every point of the written grids, refined points included, and every ``when`` and default group. signoff leaves the disable groups out of this comparison. The enable fall of ``sg13g2_ebufn_2`` is 31.4 % faster than the kit's in median (1.27 ns against 2.18 ns at 18.6 ps and 607.4 fF), although its A to Z fall agrees with the kit within 2.5 % and goes through the same pull-down stack, and signoff's own simulation of the enable fall agrees with the table within 0.29 of the bound once the pin's capacitance is added. How the kit's enable tables were measured is not known.
+The median errors per cell and table below were computed from signoff's ``models/reference.tt_1p20V_25C.csv`` of the run at commit 42fc734, as the absolute difference over the kit's value. They cover every point of the written grids, refined points included, and every ``when`` and default group. signoff leaves the disable groups out of this comparison. The enable fall of ``sg13g2_ebufn_2`` is 31.4 % faster than the kit's in median (1.27 ns against 2.18 ns at 18.6 ps and 607.4 fF), although its A to Z fall agrees with the kit within 2.5 % and goes through the same pull-down stack, and signoff's own simulation of the enable fall agrees with the table within 0.29 of the bound once the pin's capacitance is added. How the kit's enable tables were measured is not known.
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +382,7 @@ The median errors per cell and table below were computed from signoff's ``models
      - 1.5 %
      - 1.5 %
 
-Pin capacitances of the same run stand beside the kit's shipped values below, the capacitance of Z with its driver off included. The kit's values were read for this comparison only and are never written. The project's values are mostly higher because the charge over the swing contains the Miller charge of the full output swing into the first load index, and the quasi-static second calculation below gives the same charge for ``sg13g2_inv_1``. The inputs of ``sg13g2_xor2_1`` agree with the kit within 6 %, and why their share of Miller charge is smaller was not examined. signoff compares the capacitance of every input within a factor of 1.35 of its own charge measurement, and every item passed. It does not compare Z's, and the kit's fall value of Z (7.404 fF) lies above both of the project's charges (4.86 and 5.153 fF).
+Pin capacitances of the run at commit 42fc734 stand beside the kit's shipped values below, the capacitance of Z with its driver off included. The kit's values were read for this comparison only and are never written. The project's values are mostly higher because the charge over the swing contains the Miller charge of the full output swing into the first load index, and the quasi-static second calculation below gives the same charge for ``sg13g2_inv_1``. The inputs of ``sg13g2_xor2_1`` agree with the kit within 6 %, and why their share of Miller charge is smaller was not examined. signoff compares the capacitance of every input within a factor of 1.35 of its own charge measurement, and every item passed. It does not compare Z's, and the kit's fall value of Z (7.404 fF) lies above both of the project's charges (4.86 and 5.153 fF).
 
 .. list-table::
    :header-rows: 1
@@ -416,7 +493,7 @@ Pin capacitances of the same run stand beside the kit's shipped values below, th
      - 4.499
      - 7.404
 
-Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. The delay and slew rows of the combinational cells were run on the decks and code of commit 7884008 from the Python API with the tests' own reference decks. The decks have since been changed to set each point with ``alter`` and to give the pilot a plain ramp, which moved the crossing times of the deck measured by 4e-5 at most, and the tests pass on them with the bounds shown, but those differences were not measured again. The pin capacitance and lookup rows are from a run at commit c1f000b, and the code they test has not changed since. The rows of ``sg13g2_ebufn_2`` were run on the decks and code of commit 42fc734 in the same way.
+Second calculations in the tests compare one point of each kind of figure with an independent run, and the tests bound the difference. Every row below was run on the one-run decks of commit 2c148c5 from the Python API with the tests' own reference decks, in a script outside the repository, except the lookup row, which is from a run at commit c1f000b on code that has not changed since, and the last row, which was run on the same decks with ``trtol=0.007`` at commit 08ca282 with a signoff run limited to its ``arcs`` check on ``sg13g2_ebufn_2``.
 
 .. list-table::
    :header-rows: 1
@@ -427,31 +504,35 @@ Second calculations in the tests compare one point of each kind of figure with a
      - test bound
    * - ``sg13g2_inv_1`` delay and slew at 96.6 ps and 23.4 fF, both edges
      - fixed 0.05 ps step, trapezoidal integration, ``reltol`` 1e-5, crossings found in Python (``tests/test_simulation.py``)
-     - 0.059 % at most (rise slew)
+     - 0.060 % at most (rise slew)
      - 1 % or 0.3 ps
    * - ``sg13g2_inv_1`` fall delay and slew at 18.6 ps and 108 fF
      - the same, at a fixed 0.1 ps step
-     - 0.063 % at most (slew)
+     - 0.0085 % at most (delay)
      - 0.5 %
    * - ``sg13g2_buf_8`` delay and slew, rise at 96.6 ps and fall at 1.263 ns, both at 187.2 fF, measured after the 1 fF point of the row
      - the same, at a fixed 0.1 ps step
-     - 0.128 % at most (fall slew, 104.75 ps against 104.62 ps)
+     - 0.029 % at most (rise slew, 101.37 ps against 101.34 ps)
      - 0.5 %
    * - ``sg13g2_xor2_1`` B to X rise with A low at 18.6 ps and 23.4 fF, whose internal stage switches after the input edge
      - the same, at a fixed 0.1 ps step
-     - 0.058 % at most (slew), delay 200.14 ps against 200.13 ps
+     - 0.063 % at most (slew), delay 200.13 ps against 200.13 ps
      - 0.2 %
    * - ``sg13g2_xor2_1`` B to X fall with A low at 18.6 ps and 1 fF, every level from 5 to 95 %, where the output dips before the edge
      - the same, at a fixed 0.1 ps step, each level at its last crossing
-     - 0.073 % of the 10 to 90 % span (31.4 ps) at most, and the 95 % point at 60.09 ps against 60.11 ps
+     - 0.088 % of the 10 to 90 % span (31.4 ps) at most, at the 5 % level, and the 95 % point at 60.09 ps against 60.11 ps
      - 0.5 % of that span
+   * - delay and slew at the slowest input into the smallest load (2.5074 ns, 1 fF), ``sg13g2_xor2_1`` A to X fall with B low and ``sg13g2_inv_1`` rise
+     - the same, at a fixed 0.02 ps step
+     - 0.113 % (``sg13g2_xor2_1`` slew, 70.887 against 70.807 ps) and 0.168 % (``sg13g2_inv_1`` slew, 225.764 against 225.385 ps)
+     - 0.2 %
    * - the same ``sg13g2_buf_8`` points, alone and after the 1 fF point in one deck
      - the point measured alone
      - none (equal to the last printed digit)
      - 0.2 %
    * - ``sg13g2_inv_1`` pin capacitance, both edges (3.75 fF)
      - quasi-static charge, integrated from AC analyses over the input bias (``tests/test_simulation.py``)
-     - 0.04 %
+     - 0.002 %
      - 0.5 %
    * - delay and slew between grid points of a written table
      - OpenSTA's own lookup (``report_dcalc``) against the project's bilinear interpolation (``tests/test_characterize.py``)
@@ -459,19 +540,19 @@ Second calculations in the tests compare one point of each kind of figure with a
      - 0.1 %
    * - ``sg13g2_ebufn_2`` disable delays at 18.6 ps and the first load index, both edges (162.17 ps 0Z, 206.65 ps 1Z)
      - fixed 0.05 ps step, the pull resistor, the driven level and the 10 % crossing found in Python (``tests/test_simulation.py``)
-     - 0.005 % at most
+     - 0.008 % at most
      - 1 % or 0.3 ps, and the two edges must differ by more than both bounds
    * - ``sg13g2_ebufn_2`` disable delay's growth with load, 1Z at 18.6 ps between 367.4 and 607.4 fF
      - R ln(V0 / (V0 - 0.1 VDD)) with R = 100 kohm and V0 = 1.1795 V from the fine-step run, 10.729 ps per fF
-     - 10.722 ps per fF, -0.07 %
+     - 10.720 ps per fF, -0.09 %
      - 2 %
    * - ``sg13g2_ebufn_2`` enable rise with A high at 18.6 ps and 5.4993 fF, from Z held at 0 V
      - fixed 0.05 ps step with the same initial condition
-     - 0.044 % at most (slew)
+     - 0.069 % at most (slew)
      - 1 %
-   * - capacitance of Z with the driver off, rise with A low and fall with A high (4.416 and 5.153 fF)
+   * - capacitance of Z with the driver off, rise with A low and fall with A high (4.413 and 5.151 fF)
      - fixed 0.05 ps step, the source current integrated in Python
-     - 0.048 % at most
+     - 0.026 % at most
      - 0.5 %, and the two edges must differ by more than that
    * - ``sg13g2_inv_1`` driving three released outputs at 18.6 ps, both edges
      - the same inverter driving three written capacitances of Z in ngspice
@@ -479,5 +560,5 @@ Second calculations in the tests compare one point of each kind of figure with a
      - 5 % or 2 ps, expected to fail
    * - delay and slew of ``sg13g2_ebufn_2`` at signoff's points
      - signoff's own ngspice runs, with the written capacitance of Z added to the load (``opal-drift convention``)
-     - 0.48 of the bound at most (A to Z fall slew at 329.4 ps and 8.404 fF, 44.77 against 43.72 ps)
+     - 0.47 of the bound at most (A to Z fall slew at 329.4 ps and 8.404 fF, 44.75 against 43.72 ps)
      - 5 % or 2 ps

@@ -46,16 +46,19 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 
 Each deck runs in its own folder under `build/runs/`, and its result is cached in `build/cache/` by the SHA-256 of the deck text. The deck begins with the ngspice version and the SHA-256 of every model, OSDI, netlist and `.spiceinit` file it can load, so a kit or simulator change misses the cache.
 
+Every deck ends with ngspice's `rusage`, and the runner adds up the accepted time points and transient iterations of every run. `characterize` and `check` print them for their step, with the time points a point and the CPU seconds. Time points are the budget's unit, because they do not depend on the machine. The budget of every step of `make check`, built and to come, is the CI budget table of `doc/method.rst`.
+
 | figure | value | run |
 |---|---|---|
-| table points of the CI library, eight cells | 13,070 in 578 decks (ceiling 14,000) | `.ci/run` on a clean clone of commit 42fc734 |
-| CPU time of `opal-drift characterize`, ngspice included | 2,638.0 s, 0.202 s a table point | the same run |
-| unseen-point gate | worst 0.881 of 5 % or 2 ps, over 22,398 points of 101 tables from 18,009 simulated points (ceiling 20,000) | the same run |
-| CPU time of `opal-drift check`, ngspice and Yosys included | 3,671.6 s | the same run |
-| `make check` wall time, with the venv install | 57 min 48 s on 2 cores (`taskset -c 0,1`) | the same run |
-| pytest | 208 passed and 2 expected failures, 154 s | the same run |
+| table points of the CI library, eight cells | 13,070 in 579 decks (ceiling 14,000) | `.ci/run` on a clean clone of commit 2c148c5, on 2 cores (`taskset -c 0,1`) |
+| work of `opal-drift characterize` | 2,169,055 accepted time points, 166.0 a table point, 853.1 CPU s | the same run |
+| work of the unseen-point gate | 3,025,430 accepted time points, 168.0 a gate point, 1,284.1 CPU s | the same run |
+| unseen-point gate | worst 0.882 of 5 % or 2 ps, over 22,398 points of 101 tables from 18,009 simulated points (ceiling 20,000) | the same run |
+| `make check` wall time, with the venv install | 24 min 20 s on 2 cores, ending in SIGNOFF OPEN on the six 'tool:' rows | the same run |
+| pytest | 224 passed and 2 expected failures, 246 s | the same run |
+| work of the characterisation before the one-run decks | 7,095,325 accepted time points, 542.9 a table point | commit 79b6f5b with `rusage` added to a copy of its decks, 8 cores |
 
-The machine's other cores were idle for most of that run, and in its last four minutes three ngspice runs used three of them. In an earlier session a machine of the same kind ran the seven-cell library at commit ae78a88 in 38 min 58 s, with 1,868.0 CPU seconds for 11,962 table points (0.156 s a point). On the machine of the run above, the eight-cell library at commit 59092b7, whose decks called `reset` for every point, took 3,413.6 CPU seconds for the same 13,070 points (its run was stopped during the gates). On this machine 57.8 minutes leaves little of the 60-minute limit. A pilot with a largest step of a hundredth of its length in place of a two-hundredth took 14 % less CPU time over three cells with no repeated run, in a trial outside the repository, and is the next saving.
+The other cores of the machine ran other simulations during that run, so its CPU seconds are somewhat high, and its counts are not affected. The same library at commit 42fc734 took 57 min 48 s on 2 cores of the same kind of machine, with 2,638.0 CPU seconds of characterisation and 3,671.6 of checks.
 
 ## Layout
 
