@@ -14,7 +14,7 @@ for item in report["checks"]["reference"]["items"]:
 endef
 export PRINT_REFERENCE
 
-.PHONY: lib check test gates signoff release clean
+.PHONY: lib check test gates signoff report release clean
 
 $(BIN)/opal-drift: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -39,7 +39,11 @@ signoff: lib
 	$(BIN)/opal-drift convention --corner $(CORNER) || status=1; \
 	exit $$status
 
-check: test gates signoff
+# the histograms read signoff's report and the unseen points of the gates
+report: signoff
+	$(BIN)/opal-drift report --corner $(CORNER)
+
+check: test gates signoff report
 
 release: $(BIN)/opal-drift
 	for corner in $(RELEASE_CORNERS); do $(BIN)/opal-drift characterize --corner $$corner || exit 1; done

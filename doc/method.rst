@@ -25,7 +25,7 @@ slew thresholds               20 % and 80 %
 Stimulus and load
 -----------------
 
-The related pin is driven by a straight ramp whose 20 to 80 % time equals the slew index, so the full swing takes slew/0.6. The output carries one lumped capacitor equal to the load index (``total_output_net_capacitance``). Side inputs are tied to the rails at the arc's side state. Delay runs from the input's 50 % crossing to the output's, and slew from the output's 20 % to its 80 % crossing. The ECSM levels (5 to 95 %) are measured at every point as well, but they are not written yet.
+The related pin is driven by a straight ramp whose 20 to 80 % time equals the slew index, so the full swing takes slew/0.6. The output carries one lumped capacitor equal to the load index (``total_output_net_capacitance``). Side inputs are tied to the rails at the arc's side state. Delay runs from the input's 50 % crossing to the output's, and slew from the output's 20 % to its 80 % crossing. The output's crossings of 5, 10, 20 and every tenth up to 90, and 95 % of the swing are measured at every point as well, for the ECSM waveforms.
 
 Before any arc runs, a DC run over every input vector must give each output within 10 % of the rail that the function names. A three-state output is tied to mid-rail through 1 Mohm in this run, and it must sit within 10 % of mid-rail exactly where its ``three_state`` expression holds. The side states of each pin are then taken from that simulated truth table by Boolean difference. A state of the other inputs sensitises the pin when the pin's two levels give two output levels, and the arc's timing sense follows from which level gives the high output. An output that moves the other way than its sense never crosses its level, so its measure fails and the run stops.
 
@@ -272,6 +272,13 @@ Each cell and corner is written as its own library, named ``CELL_CORNER`` (for e
 
 No SPEF is written, because every netlist the project simulates is the kit's unextracted one.
 
+ECSM waveforms
+--------------
+
+Every driven table point carries its output voltage waveform as an ``ecsm_waveform (N)`` group inside its ``rise_transition`` or ``fall_transition``, one group a grid point in row-major order (N is the slew's index times the number of loads plus the load's index). ``index_1`` holds the output levels of 5, 10, 20, 30, 40, 50, 60, 70, 80, 90 and 95 % of the swing in volts, rising, and ``values`` the times at which the output crossed them, in nanoseconds from the input's 50 % crossing. They come from the same transient as the point's delay and slew, with each level at its last crossing, so no run is added. The times of a falling output therefore fall as the voltages rise. A default group carries the crossings of its largest-slew state, shifted so that its 50 % time is the largest delay (see State-dependent groups). A disable group carries none, because its output is released, not driven.
+
+The writer refuses a waveform whose 50 % time differs from the delay table, or whose 20 to 80 % span differs from the slew table, by more than 1e-5 of the value, and it refuses a table whose crossings do not fit its grid. OpenSTA reads the groups and ignores their ``index_1`` without a warning, and Yosys and ABC read the files as before. ``opal-drift check`` reads the waveforms back with liberty-parser and fails on a group that is missing, numbered out of order, without its voltages or times, with voltages that do not rise, or with times that do not follow the edge, naming the arc. Between grid points a waveform is interpolated bilinearly in slew and load, crossing time by crossing time.
+
 Checks
 ------
 
@@ -284,6 +291,17 @@ Checks
 A disable group is judged by its delay alone, because its transition tables are taken from the driven tables, which the gate judges themselves.
 
 signoff then reads every file with OpenSTA and Yosys, checks the logic, simulates delays and slews at grid points, between points and at sharp bends, compares pin capacitances roughly, and takes the median error against the kit's shipped tables.
+
+Error histograms
+----------------
+
+``opal-drift report`` runs after signoff in ``make check``. It prints, and writes as PNG under ``build/reports/CORNER/``, a histogram of the signed error in percent for each arc class (combinational rise, combinational fall, enable, disable) and quantity (delay, slew), from three sources:
+
+* the written tables against the kit's shipped tables, from signoff's ``models/reference.CORNER.csv``,
+* the written tables against signoff's own ngspice runs at grid points and between them, from the ``arcs`` items of signoff's ``report.json``, where a default group inside signoff's range over its side states counts as no error and one outside it is measured from the nearer end, and a three-state output is taken at signoff's load, without the pin's own capacitance,
+* the written tables against ngspice at every unseen point of ``opal-drift check``, which the check saves in ``build/checks/CORNER/unseen.json``.
+
+Each class prints its count, its median error size and its largest error with its sign. A missing file, a missing section or a line that cannot be read stops the report with the file named. signoff simulates no disable group, so that class appears only among the unseen points. Playback and timed-path histograms come with their gates. The short report in ``results/`` holds the summaries of one run and names it.
 
 Results
 -------

@@ -1,3 +1,4 @@
+import json
 import re
 from pathlib import Path
 
@@ -100,6 +101,11 @@ def read_tables(path, time_scale, cap_scale):
                         tables[label] = (slews, loads, values.reshape(len(slews), len(loads)))
                     if tables["delay"][:2] != tables["slew"][:2]:
                         raise CheckError(f"{path}: delay and slew of {related} {edge} have different indices")
+                    where = f"{cell.args[0]} {related} {str(when).strip(chr(34)) if when is not None else 'default'} {edge}"
+                    waveforms = read_waveforms(timing.get_groups(f"{edge}_transition")[0], edge, path, where,
+                                               len(tables["delay"][0]) * len(tables["delay"][1]), time_scale)
+                    if waveforms is None and timing_type != "three_state_disable":
+                        raise CheckError(f"{path}: {where}: a driven table without ECSM waveforms")
                     found.append({
                         "cell": str(cell.args[0]),
                         "pin": related,
@@ -112,10 +118,57 @@ def read_tables(path, time_scale, cap_scale):
                         "loads": tables["delay"][1],
                         "delay": tables["delay"][2],
                         "slew": tables["slew"][2],
+                        "waveforms": waveforms,
                     })
                 if not edges:
                     raise CheckError(f"{path}: {cell.args[0]} {related} {when or ''} has a timing group with no table")
     return found
+
+
+def read_waveforms(table, edge, path, where, count, time_scale):
+    """The ECSM waveforms of a transition table: (volts, times) for each grid point in row-major order, or None.
+
+    A table with no waveform returns None. One with any must have one for every grid point, numbered in
+    order, each with voltages that rise and times that follow the output edge.
+    """
+    groups = table.get_groups("ecsm_waveform")
+    if not groups:
+        return None
+    if len(groups) != count:
+        raise CheckError(f"{path}: {where}: {len(groups)} ecsm_waveform groups for {count} grid points")
+    found = []
+    for number, group in enumerate(groups):
+        label = str(group.args[0]) if group.args else ""
+        if label != str(number):
+            raise CheckError(f"{path}: {where}: ecsm_waveform ({label}) stands where ({number}) belongs")
+        if group["index_1"] is None or group["values"] is None:
+            raise CheckError(f"{path}: {where}: ecsm_waveform ({number}) lacks its index_1 or its values")
+        volts = _floats(group["index_1"], path, f"index_1 of ecsm_waveform ({number}) of {where}")
+        times = [value * time_scale for value in
+                 _floats(group["values"], path, f"values of ecsm_waveform ({number}) of {where}")]
+        if len(volts) < 2 or len(volts) != len(times):
+            raise CheckError(f"{path}: {where}: ecsm_waveform ({number}) has {len(volts)} voltages and "
+                             f"{len(times)} times")
+        if any(b <= a for a, b in zip(volts, volts[1:])):
+            raise CheckError(f"{path}: {where}: ecsm_waveform ({number}) has voltages that do not rise")
+        steps = np.diff(times) if edge == "rise" else -np.diff(times)
+        if np.any(steps <= 0):
+            raise CheckError(f"{path}: {where}: ecsm_waveform ({number}) has times that do not follow a {edge} edge")
+        found.append((np.array(volts), np.array(times)))
+    return found
+
+
+def waveform_at(entry, slew, load):
+    """Crossing times of an entry's ECSM waveform at one slew and load, each interpolated bilinearly."""
+    if not entry.get("waveforms"):
+        raise CheckError(f"{entry['cell']} {entry['pin']} {entry['edge']}: the table has no ECSM waveform")
+    slews, loads = entry["slews"], entry["loads"]
+    volts = entry["waveforms"][0][0]
+    if any(not np.array_equal(levels, volts) for levels, _ in entry["waveforms"]):
+        raise CheckError(f"{entry['cell']} {entry['pin']} {entry['edge']}: its ECSM waveforms differ in their voltages")
+    times = np.array([times for _, times in entry["waveforms"]]).reshape(len(slews), len(loads), len(volts))
+    return volts, np.array([measure.bilinear(slews, loads, times[:, :, level], slew, load)
+                            for level in range(len(volts))])
 
 
 def when_levels(text, path):
@@ -223,6 +276,7 @@ def unseen_points(arguments, pending=()):
     budget = measure.Budget(arguments.ceiling, "the unseen-point gate")
     header = setup.header
     rows = []
+    records = []
     for cell, (_, path) in zip(chosen, files):
         entries = read_tables(path, header.time_scale, header.cap_scale)
         if not entries:
@@ -253,7 +307,15 @@ def unseen_points(arguments, pending=()):
             quantities = ("delay",) if view.released else ("delay", "slew")
             rows.append((view.name, len(points),
                          *table_error(entry, {point: simulated[point] for point in points}, quantities)))
-    return rows, budget.spent, runner
+            for point in points:
+                for quantity in quantities:
+                    records.append({
+                        "group": view.name, "type": entry["type"], "edge": entry["edge"], "quantity": quantity,
+                        "slew": point[0], "load": point[1],
+                        "table": measure.bilinear(entry["slews"], entry["loads"], entry[quantity], *point),
+                        "ngspice": getattr(simulated[point], quantity),
+                    })
+    return rows, budget.spent, runner, records
 
 
 def table_error(entry, simulated, quantities=("delay", "slew")):
@@ -307,7 +369,10 @@ def run_checks(arguments):
         print(f"PASS  yosys mapping: {synth.TOP} maps onto the written library with {sum(counts.values())} cells "
               f"and none unmapped ({listed}); script and log in {folder}")
 
-    results, simulated, runner = unseen_points(arguments, rows)
+    results, simulated, runner, records = unseen_points(arguments, rows)
+    saved = Path(arguments.build) / "checks" / arguments.corner / "unseen.json"
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    saved.write_text(json.dumps({"corner": arguments.corner, "points": records}) + "\n")
     print("unseen points: worst error of each written table one third into every interval and two thirds "
           "into the last, off the grid in both axes and along every grid line, as a share of 5% or 2 ps; "
           "a default group is judged against the largest delay and the largest slew over its side states, "

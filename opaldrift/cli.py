@@ -6,9 +6,10 @@ from .liberty import LibertyError
 from .spice import SpiceError
 from .checks import CheckError
 from .synth import SynthError
+from .report import ReportError
 
 FAILURES = (SpiceError, measure.MeasureError, cells.CellError, kit.KitError, decks.DeckError, LibertyError, CheckError,
-            SynthError)
+            SynthError, ReportError)
 
 
 def main(argv=None):
@@ -42,6 +43,13 @@ def main(argv=None):
     convention.add_argument("--report", default="build/signoff/sg13g2/report.json")
     convention.add_argument("--pending", default="signoff/pending")
 
+    report = commands.add_parser("report", help="error histograms per arc class, printed and written as PNG")
+    report.add_argument("--corner", default="tt_1p20V_25C")
+    report.add_argument("--build", default="build")
+    report.add_argument("--signoff", default="build/signoff/sg13g2", help="signoff's output folder of the run")
+    report.add_argument("--out", help="also write the summaries to this file, for the committed report")
+    report.add_argument("--run", default="", help="the run the committed report names")
+
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "characterize":
@@ -57,6 +65,9 @@ def main(argv=None):
         elif arguments.command == "convention":
             from .convention import run_convention
             return run_convention(arguments)
+        elif arguments.command == "report":
+            from .report import run_report
+            return run_report(arguments)
     except FAILURES as error:
         print(f"opal-drift: {error}", file=sys.stderr)
         return 1

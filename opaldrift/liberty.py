@@ -36,16 +36,74 @@ def template_name(slews, loads):
     return f"delay_template_{len(slews)}x{len(loads)}"
 
 
-def _table(name, slews, loads, values, time_scale, cap_scale, indent):
+def _table(name, slews, loads, values, time_scale, cap_scale, indent, waveforms=()):
     pad = " " * indent
     rows = ", \\\n".join(f'{pad}    "{_numbers(row, time_scale)}"' for row in values)
+    groups = "".join(
+        f"{pad}  ecsm_waveform ({number}) {{\n"
+        f'{pad}    index_1 ("{volts}");\n'
+        f'{pad}    values ("{times}");\n'
+        f"{pad}  }}\n"
+        for number, (volts, times) in enumerate(waveforms)
+    )
     return (
         f"{pad}{name} ({template_name(slews, loads)}) {{\n"
         f'{pad}  index_1 ("{_numbers(slews, time_scale)}");\n'
         f'{pad}  index_2 ("{_numbers(loads, cap_scale)}");\n'
         f"{pad}  values ( \\\n{rows} \\\n{pad}  );\n"
+        f"{groups}"
         f"{pad}}}\n"
     )
+
+
+# an ECSM waveform's 50 % time must be the delay and its 20 to 80 % span the slew, to within the
+# rounding of the numbers as they are written
+WAVEFORM_ROUNDING = 1e-5
+VOLTAGE_SCALE = {"1V": 1.0, "1mV": 1e-3}
+
+
+def ecsm_waveforms(table, header, vdd):
+    """The ECSM groups of a driven table, one per grid point in row-major order, as written strings.
+
+    Each holds the output levels of decks.ECSM_LEVELS, rising in voltage, and the times at which the
+    output crossed them, from the input's 50 % crossing. A released output has none. The writer
+    refuses a waveform whose 50 % time is not the delay or whose 20 to 80 % span is not the slew.
+    """
+    from .decks import ECSM_LEVELS
+    if table.arc.released:
+        return []
+    edge = table.arc.output_edge
+    thresholds = header.thresholds
+    mid = thresholds[f"output_threshold_pct_{edge}"]
+    low = thresholds[f"slew_lower_threshold_pct_{edge}"]
+    high = thresholds[f"slew_upper_threshold_pct_{edge}"]
+    derate = thresholds["slew_derate_from_library"]
+    volt_unit = header.units["voltage_unit"]
+    if volt_unit not in VOLTAGE_SCALE:
+        raise LibertyError(f"unknown voltage_unit {volt_unit!r}")
+    volts = ", ".join(f"{vdd * share / 100 / VOLTAGE_SCALE[volt_unit]:.6g}" for share in ECSM_LEVELS)
+    if len(table.crossings) != len(table.slews) or any(len(row) != len(table.loads) for row in table.crossings):
+        raise LibertyError(f"{table.arc.name}: its crossings do not fit its {len(table.slews)} by "
+                           f"{len(table.loads)} grid")
+    found = []
+    for i, slew in enumerate(table.slews):
+        for j, load in enumerate(table.loads):
+            crossings = table.crossings[i][j]
+            missing = [share for share in ECSM_LEVELS + (mid, low, high) if share not in crossings]
+            if missing:
+                raise LibertyError(f"{table.arc.name}: no crossing of {missing[0]:g} % at slew {slew:.4g} s, "
+                                   f"load {load:.4g} F")
+            delay, width = table.delay[i, j], table.slew[i, j]
+            if abs(crossings[mid] - delay) > WAVEFORM_ROUNDING * abs(delay):
+                raise LibertyError(f"{table.arc.name}: waveform's {mid:g} % time {crossings[mid]:.6g} s differs from "
+                                   f"the delay {delay:.6g} s at slew {slew:.4g} s, load {load:.4g} F")
+            span = abs(crossings[high] - crossings[low]) * derate
+            if abs(span - width) > WAVEFORM_ROUNDING * width:
+                raise LibertyError(f"{table.arc.name}: waveform's {low:g} to {high:g} % span {span:.6g} s differs "
+                                   f"from the slew {width:.6g} s at slew {slew:.4g} s, load {load:.4g} F")
+            times = ", ".join(f"{crossings[share] / header.time_scale:.6g}" for share in ECSM_LEVELS)
+            found.append((volts, times))
+    return found
 
 
 def _group_name(arc_tables):
@@ -193,8 +251,10 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
                 if edge not in edges:
                     continue
                 table = edges[edge]
+                waveforms = ecsm_waveforms(table, header, corner.vdd)
                 lines.append(_table(f"cell_{edge}", table.slews, table.loads, table.delay, time_scale, cap_scale, 8).rstrip("\n"))
-                lines.append(_table(f"{edge}_transition", table.slews, table.loads, table.slew, time_scale, cap_scale, 8).rstrip("\n"))
+                lines.append(_table(f"{edge}_transition", table.slews, table.loads, table.slew, time_scale, cap_scale, 8,
+                                    waveforms).rstrip("\n"))
             lines.append("      }")
     lines += ["    }", "  }", "}", ""]
     path = Path(path)

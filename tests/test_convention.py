@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from opaldrift import cells, checks, convention, kit, liberty, refine
+from tables import linear_crossings
 
 PS = 1e-12
 FF = 1e-15
@@ -45,7 +46,8 @@ def written(tmp_path, cell, typ_header):
                                       for s in SLEWS]) for quantity in ("delay", "slew")}
         if arc.released:
             values["slew"] = values["delay"]
-        tables.append(refine.ArcTable(arc, list(SLEWS), list(loads), values["delay"], values["slew"], crossings=[]))
+        tables.append(refine.ArcTable(arc, list(SLEWS), list(loads), values["delay"], values["slew"],
+                                       crossings=linear_crossings(values["delay"], values["slew"], arc.output_edge)))
     capacitances = {pin: {"rise": 2.5 * FF, "fall": 2.6 * FF} for pin in cell.inputs}
     capacitances[cell.output] = OWN
     folder = tmp_path / "lib"

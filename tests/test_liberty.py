@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from opaldrift import cells, checks, kit, liberty, measure, refine
+from opaldrift import cells, checks, decks, kit, liberty, measure, refine
+from tables import linear_crossings
 
 PS = 1e-12
 FF = 1e-15
@@ -22,8 +23,9 @@ def fake_tables(cell, scale):
         offset = 3.14159265 * PS * (number + 1)
         delay = np.array([[10.0 + 3 * i + 0.7 * j * j + 0.11 * i * j for j in range(3)] for i in range(3)])
         slew = np.array([[6.0 + 2 * i + 1.3 * j + 0.05 * i * j * j for j in range(3)] for i in range(3)])
-        tables.append(refine.ArcTable(arc, list(SLEWS), list(LOADS), delay * scale * PS + offset,
-                                       slew * scale * PS + offset, crossings=[]))
+        delay, slew = delay * scale * PS + offset, slew * scale * PS + offset
+        tables.append(refine.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew,
+                                       crossings=linear_crossings(delay, slew, arc.output_edge)))
     return tables
 
 
@@ -113,9 +115,10 @@ def fake_tables_with_defaults(cell, scale):
     arcs = [table.arc for table in tables]
     for group in cells.default_groups(arcs):
         states = [table for table in tables if table.arc in group.states]
-        tables.append(refine.ArcTable(group, list(SLEWS), list(LOADS),
-                                       np.maximum.reduce([table.delay for table in states]),
-                                       np.maximum.reduce([table.slew for table in states]), crossings=[]))
+        delay = np.maximum.reduce([table.delay for table in states])
+        slew = np.maximum.reduce([table.slew for table in states])
+        tables.append(refine.ArcTable(group, list(SLEWS), list(LOADS), delay, slew,
+                                       crossings=linear_crossings(delay, slew, group.output_edge)))
     return tables
 
 
@@ -160,10 +163,13 @@ def test_xor_default_group_is_non_unate_and_largest(tmp_path, table, corner, typ
         lead = checker if number == 0 else 1 - checker
         state.delay = state.delay + lead * 20 * PS
         state.slew = state.slew + (1 - lead) * 25 * PS
+        state.crossings = linear_crossings(state.delay, state.slew, state.arc.output_edge)
     for group in cells.default_groups([table.arc for table in tables]):
         members = [table for table in tables if table.arc in group.states]
-        tables.append(refine.ArcTable(group, list(SLEWS), list(LOADS), np.maximum.reduce([t.delay for t in members]),
-                                       np.maximum.reduce([t.slew for t in members]), crossings=[]))
+        delay = np.maximum.reduce([t.delay for t in members])
+        slew = np.maximum.reduce([t.slew for t in members])
+        tables.append(refine.ArcTable(group, list(SLEWS), list(LOADS), delay, slew,
+                                       crossings=linear_crossings(delay, slew, group.output_edge)))
     largest_delay = np.maximum(states[0].delay, states[1].delay)
     largest_slew = np.maximum(states[0].slew, states[1].slew)
     for state in states:
@@ -188,6 +194,7 @@ def test_every_table_shape_has_its_template(tmp_path, table, corner, typ_header)
         table.loads = table.loads + [90 * FF]
         table.delay = np.hstack([table.delay, table.delay[:, -1:] + 5 * PS])
         table.slew = np.hstack([table.slew, table.slew[:, -1:] + 5 * PS])
+        table.crossings = linear_crossings(table.delay, table.slew, table.arc.output_edge)
     path = write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
     library = parse_liberty(path.read_text())
     templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
@@ -231,7 +238,7 @@ def test_group_with_half_an_edge_or_no_table_fails(tmp_path, table, corner, typ_
     text = path.read_text()
     for kind in kinds:
         start = text.index(f"        {kind} (")
-        end = text.index("        }\n", start) + len("        }\n")
+        end = text.index("\n        }\n", start) + len("\n        }\n")
         text = text[:start] + text[end:]
     path.write_text(text)
     with pytest.raises(checks.CheckError, match="0 fall_transition tables" if cut != "both" else "no table"):
@@ -251,7 +258,8 @@ def fake_three_state_tables(cell):
         delay = np.array([[20.0 + 5 * i + 2 * j + 0.3 * i * j for j in range(3)] for i in range(3)]) * PS
         delay += 1.5 * PS * number
         slew = delay if arc.released else delay * 0.8
-        tables.append(refine.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew, crossings=[]))
+        tables.append(refine.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew,
+                                       crossings=linear_crossings(delay, slew, arc.output_edge)))
     return tables
 
 
@@ -327,7 +335,8 @@ def merged_slew_tables(cell):
             delay, slew = 40 * PS * grid, 10 * PS * grid
         else:
             delay, slew = 30 * PS * grid, 25 * PS * grid
-        tables.append(refine.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew, crossings=[]))
+        tables.append(refine.ArcTable(arc, list(SLEWS), list(LOADS), delay, slew,
+                                       crossings=linear_crossings(delay, slew, arc.output_edge)))
     written = []
     for edge in ("rise", "fall"):
         written += refine.released_transitions([table for table in tables if table.arc.output_edge == edge])
@@ -357,3 +366,105 @@ def test_disable_transition_leaves_the_data_path_slew(tmp_path, table, corner, t
             for table in tables if table.arc.timing_type == "combinational"]
     assert sorted(set(seen)) == [pytest.approx(value, rel=1e-4, abs=0) for value in sorted(data)]
     assert max(seen) < 100 * PS
+
+
+# ECSM waveforms
+
+def xor_library(tmp_path, table, corner, typ_header, tables=None):
+    cell = table["sg13g2_xor2_1"]
+    tables = tables if tables is not None else fake_tables_with_defaults(cell, 1.0)
+    path = write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
+    return cell, tables, path
+
+
+def test_every_driven_table_carries_a_waveform_at_each_point(tmp_path, table, corner, typ_header):
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    assert len(entries) == len(tables)
+    for entry in entries:
+        assert len(entry["waveforms"]) == len(SLEWS) * len(LOADS)
+        volts, times = entry["waveforms"][0]
+        np.testing.assert_allclose(volts, [corner.vdd * share / 100 for share in decks.ECSM_LEVELS], rtol=1e-6)
+        # the 50 % time of every waveform is the delay table's entry, and its 20 to 80 % span the slew
+        middle = decks.ECSM_LEVELS.index(50)
+        low, high = decks.ECSM_LEVELS.index(20), decks.ECSM_LEVELS.index(80)
+        for number, (_, times) in enumerate(entry["waveforms"]):
+            i, j = divmod(number, len(LOADS))
+            assert times[middle] == pytest.approx(entry["delay"][i, j], rel=2e-6, abs=0)
+            # both times are rounded to six digits as written, so their difference is known to about 1e-4
+            assert abs(times[high] - times[low]) == pytest.approx(entry["slew"][i, j], rel=1e-4, abs=0)
+
+
+def test_released_output_carries_no_waveform(ebufn_file, typ_header):
+    entries = checks.read_tables(ebufn_file, typ_header.time_scale, typ_header.cap_scale)
+    assert {entry["type"] for entry in entries if entry["waveforms"] is None} == {"three_state_disable"}
+    assert all(entry["waveforms"] for entry in entries if entry["type"] != "three_state_disable")
+
+
+@pytest.mark.parametrize("scale", [1000.0, 1.001])
+def test_waveform_off_its_tables_is_refused(tmp_path, table, corner, typ_header, scale):
+    cell = table["sg13g2_xor2_1"]
+    tables = fake_tables_with_defaults(cell, 1.0)
+    tables[3].crossings = [[{share: time * scale for share, time in point.items()} for point in row]
+                           for row in tables[3].crossings]
+    with pytest.raises(liberty.LibertyError, match=f"{tables[3].arc.name}: waveform's 50 % time"):
+        write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
+
+
+def test_waveform_within_the_rounding_is_written(tmp_path, table, corner, typ_header):
+    cell = table["sg13g2_xor2_1"]
+    tables = fake_tables_with_defaults(cell, 1.0)
+    tables[3].crossings = [[{share: time * (1 + 0.5 * liberty.WAVEFORM_ROUNDING) for share, time in point.items()}
+                            for point in row] for row in tables[3].crossings]
+    write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
+
+
+@pytest.mark.parametrize("garble, words", [
+    (lambda text: text.replace('index_1 ("0.06, 0.12,', 'index_1 ("0.12, 0.06,', 1), "voltages that do not rise"),
+    (lambda text: re.sub(r'(ecsm_waveform \(4\) \{\n\s*index_1 \("[^"]*"\);\n)\s*values \("[^"]*"\);\n', r"\1", text, count=1),
+     "lacks its index_1 or its values"),
+    (lambda text: re.sub(r'(ecsm_waveform \(4\) \{\n\s*index_1 \("[^"]*"\);\n\s*values \(")[^,]*, ', r"\1", text, count=1),
+     "11 voltages and 10 times"),
+    (lambda text: text.replace("ecsm_waveform (8)", "ecsm_waveform (9)", 1), "ecsm_waveform \\(9\\) stands where \\(8\\)"),
+])
+def test_garbled_waveform_fails_naming_the_arc(tmp_path, table, corner, typ_header, garble, words):
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    path.write_text(garble(path.read_text()))
+    with pytest.raises(checks.CheckError, match=f"sg13g2_xor2_1 [AB] .*: .*{words}"):
+        checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+
+
+def test_waveform_interpolation_off_the_grid_and_in_the_last_interval():
+    slews, loads = [10 * PS, 40 * PS, 100 * PS], [1 * FF, 5 * FF, 20 * FF]
+    volts = np.array([0.06, 0.6, 1.14])
+    # every corner of every interval differs, and each level has its own surface
+    def surface(level, i, j):
+        return (10 + 7 * i + 3 * j + 1.3 * i * j + 0.4 * j * j + 20 * level) * PS
+    waveforms = [(volts, np.array([surface(level, i, j) for level in range(3)])) for i in range(3) for j in range(3)]
+    entry = {"cell": "c", "pin": "A", "edge": "rise", "slews": slews, "loads": loads, "waveforms": waveforms}
+    for slew, load, i, j in ((25 * PS, 2 * FF, 0, 0), (85 * PS, 17 * FF, 1, 1)):
+        tx = (slew - slews[i]) / (slews[i + 1] - slews[i])
+        ty = (load - loads[j]) / (loads[j + 1] - loads[j])
+        _, found = checks.waveform_at(entry, slew, load)
+        for level in range(3):
+            expected = ((1 - tx) * (1 - ty) * surface(level, i, j) + tx * (1 - ty) * surface(level, i + 1, j)
+                        + (1 - tx) * ty * surface(level, i, j + 1) + tx * ty * surface(level, i + 1, j + 1))
+            assert found[level] == pytest.approx(expected, rel=1e-12, abs=0), (slew, load, level)
+
+
+def test_waveforms_with_unequal_voltages_fail_interpolation():
+    first = (np.array([0.06, 0.6]), np.array([1 * PS, 2 * PS]))
+    second = (np.array([0.06, 0.66]), np.array([1 * PS, 2 * PS]))
+    entry = {"cell": "c", "pin": "A", "edge": "rise", "slews": [1 * PS, 2 * PS], "loads": [1 * FF],
+             "waveforms": [first, second]}
+    with pytest.raises(checks.CheckError, match="differ in their voltages"):
+        checks.waveform_at(entry, 1.5 * PS, 1 * FF)
+
+
+def test_driven_table_without_waveforms_fails(tmp_path, table, corner, typ_header):
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    text = re.sub(r"\n {10}ecsm_waveform \(\d+\) \{\n[^}]*\n {10}\}", "", path.read_text())
+    assert "ecsm_waveform" not in text
+    path.write_text(text)
+    with pytest.raises(checks.CheckError, match="sg13g2_xor2_1 A .*: a driven table without ECSM waveforms"):
+        checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from opaldrift import cells, kit, liberty, refine, synth
+from tables import linear_crossings
 
 PS = 1e-12
 FF = 1e-15
@@ -22,7 +23,8 @@ def written(folder, names, typ_header):
         for view in arcs + cells.default_groups(arcs):
             delay = np.array([[20 + 0.3 * i + 2 * j for j in range(3)] for i in range(3)]) * PS * areas[name] / 5
             slew = np.array([[10 + 0.2 * i + 3 * j for j in range(3)] for i in range(3)]) * PS
-            tables.append(refine.ArcTable(view, list(SLEWS), list(LOADS), delay, slew, crossings=[]))
+            tables.append(refine.ArcTable(view, list(SLEWS), list(LOADS), delay, slew,
+                                          crossings=linear_crossings(delay, slew, view.output_edge)))
         capacitances = {pin: CAPACITANCE for pin in cell.inputs}
         if cell.three_state:
             capacitances[cell.output] = CAPACITANCE

@@ -1,0 +1,235 @@
+import csv
+import json
+import math
+import statistics
+from pathlib import Path
+
+from . import cells as cellmod
+from . import measure
+
+CLASSES = ("combinational rise", "combinational fall", "enable", "disable")
+QUANTITIES = ("delay", "slew")
+
+# edges of the histogram bins, in percent of the reference; the outer bins are open
+EDGES = (-25.0, -10.0, -5.0, -2.0, -1.0, -0.5, 0.5, 1.0, 2.0, 5.0, 10.0, 25.0)
+
+TABLE_KINDS = {
+    "cell_rise": ("rise", "delay"),
+    "cell_fall": ("fall", "delay"),
+    "rise_transition": ("rise", "slew"),
+    "fall_transition": ("fall", "slew"),
+}
+
+
+class ReportError(Exception):
+    pass
+
+
+def arc_class(timing_type, edge):
+    if timing_type == "combinational":
+        if edge not in ("rise", "fall"):
+            raise ReportError(f"unknown output edge {edge!r}")
+        return f"combinational {edge}"
+    if timing_type == "three_state_enable":
+        return "enable"
+    if timing_type == "three_state_disable":
+        return "disable"
+    raise ReportError(f"unknown timing type {timing_type!r}")
+
+
+def error_pct(value, reference):
+    if not reference:
+        raise ReportError(f"a reference of {reference!r} has no relative error")
+    return (value - reference) / abs(reference) * 100
+
+
+def bin_of(error):
+    """Index of the bin that holds error: below the first edge is 0, from the last edge on is len(EDGES)."""
+    if math.isnan(error):
+        raise ReportError("an error that is not a number has no bin")
+    for index, edge in enumerate(EDGES):
+        if error < edge:
+            return index
+    return len(EDGES)
+
+
+def histogram(errors):
+    counts = [0] * (len(EDGES) + 1)
+    for error in errors:
+        counts[bin_of(error)] += 1
+    return counts
+
+
+def bin_labels():
+    bounds = ["-inf"] + [f"{edge:g}" for edge in EDGES] + ["inf"]
+    return [f"{low} to {high}" for low, high in zip(bounds, bounds[1:])]
+
+
+def summary(errors):
+    """Count, median of the size of the errors and the largest error with its sign; the first one wins a tie."""
+    if not errors:
+        raise ReportError("no error to sum up")
+    worst = measure.first_largest(list(errors), key=abs)
+    return len(errors), statistics.median(abs(error) for error in errors), worst
+
+
+# sources
+
+def kit_errors(path):
+    """Errors of the written tables against the kit's shipped ones, from signoff's reference table."""
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"{path}: no kit comparison of signoff's")
+    found = []
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        needed = {"cell", "timing_type", "table", "own_ps", "kit_ps"}
+        if not reader.fieldnames or not needed <= set(reader.fieldnames):
+            raise ReportError(f"{path}: the header lacks {', '.join(sorted(needed - set(reader.fieldnames or [])))}")
+        for number, row in enumerate(reader, 2):
+            if row["table"] not in TABLE_KINDS:
+                raise ReportError(f"{path}:{number}: unknown table {row['table']!r}")
+            edge, quantity = TABLE_KINDS[row["table"]]
+            try:
+                own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            except (TypeError, ValueError):
+                raise ReportError(f"{path}:{number}: cannot read {row['own_ps']!r} or {row['kit_ps']!r}")
+            found.append((arc_class(row["timing_type"], edge), quantity, error_pct(own, kit)))
+    if not found:
+        raise ReportError(f"{path}: no entry")
+    return found
+
+
+def signoff_errors(path, table=None):
+    """Errors of the written tables against signoff's own ngspice runs, from its arcs items.
+
+    A default group is compared with signoff's range over its side states, so a table inside that
+    range has no error and one outside it is measured from the nearer end.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"{path}: no report of signoff's")
+    try:
+        report = json.loads(path.read_text())
+        items = report["checks"]["arcs"]["items"]
+    except (ValueError, KeyError, TypeError):
+        raise ReportError(f"{path}: no arcs items in signoff's report")
+    table = table if table is not None else cellmod.load_cells()
+    found = []
+    for item in items:
+        if "table_ps" not in item:
+            continue
+        parts = item["name"].split("/")
+        try:
+            cell, _, quantity, arc, edge = parts[:5]
+            low, high = min(item["ngspice_ps"]), max(item["ngspice_ps"])
+            value = float(item["table_ps"])
+        except (ValueError, TypeError, KeyError):
+            raise ReportError(f"{path}: cannot read arcs item {item.get('name')!r}")
+        if quantity not in QUANTITIES or cell not in table:
+            raise ReportError(f"{path}: cannot read arcs item {item['name']!r}")
+        pin = arc.split("-")[0]
+        three_state = table[cell].three_state
+        enable = bool(three_state) and pin in cellmod.Function(three_state).pins
+        kind = arc_class("three_state_enable" if enable else "combinational", edge)
+        reference = low if value < low else high if value > high else value
+        found.append((kind, quantity, error_pct(value, reference)))
+    if not found:
+        raise ReportError(f"{path}: no arcs item with a table value")
+    return found
+
+
+def unseen_errors(path):
+    """Errors of the written tables at the unseen points of opal-drift check."""
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"{path}: no unseen points of opal-drift check")
+    try:
+        points = json.loads(path.read_text())["points"]
+        found = [(arc_class(point["type"], point["edge"]), point["quantity"],
+                  error_pct(point["table"], point["ngspice"])) for point in points]
+    except (ValueError, KeyError, TypeError):
+        raise ReportError(f"{path}: cannot read the unseen points")
+    if not found:
+        raise ReportError(f"{path}: no unseen point")
+    return found
+
+
+# output
+
+def grouped(rows):
+    found = {}
+    for kind, quantity, error in rows:
+        found.setdefault((kind, quantity), []).append(error)
+    return {key: found[key] for key in sorted(found, key=lambda key: (CLASSES.index(key[0]), key[1]))}
+
+
+TITLES = {
+    "kit": "the written tables against the kit's shipped tables (signoff's reference table)",
+    "signoff": "the written tables against signoff's ngspice at grid points and between them (its arcs items, "
+               "a default group against the range over its states, three-state outputs at signoff's own load)",
+    "unseen": "the written tables against ngspice at the unseen points of opal-drift check",
+}
+
+
+def text(sources):
+    """Histograms and summaries of every source, class and quantity, as printed lines."""
+    labels = bin_labels()
+    lines = []
+    for source, rows in sources.items():
+        lines.append(f"{TITLES.get(source, source)}: error in percent of the reference, per arc class")
+        for (kind, quantity), errors in grouped(rows).items():
+            count, median, worst = summary(errors)
+            lines.append(f"  {kind} {quantity}: {count} values, median {median:.2f} %, worst {worst:+.2f} %")
+            for label, number in zip(labels, histogram(errors)):
+                if number:
+                    lines.append(f"    {label:>14} %  {number:6d}  {'#' * max(1, round(40 * number / count))}")
+    return lines
+
+
+def plot(sources, folder):
+    """One PNG a source, a histogram a class and quantity."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for source, rows in sources.items():
+        groups = grouped(rows)
+        figure, axes = pyplot.subplots(len(groups), 1, figsize=(7, 1.8 * len(groups)), squeeze=False)
+        for axis, ((kind, quantity), errors) in zip(axes[:, 0], groups.items()):
+            counts = histogram(errors)
+            axis.bar(range(len(counts)), counts)
+            axis.set_xticks(range(len(counts)))
+            axis.set_xticklabels(bin_labels(), fontsize=6, rotation=30)
+            axis.set_title(f"{kind} {quantity}", fontsize=8)
+        figure.suptitle(f"{source}: error in percent of the reference", fontsize=9)
+        figure.tight_layout()
+        path = folder / f"{source}.png"
+        figure.savefig(path, dpi=80)
+        pyplot.close(figure)
+        written.append(path)
+    return written
+
+
+def run_report(arguments):
+    corner = arguments.corner
+    sources = {
+        "kit": kit_errors(Path(arguments.signoff) / "models" / f"reference.{corner}.csv"),
+        "signoff": signoff_errors(Path(arguments.signoff) / "report.json"),
+        "unseen": unseen_errors(Path(arguments.build) / "checks" / corner / "unseen.json"),
+    }
+    lines = text(sources)
+    print("\n".join(lines))
+    written = plot(sources, Path(arguments.build) / "reports" / corner)
+    print(f"histograms written to {', '.join(str(path) for path in written)}")
+    if arguments.out:
+        out = Path(arguments.out)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        heading = [f"written by opal-drift report --corner {corner}{arguments.run and f', from {arguments.run}' or ''}",
+                   "playback and timed paths are not built, so their histograms are not here", ""]
+        summaries = [line for line in lines if not line.startswith("    ")]
+        out.write_text("\n".join(heading + summaries) + "\n")
+    return 0

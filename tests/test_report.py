@@ -1,0 +1,139 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from opaldrift import report
+
+CASES = Path(__file__).parent / "cases"
+
+
+# bins
+
+@pytest.mark.parametrize("error, index", [
+    (-30.0, 0), (-25.0, 1), (-10.0001, 1), (-10.0, 2), (-0.5001, 5), (-0.5, 6), (0.4999, 6), (0.5, 7),
+    (4.999, 9), (5.0, 10), (24.999, 11), (25.0, 12), (300.0, 12),
+])
+def test_error_falls_in_its_bin_on_each_side_of_an_edge(error, index):
+    assert report.bin_of(error) == index
+
+
+def test_histogram_counts_every_error_once():
+    counts = report.histogram([-30.0, 0.0, 0.2, 7.0, 40.0])
+    assert sum(counts) == 5 and counts[0] == 1 and counts[6] == 2 and counts[10] == 1 and counts[12] == 1
+    assert len(report.bin_labels()) == len(counts)
+    with pytest.raises(report.ReportError):
+        report.bin_of(float("nan"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_largest_error_in_both_orders(order):
+    count, median, worst = report.summary([1.0, -3.0, 2.0][::order])
+    assert (count, median, worst) == (3, 2.0, -3.0)
+
+
+def test_equal_sizes_keep_the_first():
+    assert report.summary([3.0, -3.0])[2] == 3.0
+    assert report.summary([-3.0, 3.0])[2] == -3.0
+    with pytest.raises(report.ReportError):
+        report.summary([])
+
+
+# arc classes
+
+def test_arc_classes():
+    assert report.arc_class("combinational", "rise") == "combinational rise"
+    assert report.arc_class("three_state_enable", "fall") == "enable"
+    assert report.arc_class("three_state_disable", "rise") == "disable"
+    with pytest.raises(report.ReportError):
+        report.arc_class("setup_rising", "rise")
+
+
+# sources, each against a hand calculation
+
+def test_kit_errors_by_hand():
+    rows = report.kit_errors(CASES / "reference_small.csv")
+    assert rows == [
+        ("combinational rise", "delay", pytest.approx(5.0)),
+        ("combinational fall", "delay", pytest.approx(-10.0)),
+        ("combinational rise", "slew", pytest.approx(25.0)),
+        ("enable", "slew", pytest.approx(-25.0)),
+    ]
+
+
+def signoff_file(tmp_path, items):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"arcs": {"items": items}}}))
+    return path
+
+
+def item(name, table, ngspice):
+    return {"name": name, "status": "pass", "table_ps": table, "ngspice_ps": ngspice}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_signoff_errors_measure_from_the_nearer_end_of_the_range(tmp_path, order):
+    path = signoff_file(tmp_path, [
+        item("sg13g2_xor2_1/tt_1p20V_25C/delay/A-X@!B/fall", 102.0, [100.0, 104.0][::order]),
+        item("sg13g2_xor2_1/tt_1p20V_25C/slew/A-X@!B/fall/between", 110.0, [100.0, 104.0][::order]),
+        item("sg13g2_xor2_1/tt_1p20V_25C/delay/A-X@!B/rise", 90.0, [100.0, 104.0][::order]),
+        item("sg13g2_ebufn_2/tt_1p20V_25C/delay/TE_B-Z~neg/fall", 55.0, [50.0, 50.0]),
+        {"name": "sg13g2_inv_1/tt_1p20V_25C/capacitance/A", "status": "pass", "text": "no table value"},
+    ])
+    assert report.signoff_errors(path) == [
+        ("combinational fall", "delay", 0.0),
+        ("combinational fall", "slew", pytest.approx(6 / 104 * 100)),
+        ("combinational rise", "delay", pytest.approx(-10.0)),
+        ("enable", "delay", pytest.approx(10.0)),
+    ]
+
+
+def test_unseen_errors_by_hand(tmp_path):
+    path = tmp_path / "unseen.json"
+    path.write_text(json.dumps({"corner": "tt_1p20V_25C", "points": [
+        {"type": "three_state_disable", "edge": "fall", "quantity": "delay", "table": 2.2e-10, "ngspice": 2e-10},
+        {"type": "combinational", "edge": "rise", "quantity": "slew", "table": 9.5e-11, "ngspice": 1e-10},
+    ]}))
+    assert report.unseen_errors(path) == [("disable", "delay", pytest.approx(10.0)),
+                                          ("combinational rise", "slew", pytest.approx(-5.0))]
+
+
+# missing or garbled input
+
+def test_missing_sources_fail(tmp_path):
+    for reader in (report.kit_errors, report.signoff_errors, report.unseen_errors):
+        with pytest.raises(report.ReportError, match="no "):
+            reader(tmp_path / "absent")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("cell,arc,timing_type,table,index,own_ps\nsg13g2_inv_1,A-Y,combinational,cell_rise,0 0,105\n", "lacks kit_ps"),
+    ("cell,arc,timing_type,table,index,own_ps,kit_ps\nsg13g2_inv_1,A-Y,combinational,cell_rise,0 0,fast,100\n",
+     "cannot read"),
+    ("cell,arc,timing_type,table,index,own_ps,kit_ps\nsg13g2_inv_1,A-Y,combinational,cell_power,0 0,1,1\n",
+     "unknown table"),
+    ("cell,arc,timing_type,table,index,own_ps,kit_ps\n", "no entry"),
+])
+def test_garbled_kit_table_fails(tmp_path, text, words):
+    path = tmp_path / "reference.csv"
+    path.write_text(text)
+    with pytest.raises(report.ReportError, match=words):
+        report.kit_errors(path)
+
+
+@pytest.mark.parametrize("content", ['{"checks": {}}', "{", json.dumps({"checks": {"arcs": {"items": [
+    {"name": "sg13g2_inv_1/tt_1p20V_25C/delay", "table_ps": 1.0, "ngspice_ps": [1.0]}]}}})])
+def test_garbled_signoff_report_fails(tmp_path, content):
+    path = tmp_path / "report.json"
+    path.write_text(content)
+    with pytest.raises(report.ReportError):
+        report.signoff_errors(path)
+
+
+def test_text_and_plot_of_a_small_source(tmp_path):
+    sources = {"kit tables": report.kit_errors(CASES / "reference_small.csv")}
+    lines = report.text(sources)
+    assert "  combinational rise delay: 1 values, median 5.00 %, worst +5.00 %" in lines
+    assert "  enable slew: 1 values, median 25.00 %, worst -25.00 %" in lines
+    [written] = report.plot(sources, tmp_path)
+    assert written.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -1,6 +1,6 @@
 # opal-drift
 
-opal-drift re-characterises IHP SG13G2 standard cells with ngspice 45 on the kit's own transistor netlists and PSP models, writes one Liberty file per cell and corner, and holds the result to the kit's tables and to fresh transistor-level runs. Every number in a written file comes from the project's own ngspice runs. Only the index grids, units and thresholds are read from the kit's shipped Liberty, never its table values.
+opal-drift re-characterises IHP SG13G2 standard cells with ngspice 45 on the kit's own transistor netlists and PSP models, writes one Liberty file per cell and corner with NLDM delay and slew tables and an ECSM output waveform at every point of every driven table, and holds the result to the kit's tables and to fresh transistor-level runs. Every number in a written file comes from the project's own ngspice runs. Only the index grids, units and thresholds are read from the kit's shipped Liberty, never its table values.
 
 ## Set-up
 
@@ -39,6 +39,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 | `opal-drift characterize --corner C` | truth table, tables with grid refinement and pin capacitances of the built cells, written to `build/lib/C/CELL.lib` |
 | `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, and the unseen-point gate one third into every interval of the written tables (`--ceiling`, 20,000 points) |
 | `opal-drift convention --corner C` | after signoff, every signoff delay and slew of a three-state output judged at its load index plus the pin's own capacitance, within 5 % or 2 ps |
+| `opal-drift report --corner C` | after signoff, error histograms per arc class and quantity against the kit's tables, signoff's ngspice and the unseen points, printed and written as PNG under `build/reports/C/` |
 
 `characterize` exits 1 and writes nothing for a cell when an ngspice run fails, a measure still fails after its retries, or an output line does not parse. It also fails, naming the cell, when the run would pass its count of table points (`--ceiling`, 14,000 for CI).
 
