@@ -191,9 +191,9 @@ Every deck ends with ngspice's ``rusage``, and the runner adds up its accepted t
 CI budget
 ---------
 
-``make check`` installs the virtual environment, runs pytest, writes the library, runs the project's gates and then signoff, one after the other. The characterisation and the gates share one pool of as many ngspice runs as the process may use cores, so on two cores the wall time is the pool's CPU time over two, plus the steps that run alone, plus the install. Every pooled step has a ceiling on its simulated points, a count that stops the run with the step and the cell named once it would be passed. Its cost is counted in ngspice's accepted time points, which do not depend on the machine, and CPU seconds follow them at about 0.4 ms a time point. Before the one-run decks, the characterisation took 7,095,325 accepted time points for 13,070 table points (543 a point), counted with ``rusage`` added to a copy of the decks of commit 79b6f5b, against 2,169,055 (166 a point) at commit 2c148c5. Every ``sg13g2_xor2_1`` deck of both steps at commit 79b6f5b took 554 a point.
+``make check`` installs the virtual environment, runs pytest, writes the library, runs the project's gates and then signoff, one after the other. The characterisation and the gates share one pool of as many ngspice runs as the process may use cores, so on two cores the wall time is the pool's CPU time over two, plus the steps that run alone, plus the install. Every pooled step has a ceiling on its simulated points, a count that stops the run with the step and the cell named once it would be passed. Its cost is counted in ngspice's accepted time points, which do not depend on the machine, and CPU seconds follow them at 0.39 to 0.56 ms a time point, depending on the run. Before the one-run decks, the characterisation took 7,095,325 accepted time points for 13,070 table points (543 a point), counted with ``rusage`` added to a copy of the decks of commit 79b6f5b, against 2,169,055 (166 a point) at commit 2c148c5. Every ``sg13g2_xor2_1`` deck of both steps at commit 79b6f5b took 554 a point.
 
-The table gives the figures of ``.ci/run`` on a clean clone of commit 2c148c5 on two cores (``taskset -c 0,1``) for the steps built. The machine's other cores ran other simulations during that run, which raises the CPU seconds by an amount that was not measured, and leaves the counts as they are. Rows marked as estimates are parts not built yet, taken from the plan's figures, and each is replaced by its measured figure with its run when its part lands.
+The table gives the figures of ``.ci/run`` on a clean clone of commit 3b97bf8, alone on two cores (``taskset -c 0,1``) of an 8-core machine, for the steps built. The same work at commit 2c148c5 took 853.1 and 1,284.1 CPU seconds in place of 1,241.6 and 1,540.7, and 24 min 20 s in all, on the same kind of machine with other simulations on its other cores. The counts of the two runs are equal, so the CPU seconds a time point moved by a factor of up to 1.46 between runs, and the slower run ended 2 minutes past the 30 minutes that the budget aims at. With the estimates for the parts to come, the whole mission takes about 34 minutes at the speed of the faster run and about 42 at that of the slower, against the 35 it must fit, so the parts to come need savings of their own. Rows marked as estimates are parts not built yet, taken from the plan's figures, and each is replaced by its measured figure with its run when its part lands.
 
 .. list-table::
    :header-rows: 1
@@ -210,30 +210,30 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 2c148c5 on
      - none
      - 
      - in the signoff row
-   * - pytest
+   * - pytest (283 tests)
      - none
      - 
      - 
      - 
-     - 246 s for the 224 tests of commit 2c148c5
+     - 364 s
    * - characterisation
      - 14,000 table points
      - 13,070
-     - 2,169,055 (166.0 a point)
-     - 853.1
-     - 7.1 min
+     - 2,203,334 (168.6 a point)
+     - 1,241.6
+     - 10.3 min
    * - unseen-point gate and mapping
      - 20,000 gate points
      - 18,009
      - 3,025,430 (168.0 a point)
-     - 1,284.1
-     - 10.7 min
+     - 1,540.7
+     - 12.8 min
    * - signoff and ``opal-drift convention``
      - none
      - signoff's own
      - 
      - 
-     - about 2.4 min with the install, by difference
+     - about 2.7 min with the install and the report, by difference
    * - ECSM playback, 99 driven sets with the default groups at 6 points, model and reference (estimate)
      - 1,300 runs
      - 1,188 runs
@@ -263,7 +263,7 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 2c148c5 on
      - 
      - 
      - 
-     - 24 min 20 s built, about 34 min with the estimates
+     - 32 min 5 s built, about 42 min with the estimates
 
 Liberty output
 --------------

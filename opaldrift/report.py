@@ -229,7 +229,9 @@ def run_report(arguments):
         out = Path(arguments.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         heading = [f"written by opal-drift report --corner {corner}{arguments.run and f', from {arguments.run}' or ''}",
-                   "playback and timed paths are not built, so their histograms are not here", ""]
+                   "playback and timed paths are not built, so their histograms are not here",
+                   "errors are relative to the reference; the gates allow 5 % or 2 ps, whichever is larger, so a "
+                   "short delay or slew can stand past 5 % here and pass", ""]
         summaries = [line for line in lines if not line.startswith("    ")]
         out.write_text("\n".join(heading + summaries) + "\n")
     return 0
