@@ -296,7 +296,9 @@ def test_feedthrough_before_the_edge_is_not_a_crossing(kit_environment, corner, 
 # length of the run differ most
 SLOWEST_POINT = (2.5074e-9, 1e-15)
 SLOWEST_STEP = 0.02e-12
-SLOWEST_STOP = 5e-9
+# the input crosses 50 % at 2.1 ns and each output here has passed its last level well before
+# 3.5 ns; a level still uncrossed there fails the test rather than shifting a crossing
+SLOWEST_STOP = 3.5e-9
 SLOWEST_SHARE = 0.002
 SLOWEST_ARCS = [
     (CORNER, "sg13g2_xor2_1", "A", (("B", 0),), "fall"),
