@@ -271,7 +271,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R41
      - Playback at the fixture's own load and a slow input misses its bound on many cells. A first playback deck over all eight cells (594 points of 100 driven groups) found 28 points of 27 groups past the bound of 5 % or 2 ps on the receiver's delay, all but one at 2,092.6 ps into the fixture's own load (the receiver's written pin capacitance, 3.5 to 5 fF, nothing added). The worst were ``sg13g2_inv_1`` A to Y rise, 69.29 ps from the written waveform against 80.66 ps behind the cell (2.82 times the bound), ``sg13g2_a221oi_1`` C1 rise (2.34), ``sg13g2_nand2_1`` A fall (2.12) and ``sg13g2_nand3b_1`` B fall (1.38). ``sg13g2_mux2_1``, ``sg13g2_ebufn_2`` and ``sg13g2_buf_8`` stayed within 0.95. Under the real receiver, the ``sg13g2_inv_1`` net crosses 50 % 17 ps earlier and 80 to 95 % 16 to 25 ps later than the written waveform into a lumped 3.749 fF, because the receiver's Miller charge gathers near its threshold.
      - serious
-     - None yet. A lumped load index cannot carry the receiver's charge as it flows, and a bound twice the brief's would not cover 2.8 times it, so the gate as planned would leave 27 groups out of the library. The gate is not built, and the case stands under the pending row of the fixture for the issue that builds playback to settle.
+     - None yet. A lumped load index cannot carry the receiver's charge as it flows, and a class bound of twice the specification's, the widest it allows, would not cover 2.8 times it, so the gate as planned would leave 27 groups out of the library. The gate is not built, and the case stands under the pending row of the fixture for the issue that builds playback to settle.
      - pending row ``opal-drift:fixture``; the figures come from that deck, run outside the repository on the library of commit 3b97bf8
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.

@@ -5,6 +5,7 @@ from liberty.parser import parse_liberty
 
 from . import cells as cellmod
 from . import kit
+from .decks import ECSM_LEVELS
 
 
 class LibertyError(Exception):
@@ -69,7 +70,6 @@ def ecsm_waveforms(table, header, vdd):
     output crossed them, from the input's 50 % crossing. A released output has none. The writer
     refuses a waveform whose 50 % time is not the delay or whose 20 to 80 % span is not the slew.
     """
-    from .decks import ECSM_LEVELS
     if table.arc.released:
         return []
     edge = table.arc.output_edge

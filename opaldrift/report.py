@@ -228,7 +228,8 @@ def run_report(arguments):
     if arguments.out:
         out = Path(arguments.out)
         out.parent.mkdir(parents=True, exist_ok=True)
-        heading = [f"written by opal-drift report --corner {corner}{arguments.run and f', from {arguments.run}' or ''}",
+        source = f", from {arguments.run}" if arguments.run else ""
+        heading = [f"written by opal-drift report --corner {corner}{source}",
                    "playback and timed paths are not built, so their histograms are not here",
                    "errors are relative to the reference; the gates allow 5 % or 2 ps, whichever is larger, so a "
                    "short delay or slew can stand past 5 % here and pass", ""]

@@ -58,10 +58,13 @@ def parse_output(text, deck_name):
         if stripped == "opal deck end":
             ended = True
             continue
-        counted = [(name, pattern.match(stripped)) for name, pattern in RUSAGE.items()]
-        counted = [(name, match) for name, match in counted if match]
+        counted = False
+        for name, pattern in RUSAGE.items():
+            match = pattern.match(stripped)
+            if match:
+                counts[name] = counts.get(name, 0) + int(match[1])
+                counted = True
         if counted:
-            counts[counted[0][0]] = counts.get(counted[0][0], 0) + int(counted[0][1][1])
             continue
         match = ECHO.match(stripped)
         if match:
