@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -20,12 +20,12 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - Playback bounded the arrival at the receiver output, which contains the cell's own delay. An ``sg13g2_xor2_1`` A to X rising waveform (B low, 0.4851 ns, 86.4 fF) stretched 1.3 times about its 50 % point moved that arrival by only 30.3 ps of 958 ps, so it passed while the receiver's delay was 11.4 % off.
      - serious
      - The playback figure is the receiver's own delay (its input 50 % crossing to its output 50 % crossing) with a bound of 5 % or 2 ps. The waveform is read back from the written file. Unseen points are placed one third into their intervals, away from the refinement centres.
-     - not built yet; pending rows ``opal-drift:ecsm`` and ``opal-drift:fixture``, with which the playback gate comes
+     - the playback gate of ``opal-drift check``; ``tests/test_playback.py::test_waveform_stretched_about_its_middle_fails_playback`` (an ``sg13g2_buf_8`` rising waveform stretched 1.3 times about its 50 % point misses by up to 2.42 times the bound, while its falling groups stay as they were)
    * - R2
      - Fixture chains were timed in OpenSTA without their side states, so OpenSTA used the largest delay of all ``when`` groups. ``sg13g2_a221oi_1`` C1 to Y with A1, A2, B1 and B2 low came out 22 % slower than ngspice, and a correct arc would fail the 10 % path bound.
      - serious
      - Every side input gets ``set_case_analysis`` at the arc's state, and every ``a`` and ``b`` input of the adder does too.
-     - not built yet; pending rows ``opal-drift:fixture`` and ``opal-drift:adder``, with which the timed-path gate comes
+     - not built yet; pending rows ``opal-drift:in-context`` and ``opal-drift:adder``, with which the timed-path gate comes
    * - R3
      - Yosys ``write_spice`` writes instances in Liberty's pin order without supplies (``X0 a.3 b.3 1 sg13g2_nand2_1`` against the kit's ``Y A B VDD VSS``). ngspice stops on ``sg13g2_a221oi_1``, and appending the supplies would tie outputs to inputs.
      - serious
@@ -40,7 +40,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - The fixture fed the released ``Z`` of ``sg13g2_ebufn_2`` into the receiver's ``TE_B``. With A high the disable run never reached its 10 % point (``Z`` stayed near 1.28 V for 100 ns), and the enable run left the receiver floating.
      - serious
      - The receiver chain takes the net under test on pin ``A`` with ``TE_B`` low. A disable arc's fixture carries the pull resistor and is timed at its own net. Disable arcs have no playback or sensitivity figure, and the reports state this.
-     - the disable run with A high reaching its 10 % point through the pull resistor, and the enable run with A high, in ``tests/test_simulation.py`` (``test_disable_delay_matches_fine_step_reference``, ``test_enable_with_a_high_matches_fine_step_reference``); the fixture is not built yet, pending row ``opal-drift:fixture``
+     - the disable run with A high reaching its 10 % point through the pull resistor, and the enable run with A high, in ``tests/test_simulation.py`` (``test_disable_delay_matches_fine_step_reference``, ``test_enable_with_a_high_matches_fine_step_reference``), and both three-state arcs with A high in the fixture with its driver copy, in ``tests/test_playback.py::test_three_state_fixture_runs_with_a_high``
    * - R6
      - A default group that took its slew from the state with the largest delay had a step in the ``sg13g2_xor2_1`` A to X fall slews near 28.9 fF (about 100 ps to 181 ps at an input slew of 18.6 ps). Refinement used up its four points there and the cell was left out.
      - serious
@@ -65,7 +65,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - Playback was judged only where interpolation was already exact (middle cells, last intervals), and never at the fixture's own load of 2.2 to 8.6 fF in the first load interval, where the largest errors remain.
      - moderate
      - Playback points include the fixture's own load at two slews and a point one third into the first load interval.
-     - not built yet; pending rows ``opal-drift:ecsm`` and ``opal-drift:fixture``, with which the playback gate comes
+     - the playback gate; ``tests/test_playback.py::test_points_of_a_grid_whose_intervals_all_differ`` and ``test_no_point_lies_on_the_grid_or_at_a_refinement_centre``
    * - R11
      - The ``sg13g2_nand3b_1`` netlist fault ran twice, once in a pytest copy and once as a signoff fault entry, each with its own cache.
      - moderate
@@ -100,7 +100,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - A default group's ECSM waveform contradicts its own slew table where the slowest states for delay and slew differ. On ``sg13g2_xor2_1`` A to X falling at 18.6 ps and 23.4 fF, the B=0 state (A falling) has the larger delay (147.8 ps against 137.9 ps) and the B=1 state (A rising) the larger slew (151.0 ps against 85.4 ps). The default waveform's 20 to 80 % span is then 85.4 ps while its slew table holds 151.0 ps. The slowest delay state changes to B=1 between 26.0 and 28.9 fF.
      - serious
      - The default group carries the waveform of the state with the largest slew, shifted in time so that its 50 % crossing equals the largest delay. Default groups are included in playback, with that state's transistor-level driver as the reference.
-     - not built yet; pending row ``opal-drift:ecsm:default-waveform``. The shifted crossings are computed with the default group's tables and tested in ``tests/test_refine.py::test_largest_point_takes_delay_and_slew_separately``, but no waveform is written yet.
+     - ``tests/test_refine.py::test_largest_point_takes_delay_and_slew_separately``, ``tests/test_playback.py::test_default_group_meets_its_largest_slew_state_in_both_orders`` and the playback gate, which plays every default group
    * - D4
      - The planted fault that scales an ECSM time axis by 1000 can count as caught without any comparison. Planted in the writer ahead of its consistency check, it trips the check on the 20 to 80 % span, and the drift command exits non-zero before it compares anything.
      - serious
@@ -269,10 +269,10 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - None. ``trtol=0.003`` brings the worst case to 0.108 % for about 15 % more time points, which the CI budget cannot spare, and the error is about 1 ps against the gates' 5 % or 2 ps. The worst case stands as a listed miss.
      - ``tests/test_simulation.py::test_slowest_input_into_the_smallest_load_matches_fine_step``, whose ss case is a strict expected failure
    * - R41
-     - Playback at the fixture's own load and a slow input misses its bound on many cells. A first playback deck over all eight cells (594 points of 100 driven groups) found 28 points of 27 groups past the bound of 5 % or 2 ps on the receiver's delay, all but one at 2,092.6 ps into the fixture's own load (the receiver's written pin capacitance, 3.5 to 5 fF, nothing added). The worst were ``sg13g2_inv_1`` A to Y rise, 69.29 ps from the written waveform against 80.66 ps behind the cell (2.82 times the bound), ``sg13g2_a221oi_1`` C1 rise (2.34), ``sg13g2_nand2_1`` A fall (2.12) and ``sg13g2_nand3b_1`` B fall (1.38). ``sg13g2_mux2_1``, ``sg13g2_ebufn_2`` and ``sg13g2_buf_8`` stayed within 0.95. Under the real receiver, the ``sg13g2_inv_1`` net crosses 50 % 17 ps earlier and 80 to 95 % 16 to 25 ps later than the written waveform into a lumped 3.749 fF, because the receiver's Miller charge gathers near its threshold.
+     - Playback at the fixture's own load and a slow input misses its bound on many cells. Over all eight cells (594 points of 100 driven groups), 28 points of 27 groups missed the bound of 5 % or 2 ps on the receiver's delay, all but one at 2,092.6 ps into the fixture's own load (the receiver's written pin capacitance, 3.5 to 5 fF, nothing added). The worst were ``sg13g2_inv_1`` A to Y rise, 69.29 ps from the written waveform against 80.66 ps behind the cell (2.82 times the bound), ``sg13g2_a221oi_1`` C1 rise (2.34), ``sg13g2_nand2_1`` A fall (2.12) and ``sg13g2_nand3b_1`` B fall (1.38). ``sg13g2_mux2_1``, ``sg13g2_ebufn_2`` and ``sg13g2_buf_8`` stayed within 0.95. Under the real receiver, the ``sg13g2_inv_1`` net crosses 50 % 16.8 ps earlier and 80 % 25.6 ps later than the written waveform into a lumped 3.749 fF, because the receiver's output kicks back on a net its driver moves slowly. Fed with the net's own eleven crossings, the same receiver chain gives the reference's delay to 0.04 ps, and no lumped load from 1 to 4.5 fF brings the written waveform's within 9.9 ps of it.
      - serious
-     - None yet. A lumped load index cannot carry the receiver's charge as it flows, and a class bound of twice the specification's, the widest it allows, would not cover 2.8 times it, so the gate as planned would leave 27 groups out of the library. The gate is not built, and the case stands under the pending row of the fixture for the issue that builds playback to settle.
-     - pending row ``opal-drift:fixture``; the figures come from that deck, run outside the repository on the library of commit 3b97bf8
+     - None in the model: a lumped load index cannot carry the receiver's charge as it flows, and a class bound of twice the specification's, the widest it allows, would not cover 2.8 times it. As the specification requires, each group that misses is left out of the written library and stands on the pending list as ``opal-drift:left-out:GROUP/tt_1p20V_25C`` with its worst point and both receiver delays. ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` keep their pins, capacitances, function and area with no timing group, so Yosys still maps the adder, but OpenSTA cannot time a path through them.
+     - the playback gate of ``opal-drift check`` and the 27 ``opal-drift:left-out`` rows; the figures come from the decks of this change, run on its library (see the method document, The fixture and playback)
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 

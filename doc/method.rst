@@ -279,13 +279,33 @@ Every driven table point carries its output voltage waveform as an ``ecsm_wavefo
 
 The writer refuses a waveform whose 50 % time differs from the delay table, or whose 20 to 80 % span differs from the slew table, by more than 1e-5 of the value, and it refuses a table whose crossings do not fit its grid. OpenSTA reads the groups and ignores their ``index_1`` without a warning, and Yosys and ABC read the files as before. ``opal-drift check`` reads the waveforms back with liberty-parser and fails on a group that is missing, numbered out of order, without its voltages or times, with voltages that do not rise, or with times that do not follow the edge, naming the arc. Between grid points a waveform is interpolated bilinearly in slew and load, crossing time by crossing time.
 
+The fixture and playback
+------------------------
+
+``decks/fixture.sp.j2`` is the supply-sensitivity paper's fixture (its Fig. 2) for one arc: a driver copy of the cell, the cell under test, a receiver copy whose related pin is the net under test, and one more copy after the receiver, every side input at its own arc's state. The driver copy drives the cell under test's pin with the arc's input edge from a ramp into its own pin. Without the driver, the cell under test takes the ramp itself, which is the reference of playback. ``sg13g2_ebufn_2``'s receiver and the copy after it take the net on pin ``A`` with ``TE_B`` low, and so does its driver, because a released ``Z`` on an enable pin would leave the copy's output floating. A disable arc's fixture carries the disable deck's pull resistor on the net, runs to its end as the disable deck does, and is timed to the net's move of a tenth of the swing. A capacitor on the net makes up the load index: the index less the receiver's written pin capacitance on the net's edge and, for a three-state output, less the output's own written capacitance, which the index includes. Each point is one run, with the arc deck's stop, largest step and retries; the run halts once the net and the receiver's output have passed their last levels.
+
+``decks/playback.sp.j2`` plays a written waveform into the same receiver chain as an ideal PWL source on the net. The waveform is read back from the written file with liberty-parser and interpolated bilinearly in slew and load, crossing time by crossing time. It is carried on to both rails along the slope of its outermost segment, and its times, which run from the input's 50 % crossing, are shifted so that the source starts flat. Its corners are breakpoints of the run, and its largest step is a quarter of its own 5 to 95 % span.
+
+Playback judges every driven group, default groups included, at six fixed points of its written grid, none on the grid or at a refinement centre:
+
+* the fixture's own load (the receiver's pin, with no capacitor added) at slews one third into the first and into the middle slew interval,
+* those two slews one third into the first load interval that lies wholly above the fixture's load, because no load below the receiver's pin can be built,
+* two thirds into the last interval of both axes, and two thirds into the last slew interval at the fixture's own load.
+
+The reference is the cell under test in each of its side states, driven by a ramp of the point's slew into the receiver chain and the capacitor. A default group's waveform is that of its largest-slew state, so it is played into that state's receiver, and judged against that state's reference, the state with the largest net slew in the reference runs. The figure is the receiver's delay, from the net's 50 % crossing to the receiver output's, with each level at its last crossing, and the bound is 5 % of the reference's or 2 ps, whichever is larger. The arrival at the receiver's output from the input's 50 % crossing is printed beside it, and is not judged: a default group's waveform carries the largest delay of all its states, while its reference state need not be the slowest. A disable group has no waveform, so it has no playback, and the gate prints why.
+
+``opal-drift characterize`` plays back each cell's file as soon as it is written, with its own count ceiling (``--playback-ceiling``, 2,000 points, the reference runs counted with the waveforms), and writes the file again without every group that misses at any point. Each such group stands on the pending list as ``opal-drift:left-out:GROUP/CORNER`` with its worst point and both receiver delays. A cell whose every group misses keeps its pins, capacitances, function and area with no timing group, because only its arcs missed, and ABC cannot map a library without an inverter. ``opal-drift check`` plays back the written files again (the same decks, read from the cache), and fails when any written group misses.
+
+A lumped load cannot carry a receiver's charge as it flows (design review R41). At the slowest slews into the fixture's own load, the receiver's output kicks back on a net that its driver moves slowly. At 2,092.6 ps into 3.749 fF, the ``sg13g2_inv_1`` rising net behind the cell crossed 50 % 16.8 ps earlier, and 70, 80 and 90 % 15.7, 25.6 and 16.5 ps later, than the written waveform. The same chain fed with that net's own eleven crossings as a PWL source gave the reference's receiver delay to 0.04 ps (80.70 against 80.66 ps), so the eleven levels and the ideal source lose nothing. The receiver delay behind the written waveform grew only from 62.4 to 70.7 ps as the load at which it was read went from 1 to 4.5 fF, so no lumped load reaches the reference's 80.66 ps. These runs were made outside the repository with the project's decks, on the library of this change. 28 points of 27 groups miss. All but one lie at 2,092.6 ps into the fixture's load; the other is an ``sg13g2_a221oi_1`` C1 rise point at 225.8 ps into the same load, in a group that misses at 2,092.6 ps too. ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` keep no timing group.
+
 Checks
 ------
 
-``opal-drift check`` reads the written files back with liberty-parser and runs three checks of the project's own.
+``opal-drift check`` reads the written files back with liberty-parser and runs the project's own checks below, and playback (see The fixture and playback).
 
 * The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling (``--ceiling``, 20,000), naming the cell. A default group is judged against the largest delay and the largest slew over its side states at its points, which are simulated once for all the pin's groups.
 * The mapping gate synthesises ``synth/adder4.v`` (a 4-bit ripple-carry adder whose sum passes a multiplexer, with an AND-OR-INVERT flag) with Yosys and maps it with ABC onto the written cells, with ``synth/map.ys``. It fails when Yosys fails or when any cell of the result is not a written one, and prints the count of each cell. ABC drops a library of one cell ("Library with only 1 cell classes cannot be used"), so the per-cell files are merged into one library for the mapping. Their cell groups are copied unchanged, their headers must agree attribute for attribute, and one template of each shape is kept.
+* The left-out rule fails when a group and edge that the cell's function and ``three_state`` expression give is missing from its written file, and no pending row ``opal-drift:left-out:GROUP/CORNER`` leaves it out, so nothing leaves the library unsaid.
 * The pending rule fails when ``signoff/pending`` holds a row that names an accuracy gate: signoff's ``arcs`` or ``reference`` checks, or the project's unseen-point, playback or timed-path gates. A row whose reason starts with 'tool:' and which names exactly one signoff ``arcs`` item is printed instead, and ``opal-drift convention`` must judge that item after signoff runs (see Load of a three-state output).
 
 A disable group is judged by its delay alone, because its transition tables are taken from the driven tables, which the gate judges themselves.
@@ -299,9 +319,10 @@ Error histograms
 
 * the written tables against the kit's shipped tables, from signoff's ``models/reference.CORNER.csv``,
 * the written tables against signoff's own ngspice runs at grid points and between them, from the ``arcs`` items of signoff's ``report.json``, where a default group inside signoff's range over its side states counts as no error and one outside it is measured from the nearer end, and a three-state output is taken at signoff's load, without the pin's own capacitance,
-* the written tables against ngspice at every unseen point of ``opal-drift check``, which the check saves in ``build/checks/CORNER/unseen.json``.
+* the written tables against ngspice at every unseen point of ``opal-drift check``, which the check saves in ``build/checks/CORNER/unseen.json``,
+* the receiver's delay behind each played-back waveform against that behind the cell, at every playback point of ``opal-drift check``, which the check saves in ``build/checks/CORNER/playback.json``; the disable groups, which have none, are named with the reason.
 
-Each class prints its count, its median error size and its largest error with its sign. A missing file, a missing section or a line that cannot be read stops the report with the file named. signoff simulates no disable group, so that class appears only among the unseen points. Playback and timed-path histograms come with their gates. The short report in ``results/`` holds the summaries of one run and names it.
+Each class prints its count, its median error size and its largest error with its sign. A missing file, a missing section or a line that cannot be read stops the report with the file named. signoff simulates no disable group, so that class appears only among the unseen points. The timed-path histogram comes with its gate. The short report in ``results/`` holds the summaries of one run and names it.
 
 Results
 -------

@@ -19,13 +19,13 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
-def work_line(step, runner, points, seconds):
+def work_line(step, runner, points, seconds, note=""):
     """ngspice's own count of a step's work, which does not depend on the machine."""
     counts, fresh = runner.counts, runner.fresh
     share = f"{counts['time_points'] / points:.1f}" if points else "none"
     return (f"work of {step}: {counts['time_points']} accepted time points and {counts['iterations']} transient "
-            f"iterations over {points} points ({share} time points a point, truth and pin capacitance decks "
-            f"included), {fresh['time_points']} of them simulated in this run; {seconds:.1f} CPU seconds")
+            f"iterations over {points} points ({share} time points a point{note}), {fresh['time_points']} of them "
+            f"simulated in this run; {seconds:.1f} CPU seconds")
 
 
 def make_setup(corner_name, build, cell_names=None, options=decks.DEFAULT_OPTIONS, netlist=None, cell_table=None):
@@ -72,13 +72,42 @@ def characterize_cell(runner, setup, cell, budget):
     return tables, misses, capacitances
 
 
+def play_back(runner, setup, cell, path, tables, capacitances, area, budget, corner_name, command):
+    """Play back every driven group of a written file, and write it again without the groups that miss.
+
+    Returns the tables kept and the pending rows of the groups left out. A cell whose every group
+    misses keeps its pins, capacitances, function and area with no timing group, because only its
+    arcs missed, and a library with no inverter cannot be mapped.
+    """
+    # imported here, because playback reads the written file back through checks, which imports this module
+    from . import playback
+    try:
+        results, _ = playback.play_cell(runner, setup, cell, path, budget)
+    except playback.checks.CheckError as error:
+        raise measure.MeasureError(str(error))
+    missed = playback.missed_groups(results)
+    worst = playback.worst(results)
+    log(f"  playback of {cell.name}: {len(results)} points, worst {worst.ratio:.2f} of the bound on {worst.group}; "
+        f"{len(missed)} groups miss")
+    if not missed:
+        return tables, []
+    rows = [playback.left_out_row(result, corner_name) for result in missed.values()]
+    kept = [table for table in tables if table.arc.name not in missed]
+    liberty.write_cell_library(path, cell, setup.corner, setup.header, kept, capacitances, area, command=command)
+    return kept, rows
+
+
 def characterize(corner_name, build="build", cell_names=None, ceiling=14000, jobs=None,
-                 options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None):
+                 options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None, playback_ceiling=2000):
     started = cpu_seconds()
     build = Path(build)
     setup, chosen = make_setup(corner_name, build, cell_names, options, netlist, cell_table)
     runner = Runner(build, jobs=jobs)
     budget = measure.Budget(ceiling, "characterisation")
+    played = measure.Budget(playback_ceiling, "playback")
+    # playback has its own runner, so its work is counted apart from the tables'
+    play_runner = Runner(build, jobs=jobs)
+    play_seconds = 0.0
     out = Path(out) if out else build / "lib" / corner_name
     out.mkdir(parents=True, exist_ok=True)
     areas = kit.cell_areas([cell.name for cell in chosen])
@@ -101,9 +130,24 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             continue
         for arc, ratio in misses.items():
             pending.append(f"opal-drift:left-out:{arc.name}/{corner_name}  centre error {ratio:.2f} times its bound after refinement")
+        command = f"opal-drift characterize --corner {corner_name}"
         if tables:
             liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances,
-                                       areas[cell.name], command=f"opal-drift characterize --corner {corner_name}")
+                                       areas[cell.name], command=command)
+            play_start = cpu_seconds()
+            try:
+                tables, rows = play_back(play_runner, setup, cell, path, tables, capacitances, areas[cell.name], played,
+                                         corner_name, command)
+            except measure.CountError:
+                raise
+            except (SpiceError, measure.MeasureError, decks.DeckError) as error:
+                path.unlink(missing_ok=True)
+                failed.append(f"{cell.name}: playback: {error}")
+                log(f"  failed: playback: {error}")
+                continue
+            finally:
+                play_seconds += cpu_seconds() - play_start
+            pending += rows
         else:
             pending.append(f"sg13g2:liberty:{cell.name}/{corner_name}/present  every arc missed its bound")
         summary["cells"][cell.name] = {
@@ -115,16 +159,20 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
         }
 
     summary["table_points"] = budget.spent
-    summary["simulated_decks"] = runner.simulated
-    summary["cached_decks"] = runner.from_cache
+    summary["playback_points"] = played.spent
+    summary["simulated_decks"] = runner.simulated + play_runner.simulated
+    summary["cached_decks"] = runner.from_cache + play_runner.from_cache
     summary["time_points"] = runner.counts["time_points"]
     summary["iterations"] = runner.counts["iterations"]
     summary["cpu_seconds"] = round(cpu_seconds() - started, 1)
     (out / "characterize.json").write_text(json.dumps(summary, indent=1) + "\n")
-    log(f"table points simulated or read from cache: {budget.spent} (ceiling {ceiling}); "
-        f"decks run {runner.simulated}, from cache {runner.from_cache}; "
+    log(f"table points simulated or read from cache: {budget.spent} (ceiling {ceiling}), playback points "
+        f"{played.spent} (ceiling {playback_ceiling}); decks run {summary['simulated_decks']}, from cache "
+        f"{summary['cached_decks']}; "
         f"{summary['cpu_seconds']:.1f} CPU seconds with ngspice's")
-    log(work_line("characterisation", runner, budget.spent, summary["cpu_seconds"]))
+    log(work_line("characterisation", runner, budget.spent, summary["cpu_seconds"] - play_seconds,
+                  ", truth and pin capacitance decks included"))
+    log(work_line("playback", play_runner, played.spent, play_seconds))
     for row in pending:
         print(f"pending: {row}")
     if failed:

@@ -232,6 +232,21 @@ def written_files(lib, cells, corner, pending):
     return files
 
 
+def unlisted_groups(cell, path, corner, pending):
+    """Groups and edges that the cell's function gives but its written file lacks, with no pending row.
+
+    Every group and edge left out of a written file stands on the pending list as
+    opal-drift:left-out:GROUP/CORNER, so nothing leaves the library unsaid.
+    """
+    listed = {key for _, key, _ in pending}
+    arcs = cellmod.all_arcs(cell)
+    expected = [arc.name for arc in arcs] + [group.name for group in cellmod.default_groups(arcs)]
+    written = set()
+    for entry in read_tables(path, 1.0, 1.0):
+        written.add(view_of(cell, entry, path).name)
+    return [name for name in expected if name not in written and f"opal-drift:left-out:{name}/{corner}" not in listed]
+
+
 def written_pin_loads(path, cell):
     """Rise and fall capacitance of a three-state output as written, which its load index includes."""
     library = liberty.parse_written(path, CheckError)
@@ -280,7 +295,9 @@ def unseen_points(arguments, pending=()):
     for cell, (_, path) in zip(chosen, files):
         entries = read_tables(path, header.time_scale, header.cap_scale)
         if not entries:
-            raise CheckError(f"{path}: no timing table")
+            # a cell whose every group was left out; unlisted_groups holds each to its pending row
+            print(f"note: {path} has no timing group, so the unseen-point gate has nothing of it to judge")
+            continue
         if cell.three_state:
             setup.pin_loads[cell.name] = {edge: value * header.cap_scale
                                           for edge, value in written_pin_loads(path, cell).items()}
@@ -386,6 +403,19 @@ def run_checks(arguments):
     print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}, "
           f"over {total} points of {len(results)} tables, from {simulated} simulated points (ceiling {arguments.ceiling})")
     print(work_line("the unseen-point gate", runner, simulated, cpu_seconds() - started))
+    failed |= not passed
+
+    for cell, path in built_files(arguments, rows):
+        for name in unlisted_groups(cell, path, arguments.corner, rows):
+            print(f"FAIL  {path}: group {name} is neither written nor left out by a pending row")
+            failed = True
+
+    # imported here, because playback reads the written files through this module
+    from . import playback
+    played = cpu_seconds()
+    results, skipped, runner, spent = playback.run_gate(arguments, rows)
+    passed = playback.print_gate(results, skipped, arguments.playback_ceiling, spent)
+    print(work_line("the playback gate", runner, spent, cpu_seconds() - played))
     print(f"checks took {cpu_seconds() - started:.1f} CPU seconds with ngspice's")
     failed |= not passed
     return 1 if failed else 0

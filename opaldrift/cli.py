@@ -26,6 +26,8 @@ def main(argv=None):
     run.add_argument("--options", default=decks.DEFAULT_OPTIONS, help="ngspice .option line")
     run.add_argument("--netlist", help="cell netlist in place of the kit's")
     run.add_argument("--cell-table", help="cell table in place of config/cells.toml")
+    run.add_argument("--playback-ceiling", type=int, default=2000,
+                     help="most points that the playback of the written waveforms may simulate")
 
     check = commands.add_parser("check", help="the project's own gates on a written library")
     check.add_argument("--corner", default="tt_1p20V_25C")
@@ -34,6 +36,7 @@ def main(argv=None):
     check.add_argument("--jobs", type=int)
     check.add_argument("--pending", default="signoff/pending")
     check.add_argument("--ceiling", type=int, default=20000, help="most points the unseen-point gate may simulate")
+    check.add_argument("--playback-ceiling", type=int, default=2000, help="most points the playback gate may simulate")
 
     convention = commands.add_parser(
         "convention", help="judge signoff's delays and slews of three-state outputs at the load OpenSTA sums")
@@ -57,7 +60,7 @@ def main(argv=None):
             characterize(
                 arguments.corner, build=arguments.build, cell_names=arguments.cells, ceiling=arguments.ceiling,
                 jobs=arguments.jobs, options=arguments.options, netlist=arguments.netlist, out=arguments.out,
-                cell_table=arguments.cell_table,
+                cell_table=arguments.cell_table, playback_ceiling=arguments.playback_ceiling,
             )
         elif arguments.command == "check":
             from .checks import run_checks

@@ -4,6 +4,7 @@ import re
 
 import jinja2
 
+from . import cells as cellmod
 from . import kit
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -316,3 +317,171 @@ def render_pincap(setup, cell, cases, slew, load):
         stop=number(stop),
         step=number(stop / STEPS_PER_RUN),
     )
+
+
+# the supply-sensitivity paper's fixture and the playback of a written waveform into its receiver
+
+def receiver_arc(cell, arc, net_edge, outputs=None):
+    """The arc of a copy of the cell whose input is a net moving on net_edge: the arc's own pin and state.
+
+    A three-state cell's copy takes the net on its data pin with the output enabled, because a released
+    output driving an enable pin would leave the copy's output floating.
+    """
+    combinational = cellmod.combinational_arcs(cell, outputs)
+    if arc.timing_type == "combinational":
+        chosen = [other for other in combinational
+                  if (other.pin, other.side, other.input_edge) == (arc.pin, arc.side, net_edge)]
+    else:
+        chosen = [other for other in combinational if other.input_edge == net_edge]
+    if not chosen:
+        raise DeckError(f"{arc.name}: no arc of {cell.name} takes a {net_edge} edge in its state, so the fixture "
+                        f"has no receiver")
+    return chosen[0]
+
+
+def driver_arc(cell, arc, outputs=None):
+    """The arc of a copy of the cell that drives the cell under test's pin with its input edge."""
+    combinational = cellmod.combinational_arcs(cell, outputs)
+    if arc.timing_type == "combinational":
+        chosen = [other for other in combinational
+                  if (other.pin, other.side, other.output_edge) == (arc.pin, arc.side, arc.input_edge)]
+    else:
+        chosen = [other for other in combinational if other.output_edge == arc.input_edge]
+    if not chosen:
+        raise DeckError(f"{arc.name}: no arc of {cell.name} drives a {arc.input_edge} edge, so the fixture "
+                        f"has no driver")
+    return chosen[0]
+
+
+def _copy_ports(cell, copy, input_net, output_net, side_prefix):
+    names = {copy.pin: input_net, cell.output: output_net}
+    names.update({name: f"{side_prefix}_{name.lower()}" for name, _ in copy.side})
+    return ports(cell, names)
+
+
+def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, outputs=None):
+    """The fixture of one arc over (slew, load) points, the load being the index.
+
+    Without a driver the cell under test takes the ramp itself, as the playback reference; with one,
+    driver is the slew of the ramp into the driver copy and the points' slews are not used. The
+    capacitor on the net is the load less the receiver's pin and the output's own capacitance, so
+    the net carries what the load index means.
+    """
+    header = setup.header
+    ordered = sorted(points)
+    own = setup.own_load(cell, arc.output_edge)
+    receiver = receiver_arc(cell, arc, arc.output_edge, outputs)
+    drive = driver_arc(cell, arc, outputs) if driver is not None else None
+    source_edge = drive.input_edge if drive else arc.input_edge
+    start, end = (0.0, setup.vdd) if source_edge == "rise" else (setup.vdd, 0.0)
+    share = ramp_share(header, source_edge)
+    rendered = []
+    for slew, load in ordered:
+        extra = load - own - receiver_pin_load
+        if extra < -1e-18:
+            raise DeckError(f"{arc.name}: load {load:.4g} F is below the receiver's pin ({receiver_pin_load:.4g} F) "
+                            f"and the output's own {own:.4g} F that the fixture's net carries")
+        extra = max(extra, 0.0)
+        source_slew = driver if driver is not None else slew
+        ramp_span = ramp_time(header, source_edge, source_slew)
+        end_of_run = EDGE_START + ramp_span + 2 * RUN_SPAN + RUN_OHMS * (load + receiver_pin_load)
+        if arc.released:
+            end_of_run += DISABLE_RC_SHARE * pull_ohms() * (extra + own + receiver_pin_load)
+        rendered.append({
+            "slew": number(slew),
+            "extra": number(extra),
+            "ramp": ramp(source_slew, share, start, end),
+            "ramp_time": number(ramp_span),
+            "step": number((ramp_span + FIRST_STEP_OHMS * load) / STEPS_PER_TRANSITION),
+            "run_end": number(end_of_run),
+        })
+    levels = levels_of(setup, arc)
+    edge = arc.output_edge
+    first, last = (levels[0], levels[-1]) if edge == "rise" else (levels[-1], levels[0])
+    receiver_last = levels[-1] if receiver.output_edge == "rise" else levels[0]
+    source_node = "src" if drive else "in"
+    rising = edge == "rise"
+    stimulus = _stimulus(setup, cell, arc)
+    text = _environment.get_template("fixture.sp.j2").render(
+        **{key: value for key, value in stimulus.items() if key != "ports"},
+        ports=_copy_ports(cell, arc, "in", "net", "side"),
+        receiver_ports=_copy_ports(cell, receiver, "net", "rcv", "rside"),
+        more_ports=_copy_ports(cell, receiver, "rcv", "end", "rside"),
+        receiver_side=receiver.side,
+        driver=drive is not None,
+        driver_side=drive.side if drive else (),
+        driver_ports=_copy_ports(cell, drive, "src", "in", "dside") if drive else "",
+        source_node=source_node,
+        source_edge=source_edge,
+        v_source_mid=number(setup.vdd * threshold(header, "input_threshold_pct", source_edge)),
+        points=rendered,
+        levels=levels,
+        receiver_levels=levels,
+        receiver_edge=receiver.output_edge,
+        receiver_beyond=">" if receiver.output_edge == "rise" else "<",
+        receiver_last=receiver_last["volts"],
+        first_tag=first["tag"],
+        last_tag=last["tag"],
+        v_last=last["volts"],
+        beyond=">" if rising else "<",
+        ramp_done="ge" if source_edge == "rise" else "le",
+        v_end=number(end),
+        released=arc.released,
+        pull_ohms=number(pull_ohms()),
+        pull_rail="vdd" if rising else "vss",
+        sign="+" if rising else "-",
+        v_early=number(setup.vdd * DISABLE_EARLY),
+        v_move=number(setup.vdd * DISABLE_MOVE),
+        initial=number(0.0 if rising else setup.vdd) if arc.starts_released else None,
+    )
+    return text, ordered, levels, receiver
+
+
+def render_playback(setup, cell, name, points):
+    """Waveforms as PWL sources into the receiver chain, one run each.
+
+    points: dicts with receiver (the receiver copy's arc), pwl (time, volts) pairs, span (the
+    waveform's 5 to 95 percent time) and label.
+    """
+    header = setup.header
+    if not points:
+        raise DeckError(f"{name}: no waveform to play back")
+    receiver_pins = sorted({pin for point in points for pin, _ in point["receiver"].side})
+    sides = {tuple(sorted(pin for pin, _ in point["receiver"].side)) for point in points}
+    if len(sides) > 1:
+        raise DeckError(f"{name}: receivers of one deck hold different side pins")
+    first = points[0]["receiver"]
+    levels = levels_of(setup, first)
+    rendered = []
+    for point in points:
+        receiver = point["receiver"]
+        if receiver.pin != first.pin:
+            raise DeckError(f"{name}: receivers of one deck take the net on different pins")
+        pairs = point["pwl"]
+        rising = receiver.input_edge == "rise"
+        rendered.append({
+            "label": point["label"],
+            "receiver_side": [(pin, number(level * setup.vdd)) for pin, level in receiver.side],
+            "pwl": " ".join(f"{time!r} {volts!r}" for time, volts in pairs),
+            "v_start": number(pairs[0][1]),
+            "v_end": number(pairs[-1][1]),
+            "net_done": "ge" if rising else "le",
+            "edge": receiver.input_edge,
+            "receiver_edge": receiver.output_edge,
+            "receiver_beyond": ">" if receiver.output_edge == "rise" else "<",
+            "receiver_last": (levels[-1] if receiver.output_edge == "rise" else levels[0])["volts"],
+            "step": number(point["span"] / STEPS_PER_TRANSITION),
+            "run_end": number(pairs[-1][0] + RUN_SPAN + point["receiver_span"]),
+        })
+    return _environment.get_template("playback.sp.j2").render(
+        **setup.common(cell),
+        name=name,
+        cell=cell.name,
+        receiver_pins=receiver_pins,
+        receiver_ports=_copy_ports(cell, first, "net", "rcv", "rside"),
+        more_ports=_copy_ports(cell, first, "rcv", "end", "rside"),
+        points=rendered,
+        levels=levels,
+        receiver_levels=levels,
+        retries=RETRIES,
+    ), levels

@@ -9,6 +9,7 @@ from . import measure
 
 CLASSES = ("combinational rise", "combinational fall", "enable", "disable")
 QUANTITIES = ("delay", "slew")
+PLAYBACK_QUANTITY = "receiver delay"
 
 # edges of the histogram bins, in percent of the reference; the outer bins are open
 EDGES = (-25.0, -10.0, -5.0, -2.0, -1.0, -0.5, 0.5, 1.0, 2.0, 5.0, 10.0, 25.0)
@@ -155,6 +156,24 @@ def unseen_errors(path):
     return found
 
 
+def playback_errors(path):
+    """Receiver-delay errors of the played-back waveforms at the points of opal-drift check, and the
+    groups that have none with the reason."""
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"{path}: no playback points of opal-drift check")
+    try:
+        saved = json.loads(path.read_text())
+        found = [(arc_class(point["type"], point["edge"]), PLAYBACK_QUANTITY,
+                  error_pct(point["model"], point["reference"])) for point in saved["points"]]
+        skipped, reason = list(saved["skipped"]), str(saved["reason"])
+    except (ValueError, KeyError, TypeError):
+        raise ReportError(f"{path}: cannot read the playback points")
+    if not found:
+        raise ReportError(f"{path}: no playback point")
+    return found, skipped, reason
+
+
 # output
 
 def grouped(rows):
@@ -169,6 +188,8 @@ TITLES = {
     "signoff": "the written tables against signoff's ngspice at grid points and between them (its arcs items, "
                "a default group against the range over its states, three-state outputs at signoff's own load)",
     "unseen": "the written tables against ngspice at the unseen points of opal-drift check",
+    "playback": "the receiver's delay behind each written waveform against that behind the cell, at the playback "
+                "points of opal-drift check",
 }
 
 
@@ -221,7 +242,9 @@ def run_report(arguments):
         "signoff": signoff_errors(Path(arguments.signoff) / "report.json"),
         "unseen": unseen_errors(Path(arguments.build) / "checks" / corner / "unseen.json"),
     }
+    sources["playback"], skipped, reason = playback_errors(Path(arguments.build) / "checks" / corner / "playback.json")
     lines = text(sources)
+    lines += [f"no playback for {name}: {reason}" for name in skipped]
     print("\n".join(lines))
     written = plot(sources, Path(arguments.build) / "reports" / corner)
     print(f"histograms written to {', '.join(str(path) for path in written)}")
@@ -230,7 +253,7 @@ def run_report(arguments):
         out.parent.mkdir(parents=True, exist_ok=True)
         source = f", from {arguments.run}" if arguments.run else ""
         heading = [f"written by opal-drift report --corner {corner}{source}",
-                   "playback and timed paths are not built, so their histograms are not here",
+                   "timed paths are not built, so their histogram is not here",
                    "errors are relative to the reference; the gates allow 5 % or 2 ps, whichever is larger, so a "
                    "short delay or slew can stand past 5 % here and pass", ""]
         summaries = [line for line in lines if not line.startswith("    ")]

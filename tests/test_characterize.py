@@ -15,18 +15,20 @@ from opaldrift.cli import main
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_1p20V_25C"
 CELL = "sg13g2_inv_1"
+# the cell of the library written here; sg13g2_inv_1 keeps no timing group once played back (design review R41)
+WRITTEN = "sg13g2_buf_8"
 
 # off-grid lookup point in seconds and farads, away from the interval centres
 STA_SLEW = 0.21e-9
-STA_LOAD = 0.03e-12
+STA_LOAD = 0.13e-12
 STA_SHARE = 0.001
 
-ARC_LINE = re.compile(r"^A ([\^v]) -> Y ([\^v])$", re.M)
+ARC_LINE = re.compile(r"^A ([\^v]) -> X ([\^v])$", re.M)
 NUMBER = r"([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)"
 
 
-def characterize(build, *extra):
-    return main(["characterize", "--cells", CELL, "--build", str(build), "--jobs", "2", *extra])
+def characterize(build, *extra, cell=CELL):
+    return main(["characterize", "--cells", cell, "--build", str(build), "--jobs", "2", *extra])
 
 
 def error_line(text):
@@ -36,15 +38,15 @@ def error_line(text):
 
 
 @pytest.fixture(scope="module")
-def inv_library(kit_environment, tmp_path_factory):
+def written_library(kit_environment, tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    assert characterize(build) == 0
+    assert characterize(build, cell=WRITTEN) == 0
     written = build / "lib" / CORNER
     summary = json.loads((written / "characterize.json").read_text())
 
     # keep a copy, because a run that fails in this build removes the cell's file
-    kept = tmp_path_factory.mktemp("kept") / f"{CELL}.lib"
-    shutil.copyfile(written / f"{CELL}.lib", kept)
+    kept = tmp_path_factory.mktemp("kept") / f"{WRITTEN}.lib"
+    shutil.copyfile(written / f"{WRITTEN}.lib", kept)
     return {"build": build, "points": summary["table_points"], "liberty": kept}
 
 
@@ -61,25 +63,25 @@ def test_failed_measure_exits_1(kit_environment, tmp_path, capsys):
 
 # count ceiling
 
-def test_ceiling_below_count_fails_naming_cell(inv_library, capsys):
-    build = inv_library["build"]
-    assert characterize(build, "--ceiling", str(inv_library["points"] - 1)) == 1
+def test_ceiling_below_count_fails_naming_cell(written_library, capsys):
+    build = written_library["build"]
+    assert characterize(build, "--ceiling", str(written_library["points"] - 1), cell=WRITTEN) == 1
 
     message = error_line(capsys.readouterr().err)
-    assert CELL in message
+    assert WRITTEN in message
     assert "ceiling" in message and "characterisation" in message
-    assert not (build / "lib" / CORNER / f"{CELL}.lib").exists()
+    assert not (build / "lib" / CORNER / f"{WRITTEN}.lib").exists()
 
 
-def test_ceiling_equal_to_count_passes(inv_library):
-    build = inv_library["build"]
-    assert characterize(build, "--ceiling", str(inv_library["points"])) == 0
+def test_ceiling_equal_to_count_passes(written_library):
+    build = written_library["build"]
+    assert characterize(build, "--ceiling", str(written_library["points"]), cell=WRITTEN) == 0
 
     # every deck comes from the cache, yet its points still count
     summary = json.loads((build / "lib" / CORNER / "characterize.json").read_text())
-    assert summary["table_points"] == inv_library["points"]
+    assert summary["table_points"] == written_library["points"]
     assert summary["simulated_decks"] == 0
-    assert (build / "lib" / CORNER / f"{CELL}.lib").exists()
+    assert (build / "lib" / CORNER / f"{WRITTEN}.lib").exists()
 
 
 # runs side by side in one build folder, and the cache across cell selections
@@ -163,7 +165,8 @@ def parse_dcalc(text):
         end = headers[index + 1].start() if index + 1 < len(headers) else len(text)
         block = text[header.end():end]
         input_edge, output_edge = header[1], header[2]
-        assert input_edge != output_edge, header[0]
+        # a buffer's output follows its input's edge
+        assert input_edge == output_edge, header[0]
         delays = re.findall(rf"^Delay = {NUMBER}$", block, re.M)
         slews = re.findall(rf"^Slew = {NUMBER}$", block, re.M)
         assert len(delays) == 1 and len(slews) == 1, block
@@ -172,24 +175,24 @@ def parse_dcalc(text):
     return found
 
 
-def test_opensta_lookup_matches_bilinear(inv_library, tmp_path):
+def test_opensta_lookup_matches_bilinear(written_library, tmp_path):
     header = kit.read_header(kit.shipped_liberty(kit.get_corner(CORNER)))
-    entries = checks.read_tables(inv_library["liberty"], header.time_scale, header.cap_scale)
+    entries = checks.read_tables(written_library["liberty"], header.time_scale, header.cap_scale)
     assert sorted(entry["edge"] for entry in entries) == ["fall", "rise"]
 
     environment = dict(
         os.environ,
-        OPAL_LIBERTY=str(inv_library["liberty"]),
-        OPAL_VERILOG=str(CASES / "inv_1_top.v"),
+        OPAL_LIBERTY=str(written_library["liberty"]),
+        OPAL_VERILOG=str(CASES / "buf_8_top.v"),
         OPAL_SLEW=f"{STA_SLEW / header.time_scale:.6g}",
         OPAL_LOAD=f"{STA_LOAD / header.cap_scale:.6g}",
     )
     process = subprocess.run(
-        ["sta", "-no_init", "-no_splash", "-exit", str(CASES / "inv_1_dcalc.tcl")],
+        ["sta", "-no_init", "-no_splash", "-exit", str(CASES / "buf_8_dcalc.tcl")],
         cwd=tmp_path, env=environment, capture_output=True, text=True,
     )
     assert process.returncode == 0, process.stdout + process.stderr
-    assert f"Cell: {CELL}" in process.stdout
+    assert f"Cell: {WRITTEN}" in process.stdout
     reported = parse_dcalc(process.stdout)
 
     for entry in entries:

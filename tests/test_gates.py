@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -199,7 +200,8 @@ def test_written_grid_without_a_shipped_point_fails():
 
 # opal-drift check on written files
 
-BASELINE = Path(__file__).resolve().parent.parent / "results" / "baseline" / "tt_1p20V_25C"
+ROOT = Path(__file__).resolve().parent.parent
+BASELINE = ROOT / "results" / "baseline" / "tt_1p20V_25C"
 CASES = Path(__file__).parent / "cases"
 BUILT = tuple(name for name, cell in cells.load_cells().items() if cell.built)
 
@@ -232,10 +234,11 @@ def test_cell_left_out_by_a_pending_row_needs_no_file(tmp_path):
         checks.written_files(folder, cells_built, "tt_1p20V_25C", [])
 
 
-@pytest.mark.parametrize("garble", [("0.0576, 0.0966", "0.0576, 0.09x66"), ("0.0576, 0.0966", "0.0966, 0.0576")])
+@pytest.mark.parametrize("garble", [("0.0966, 0.174", "0.0966, 0.1x74"), ("0.0966, 0.174", "0.174, 0.0966")])
 def test_check_fails_naming_a_garbled_index(kit_environment, tmp_path, capsys, garble):
     folder = written_copy(tmp_path / "lib")
-    path = folder / "sg13g2_inv_1.lib"
+    # sg13g2_buf_8, because sg13g2_inv_1 keeps no timing group once played back (design review R41)
+    path = folder / "sg13g2_buf_8.lib"
     text = path.read_text()
     # the first table's index, past the templates, which only OpenSTA and ABC read
     start = text.index("cell_rise (")
@@ -249,11 +252,12 @@ def test_check_fails_naming_a_garbled_index(kit_environment, tmp_path, capsys, g
 
 def test_check_stops_at_its_ceiling_naming_the_cell(kit_environment, tmp_path, capsys):
     folder = written_copy(tmp_path / "lib")
-    entries = checks.read_tables(folder / "sg13g2_inv_1.lib", 1e-9, 1e-12)
+    # the first cell with a timing group: sg13g2_inv_1 and sg13g2_nand2_1 keep none (design review R41)
+    entries = checks.read_tables(folder / "sg13g2_buf_8.lib", 1e-9, 1e-12)
     first = sum(len(refine.unseen_points(refine.Grid(entry["slews"], entry["loads"]))) for entry in entries)
     assert run_check(folder, tmp_path / "build", CASES / "pending_plain", "--ceiling", str(first - 1)) == 1
     message = capsys.readouterr().err
-    assert "sg13g2_inv_1" in message and "ceiling" in message
+    assert "sg13g2_buf_8" in message and "ceiling" in message
 
 
 # written groups and the arcs behind them
@@ -326,3 +330,34 @@ def test_default_group_is_judged_against_its_largest_state(xor, delay_pick, slew
     assert (ratio <= 1) == (failing is None)
     if failing is not None:
         assert quantity in failing.split(" or ")
+
+
+# groups left out of a written file
+
+def without_edge(path, edge):
+    """The file with both tables of one output edge cut from its every timing group."""
+    text = path.read_text()
+    for kind in (f"cell_{edge}", f"{edge}_transition"):
+        text = re.sub(rf"\n        {kind} \(.*?\n        \}}", "", text, flags=re.S)
+    path.write_text(text)
+
+
+def test_group_cut_from_a_file_must_stand_on_the_pending_list(tmp_path):
+    cell = cells.load_cells()["sg13g2_buf_8"]
+    path = tmp_path / "sg13g2_buf_8.lib"
+    shutil.copyfile(BASELINE / path.name, path)
+    assert checks.unlisted_groups(cell, path, "tt_1p20V_25C", []) == []
+    without_edge(path, "rise")
+    assert checks.unlisted_groups(cell, path, "tt_1p20V_25C", []) == ["sg13g2_buf_8/A-X/none/rise"]
+    row = (1, "opal-drift:left-out:sg13g2_buf_8/A-X/none/rise/tt_1p20V_25C", "playback: by hand")
+    assert checks.unlisted_groups(cell, path, "tt_1p20V_25C", [row]) == []
+    # a row of another corner does not leave it out
+    other = (1, "opal-drift:left-out:sg13g2_buf_8/A-X/none/rise/ss_1p08V_125C", "playback: by hand")
+    assert checks.unlisted_groups(cell, path, "tt_1p20V_25C", [other]) == ["sg13g2_buf_8/A-X/none/rise"]
+
+
+def test_committed_library_and_pending_list_agree():
+    rows = checks.pending_rows(ROOT / "signoff" / "pending")
+    for name in BUILT:
+        cell = cells.load_cells()[name]
+        assert checks.unlisted_groups(cell, BASELINE / f"{name}.lib", "tt_1p20V_25C", rows) == [], name

@@ -98,10 +98,39 @@ def test_unseen_errors_by_hand(tmp_path):
                                           ("combinational rise", "slew", pytest.approx(-5.0))]
 
 
+def playback_file(tmp_path, points, skipped=("sg13g2_ebufn_2/TE_B-Z/disable/A0/rise",)):
+    path = tmp_path / "playback.json"
+    path.write_text(json.dumps({"corner": "tt_1p20V_25C", "skipped": list(skipped), "reason": "no waveform",
+                                "points": points}))
+    return path
+
+
+def test_playback_errors_by_hand(tmp_path):
+    # 69.29 ps played against 80.66 ps behind the cell is 14.10 % short
+    path = playback_file(tmp_path, [
+        {"type": "combinational", "edge": "rise", "model": 69.29e-12, "reference": 80.66e-12},
+        {"type": "three_state_enable", "edge": "fall", "model": 77.07e-12, "reference": 75.28e-12},
+    ])
+    errors, skipped, reason = report.playback_errors(path)
+    assert errors == [("combinational rise", "receiver delay", pytest.approx(-14.0962, abs=1e-4)),
+                      ("enable", "receiver delay", pytest.approx(2.3778, abs=1e-4))]
+    assert skipped == ["sg13g2_ebufn_2/TE_B-Z/disable/A0/rise"] and reason == "no waveform"
+
+
+@pytest.mark.parametrize("content", ["{", json.dumps({"points": []}), json.dumps({"skipped": [], "reason": "",
+                                                                                    "points": []}),
+                                     json.dumps({"skipped": [], "reason": "", "points": [{"type": "combinational"}]})])
+def test_garbled_playback_file_fails(tmp_path, content):
+    path = tmp_path / "playback.json"
+    path.write_text(content)
+    with pytest.raises(report.ReportError):
+        report.playback_errors(path)
+
+
 # missing or garbled input
 
 def test_missing_sources_fail(tmp_path):
-    for reader in (report.kit_errors, report.signoff_errors, report.unseen_errors):
+    for reader in (report.kit_errors, report.signoff_errors, report.unseen_errors, report.playback_errors):
         with pytest.raises(report.ReportError, match="no "):
             reader(tmp_path / "absent")
 

@@ -1,0 +1,395 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import checks, decks, liberty, measure
+from .spice import SpiceError
+
+NO_PLAYBACK = "a released output is not a driven stage, so a disable group has no waveform and no playback"
+
+
+@dataclass
+class Result:
+    """One played-back point of one written group."""
+
+    group: str
+    type: str
+    edge: str
+    point: str
+    slew: float
+    load: float
+    state: str
+    reference: float
+    model: float
+    reference_arrival: float
+    model_arrival: float
+
+    @property
+    def ratio(self):
+        return measure.error_ratio(self.model, self.reference)
+
+
+@dataclass
+class Group:
+    view: object
+    entry: dict
+    points: list = field(default_factory=list)
+
+
+def third(values, index, share):
+    return values[index] + share * (values[index + 1] - values[index])
+
+
+def playback_points(slews, loads, fixture_load):
+    """The fixed points of one written table, labelled, as (label, slew, load).
+
+    The fixture's own load at slews one third into the first and the middle interval, the same slews
+    one third into the first load interval that lies wholly above the fixture's load, and two thirds
+    into the last interval of both axes, and of the slew axis at the fixture's own load. A load below
+    the fixture's cannot be built, because the receiver's pin is part of the net.
+    """
+    if len(slews) < 2 or len(loads) < 2:
+        raise measure.MeasureError(f"a {len(slews)} by {len(loads)} grid has no interval to play back in")
+    if not loads[0] <= fixture_load < loads[-1]:
+        raise measure.MeasureError(f"the fixture's load {fixture_load:.4g} F lies outside the load index "
+                                   f"{loads[0]:.4g} to {loads[-1]:.4g} F")
+    above = [j for j in range(len(loads) - 1) if loads[j] >= fixture_load]
+    if not above:
+        raise measure.MeasureError(f"no load interval lies above the fixture's load {fixture_load:.4g} F")
+    first_slew = third(slews, 0, 1 / 3)
+    middle_slew = third(slews, (len(slews) - 2) // 2, 1 / 3)
+    last_slew = third(slews, len(slews) - 2, 2 / 3)
+    above_load = third(loads, above[0], 1 / 3)
+    last_load = third(loads, len(loads) - 2, 2 / 3)
+    chosen = [
+        ("fixture load, first slew interval", first_slew, fixture_load),
+        ("fixture load, middle slew interval", middle_slew, fixture_load),
+        ("first load interval above the fixture's, first slew interval", first_slew, above_load),
+        ("first load interval above the fixture's, middle slew interval", middle_slew, above_load),
+        ("last interval of both axes", last_slew, last_load),
+        ("fixture load, last slew interval", last_slew, fixture_load),
+    ]
+    found, seen = [], set()
+    for label, slew, load in chosen:
+        if (slew, load) not in seen:
+            seen.add((slew, load))
+            found.append((label, slew, load))
+    return found
+
+
+def pwl_pairs(volts, times, edge, vdd, start):
+    """(time, volts) pairs of a waveform's crossings, ordered in time and carried on to both rails.
+
+    volts rise and times are from the input's 50 % crossing. Each rail is reached along the slope of
+    the waveform's outermost segment. The time origin moves to start plus whatever makes the first
+    pair's time no earlier than start; returns the pairs and the time of the input's 50 % crossing.
+    """
+    volts = np.asarray(volts, float)
+    times = np.asarray(times, float)
+    if len(volts) < 2 or len(volts) != len(times):
+        raise measure.MeasureError(f"a waveform of {len(volts)} levels and {len(times)} times cannot be played")
+    progress = volts / vdd if edge == "rise" else 1 - volts / vdd
+    order = np.argsort(times)
+    progress, times = progress[order], times[order]
+    if np.any(np.diff(progress) <= 0) or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("a waveform's levels do not follow its edge in time")
+    if progress[0] <= 0 or progress[-1] >= 1:
+        raise measure.MeasureError("a waveform's levels must lie strictly between the rails")
+    begin = times[0] - (times[1] - times[0]) * progress[0] / (progress[1] - progress[0])
+    finish = times[-1] + (times[-1] - times[-2]) * (1 - progress[-1]) / (progress[-1] - progress[-2])
+    origin = start - min(begin, 0.0)
+    steps = np.concatenate(([0.0], progress, [1.0]))
+    stamps = np.concatenate(([begin], times, [finish])) + origin
+    level = steps * vdd if edge == "rise" else (1 - steps) * vdd
+    pairs = [(0.0, float(level[0]))] if stamps[0] > 0 else []
+    pairs += [(float(time), float(value)) for time, value in zip(stamps, level)]
+    return pairs, origin
+
+
+def _crossing(values, prefix, tag, where):
+    value = values.get(f"{prefix}{tag.lower()}")
+    if value is None or value < 0:
+        raise SpiceError(f"{where}: no crossing {prefix}{tag}")
+    return value
+
+
+def _check_markers(result, name, count):
+    markers = {index: rest for kind, index, rest in result["markers"] if kind == "point"}
+    for index in range(count):
+        marker = markers.get(index, "")
+        if marker.startswith("done 3"):
+            raise SpiceError(f"{name}: point {index}: the source never crossed its threshold, which is an error "
+                             f"in the deck")
+        if not marker.startswith("done 1"):
+            raise SpiceError(f"{name}: point {index} did not cross after {decks.RETRIES} retries "
+                             f"({marker or 'no marker'})")
+
+
+def _tag(levels, share):
+    for level in levels:
+        if abs(level["share"] - share) < 1e-9:
+            return level["tag"]
+    raise measure.MeasureError(f"no level at {share:g} %")
+
+
+def pin_capacitances(path):
+    """Rise and fall capacitance of every input pin of a written file, read back with liberty-parser."""
+    library = liberty.parse_written(path, checks.CheckError)
+    found = {}
+    for cell in library.get_groups("cell"):
+        for group in cell.get_groups("pin"):
+            if str(group["direction"]) != "input":
+                continue
+            values = {}
+            for edge in ("rise", "fall"):
+                value = group[f"{edge}_capacitance"]
+                if value is None:
+                    raise checks.CheckError(f"{path}: pin {group.args[0]} has no {edge}_capacitance")
+                values[edge] = float(value)
+            found[str(group.args[0])] = values
+    return found
+
+
+def pin_capacitance(path, pin, edge):
+    """A written input pin's capacitance on one edge."""
+    found = pin_capacitances(path)
+    if pin not in found:
+        raise checks.CheckError(f"{path}: no input pin {pin}")
+    return found[pin][edge]
+
+
+def play_cell(runner, setup, cell, path, budget=None, progress=None):
+    """Every driven group of a written cell file, played back at its fixed points.
+
+    Returns (results, skipped): a Result for each group and point, and the names of the disable
+    groups, which have none.
+    """
+    header = setup.header
+    entries = checks.read_tables(path, header.time_scale, header.cap_scale)
+    if cell.three_state:
+        setup.pin_loads[cell.name] = {edge: value * header.cap_scale
+                                      for edge, value in checks.written_pin_loads(path, cell).items()}
+    groups, skipped = [], []
+    for entry in entries:
+        view = checks.view_of(cell, entry, path)
+        if view.released:
+            skipped.append(view.name)
+            continue
+        groups.append(Group(view, entry))
+
+    # the receiver's pin: the fixture load is that pin's written capacitance on the net's edge, with the
+    # output's own capacitance where its index includes it
+    fixture = {}
+    wanted = {}
+    written = pin_capacitances(path) if groups else {}
+    for group in groups:
+        edge = group.view.output_edge
+        for arc in group.view.states:
+            receiver = decks.receiver_arc(cell, arc, edge)
+            if receiver.pin not in written:
+                raise checks.CheckError(f"{path}: no input pin {receiver.pin}")
+            pin_load = written[receiver.pin][edge] * header.cap_scale
+            fixture[arc] = (receiver, pin_load)
+        loads = {fixture[arc][1] for arc in group.view.states}
+        if len(loads) != 1:
+            raise checks.CheckError(f"{path}: the states of {group.view.name} take the net on pins of unequal "
+                                    f"capacitance")
+        fixture_load = loads.pop() + setup.own_load(cell, edge)
+        try:
+            group.points = playback_points(group.entry["slews"], group.entry["loads"], fixture_load)
+        except measure.MeasureError as error:
+            raise checks.CheckError(f"{path}: {group.view.name}: {error}")
+        for arc in group.view.states:
+            wanted.setdefault(arc, set()).update((slew, load) for _, slew, load in group.points)
+
+    # the reference: the cell under test at each state driven by the ramp, into the receiver chain
+    requests = []
+    for arc, points in wanted.items():
+        if budget is not None:
+            budget.spend(cell.name, len(points))
+        requests.append((arc, sorted(points), fixture[arc][1]))
+    reference = {}
+    for arc, found in run_fixtures(runner, setup, cell, requests, label=f"{cell.name} playback reference").items():
+        for point, measured in found.items():
+            reference[(arc, point)] = measured
+
+    # the model: each group's written waveform, interpolated, into the receiver of the state it stands for
+    found = []
+    model_jobs = []
+    for group in groups:
+        view, entry = group.view, group.entry
+        deck_points = []
+        for label, slew, load in group.points:
+            state = reference_state(view.states, reference, (slew, load))
+            receiver = fixture[state][0]
+            try:
+                volts, times = checks.waveform_at(entry, slew, load)
+                pairs, origin = pwl_pairs(volts, times, view.output_edge, setup.vdd, decks.EDGE_START)
+            except (checks.CheckError, measure.MeasureError) as error:
+                raise checks.CheckError(f"{path}: {view.name}: {error}")
+            known = reference[(state, (slew, load))]
+            deck_points.append({
+                "label": f"{label}: slew {slew:.6g} load {load:.6g}",
+                "receiver": receiver,
+                "pwl": pairs,
+                "span": abs(times[-1] - times[0]),
+                "receiver_span": 4 * abs(known["receiver_span"]) + decks.RUN_SPAN,
+                "origin": origin,
+                "state": state,
+                "where": (label, slew, load),
+            })
+        if budget is not None:
+            budget.spend(cell.name, len(deck_points))
+        # one deck a group, whose points may meet the receivers of different states
+        text, levels = decks.render_playback(setup, cell, f"{view.name} model", deck_points)
+        model_jobs.append((group, deck_points, levels, f"{view.name} model", text))
+    results = runner.run_all([(name, text) for *_, name, text in model_jobs], label=f"{cell.name} playback model")
+    for (group, deck_points, levels, name, _), result in zip(model_jobs, results):
+        _check_markers(result, name, len(deck_points))
+        values = result["values"]
+        for index, point in enumerate(deck_points):
+            where = f"{name} point {index}"
+            model = _measured(values, f"p{index}_", levels, point["state"], point["receiver"], header, where,
+                              start=point["origin"])
+            label, slew, load = point["where"]
+            known = reference[(point["state"], (slew, load))]
+            found.append(Result(group.view.name, group.entry["type"], group.view.output_edge, label, slew, load,
+                                point["state"].side_text, known["receiver"], model["receiver"],
+                                known["arrival"], model["arrival"]))
+    if progress:
+        progress(cell, found)
+    return found, skipped
+
+
+def run_fixtures(runner, setup, cell, requests, driver=None, label="fixture"):
+    """requests: (arc, points, receiver pin load); returns {arc: {point: measured}} from the fixture deck.
+
+    A driven arc's point holds the receiver's delay, the arrival at its output from the cell under
+    test's input, the net's delay from that input and its slew; a disable arc's holds the delay to
+    the net's move of a tenth of the swing.
+    """
+    header = setup.header
+    jobs = []
+    for arc, points, pin_load in requests:
+        text, ordered, levels, receiver = decks.render_fixture(setup, cell, arc, points, pin_load, driver=driver)
+        jobs.append((arc, ordered, levels, receiver, f"{arc.name} fixture", text))
+    results = runner.run_all([(name, text) for *_, name, text in jobs], label=label)
+    found = {}
+    for (arc, ordered, levels, receiver, name, _), result in zip(jobs, results):
+        _check_markers(result, name, len(ordered))
+        values = result["values"]
+        table = found.setdefault(arc, {})
+        for index, point in enumerate(ordered):
+            where = f"{name} point {index}"
+            start = _crossing(values, f"p{index}_t", "in", where)
+            if arc.released:
+                table[point] = {"delay": _crossing(values, f"p{index}_t", "move", where) - start}
+            else:
+                table[point] = _measured(values, f"p{index}_", levels, arc, receiver, header, where, start)
+    return found
+
+
+def reference_state(states, reference, point):
+    """The state whose receiver a group's waveform meets at a point.
+
+    A default group's waveform is that of its largest-slew state, so it is the state with the largest
+    net slew behind the cell; the first one wins a tie.
+    """
+    return measure.first_largest(list(states), key=lambda arc: reference[(arc, point)]["slew"])
+
+
+def _measured(values, prefix, levels, arc, receiver, header, where, start):
+    """Receiver delay, arrival, net slew and receiver span of one run."""
+    edge = arc.output_edge
+    net_mid = header.thresholds[f"input_threshold_pct_{edge}"]
+    receiver_mid = header.thresholds[f"output_threshold_pct_{receiver.output_edge}"]
+    low = header.thresholds[f"slew_lower_threshold_pct_{edge}"]
+    high = header.thresholds[f"slew_upper_threshold_pct_{edge}"]
+    derate = header.thresholds["slew_derate_from_library"]
+    out_mid = header.thresholds[f"output_threshold_pct_{edge}"]
+    net = {share: _crossing(values, prefix + "t", _tag(levels, share), where) for share in (net_mid, out_mid, low, high)}
+    received = _crossing(values, prefix + "r", _tag(levels, receiver_mid), where)
+    first = _crossing(values, prefix + "r", _tag(levels, decks.ECSM_LEVELS[0]), where)
+    last = _crossing(values, prefix + "r", _tag(levels, decks.ECSM_LEVELS[-1]), where)
+    return {
+        "receiver": received - net[net_mid],
+        "arrival": received - start,
+        "delay": net[out_mid] - start,
+        "slew": abs(net[high] - net[low]) * derate,
+        "receiver_span": abs(last - first),
+    }
+
+
+def worst(results):
+    """The result with the largest error ratio; the first one found wins a tie."""
+    if not results:
+        raise checks.CheckError("no played-back point to judge")
+    return measure.first_largest(list(results), key=lambda result: result.ratio)
+
+
+def missed_groups(results):
+    """Each group with a point past its bound, with its worst result, in the order first found."""
+    missed = {}
+    for result in results:
+        if result.ratio > 1:
+            if result.group not in missed or result.ratio > missed[result.group].ratio:
+                missed[result.group] = result
+    return missed
+
+
+def left_out_row(result, corner):
+    """The pending row of a group left out of the written library, with its worst point."""
+    return (f"opal-drift:left-out:{result.group}/{corner}  playback: receiver delay {result.ratio:.2f} times its bound "
+            f"at slew {result.slew * 1e12:.1f} ps, load {result.load * 1e15:.3f} fF ({result.point}; "
+            f"{result.model * 1e12:.2f} ps from the written waveform against {result.reference * 1e12:.2f} ps "
+            f"behind the cell)")
+
+
+def run_gate(arguments, pending=()):
+    """The playback gate over every written file: the worst point of every driven group within its bound."""
+    import json
+    from pathlib import Path
+
+    from .characterize import make_setup
+    from .spice import Runner
+
+    files = checks.built_files(arguments, pending)
+    setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
+    runner = Runner(arguments.build, jobs=arguments.jobs)
+    budget = measure.Budget(arguments.playback_ceiling, "the playback gate")
+    results, skipped = [], []
+    for cell, (_, path) in zip(chosen, files):
+        found, none = play_cell(runner, setup, cell, path, budget)
+        results += found
+        skipped += none
+    saved = Path(arguments.build) / "checks" / arguments.corner / "playback.json"
+    saved.parent.mkdir(parents=True, exist_ok=True)
+    saved.write_text(json.dumps({"corner": arguments.corner, "skipped": skipped, "reason": NO_PLAYBACK,
+                                 "points": [dict(vars(result), ratio=result.ratio) for result in results]}) + "\n")
+    return results, skipped, runner, budget.spent
+
+
+def print_gate(results, skipped, ceiling, spent):
+    """The gate's table, worst point of each group, and its verdict line; returns whether it passed."""
+    print("playback: each written ECSM waveform, interpolated at fixed points off the grid, as a PWL source into the "
+          "fixture's receiver chain, against the cell under test driven by a ramp into the same chain; the figure "
+          "is the receiver's delay (its input's 50% crossing to its output's) as a share of 5% or 2 ps, with the "
+          "arrival at the receiver's output from the input's 50% crossing beside it")
+    print(f"  {'group':48} {'points':>6} {'share':>6}  at (slew ps, load fF)  receiver delay waveform / cell ps  "
+          f"arrival waveform / cell ps")
+    groups = {}
+    for result in results:
+        groups.setdefault(result.group, []).append(result)
+    for name, found in groups.items():
+        top = worst(found)
+        where = f"({top.slew * 1e12:.1f}, {top.load * 1e15:.3f})"
+        print(f"  {name:48} {len(found):6d} {top.ratio:6.3f}  {where:22} {top.model * 1e12:8.2f} / "
+              f"{top.reference * 1e12:8.2f}              {top.model_arrival * 1e12:8.2f} / {top.reference_arrival * 1e12:8.2f}")
+    for name in skipped:
+        print(f"  {name:48} none: {NO_PLAYBACK}")
+    top = worst(results)
+    passed = top.ratio <= 1
+    print(f"{'PASS' if passed else 'FAIL'}  playback: worst {top.ratio:.3f} of the bound, on {top.group} "
+          f"({top.point}), over {len(results)} points of {len(groups)} groups, from {spent} simulated points "
+          f"(ceiling {ceiling})")
+    return passed

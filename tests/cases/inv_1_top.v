@@ -1,6 +1,0 @@
-module inv_1_top (a, y);
-  input a;
-  output y;
-
-  sg13g2_inv_1 u1 (.A(a), .Y(y));
-endmodule

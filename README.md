@@ -36,10 +36,10 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 
 | command | does |
 |---|---|
-| `opal-drift characterize --corner C` | truth table, tables with grid refinement and pin capacitances of the built cells, written to `build/lib/C/CELL.lib` |
-| `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, and the unseen-point gate one third into every interval of the written tables (`--ceiling`, 20,000 points) |
+| `opal-drift characterize --corner C` | truth table, tables with grid refinement, ECSM waveforms and pin capacitances of the built cells, written to `build/lib/C/CELL.lib`; then the playback of every written waveform, and the file written again without each group that misses, listed on the pending list (`--playback-ceiling`, 2,000 points) |
+| `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, the unseen-point gate one third into every interval of the written tables (`--ceiling`, 20,000 points), the left-out rule, and the playback gate at six fixed points of every driven group (`--playback-ceiling`, 2,000 points) |
 | `opal-drift convention --corner C` | after signoff, every signoff delay and slew of a three-state output judged at its load index plus the pin's own capacitance, within 5 % or 2 ps |
-| `opal-drift report --corner C` | after signoff, error histograms per arc class and quantity against the kit's tables, signoff's ngspice and the unseen points, printed and written as PNG under `build/reports/C/` |
+| `opal-drift report --corner C` | after signoff, error histograms per arc class and quantity against the kit's tables, signoff's ngspice, the unseen points and playback, printed and written as PNG under `build/reports/C/` |
 
 `characterize` exits 1 and writes nothing for a cell when an ngspice run fails, a measure still fails after its retries, or an output line does not parse. It also fails, naming the cell, when the run would pass its count of table points (`--ceiling`, 14,000 for CI).
 
