@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -24,13 +24,13 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R2
      - Fixture chains were timed in OpenSTA without their side states, so OpenSTA used the largest delay of all ``when`` groups. ``sg13g2_a221oi_1`` C1 to Y with A1, A2, B1 and B2 low came out 22 % slower than ngspice, and a correct arc would fail the 10 % path bound.
      - serious
-     - Every side input gets ``set_case_analysis`` at the arc's state, and every ``a`` and ``b`` input of the adder does too.
-     - not built yet; pending rows ``opal-drift:in-context`` and ``opal-drift:adder``, with which the timed-path gate comes
+     - Every side input gets ``set_case_analysis`` at the arc's state, and every ``a`` and ``b`` input of the adder does too. Case analysis alone was not enough (R42).
+     - the timed-path gate of ``opal-drift check``; ``tests/test_paths.py::test_slower_default_group_leaves_the_timed_chain_alone``
    * - R3
      - Yosys ``write_spice`` writes instances in Liberty's pin order without supplies (``X0 a.3 b.3 1 sg13g2_nand2_1`` against the kit's ``Y A B VDD VSS``). ngspice stops on ``sg13g2_a221oi_1``, and appending the supplies would tie outputs to inputs.
      - serious
      - The adder netlist is written by the project from ``write_json`` with the subcircuit pin order of the cell table and the supplies tied. A DC truth check of that netlist runs before any timing.
-     - not built yet; pending row ``opal-drift:adder``
+     - ``tests/test_paths.py``: ``test_netlist_takes_the_kit_pin_order_and_ties_the_supplies`` in both orders, ``test_mapped_adder_passes_its_truth_check`` and ``test_swapped_output_and_input_fail_the_truth_check``
    * - R4
      - Senses read from simulated edges made both three-state groups of ``sg13g2_ebufn_2`` ``non_unate``. OpenSTA then timed a rising ``TE_B``, which turns the output off, with the enable table and gave no warning. The Boolean difference of ``Z = A`` with respect to ``TE_B`` is zero, so no side state was derived for ``TE_B``.
      - serious
@@ -64,8 +64,8 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R10
      - Playback was judged only where interpolation was already exact (middle cells, last intervals), and never at the fixture's own load of 2.2 to 8.6 fF in the first load interval, where the largest errors remain.
      - moderate
-     - Playback points include the fixture's own load at two slews and a point one third into the first load interval.
-     - the playback gate; ``tests/test_playback.py::test_points_of_a_grid_whose_intervals_all_differ`` and ``test_no_point_lies_on_the_grid_or_at_a_refinement_centre``
+     - Playback points include the fixture's own load at two slews, and the same slews one third into the first load interval that lies wholly above the fixture's load, because no load below the receiver's pin can be built.
+     - the playback gate; ``tests/test_playback.py::test_points_of_a_grid_whose_intervals_all_differ`` and ``test_no_point_but_the_fixture_load_lies_on_the_grid_or_at_a_refinement_centre``
    * - R11
      - The ``sg13g2_nand3b_1`` netlist fault ran twice, once in a pytest copy and once as a signoff fault entry, each with its own cache.
      - moderate
@@ -269,10 +269,37 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - None. ``trtol=0.003`` brings the worst case to 0.108 % for about 15 % more time points, which the CI budget cannot spare, and the error is about 1 ps against the gates' 5 % or 2 ps. The worst case stands as a listed miss.
      - ``tests/test_simulation.py::test_slowest_input_into_the_smallest_load_matches_fine_step``, whose ss case is a strict expected failure
    * - R41
-     - Playback at the fixture's own load and a slow input misses its bound on many cells. Over all eight cells (594 points of 100 driven groups), 28 points of 27 groups missed the bound of 5 % or 2 ps on the receiver's delay, all but one at 2,092.6 ps into the fixture's own load (the receiver's written pin capacitance, 3.5 to 5 fF, nothing added). The worst were ``sg13g2_inv_1`` A to Y rise, 69.29 ps from the written waveform against 80.66 ps behind the cell (2.82 times the bound), ``sg13g2_a221oi_1`` C1 rise (2.34), ``sg13g2_nand2_1`` A fall (2.12) and ``sg13g2_nand3b_1`` B fall (1.38). ``sg13g2_mux2_1``, ``sg13g2_ebufn_2`` and ``sg13g2_buf_8`` stayed within 0.95. Under the real receiver, the ``sg13g2_inv_1`` net crosses 50 % 16.8 ps earlier and 80 % 25.6 ps later than the written waveform into a lumped 3.749 fF, because the receiver's output kicks back on a net its driver moves slowly. Fed with the net's own eleven crossings, the same receiver chain gives the reference's delay to 0.04 ps, and no lumped load from 1 to 4.5 fF brings the written waveform's within 9.9 ps of it.
+     - Playback at the fixture's own load and a slow input misses its bound on many cells. Over all eight cells (594 points of the 99 driven groups that refinement kept), 28 points of 27 groups missed the bound of 5 % or 2 ps on the receiver's delay, all but one at 2,092.6 ps into the fixture's own load (the receiver's written pin capacitance, 3.5 to 5 fF, nothing added). The worst were ``sg13g2_inv_1`` A to Y rise, 69.29 ps from the written waveform against 80.66 ps behind the cell (2.82 times the bound), ``sg13g2_a221oi_1`` C1 rise (2.34), ``sg13g2_nand2_1`` A fall (2.12) and ``sg13g2_nand3b_1`` B fall (1.38). ``sg13g2_mux2_1``, ``sg13g2_ebufn_2`` and ``sg13g2_buf_8`` stayed within 0.95. Under the real receiver, the ``sg13g2_inv_1`` net crosses 50 % 16.8 ps earlier and 80 % 25.6 ps later than the written waveform into a lumped 3.749 fF, because the receiver's output kicks back on a net its driver moves slowly. Fed with the net's own eleven crossings, the same receiver chain gives the reference's delay to 0.04 ps, and no lumped load from 1 to 4.5 fF brings the written waveform's within 9.9 ps of it.
      - serious
      - None in the model: a lumped load index cannot carry the receiver's charge as it flows, and a class bound of twice the specification's, the widest it allows, would not cover 2.8 times it. As the specification requires, each group that misses is left out of the written library and stands on the pending list as ``opal-drift:left-out:GROUP/tt_1p20V_25C`` with its worst point and both receiver delays. ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` keep their pins, capacitances, function and area with no timing group, so Yosys still maps the adder, but OpenSTA cannot time a path through them.
      - the playback gate of ``opal-drift check`` and the 27 ``opal-drift:left-out`` rows; the figures come from the decks of this change, run on its library (see the method document, The fixture and playback)
+
+   * - R42
+     - ``set_case_analysis`` on every side input did not keep OpenSTA to the state's ``when`` group. With every ``sg13g2_xor2_1`` A default table doubled, the fixture chain of A rising with B high moved from 282.86 to 332.84 ps, because OpenSTA keeps a pin's default group beside its conditional ones.
+     - serious
+     - Every OpenSTA script of the project sets ``sta_cond_default_arcs_enabled`` to 0, which drops a default group wherever one of its conditional groups applies. The same chain then gave 282.80 ps with either default.
+     - ``tests/test_paths.py::test_slower_default_group_leaves_the_timed_chain_alone``
+
+   * - R43
+     - A default group was played into a state whose waveform it does not hold. For ``sg13g2_xor2_1`` B to X rise at 225.8 ps and 8.467 fF, the written slew tables rank A high first (105.71 against 98.25 ps), so the default holds that state's waveform, but the nets behind the cell rank A low first (109.75 against 104.99 ps), and the default was judged in A low's receiver (130.49 against 134.30 ps). 7 of 120 default-group points were played so, without a change of verdict.
+     - moderate
+     - The state is the one whose written slew table is the largest at the point, as the writer chose it. Where a state's own group is left out of the file, the largest net slew behind the cell stands in, because playing into every state's receiver judged a waveform against a state whose shape it does not hold (``sg13g2_a221oi_1`` B1 to Y default rise, 2.73 times the bound).
+     - ``tests/test_playback.py``: ``test_default_group_meets_its_largest_slew_state_in_both_orders`` and ``test_default_group_of_a_state_left_out_meets_the_widest_net``, in both orders
+   * - R44
+     - Row R41 counted 100 driven groups, where the run had 99, because refinement had already left out ``sg13g2_ebufn_2`` TE_B to Z enable rise.
+     - minor
+     - R41 says 99.
+     - this table
+   * - R45
+     - Row R10 said that playback judges a point one third into the first load interval, while the code takes the first interval wholly above the fixture's load. The fixture's own load is never held off the grid, and 3.749 fF lies 0.051 fF from the written 3.8 fF of ``sg13g2_inv_1``.
+     - minor
+     - R10 and the method document say what the code does, including that the fixture's load is taken as it comes.
+     - ``tests/test_playback.py::test_no_point_but_the_fixture_load_lies_on_the_grid_or_at_a_refinement_centre``
+   * - R46
+     - The groups that playback left out reached no report. The report's playback histogram showed a worst of -4.85 %, while ``sg13g2_inv_1``'s -14.1 % stood only on the pending list, and ``characterize.json`` gave that cell no left-out group.
+     - minor
+     - ``opal-drift report`` lists every left-out group with its reason, counted by the check that left it out, and ``characterize.json`` records them per cell.
+     - ``tests/test_report.py::test_left_out_groups_are_counted_by_the_check_that_left_them_out``
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 

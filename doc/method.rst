@@ -286,22 +286,35 @@ The fixture and playback
 
 ``decks/playback.sp.j2`` plays a written waveform into the same receiver chain as an ideal PWL source on the net. The waveform is read back from the written file with liberty-parser and interpolated bilinearly in slew and load, crossing time by crossing time. It is carried on to both rails along the slope of its outermost segment, and its times, which run from the input's 50 % crossing, are shifted so that the source starts flat. Its corners are breakpoints of the run, and its largest step is a quarter of its own 5 to 95 % span.
 
-Playback judges every driven group, default groups included, at six fixed points of its written grid, none on the grid or at a refinement centre:
+Playback judges every driven group, default groups included, at six fixed points of its written grid. None of them lies on the grid or at a refinement centre, except that the fixture's own load is taken as it comes and can lie near a written load (3.749 fF lies 0.051 fF from the written 3.8 fF of ``sg13g2_inv_1``):
 
 * the fixture's own load (the receiver's pin, with no capacitor added) at slews one third into the first and into the middle slew interval,
 * those two slews one third into the first load interval that lies wholly above the fixture's load, because no load below the receiver's pin can be built,
 * two thirds into the last interval of both axes, and two thirds into the last slew interval at the fixture's own load.
 
-The reference is the cell under test in each of its side states, driven by a ramp of the point's slew into the receiver chain and the capacitor. A default group's waveform is that of its largest-slew state, so it is played into that state's receiver, and judged against that state's reference, the state with the largest net slew in the reference runs. The figure is the receiver's delay, from the net's 50 % crossing to the receiver output's, with each level at its last crossing, and the bound is 5 % of the reference's or 2 ps, whichever is larger. The arrival at the receiver's output from the input's 50 % crossing is printed beside it, and is not judged: a default group's waveform carries the largest delay of all its states, while its reference state need not be the slowest. A disable group has no waveform, so it has no playback, and the gate prints why.
+The reference is the cell under test in each of its side states, driven by a ramp of the point's slew into the receiver chain and the capacitor. A default group's waveform is that of its largest-slew state, so it is played into the receiver of the state whose written slew table is the largest at the point, and judged against that state's reference. Where a state's own group has been left out of the file, the state with the largest net slew in the reference runs stands in. The two rules rank the states differently only where a written waveform blends the crossings of two states between grid points. The figure is the receiver's delay, from the net's 50 % crossing to the receiver output's, with each level at its last crossing, and the bound is 5 % of the reference's or 2 ps, whichever is larger. The arrival at the receiver's output from the input's 50 % crossing is printed beside it, and is not judged: a default group's waveform carries the largest delay of all its states, while its reference state need not be the slowest. A disable group has no waveform, so it has no playback, and the gate prints why.
 
 ``opal-drift characterize`` plays back each cell's file as soon as it is written, with its own count ceiling (``--playback-ceiling``, 2,000 points, the reference runs counted with the waveforms), and writes the file again without every group that misses at any point. Each such group stands on the pending list as ``opal-drift:left-out:GROUP/CORNER`` with its worst point and both receiver delays. A cell whose every group misses keeps its pins, capacitances, function and area with no timing group, because only its arcs missed, and ABC cannot map a library without an inverter. ``opal-drift check`` plays back the written files again (the same decks, read from the cache), and fails when any written group misses.
 
 A lumped load cannot carry a receiver's charge as it flows (design review R41). At the slowest slews into the fixture's own load, the receiver's output kicks back on a net that its driver moves slowly. At 2,092.6 ps into 3.749 fF, the ``sg13g2_inv_1`` rising net behind the cell crossed 50 % 16.8 ps earlier, and 70, 80 and 90 % 15.7, 25.6 and 16.5 ps later, than the written waveform. The same chain fed with that net's own eleven crossings as a PWL source gave the reference's receiver delay to 0.04 ps (80.70 against 80.66 ps), so the eleven levels and the ideal source lose nothing. The receiver delay behind the written waveform grew only from 62.4 to 70.7 ps as the load at which it was read went from 1 to 4.5 fF, so no lumped load reaches the reference's 80.66 ps. These runs were made outside the repository with the project's decks, on the library of this change. 28 points of 27 groups miss. All but one lie at 2,092.6 ps into the fixture's load; the other is an ``sg13g2_a221oi_1`` C1 rise point at 225.8 ps into the same load, in a group that misses at 2,092.6 ps too. ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` keep no timing group.
 
+Timed paths
+-----------
+
+Every arc's fixture chain is timed both ways. ngspice runs the fixture with its driver copy, driven by a 100 ps ramp and with no capacitor added, so each net carries exactly the next copy's pin. OpenSTA reads the written file and a Verilog module that holds every chain of the cell side by side, each side input on a port of its own, sets ``set_case_analysis`` on every side port at its copy's state, the same input transition on every source and no load on the ends, and reports each chain's arrival with ``report_checks -unconstrained``. A driven chain is timed from the driver's input to the receiver's output, and a disable chain to its own net, which OpenSTA sees as a port. The figure is OpenSTA's arrival against ngspice's, and the bound is 10 % of ngspice's. A chain that runs through a group left out of the file is not timed, and stands on the pending list as ``opal-drift:untimed:ARC/CORNER``; ``opal-drift check`` fails when such a chain has no row.
+
+``set_case_analysis`` alone does not keep OpenSTA to the state's ``when`` group. A pin whose conditional groups come with a default group keeps the default in the search, so doubling every ``sg13g2_xor2_1`` A default table moved the chain of A rising with B high from 282.86 to 332.84 ps. The scripts therefore set ``sta_cond_default_arcs_enabled`` to 0, which leaves the default group out wherever a conditional group applies; the same chain then gave 282.80 ps with either default (design review R42).
+
+OpenSTA 3.1.0 still takes the slew of a pin over every arc into it, including arcs from pins that case analysis holds and conditional groups that it disables. An arc from a held pin is read at that pin's transition of zero: in the ``sg13g2_xor2_1`` chain of B falling with A low, the A to X group with B high gave the cell's output a fall slew of 51.39 ps against 33.49 ps in ngspice, and the chain came out 4.3 % slow. Every script therefore also sets ``set_disable_timing`` on each arc from a held pin of every copy, because a held pin never switches, and that chain then came out 0.6 % slow. The conditional groups of the switching pin itself still lend their slews: in the chain of A falling with B low, the A to X group with B high gave 56.52 ps against 35.65 ps, and the chain came out 5.4 % slow in OpenSTA and 1.0 % slow walked through the tables of its own groups alone. The report gives both figures for every chain, and the delay and slew of the cell under test in its fixture beside OpenSTA's.
+
+``opal-drift characterize`` times every chain of a cell once its file has been played back, and writes the file again without the group under test of each chain that misses the bound, listed as ``opal-drift:left-out:GROUP/CORNER`` with both arrivals. Leaving a group out can change which state a default group's waveform meets, so playback and the timed paths run again, in turn, until neither leaves a group out. The ``sg13g2_a221oi_1`` chain in which a falling B1 raises Y, with A1, A2 and C1 low and B2 high, came out 10.20 % slow in OpenSTA (270.31 against 245.29 ps) and 4.0 % slow walked, so that group is left out. Its sibling chains then came out at most 7.45 % slow.
+
+The mapped adder (see Checks) is written as a SPICE netlist from Yosys's ``write_json``, each instance with the kit's subcircuit pin order and the supplies tied, because ``write_spice`` uses Liberty's pin order without VDD and VSS. A DC run over 14 fixed input vectors must give every output within 10 % of the rail that the Verilog gives before any timing. The carry path runs in propagate mode (a = 1111, b = 0000, so a XOR b is high in every bit, with select and bypass low), from a 100 ps ramp on ``cin`` to ``cout`` loaded by 5 fF, for both edges of ``cin``. OpenSTA times the same netlist with ``set_case_analysis`` on every ``a``, ``b``, ``bypass`` and ``select`` input, writes its SDF with ``write_sdf``, and a second OpenSTA run reads the SDF back onto the netlist; any warning or error fails the check. ABC maps the carry onto ``sg13g2_nand2_1``, whose groups are left out (design review R41), so OpenSTA finds no path and both edges stand on the pending list. On the library of commit 7e370da, which still held those groups, the carry path came out 455.03 ps in ngspice and 454.27 ps in OpenSTA for a rising ``cin`` (-0.17 %), and 487.44 against 498.32 ps for a falling one (+2.23 %), in a run of this change's code outside the repository.
+
 Checks
 ------
 
-``opal-drift check`` reads the written files back with liberty-parser and runs the project's own checks below, and playback (see The fixture and playback).
+``opal-drift check`` reads the written files back with liberty-parser and runs the project's own checks below, playback (see The fixture and playback) and the timed paths (see Timed paths).
 
 * The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling (``--ceiling``, 20,000), naming the cell. A default group is judged against the largest delay and the largest slew over its side states at its points, which are simulated once for all the pin's groups.
 * The mapping gate synthesises ``synth/adder4.v`` (a 4-bit ripple-carry adder whose sum passes a multiplexer, with an AND-OR-INVERT flag) with Yosys and maps it with ABC onto the written cells, with ``synth/map.ys``. It fails when Yosys fails or when any cell of the result is not a written one, and prints the count of each cell. ABC drops a library of one cell ("Library with only 1 cell classes cannot be used"), so the per-cell files are merged into one library for the mapping. Their cell groups are copied unchanged, their headers must agree attribute for attribute, and one template of each shape is kept.

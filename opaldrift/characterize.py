@@ -85,6 +85,8 @@ def play_back(runner, setup, cell, path, tables, capacitances, area, budget, cor
         results, _ = playback.play_cell(runner, setup, cell, path, budget)
     except playback.checks.CheckError as error:
         raise measure.MeasureError(str(error))
+    if not results:
+        return tables, []
     missed = playback.missed_groups(results)
     worst = playback.worst(results)
     log(f"  playback of {cell.name}: {len(results)} points, worst {worst.ratio:.2f} of the bound on {worst.group}; "
@@ -97,6 +99,69 @@ def play_back(runner, setup, cell, path, tables, capacitances, area, budget, cor
     return kept, rows
 
 
+def time_back(runner, setup, cell, path, tables, capacitances, area, corner_name, command, folder):
+    """Time every fixture chain of a written file, and write it again without the group under test of each
+    chain that misses, until none misses.
+
+    Leaving a group out can only take a slew away from those that OpenSTA merges, so each pass
+    leaves at least one more group out, and the passes are bounded by the count of groups.
+    """
+    from . import paths
+    rows = []
+    for _ in range(len(tables) + 1):
+        try:
+            results, _ = paths.time_cell(runner, setup, cell, path, folder)
+        except paths.PathError as error:
+            raise measure.MeasureError(str(error))
+        missed = [result for result in results if abs(result.error) * 100 > paths.PATH_PCT]
+        if not results:
+            log(f"  timed paths of {cell.name}: no chain left to time")
+            return tables, rows
+        worst = paths.worst(results)
+        log(f"  timed paths of {cell.name}: {len(results)} chains, worst {worst.error * 100:+.2f}% on {worst.name}; "
+            f"{len(missed)} miss")
+        if not missed:
+            return tables, rows
+        names = {result.name for result in missed}
+        rows += [paths.left_out_row(result, corner_name) for result in missed]
+        tables = [table for table in tables if table.arc.name not in names]
+        liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances, area, command=command)
+    raise measure.MeasureError(f"{cell.name}: timed paths still miss after every group was left out")
+
+
+def judge_written(play_runner, path_runner, played, setup, cell, path, tables, capacitances, area, corner_name,
+                  command, folder):
+    """Playback and the timed paths of a written file, each leaving out the groups that miss, until neither does.
+
+    A group that the timed paths leave out can change which state a default group's waveform meets,
+    so playback runs again after them. Every pass but the last leaves a group out, so the passes are
+    bounded by the count of groups. Returns the tables kept, the pending rows and the CPU seconds of
+    each step.
+    """
+    rows, seconds = [], [0.0, 0.0]
+    for _ in range(len(tables) + 1):
+        started = cpu_seconds()
+        try:
+            tables, played_rows = play_back(play_runner, setup, cell, path, tables, capacitances, area, played,
+                                            corner_name, command)
+        except (SpiceError, measure.MeasureError, decks.DeckError) as error:
+            raise measure.MeasureError(f"playback: {error}")
+        finally:
+            seconds[0] += cpu_seconds() - started
+        started = cpu_seconds()
+        try:
+            tables, timed_rows = time_back(path_runner, setup, cell, path, tables, capacitances, area, corner_name,
+                                           command, folder)
+        except (SpiceError, measure.MeasureError, decks.DeckError) as error:
+            raise measure.MeasureError(f"timed paths: {error}")
+        finally:
+            seconds[1] += cpu_seconds() - started
+        rows += played_rows + timed_rows
+        if not timed_rows or not any(not table.arc.released for table in tables):
+            return tables, rows, seconds
+    raise measure.MeasureError(f"{cell.name}: playback and the timed paths still leave groups out after every pass")
+
+
 def characterize(corner_name, build="build", cell_names=None, ceiling=14000, jobs=None,
                  options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None, playback_ceiling=2000):
     started = cpu_seconds()
@@ -105,9 +170,10 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
     runner = Runner(build, jobs=jobs)
     budget = measure.Budget(ceiling, "characterisation")
     played = measure.Budget(playback_ceiling, "playback")
-    # playback has its own runner, so its work is counted apart from the tables'
+    # playback and the timed paths have their own runners, so their work is counted apart from the tables'
     play_runner = Runner(build, jobs=jobs)
-    play_seconds = 0.0
+    path_runner = Runner(build, jobs=jobs)
+    play_seconds = path_seconds = 0.0
     out = Path(out) if out else build / "lib" / corner_name
     out.mkdir(parents=True, exist_ok=True)
     areas = kit.cell_areas([cell.name for cell in chosen])
@@ -134,25 +200,27 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
         if tables:
             liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances,
                                        areas[cell.name], command=command)
-            play_start = cpu_seconds()
             try:
-                tables, rows = play_back(play_runner, setup, cell, path, tables, capacitances, areas[cell.name], played,
-                                         corner_name, command)
+                tables, rows, seconds = judge_written(play_runner, path_runner, played, setup, cell, path, tables,
+                                                      capacitances, areas[cell.name], corner_name, command,
+                                                      build / "paths" / corner_name / cell.name)
             except measure.CountError:
                 raise
             except (SpiceError, measure.MeasureError, decks.DeckError) as error:
                 path.unlink(missing_ok=True)
-                failed.append(f"{cell.name}: playback: {error}")
-                log(f"  failed: playback: {error}")
+                failed.append(f"{cell.name}: {error}")
+                log(f"  failed: {error}")
                 continue
-            finally:
-                play_seconds += cpu_seconds() - play_start
+            play_seconds += seconds[0]
+            path_seconds += seconds[1]
             pending += rows
         else:
             pending.append(f"sg13g2:liberty:{cell.name}/{corner_name}/present  every arc missed its bound")
         summary["cells"][cell.name] = {
             "arcs": len(tables),
             "missed": {arc.name: round(ratio, 3) for arc, ratio in misses.items()},
+            "left_out": {row.split(None, 1)[0].split(":", 2)[2]: row.split(None, 1)[1]
+                         for row in pending if row.startswith(f"opal-drift:left-out:{cell.name}/")},
             "slews": len(tables[0].slews) if tables else 0,
             "loads": len(tables[0].loads) if tables else 0,
             "worst_centre": round(max((table.worst_centre for table in tables), default=0.0), 3),
@@ -160,8 +228,8 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
 
     summary["table_points"] = budget.spent
     summary["playback_points"] = played.spent
-    summary["simulated_decks"] = runner.simulated + play_runner.simulated
-    summary["cached_decks"] = runner.from_cache + play_runner.from_cache
+    summary["simulated_decks"] = runner.simulated + play_runner.simulated + path_runner.simulated
+    summary["cached_decks"] = runner.from_cache + play_runner.from_cache + path_runner.from_cache
     summary["time_points"] = runner.counts["time_points"]
     summary["iterations"] = runner.counts["iterations"]
     summary["cpu_seconds"] = round(cpu_seconds() - started, 1)
@@ -170,9 +238,11 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
         f"{played.spent} (ceiling {playback_ceiling}); decks run {summary['simulated_decks']}, from cache "
         f"{summary['cached_decks']}; "
         f"{summary['cpu_seconds']:.1f} CPU seconds with ngspice's")
-    log(work_line("characterisation", runner, budget.spent, summary["cpu_seconds"] - play_seconds,
+    log(work_line("characterisation", runner, budget.spent, summary["cpu_seconds"] - play_seconds - path_seconds,
                   ", truth and pin capacitance decks included"))
     log(work_line("playback", play_runner, played.spent, play_seconds))
+    log(work_line("the timed paths", path_runner, path_runner.simulated + path_runner.from_cache, path_seconds,
+                  ", a point a deck"))
     for row in pending:
         print(f"pending: {row}")
     if failed:

@@ -416,6 +416,16 @@ def run_checks(arguments):
     results, skipped, runner, spent = playback.run_gate(arguments, rows)
     passed = playback.print_gate(results, skipped, arguments.playback_ceiling, spent)
     print(work_line("the playback gate", runner, spent, cpu_seconds() - played))
+    failed |= not passed
+
+    from . import paths
+    timed = cpu_seconds()
+    results, skipped, runner = paths.run_gate(arguments, rows)
+    passed = paths.print_gate(results, skipped)
+    for row in paths.unlisted_chains(skipped, arguments.corner, rows):
+        print(f"FAIL  a chain that is not timed stands on no pending row: {row}")
+        failed = True
+    print(work_line("the timed-path gate", runner, len(results), cpu_seconds() - timed))
     print(f"checks took {cpu_seconds() - started:.1f} CPU seconds with ngspice's")
     failed |= not passed
     return 1 if failed else 0

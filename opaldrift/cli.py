@@ -52,6 +52,7 @@ def main(argv=None):
     report.add_argument("--signoff", default="build/signoff/sg13g2", help="signoff's output folder of the run")
     report.add_argument("--out", help="also write the summaries to this file, for the committed report")
     report.add_argument("--run", default="", help="the run the committed report names")
+    report.add_argument("--pending", default="signoff/pending")
 
     arguments = parser.parse_args(argv)
     try:

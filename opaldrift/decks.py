@@ -64,6 +64,10 @@ _environment = jinja2.Environment(
 )
 
 
+def render_template(name, **values):
+    return _environment.get_template(name).render(**values)
+
+
 def number(value):
     return f"{value:.6g}"
 

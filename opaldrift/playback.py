@@ -214,30 +214,34 @@ def play_cell(runner, setup, cell, path, budget=None, progress=None):
             reference[(arc, point)] = measured
 
     # the model: each group's written waveform, interpolated, into the receiver of the state it stands for
+    by_name = {group.view.name: group.entry for group in groups}
     found = []
     model_jobs = []
     for group in groups:
         view, entry = group.view, group.entry
         deck_points = []
         for label, slew, load in group.points:
-            state = reference_state(view.states, reference, (slew, load))
-            receiver = fixture[state][0]
+            written = {state: (measure.bilinear(by_name[state.name]["slews"], by_name[state.name]["loads"],
+                                                by_name[state.name]["slew"], slew, load)
+                               if state.name in by_name else None) for state in view.states}
             try:
                 volts, times = checks.waveform_at(entry, slew, load)
                 pairs, origin = pwl_pairs(volts, times, view.output_edge, setup.vdd, decks.EDGE_START)
             except (checks.CheckError, measure.MeasureError) as error:
                 raise checks.CheckError(f"{path}: {view.name}: {error}")
-            known = reference[(state, (slew, load))]
-            deck_points.append({
-                "label": f"{label}: slew {slew:.6g} load {load:.6g}",
-                "receiver": receiver,
-                "pwl": pairs,
-                "span": abs(times[-1] - times[0]),
-                "receiver_span": 4 * abs(known["receiver_span"]) + decks.RUN_SPAN,
-                "origin": origin,
-                "state": state,
-                "where": (label, slew, load),
-            })
+            behind = {state: reference[(state, (slew, load))]["slew"] for state in view.states}
+            for state in reference_states(view.states, written, behind):
+                known = reference[(state, (slew, load))]
+                deck_points.append({
+                    "label": f"{label}: slew {slew:.6g} load {load:.6g}",
+                    "receiver": fixture[state][0],
+                    "pwl": pairs,
+                    "span": abs(times[-1] - times[0]),
+                    "receiver_span": 4 * abs(known["receiver_span"]) + decks.RUN_SPAN,
+                    "origin": origin,
+                    "state": state,
+                    "where": (label, slew, load),
+                })
         if budget is not None:
             budget.spend(cell.name, len(deck_points))
         # one deck a group, whose points may meet the receivers of different states
@@ -247,15 +251,20 @@ def play_cell(runner, setup, cell, path, budget=None, progress=None):
     for (group, deck_points, levels, name, _), result in zip(model_jobs, results):
         _check_markers(result, name, len(deck_points))
         values = result["values"]
+        kept = {}
         for index, point in enumerate(deck_points):
             where = f"{name} point {index}"
             model = _measured(values, f"p{index}_", levels, point["state"], point["receiver"], header, where,
                               start=point["origin"])
             label, slew, load = point["where"]
             known = reference[(point["state"], (slew, load))]
-            found.append(Result(group.view.name, group.entry["type"], group.view.output_edge, label, slew, load,
-                                point["state"].side_text, known["receiver"], model["receiver"],
-                                known["arrival"], model["arrival"]))
+            candidate = Result(group.view.name, group.entry["type"], group.view.output_edge, label, slew, load,
+                               point["state"].side_text, known["receiver"], model["receiver"],
+                               known["arrival"], model["arrival"])
+            # where several states stand for a point, its worst one is kept
+            if point["where"] not in kept or candidate.ratio > kept[point["where"]].ratio:
+                kept[point["where"]] = candidate
+        found += list(kept.values())
     if progress:
         progress(cell, found)
     return found, skipped
@@ -266,7 +275,8 @@ def run_fixtures(runner, setup, cell, requests, driver=None, label="fixture"):
 
     A driven arc's point holds the receiver's delay, the arrival at its output from the cell under
     test's input, the net's delay from that input and its slew; a disable arc's holds the delay to
-    the net's move of a tenth of the swing.
+    the net's move of a tenth of the swing. Each also holds the source's 50 % crossing and the time
+    at which the path ends (the receiver's output, or the released net's move).
     """
     header = setup.header
     jobs = []
@@ -282,20 +292,28 @@ def run_fixtures(runner, setup, cell, requests, driver=None, label="fixture"):
         for index, point in enumerate(ordered):
             where = f"{name} point {index}"
             start = _crossing(values, f"p{index}_t", "in", where)
+            source = _crossing(values, f"p{index}_t", "src", where)
             if arc.released:
-                table[point] = {"delay": _crossing(values, f"p{index}_t", "move", where) - start}
+                moved = _crossing(values, f"p{index}_t", "move", where)
+                table[point] = {"delay": moved - start, "source": source, "end": moved}
             else:
                 table[point] = _measured(values, f"p{index}_", levels, arc, receiver, header, where, start)
+                table[point].update(source=source, end=start + table[point]["arrival"])
     return found
 
 
-def reference_state(states, reference, point):
-    """The state whose receiver a group's waveform meets at a point.
+def reference_states(states, written, behind):
+    """The state whose receiver a group's waveform meets at a point, in a list.
 
-    A default group's waveform is that of its largest-slew state, so it is the state with the largest
-    net slew behind the cell; the first one wins a tie.
+    A default group's waveform is that of its largest-slew state, by the written slew tables of its
+    states, so it meets that state's receiver. Where a state's own group is not in the file, the
+    state with the largest net slew behind the cell stands in, which ranks the states the other way
+    only where the written waveform blends two states. The first one wins a tie.
     """
-    return measure.first_largest(list(states), key=lambda arc: reference[(arc, point)]["slew"])
+    if len(states) == 1:
+        return list(states)
+    ranking = behind if any(written[state] is None for state in states) else written
+    return [measure.first_largest(list(states), key=lambda state: ranking[state])]
 
 
 def _measured(values, prefix, levels, arc, receiver, header, where, start):

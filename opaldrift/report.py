@@ -10,6 +10,7 @@ from . import measure
 CLASSES = ("combinational rise", "combinational fall", "enable", "disable")
 QUANTITIES = ("delay", "slew")
 PLAYBACK_QUANTITY = "receiver delay"
+PATH_QUANTITY = "path arrival"
 
 # edges of the histogram bins, in percent of the reference; the outer bins are open
 EDGES = (-25.0, -10.0, -5.0, -2.0, -1.0, -0.5, 0.5, 1.0, 2.0, 5.0, 10.0, 25.0)
@@ -174,6 +175,67 @@ def playback_errors(path):
     return found, skipped, reason
 
 
+def path_errors(path):
+    """Arrival errors of OpenSTA against ngspice over the timed paths of opal-drift check, with the saved
+    paths themselves for the in-context table."""
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"{path}: no timed paths of opal-drift check")
+    try:
+        saved = json.loads(path.read_text())
+        paths = saved["paths"]
+        found = [(arc_class(item["type"], item["edge"]), f"{PATH_QUANTITY} ({item['kind']})",
+                  error_pct(item["sta"], item["spice"])) for item in paths]
+        skipped = [(str(item["name"]), list(item["missing"])) for item in saved["skipped"]]
+    except (ValueError, KeyError, TypeError):
+        raise ReportError(f"{path}: cannot read the timed paths")
+    if not found:
+        raise ReportError(f"{path}: no timed path")
+    return found, paths, skipped
+
+
+def in_context(paths, skipped):
+    """The cell under test's delay and slew in its fixture beside the written library's, arc by arc."""
+    lines = ["the cell under test in its fixture: ngspice beside OpenSTA on the written library, in ps "
+             "(a disable arc's slew is not its own, so none is given)",
+             f"  {'arc':44} {'delay ngspice':>13} {'OpenSTA':>9} {'slew ngspice':>13} {'OpenSTA':>9}"]
+    for item in paths:
+        if item["kind"] != "fixture":
+            continue
+        released = item["type"] == "three_state_disable"
+        slew = "none" if released else f"{item['spice_slew'] * 1e12:.2f}"
+        lines.append(f"  {item['name']:44} {item['spice_delay'] * 1e12:13.2f} {item['sta_delay'] * 1e12:9.2f} "
+                     f"{slew:>13} {item['sta_slew'] * 1e12:9.2f}")
+    lines += [f"  {name:44} not timed: runs through {', '.join(sorted(set(missing)))}, left out"
+              for name, missing in skipped]
+    return lines
+
+
+def left_out_lines(path):
+    """The groups left out of the written library, from the pending list, by the check that left them out."""
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"{path}: no pending list")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith("opal-drift:left-out:"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise ReportError(f"{path}:{number}: row {parts[0]!r} has no reason")
+        reason = parts[1]
+        kind = ("playback" if reason.startswith("playback:") else "the timed paths" if reason.startswith("timed path:")
+                else "refinement" if reason.startswith("centre error") else None)
+        if kind is None:
+            raise ReportError(f"{path}:{number}: cannot tell which check left {parts[0]} out")
+        found.setdefault(kind, []).append(f"  {parts[0].split(':', 2)[2]}  {reason}")
+    lines = [f"groups left out of the written library: "
+             + (", ".join(f"{len(rows)} by {kind}" for kind, rows in found.items()) or "none")]
+    for rows in found.values():
+        lines += rows
+    return lines
+
+
 # output
 
 def grouped(rows):
@@ -190,6 +252,7 @@ TITLES = {
     "unseen": "the written tables against ngspice at the unseen points of opal-drift check",
     "playback": "the receiver's delay behind each written waveform against that behind the cell, at the playback "
                 "points of opal-drift check",
+    "paths": "OpenSTA's arrival on the written library against ngspice's, over the timed paths of opal-drift check",
 }
 
 
@@ -243,8 +306,11 @@ def run_report(arguments):
         "unseen": unseen_errors(Path(arguments.build) / "checks" / corner / "unseen.json"),
     }
     sources["playback"], skipped, reason = playback_errors(Path(arguments.build) / "checks" / corner / "playback.json")
+    sources["paths"], timed, untimed = path_errors(Path(arguments.build) / "checks" / corner / "paths.json")
     lines = text(sources)
     lines += [f"no playback for {name}: {reason}" for name in skipped]
+    lines += in_context(timed, untimed)
+    lines += left_out_lines(arguments.pending)
     print("\n".join(lines))
     written = plot(sources, Path(arguments.build) / "reports" / corner)
     print(f"histograms written to {', '.join(str(path) for path in written)}")
@@ -253,7 +319,6 @@ def run_report(arguments):
         out.parent.mkdir(parents=True, exist_ok=True)
         source = f", from {arguments.run}" if arguments.run else ""
         heading = [f"written by opal-drift report --corner {corner}{source}",
-                   "timed paths are not built, so their histogram is not here",
                    "errors are relative to the reference; the gates allow 5 % or 2 ps, whichever is larger, so a "
                    "short delay or slew can stand past 5 % here and pass", ""]
         summaries = [line for line in lines if not line.startswith("    ")]

@@ -37,7 +37,7 @@ def test_points_of_a_grid_whose_intervals_all_differ():
         assert load == pytest.approx(want_load, rel=1e-12)
 
 
-def test_no_point_lies_on_the_grid_or_at_a_refinement_centre():
+def test_no_point_but_the_fixture_load_lies_on_the_grid_or_at_a_refinement_centre():
     centres = [(a + b) / 2 for a, b in zip(SLEWS, SLEWS[1:])]
     for _, slew, load in playback.playback_points(SLEWS, LOADS, FIXTURE_LOAD):
         assert all(abs(slew - value) > 1e-15 for value in SLEWS + centres)
@@ -129,12 +129,22 @@ def test_worst_point_and_missed_groups_in_both_orders(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_default_group_meets_its_largest_slew_state_in_both_orders(order):
     xor = cells.load_cells()["sg13g2_xor2_1"]
-    states = [arc for arc in cells.combinational_arcs(xor) if arc.pin == "A" and arc.output_edge == "fall"][::order]
-    point = (18.6e-12, 23.4e-15)
-    # B=1 has the larger slew and B=0 the larger delay (design review D3)
-    reference = {(states[0], point): {"slew": 151.0e-12 if dict(states[0].side)["B"] else 85.4e-12},
-                 (states[1], point): {"slew": 151.0e-12 if dict(states[1].side)["B"] else 85.4e-12}}
-    assert dict(playback.reference_state(states, reference, point).side) == {"B": 1}
+    states = [arc for arc in cells.combinational_arcs(xor) if arc.pin == "B" and arc.output_edge == "rise"][::order]
+    # B to X rise at 225.8 ps and 8.467 fF: the written slews rank A high first, the nets behind the cell A low
+    written = {state: {0: 98.25e-12, 1: 105.71e-12}[dict(state.side)["A"]] for state in states}
+    behind = {state: {0: 109.75e-12, 1: 104.99e-12}[dict(state.side)["A"]] for state in states}
+    [chosen] = playback.reference_states(states, written, behind)
+    assert dict(chosen.side) == {"A": 1}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_default_group_of_a_state_left_out_meets_the_widest_net(order):
+    xor = cells.load_cells()["sg13g2_xor2_1"]
+    states = [arc for arc in cells.combinational_arcs(xor) if arc.pin == "B" and arc.output_edge == "rise"][::order]
+    written = {state: {0: 98.25e-12, 1: None}[dict(state.side)["A"]] for state in states}
+    behind = {state: {0: 109.75e-12, 1: 104.99e-12}[dict(state.side)["A"]] for state in states}
+    [chosen] = playback.reference_states(states, written, behind)
+    assert dict(chosen.side) == {"A": 0}
 
 
 def test_nothing_to_judge_fails():

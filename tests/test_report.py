@@ -127,10 +127,65 @@ def test_garbled_playback_file_fails(tmp_path, content):
         report.playback_errors(path)
 
 
+def path_item(name, kind, kind_type, edge, spice, sta):
+    return {"name": name, "kind": kind, "type": kind_type, "edge": edge, "spice": spice, "sta": sta,
+            "spice_delay": 50e-12, "sta_delay": 51e-12, "spice_slew": 20e-12, "sta_slew": 22e-12}
+
+
+def test_path_errors_and_in_context_table_by_hand(tmp_path):
+    path = tmp_path / "paths.json"
+    path.write_text(json.dumps({"paths": [
+        path_item("sg13g2_buf_8/A-X/none/rise", "fixture", "combinational", "rise", 182.10e-12, 177.44e-12),
+        path_item("sg13g2_ebufn_2/TE_B-Z/disable/A0/rise", "fixture", "three_state_disable", "rise", 288.46e-12,
+                  306.85e-12),
+        path_item("adder4/cin-cout/fall", "adder", "combinational", "fall", 487.44e-12, 498.32e-12),
+    ], "skipped": [{"name": "sg13g2_inv_1/A-Y/none/rise", "missing": ["sg13g2_inv_1/A-Y/none/rise"]}]}))
+    errors, paths, skipped = report.path_errors(path)
+    assert errors == [("combinational rise", "path arrival (fixture)", pytest.approx(-2.5590, abs=1e-4)),
+                      ("disable", "path arrival (fixture)", pytest.approx(6.3753, abs=1e-4)),
+                      ("combinational fall", "path arrival (adder)", pytest.approx(2.2320, abs=1e-4))]
+    lines = report.in_context(paths, skipped)
+    assert any(line.split()[:5] == ["sg13g2_buf_8/A-X/none/rise", "50.00", "51.00", "20.00", "22.00"] for line in lines)
+    assert any(line.split()[:4] == ["sg13g2_ebufn_2/TE_B-Z/disable/A0/rise", "50.00", "51.00", "none"]
+               for line in lines)
+    assert not any(line.split()[:1] == ["adder4/cin-cout/fall"] for line in lines)
+    assert any("sg13g2_inv_1/A-Y/none/rise" in line and "not timed" in line for line in lines)
+
+
+@pytest.mark.parametrize("content", ["{", json.dumps({"paths": [], "skipped": []}),
+                                     json.dumps({"paths": [{"kind": "fixture"}], "skipped": []})])
+def test_garbled_paths_file_fails(tmp_path, content):
+    path = tmp_path / "paths.json"
+    path.write_text(content)
+    with pytest.raises(report.ReportError):
+        report.path_errors(path)
+
+
+def test_left_out_groups_are_counted_by_the_check_that_left_them_out(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C  playback: receiver delay 2.82\n"
+                    "opal-drift:sensitivity  not built yet\n"
+                    "opal-drift:left-out:sg13g2_a221oi_1/B1-Y/A10_A20_B21_C10/rise/tt_1p20V_25C  timed path: +10.20%\n"
+                    "opal-drift:left-out:sg13g2_inv_1/A-Y/none/fall/tt_1p20V_25C  playback: receiver delay 2.44\n")
+    lines = report.left_out_lines(path)
+    assert lines[0] == "groups left out of the written library: 2 by playback, 1 by the timed paths"
+    assert len(lines) == 4
+
+
+@pytest.mark.parametrize("text", ["opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C\n",
+                                  "opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C  by hand\n"])
+def test_left_out_row_without_a_known_check_fails(tmp_path, text):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    with pytest.raises(report.ReportError):
+        report.left_out_lines(path)
+
+
 # missing or garbled input
 
 def test_missing_sources_fail(tmp_path):
-    for reader in (report.kit_errors, report.signoff_errors, report.unseen_errors, report.playback_errors):
+    for reader in (report.kit_errors, report.signoff_errors, report.unseen_errors, report.playback_errors,
+                   report.path_errors):
         with pytest.raises(report.ReportError, match="no "):
             reader(tmp_path / "absent")
 

@@ -1,0 +1,222 @@
+import json
+import math
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from opaldrift import adder, cells, characterize, checks, measure, paths, spice, synth
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+CORNER = "tt_1p20V_25C"
+BASELINE = ROOT / "results" / "baseline" / CORNER
+
+
+# the adder's netlist from Yosys's JSON
+
+def pair(order=1):
+    module = json.loads((CASES / "two_cells.json").read_text())["modules"]["pair"]
+    for data in module["cells"].values():
+        data["connections"] = dict(list(data["connections"].items())[::order])
+    module["cells"] = dict(list(module["cells"].items())[::order])
+    return module
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_netlist_takes_the_kit_pin_order_and_ties_the_supplies(order):
+    text = adder.spice_netlist(pair(order), cells.load_cells())
+    # nand2 is Y A B VDD VSS in the kit, inv_1 Y A VDD VSS
+    assert text.splitlines() == ["x0 n4 a b vdd vss sg13g2_nand2_1", "x1 y n4 vdd vss sg13g2_inv_1"]
+
+
+def test_constant_input_is_tied_to_its_rail():
+    module = pair()
+    module["cells"]["first"]["connections"]["B"] = ["1"]
+    assert adder.spice_netlist(module, cells.load_cells()).splitlines()[0] == "x0 n4 a vdd vdd vss sg13g2_nand2_1"
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda module: module["cells"]["first"].update(type="sg13g2_nokit_1"), "not in the cell table"),
+    (lambda module: module["cells"]["first"]["connections"].pop("B"), "pin B of sg13g2_nand2_1"),
+    (lambda module: module["cells"]["first"]["connections"].update(Q=[7]), "has no pin Q"),
+    (lambda module: module["ports"]["y"].update(bits=[2]), "one net"),
+])
+def test_garbled_module_fails(change, words):
+    module = pair()
+    change(module)
+    with pytest.raises(adder.AdderError, match=words):
+        adder.spice_netlist(module, cells.load_cells())
+
+
+def test_expected_outputs_by_hand():
+    # 15 + 1 carries out of every bit; bypass wins when select is high; the flag is low when a2 & b2
+    assert adder.expected(15, 1, 0, 0, 0) == {"sum": 0, "cout": 1, "flag_n": 1}
+    assert adder.expected(3, 5, 0, 9, 1) == {"sum": 9, "cout": 0, "flag_n": 1}
+    assert adder.expected(4, 4, 0, 0, 0) == {"sum": 8, "cout": 0, "flag_n": 0}
+    assert adder.expected(0, 0, 1, 0, 0) == {"sum": 1, "cout": 0, "flag_n": 0}
+
+
+@pytest.fixture(scope="module")
+def mapped(kit_environment, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mapping")
+    files = sorted(BASELINE.glob("*.lib"))
+    synth.map_design(files, folder)
+    module = json.loads((folder / "mapped.json").read_text())["modules"][adder.TOP]
+    setup, _ = characterize.make_setup(CORNER, folder / "build")
+    runner = spice.Runner(folder / "build", jobs=2, quiet=True)
+    return setup, runner, module, folder, files
+
+
+def test_mapped_adder_passes_its_truth_check(mapped):
+    setup, runner, module, _, _ = mapped
+    assert adder.truth_check(runner, setup, module, cells.load_cells()) == len(adder.VECTORS)
+
+
+def test_swapped_output_and_input_fail_the_truth_check(mapped):
+    setup, runner, module, _, _ = mapped
+    broken = json.loads(json.dumps(module))
+    name, data = next((name, data) for name, data in sorted(broken["cells"].items())
+                      if data["type"] == "sg13g2_xor2_1")
+    connections = data["connections"]
+    connections["A"], connections["X"] = connections["X"], connections["A"]
+    with pytest.raises(adder.AdderError, match="where the Verilog gives"):
+        adder.truth_check(runner, setup, broken, cells.load_cells())
+
+
+def test_sdf_is_written_and_read_back(mapped):
+    setup, runner, module, folder, files = mapped
+    timed = adder.run_sta(folder / "sta", files, folder / "mapped.v", adder.PATH_SLEW, adder.PATH_LOAD,
+                          setup.header.time_scale, setup.header.cap_scale)
+    sdf = (folder / "sta" / "adder4.sdf").read_text()
+    assert "(DELAYFILE" in sdf and "IOPATH" in sdf
+    assert set(timed) == {"rise", "fall"}
+
+
+# the verdict
+
+def result(name, spice_ps, sta_ps, kind="fixture"):
+    return paths.PathResult(name, kind, "combinational", "rise", spice_ps * 1e-12, sta_ps * 1e-12, math.nan,
+                            0.0, 0.0, 0.0, 0.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_path_in_both_orders(order):
+    found = [result("a", 100, 104), result("b", 100, 91), result("c", 100, 107)][::order]
+    assert paths.worst(found).name == "b"
+
+
+@pytest.mark.parametrize("sta_ps, passes", [(109.99, True), (110.01, False), (90.01, True), (89.99, False)])
+def test_ten_percent_bound_of_the_arrival(capsys, sta_ps, passes):
+    assert paths.print_gate([result("a", 100, 100), result("b", 100, sta_ps)], []) == passes
+
+
+def test_no_timed_path_fails(capsys):
+    assert not paths.print_gate([], [("sg13g2_inv_1/A-Y/none/rise", ["sg13g2_inv_1/A-Y/none/rise"])])
+
+
+def test_missing_or_garbled_report_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="no report of path 1"):
+        paths.split_reports("opal path 0 begin\nx\nopal path 0 end\n", 2, tmp_path)
+    with pytest.raises(paths.PathError, match="0 data arrival times"):
+        paths.read_report("No paths found.\n", "cut0", "X", "here")
+    with pytest.raises(paths.PathError, match="no row of cut0/X"):
+        paths.read_report("   0.1   data arrival time\n", "cut0", "X", "here")
+
+
+# fixture chains timed both ways
+
+@pytest.fixture(scope="module")
+def buffer_chains(kit_environment, tmp_path_factory):
+    build = tmp_path_factory.mktemp("chains")
+    setup, (cell,) = characterize.make_setup(CORNER, build, ["sg13g2_buf_8"])
+    runner = spice.Runner(build, jobs=2, quiet=True)
+    found, skipped = paths.time_cell(runner, setup, cell, BASELINE / "sg13g2_buf_8.lib", build / "sta")
+    return setup, found, skipped
+
+
+def test_buffer_chains_within_the_bound(buffer_chains):
+    _, found, skipped = buffer_chains
+    assert skipped == []
+    assert sorted(result.edge for result in found) == ["fall", "rise"]
+    assert all(abs(result.error) <= paths.PATH_PCT / 100 for result in found)
+
+
+def test_arrival_against_a_hand_sum_of_the_written_tables(buffer_chains):
+    """Three buffer stages read from the written tables by hand, each stage's slew feeding the next.
+
+    The rise and fall tables of sg13g2_buf_8 differ by 10 % along this path, so a swapped edge shows.
+    """
+    setup, found, _ = buffer_chains
+    header = setup.header
+    entries = {entry["edge"]: entry for entry in checks.read_tables(BASELINE / "sg13g2_buf_8.lib",
+                                                                    header.time_scale, header.cap_scale)}
+    text = (BASELINE / "sg13g2_buf_8.lib").read_text()
+    pin = {edge: float(re.search(rf"{edge}_capacitance : ([0-9.e-]+);", text)[1]) * header.cap_scale
+           for edge in ("rise", "fall")}
+    for result in found:
+        edge = result.edge
+        entry = entries[edge]
+        slew, arrival = paths.FIXTURE_SLEW, 0.0
+        for _ in range(3):
+            arrival += measure.bilinear(entry["slews"], entry["loads"], entry["delay"], slew, pin[edge])
+            slew = measure.bilinear(entry["slews"], entry["loads"], entry["slew"], slew, pin[edge])
+        assert result.sta == pytest.approx(arrival, rel=0.002), edge
+        other = entries["fall" if edge == "rise" else "rise"]
+        swapped = sum(measure.bilinear(other["slews"], other["loads"], other["delay"], paths.FIXTURE_SLEW, pin[edge])
+                      for _ in range(3))
+        assert abs(swapped - arrival) > 0.02 * arrival
+
+
+def xor_copy(tmp_path, factor):
+    """The written sg13g2_xor2_1 with every table of its A default groups scaled."""
+    text = (BASELINE / "sg13g2_xor2_1.lib").read_text()
+    blocks = text.split("      timing () {")
+    for number, block in enumerate(blocks[1:], 1):
+        body = block.split("\n      }\n", 1)[0]
+        if 'related_pin : "A"' in body and "when :" not in body:
+            blocks[number] = re.sub(
+                r'^(\s*)"([0-9., e+-]+)"', lambda match: match[1] + '"' + ", ".join(
+                    f"{float(value) * factor:.6g}" for value in match[2].split(",")) + '"', block, flags=re.M)
+    path = tmp_path / "sg13g2_xor2_1.lib"
+    path.write_text("      timing () {".join(blocks))
+    return path
+
+
+def test_slower_default_group_leaves_the_timed_chain_alone(kit_environment, tmp_path):
+    setup, (cell,) = characterize.make_setup(CORNER, tmp_path / "build", ["sg13g2_xor2_1"])
+    runner = spice.Runner(tmp_path / "build", jobs=2, quiet=True)
+    copy = xor_copy(tmp_path, 2.0)
+    assert copy.read_text() != (BASELINE / "sg13g2_xor2_1.lib").read_text()
+    plain, _ = paths.time_cell(runner, setup, cell, BASELINE / "sg13g2_xor2_1.lib", tmp_path / "plain")
+    slow, _ = paths.time_cell(runner, setup, cell, copy, tmp_path / "slow")
+    for before, after in zip(plain, slow):
+        assert before.name == after.name
+        assert after.sta == pytest.approx(before.sta, rel=1e-6), before.name
+
+
+# groups left out when their chain misses
+
+class Table:
+    def __init__(self, name):
+        self.arc = type("Arc", (), {"name": name})()
+
+
+def test_group_whose_chain_misses_is_left_out_until_none_does(monkeypatch, tmp_path):
+    from opaldrift import characterize as characterise, liberty
+    passes = iter([
+        [result("keep", 100, 109.99), result("drop", 100, 110.01)],
+        [result("keep", 100, 108.0)],
+    ])
+    monkeypatch.setattr(paths, "time_cell", lambda *args: (next(passes), []))
+    written = []
+    monkeypatch.setattr(liberty, "write_cell_library", lambda path, cell, corner, header, tables, *rest, **named:
+                        written.append([table.arc.name for table in tables]))
+    setup = type("Setup", (), {"corner": None, "header": None})()
+    cell = type("Cell", (), {"name": "sg13g2_nokit_1"})()
+    tables, rows = characterise.time_back(None, setup, cell, tmp_path / "x.lib", [Table("keep"), Table("drop")],
+                                          {}, 1.0, CORNER, "", tmp_path)
+    assert [table.arc.name for table in tables] == ["keep"]
+    assert written == [["keep"]]
+    assert len(rows) == 1 and rows[0].startswith(f"opal-drift:left-out:drop/{CORNER}  timed path: OpenSTA's arrival +10.01%")

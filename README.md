@@ -18,7 +18,7 @@ The machine must provide these, on PATH:
 | tool | used for |
 |---|---|
 | ngspice 45 | every simulation, in batch mode, one thread a run |
-| OpenSTA (`sta`) | reading the written Liberty, in the tests and in signoff |
+| OpenSTA (`sta`) | reading the written Liberty, timing the fixture chains and the mapped adder and writing its SDF, in `opal-drift check`, the tests and signoff |
 | Yosys | mapping `synth/adder4.v` onto the written library, in `opal-drift check`, and reading the written Liberty, in signoff |
 | `signoff` | the project's sign-off (see below) |
 
@@ -37,7 +37,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 | command | does |
 |---|---|
 | `opal-drift characterize --corner C` | truth table, tables with grid refinement, ECSM waveforms and pin capacitances of the built cells, written to `build/lib/C/CELL.lib`; then the playback of every written waveform, and the file written again without each group that misses, listed on the pending list (`--playback-ceiling`, 2,000 points) |
-| `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, the unseen-point gate one third into every interval of the written tables (`--ceiling`, 20,000 points), the left-out rule, and the playback gate at six fixed points of every driven group (`--playback-ceiling`, 2,000 points) |
+| `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, the unseen-point gate one third into every interval of the written tables (`--ceiling`, 20,000 points), the left-out rule, the playback gate at six fixed points of every driven group (`--playback-ceiling`, 2,000 points), and the timed paths: every arc's fixture chain and the mapped adder's carry path by OpenSTA against ngspice, the adder's DC truth check and its SDF written and read back |
 | `opal-drift convention --corner C` | after signoff, every signoff delay and slew of a three-state output judged at its load index plus the pin's own capacitance, within 5 % or 2 ps |
 | `opal-drift report --corner C` | after signoff, error histograms per arc class and quantity against the kit's tables, signoff's ngspice, the unseen points and playback, printed and written as PNG under `build/reports/C/` |
 
@@ -68,6 +68,7 @@ The counts of the two runs are equal to the last time point, while their CPU sec
 |---|---|
 | `opaldrift/` | the Python package |
 | `decks/` | Jinja2 SPICE deck templates |
+| `sta/` | Jinja2 templates of the OpenSTA scripts |
 | `synth/` | the small design that Yosys maps, and its Yosys script |
 | `config/` | cell and corner tables |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
