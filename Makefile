@@ -14,7 +14,10 @@ for item in report["checks"]["reference"]["items"]:
 endef
 export PRINT_REFERENCE
 
-.PHONY: lib check test gates signoff report release clean
+JOBS ?=
+JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
+
+.PHONY: lib check test gates signoff report corners release clean
 
 $(BIN)/opal-drift: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -45,8 +48,20 @@ report: signoff
 
 check: test gates signoff report
 
-release: $(BIN)/opal-drift
-	for corner in $(RELEASE_CORNERS); do $(BIN)/opal-drift characterize --corner $$corner || exit 1; done
+# every corner, each characterised and checked in its own target, so that make -j runs corners side by
+# side in one build folder; JOBS splits the cores among them
+corner-%: $(BIN)/opal-drift
+	$(BIN)/opal-drift characterize --corner $* $(JOBS_FLAG)
+	$(BIN)/opal-drift check --corner $* $(JOBS_FLAG)
+
+corners: $(addprefix corner-,$(RELEASE_CORNERS))
+	status=0; signoff run signoff/sg13g2_corners.toml || status=$$?; \
+	for corner in $(RELEASE_CORNERS); do \
+	  $(BIN)/opal-drift convention --corner $$corner --report build/signoff/sg13g2_corners/report.json || status=1; \
+	done; \
+	exit $$status
+
+release: $(addprefix corner-,$(RELEASE_CORNERS))
 	signoff run signoff/sg13g2_corners.toml --release
 
 clean:

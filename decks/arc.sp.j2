@@ -60,9 +60,17 @@ while done = 0
 {% for level in levels %}  meas tran {{ p }}_t{{ level.tag }} when v(out)={{ level.volts }} {{ arc.output_edge }}=last
 {% endfor %}  let ok = ({{ p }}_tin gt 0){% for level in levels %} * ({{ p }}_t{{ level.tag }} gt 0){% endfor %}
 
-  * a missing input crossing is an error in the deck, never a retry
+  * A stop met on the last point of one run is left pending and cuts the next run short at its
+  * start, so a run that never reached its input edge is run again. Any other missing input
+  * crossing is an error in the deck, never a retry.
+  let {{ p }}_started = -1
+  meas tran {{ p }}_started find v(vdd) at={{ tedge }}
   if {{ p }}_tin lt 0
-    let done = 3
+    if {{ p }}_started lt 0
+      let tries = tries + 1
+    else
+      let done = 3
+    end
   else
     if ok gt 0
       let bound = ({{ point.ramp_time }} + mag({{ p }}_t{{ last_tag }} - {{ p }}_t{{ first_tag }})) / {{ steps_per_transition }}

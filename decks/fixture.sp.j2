@@ -94,9 +94,16 @@ while done = 0
 {% endfor %}  let ok = ({{ p }}_tin gt 0){% for level in levels %} * ({{ p }}_t{{ level.tag }} gt 0){% endfor %}{% for level in receiver_levels %} * ({{ p }}_r{{ level.tag }} gt 0){% endfor %}
 {%- endif %}
 
-  * a missing source crossing is an error in the deck, never a retry
+  * a run cut short at its start by a stop left pending from the last point is run again, as in
+  * the arc deck; any other missing source crossing is an error in the deck
+  let {{ p }}_started = -1
+  meas tran {{ p }}_started find v(vdd) at={{ tedge }}
   if {{ p }}_tsrc lt 0
-    let done = 3
+    if {{ p }}_started lt 0
+      let tries = tries + 1
+    else
+      let done = 3
+    end
   else
     if ok gt 0
 {%- if released %}

@@ -34,7 +34,7 @@ Decks
 
 Every deck is rendered from a Jinja2 template in ``decks/``. A deck loads the models once and sweeps its points in a ``.control`` block. An arc deck sets each point's load capacitor and input source with ``alter`` and runs ``tran``. It never calls ``reset``, which reads the models again. On a deck of ten ``sg13g2_a221oi_1`` points, ``alterparam`` with a ``reset`` for each point took 7.47 billion instructions and ``alter`` 6.30 billion, with equal crossing times, counted with valgrind's callgrind on copies of the deck outside the repository. The truth and pin capacitance decks still use ``alterparam`` and ``reset``, once for each vector or case.
 
-Each point is one run. Its input is a plain straight ramp, and the run halts (``stop when``) once the input has reached its end level and the output has passed its last level, 5 % of the swing for a falling output and 95 % for a rising one. Both conditions are needed, because an enable arc can pass its last level before its input's 50 % crossing (design review C1). The ramp's end is found by its level, because a ``stop when time`` earlier than the previous run's end sets no breakpoint and ngspice warns. The run's end time only has to be late enough. It is the ramp plus 200 ps plus the time a 40 kohm driver would take to charge the point's own load, and a run whose output has not crossed every level by then is repeated with twice the length, at most three times. A run in which the input never crosses its 50 % level is an error in the deck and is never repeated.
+Each point is one run. Its input is a plain straight ramp, and the run halts (``stop when``) once the input has reached its end level and the output has passed its last level, 5 % of the swing for a falling output and 95 % for a rising one. Both conditions are needed, because an enable arc can pass its last level before its input's 50 % crossing (design review C1). The ramp's end is found by its level, because a ``stop when time`` earlier than the previous run's end sets no breakpoint and ngspice warns. The run's end time only has to be late enough. It is the ramp plus 200 ps plus the time a 40 kohm driver would take to charge the point's own load, and a run whose output has not crossed every level by then is repeated with twice the length, at most three times. A run in which the input never crosses its 50 % level is an error in the deck and is never repeated, with one exception. When a run's stop is met on its very last time point, ngspice leaves the stop pending, and the next run halts as soon as its initial solution is found. ``sg13g2_a221oi_1`` A1 to Y rise with A2 and B1 high at ss_1p08V_125C met this at 57.6 ps and 12.2 fF, and its next point, 31.2 fF, never reached its input edge. A run that never reached the start of its input edge is therefore run again, which counts as a retry.
 
 The time step follows the truncation error of the trapezoidal method with ``trtol=0.005``, far below ngspice's default of 7 (``DEFAULT_OPTIONS`` in ``decks.py``). The error estimate shortens the step wherever a node bends, at the output's levels and at internal stages that switch during or after the input edge, and lengthens it where nothing moves, such as the first part of a slow ramp. A largest step (``tmax``) still holds a quarter of the point's own input ramp plus its output's 5 to 95 % transition. The first run takes the ramp plus the transition that a 1 kohm driver would make into the load, and when the run's own transition shows that step to be more than twice the bound, the run is repeated with the step from its own figures. Neither the first step nor the run's end comes from another point.
 
@@ -44,14 +44,18 @@ Every output level is taken at its last crossing in the direction of the edge, b
 
 Nothing in a point's run comes from another point, so a point measures the same whichever points share its deck. A point that still fails after its retries fails its deck, and ``opal-drift characterize`` then exits 1 and writes nothing for that cell.
 
-=============  ==============================================================
-template       purpose
-=============  ==============================================================
-truth.sp.j2    DC truth table of a cell
-arc.sp.j2      one arc, side state and edge over a list of slew and load points
-pincap.sp.j2   charge over the swing, for each input and edge, or for a three-state output
-disable.sp.j2  a disable arc, released into its load and the pull resistor
-=============  ==============================================================
+=================  ================================================================================
+template           purpose
+=================  ================================================================================
+truth.sp.j2        DC truth table of a cell
+arc.sp.j2          one arc, side state and edge over a list of slew and load points
+pincap.sp.j2       charge over the swing, for each input and edge, or for a three-state output
+disable.sp.j2      a disable arc, released into its load and the pull resistor
+fixture.sp.j2      the supply-sensitivity paper's fixture of one arc (see The fixture and playback)
+playback.sp.j2     written waveforms as PWL sources into the fixture's receiver chain
+adder_truth.sp.j2  the mapped adder's DC truth table
+adder_path.sp.j2   the mapped adder's carry path
+=================  ================================================================================
 
 State-dependent groups
 ----------------------
@@ -193,7 +197,7 @@ CI budget
 
 ``make check`` installs the virtual environment, runs pytest, writes the library, runs the project's gates and then signoff, one after the other. The characterisation and the gates share one pool of as many ngspice runs as the process may use cores, so on two cores the wall time is the pool's CPU time over two, plus the steps that run alone, plus the install. Every pooled step has a ceiling on its simulated points, a count that stops the run with the step and the cell named once it would be passed. Its cost is counted in ngspice's accepted time points, which do not depend on the machine, and CPU seconds follow them at 0.39 to 0.56 ms a time point, depending on the run. Before the one-run decks, the characterisation took 7,095,325 accepted time points for 13,070 table points (543 a point), counted with ``rusage`` added to a copy of the decks of commit 79b6f5b, against 2,169,055 (166 a point) at commit 2c148c5. Every ``sg13g2_xor2_1`` deck of both steps at commit 79b6f5b took 554 a point.
 
-The table gives the figures of ``.ci/run`` on a clean clone of commit 3b97bf8, alone on two cores (``taskset -c 0,1``) of an 8-core machine, for the steps built. The same work at commit 2c148c5 took 853.1 and 1,284.1 CPU seconds in place of 1,241.6 and 1,540.7, and 24 min 20 s in all, on the same kind of machine with other simulations on its other cores. The counts of the two runs are equal, so the CPU seconds a time point moved by a factor of up to 1.46 between runs, and the slower run ended 2 minutes past the 30 minutes that the budget aims at. With the estimates for the parts to come, the whole mission takes about 34 minutes at the speed of the faster run and about 42 at that of the slower, against the 35 it must fit, so the parts to come need savings of their own. Rows marked as estimates are parts not built yet, taken from the plan's figures, and each is replaced by its measured figure with its run when its part lands.
+The table gives the figures of ``.ci/run`` on a clean clone of commit 238b991, alone on two cores (``taskset -c 0,1``) of an 8-core machine, for the steps built. The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point have moved by a factor of up to 1.46 between runs on these machines. At 1.46 times this run's CPU seconds a time point, the slowest speed seen, the steps built would take about 42 minutes and about 47 with the estimates, past the 45 minutes that the whole mission must fit, so the parts to come need savings of their own. Rows marked as estimates are parts not built yet, taken from the plan's figures, and each is replaced by its measured figure with its run when its part lands.
 
 .. list-table::
    :header-rows: 1
@@ -208,44 +212,50 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 3b97bf8, a
      - none
      - none
      - none
-     - 
+     -
      - in the signoff row
-   * - pytest (283 tests)
+   * - pytest (356 tests)
      - none
-     - 
-     - 
-     - 
-     - 364 s
-   * - characterisation
+     -
+     -
+     -
+     - 386 s
+   * - characterisation: tables
      - 14,000 table points
      - 13,070
      - 2,203,334 (168.6 a point)
-     - 1,241.6
-     - 10.3 min
+     - 1,026.9
+     - 8.6 min
+   * - characterisation: playback, each file played twice where the timed paths left a group out
+     - 2,000 points
+     - 1,470
+     - 335,126 (228.0 a point)
+     - 283.2
+     - 2.4 min
+   * - characterisation: timed paths
+     - one run a chain
+     - 77 runs
+     - 21,017
+     - 48.4
+     - 0.4 min
    * - unseen-point gate and mapping
      - 20,000 gate points
-     - 18,009
-     - 3,025,430 (168.0 a point)
-     - 1,540.7
-     - 12.8 min
-   * - signoff and ``opal-drift convention``
+     - 12,975
+     - 2,267,507 (174.8 a point)
+     - 922.9
+     - 7.7 min
+   * - playback and timed-path gates, which read the cache, the adder's truth check, carry path and SDF
+     - the steps' own
+     -
+     - 862 simulated, 13,109 with those read from the cache
+     - 36.8
+     - 0.3 min
+   * - signoff, ``opal-drift convention`` and the report
      - none
      - signoff's own
-     - 
-     - 
-     - about 2.7 min with the install and the report, by difference
-   * - ECSM playback, 99 driven sets with the default groups at 6 points, model and reference (estimate)
-     - 1,300 runs
-     - 1,188 runs
-     - about 0.8 million
-     - about 600
-     - 5 min
-   * - fixture timed paths and the adder path (estimate)
-     - 120 runs
-     - 100 runs
-     - about 0.1 million
-     - about 120
-     - 1 min
+     -
+     -
+     - about 3.0 min with the install, by difference
    * - supply sensitivity sample, ring oscillator and one arc per cell at both steps (estimate)
      - 60 runs
      - 50 runs
@@ -254,16 +264,16 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 3b97bf8, a
      - 0.5 min
    * - signoff's four fault entries, which read the copied cache (estimate)
      - four
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 3 min
    * - total
-     - 
-     - 
-     - 
-     - 
-     - 32 min 5 s built, about 42 min with the estimates
+     -
+     -
+     -
+     -
+     - 28 min 47 s built, about 32 min with the estimates
 
 Liberty output
 --------------
@@ -288,7 +298,7 @@ The fixture and playback
 
 Playback judges every driven group, default groups included, at six fixed points of its written grid. None of them lies on the grid or at a refinement centre, except that the fixture's own load is taken as it comes and can lie near a written load (3.749 fF lies 0.051 fF from the written 3.8 fF of ``sg13g2_inv_1``):
 
-* the fixture's own load (the receiver's pin, with no capacitor added) at slews one third into the first and into the middle slew interval,
+* the fixture's own load (the receiver's pin, with no capacitor added) at slews one third into the first and into the middle slew interval, read by extrapolation from the first load interval where it lies below the first load index, as OpenSTA reads it (``sg13g2_ebufn_2`` at ss_1p08V_125C, 8.234 fF against 8.383 fF),
 * those two slews one third into the first load interval that lies wholly above the fixture's load, because no load below the receiver's pin can be built,
 * two thirds into the last interval of both axes, and two thirds into the last slew interval at the fixture's own load.
 
@@ -301,7 +311,7 @@ A lumped load cannot carry a receiver's charge as it flows (design review R41). 
 Timed paths
 -----------
 
-Every arc's fixture chain is timed both ways. ngspice runs the fixture with its driver copy, driven by a 100 ps ramp and with no capacitor added, so each net carries exactly the next copy's pin. OpenSTA reads the written file and a Verilog module that holds every chain of the cell side by side, each side input on a port of its own, sets ``set_case_analysis`` on every side port at its copy's state, the same input transition on every source and no load on the ends, and reports each chain's arrival with ``report_checks -unconstrained``. A driven chain is timed from the driver's input to the receiver's output, and a disable chain to its own net, which OpenSTA sees as a port. The figure is OpenSTA's arrival against ngspice's, and the bound is 10 % of ngspice's. A chain that runs through a group left out of the file is not timed, and stands on the pending list as ``opal-drift:untimed:ARC/CORNER``; ``opal-drift check`` fails when such a chain has no row.
+Every arc's fixture chain is timed both ways. ngspice runs the fixture with its driver copy, driven by a 100 ps ramp and with no capacitor added, so each net carries exactly the next copy's pin. OpenSTA reads the written file and a Verilog module that holds every chain of the cell side by side, each side input on a port of its own, sets ``set_case_analysis`` on every side port at its copy's state, the same input transition on every source and no load on the ends, and reports each chain's arrival with ``report_checks -unconstrained``. A driven chain is timed from the driver's input to the receiver's output, and a disable chain to its own net, which OpenSTA sees as a port. The figure is OpenSTA's arrival against ngspice's, and the bound is 10 % of ngspice's. A chain that runs through a group left out of the file is not timed, and the check prints it with the groups it misses. It fails when one of those groups has no ``opal-drift:left-out`` row. The adder's carry path, which is not timed when it runs through a cell with no group, needs a row of its own, ``opal-drift:untimed:adder4/cin-cout/CORNER``.
 
 ``set_case_analysis`` alone does not keep OpenSTA to the state's ``when`` group. A pin whose conditional groups come with a default group keeps the default in the search, so doubling every ``sg13g2_xor2_1`` A default table moved the chain of A rising with B high from 282.86 to 332.84 ps. The scripts therefore set ``sta_cond_default_arcs_enabled`` to 0, which leaves the default group out wherever a conditional group applies; the same chain then gave 282.80 ps with either default (design review R42).
 

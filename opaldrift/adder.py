@@ -1,8 +1,5 @@
 import json
-import re
 import shutil
-import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 from . import cells as cellmod

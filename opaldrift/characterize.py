@@ -231,6 +231,8 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
     summary["simulated_decks"] = runner.simulated + play_runner.simulated + path_runner.simulated
     summary["cached_decks"] = runner.from_cache + play_runner.from_cache + path_runner.from_cache
     summary["time_points"] = runner.counts["time_points"]
+    summary["playback_time_points"] = play_runner.counts["time_points"]
+    summary["path_time_points"] = path_runner.counts["time_points"]
     summary["iterations"] = runner.counts["iterations"]
     summary["cpu_seconds"] = round(cpu_seconds() - started, 1)
     (out / "characterize.json").write_text(json.dumps(summary, indent=1) + "\n")

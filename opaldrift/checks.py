@@ -386,7 +386,7 @@ def run_checks(arguments):
         print(f"PASS  yosys mapping: {synth.TOP} maps onto the written library with {sum(counts.values())} cells "
               f"and none unmapped ({listed}); script and log in {folder}")
 
-    results, simulated, runner, records = unseen_points(arguments, rows)
+    results, simulated, unseen_runner, records = unseen_points(arguments, rows)
     saved = Path(arguments.build) / "checks" / arguments.corner / "unseen.json"
     saved.parent.mkdir(parents=True, exist_ok=True)
     saved.write_text(json.dumps({"corner": arguments.corner, "points": records}) + "\n")
@@ -402,7 +402,7 @@ def run_checks(arguments):
     total = sum(row[1] for row in results)
     print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}, "
           f"over {total} points of {len(results)} tables, from {simulated} simulated points (ceiling {arguments.ceiling})")
-    print(work_line("the unseen-point gate", runner, simulated, cpu_seconds() - started))
+    print(work_line("the unseen-point gate", unseen_runner, simulated, cpu_seconds() - started))
     failed |= not passed
 
     for cell, path in built_files(arguments, rows):
@@ -422,10 +422,14 @@ def run_checks(arguments):
     timed = cpu_seconds()
     results, skipped, runner = paths.run_gate(arguments, rows)
     passed = paths.print_gate(results, skipped)
-    for row in paths.unlisted_chains(skipped, arguments.corner, rows):
-        print(f"FAIL  a chain that is not timed stands on no pending row: {row}")
+    for row in paths.unexplained(skipped, arguments.corner, rows):
+        print(f"FAIL  a path that is not timed is not on the pending list: {row}")
         failed = True
     print(work_line("the timed-path gate", runner, len(results), cpu_seconds() - timed))
     print(f"checks took {cpu_seconds() - started:.1f} CPU seconds with ngspice's")
+    (Path(arguments.build) / "checks" / arguments.corner / "summary.json").write_text(json.dumps({
+        "corner": arguments.corner, "cpu_seconds": round(cpu_seconds() - started, 1),
+        "unseen_points": simulated, "unseen_time_points": unseen_runner.counts["time_points"],
+    }) + "\n")
     failed |= not passed
     return 1 if failed else 0

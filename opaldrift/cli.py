@@ -21,13 +21,13 @@ def main(argv=None):
     run.add_argument("--cells", nargs="*", help="cells to characterise (default: the built cells of the cell table)")
     run.add_argument("--build", default="build")
     run.add_argument("--out", help="folder of the written Liberty (default: BUILD/lib/CORNER)")
-    run.add_argument("--ceiling", type=int, default=14000, help="most table points the run may simulate")
+    run.add_argument("--ceiling", type=int, help="most table points the run may simulate (default: the corner's own)")
     run.add_argument("--jobs", type=int, help="ngspice runs at once (default: every core this process may use)")
     run.add_argument("--options", default=decks.DEFAULT_OPTIONS, help="ngspice .option line")
     run.add_argument("--netlist", help="cell netlist in place of the kit's")
     run.add_argument("--cell-table", help="cell table in place of config/cells.toml")
-    run.add_argument("--playback-ceiling", type=int, default=2000,
-                     help="most points that the playback of the written waveforms may simulate")
+    run.add_argument("--playback-ceiling", type=int,
+                     help="most points that the playback of the written waveforms may simulate (default: the corner's own)")
 
     check = commands.add_parser("check", help="the project's own gates on a written library")
     check.add_argument("--corner", default="tt_1p20V_25C")
@@ -35,8 +35,8 @@ def main(argv=None):
     check.add_argument("--lib", help="folder of the written Liberty (default: BUILD/lib/CORNER)")
     check.add_argument("--jobs", type=int)
     check.add_argument("--pending", default="signoff/pending")
-    check.add_argument("--ceiling", type=int, default=20000, help="most points the unseen-point gate may simulate")
-    check.add_argument("--playback-ceiling", type=int, default=2000, help="most points the playback gate may simulate")
+    check.add_argument("--ceiling", type=int, help="most points the unseen-point gate may simulate (default: the corner's own)")
+    check.add_argument("--playback-ceiling", type=int, help="most points the playback gate may simulate (default: the corner's own)")
 
     convention = commands.add_parser(
         "convention", help="judge signoff's delays and slews of three-state outputs at the load OpenSTA sums")
@@ -54,8 +54,21 @@ def main(argv=None):
     report.add_argument("--run", default="", help="the run the committed report names")
     report.add_argument("--pending", default="signoff/pending")
 
+    corners = commands.add_parser("corners-report", help="the release's figures per corner, as a short RST table")
+    corners.add_argument("--build", default="build")
+    corners.add_argument("--signoff", default="build/signoff/sg13g2_corners/report.json")
+    corners.add_argument("--pending", default="signoff/pending")
+    corners.add_argument("--out", help="also write the table to this file")
+    corners.add_argument("--run", default="", help="the run the report names")
+
     arguments = parser.parse_args(argv)
     try:
+        if arguments.command == "characterize":
+            arguments.ceiling = kit.ceiling_of(arguments.corner, "ceiling", arguments.ceiling)
+        if arguments.command == "check":
+            arguments.ceiling = kit.ceiling_of(arguments.corner, "unseen_ceiling", arguments.ceiling)
+        if arguments.command in ("characterize", "check"):
+            arguments.playback_ceiling = kit.ceiling_of(arguments.corner, "playback_ceiling", arguments.playback_ceiling)
         if arguments.command == "characterize":
             from .characterize import characterize
             characterize(
@@ -72,6 +85,9 @@ def main(argv=None):
         elif arguments.command == "report":
             from .report import run_report
             return run_report(arguments)
+        elif arguments.command == "corners-report":
+            from .report import run_corners_report
+            return run_corners_report(arguments)
     except FAILURES as error:
         print(f"opal-drift: {error}", file=sys.stderr)
         return 1

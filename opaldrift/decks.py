@@ -447,7 +447,6 @@ def render_playback(setup, cell, name, points):
     points: dicts with receiver (the receiver copy's arc), pwl (time, volts) pairs, span (the
     waveform's 5 to 95 percent time) and label.
     """
-    header = setup.header
     if not points:
         raise DeckError(f"{name}: no waveform to play back")
     receiver_pins = sorted({pin for point in points for pin, _ in point["receiver"].side})

@@ -70,6 +70,7 @@ class Corner:
     shipped: str | None
     header_from: str
     ci: bool
+    ceilings: dict = field(default_factory=dict)
 
 
 def kit_root(kit="ihp-sg13g2"):
@@ -83,6 +84,17 @@ def kit_root(kit="ihp-sg13g2"):
 
 def kit_path(item, kit="ihp-sg13g2", **names):
     return kit_root(kit) / KITS[kit][item].format(**names)
+
+
+# counts of simulated points that a corner's steps may spend, each a key of its corner table
+CEILINGS = {"ceiling": 14000, "unseen_ceiling": 20000, "playback_ceiling": 2000}
+
+
+def ceiling_of(corner_name, key, given=None):
+    """A step's count ceiling: the one given, else the corner's own, else the default."""
+    if given is not None:
+        return given
+    return get_corner(corner_name).ceilings.get(key, CEILINGS[key])
 
 
 def load_corners(path=None):
@@ -100,6 +112,7 @@ def load_corners(path=None):
             shipped=shipped,
             header_from=shipped or entry["header_from"],
             ci=bool(entry.get("ci", False)),
+            ceilings={key: int(entry[key]) for key in CEILINGS if key in entry},
         )
     return corners
 
@@ -112,7 +125,12 @@ def get_corner(name, corners=None):
 
 
 def shipped_liberty(corner, kit="ihp-sg13g2"):
-    return kit_path("liberty", kit, name=corner.header_from)
+    path = kit_path("liberty", kit, name=corner.header_from)
+    if not path.exists():
+        pattern = KITS[kit]["liberty"].format(name="*")
+        shipped = sorted(found.name for found in kit_root(kit).glob(pattern))
+        raise KitError(f"corner {corner.name}: the kit ships no {path.name}; shipped: {', '.join(shipped) or 'none'}")
+    return path
 
 
 # shipped liberty header

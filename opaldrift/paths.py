@@ -280,9 +280,32 @@ def left_out_row(result, corner):
             f"{result.walked * 1e12:.2f} ps through its own groups alone)")
 
 
-def untimed_row(name, missing, corner):
-    return (f"opal-drift:untimed:{name}/{corner}  its path runs through "
-            f"{', '.join(sorted(set(missing)))}, left out of the written library")
+ADDER_PREFIX = "adder4/"
+
+
+def unexplained(skipped, corner, pending):
+    """Rows that a chain or path not timed still needs on the pending list.
+
+    A fixture chain is not timed only because a group it runs through is left out, so each such group
+    must stand as opal-drift:left-out; the adder's path needs a row of its own, because it runs
+    through a cell whose groups are all left out.
+    """
+    listed = {key for _, key, _ in pending}
+    rows = []
+    for name, missing in skipped:
+        if name.startswith(ADDER_PREFIX):
+            key = f"opal-drift:untimed:{ADDER_PREFIX}cin-cout/{corner}"
+            row = (f"{key}  the carry path runs through {', '.join(sorted(set(missing)))}, whose groups are left out of "
+                   f"the written library, so OpenSTA finds no path")
+        else:
+            unlisted = [group for group in missing if f"opal-drift:left-out:{group}/{corner}" not in listed]
+            if not unlisted:
+                continue
+            key = None
+            row = f"{name}: its chain runs through {', '.join(sorted(set(unlisted)))}, with no left-out row"
+        if (key is None or key not in listed) and row not in rows:
+            rows.append(row)
+    return rows
 
 
 def run_gate(arguments, pending=()):
@@ -312,12 +335,6 @@ def run_gate(arguments, pending=()):
                                  "skipped": [{"name": name, "missing": missing} for name, missing in skipped],
                                  "paths": [dict(vars(result), error=result.error) for result in results]}) + "\n")
     return results, skipped, runner
-
-
-def unlisted_chains(skipped, corner, pending):
-    listed = {key for _, key, _ in pending}
-    return [untimed_row(name, missing, corner) for name, missing in skipped
-            if f"opal-drift:untimed:{name}/{corner}" not in listed]
 
 
 def print_gate(results, skipped):

@@ -50,8 +50,9 @@ def playback_points(slews, loads, fixture_load):
     """
     if len(slews) < 2 or len(loads) < 2:
         raise measure.MeasureError(f"a {len(slews)} by {len(loads)} grid has no interval to play back in")
-    if not loads[0] <= fixture_load < loads[-1]:
-        raise measure.MeasureError(f"the fixture's load {fixture_load:.4g} F lies outside the load index "
+    # a fixture load below the first index is read by extrapolation from the first interval, as OpenSTA reads it
+    if not fixture_load < loads[-1]:
+        raise measure.MeasureError(f"the fixture's load {fixture_load:.4g} F lies beyond the load index "
                                    f"{loads[0]:.4g} to {loads[-1]:.4g} F")
     above = [j for j in range(len(loads) - 1) if loads[j] >= fixture_load]
     if not above:

@@ -1,6 +1,7 @@
 import csv
 import json
 import math
+import re
 import statistics
 from pathlib import Path
 
@@ -229,7 +230,7 @@ def left_out_lines(path):
         if kind is None:
             raise ReportError(f"{path}:{number}: cannot tell which check left {parts[0]} out")
         found.setdefault(kind, []).append(f"  {parts[0].split(':', 2)[2]}  {reason}")
-    lines = [f"groups left out of the written library: "
+    lines = ["groups left out of the written library: "
              + (", ".join(f"{len(rows)} by {kind}" for kind, rows in found.items()) or "none")]
     for rows in found.values():
         lines += rows
@@ -323,4 +324,86 @@ def run_report(arguments):
                    "short delay or slew can stand past 5 % here and pass", ""]
         summaries = [line for line in lines if not line.startswith("    ")]
         out.write_text("\n".join(heading + summaries) + "\n")
+    return 0
+
+
+# the release's corners
+
+def _load(path, what):
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"{path}: no {what}")
+    try:
+        return json.loads(path.read_text())
+    except ValueError:
+        raise ReportError(f"{path}: cannot read the {what}")
+
+
+def kit_medians(report_path):
+    """signoff's kit median of each corner, from its reference items: {corner: text}."""
+    report = _load(report_path, "report of signoff's")
+    try:
+        items = report["checks"]["reference"]["items"]
+    except (KeyError, TypeError):
+        raise ReportError(f"{report_path}: no reference items in signoff's report")
+    found = {}
+    for item in items:
+        name, text = str(item.get("name", "")), str(item.get("text", ""))
+        match = re.match(r"^([^/]+)/", name)
+        number = re.match(r"^\s*([-+0-9.eE]+) %", text)
+        if not match or not number:
+            raise ReportError(f"{report_path}: cannot read reference item {name!r}: {text!r}")
+        found[match[1]] = f"{float(number[1]):.2f} %"
+    return found
+
+
+def corner_row(build, corner, medians, shipped, pending_rows):
+    """One corner's figures: points, work, kit median, worst unseen and playback points, left-out groups."""
+    build = Path(build)
+    made = _load(build / "lib" / corner / "characterize.json", "characterisation summary")
+    checked = _load(build / "checks" / corner / "summary.json", "check summary")
+    unseen = _load(build / "checks" / corner / "unseen.json", "unseen points")
+    played = _load(build / "checks" / corner / "playback.json", "playback points")
+    try:
+        worst_unseen = max(measure.error_ratio(point["table"], point["ngspice"]) for point in unseen["points"])
+        worst_played = max(measure.error_ratio(point["model"], point["reference"]) for point in played["points"])
+        time_points = (made["time_points"] + made["playback_time_points"] + made["path_time_points"]
+                       + checked["unseen_time_points"])
+        seconds = made["cpu_seconds"] + checked["cpu_seconds"]
+        points = made["table_points"]
+    except (KeyError, TypeError, ValueError):
+        raise ReportError(f"{build}: the summaries of {corner} lack a figure")
+    if shipped and corner not in medians:
+        raise ReportError(f"signoff's report has no kit median of {corner}")
+    left = sum(1 for key in pending_rows if key.startswith("opal-drift:left-out:") and key.endswith(f"/{corner}"))
+    return [corner, f"{points:,}", f"{time_points:,}", f"{seconds:,.0f}", medians.get(corner, "no shipped tables"),
+            f"{worst_unseen:.3f}", f"{worst_played:.3f}", str(left)]
+
+
+def corners_text(rows, run):
+    header = ["corner", "table points", "accepted time points", "CPU s", "kit median", "worst unseen point",
+              "worst playback point", "groups left out"]
+    lines = ["Corners", "=======", "",
+             f"Written by ``opal-drift corners-report`` from the build of {run}. Time points and CPU seconds count "
+             "the characterisation, playback, the timed paths and the unseen-point gate. The worst unseen and "
+             "playback points are shares of 5 % or 2 ps. Each left-out group stands on the pending list with its "
+             "measured error.", "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def run_corners_report(arguments):
+    from . import kit
+    corners = kit.load_corners()
+    medians = kit_medians(arguments.signoff)
+    pending = [line.split(None, 1)[0] for line in Path(arguments.pending).read_text().splitlines()
+               if line.strip() and not line.startswith("#")]
+    rows = [corner_row(arguments.build, name, medians, corner.shipped is not None, pending)
+            for name, corner in corners.items()]
+    text = corners_text(rows, arguments.run or "an unnamed run")
+    print(text)
+    if arguments.out:
+        Path(arguments.out).write_text(text)
     return 0

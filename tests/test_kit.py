@@ -53,9 +53,40 @@ def test_unknown_corner_lists_known_corners():
     known = kit.load_corners()
     assert len(known) == 8
     with pytest.raises(kit.KitError) as caught:
-        kit.get_corner("nocorner")
+        kit.get_corner("nokit_1p20V_25C")
     for name in known:
         assert name in str(caught.value)
+
+
+def test_unknown_corner_fails_before_anything_is_written(kit_environment, tmp_path, capsys):
+    from opaldrift.cli import main
+    assert main(["characterize", "--corner", "nokit_1p20V_25C", "--build", str(tmp_path)]) == 1
+    message = capsys.readouterr().err
+    assert "unknown corner 'nokit_1p20V_25C'" in message and "ss_1p08V_125C" in message
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_corner_without_a_shipped_header_lists_the_shipped_ones(kit_environment, tmp_path):
+    table = tmp_path / "corners.toml"
+    table.write_text('[corner.tt_1p20V_25C]\nsection = "mos_tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+                     'shipped = "nokit_1p20V_25C"\n')
+    corner = kit.load_corners(table)["tt_1p20V_25C"]
+    with pytest.raises(kit.KitError) as caught:
+        kit.shipped_liberty(corner)
+    assert "nokit_1p20V_25C" in str(caught.value) and "typ_1p20V_25C" in str(caught.value)
+
+
+def test_skewed_corners_take_the_typical_header(kit_environment):
+    typical = kit.shipped_liberty(kit.get_corner("tt_1p20V_25C"))
+    for name in ("sf_1p20V_25C", "fs_1p20V_25C"):
+        assert kit.shipped_liberty(kit.get_corner(name)) == typical
+
+
+def test_corner_ceilings_come_from_the_corner_table():
+    assert kit.ceiling_of("tt_1p20V_25C", "ceiling") == 14000
+    assert kit.ceiling_of("tt_1p20V_25C", "ceiling", 5) == 5
+    with pytest.raises(kit.KitError, match="unknown corner"):
+        kit.ceiling_of("nokit_1p20V_25C", "ceiling")
 
 
 # shipped typ header

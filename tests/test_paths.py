@@ -1,7 +1,6 @@
 import json
 import math
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -220,3 +219,25 @@ def test_group_whose_chain_misses_is_left_out_until_none_does(monkeypatch, tmp_p
     assert [table.arc.name for table in tables] == ["keep"]
     assert written == [["keep"]]
     assert len(rows) == 1 and rows[0].startswith(f"opal-drift:left-out:drop/{CORNER}  timed path: OpenSTA's arrival +10.01%")
+
+
+# paths that are not timed
+
+def left_out(*groups):
+    return [(number, f"opal-drift:left-out:{group}/{CORNER}", "playback: by hand") for number, group in
+            enumerate(groups, 1)]
+
+
+def test_chain_not_timed_is_explained_by_its_left_out_groups():
+    skipped = [("sg13g2_xor2_1/B-X/A1/rise", ["sg13g2_xor2_1/B-X/A1/fall", "sg13g2_xor2_1/B-X/A1/rise"])]
+    assert paths.unexplained(skipped, CORNER, left_out("sg13g2_xor2_1/B-X/A1/fall", "sg13g2_xor2_1/B-X/A1/rise")) == []
+    [row] = paths.unexplained(skipped, CORNER, left_out("sg13g2_xor2_1/B-X/A1/rise"))
+    assert "sg13g2_xor2_1/B-X/A1/fall" in row and "sg13g2_xor2_1/B-X/A1/rise" not in row.split(":", 1)[1]
+
+
+def test_adder_not_timed_needs_its_own_row():
+    skipped = [("adder4/cin-cout/rise", ["sg13g2_nand2_1"]), ("adder4/cin-cout/fall", ["sg13g2_nand2_1"])]
+    [row] = paths.unexplained(skipped, CORNER, left_out())
+    assert row.startswith(f"opal-drift:untimed:adder4/cin-cout/{CORNER}  the carry path runs through sg13g2_nand2_1")
+    listed = [(1, f"opal-drift:untimed:adder4/cin-cout/{CORNER}", "by hand")]
+    assert paths.unexplained(skipped, CORNER, listed) == []

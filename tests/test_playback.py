@@ -44,10 +44,17 @@ def test_no_point_but_the_fixture_load_lies_on_the_grid_or_at_a_refinement_centr
         assert load == FIXTURE_LOAD or all(abs(load - value) > 1e-18 for value in LOADS)
 
 
-@pytest.mark.parametrize("fixture_load", [0.99e-15, 80e-15, 81e-15])
-def test_fixture_load_outside_the_index_fails(fixture_load):
-    with pytest.raises(measure.MeasureError, match="outside the load index"):
+@pytest.mark.parametrize("fixture_load", [80e-15, 81e-15])
+def test_fixture_load_beyond_the_index_fails(fixture_load):
+    with pytest.raises(measure.MeasureError, match="beyond the load index"):
         playback.playback_points(SLEWS, LOADS, fixture_load)
+
+
+def test_fixture_load_below_the_index_is_kept_for_extrapolation():
+    # sg13g2_ebufn_2 at ss_1p08V_125C: its receiver's pin and its own Z add to 8.234 fF, below the first 8.383 fF
+    found = playback.playback_points(SLEWS, LOADS, 0.9e-15)
+    assert [load for _, _, load in found] == pytest.approx([0.9e-15, 0.9e-15, 7 / 3 * 1e-15, 7 / 3 * 1e-15, 60e-15,
+                                                           0.9e-15])
 
 
 def test_no_load_interval_above_the_fixture_load_fails():

@@ -221,3 +221,54 @@ def test_text_and_plot_of_a_small_source(tmp_path):
     assert "  enable slew: 1 values, median 25.00 %, worst -25.00 %" in lines
     [written] = report.plot(sources, tmp_path)
     assert written.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# the release's corners
+
+def corner_build(folder, corner, unseen_values, played_values):
+    (folder / "lib" / corner).mkdir(parents=True)
+    (folder / "checks" / corner).mkdir(parents=True)
+    (folder / "lib" / corner / "characterize.json").write_text(json.dumps({
+        "table_points": 13070, "time_points": 2203334, "playback_time_points": 243696, "path_time_points": 16845,
+        "cpu_seconds": 1150.0}))
+    (folder / "checks" / corner / "summary.json").write_text(json.dumps({
+        "cpu_seconds": 1069.0, "unseen_points": 12975, "unseen_time_points": 2267507}))
+    (folder / "checks" / corner / "unseen.json").write_text(json.dumps({"points": [
+        {"table": table, "ngspice": ngspice} for table, ngspice in unseen_values]}))
+    (folder / "checks" / corner / "playback.json").write_text(json.dumps({"skipped": [], "reason": "", "points": [
+        {"model": model, "reference": reference} for model, reference in played_values]}))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_corner_row_by_hand(tmp_path, order):
+    # unseen: 103 against 100 ps is 0.6 of 5 %, 31 against 30 ps is 0.5 of 2 ps; playback: 69.29 against 80.66 ps
+    corner_build(tmp_path, "tt_1p20V_25C", [(103e-12, 100e-12), (31e-12, 30e-12)][::order],
+                 [(69.29e-12, 80.66e-12), (80e-12, 80e-12)][::order])
+    row = report.corner_row(tmp_path, "tt_1p20V_25C", {"tt_1p20V_25C": "2.35 %"}, True,
+                            ["opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C",
+                             "opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/ss_1p08V_125C"])
+    assert row == ["tt_1p20V_25C", "13,070", "4,731,382", "2,219", "2.35 %", "0.600", "2.819", "1"]
+
+
+def test_corner_without_shipped_tables_has_no_median(tmp_path):
+    corner_build(tmp_path, "sf_1p20V_25C", [(100e-12, 100e-12)], [(80e-12, 80e-12)])
+    assert report.corner_row(tmp_path, "sf_1p20V_25C", {}, False, [])[4] == "no shipped tables"
+    with pytest.raises(report.ReportError, match="no kit median"):
+        report.corner_row(tmp_path, "sf_1p20V_25C", {}, True, [])
+
+
+def test_missing_corner_summary_fails(tmp_path):
+    corner_build(tmp_path, "tt_1p20V_25C", [(100e-12, 100e-12)], [(80e-12, 80e-12)])
+    (tmp_path / "checks" / "tt_1p20V_25C" / "summary.json").unlink()
+    with pytest.raises(report.ReportError, match="no check summary"):
+        report.corner_row(tmp_path, "tt_1p20V_25C", {"tt_1p20V_25C": "2.35 %"}, True, [])
+
+
+def test_kit_medians_from_signoff_items(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"checks": {"reference": {"items": [
+        {"name": "tt_1p20V_25C/plain", "text": "2.3454 % (at most 25), the median of 10630 entries"}]}}}))
+    assert report.kit_medians(path) == {"tt_1p20V_25C": "2.35 %"}
+    path.write_text(json.dumps({"checks": {"reference": {"items": [{"name": "tt_1p20V_25C/plain", "text": "n/a"}]}}}))
+    with pytest.raises(report.ReportError, match="cannot read reference item"):
+        report.kit_medians(path)

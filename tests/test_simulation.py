@@ -611,3 +611,18 @@ def test_released_outputs_load_a_bus_as_written(three_state, corner, tmp_path, e
     lumped = bus_delay(corner, tmp_path / "lumped", edge, states[edge]["A"],
                        BUS_COUNT * setup.pin_loads[cell.name][edge])
     assert lumped == pytest.approx(real, rel=measure.ERROR_PCT / 100, abs=measure.ERROR_FLOOR)
+
+
+# a stop met on the last point of one run is left pending in ngspice and cuts the next run short
+
+def test_run_cut_short_by_a_pending_stop_is_run_again(kit_environment, tmp_path):
+    corner = "ss_1p08V_125C"
+    setup, (cell,) = characterize.make_setup(corner, tmp_path, ["sg13g2_a221oi_1"])
+    runner = spice.Runner(tmp_path, jobs=2, quiet=True)
+    arc = [arc for arc in cells.combinational_arcs(cell)
+           if arc.pin == "A1" and arc.output_edge == "rise" and dict(arc.side) == {"A2": 1, "B1": 1, "B2": 0, "C1": 0}][0]
+    first, second = (57.6e-12, 12.2e-15), (57.6e-12, 31.2e-15)
+    together = measure.simulate(runner, setup, cell, [(arc, [first, second])])[arc]
+    alone = measure.simulate(runner, setup, cell, [(arc, [second])])[arc]
+    assert together[second].delay == alone[second].delay
+    assert together[second].slew == alone[second].slew

@@ -9,7 +9,9 @@ On a fresh machine two commands do everything:
     make lib      # installs into .venv and writes the CI library to build/lib/tt_1p20V_25C/
     make check    # the tests, the project's own gates and signoff on the library just written
 
-`make check` is also the test command that CI runs (`.ci/run`).
+`make check` is also the test command that CI runs (`.ci/run`). It builds the typical corner, tt_1p20V_25C, alone.
+
+`make corners` characterises and checks every corner of `config/corners.toml` and runs `signoff run signoff/sg13g2_corners.toml` on all eight. Each corner is a target of its own, so `make -j4 corners JOBS=2` runs four corners side by side in one build folder, each with two ngspice runs at a time. Each corner has its own count ceilings in `config/corners.toml`. `make release` does the same with `--release`, which fails while the pending list holds a row.
 
 ## Tools
 
@@ -39,6 +41,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 | `opal-drift characterize --corner C` | truth table, tables with grid refinement, ECSM waveforms and pin capacitances of the built cells, written to `build/lib/C/CELL.lib`; then the playback of every written waveform, and the file written again without each group that misses, listed on the pending list (`--playback-ceiling`, 2,000 points) |
 | `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, the unseen-point gate one third into every interval of the written tables (`--ceiling`, 20,000 points), the left-out rule, the playback gate at six fixed points of every driven group (`--playback-ceiling`, 2,000 points), and the timed paths: every arc's fixture chain and the mapped adder's carry path by OpenSTA against ngspice, the adder's DC truth check and its SDF written and read back |
 | `opal-drift convention --corner C` | after signoff, every signoff delay and slew of a three-state output judged at its load index plus the pin's own capacitance, within 5 % or 2 ps |
+| `opal-drift corners-report --run R --out results/corners.rst` | after `make corners`, the figures of every corner (table points, time points, CPU seconds, kit median, worst unseen and playback points, groups left out) as a short RST table |
 | `opal-drift report --corner C` | after signoff, error histograms per arc class and quantity against the kit's tables, signoff's ngspice, the unseen points and playback, printed and written as PNG under `build/reports/C/` |
 
 `characterize` exits 1 and writes nothing for a cell when an ngspice run fails, a measure still fails after its retries, or an output line does not parse. It also fails, naming the cell, when the run would pass its count of table points (`--ceiling`, 14,000 for CI).
@@ -51,16 +54,20 @@ Every deck ends with ngspice's `rusage`, and the runner adds up the accepted tim
 
 | figure | value | run |
 |---|---|---|
-| table points of the CI library, eight cells | 13,070 in 579 decks (ceiling 14,000) | `.ci/run` on a clean clone of commit 3b97bf8, alone on 2 cores (`taskset -c 0,1`) |
-| work of `opal-drift characterize` | 2,203,334 accepted time points, 168.6 a table point, 1,241.6 CPU s | the same run |
-| work of the unseen-point gate | 3,025,430 accepted time points, 168.0 a gate point, 1,540.7 CPU s | the same run |
-| unseen-point gate | worst 0.882 of 5 % or 2 ps, over 22,398 points of 101 tables from 18,009 simulated points (ceiling 20,000) | the same run |
-| pytest | 283 passed and 3 expected failures, 364 s | the same run |
-| `make check` wall time, with the venv install | 32 min 5 s, ending in SIGNOFF OPEN on the six 'tool:' rows | the same run |
-| the same work at commit 2c148c5 | 853.1 and 1,284.1 CPU s, 24 min 20 s, with other simulations on the machine's other cores | `.ci/run` on a clean clone of 2c148c5, 2 cores |
+| table points of the CI library, eight cells | 13,070 in 579 decks (ceiling 14,000) | `.ci/run` on a clean clone of commit 238b991, alone on 2 cores (`taskset -c 0,1`) |
+| work of `opal-drift characterize`: tables | 2,203,334 accepted time points, 168.6 a table point, 1,026.9 CPU s | the same run |
+| work of `opal-drift characterize`: playback, two passes on `sg13g2_a221oi_1` | 335,126 accepted time points over 1,470 points, 283.2 CPU s | the same run |
+| work of `opal-drift characterize`: timed paths | 21,017 accepted time points over 77 fixture runs, 48.4 CPU s | the same run |
+| work of the unseen-point gate | 2,267,507 accepted time points, 174.8 a gate point, 922.9 CPU s | the same run |
+| unseen-point gate | worst 0.848 of 5 % or 2 ps, over 16,260 points of 73 tables from 12,975 simulated points (ceiling 20,000) | the same run |
+| playback gate | worst 0.970 of 5 % or 2 ps, over 426 points of 71 groups, every deck read from the cache | the same run |
+| timed-path gate | worst +7.45 % over 43 fixture chains; the adder's carry path is not timed (see `signoff/pending`) | the same run |
+| pytest | 356 passed and 3 expected failures, 386 s | the same run |
+| `make check` wall time, with the venv install | 28 min 47 s, ending in SIGNOFF OPEN on the six 'tool:' rows, kit median 2.35 % | the same run |
+| the same steps before playback and the timed paths | 32 min 5 s at commit 3b97bf8 and 25 min 38 s at commit 5b297ac (with playback) | `.ci/run` on clean clones, alone on 2 cores |
 | work of the characterisation before the one-run decks | 7,095,325 accepted time points, 542.9 a table point | commit 79b6f5b with `rusage` added to a copy of its decks, 8 cores |
 
-The counts of the two runs are equal to the last time point, while their CPU seconds a time point differ by a factor of 1.3 to 1.5 (0.39 against 0.56 ms in the characterisation), which is the spread of these shared machines. The slower run took 32 min 5 s, over the 30 minutes that the budget aims at. The error summaries of the run at 3b97bf8 are in `results/report_tt_1p20V_25C.txt`.
+The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point differ by up to a factor of 1.5 between runs on these shared machines (0.39 to 0.56 ms in the characterisation). The error summaries, the in-context table and the left-out groups of the run at 238b991 are in `results/report_tt_1p20V_25C.txt`.
 
 ## Layout
 
@@ -73,6 +80,6 @@ The counts of the two runs are equal to the last time point, while their CPU sec
 | `config/` | cell and corner tables |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `results/baseline/` | the committed CI library, held equal to a fresh build by signoff's `rebuilt` check |
-| `results/report_tt_1p20V_25C.txt` | error summaries per arc class of one CI run, written by `opal-drift report --out` |
+| `results/report_tt_1p20V_25C.txt` | error summaries per arc class, the in-context table and the left-out groups of one CI run, written by `opal-drift report --out` |
 | `doc/` | method and the design review table |
 | `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted patches |
