@@ -59,17 +59,19 @@ def characterize_cell(runner, setup, cell, budget):
             log(f"  {cell.name}: {cell.output} {edge} capacitance {capacitances[cell.output][edge] * 1e15:.3f} fF "
                 f"with {', '.join(f'{name}={level}' for name, level in state.items())}")
     arcs = cellmod.all_arcs(cell, outputs)
-    tables, misses = [], {}
+    tables, misses, orphans = [], {}, []
     for edge in ("rise", "fall"):
         slews, loads = header.grids[cell.name][edge]
         grid = refine.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
         edge_arcs = [arc for arc in arcs if arc.output_edge == edge]
         found, missed = refine.refine(runner, setup, cell, edge_arcs, grid, budget, log=log)
-        tables += refine.released_transitions(found)
+        kept, left = refine.released_or_left_out(found)
+        tables += kept
+        orphans += left
         misses.update(missed)
     first_load = header.grids[cell.name]["rise"][1][0] * header.cap_scale - setup.own_load(cell, "rise")
     capacitances.update(measure.pin_capacitances(runner, setup, cell, first_slew, first_load))
-    return tables, misses, capacitances
+    return tables, misses, orphans, capacitances
 
 
 def play_back(runner, setup, cell, path, tables, capacitances, area, budget, corner_name, command):
@@ -187,7 +189,7 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             path.unlink()
         log(f"{cell.name} at {corner_name}")
         try:
-            tables, misses, capacitances = characterize_cell(runner, setup, cell, budget)
+            tables, misses, orphans, capacitances = characterize_cell(runner, setup, cell, budget)
         except measure.CountError:
             raise
         except (SpiceError, measure.MeasureError, cellmod.CellError, decks.DeckError) as error:
@@ -196,6 +198,9 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             continue
         for arc, ratio in misses.items():
             pending.append(f"opal-drift:left-out:{arc.name}/{corner_name}  centre error {ratio:.2f} times its bound after refinement")
+        for arc in orphans:
+            pending.append(f"opal-drift:left-out:{arc.name}/{corner_name}  no transition: every driven group of its "
+                           f"edge missed its centre bound after refinement")
         command = f"opal-drift characterize --corner {corner_name}"
         if tables:
             liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances,

@@ -76,7 +76,9 @@ def run_convention(arguments):
     """Judge signoff's re-simulated items of three-state outputs at the load that OpenSTA sums."""
     table = cellmod.load_cells()
     rows = pending_rows(arguments.pending)
-    tool_rows = tool_item_rows(rows)
+    # rows of other corners are judged by their own runs
+    tool_rows = {name: number for name, number in tool_item_rows(rows).items()
+                 if name.split("/")[1:2] == [arguments.corner]}
     items = report_items(arguments.report)
     lib = Path(arguments.lib) if arguments.lib else Path(arguments.build) / "lib" / arguments.corner
     failed = False

@@ -277,3 +277,14 @@ def released_transitions(tables):
         kept.append(ArcTable(table.arc, table.slews, table.loads, table.delay, slew, table.crossings,
                              table.worst_centre))
     return kept
+
+
+def released_or_left_out(tables):
+    """released_transitions where the edge has a driven table, else the tables less their disable groups.
+
+    Returns the tables and the disable arcs left out, which have no transition to take once every
+    driven group of their edge has been left out.
+    """
+    if any(table.arc.timing_type == "combinational" for table in tables):
+        return released_transitions(tables), []
+    return [table for table in tables if not table.arc.released], [table.arc for table in tables if table.arc.released]

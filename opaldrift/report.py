@@ -226,7 +226,7 @@ def left_out_lines(path):
             raise ReportError(f"{path}:{number}: row {parts[0]!r} has no reason")
         reason = parts[1]
         kind = ("playback" if reason.startswith("playback:") else "the timed paths" if reason.startswith("timed path:")
-                else "refinement" if reason.startswith("centre error") else None)
+                else "refinement" if reason.startswith(("centre error", "no transition:")) else None)
         if kind is None:
             raise ReportError(f"{path}:{number}: cannot tell which check left {parts[0]} out")
         found.setdefault(kind, []).append(f"  {parts[0].split(':', 2)[2]}  {reason}")

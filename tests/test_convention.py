@@ -178,3 +178,16 @@ def test_tool_row_that_no_check_judges_fails(tmp_path, written, capsys):
     rows = "sg13g2:arcs:sg13g2_inv_1/tt_1p20V_25C/delay/A-Y/rise  tool: a row on a cell with no three-state output\n"
     assert convention.run_convention(arguments(tmp_path, written, report(tmp_path, [entry]), rows)) == 1
     assert "pending row 1 leaves signoff item sg13g2_inv_1" in capsys.readouterr().out
+
+
+def test_tool_row_of_another_corner_is_left_to_that_corner(tmp_path, written):
+    slew, load = 329.4 * PS, 70.0 * FF
+    value = shape("combinational", "rise", slew, load + OWN["rise"])
+    path = report(tmp_path, [item("delay", "A-Z", "rise", slew, load, value / PS)])
+    other = (f"sg13g2_corners:arcs:{CELL}/ss_1p08V_125C/delay/A-Z/fall  tool: signoff simulates the load index as "
+             f"the capacitor on Z\n")
+    assert convention.run_convention(arguments(tmp_path, written, path, other)) == 0
+    mine = other.replace("ss_1p08V_125C", CORNER).replace("A-Z/fall", "A-Z/rise")
+    assert convention.run_convention(arguments(tmp_path, written, path, mine)) == 0
+    unjudged = other.replace("ss_1p08V_125C", CORNER)
+    assert convention.run_convention(arguments(tmp_path, written, path, unjudged)) == 1

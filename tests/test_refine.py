@@ -378,6 +378,15 @@ def test_disable_transition_needs_a_driven_table():
         refine.released_transitions(tables)
 
 
+def test_disable_group_without_a_driven_table_is_left_out():
+    tables = [table for table in three_state_tables() if table.arc.timing_type != "combinational"]
+    kept, left = refine.released_or_left_out(tables)
+    assert [table.arc.timing_type for table in kept] == ["three_state_enable"]
+    assert [arc.timing_type for arc in left] == ["three_state_disable"]
+    kept, left = refine.released_or_left_out(three_state_tables())
+    assert left == [] and len(kept) == 3
+
+
 # monotonic tables
 
 @pytest.mark.parametrize("last, passes", [(30 * PS, True), (30 * PS * (1 - 1e-9), False)])
