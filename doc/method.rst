@@ -6,7 +6,9 @@ Each cell is characterised on the kit's transistor netlist (``sg13g2_stdcell.spi
 Corners
 -------
 
-Corners are listed in ``config/corners.toml``. Each names its section of ``cornerMOSlv.lib``, its supply and temperature, and the shipped Liberty of the same conditions, from which the header is read. CI characterises ``tt_1p20V_25C`` only.
+Corners are listed in ``config/corners.toml``. Each names its section of ``cornerMOSlv.lib``, its supply and temperature, and the shipped Liberty of the same conditions, from which the header is read. The kit ships no Liberty for its skewed corners, so sf_1p20V_25C and fs_1p20V_25C take the header, units, thresholds and index grids of ``typ_1p20V_25C``, and signoff claims no kit median for them (``unlike_kit``). tt_1p50V_25C and ff_1p65V_m40C are characterised at the kit's own shipped conditions, although 1.65 V passes the 1.5 V that ``cornerMOSlv.lib`` gives as the largest drain-source voltage of its devices. A corner name that the table lacks, or a shipped Liberty that the kit lacks, stops the run before anything is written, with the known corners or the shipped files listed.
+
+CI characterises ``tt_1p20V_25C`` only. ``make corners`` characterises and checks every corner with the same method and gates, and runs signoff on all eight with ``signoff/sg13g2_corners.toml``. A corner, cell or group that misses a gate is left out of that corner's library and listed by name, as at the typical corner, and nothing is copied from another corner. Each corner has its own count ceilings (``ceiling`` and ``unseen_ceiling``, with the playback ceiling at its default), set about a tenth above the counts of its first run, because the slow and high-supply corners refine more: 12,511 table points at ss_1p08V_125C against 15,192 at ff_1p65V_m40C. The figures of every corner are in ``results/corners.rst``, and one small sample of each corner's written files in ``results/corners/``.
 
 Shipped header
 --------------
@@ -274,6 +276,8 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 238b991, a
      -
      -
      - 28 min 47 s built, about 32 min with the estimates
+
+The release builds all eight corners outside CI with ``make corners``. Its work is 111,351 table points and 42,307,116 accepted time points over the characterisation, playback, the timed paths and the unseen-point gate (``results/corners.rst``). The first runs of the seven corners besides the typical one, one after another on 6 cores of the same machine, took 9,582 CPU seconds of characterisation and about 7,864 of checks, about 4.9 CPU hours, and about 69 minutes; with the typical corner's 2,318 CPU seconds from the CI run at 238b991, the eight corners take about 5.5 CPU hours. ff_1p65V_m40C's first run stopped at its last cell (design review R48 and the disable group left out without a transition), so its characterisation counts that run and its rerun, and its checks, which were cut short and run again, are taken as the mean of the other six, in CPU seconds and in minutes. On 8 cores that is about 41 minutes of pool time; ``make -j4 corners JOBS=2`` took 18 min 19 s when every corner but the typical one read its decks from the cache.
 
 Liberty output
 --------------

@@ -233,13 +233,17 @@ def time_adder(runner, setup, files, folder, table=None):
                     setup.header.time_scale, setup.header.cap_scale)
     print(f"PASS  SDF: OpenSTA wrote {folder / 'sta' / (TOP + '.sdf')} with write_sdf and read it back with no "
           f"error or warning")
+    # the mapped cells that have groups left out, which can break the path for OpenSTA
     kinds = sorted({data["type"] for data in module["cells"].values()})
-    untimed = [path.stem for _, path in files if path.stem in kinds and not checks.read_tables(path, 1.0, 1.0)]
+    untimed = [path.stem for _, path in files
+               if path.stem in kinds and checks.unlisted_groups(table[path.stem], path, setup.corner.name, [])]
     results, skipped = [], []
     for edge in ("rise", "fall"):
         name = f"{TOP}/cin-cout/{edge}"
         if timed[edge] is None:
-            skipped.append((name, untimed or ["no group found"]))
+            if not untimed:
+                raise AdderError(f"OpenSTA finds no {edge} carry path of {TOP}, though every mapped cell has all its groups")
+            skipped.append((name, untimed))
             continue
         results.append(paths.PathResult(name, "adder", "combinational", edge, simulated[edge], timed[edge],
                                         float("nan"), simulated[edge], 0.0, timed[edge], 0.0))

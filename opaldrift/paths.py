@@ -295,8 +295,8 @@ def unexplained(skipped, corner, pending):
     for name, missing in skipped:
         if name.startswith(ADDER_PREFIX):
             key = f"opal-drift:untimed:{ADDER_PREFIX}cin-cout/{corner}"
-            row = (f"{key}  the carry path runs through {', '.join(sorted(set(missing)))}, whose groups are left out of "
-                   f"the written library, so OpenSTA finds no path")
+            row = (f"{key}  the mapping uses {', '.join(sorted(set(missing)))}, with groups left out of the written "
+                   f"library, and OpenSTA finds no carry path")
         else:
             unlisted = [group for group in missing if f"opal-drift:left-out:{group}/{corner}" not in listed]
             if not unlisted:

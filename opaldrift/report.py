@@ -381,11 +381,12 @@ def corner_row(build, corner, medians, shipped, pending_rows):
 
 
 def corners_text(rows, run):
-    header = ["corner", "table points", "accepted time points", "CPU s", "kit median", "worst unseen point",
+    header = ["corner", "table points", "accepted time points", "CPU s in this run", "kit median", "worst unseen point",
               "worst playback point", "groups left out"]
     lines = ["Corners", "=======", "",
              f"Written by ``opal-drift corners-report`` from the build of {run}. Time points and CPU seconds count "
-             "the characterisation, playback, the timed paths and the unseen-point gate. The worst unseen and "
+             "the characterisation, playback, the timed paths and the unseen-point gate, with the decks read from the "
+             "cache, which cost no simulation. The worst unseen and "
              "playback points are shares of 5 % or 2 ps. Each left-out group stands on the pending list with its "
              "measured error.", "", ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:

@@ -238,6 +238,6 @@ def test_chain_not_timed_is_explained_by_its_left_out_groups():
 def test_adder_not_timed_needs_its_own_row():
     skipped = [("adder4/cin-cout/rise", ["sg13g2_nand2_1"]), ("adder4/cin-cout/fall", ["sg13g2_nand2_1"])]
     [row] = paths.unexplained(skipped, CORNER, left_out())
-    assert row.startswith(f"opal-drift:untimed:adder4/cin-cout/{CORNER}  the carry path runs through sg13g2_nand2_1")
+    assert row.startswith(f"opal-drift:untimed:adder4/cin-cout/{CORNER}  the mapping uses sg13g2_nand2_1, with groups")
     listed = [(1, f"opal-drift:untimed:adder4/cin-cout/{CORNER}", "by hand")]
     assert paths.unexplained(skipped, CORNER, listed) == []

@@ -52,7 +52,8 @@ def test_missed_arc_row_is_not_a_gate_row(tmp_path, monkeypatch, capsys):
     corner = kit.get_corner("tt_1p20V_25C")
     setup = types.SimpleNamespace(corner=corner, header=None)
     monkeypatch.setattr(characterize, "make_setup", lambda *args, **kwargs: (setup, [cell]))
-    monkeypatch.setattr(characterize, "characterize_cell", lambda *args: ([], {arc: 1.7}, {}))
+    disable = [arc for arc in cells.three_state_arcs(cells.load_cells()["sg13g2_ebufn_2"]) if arc.released][0]
+    monkeypatch.setattr(characterize, "characterize_cell", lambda *args: ([], {arc: 1.7}, [disable], {}))
     monkeypatch.setattr(kit, "cell_areas", lambda names, kit="ihp-sg13g2": {name: 5.4432 for name in names})
 
     characterize.characterize("tt_1p20V_25C", build=tmp_path / "build", cell_names=[cell.name])
@@ -60,6 +61,7 @@ def test_missed_arc_row_is_not_a_gate_row(tmp_path, monkeypatch, capsys):
     printed = [line.removeprefix("pending: ") for line in capsys.readouterr().out.splitlines()
                if line.startswith("pending: ")]
     assert any(arc.name in line for line in printed)
+    assert any(disable.name in line and "no transition" in line for line in printed)
     pending = tmp_path / "pending"
     pending.write_text("\n".join(printed) + "\n")
     rows = checks.pending_rows(pending)

@@ -80,6 +80,8 @@ The counts of runs of the same decks are equal to the last time point, while the
 | `config/` | cell and corner tables |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `results/baseline/` | the committed CI library, held equal to a fresh build by signoff's `rebuilt` check |
+| `results/corners.rst` | the figures of every corner from one `make corners` run, written by `opal-drift corners-report` |
+| `results/corners/` | the written `sg13g2_inv_1` and `sg13g2_buf_8` of every corner but the typical one, whose whole library is in `results/baseline/` |
 | `results/report_tt_1p20V_25C.txt` | error summaries per arc class, the in-context table and the left-out groups of one CI run, written by `opal-drift report --out` |
 | `doc/` | method and the design review table |
 | `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted patches |
