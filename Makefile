@@ -17,7 +17,7 @@ export PRINT_REFERENCE
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: lib check test gates signoff report corners release clean
+.PHONY: lib check test gates signoff report sensitivity sensitivity-sample corners release clean
 
 $(BIN)/opal-drift: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -46,7 +46,17 @@ signoff: lib
 report: signoff
 	$(BIN)/opal-drift report --corner $(CORNER)
 
-check: test gates signoff report
+# the sensitivity study's fixed sample: the first driven arc of every cell at the typical corner, both steps
+sensitivity-sample: $(BIN)/opal-drift
+	$(BIN)/opal-drift sensitivity --corner tt_1p20V_25C --sample $(JOBS_FLAG)
+
+check: test gates signoff report sensitivity-sample
+
+# every driven arc at every corner; the corners outside the models' range print so and simulate nothing
+sensitivity-%: $(BIN)/opal-drift
+	$(BIN)/opal-drift sensitivity --corner $* $(JOBS_FLAG)
+
+sensitivity: $(addprefix sensitivity-,$(RELEASE_CORNERS))
 
 # every corner, each characterised and checked in its own target, so that make -j runs corners side by
 # side in one build folder; JOBS splits the cores among them

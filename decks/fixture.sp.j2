@@ -91,6 +91,9 @@ while done = 0
 {% endfor %}{% for level in receiver_levels %}  let {{ p }}_r{{ level.tag }} = -1
 {% endfor %}{% for level in levels %}  meas tran {{ p }}_t{{ level.tag }} when v(net)={{ level.volts }} {{ arc.output_edge }}=last
 {% endfor %}{% for level in receiver_levels %}  meas tran {{ p }}_r{{ level.tag }} when v(rcv)={{ level.volts }} {{ receiver_edge }}=last
+{% endfor %}{% for node in probes %}  let {{ p }}_q{{ loop.index0 }} = -1
+  meas tran {{ p }}_q{{ loop.index0 }} when v(xcut.{{ node }})={{ v_probe }} cross=last
+  meas tran {{ p }}_b{{ loop.index0 }} find v(xcut.{{ node }}) at={{ tedge }}
 {% endfor %}  let ok = ({{ p }}_tin gt 0){% for level in levels %} * ({{ p }}_t{{ level.tag }} gt 0){% endfor %}{% for level in receiver_levels %} * ({{ p }}_r{{ level.tag }} gt 0){% endfor %}
 {%- endif %}
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -75,12 +75,12 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - The supply steps and the VDD sweep went past the 1.5 V drain-source limit of the low-voltage models at tt_1p50V_25C (to 1.65 V) and ff_1p65V_m40C (to 1.815 V). S, alpha and VT there would have been extrapolations reported as measurements.
      - moderate
      - The sensitivity study runs only where VDD(1+h) is at most 1.5 V, and the sweep ends at 1.5 V. Those two corners are reported as outside the models' range.
-     - not built yet; pending row ``opal-drift:sensitivity``
+     - ``tests/test_sensitivity.py``: ``test_step_just_past_the_models_range_is_refused``, ``test_step_just_inside_the_models_range_runs``, ``test_corners_outside_the_range`` and ``test_corner_outside_the_range_is_reported_as_refused_never_as_zero``; pending rows ``opal-drift:sensitivity:tt_1p50V_25C`` and ``opal-drift:sensitivity:ff_1p65V_m40C``
    * - R13
      - Load independence was measured with the extra load on one stage only. On the last copy, S stayed at -2.026 for every load, a check that cannot fail. On the cell under test, S spread by 11 % because the stages were loaded unequally. The supply-sensitivity paper adds the load to every stage (1 % spread).
      - moderate
      - The capacitor is added to every stage of the fixture, and the delay of the cell under test is printed at each load.
-     - not built yet; pending row ``opal-drift:sensitivity``
+     - not built yet; pending row ``opal-drift:sensitivity:claims``
    * - R14
      - OpenSTA prints Warning 1140 when two per-cell files carry the same library name.
      - moderate
@@ -311,6 +311,16 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - moderate
      - A fixture load below the first index is read by extrapolation from the first interval, as OpenSTA reads it. A fixture load beyond the last index still fails.
      - ``tests/test_playback.py``: ``test_fixture_load_below_the_index_is_kept_for_extrapolation`` and ``test_fixture_load_beyond_the_index_fails``
+   * - R49
+     - The paper's two-point estimate, taken as the plan states it, alpha from the currents at VDD and VDD/2 and VT from the line of I^(1/alpha), needs each from the other. Solved in turns from VT = VDD/4, it ran away from the answer for ``sg13_lv_nmos`` at tt_1p20V_25C, because near the answer the line's VT moves about 1.2 times as far as the VT it is given.
+     - moderate
+     - VT is the root of the line's VT less the VT it was given, found by Brent's method between 1 mV and VDD/2 less 1 mV. No root in that range fails with a message.
+     - ``tests/test_sensitivity.py``: ``test_two_point_estimate_recovers_known_alpha_and_vt`` and ``test_two_point_estimate_by_hand``
+   * - R50
+     - The stages of a cell are the nets that drive a transistor gate. A netlist that calls another subcircuit would pass its inputs as gates and hide its stages, so a staged cell would be predicted as one stage without a word.
+     - minor
+     - A cell whose netlist calls anything but the kit's two low-voltage devices fails the study with the call named.
+     - ``tests/test_sensitivity.py::test_gate_nodes_of_a_hierarchical_cell_fail``
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 

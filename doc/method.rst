@@ -57,6 +57,7 @@ fixture.sp.j2      the supply-sensitivity paper's fixture of one arc (see The fi
 playback.sp.j2     written waveforms as PWL sources into the fixture's receiver chain
 adder_truth.sp.j2  the mapped adder's DC truth table
 adder_path.sp.j2   the mapped adder's carry path
+iv.sp.j2           DC sweep of the gate of one low-voltage device, for the supply-sensitivity study
 =================  ================================================================================
 
 State-dependent groups
@@ -296,7 +297,7 @@ The writer refuses a waveform whose 50 % time differs from the delay table, or w
 The fixture and playback
 ------------------------
 
-``decks/fixture.sp.j2`` is the supply-sensitivity paper's fixture (its Fig. 2) for one arc: a driver copy of the cell, the cell under test, a receiver copy whose related pin is the net under test, and one more copy after the receiver, every side input at its own arc's state. The driver copy drives the cell under test's pin with the arc's input edge from a ramp into its own pin. Without the driver, the cell under test takes the ramp itself, which is the reference of playback. ``sg13g2_ebufn_2``'s receiver and the copy after it take the net on pin ``A`` with ``TE_B`` low, and so does its driver, because a released ``Z`` on an enable pin would leave the copy's output floating. A disable arc's fixture carries the disable deck's pull resistor on the net, runs to its end as the disable deck does, and is timed to the net's move of a tenth of the swing. A capacitor on the net makes up the load index: the index less the receiver's written pin capacitance on the net's edge and, for a three-state output, less the output's own written capacitance, which the index includes. Each point is one run, with the arc deck's stop, largest step and retries; the run halts once the net and the receiver's output have passed their last levels.
+``decks/fixture.sp.j2`` is the supply-sensitivity paper's fixture (its Fig. 2) for one arc: a driver copy of the cell, the cell under test, a receiver copy whose related pin is the net under test, and one more copy after the receiver, every side input at its own arc's state. The driver copy drives the cell under test's pin with the arc's input edge from a ramp into its own pin. Without the driver, the cell under test takes the ramp itself, which is the reference of playback. ``sg13g2_ebufn_2``'s receiver and the copy after it take the net on pin ``A`` with ``TE_B`` low, and so does its driver, because a released ``Z`` on an enable pin would leave the copy's output floating. A disable arc's fixture carries the disable deck's pull resistor on the net, runs to its end as the disable deck does, and is timed to the net's move of a tenth of the swing. A capacitor on the net makes up the load index: the index less the receiver's written pin capacitance on the net's edge and, for a three-state output, less the output's own written capacitance, which the index includes. Each point is one run, with the arc deck's stop, largest step and retries; the run halts once the net and the receiver's output have passed their last levels. For the supply-sensitivity study the deck also takes the last mid-rail crossing of each internal gate net of the cell under test, and the net's level at the start of the input edge, so that the study can split the delay into stages (document Supply sensitivity, section A cascade).
 
 ``decks/playback.sp.j2`` plays a written waveform into the same receiver chain as an ideal PWL source on the net. The waveform is read back from the written file with liberty-parser and interpolated bilinearly in slew and load, crossing time by crossing time. It is carried on to both rails along the slope of its outermost segment, and its times, which run from the input's 50 % crossing, are shifted so that the source starts flat. Its corners are breakpoints of the run, and its largest step is a quarter of its own 5 to 95 % span.
 

@@ -54,6 +54,14 @@ def main(argv=None):
     report.add_argument("--run", default="", help="the run the committed report names")
     report.add_argument("--pending", default="signoff/pending")
 
+    study = commands.add_parser("sensitivity", help="supply sensitivity of every driven arc in the paper's fixture")
+    study.add_argument("--corner", default="tt_1p20V_25C")
+    study.add_argument("--build", default="build")
+    study.add_argument("--jobs", type=int)
+    study.add_argument("--sample", action="store_true", help="the first driven arc of every cell only")
+    study.add_argument("--out", help="also write the table to this file")
+    study.add_argument("--run", default="", help="the run the written table names")
+
     corners = commands.add_parser("corners-report", help="the release's figures per corner, as a short RST table")
     corners.add_argument("--build", default="build")
     corners.add_argument("--signoff", default="build/signoff/sg13g2_corners/report.json")
@@ -85,6 +93,9 @@ def main(argv=None):
         elif arguments.command == "report":
             from .report import run_report
             return run_report(arguments)
+        elif arguments.command == "sensitivity":
+            from .sensitivity import run_sensitivity
+            return run_sensitivity(arguments)
         elif arguments.command == "corners-report":
             from .report import run_corners_report
             return run_corners_report(arguments)

@@ -363,7 +363,7 @@ def _copy_ports(cell, copy, input_net, output_net, side_prefix):
     return ports(cell, names)
 
 
-def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, outputs=None):
+def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, outputs=None, probes=()):
     """The fixture of one arc over (slew, load) points, the load being the index.
 
     Without a driver the cell under test takes the ramp itself, as the playback reference; with one,
@@ -437,6 +437,8 @@ def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, out
         v_early=number(setup.vdd * DISABLE_EARLY),
         v_move=number(setup.vdd * DISABLE_MOVE),
         initial=number(0.0 if rising else setup.vdd) if arc.starts_released else None,
+        probes=list(probes),
+        v_probe=number(setup.vdd / 2),
     )
     return text, ordered, levels, receiver
 

@@ -271,7 +271,7 @@ def play_cell(runner, setup, cell, path, budget=None, progress=None):
     return found, skipped
 
 
-def run_fixtures(runner, setup, cell, requests, driver=None, label="fixture"):
+def run_fixtures(runner, setup, cell, requests, driver=None, label="fixture", probes=()):
     """requests: (arc, points, receiver pin load); returns {arc: {point: measured}} from the fixture deck.
 
     A driven arc's point holds the receiver's delay, the arrival at its output from the cell under
@@ -279,28 +279,52 @@ def run_fixtures(runner, setup, cell, requests, driver=None, label="fixture"):
     the net's move of a tenth of the swing. Each also holds the source's 50 % crossing and the time
     at which the path ends (the receiver's output, or the released net's move).
     """
-    header = setup.header
+    jobs = fixture_jobs(setup, cell, requests, driver=driver, probes=probes)
+    results = runner.run_all([(job["name"], job["text"]) for job in jobs], label=label)
+    found = {}
+    for job, result in zip(jobs, results):
+        found.setdefault(job["arc"], {}).update(read_fixture(setup, job, result))
+    return found
+
+
+def fixture_jobs(setup, cell, requests, driver=None, probes=()):
+    """The fixture decks of requests (arc, points, receiver pin load), one a request, to be run together."""
     jobs = []
     for arc, points, pin_load in requests:
-        text, ordered, levels, receiver = decks.render_fixture(setup, cell, arc, points, pin_load, driver=driver)
-        jobs.append((arc, ordered, levels, receiver, f"{arc.name} fixture", text))
-    results = runner.run_all([(name, text) for *_, name, text in jobs], label=label)
-    found = {}
-    for (arc, ordered, levels, receiver, name, _), result in zip(jobs, results):
-        _check_markers(result, name, len(ordered))
-        values = result["values"]
-        table = found.setdefault(arc, {})
-        for index, point in enumerate(ordered):
-            where = f"{name} point {index}"
-            start = _crossing(values, f"p{index}_t", "in", where)
-            source = _crossing(values, f"p{index}_t", "src", where)
-            if arc.released:
-                moved = _crossing(values, f"p{index}_t", "move", where)
-                table[point] = {"delay": moved - start, "source": source, "end": moved}
-            else:
-                table[point] = _measured(values, f"p{index}_", levels, arc, receiver, header, where, start)
-                table[point].update(source=source, end=start + table[point]["arrival"])
-    return found
+        text, ordered, levels, receiver = decks.render_fixture(setup, cell, arc, points, pin_load, driver=driver,
+                                                               probes=probes)
+        jobs.append({"arc": arc, "ordered": ordered, "levels": levels, "receiver": receiver, "probes": list(probes),
+                     "name": f"{arc.name} fixture", "text": text})
+    return jobs
+
+
+def read_fixture(setup, job, result):
+    """{point: measured} of one fixture deck's run; see run_fixtures."""
+    arc, name, probes = job["arc"], job["name"], job["probes"]
+    _check_markers(result, name, len(job["ordered"]))
+    values = result["values"]
+    table = {}
+    for index, point in enumerate(job["ordered"]):
+        where = f"{name} point {index}"
+        start = _crossing(values, f"p{index}_t", "in", where)
+        source = _crossing(values, f"p{index}_t", "src", where)
+        if arc.released:
+            moved = _crossing(values, f"p{index}_t", "move", where)
+            table[point] = {"delay": moved - start, "source": source, "end": moved}
+            continue
+        table[point] = _measured(values, f"p{index}_", job["levels"], arc, job["receiver"], setup.header, where,
+                                 start)
+        table[point].update(source=source, end=start + table[point]["arrival"], start=start)
+        # internal nodes that crossed mid-rail, each with whether it fell; a node that never crossed
+        # prints no crossing, but its level at the input edge is always printed
+        internal = []
+        for number, node in enumerate(probes):
+            if f"p{index}_b{number}" not in values:
+                raise measure.MeasureError(f"{where}: no level of internal node {node} at the input edge")
+            if values.get(f"p{index}_q{number}", -1.0) > 0:
+                internal.append((values[f"p{index}_q{number}"], values[f"p{index}_b{number}"] > setup.vdd / 2))
+        table[point]["internal"] = internal
+    return table
 
 
 def reference_states(states, written, behind):
