@@ -17,7 +17,7 @@ export PRINT_REFERENCE
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: lib check test gates signoff report sensitivity sensitivity-sample corners release clean
+.PHONY: lib check test gates signoff report sensitivity sensitivity-sample sensitivity-report corners release clean
 
 $(BIN)/opal-drift: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -57,6 +57,11 @@ sensitivity-%: $(BIN)/opal-drift
 	$(BIN)/opal-drift sensitivity --corner $* $(JOBS_FLAG)
 
 sensitivity: $(addprefix sensitivity-,$(RELEASE_CORNERS))
+
+# the committed report: every driven arc, the ring and the paper's claims at the typical corner; RUN names the run
+sensitivity-report: $(BIN)/opal-drift
+	$(BIN)/opal-drift sensitivity --corner tt_1p20V_25C --claims $(JOBS_FLAG) \
+	  --out results/sensitivity_tt_1p20V_25C.txt --run "$(RUN)"
 
 # every corner, each characterised and checked in its own target, so that make -j runs corners side by
 # side in one build folder; JOBS splits the cores among them

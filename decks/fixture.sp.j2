@@ -29,6 +29,13 @@ xrcv {{ receiver_ports }} {{ arc.cell }}
 xmore {{ more_ports }} {{ arc.cell }}
 * the capacitor that makes up the total load beyond the receiver's pin
 cextra net 0 {{ points[0].extra }}
+{%- if stage_load %}
+* the same capacitor on every stage's output, as the supply-sensitivity paper loads its fixture
+cstage_in in 0 {{ stage_load }}
+cstage_net net 0 {{ stage_load }}
+cstage_rcv rcv 0 {{ stage_load }}
+cstage_end end 0 {{ stage_load }}
+{%- endif %}
 {%- if released %}
 * once released, the net is pulled towards the rail it was not driven to
 rpull net {{ pull_rail }} {pull_ohms}

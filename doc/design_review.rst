@@ -80,7 +80,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - Load independence was measured with the extra load on one stage only. On the last copy, S stayed at -2.026 for every load, a check that cannot fail. On the cell under test, S spread by 11 % because the stages were loaded unequally. The supply-sensitivity paper adds the load to every stage (1 % spread).
      - moderate
      - The capacitor is added to every stage of the fixture, and the delay of the cell under test is printed at each load.
-     - not built yet; pending row ``opal-drift:sensitivity:claims``
+     - ``tests/test_ring.py::test_load_on_every_stage_of_the_fixture``, and the load independence of ``opal-drift sensitivity --claims``
    * - R14
      - OpenSTA prints Warning 1140 when two per-cell files carry the same library name.
      - moderate

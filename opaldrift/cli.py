@@ -59,6 +59,8 @@ def main(argv=None):
     study.add_argument("--build", default="build")
     study.add_argument("--jobs", type=int)
     study.add_argument("--sample", action="store_true", help="the first driven arc of every cell only")
+    study.add_argument("--claims", action="store_true",
+                       help="also the paper's claims: load and sizing independence and the ring's VDD sweep")
     study.add_argument("--out", help="also write the table to this file")
     study.add_argument("--run", default="", help="the run the written table names")
 

@@ -363,13 +363,14 @@ def _copy_ports(cell, copy, input_net, output_net, side_prefix):
     return ports(cell, names)
 
 
-def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, outputs=None, probes=()):
+def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, outputs=None, probes=(), stage_load=0.0):
     """The fixture of one arc over (slew, load) points, the load being the index.
 
     Without a driver the cell under test takes the ramp itself, as the playback reference; with one,
     driver is the slew of the ramp into the driver copy and the points' slews are not used. The
     capacitor on the net is the load less the receiver's pin and the output's own capacitance, so
-    the net carries what the load index means.
+    the net carries what the load index means. stage_load, where given, is a capacitor on the output of
+    every copy, driver included, for the supply-sensitivity study's load independence.
     """
     header = setup.header
     ordered = sorted(points)
@@ -439,6 +440,7 @@ def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, out
         initial=number(0.0 if rising else setup.vdd) if arc.starts_released else None,
         probes=list(probes),
         v_probe=number(setup.vdd / 2),
+        stage_load=number(stage_load) if stage_load else "",
     )
     return text, ordered, levels, receiver
 

@@ -380,6 +380,7 @@ def table_lines(results, refused, fits, estimates, corner, released=0):
 
 
 def run_sensitivity(arguments):
+    from . import ring
     from .characterize import cpu_seconds, make_setup, work_line
     from .spice import Runner
 
@@ -400,14 +401,31 @@ def run_sensitivity(arguments):
         released = sum(1 for cell in chosen for arc in cellmod.all_arcs(cell) if arc.released)
     results, refused, runs = study(runner, setup, requests, fits)
     lines = table_lines(results, refused, fits, estimates, arguments.corner, released)
+    rows = report_rows(results, refused, requests, arguments.corner)
+
+    cells = [ring.ring_cell(name) for name in (ring.SIZING_CELLS if arguments.claims else (ring.RING_CELL,))]
+    ringed = ring.ring_setup(setup, cells, arguments.build)
+    found, refused = ring.ring_study(runner, ringed, fits, cells[0])
+    lines += ring.ring_lines(found, refused, arguments.corner)
+    rows.append(ring.ring_row(found, refused, arguments.corner))
+    if arguments.claims:
+        if found is None:
+            raise SensitivityError(f"the claims need the ring's S, which {arguments.corner} does not run")
+        loads = ring.load_study(runner, ringed, fits, sample_arcs(chosen), cells[0])
+        sizing = ring.sizing_study(runner, ringed, fits, cells)
+        vt, swept = ring.vdd_sweep(runner, ringed, fits, cells[0])
+        plot = ring.plot_sweep(vt, swept, arguments.corner,
+                               Path(arguments.build) / "reports" / f"ring_sweep_{arguments.corner}.png")
+        lines += ring.claims_lines(loads, sizing, vt, swept, arguments.corner)
+        lines.append(f"  plot of the sweep: {plot}")
     print("\n".join(lines))
-    path = write_report(report_rows(results, refused, requests, arguments.corner), arguments.corner,
-                        Path(arguments.build) / "reports")
+    path = write_report(rows, arguments.corner, Path(arguments.build) / "reports")
     print(f"written to {path}")
-    print(work_line("the sensitivity study", runner, runs, cpu_seconds() - started, ", the I-V sweeps included"))
+    print(work_line("the sensitivity study", runner, runner.simulated + runner.from_cache, cpu_seconds() - started,
+                    ", a deck a point: I-V sweeps, fixtures and rings"))
     if arguments.out:
-        Path(arguments.out).write_text(
-            f"written by opal-drift sensitivity --corner {arguments.corner}"
-            f"{' --sample' if arguments.sample else ''}, {arguments.run or 'an unnamed run'}\n"
-            + "\n".join(lines) + "\n")
+        command = (f"opal-drift sensitivity --corner {arguments.corner}{' --sample' if arguments.sample else ''}"
+                   f"{' --claims' if arguments.claims else ''}")
+        Path(arguments.out).write_text(f"written by {command}, {arguments.run or 'an unnamed run'}\n"
+                                       + "\n".join(lines) + "\n")
     return 0

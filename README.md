@@ -11,7 +11,7 @@ On a fresh machine two commands do everything:
 
 `make check` is also the test command that CI runs (`.ci/run`). It builds the typical corner, tt_1p20V_25C, alone.
 
-`make check` ends with the supply-sensitivity sample: the first driven arc of every cell at tt_1p20V_25C, both steps. `make sensitivity` runs the study on every driven arc at every corner, each corner a target of its own (`sensitivity-CORNER`).
+`make check` ends with the supply-sensitivity sample: the first driven arc of every cell and a ring oscillator of eleven `sg13g2_inv_1` at tt_1p20V_25C, both steps. `make sensitivity` runs the study on every driven arc and the ring at every corner, each corner a target of its own (`sensitivity-CORNER`), and `make sensitivity-report RUN="..."` writes the committed report of the typical corner with the paper's claims.
 
 `make corners` characterises and checks every corner of `config/corners.toml` and runs `signoff run signoff/sg13g2_corners.toml` on all eight. Each corner is a target of its own, so `make -j4 corners JOBS=2` runs four corners side by side in one build folder, each with two ngspice runs at a time. Each corner has its own count ceilings in `config/corners.toml`. `make release` does the same with `--release`, which fails while the pending list holds a row.
 
@@ -44,7 +44,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 | `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, the unseen-point gate one third into every interval of the written tables (`--ceiling`, 20,000 points), the left-out rule, the playback gate at six fixed points of every driven group (`--playback-ceiling`, 2,000 points), and the timed paths: every arc's fixture chain and the mapped adder's carry path by OpenSTA against ngspice, the adder's DC truth check and its SDF written and read back |
 | `opal-drift convention --corner C` | after signoff, every signoff delay and slew of a three-state output judged at its load index plus the pin's own capacitance, within 5 % or 2 ps |
 | `opal-drift corners-report --run R --out results/corners.rst` | after `make corners`, the figures of every corner (table points, time points, CPU seconds, kit median, worst unseen and playback points, groups left out) as a short RST table |
-| `opal-drift sensitivity --corner C` | the supply sensitivity of every driven arc (`--sample`: the first of each cell) in the supply-sensitivity paper's fixture at 5 and 10 % steps, beside the paper's closed form from an alpha-power fit of `sg13_lv_nmos` and `sg13_lv_pmos` and the paper's two-point estimate on the same sweep; printed and written to `build/reports/sensitivity_C.csv`. A step whose VDD(1+h) passes 1.5 V is refused and named (document Supply sensitivity, section The range of the models) |
+| `opal-drift sensitivity --corner C` | the supply sensitivity of every driven arc (`--sample`: the first of each cell) in the supply-sensitivity paper's fixture at 5 and 10 % steps, and of a ring oscillator of eleven `sg13g2_inv_1`, beside the paper's closed form from an alpha-power fit of `sg13_lv_nmos` and `sg13_lv_pmos` and the paper's two-point estimate on the same sweep; printed and written to `build/reports/sensitivity_C.csv`. `--claims` adds the paper's load and sizing independence as measured and the ring's VDD sweep, plotted to `build/reports/ring_sweep_C.png`. A step whose VDD(1+h) passes 1.5 V is refused and named (document Supply sensitivity, section The range of the models) |
 | `opal-drift report --corner C` | after signoff, error histograms per arc class and quantity against the kit's tables, signoff's ngspice, the unseen points and playback, printed and written as PNG under `build/reports/C/` |
 
 `characterize` exits 1 and writes nothing for a cell when an ngspice run fails, a measure still fails after its retries, or an output line does not parse. It also fails, naming the cell, when the run would pass its count of table points (`--ceiling`, 14,000 for CI).
