@@ -79,3 +79,30 @@ Tests
 -----
 
 ``tests/test_sensitivity.py`` holds the fit on synthetic currents with known alpha, VT and K (recovered within 1 %, as is the two-point estimate), noisy and garbled sweeps, the fit ending on its bound, the closed forms and the cascade by hand, the range rule at 1.5 V plus and less one millivolt, the stages of a flat and of a hierarchical netlist, and one arc's S(0.05) against a second simulation: ``sg13g2_inv_1`` A to Y rising at tt_1p20V_25C, whose delay at the three supplies comes from three separate plain decks of four inverters with a fixed 0.05 ps step (``tests/cases/sensitivity_chain.sp.j2``), combined by hand in the test. In a run of this test on the change that built the study, the study gave -1.5365 and the plain decks -1.5370; the test's bound is 1 %.
+
+Ring oscillator
+---------------
+
+``decks/ring.sp.j2`` is a ring of eleven ``sg13g2_inv_1``, started by an initial condition that sets the nodes at alternate rails, which the odd count cannot hold. Eleven stages make a period of 22 stage delays, so every node settles at its rail between its edges and each stage sees a whole edge from an equal stage; with three or five stages a node would switch again before it has settled. The deck measures the k-th mid-rail crossings of two neighbouring nodes with ``meas``. The period is the mean of four periods after the first two, which must agree within 1 % of their mean, or the ring has not settled and the run fails. A run too short for its periods is run again twice as long, at most six times, and a ring that still does not oscillate fails with a message, never with a zero. The stage delay is the period over twice the number of stages. S(h) of the stage delay is taken at the same supplies and corners as the arcs. The prediction weights the nMOS closed form by the fall delay of a stage and the pMOS one by its rise delay, both measured on the ring.
+
+The paper's claims, as measured
+-------------------------------
+
+``opal-drift sensitivity --claims`` measures the paper's two claims on SG13G2 and reports what it finds. Load independence is checked as the paper checks it (its Section III-A): the same capacitor on the output of every copy of the fixture, driver included, and on every node of the ring, at 0, 4, 16 and 64 fF, for the first driven arc of each cell and for the ring. The cell under test's delay is printed at each load, to show that the operating point moved. Sizing independence is the spread of S over rings of ``sg13g2_inv_1``, ``sg13g2_inv_2``, ``sg13g2_inv_4`` and ``sg13g2_inv_8``. The spread is the largest less the smallest S over the magnitude of their mean. A VDD sweep of the ``sg13g2_inv_1`` ring runs S(0.05) at eight supplies from 1.5 times the mean fitted VT to 1.5 V / 1.05, the largest supply whose step stays within the models' range, and plots |S| simulated and predicted against VDD/VT, with the model error, to ``build/reports/ring_sweep_CORNER.png``.
+
+Results at tt_1p20V_25C
+-----------------------
+
+The figures below come from ``make sensitivity-report`` at commit 0a7ae61 on 6 cores (``results/sensitivity_tt_1p20V_25C.txt``, which holds every arc), and the corners from ``make -j3 sensitivity JOBS=2`` at the same commit.
+
+The fit over VT + 0.1 V to 1.2 V gives, for ``sg13_lv_nmos``, alpha 2.448, VT 0.331 V and K 6.132e-4 A/V^alpha with an rms residual of 3.94 % over 154 points, and for ``sg13_lv_pmos`` alpha 2.136, VT 0.341 V and K 3.057e-4 A/V^alpha with 2.06 % over 152 points. The paper's two-point estimate on the same sweeps gives alpha 2.117 and VT 0.386 V (nMOS), alpha 1.975 and VT 0.371 V (pMOS). Both alphas lie above the paper's range of 1 to 2, because at 1.2 V most of the sweep lies within a few tenths of a volt of VT, where the current rises faster than a power law: a fit from 0.8 V alone gives alpha 1.52 and VT 0.534 V for the nMOS, with a residual of 0.23 % (scipy's curve_fit of the same law on the same sweep, run outside the repository).
+
+Over the 80 driven arcs, S(0.05) runs from -1.537 (``sg13g2_inv_1`` A to Y rising) to -2.547 (``sg13g2_a221oi_1`` C1 to Y falling with A2 and B2 high), and the closed form predicts -2.38 to -2.76. The model error has a median of 19.8 % and a largest magnitude of 71.2 %, on ``sg13g2_inv_1`` A to Y falling; the closed form predicts a larger magnitude than the simulation for every arc. The paper's errors, at most 22 % on its Mirror full adders and 18 % on its ring oscillator, are beside them for comparison only.
+
+The one-stage cells move most with the ideal source. ``sg13g2_inv_1`` A to Y rising has S(0.05) -1.537 with the 100 ps ramp into the driver and -2.061 with 30 ps, while the two-stage cells move by less than 0.06 (``sg13g2_buf_8`` -1.944 and -2.049). So the figure of a one-stage cell depends on the source as well as on the cell.
+
+The ring of eleven ``sg13g2_inv_1`` has a stage delay of 26.39 ps, S(0.05) -2.074 and S(0.10) -2.146, against a prediction of -2.572, a model error of -24.0 %. At the other corners in range the ring's model error is -21.2 % (ss_1p08V_125C), -25.8 % (ff_1p32V_m40C), -24.0 % (ss_1p35V_125C), -24.7 % (sf_1p20V_25C) and -23.3 % (fs_1p20V_25C), and the arcs' median model error 17.3 % to 25.1 %.
+
+Load independence, S(0.05) over 0, 4, 16 and 64 fF on every stage: the ring spread by 1.6 % while its stage delay grew from 26.4 to 318.4 ps. Among the fixtures, the multi-stage arcs spread by 2.5 % (``sg13g2_mux2_1``) to 8.8 % (``sg13g2_ebufn_2``), and the one-stage arcs of ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` by 28.2 % and 24.9 %. Their S at 0 fF (-1.537 and -1.729) is the figure that moved most with the source ramp above; from 16 fF on it stays within 0.1 % (``sg13g2_inv_1``, -2.043 and -2.045) and 0.6 % (``sg13g2_nand2_1``). Sizing independence: S(0.05) spread by 1.6 % over the rings of ``sg13g2_inv_1`` to ``sg13g2_inv_8`` (-2.074 to -2.042), and S(0.10) by 1.6 % as well.
+
+The VDD sweep of the ring runs from VDD/VT 1.50 (0.504 V) to 4.25 (1.429 V). The model error is within 5.1 % up to VDD/VT 2.68 (0.900 V) and grows from there to -40.5 % at 1.429 V: near the threshold the closed form follows the simulation, and the larger VDD/VT, the more it overstates |S|. The paper's ring oscillator error, at most 18 %, is beside it for comparison only.
