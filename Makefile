@@ -17,7 +17,7 @@ export PRINT_REFERENCE
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: lib check test gates signoff report sensitivity sensitivity-sample sensitivity-report corners release clean
+.PHONY: lib check test gates signoff report sensitivity sensitivity-sample sensitivity-report drift drift-check corners release clean
 
 $(BIN)/opal-drift: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -50,7 +50,18 @@ report: signoff
 sensitivity-sample: $(BIN)/opal-drift
 	$(BIN)/opal-drift sensitivity --corner tt_1p20V_25C --sample $(JOBS_FLAG)
 
-check: test gates signoff report sensitivity-sample
+# one cell's tables, characterised again from the cache as measured, against the committed library; signoff's
+# planted writer faults run it. python -m runs the package of the folder it runs in, so a patched copy runs its own
+drift-check: $(BIN)/opal-drift
+	$(BIN)/python -m opaldrift.cli diff --reference lib=results/baseline/$(CORNER) --candidate default \
+	  --corner $(CORNER) --cells $(CELLS) --check
+
+# the drift table of the library just written against the committed one
+drift: $(BIN)/opal-drift
+	$(BIN)/python -m opaldrift.cli diff --reference lib=results/baseline/$(CORNER) \
+	  --candidate lib=build/lib/$(CORNER) --corner $(CORNER) --check
+
+check: test gates signoff report sensitivity-sample drift
 
 # every driven arc at every corner; the corners outside the models' range print so and simulate nothing
 sensitivity-%: $(BIN)/opal-drift

@@ -44,8 +44,11 @@ def make_setup(corner_name, build, cell_names=None, options=decks.DEFAULT_OPTION
     return setup, chosen
 
 
-def characterize_cell(runner, setup, cell, budget):
-    """Truth table, tables with refinement and pin capacitances of one cell."""
+def characterize_cell(runner, setup, cell, budget, grids=None):
+    """Truth table, tables with refinement and pin capacitances of one cell.
+
+    grids, where given, holds the cell's (slews, loads) of each output edge in seconds and farads:
+    the tables are measured on that grid and refinement adds no point, as drift's common grid needs."""
     outputs = measure.check_truth(runner, setup, cell)
     header = setup.header
     first_slew = header.grids[cell.name]["rise"][0][0] * header.time_scale
@@ -61,8 +64,12 @@ def characterize_cell(runner, setup, cell, budget):
     arcs = cellmod.all_arcs(cell, outputs)
     tables, misses, orphans = [], {}, []
     for edge in ("rise", "fall"):
-        slews, loads = header.grids[cell.name][edge]
-        grid = refine.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
+        if grids is not None:
+            slews, loads = grids[edge]
+            grid = refine.Grid(list(slews), list(loads), refine.MAX_ADDED, refine.MAX_ADDED)
+        else:
+            slews, loads = header.grids[cell.name][edge]
+            grid = refine.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
         edge_arcs = [arc for arc in arcs if arc.output_edge == edge]
         found, missed = refine.refine(runner, setup, cell, edge_arcs, grid, budget, log=log)
         kept, left = refine.released_or_left_out(found)
@@ -165,7 +172,13 @@ def judge_written(play_runner, path_runner, played, setup, cell, path, tables, c
 
 
 def characterize(corner_name, build="build", cell_names=None, ceiling=14000, jobs=None,
-                 options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None, playback_ceiling=2000):
+                 options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None, playback_ceiling=2000,
+                 grids=None, judge=True):
+    """Characterise the chosen cells at one corner and write a library file each.
+
+    grids ({cell: {edge: (slews, loads)}}) fixes the grids of the cells it names. Without judge the
+    files are written as measured, with no playback or timed path, for drift, which compares what
+    the characterisation measured."""
     started = cpu_seconds()
     build = Path(build)
     setup, chosen = make_setup(corner_name, build, cell_names, options, netlist, cell_table)
@@ -189,7 +202,8 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             path.unlink()
         log(f"{cell.name} at {corner_name}")
         try:
-            tables, misses, orphans, capacitances = characterize_cell(runner, setup, cell, budget)
+            tables, misses, orphans, capacitances = characterize_cell(
+                runner, setup, cell, budget, grids.get(cell.name) if grids else None)
         except measure.CountError:
             raise
         except (SpiceError, measure.MeasureError, cellmod.CellError, decks.DeckError) as error:
@@ -202,7 +216,10 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             pending.append(f"opal-drift:left-out:{arc.name}/{corner_name}  no transition: every driven group of its "
                            f"edge missed its centre bound after refinement")
         command = f"opal-drift characterize --corner {corner_name}"
-        if tables:
+        if tables and not judge:
+            liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances,
+                                       areas[cell.name], command=command + " (tables as measured, not judged)")
+        elif tables:
             liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances,
                                        areas[cell.name], command=command)
             try:
@@ -229,6 +246,8 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             "slews": len(tables[0].slews) if tables else 0,
             "loads": len(tables[0].loads) if tables else 0,
             "worst_centre": round(max((table.worst_centre for table in tables), default=0.0), 3),
+            # the refined grid of each output edge, in seconds and farads, as drift's common grid reads it
+            "grids": {table.arc.output_edge: [list(table.slews), list(table.loads)] for table in tables},
         }
 
     summary["table_points"] = budget.spent

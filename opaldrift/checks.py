@@ -68,8 +68,12 @@ def _index(value, path, what):
     return numbers
 
 
-def read_tables(path, time_scale, cap_scale):
-    """Every delay and slew table of a written per-cell file, keyed by related pin and output edge."""
+def read_tables(path, time_scale, cap_scale, same_index=True):
+    """Every delay and slew table of a written per-cell file, keyed by related pin and output edge.
+
+    The project writes a group's delay and slew tables on one index, and a file where they differ
+    fails, unless same_index is false: drift reads a candidate written by any writer, and then
+    each entry also holds the slew table's own index as "slew_slews" and "slew_loads"."""
     library = liberty.parse_written(path, CheckError)
     found = []
     for cell in library.get_groups("cell"):
@@ -99,11 +103,11 @@ def read_tables(path, time_scale, cap_scale):
                             raise CheckError(f"{path}: {kind} of {related} has {values.size} values for a "
                                              f"{len(slews)} by {len(loads)} index")
                         tables[label] = (slews, loads, values.reshape(len(slews), len(loads)))
-                    if tables["delay"][:2] != tables["slew"][:2]:
+                    if same_index and tables["delay"][:2] != tables["slew"][:2]:
                         raise CheckError(f"{path}: delay and slew of {related} {edge} have different indices")
                     where = f"{cell.args[0]} {related} {str(when).strip(chr(34)) if when is not None else 'default'} {edge}"
                     waveforms = read_waveforms(timing.get_groups(f"{edge}_transition")[0], edge, path, where,
-                                               len(tables["delay"][0]) * len(tables["delay"][1]), time_scale)
+                                               len(tables["slew"][0]) * len(tables["slew"][1]), time_scale)
                     if waveforms is None and timing_type != "three_state_disable":
                         raise CheckError(f"{path}: {where}: a driven table without ECSM waveforms")
                     found.append({
@@ -118,6 +122,8 @@ def read_tables(path, time_scale, cap_scale):
                         "loads": tables["delay"][1],
                         "delay": tables["delay"][2],
                         "slew": tables["slew"][2],
+                        "slew_slews": tables["slew"][0],
+                        "slew_loads": tables["slew"][1],
                         "waveforms": waveforms,
                     })
                 if not edges:
@@ -185,15 +191,25 @@ def when_levels(text, path):
 
 def view_of(cell, entry, path=""):
     """The simulated arc behind a written timing group, or the default group of all its side states."""
+    view = group_view(cell, entry, path)
+    if entry["type"] != "combinational":
+        if view.sense != entry["sense"]:
+            raise CheckError(f"{path}: {cell.name} {entry['pin']} {entry['type']}: written sense {entry['sense']} "
+                             f"differs from the three_state expression's {view.sense}")
+    elif view.sense != entry["sense"]:
+        raise CheckError(f"{path}: {cell.name} {entry['pin']} {entry['when'] or 'default'}: written sense "
+                         f"{entry['sense']} differs from the function's {view.sense}")
+    return view
+
+
+def group_view(cell, entry, path=""):
+    """The arc or default group that a written timing group stands for, whatever sense it was written with."""
     if entry["type"] != "combinational":
         chosen = [arc for arc in cellmod.three_state_arcs(cell)
                   if (arc.pin, arc.timing_type, arc.output_edge) == (entry["pin"], entry["type"], entry["edge"])]
         if not chosen:
             raise CheckError(f"{path}: {cell.name} {entry['pin']} has a {entry['type']} {entry['edge']} table "
                              f"that its three_state expression does not give")
-        if chosen[0].sense != entry["sense"]:
-            raise CheckError(f"{path}: {cell.name} {entry['pin']} {entry['type']}: written sense {entry['sense']} "
-                             f"differs from the three_state expression's {chosen[0].sense}")
         return chosen[0]
     states = cellmod.side_states(cell, entry["pin"])
     arcs = []
@@ -206,15 +222,10 @@ def view_of(cell, entry, path=""):
         if not chosen:
             raise CheckError(f"{path}: {cell.name} {entry['pin']}: when {entry['when']!r} is not a side state "
                              f"at which the output follows {entry['pin']}")
-        view = chosen[0]
-    elif len(arcs) == 1:
-        view = arcs[0]
-    else:
-        view = cellmod.DefaultGroup(cell.name, entry["pin"], cell.output, entry["edge"], tuple(arcs))
-    if view.sense != entry["sense"]:
-        raise CheckError(f"{path}: {cell.name} {entry['pin']} {entry['when'] or 'default'}: written sense "
-                         f"{entry['sense']} differs from the function's {view.sense}")
-    return view
+        return chosen[0]
+    if len(arcs) == 1:
+        return arcs[0]
+    return cellmod.DefaultGroup(cell.name, entry["pin"], cell.output, entry["edge"], tuple(arcs))
 
 
 def written_files(lib, cells, corner, pending):

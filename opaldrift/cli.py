@@ -7,9 +7,10 @@ from .spice import SpiceError
 from .checks import CheckError
 from .synth import SynthError
 from .report import ReportError
+from .drift import DriftError
 
 FAILURES = (SpiceError, measure.MeasureError, cells.CellError, kit.KitError, decks.DeckError, LibertyError, CheckError,
-            SynthError, ReportError)
+            SynthError, ReportError, DriftError)
 
 
 def main(argv=None):
@@ -64,6 +65,19 @@ def main(argv=None):
     study.add_argument("--out", help="also write the table to this file")
     study.add_argument("--run", default="", help="the run the written table names")
 
+    diff = commands.add_parser("diff", help="drift of a candidate configuration against a reference, worst arc first")
+    diff.add_argument("--reference", required=True,
+                      help="lib=FOLDER of written Liberty, default, or KEY=VALUE[,KEY=VALUE] of reltol and method")
+    diff.add_argument("--candidate", required=True, help="a configuration, as --reference")
+    diff.add_argument("--corner", default="tt_1p20V_25C", help="the corner of a simulated side")
+    diff.add_argument("--cells", nargs="*", help="cells to compare (default: every cell of both sides)")
+    diff.add_argument("--check", action="store_true", help="exit 1 when any group is out of tolerance")
+    diff.add_argument("--build", default="build")
+    diff.add_argument("--jobs", type=int)
+    diff.add_argument("--ceiling", type=int, help="most table points a simulated side may simulate "
+                                                  "(default: the corner's own)")
+    diff.add_argument("--pending", default="signoff/pending")
+
     corners = commands.add_parser("corners-report", help="the release's figures per corner, as a short RST table")
     corners.add_argument("--build", default="build")
     corners.add_argument("--signoff", default="build/signoff/sg13g2_corners/report.json")
@@ -98,6 +112,10 @@ def main(argv=None):
         elif arguments.command == "sensitivity":
             from .sensitivity import run_sensitivity
             return run_sensitivity(arguments)
+        elif arguments.command == "diff":
+            from .drift import run_diff
+            arguments.ceiling = kit.ceiling_of(arguments.corner, "ceiling", arguments.ceiling)
+            return run_diff(arguments)
         elif arguments.command == "corners-report":
             from .report import run_corners_report
             return run_corners_report(arguments)

@@ -1,0 +1,273 @@
+import re
+import shutil
+import subprocess
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from opaldrift import drift
+
+ROOT = Path(__file__).resolve().parent.parent
+BASELINE = ROOT / "results" / "baseline" / "tt_1p20V_25C"
+FAULTS = ROOT / "tests" / "faults"
+BUFFER = "sg13g2_buf_8"
+# the first row of the buffer's rise delay table, in ns, and the value that a test moves
+FIRST_RISE_ROW = '"0.0443656, 0.0653256, 0.0821865, 0.114734, 0.157886, 0.22903, 0.348022, 0.546252, 0.876572"'
+
+
+# configurations
+
+def test_configurations_read():
+    assert drift.parse_spec("default", "tt_1p20V_25C").kind == "simulated"
+    spec = drift.parse_spec("reltol=1e-3,method=gear", "tt_1p20V_25C")
+    assert spec.options == {"reltol": "1e-3", "method": "gear"}
+    assert "reltol=1e-3" in spec.options_text() and "method=gear" in spec.options_text()
+    assert "trtol=0.005" in spec.options_text()
+    assert drift.parse_spec(f"lib={BASELINE}", "tt_1p20V_25C").folder == BASELINE
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "empty configuration"),
+    ("reltol", "not KEY=VALUE"),
+    ("reltol=", "has no value"),
+    ("reltol=-1", "not a positive number"),
+    ("method=euler", "neither trap nor gear"),
+    ("nokit=1", "unknown key 'nokit'"),
+    ("lib=nokit_folder", "no folder nokit_folder"),
+    (f"lib={BASELINE},reltol=1e-3", "lib= stands alone"),
+])
+def test_bad_configurations_fail(text, words):
+    with pytest.raises(drift.DriftError, match=re.escape(words)):
+        drift.parse_spec(text, "tt_1p20V_25C")
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(drift.DriftError, match="holds no .lib file"):
+        drift.parse_spec(f"lib={tmp_path}", "tt_1p20V_25C")
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / f"{BUFFER}.lib").write_text((BASELINE / f"{BUFFER}.lib").read_text()[:4000])
+    with pytest.raises(drift.DriftError, match=BUFFER):
+        drift.read_library(tmp_path)
+
+
+def test_missing_cell_fails():
+    with pytest.raises(drift.DriftError, match="no written file of nokit_cell"):
+        drift.read_library(BASELINE, ["nokit_cell"])
+
+
+# tolerances
+
+def row_of(reference, candidate):
+    return drift.compare_tables("g", "delay", np.array([[reference]]), np.array([[candidate]]),
+                                [((0, 0), (0, 0), 1e-11, 1e-15)])
+
+
+@pytest.mark.parametrize("reference, allowed", [(100e-12, 1e-12), (10e-12, 0.5e-12)])
+def test_delay_and_slew_tolerance_just_inside_and_past(reference, allowed):
+    assert not row_of(reference, reference + 0.999 * allowed).out
+    assert row_of(reference, reference + 1.001 * allowed).out
+    assert row_of(reference, reference - 1.001 * allowed).out
+    assert row_of(reference, reference + 1.001 * allowed).tolerance == pytest.approx(allowed)
+
+
+LEVELS = (5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 95)
+
+
+def waveform_group(times):
+    return [(np.array([1.2 * level / 100 for level in LEVELS]), np.array(times))]
+
+
+def ramp_times(span):
+    """Crossing times of a straight edge whose 10 to 90 % span is span, from 1 ps at 5 %."""
+    return [1e-12 + span * (level - 5) / 80 for level in LEVELS]
+
+
+@pytest.mark.parametrize("span, allowed", [(60e-12, 0.6e-12), (20e-12, 0.5e-12)])
+def test_ecsm_tolerance_just_inside_and_past(span, allowed):
+    reference = ramp_times(span)
+    points = [((0, 0), (0, 0), 1e-11, 1e-15)]
+    for moved, out in ((0.999, False), (1.001, True)):
+        candidate = list(reference)
+        candidate[5] += moved * allowed
+        row = drift.compare_waveforms("g", waveform_group(reference), waveform_group(candidate), 1, 1, points)
+        assert row.quantity == "ecsm"
+        assert row.tolerance == pytest.approx(allowed)
+        assert row.out is out
+
+
+def test_ecsm_levels_that_differ_are_structural():
+    points = [((0, 0), (0, 0), 1e-11, 1e-15)]
+    first = waveform_group(ramp_times(20e-12))
+    second = [(first[0][0] * 2, first[0][1])]
+    row = drift.compare_waveforms("g", first, second, 1, 1, points)
+    assert row.quantity == "ecsm levels" and row.out
+
+
+# ranking
+
+def numeric(group, reference, candidate):
+    return row_of(reference, candidate).__class__(group, "delay", *_figures(reference, candidate))
+
+
+def _figures(reference, candidate):
+    drift_value = abs(candidate - reference)
+    return drift_value / drift.tolerance(reference), drift_value
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_ranking_by_share_of_tolerance_in_both_orders(order):
+    # design review D2: 0.1 to 0.4 ps is a 300 % drift at 0.6 of its tolerance; 100 to 150 ps is 50 times it
+    small = numeric("small", 0.1e-12, 0.4e-12)
+    large = numeric("large", 100e-12, 150e-12)
+    ranked = drift.rank([small, large][::order])
+    assert [row.group for row in ranked] == ["large", "small"]
+    assert small.share == pytest.approx(0.6) and not small.out
+    assert large.share == pytest.approx(50) and large.out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_structural_and_one_sided_rows_come_before_a_large_drift(order):
+    large = numeric("a_large", 100e-12, 150e-12)
+    sense = drift.Row("z_sense", "timing_sense", reference="positive_unate", candidate="negative_unate")
+    absent = drift.Row("y_absent", "present", reference="present", candidate="absent")
+    ranked = drift.rank([large, sense, absent][::order])
+    assert [row.group for row in ranked] == ["y_absent", "z_sense", "a_large"]
+    assert sense.out and absent.out
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_equal_shares_rank_by_drift_then_name(order):
+    # all at 2 times their tolerance: 1 ps over 0.5 ps twice, and 4 ps over 2 ps
+    floor = drift.Row("b_floor", "delay", 2.0, 1e-12)
+    large = drift.Row("c_large", "delay", 2.0, 4e-12)
+    same = drift.Row("a_floor", "delay", 2.0, 1e-12)
+    ranked = drift.rank([floor, large, same][::order])
+    assert [row.group for row in ranked] == ["c_large", "a_floor", "b_floor"]
+
+
+def test_group_ranking_keeps_each_group_at_its_worst():
+    rows = [numeric("g", 100e-12, 101.5e-12), drift.Row("g", "slew", 3.0, 3e-12), numeric("h", 100e-12, 102e-12)]
+    assert [(row.group, row.quantity) for row in drift.group_ranking(rows)] == [("g", "slew"), ("h", "delay")]
+
+
+# the planted swap's rule
+
+def pair(name, rise, fall):
+    def group(edge, value):
+        return drift.Group("c", f"{name}/{edge}", "negative_unate", "combinational", edge, [1e-11, 2e-11],
+                           [1e-15, 2e-15], np.array(value), np.array(value), [])
+    return {f"{name}/rise": group("rise", rise), f"{name}/fall": group("fall", fall)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_most_different_group_in_both_orders(order):
+    first = pair("c/A-Y/x", [[1e-11, 2e-11], [3e-11, 4e-11]], [[1e-11, 2e-11], [3e-11, 9e-11]])
+    second = pair("c/B-Y/x", [[1e-11, 2e-11], [3e-11, 4e-11]], [[1e-11, 6e-11], [3e-11, 4e-11]])
+    groups = dict(list(first.items()) + list(second.items()))
+    groups = dict(list(groups.items())[::order])
+    name, difference = drift.most_different(groups, "c")
+    assert name == "c/A-Y/x" and difference == pytest.approx(5e-11)
+
+
+def test_most_different_group_of_the_committed_library_is_the_patched_one():
+    groups, _ = drift.read_library(BASELINE, ["sg13g2_a221oi_1"])
+    name, _ = drift.most_different(groups, "sg13g2_a221oi_1")
+    assert f'startswith("{name}/")' in (FAULTS / "a221oi_rise_fall_swap.patch").read_text()
+
+
+# grids
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_union_of_grids_with_points_on_one_side_only(order):
+    first, second = [1.0, 2.0, 4.0], [1.0, 3.0, 4.0, 5.0]
+    assert drift.union(*[first, second][::order]) == [1.0, 2.0, 3.0, 4.0, 5.0]
+    grids = [{"c": {"rise": (tuple(first), (1.0, 2.0))}}, {"c": {"rise": (tuple(second), (1.0, 2.0))}}][::order]
+    assert drift.common_grids(*grids) == {"c": {"rise": ([1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 2.0])}}
+
+
+def test_a_simulated_side_that_holds_the_union_already_runs_once():
+    wide = {"c": {"fall": ((1.0, 2.0, 3.0), (1.0, 2.0))}}
+    narrow = {"c": {"fall": ((1.0, 3.0), (1.0, 2.0))}}
+    # the supplied side is narrow and the simulated side holds every point of it
+    assert drift.common_grids(wide, narrow, simulated=(True, False)) == {}
+    assert drift.common_grids(narrow, wide, simulated=(False, True)) == {}
+    # a simulated narrow side is run again on the union
+    assert drift.common_grids(wide, narrow, simulated=(False, True)) == {"c": {"fall": ([1.0, 2.0, 3.0], [1.0, 2.0])}}
+
+
+def copy_buffer(folder, edit=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (BASELINE / f"{BUFFER}.lib").read_text()
+    if edit:
+        text = edit(text)
+    (folder / f"{BUFFER}.lib").write_text(text)
+    return folder
+
+
+def arguments(tmp_path, reference, candidate, check=True):
+    return types.SimpleNamespace(reference=f"lib={reference}", candidate=f"lib={candidate}",
+                                 corner="tt_1p20V_25C", cells=None, check=check, build=tmp_path / "build",
+                                 jobs=1, ceiling=100, pending=ROOT / "signoff" / "pending")
+
+
+def test_supplied_libraries_with_unequal_grids_fail_naming_the_cell(tmp_path):
+    reference = copy_buffer(tmp_path / "reference")
+    candidate = copy_buffer(tmp_path / "candidate", lambda text: text.replace("0.0186, 0.0966", "0.0186, 0.0970"))
+    with pytest.raises(drift.DriftError, match=f"{BUFFER}/A-X/none/fall: the supplied libraries' delay tables have "
+                                              f"different indices"):
+        drift.run_diff(arguments(tmp_path, reference, candidate))
+
+
+# one figure by hand
+
+def test_one_drift_figure_by_hand(tmp_path, capsys):
+    """The buffer's rise delay at 18.6 ps and 1 fF moved from 44.3656 ps to 45.0000 ps: a drift of 0.6344 ps
+    against 1 % of 44.3656 ps, which is below 0.5 ps, so 0.6344 / 0.5 = 1.2688 of the tolerance."""
+    reference = copy_buffer(tmp_path / "reference")
+    candidate = copy_buffer(tmp_path / "candidate",
+                            lambda text: text.replace(FIRST_RISE_ROW, FIRST_RISE_ROW.replace("0.0443656", "0.045"), 1))
+    assert drift.run_diff(arguments(tmp_path, reference, candidate)) == 1
+    out = capsys.readouterr().out
+    line = [line for line in out.splitlines() if line.startswith("drift: ") and " delay " in line][0]
+    assert line.startswith(f"drift: {BUFFER}/A-X/none/rise delay out of tolerance, 1.27 of it at slew 18.6 ps, "
+                           f"load 1.000 fF: reference 44.366 ps, candidate 45.000 ps")
+    rows = (tmp_path / "build" / "reports").glob("drift_*.csv")
+    text = next(rows).read_text()
+    assert f"{BUFFER}/A-X/none/rise,delay,\"slew 18.6 ps, load 1.000 fF\",44.366 ps,45.000 ps,0.6344,0.5000," \
+           f"1.2688,1" in text
+
+
+def test_equal_libraries_pass(tmp_path, capsys):
+    reference = copy_buffer(tmp_path / "reference")
+    candidate = copy_buffer(tmp_path / "candidate")
+    assert drift.run_diff(arguments(tmp_path, reference, candidate)) == 0
+    assert "2 groups compared, 0 out of tolerance" in capsys.readouterr().out
+
+
+# the planted faults
+
+@pytest.mark.parametrize("patch", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.stem)
+def test_planted_fault_says_so_and_applies_to_a_copy(patch, tmp_path):
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "opaldrift", tmp_path / "opaldrift")
+    result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_fault_entries_name_the_line_the_report_prints():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "sg13g2.toml").read_text())
+    entries = {entry["name"]: entry for entry in config["fault"]}
+    assert set(entries) == {"a221oi-rise-fall-swap", "ecsm-time-scale", "inverted-sense"}
+    for entry in entries.values():
+        assert (ROOT / entry["patch"]).exists()
+        group, quantity = re.fullmatch(r"drift: (\S+) (\S+) out of tolerance", entry["says"]).groups()
+        structural = quantity in drift.STRUCTURAL
+        row = drift.Row(group, quantity, 3.0, 1e-12, "x", "a", "b", 1e-13) if not structural else \
+            drift.Row(group, quantity, reference="a", candidate="b")
+        assert row.line().startswith(entry["says"])
