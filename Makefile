@@ -17,7 +17,7 @@ export PRINT_REFERENCE
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: lib check test gates signoff report sensitivity sensitivity-sample sensitivity-report drift drift-check corners release clean
+.PHONY: lib check test gates signoff report sensitivity sensitivity-sample sensitivity-report drift drift-check drift-netlist corners release clean
 
 $(BIN)/opal-drift: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -55,6 +55,12 @@ sensitivity-sample: $(BIN)/opal-drift
 drift-check: $(BIN)/opal-drift
 	$(BIN)/python -m opaldrift.cli diff --reference lib=results/baseline/$(CORNER) --candidate default \
 	  --corner $(CORNER) --cells $(CELLS) --check
+
+# the kit netlist against a patched one, both simulated in one run: the patch that build/candidate.patch holds,
+# which signoff's planted netlist fault puts there; with no such file the candidate is the kit netlist itself
+drift-netlist: $(BIN)/opal-drift
+	$(BIN)/python -m opaldrift.cli diff --reference default --corner $(CORNER) --cells $(CELLS) --check \
+	  --candidate $(if $(wildcard build/candidate.patch),netlist=build/candidate.patch,default)
 
 # the drift table of the library just written against the committed one
 drift: $(BIN)/opal-drift

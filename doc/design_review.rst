@@ -70,7 +70,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - The ``sg13g2_nand3b_1`` netlist fault ran twice, once in a pytest copy and once as a signoff fault entry, each with its own cache.
      - moderate
      - Each planted fault is a signoff ``[[fault]]`` entry and runs once per CI run. pytest covers the diff on small written cases, and the budget counts the fault entries.
-     - not built yet; pending row ``opal-drift:drift``
+     - the four ``[[fault]]`` entries of ``signoff/sg13g2.toml``; ``tests/test_drift.py`` only checks that each patch applies to a copy, with ``patch --dry-run``, and runs no planted copy
    * - R12
      - The supply steps and the VDD sweep went past the 1.5 V drain-source limit of the low-voltage models at tt_1p50V_25C (to 1.65 V) and ff_1p65V_m40C (to 1.815 V). S, alpha and VT there would have been extrapolations reported as measurements.
      - moderate
@@ -90,12 +90,12 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - Drift compares tables at their index points, but the refined grid of each side depends on its own centre verdicts, and the plan says nothing about tables whose indices differ. Changing ``reltol`` from 1e-3 to 1e-4 moved the ``sg13g2_inv_1`` centre delay at 57.6 ps and 12.2 fF by 0.00004 ps and its interpolation error by about 0.0003 ps at most, so ``reltol`` alone flips a verdict only for a centre that close to its bound. ``method=gear`` moved the centre delay error by 0.0045 ps and a grid point by 0.024 ps, and a changed corner or netlist moves the centre errors themselves, so the two grids can differ.
      - moderate
      - Both configurations are characterised on one common grid, the union of the points that refinement adds on either side. Supplied Liberty directories whose indices differ on any arc are an error naming the arc.
-     - not built yet; pending row ``opal-drift:drift:common-grid``
+     - ``tests/test_drift.py``: ``test_union_of_grids_with_points_on_one_side_only``, ``test_a_simulated_side_that_holds_the_union_already_runs_once`` and ``test_supplied_libraries_with_unequal_grids_fail_naming_the_cell``; the worked examples of the drift document
    * - D2
      - Ranking by relative drift puts harmless arcs above the worst one. 0.1 to 0.4 ps is a 300 % drift at 0.6 of its tolerance, while 100 to 150 ps is 50 % at 50 times its tolerance and is the only arc out. A zero reference gives an infinite relative drift and goes first. A change of sense, ``when``, function, related pin or timing type has no numeric drift and so no rank.
      - serious
      - Arcs are ranked by their largest drift over the tolerance at that point and quantity. Structural changes and arcs present on one side only come first. Ties are broken by absolute drift, then by name, and the ranking tests use unequal inputs in both orders.
-     - not built yet; pending row ``opal-drift:drift:ranking``
+     - ``tests/test_drift.py``: ``test_ranking_by_share_of_tolerance_in_both_orders``, ``test_structural_and_one_sided_rows_come_before_a_large_drift`` and ``test_equal_shares_rank_by_drift_then_name``
    * - D3
      - A default group's ECSM waveform contradicts its own slew table where the slowest states for delay and slew differ. On ``sg13g2_xor2_1`` A to X falling at 18.6 ps and 23.4 fF, the B=0 state (A falling) has the larger delay (147.8 ps against 137.9 ps) and the B=1 state (A rising) the larger slew (151.0 ps against 85.4 ps). The default waveform's 20 to 80 % span is then 85.4 ps while its slew table holds 151.0 ps. The slowest delay state changes to B=1 between 26.0 and 28.9 fF.
      - serious
@@ -105,7 +105,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - The planted fault that scales an ECSM time axis by 1000 can count as caught without any comparison. Planted in the writer ahead of its consistency check, it trips the check on the 20 to 80 % span, and the drift command exits non-zero before it compares anything.
      - serious
      - Writer faults are planted after the writer's consistency check, in the written library that drift reads. A fault counts as caught only when the finished drift report names the patched arc and quantity as out of tolerance, and the ``[[fault]]`` entry's expected output is that report line.
-     - not built yet; pending row ``opal-drift:drift:fault-after-check``
+     - signoff's ``faults`` check with the entries of ``signoff/sg13g2.toml``; ``tests/test_drift.py::test_fault_entries_name_the_line_the_report_prints``
    * - R15
      - The largest time step of a point was a thousandth of its stop time, and the stop time grew with the load ratio to the previous point of its row. ``sg13g2_buf_8`` A to X rise at 96.6 ps and 187.2 fF, measured after its 1 fF neighbour, gave a slew of 103.95 ps, while the same point alone gave 101.35 ps and a fixed fine step 101.34 ps. A to X fall at 1.263 ns and 187.2 fF was written as 110.2 ps against 104.6 ps, past the 5 % bound at a grid point that signoff did not simulate.
      - serious
@@ -237,7 +237,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - The whole-mission budget summed to 33 minutes from 6-core figures. With the 2-core figures (2,638 and 3,672 CPU s), 99 driven sets for playback, pytest and signoff run one after the other, and 2 minutes of installs, it came to 44.8 minutes, with no room for a slower machine.
      - serious
      - Wall time is the pool's CPU time over the cores plus the serial steps plus installs, from 2-core figures. Each point is one run whose step follows the truncation error, which cut the work of a point from 554 to the figure in the budget table of the method document.
-     - the budget table of ``doc/method.rst`` (CI budget), renewed with each part's run
+     - the budget table of the method document (section CI budget), renewed with each part's run
    * - C3
      - Decks included the staged netlist by its absolute path, so a deck's text and its cache key changed with the folder. signoff plants each fault in a copy of the project and its build, so every deck of a fault copy missed the cache.
      - serious

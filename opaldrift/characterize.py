@@ -47,8 +47,8 @@ def make_setup(corner_name, build, cell_names=None, options=decks.DEFAULT_OPTION
 def characterize_cell(runner, setup, cell, budget, grids=None):
     """Truth table, tables with refinement and pin capacitances of one cell.
 
-    grids, where given, holds the cell's (slews, loads) of each output edge in seconds and farads:
-    the tables are measured on that grid and refinement adds no point, as drift's common grid needs."""
+    grids, where given, holds the cell's (slews, loads) of an output edge in seconds and farads: that
+    edge's tables are measured on that grid and refinement adds no point, as drift's common grid needs."""
     outputs = measure.check_truth(runner, setup, cell)
     header = setup.header
     first_slew = header.grids[cell.name]["rise"][0][0] * header.time_scale
@@ -64,7 +64,7 @@ def characterize_cell(runner, setup, cell, budget, grids=None):
     arcs = cellmod.all_arcs(cell, outputs)
     tables, misses, orphans = [], {}, []
     for edge in ("rise", "fall"):
-        if grids is not None:
+        if grids is not None and edge in grids:
             slews, loads = grids[edge]
             grid = refine.Grid(list(slews), list(loads), refine.MAX_ADDED, refine.MAX_ADDED)
         else:

@@ -43,7 +43,7 @@ class Spec:
 
 
 def parse_spec(text, corner):
-    """A configuration: lib=FOLDER, or default, or comma-separated reltol=, method= (and corner=, netlist=)."""
+    """A configuration: lib=FOLDER, or default, or comma-separated reltol=, method=, corner= and netlist=PATCH."""
     text = text.strip()
     if not text:
         raise DriftError("an empty configuration")
@@ -65,6 +65,19 @@ def parse_spec(text, corner):
             if not list(folder.glob("*.lib")):
                 raise DriftError(f"configuration {text!r}: {folder} holds no .lib file")
             return Spec(text, "lib", folder=folder)
+        if key == "corner":
+            try:
+                kit.get_corner(value)
+            except kit.KitError as error:
+                raise DriftError(f"configuration {text!r}: {error}")
+            spec.corner = value
+            continue
+        if key == "netlist":
+            patch = Path(value)
+            if not patch.is_file():
+                raise DriftError(f"configuration {text!r}: no patch {patch}")
+            spec.netlist = patch
+            continue
         if key in OPTION_KEYS:
             if key == "reltol":
                 try:
@@ -76,7 +89,7 @@ def parse_spec(text, corner):
                 raise DriftError(f"configuration {text!r}: method {value!r} is neither trap nor gear")
             spec.options[key] = value
         else:
-            raise DriftError(f"configuration {text!r}: unknown key {key!r}; known: lib, "
+            raise DriftError(f"configuration {text!r}: unknown key {key!r}; known: lib, corner, netlist, "
                              f"{', '.join(OPTION_KEYS)}, or default")
     return spec
 
@@ -454,22 +467,61 @@ def write_csv(rows, path):
     return path
 
 
-def simulate(spec, label, arguments, grids=None):
+def patched_netlist(patch, cells, folder):
+    """A copy of the staged subcircuits of cells, one file CELL.sp each, with the patch applied by patch -p1;
+    returns the joined netlist. A patch that does not apply fails before anything is simulated."""
+    import shutil
+    import subprocess
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    blocks = kit.read_subcircuits(kit.kit_path("netlist"))
+    for cell in cells:
+        names = kit.called_subcircuits(cell, blocks)
+        (folder / f"{cell}.sp").write_text("".join(blocks[name] for name in names))
+    if shutil.which("patch") is None:
+        raise DriftError("the patch command is not on PATH")
+    for dry in (True, False):
+        command = ["patch", "-p1", "--batch", "--forward", "-i", str(Path(patch).resolve())]
+        result = subprocess.run(command + (["--dry-run"] if dry else []), cwd=folder, capture_output=True, text=True)
+        if result.returncode != 0:
+            shutil.rmtree(folder)
+            raise DriftError(f"netlist patch {patch} does not apply to the staged netlists of "
+                             f"{', '.join(cells)}: {(result.stdout + result.stderr).strip().splitlines()[-1]}")
+    joined = folder / "netlist.sp"
+    joined.write_text("".join((folder / f"{cell}.sp").read_text() for cell in cells))
+    return joined
+
+
+def simulate(spec, label, arguments, netlist=None, grids=None):
     """Characterise one simulated side, tables as measured, into its own folder; returns the folder."""
     from .characterize import characterize
 
     out = Path(arguments.build) / "diff" / label / spec.corner
     characterize(spec.corner, build=arguments.build, cell_names=arguments.cells or None, jobs=arguments.jobs,
-                 options=spec.options_text(), out=out, grids=grids, judge=False, ceiling=arguments.ceiling)
+                 options=spec.options_text(), netlist=netlist, out=out, grids=grids, judge=False,
+                 ceiling=arguments.ceiling)
     return out
 
 
 def run_diff(arguments):
     specs = [parse_spec(text, arguments.corner) for text in (arguments.reference, arguments.candidate)]
     kit.get_corner(arguments.corner)
+    table = cellmod.load_cells()
+    unknown = [name for name in arguments.cells or [] if name not in table]
+    if unknown:
+        raise DriftError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(table)}")
+    # every netlist patch is applied before anything is simulated, so one that fails writes nothing
+    netlists = {}
+    for spec, label in zip(specs, SIDES):
+        if spec.netlist:
+            cells = arguments.cells or [name for name, cell in table.items() if cell.built]
+            netlists[label] = patched_netlist(spec.netlist, cells, Path(arguments.build) / "diff" / label / "netlist")
     folders = {}
     for spec, label in zip(specs, SIDES):
-        folders[label] = spec.folder if spec.kind == "lib" else simulate(spec, label, arguments)
+        folders[label] = spec.folder if spec.kind == "lib" else simulate(spec, label, arguments, netlists.get(label))
     read = {label: read_library(folders[label], arguments.cells) for label in SIDES}
     if all(spec.kind == "lib" for spec in specs):
         differing = unequal_tables(read["reference"][0], read["candidate"][0])
@@ -487,7 +539,7 @@ def run_diff(arguments):
                   f"simulated sides are characterised again on the union of both")
             for spec, label in zip(specs, SIDES):
                 if spec.kind == "simulated":
-                    folders[label] = simulate(spec, label, arguments, common)
+                    folders[label] = simulate(spec, label, arguments, netlists.get(label), common)
                     read[label] = read_library(folders[label], arguments.cells)
     not_compared = set()
     for spec, label in zip(specs, SIDES):
@@ -504,6 +556,12 @@ def run_diff(arguments):
     out = [row for row in rank(rows) if row.out]
     for row in out:
         print(row.line())
+    if out:
+        print(f"drift worst: {out[0].group} {out[0].quantity}")
+    for spec in specs:
+        if spec.netlist:
+            for line in touched_lines(spec.netlist, out, read, table):
+                print(line)
     if arguments.check and out:
         return 1
     return 0
@@ -512,3 +570,92 @@ def run_diff(arguments):
 def _slug(text):
     return re.sub(r"[^A-Za-z0-9.]+", "_", text).strip("_")[:60] or "candidate"
 
+
+
+# what a netlist patch touches
+
+def changed_devices(patch):
+    """(cell file, device) of every device line that a unified diff adds."""
+    found, current = [], None
+    for line in Path(patch).read_text().splitlines():
+        if line.startswith("+++ "):
+            current = Path(line[4:].split("\t")[0].strip()).name
+            if current.endswith(".sp"):
+                current = current[:-3]
+        elif line.startswith("+") and not line.startswith("+++") and line[1:2].upper() in ("X", "M"):
+            if current is None:
+                raise DriftError(f"{patch}: a device line before any file name")
+            found.append((current, line[1:].split()[0]))
+    return found
+
+
+def devices_of(netlist, cell):
+    """{device: (drain, gate, source, model)} of a cell's subcircuit."""
+    blocks = kit.read_subcircuits(netlist)
+    if cell not in blocks:
+        raise DriftError(f"{netlist}: no subcircuit {cell}")
+    found = {}
+    for line in blocks[cell].splitlines()[1:]:
+        parts = line.split()
+        if parts and parts[0][0].upper() in "XM" and len(parts) >= 6:
+            found[parts[0]] = (parts[1], parts[2], parts[3], parts[5].lower())
+    return found
+
+
+def _connected(edges, start, end):
+    seen, waiting = {start}, [start]
+    while waiting:
+        node = waiting.pop()
+        for one, other in edges:
+            for here, there in ((one, other), (other, one)):
+                if here == node and there not in seen:
+                    seen.add(there)
+                    waiting.append(there)
+    return end in seen
+
+
+def pulled_through(netlist, cell, device, output="Y", ground="VSS", supply="VDD"):
+    """The output edge whose every transition passes through device, or None.
+
+    An nMOS that every path of nMOS channels from the output to ground crosses carries every falling
+    transition; a pMOS that every path of pMOS channels to the supply crosses carries every rising one."""
+    devices = devices_of(netlist, cell)
+    if device not in devices:
+        raise DriftError(f"{netlist}: {cell} has no device {device}")
+    model = devices[device][3]
+    kind = "nmos" if "nmos" in model else "pmos" if "pmos" in model else None
+    if kind is None:
+        raise DriftError(f"{cell} {device}: {model} is neither an nMOS nor a pMOS")
+    rail = ground if kind == "nmos" else supply
+    channels = [(drain, source) for name, (drain, _, source, other) in devices.items() if kind in other]
+    without = [(drain, source) for name, (drain, _, source, other) in devices.items()
+               if kind in other and name != device]
+    if not _connected(channels, output, rail):
+        return None
+    if _connected(without, output, rail):
+        return None
+    return "fall" if kind == "nmos" else "rise"
+
+
+def touched_lines(patch, out, read, table):
+    """Which groups a netlist patch flags, beside the groups whose transitions pass through what it changed;
+    a flagged group outside that set is a finding and is named."""
+    lines = []
+    flagged = sorted({row.group for row in out})
+    for cell, device in changed_devices(patch):
+        if cell not in table:
+            raise DriftError(f"{patch}: {cell} is not in the cell table")
+        edge = pulled_through(kit.kit_path("netlist"), cell, device, output=table[cell].output)
+        names = sorted({name for side in read.values() for name in side[0] if name.startswith(f"{cell}/")})
+        through = [name for name in names if edge and name.endswith(f"/{edge}")]
+        mine = [name for name in flagged if name.startswith(f"{cell}/")]
+        outside = [name for name in mine if name not in through]
+        lines.append(f"drift netlist: {patch} changes {device} of {cell}; "
+                     + (f"every {edge} transition of {table[cell].output} passes through it, {len(through)} groups"
+                        if edge else "not every transition of one edge passes through it")
+                     + f"; {len(mine)} groups flagged, {len([name for name in mine if name in through])} of them "
+                       f"in that set")
+        for name in outside:
+            lines.append(f"drift netlist: finding: {name} is flagged outside the groups whose transitions pass "
+                         f"through {device}")
+    return lines

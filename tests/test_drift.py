@@ -250,8 +250,16 @@ def test_equal_libraries_pass(tmp_path, capsys):
 
 # the planted faults
 
-@pytest.mark.parametrize("patch", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.stem)
-def test_planted_fault_says_so_and_applies_to_a_copy(patch, tmp_path):
+WRITER_FAULTS = ("a221oi_rise_fall_swap", "ecsm_time_scale", "inverted_sense")
+
+
+def test_every_planted_fault_is_listed():
+    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(WRITER_FAULTS + ("nand3b_long_channel",))
+
+
+@pytest.mark.parametrize("name", WRITER_FAULTS)
+def test_writer_fault_says_so_and_applies_to_a_copy(name, tmp_path):
+    patch = FAULTS / f"{name}.patch"
     assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
     shutil.copytree(ROOT / "opaldrift", tmp_path / "opaldrift")
     result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path, capture_output=True,
@@ -259,11 +267,19 @@ def test_planted_fault_says_so_and_applies_to_a_copy(patch, tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
 
 
+def test_netlist_fault_says_so_and_applies_to_a_staged_copy(tmp_path, kit_environment):
+    patch = FAULTS / "nand3b_long_channel.patch"
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    joined = drift.patched_netlist(patch, ["sg13g2_nand3b_1"], tmp_path / "netlist")
+    assert "XN2 net2 B net3 VSS sg13_lv_nmos w=740.00n l=260.00n" in joined.read_text()
+
+
 def test_fault_entries_name_the_line_the_report_prints():
     import tomllib
     config = tomllib.loads((ROOT / "signoff" / "sg13g2.toml").read_text())
     entries = {entry["name"]: entry for entry in config["fault"]}
-    assert set(entries) == {"a221oi-rise-fall-swap", "ecsm-time-scale", "inverted-sense"}
+    assert set(entries) == {"a221oi-rise-fall-swap", "ecsm-time-scale", "inverted-sense", "nand3b-long-channel"}
+    assert re.fullmatch(r"drift worst: sg13g2_nand3b_1/\S+ (delay|slew|ecsm)", entries.pop("nand3b-long-channel")["says"])
     for entry in entries.values():
         assert (ROOT / entry["patch"]).exists()
         group, quantity = re.fullmatch(r"drift: (\S+) (\S+) out of tolerance", entry["says"]).groups()
@@ -271,3 +287,84 @@ def test_fault_entries_name_the_line_the_report_prints():
         row = drift.Row(group, quantity, 3.0, 1e-12, "x", "a", "b", 1e-13) if not structural else \
             drift.Row(group, quantity, reference="a", candidate="b")
         assert row.line().startswith(entry["says"])
+
+
+# corners and patched netlists
+
+NAND3B_PATCH = FAULTS / "nand3b_long_channel.patch"
+
+
+def simulated_arguments(tmp_path, reference, candidate, cells):
+    return types.SimpleNamespace(reference=reference, candidate=candidate, corner="tt_1p20V_25C", cells=cells,
+                                 check=True, build=tmp_path / "build", jobs=2, ceiling=14000,
+                                 pending=ROOT / "signoff" / "pending")
+
+
+def written(tmp_path):
+    return sorted((tmp_path / "build").rglob("*.lib"))
+
+
+def test_a_patch_that_does_not_apply_fails_before_anything_is_simulated(tmp_path, kit_environment):
+    broken = tmp_path / "broken.patch"
+    broken.write_text(NAND3B_PATCH.read_text().replace("XN3 net3 C VSS", "XN3 nokit C VSS"))
+    with pytest.raises(drift.DriftError, match=f"netlist patch {re.escape(str(broken))} does not apply"):
+        drift.run_diff(simulated_arguments(tmp_path, "default", f"netlist={broken}", ["sg13g2_nand3b_1"]))
+    assert written(tmp_path) == []
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_a_patch_of_a_cell_not_in_the_library_fails(tmp_path, kit_environment):
+    other = tmp_path / "other.patch"
+    other.write_text(NAND3B_PATCH.read_text().replace("sg13g2_nand3b_1.sp", "nokit_nand3_1.sp"))
+    with pytest.raises(drift.DriftError, match="does not apply"):
+        drift.run_diff(simulated_arguments(tmp_path, "default", f"netlist={other}", ["sg13g2_nand3b_1"]))
+    assert written(tmp_path) == []
+
+
+def test_an_unknown_corner_fails_before_anything_is_simulated(tmp_path, kit_environment):
+    with pytest.raises(drift.DriftError, match="nokit_1p20V_25C"):
+        drift.run_diff(simulated_arguments(tmp_path, "default", "corner=nokit_1p20V_25C", ["sg13g2_buf_8"]))
+    assert written(tmp_path) == []
+
+
+def test_an_unknown_cell_fails(tmp_path, kit_environment):
+    with pytest.raises(drift.DriftError, match="unknown cell nokit_cell"):
+        drift.run_diff(simulated_arguments(tmp_path, "default", "reltol=1e-3", ["nokit_cell"]))
+
+
+def test_the_patch_changes_a_device_of_the_pull_down_stack(kit_environment):
+    from opaldrift import kit
+    assert drift.changed_devices(NAND3B_PATCH) == [("sg13g2_nand3b_1", "XN2")]
+    netlist = kit.kit_path("netlist")
+    # the three series nMOS carry every fall of Y; the parallel pMOS and the input inverter carry no whole edge
+    assert [drift.pulled_through(netlist, "sg13g2_nand3b_1", device) for device in ("XN1", "XN2", "XN3")] == ["fall"] * 3
+    assert [drift.pulled_through(netlist, "sg13g2_nand3b_1", device) for device in ("XP1", "XP2", "XN0")] == [None] * 3
+    assert drift.pulled_through(netlist, "sg13g2_inv_1", "XP0") == "rise"
+
+
+def test_a_corner_drift_figure_against_the_written_files(tmp_path, kit_environment, capsys):
+    """sg13g2_buf_8 at tt_1p20V_25C, simulated, against its committed ss_1p08V_125C file: the worst delay
+    row's two values are read again from the two written files at its point, and its drift by hand."""
+    from opaldrift import checks
+    reference = ROOT / "results" / "corners" / "ss_1p08V_125C"
+    arguments = simulated_arguments(tmp_path, f"lib={reference}", "default", [BUFFER])
+    assert drift.run_diff(arguments) == 1
+    rows = list((tmp_path / "build" / "reports").glob("drift_default.csv"))[0].read_text().splitlines()
+    row = [line for line in rows if line.startswith(f"{BUFFER}/A-X/none/rise,delay,")][0]
+    slew, load = (float(value) for value in re.search(r"slew ([0-9.]+) ps, load ([0-9.]+) fF", row).groups())
+
+    def value_at(path):
+        entry = [entry for entry in checks.read_tables(path, 1e-9, 1e-12) if entry["edge"] == "rise"][0]
+        i = [round(value * 1e12, 1) for value in entry["slews"]].index(slew)
+        j = [round(value * 1e15, 3) for value in entry["loads"]].index(load)
+        return entry["delay"][i, j]
+
+    before = value_at(reference / f"{BUFFER}.lib")
+    after = value_at(tmp_path / "build" / "diff" / "candidate" / "tt_1p20V_25C" / f"{BUFFER}.lib")
+    fields = row.split(",")
+    drift_ps, tolerance_ps, share = float(fields[-4]), float(fields[-3]), float(fields[-2])
+    assert drift_ps == pytest.approx(abs(after - before) * 1e12, abs=1e-3)
+    assert tolerance_ps == pytest.approx(max(0.01 * before * 1e12, 0.5), abs=1e-3)
+    assert share == pytest.approx(abs(after - before) / max(0.01 * before, 0.5e-12), rel=1e-3)
+    # the slow corner's delay is the larger
+    assert before > after

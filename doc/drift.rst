@@ -1,0 +1,62 @@
+Drift
+=====
+
+``opal-drift diff --reference SPEC --candidate SPEC`` tells which timing arcs moved between two configurations, by how much, worst first. It is the job a library team runs after a kit model drop, a change of ngspice options or an added corner.
+
+Configurations
+--------------
+
+A configuration is one of:
+
+===============================  ==========================================================================
+``lib=FOLDER``                   a folder of written per-cell Liberty files, read as they are
+``default``                      the project's characterisation at ``--corner``, with its own options
+``reltol=V``, ``method=M``       the same with these ngspice options in place of the project's
+``corner=NAME``                  the same at another corner of ``config/corners.toml``
+``netlist=PATCH``                the same on a copy of the staged cell netlists with a unified diff applied
+===============================  ==========================================================================
+
+Keys may be joined with commas (``corner=ss_1p08V_125C,reltol=1e-3``); ``lib=`` stands alone. An unknown key, a corner that the table lacks, a missing folder or patch, an empty folder, a garbled file and an unknown cell each stop the command with a message before anything is simulated.
+
+A netlist patch is applied with ``patch -p1`` in a folder that holds one file ``CELL.sp`` for each chosen cell, the cell's subcircuit and every one it calls, as the kit's netlist gives them, so its paths read ``a/CELL.sp`` and ``b/CELL.sp``. It is tried first with ``--dry-run``, and a patch that does not apply, or names a cell whose file is not there, fails before any simulation, with the patch named, and writes nothing. The kit's netlist is never touched.
+
+Both simulated sides run in one invocation, one after the other, through the same pool of ngspice runs and the same cache. A simulated side is characterised as the characterisation measures it: truth table, refinement, tables, ECSM waveforms and pin capacitances, but no playback and no timed path, which are gates of the release, not of drift. Its files are written under ``build/diff/SIDE/CORNER/``.
+
+One common grid
+---------------
+
+Refinement adds points where a centre misses, so two configurations can refine to different grids (design review D1). Each simulated side records the grid it refined for every cell and output edge (``characterize.json``). Where a simulated side's grid is not the union of both sides' grids, the simulated sides are characterised again with the union as a fixed grid, on which refinement adds nothing; points already simulated come from the cache. A supplied side is never simulated, so its own points are the ones compared. Two supplied folders are compared only where every table has the same index, and a pair whose indices differ stops the command, naming the group and table.
+
+A group that a supplied library leaves out, and that the pending list names as left out at that corner, is not compared, and the report counts it: the committed library leaves out groups that playback or the timed paths missed, while a simulated side writes every group it measured.
+
+Tolerances and ranking
+----------------------
+
+========================================  ================================================================
+figure                                    out of tolerance when
+========================================  ================================================================
+delay or slew at any common index point   it moves more than 1 % of the reference or 0.5 ps, whichever is larger
+ECSM crossing time at any voltage level   it moves more than 1 % of the reference waveform's 10 to 90 % span or 0.5 ps
+``timing_sense``, ``timing_type``,        any change
+``function``, the ECSM levels
+a group on one side only                  always
+========================================  ================================================================
+
+A group's figure of each quantity is its worst point, as a share of the tolerance at that point. Groups are ranked by that share (design review D2): changes of structure and one-sided groups first, then the largest share, then the largest drift, then the name. A relative drift would put 0.1 to 0.4 ps, a 300 % drift at 0.6 of its tolerance, above 100 to 150 ps, at 50 times it.
+
+The report prints the table worst first (group, quantity, where in slew and load, reference, candidate, drift, tolerance, share), writes every row to ``build/reports/drift_CANDIDATE.csv``, and prints a line for every group and quantity out of tolerance and, last, the worst (``drift worst: GROUP QUANTITY``). ``--check`` exits 1 when any is out of tolerance. For a netlist candidate it also states, from the kit's netlist, which output edge passes through every changed device (an nMOS that every nMOS path from the output to ground crosses carries every falling transition), and names every flagged group outside that set as a finding.
+
+``make check`` ends with the drift of the library just written against the committed one (``make drift``).
+
+Planted faults
+--------------
+
+Four planted faults guard the drift check, each a patch in ``tests/faults/`` whose first lines say that it is a deliberate test bug, and each a ``[[fault]]`` entry in ``signoff/sg13g2.toml``. signoff's ``faults`` check applies each in a copy of the project and its build, and the entry counts only when the command, which passes on a clean copy, fails on the planted one and prints the entry's line.
+
+The three writer faults patch ``opaldrift/liberty.py`` after the writer's consistency check, so a library is written (design review D4). Their command, ``make drift-check CELLS=CELL``, characterises the cell again from the cache with the copy's own code and compares it with the committed library. A fault is caught only when the finished report names the patched group and quantity:
+
+- ``a221oi_rise_fall_swap.patch`` writes the rise delay table of one ``sg13g2_a221oi_1`` group as ``cell_fall`` and its fall table as ``cell_rise``. The group is the one whose rise and fall delays differ most at a grid point that both hold, by ``opaldrift.drift.most_different`` on the committed library: A2 to Y with A1 and B1 high, by 1451.8 ps, and a test keeps the patch on that group.
+- ``ecsm_time_scale.patch`` writes the ECSM crossing times of ``sg13g2_buf_8`` A to X falling 1000 times too large.
+- ``inverted_sense.patch`` writes the ``timing_sense`` of ``sg13g2_nand3b_1`` A_N to Y as ``negative_unate``.
+
+The netlist fault, ``nand3b_long_channel.patch``, doubles the channel length of XN2, the middle nMOS of ``sg13g2_nand3b_1``'s pull-down stack, whose gate is B. Its entry's build step copies the patch to ``build/candidate.patch``, and its command, ``make drift-netlist CELLS=sg13g2_nand3b_1``, simulates the kit netlist and the patched copy in one run; on a clean copy both sides are the kit netlist.

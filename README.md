@@ -13,6 +13,8 @@ On a fresh machine two commands do everything:
 
 `make check` ends with the supply-sensitivity sample: the first driven arc of every cell and a ring oscillator of eleven `sg13g2_inv_1` at tt_1p20V_25C, both steps. `make sensitivity` runs the study on every driven arc and the ring at every corner, each corner a target of its own (`sensitivity-CORNER`), and `make sensitivity-report RUN="..."` writes the committed report of the typical corner with the paper's claims.
 
+`make check` also prints the drift of the library it has just written against `results/baseline/` (`make drift`). `make drift-check CELLS=...` and `make drift-netlist CELLS=...` are the commands of signoff's planted drift faults.
+
 `make corners` characterises and checks every corner of `config/corners.toml` and runs `signoff run signoff/sg13g2_corners.toml` on all eight. Each corner is a target of its own, so `make -j4 corners JOBS=2` runs four corners side by side in one build folder, each with two ngspice runs at a time. Each corner has its own count ceilings in `config/corners.toml`. `make release` does the same with `--release`, which fails while the pending list holds a row.
 
 ## Tools
@@ -34,7 +36,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 
 `signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
 
-`signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it, and `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates. The one exception is a row whose reason starts with 'tool:' and which names exactly one signoff `arcs` item of a three-state output. signoff simulates such an output's load index without the pin's own capacitance, which OpenSTA adds, and `opal-drift convention` judges each of these items again after signoff runs (see `doc/method.rst`, Load of a three-state output).
+`signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it, and `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates. The one exception is a row whose reason starts with 'tool:' and which names exactly one signoff `arcs` item of a three-state output. signoff simulates such an output's load index without the pin's own capacitance, which OpenSTA adds, and `opal-drift convention` judges each of these items again after signoff runs (the method document, section Load of a three-state output).
 
 ## Commands
 
@@ -45,6 +47,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 | `opal-drift convention --corner C` | after signoff, every signoff delay and slew of a three-state output judged at its load index plus the pin's own capacitance, within 5 % or 2 ps |
 | `opal-drift corners-report --run R --out results/corners.rst` | after `make corners`, the figures of every corner (table points, time points, CPU seconds, kit median, worst unseen and playback points, groups left out) as a short RST table |
 | `opal-drift sensitivity --corner C` | the supply sensitivity of every driven arc (`--sample`: the first of each cell) in the supply-sensitivity paper's fixture at 5 and 10 % steps, and of a ring oscillator of eleven `sg13g2_inv_1`, beside the paper's closed form from an alpha-power fit of `sg13_lv_nmos` and `sg13_lv_pmos` and the paper's two-point estimate on the same sweep; printed and written to `build/reports/sensitivity_C.csv`. `--claims` adds the paper's load and sizing independence as measured and the ring's VDD sweep, plotted to `build/reports/ring_sweep_C.png`. A step whose VDD(1+h) passes 1.5 V is refused and named (document Supply sensitivity, section The range of the models) |
+| `opal-drift diff --reference SPEC --candidate SPEC` | the drift of a candidate configuration against a reference, group by group, worst first, on one common grid: a SPEC is `lib=FOLDER`, `default`, or `reltol=`, `method=`, `corner=` and `netlist=PATCH` joined by commas; printed and written to `build/reports/drift_CANDIDATE.csv`, `--check` exits 1 when a group is out of tolerance (document Drift) |
 | `opal-drift report --corner C` | after signoff, error histograms per arc class and quantity against the kit's tables, signoff's ngspice, the unseen points and playback, printed and written as PNG under `build/reports/C/` |
 
 `characterize` exits 1 and writes nothing for a cell when an ngspice run fails, a measure still fails after its retries, or an output line does not parse. It also fails, naming the cell, when the run would pass its count of table points (`--ceiling`, 14,000 for CI).
@@ -53,7 +56,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 
 Each deck runs in its own folder under `build/runs/`, and its result is cached in `build/cache/` by the SHA-256 of the deck text. The deck begins with the ngspice version and the SHA-256 of every model, OSDI, netlist and `.spiceinit` file it can load, so a kit or simulator change misses the cache.
 
-Every deck ends with ngspice's `rusage`, and the runner adds up the accepted time points and transient iterations of every run. `characterize` and `check` print them for their step, with the time points a point and the CPU seconds. Time points are the budget's unit, because they do not depend on the machine. The budget of every step of `make check`, built and to come, is the CI budget table of `doc/method.rst`.
+Every deck ends with ngspice's `rusage`, and the runner adds up the accepted time points and transient iterations of every run. `characterize` and `check` print them for their step, with the time points a point and the CPU seconds. Time points are the budget's unit, because they do not depend on the machine. The budget of every step of `make check`, built and to come, is the CI budget table of the method document (section CI budget).
 
 | figure | value | run |
 |---|---|---|
@@ -87,5 +90,5 @@ The counts of runs of the same decks are equal to the last time point, while the
 | `results/corners/` | the written `sg13g2_inv_1` and `sg13g2_buf_8` of every corner but the typical one, whose whole library is in `results/baseline/` |
 | `results/report_tt_1p20V_25C.txt` | error summaries per arc class, the in-context table and the left-out groups of one CI run, written by `opal-drift report --out` |
 | `results/sensitivity_tt_1p20V_25C.txt` | the supply sensitivity of every driven arc at the typical corner, written by `opal-drift sensitivity --out` |
-| `doc/` | method, the supply-sensitivity study with its derivations, and the design review table |
-| `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for planted patches |
+| `doc/` | method, the supply-sensitivity study with its derivations, drift, and the design review table |
+| `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for the planted patches of signoff's `[[fault]]` entries |
