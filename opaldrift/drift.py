@@ -535,8 +535,8 @@ def run_diff(arguments):
         common = common_grids(grids["reference"], grids["candidate"],
                               tuple(spec.kind == "simulated" for spec in specs))
         if common:
-            print(f"drift: {sum(len(edges) for edges in common.values())} cell edges have unequal grids; the "
-                  f"simulated sides are characterised again on the union of both")
+            named = ", ".join(f"{cell} {edge}" for cell, edges in common.items() for edge in edges)
+            print(f"drift: unequal grids ({named}); the simulated sides are characterised again on the union of both")
             for spec, label in zip(specs, SIDES):
                 if spec.kind == "simulated":
                     folders[label] = simulate(spec, label, arguments, netlists.get(label), common)
