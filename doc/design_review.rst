@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -321,6 +321,47 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - minor
      - A cell whose netlist calls anything but the kit's two low-voltage devices fails the study with the call named.
      - ``tests/test_sensitivity.py::test_gate_nodes_of_a_hierarchical_cell_fail``
+
+   * - R51
+     - A diff across corners flagged "ecsm levels" on every driven group. The ECSM levels are written in volts, so ``sg13g2_buf_8`` at ss_1p08V_125C (0.054 to 1.026 V) and at tt_1p20V_25C (0.06 to 1.14 V) always differed, the structural rows ranked above a 39-fold delay drift, and no crossing time was compared.
+     - serious
+     - Levels are read as shares of each file's ``nom_voltage`` and compared as shares, and the crossing times are compared level by level.
+     - ``tests/test_drift.py::test_ecsm_levels_compare_as_shares_of_each_supply``; the tt against ss example of the drift document
+   * - R52
+     - A ``nan`` in a table hid the rest of it. With the first rise delay of ``sg13g2_buf_8`` set to ``nan`` and another point moved by 100 ps, the diff reported nothing out of tolerance, because no share compares greater than a NaN.
+     - moderate
+     - A delay, slew or crossing time that is not a number fails the read, naming the group.
+     - ``tests/test_drift.py::test_a_value_that_is_not_a_number_fails``
+   * - R53
+     - The pending list's excuse could hide a group that the candidate dropped. With a group deleted from a candidate file and a left-out row added to the pending list, the diff counted the group as not compared and passed.
+     - moderate
+     - Only groups that a supplied reference lacks, and that a pending row leaves out at that corner, go uncompared, and the report names each. A group that the candidate lacks always counts.
+     - ``tests/test_drift.py::test_only_groups_the_reference_leaves_out_by_a_pending_row_go_uncompared``
+   * - R54
+     - The ``sg13g2_nand3b_1`` long-channel fault was caught through a group that the project's own analysis called untouched: B to Y rising, 177.9 to 281.4 ps at 2507.4 ps, while the analysis named only the falling groups, whose transitions pass through the changed nMOS.
+     - moderate
+     - A device touches the groups whose output transition passes through its channel on every path and the groups whose switching input is its gate, which sets their switching threshold. B to Y rising is touched. A flagged group outside that set is still printed as a finding (C to Y rising, in the run of the drift document).
+     - ``tests/test_drift.py::test_groups_touched_by_the_long_channel_device``
+   * - R55
+     - A patch that adds a device applied, simulated for 75 s and then failed, because the analysis read the kit's netlist. A patch that changes only a continuation line was not analysed at all.
+     - moderate
+     - The analysis reads the patched copy, or the kit's netlist for a removed device, before anything is simulated. A changed continuation line fails, because the diff does not name its device.
+     - ``tests/test_drift.py``: ``test_a_patch_that_adds_a_device_is_read_from_the_patched_copy`` and ``test_a_patch_of_a_continuation_line_fails``
+   * - R56
+     - A two-cell patch with wrong context for its second cell applied with fuzz 2, and a patch naming a cell that was not staged failed with "1 out of 1 hunk ignored".
+     - minor
+     - The patch is applied with ``--fuzz=0``, and a file that it names and the staged folder lacks stops it with the file named.
+     - ``tests/test_drift.py``: ``test_a_patch_that_does_not_apply_fails_before_anything_is_simulated`` and ``test_a_patch_of_a_cell_not_in_the_library_fails``
+   * - R57
+     - The drift document had no worked example from a real run and no figure for the faults, and it said that both sides run through one pool, while each side has its own runner.
+     - moderate
+     - The document gives the three worked examples and every fault's flagged group and figure with their runs, and says that the sides run one after the other with their own runners over one cache.
+     - the drift document
+   * - R58
+     - A fixed union grid is finer than either side's own, but a centre of it that misses its bound leaves the group out of that side, and the group would then read as present on one side only. Found by reading ``refine``; no run has shown it.
+     - minor
+     - None yet. Such a group is printed by name as present on one side only, so it cannot pass unseen.
+     - not run
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 

@@ -152,14 +152,32 @@ def read_library(folder, cells=None):
             functions.update(read_functions(path))
         except (checks.CheckError, liberty.LibertyError) as error:
             raise DriftError(str(error))
+        vdd = supply_of(path)
         for entry in entries:
             name = group_name(entry, table, path)
             if name in groups:
                 raise DriftError(f"{path}: two groups named {name}")
+            values = [entry["delay"], entry["slew"]] + [times for _, times in entry["waveforms"] or []]
+            if not all(np.all(np.isfinite(value)) for value in values):
+                raise DriftError(f"{path}: {name} holds a value that is not a number")
+            waveforms = [(volts / vdd, times) for volts, times in entry["waveforms"] or []]
             groups[name] = Group(entry["cell"], name, entry["sense"], entry["type"], entry["edge"],
                                  list(entry["slews"]), list(entry["loads"]), entry["delay"], entry["slew"],
-                                 entry["waveforms"] or [], list(entry["slew_slews"]), list(entry["slew_loads"]))
+                                 waveforms, list(entry["slew_slews"]), list(entry["slew_loads"]))
     return groups, functions
+
+
+def supply_of(path):
+    """The file's nom_voltage in its voltage unit, which ECSM levels share, so levels compare as shares of it."""
+    library = liberty.parse_written(path, checks.CheckError)
+    value = library["nom_voltage"]
+    try:
+        vdd = float(value)
+    except (TypeError, ValueError):
+        raise DriftError(f"{path}: no nom_voltage to read ECSM levels against")
+    if not vdd > 0:
+        raise DriftError(f"{path}: nom_voltage {vdd} is not positive")
+    return vdd
 
 
 def read_functions(path):
@@ -236,14 +254,15 @@ def compare_tables(name, quantity, ref, cand, points):
 
 
 def compare_waveforms(name, ref, cand, ref_loads, cand_loads, points):
-    """The worst ECSM crossing of a group over the common points; levels that differ are structural."""
+    """The worst ECSM crossing of a group over the common points; levels, as shares of each side's supply,
+    that differ are structural."""
     worst = None
     for (i, j), (k, m), slew, load in points:
         volts, times = ref[i * ref_loads + j]
         other_volts, other_times = cand[k * cand_loads + m]
-        if len(volts) != len(other_volts) or not np.allclose(volts, other_volts, rtol=1e-6, atol=1e-9):
-            return Row(name, "ecsm levels", reference=" ".join(f"{v:g}" for v in volts),
-                       candidate=" ".join(f"{v:g}" for v in other_volts))
+        if len(volts) != len(other_volts) or not np.allclose(volts, other_volts, rtol=0, atol=1e-5):
+            return Row(name, "ecsm levels", reference=" ".join(f"{v:.4g}" for v in volts),
+                       candidate=" ".join(f"{v:.4g}" for v in other_volts))
         if len(volts) != len(decks.ECSM_LEVELS):
             raise DriftError(f"{name}: {len(volts)} ECSM levels, not the {len(decks.ECSM_LEVELS)} that the project "
                              f"writes")
@@ -255,7 +274,7 @@ def compare_waveforms(name, ref, cand, ref_loads, cand_loads, points):
             share = drift / allowed
             if worst is None or (share, drift) > (worst.share, worst.drift):
                 worst = Row(name, "ecsm", share, drift,
-                            f"slew {slew * 1e12:.1f} ps, load {load * 1e15:.3f} fF, {volts[level]:g} V",
+                            f"slew {slew * 1e12:.1f} ps, load {load * 1e15:.3f} fF, {volts[level] * 100:.0f} %",
                             _ps(float(reference)), _ps(float(candidate)), allowed)
     return worst
 
@@ -436,8 +455,8 @@ def report_lines(rows, reference, candidate, not_compared, top=20):
              f"tolerance (delay and slew 1 % or 0.5 ps, ECSM crossings 1 % of the 10 to 90 % span or 0.5 ps; "
              f"any change of presence, function, timing_sense or timing_type), worst first"]
     if not_compared:
-        lines.append(f"  not compared, left out of a supplied side's library by the pending list: "
-                     f"{len(not_compared)} groups")
+        lines.append(f"  not compared, left out of the supplied reference by the pending list: {len(not_compared)} "
+                     f"groups, {', '.join(sorted(not_compared))}")
     lines.append(f"  {'group':52} {'quantity':12} {'where':42} {'reference':>12} {'candidate':>12} {'drift':>10} "
                  f"{'tolerance':>10} {'share':>7}")
     for row in ranked[:top]:
@@ -483,8 +502,14 @@ def patched_netlist(patch, cells, folder):
         (folder / f"{cell}.sp").write_text("".join(blocks[name] for name in names))
     if shutil.which("patch") is None:
         raise DriftError("the patch command is not on PATH")
+    named = patched_files(patch)
+    unknown = [name for name in named if not (folder / name).exists()]
+    if unknown:
+        shutil.rmtree(folder)
+        raise DriftError(f"netlist patch {patch} names {', '.join(unknown)}, which is not a staged cell of "
+                         f"{', '.join(cells)}")
     for dry in (True, False):
-        command = ["patch", "-p1", "--batch", "--forward", "-i", str(Path(patch).resolve())]
+        command = ["patch", "-p1", "--batch", "--forward", "--fuzz=0", "-i", str(Path(patch).resolve())]
         result = subprocess.run(command + (["--dry-run"] if dry else []), cwd=folder, capture_output=True, text=True)
         if result.returncode != 0:
             shutil.rmtree(folder)
@@ -514,11 +539,12 @@ def run_diff(arguments):
     if unknown:
         raise DriftError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(table)}")
     # every netlist patch is applied before anything is simulated, so one that fails writes nothing
-    netlists = {}
+    netlists, changes = {}, {}
     for spec, label in zip(specs, SIDES):
         if spec.netlist:
             cells = arguments.cells or [name for name, cell in table.items() if cell.built]
             netlists[label] = patched_netlist(spec.netlist, cells, Path(arguments.build) / "diff" / label / "netlist")
+            changes[label] = touched(spec.netlist, netlists[label], table)
     folders = {}
     for spec, label in zip(specs, SIDES):
         folders[label] = spec.folder if spec.kind == "lib" else simulate(spec, label, arguments, netlists.get(label))
@@ -541,12 +567,12 @@ def run_diff(arguments):
                 if spec.kind == "simulated":
                     folders[label] = simulate(spec, label, arguments, netlists.get(label), common)
                     read[label] = read_library(folders[label], arguments.cells)
+    # a group that the supplied reference leaves out by a pending row is not compared; a group that the
+    # candidate lacks always counts
     not_compared = set()
-    for spec, label in zip(specs, SIDES):
-        if spec.kind == "lib":
-            other = SIDES[1 - SIDES.index(label)]
-            missing = set(read[other][0]) - set(read[label][0])
-            not_compared |= missing & left_out(arguments.pending, arguments.corner)
+    if specs[0].kind == "lib":
+        missing = set(read["candidate"][0]) - set(read["reference"][0])
+        not_compared = missing & left_out(arguments.pending, arguments.corner)
     rows = compare(read["reference"][0], read["candidate"][0], read["reference"][1], read["candidate"][1],
                    not_compared)
     lines = report_lines(rows, specs[0].text, specs[1].text, not_compared)
@@ -558,9 +584,9 @@ def run_diff(arguments):
         print(row.line())
     if out:
         print(f"drift worst: {out[0].group} {out[0].quantity}")
-    for spec in specs:
+    for spec, label in zip(specs, SIDES):
         if spec.netlist:
-            for line in touched_lines(spec.netlist, out, read, table):
+            for line in touched_lines(spec.netlist, changes[label], out, read):
                 print(line)
     if arguments.check and out:
         return 1
@@ -574,18 +600,39 @@ def _slug(text):
 
 # what a netlist patch touches
 
+def patched_files(patch):
+    """The file names, after -p1, that a unified diff patches."""
+    found = []
+    for line in Path(patch).read_text().splitlines():
+        if line.startswith("+++ "):
+            name = line[4:].split("\t")[0].strip()
+            found.append(name.split("/", 1)[1] if "/" in name else name)
+    if not found:
+        raise DriftError(f"{patch}: no file to patch")
+    return found
+
+
 def changed_devices(patch):
-    """(cell file, device) of every device line that a unified diff adds."""
+    """(cell file, device) of every device line that a unified diff adds or removes, each once, in order.
+
+    A continuation line that the diff changes belongs to the device line above it, which the diff does
+    not show as changed, so it fails."""
     found, current = [], None
     for line in Path(patch).read_text().splitlines():
         if line.startswith("+++ "):
             current = Path(line[4:].split("\t")[0].strip()).name
             if current.endswith(".sp"):
                 current = current[:-3]
-        elif line.startswith("+") and not line.startswith("+++") and line[1:2].upper() in ("X", "M"):
+        elif line.startswith("---"):
+            continue
+        elif line[:1] in "+-" and line[1:2] == "+":
+            raise DriftError(f"{patch}: it changes a continuation line, whose device it does not name")
+        elif line[:1] in "+-" and line[1:2].upper() in ("X", "M"):
             if current is None:
                 raise DriftError(f"{patch}: a device line before any file name")
-            found.append((current, line[1:].split()[0]))
+            device = (current, line[1:].split()[0])
+            if device not in found:
+                found.append(device)
     return found
 
 
@@ -637,25 +684,44 @@ def pulled_through(netlist, cell, device, output="Y", ground="VSS", supply="VDD"
     return "fall" if kind == "nmos" else "rise"
 
 
-def touched_lines(patch, out, read, table):
-    """Which groups a netlist patch flags, beside the groups whose transitions pass through what it changed;
-    a flagged group outside that set is a finding and is named."""
-    lines = []
-    flagged = sorted({row.group for row in out})
+def touched(patch, netlist, table):
+    """[(cell, device, edge, gate)] of what a netlist patch changes, read from the patched copy where the
+    device is still there and from the kit's netlist where the patch removed it; edge is the output edge
+    whose every transition passes through the device's channel, or None, and gate is the net on its gate."""
+    found = []
     for cell, device in changed_devices(patch):
         if cell not in table:
             raise DriftError(f"{patch}: {cell} is not in the cell table")
-        edge = pulled_through(kit.kit_path("netlist"), cell, device, output=table[cell].output)
+        source = netlist if device in devices_of(netlist, cell) else kit.kit_path("netlist")
+        if device not in devices_of(source, cell):
+            raise DriftError(f"{patch}: {cell} has no device {device} before or after the patch")
+        edge = pulled_through(source, cell, device, output=table[cell].output)
+        found.append((cell, device, edge, devices_of(source, cell)[device][1]))
+    return found
+
+
+def related_pin(name):
+    return name.split("/")[1].split("-")[0]
+
+
+def touched_lines(patch, changes, out, read):
+    """Which groups a netlist patch flags, beside the groups it touches: those whose output transition passes
+    through a changed device's channel, and those whose switching input is its gate. A flagged group
+    outside that set is a finding and is named."""
+    lines = []
+    flagged = sorted({row.group for row in out})
+    for cell, device, edge, gate in changes:
         names = sorted({name for side in read.values() for name in side[0] if name.startswith(f"{cell}/")})
-        through = [name for name in names if edge and name.endswith(f"/{edge}")]
+        through = [name for name in names
+                   if (edge and name.endswith(f"/{edge}")) or related_pin(name) == gate]
         mine = [name for name in flagged if name.startswith(f"{cell}/")]
         outside = [name for name in mine if name not in through]
         lines.append(f"drift netlist: {patch} changes {device} of {cell}; "
-                     + (f"every {edge} transition of {table[cell].output} passes through it, {len(through)} groups"
-                        if edge else "not every transition of one edge passes through it")
-                     + f"; {len(mine)} groups flagged, {len([name for name in mine if name in through])} of them "
-                       f"in that set")
+                     + (f"every {edge} transition passes through its channel" if edge
+                        else "no edge passes through its channel on every path")
+                     + f", and its gate is {gate}: {len(through)} groups touched; {len(mine)} flagged, "
+                       f"{len(mine) - len(outside)} of them touched")
         for name in outside:
-            lines.append(f"drift netlist: finding: {name} is flagged outside the groups whose transitions pass "
-                         f"through {device}")
+            lines.append(f"drift netlist: finding: {name} is flagged, and {device} neither carries its "
+                         f"transition nor takes its input")
     return lines

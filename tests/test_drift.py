@@ -316,7 +316,7 @@ def test_a_patch_that_does_not_apply_fails_before_anything_is_simulated(tmp_path
 def test_a_patch_of_a_cell_not_in_the_library_fails(tmp_path, kit_environment):
     other = tmp_path / "other.patch"
     other.write_text(NAND3B_PATCH.read_text().replace("sg13g2_nand3b_1.sp", "nokit_nand3_1.sp"))
-    with pytest.raises(drift.DriftError, match="does not apply"):
+    with pytest.raises(drift.DriftError, match="names nokit_nand3_1.sp, which is not a staged cell of sg13g2_nand3b_1"):
         drift.run_diff(simulated_arguments(tmp_path, "default", f"netlist={other}", ["sg13g2_nand3b_1"]))
     assert written(tmp_path) == []
 
@@ -368,3 +368,72 @@ def test_a_corner_drift_figure_against_the_written_files(tmp_path, kit_environme
     assert share == pytest.approx(abs(after - before) / max(0.01 * before, 0.5e-12), rel=1e-3)
     # the slow corner's delay is the larger
     assert before > after
+
+
+def test_a_value_that_is_not_a_number_fails(tmp_path):
+    folder = copy_buffer(tmp_path / "nan", lambda text: text.replace(FIRST_RISE_ROW, FIRST_RISE_ROW.replace(
+        "0.0443656", "nan"), 1))
+    with pytest.raises(drift.DriftError, match=f"{BUFFER}/A-X/none/rise holds a value that is not a number"):
+        drift.read_library(folder)
+
+
+def test_only_groups_the_reference_leaves_out_by_a_pending_row_go_uncompared(tmp_path, capsys):
+    """A group that the candidate lacks counts as drift even where a pending row names it."""
+    pending = tmp_path / "pending"
+    pending.write_text(f"opal-drift:left-out:{BUFFER}/A-X/none/rise/tt_1p20V_25C  a listed row\n")
+    full = copy_buffer(tmp_path / "full")
+    lacking = copy_buffer(tmp_path / "lacking", lambda text: re.sub(
+        r"cell_rise \(.*?\n        }\n        rise_transition \(.*?\n        }\n", "", text, count=1, flags=re.S))
+    assert f"{BUFFER}/A-X/none/rise" not in drift.read_library(lacking)[0]
+    for reference, candidate, code in ((lacking, full, 0), (full, lacking, 1)):
+        given = arguments(tmp_path, reference, candidate)
+        given.pending = pending
+        assert drift.run_diff(given) == code
+    out = capsys.readouterr().out
+    assert f"not compared, left out of the supplied reference by the pending list: 1 groups, {BUFFER}/A-X/none/rise" in out
+    assert f"drift: {BUFFER}/A-X/none/rise present out of tolerance: reference present, candidate absent" in out
+
+
+def test_ecsm_levels_compare_as_shares_of_each_supply(tmp_path):
+    """The committed ss_1p08V_125C buffer writes its levels at 1.08 V, the baseline at 1.2 V; as shares they agree."""
+    slow, _ = drift.read_library(ROOT / "results" / "corners" / "ss_1p08V_125C", [BUFFER])
+    typical, _ = drift.read_library(BASELINE, [BUFFER])
+    name = f"{BUFFER}/A-X/none/rise"
+    assert slow[name].waveforms[0][0] == pytest.approx(typical[name].waveforms[0][0], abs=1e-6)
+    assert slow[name].waveforms[0][0][5] == pytest.approx(0.5)
+
+
+def test_a_patch_that_adds_a_device_is_read_from_the_patched_copy(tmp_path, kit_environment):
+    added = tmp_path / "added.patch"
+    text = NAND3B_PATCH.read_text()
+    line = [line for line in text.splitlines() if line.startswith("+XN2")][0]
+    added.write_text(text.replace("@@ -3,7 +3,7 @@", "@@ -3,7 +3,8 @@").replace(
+        line, line[:1] + line[1:].replace("l=260.00n", "l=130.00n") + "\n+XN4 net2 B net3 VSS sg13_lv_nmos w=740.00n "
+        "l=130.00n ng=1 m=1"))
+    table = __import__("opaldrift.cells", fromlist=["x"]).load_cells()
+    joined = drift.patched_netlist(added, ["sg13g2_nand3b_1"], tmp_path / "netlist")
+    changes = drift.touched(added, joined, table)
+    # XN4 is parallel to XN2, so neither lies on every path; both take B
+    assert changes == [("sg13g2_nand3b_1", "XN2", None, "B"), ("sg13g2_nand3b_1", "XN4", None, "B")]
+
+
+def test_a_patch_of_a_continuation_line_fails(tmp_path):
+    continued = tmp_path / "continued.patch"
+    continued.write_text("--- a/c.sp\n+++ b/c.sp\n@@ -1,2 +1,2 @@\n XN0 y a vss vss sg13_lv_nmos\n-+ w=1u\n++ w=2u\n")
+    with pytest.raises(drift.DriftError, match="continuation line"):
+        drift.changed_devices(continued)
+
+
+def test_groups_touched_by_the_long_channel_device(kit_environment):
+    from opaldrift import cells, kit
+    table = cells.load_cells()
+    changes = drift.touched(NAND3B_PATCH, kit.kit_path("netlist"), table)
+    assert changes == [("sg13g2_nand3b_1", "XN2", "fall", "B")]
+    names = ["sg13g2_nand3b_1/A_N-Y/B1_C1/rise", "sg13g2_nand3b_1/A_N-Y/B1_C1/fall", "sg13g2_nand3b_1/B-Y/A_N0_C1/rise",
+             "sg13g2_nand3b_1/C-Y/A_N0_B1/rise"]
+    read = {"reference": ({name: None for name in names}, {})}
+    out = [drift.Row(name, "delay", 2.0, 1e-12) for name in names[1:]]
+    lines = drift.touched_lines(NAND3B_PATCH, changes, out, read)
+    assert "2 groups touched; 3 flagged, 2 of them touched" in lines[0]
+    assert lines[1:] == [f"drift netlist: finding: sg13g2_nand3b_1/C-Y/A_N0_B1/rise is flagged, and XN2 neither "
+                         f"carries its transition nor takes its input"]
