@@ -216,12 +216,12 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             pending.append(f"opal-drift:left-out:{arc.name}/{corner_name}  no transition: every driven group of its "
                            f"edge missed its centre bound after refinement")
         command = f"opal-drift characterize --corner {corner_name}"
-        if tables and not judge:
+        measured = bool(tables)
+        if tables:
             liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances,
-                                       areas[cell.name], command=command + " (tables as measured, not judged)")
-        elif tables:
-            liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances,
-                                       areas[cell.name], command=command)
+                                       areas[cell.name],
+                                       command=command if judge else command + " (tables as measured, not judged)")
+        if tables and judge:
             try:
                 tables, rows, seconds = judge_written(play_runner, path_runner, played, setup, cell, path, tables,
                                                       capacitances, areas[cell.name], corner_name, command,
@@ -236,7 +236,7 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             play_seconds += seconds[0]
             path_seconds += seconds[1]
             pending += rows
-        else:
+        if not measured:
             pending.append(f"sg13g2:liberty:{cell.name}/{corner_name}/present  every arc missed its bound")
         summary["cells"][cell.name] = {
             "arcs": len(tables),

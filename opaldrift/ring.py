@@ -260,12 +260,8 @@ def load_study(runner, setup, fits, requests, ring, loads=LOADS):
     jobs = []
     for load in loads:
         for level in levels:
-            varied = copy.copy(setup)
-            varied.vdd = level
-            varied.pin_loads = dict(setup.pin_loads)
+            varied = sensitivity.at_supply(setup, level, requests)
             for cell, arc in requests:
-                if cell.three_state:
-                    varied.pin_loads.setdefault(cell.name, {"rise": 0.0, "fall": 0.0})
                 slew = sensitivity.DRIVER_SLEW
                 for job in playback.fixture_jobs(varied, cell, [(arc, [(slew, 0.0)], 0.0)], driver=slew,
                                                  stage_load=load):

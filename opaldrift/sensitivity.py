@@ -265,6 +265,18 @@ def supplies(vdd, steps=STEPS):
     return levels, allowed, refused
 
 
+def at_supply(setup, level, requests):
+    """A copy of setup at another supply. A three-state cell under test with no written pin load yet takes
+    none, because the study's fixture load is the receiver chain alone."""
+    varied = copy.copy(setup)
+    varied.vdd = level
+    varied.pin_loads = dict(setup.pin_loads)
+    for cell, _ in requests:
+        if cell.three_state:
+            varied.pin_loads.setdefault(cell.name, {"rise": 0.0, "fall": 0.0})
+    return varied
+
+
 def study(runner, setup, requests, fits):
     """S of every requested (cell, arc) at every allowed step, beside the closed form from the fits.
 
@@ -280,12 +292,8 @@ def study(runner, setup, requests, fits):
         runs += [(level, SECOND_SLEW) for level in (vdd, vdd * (1 - STEPS[0]), vdd * (1 + STEPS[0]))]
     jobs = []
     for level, ramp in runs:
-        varied = copy.copy(setup)
-        varied.vdd = level
-        varied.pin_loads = dict(setup.pin_loads)
+        varied = at_supply(setup, level, requests)
         for cell, arc in requests:
-            if cell.three_state:
-                varied.pin_loads.setdefault(cell.name, {"rise": 0.0, "fall": 0.0})
             probes = gate_nodes(setup.netlist(cell), cell)
             for job in playback.fixture_jobs(varied, cell, [(arc, [(ramp, 0.0)], 0.0)], driver=ramp, probes=probes):
                 job["name"] = f"{job['name']} at {decks.number(level)} V, ramp {ramp * 1e12:.0f} ps"
