@@ -81,3 +81,5 @@ fault                                 flagged
 ====================================  ====================================================================================
 
 The long channel touches four groups of ``sg13g2_nand3b_1``: the three falling ones, whose transitions pass through XN2, and B to Y rising, whose input is its gate. Four of the five flagged groups are among them. The fifth, C to Y rising (ECSM crossings 9.90 times the tolerance, delay 8.99 times at 2507.4 ps), is printed as a finding. At the slowest input slew the fault moves the switching point of B: B to Y falling becomes faster, from 294.603 ps to 133.948 ps, while B to Y rising becomes slower, and the fast edges through the stack become slower (C to Y falling, from 61.410 ps to 67.932 ps at 18.6 ps and 1 fF). Why the long device moves B's threshold that way was not run down.
+
+``opal-drift diff --reference default --candidate corner=ss_1p08V_125C`` compares the slow corner with the typical one over the CI library. Nine cell edges refined to different grids, so both sides were characterised again on their union: the slow side took 12,511 table points (2,004,813 accepted time points) on its own grids and 13,207 (2,157,615) on the union, in a run on 2 cores that read its first pass from the cache of an earlier run of the same command. Every one of the 101 groups compared is out of tolerance in delay and slew, and the 99 that carry waveforms in their ECSM crossings. At each group's worst point the slow corner's delay is a median 1.65 times the typical one's, and so is its slew. The report is topped by ECSM crossings, because a slow input into a small load has a short 10 to 90 % span and so the 0.5 ps floor as its tolerance: the 5 % crossing of ``sg13g2_mux2_1`` S to X falling with A0 high and A1 low, at 2507.4 ps and 3.8 fF, moved from 460.772 ps to 676.103 ps, 429.91 times its tolerance of 0.501 ps. The largest delay share is ``sg13g2_nand2_1`` A to Y rising at 2507.4 ps and 1 fF, from 112.984 ps to 203.577 ps (80.18 times).

@@ -198,9 +198,9 @@ Every deck ends with ngspice's ``rusage``, and the runner adds up its accepted t
 CI budget
 ---------
 
-``make check`` installs the virtual environment, runs pytest, writes the library, runs the project's gates and then signoff, one after the other. The characterisation and the gates share one pool of as many ngspice runs as the process may use cores, so on two cores the wall time is the pool's CPU time over two, plus the steps that run alone, plus the install. Every pooled step has a ceiling on its simulated points, a count that stops the run with the step and the cell named once it would be passed. Its cost is counted in ngspice's accepted time points, which do not depend on the machine, and CPU seconds follow them at 0.39 to 0.56 ms a time point, depending on the run. Before the one-run decks, the characterisation took 7,095,325 accepted time points for 13,070 table points (543 a point), counted with ``rusage`` added to a copy of the decks of commit 79b6f5b, against 2,169,055 (166 a point) at commit 2c148c5. Every ``sg13g2_xor2_1`` deck of both steps at commit 79b6f5b took 554 a point.
+``make check`` installs the virtual environment, runs pytest, writes the library, runs the project's gates, signoff and the report, and ends with the supply-sensitivity sample and the drift table, one after the other. The characterisation and the gates share one pool of as many ngspice runs as the process may use cores, so on two cores the wall time is the pool's CPU time over two, plus the steps that run alone, plus the install. Every pooled step has a ceiling on its simulated points, a count that stops the run with the step and the cell named once it would be passed. Its cost is counted in ngspice's accepted time points, which do not depend on the machine, and CPU seconds follow them at 0.39 to 0.56 ms a time point, depending on the run. Before the one-run decks, the characterisation took 7,095,325 accepted time points for 13,070 table points (543 a point), counted with ``rusage`` added to a copy of the decks of commit 79b6f5b, against 2,169,055 (166 a point) at commit 2c148c5. Every ``sg13g2_xor2_1`` deck of both steps at commit 79b6f5b took 554 a point.
 
-The table gives the figures of ``.ci/run`` on a clean clone of commit 238b991, alone on two cores (``taskset -c 0,1``) of an 8-core machine, for the steps built. The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point have moved by a factor of up to 1.46 between runs on these machines. At 1.46 times this run's CPU seconds a time point, the slowest speed seen, the steps built would take about 42 minutes and about 47 with the estimates, past the 45 minutes that the whole mission must fit, so the parts to come need savings of their own. Rows marked as estimates are parts not built yet, taken from the plan's figures, and each is replaced by its measured figure with its run when its part lands.
+The table gives the figures of ``.ci/run`` on a clean clone of commit 3c8dfd1 on two cores of its own (``taskset -c 2,3``) of an 8-core machine, while other runs used other cores. The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point have moved by a factor of up to 1.46 between runs on these machines. The wall times of the pooled steps are their CPU seconds over two, and the signoff row is what is left of the whole run. At 1.46 times this run's CPU seconds a time point, the slowest speed seen, the whole run would take about 41 minutes, within the 45 minutes that the whole mission must fit.
 
 .. list-table::
    :header-rows: 1
@@ -211,72 +211,66 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 238b991, a
      - accepted time points
      - CPU s
      - wall on 2 cores
-   * - install of the virtual environment
-     - none
-     - none
-     - none
-     -
-     - in the signoff row
-   * - pytest (356 tests)
+   * - pytest (477 tests and 4 listed misses)
      - none
      -
      -
      -
-     - 386 s
+     - 410 s
    * - characterisation: tables
      - 14,000 table points
      - 13,070
      - 2,203,334 (168.6 a point)
-     - 1,026.9
-     - 8.6 min
+     - 892.0
+     - 7.4 min
    * - characterisation: playback, each file played twice where the timed paths left a group out
      - 2,000 points
      - 1,470
      - 335,126 (228.0 a point)
-     - 283.2
-     - 2.4 min
+     - 238.1
+     - 2.0 min
    * - characterisation: timed paths
      - one run a chain
      - 77 runs
      - 21,017
-     - 48.4
+     - 43.0
      - 0.4 min
    * - unseen-point gate and mapping
      - 20,000 gate points
      - 12,975
      - 2,267,507 (174.8 a point)
-     - 922.9
-     - 7.7 min
+     - 894.5
+     - 7.5 min
    * - playback and timed-path gates, which read the cache, the adder's truth check, carry path and SDF
      - the steps' own
      -
      - 862 simulated, 13,109 with those read from the cache
-     - 36.8
+     - 41.3
      - 0.3 min
-   * - signoff, ``opal-drift convention`` and the report
+   * - install of the virtual environment, signoff with its four fault entries (98 s), ``opal-drift convention`` and the report
      - none
      - signoff's own
      -
      -
-     - about 3.0 min with the install, by difference
-   * - supply sensitivity sample, ring oscillator and one arc per cell at both steps (estimate)
-     - 60 runs
-     - 50 runs
-     - about 0.05 million
-     - about 60
-     - 0.5 min
-   * - signoff's four fault entries, which read the copied cache (estimate)
-     - four
+     - about 4.1 min, by difference
+   * - supply sensitivity sample: one arc of every cell and the ring at both steps, with the I-V sweeps
+     - none
+     - 71 runs
+     - 51,310
+     - 50.7
+     - 0.4 min
+   * - drift of the written library against the committed one
+     - none
+     - none
+     - none
      -
-     -
-     -
-     - 3 min
+     - about 0.3 min
    * - total
      -
      -
      -
      -
-     - 28 min 47 s built, about 32 min with the estimates
+     - 29 min 19 s
 
 The release builds all eight corners outside CI with ``make corners``. Its work is 111,351 table points and 42,307,116 accepted time points over the characterisation, playback, the timed paths and the unseen-point gate (``results/corners.rst``). The first runs of the seven corners besides the typical one, one after another on 6 cores of the same machine, took 9,582 CPU seconds of characterisation and about 7,864 of checks, about 4.9 CPU hours, and about 69 minutes; with the typical corner's 2,318 CPU seconds from the CI run at 238b991, the eight corners take about 5.5 CPU hours. ff_1p65V_m40C's first run stopped at its last cell (design review R48 and the disable group left out without a transition), so its characterisation counts that run and its rerun, and its checks, which were cut short and run again, are taken as the mean of the other six, in CPU seconds and in minutes. On 8 cores that is about 41 minutes of pool time; ``make -j4 corners JOBS=2`` took 18 min 19 s when every corner but the typical one read its decks from the cache.
 

@@ -60,17 +60,19 @@ Every deck ends with ngspice's `rusage`, and the runner adds up the accepted tim
 
 | figure | value | run |
 |---|---|---|
-| table points of the CI library, eight cells | 13,070 in 579 decks (ceiling 14,000) | `.ci/run` on a clean clone of commit 238b991, alone on 2 cores (`taskset -c 0,1`) |
-| work of `opal-drift characterize`: tables | 2,203,334 accepted time points, 168.6 a table point, 1,026.9 CPU s | the same run |
-| work of `opal-drift characterize`: playback, two passes on `sg13g2_a221oi_1` | 335,126 accepted time points over 1,470 points, 283.2 CPU s | the same run |
-| work of `opal-drift characterize`: timed paths | 21,017 accepted time points over 77 fixture runs, 48.4 CPU s | the same run |
-| work of the unseen-point gate | 2,267,507 accepted time points, 174.8 a gate point, 922.9 CPU s | the same run |
+| table points of the CI library, eight cells | 13,070 in 579 decks (ceiling 14,000) | `.ci/run` on a clean clone of commit 3c8dfd1, on 2 cores of its own (`taskset -c 2,3`) |
+| work of `opal-drift characterize`: tables | 2,203,334 accepted time points, 168.6 a table point, 892.0 CPU s | the same run |
+| work of `opal-drift characterize`: playback, two passes on `sg13g2_a221oi_1` | 335,126 accepted time points over 1,470 points, 238.1 CPU s | the same run |
+| work of `opal-drift characterize`: timed paths | 21,017 accepted time points over 77 fixture runs, 43.0 CPU s | the same run |
+| work of the unseen-point gate | 2,267,507 accepted time points, 174.8 a gate point, 894.5 CPU s | the same run |
 | unseen-point gate | worst 0.848 of 5 % or 2 ps, over 16,260 points of 73 tables from 12,975 simulated points (ceiling 20,000) | the same run |
 | playback gate | worst 0.970 of 5 % or 2 ps, over 426 points of 71 groups, every deck read from the cache | the same run |
 | timed-path gate | worst +7.45 % over 43 fixture chains; the adder's carry path is not timed (see `signoff/pending`) | the same run |
-| pytest | 356 passed and 3 expected failures, 386 s | the same run |
-| `make check` wall time, with the venv install | 28 min 47 s, ending in SIGNOFF OPEN on the six 'tool:' rows, kit median 2.35 % | the same run |
-| the same steps before playback and the timed paths | 32 min 5 s at commit 3b97bf8 and 25 min 38 s at commit 5b297ac (with playback) | `.ci/run` on clean clones, alone on 2 cores |
+| signoff | SIGNOFF OPEN on the six 'tool:' rows, kit median 2.35 %, its four planted drift faults caught in 98 s | the same run |
+| supply-sensitivity sample | 51,310 accepted time points over 71 runs, 50.7 CPU s | the same run |
+| pytest | 477 passed and 4 listed misses, 410 s | the same run |
+| `make check` wall time, with the venv install | 29 min 19 s | the same run |
+| the same steps before the sensitivity study and drift | 25 min 38 s at commit 24af6ca | `.ci/run` on a clean clone, on 2 cores of its own (`taskset -c 0,1`) |
 | work of the characterisation before the one-run decks | 7,095,325 accepted time points, 542.9 a table point | commit 79b6f5b with `rusage` added to a copy of its decks, 8 cores |
 
 The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point differ by up to a factor of 1.5 between runs on these shared machines (0.39 to 0.56 ms in the characterisation). The error summaries, the in-context table and the left-out groups of the run at 238b991 are in `results/report_tt_1p20V_25C.txt`.
