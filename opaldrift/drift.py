@@ -149,10 +149,10 @@ def read_library(folder, cells=None):
         try:
             time_scale, cap_scale = checks.written_scales(path)
             entries = checks.read_tables(path, time_scale, cap_scale, same_index=False)
-            functions.update(read_functions(path))
+            found, vdd = read_header(path)
         except (checks.CheckError, liberty.LibertyError) as error:
             raise DriftError(str(error))
-        vdd = supply_of(path)
+        functions.update(found)
         for entry in entries:
             name = group_name(entry, table, path)
             if name in groups:
@@ -167,27 +167,22 @@ def read_library(folder, cells=None):
     return groups, functions
 
 
-def supply_of(path):
-    """The file's nom_voltage in its voltage unit, which ECSM levels share, so levels compare as shares of it."""
+def read_header(path):
+    """({cell: {pin: function}}, nom_voltage) of a written file. The ECSM levels are read as shares of
+    nom_voltage, so that two corners' levels compare."""
     library = liberty.parse_written(path, checks.CheckError)
-    value = library["nom_voltage"]
     try:
-        vdd = float(value)
+        vdd = float(library["nom_voltage"])
     except (TypeError, ValueError):
         raise DriftError(f"{path}: no nom_voltage to read ECSM levels against")
     if not vdd > 0:
         raise DriftError(f"{path}: nom_voltage {vdd} is not positive")
-    return vdd
-
-
-def read_functions(path):
-    library = liberty.parse_written(path, checks.CheckError)
     found = {}
     for cell in library.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             if pin["function"] is not None:
                 found.setdefault(str(cell.args[0]), {})[str(pin.args[0])] = str(pin["function"]).strip('"')
-    return found
+    return found, vdd
 
 
 # comparing
@@ -525,6 +520,9 @@ def simulate(spec, label, arguments, netlist=None, grids=None):
     from .characterize import characterize
 
     out = Path(arguments.build) / "diff" / label / spec.corner
+    # files of an earlier run with other cells would otherwise be compared as this side's
+    for stale in out.glob("*.lib"):
+        stale.unlink()
     characterize(spec.corner, build=arguments.build, cell_names=arguments.cells or None, jobs=arguments.jobs,
                  options=spec.options_text(), netlist=netlist, out=out, grids=grids, judge=False,
                  ceiling=arguments.ceiling)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import decks, kit, measure, paths, playback
+from . import decks, measure, paths, playback
 
 # the largest drain-source voltage that cornerMOSlv.lib states for its low-voltage devices
 MAX_VDS = 1.5
@@ -290,12 +290,13 @@ def study(runner, setup, requests, fits):
     runs = [(level, DRIVER_SLEW) for level in levels]
     if STEPS[0] in allowed:
         runs += [(level, SECOND_SLEW) for level in (vdd, vdd * (1 - STEPS[0]), vdd * (1 + STEPS[0]))]
+    probes = {cell.name: gate_nodes(setup.netlist(cell), cell) for cell, _ in requests}
     jobs = []
     for level, ramp in runs:
         varied = at_supply(setup, level, requests)
         for cell, arc in requests:
-            probes = gate_nodes(setup.netlist(cell), cell)
-            for job in playback.fixture_jobs(varied, cell, [(arc, [(ramp, 0.0)], 0.0)], driver=ramp, probes=probes):
+            for job in playback.fixture_jobs(varied, cell, [(arc, [(ramp, 0.0)], 0.0)], driver=ramp,
+                                             probes=probes[cell.name]):
                 job["name"] = f"{job['name']} at {decks.number(level)} V, ramp {ramp * 1e12:.0f} ps"
                 jobs.append(((cell.name, arc.name, round(level, 9), ramp), varied, job))
     results = runner.run_all([(job["name"], job["text"]) for _, _, job in jobs], label="sensitivity")

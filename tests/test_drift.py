@@ -435,5 +435,16 @@ def test_groups_touched_by_the_long_channel_device(kit_environment):
     out = [drift.Row(name, "delay", 2.0, 1e-12) for name in names[1:]]
     lines = drift.touched_lines(NAND3B_PATCH, changes, out, read)
     assert "2 groups touched; 3 flagged, 2 of them touched" in lines[0]
-    assert lines[1:] == [f"drift netlist: finding: sg13g2_nand3b_1/C-Y/A_N0_B1/rise is flagged, and XN2 neither "
-                         f"carries its transition nor takes its input"]
+    assert lines[1:] == ["drift netlist: finding: sg13g2_nand3b_1/C-Y/A_N0_B1/rise is flagged, and XN2 neither "
+                         "carries its transition nor takes its input"]
+
+
+def test_a_simulated_side_drops_the_files_of_an_earlier_run(tmp_path, monkeypatch):
+    from opaldrift import characterize
+    out = tmp_path / "build" / "diff" / "candidate" / "tt_1p20V_25C"
+    copy_buffer(out)
+    ran = []
+    monkeypatch.setattr(characterize, "characterize", lambda *args, **kwargs: ran.append(kwargs["out"]))
+    given = simulated_arguments(tmp_path, "default", "reltol=1e-3", ["sg13g2_inv_1"])
+    assert drift.simulate(drift.parse_spec("reltol=1e-3", "tt_1p20V_25C"), "candidate", given) == out
+    assert ran == [out] and list(out.glob("*.lib")) == []
