@@ -214,7 +214,8 @@ def run_sta(folder, libraries, verilog, slew, load, time_scale, cap_scale):
 def time_adder(runner, setup, files, folder, table=None):
     """The mapped adder: its truth check, then its carry path by ngspice and by OpenSTA, and its SDF.
 
-    Returns the path results and the edges that OpenSTA cannot time, with the reason.
+    Returns the path result of each cin edge. A carry path that OpenSTA cannot find fails, naming
+    the mapped cells whose written files lack a group.
     """
     table = table or cellmod.load_cells()
     folder = Path(folder)
@@ -233,18 +234,22 @@ def time_adder(runner, setup, files, folder, table=None):
                     setup.header.time_scale, setup.header.cap_scale)
     print(f"PASS  SDF: OpenSTA wrote {folder / 'sta' / (TOP + '.sdf')} with write_sdf and read it back with no "
           f"error or warning")
-    # the mapped cells that have groups left out, which can break the path for OpenSTA
-    kinds = sorted({data["type"] for data in module["cells"].values()})
-    untimed = [path.stem for _, path in files
-               if path.stem in kinds and checks.unlisted_groups(table[path.stem], path, setup.corner.name, [])]
-    results, skipped = [], []
+    results = []
     for edge in ("rise", "fall"):
         name = f"{TOP}/cin-cout/{edge}"
         if timed[edge] is None:
-            if not untimed:
-                raise AdderError(f"OpenSTA finds no {edge} carry path of {TOP}, though every mapped cell has all its groups")
-            skipped.append((name, untimed))
-            continue
+            raise AdderError(f"OpenSTA finds no {edge} carry path of {TOP}{lacking(module, files, table, setup)}")
         results.append(paths.PathResult(name, "adder", "combinational", edge, simulated[edge], timed[edge],
                                         float("nan"), simulated[edge], 0.0, timed[edge], 0.0))
-    return results, skipped
+    return results
+
+
+def lacking(module, files, table, setup):
+    """The mapped cells whose written files lack a group, named for a carry path that OpenSTA cannot find."""
+    kinds = sorted({data["type"] for data in module["cells"].values()})
+    missing = []
+    for _, path in files:
+        if path.stem in kinds:
+            groups = checks.unlisted_groups(table[path.stem], path, setup.corner.name, [])
+            missing += [f"{path.stem} lacks {', '.join(groups)}"] if groups else []
+    return f"; {'; '.join(missing)}" if missing else ", though every mapped cell has all its groups"

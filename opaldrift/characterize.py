@@ -81,34 +81,35 @@ def characterize_cell(runner, setup, cell, budget, grids=None):
     return tables, misses, orphans, capacitances
 
 
-def play_back(runner, setup, cell, path, tables, capacitances, area, budget, corner_name, command):
-    """Play back every driven group of a written file, and write it again without the groups that miss.
+def play_back(runner, setup, cell, path, tables, capacitances, area, budget, corner_name, command, stripped):
+    """Play back every driven group of a written file that still carries waveforms, and write it again
+    with the waveforms of the groups that miss left out.
 
-    Returns the tables kept and the pending rows of the groups left out. A cell whose every group
-    misses keeps its pins, capacitances, function and area with no timing group, because only its
-    arcs missed, and a library with no inverter cannot be mapped.
+    A group that misses keeps its tables, because playback judges only its waveforms. stripped holds
+    the names of the groups written without waveforms, and gains those that miss here. Returns the
+    pending row of each group that misses, by its name.
     """
     # imported here, because playback reads the written file back through checks, which imports this module
     from . import playback
     try:
-        results, _ = playback.play_cell(runner, setup, cell, path, budget)
+        results, _, _ = playback.play_cell(runner, setup, cell, path, budget)
     except playback.checks.CheckError as error:
         raise measure.MeasureError(str(error))
     if not results:
-        return tables, []
+        return {}
     missed = playback.missed_groups(results)
     worst = playback.worst(results)
     log(f"  playback of {cell.name}: {len(results)} points, worst {worst.ratio:.2f} of the bound on {worst.group}; "
-        f"{len(missed)} groups miss")
+        f"{len(missed)} groups lose their waveforms")
     if not missed:
-        return tables, []
-    rows = [playback.left_out_row(result, corner_name) for result in missed.values()]
-    kept = [table for table in tables if table.arc.name not in missed]
-    liberty.write_cell_library(path, cell, setup.corner, setup.header, kept, capacitances, area, command=command)
-    return kept, rows
+        return {}
+    stripped.update(missed)
+    liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances, area, command=command,
+                               without_waveforms=stripped)
+    return {name: playback.left_out_row(result, corner_name) for name, result in missed.items()}
 
 
-def time_back(runner, setup, cell, path, tables, capacitances, area, corner_name, command, folder):
+def time_back(runner, setup, cell, path, tables, capacitances, area, corner_name, command, folder, stripped=()):
     """Time every fixture chain of a written file, and write it again without the group under test of each
     chain that misses, until none misses.
 
@@ -134,25 +135,27 @@ def time_back(runner, setup, cell, path, tables, capacitances, area, corner_name
         names = {result.name for result in missed}
         rows += [paths.left_out_row(result, corner_name) for result in missed]
         tables = [table for table in tables if table.arc.name not in names]
-        liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances, area, command=command)
+        liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances, area, command=command,
+                                   without_waveforms=stripped)
     raise measure.MeasureError(f"{cell.name}: timed paths still miss after every group was left out")
 
 
 def judge_written(play_runner, path_runner, played, setup, cell, path, tables, capacitances, area, corner_name,
                   command, folder):
-    """Playback and the timed paths of a written file, each leaving out the groups that miss, until neither does.
+    """Playback and the timed paths of a written file, until the timed paths leave no group out.
 
-    A group that the timed paths leave out can change which state a default group's waveform meets,
-    so playback runs again after them. Every pass but the last leaves a group out, so the passes are
-    bounded by the count of groups. Returns the tables kept, the pending rows and the CPU seconds of
-    each step.
+    Playback leaves out the waveforms of each group that misses, and the timed paths leave out the
+    whole group under test of each chain that misses. A group that the timed paths leave out can
+    change which state a default group's waveform meets, so playback runs again after them. Every
+    pass but the last leaves a group out, so the passes are bounded by the count of groups. Returns
+    the tables kept, the pending rows and the CPU seconds of each step.
     """
-    rows, seconds = [], [0.0, 0.0]
+    rows, waveform_rows, seconds, stripped = [], {}, [0.0, 0.0], set()
     for _ in range(len(tables) + 1):
         started = cpu_seconds()
         try:
-            tables, played_rows = play_back(play_runner, setup, cell, path, tables, capacitances, area, played,
-                                            corner_name, command)
+            waveform_rows.update(play_back(play_runner, setup, cell, path, tables, capacitances, area, played,
+                                           corner_name, command, stripped))
         except (SpiceError, measure.MeasureError, decks.DeckError) as error:
             raise measure.MeasureError(f"playback: {error}")
         finally:
@@ -160,14 +163,16 @@ def judge_written(play_runner, path_runner, played, setup, cell, path, tables, c
         started = cpu_seconds()
         try:
             tables, timed_rows = time_back(path_runner, setup, cell, path, tables, capacitances, area, corner_name,
-                                           command, folder)
+                                           command, folder, stripped)
         except (SpiceError, measure.MeasureError, decks.DeckError) as error:
             raise measure.MeasureError(f"timed paths: {error}")
         finally:
             seconds[1] += cpu_seconds() - started
-        rows += played_rows + timed_rows
+        rows += timed_rows
         if not timed_rows or not any(not table.arc.released for table in tables):
-            return tables, rows, seconds
+            # a group that the timed paths left out whole needs no row for its waveforms
+            kept = {table.arc.name for table in tables}
+            return tables, rows + [row for name, row in waveform_rows.items() if name in kept], seconds
     raise measure.MeasureError(f"{cell.name}: playback and the timed paths still leave groups out after every pass")
 
 
@@ -243,6 +248,8 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=14000, job
             "missed": {arc.name: round(ratio, 3) for arc, ratio in misses.items()},
             "left_out": {row.split(None, 1)[0].split(":", 2)[2]: row.split(None, 1)[1]
                          for row in pending if row.startswith(f"opal-drift:left-out:{cell.name}/")},
+            "left_out_ecsm": {row.split(None, 1)[0].split(":", 2)[2]: row.split(None, 1)[1]
+                              for row in pending if row.startswith(f"opal-drift:left-out-ecsm:{cell.name}/")},
             "slews": len(tables[0].slews) if tables else 0,
             "loads": len(tables[0].loads) if tables else 0,
             "worst_centre": round(max((table.worst_centre for table in tables), default=0.0), 3),

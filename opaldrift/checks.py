@@ -108,8 +108,6 @@ def read_tables(path, time_scale, cap_scale, same_index=True):
                     where = f"{cell.args[0]} {related} {str(when).strip(chr(34)) if when is not None else 'default'} {edge}"
                     waveforms = read_waveforms(timing.get_groups(f"{edge}_transition")[0], edge, path, where,
                                                len(tables["slew"][0]) * len(tables["slew"][1]), time_scale)
-                    if waveforms is None and timing_type != "three_state_disable":
-                        raise CheckError(f"{path}: {where}: a driven table without ECSM waveforms")
                     found.append({
                         "cell": str(cell.args[0]),
                         "pin": related,
@@ -256,6 +254,23 @@ def unlisted_groups(cell, path, corner, pending):
     for entry in read_tables(path, 1.0, 1.0):
         written.add(view_of(cell, entry, path).name)
     return [name for name in expected if name not in written and f"opal-drift:left-out:{name}/{corner}" not in listed]
+
+
+def unlisted_waveforms(cell, path, corner, pending):
+    """Driven groups written without ECSM waveforms and with no pending row that leaves their waveforms out.
+
+    A group whose waveforms miss playback keeps its tables and stands on the pending list as
+    opal-drift:left-out-ecsm:GROUP/CORNER, so a driven table never loses its waveforms unsaid.
+    """
+    listed = {key for _, key, _ in pending}
+    found = []
+    for entry in read_tables(path, 1.0, 1.0):
+        if entry["type"] == "three_state_disable" or entry["waveforms"] is not None:
+            continue
+        name = view_of(cell, entry, path).name
+        if f"opal-drift:left-out-ecsm:{name}/{corner}" not in listed:
+            found.append(name)
+    return found
 
 
 def written_pin_loads(path, cell):
@@ -420,19 +435,22 @@ def run_checks(arguments):
         for name in unlisted_groups(cell, path, arguments.corner, rows):
             print(f"FAIL  {path}: group {name} is neither written nor left out by a pending row")
             failed = True
+        for name in unlisted_waveforms(cell, path, arguments.corner, rows):
+            print(f"FAIL  {path}: group {name} is written without ECSM waveforms and no pending row leaves them out")
+            failed = True
 
     # imported here, because playback reads the written files through this module
     from . import playback
     played = cpu_seconds()
-    results, skipped, runner, spent = playback.run_gate(arguments, rows)
-    passed = playback.print_gate(results, skipped, arguments.playback_ceiling, spent)
+    results, skipped, bare, runner, spent = playback.run_gate(arguments, rows)
+    passed = playback.print_gate(results, skipped, arguments.playback_ceiling, spent, bare)
     print(work_line("the playback gate", runner, spent, cpu_seconds() - played))
     failed |= not passed
 
     from . import paths
     timed = cpu_seconds()
-    results, skipped, runner = paths.run_gate(arguments, rows)
-    passed = paths.print_gate(results, skipped)
+    results, skipped, runner, failures = paths.run_gate(arguments, rows)
+    passed = paths.print_gate(results, skipped, failures)
     for row in paths.unexplained(skipped, arguments.corner, rows):
         print(f"FAIL  a path that is not timed is not on the pending list: {row}")
         failed = True

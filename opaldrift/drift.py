@@ -297,8 +297,9 @@ def _position(values, value):
     return None
 
 
-def compare(reference, candidate, ref_functions, cand_functions, not_compared=()):
-    """Every group's worst row of each quantity, ranked; groups in not_compared are left out of both sides."""
+def compare(reference, candidate, ref_functions, cand_functions, not_compared=(), waveforms_not_compared=()):
+    """Every group's worst row of each quantity, ranked; groups in not_compared are left out of both sides,
+    and the waveforms of groups in waveforms_not_compared are not compared."""
     rows = []
     for cell in sorted(set(ref_functions) | set(cand_functions)):
         ref_pins, cand_pins = ref_functions.get(cell, {}), cand_functions.get(cell, {})
@@ -324,6 +325,8 @@ def compare(reference, candidate, ref_functions, cand_functions, not_compared=()
                 raise DriftError(f"{name}: the two sides' {quantity} tables share no grid point")
         rows.append(compare_tables(name, "delay", ref.delay, cand.delay, points["delay"]))
         rows.append(compare_tables(name, "slew", ref.slew, cand.slew, points["slew"]))
+        if name in waveforms_not_compared:
+            continue
         if bool(ref.waveforms) != bool(cand.waveforms):
             rows.append(Row(name, "ecsm levels", reference="waveforms" if ref.waveforms else "none",
                             candidate="waveforms" if cand.waveforms else "none"))
@@ -433,17 +436,18 @@ def most_different(groups, cell):
 
 # the command
 
-def left_out(pending, corner):
-    """Group names that the pending list leaves out of the written library at corner."""
+def left_out(pending, corner, kind="left-out"):
+    """Group names that the pending list leaves out of the written library at corner, or whose waveforms it
+    leaves out (kind left-out-ecsm)."""
     found = set()
     for _, key, _ in checks.pending_rows(pending):
-        match = re.match(rf"^opal-drift:left-out:(.+)/{re.escape(corner)}$", key)
+        match = re.match(rf"^opal-drift:{kind}:(.+)/{re.escape(corner)}$", key)
         if match:
             found.add(match[1])
     return found
 
 
-def report_lines(rows, reference, candidate, not_compared, top=20):
+def report_lines(rows, reference, candidate, not_compared, top=20, waveforms_not_compared=()):
     ranked = group_ranking(rows)
     out = [row for row in ranked if row.out]
     lines = [f"drift of {candidate} against {reference}: {len(ranked)} groups compared, {len(out)} out of "
@@ -452,6 +456,9 @@ def report_lines(rows, reference, candidate, not_compared, top=20):
     if not_compared:
         lines.append(f"  not compared, left out of the supplied reference by the pending list: {len(not_compared)} "
                      f"groups, {', '.join(sorted(not_compared))}")
+    if waveforms_not_compared:
+        lines.append(f"  waveforms not compared, left out of the supplied reference by the pending list: "
+                     f"{len(waveforms_not_compared)} groups, {', '.join(sorted(waveforms_not_compared))}")
     lines.append(f"  {'group':52} {'quantity':12} {'where':42} {'reference':>12} {'candidate':>12} {'drift':>10} "
                  f"{'tolerance':>10} {'share':>7}")
     for row in ranked[:top]:
@@ -567,13 +574,16 @@ def run_diff(arguments):
                     read[label] = read_library(folders[label], arguments.cells)
     # a group that the supplied reference leaves out by a pending row is not compared; a group that the
     # candidate lacks always counts
-    not_compared = set()
+    not_compared, waveforms_not_compared = set(), set()
     if specs[0].kind == "lib":
         missing = set(read["candidate"][0]) - set(read["reference"][0])
         not_compared = missing & left_out(arguments.pending, arguments.corner)
+        bare = {name for name, group in read["reference"][0].items() if not group.waveforms}
+        waveforms_not_compared = bare & left_out(arguments.pending, arguments.corner, "left-out-ecsm")
     rows = compare(read["reference"][0], read["candidate"][0], read["reference"][1], read["candidate"][1],
-                   not_compared)
-    lines = report_lines(rows, specs[0].text, specs[1].text, not_compared)
+                   not_compared, waveforms_not_compared)
+    lines = report_lines(rows, specs[0].text, specs[1].text, not_compared,
+                         waveforms_not_compared=waveforms_not_compared)
     print("\n".join(lines))
     path = write_csv(rows, Path(arguments.build) / "reports" / f"drift_{_slug(specs[1].text)}.csv")
     print(f"written to {path}")

@@ -112,8 +112,11 @@ def _group_name(arc_tables):
     return "non_unate" if len(senses) > 1 else senses.pop()
 
 
-def write_cell_library(path, cell, corner, header, tables, capacitances, area, command=""):
-    """One library per cell and corner, named after both so that no two files share a name."""
+def write_cell_library(path, cell, corner, header, tables, capacitances, area, command="", without_waveforms=()):
+    """One library per cell and corner, named after both so that no two files share a name.
+
+    The groups named in without_waveforms keep their tables and are written with no ECSM waveform,
+    because playback judges a group's waveforms apart from its tables."""
     time_scale = header.time_scale
     cap_scale = header.cap_scale
     units = header.units
@@ -252,6 +255,8 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
                     continue
                 table = edges[edge]
                 waveforms = ecsm_waveforms(table, header, corner.vdd)
+                if table.arc.name in without_waveforms:
+                    waveforms = []
                 lines.append(_table(f"cell_{edge}", table.slews, table.loads, table.delay, time_scale, cap_scale, 8).rstrip("\n"))
                 lines.append(_table(f"{edge}_transition", table.slews, table.loads, table.slew, time_scale, cap_scale, 8,
                                     waveforms).rstrip("\n"))

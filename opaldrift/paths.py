@@ -280,30 +280,18 @@ def left_out_row(result, corner):
             f"{result.walked * 1e12:.2f} ps through its own groups alone)")
 
 
-ADDER_PREFIX = "adder4/"
-
-
 def unexplained(skipped, corner, pending):
-    """Rows that a chain or path not timed still needs on the pending list.
+    """Chains not timed whose left-out groups have no pending row.
 
     A fixture chain is not timed only because a group it runs through is left out, so each such group
-    must stand as opal-drift:left-out; the adder's path needs a row of its own, because it runs
-    through a cell whose groups are all left out.
+    must stand as opal-drift:left-out.
     """
     listed = {key for _, key, _ in pending}
     rows = []
     for name, missing in skipped:
-        if name.startswith(ADDER_PREFIX):
-            key = f"opal-drift:untimed:{ADDER_PREFIX}cin-cout/{corner}"
-            row = (f"{key}  the mapping uses {', '.join(sorted(set(missing)))}, with groups left out of the written "
-                   f"library, and OpenSTA finds no carry path")
-        else:
-            unlisted = [group for group in missing if f"opal-drift:left-out:{group}/{corner}" not in listed]
-            if not unlisted:
-                continue
-            key = None
-            row = f"{name}: its chain runs through {', '.join(sorted(set(unlisted)))}, with no left-out row"
-        if (key is None or key not in listed) and row not in rows:
+        unlisted = [group for group in missing if f"opal-drift:left-out:{group}/{corner}" not in listed]
+        row = f"{name}: its chain runs through {', '.join(sorted(set(unlisted)))}, with no left-out row"
+        if unlisted and row not in rows:
             rows.append(row)
     return rows
 
@@ -326,19 +314,25 @@ def run_gate(arguments, pending=()):
 
     # imported here, because the adder's module builds on this one
     from . import adder
-    found, missed = adder.time_adder(runner, setup, files, Path(arguments.build) / "synth" / arguments.corner)
-    results += found
-    skipped += missed
+    failures = []
+    try:
+        results += adder.time_adder(runner, setup, files, Path(arguments.build) / "synth" / arguments.corner)
+    except checks.CheckError as error:
+        failures.append(f"adder: {error}")
     saved = Path(arguments.build) / "checks" / arguments.corner / "paths.json"
     saved.parent.mkdir(parents=True, exist_ok=True)
     saved.write_text(json.dumps({"corner": arguments.corner, "slew": FIXTURE_SLEW,
                                  "skipped": [{"name": name, "missing": missing} for name, missing in skipped],
+                                 "failures": failures,
                                  "paths": [dict(vars(result), error=result.error) for result in results]}) + "\n")
-    return results, skipped, runner
+    return results, skipped, runner, failures
 
 
-def print_gate(results, skipped):
-    """The gate's table and its verdict line; returns whether it passed."""
+def print_gate(results, skipped, failures=()):
+    """The gate's table and its verdict line; returns whether it passed.
+
+    The gate fails when a kind of path has none timed (every fixture chain left out, or the adder's
+    carry path missing an edge) or when a path could not be timed at all (failures)."""
     print(f"timed paths: every fixture chain (driver copy, cell under test, receiver copy, one more) from a "
           f"{FIXTURE_SLEW * 1e12:.0f} ps ramp into the driver to the receiver's output, or to the net itself for a "
           f"disable arc, by OpenSTA on the written library with every side input set by case analysis, against "
@@ -353,12 +347,16 @@ def print_gate(results, skipped):
               f"            {slew} / {result.sta_slew * 1e12:8.2f}")
     for name, missing in skipped:
         print(f"  {name:44} not timed: runs through {', '.join(sorted(set(missing)))}, left out")
-    passed = bool(results)
-    for kind in ("fixture", "adder"):
+    passed = not failures
+    for failure in failures:
+        print(f"FAIL  timed paths: {failure}")
+    for kind, wanted in (("fixture", 1), ("adder", 2)):
         found = [result for result in results if result.kind == kind]
-        if not found:
-            print(f"note: no {kind} path is timed, so the gate judges none of that kind")
-            continue
+        if len(found) < wanted:
+            print(f"FAIL  timed paths ({kind}): {len(found)} timed, where the gate must judge at least {wanted}")
+            passed = False
+            if not found:
+                continue
         top = worst(found)
         passed &= abs(top.error) * 100 <= PATH_PCT
         print(f"{'PASS' if abs(top.error) * 100 <= PATH_PCT else 'FAIL'}  timed paths ({kind}): worst "

@@ -6,6 +6,7 @@ from . import checks, decks, liberty, measure
 from .spice import SpiceError
 
 NO_PLAYBACK = "a released output is not a driven stage, so a disable group has no waveform and no playback"
+NO_WAVEFORM = "written without its waveforms, which missed playback and stand on the pending list"
 
 
 @dataclass
@@ -162,19 +163,26 @@ def pin_capacitance(path, pin, edge):
 def play_cell(runner, setup, cell, path, budget=None, progress=None):
     """Every driven group of a written cell file, played back at its fixed points.
 
-    Returns (results, skipped): a Result for each group and point, and the names of the disable
-    groups, which have none.
+    Returns (results, skipped, bare): a Result for each group and point, the names of the disable
+    groups, which have no waveform, and the names of the driven groups written without one, whose
+    waveforms missed playback and are left out.
     """
     header = setup.header
     entries = checks.read_tables(path, header.time_scale, header.cap_scale)
     if cell.three_state:
         setup.pin_loads[cell.name] = {edge: value * header.cap_scale
                                       for edge, value in checks.written_pin_loads(path, cell).items()}
-    groups, skipped = [], []
+    groups, skipped, bare = [], [], []
+    # the written slews of every driven group, with or without waveforms, rank a default group's states
+    by_name = {}
     for entry in entries:
         view = checks.view_of(cell, entry, path)
         if view.released:
             skipped.append(view.name)
+            continue
+        by_name[view.name] = entry
+        if entry["waveforms"] is None:
+            bare.append(view.name)
             continue
         groups.append(Group(view, entry))
 
@@ -215,7 +223,6 @@ def play_cell(runner, setup, cell, path, budget=None, progress=None):
             reference[(arc, point)] = measured
 
     # the model: each group's written waveform, interpolated, into the receiver of the state it stands for
-    by_name = {group.view.name: group.entry for group in groups}
     found = []
     model_jobs = []
     for group in groups:
@@ -268,7 +275,7 @@ def play_cell(runner, setup, cell, path, budget=None, progress=None):
         found += list(kept.values())
     if progress:
         progress(cell, found)
-    return found, skipped
+    return found, skipped, bare
 
 
 def run_fixtures(runner, setup, cell, requests, driver=None, label="fixture", probes=()):
@@ -381,8 +388,8 @@ def missed_groups(results):
 
 
 def left_out_row(result, corner):
-    """The pending row of a group left out of the written library, with its worst point."""
-    return (f"opal-drift:left-out:{result.group}/{corner}  playback: receiver delay {result.ratio:.2f} times its bound "
+    """The pending row of a group whose waveforms are left out of the written library, with its worst point."""
+    return (f"opal-drift:left-out-ecsm:{result.group}/{corner}  playback: receiver delay {result.ratio:.2f} times its bound "
             f"at slew {result.slew * 1e12:.1f} ps, load {result.load * 1e15:.3f} fF ({result.point}; "
             f"{result.model * 1e12:.2f} ps from the written waveform against {result.reference * 1e12:.2f} ps "
             f"behind the cell)")
@@ -400,20 +407,24 @@ def run_gate(arguments, pending=()):
     setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
     runner = Runner(arguments.build, jobs=arguments.jobs)
     budget = measure.Budget(arguments.playback_ceiling, "the playback gate")
-    results, skipped = [], []
+    results, skipped, bare = [], [], []
     for cell, (_, path) in zip(chosen, files):
-        found, none = play_cell(runner, setup, cell, path, budget)
+        found, none, without = play_cell(runner, setup, cell, path, budget)
         results += found
         skipped += none
+        bare += without
     saved = Path(arguments.build) / "checks" / arguments.corner / "playback.json"
     saved.parent.mkdir(parents=True, exist_ok=True)
     saved.write_text(json.dumps({"corner": arguments.corner, "skipped": skipped, "reason": NO_PLAYBACK,
+                                 "bare": bare, "bare_reason": NO_WAVEFORM,
                                  "points": [dict(vars(result), ratio=result.ratio) for result in results]}) + "\n")
-    return results, skipped, runner, budget.spent
+    return results, skipped, bare, runner, budget.spent
 
 
-def print_gate(results, skipped, ceiling, spent):
-    """The gate's table, worst point of each group, and its verdict line; returns whether it passed."""
+def print_gate(results, skipped, ceiling, spent, bare=()):
+    """The gate's table, worst point of each group, and its verdict line; returns whether it passed.
+
+    A gate with no point to judge fails."""
     print("playback: each written ECSM waveform, interpolated at fixed points off the grid, as a PWL source into the "
           "fixture's receiver chain, against the cell under test driven by a ramp into the same chain; the figure "
           "is the receiver's delay (its input's 50% crossing to its output's) as a share of 5% or 2 ps, with the "
@@ -430,6 +441,8 @@ def print_gate(results, skipped, ceiling, spent):
               f"{top.reference * 1e12:8.2f}              {top.model_arrival * 1e12:8.2f} / {top.reference_arrival * 1e12:8.2f}")
     for name in skipped:
         print(f"  {name:48} none: {NO_PLAYBACK}")
+    for name in bare:
+        print(f"  {name:48} none: {NO_WAVEFORM}")
     top = worst(results)
     passed = top.ratio <= 1
     print(f"{'PASS' if passed else 'FAIL'}  playback: worst {top.ratio:.3f} of the bound, on {top.group} "

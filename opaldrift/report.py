@@ -213,25 +213,29 @@ def in_context(paths, skipped):
 
 
 def left_out_lines(path):
-    """The groups left out of the written library, from the pending list, by the check that left them out."""
+    """The groups and waveforms left out of the written library, from the pending list, by the check that
+    left them out."""
     path = Path(path)
     if not path.exists():
         raise ReportError(f"{path}: no pending list")
     found = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith("opal-drift:left-out:"):
+        if not line.startswith(("opal-drift:left-out:", "opal-drift:left-out-ecsm:")):
             continue
         parts = line.split(None, 1)
         if len(parts) < 2:
             raise ReportError(f"{path}:{number}: row {parts[0]!r} has no reason")
         reason = parts[1]
-        kind = ("playback" if reason.startswith("playback:") else "the timed paths" if reason.startswith("timed path:")
-                else "refinement" if reason.startswith(("centre error", "no transition:")) else None)
+        if line.startswith("opal-drift:left-out-ecsm:"):
+            kind = "waveforms by playback" if reason.startswith("playback:") else None
+        else:
+            kind = ("groups by the timed paths" if reason.startswith("timed path:")
+                    else "groups by refinement" if reason.startswith(("centre error", "no transition:")) else None)
         if kind is None:
             raise ReportError(f"{path}:{number}: cannot tell which check left {parts[0]} out")
         found.setdefault(kind, []).append(f"  {parts[0].split(':', 2)[2]}  {reason}")
-    lines = ["groups left out of the written library: "
-             + (", ".join(f"{len(rows)} by {kind}" for kind, rows in found.items()) or "none")]
+    lines = ["left out of the written library: "
+             + (", ".join(f"{len(rows)} {kind}" for kind, rows in found.items()) or "none")]
     for rows in found.values():
         lines += rows
     return lines

@@ -394,6 +394,35 @@ def test_only_groups_the_reference_leaves_out_by_a_pending_row_go_uncompared(tmp
     assert f"drift: {BUFFER}/A-X/none/rise present out of tolerance: reference present, candidate absent" in out
 
 
+def without_rise_waveforms(text):
+    head, rest = text.split("rise_transition", 1)
+    rise, tail = rest.split("\n        }\n", 1)
+    return head + "rise_transition" + re.sub(r"\n {10}ecsm_waveform \(\d+\) \{\n[^}]*\n {10}\}", "", rise) \
+        + "\n        }\n" + tail
+
+
+def test_waveforms_the_reference_leaves_out_by_a_pending_row_go_uncompared(tmp_path, capsys):
+    """A candidate that lacks the waveforms still counts, and so does a reference without its row."""
+    group = f"{BUFFER}/A-X/none/rise"
+    full = copy_buffer(tmp_path / "full")
+    bare = copy_buffer(tmp_path / "bare", without_rise_waveforms)
+    assert not drift.read_library(bare)[0][group].waveforms
+    assert drift.read_library(bare)[0][f"{BUFFER}/A-X/none/fall"].waveforms
+    listed = tmp_path / "listed"
+    listed.write_text(f"opal-drift:left-out-ecsm:{group}/tt_1p20V_25C  playback: a listed row\n")
+    other = tmp_path / "other"
+    other.write_text(f"opal-drift:left-out:{group}/tt_1p20V_25C  a row of the whole group\n")
+    for reference, candidate, pending, code in ((bare, full, listed, 0), (full, bare, listed, 1),
+                                                (bare, full, other, 1)):
+        given = arguments(tmp_path, reference, candidate)
+        given.pending = pending
+        assert drift.run_diff(given) == code, (reference.name, candidate.name, pending.name)
+    out = capsys.readouterr().out
+    assert f"waveforms not compared, left out of the supplied reference by the pending list: 1 groups, {group}" in out
+    assert f"drift: {group} ecsm levels out of tolerance: reference waveforms, candidate none" in out
+    assert f"drift: {group} ecsm levels out of tolerance: reference none, candidate waveforms" in out
+
+
 def test_ecsm_levels_compare_as_shares_of_each_supply(tmp_path):
     """The committed ss_1p08V_125C buffer writes its levels at 1.08 V, the baseline at 1.2 V; as shares they agree."""
     slow, _ = drift.read_library(ROOT / "results" / "corners" / "ss_1p08V_125C", [BUFFER])

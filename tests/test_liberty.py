@@ -461,10 +461,91 @@ def test_waveforms_with_unequal_voltages_fail_interpolation():
         checks.waveform_at(entry, 1.5 * PS, 1 * FF)
 
 
-def test_driven_table_without_waveforms_fails(tmp_path, table, corner, typ_header):
+def test_driven_table_without_waveforms_needs_its_row(tmp_path, table, corner, typ_header):
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
     text = re.sub(r"\n {10}ecsm_waveform \(\d+\) \{\n[^}]*\n {10}\}", "", path.read_text())
     assert "ecsm_waveform" not in text
     path.write_text(text)
-    with pytest.raises(checks.CheckError, match="sg13g2_xor2_1 A .*: a driven table without ECSM waveforms"):
-        checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    assert entries and all(entry["waveforms"] is None for entry in entries)
+    names = checks.unlisted_waveforms(cell, path, corner.name, [])
+    assert len(names) == len(entries) and "sg13g2_xor2_1/A-X/B0/rise" in names
+    rows = [(number, f"opal-drift:left-out-ecsm:{name}/{corner.name}", "playback: by hand")
+            for number, name in enumerate(names, 1)]
+    assert checks.unlisted_waveforms(cell, path, corner.name, rows) == []
+    # a row of another corner, or one that leaves the whole group out, does not excuse the waveforms
+    other = [(1, f"opal-drift:left-out-ecsm:{names[0]}/ss_1p08V_125C", "playback: by hand"),
+             (2, f"opal-drift:left-out:{names[0]}/{corner.name}", "playback: by hand")]
+    assert checks.unlisted_waveforms(cell, path, corner.name, rows[1:] + other) == [names[0]]
+
+
+
+
+# playback leaves out only the waveforms of a group that misses
+
+def played(group, ratio):
+    from opaldrift import playback
+    reference = 100 * PS
+    return playback.Result(group, "combinational", "rise", "fixture load, last slew interval", 2092.6 * PS, 3.749 * FF,
+                           "B=0", reference, reference + ratio * 5 * PS, 200 * PS, 200 * PS)
+
+
+def table_text(path, name, kind):
+    """The text of one table group of a written xor2 file, found by its group's when and edge."""
+    for block in path.read_text().split("      timing () {")[1:]:
+        if name in block:
+            match = re.search(rf"\n        {kind} \(.*?\n        \}}", block, flags=re.S)
+            return match[0] if match else None
+    raise AssertionError(f"no group with {name}")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_group_that_misses_playback_keeps_its_tables_and_loses_its_waveforms(monkeypatch, tmp_path, table, corner,
+                                                                             typ_header, order):
+    from opaldrift import characterize, playback
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    before = path.read_text()
+    missing, passing = "sg13g2_xor2_1/A-X/B0/rise", "sg13g2_xor2_1/B-X/A1/rise"
+    results = [played(missing, 1.2), played(passing, 0.9)][::order]
+    monkeypatch.setattr(playback, "play_cell", lambda *args: (results, [], []))
+    setup = type("Setup", (), {"corner": corner, "header": typ_header})()
+    stripped = set()
+    capacitances = {pin: CAPACITANCE for pin in cell.inputs}
+    rows = characterize.play_back(None, setup, cell, path, tables, capacitances, 5.4432, None, corner.name,
+                                  "opal-drift characterize", stripped)
+
+    assert stripped == {missing}
+    assert list(rows) == [missing]
+    assert rows[missing].startswith(f"opal-drift:left-out-ecsm:{missing}/{corner.name}  playback: receiver delay "
+                                    f"1.20 times its bound")
+    entries = {checks.view_of(cell, entry, path).name: entry
+               for entry in checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
+    assert len(entries) == len(tables)
+    assert entries[missing]["waveforms"] is None
+    assert entries[passing]["waveforms"] is not None
+    # the tables of both groups are written as before, and only the missing group's waveforms go
+    for kind in ("cell_rise", "cell_fall"):
+        assert table_text(path, 'when : "!B"', kind) is not None
+    old = before.split("      timing () {")
+    new = path.read_text().split("      timing () {")
+    assert len(old) == len(new)
+    changed = [number for number, (a, b) in enumerate(zip(old, new)) if a != b]
+    assert len(changed) == 1 and 'when : "!B"' in new[changed[0]] and 'related_pin : "A"' in new[changed[0]]
+    assert "ecsm_waveform" not in new[changed[0]].split("fall_transition")[0].split("rise_transition")[1]
+    assert re.sub(r"\n {10}ecsm_waveform \(\d+\) \{\n[^}]*\n {10}\}", "", old[changed[0]].split("fall_transition")[0]) \
+        == new[changed[0]].split("fall_transition")[0]
+    assert checks.unlisted_waveforms(cell, path, corner.name, [(1, rows[missing].split()[0], "x")]) == []
+
+
+def test_playback_within_its_bound_rewrites_nothing(monkeypatch, tmp_path, table, corner, typ_header):
+    from opaldrift import characterize, playback
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    before = path.read_text()
+    results = [played("sg13g2_xor2_1/A-X/B0/rise", 1.0), played("sg13g2_xor2_1/B-X/A1/rise", 0.3)]
+    monkeypatch.setattr(playback, "play_cell", lambda *args: (results, [], []))
+    setup = type("Setup", (), {"corner": corner, "header": typ_header})()
+    stripped = set()
+    rows = characterize.play_back(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs}, 5.4432,
+                                  None, corner.name, "opal-drift characterize", stripped)
+    assert rows == {} and stripped == set()
+    assert path.read_text() == before

@@ -84,6 +84,45 @@ def test_swapped_output_and_input_fail_the_truth_check(mapped):
         adder.truth_check(runner, setup, broken, cells.load_cells())
 
 
+def without_timing(path):
+    """The file with every timing group cut, as a cell whose every group was left out would be written."""
+    text = path.read_text()
+    path.write_text(re.sub(r"\n      timing \(\) \{.*?\n      \}(?=\n)", "", text, flags=re.S))
+
+
+def adder_files(folder, files, cut=None, drop=None):
+    """Copies of the library's files, one cut to no timing group and one left away."""
+    folder.mkdir(parents=True, exist_ok=True)
+    found = []
+    for path in files:
+        if path.stem == drop:
+            continue
+        copy = folder / path.name
+        copy.write_text(path.read_text())
+        if path.stem == cut:
+            without_timing(copy)
+            assert "timing ()" not in copy.read_text()
+        found.append((cells.load_cells()[path.stem], copy))
+    return found
+
+
+def test_carry_path_through_a_cell_without_its_groups_fails_naming_it(mapped):
+    setup, runner, module, folder, files = mapped
+    kinds = {data["type"] for data in module["cells"].values()}
+    assert "sg13g2_nand2_1" in kinds
+    library = adder_files(folder / "cut", files, cut="sg13g2_nand2_1")
+    with pytest.raises(adder.AdderError, match=r"finds no rise carry path of adder4; .*sg13g2_nand2_1 lacks "
+                                               r"sg13g2_nand2_1/A-Y/B1/rise"):
+        adder.time_adder(runner, setup, library, folder)
+
+
+def test_carry_path_with_a_mapped_cell_removed_fails(mapped):
+    setup, runner, module, folder, files = mapped
+    library = adder_files(folder / "dropped", files, drop="sg13g2_nand2_1")
+    with pytest.raises(checks.CheckError, match="sg13g2_nand2_1"):
+        adder.time_adder(runner, setup, library, folder)
+
+
 def test_sdf_is_written_and_read_back(mapped):
     setup, runner, module, folder, files = mapped
     timed = adder.run_sta(folder / "sta", files, folder / "mapped.v", adder.PATH_SLEW, adder.PATH_LOAD,
@@ -106,13 +145,36 @@ def test_worst_path_in_both_orders(order):
     assert paths.worst(found).name == "b"
 
 
+def carry(rise_ps=100, fall_ps=100):
+    return [result("adder4/cin-cout/rise", 100, rise_ps, "adder"), result("adder4/cin-cout/fall", 100, fall_ps, "adder")]
+
+
 @pytest.mark.parametrize("sta_ps, passes", [(109.99, True), (110.01, False), (90.01, True), (89.99, False)])
 def test_ten_percent_bound_of_the_arrival(capsys, sta_ps, passes):
-    assert paths.print_gate([result("a", 100, 100), result("b", 100, sta_ps)], []) == passes
+    assert paths.print_gate([result("a", 100, 100), result("b", 100, sta_ps)] + carry(), []) == passes
+    assert paths.print_gate([result("a", 100, 100)] + carry(100, sta_ps), []) == passes
 
 
 def test_no_timed_path_fails(capsys):
     assert not paths.print_gate([], [("sg13g2_inv_1/A-Y/none/rise", ["sg13g2_inv_1/A-Y/none/rise"])])
+
+
+def test_no_fixture_chain_fails_though_the_adder_passes(capsys):
+    assert not paths.print_gate(carry(), [("sg13g2_inv_1/A-Y/none/rise", ["sg13g2_inv_1/A-Y/none/rise"])])
+    assert "FAIL  timed paths (fixture): 0 timed" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("kept", [[], ["rise"], ["fall"]])
+def test_adder_with_an_edge_missing_fails(capsys, kept):
+    found = [item for item in carry() if item.name.rsplit("/", 1)[1] in kept]
+    assert not paths.print_gate([result("a", 100, 100)] + found, [])
+    assert f"FAIL  timed paths (adder): {len(kept)} timed" in capsys.readouterr().out
+
+
+def test_adder_that_cannot_be_timed_fails(capsys):
+    failure = "adder: OpenSTA finds no rise carry path of adder4; sg13g2_nand2_1 lacks sg13g2_nand2_1/A-Y/B1/rise"
+    assert not paths.print_gate([result("a", 100, 100)] + carry(), [], [failure])
+    assert f"FAIL  timed paths: {failure}" in capsys.readouterr().out
 
 
 def test_missing_or_garbled_report_fails(tmp_path):
@@ -235,9 +297,7 @@ def test_chain_not_timed_is_explained_by_its_left_out_groups():
     assert "sg13g2_xor2_1/B-X/A1/fall" in row and "sg13g2_xor2_1/B-X/A1/rise" not in row.split(":", 1)[1]
 
 
-def test_adder_not_timed_needs_its_own_row():
-    skipped = [("adder4/cin-cout/rise", ["sg13g2_nand2_1"]), ("adder4/cin-cout/fall", ["sg13g2_nand2_1"])]
-    [row] = paths.unexplained(skipped, CORNER, left_out())
-    assert row.startswith(f"opal-drift:untimed:adder4/cin-cout/{CORNER}  the mapping uses sg13g2_nand2_1, with groups")
-    listed = [(1, f"opal-drift:untimed:adder4/cin-cout/{CORNER}", "by hand")]
-    assert paths.unexplained(skipped, CORNER, listed) == []
+def test_adder_chains_are_not_explained_by_a_row():
+    skipped = [("adder4/cin-cout/rise", ["sg13g2_nand2_1/A-Y/B1/rise"])]
+    [row] = paths.unexplained(skipped, CORNER, [(1, f"opal-drift:untimed:adder4/cin-cout/{CORNER}", "by hand")])
+    assert "sg13g2_nand2_1/A-Y/B1/rise" in row

@@ -162,7 +162,7 @@ def test_nothing_to_judge_fails():
 def test_left_out_row_names_the_group_corner_and_error():
     row = playback.left_out_row(result("sg13g2_inv_1/A-Y/none/rise", 69.29e-12, 80.66e-12), CORNER)
     key, reason = row.split(None, 1)
-    assert key == "opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C"
+    assert key == "opal-drift:left-out-ecsm:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C"
     assert reason.startswith("playback: receiver delay 2.82 times its bound")
     assert "69.29 ps from the written waveform against 80.66 ps" in reason
 
@@ -212,11 +212,24 @@ def buffer_played(buffer):
 
 
 def test_written_buffer_passes_at_every_point(buffer_played):
-    results, skipped = buffer_played
-    assert skipped == []
+    results, skipped, bare = buffer_played
+    assert skipped == [] and bare == []
     assert len(results) == 12
     assert {result.group for result in results} == {f"{BUFFER}/A-X/none/rise", f"{BUFFER}/A-X/none/fall"}
     assert playback.worst(results).ratio <= 1
+
+
+def test_group_written_without_waveforms_is_not_played(buffer, tmp_path):
+    setup, cell, runner, _ = buffer
+    path = copy_of(tmp_path)
+    text = path.read_text()
+    head, rise = text.split("rise_transition", 1)
+    rise, tail = rise.split("fall_transition", 1) if "fall_transition" in rise else (rise, "")
+    rise = re.sub(r"\n {10}ecsm_waveform \(\d+\) \{\n[^}]*\n {10}\}", "", rise)
+    path.write_text(head + "rise_transition" + rise + ("fall_transition" + tail if tail else ""))
+    results, skipped, bare = playback.play_cell(runner, setup, cell, path)
+    assert bare == [f"{BUFFER}/A-X/none/rise"] and skipped == []
+    assert {result.group for result in results} == {f"{BUFFER}/A-X/none/fall"}
 
 
 def stretch(whole, volts, times):
@@ -230,7 +243,7 @@ def test_waveform_stretched_about_its_middle_fails_playback(buffer, buffer_playe
     setup, cell, runner, _ = buffer
     path = copy_of(tmp_path)
     edit_waveforms(path, "rise", stretch)
-    results, _ = playback.play_cell(runner, setup, cell, path)
+    results, _, _ = playback.play_cell(runner, setup, cell, path)
     missed = playback.missed_groups(results)
     assert list(missed) == [f"{BUFFER}/A-X/none/rise"]
     # the other edge's waveforms are untouched, and so are its figures

@@ -163,17 +163,21 @@ def test_garbled_paths_file_fails(tmp_path, content):
 
 def test_left_out_groups_are_counted_by_the_check_that_left_them_out(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C  playback: receiver delay 2.82\n"
+    path.write_text("opal-drift:left-out-ecsm:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C  playback: receiver delay 2.82\n"
                     "opal-drift:sensitivity  not built yet\n"
                     "opal-drift:left-out:sg13g2_a221oi_1/B1-Y/A10_A20_B21_C10/rise/tt_1p20V_25C  timed path: +10.20%\n"
-                    "opal-drift:left-out:sg13g2_inv_1/A-Y/none/fall/tt_1p20V_25C  playback: receiver delay 2.44\n")
+                    "opal-drift:left-out-ecsm:sg13g2_inv_1/A-Y/none/fall/tt_1p20V_25C  playback: receiver delay 2.44\n"
+                    "opal-drift:left-out:sg13g2_ebufn_2/TE_B-Z/enable/A1/rise/tt_1p20V_25C  centre error 1.73 times\n")
     lines = report.left_out_lines(path)
-    assert lines[0] == "groups left out of the written library: 2 by playback, 1 by the timed paths"
-    assert len(lines) == 4
+    assert lines[0] == ("left out of the written library: 2 waveforms by playback, 1 groups by the timed paths, "
+                        "1 groups by refinement")
+    assert len(lines) == 5
 
 
 @pytest.mark.parametrize("text", ["opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C\n",
-                                  "opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C  by hand\n"])
+                                  "opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C  by hand\n",
+                                  "opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C  playback: 2.82\n",
+                                  "opal-drift:left-out-ecsm:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C  timed path: 1\n"])
 def test_left_out_row_without_a_known_check_fails(tmp_path, text):
     path = tmp_path / "pending"
     path.write_text(text)
