@@ -177,6 +177,48 @@ def waveform_at(entry, slew, load):
                             for level in range(len(volts))])
 
 
+def level_share(name, volts, vdd, volt_unit, shares):
+    """The run's level share, in percent, that a written ECSM voltage stands for."""
+    if volt_unit not in liberty.VOLTAGE_SCALE:
+        raise CheckError(f"{name}: unknown voltage_unit {volt_unit!r}")
+    share = volts * liberty.VOLTAGE_SCALE[volt_unit] / vdd * 100
+    for level in shares:
+        if abs(share - level) <= liberty.WAVEFORM_ROUNDING * level:
+            return level
+    raise CheckError(f"{name}: written ECSM level {volts:g} is {share:.6g} % of {vdd:g} V, no level of the run "
+                     f"({', '.join(f'{level:g}' for level in sorted(shares))} %)")
+
+
+def crossings_at(name, entry, simulated, vdd, volt_unit, delay_share):
+    """Error of every written ECSM crossing against simulated points: (ratio, level, point, (written, ngspice)).
+
+    A crossing is allowed 5 % of the point's simulated slew or 2 ps, whichever is larger, because a
+    crossing near the input's 50 % point has a time close to zero. The crossing at delay_share is the
+    delay, which the delay's own bound judges.
+    """
+    sign = 1 if entry["edge"] == "rise" else -1
+    found = []
+    for point, measured in simulated.items():
+        volts, times = waveform_at(entry, *point)
+        if np.any(sign * np.diff(times) <= 0):
+            raise CheckError(f"{name}: its ECSM crossings at ({point[0] * 1e12:.1f} ps, {point[1] * 1e15:.2f} fF) "
+                             f"do not follow a {entry['edge']} edge")
+        for value, written in zip(volts, times):
+            share = level_share(name, value, vdd, volt_unit, measured.crossings)
+            if share == delay_share:
+                continue
+            reference = measured.crossings[share]
+            found.append((abs(written - reference) / measure.allowed(measured.slew), share, point, (written, reference)))
+    if not found:
+        raise CheckError(f"{name}: no ECSM crossing to judge")
+    return found
+
+
+def crossing_error(name, entry, simulated, vdd, volt_unit, delay_share):
+    """Worst written ECSM crossing against simulated points: (ratio, level, point, (written, ngspice))."""
+    return worst_of(crossings_at(name, entry, simulated, vdd, volt_unit, delay_share))
+
+
 def when_levels(text, path):
     """Levels of a when string that is a conjunction of pins and inverted pins."""
     levels = {}
@@ -295,14 +337,16 @@ def built_files(arguments, pending=()):
 
 
 def unseen_points(arguments, pending=()):
-    """Worst interpolation error of every written table at points that refinement never simulated."""
+    """Worst interpolation error of every written table, and of its ECSM crossings, at points that refinement
+    never simulated."""
     files = built_files(arguments, pending)
     setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
     runner = Runner(arguments.build, jobs=arguments.jobs)
     budget = measure.Budget(arguments.ceiling, "the unseen-point gate")
     header = setup.header
-    rows = []
-    records = []
+    rows, crossing_rows = [], []
+    records = {"points": [], "crossings": []}
+    skipped = {"disable": 0, "bare": 0}
     for cell, (_, path) in zip(chosen, files):
         entries = read_tables(path, header.time_scale, header.cap_scale)
         if not entries:
@@ -337,13 +381,27 @@ def unseen_points(arguments, pending=()):
                          *table_error(entry, {point: simulated[point] for point in points}, quantities)))
             for point in points:
                 for quantity in quantities:
-                    records.append({
+                    records["points"].append({
                         "group": view.name, "type": entry["type"], "edge": entry["edge"], "quantity": quantity,
                         "slew": point[0], "load": point[1],
                         "table": measure.bilinear(entry["slews"], entry["loads"], entry[quantity], *point),
                         "ngspice": getattr(simulated[point], quantity),
                     })
-    return rows, budget.spent, runner, records
+
+            # ecsm crossings
+            if view.released or entry["waveforms"] is None:
+                skipped["disable" if view.released else "bare"] += 1
+                continue
+            judged = (view.name, entry, {point: simulated[point] for point in points}, setup.vdd,
+                      header.units["voltage_unit"], header.thresholds[f"output_threshold_pct_{entry['edge']}"])
+            crossing_rows.append((view.name, len(points), *crossing_error(*judged)))
+            for _, level, point, (written, reference) in crossings_at(*judged):
+                records["crossings"].append({
+                    "group": view.name, "type": entry["type"], "edge": entry["edge"], "quantity": "crossing",
+                    "level": level, "slew": point[0], "load": point[1], "table": written, "ngspice": reference,
+                    "ngspice_slew": simulated[point].slew,
+                })
+    return rows, crossing_rows, skipped, budget.spent, runner, records
 
 
 def table_error(entry, simulated, quantities=("delay", "slew")):
@@ -368,6 +426,30 @@ def unseen_verdict(rows):
     """Worst row over every arc and whether it is within its bound (ratio at most 1)."""
     worst = worst_of([(row[2], row) for row in rows])[1]
     return worst, worst[2] <= 1
+
+
+def print_unseen_row(name, count, ratio, quantity, point, values):
+    where = f"({point[0] * 1e12:.1f}, {point[1] * 1e15:.2f})"
+    print(f"  {name:44} {count:7d} {ratio:6.3f}  {quantity:8}  {where:22} {values[0] * 1e12:.2f} / {values[1] * 1e12:.2f}")
+
+
+def print_crossing_verdict(rows, count, skipped):
+    """Verdict of the ECSM crossings at the unseen points; no table to judge is a failure."""
+    if skipped["disable"]:
+        print(f"note: {skipped['disable']} disable tables carry no ECSM waveform, because their output is released, "
+              f"so their crossings are not judged")
+    if skipped["bare"]:
+        print(f"note: {skipped['bare']} driven tables are written without ECSM waveforms, so their crossings are "
+              f"not judged")
+    if not rows:
+        print("FAIL  ECSM crossings at unseen points: no written table carries ECSM waveforms to judge")
+        return False
+    worst, passed = unseen_verdict(rows)
+    name, _, ratio, level, point, _ = worst
+    print(f"{'PASS' if passed else 'FAIL'}  ECSM crossings at unseen points: worst {ratio:.3f} of the bound, on {name} "
+          f"at {level:g} % ({point[0] * 1e12:.1f} ps, {point[1] * 1e15:.2f} fF), over {count} crossings of "
+          f"{len(rows)} tables")
+    return passed
 
 
 def run_checks(arguments):
@@ -397,24 +479,29 @@ def run_checks(arguments):
         print(f"PASS  yosys mapping: {synth.TOP} maps onto the written library with {sum(counts.values())} cells "
               f"and none unmapped ({listed}); script and log in {folder}")
 
-    results, simulated, unseen_runner, records = unseen_points(arguments, rows)
+    results, crossings, skipped, simulated, unseen_runner, records = unseen_points(arguments, rows)
     saved = Path(arguments.build) / "checks" / arguments.corner / "unseen.json"
     saved.parent.mkdir(parents=True, exist_ok=True)
-    saved.write_text(json.dumps({"corner": arguments.corner, "points": records}) + "\n")
+    saved.write_text(json.dumps({"corner": arguments.corner, **records}) + "\n")
     print("unseen points: worst error of each written table one third into every interval and two thirds "
           "into the last, off the grid in both axes and along every grid line, as a share of 5% or 2 ps; "
           "a default group is judged against the largest delay and the largest slew over its side states, "
-          "and a disable group by its delay")
+          "and a disable group by its delay; the ECSM crossings of each driven table are judged at the same "
+          "points, with their level as the quantity, as a share of 5% of the point's simulated slew or 2 ps")
     print(f"  {'arc':44} {'points':>7} {'share':>6}  quantity  at (slew ps, load fF)  table / ngspice ps")
     worst, passed = unseen_verdict(results)
-    for name, count, ratio, quantity, point, values in results:
-        where = f"({point[0] * 1e12:.1f}, {point[1] * 1e15:.2f})"
-        print(f"  {name:44} {count:7d} {ratio:6.3f}  {quantity:8}  {where:22} {values[0] * 1e12:.2f} / {values[1] * 1e12:.2f}")
+    by_name = {row[0]: row for row in crossings}
+    for row in results:
+        print_unseen_row(*row)
+        if row[0] in by_name:
+            name, count, ratio, level, point, values = by_name[row[0]]
+            print_unseen_row(name, count, ratio, f"{level:g} %", point, values)
     total = sum(row[1] for row in results)
     print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}, "
           f"over {total} points of {len(results)} tables, from {simulated} simulated points (ceiling {arguments.ceiling})")
-    print(work_line("the unseen-point gate", unseen_runner, simulated, cpu_seconds() - started))
     failed |= not passed
+    failed |= not print_crossing_verdict(crossings, len(records["crossings"]), skipped)
+    print(work_line("the unseen-point gate", unseen_runner, simulated, cpu_seconds() - started))
 
     for cell, path in built_files(arguments, rows):
         for name in unlisted_groups(cell, path, arguments.corner, rows):

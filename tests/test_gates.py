@@ -1,3 +1,4 @@
+import argparse
 import re
 import shutil
 from pathlib import Path
@@ -361,3 +362,256 @@ def test_committed_library_and_pending_list_agree():
     for name in BUILT:
         cell = cells.load_cells()[name]
         assert checks.unlisted_groups(cell, BASELINE / f"{name}.lib", "tt_1p20V_25C", rows) == [], name
+
+
+# ecsm crossings at unseen points
+
+SHARES = (5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 95)
+VDD = 1.2
+GROUP = "sg13g2_buf_8/A-X/none/rise"
+
+
+def straight_edge(slew):
+    """Crossings of a straight rising output whose 20 to 80 % slew is slew, at every slew and load."""
+    return lambda s, l: {share: 100 * PS + 0.2 * s + 2000 * l + (share - 50) / 60 * slew for share in SHARES}
+
+
+def crossing_entry(slews, loads, crossings, edge="rise", volts=None):
+    volts = np.array(volts if volts is not None else [VDD * share / 100 for share in SHARES])
+    waveforms = [(volts, np.array([crossings(s, l)[share] for share in SHARES])) for s in slews for l in loads]
+    return {"cell": "sg13g2_buf_8", "pin": "A", "edge": edge, "slews": slews, "loads": loads, "waveforms": waveforms}
+
+
+def run_point(crossings, slew, shifts=None):
+    """A simulated point with the given crossings, each moved by its shift, and the given slew."""
+    shifts = shifts or {}
+    moved = {share: time + shifts.get(share, 0.0) for share, time in crossings.items()}
+    return measure.Point(moved[50], slew, moved)
+
+
+GATE_POINT = (SHIPPED.slews[0] + (SHIPPED.slews[1] - SHIPPED.slews[0]) / 3, FIRST_THIRD)
+
+
+def judge(entry, points, volt_unit="1V"):
+    return checks.crossing_error(GROUP, entry, points, VDD, volt_unit, 50)
+
+
+# 5 % of a 100 ps slew is 5 ps; below 40 ps the 2 ps floor holds, so 39 ps allows 2 ps and 41 ps 2.05 ps
+@pytest.mark.parametrize("slew, allowed", [(100 * PS, 5 * PS), (39 * PS, 2 * PS), (41 * PS, 2.05 * PS)])
+@pytest.mark.parametrize("share, passes", [(1.01, False), (0.99, True)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_crossing_just_past_and_just_inside_its_bound(slew, allowed, share, passes, sign):
+    edge = straight_edge(slew)
+    entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, edge)
+    point = run_point(edge(*GATE_POINT), slew, {30: sign * share * allowed})
+    ratio, level, where, (written, reference) = judge(entry, {GATE_POINT: point})
+    assert level == 30 and where == GATE_POINT
+    assert written - reference == pytest.approx(-sign * share * allowed, rel=1e-6)
+    assert ratio == pytest.approx(share, rel=1e-6)
+    row = (GROUP, 1, ratio, level, where, (written, reference))
+    assert checks.unseen_verdict([row])[1] == passes
+
+
+@pytest.mark.parametrize("off", [5, 10, 20, 30, 40, 60, 70, 80, 90, 95])
+def test_one_level_one_time_unit_off_is_found_at_that_level(off):
+    edge = straight_edge(100 * PS)
+    entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, edge)
+    ratio, level, _, (written, reference) = judge(entry, {GATE_POINT: run_point(edge(*GATE_POINT), 100 * PS, {off: 1e-9})})
+    assert level == off
+    assert reference - written == pytest.approx(1e-9, rel=1e-9)
+    assert ratio == pytest.approx(1e-9 / (5 * PS), rel=1e-9)
+
+
+def test_delay_crossing_is_left_to_the_delay_bound():
+    edge = straight_edge(100 * PS)
+    entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, edge)
+    ratio, level, _, _ = judge(entry, {GATE_POINT: run_point(edge(*GATE_POINT), 100 * PS, {50: 1e-9})})
+    assert ratio == pytest.approx(0.0, abs=1e-6)
+    assert level != 50
+
+
+@pytest.mark.parametrize("worst, other", [(5, 95), (95, 5)])
+def test_worst_crossing_in_both_orders(worst, other):
+    edge = straight_edge(100 * PS)
+    entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, edge)
+    point = run_point(edge(*GATE_POINT), 100 * PS, {worst: 3 * PS, other: 2 * PS})
+    ratio, level, _, _ = judge(entry, {GATE_POINT: point})
+    assert level == worst
+    assert ratio == pytest.approx(0.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_crossing_point_in_both_orders(order):
+    edge = straight_edge(100 * PS)
+    entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, edge)
+    other = (GATE_POINT[0], SHIPPED.loads[1] + (SHIPPED.loads[2] - SHIPPED.loads[1]) / 3)
+    points = [(GATE_POINT, run_point(edge(*GATE_POINT), 100 * PS, {70: 4 * PS})),
+              (other, run_point(edge(*other), 100 * PS, {70: 1 * PS}))][::order]
+    ratio, level, where, _ = judge(entry, dict(points))
+    assert (level, where) == (70, GATE_POINT)
+    assert ratio == pytest.approx(0.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor, passes", [(1 + 0.9e-5, True), (1 + 1.1e-5, False), (1 - 0.9e-5, True),
+                                            (1 - 1.1e-5, False)])
+def test_written_level_within_its_rounding_maps_to_the_run(factor, passes):
+    edge = straight_edge(100 * PS)
+    volts = [VDD * share / 100 * (factor if share == 20 else 1) for share in SHARES]
+    entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, edge, volts=volts)
+    points = {GATE_POINT: run_point(edge(*GATE_POINT), 100 * PS)}
+    if passes:
+        assert judge(entry, points)[0] == pytest.approx(0.0, abs=1e-6)
+    else:
+        with pytest.raises(checks.CheckError, match=f"{GROUP}: written ECSM level .* no level of the run"):
+            judge(entry, points)
+
+
+@pytest.mark.parametrize("garble, words", [
+    (dict(volts=[VDD * share / 100 for share in SHARES[:2]] + [0.25] + [VDD * share / 100 for share in SHARES[3:]]),
+     "written ECSM level 0.25 is 20.8333 % of 1.2 V, no level of the run"),
+    (dict(edge="fall"), "do not follow a fall edge"),
+])
+def test_garbled_waveform_fails_naming_the_group(garble, words):
+    entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, straight_edge(100 * PS), **garble)
+    point = run_point(straight_edge(100 * PS)(*GATE_POINT), 100 * PS)
+    with pytest.raises(checks.CheckError, match=re.escape(f"{GROUP}: ") + ".*" + re.escape(words)):
+        judge(entry, {GATE_POINT: point})
+
+
+def test_run_without_a_written_level_fails_naming_the_group():
+    edge = straight_edge(100 * PS)
+    entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, edge)
+    crossings = {share: time for share, time in edge(*GATE_POINT).items() if share != 30}
+    with pytest.raises(checks.CheckError, match=f"{GROUP}: written ECSM level 0.36 .* no level of the run"):
+        judge(entry, {GATE_POINT: measure.Point(crossings[50], 100 * PS, crossings)})
+
+
+def test_missing_waveform_unit_or_point_fails_naming_it():
+    edge = straight_edge(100 * PS)
+    entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, edge)
+    points = {GATE_POINT: run_point(edge(*GATE_POINT), 100 * PS)}
+    with pytest.raises(checks.CheckError, match=f"{GROUP}: unknown voltage_unit '1kV'"):
+        judge(entry, points, volt_unit="1kV")
+    with pytest.raises(checks.CheckError, match=f"{GROUP}: no ECSM crossing to judge"):
+        judge(entry, {})
+    with pytest.raises(checks.CheckError, match="sg13g2_buf_8 A rise: the table has no ECSM waveform"):
+        judge(dict(entry, waveforms=None), points)
+
+
+def level_surface(slews, loads, shift):
+    """Crossing times whose four corners differ in every interval, with one surface for each level."""
+    def time(i, j, share):
+        return (10 + 7 * i + 3 * j + 1.3 * i * j + 0.4 * j * j + 0.8 * share) * PS + shift
+    return {(slews[i], loads[j]): {share: time(i, j, share) for share in SHARES}
+            for i in range(len(slews)) for j in range(len(loads))}
+
+
+@pytest.mark.parametrize("slews, loads, point, cell", [
+    ([20 * PS, 100 * PS], [1 * FF, 30 * FF], (60 * PS, 12 * FF), (0, 0)),
+    ([20 * PS, 100 * PS, 400 * PS], [1 * FF, 30 * FF, 90 * FF], (300 * PS, 70 * FF), (1, 1)),
+])
+def test_crossing_against_a_bilinear_value_by_hand(slews, loads, point, cell):
+    corners = level_surface(slews, loads, 0.0)
+    entry = crossing_entry(slews, loads, lambda s, l: corners[(s, l)])
+    i, j = cell
+    tx = (point[0] - slews[i]) / (slews[i + 1] - slews[i])
+    ty = (point[1] - loads[j]) / (loads[j + 1] - loads[j])
+    by_hand = {share: (1 - tx) * (1 - ty) * corners[(slews[i], loads[j])][share]
+               + tx * (1 - ty) * corners[(slews[i + 1], loads[j])][share]
+               + (1 - tx) * ty * corners[(slews[i], loads[j + 1])][share]
+               + tx * ty * corners[(slews[i + 1], loads[j + 1])][share] for share in SHARES}
+
+    # a 20 ps slew, so the 2 ps floor holds, and 1.5 ps off at 30 % alone
+    ratio, level, _, (written, reference) = judge(entry, {point: run_point(by_hand, 20 * PS, {30: 1.5 * PS})})
+    assert level == 30
+    assert written == pytest.approx(by_hand[30], rel=1e-12, abs=0)
+    assert ratio == pytest.approx(0.75, rel=1e-6)
+
+
+# sg13g2_inv_1 A to Y rise at tt_1p20V_25C, 1677.8 ps and 1.933 fF, one third into the last slew
+# interval and the first load interval of a grid refined three times there; the run's crossings and its
+# 186.988 ps slew are those of the project's arc deck in ngspice 45
+INVERTER_POINT = (1677.8 * PS, 1.933 * FF)
+INVERTER_SLEW = 186.988 * PS
+INVERTER_CROSSINGS = dict(zip(SHARES, np.array([-119.787, -49.58, 15.62, 57.713, 91.963, 122.154, 149.929, 176.322,
+                                                 202.608, 233.084, 258.15]) * PS))
+
+
+def test_slow_inverter_rise_passes_on_the_slew_of_its_point():
+    slews, loads = [1263 * PS, 2507.4 * PS], [1 * FF, 3.8 * FF]
+    written = {share: time + (2.45 * PS if share == 20 else 0.0) for share, time in INVERTER_CROSSINGS.items()}
+
+    # the corners follow a plane through the point's waveform, so bilinear interpolation gives it back
+    def corner(s, l):
+        return {share: time + 0.05 * (s - INVERTER_POINT[0]) + 2e4 * (l - INVERTER_POINT[1])
+                for share, time in written.items()}
+
+    entry = crossing_entry(slews, loads, corner)
+    point = measure.Point(INVERTER_CROSSINGS[50], INVERTER_SLEW, INVERTER_CROSSINGS)
+    ratio, level, _, (table, reference) = checks.crossing_error("sg13g2_inv_1/A-Y/none/rise", entry,
+                                                                {INVERTER_POINT: point}, VDD, "1V", 50)
+    assert level == 20
+    assert table - reference == pytest.approx(2.45 * PS, rel=1e-6)
+    assert ratio == pytest.approx(2.45 / (0.05 * 186.988), rel=1e-6)
+    assert checks.unseen_verdict([("sg13g2_inv_1/A-Y/none/rise", 1, ratio, level, INVERTER_POINT, (table, reference))])[1]
+    # 5 % of the crossing's own time would allow 0.78 ps and drop it
+    assert 2.45 * PS > 0.05 * 15.62 * PS
+
+
+def crossing_row(ratio, level):
+    return (GROUP, 36, ratio, level, (100 * PS, 10 * FF), (0.0, 0.0))
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.0, True), (1.0001, False)])
+def test_crossing_verdict_at_the_bound_and_just_past(capsys, ratio, passes):
+    assert checks.print_crossing_verdict([crossing_row(0.3, 5), crossing_row(ratio, 80)], 720,
+                                         {"disable": 0, "bare": 0}) == passes
+    line = capsys.readouterr().out.strip()
+    assert line == (f"{'PASS' if passes else 'FAIL'}  ECSM crossings at unseen points: worst {ratio:.3f} of the bound, "
+                    f"on {GROUP} at 80 % (100.0 ps, 10.00 fF), over 720 crossings of 2 tables")
+
+
+def test_crossing_verdict_names_what_it_skips_and_fails_with_nothing_to_judge(capsys):
+    assert not checks.print_crossing_verdict([], 0, {"disable": 2, "bare": 3})
+    out = capsys.readouterr().out
+    assert "2 disable tables carry no ECSM waveform, because their output is released" in out
+    assert "3 driven tables are written without ECSM waveforms" in out
+    assert "FAIL  ECSM crossings at unseen points: no written table carries ECSM waveforms" in out
+
+
+def test_gate_judges_the_crossings_of_driven_tables_and_counts_the_rest(kit_environment, tmp_path, monkeypatch):
+    kept = ("sg13g2_buf_8", "sg13g2_ebufn_2")
+    folder = written_copy(tmp_path / "lib", leave_out=[name for name in BUILT if name not in kept])
+    pending = [(number, f"sg13g2:liberty:{name}/tt_1p20V_25C/present", "left out here")
+               for number, name in enumerate(BUILT, 1) if name not in kept]
+
+    # the buffer's fall table as a driven table written without waveforms
+    read = checks.read_tables
+
+    def without_fall_waveforms(path, *args, **kwargs):
+        entries = read(path, *args, **kwargs)
+        for entry in entries:
+            if entry["cell"] == "sg13g2_buf_8" and entry["edge"] == "fall":
+                entry["waveforms"] = None
+        return entries
+    monkeypatch.setattr(checks, "read_tables", without_fall_waveforms)
+
+    # every driven point as a straight edge with a 50 ps slew, and a released one with no crossings
+    def simulate(runner, setup, cell, requests, budget=None, label=""):
+        edge = straight_edge(50 * PS)
+        return {arc: {point: measure.Point(80 * PS, 80 * PS, {}) if arc.released else run_point(edge(*point), 50 * PS)
+                      for point in points} for arc, points in requests}
+
+    monkeypatch.setattr(measure, "simulate", simulate)
+    arguments = argparse.Namespace(corner="tt_1p20V_25C", build=str(tmp_path / "build"), jobs=1, ceiling=100000,
+                                   lib=str(folder))
+    rows, crossings, skipped, _, _, records = checks.unseen_points(arguments, pending)
+    entries = [entry for name in kept for entry in read(folder / f"{name}.lib", 1e-9, 1e-12)]
+    disable = sum(entry["type"] == "three_state_disable" for entry in entries)
+    assert disable and skipped == {"disable": disable, "bare": 1}
+    assert len(rows) == len(entries)
+    assert len(crossings) == len(entries) - disable - 1
+    assert not any(row[0].startswith("sg13g2_buf_8") and row[0].endswith("/fall") for row in crossings)
+    assert len(records["crossings"]) == 10 * sum(row[1] for row in crossings)
+    assert {record["quantity"] for record in records["crossings"]} == {"crossing"}
+    assert 50 not in {record["level"] for record in records["crossings"]}
