@@ -412,6 +412,7 @@ def test_crossing_just_past_and_just_inside_its_bound(slew, allowed, share, pass
     assert checks.unseen_verdict([row])[1] == passes
 
 
+# one time unit of the written header (1 ns) at one level
 @pytest.mark.parametrize("off", [5, 10, 20, 30, 40, 60, 70, 80, 90, 95])
 def test_one_level_one_time_unit_off_is_found_at_that_level(off):
     edge = straight_edge(100 * PS)
