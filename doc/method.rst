@@ -8,7 +8,7 @@ Corners
 
 Corners are listed in ``config/corners.toml``. Each names its section of ``cornerMOSlv.lib``, its supply and temperature, and the shipped Liberty of the same conditions, from which the header is read. The kit ships no Liberty for its skewed corners, so sf_1p20V_25C and fs_1p20V_25C take the header, units, thresholds and index grids of ``typ_1p20V_25C``, and signoff claims no kit median for them (``unlike_kit``). tt_1p50V_25C and ff_1p65V_m40C are characterised at the kit's own shipped conditions, although 1.65 V passes the 1.5 V that ``cornerMOSlv.lib`` gives as the largest drain-source voltage of its devices. A corner name that the table lacks, or a shipped Liberty that the kit lacks, stops the run before anything is written, with the known corners or the shipped files listed.
 
-CI characterises ``tt_1p20V_25C`` only. ``make corners`` characterises and checks every corner with the same method and gates, and runs signoff on all eight with ``signoff/sg13g2_corners.toml``. A corner, cell or group that misses a gate is left out of that corner's library and listed by name, as at the typical corner, and nothing is copied from another corner. Each corner has its own count ceilings (``ceiling`` and ``unseen_ceiling``, with the playback ceiling at its default), set about a tenth above the counts of its first run, because the slow and high-supply corners refine more: 12,511 table points at ss_1p08V_125C against 15,192 at ff_1p65V_m40C. The figures of every corner are in ``results/corners.rst``, and one small sample of each corner's written files in ``results/corners/``.
+CI characterises ``tt_1p20V_25C`` only. ``make corners`` characterises and checks every corner with the same method and gates, and runs signoff on all eight with ``signoff/sg13g2_corners.toml``. A corner, cell or group that misses a gate is left out of that corner's library and listed by name, as at the typical corner, and nothing is copied from another corner. The count ceilings of the characterisation and of the unseen-point gate follow from each corner's grids and cells (section Grid refinement), and the playback ceiling is the same at every corner. The slow and high-supply corners refine more: 12,511 table points at ss_1p08V_125C against 15,192 at ff_1p65V_m40C. The figures of every corner are in ``results/corners.rst``, and one small sample of each corner's written files in ``results/corners/``.
 
 Shipped header
 --------------
@@ -177,9 +177,11 @@ signoff's report shows which three-state items it simulates. It simulated the A 
 Grid refinement
 ---------------
 
-Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. Refinement aims at 0.8 of the bound (5 % or 2 ps, whichever is larger), and a centre needs a point when its delay or slew error is larger than that. The share is below 1 because the error between points peaks away from the centre where the delay bends near the smallest load. On ``sg13g2_buf_8`` A to X fall, a centre at 0.90 of the bound left 1.005 of it a quarter of the way into the load interval from 1 to 94.1 fF, on the 18.6 ps row. For a centre that needs a point, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre is within 0.8 of the bound. A default group is judged with its states on the grid they share, from the largest delay and slew over its states at each point, so a bend where the slowest state changes gains points like any other. Each axis gains at most four points. Once the axis that a centre needs has no points left, an arc whose centre is still within the bound itself is kept, and the unseen-point gate judges it. An arc whose centre misses the bound is left out of the written library and printed as a pending row with its measured error. A default group that misses is left out by its own name, and its states are kept. The shipped grid always stays a subset of the written one.
+Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. Refinement aims at 0.8 of the bound (5 % or 2 ps, whichever is larger), and a centre needs a point when its delay or slew error is larger than that. The share is below 1 because the error between points peaks away from the centre where the delay bends near the smallest load. On ``sg13g2_buf_8`` A to X fall, a centre at 0.90 of the bound left 1.005 of it a quarter of the way into the load interval from 1 to 94.1 fF, on the 18.6 ps row. For a centre that needs a point, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre is within 0.8 of the bound. A default group is judged with its states on the grid they share, from the largest delay and slew over its states at each point, so a bend where the slowest state changes gains points like any other. The shipped grid always stays a subset of the written one.
 
-The run counts the table points it needs, cached or not, and stops with the cell named once the count would pass its ceiling (14,000 for CI). Nothing in the run is limited by seconds.
+Each axis gains up to four points towards 0.8 of the bound. Past four, and up to eight in all, an axis gains a point only for a centre that misses the bound itself. The grid of an output edge therefore differs from what four points give only where one of its arcs still misses the bound after them. In every pass the candidates of an axis are taken worst centre first, as far as the axis has room, and the others wait for the next pass. Once the axis that a centre needs has no point left for it, an arc whose centre is within the bound is kept, and the unseen-point gate judges it. An arc whose centre still misses the bound is left out of the written library and printed as a pending row with its measured error. A default group that misses is left out by its own name, and its states are kept.
+
+The run counts the table points it needs, cached or not, and stops with the cell named once the count would pass its ceiling. Refinement only halves intervals, so every point it simulates is a table point, a centre or an edge midpoint of the final grid, which has at most eight points more than the shipped grid on each axis. An arc on a shipped grid of S slews and L loads thus takes at most (2S + 15)(2L + 15) points. The default ceiling is this count summed over every arc of the run's cells, 68,962 table points for the 82 arcs of the eight CI cells, whose shipped grids are all 7 by 7. It stops a run only on a fault, such as a grid other than the one counted, and never on an arc that needs more points. A grid that drift fixes gains no point, and it counts as (2S - 1)(2L - 1) on its own S by L points. ``--ceiling`` replaces the default. Nothing in the run is limited by seconds.
 
 Pin capacitance
 ---------------
@@ -325,7 +327,7 @@ Checks
 
 ``opal-drift check`` reads the written files back with liberty-parser and runs the project's own checks below, playback (see The fixture and playback) and the timed paths (see Timed paths).
 
-* The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling (``--ceiling``, 20,000), naming the cell. A default group is judged against the largest delay and the largest slew over its side states at its points, which are simulated once for all the pin's groups.
+* The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling, naming the cell. That ceiling is 3(S + 8)(L + 8) points an arc on a shipped grid of S slews and L loads, the most the gate can judge on a grid refined to the cap, summed over the arcs of every cell with a written file (55,350 for the eight CI cells). ``--ceiling`` replaces it. A default group is judged against the largest delay and the largest slew over its side states at its points, which are simulated once for all the pin's groups.
 * The mapping gate synthesises ``synth/adder4.v`` (a 4-bit ripple-carry adder whose sum passes a multiplexer, with an AND-OR-INVERT flag) with Yosys and maps it with ABC onto the written cells, with ``synth/map.ys``. It fails when Yosys fails or when any cell of the result is not a written one, and prints the count of each cell. ABC drops a library of one cell ("Library with only 1 cell classes cannot be used"), so the per-cell files are merged into one library for the mapping. Their cell groups are copied unchanged, their headers must agree attribute for attribute, and one template of each shape is kept.
 * The left-out rule fails when a group and edge that the cell's function and ``three_state`` expression give is missing from its written file, and no pending row ``opal-drift:left-out:GROUP/CORNER`` leaves it out, so nothing leaves the library unsaid.
 * The pending rule fails when ``signoff/pending`` holds a row that names an accuracy gate: signoff's ``arcs`` or ``reference`` checks, or the project's unseen-point, playback or timed-path gates. A row whose reason starts with 'tool:' and which names exactly one signoff ``arcs`` item is printed instead, and ``opal-drift convention`` must judge that item after signoff runs (see Load of a three-state output).

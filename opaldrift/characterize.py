@@ -66,7 +66,7 @@ def characterize_cell(runner, setup, cell, budget, grids=None):
     for edge in ("rise", "fall"):
         if grids is not None and edge in grids:
             slews, loads = grids[edge]
-            grid = refine.Grid(list(slews), list(loads), refine.MAX_ADDED, refine.MAX_ADDED)
+            grid = refine.Grid(list(slews), list(loads), refine.CAP_ADDED, refine.CAP_ADDED)
         else:
             slews, loads = header.grids[cell.name][edge]
             grid = refine.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
@@ -171,18 +171,21 @@ def judge_written(play_runner, path_runner, played, setup, cell, path, tables, c
     raise measure.MeasureError(f"{cell.name}: playback and the timed paths still leave groups out after every pass")
 
 
-def characterize(corner_name, build="build", cell_names=None, ceiling=14000, jobs=None,
+def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs=None,
                  options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None, playback_ceiling=2000,
                  grids=None, judge=True):
     """Characterise the chosen cells at one corner and write a library file each.
 
     grids ({cell: {edge: (slews, loads)}}) fixes the grids of the cells it names. Without judge the
     files are written as measured, with no playback or timed path, for drift, which compares what
-    the characterisation measured."""
+    the characterisation measured. Without a ceiling the run may simulate the most table points that
+    its cells can need."""
     started = cpu_seconds()
     build = Path(build)
     setup, chosen = make_setup(corner_name, build, cell_names, options, netlist, cell_table)
     runner = Runner(build, jobs=jobs)
+    if ceiling is None:
+        ceiling = refine.most_of_cells(refine.most_refined, setup.header, chosen, grids)
     budget = measure.Budget(ceiling, "characterisation")
     played = measure.Budget(playback_ceiling, "playback")
     # playback and the timed paths have their own runners, so their work is counted apart from the tables'

@@ -299,8 +299,11 @@ def unseen_points(arguments, pending=()):
     files = built_files(arguments, pending)
     setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
     runner = Runner(arguments.build, jobs=arguments.jobs)
-    budget = measure.Budget(arguments.ceiling, "the unseen-point gate")
     header = setup.header
+    ceiling = arguments.ceiling
+    if ceiling is None:
+        ceiling = refine.most_of_cells(refine.most_unseen, header, chosen)
+    budget = measure.Budget(ceiling, "the unseen-point gate")
     rows = []
     records = []
     for cell, (_, path) in zip(chosen, files):
@@ -343,7 +346,7 @@ def unseen_points(arguments, pending=()):
                         "table": measure.bilinear(entry["slews"], entry["loads"], entry[quantity], *point),
                         "ngspice": getattr(simulated[point], quantity),
                     })
-    return rows, budget.spent, runner, records
+    return rows, budget, runner, records
 
 
 def table_error(entry, simulated, quantities=("delay", "slew")):
@@ -397,7 +400,8 @@ def run_checks(arguments):
         print(f"PASS  yosys mapping: {synth.TOP} maps onto the written library with {sum(counts.values())} cells "
               f"and none unmapped ({listed}); script and log in {folder}")
 
-    results, simulated, unseen_runner, records = unseen_points(arguments, rows)
+    results, budget, unseen_runner, records = unseen_points(arguments, rows)
+    simulated = budget.spent
     saved = Path(arguments.build) / "checks" / arguments.corner / "unseen.json"
     saved.parent.mkdir(parents=True, exist_ok=True)
     saved.write_text(json.dumps({"corner": arguments.corner, "points": records}) + "\n")
@@ -412,7 +416,7 @@ def run_checks(arguments):
         print(f"  {name:44} {count:7d} {ratio:6.3f}  {quantity:8}  {where:22} {values[0] * 1e12:.2f} / {values[1] * 1e12:.2f}")
     total = sum(row[1] for row in results)
     print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}, "
-          f"over {total} points of {len(results)} tables, from {simulated} simulated points (ceiling {arguments.ceiling})")
+          f"over {total} points of {len(results)} tables, from {simulated} simulated points (ceiling {budget.ceiling})")
     print(work_line("the unseen-point gate", unseen_runner, simulated, cpu_seconds() - started))
     failed |= not passed
 

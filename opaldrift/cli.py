@@ -22,7 +22,8 @@ def main(argv=None):
     run.add_argument("--cells", nargs="*", help="cells to characterise (default: the built cells of the cell table)")
     run.add_argument("--build", default="build")
     run.add_argument("--out", help="folder of the written Liberty (default: BUILD/lib/CORNER)")
-    run.add_argument("--ceiling", type=int, help="most table points the run may simulate (default: the corner's own)")
+    run.add_argument("--ceiling", type=int, help="most table points the run may simulate (default: the most its "
+                                                 "cells can need with every axis at the refinement cap)")
     run.add_argument("--jobs", type=int, help="ngspice runs at once (default: every core this process may use)")
     run.add_argument("--options", default=decks.DEFAULT_OPTIONS, help="ngspice .option line")
     run.add_argument("--netlist", help="cell netlist in place of the kit's")
@@ -36,7 +37,8 @@ def main(argv=None):
     check.add_argument("--lib", help="folder of the written Liberty (default: BUILD/lib/CORNER)")
     check.add_argument("--jobs", type=int)
     check.add_argument("--pending", default="signoff/pending")
-    check.add_argument("--ceiling", type=int, help="most points the unseen-point gate may simulate (default: the corner's own)")
+    check.add_argument("--ceiling", type=int, help="most points the unseen-point gate may simulate (default: the most "
+                                                   "it can judge on its cells' grids at the refinement cap)")
     check.add_argument("--playback-ceiling", type=int, help="most points the playback gate may simulate (default: the corner's own)")
 
     convention = commands.add_parser(
@@ -75,7 +77,7 @@ def main(argv=None):
     diff.add_argument("--build", default="build")
     diff.add_argument("--jobs", type=int)
     diff.add_argument("--ceiling", type=int, help="most table points a simulated side may simulate "
-                                                  "(default: the corner's own)")
+                                                  "(default: the most its cells can need on their grids)")
     diff.add_argument("--pending", default="signoff/pending")
 
     corners = commands.add_parser("corners-report", help="the release's figures per corner, as a short RST table")
@@ -87,10 +89,6 @@ def main(argv=None):
 
     arguments = parser.parse_args(argv)
     try:
-        if arguments.command == "characterize":
-            arguments.ceiling = kit.ceiling_of(arguments.corner, "ceiling", arguments.ceiling)
-        if arguments.command == "check":
-            arguments.ceiling = kit.ceiling_of(arguments.corner, "unseen_ceiling", arguments.ceiling)
         if arguments.command in ("characterize", "check"):
             arguments.playback_ceiling = kit.ceiling_of(arguments.corner, "playback_ceiling", arguments.playback_ceiling)
         if arguments.command == "characterize":
@@ -114,7 +112,6 @@ def main(argv=None):
             return run_sensitivity(arguments)
         elif arguments.command == "diff":
             from .drift import run_diff
-            arguments.ceiling = kit.ceiling_of(arguments.corner, "ceiling", arguments.ceiling)
             return run_diff(arguments)
         elif arguments.command == "corners-report":
             from .report import run_corners_report

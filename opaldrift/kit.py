@@ -86,12 +86,16 @@ def kit_path(item, kit="ihp-sg13g2", **names):
     return kit_root(kit) / KITS[kit][item].format(**names)
 
 
-# counts of simulated points that a corner's steps may spend, each a key of its corner table
-CEILINGS = {"ceiling": 14000, "unseen_ceiling": 20000, "playback_ceiling": 2000}
+# counts of simulated points that a corner's steps may spend, each a key of its corner table; the
+# characterisation and the unseen-point gate take theirs from the grids (refine.most_of_cells)
+CEILINGS = {"playback_ceiling": 2000}
+GRID_CEILINGS = ("ceiling", "unseen_ceiling")
 
 
 def ceiling_of(corner_name, key, given=None):
     """A step's count ceiling: the one given, else the corner's own, else the default."""
+    if key not in CEILINGS:
+        raise KitError(f"no corner ceiling {key!r}; known: {', '.join(CEILINGS)}")
     if given is not None:
         return given
     return get_corner(corner_name).ceilings.get(key, CEILINGS[key])
@@ -102,6 +106,9 @@ def load_corners(path=None):
     table = tomllib.loads(path.read_text())
     corners = {}
     for name, entry in table.get("corner", {}).items():
+        hand_set = [key for key in GRID_CEILINGS if key in entry]
+        if hand_set:
+            raise KitError(f"{path}: corner {name} sets {', '.join(hand_set)}, which a run takes from its cells' grids")
         shipped = entry.get("shipped")
         corners[name] = Corner(
             name=name,

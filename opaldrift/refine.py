@@ -6,7 +6,9 @@ from . import cells as cellmod
 from . import measure
 from .measure import MeasureError, bilinear, error_ratio, first_largest, measured_views
 
+# points an axis may gain towards REFINE_SHARE, and in all, for centres that still miss their bound
 MAX_ADDED = 4
+CAP_ADDED = 8
 
 # Refinement adds points until every centre is within this share of the bound, because the error
 # between points peaks away from the centre where the delay bends near the smallest load: on
@@ -43,9 +45,9 @@ def centres(grid):
 
 # unseen points
 
-# refinement bisects an interval at most this deep: four added points and then the midpoints
-# of the finest intervals, for centres and edges
-REFINED_DEPTH = MAX_ADDED + 1
+# refinement bisects an interval at most this deep: every point an axis may gain and then the
+# midpoints of the finest intervals, for centres and edges
+REFINED_DEPTH = CAP_ADDED + 1
 COINCIDENCE = 1e-6
 
 
@@ -93,6 +95,50 @@ def check_unseen(grid, shipped):
             if near is not None:
                 raise MeasureError(f"gate {axis} {value:.6g} falls on {near:.6g}, a point refinement can simulate")
     return unseen_points(grid)
+
+
+# most points at the cap
+
+def most_refined(grids, arcs, added=CAP_ADDED):
+    """Most points that refinement can simulate for arcs, each on the grid of its output edge in grids
+    ({edge: (slews, loads)}) once every axis has gained added points.
+
+    Refinement only bisects, so every point it simulates is a table point, a centre or an edge
+    midpoint of the final grid, and each arc is simulated on its own.
+    """
+    total = 0
+    for arc in arcs:
+        slews, loads = grids[arc.output_edge]
+        total += (2 * (len(slews) + added) - 1) * (2 * (len(loads) + added) - 1)
+    return total
+
+
+def most_unseen(grids, arcs, added=CAP_ADDED):
+    """Most points that the unseen-point gate can judge for arcs on such grids: three a table point."""
+    total = 0
+    for arc in arcs:
+        slews, loads = grids[arc.output_edge]
+        total += 3 * (len(slews) + added) * (len(loads) + added)
+    return total
+
+
+def most_of_cells(most, header, cells, fixed=None):
+    """A run's default count ceiling: most summed over the arcs of cells, each on its shipped grid in
+    header with every axis at the cap, or with no room on the grid that fixed ({cell: {edge: (slews, loads)}})
+    gives it."""
+    total = 0
+    for cell in cells:
+        own = (fixed or {}).get(cell.name, {})
+        shipped = header.grids.get(cell.name, {})
+        for edge in ("rise", "fall"):
+            arcs = [arc for arc in cellmod.all_arcs(cell) if arc.output_edge == edge]
+            if edge in own:
+                total += most(own, arcs, added=0)
+            elif edge in shipped:
+                total += most(shipped, arcs)
+            else:
+                raise MeasureError(f"{cell.name}: no shipped {edge} grid to count its most points on")
+    return total
 
 
 def table_of(measured, grid):
@@ -146,6 +192,10 @@ def axis_for_centre(measured, grid, cell_index, entries):
     return choose_axis(slew_error, load_error), worst
 
 
+def added_on(grid, axis):
+    return grid.added_slews if axis == "slew" else grid.added_loads
+
+
 def check_monotonic(arc, grid, values, what):
     for i, row in enumerate(values):
         for j in range(len(row) - 1):
@@ -159,9 +209,11 @@ def check_monotonic(arc, grid, values, what):
 def refine(runner, setup, cell, arcs, grid, budget, log=print):
     """Measure arcs on the grid, then add slew or load points until every centre is within REFINE_SHARE of its bound.
 
-    All arcs given share the grid, and the default group of each pin with several side states is
-    judged with them. Returns the tables of arcs and default groups and those that still miss, with
-    their error. An arc that misses is still simulated, because its pin's default group covers it.
+    Each axis gains up to MAX_ADDED points towards the share, and then up to CAP_ADDED in all for
+    centres that still miss the bound itself, the worst first. All arcs given share the grid, and the
+    default group of each pin with several side states is judged with them. Returns the tables of
+    arcs and default groups and those that still miss once their axis has no points left, with their
+    error. An arc that misses is still simulated, because its pin's default group covers it.
     """
     measured = {arc: {} for arc in arcs}
     views = list(arcs) + cellmod.default_groups(arcs)
@@ -211,8 +263,9 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
         proposals = {"slew": {}, "load": {}}
         for cell_index, entries in failing.items():
             axis, worst = axis_for_centre(current, grid, cell_index, entries)
-            if (axis == "slew" and grid.added_slews >= MAX_ADDED) or (axis == "load" and grid.added_loads >= MAX_ADDED):
-                # a centre past the refinement share but within the bound keeps its arc
+            # past MAX_ADDED an axis gains points only for a centre that misses the bound itself, and a
+            # centre past the refinement share but within the bound keeps its arc
+            if added_on(grid, axis) >= (CAP_ADDED if worst > 1 else MAX_ADDED):
                 for view, ratio in entries:
                     if ratio > 1:
                         misses[view] = max(misses.get(view, 0.0), ratio)
@@ -226,7 +279,8 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
 
         added = False
         for axis in ("slew", "load"):
-            room = MAX_ADDED - (grid.added_slews if axis == "slew" else grid.added_loads)
+            spent = added_on(grid, axis)
+            room = (MAX_ADDED if spent < MAX_ADDED else CAP_ADDED) - spent
             ranked = sorted(proposals[axis].items(), key=lambda item: (-item[1], item[0]))[:room]
             for value, ratio in ranked:
                 log(f"  {cell.name}: {axis} {value:.4g} joins the grid (centre missed by {ratio:.2f} of its bound)")

@@ -161,14 +161,15 @@ def bisect(values, index):
     return sorted(values + [(values[index] + values[index + 1]) / 2])
 
 
-def test_gate_points_miss_every_point_of_a_twice_refined_grid():
+@pytest.mark.parametrize("bisections", [((0, 0), (1, 0)), ((0, 0),) * 8, ((0, 1),) + ((1, 2),) * 7])
+def test_gate_points_miss_every_point_of_a_refined_grid(bisections):
     grids = [SHIPPED]
     slews, loads = SHIPPED.slews, SHIPPED.loads
-    for slew_index, load_index in ((0, 0), (1, 0)):
+    for slew_index, load_index in bisections:
         slews, loads = bisect(slews, slew_index), bisect(loads, load_index)
         grids.append(refine.Grid(slews, loads))
     refined = grids[-1]
-    assert len(refined.slews) == len(refined.loads) == 5
+    assert len(refined.slews) == len(refined.loads) == 3 + len(bisections)
 
     simulated = set()
     for grid in grids:
@@ -178,7 +179,7 @@ def test_gate_points_miss_every_point_of_a_twice_refined_grid():
             simulated |= set(refine.edge_points(grid, cell_index))
 
     points = refine.check_unseen(refined, SHIPPED)
-    assert len(points) == 3 * 25
+    assert len(points) == 3 * (3 + len(bisections)) ** 2
     for point in points:
         for other in simulated:
             assert not (np.isclose(point[0], other[0], rtol=1e-6, atol=0) and np.isclose(point[1], other[1], rtol=1e-6, atol=0))
@@ -190,6 +191,26 @@ def test_a_refined_coordinate_is_recognised():
     assert refine.refined_point_near(low + (high - low) / 3, SHIPPED.loads) is None
     with pytest.raises(measure.MeasureError, match="outside"):
         refine.refined_point_near(high * 10, SHIPPED.loads)
+
+
+def test_refined_coordinates_are_recognised_down_to_the_middle_of_eight_halvings():
+    low, high = SHIPPED.loads[0], SHIPPED.loads[1]
+    for share in (1 / 512, 511 / 512):
+        assert refine.refined_point_near(low + share * (high - low), SHIPPED.loads) == pytest.approx(
+            low + share * (high - low), rel=1e-12, abs=0)
+    for share in (1 / 1024, 1023 / 1024):
+        assert refine.refined_point_near(low + share * (high - low), SHIPPED.loads) is None
+
+
+def test_thirds_of_every_interval_of_eight_halvings_are_never_refined_points():
+    low, high = SHIPPED.loads[0], SHIPPED.loads[1]
+    for depth in range(9):
+        for index in range(2 ** depth):
+            start = low + index / 2 ** depth * (high - low)
+            end = low + (index + 1) / 2 ** depth * (high - low)
+            for value in refine.thirds([start, end]):
+                assert refine.refined_point_near(value, SHIPPED.loads) is None
+    assert refine.COINCIDENCE * 2 ** refine.REFINED_DEPTH < 1 / 3 / 100
 
 
 def test_written_grid_without_a_shipped_point_fails():

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from opaldrift import kit
+from opaldrift import cells, kit, refine
 
 CASES = Path(__file__).parent / "cases"
 
@@ -83,10 +83,34 @@ def test_skewed_corners_take_the_typical_header(kit_environment):
 
 
 def test_corner_ceilings_come_from_the_corner_table():
-    assert kit.ceiling_of("tt_1p20V_25C", "ceiling") == 14000
-    assert kit.ceiling_of("tt_1p20V_25C", "ceiling", 5) == 5
+    assert kit.ceiling_of("tt_1p20V_25C", "playback_ceiling") == 2000
+    assert kit.ceiling_of("tt_1p20V_25C", "playback_ceiling", 5) == 5
     with pytest.raises(kit.KitError, match="unknown corner"):
-        kit.ceiling_of("nokit_1p20V_25C", "ceiling")
+        kit.ceiling_of("nokit_1p20V_25C", "playback_ceiling")
+    for key in ("ceiling", "unseen_ceiling"):
+        with pytest.raises(kit.KitError, match=f"no corner ceiling '{key}'"):
+            kit.ceiling_of("tt_1p20V_25C", key)
+
+
+@pytest.mark.parametrize("key", ["ceiling", "unseen_ceiling"])
+def test_corner_table_may_not_set_a_grid_ceiling(tmp_path, key):
+    table = tmp_path / "corners.toml"
+    table.write_text('[corner.tt_1p20V_25C]\nsection = "mos_tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+                     f'shipped = "typ_1p20V_25C"\n{key} = 14000\n')
+    with pytest.raises(kit.KitError, match=f"corner tt_1p20V_25C sets {key}"):
+        kit.load_corners(table)
+
+
+def test_default_ceilings_of_the_typical_corner_are_sums_over_its_cells(kit_environment):
+    built = [cell for cell in cells.load_cells().values() if cell.built]
+    header = kit.read_header(kit.shipped_liberty(kit.get_corner("tt_1p20V_25C")), [cell.name for cell in built])
+    for cell in built:
+        for edge in ("rise", "fall"):
+            assert [len(axis) for axis in header.grids[cell.name][edge]] == [7, 7]
+    arcs = sum(len(cells.all_arcs(cell)) for cell in built)
+
+    assert refine.most_of_cells(refine.most_refined, header, built) == arcs * 29 * 29
+    assert refine.most_of_cells(refine.most_unseen, header, built) == arcs * 3 * 15 * 15
 
 
 # shipped typ header

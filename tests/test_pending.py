@@ -50,7 +50,9 @@ def test_missed_arc_row_is_not_a_gate_row(tmp_path, monkeypatch, capsys):
     cell = cells.load_cells()["sg13g2_inv_1"]
     arc = cells.combinational_arcs(cell)[0]
     corner = kit.get_corner("tt_1p20V_25C")
-    setup = types.SimpleNamespace(corner=corner, header=None)
+    grid = ((0.02, 0.1), (0.001, 0.06))
+    header = types.SimpleNamespace(grids={cell.name: {"rise": grid, "fall": grid}})
+    setup = types.SimpleNamespace(corner=corner, header=header)
     monkeypatch.setattr(characterize, "make_setup", lambda *args, **kwargs: (setup, [cell]))
     disable = [arc for arc in cells.three_state_arcs(cells.load_cells()["sg13g2_ebufn_2"]) if arc.released][0]
     monkeypatch.setattr(characterize, "characterize_cell", lambda *args: ([], {arc: 1.7}, [disable], {}))

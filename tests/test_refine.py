@@ -1,12 +1,14 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 
-from opaldrift import cells, measure, refine
+from opaldrift import cells, kit, measure, refine
 
+CASES = Path(__file__).parent / "cases"
 PS = 1e-12
 FF = 1e-15
 SLEW_SCALE = 200 * PS
@@ -118,8 +120,19 @@ def sqrt_in_load(u, v):
 
 
 def steep_in_load(u, v):
-    # nearly a step at the first load, which four halvings cannot follow
+    # nearly a step at the first load, which four halvings cannot follow and seven can
     return 2 * PS + 950 * PS * math.sqrt(max(v - 0.009, 0.0))
+
+
+def steeper_in_load(u, v):
+    # closer still to the first load, which eight halvings cannot follow
+    return 2 * PS + 950 * PS * math.sqrt(max(v - 0.0099, 0.0))
+
+
+def rough(u, v):
+    # no two points alike, so every centre misses on both axes until both are spent
+    hashed = math.sin(12.9898e3 * u + 78.233e3 * v) * 43758.5453
+    return 100 * PS + 400 * PS * (hashed - math.floor(hashed))
 
 
 def worst_centre(model, slews, loads):
@@ -169,18 +182,39 @@ def test_refine_adds_point_on_curved_axis(monkeypatch, nand2_rise_arcs, axis):
         assert worst_centre(models[table.arc], table.slews, table.loads) <= 1
 
 
-def test_refine_stops_at_four_points_per_axis(monkeypatch, nand2_rise_arcs):
-    cell, (good, bad) = nand2_rise_arcs
-    models = {good: point_of(sqrt_in_load, slew_linear), bad: point_of(steep_in_load, slew_linear)}
+def test_centre_past_the_bound_after_four_points_gains_a_fifth(monkeypatch, nand2_rise_arcs):
+    cell, arcs = nand2_rise_arcs
+    models = {arc: point_of(steep_in_load, slew_linear) for arc in arcs}
     monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    shipped = on_grid()
+    four = [share * LOAD_SCALE for share in (0.01, 0.025, 0.04, 0.07, 0.13, 0.25, 0.5, 1.0)]
+    assert worst_centre(models[arcs[0]], shipped.slews, four) > 1
     grid = on_grid()
 
-    tables, misses = refine.refine(None, None, cell, [good, bad], grid, measure.Budget(10_000),
+    tables, misses = refine.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert misses == {}
+    assert [table.arc for table in tables] == arcs
+    assert grid.added_loads == 7 and grid.added_slews == 0
+    for value in four + [share * LOAD_SCALE for share in (0.0175, 0.01375, 0.011875)]:
+        assert holds(grid.loads, value)
+    assert worst_centre(models[arcs[0]], grid.slews, grid.loads) <= 1
+
+
+def test_refine_stops_at_eight_points_an_axis(monkeypatch, nand2_rise_arcs):
+    cell, (good, bad) = nand2_rise_arcs
+    models = {good: point_of(sqrt_in_load, slew_linear), bad: point_of(steeper_in_load, slew_linear)}
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    shipped = on_grid()
+    ceiling = refine.most_refined({"rise": (shipped.slews, shipped.loads)}, [good, bad])
+    grid = on_grid()
+
+    tables, misses = refine.refine(None, None, cell, [good, bad], grid, measure.Budget(ceiling),
                                     log=lambda text: None)
 
-    assert grid.added_loads == refine.MAX_ADDED == 4
+    assert grid.added_loads == 8
     assert grid.added_slews == 0
-    assert len(grid.loads) == len(SHARES) + 4
+    assert len(grid.loads) == len(SHARES) + 8
     assert [table.arc for table in tables] == [good]
     assert worst_centre(models[good], grid.slews, grid.loads) <= 1
     assert list(misses) == [bad]
@@ -251,7 +285,7 @@ def test_spent_axis_leaves_out_the_default_group_and_keeps_its_states(monkeypatc
     cell, states = xor_fall_states
     monkeypatch.setattr(measure, "simulate", fake_simulate(kinked_states(states)))
     grid = on_grid()
-    grid.added_loads = refine.MAX_ADDED
+    grid.added_loads = 8
 
     tables, misses = refine.refine(None, None, cell, states, grid, measure.Budget(10_000), log=lambda text: None)
 
@@ -317,6 +351,24 @@ def test_centre_within_the_bound_but_past_the_share_gains_a_point(monkeypatch, n
     assert worst_centre(models[arcs[0]], grid.slews, grid.loads) <= refine.REFINE_SHARE
 
 
+@pytest.mark.parametrize("share, added", [(0.9, 0), (0.999, 0), (1.001, 1), (1.05, 1)])
+def test_past_four_points_only_a_centre_past_the_bound_gains_one(monkeypatch, nand2_rise_arcs, share, added):
+    cell, arcs = nand2_rise_arcs
+    models = {arc: point_of(bent_in_load(height_for(share)), slew_linear) for arc in arcs}
+    assert worst_centre(models[arcs[0]], on_grid().slews, on_grid().loads) == pytest.approx(share, rel=1e-6, abs=0)
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+    grid.added_loads = 4
+
+    tables, misses = refine.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert misses == {}
+    assert [table.arc for table in tables] == arcs
+    assert grid.added_loads == 4 + added
+    assert len(grid.loads) == len(SHARES) + added
+    assert worst_centre(models[arcs[0]], grid.slews, grid.loads) <= 1
+
+
 @pytest.mark.parametrize("share, kept", [(0.9, True), (0.999, True), (1.001, False), (1.05, False)])
 def test_spent_axis_keeps_an_arc_only_within_the_bound(monkeypatch, nand2_rise_arcs, share, kept):
     cell, arcs = nand2_rise_arcs
@@ -324,13 +376,163 @@ def test_spent_axis_keeps_an_arc_only_within_the_bound(monkeypatch, nand2_rise_a
     assert worst_centre(models[arcs[0]], on_grid().slews, on_grid().loads) == pytest.approx(share, rel=1e-6, abs=0)
     monkeypatch.setattr(measure, "simulate", fake_simulate(models))
     grid = on_grid()
-    grid.added_loads = refine.MAX_ADDED
+    grid.added_loads = 8
 
     tables, misses = refine.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
 
     assert grid.loads == on_grid().loads
     assert [table.arc for table in tables] == (arcs if kept else [])
     assert sorted(misses, key=lambda arc: arc.name) == ([] if kept else sorted(arcs, key=lambda arc: arc.name))
+    for ratio in misses.values():
+        assert ratio == pytest.approx(share, rel=1e-6, abs=0)
+
+
+# the worst centre first where an axis has too little room
+
+def ramped(low, high, height):
+    """Delay that rises by height over the first half of the load interval from low to high and is flat
+    elsewhere, so one point at the middle follows it and the height alone sets the error."""
+    middle = (low + high) / 2
+    return lambda u, v: 100 * PS + 50 * PS * u + height * min(max((v - low) / (middle - low), 0.0), 1.0)
+
+
+def ramped_arcs(arcs, heights):
+    first, second = arcs
+    return {first: point_of(ramped(0.25, 0.5, heights[0]), slew_linear),
+            second: point_of(ramped(0.5, 1.0, heights[1]), slew_linear)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_last_point_of_an_axis_goes_to_the_worst_centre(monkeypatch, nand2_rise_arcs, order):
+    cell, arcs = nand2_rise_arcs
+    models = ramped_arcs(arcs, [40 * PS, 20 * PS][::order])
+    ratios = {arc: worst_centre(model, on_grid().slews, on_grid().loads) for arc, model in models.items()}
+    worse, better = sorted(arcs, key=lambda arc: -ratios[arc])
+    assert ratios[worse] > ratios[better] > 1
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+    grid.added_loads = 7
+
+    tables, misses = refine.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert grid.added_loads == 8
+    assert holds(grid.loads, (0.375 if worse == arcs[0] else 0.75) * LOAD_SCALE)
+    assert [table.arc for table in tables] == [worse]
+    assert list(misses) == [better]
+    assert misses[better] == pytest.approx(ratios[better], rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fourth_point_goes_to_the_worst_centre_and_the_share_stops_there(monkeypatch, nand2_rise_arcs, order):
+    cell, arcs = nand2_rise_arcs
+    models = ramped_arcs(arcs, [10.5 * PS, 10 * PS][::order])
+    ratios = {arc: worst_centre(model, on_grid().slews, on_grid().loads) for arc, model in models.items()}
+    worse, better = sorted(arcs, key=lambda arc: -ratios[arc])
+    assert 1 > ratios[worse] > ratios[better] > refine.REFINE_SHARE
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+    grid.added_loads = 3
+
+    tables, misses = refine.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert grid.added_loads == 4
+    assert holds(grid.loads, (0.375 if worse == arcs[0] else 0.75) * LOAD_SCALE)
+    assert misses == {}
+    assert [table.arc for table in tables] == arcs
+    assert worst_centre(models[better], grid.slews, grid.loads) == pytest.approx(ratios[better], rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_centre_past_the_bound_left_by_the_fourth_point_gains_the_fifth(monkeypatch, nand2_rise_arcs, order):
+    cell, arcs = nand2_rise_arcs
+    models = ramped_arcs(arcs, [40 * PS, 20 * PS][::order])
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+    grid.added_loads = 3
+
+    tables, misses = refine.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert misses == {}
+    assert grid.added_loads == 5
+    assert holds(grid.loads, 0.375 * LOAD_SCALE) and holds(grid.loads, 0.75 * LOAD_SCALE)
+    for arc in arcs:
+        assert worst_centre(models[arc], grid.slews, grid.loads) == pytest.approx(0.0, abs=1e-9)
+
+
+# most points at the cap
+
+def test_most_points_of_a_small_grid():
+    cell = cells.load_cells()["sg13g2_inv_1"]
+    arcs = cells.all_arcs(cell)
+    grids = {"rise": ([1.0, 2.0, 3.0], [1.0, 2.0, 3.0]), "fall": ([1.0, 2.0, 3.0], [1.0, 2.0, 3.0])}
+    assert refine.most_refined(grids, arcs) == 2 * (11 * 11 + 10 * 10 + 11 * 10 + 10 * 11)
+    assert refine.most_unseen(grids, arcs) == 2 * (11 * 11 + 11 * 11 + 11 * 11)
+    assert refine.most_refined(grids, arcs, added=0) == 2 * (3 * 3 + 2 * 2 + 3 * 2 + 2 * 3)
+    assert refine.most_unseen(grids, arcs, added=0) == 2 * 3 * 3 * 3
+
+
+def test_rough_arcs_spend_exactly_the_most_points(monkeypatch, nand2_rise_arcs):
+    cell, arcs = nand2_rise_arcs
+    monkeypatch.setattr(measure, "simulate", fake_simulate({arc: point_of(rough, slew_linear) for arc in arcs}))
+    shipped = on_grid()
+    ceiling = refine.most_refined({"rise": (shipped.slews, shipped.loads)}, arcs)
+    assert ceiling == 2 * (23 * 23)
+
+    budget = measure.Budget(ceiling)
+    tables, misses = refine.refine(None, None, cell, arcs, on_grid(), budget, log=lambda text: None)
+    assert tables == [] and sorted(misses, key=lambda arc: arc.name) == sorted(arcs, key=lambda arc: arc.name)
+    assert budget.spent == ceiling
+
+    with pytest.raises(measure.CountError, match="sg13g2_nand2_1"):
+        refine.refine(None, None, cell, arcs, on_grid(), measure.Budget(ceiling - 1), log=lambda text: None)
+
+
+def test_ceiling_stops_refinement_on_a_grid_it_was_not_counted_on(monkeypatch, nand2_rise_arcs):
+    cell, arcs = nand2_rise_arcs
+    monkeypatch.setattr(measure, "simulate", fake_simulate({arc: point_of(slew_linear, slew_linear) for arc in arcs}))
+    shipped = on_grid()
+    ceiling = refine.most_refined({"rise": (shipped.slews, shipped.loads)}, arcs)
+    # a load index of 80 values where the ceiling was counted on the shipped four, as a garbled index could give
+    grid = refine.Grid(shipped.slews, list(np.linspace(0.01, 1.0, 80) * LOAD_SCALE))
+    assert 2 * (4 * 80 + 3 * 79) > ceiling
+
+    with pytest.raises(measure.CountError) as caught:
+        refine.refine(None, None, cell, arcs, grid, measure.Budget(ceiling), log=lambda text: None)
+    assert "sg13g2_nand2_1" in str(caught.value) and f"ceiling of {ceiling}" in str(caught.value)
+
+
+def header_of(grids):
+    return kit.Header(path=CASES / "header_minimal.lib", units={}, thresholds={}, nominal={}, grids=grids)
+
+
+def test_default_ceiling_is_the_sum_over_the_cells():
+    table = cells.load_cells()
+    inverter, nand = table["sg13g2_inv_1"], table["sg13g2_nand2_1"]
+    header = header_of({
+        "sg13g2_inv_1": {"rise": ((1.0, 2.0, 3.0), (1.0, 2.0, 3.0)), "fall": ((1.0, 2.0), (1.0, 2.0, 3.0, 4.0))},
+        "sg13g2_nand2_1": {"rise": ((1.0, 2.0), (1.0, 2.0)), "fall": ((1.0, 2.0, 3.0), (1.0, 2.0))},
+    })
+
+    assert refine.most_of_cells(refine.most_refined, header, [inverter]) == 21 * 21 + 19 * 23
+    assert refine.most_of_cells(refine.most_refined, header, [inverter, nand]) == (
+        21 * 21 + 19 * 23 + 2 * 19 * 19 + 2 * 21 * 19)
+    assert refine.most_of_cells(refine.most_unseen, header, [inverter, nand]) == (
+        3 * 11 * 11 + 3 * 10 * 12 + 2 * 3 * 10 * 10 + 2 * 3 * 11 * 10)
+
+
+def test_a_fixed_grid_counts_its_own_points_with_no_room():
+    nand = cells.load_cells()["sg13g2_nand2_1"]
+    header = header_of({"sg13g2_nand2_1": {"rise": ((1.0, 2.0), (1.0, 2.0)), "fall": ((1.0, 2.0, 3.0), (1.0, 2.0))}})
+    fixed = {"sg13g2_nand2_1": {"rise": ([1.0, 1.5, 2.0, 3.0], [1.0, 2.0, 3.0, 4.0, 5.0])}}
+
+    assert refine.most_of_cells(refine.most_refined, header, [nand], fixed) == 2 * 7 * 9 + 2 * 21 * 19
+
+
+@pytest.mark.parametrize("grids, edge", [({}, "rise"), ({"sg13g2_nand2_1": {"rise": ((1.0, 2.0), (1.0, 2.0))}}, "fall")])
+def test_missing_grid_of_a_cell_names_the_cell_and_edge(grids, edge):
+    nand = cells.load_cells()["sg13g2_nand2_1"]
+    with pytest.raises(measure.MeasureError, match=f"sg13g2_nand2_1: no shipped {edge} grid"):
+        refine.most_of_cells(refine.most_refined, header_of(grids), [nand])
 
 
 # three-state outputs
