@@ -357,8 +357,11 @@ def unseen_points(arguments, pending=()):
     files = built_files(arguments, pending)
     setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
     runner = Runner(arguments.build, jobs=arguments.jobs)
-    budget = measure.Budget(arguments.ceiling, "the unseen-point gate")
     header = setup.header
+    ceiling = arguments.ceiling
+    if ceiling is None:
+        ceiling = refine.most_of_cells(refine.most_unseen, header, chosen)
+    budget = measure.Budget(ceiling, "the unseen-point gate")
     rows, crossing_rows = [], []
     records = {"points": [], "crossings": []}
     skipped = {"disable": 0, "bare": 0}
@@ -416,7 +419,7 @@ def unseen_points(arguments, pending=()):
                     "level": level, "slew": point[0], "load": point[1], "table": written, "ngspice": reference,
                     "ngspice_slew": simulated[point].slew,
                 })
-    return rows, crossing_rows, skipped, budget.spent, runner, records
+    return rows, crossing_rows, skipped, budget, runner, records
 
 
 def table_error(entry, simulated, quantities=("delay", "slew")):
@@ -494,7 +497,8 @@ def run_checks(arguments):
         print(f"PASS  yosys mapping: {synth.TOP} maps onto the written library with {sum(counts.values())} cells "
               f"and none unmapped ({listed}); script and log in {folder}")
 
-    results, crossings, skipped, simulated, unseen_runner, records = unseen_points(arguments, rows)
+    results, crossings, skipped, budget, unseen_runner, records = unseen_points(arguments, rows)
+    simulated = budget.spent
     saved = Path(arguments.build) / "checks" / arguments.corner / "unseen.json"
     saved.parent.mkdir(parents=True, exist_ok=True)
     saved.write_text(json.dumps({"corner": arguments.corner, **records}) + "\n")
@@ -513,7 +517,7 @@ def run_checks(arguments):
             print_unseen_row(name, count, ratio, f"{level:g} %", point, values)
     total = sum(row[1] for row in results)
     print(f"{'PASS' if passed else 'FAIL'}  unseen points: worst {worst[2]:.3f} of the bound, on {worst[0]}, "
-          f"over {total} points of {len(results)} tables, from {simulated} simulated points (ceiling {arguments.ceiling})")
+          f"over {total} points of {len(results)} tables, from {simulated} simulated points (ceiling {budget.ceiling})")
     failed |= not passed
     failed |= not print_crossing_verdict(crossings, len(records["crossings"]), skipped)
     print(work_line("the unseen-point gate", unseen_runner, simulated, cpu_seconds() - started))
