@@ -305,14 +305,14 @@ Playback judges every driven group, default groups included, at six fixed points
 
 The reference is the cell under test in each of its side states, driven by a ramp of the point's slew into the receiver chain and the capacitor. A default group's waveform is that of its largest-slew state, so it is played into the receiver of the state whose written slew table is the largest at the point, and judged against that state's reference. Where a state's own group has been left out of the file, the state with the largest net slew in the reference runs stands in. The two rules rank the states differently only where a written waveform blends the crossings of two states between grid points. The figure is the receiver's delay, from the net's 50 % crossing to the receiver output's, with each level at its last crossing, and the bound is 5 % of the reference's or 2 ps, whichever is larger. The arrival at the receiver's output from the input's 50 % crossing is printed beside it, and is not judged: a default group's waveform carries the largest delay of all its states, while its reference state need not be the slowest. A disable group has no waveform, so it has no playback, and the gate prints why.
 
-``opal-drift characterize`` plays back each cell's file as soon as it is written, with its own count ceiling (``--playback-ceiling``, 2,000 points, the reference runs counted with the waveforms), and writes the file again without every group that misses at any point. Each such group stands on the pending list as ``opal-drift:left-out:GROUP/CORNER`` with its worst point and both receiver delays. A cell whose every group misses keeps its pins, capacitances, function and area with no timing group, because only its arcs missed, and ABC cannot map a library without an inverter. ``opal-drift check`` plays back the written files again (the same decks, read from the cache), and fails when any written group misses.
+``opal-drift characterize`` plays back each cell's file as soon as it is written, with its own count ceiling (``--playback-ceiling``, 2,000 points, the reference runs counted with the waveforms), and writes the file again with the waveforms of every group that misses at any point left out. Playback judges a group's waveforms and nothing else, so such a group keeps its delay and slew tables, which the unseen-point gate, the timed paths and signoff judge on their own. It stands on the pending list as ``opal-drift:left-out-ecsm:GROUP/CORNER`` with its worst point and both receiver delays. ``opal-drift check`` plays back the written files again (the same decks, read from the cache), skips the groups written without waveforms and prints them, and fails when any written waveform misses.
 
-A lumped load cannot carry a receiver's charge as it flows (design review R41). At the slowest slews into the fixture's own load, the receiver's output kicks back on a net that its driver moves slowly. At 2,092.6 ps into 3.749 fF, the ``sg13g2_inv_1`` rising net behind the cell crossed 50 % 16.8 ps earlier, and 70, 80 and 90 % 15.7, 25.6 and 16.5 ps later, than the written waveform. The same chain fed with that net's own eleven crossings as a PWL source gave the reference's receiver delay to 0.04 ps (80.70 against 80.66 ps), so the eleven levels and the ideal source lose nothing. The receiver delay behind the written waveform grew only from 62.4 to 70.7 ps as the load at which it was read went from 1 to 4.5 fF, so no lumped load reaches the reference's 80.66 ps. These runs were made outside the repository with the project's decks, on the library of this change. 28 points of 27 groups miss. All but one lie at 2,092.6 ps into the fixture's load; the other is an ``sg13g2_a221oi_1`` C1 rise point at 225.8 ps into the same load, in a group that misses at 2,092.6 ps too. ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` keep no timing group.
+A lumped load cannot carry a receiver's charge as it flows (design review R41). At the slowest slews into the fixture's own load, the receiver's output kicks back on a net that its driver moves slowly. At 2,092.6 ps into 3.749 fF, the ``sg13g2_inv_1`` rising net behind the cell crossed 50 % 16.8 ps earlier, and 70, 80 and 90 % 15.7, 25.6 and 16.5 ps later, than the written waveform. The same chain fed with that net's own eleven crossings as a PWL source gave the reference's receiver delay to 0.04 ps (80.70 against 80.66 ps), so the eleven levels and the ideal source lose nothing. The receiver delay behind the written waveform grew only from 62.4 to 70.7 ps as the load at which it was read went from 1 to 4.5 fF, so no lumped load reaches the reference's 80.66 ps. These runs were made outside the repository with the project's decks, on the library of this change. 28 points of 27 groups missed in the run of this change. All but one lay at 2,092.6 ps into the fixture's load; the other was an ``sg13g2_a221oi_1`` C1 rise point at 225.8 ps into the same load, in a group that misses at 2,092.6 ps too. Until commit 830eb74 such a group was left out whole, and ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` then kept no timing group.
 
 Timed paths
 -----------
 
-Every arc's fixture chain is timed both ways. ngspice runs the fixture with its driver copy, driven by a 100 ps ramp and with no capacitor added, so each net carries exactly the next copy's pin. OpenSTA reads the written file and a Verilog module that holds every chain of the cell side by side, each side input on a port of its own, sets ``set_case_analysis`` on every side port at its copy's state, the same input transition on every source and no load on the ends, and reports each chain's arrival with ``report_checks -unconstrained``. A driven chain is timed from the driver's input to the receiver's output, and a disable chain to its own net, which OpenSTA sees as a port. The figure is OpenSTA's arrival against ngspice's, and the bound is 10 % of ngspice's. A chain that runs through a group left out of the file is not timed, and the check prints it with the groups it misses. It fails when one of those groups has no ``opal-drift:left-out`` row. The adder's carry path, which is not timed when it runs through a cell with no group, needs a row of its own, ``opal-drift:untimed:adder4/cin-cout/CORNER``.
+Every arc's fixture chain is timed both ways. ngspice runs the fixture with its driver copy, driven by a 100 ps ramp and with no capacitor added, so each net carries exactly the next copy's pin. OpenSTA reads the written file and a Verilog module that holds every chain of the cell side by side, each side input on a port of its own, sets ``set_case_analysis`` on every side port at its copy's state, the same input transition on every source and no load on the ends, and reports each chain's arrival with ``report_checks -unconstrained``. A driven chain is timed from the driver's input to the receiver's output, and a disable chain to its own net, which OpenSTA sees as a port. The figure is OpenSTA's arrival against ngspice's, and the bound is 10 % of ngspice's. A chain that runs through a group left out of the file is not timed, and the check prints it with the groups it misses. It fails when one of those groups has no ``opal-drift:left-out`` row, when no fixture chain is timed at all, and when either edge of the adder's carry path is not timed. A carry path that OpenSTA cannot find fails with the mapped cells whose files lack a group named.
 
 ``set_case_analysis`` alone does not keep OpenSTA to the state's ``when`` group. A pin whose conditional groups come with a default group keeps the default in the search, so doubling every ``sg13g2_xor2_1`` A default table moved the chain of A rising with B high from 282.86 to 332.84 ps. The scripts therefore set ``sta_cond_default_arcs_enabled`` to 0, which leaves the default group out wherever a conditional group applies; the same chain then gave 282.80 ps with either default (design review R42).
 
@@ -320,7 +320,7 @@ OpenSTA 3.1.0 still takes the slew of a pin over every arc into it, including ar
 
 ``opal-drift characterize`` times every chain of a cell once its file has been played back, and writes the file again without the group under test of each chain that misses the bound, listed as ``opal-drift:left-out:GROUP/CORNER`` with both arrivals. Leaving a group out can change which state a default group's waveform meets, so playback and the timed paths run again, in turn, until neither leaves a group out. The ``sg13g2_a221oi_1`` chain in which a falling B1 raises Y, with A1, A2 and C1 low and B2 high, came out 10.20 % slow in OpenSTA (270.31 against 245.29 ps) and 4.0 % slow walked, so that group is left out. Its sibling chains then came out at most 7.45 % slow.
 
-The mapped adder (see Checks) is written as a SPICE netlist from Yosys's ``write_json``, each instance with the kit's subcircuit pin order and the supplies tied, because ``write_spice`` uses Liberty's pin order without VDD and VSS. A DC run over 14 fixed input vectors must give every output within 10 % of the rail that the Verilog gives before any timing. The carry path runs in propagate mode (a = 1111, b = 0000, so a XOR b is high in every bit, with select and bypass low), from a 100 ps ramp on ``cin`` to ``cout`` loaded by 5 fF, for both edges of ``cin``. OpenSTA times the same netlist with ``set_case_analysis`` on every ``a``, ``b``, ``bypass`` and ``select`` input, writes its SDF with ``write_sdf``, and a second OpenSTA run reads the SDF back onto the netlist; any warning or error fails the check. ABC maps the carry onto ``sg13g2_nand2_1``, whose groups are left out (design review R41), so OpenSTA finds no path and both edges stand on the pending list. On the library of commit 7e370da, which still held those groups, the carry path came out 455.03 ps in ngspice and 454.27 ps in OpenSTA for a rising ``cin`` (-0.17 %), and 487.44 against 498.32 ps for a falling one (+2.23 %), in a run of this change's code outside the repository.
+The mapped adder (see Checks) is written as a SPICE netlist from Yosys's ``write_json``, each instance with the kit's subcircuit pin order and the supplies tied, because ``write_spice`` uses Liberty's pin order without VDD and VSS. A DC run over 14 fixed input vectors must give every output within 10 % of the rail that the Verilog gives before any timing. The carry path runs in propagate mode (a = 1111, b = 0000, so a XOR b is high in every bit, with select and bypass low), from a 100 ps ramp on ``cin`` to ``cout`` loaded by 5 fF, for both edges of ``cin``. OpenSTA times the same netlist with ``set_case_analysis`` on every ``a``, ``b``, ``bypass`` and ``select`` input, writes its SDF with ``write_sdf``, and a second OpenSTA run reads the SDF back onto the netlist; any warning or error fails the check. ABC maps the carry onto ``sg13g2_nand2_1``, whose tables every corner keeps, so the carry path is timed at every corner that is built.
 
 Checks
 ------
@@ -329,7 +329,7 @@ Checks
 
 * The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling, naming the cell. That ceiling is 3(S + 8)(L + 8) points an arc on a shipped grid of S slews and L loads, the most the gate can judge on a grid refined to the cap, summed over the arcs of every cell with a written file (55,350 for the eight CI cells). ``--ceiling`` replaces it. A default group is judged against the largest delay and the largest slew over its side states at its points, which are simulated once for all the pin's groups. The same runs judge the ECSM waveform of every driven table. Each written crossing, interpolated bilinearly, must lie within 5 % of the point's simulated slew or 2 ps, whichever is larger, of the run's own crossing at the same level. The bound follows the slew rather than the crossing's own time, because a crossing is timed from the input's 50 % point and can lie close to it. ``sg13g2_inv_1`` A to Y rise at 1677.8 ps and 1.933 fF crosses 20 % at 15.6 ps with a slew of 187.0 ps, in a run of the project's arc deck on that point alone. The 50 % crossing is the delay and is left to the delay's bound. A default group is judged against the crossings of its largest-slew state, shifted so that its 50 % time is the largest delay, which is how it is written. Each written voltage is mapped back to its share of the supply, and a voltage that matches no level of the run within the writer's rounding fails the gate with the group named, as do times that do not follow the edge. Disable tables and driven tables written without waveforms are not judged for crossings, and the gate prints how many of each it passed over. It fails when the worst crossing is past its bound or when no written table carries waveforms, and it saves every judged crossing with its level and the point's simulated slew under ``crossings`` in ``build/checks/CORNER/unseen.json``.
 * The mapping gate synthesises ``synth/adder4.v`` (a 4-bit ripple-carry adder whose sum passes a multiplexer, with an AND-OR-INVERT flag) with Yosys and maps it with ABC onto the written cells, with ``synth/map.ys``. It fails when Yosys fails or when any cell of the result is not a written one, and prints the count of each cell. ABC drops a library of one cell ("Library with only 1 cell classes cannot be used"), so the per-cell files are merged into one library for the mapping. Their cell groups are copied unchanged, their headers must agree attribute for attribute, and one template of each shape is kept.
-* The left-out rule fails when a group and edge that the cell's function and ``three_state`` expression give is missing from its written file, and no pending row ``opal-drift:left-out:GROUP/CORNER`` leaves it out, so nothing leaves the library unsaid.
+* The left-out rule fails when a group and edge that the cell's function and ``three_state`` expression give is missing from its written file and no pending row ``opal-drift:left-out:GROUP/CORNER`` leaves it out, and when a driven table is written without ECSM waveforms and no row ``opal-drift:left-out-ecsm:GROUP/CORNER`` leaves them out, so nothing leaves the library unsaid.
 * The pending rule fails when ``signoff/pending`` holds a row that names an accuracy gate: signoff's ``arcs`` or ``reference`` checks, or the project's unseen-point, playback or timed-path gates. A row whose reason starts with 'tool:' and which names exactly one signoff ``arcs`` item is printed instead, and ``opal-drift convention`` must judge that item after signoff runs (see Load of a three-state output).
 
 A disable group is judged by its delay alone, because its transition tables are taken from the driven tables, which the gate judges themselves.

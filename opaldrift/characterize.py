@@ -176,6 +176,46 @@ def judge_written(play_runner, path_runner, played, setup, cell, path, tables, c
     raise measure.MeasureError(f"{cell.name}: playback and the timed paths still leave groups out after every pass")
 
 
+def judge_crossings(runner, setup, cell, path, tables, capacitances, area, budget, corner_name, command):
+    """The ECSM crossings of a written file at its unseen points, and the file written again with the
+    waveforms of every group that misses left out.
+
+    These are the runs of the unseen-point gate, which then reads them from the cache. Returns the
+    pending rows of the groups that miss and the worst crossing, as (ratio, group), or None where no
+    written table carries waveforms.
+    """
+    # imported here, because checks imports this module
+    from . import checks
+    try:
+        judged = checks.unseen_runs(runner, setup, cell, path, budget)
+        bare, missed, worst = set(), {}, None
+        for view, points, entry, simulated in judged:
+            if view.released:
+                continue
+            if entry["waveforms"] is None:
+                bare.add(view.name)
+                continue
+            ratio, level, point, (written, reference) = checks.worst_of(
+                checks.crossings_of(setup, view, points, entry, simulated))
+            if worst is None or ratio > worst[0]:
+                worst = (ratio, view.name)
+            if ratio > 1:
+                missed[view.name] = (
+                    f"opal-drift:left-out-ecsm:{view.name}/{corner_name}  unseen crossings: the {level:g} % crossing "
+                    f"{ratio:.2f} times its bound at slew {point[0] * 1e12:.1f} ps, load {point[1] * 1e15:.3f} fF "
+                    f"({written * 1e12:.2f} ps in the written waveform against {reference * 1e12:.2f} ps in ngspice, "
+                    f"whose slew is {simulated[point].slew * 1e12:.2f} ps)")
+    except checks.CheckError as error:
+        raise measure.MeasureError(str(error))
+    if worst is not None:
+        log(f"  unseen crossings of {cell.name}: worst {worst[0]:.2f} of the bound on {worst[1]}; {len(missed)} groups "
+            f"lose their waveforms")
+    if missed:
+        liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances, area, command=command,
+                                   without_waveforms=bare | set(missed))
+    return list(missed.values()), worst
+
+
 def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs=None,
                  options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None, playback_ceiling=2000,
                  grids=None, judge=True):
@@ -193,10 +233,14 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
         ceiling = refine.most_of_cells(refine.most_refined, setup.header, chosen, grids)
     budget = measure.Budget(ceiling, "characterisation")
     played = measure.Budget(playback_ceiling, "playback")
-    # playback and the timed paths have their own runners, so their work is counted apart from the tables'
+    unseen = measure.Budget(refine.most_of_cells(refine.most_unseen, setup.header, chosen, grids),
+                            "the unseen crossings")
+    # playback, the timed paths and the unseen crossings have their own runners, so their work is counted
+    # apart from the tables'
     play_runner = Runner(build, jobs=jobs)
     path_runner = Runner(build, jobs=jobs)
-    play_seconds = path_seconds = 0.0
+    unseen_runner = Runner(build, jobs=jobs)
+    play_seconds = path_seconds = unseen_seconds = 0.0
     out = Path(out) if out else build / "lib" / corner_name
     out.mkdir(parents=True, exist_ok=True)
     areas = kit.cell_areas([cell.name for cell in chosen])
@@ -244,6 +288,20 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
             play_seconds += seconds[0]
             path_seconds += seconds[1]
             pending += rows
+            counted = cpu_seconds()
+            try:
+                rows, _ = judge_crossings(unseen_runner, setup, cell, path, tables, capacitances, areas[cell.name],
+                                          unseen, corner_name, command)
+            except measure.CountError:
+                raise
+            except (SpiceError, measure.MeasureError, decks.DeckError) as error:
+                path.unlink(missing_ok=True)
+                failed.append(f"{cell.name}: unseen crossings: {error}")
+                log(f"  failed: unseen crossings: {error}")
+                continue
+            finally:
+                unseen_seconds += cpu_seconds() - counted
+            pending += rows
         if not measured:
             pending.append(f"sg13g2:liberty:{cell.name}/{corner_name}/present  every arc missed its bound")
         summary["cells"][cell.name] = {
@@ -262,11 +320,15 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
 
     summary["table_points"] = budget.spent
     summary["playback_points"] = played.spent
-    summary["simulated_decks"] = runner.simulated + play_runner.simulated + path_runner.simulated
-    summary["cached_decks"] = runner.from_cache + play_runner.from_cache + path_runner.from_cache
+    summary["simulated_decks"] = (runner.simulated + play_runner.simulated + path_runner.simulated
+                                  + unseen_runner.simulated)
+    summary["cached_decks"] = (runner.from_cache + play_runner.from_cache + path_runner.from_cache
+                               + unseen_runner.from_cache)
     summary["time_points"] = runner.counts["time_points"]
     summary["playback_time_points"] = play_runner.counts["time_points"]
     summary["path_time_points"] = path_runner.counts["time_points"]
+    summary["unseen_points"] = unseen.spent
+    summary["unseen_time_points"] = unseen_runner.counts["time_points"]
     summary["iterations"] = runner.counts["iterations"]
     summary["cpu_seconds"] = round(cpu_seconds() - started, 1)
     (out / "characterize.json").write_text(json.dumps(summary, indent=1) + "\n")
@@ -274,11 +336,14 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
         f"{played.spent} (ceiling {playback_ceiling}); decks run {summary['simulated_decks']}, from cache "
         f"{summary['cached_decks']}; "
         f"{summary['cpu_seconds']:.1f} CPU seconds with ngspice's")
-    log(work_line("characterisation", runner, budget.spent, summary["cpu_seconds"] - play_seconds - path_seconds,
+    log(work_line("characterisation", runner, budget.spent,
+                  summary["cpu_seconds"] - play_seconds - path_seconds - unseen_seconds,
                   ", truth and pin capacitance decks included"))
     log(work_line("playback", play_runner, played.spent, play_seconds))
     log(work_line("the timed paths", path_runner, path_runner.simulated + path_runner.from_cache, path_seconds,
                   ", a point a deck"))
+    log(work_line("the unseen crossings", unseen_runner, unseen.spent, unseen_seconds,
+                  f", the unseen-point gate's own runs, ceiling {unseen.ceiling}"))
     for row in pending:
         print(f"pending: {row}")
     if failed:

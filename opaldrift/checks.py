@@ -366,33 +366,12 @@ def unseen_points(arguments, pending=()):
     records = {"points": [], "crossings": []}
     skipped = {"disable": 0, "bare": 0}
     for cell, (_, path) in zip(chosen, files):
-        entries = read_tables(path, header.time_scale, header.cap_scale)
-        if not entries:
+        judged = unseen_runs(runner, setup, cell, path, budget)
+        if not judged:
             # a cell whose every group was left out; unlisted_groups holds each to its pending row
             print(f"note: {path} has no timing group, so the unseen-point gate has nothing of it to judge")
             continue
-        if cell.three_state:
-            setup.pin_loads[cell.name] = {edge: value * header.cap_scale
-                                          for edge, value in written_pin_loads(path, cell).items()}
-        requests = []
-        for entry in entries:
-            slews, loads = header.grids[cell.name][entry["edge"]]
-            shipped = refine.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
-            try:
-                points = refine.check_unseen(refine.Grid(entry["slews"], entry["loads"]), shipped)
-            except measure.MeasureError as error:
-                raise CheckError(f"{path}: {entry['pin']} {entry['edge']}: {error}")
-            requests.append((view_of(cell, entry, path), points, entry))
-
-        # a default group is judged against its states at its own points, simulated once for all groups
-        wanted = {}
-        for view, points, _ in requests:
-            for arc in view.states:
-                wanted.setdefault(arc, set()).update(points)
-        found = measure.simulate(runner, setup, cell, [(arc, sorted(points)) for arc, points in wanted.items()],
-                                 budget, label=f"{cell.name} unseen")
-        for view, points, entry in requests:
-            simulated = measure.measured_views(found, [view])[view]
+        for view, points, entry, simulated in judged:
             # a disable table's transition is taken from the driven tables, which are judged themselves
             quantities = ("delay",) if view.released else ("delay", "slew")
             rows.append((view.name, len(points),
@@ -410,16 +389,58 @@ def unseen_points(arguments, pending=()):
             if view.released or entry["waveforms"] is None:
                 skipped["disable" if view.released else "bare"] += 1
                 continue
-            judged = (view.name, entry, {point: simulated[point] for point in points}, setup.vdd,
-                      header.units["voltage_unit"], header.thresholds[f"output_threshold_pct_{entry['edge']}"])
-            crossing_rows.append((view.name, len(points), *crossing_error(*judged)))
-            for _, level, point, (written, reference) in crossings_at(*judged):
+            found = crossings_of(setup, view, points, entry, simulated)
+            crossing_rows.append((view.name, len(points), *worst_of(found)))
+            for _, level, point, (written, reference) in found:
                 records["crossings"].append({
                     "group": view.name, "type": entry["type"], "edge": entry["edge"], "quantity": "crossing",
                     "level": level, "slew": point[0], "load": point[1], "table": written, "ngspice": reference,
                     "ngspice_slew": simulated[point].slew,
                 })
     return rows, crossing_rows, skipped, budget, runner, records
+
+
+def unseen_runs(runner, setup, cell, path, budget):
+    """Every written group of a file at its unseen points: (view, points, entry, {point: Point}).
+
+    A default group is judged against its states at its own points, simulated once for all groups
+    of its pin. characterize and check ask for exactly these runs, so check reads them from the cache.
+    """
+    header = setup.header
+    entries = read_tables(path, header.time_scale, header.cap_scale)
+    if not entries:
+        return []
+    if cell.three_state:
+        setup.pin_loads[cell.name] = {edge: value * header.cap_scale
+                                      for edge, value in written_pin_loads(path, cell).items()}
+    requests = []
+    for entry in entries:
+        slews, loads = header.grids[cell.name][entry["edge"]]
+        shipped = refine.Grid([s * header.time_scale for s in slews], [l * header.cap_scale for l in loads])
+        try:
+            points = refine.check_unseen(refine.Grid(entry["slews"], entry["loads"]), shipped)
+        except measure.MeasureError as error:
+            raise CheckError(f"{path}: {entry['pin']} {entry['edge']}: {error}")
+        requests.append((view_of(cell, entry, path), points, entry))
+
+    wanted = {}
+    for view, points, _ in requests:
+        for arc in view.states:
+            wanted.setdefault(arc, set()).update(points)
+    found = measure.simulate(runner, setup, cell, [(arc, sorted(points)) for arc, points in wanted.items()],
+                             budget, label=f"{cell.name} unseen")
+    judged = []
+    for view, points, entry in requests:
+        simulated = measure.measured_views(found, [view])[view]
+        judged.append((view, points, entry, {point: simulated[point] for point in points}))
+    return judged
+
+
+def crossings_of(setup, view, points, entry, simulated):
+    """Every written ECSM crossing of a driven group at its unseen points; see crossings_at."""
+    header = setup.header
+    return crossings_at(view.name, entry, {point: simulated[point] for point in points}, setup.vdd,
+                        header.units["voltage_unit"], header.thresholds[f"output_threshold_pct_{entry['edge']}"])
 
 
 def table_error(entry, simulated, quantities=("delay", "slew")):

@@ -227,7 +227,8 @@ def left_out_lines(path):
             raise ReportError(f"{path}:{number}: row {parts[0]!r} has no reason")
         reason = parts[1]
         if line.startswith("opal-drift:left-out-ecsm:"):
-            kind = "waveforms by playback" if reason.startswith("playback:") else None
+            kind = ("waveforms by playback" if reason.startswith("playback:")
+                    else "waveforms by the unseen crossings" if reason.startswith("unseen crossings:") else None)
         else:
             kind = ("groups by the timed paths" if reason.startswith("timed path:")
                     else "groups by refinement" if reason.startswith(("centre error", "no transition:")) else None)

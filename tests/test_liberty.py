@@ -549,3 +549,64 @@ def test_playback_within_its_bound_rewrites_nothing(monkeypatch, tmp_path, table
                                   None, corner.name, "opal-drift characterize", stripped)
     assert rows == {} and stripped == set()
     assert path.read_text() == before
+
+
+# the unseen crossings leave out only the waveforms of a group that misses
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_group_whose_unseen_crossings_miss_loses_only_its_waveforms(monkeypatch, tmp_path, table, corner, typ_header,
+                                                                    order):
+    from opaldrift import characterize
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    entries = {checks.view_of(cell, entry, path).name: entry
+               for entry in checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
+    missing, passing = "sg13g2_xor2_1/A-X/B0/rise", "sg13g2_xor2_1/B-X/A1/rise"
+    point = ((SLEWS[1] + SLEWS[2]) / 2, (LOADS[0] + LOADS[1]) / 2)
+
+    def run_of(name, shift):
+        # the run's own crossings are the written ones, interpolated, with the 20 % crossing moved by shift
+        entry = entries[name]
+        volts, times = checks.waveform_at(entry, *point)
+        crossings = {share: time for share, time in zip(decks.ECSM_LEVELS, times)}
+        crossings[20] += shift
+        return measure.Point(crossings[50], 50 * PS, crossings)
+
+    # 5 % of a 50 ps slew is 2.5 ps: 2.6 ps misses and 2.4 ps does not
+    judged = [(checks.view_of(cell, entries[missing], path), [point], entries[missing], {point: run_of(missing, 2.6 * PS)}),
+              (checks.view_of(cell, entries[passing], path), [point], entries[passing], {point: run_of(passing, 2.4 * PS)})]
+    monkeypatch.setattr(checks, "unseen_runs", lambda *args: judged[::order])
+    setup = type("Setup", (), {"corner": corner, "header": typ_header, "vdd": corner.vdd})()
+    before = path.read_text()
+    rows, worst = characterize.judge_crossings(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs},
+                                               5.4432, None, corner.name, "opal-drift characterize")
+    assert worst[1] == missing and worst[0] == pytest.approx(2.6 / 2.5)
+    assert len(rows) == 1 and rows[0].startswith(
+        f"opal-drift:left-out-ecsm:{missing}/{corner.name}  unseen crossings: the 20 % crossing 1.04 times its bound")
+    after = {checks.view_of(cell, entry, path).name: entry
+             for entry in checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
+    assert after[missing]["waveforms"] is None and after[passing]["waveforms"] is not None
+    assert set(after) == set(entries)
+    for name in entries:
+        np.testing.assert_array_equal(after[name]["delay"], entries[name]["delay"])
+        np.testing.assert_array_equal(after[name]["slew"], entries[name]["slew"])
+    assert path.read_text() != before
+
+
+def test_crossings_within_their_bound_rewrite_nothing(monkeypatch, tmp_path, table, corner, typ_header):
+    from opaldrift import characterize
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    [entry] = [entry for entry in checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+               if checks.view_of(cell, entry, path).name == "sg13g2_xor2_1/A-X/B0/rise"]
+    point = (SLEWS[2] * 0.9, LOADS[2] * 0.9)
+    volts, times = checks.waveform_at(entry, *point)
+    crossings = {share: time for share, time in zip(decks.ECSM_LEVELS, times)}
+    # the floor: 5 % of a 30 ps slew is 1.5 ps, so 1.9 ps off stays inside the 2 ps floor
+    crossings[95] += 1.9 * PS
+    judged = [(checks.view_of(cell, entry, path), [point], entry, {point: measure.Point(crossings[50], 30 * PS, crossings)})]
+    monkeypatch.setattr(checks, "unseen_runs", lambda *args: judged)
+    setup = type("Setup", (), {"corner": corner, "header": typ_header, "vdd": corner.vdd})()
+    before = path.read_text()
+    rows, worst = characterize.judge_crossings(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs},
+                                               5.4432, None, corner.name, "opal-drift characterize")
+    assert rows == [] and worst[0] == pytest.approx(0.95)
+    assert path.read_text() == before
