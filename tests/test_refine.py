@@ -601,3 +601,72 @@ def test_table_flat_in_load_passes_and_just_falling_fails(nand2_rise_arcs, last,
     else:
         with pytest.raises(measure.MeasureError, match="falls with load at slew 1e-10 s"):
             refine.check_monotonic(arcs[0], grid, values, "delay")
+
+
+# ecsm crossings at the centres
+
+def crossed(delay, slew, early):
+    """A point whose crossings sit about its delay, with the 5 % crossing early(u, v) before it."""
+    def evaluate(point):
+        u, v = point[0] / SLEW_SCALE, point[1] / LOAD_SCALE
+        found = delay(u, v)
+        crossings = {share: found + (share - 50) / 60 * slew(u, v) for share in (5, 10, 20, 30, 40, 50, 60, 70, 80,
+                                                                                    90, 95)}
+        crossings[5] = found - early(u, v)
+        return measure.Point(found, slew(u, v), crossings)
+    return evaluate
+
+
+def flat(u, v):
+    return 40 * PS + 20 * PS * u + 30 * PS * v
+
+
+def constant_slew(u, v):
+    return 40 * PS
+
+
+def header_setup():
+    header = type("Header", (), {"thresholds": {"output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0}})()
+    return type("Setup", (), {"header": header})()
+
+
+def test_crossing_ratio_against_a_hand_calculation():
+    grid = refine.Grid([0.0, 2 * SLEW_SCALE], [0.0, 2 * LOAD_SCALE])
+    # the 5 % crossing is 10 ps early at three corners and 30 ps early at the fourth
+    model = crossed(flat, constant_slew, lambda u, v: 30 * PS if (u, v) == (2.0, 2.0) else 10 * PS)
+    measured = {(s, l): model((s, l)) for s in grid.slews for l in grid.loads}
+    centre = (SLEW_SCALE, LOAD_SCALE)
+    measured[centre] = model(centre)
+    crossings = refine.crossing_tables(measured, grid, 50)
+    assert 50 not in crossings and 5 in crossings
+    # interpolated: 15 ps early, run: 10 ps early, so 5 ps off a bound of 2 ps (5 % of 40 ps is below it)
+    assert refine.crossing_ratio(measured, grid, crossings, centre) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("late_ps, adds", [(1.5, False), (30.0, True)])
+def test_a_centre_whose_crossings_miss_gains_a_point_though_its_tables_pass(monkeypatch, nand2_rise_arcs, late_ps, adds):
+    cell, arcs = nand2_rise_arcs
+
+    def early(u, v):
+        # a bump in the 5 % crossing in the middle of the load axis, which linear tables do not show
+        return late_ps * PS * max(0.0, 1 - abs(v - 0.375) / 0.125)
+
+    models = {arc: crossed(flat, constant_slew, early) for arc in arcs}
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+    tables, misses = refine.refine(None, header_setup(), cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
+    assert misses == {}
+    assert [table.arc for table in tables] == arcs
+    assert (grid.added_loads > 0) is adds
+    assert grid.added_loads <= refine.MAX_ADDED and grid.added_slews == 0
+
+
+def test_crossings_alone_never_take_a_fifth_point_nor_leave_an_arc_out(monkeypatch, nand2_rise_arcs):
+    cell, arcs = nand2_rise_arcs
+    models = {arc: crossed(flat, constant_slew, lambda u, v: 400 * PS * rough(u, v) / (500 * PS)) for arc in arcs}
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+    tables, misses = refine.refine(None, header_setup(), cell, arcs, grid, measure.Budget(100_000), log=lambda text: None)
+    assert misses == {}
+    assert [table.arc for table in tables] == arcs
+    assert grid.added_loads == refine.MAX_ADDED and grid.added_slews == refine.MAX_ADDED
