@@ -4,7 +4,7 @@ import numpy as np
 
 from . import cells as cellmod
 from . import measure
-from .measure import MeasureError, allowed, bilinear, error_ratio, first_largest, measured_views
+from .measure import MeasureError, bilinear, error_ratio, first_largest, measured_views
 
 # points an axis may gain towards REFINE_SHARE, and in all, for centres that still miss their bound
 MAX_ADDED = 4
@@ -147,49 +147,24 @@ def table_of(measured, grid):
     return delay, slew
 
 
-def crossing_tables(measured, grid, delay_share):
-    """The ECSM crossing times of every level but the delay's, each as a table on the grid, or {} where the
-    points carry no crossings (a released output)."""
-    first = measured[(grid.slews[0], grid.loads[0])]
-    levels = [level for level in first.crossings if level != delay_share]
-    return {level: np.array([[measured[(s, l)].crossings[level] for l in grid.loads] for s in grid.slews])
-            for level in levels}
-
-
-def crossing_ratio(measured, grid, crossings, point):
-    """Worst ECSM crossing error at a point, as a share of 5 % of the point's slew or 2 ps, as the unseen-point
-    gate judges the written waveforms."""
+def centre_ratio(measured, grid, delay, slew, point):
     found = measured[point]
-    worst = 0.0
-    for level, values in crossings.items():
-        written = bilinear(grid.slews, grid.loads, values, *point)
-        worst = max(worst, abs(written - found.crossings[level]) / allowed(found.slew))
-    return worst
-
-
-def centre_ratio(measured, grid, delay, slew, point, crossings=None):
-    """Worst interpolation error at a point, of the delay and slew tables and, where crossings are given,
-    of the ECSM crossings."""
-    found = measured[point]
-    ratio = max(
+    return max(
         error_ratio(bilinear(grid.slews, grid.loads, delay, *point), found.delay),
         error_ratio(bilinear(grid.slews, grid.loads, slew, *point), found.slew),
     )
-    if crossings:
-        ratio = max(ratio, crossing_ratio(measured, grid, crossings, point))
-    return ratio
 
 
-def edge_errors(measured, grid, delay, slew, cell_index, crossings=None):
+def edge_errors(measured, grid, delay, slew, cell_index):
     """Interpolation error at the four edge midpoints of one grid cell, for each axis."""
     i, j = cell_index
     s0, s1 = grid.slews[i], grid.slews[i + 1]
     l0, l1 = grid.loads[j], grid.loads[j + 1]
     slew_mid, load_mid = (s0 + s1) / 2, (l0 + l1) / 2
-    slew_axis = [centre_ratio(measured, grid, delay, slew, (slew_mid, l0), crossings),
-                 centre_ratio(measured, grid, delay, slew, (slew_mid, l1), crossings)]
-    load_axis = [centre_ratio(measured, grid, delay, slew, (s0, load_mid), crossings),
-                 centre_ratio(measured, grid, delay, slew, (s1, load_mid), crossings)]
+    slew_axis = [centre_ratio(measured, grid, delay, slew, (slew_mid, l0)),
+                 centre_ratio(measured, grid, delay, slew, (slew_mid, l1))]
+    load_axis = [centre_ratio(measured, grid, delay, slew, (s0, load_mid)),
+                 centre_ratio(measured, grid, delay, slew, (s1, load_mid))]
     return max(slew_axis), max(load_axis)
 
 
@@ -206,16 +181,14 @@ def choose_axis(slew_error, load_error):
     return "slew" if slew_error > load_error else "load"
 
 
-def axis_for_centre(measured, grid, cell_index, entries, delay_share=None):
+def axis_for_centre(measured, grid, cell_index, entries):
     """Axis that gains a point for a failing centre, decided by the arc that misses it most.
 
-    entries: (arc, ratio) of every arc that misses this centre; a tie goes to the first. With a
-    delay_share the ECSM crossings of every other level count in the edge errors.
+    entries: (arc, ratio) of every arc that misses this centre; a tie goes to the first.
     """
     worst_arc, worst = first_largest(entries, key=lambda entry: entry[1])
     delay, slew = table_of(measured[worst_arc], grid)
-    crossings = crossing_tables(measured[worst_arc], grid, delay_share) if delay_share is not None else None
-    slew_error, load_error = edge_errors(measured[worst_arc], grid, delay, slew, cell_index, crossings)
+    slew_error, load_error = edge_errors(measured[worst_arc], grid, delay, slew, cell_index)
     return choose_axis(slew_error, load_error), worst
 
 
@@ -236,22 +209,15 @@ def check_monotonic(arc, grid, values, what):
 def refine(runner, setup, cell, arcs, grid, budget, log=print):
     """Measure arcs on the grid, then add slew or load points until every centre is within REFINE_SHARE of its bound.
 
-    A centre is judged on its delay and slew and on the ECSM crossings of every level but the
-    delay's, each within 5 % of the point's slew or 2 ps, as the unseen-point gate judges them. Each
-    axis gains up to MAX_ADDED points towards the share, and then up to CAP_ADDED in all for centres
-    whose delay or slew still miss the bound itself, the worst first. All arcs given share the grid,
-    and the default group of each pin with several side states is judged with them. Returns the
-    tables of arcs and default groups and those whose tables still miss once their axis has no points
-    left, with their error. A table that passes keeps its arc whatever its crossings, because the
-    unseen-point gate judges its waveforms apart. An arc that misses is still simulated, because its
-    pin's default group covers it.
+    Each axis gains up to MAX_ADDED points towards the share, and then up to CAP_ADDED in all for
+    centres that still miss the bound itself, the worst first. All arcs given share the grid, and the
+    default group of each pin with several side states is judged with them. Returns the tables of
+    arcs and default groups and those that still miss once their axis has no points left, with their
+    error. An arc that misses is still simulated, because its pin's default group covers it.
     """
     measured = {arc: {} for arc in arcs}
     views = list(arcs) + cellmod.default_groups(arcs)
     misses = {}
-    edges = {arc.output_edge for arc in arcs}
-    delay_share = (setup.header.thresholds[f"output_threshold_pct_{edges.pop()}"]
-                   if len(edges) == 1 and getattr(setup, "header", None) is not None else None)
 
     while True:
         wanted = []
@@ -269,19 +235,15 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
                 measured[arc].update(found)
         current = measured_views(measured, views)
 
-        failing, tables_missing = {}, {}
+        failing = {}
         for view in views:
             if view in misses:
                 continue
             delay, slew = table_of(current[view], grid)
-            crossings = crossing_tables(current[view], grid, delay_share) if delay_share is not None else None
             for cell_index, point in centres(grid):
-                table_ratio = centre_ratio(current[view], grid, delay, slew, point)
-                ratio = max(table_ratio, crossing_ratio(current[view], grid, crossings, point) if crossings else 0.0)
+                ratio = centre_ratio(current[view], grid, delay, slew, point)
                 if ratio > REFINE_SHARE:
                     failing.setdefault(cell_index, []).append((view, ratio))
-                if table_ratio > 1:
-                    tables_missing.setdefault(cell_index, []).append((view, table_ratio))
         if not failing:
             break
 
@@ -300,18 +262,14 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
 
         proposals = {"slew": {}, "load": {}}
         for cell_index, entries in failing.items():
-            axis, worst = axis_for_centre(current, grid, cell_index, entries, delay_share)
-            if added_on(grid, axis) >= MAX_ADDED:
-                # past MAX_ADDED an axis gains points only for a centre whose tables miss the bound
-                # themselves, and a centre past the refinement share but within the bound keeps its arc
-                missing = tables_missing.get(cell_index)
-                if not missing:
-                    continue
-                axis, worst = axis_for_centre(current, grid, cell_index, missing)
-                if added_on(grid, axis) >= CAP_ADDED:
-                    for view, ratio in missing:
+            axis, worst = axis_for_centre(current, grid, cell_index, entries)
+            # past MAX_ADDED an axis gains points only for a centre that misses the bound itself, and a
+            # centre past the refinement share but within the bound keeps its arc
+            if added_on(grid, axis) >= (CAP_ADDED if worst > 1 else MAX_ADDED):
+                for view, ratio in entries:
+                    if ratio > 1:
                         misses[view] = max(misses.get(view, 0.0), ratio)
-                    continue
+                continue
             i, j = cell_index
             if axis == "slew":
                 value = (grid.slews[i] + grid.slews[i + 1]) / 2
