@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -271,8 +271,8 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R41
      - Playback at the fixture's own load and a slow input misses its bound on many cells. Over all eight cells (594 points of the 99 driven groups that refinement kept), 28 points of 27 groups missed the bound of 5 % or 2 ps on the receiver's delay, all but one at 2,092.6 ps into the fixture's own load (the receiver's written pin capacitance, 3.5 to 5 fF, nothing added). The worst were ``sg13g2_inv_1`` A to Y rise, 69.29 ps from the written waveform against 80.66 ps behind the cell (2.82 times the bound), ``sg13g2_a221oi_1`` C1 rise (2.34), ``sg13g2_nand2_1`` A fall (2.12) and ``sg13g2_nand3b_1`` B fall (1.38). ``sg13g2_mux2_1``, ``sg13g2_ebufn_2`` and ``sg13g2_buf_8`` stayed within 0.95. Under the real receiver, the ``sg13g2_inv_1`` net crosses 50 % 16.8 ps earlier and 80 % 25.6 ps later than the written waveform into a lumped 3.749 fF, because the receiver's output kicks back on a net its driver moves slowly. Fed with the net's own eleven crossings, the same receiver chain gives the reference's delay to 0.04 ps, and no lumped load from 1 to 4.5 fF brings the written waveform's within 9.9 ps of it.
      - serious
-     - None in the model: a lumped load index cannot carry the receiver's charge as it flows, and a class bound of twice the specification's, the widest it allows, would not cover 2.8 times it. As the specification requires, each group that misses is left out of the written library and stands on the pending list as ``opal-drift:left-out:GROUP/tt_1p20V_25C`` with its worst point and both receiver delays. ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` keep their pins, capacitances, function and area with no timing group, so Yosys still maps the adder, but OpenSTA cannot time a path through them.
-     - the playback gate of ``opal-drift check`` and the 27 ``opal-drift:left-out`` rows; the figures come from the decks of this change, run on its library (see the method document, The fixture and playback)
+     - None in the model: a lumped load index cannot carry the receiver's charge as it flows, and a class bound of twice the specification's, the widest it allows, would not cover 2.8 times it. As the specification requires, the model that misses is left out of the written library: each group that misses loses its ECSM waveforms, keeps its tables, which their own gates judge, and stands on the pending list as ``opal-drift:left-out-ecsm:GROUP/CORNER`` with its worst point and both receiver delays. Until commit 830eb74 the whole group was left out, so ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` kept no timing group and OpenSTA could not time the adder's carry path through them.
+     - the playback gate of ``opal-drift check`` and the ``opal-drift:left-out-ecsm`` rows of playback; the figures come from the decks of the change that built playback, run on its library (see the method document, The fixture and playback)
 
    * - R42
      - ``set_case_analysis`` on every side input did not keep OpenSTA to the state's ``when`` group. With every ``sg13g2_xor2_1`` A default table doubled, the fixture chain of A rising with B high moved from 282.86 to 332.84 ps, because OpenSTA keeps a pin's default group beside its conditional ones.
@@ -362,6 +362,26 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - minor
      - None yet. Such a group is printed by name as present on one side only, so it cannot pass unseen.
      - not run
+   * - P1
+     - A crossing bound of 5 % of the crossing's own time from the input's 50 % point falls to the 2 ps floor near that point. ``sg13g2_inv_1`` rise at 1,677.8 ps and 1.933 fF passes on delay and slew, yet its 20 % crossing (15.7 ps) is 2.45 ps off and a good waveform would be dropped.
+     - serious
+     - Each crossing is bounded by 5 % of the point's simulated slew or 2 ps, whichever is larger. The 50 % crossing stays under the delay's bound.
+     - ``tests/test_gates.py``: the P1 point (a 187.0 ps slew from the project's arc deck, so 2.45 ps is 0.26 of the bound), and the cases just past 5 % of the slew and just past 2 ps on each side of 40 ps
+   * - P4
+     - Eight added points an axis "within the cell's count ceiling" contradicted the rule that a run past its ceiling fails. The ``sg13g2_ebufn_2`` enable rise still missed at six points an axis, so CI would fail instead of leaving the arc out, or an uncounted rise of the ceiling would cost about 2,800 points.
+     - serious
+     - Eight an axis is refinement's cap, and only a centre whose tables miss the bound gains a point past four. Running out of the cap is a measured miss. The default ceilings are computed from the cap, (2S + 15)(2L + 15) table points and 3(S + 8)(L + 8) gate points an arc, so they stop a run only on a fault.
+     - ``tests/test_refine.py``: a fifth to seventh point taken, the cap reached with the arc in the misses, no fifth point for a centre within the bound, and a ``CountError`` naming the cell on a grid other than the one counted
+   * - R59
+     - The crossing bound of P1 is far tighter than the delay bound at a slow input. On the CI library of this change at tt_1p20V_25C, 38 of the 65 driven tables whose waveforms passed playback missed it at the unseen points while their tables passed. At ``sg13g2_buf_8`` A to X rise, 848.2 ps and 16.52 fF, the written delay is 7.0 ps off a 224.4 ps delay (0.62 of its bound), and every crossing carries about that shift against a bound of 2.46 ps, 5 % of a 49.2 ps slew. The ``sg13g2_a221oi_1`` A1 default rise misses by 1.75 at its 5 % crossing, where a blend of two states' waveforms between grid points is 27 ps early.
+     - serious
+     - Each group whose crossings miss keeps its tables and loses its waveforms, and stands on the pending list as ``opal-drift:left-out-ecsm`` with its worst crossing. Refinement that also judged the crossings at its centres, tried on the eight CI cells, brought the misses to 7 tables, but took 22,606 table points and 29,046 gate points against 13,560 and 18,903, about 14 minutes more on two cores at the speed of the CI run of commit 3c8dfd1. The CI budget cannot carry that, so refinement judges tables alone.
+     - the ECSM crossing verdict of ``opal-drift check`` and the ``opal-drift:left-out-ecsm`` rows; ``tests/test_liberty.py::test_group_whose_unseen_crossings_miss_loses_only_its_waveforms`` in both orders
+   * - R60
+     - With playback leaving out waveforms alone, the ``sg13g2_a221oi_1`` C1 groups keep their tables and are timed for the first time. OpenSTA takes the slew of Y over all nine C1 groups, and their chains came out up to 23.04 % slow against ngspice (185.98 against 151.22 ps with A1, A2, B1 and B2 low), 8.3 % slow walked through their own groups alone.
+     - moderate
+     - None in the model, because the slew merge is OpenSTA's. As for the B1 group of R42's run, each group whose chain misses is left out whole and stands on the pending list with both arrivals.
+     - the timed-path gate of ``opal-drift check`` and the ``opal-drift:left-out`` rows of the timed paths
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 

@@ -327,7 +327,8 @@ Checks
 
 ``opal-drift check`` reads the written files back with liberty-parser and runs the project's own checks below, playback (see The fixture and playback) and the timed paths (see Timed paths).
 
-* The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling, naming the cell. That ceiling is 3(S + 8)(L + 8) points an arc on a shipped grid of S slews and L loads, the most the gate can judge on a grid refined to the cap, summed over the arcs of every cell with a written file (55,350 for the eight CI cells). ``--ceiling`` replaces it. A default group is judged against the largest delay and the largest slew over its side states at its points, which are simulated once for all the pin's groups. The same runs judge the ECSM waveform of every driven table. Each written crossing, interpolated bilinearly, must lie within 5 % of the point's simulated slew or 2 ps, whichever is larger, of the run's own crossing at the same level. The bound follows the slew rather than the crossing's own time, because a crossing is timed from the input's 50 % point and can lie close to it. ``sg13g2_inv_1`` A to Y rise at 1677.8 ps and 1.933 fF crosses 20 % at 15.6 ps with a slew of 187.0 ps, in a run of the project's arc deck on that point alone. The 50 % crossing is the delay and is left to the delay's bound. A default group is judged against the crossings of its largest-slew state, shifted so that its 50 % time is the largest delay, which is how it is written. Each written voltage is mapped back to its share of the supply, and a voltage that matches no level of the run within the writer's rounding fails the gate with the group named, as do times that do not follow the edge. Disable tables and driven tables written without waveforms are not judged for crossings, and the gate prints how many of each it passed over. It fails when the worst crossing is past its bound or when no written table carries waveforms, and it saves every judged crossing with its level and the point's simulated slew under ``crossings`` in ``build/checks/CORNER/unseen.json``.
+* The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling, naming the cell. That ceiling is 3(S + 8)(L + 8) points an arc on a shipped grid of S slews and L loads, the most the gate can judge on a grid refined to the cap, summed over the arcs of every cell with a written file (55,350 for the eight CI cells). ``--ceiling`` replaces it. A default group is judged against the largest delay and the largest slew over its side states at its points, which are simulated once for all the pin's groups.
+* The same runs judge the ECSM waveform of every driven table. Each written crossing, interpolated bilinearly, must lie within 5 % of the point's simulated slew or 2 ps, whichever is larger, of the run's own crossing at the same level. The bound follows the slew rather than the crossing's own time, because a crossing is timed from the input's 50 % point and can lie close to it. ``sg13g2_inv_1`` A to Y rise at 1677.8 ps and 1.933 fF crosses 20 % at 15.6 ps with a slew of 187.0 ps, in a run of the project's arc deck on that point alone. The 50 % crossing is the delay and is left to the delay's bound. A default group is judged against the crossings of its largest-slew state, shifted so that its 50 % time is the largest delay, which is how it is written. Each written voltage is mapped back to its share of the supply, and a voltage that matches no level of the run within the writer's rounding fails the gate with the group named, as do times that do not follow the edge. Disable tables and driven tables written without waveforms are not judged for crossings, and the gate prints how many of each it passed over. It fails when the worst crossing is past its bound or when no written table carries waveforms, and it saves every judged crossing with its level and the point's simulated slew under ``crossings`` in ``build/checks/CORNER/unseen.json``. ``opal-drift characterize`` asks for exactly these runs once a cell's file has been played back and timed, and writes the file again with the waveforms of every group whose worst crossing misses left out. Each such group keeps its tables and stands on the pending list as ``opal-drift:left-out-ecsm:GROUP/CORNER`` with the level, point and both times of its worst crossing, and the gate reads the runs from the cache. At a slow input the delay's own interpolation error moves every crossing of a point alike, and 5 % of the output slew is a few picoseconds where 5 % of the delay is tens, so many waveforms miss whose tables pass (design review R59).
 * The mapping gate synthesises ``synth/adder4.v`` (a 4-bit ripple-carry adder whose sum passes a multiplexer, with an AND-OR-INVERT flag) with Yosys and maps it with ABC onto the written cells, with ``synth/map.ys``. It fails when Yosys fails or when any cell of the result is not a written one, and prints the count of each cell. ABC drops a library of one cell ("Library with only 1 cell classes cannot be used"), so the per-cell files are merged into one library for the mapping. Their cell groups are copied unchanged, their headers must agree attribute for attribute, and one template of each shape is kept.
 * The left-out rule fails when a group and edge that the cell's function and ``three_state`` expression give is missing from its written file and no pending row ``opal-drift:left-out:GROUP/CORNER`` leaves it out, and when a driven table is written without ECSM waveforms and no row ``opal-drift:left-out-ecsm:GROUP/CORNER`` leaves them out, so nothing leaves the library unsaid.
 * The pending rule fails when ``signoff/pending`` holds a row that names an accuracy gate: signoff's ``arcs`` or ``reference`` checks, or the project's unseen-point, playback or timed-path gates. A row whose reason starts with 'tool:' and which names exactly one signoff ``arcs`` item is printed instead, and ``opal-drift convention`` must judge that item after signoff runs (see Load of a three-state output).

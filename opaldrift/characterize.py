@@ -216,6 +216,15 @@ def judge_crossings(runner, setup, cell, path, tables, capacitances, area, budge
     return list(missed.values()), worst
 
 
+def waveform_tables(path):
+    """How many tables of a written file carry ECSM waveforms."""
+    from . import checks
+    try:
+        return sum(1 for entry in checks.read_tables(path, 1.0, 1.0) if entry["waveforms"] is not None)
+    except checks.CheckError as error:
+        raise measure.MeasureError(str(error))
+
+
 def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs=None,
                  options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None, playback_ceiling=2000,
                  grids=None, judge=True):
@@ -316,6 +325,7 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
             "worst_centre": round(max((table.worst_centre for table in tables), default=0.0), 3),
             # the refined grid of each output edge, in seconds and farads, as drift's common grid reads it
             "grids": {table.arc.output_edge: [list(table.slews), list(table.loads)] for table in tables},
+            "waveform_tables": waveform_tables(path) if path.exists() else 0,
         }
 
     summary["table_points"] = budget.spent

@@ -363,37 +363,51 @@ def kit_medians(report_path):
 
 
 def corner_row(build, corner, medians, shipped, pending_rows):
-    """One corner's figures: points, work, kit median, worst unseen and playback points, left-out groups."""
+    """One corner's figures: points, work, kit median, worst unseen, crossing and playback points, the tables
+    and waveforms written and left out, and the adder's carry path."""
     build = Path(build)
     made = _load(build / "lib" / corner / "characterize.json", "characterisation summary")
     checked = _load(build / "checks" / corner / "summary.json", "check summary")
     unseen = _load(build / "checks" / corner / "unseen.json", "unseen points")
     played = _load(build / "checks" / corner / "playback.json", "playback points")
+    timed = _load(build / "checks" / corner / "paths.json", "timed paths")
     try:
         worst_unseen = max(measure.error_ratio(point["table"], point["ngspice"]) for point in unseen["points"])
+        worst_crossing = max(abs(point["table"] - point["ngspice"]) / measure.allowed(point["ngspice_slew"])
+                             for point in unseen["crossings"])
         worst_played = max(measure.error_ratio(point["model"], point["reference"]) for point in played["points"])
         time_points = (made["time_points"] + made["playback_time_points"] + made["path_time_points"]
                        + checked["unseen_time_points"])
         seconds = made["cpu_seconds"] + checked["cpu_seconds"]
         points = made["table_points"]
-    except (KeyError, TypeError, ValueError):
+        tables = sum(cell["arcs"] for cell in made["cells"].values())
+        waveforms = sum(cell["waveform_tables"] for cell in made["cells"].values())
+        carry = {item["edge"]: item for item in timed["paths"] if item["kind"] == "adder"}
+        adder = ", ".join(f"{edge} {carry[edge]['spice'] * 1e12:.1f} / {carry[edge]['sta'] * 1e12:.1f} ps "
+                          f"({(carry[edge]['sta'] - carry[edge]['spice']) / carry[edge]['spice'] * 100:+.2f} %)"
+                          for edge in ("rise", "fall"))
+    except (KeyError, TypeError, ValueError, ZeroDivisionError):
         raise ReportError(f"{build}: the summaries of {corner} lack a figure")
     if shipped and corner not in medians:
         raise ReportError(f"signoff's report has no kit median of {corner}")
     left = sum(1 for key in pending_rows if key.startswith("opal-drift:left-out:") and key.endswith(f"/{corner}"))
+    bare = sum(1 for key in pending_rows if key.startswith("opal-drift:left-out-ecsm:") and key.endswith(f"/{corner}"))
     return [corner, f"{points:,}", f"{time_points:,}", f"{seconds:,.0f}", medians.get(corner, "no shipped tables"),
-            f"{worst_unseen:.3f}", f"{worst_played:.3f}", str(left)]
+            f"{worst_unseen:.3f}", f"{worst_crossing:.3f}", f"{worst_played:.3f}", str(tables), str(left),
+            str(waveforms), str(bare), adder]
 
 
 def corners_text(rows, run):
     header = ["corner", "table points", "accepted time points", "CPU s in this run", "kit median", "worst unseen point",
-              "worst playback point", "groups left out"]
+              "worst unseen crossing", "worst playback point", "tables written", "groups left out",
+              "tables with waveforms", "waveforms left out", "adder carry path, ngspice / OpenSTA"]
     lines = ["Corners", "=======", "",
              f"Written by ``opal-drift corners-report`` from the build of {run}. Time points and CPU seconds count "
              "the characterisation, playback, the timed paths and the unseen-point gate, with the decks read from the "
-             "cache, which cost no simulation. The worst unseen and "
-             "playback points are shares of 5 % or 2 ps. Each left-out group stands on the pending list with its "
-             "measured error.", "", ".. list-table::", "   :header-rows: 1", ""]
+             "cache, which cost no simulation. The worst unseen and playback points are shares of 5 % or 2 ps, and "
+             "the worst unseen crossing a share of 5 % of the point's slew or 2 ps. A table is one output edge of a "
+             "timing group. Each left-out group and each group whose waveforms are left out stands on the pending "
+             "list with its measured error.", "", ".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]

@@ -15,7 +15,7 @@ from opaldrift.cli import main
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_1p20V_25C"
 CELL = "sg13g2_inv_1"
-# the cell of the library written here; sg13g2_inv_1 keeps no timing group once played back (design review R41)
+# the cell of the library written here
 WRITTEN = "sg13g2_buf_8"
 
 # off-grid lookup point in seconds and farads, away from the interval centres

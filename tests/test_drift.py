@@ -394,18 +394,30 @@ def test_only_groups_the_reference_leaves_out_by_a_pending_row_go_uncompared(tmp
     assert f"drift: {BUFFER}/A-X/none/rise present out of tolerance: reference present, candidate absent" in out
 
 
-def without_rise_waveforms(text):
-    head, rest = text.split("rise_transition", 1)
-    rise, tail = rest.split("\n        }\n", 1)
-    return head + "rise_transition" + re.sub(r"\n {10}ecsm_waveform \(\d+\) \{\n[^}]*\n {10}\}", "", rise) \
-        + "\n        }\n" + tail
+def written_buffer(folder, corner_name, header, without=()):
+    """A sg13g2_buf_8 file written by the project's writer from straight edges, its waveforms at its corner's
+    supply, with the waveforms of the groups in without left out."""
+    from opaldrift import cells, kit, liberty, refine
+    from tables import linear_crossings
+    cell = cells.load_cells()[BUFFER]
+    slews, loads = [18.6e-12, 96.6e-12, 250.0e-12], [1e-15, 23.4e-15, 61.2e-15]
+    tables = []
+    for number, arc in enumerate(cells.combinational_arcs(cell)):
+        delay = np.array([[(40 + 3 * i + 2 * j * j + number) * 1e-12 for j in range(3)] for i in range(3)])
+        slew = np.array([[(20 + 2 * i + 5 * j + number) * 1e-12 for j in range(3)] for i in range(3)])
+        tables.append(refine.ArcTable(arc, slews, loads, delay, slew, linear_crossings(delay, slew, arc.output_edge)))
+    capacitance = {"rise": 2e-15, "fall": 2.1e-15}
+    folder.mkdir(parents=True, exist_ok=True)
+    liberty.write_cell_library(folder / f"{BUFFER}.lib", cell, kit.get_corner(corner_name), header, tables,
+                               {pin: capacitance for pin in cell.inputs}, 5.4432, without_waveforms=without)
+    return folder
 
 
-def test_waveforms_the_reference_leaves_out_by_a_pending_row_go_uncompared(tmp_path, capsys):
+def test_waveforms_the_reference_leaves_out_by_a_pending_row_go_uncompared(tmp_path, capsys, typ_header):
     """A candidate that lacks the waveforms still counts, and so does a reference without its row."""
     group = f"{BUFFER}/A-X/none/rise"
-    full = copy_buffer(tmp_path / "full")
-    bare = copy_buffer(tmp_path / "bare", without_rise_waveforms)
+    full = written_buffer(tmp_path / "full", "tt_1p20V_25C", typ_header)
+    bare = written_buffer(tmp_path / "bare", "tt_1p20V_25C", typ_header, without={group})
     assert not drift.read_library(bare)[0][group].waveforms
     assert drift.read_library(bare)[0][f"{BUFFER}/A-X/none/fall"].waveforms
     listed = tmp_path / "listed"
@@ -423,10 +435,14 @@ def test_waveforms_the_reference_leaves_out_by_a_pending_row_go_uncompared(tmp_p
     assert f"drift: {group} ecsm levels out of tolerance: reference none, candidate waveforms" in out
 
 
-def test_ecsm_levels_compare_as_shares_of_each_supply(tmp_path):
-    """The committed ss_1p08V_125C buffer writes its levels at 1.08 V, the baseline at 1.2 V; as shares they agree."""
-    slow, _ = drift.read_library(ROOT / "results" / "corners" / "ss_1p08V_125C", [BUFFER])
-    typical, _ = drift.read_library(BASELINE, [BUFFER])
+def test_ecsm_levels_compare_as_shares_of_each_supply(tmp_path, typ_header):
+    """A file written at ss_1p08V_125C holds its levels at 1.08 V, one at tt_1p20V_25C at 1.2 V; as shares they agree."""
+    slow_folder = written_buffer(tmp_path / "slow", "ss_1p08V_125C", typ_header)
+    typical_folder = written_buffer(tmp_path / "typical", "tt_1p20V_25C", typ_header)
+    assert '"0.054, 0.108' in (slow_folder / f"{BUFFER}.lib").read_text()
+    assert '"0.06, 0.12' in (typical_folder / f"{BUFFER}.lib").read_text()
+    slow, _ = drift.read_library(slow_folder, [BUFFER])
+    typical, _ = drift.read_library(typical_folder, [BUFFER])
     name = f"{BUFFER}/A-X/none/rise"
     assert slow[name].waveforms[0][0] == pytest.approx(typical[name].waveforms[0][0], abs=1e-6)
     assert slow[name].waveforms[0][0][5] == pytest.approx(0.5)

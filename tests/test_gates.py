@@ -259,7 +259,6 @@ def test_cell_left_out_by_a_pending_row_needs_no_file(tmp_path):
 @pytest.mark.parametrize("garble", [("0.0966, 0.174", "0.0966, 0.1x74"), ("0.0966, 0.174", "0.174, 0.0966")])
 def test_check_fails_naming_a_garbled_index(kit_environment, tmp_path, capsys, garble):
     folder = written_copy(tmp_path / "lib")
-    # sg13g2_buf_8, because sg13g2_inv_1 keeps no timing group once played back (design review R41)
     path = folder / "sg13g2_buf_8.lib"
     text = path.read_text()
     # the first table's index, past the templates, which only OpenSTA and ABC read
@@ -274,12 +273,12 @@ def test_check_fails_naming_a_garbled_index(kit_environment, tmp_path, capsys, g
 
 def test_check_stops_at_its_ceiling_naming_the_cell(kit_environment, tmp_path, capsys):
     folder = written_copy(tmp_path / "lib")
-    # the first cell with a timing group: sg13g2_inv_1 and sg13g2_nand2_1 keep none (design review R41)
-    entries = checks.read_tables(folder / "sg13g2_buf_8.lib", 1e-9, 1e-12)
+    # the first cell of the library, whose points alone pass the ceiling by one
+    entries = checks.read_tables(folder / "sg13g2_inv_1.lib", 1e-9, 1e-12)
     first = sum(len(refine.unseen_points(refine.Grid(entry["slews"], entry["loads"]))) for entry in entries)
     assert run_check(folder, tmp_path / "build", CASES / "pending_plain", "--ceiling", str(first - 1)) == 1
     message = capsys.readouterr().err
-    assert "sg13g2_buf_8" in message and "ceiling" in message
+    assert "sg13g2_inv_1" in message and "ceiling" in message
 
 
 # written groups and the arcs behind them
@@ -602,21 +601,24 @@ def test_crossing_verdict_names_what_it_skips_and_fails_with_nothing_to_judge(ca
 
 
 def test_gate_judges_the_crossings_of_driven_tables_and_counts_the_rest(kit_environment, tmp_path, monkeypatch):
-    kept = ("sg13g2_buf_8", "sg13g2_ebufn_2")
+    kept = ("sg13g2_a221oi_1", "sg13g2_ebufn_2")
     folder = written_copy(tmp_path / "lib", leave_out=[name for name in BUILT if name not in kept])
     pending = [(number, f"sg13g2:liberty:{name}/tt_1p20V_25C/present", "left out here")
                for number, name in enumerate(BUILT, 1) if name not in kept]
-
-    # the buffer's fall table as a driven table written without waveforms
     read = checks.read_tables
+    entries = [entry for name in kept for entry in read(folder / f"{name}.lib", 1e-9, 1e-12)]
+    bare = sum(entry["waveforms"] is None and entry["type"] != "three_state_disable" for entry in entries)
+    [stripped] = [(entry["pin"], entry["when"], entry["edge"]) for entry in entries
+                  if entry["cell"] == "sg13g2_a221oi_1" and entry["waveforms"] is not None][-1:]
 
-    def without_fall_waveforms(path, *args, **kwargs):
-        entries = read(path, *args, **kwargs)
-        for entry in entries:
-            if entry["cell"] == "sg13g2_buf_8" and entry["edge"] == "fall":
+    # one more driven table written without waveforms
+    def without_one_waveform(path, *args, **kwargs):
+        found = read(path, *args, **kwargs)
+        for entry in found:
+            if entry["cell"] == "sg13g2_a221oi_1" and (entry["pin"], entry["when"], entry["edge"]) == stripped:
                 entry["waveforms"] = None
-        return entries
-    monkeypatch.setattr(checks, "read_tables", without_fall_waveforms)
+        return found
+    monkeypatch.setattr(checks, "read_tables", without_one_waveform)
 
     # every driven point as a straight edge with a 50 ps slew, and a released one with no crossings
     def simulate(runner, setup, cell, requests, budget=None, label=""):
@@ -628,12 +630,10 @@ def test_gate_judges_the_crossings_of_driven_tables_and_counts_the_rest(kit_envi
     arguments = argparse.Namespace(corner="tt_1p20V_25C", build=str(tmp_path / "build"), jobs=1, ceiling=100000,
                                    lib=str(folder))
     rows, crossings, skipped, _, _, records = checks.unseen_points(arguments, pending)
-    entries = [entry for name in kept for entry in read(folder / f"{name}.lib", 1e-9, 1e-12)]
     disable = sum(entry["type"] == "three_state_disable" for entry in entries)
-    assert disable and skipped == {"disable": disable, "bare": 1}
+    assert disable and skipped == {"disable": disable, "bare": bare + 1}
     assert len(rows) == len(entries)
-    assert len(crossings) == len(entries) - disable - 1
-    assert not any(row[0].startswith("sg13g2_buf_8") and row[0].endswith("/fall") for row in crossings)
+    assert len(crossings) == len(entries) - disable - bare - 1 > 0
     assert len(records["crossings"]) == 10 * sum(row[1] for row in crossings)
     assert {record["quantity"] for record in records["crossings"]} == {"crossing"}
     assert 50 not in {record["level"] for record in records["crossings"]}

@@ -11,6 +11,9 @@ from test_simulation import crossing, run_deck
 ROOT = Path(__file__).resolve().parent.parent
 CORNER = "tt_1p20V_25C"
 BASELINE = ROOT / "results" / "baseline" / CORNER
+# the buffer as written at commit 08489e4, with the waveforms that its unseen crossings now leave out
+# (design review R59); they play back within their bound
+WAVEFORMS = Path(__file__).parent / "cases" / "sg13g2_buf_8_waveforms.lib"
 BUFFER = "sg13g2_buf_8"
 
 # a grid whose intervals all differ, and a fixture load inside its first load interval
@@ -179,7 +182,7 @@ def buffer(kit_environment, tmp_path_factory):
 
 def copy_of(tmp_path, name=BUFFER):
     path = tmp_path / f"{name}.lib"
-    shutil.copy(BASELINE / f"{name}.lib", path)
+    shutil.copy(WAVEFORMS if name == BUFFER else BASELINE / f"{name}.lib", path)
     return path
 
 
@@ -208,7 +211,7 @@ def test_garbled_waveform_group_fails_playback_naming_the_arc(buffer, tmp_path, 
 @pytest.fixture(scope="module")
 def buffer_played(buffer):
     setup, cell, runner, _ = buffer
-    return playback.play_cell(runner, setup, cell, BASELINE / f"{BUFFER}.lib")
+    return playback.play_cell(runner, setup, cell, WAVEFORMS)
 
 
 def test_written_buffer_passes_at_every_point(buffer_played):
@@ -280,7 +283,7 @@ def test_played_back_receiver_delay_against_a_hand_ramp(buffer, tmp_path):
     """
     setup, cell, runner, _ = buffer
     corner = setup.corner
-    entry = [entry for entry in checks.read_tables(BASELINE / f"{BUFFER}.lib", setup.header.time_scale,
+    entry = [entry for entry in checks.read_tables(WAVEFORMS, setup.header.time_scale,
                                                    setup.header.cap_scale) if entry["edge"] == "rise"][0]
     slew, load = entry["slews"][2], entry["loads"][4]
     volts, times = checks.waveform_at(entry, slew, load)
@@ -308,7 +311,7 @@ def test_reference_receiver_delay_matches_fine_step(buffer, tmp_path):
     setup, cell, runner, _ = buffer
     corner = setup.corner
     arc = [arc for arc in cells.combinational_arcs(cell) if arc.output_edge == "rise"][0]
-    pin_load = playback.pin_capacitance(BASELINE / f"{BUFFER}.lib", "A", "rise") * setup.header.cap_scale
+    pin_load = playback.pin_capacitance(WAVEFORMS, "A", "rise") * setup.header.cap_scale
     slew, load = 96.6e-12, pin_load + 10e-15
     found = playback.run_fixtures(runner, setup, cell, [(arc, [(slew, load)], pin_load)])[arc][(slew, load)]
     start = decks.EDGE_START

@@ -229,29 +229,46 @@ def test_text_and_plot_of_a_small_source(tmp_path):
 
 # the release's corners
 
-def corner_build(folder, corner, unseen_values, played_values):
+def corner_build(folder, corner, unseen_values, played_values, crossings=((31e-12, 30e-12, 100e-12),),
+                 carry=((455.03e-12, 454.27e-12), (487.44e-12, 498.32e-12))):
     (folder / "lib" / corner).mkdir(parents=True)
     (folder / "checks" / corner).mkdir(parents=True)
     (folder / "lib" / corner / "characterize.json").write_text(json.dumps({
         "table_points": 13070, "time_points": 2203334, "playback_time_points": 243696, "path_time_points": 16845,
-        "cpu_seconds": 1150.0}))
+        "cpu_seconds": 1150.0, "cells": {"sg13g2_inv_1": {"arcs": 2, "waveform_tables": 0},
+                                         "sg13g2_xor2_1": {"arcs": 12, "waveform_tables": 9}}}))
     (folder / "checks" / corner / "summary.json").write_text(json.dumps({
         "cpu_seconds": 1069.0, "unseen_points": 12975, "unseen_time_points": 2267507}))
     (folder / "checks" / corner / "unseen.json").write_text(json.dumps({"points": [
-        {"table": table, "ngspice": ngspice} for table, ngspice in unseen_values]}))
+        {"table": table, "ngspice": ngspice} for table, ngspice in unseen_values], "crossings": [
+        {"table": table, "ngspice": ngspice, "ngspice_slew": slew} for table, ngspice, slew in crossings]}))
     (folder / "checks" / corner / "playback.json").write_text(json.dumps({"skipped": [], "reason": "", "points": [
         {"model": model, "reference": reference} for model, reference in played_values]}))
+    (folder / "checks" / corner / "paths.json").write_text(json.dumps({"paths": [
+        {"kind": "adder", "edge": edge, "spice": spice, "sta": sta} for edge, (spice, sta) in zip(("rise", "fall"), carry)]
+        + [{"kind": "fixture", "edge": "rise", "spice": 1e-10, "sta": 2e-10}]}))
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_corner_row_by_hand(tmp_path, order):
-    # unseen: 103 against 100 ps is 0.6 of 5 %, 31 against 30 ps is 0.5 of 2 ps; playback: 69.29 against 80.66 ps
+    # unseen: 103 against 100 ps is 0.6 of 5 %, 31 against 30 ps is 0.5 of 2 ps; playback: 69.29 against 80.66 ps;
+    # crossings: 3 ps off with a 100 ps slew is 0.6 of 5 ps, 3 ps off with a 20 ps slew is 1.5 of 2 ps
     corner_build(tmp_path, "tt_1p20V_25C", [(103e-12, 100e-12), (31e-12, 30e-12)][::order],
-                 [(69.29e-12, 80.66e-12), (80e-12, 80e-12)][::order])
+                 [(69.29e-12, 80.66e-12), (80e-12, 80e-12)][::order],
+                 [(103e-12, 100e-12, 100e-12), (53e-12, 50e-12, 20e-12)][::order])
     row = report.corner_row(tmp_path, "tt_1p20V_25C", {"tt_1p20V_25C": "2.35 %"}, True,
                             ["opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C",
-                             "opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/ss_1p08V_125C"])
-    assert row == ["tt_1p20V_25C", "13,070", "4,731,382", "2,219", "2.35 %", "0.600", "2.819", "1"]
+                             "opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/ss_1p08V_125C",
+                             "opal-drift:left-out-ecsm:sg13g2_inv_1/A-Y/none/fall/tt_1p20V_25C",
+                             "opal-drift:left-out-ecsm:sg13g2_xor2_1/A-X/B0/fall/tt_1p20V_25C"])
+    assert row == ["tt_1p20V_25C", "13,070", "4,731,382", "2,219", "2.35 %", "0.600", "1.500", "2.819", "14", "1",
+                   "9", "2", "rise 455.0 / 454.3 ps (-0.17 %), fall 487.4 / 498.3 ps (+2.23 %)"]
+
+
+def test_corner_without_both_carry_edges_fails(tmp_path):
+    corner_build(tmp_path, "tt_1p20V_25C", [(100e-12, 100e-12)], [(80e-12, 80e-12)], carry=((455e-12, 454e-12),))
+    with pytest.raises(report.ReportError, match="lack a figure"):
+        report.corner_row(tmp_path, "tt_1p20V_25C", {"tt_1p20V_25C": "2.35 %"}, True, [])
 
 
 def test_corner_without_shipped_tables_has_no_median(tmp_path):
