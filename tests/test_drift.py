@@ -37,6 +37,7 @@ def test_configurations_read():
     ("nokit=1", "unknown key 'nokit'"),
     ("lib=nokit_folder", "no folder nokit_folder"),
     (f"lib={BASELINE},reltol=1e-3", "lib= stands alone"),
+    ("netlist=nokit.patch", "no patch nokit.patch"),
 ])
 def test_bad_configurations_fail(text, words):
     with pytest.raises(drift.DriftError, match=re.escape(words)):
@@ -66,19 +67,39 @@ def row_of(reference, candidate):
                                 [((0, 0), (0, 0), 1e-11, 1e-15)])
 
 
+def moved_row(reference, candidate):
+    """The row of two grid points at one slew, the second one's candidate moved."""
+    return drift.compare_tables("g", "delay", np.array([[reference, reference]]), np.array([[reference, candidate]]),
+                                [((0, 0), (0, 0), 1e-11, 1e-15), ((0, 1), (0, 1), 1e-11, 2e-15)])
+
+
 @pytest.mark.parametrize("reference, allowed", [(100e-12, 1e-12), (10e-12, 0.5e-12)])
 def test_delay_and_slew_tolerance_just_inside_and_past(reference, allowed):
-    assert not row_of(reference, reference + 0.999 * allowed).out
-    assert row_of(reference, reference + 1.001 * allowed).out
-    assert row_of(reference, reference - 1.001 * allowed).out
-    assert row_of(reference, reference + 1.001 * allowed).tolerance == pytest.approx(allowed)
+    assert not moved_row(reference, reference + 0.999 * allowed).out
+    assert moved_row(reference, reference + 1.001 * allowed).out
+    assert moved_row(reference, reference - 1.001 * allowed).out
+    row = moved_row(reference, reference + 1.001 * allowed)
+    assert row.tolerance == pytest.approx(allowed)
+    assert row.where == "slew 10.0 ps, load 2.000 fF"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_table_point_in_both_orders(order):
+    # 10 ps everywhere, moved by 0.2, 0.6 and 1.5 ps: 0.4, 1.2 and 3.0 of the 0.5 ps floor
+    reference = np.array([[10e-12, 10e-12, 10e-12]])
+    candidate = np.array([[10.2e-12, 10.6e-12, 11.5e-12]])
+    points = [((0, j), (0, j), 1e-11, (j + 1) * 1e-15) for j in range(3)][::order]
+    row = drift.compare_tables("g", "delay", reference, candidate, points)
+    assert row.share == pytest.approx(3.0)
+    assert row.drift == pytest.approx(1.5e-12)
+    assert row.where == "slew 10.0 ps, load 3.000 fF"
 
 
 LEVELS = (5, 10, 20, 30, 40, 50, 60, 70, 80, 90, 95)
 
 
 def waveform_group(times):
-    return [(np.array([1.2 * level / 100 for level in LEVELS]), np.array(times))]
+    return [(np.array([level / 100 for level in LEVELS]), np.array(times))]
 
 
 def ramp_times(span):
@@ -86,25 +107,49 @@ def ramp_times(span):
     return [1e-12 + span * (level - 5) / 80 for level in LEVELS]
 
 
+TWO_POINTS = [((0, 0), (0, 0), 1e-11, 1e-15), ((0, 1), (0, 1), 1e-11, 2e-15)]
+
+
 @pytest.mark.parametrize("span, allowed", [(60e-12, 0.6e-12), (20e-12, 0.5e-12)])
 def test_ecsm_tolerance_just_inside_and_past(span, allowed):
-    reference = ramp_times(span)
-    points = [((0, 0), (0, 0), 1e-11, 1e-15)]
+    # the first point is equal on both sides and has a span of its own
+    reference = waveform_group(ramp_times(40e-12)) + waveform_group(ramp_times(span))
     for moved, out in ((0.999, False), (1.001, True)):
-        candidate = list(reference)
-        candidate[5] += moved * allowed
-        row = drift.compare_waveforms("g", waveform_group(reference), waveform_group(candidate), 1, 1, points)
+        times = ramp_times(span)
+        times[5] += moved * allowed
+        candidate = reference[:1] + waveform_group(times)
+        row = drift.compare_waveforms("g", reference, candidate, 2, 2, TWO_POINTS)
         assert row.quantity == "ecsm"
         assert row.tolerance == pytest.approx(allowed)
         assert row.out is out
+        assert row.where == "slew 10.0 ps, load 2.000 fF, 50 %"
 
 
-def test_ecsm_levels_that_differ_are_structural():
-    points = [((0, 0), (0, 0), 1e-11, 1e-15)]
-    first = waveform_group(ramp_times(20e-12))
-    second = [(first[0][0] * 2, first[0][1])]
-    row = drift.compare_waveforms("g", first, second, 1, 1, points)
-    assert row.quantity == "ecsm levels" and row.out
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_ecsm_crossing_in_both_orders(order):
+    # spans of 20 ps, so a floor of 0.5 ps: the 50 % crossing moved 0.3, 0.2 and 0.9 ps
+    reference = [group for _ in range(3) for group in waveform_group(ramp_times(20e-12))]
+    candidate = []
+    for moved in (0.3e-12, 0.2e-12, 0.9e-12):
+        times = ramp_times(20e-12)
+        times[5] += moved
+        candidate += waveform_group(times)
+    points = [((0, j), (0, j), 1e-11, (j + 1) * 1e-15) for j in range(3)][::order]
+    row = drift.compare_waveforms("g", reference, candidate, 3, 3, points)
+    assert row.share == pytest.approx(1.8)
+    assert row.where == "slew 10.0 ps, load 3.000 fF, 50 %"
+
+
+@pytest.mark.parametrize("moved, structural", [(0.5e-5, False), (1.5e-5, True), (0.6, True)])
+def test_ecsm_levels_that_differ_are_structural(moved, structural):
+    first = waveform_group(ramp_times(20e-12)) * 2
+    volts, times = first[1]
+    levels = volts.copy()
+    levels[5] += moved
+    second = first[:1] + [(levels, times)]
+    row = drift.compare_waveforms("g", first, second, 2, 2, TWO_POINTS)
+    assert row.quantity == ("ecsm levels" if structural else "ecsm")
+    assert row.out is structural
 
 
 # ranking
@@ -224,21 +269,26 @@ def test_supplied_libraries_with_unequal_grids_fail_naming_the_cell(tmp_path):
 
 # one figure by hand
 
-def test_one_drift_figure_by_hand(tmp_path, capsys):
+@pytest.mark.parametrize("old, new, figures", [
+    ("0.0443656", "0.045", ("load 1.000 fF", "44.366 ps", "45.000 ps", "1.27", "0.6344,0.5000,1.2688")),
+    ("0.0821865", "0.0832", ("load 94.100 fF", "82.186 ps", "83.200 ps", "1.23", "1.0135,0.8219,1.2332")),
+])
+def test_one_drift_figure_by_hand(tmp_path, capsys, old, new, figures):
     """The buffer's rise delay at 18.6 ps and 1 fF moved from 44.3656 ps to 45.0000 ps: a drift of 0.6344 ps
-    against 1 % of 44.3656 ps, which is below 0.5 ps, so 0.6344 / 0.5 = 1.2688 of the tolerance."""
+    against 1 % of 44.3656 ps, which is below 0.5 ps, so 0.6344 / 0.5 = 1.2688 of the tolerance. At 94.1 fF,
+    away from the table's first point, 82.1865 ps moved to 83.2 ps: 1.0135 ps against 0.821865 ps, 1.2332."""
+    load, before, after, share, fields = figures
     reference = copy_buffer(tmp_path / "reference")
     candidate = copy_buffer(tmp_path / "candidate",
-                            lambda text: text.replace(FIRST_RISE_ROW, FIRST_RISE_ROW.replace("0.0443656", "0.045"), 1))
+                            lambda text: text.replace(FIRST_RISE_ROW, FIRST_RISE_ROW.replace(old, new), 1))
     assert drift.run_diff(arguments(tmp_path, reference, candidate)) == 1
     out = capsys.readouterr().out
     line = [line for line in out.splitlines() if line.startswith("drift: ") and " delay " in line][0]
-    assert line.startswith(f"drift: {BUFFER}/A-X/none/rise delay out of tolerance, 1.27 of it at slew 18.6 ps, "
-                           f"load 1.000 fF: reference 44.366 ps, candidate 45.000 ps")
+    assert line.startswith(f"drift: {BUFFER}/A-X/none/rise delay out of tolerance, {share} of it at slew 18.6 ps, "
+                           f"{load}: reference {before}, candidate {after}")
     rows = (tmp_path / "build" / "reports").glob("drift_*.csv")
     text = next(rows).read_text()
-    assert f"{BUFFER}/A-X/none/rise,delay,\"slew 18.6 ps, load 1.000 fF\",44.366 ps,45.000 ps,0.6344,0.5000," \
-           f"1.2688,1" in text
+    assert f"{BUFFER}/A-X/none/rise,delay,\"slew 18.6 ps, {load}\",{before},{after},{fields},1" in text
 
 
 def test_equal_libraries_pass(tmp_path, capsys):
@@ -321,6 +371,24 @@ def test_a_patch_of_a_cell_not_in_the_library_fails(tmp_path, kit_environment):
     assert written(tmp_path) == []
 
 
+def test_a_patch_with_no_file_line_fails_before_anything_is_simulated(tmp_path, kit_environment):
+    bare = tmp_path / "bare.patch"
+    bare.write_text("".join(line for line in NAND3B_PATCH.read_text().splitlines(keepends=True)
+                            if not line.startswith("+++ ")))
+    assert "+++" not in bare.read_text() and "@@" in bare.read_text()
+    with pytest.raises(drift.DriftError, match=f"{re.escape(str(bare))}: no file to patch"):
+        drift.run_diff(simulated_arguments(tmp_path, "default", f"netlist={bare}", ["sg13g2_nand3b_1"]))
+    assert written(tmp_path) == []
+    assert not (tmp_path / "build" / "runs").exists()
+
+
+def test_a_simulated_side_without_its_record_fails(tmp_path):
+    copy_buffer(tmp_path)
+    with pytest.raises(drift.DriftError, match=f"{re.escape(str(tmp_path / 'characterize.json'))}: no record of the "
+                                               f"characterisation's grids"):
+        drift.recorded_grids(tmp_path)
+
+
 def test_an_unknown_corner_fails_before_anything_is_simulated(tmp_path, kit_environment):
     with pytest.raises(drift.DriftError, match="nokit_1p20V_25C"):
         drift.run_diff(simulated_arguments(tmp_path, "default", "corner=nokit_1p20V_25C", ["sg13g2_buf_8"]))
@@ -344,7 +412,8 @@ def test_the_patch_changes_a_device_of_the_pull_down_stack(kit_environment):
 
 def test_a_corner_drift_figure_against_the_written_files(tmp_path, kit_environment, capsys):
     """sg13g2_buf_8 at tt_1p20V_25C, simulated, against its committed ss_1p08V_125C file: the worst delay
-    row's two values are read again from the two written files at its point, and its drift by hand."""
+    row's two values are read again from the two written files at its point, and its drift by hand. The
+    worst point is found again by hand over every point that both files hold."""
     from opaldrift import checks
     reference = ROOT / "results" / "corners" / "ss_1p08V_125C"
     arguments = simulated_arguments(tmp_path, f"lib={reference}", "default", [BUFFER])
@@ -353,14 +422,17 @@ def test_a_corner_drift_figure_against_the_written_files(tmp_path, kit_environme
     row = [line for line in rows if line.startswith(f"{BUFFER}/A-X/none/rise,delay,")][0]
     slew, load = (float(value) for value in re.search(r"slew ([0-9.]+) ps, load ([0-9.]+) fF", row).groups())
 
-    def value_at(path):
-        entry = [entry for entry in checks.read_tables(path, 1e-9, 1e-12) if entry["edge"] == "rise"][0]
+    def rise_of(path):
+        return [entry for entry in checks.read_tables(path, 1e-9, 1e-12) if entry["edge"] == "rise"][0]
+
+    def value_at(entry, slew, load):
         i = [round(value * 1e12, 1) for value in entry["slews"]].index(slew)
         j = [round(value * 1e15, 3) for value in entry["loads"]].index(load)
         return entry["delay"][i, j]
 
-    before = value_at(reference / f"{BUFFER}.lib")
-    after = value_at(tmp_path / "build" / "diff" / "candidate" / "tt_1p20V_25C" / f"{BUFFER}.lib")
+    slow = rise_of(reference / f"{BUFFER}.lib")
+    typical = rise_of(tmp_path / "build" / "diff" / "candidate" / "tt_1p20V_25C" / f"{BUFFER}.lib")
+    before, after = value_at(slow, slew, load), value_at(typical, slew, load)
     fields = row.split(",")
     drift_ps, tolerance_ps, share = float(fields[-4]), float(fields[-3]), float(fields[-2])
     assert drift_ps == pytest.approx(abs(after - before) * 1e12, abs=1e-3)
@@ -368,6 +440,57 @@ def test_a_corner_drift_figure_against_the_written_files(tmp_path, kit_environme
     assert share == pytest.approx(abs(after - before) / max(0.01 * before, 0.5e-12), rel=1e-3)
     # the slow corner's delay is the larger
     assert before > after
+
+    # the worst share over the common points, by hand
+    shares = {}
+    for slew_value in slow["slews"]:
+        for load_value in slow["loads"]:
+            point = (round(slew_value * 1e12, 1), round(load_value * 1e15, 3))
+            try:
+                other = value_at(typical, *point)
+            except ValueError:
+                continue
+            own = value_at(slow, *point)
+            shares[point] = abs(other - own) / max(0.01 * own, 0.5e-12)
+    worst = max(shares, key=shares.get)
+    assert len(shares) == len(slow["slews"]) * len(slow["loads"])
+    assert (slew, load) == worst
+    assert share == pytest.approx(shares[worst], rel=1e-3)
+    assert worst != (round(slow["slews"][0] * 1e12, 1), round(slow["loads"][0] * 1e15, 3))
+
+
+@pytest.mark.parametrize("line, words", [
+    ("", "no nom_voltage to read ECSM levels against"),
+    ("  nom_voltage : 0;\n", "nom_voltage 0.0 is not positive"),
+    ("  nom_voltage : -1.2;\n", "nom_voltage -1.2 is not positive"),
+])
+def test_nom_voltage_missing_or_not_positive_fails(tmp_path, line, words):
+    folder = copy_buffer(tmp_path / "supply", lambda text: text.replace("  nom_voltage : 1.2;\n", line, 1))
+    with pytest.raises(drift.DriftError, match=f"{BUFFER}.lib: {re.escape(words)}"):
+        drift.read_library(folder)
+
+
+def test_small_positive_nom_voltage_reads(tmp_path):
+    folder = copy_buffer(tmp_path / "supply", lambda text: text.replace("nom_voltage : 1.2;", "nom_voltage : 0.001;", 1))
+    _, vdd = drift.read_header(folder / f"{BUFFER}.lib")
+    assert vdd == 0.001
+
+
+@pytest.mark.parametrize("unit, words", [
+    ('"1ks"', "cannot read time_unit '1ks'"),
+    (None, "cannot read time_unit None"),
+])
+def test_unknown_or_missing_time_unit_fails(tmp_path, unit, words):
+    line = f"  time_unit : {unit};\n" if unit else ""
+    folder = copy_buffer(tmp_path / "unit", lambda text: text.replace('  time_unit : "1ns";\n', line, 1))
+    with pytest.raises(drift.DriftError, match=f"{BUFFER}.lib: {re.escape(words)}"):
+        drift.read_library(folder)
+
+
+def test_a_known_time_unit_scales_the_tables(tmp_path):
+    folder = copy_buffer(tmp_path / "unit", lambda text: text.replace('time_unit : "1ns";', 'time_unit : "1ps";', 1))
+    groups, _ = drift.read_library(folder)
+    assert groups[f"{BUFFER}/A-X/none/rise"].delay[0, 0] == pytest.approx(0.0443656e-12)
 
 
 def test_a_value_that_is_not_a_number_fails(tmp_path):

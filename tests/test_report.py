@@ -261,10 +261,19 @@ def test_corner_without_shipped_tables_has_no_median(tmp_path):
         report.corner_row(tmp_path, "sf_1p20V_25C", {}, True, [])
 
 
-def test_missing_corner_summary_fails(tmp_path):
+@pytest.mark.parametrize("folder, name, text, words", [
+    ("checks", "summary.json", None, "summary.json: no check summary"),
+    ("lib", "characterize.json", None, "characterize.json: no characterisation summary"),
+    ("lib", "characterize.json", '{"table_points": ', "characterize.json: cannot read the characterisation summary"),
+])
+def test_missing_or_garbled_corner_summary_fails(tmp_path, folder, name, text, words):
     corner_build(tmp_path, "tt_1p20V_25C", [(100e-12, 100e-12)], [(80e-12, 80e-12)])
-    (tmp_path / "checks" / "tt_1p20V_25C" / "summary.json").unlink()
-    with pytest.raises(report.ReportError, match="no check summary"):
+    path = tmp_path / folder / "tt_1p20V_25C" / name
+    if text is None:
+        path.unlink()
+    else:
+        path.write_text(text)
+    with pytest.raises(report.ReportError, match=words):
         report.corner_row(tmp_path, "tt_1p20V_25C", {"tt_1p20V_25C": "2.35 %"}, True, [])
 
 
