@@ -193,9 +193,15 @@ def edit_waveforms(path, edge, change):
     path.write_text(text[:start] + block + text[end:])
 
 
+def swap_first_times(whole, volts, times):
+    first, second, *rest = times.split(", ")
+    return whole.replace(times, ", ".join([second, first] + rest))
+
+
 @pytest.mark.parametrize("garble, words", [
     (lambda whole, volts, times: whole.replace(volts, ", ".join(reversed(volts.split(", ")))), "do not rise"),
     (lambda whole, volts, times: re.sub(r"values \(.*\);", "", whole), "lacks its index_1 or its values"),
+    (swap_first_times, "times that do not follow a fall edge"),
 ])
 def test_garbled_waveform_group_fails_playback_naming_the_arc(buffer, tmp_path, garble, words):
     setup, cell, runner, _ = buffer
@@ -217,6 +223,9 @@ def test_written_buffer_passes_at_every_point(buffer_played):
     assert len(results) == 12
     assert {result.group for result in results} == {f"{BUFFER}/A-X/none/rise", f"{BUFFER}/A-X/none/fall"}
     assert playback.worst(results).ratio <= 1
+    # the arrival at the receiver's output from the input's 50 % crossing, timed from the waveform's own origin
+    for found in results:
+        assert measure.error_ratio(found.model_arrival, found.reference_arrival) <= 1, found
 
 
 def test_group_written_without_waveforms_is_not_played(buffer, tmp_path):
@@ -230,6 +239,51 @@ def test_group_written_without_waveforms_is_not_played(buffer, tmp_path):
     results, skipped, bare = playback.play_cell(runner, setup, cell, path)
     assert bare == [f"{BUFFER}/A-X/none/rise"] and skipped == []
     assert {result.group for result in results} == {f"{BUFFER}/A-X/none/fall"}
+
+
+def test_default_group_meets_the_state_its_written_slews_name(kit_environment, tmp_path, monkeypatch):
+    """The written sg13g2_xor2_1: each point of a default group is played into the receiver of the state
+    whose written slew is the largest there, found here by hand from the states' slew tables."""
+    xor = "sg13g2_xor2_1"
+    setup, (cell,) = characterize.make_setup(CORNER, tmp_path, [xor])
+    path = BASELINE / f"{xor}.lib"
+    entries = {checks.view_of(cell, entry, path).name: entry
+               for entry in checks.read_tables(path, setup.header.time_scale, setup.header.cap_scale)}
+
+    def reference(runner, setup, cell, requests, label=""):
+        return {arc: {point: {"slew": 100e-12, "receiver_span": 50e-12} for point in points}
+                for arc, points, _ in requests}
+
+    rendered = []
+
+    def render(setup, cell, name, points):
+        rendered.append((name, points))
+        return "", []
+
+    class Runner:
+        def run_all(self, decks, label=""):
+            return []
+
+    monkeypatch.setattr(playback, "run_fixtures", reference)
+    monkeypatch.setattr(decks, "render_playback", render)
+    playback.play_cell(Runner(), setup, cell, path)
+
+    def largest(states, quantity, slew, load):
+        values = [measure.bilinear(entries[state.name]["slews"], entries[state.name]["loads"],
+                                   entries[state.name][quantity], slew, load) for state in states]
+        return states[values.index(max(values))]
+
+    groups = {f"{group.name} model": group for group in cells.default_groups(cells.combinational_arcs(cell))}
+    defaults = [(name, point) for name, points in rendered if name in groups for point in points]
+    assert len(defaults) == 12
+    disagree = 0
+    for name, point in defaults:
+        states = groups[name].states
+        _, slew, load = point["where"]
+        assert point["state"] == largest(states, "slew", slew, load), (name, point["where"])
+        disagree += largest(states, "delay", slew, load) != point["state"]
+    # the written delays would name the other state at some of these points
+    assert disagree > 0
 
 
 def stretch(whole, volts, times):
@@ -251,6 +305,32 @@ def test_waveform_stretched_about_its_middle_fails_playback(buffer, buffer_playe
     for found in results:
         if found.edge == "fall":
             assert found.model == pytest.approx(before[(found.group, found.slew, found.load)], abs=1e-15)
+
+
+# markers and crossings of a run
+
+def fixture_job(buffer, points):
+    setup, cell, _, _ = buffer
+    arc = [arc for arc in cells.combinational_arcs(cell) if arc.output_edge == "rise"][0]
+    return setup, playback.fixture_jobs(setup, cell, [(arc, points, 2e-15)])[0]
+
+
+@pytest.mark.parametrize("markers, values, words", [
+    ([], {}, "point 0 did not cross after .* retries \\(no marker\\)"),
+    ([("point", 0, "done 2 tries 4 step 1e-12")], {}, "point 0 did not cross after .* retries \\(done 2 tries 4"),
+    ([("point", 0, "done 3 tries 0 step 1e-12")], {}, "point 0: the source never crossed its threshold"),
+    ([("point", 0, "done 1 tries 0 step 1e-12"), ("point", 2, "done 1 tries 0 step 1e-12")], {},
+     "point 1 did not cross"),
+    ([("point", index, "done 1 tries 0 step 1e-12") for index in range(2)], {}, "point 0: no crossing p0_tin"),
+    ([("point", index, "done 1 tries 0 step 1e-12") for index in range(2)],
+     {"p0_tin": -1.0, "p0_tsrc": 1e-11}, "point 0: no crossing p0_tin"),
+    ([("point", index, "done 1 tries 0 step 1e-12") for index in range(2)],
+     {"p0_tin": 2e-11, "p0_tsrc": 1e-11}, "point 0: no crossing p0_t"),
+])
+def test_failed_or_missing_points_of_a_run_fail_naming_the_point(buffer, markers, values, words):
+    setup, job = fixture_job(buffer, [(20e-12, 5e-15), (60e-12, 5e-15)])
+    with pytest.raises(spice.SpiceError, match=f"{re.escape(job['name'])}.*{words}"):
+        playback.read_fixture(setup, job, {"markers": markers, "values": values})
 
 
 # second calculations

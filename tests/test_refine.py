@@ -337,9 +337,10 @@ def height_for(share):
                   1 * PS, 200 * PS, xtol=1e-9 * PS, rtol=1e-12)
 
 
-def test_centre_within_the_bound_but_past_the_share_gains_a_point(monkeypatch, nand2_rise_arcs):
+@pytest.mark.parametrize("share, gains", [(0.79, False), (0.81, True), (0.9, True)])
+def test_centre_within_the_bound_but_past_the_share_gains_a_point(monkeypatch, nand2_rise_arcs, share, gains):
     cell, arcs = nand2_rise_arcs
-    height = height_for(0.9)
+    height = height_for(share)
     models = {arc: point_of(bent_in_load(height), slew_linear) for arc in arcs}
     monkeypatch.setattr(measure, "simulate", fake_simulate(models))
     grid = on_grid()
@@ -347,8 +348,12 @@ def test_centre_within_the_bound_but_past_the_share_gains_a_point(monkeypatch, n
     tables, misses = refine.refine(None, None, cell, arcs, grid, measure.Budget(10_000), log=lambda text: None)
 
     assert misses == {}
-    assert grid.added_loads >= 1
-    assert worst_centre(models[arcs[0]], grid.slews, grid.loads) <= refine.REFINE_SHARE
+    assert (grid.added_loads >= 1) is gains
+    assert grid.added_slews == 0
+    if gains:
+        assert worst_centre(models[arcs[0]], grid.slews, grid.loads) <= refine.REFINE_SHARE
+    else:
+        assert grid.loads == on_grid().loads
 
 
 @pytest.mark.parametrize("share, added", [(0.9, 0), (0.999, 0), (1.001, 1), (1.05, 1)])

@@ -85,6 +85,24 @@ def test_series_stops_at_the_first_crossing_not_reached():
     assert list(ring.series(values, "d0")) == []
 
 
+def test_stage_rise_and_fall_of_a_synthetic_run():
+    """Node 0 rises every 580 ps and falls half a period later; node 1 falls 20 ps after each rise of node 0
+    and rises 30 ps after each fall, passing 20 % 8 ps before its mid-rail and 80 % 8 ps after."""
+    period, fall, rise = 580e-12, 20e-12, 30e-12
+    ups = [100e-12 + number * period for number in range(10)]
+    downs = [up + period / 2 for up in ups]
+    crossings = {"u0": ups, "d0": downs, "d1": [up + fall for up in ups], "u1": [down + rise for down in downs]}
+    crossings["l1"] = [time - 8e-12 for time in crossings["u1"]]
+    crossings["h1"] = [time + 8e-12 for time in crossings["u1"]]
+    values = {f"{name}_{number}": time for name, times in crossings.items() for number, time in enumerate(times, 1)}
+    run = ring.measure_run({"values": values}, VDD, "synthetic", stages=11)
+    assert run.period == pytest.approx(period, rel=1e-12)
+    assert run.stage == pytest.approx(period / 22, rel=1e-12)
+    assert run.rise == pytest.approx(rise, rel=1e-9)
+    assert run.fall == pytest.approx(fall, rel=1e-9)
+    assert run.slew == pytest.approx(16e-12, rel=1e-9)
+
+
 @pytest.mark.parametrize("values", [[-2.0, -2.2, -1.9], [-1.9, -2.2, -2.0]])
 def test_spread_of_unequal_values_in_both_orders(values):
     # (2.2 - 1.9) / 2.0333
@@ -161,7 +179,7 @@ def test_ring_stage_delay_against_the_fixture(ring_at_tt):
 
 @pytest.mark.xfail(reason="listed miss: a bare ramp of the ring's 20 to 80 % slew into the cell under test gave "
                           "23.97 ps against the ring's 26.39 ps (10.1 %); the ramp and the ring's edge share only their 20 to 80 % span",
-                   strict=False)
+                   strict=True, raises=AssertionError)
 def test_ring_stage_delay_against_a_bare_ramp(ring_at_tt):
     """The same comparison with the ramp straight into the cell under test, no driver copy."""
     setup, cell, runner, run = ring_at_tt

@@ -205,12 +205,14 @@ def test_simulated_sensitivity_against_three_plain_decks(kit_environment, tmp_pa
     """S(0.05) of sg13g2_inv_1 A-Y rising, from the study and from three fixed-step chains by hand."""
     setup, (cell,) = make_setup(CORNER, tmp_path / "build", ["sg13g2_inv_1"])
     arc = [arc for arc in sensitivity.driven_arcs(cell) if arc.output_edge == "rise"][0]
-    fits = {device: sensitivity.Fit(1.3, 0.4, 1e-4, 0.0, 10, 1.2) for device in sensitivity.DEVICES}
+    # the rise is pulled by the pMOS alone: -((1.6 - 1) 1.2 / 0.45 + 2) / (1.2 / 0.45 - 1) = -3.6 / (5 / 3) = -2.16,
+    # where the nMOS fit would give -((1.3 - 1) 3 + 2) / 2 = -1.45
+    fits = {"nmos": sensitivity.Fit(1.3, 0.4, 1e-4, 0.0, 10, 1.2), "pmos": sensitivity.Fit(1.6, 0.45, 1e-4, 0.0, 10, 1.2)}
     runner = Runner(tmp_path / "build", jobs=1, quiet=True)
     (result,), refused, runs = sensitivity.study(runner, setup, [(cell, arc)], fits)
     assert refused == {} and runs == 8
     assert result.stage_count == 1
-    assert result.predicted == pytest.approx(-1.45, abs=1e-9)
+    assert result.predicted == pytest.approx(-2.16, abs=1e-9)
 
     corner = setup.corner
     ramp = decks.ramp_time(setup.header, "rise", sensitivity.DRIVER_SLEW)
