@@ -401,21 +401,44 @@ def test_released_output_carries_no_waveform(ebufn_file, typ_header):
     assert all(entry["waveforms"] for entry in entries if entry["type"] != "three_state_disable")
 
 
-@pytest.mark.parametrize("scale", [1000.0, 1.001])
+def moved_crossings(table, change):
+    """The crossings of one table with change(share, time, middle) at its last point alone."""
+    crossings = [[dict(point) for point in row] for row in table.crossings]
+    last = crossings[-1][-1]
+    middle = last[50]
+    crossings[-1][-1] = {share: change(share, time, middle) for share, time in last.items()}
+    return crossings
+
+
+@pytest.mark.parametrize("scale", [1000.0, 1.001, 1 + 1.5e-5])
 def test_waveform_off_its_tables_is_refused(tmp_path, table, corner, typ_header, scale):
     cell = table["sg13g2_xor2_1"]
     tables = fake_tables_with_defaults(cell, 1.0)
-    tables[3].crossings = [[{share: time * scale for share, time in point.items()} for point in row]
-                           for row in tables[3].crossings]
-    with pytest.raises(liberty.LibertyError, match=f"{tables[3].arc.name}: waveform's 50 % time"):
+    tables[3].crossings = moved_crossings(tables[3], lambda share, time, middle: time * scale)
+    with pytest.raises(liberty.LibertyError, match=f"{tables[3].arc.name}: waveform's 50 % time .* at slew "
+                                                   f"2.501e-10 s, load 6.123e-14 F"):
         write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
 
 
-def test_waveform_within_the_rounding_is_written(tmp_path, table, corner, typ_header):
+@pytest.mark.parametrize("stretch", [1.3, 1 + 1.5e-5])
+def test_waveform_whose_span_is_off_the_slew_is_refused(tmp_path, table, corner, typ_header, stretch):
     cell = table["sg13g2_xor2_1"]
     tables = fake_tables_with_defaults(cell, 1.0)
-    tables[3].crossings = [[{share: time * (1 + 0.5 * liberty.WAVEFORM_ROUNDING) for share, time in point.items()}
-                            for point in row] for row in tables[3].crossings]
+    # stretched about its 50 % time, so that only the 20 to 80 % span moves
+    tables[3].crossings = moved_crossings(tables[3], lambda share, time, middle: middle + stretch * (time - middle))
+    with pytest.raises(liberty.LibertyError, match=f"{tables[3].arc.name}: waveform's 20 to 80 % span .* at slew "
+                                                   f"2.501e-10 s, load 6.123e-14 F"):
+        write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
+
+
+@pytest.mark.parametrize("change", [
+    lambda share, time, middle: time * (1 + 0.5e-5),
+    lambda share, time, middle: middle + (1 + 0.5e-5) * (time - middle),
+])
+def test_waveform_within_the_rounding_is_written(tmp_path, table, corner, typ_header, change):
+    cell = table["sg13g2_xor2_1"]
+    tables = fake_tables_with_defaults(cell, 1.0)
+    tables[3].crossings = moved_crossings(tables[3], change)
     write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
 
 
@@ -426,6 +449,8 @@ def test_waveform_within_the_rounding_is_written(tmp_path, table, corner, typ_he
     (lambda text: re.sub(r'(ecsm_waveform \(4\) \{\n\s*index_1 \("[^"]*"\);\n\s*values \(")[^,]*, ', r"\1", text, count=1),
      "11 voltages and 10 times"),
     (lambda text: text.replace("ecsm_waveform (8)", "ecsm_waveform (9)", 1), "ecsm_waveform \\(9\\) stands where \\(8\\)"),
+    (lambda text: re.sub(r'(ecsm_waveform \(4\) \{\n\s*index_1 \("[^"]*"\);\n\s*values \(")([^,]*), ([^,]*), ', r"\1\3, \2, ",
+                         text, count=1), "ecsm_waveform \\(4\\) has times that do not follow a (rise|fall) edge"),
 ])
 def test_garbled_waveform_fails_naming_the_arc(tmp_path, table, corner, typ_header, garble, words):
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
@@ -549,6 +574,112 @@ def test_playback_within_its_bound_rewrites_nothing(monkeypatch, tmp_path, table
                                   None, corner.name, "opal-drift characterize", stripped)
     assert rows == {} and stripped == set()
     assert path.read_text() == before
+
+
+# playback and the timed paths of a written file together
+
+def written_groups(cell, path, header):
+    return {checks.view_of(cell, entry, path).name: entry
+            for entry in checks.read_tables(path, header.time_scale, header.cap_scale)}
+
+
+def judging_stand_ins(monkeypatch, cell, header, ratios, errors):
+    """play_cell and time_cell that judge what the file holds when they are called: each group written with
+    waveforms plays back at its ratio of the bound (0.5 unless named), and each group written at all is
+    timed at its error in percent (1 unless named). Returns the groups each call saw."""
+    from opaldrift import paths, playback
+    seen = {"played": [], "timed": []}
+
+    def play_cell(runner, setup, cell, path, budget=None, progress=None):
+        names = sorted(name for name, entry in written_groups(cell, path, header).items()
+                       if entry["waveforms"] is not None)
+        seen["played"].append(names)
+        return [played(name, ratios.get(name, 0.5)) for name in names], [], []
+
+    def time_cell(runner, setup, cell, path, folder, slew=None):
+        names = sorted(written_groups(cell, path, header))
+        seen["timed"].append(names)
+        return [paths.PathResult(name, "fixture", "combinational", name.rsplit("/", 1)[1], 100 * PS,
+                                 (100 + errors.get(name, 1.0)) * PS, 100 * PS, 0.0, 0.0, 0.0, 0.0)
+                for name in names], []
+
+    monkeypatch.setattr(playback, "play_cell", play_cell)
+    monkeypatch.setattr(paths, "time_cell", time_cell)
+    return seen
+
+
+def judge(tmp_path, cell, path, tables, corner, header):
+    from opaldrift import characterize
+    setup = type("Setup", (), {"corner": corner, "header": header})()
+    return characterize.judge_written(None, None, None, setup, cell, path, tables,
+                                      {pin: CAPACITANCE for pin in cell.inputs}, 5.4432, corner.name,
+                                      "opal-drift characterize", tmp_path / "paths")
+
+
+def test_judged_file_loses_the_waveforms_of_one_group_and_the_whole_of_another(monkeypatch, tmp_path, table, corner,
+                                                                               typ_header):
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    before = written_groups(cell, path, typ_header)
+    played_out, timed_out = "sg13g2_xor2_1/A-X/B0/rise", "sg13g2_xor2_1/B-X/A1/fall"
+    # playback 1.2 times its bound, and OpenSTA 10.5 % fast
+    seen = judging_stand_ins(monkeypatch, cell, typ_header, {played_out: 1.2}, {timed_out: -10.5})
+
+    kept, rows, seconds = judge(tmp_path, cell, path, tables, corner, typ_header)
+
+    assert [table.arc.name for table in kept] == [table.arc.name for table in tables if table.arc.name != timed_out]
+    assert len(rows) == 2
+    assert rows[0].startswith(f"opal-drift:left-out:{timed_out}/{corner.name}  timed path: OpenSTA's arrival -10.50%")
+    assert rows[1].startswith(f"opal-drift:left-out-ecsm:{played_out}/{corner.name}  playback: receiver delay 1.20 "
+                              f"times its bound")
+    assert len(seconds) == 2 and all(value >= 0 for value in seconds)
+
+    after = written_groups(cell, path, typ_header)
+    assert set(after) == set(before) - {timed_out}
+    assert after[played_out]["waveforms"] is None
+    for name, entry in after.items():
+        np.testing.assert_array_equal(entry["delay"], before[name]["delay"])
+        np.testing.assert_array_equal(entry["slew"], before[name]["slew"])
+        if name != played_out:
+            assert entry["waveforms"] is not None, name
+    pending = [(number, row.split(None, 1)[0], row.split(None, 1)[1]) for number, row in enumerate(rows, 1)]
+    assert checks.unlisted_groups(cell, path, corner.name, pending) == []
+    assert checks.unlisted_waveforms(cell, path, corner.name, pending) == []
+
+    # playback runs again once the timed paths have left a group out, and then sees neither group's waveforms
+    assert len(seen["played"]) == 2
+    assert played_out in seen["played"][0] and timed_out in seen["played"][0]
+    assert played_out not in seen["played"][1] and timed_out not in seen["played"][1]
+    assert [timed_out in names for names in seen["timed"]] == [True, False, False]
+
+
+def test_group_that_misses_both_stands_once_as_left_out(monkeypatch, tmp_path, table, corner, typ_header):
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    name = "sg13g2_xor2_1/A-X/B0/rise"
+    judging_stand_ins(monkeypatch, cell, typ_header, {name: 1.2}, {name: 10.5})
+
+    kept, rows, _ = judge(tmp_path, cell, path, tables, corner, typ_header)
+
+    assert name not in [table.arc.name for table in kept]
+    assert len(rows) == 1 and rows[0].startswith(f"opal-drift:left-out:{name}/{corner.name}  timed path: OpenSTA's "
+                                                 f"arrival +10.50%")
+    assert name not in written_groups(cell, path, typ_header)
+    pending = [(1, rows[0].split(None, 1)[0], "timed path")]
+    assert checks.unlisted_groups(cell, path, corner.name, pending) == []
+    assert checks.unlisted_waveforms(cell, path, corner.name, pending) == []
+
+
+def test_judged_file_that_passes_is_written_once(monkeypatch, tmp_path, table, corner, typ_header):
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    text = path.read_text()
+    # 1.0 of the playback bound and 9.99 % either way stay in
+    seen = judging_stand_ins(monkeypatch, cell, typ_header, {"sg13g2_xor2_1/A-X/B0/rise": 1.0},
+                             {"sg13g2_xor2_1/B-X/A1/fall": -9.99, "sg13g2_xor2_1/B-X/A1/rise": 9.99})
+
+    kept, rows, _ = judge(tmp_path, cell, path, tables, corner, typ_header)
+
+    assert kept == tables and rows == []
+    assert path.read_text() == text
+    assert len(seen["played"]) == 1 and len(seen["timed"]) == 1
 
 
 # the unseen crossings leave out only the waveforms of a group that misses
