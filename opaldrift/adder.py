@@ -224,7 +224,7 @@ def time_adder(runner, setup, files, folder, table=None):
         raise AdderError(f"{mapped}: no mapped adder")
     try:
         module = json.loads(mapped.read_text())["modules"][TOP]
-    except (ValueError, KeyError) as error:
+    except (ValueError, KeyError, TypeError) as error:
         raise AdderError(f"{mapped}: no module {TOP} ({error})")
     count = truth_check(runner, setup, module, table)
     print(f"PASS  adder truth check: the mapped {TOP} netlist, written from Yosys's JSON in the kit's pin order, "

@@ -3,9 +3,11 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from opaldrift import adder, cells, characterize, checks, measure, paths, spice, synth
+from opaldrift import adder, cells, characterize, checks, kit, measure, paths, spice, synth
+from test_simulation import crossing, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -82,6 +84,88 @@ def test_swapped_output_and_input_fail_the_truth_check(mapped):
     connections["A"], connections["X"] = connections["X"], connections["A"]
     with pytest.raises(adder.AdderError, match="where the Verilog gives"):
         adder.truth_check(runner, setup, broken, cells.load_cells())
+
+
+class PrintedRunner:
+    """A stand-in for ngspice's truth run that prints the Verilog's levels at every vector, one of them moved."""
+
+    def __init__(self, module, vdd, vector, node, volts):
+        self.module, self.vdd, self.moved = module, vdd, (vector, node, volts)
+
+    def run_all(self, decks, label=""):
+        markers = []
+        for index, vector in enumerate(adder.VECTORS):
+            want = adder.expected(*vector)
+            printed = []
+            for node, port, bit in adder.output_nodes(self.module):
+                level = want[port] if bit is None else (want[port] >> bit) & 1
+                printed.append(self.moved[2] if (index, node) == self.moved[:2] else level * self.vdd)
+            markers.append(("vector", index, " ".join(f"{value:.6g}" for value in printed)))
+        return [{"markers": markers, "values": {}, "counts": {}}]
+
+
+@pytest.mark.parametrize("level, volts, passes", [(0, 0.119, True), (0, 0.121, False), (1, 1.081, True),
+                                                  (1, 1.079, False)])
+def test_truth_window_just_inside_and_past(mapped, level, volts, passes):
+    setup, _, module, _, _ = mapped
+    assert setup.vdd == 1.2
+    # vector 5 is a=12 b=12 cin=1: sum 9, cout 1 and flag_n 0
+    want = adder.expected(*adder.VECTORS[5])
+    node = [node for node, port, bit in adder.output_nodes(module)
+            if (want[port] if bit is None else (want[port] >> bit) & 1) == level][0]
+    runner = PrintedRunner(module, setup.vdd, 5, node, volts)
+    if passes:
+        assert adder.truth_check(runner, setup, module, cells.load_cells()) == len(adder.VECTORS)
+    else:
+        with pytest.raises(adder.AdderError, match=f"{node} at {volts:.3f} V for a=12 b=12 cin=1 bypass=0 select=0, "
+                                                   f"where the Verilog gives {level}"):
+            adder.truth_check(runner, setup, module, cells.load_cells())
+
+
+def test_carry_path_against_fixed_step_runs(mapped, tmp_path):
+    """cin to cout of the mapped adder in propagate mode, from the product's deck and from a fixed-step run
+    of the same netlist for each cin edge. The two edges differ by more than 3 %, so a swapped edge shows."""
+    setup, runner, module, _, _ = mapped
+    table = cells.load_cells()
+    found = adder.carry_path(runner, setup, module, table)
+    corner, vdd = setup.corner, setup.vdd
+    # a straight ramp whose 20 to 80 % time is the path's 100 ps slew takes 100 / 0.6 ps rail to rail
+    start, full = 20e-12, adder.PATH_SLEW / 0.6
+    held = {node: level * vdd for node, level in adder.port_levels(module, {**adder.PROPAGATE, "cin": 0}).items()
+            if node != "cin"}
+    by_hand = {}
+    for edge, (first, last) in (("rise", (0.0, vdd)), ("fall", (vdd, 0.0))):
+        pwl = [(0.0, first), (start, first), (start + full, last)]
+        run_deck(tmp_path / edge, "adder_reference.sp.j2", section=corner.section, netlist=kit.kit_path("netlist"),
+                 temp=corner.temp, vdd=vdd, pwl=" ".join(f"{time!r} {volts!r}" for time, volts in pwl), held=held,
+                 load=adder.PATH_LOAD, netlist_text=adder.spice_netlist(module, table), step=1e-12, stop=0.8e-9)
+        wave = np.loadtxt(tmp_path / edge / "wave.txt", skiprows=1)
+        times, source, end = wave[:, 0], wave[:, 1], wave[:, 2]
+        by_hand[edge] = crossing(times, end, vdd / 2, edge) - crossing(times, source, vdd / 2, edge)
+    for edge in ("rise", "fall"):
+        assert found[edge] == pytest.approx(by_hand[edge], rel=0.01), (edge, found, by_hand)
+    assert abs(by_hand["rise"] - by_hand["fall"]) > 0.03 * by_hand["rise"]
+
+
+def test_opensta_writing_no_sdf_fails(monkeypatch, tmp_path):
+    reports = "".join(f"opal path {index} begin\nNo paths found.\nopal path {index} end\n" for index in range(2))
+    monkeypatch.setattr(paths, "run_script", lambda folder, name, script: reports)
+    with pytest.raises(adder.AdderError, match=f"{re.escape(str(tmp_path))}: OpenSTA wrote no adder4.sdf"):
+        adder.run_sta(tmp_path, [BASELINE / "sg13g2_nand2_1.lib"], tmp_path / "mapped.v", adder.PATH_SLEW,
+                      adder.PATH_LOAD, 1e-9, 1e-12)
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "mapped.json: no mapped adder"),
+    ('{"modules": {"adder4": ', "mapped.json: no module adder4"),
+    ('{"modules": {"pair": {}}}', "mapped.json: no module adder4"),
+    ("[]", "mapped.json: no module adder4"),
+])
+def test_missing_or_garbled_mapping_fails_naming_it(tmp_path, text, words):
+    if text is not None:
+        (tmp_path / "mapped.json").write_text(text)
+    with pytest.raises(adder.AdderError, match=words):
+        adder.time_adder(None, None, [], tmp_path, table={})
 
 
 def without_timing(path):
@@ -224,6 +308,7 @@ def test_arrival_against_a_hand_sum_of_the_written_tables(buffer_chains):
             arrival += measure.bilinear(entry["slews"], entry["loads"], entry["delay"], slew, pin[edge])
             slew = measure.bilinear(entry["slews"], entry["loads"], entry["slew"], slew, pin[edge])
         assert result.sta == pytest.approx(arrival, rel=0.002), edge
+        assert result.walked == pytest.approx(arrival, rel=1e-9), edge
         other = entries["fall" if edge == "rise" else "rise"]
         swapped = sum(measure.bilinear(other["slews"], other["loads"], other["delay"], paths.FIXTURE_SLEW, pin[edge])
                       for _ in range(3))
@@ -266,9 +351,11 @@ class Table:
 
 def test_group_whose_chain_misses_is_left_out_until_none_does(monkeypatch, tmp_path):
     from opaldrift import characterize as characterise, liberty
+    # OpenSTA 10.01 % slow and 10.01 % fast both miss; 9.99 % either way does not
     passes = iter([
-        [result("keep", 100, 109.99), result("drop", 100, 110.01)],
-        [result("keep", 100, 108.0)],
+        [result("keep", 100, 109.99), result("drop", 100, 110.01), result("fast", 100, 89.99),
+         result("near", 100, 90.01)],
+        [result("keep", 100, 108.0), result("near", 100, 91.0)],
     ])
     monkeypatch.setattr(paths, "time_cell", lambda *args: (next(passes), []))
     written = []
@@ -276,11 +363,14 @@ def test_group_whose_chain_misses_is_left_out_until_none_does(monkeypatch, tmp_p
                         written.append([table.arc.name for table in tables]))
     setup = type("Setup", (), {"corner": None, "header": None})()
     cell = type("Cell", (), {"name": "sg13g2_nokit_1"})()
-    tables, rows = characterise.time_back(None, setup, cell, tmp_path / "x.lib", [Table("keep"), Table("drop")],
+    tables, rows = characterise.time_back(None, setup, cell, tmp_path / "x.lib",
+                                          [Table("keep"), Table("drop"), Table("fast"), Table("near")],
                                           {}, 1.0, CORNER, "", tmp_path)
-    assert [table.arc.name for table in tables] == ["keep"]
-    assert written == [["keep"]]
-    assert len(rows) == 1 and rows[0].startswith(f"opal-drift:left-out:drop/{CORNER}  timed path: OpenSTA's arrival +10.01%")
+    assert [table.arc.name for table in tables] == ["keep", "near"]
+    assert written == [["keep", "near"]]
+    assert len(rows) == 2
+    assert rows[0].startswith(f"opal-drift:left-out:drop/{CORNER}  timed path: OpenSTA's arrival +10.01%")
+    assert rows[1].startswith(f"opal-drift:left-out:fast/{CORNER}  timed path: OpenSTA's arrival -10.01%")
 
 
 # paths that are not timed
