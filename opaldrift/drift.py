@@ -365,9 +365,12 @@ def recorded_grids(folder):
     if not path.exists():
         raise DriftError(f"{path}: no record of the characterisation's grids")
     import json
-    record = json.loads(path.read_text())
-    return {cell: {edge: (tuple(grid[0]), tuple(grid[1])) for edge, grid in entry.get("grids", {}).items()}
-            for cell, entry in record["cells"].items()}
+    try:
+        record = json.loads(path.read_text())
+        return {cell: {edge: (tuple(grid[0]), tuple(grid[1])) for edge, grid in entry.get("grids", {}).items()}
+                for cell, entry in record["cells"].items()}
+    except (ValueError, KeyError, TypeError, IndexError, AttributeError) as error:
+        raise DriftError(f"{path}: cannot read the characterisation's grids ({error.__class__.__name__}: {error})")
 
 
 def unequal_tables(reference, candidate):

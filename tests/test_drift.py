@@ -389,6 +389,15 @@ def test_a_simulated_side_without_its_record_fails(tmp_path):
         drift.recorded_grids(tmp_path)
 
 
+@pytest.mark.parametrize("text", ["{", "[]", '{"cells": {"sg13g2_buf_8": {"grids": {"rise": [[1e-11]]}}}}',
+                                  '{"corner": "tt_1p20V_25C"}'])
+def test_a_garbled_record_of_a_simulated_side_fails_naming_it(tmp_path, text):
+    (tmp_path / "characterize.json").write_text(text)
+    with pytest.raises(drift.DriftError, match=f"{re.escape(str(tmp_path / 'characterize.json'))}: cannot read the "
+                                               f"characterisation's grids"):
+        drift.recorded_grids(tmp_path)
+
+
 def test_an_unknown_corner_fails_before_anything_is_simulated(tmp_path, kit_environment):
     with pytest.raises(drift.DriftError, match="nokit_1p20V_25C"):
         drift.run_diff(simulated_arguments(tmp_path, "default", "corner=nokit_1p20V_25C", ["sg13g2_buf_8"]))

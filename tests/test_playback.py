@@ -245,11 +245,12 @@ def test_group_written_without_waveforms_is_not_played(buffer, tmp_path):
 
 
 def test_default_group_meets_the_state_its_written_slews_name(kit_environment, tmp_path, monkeypatch):
-    """The written sg13g2_xor2_1: each point of a default group is played into the receiver of the state
-    whose written slew is the largest there, found here by hand from the states' slew tables."""
+    """The sg13g2_xor2_1 written at commit 08489e4, with its waveforms: each point of a default group is played
+    into the receiver of the state whose written slew is the largest there, found here by hand from the states'
+    slew tables."""
     xor = "sg13g2_xor2_1"
     setup, (cell,) = characterize.make_setup(CORNER, tmp_path, [xor])
-    path = BASELINE / f"{xor}.lib"
+    path = WAVEFORMS.parent / f"{xor}_waveforms.lib"
     entries = {checks.view_of(cell, entry, path).name: entry
                for entry in checks.read_tables(path, setup.header.time_scale, setup.header.cap_scale)}
 
