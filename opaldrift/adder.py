@@ -3,7 +3,7 @@ import shutil
 from pathlib import Path
 
 from . import cells as cellmod
-from . import checks, decks, paths, synth
+from . import decks, library, paths, synth
 from .spice import SpiceError
 
 TOP = synth.TOP
@@ -26,7 +26,7 @@ VECTORS = (
 PROPAGATE = {"a": 15, "b": 0, "bypass": 0, "select": 0}
 
 
-class AdderError(checks.CheckError):
+class AdderError(library.CheckError):
     pass
 
 
@@ -250,6 +250,6 @@ def lacking(module, files, table, setup):
     missing = []
     for _, path in files:
         if path.stem in kinds:
-            groups = checks.unlisted_groups(table[path.stem], path, setup.corner.name, [])
+            groups = library.unlisted_groups(table[path.stem], path, setup.corner.name, [])
             missing += [f"{path.stem} lacks {', '.join(groups)}"] if groups else []
     return f"; {'; '.join(missing)}" if missing else ", though every mapped cell has all its groups"

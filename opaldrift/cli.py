@@ -2,12 +2,16 @@ import argparse
 import sys
 
 from . import cells, decks, kit, measure
+from .build import characterize
+from .checks import run_checks
+from .convention import run_convention
+from .drift import DriftError, run_diff
+from .library import CheckError
 from .liberty import LibertyError
+from .report import ReportError, run_corners_report, run_report
+from .sensitivity import run_sensitivity
 from .spice import SpiceError
-from .checks import CheckError
 from .synth import SynthError
-from .report import ReportError
-from .drift import DriftError
 
 FAILURES = (SpiceError, measure.MeasureError, cells.CellError, kit.KitError, decks.DeckError, LibertyError, CheckError,
             SynthError, ReportError, DriftError)
@@ -92,29 +96,22 @@ def main(argv=None):
         if arguments.command in ("characterize", "check"):
             arguments.playback_ceiling = kit.ceiling_of(arguments.corner, "playback_ceiling", arguments.playback_ceiling)
         if arguments.command == "characterize":
-            from .characterize import characterize
             characterize(
                 arguments.corner, build=arguments.build, cell_names=arguments.cells, ceiling=arguments.ceiling,
                 jobs=arguments.jobs, options=arguments.options, netlist=arguments.netlist, out=arguments.out,
                 cell_table=arguments.cell_table, playback_ceiling=arguments.playback_ceiling,
             )
         elif arguments.command == "check":
-            from .checks import run_checks
             return run_checks(arguments)
         elif arguments.command == "convention":
-            from .convention import run_convention
             return run_convention(arguments)
         elif arguments.command == "report":
-            from .report import run_report
             return run_report(arguments)
         elif arguments.command == "sensitivity":
-            from .sensitivity import run_sensitivity
             return run_sensitivity(arguments)
         elif arguments.command == "diff":
-            from .drift import run_diff
             return run_diff(arguments)
         elif arguments.command == "corners-report":
-            from .report import run_corners_report
             return run_corners_report(arguments)
     except FAILURES as error:
         print(f"opal-drift: {error}", file=sys.stderr)

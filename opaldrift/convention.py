@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import cells as cellmod
 from . import measure
-from .checks import CheckError, pending_rows, read_tables, tool_item, written_pin_loads, written_scales
+from .library import CheckError, pending_rows, read_tables, written_pin_loads, written_scales
 
 ITEM = re.compile(
     r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/(?P<pin>[^-/~]+)-(?P<output>[^/~]+)"
@@ -14,6 +14,14 @@ POINT = re.compile(r"at slew (?P<slew>[-+0-9.eE]+) ps \(a straight ramp\), load 
 
 PS = 1e-12
 FF = 1e-15
+
+# a signoff arcs item of a three-state output may stand open on a 'tool:' row, because signoff
+# simulates its load index without the pin's own capacitance; opal-drift convention judges each one
+TOOL_ITEM = re.compile(r"^[^:\s]+:arcs:[^*\s]+$")
+
+
+def tool_item(key, reason):
+    return bool(TOOL_ITEM.match(key)) and reason.startswith("tool:")
 
 
 def tool_item_rows(rows):

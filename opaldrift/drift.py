@@ -1,14 +1,17 @@
 """Drift: a candidate configuration's library against a reference's, arc by arc, worst first."""
 import csv
+import json
 import math
 import re
+import shutil
+import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from . import cells as cellmod
-from . import checks, decks, kit, liberty
+from . import build, decks, kit, library, liberty
 
 # out of tolerance when a delay or slew moves more than 1 % of the reference or 0.5 ps, whichever is
 # larger, or an ECSM crossing more than 1 % of the reference's 10 to 90 % span or 0.5 ps
@@ -127,8 +130,8 @@ def group_name(entry, table, path):
     if cell is None:
         raise DriftError(f"{path}: cell {entry['cell']} is not in the cell table")
     try:
-        return checks.group_view(cell, entry, path).name
-    except (checks.CheckError, cellmod.CellError) as error:
+        return library.group_view(cell, entry, path).name
+    except (library.CheckError, cellmod.CellError) as error:
         raise DriftError(str(error))
 
 
@@ -147,10 +150,10 @@ def read_library(folder, cells=None):
     table = cellmod.load_cells()
     for path in paths:
         try:
-            time_scale, cap_scale = checks.written_scales(path)
-            entries = checks.read_tables(path, time_scale, cap_scale, same_index=False)
+            time_scale, cap_scale = library.written_scales(path)
+            entries = library.read_tables(path, time_scale, cap_scale, same_index=False)
             found, vdd = read_header(path)
-        except (checks.CheckError, liberty.LibertyError) as error:
+        except (library.CheckError, liberty.LibertyError) as error:
             raise DriftError(str(error))
         functions.update(found)
         for entry in entries:
@@ -170,15 +173,15 @@ def read_library(folder, cells=None):
 def read_header(path):
     """({cell: {pin: function}}, nom_voltage) of a written file. The ECSM levels are read as shares of
     nom_voltage, so that two corners' levels compare."""
-    library = liberty.parse_written(path, checks.CheckError)
+    parsed = liberty.parse_written(path, library.CheckError)
     try:
-        vdd = float(library["nom_voltage"])
+        vdd = float(parsed["nom_voltage"])
     except (TypeError, ValueError):
         raise DriftError(f"{path}: no nom_voltage to read ECSM levels against")
     if not vdd > 0:
         raise DriftError(f"{path}: nom_voltage {vdd} is not positive")
     found = {}
-    for cell in library.get_groups("cell"):
+    for cell in parsed.get_groups("cell"):
         for pin in cell.get_groups("pin"):
             if pin["function"] is not None:
                 found.setdefault(str(cell.args[0]), {})[str(pin.args[0])] = str(pin["function"]).strip('"')
@@ -364,7 +367,6 @@ def recorded_grids(folder):
     path = Path(folder) / "characterize.json"
     if not path.exists():
         raise DriftError(f"{path}: no record of the characterisation's grids")
-    import json
     try:
         record = json.loads(path.read_text())
         return {cell: {edge: (tuple(grid[0]), tuple(grid[1])) for edge, grid in entry.get("grids", {}).items()}
@@ -443,7 +445,7 @@ def left_out(pending, corner, kind="left-out"):
     """Group names that the pending list leaves out of the written library at corner, or whose waveforms it
     leaves out (kind left-out-ecsm)."""
     found = set()
-    for _, key, _ in checks.pending_rows(pending):
+    for _, key, _ in library.pending_rows(pending):
         match = re.match(rf"^opal-drift:{kind}:(.+)/{re.escape(corner)}$", key)
         if match:
             found.add(match[1])
@@ -494,9 +496,6 @@ def write_csv(rows, path):
 def patched_netlist(patch, cells, folder):
     """A copy of the staged subcircuits of cells, one file CELL.sp each, with the patch applied by patch -p1;
     returns the joined netlist. A patch that does not apply fails before anything is simulated."""
-    import shutil
-    import subprocess
-
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
@@ -527,15 +526,13 @@ def patched_netlist(patch, cells, folder):
 
 def simulate(spec, label, arguments, netlist=None, grids=None):
     """Characterise one simulated side, tables as measured, into its own folder; returns the folder."""
-    from .characterize import characterize
-
     out = Path(arguments.build) / "diff" / label / spec.corner
     # files of an earlier run with other cells would otherwise be compared as this side's
     for stale in out.glob("*.lib"):
         stale.unlink()
-    characterize(spec.corner, build=arguments.build, cell_names=arguments.cells or None, jobs=arguments.jobs,
-                 options=spec.options_text(), netlist=netlist, out=out, grids=grids, judge=False,
-                 ceiling=arguments.ceiling)
+    build.characterize(spec.corner, build=arguments.build, cell_names=arguments.cells or None, jobs=arguments.jobs,
+                       options=spec.options_text(), netlist=netlist, out=out, grids=grids, judge=False,
+                       ceiling=arguments.ceiling)
     return out
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 
 from . import cells as cellmod
-from . import checks, decks, measure, playback
+from . import decks, library, measure, playback
 
 ROOT = Path(__file__).resolve().parent.parent
 PATH_PCT = 10.0
@@ -22,7 +22,7 @@ ARRIVAL = re.compile(r"^\s*([-+0-9.eE]+)\s+data arrival time\s*$", re.M)
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
 
 
-class PathError(checks.CheckError):
+class PathError(library.CheckError):
     pass
 
 
@@ -202,7 +202,7 @@ def walk(stages, slew):
 def entry_of(entries, cell, arc, path):
     """The written table of an arc's group under case analysis: its when group, or its only group."""
     for entry in entries:
-        view = checks.view_of(cell, entry, path)
+        view = library.view_of(cell, entry, path)
         if view.name == arc.name:
             return entry
     raise PathError(f"{path}: no written group {arc.name}")
@@ -215,12 +215,12 @@ def time_cell(runner, setup, cell, path, folder, slew=FIXTURE_SLEW):
     groups they miss.
     """
     header = setup.header
-    entries = checks.read_tables(path, header.time_scale, header.cap_scale)
-    written = {checks.view_of(cell, entry, path).name for entry in entries}
+    entries = library.read_tables(path, header.time_scale, header.cap_scale)
+    written = {library.view_of(cell, entry, path).name for entry in entries}
     if cell.three_state:
         setup.pin_loads[cell.name] = {edge: value * header.cap_scale
-                                      for edge, value in checks.written_pin_loads(path, cell).items()}
-    capacitances = playback.pin_capacitances(path)
+                                      for edge, value in library.written_pin_loads(path, cell).items()}
+    capacitances = library.pin_capacitances(path)
     chains, skipped = [], []
     for chain in chains_of(cell):
         missing = [name for name in chain.groups() if name not in written]
@@ -294,38 +294,6 @@ def unexplained(skipped, corner, pending):
         if unlisted and row not in rows:
             rows.append(row)
     return rows
-
-
-def run_gate(arguments, pending=()):
-    """Every fixture chain of every written file, timed both ways."""
-    import json
-
-    from .characterize import make_setup
-    from .spice import Runner
-
-    files = checks.built_files(arguments, pending)
-    setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
-    runner = Runner(arguments.build, jobs=arguments.jobs)
-    results, skipped = [], []
-    for cell, (_, path) in zip(chosen, files):
-        found, missed = time_cell(runner, setup, cell, path, Path(arguments.build) / "paths" / arguments.corner / cell.name)
-        results += found
-        skipped += missed
-
-    # imported here, because the adder's module builds on this one
-    from . import adder
-    failures = []
-    try:
-        results += adder.time_adder(runner, setup, files, Path(arguments.build) / "synth" / arguments.corner)
-    except checks.CheckError as error:
-        failures.append(f"adder: {error}")
-    saved = Path(arguments.build) / "checks" / arguments.corner / "paths.json"
-    saved.parent.mkdir(parents=True, exist_ok=True)
-    saved.write_text(json.dumps({"corner": arguments.corner, "slew": FIXTURE_SLEW,
-                                 "skipped": [{"name": name, "missing": missing} for name, missing in skipped],
-                                 "failures": failures,
-                                 "paths": [dict(vars(result), error=result.error) for result in results]}) + "\n")
-    return results, skipped, runner, failures
 
 
 def print_gate(results, skipped, failures=()):

@@ -1,9 +1,12 @@
+import json
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
-from . import checks, decks, liberty, measure
-from .spice import SpiceError
+from . import decks, library, measure
+from .runs import make_setup
+from .spice import Runner, SpiceError
 
 NO_PLAYBACK = "a released output is not a driven stage, so a disable group has no waveform and no playback"
 NO_WAVEFORM = "written without its waveforms, which missed playback and stand on the pending list"
@@ -134,32 +137,6 @@ def _tag(levels, share):
     raise measure.MeasureError(f"no level at {share:g} %")
 
 
-def pin_capacitances(path):
-    """Rise and fall capacitance of every input pin of a written file, read back with liberty-parser."""
-    library = liberty.parse_written(path, checks.CheckError)
-    found = {}
-    for cell in library.get_groups("cell"):
-        for group in cell.get_groups("pin"):
-            if str(group["direction"]) != "input":
-                continue
-            values = {}
-            for edge in ("rise", "fall"):
-                value = group[f"{edge}_capacitance"]
-                if value is None:
-                    raise checks.CheckError(f"{path}: pin {group.args[0]} has no {edge}_capacitance")
-                values[edge] = float(value)
-            found[str(group.args[0])] = values
-    return found
-
-
-def pin_capacitance(path, pin, edge):
-    """A written input pin's capacitance on one edge."""
-    found = pin_capacitances(path)
-    if pin not in found:
-        raise checks.CheckError(f"{path}: no input pin {pin}")
-    return found[pin][edge]
-
-
 def play_cell(runner, setup, cell, path, budget=None, progress=None):
     """Every driven group of a written cell file, played back at its fixed points.
 
@@ -168,15 +145,15 @@ def play_cell(runner, setup, cell, path, budget=None, progress=None):
     waveforms missed playback and are left out.
     """
     header = setup.header
-    entries = checks.read_tables(path, header.time_scale, header.cap_scale)
+    entries = library.read_tables(path, header.time_scale, header.cap_scale)
     if cell.three_state:
         setup.pin_loads[cell.name] = {edge: value * header.cap_scale
-                                      for edge, value in checks.written_pin_loads(path, cell).items()}
+                                      for edge, value in library.written_pin_loads(path, cell).items()}
     groups, skipped, bare = [], [], []
     # the written slews of every driven group, with or without waveforms, rank a default group's states
     by_name = {}
     for entry in entries:
-        view = checks.view_of(cell, entry, path)
+        view = library.view_of(cell, entry, path)
         if view.released:
             skipped.append(view.name)
             continue
@@ -190,24 +167,24 @@ def play_cell(runner, setup, cell, path, budget=None, progress=None):
     # output's own capacitance where its index includes it
     fixture = {}
     wanted = {}
-    written = pin_capacitances(path) if groups else {}
+    written = library.pin_capacitances(path) if groups else {}
     for group in groups:
         edge = group.view.output_edge
         for arc in group.view.states:
             receiver = decks.receiver_arc(cell, arc, edge)
             if receiver.pin not in written:
-                raise checks.CheckError(f"{path}: no input pin {receiver.pin}")
+                raise library.CheckError(f"{path}: no input pin {receiver.pin}")
             pin_load = written[receiver.pin][edge] * header.cap_scale
             fixture[arc] = (receiver, pin_load)
         loads = {fixture[arc][1] for arc in group.view.states}
         if len(loads) != 1:
-            raise checks.CheckError(f"{path}: the states of {group.view.name} take the net on pins of unequal "
-                                    f"capacitance")
+            raise library.CheckError(f"{path}: the states of {group.view.name} take the net on pins of unequal "
+                                     f"capacitance")
         fixture_load = loads.pop() + setup.own_load(cell, edge)
         try:
             group.points = playback_points(group.entry["slews"], group.entry["loads"], fixture_load)
         except measure.MeasureError as error:
-            raise checks.CheckError(f"{path}: {group.view.name}: {error}")
+            raise library.CheckError(f"{path}: {group.view.name}: {error}")
         for arc in group.view.states:
             wanted.setdefault(arc, set()).update((slew, load) for _, slew, load in group.points)
 
@@ -233,10 +210,10 @@ def play_cell(runner, setup, cell, path, budget=None, progress=None):
                                                 by_name[state.name]["slew"], slew, load)
                                if state.name in by_name else None) for state in view.states}
             try:
-                volts, times = checks.waveform_at(entry, slew, load)
+                volts, times = library.waveform_at(entry, slew, load)
                 pairs, origin = pwl_pairs(volts, times, view.output_edge, setup.vdd, decks.EDGE_START)
-            except (checks.CheckError, measure.MeasureError) as error:
-                raise checks.CheckError(f"{path}: {view.name}: {error}")
+            except (library.CheckError, measure.MeasureError) as error:
+                raise library.CheckError(f"{path}: {view.name}: {error}")
             behind = {state: reference[(state, (slew, load))]["slew"] for state in view.states}
             for state in reference_states(view.states, written, behind):
                 known = reference[(state, (slew, load))]
@@ -373,7 +350,7 @@ def _measured(values, prefix, levels, arc, receiver, header, where, start):
 def worst(results):
     """The result with the largest error ratio; the first one found wins a tie."""
     if not results:
-        raise checks.CheckError("no played-back point to judge")
+        raise library.CheckError("no played-back point to judge")
     return measure.first_largest(list(results), key=lambda result: result.ratio)
 
 
@@ -397,13 +374,7 @@ def left_out_row(result, corner):
 
 def run_gate(arguments, pending=()):
     """The playback gate over every written file: the worst point of every driven group within its bound."""
-    import json
-    from pathlib import Path
-
-    from .characterize import make_setup
-    from .spice import Runner
-
-    files = checks.built_files(arguments, pending)
+    files = library.built_files(arguments, pending)
     setup, chosen = make_setup(arguments.corner, arguments.build, [cell.name for cell, _ in files])
     runner = Runner(arguments.build, jobs=arguments.jobs)
     budget = measure.Budget(arguments.playback_ceiling, "the playback gate")

@@ -6,7 +6,7 @@ import statistics
 from pathlib import Path
 
 from . import cells as cellmod
-from . import measure
+from . import kit, measure
 
 CLASSES = ("combinational rise", "combinational fall", "enable", "disable")
 QUANTITIES = ("delay", "slew")
@@ -279,6 +279,7 @@ def text(sources):
 
 def plot(sources, folder):
     """One PNG a source, a histogram a class and quantity."""
+    # matplotlib loads only for a plot, because its import is slow and it must be given a backend first
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -415,7 +416,6 @@ def corners_text(rows, run):
 
 
 def run_corners_report(arguments):
-    from . import kit
     corners = kit.load_corners()
     medians = kit_medians(arguments.signoff)
     pending = [line.split(None, 1)[0] for line in Path(arguments.pending).read_text().splitlines()

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from . import decks, kit, playback, sensitivity
+from . import decks, kit, playback, supply
 
 # Eleven stages make a period of 22 stage delays, so every node settles at its rail between its
 # edges and each stage sees a whole edge from an equal stage, as in a chain; three or five stages
@@ -35,7 +35,7 @@ SWEEP_POINTS = 8
 SWEEP_FROM = 1.5
 
 
-class RingError(sensitivity.SensitivityError):
+class RingError(supply.SensitivityError):
     pass
 
 
@@ -184,13 +184,13 @@ def run_ring(runner, setup, cell, levels, load=0.0, label="ring"):
 
 def ring_sensitivity(runs, vdd, h):
     """S(h) of the stage delay from runs at V(1-h), V and V(1+h)."""
-    return sensitivity.simulated([runs[round(level, 9)].stage for level in (vdd * (1 - h), vdd, vdd * (1 + h))], h)
+    return supply.simulated([runs[round(level, 9)].stage for level in (vdd * (1 - h), vdd, vdd * (1 + h))], h)
 
 
 def predicted(run, fits, vdd):
     """The closed form of each device, weighted by the rise and fall delays it pulls."""
-    return sensitivity.cascade([(run.fall, sensitivity.closed_form(fits["nmos"].alpha, fits["nmos"].vt, vdd)),
-                                (run.rise, sensitivity.closed_form(fits["pmos"].alpha, fits["pmos"].vt, vdd))])
+    return supply.cascade([(run.fall, supply.closed_form(fits["nmos"].alpha, fits["nmos"].vt, vdd)),
+                           (run.rise, supply.closed_form(fits["pmos"].alpha, fits["pmos"].vt, vdd))])
 
 
 def spread(values):
@@ -215,14 +215,14 @@ class RingResult:
     @property
     def error(self):
         """Predicted less simulated over simulated, at the smaller step."""
-        reference = self.steps[sensitivity.STEPS[0]]
+        reference = self.steps[supply.STEPS[0]]
         return (self.predicted - reference) / abs(reference)
 
 
-def ring_study(runner, setup, fits, cell, steps=sensitivity.STEPS, load=0.0, vdd=None):
+def ring_study(runner, setup, fits, cell, steps=supply.STEPS, load=0.0, vdd=None):
     """S of a ring's stage delay at each allowed step, beside the closed form; ({h: reason} refused)."""
     vdd = setup.vdd if vdd is None else vdd
-    levels, allowed, refused = sensitivity.supplies(vdd, steps)
+    levels, allowed, refused = supply.supplies(vdd, steps)
     if not allowed:
         return None, refused
     runs = run_ring(runner, setup, cell, levels, load, label=f"{cell.name} ring")
@@ -254,27 +254,27 @@ def load_study(runner, setup, fits, requests, ring, loads=LOADS):
 
     Returns {name: [(load, S, delay)]}: the cell under test's (or the ring stage's) delay at each load
     shows that the operating point moved."""
-    h = sensitivity.STEPS[0]
+    h = supply.STEPS[0]
     vdd = setup.vdd
     levels = [vdd, vdd * (1 - h), vdd * (1 + h)]
     jobs = []
     for load in loads:
         for level in levels:
-            varied = sensitivity.at_supply(setup, level, requests)
+            varied = supply.at_supply(setup, level, requests)
             for cell, arc in requests:
-                slew = sensitivity.DRIVER_SLEW
+                slew = supply.DRIVER_SLEW
                 for job in playback.fixture_jobs(varied, cell, [(arc, [(slew, 0.0)], 0.0)], driver=slew,
                                                  stage_load=load):
                     job["name"] = f"{job['name']} at {decks.number(level)} V, {load * 1e15:g} fF a stage"
                     jobs.append(((arc.name, load, round(level, 9)), varied, job))
     results = runner.run_all([(job["name"], job["text"]) for _, _, job in jobs], label="load independence")
-    delays = {key: playback.read_fixture(varied, job, result)[(sensitivity.DRIVER_SLEW, 0.0)]["delay"]
+    delays = {key: playback.read_fixture(varied, job, result)[(supply.DRIVER_SLEW, 0.0)]["delay"]
               for (key, varied, job), result in zip(jobs, results)}
     found = {}
     for _, arc in requests:
         for load in loads:
             values = [delays[(arc.name, load, round(level, 9))] for level in (levels[1], levels[0], levels[2])]
-            found.setdefault(arc.name, []).append((load, sensitivity.simulated(values, h), values[1]))
+            found.setdefault(arc.name, []).append((load, supply.simulated(values, h), values[1]))
     for load in loads:
         result, _ = ring_study(runner, setup, fits, ring, steps=(h,), load=load)
         found.setdefault(f"ring of {STAGES} {ring.name}", []).append((load, result.steps[h], result.stage))
@@ -286,10 +286,10 @@ def sizing_study(runner, setup, fits, rings):
     return {cell.name: ring_study(runner, setup, fits, cell)[0] for cell in rings}
 
 
-def sweep_points(fits, corner_vdd, points=SWEEP_POINTS, h=sensitivity.STEPS[0]):
+def sweep_points(fits, corner_vdd, points=SWEEP_POINTS, h=supply.STEPS[0]):
     """Supplies from SWEEP_FROM times the mean fitted VT to the largest whose step stays within the models' range."""
     vt = (fits["nmos"].vt + fits["pmos"].vt) / 2
-    top = sensitivity.MAX_VDS / (1 + h)
+    top = supply.MAX_VDS / (1 + h)
     low = SWEEP_FROM * vt
     if low >= top:
         raise RingError(f"the sweep's lowest supply {low:.3f} V lies above its highest {top:.3f} V")
@@ -299,7 +299,7 @@ def sweep_points(fits, corner_vdd, points=SWEEP_POINTS, h=sensitivity.STEPS[0]):
 def vdd_sweep(runner, setup, fits, cell, points=SWEEP_POINTS):
     """[(VDD/VT, S(0.05), predicted)] of the ring over the sweep's supplies."""
     vt, supplies = sweep_points(fits, setup.vdd, points)
-    h = sensitivity.STEPS[0]
+    h = supply.STEPS[0]
     found = []
     levels = sorted({round(level, 9) for vdd in supplies for level in (vdd * (1 - h), vdd, vdd * (1 + h))})
     runs = run_ring(runner, setup, cell, levels, label=f"{cell.name} ring sweep")
@@ -311,6 +311,7 @@ def vdd_sweep(runner, setup, fits, cell, points=SWEEP_POINTS):
 
 def plot_sweep(vt, found, corner, path):
     """|S| simulated and predicted against VDD/VT, and the model error, as the paper's Fig. 6 plots them."""
+    # matplotlib loads only for a plot, because its import is slow and it must be given a backend first
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -337,7 +338,7 @@ def plot_sweep(vt, found, corner, path):
 
 
 def claims_lines(loads, sizing, vt, sweep, corner):
-    h = sensitivity.STEPS[0]
+    h = supply.STEPS[0]
     lines = [f"the supply-sensitivity paper's claims at {corner}, as measured (spread = largest less smallest S over "
              f"the magnitude of their mean)",
              f"  load independence: S({h:g}) with the same capacitor on every stage of the fixture and of the ring, "
@@ -346,7 +347,7 @@ def claims_lines(loads, sizing, vt, sweep, corner):
         values = ", ".join(f"{value:.3f} ({delay * 1e12:.1f} ps)" for _, value, delay in rows)
         lines.append(f"    {name}: S (delay) {values}; spread {spread([row[1] for row in rows]) * 100:.1f} %")
     lines.append(f"  sizing independence: rings of {STAGES} of each inverter")
-    for h_step in sensitivity.STEPS:
+    for h_step in supply.STEPS:
         values = [result.steps[h_step] for result in sizing.values()]
         named = ", ".join(f"{name} {result.steps[h_step]:.3f}" for name, result in sizing.items())
         lines.append(f"    S({h_step:g}): {named}; spread {spread(values) * 100:.1f} %")
@@ -367,5 +368,5 @@ def ring_row(result, refused, corner):
     if result is None:
         return [corner, name, "refused", "refused", "", "none", "none", "", "", note]
     return [corner, name] + [f"{result.steps[h]:.4f}" if h in result.steps else "refused"
-                             for h in sensitivity.STEPS] + [
+                             for h in supply.STEPS] + [
         "", f"{result.predicted:.4f}", f"{result.error:.4f}", 1, f"{result.stage * 1e12:.2f}", note]

@@ -1,4 +1,3 @@
-import copy
 import csv
 import math
 import re
@@ -8,11 +7,12 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import decks, measure, paths, playback
+from . import decks, playback, ring
+from .runs import cpu_seconds, make_setup, work_line
+from .spice import Runner
+from .supply import (DRIVER_SLEW, MAX_VDS, STEPS, SensitivityError, at_supply, cascade, closed_form, simulated,
+                     supplies)
 
-# the largest drain-source voltage that cornerMOSlv.lib states for its low-voltage devices
-MAX_VDS = 1.5
-STEPS = (0.05, 0.10)
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 GATE_STEP = 0.005
 # the fit starts this far above the threshold, where the alpha-power law holds
@@ -20,14 +20,9 @@ FIT_MARGIN = 0.1
 FIT_ROUNDS = 10
 # the bounds of the fitted alpha; a fit that ends on one fails
 ALPHA_RANGE = (0.5, 3.0)
-DRIVER_SLEW = paths.FIXTURE_SLEW
 # the second ramp into the driver, at which S(0.05) is shown beside the first
 SECOND_SLEW = 0.03e-9
 PAPER_ERRORS = "the paper's own model errors, for comparison only: at most 22 % (Mirror full adder), 18 % (ring oscillator)"
-
-
-class SensitivityError(measure.MeasureError):
-    pass
 
 
 # devices
@@ -86,6 +81,7 @@ class Fit:
 
 def fit_alpha(volts, amps, vdd):
     """I = K (VGS - VT)^alpha fitted with lmfit from VT + 0.1 V to vdd; the residual is the rms relative error."""
+    # lmfit takes seconds to import, so only a fit loads it
     import lmfit
 
     volts, amps = np.asarray(volts, float), np.asarray(amps, float)
@@ -124,6 +120,7 @@ def two_point(volts, amps, vdd):
     """The paper's two-point estimate: alpha from the currents at vdd and vdd/2, VT where I^(1/alpha), a
     straight line between vdd/2 and vdd, reaches zero. Each depends on the other, so VT is the root, found by
     bisection, of the VT that the line gives for the alpha that VT gives, less VT."""
+    # scipy.optimize takes about a second to import, so only the estimate loads it
     from scipy.optimize import brentq
 
     volts, amps = np.asarray(volts, float), np.asarray(amps, float)
@@ -146,41 +143,6 @@ def two_point(volts, amps, vdd):
         raise SensitivityError(f"the two-point estimate has no VT between {low} V and {high:.3f} V")
     vt = brentq(moved, low, high, xtol=1e-7)
     return alpha_of(vt), vt
-
-
-# the paper's closed form
-
-def closed_form(alpha, vt, vdd, step_input=False):
-    """S of a stage driven and loaded by an equal one; with a step input the 2 becomes 1."""
-    x = vdd / vt
-    if x <= 1:
-        raise SensitivityError(f"VDD/VT = {x:.3f} leaves no overdrive")
-    return -((alpha - 1) * x + (1 if step_input else 2)) / (x - 1)
-
-
-def cascade(stages):
-    """S of cascaded stages, (delay, S) each: the delay-weighted mean."""
-    total = sum(delay for delay, _ in stages)
-    if not stages or total <= 0:
-        raise SensitivityError("no stage delay to weight")
-    return sum(delay * value for delay, value in stages) / total
-
-
-def simulated(delays, h):
-    """S(h) by central difference from the delays at V(1-h), V and V(1+h)."""
-    low, middle, high = delays
-    if middle <= 0:
-        raise SensitivityError(f"a delay of {middle:.4g} s at the nominal supply")
-    return (high - low) / (2 * h * middle)
-
-
-def in_range(vdd, h):
-    """Whether a step stays within the models' drain-source limit, and the reason when it does not."""
-    top = vdd * (1 + h)
-    if top > MAX_VDS + 1e-12:
-        return False, (f"VDD(1+h) = {top:.4f} V passes the {MAX_VDS} V that cornerMOSlv.lib states as the largest "
-                       f"drain-source voltage of its devices")
-    return True, ""
 
 
 # stages of a cell
@@ -250,31 +212,6 @@ def driven_arcs(cell):
 def sample_arcs(cells):
     """The fixed sample: the first driven arc of every cell."""
     return [(cell, driven_arcs(cell)[0]) for cell in cells]
-
-
-def supplies(vdd, steps=STEPS):
-    """The supplies of the study, nominal first, with the steps that fit the models' range and the refused ones."""
-    allowed, refused = [], {}
-    for h in steps:
-        fits, reason = in_range(vdd, h)
-        if fits:
-            allowed.append(h)
-        else:
-            refused[h] = reason
-    levels = [vdd] + [vdd * (1 + sign * h) for h in allowed for sign in (-1, 1)]
-    return levels, allowed, refused
-
-
-def at_supply(setup, level, requests):
-    """A copy of setup at another supply. A three-state cell under test with no written pin load yet takes
-    none, because the study's fixture load is the receiver chain alone."""
-    varied = copy.copy(setup)
-    varied.vdd = level
-    varied.pin_loads = dict(setup.pin_loads)
-    for cell, _ in requests:
-        if cell.three_state:
-            varied.pin_loads.setdefault(cell.name, {"rise": 0.0, "fall": 0.0})
-    return varied
 
 
 def study(runner, setup, requests, fits):
@@ -389,10 +326,6 @@ def table_lines(results, refused, fits, estimates, corner, released=0):
 
 
 def run_sensitivity(arguments):
-    from . import ring
-    from .characterize import cpu_seconds, make_setup, work_line
-    from .spice import Runner
-
     started = cpu_seconds()
     setup, chosen = make_setup(arguments.corner, arguments.build)
     runner = Runner(arguments.build, jobs=arguments.jobs)

@@ -168,7 +168,7 @@ def test_worker_count_follows_the_cpu_set(tmp_path, monkeypatch):
 # staged netlists and the deck text
 
 def test_deck_text_does_not_depend_on_the_build_folder(kit_environment, tmp_path):
-    from opaldrift.characterize import make_setup
+    from opaldrift.runs import make_setup
     texts = []
     for folder in ("first", "second"):
         setup, (cell,) = make_setup("tt_1p20V_25C", tmp_path / folder / "build", ["sg13g2_inv_1"])

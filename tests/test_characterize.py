@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from opaldrift import cells, checks, kit, measure
-from opaldrift.characterize import make_setup
+from opaldrift import cells, kit, library, measure
+from opaldrift.runs import make_setup
 from opaldrift.spice import Runner
 from opaldrift.cli import main
 
@@ -105,7 +105,7 @@ def table_building(names, folder):
 @pytest.fixture(scope="module")
 def side_by_side(kit_environment, tmp_path_factory):
     from concurrent.futures import ThreadPoolExecutor
-    from opaldrift.characterize import characterize as run
+    from opaldrift.build import characterize as run
     build = tmp_path_factory.mktemp("shared")
     with ThreadPoolExecutor(2) as pool:
         futures = [pool.submit(run, CORNER, build=build, cell_names=[name], jobs=2, out=build / name)
@@ -142,7 +142,7 @@ def test_runs_side_by_side_finish_and_their_decks_still_run(side_by_side):
 def test_full_run_and_cells_run_take_every_deck_from_the_cache(side_by_side, tmp_path):
     build, summaries = side_by_side
     table = table_building(SIDE_BY_SIDE, tmp_path)
-    from opaldrift.characterize import characterize as run
+    from opaldrift.build import characterize as run
     full = run(CORNER, build=build, jobs=2, out=tmp_path / "full", cell_table=table)
     assert sorted(full["cells"]) == sorted(SIDE_BY_SIDE)
     assert full["simulated_decks"] == 0
@@ -177,7 +177,7 @@ def parse_dcalc(text):
 
 def test_opensta_lookup_matches_bilinear(written_library, tmp_path):
     header = kit.read_header(kit.shipped_liberty(kit.get_corner(CORNER)))
-    entries = checks.read_tables(written_library["liberty"], header.time_scale, header.cap_scale)
+    entries = library.read_tables(written_library["liberty"], header.time_scale, header.cap_scale)
     assert sorted(entry["edge"] for entry in entries) == ["fall", "rise"]
 
     environment = dict(

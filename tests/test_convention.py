@@ -4,7 +4,7 @@ import types
 import numpy as np
 import pytest
 
-from opaldrift import cells, checks, convention, kit, liberty, refine
+from opaldrift import cells, convention, kit, liberty, library, refine
 from tables import linear_crossings
 
 PS = 1e-12
@@ -81,7 +81,7 @@ def arguments(tmp_path, written, report_path, rows=""):
 
 def judged(written, cell, entry):
     path = written / f"{CELL}.lib"
-    entries = checks.read_tables(path, 1e-9, 1e-12)
+    entries = library.read_tables(path, 1e-9, 1e-12)
     return convention.judge_item(entry, entries, OWN, path)
 
 
@@ -141,34 +141,34 @@ def test_worst_of_several_ngspice_values(written, cell, order):
 # a report that cannot be read, and rows that no own check judges, fail
 
 def test_missing_report(tmp_path, written):
-    with pytest.raises(checks.CheckError, match="no signoff report"):
+    with pytest.raises(library.CheckError, match="no signoff report"):
         convention.run_convention(arguments(tmp_path, written, tmp_path / "absent.json"))
 
 
 def test_report_without_arcs(tmp_path, written):
     path = tmp_path / "report.json"
     path.write_text(json.dumps({"checks": {"liberty": {"items": []}}}))
-    with pytest.raises(checks.CheckError, match="no arcs items"):
+    with pytest.raises(library.CheckError, match="no arcs items"):
         convention.run_convention(arguments(tmp_path, written, path))
 
 
 def test_garbled_item(tmp_path, written):
     entry = item("delay", "A-Z", "rise", 96.6 * PS, 51.3 * FF, 100.0)
     entry["text"] = "the table gives 1 ps somewhere"
-    with pytest.raises(checks.CheckError, match="cannot read signoff item"):
+    with pytest.raises(library.CheckError, match="cannot read signoff item"):
         convention.run_convention(arguments(tmp_path, written, report(tmp_path, [entry])))
 
 
 def test_item_without_ngspice_value(tmp_path, written):
     entry = item("delay", "A-Z", "rise", 96.6 * PS, 51.3 * FF, [])
-    with pytest.raises(checks.CheckError, match="no ngspice value"):
+    with pytest.raises(library.CheckError, match="no ngspice value"):
         convention.run_convention(arguments(tmp_path, written, report(tmp_path, [entry])))
 
 
 def test_no_item_of_the_three_state_cell(tmp_path, written):
     entry = item("delay", "A-Y", "rise", 96.6 * PS, 51.3 * FF, 100.0)
     entry["name"] = entry["name"].replace(CELL, "sg13g2_inv_1")
-    with pytest.raises(checks.CheckError, match="no delay or slew of sg13g2_ebufn_2"):
+    with pytest.raises(library.CheckError, match="no delay or slew of sg13g2_ebufn_2"):
         convention.run_convention(arguments(tmp_path, written, report(tmp_path, [entry])))
 
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from opaldrift import cells, checks, kit
+from opaldrift import cells, kit, library
 from test_simulation import BUFFER_STEP, BUFFER_STOP, FINE_SHARE, fine_edge
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -11,7 +11,7 @@ BUFFER = "sg13g2_buf_8"
 
 
 def written_entries(corner, header):
-    return checks.read_tables(SAMPLES / corner / f"{BUFFER}.lib", header.time_scale, header.cap_scale)
+    return library.read_tables(SAMPLES / corner / f"{BUFFER}.lib", header.time_scale, header.cap_scale)
 
 
 @pytest.mark.parametrize("corner_name", ["sf_1p20V_25C", "fs_1p20V_25C"])

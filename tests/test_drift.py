@@ -423,7 +423,7 @@ def test_a_corner_drift_figure_against_the_written_files(tmp_path, kit_environme
     """sg13g2_buf_8 at tt_1p20V_25C, simulated, against its committed ss_1p08V_125C file: the worst delay
     row's two values are read again from the two written files at its point, and its drift by hand. The
     worst point is found again by hand over every point that both files hold."""
-    from opaldrift import checks
+    from opaldrift import library
     reference = ROOT / "results" / "corners" / "ss_1p08V_125C"
     arguments = simulated_arguments(tmp_path, f"lib={reference}", "default", [BUFFER])
     assert drift.run_diff(arguments) == 1
@@ -432,7 +432,7 @@ def test_a_corner_drift_figure_against_the_written_files(tmp_path, kit_environme
     slew, load = (float(value) for value in re.search(r"slew ([0-9.]+) ps, load ([0-9.]+) fF", row).groups())
 
     def rise_of(path):
-        return [entry for entry in checks.read_tables(path, 1e-9, 1e-12) if entry["edge"] == "rise"][0]
+        return [entry for entry in library.read_tables(path, 1e-9, 1e-12) if entry["edge"] == "rise"][0]
 
     def value_at(entry, slew, load):
         i = [round(value * 1e12, 1) for value in entry["slews"]].index(slew)
@@ -617,11 +617,11 @@ def test_groups_touched_by_the_long_channel_device(kit_environment):
 
 
 def test_a_simulated_side_drops_the_files_of_an_earlier_run(tmp_path, monkeypatch):
-    from opaldrift import characterize
+    from opaldrift import build
     out = tmp_path / "build" / "diff" / "candidate" / "tt_1p20V_25C"
     copy_buffer(out)
     ran = []
-    monkeypatch.setattr(characterize, "characterize", lambda *args, **kwargs: ran.append(kwargs["out"]))
+    monkeypatch.setattr(build, "characterize", lambda *args, **kwargs: ran.append(kwargs["out"]))
     given = simulated_arguments(tmp_path, "default", "reltol=1e-3", ["sg13g2_inv_1"])
     assert drift.simulate(drift.parse_spec("reltol=1e-3", "tt_1p20V_25C"), "candidate", given) == out
     assert ran == [out] and list(out.glob("*.lib")) == []

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from opaldrift import cells, checks, measure, refine
+from opaldrift import cells, library, measure, refine, unseen
 from opaldrift.cli import main
 
 PS = 1e-12
@@ -44,7 +44,7 @@ def test_floor_and_share_meet_at_forty_picoseconds(reference, allowed):
 @pytest.mark.parametrize("order", [1, -1])
 def test_unseen_verdict_picks_the_worst_in_both_orders(order):
     rows = [row("sg13g2_inv_1/A-Y/none/rise", 0.4), row("sg13g2_nand2_1/B-Y/A1/fall", 1.2)][::order]
-    worst, passed = checks.unseen_verdict(rows)
+    worst, passed = unseen.unseen_verdict(rows)
     assert worst[0] == "sg13g2_nand2_1/B-Y/A1/fall"
     assert not passed
 
@@ -53,17 +53,17 @@ def test_unseen_verdict_picks_the_worst_in_both_orders(order):
 def test_worst_of_candidates_in_both_orders(order):
     # the worst stands first in one order and last in the other
     candidates = [(0.9, "delay"), (0.7, "slew"), (0.2, "delay")][::order]
-    assert checks.worst_of(candidates) == (0.9, "delay")
+    assert unseen.worst_of(candidates) == (0.9, "delay")
 
 
 def test_unseen_verdict_at_the_bound_passes_and_just_past_fails():
-    assert checks.unseen_verdict([row("a", 1.0)])[1]
-    assert not checks.unseen_verdict([row("a", 1.0001)])[1]
+    assert unseen.unseen_verdict([row("a", 1.0)])[1]
+    assert not unseen.unseen_verdict([row("a", 1.0001)])[1]
 
 
 def test_nothing_to_judge_fails():
-    with pytest.raises(checks.CheckError):
-        checks.unseen_verdict([])
+    with pytest.raises(library.CheckError):
+        unseen.unseen_verdict([])
 
 
 # written library read back
@@ -71,13 +71,13 @@ def test_nothing_to_judge_fails():
 def test_garbled_written_library_fails(tmp_path):
     path = tmp_path / "sg13g2_inv_1.lib"
     path.write_text("library (sg13g2_inv_1_tt_1p20V_25C) {\n  cell (sg13g2_inv_1) {\n    area = 5.4;\n")
-    with pytest.raises(checks.CheckError, match="sg13g2_inv_1.lib"):
-        checks.read_tables(path, 1e-9, 1e-12)
+    with pytest.raises(library.CheckError, match="sg13g2_inv_1.lib"):
+        library.read_tables(path, 1e-9, 1e-12)
 
 
 def test_missing_written_library_fails(tmp_path):
-    with pytest.raises(checks.CheckError, match="no such Liberty"):
-        checks.read_tables(tmp_path / "sg13g2_inv_1.lib", 1e-9, 1e-12)
+    with pytest.raises(library.CheckError, match="no such Liberty"):
+        library.read_tables(tmp_path / "sg13g2_inv_1.lib", 1e-9, 1e-12)
 
 
 # gate points
@@ -129,14 +129,14 @@ def test_gate_judges_one_third_points_that_centres_miss(share, passes):
     entry, model = synthetic(bump_height(share))
     grid = refine.Grid(entry["slews"], entry["loads"])
     centres = {point: model(point) for _, point in refine.centres(grid)}
-    assert checks.table_error(entry, centres)[0] == pytest.approx(0.0, abs=1e-9)
+    assert unseen.table_error(entry, centres)[0] == pytest.approx(0.0, abs=1e-9)
 
     points = refine.check_unseen(grid, SHIPPED)
-    ratio, quantity, point, _ = checks.table_error(entry, {point: model(point) for point in points})
+    ratio, quantity, point, _ = unseen.table_error(entry, {point: model(point) for point in points})
     assert quantity == "delay"
     assert point == pytest.approx((SHIPPED.slews[0], FIRST_THIRD), abs=0)
     assert ratio == pytest.approx(share, rel=1e-6)
-    assert checks.unseen_verdict([("sg13g2_inv_1/A-Y/none/fall", len(points), ratio, quantity, point, (0, 0))])[1] == passes
+    assert unseen.unseen_verdict([("sg13g2_inv_1/A-Y/none/fall", len(points), ratio, quantity, point, (0, 0))])[1] == passes
 
 
 def test_error_on_one_row_is_judged_on_that_row():
@@ -144,10 +144,10 @@ def test_error_on_one_row_is_judged_on_that_row():
     grid = refine.Grid(entry["slews"], entry["loads"])
     slews, loads = refine.thirds(grid.slews), refine.thirds(grid.loads)
     both = {(s, l): model((s, l)) for s in slews for l in loads}
-    assert checks.table_error(entry, both)[0] < 1
+    assert unseen.table_error(entry, both)[0] < 1
 
     points = refine.check_unseen(grid, SHIPPED)
-    ratio, _, point, _ = checks.table_error(entry, {point: model(point) for point in points})
+    ratio, _, point, _ = unseen.table_error(entry, {point: model(point) for point in points})
     assert ratio == pytest.approx(1.2, rel=1e-6)
     assert point == pytest.approx((SHIPPED.slews[0], FIRST_THIRD), abs=0)
 
@@ -249,11 +249,11 @@ def test_check_fails_naming_a_missing_file(kit_environment, tmp_path, capsys):
 def test_cell_left_out_by_a_pending_row_needs_no_file(tmp_path):
     cells_built = [cell for cell in cells.load_cells().values() if cell.name in BUILT]
     folder = written_copy(tmp_path / "lib", leave_out=["sg13g2_nand2_1"])
-    rows = checks.pending_rows(CASES / "pending_nand2_left_out")
-    found = checks.written_files(folder, cells_built, "tt_1p20V_25C", rows)
+    rows = library.pending_rows(CASES / "pending_nand2_left_out")
+    found = library.written_files(folder, cells_built, "tt_1p20V_25C", rows)
     assert [cell.name for cell, _ in found] == [name for name in BUILT if name != "sg13g2_nand2_1"]
-    with pytest.raises(checks.CheckError, match="sg13g2_nand2_1.lib"):
-        checks.written_files(folder, cells_built, "tt_1p20V_25C", [])
+    with pytest.raises(library.CheckError, match="sg13g2_nand2_1.lib"):
+        library.written_files(folder, cells_built, "tt_1p20V_25C", [])
 
 
 @pytest.mark.parametrize("garble", [("0.0966, 0.174", "0.0966, 0.1x74"), ("0.0966, 0.174", "0.174, 0.0966")])
@@ -274,7 +274,7 @@ def test_check_fails_naming_a_garbled_index(kit_environment, tmp_path, capsys, g
 def test_check_stops_at_its_ceiling_naming_the_cell(kit_environment, tmp_path, capsys):
     folder = written_copy(tmp_path / "lib")
     # the first cell of the library, whose points alone pass the ceiling by one
-    entries = checks.read_tables(folder / "sg13g2_inv_1.lib", 1e-9, 1e-12)
+    entries = library.read_tables(folder / "sg13g2_inv_1.lib", 1e-9, 1e-12)
     first = sum(len(refine.unseen_points(refine.Grid(entry["slews"], entry["loads"]))) for entry in entries)
     assert run_check(folder, tmp_path / "build", CASES / "pending_plain", "--ceiling", str(first - 1)) == 1
     message = capsys.readouterr().err
@@ -293,19 +293,19 @@ def xor():
 
 
 def test_when_group_is_its_side_state(xor):
-    view = checks.view_of(xor, entry_of("A", "fall", "B", "negative_unate"))
+    view = library.view_of(xor, entry_of("A", "fall", "B", "negative_unate"))
     assert isinstance(view, cells.Arc)
     assert view.side == (("B", 1),) and view.input_edge == "rise"
-    view = checks.view_of(xor, entry_of("B", "rise", " !A ", "positive_unate"))
+    view = library.view_of(xor, entry_of("B", "rise", " !A ", "positive_unate"))
     assert view.side == (("A", 0),) and view.input_edge == "rise"
 
 
 def test_group_with_no_when_is_the_default_of_its_states(xor):
-    view = checks.view_of(xor, entry_of("A", "fall", "", "non_unate"))
+    view = library.view_of(xor, entry_of("A", "fall", "", "non_unate"))
     assert isinstance(view, cells.DefaultGroup)
     assert [arc.input_edge for arc in view.states] == ["fall", "rise"]
     nand = cells.load_cells()["sg13g2_nand3b_1"]
-    assert checks.view_of(nand, entry_of("A_N", "rise", "", "positive_unate")).side == (("B", 1), ("C", 1))
+    assert library.view_of(nand, entry_of("A_N", "rise", "", "positive_unate")).side == (("B", 1), ("C", 1))
 
 
 @pytest.mark.parametrize("entry, words", [
@@ -317,8 +317,8 @@ def test_group_with_no_when_is_the_default_of_its_states(xor):
     (entry_of("A", "fall", "B&&B", "negative_unate"), ["cannot read when"]),
 ])
 def test_wrong_or_garbled_group_fails(xor, entry, words):
-    with pytest.raises(checks.CheckError) as caught:
-        checks.view_of(xor, entry, "sg13g2_xor2_1.lib")
+    with pytest.raises(library.CheckError) as caught:
+        library.view_of(xor, entry, "sg13g2_xor2_1.lib")
     for word in words:
         assert word in str(caught.value)
 
@@ -337,7 +337,7 @@ def test_default_group_is_judged_against_its_largest_state(xor, delay_pick, slew
     # the first state is slower, the second has the larger slew, as sg13g2_xor2_1 A to X fall at 23.4 fF
     slower = lambda s, l: measure.Point(100 * PS + 0.2 * s + 2000 * l, 40 * PS + 3000 * l, {})
     wider = lambda s, l: measure.Point(90 * PS + 0.2 * s + 2000 * l, 60 * PS + 5000 * l, {})
-    view = checks.view_of(xor, entry_of("A", "fall", "", "non_unate"))
+    view = library.view_of(xor, entry_of("A", "fall", "", "non_unate"))
     grid = SHIPPED
     entry = {"slews": grid.slews, "loads": grid.loads}
     for quantity, pick in (("delay", delay_pick), ("slew", slew_pick)):
@@ -347,7 +347,7 @@ def test_default_group_is_judged_against_its_largest_state(xor, delay_pick, slew
     found = {view.states[0]: {p: slower(*p) for p in points}, view.states[1]: {p: wider(*p) for p in points}}
     simulated = measure.measured_views(found, [view])[view]
 
-    ratio, quantity, _, _ = checks.table_error(entry, simulated)
+    ratio, quantity, _, _ = unseen.table_error(entry, simulated)
     assert (ratio <= 1) == (failing is None)
     if failing is not None:
         assert quantity in failing.split(" or ")
@@ -367,21 +367,21 @@ def test_group_cut_from_a_file_must_stand_on_the_pending_list(tmp_path):
     cell = cells.load_cells()["sg13g2_buf_8"]
     path = tmp_path / "sg13g2_buf_8.lib"
     shutil.copyfile(BASELINE / path.name, path)
-    assert checks.unlisted_groups(cell, path, "tt_1p20V_25C", []) == []
+    assert library.unlisted_groups(cell, path, "tt_1p20V_25C", []) == []
     without_edge(path, "rise")
-    assert checks.unlisted_groups(cell, path, "tt_1p20V_25C", []) == ["sg13g2_buf_8/A-X/none/rise"]
+    assert library.unlisted_groups(cell, path, "tt_1p20V_25C", []) == ["sg13g2_buf_8/A-X/none/rise"]
     row = (1, "opal-drift:left-out:sg13g2_buf_8/A-X/none/rise/tt_1p20V_25C", "playback: by hand")
-    assert checks.unlisted_groups(cell, path, "tt_1p20V_25C", [row]) == []
+    assert library.unlisted_groups(cell, path, "tt_1p20V_25C", [row]) == []
     # a row of another corner does not leave it out
     other = (1, "opal-drift:left-out:sg13g2_buf_8/A-X/none/rise/ss_1p08V_125C", "playback: by hand")
-    assert checks.unlisted_groups(cell, path, "tt_1p20V_25C", [other]) == ["sg13g2_buf_8/A-X/none/rise"]
+    assert library.unlisted_groups(cell, path, "tt_1p20V_25C", [other]) == ["sg13g2_buf_8/A-X/none/rise"]
 
 
 def test_committed_library_and_pending_list_agree():
-    rows = checks.pending_rows(ROOT / "signoff" / "pending")
+    rows = library.pending_rows(ROOT / "signoff" / "pending")
     for name in BUILT:
         cell = cells.load_cells()[name]
-        assert checks.unlisted_groups(cell, BASELINE / f"{name}.lib", "tt_1p20V_25C", rows) == [], name
+        assert library.unlisted_groups(cell, BASELINE / f"{name}.lib", "tt_1p20V_25C", rows) == [], name
 
 
 # ecsm crossings at unseen points
@@ -413,7 +413,7 @@ GATE_POINT = (SHIPPED.slews[0] + (SHIPPED.slews[1] - SHIPPED.slews[0]) / 3, FIRS
 
 
 def judge(entry, points, volt_unit="1V"):
-    return checks.crossing_error(GROUP, entry, points, VDD, volt_unit, 50)
+    return unseen.crossing_error(GROUP, entry, points, VDD, volt_unit, 50)
 
 
 # 5 % of a 100 ps slew is 5 ps; below 40 ps the 2 ps floor holds, so 39 ps allows 2 ps and 41 ps 2.05 ps
@@ -429,7 +429,7 @@ def test_crossing_just_past_and_just_inside_its_bound(slew, allowed, share, pass
     assert written - reference == pytest.approx(-sign * share * allowed, rel=1e-6)
     assert ratio == pytest.approx(share, rel=1e-6)
     row = (GROUP, 1, ratio, level, where, (written, reference))
-    assert checks.unseen_verdict([row])[1] == passes
+    assert unseen.unseen_verdict([row])[1] == passes
 
 
 # one time unit of the written header (1 ns) at one level
@@ -483,7 +483,7 @@ def test_written_level_within_its_rounding_maps_to_the_run(factor, passes):
     if passes:
         assert judge(entry, points)[0] == pytest.approx(0.0, abs=1e-6)
     else:
-        with pytest.raises(checks.CheckError, match=f"{GROUP}: written ECSM level .* no level of the run"):
+        with pytest.raises(library.CheckError, match=f"{GROUP}: written ECSM level .* no level of the run"):
             judge(entry, points)
 
 
@@ -495,7 +495,7 @@ def test_written_level_within_its_rounding_maps_to_the_run(factor, passes):
 def test_garbled_waveform_fails_naming_the_group(garble, words):
     entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, straight_edge(100 * PS), **garble)
     point = run_point(straight_edge(100 * PS)(*GATE_POINT), 100 * PS)
-    with pytest.raises(checks.CheckError, match=re.escape(f"{GROUP}: ") + ".*" + re.escape(words)):
+    with pytest.raises(library.CheckError, match=re.escape(f"{GROUP}: ") + ".*" + re.escape(words)):
         judge(entry, {GATE_POINT: point})
 
 
@@ -503,7 +503,7 @@ def test_run_without_a_written_level_fails_naming_the_group():
     edge = straight_edge(100 * PS)
     entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, edge)
     crossings = {share: time for share, time in edge(*GATE_POINT).items() if share != 30}
-    with pytest.raises(checks.CheckError, match=f"{GROUP}: written ECSM level 0.36 .* no level of the run"):
+    with pytest.raises(library.CheckError, match=f"{GROUP}: written ECSM level 0.36 .* no level of the run"):
         judge(entry, {GATE_POINT: measure.Point(crossings[50], 100 * PS, crossings)})
 
 
@@ -511,11 +511,11 @@ def test_missing_waveform_unit_or_point_fails_naming_it():
     edge = straight_edge(100 * PS)
     entry = crossing_entry(SHIPPED.slews, SHIPPED.loads, edge)
     points = {GATE_POINT: run_point(edge(*GATE_POINT), 100 * PS)}
-    with pytest.raises(checks.CheckError, match=f"{GROUP}: unknown voltage_unit '1kV'"):
+    with pytest.raises(library.CheckError, match=f"{GROUP}: unknown voltage_unit '1kV'"):
         judge(entry, points, volt_unit="1kV")
-    with pytest.raises(checks.CheckError, match=f"{GROUP}: no ECSM crossing to judge"):
+    with pytest.raises(library.CheckError, match=f"{GROUP}: no ECSM crossing to judge"):
         judge(entry, {})
-    with pytest.raises(checks.CheckError, match="sg13g2_buf_8 A rise: the table has no ECSM waveform"):
+    with pytest.raises(library.CheckError, match="sg13g2_buf_8 A rise: the table has no ECSM waveform"):
         judge(dict(entry, waveforms=None), points)
 
 
@@ -569,12 +569,12 @@ def test_slow_inverter_rise_passes_on_the_slew_of_its_point():
 
     entry = crossing_entry(slews, loads, corner)
     point = measure.Point(INVERTER_CROSSINGS[50], INVERTER_SLEW, INVERTER_CROSSINGS)
-    ratio, level, _, (table, reference) = checks.crossing_error("sg13g2_inv_1/A-Y/none/rise", entry,
+    ratio, level, _, (table, reference) = unseen.crossing_error("sg13g2_inv_1/A-Y/none/rise", entry,
                                                                 {INVERTER_POINT: point}, VDD, "1V", 50)
     assert level == 20
     assert table - reference == pytest.approx(2.45 * PS, rel=1e-6)
     assert ratio == pytest.approx(2.45 / (0.05 * 186.988), rel=1e-6)
-    assert checks.unseen_verdict([("sg13g2_inv_1/A-Y/none/rise", 1, ratio, level, INVERTER_POINT, (table, reference))])[1]
+    assert unseen.unseen_verdict([("sg13g2_inv_1/A-Y/none/rise", 1, ratio, level, INVERTER_POINT, (table, reference))])[1]
     # 5 % of the crossing's own time would allow 0.78 ps and drop it
     assert 2.45 * PS > 0.05 * 15.62 * PS
 
@@ -585,7 +585,7 @@ def crossing_row(ratio, level):
 
 @pytest.mark.parametrize("ratio, passes", [(1.0, True), (1.0001, False)])
 def test_crossing_verdict_at_the_bound_and_just_past(capsys, ratio, passes):
-    assert checks.print_crossing_verdict([crossing_row(0.3, 5), crossing_row(ratio, 80)], 720,
+    assert unseen.print_crossing_verdict([crossing_row(0.3, 5), crossing_row(ratio, 80)], 720,
                                          {"disable": 0, "bare": 0}) == passes
     line = capsys.readouterr().out.strip()
     assert line == (f"{'PASS' if passes else 'FAIL'}  ECSM crossings at unseen points: worst {ratio:.3f} of the bound, "
@@ -593,7 +593,7 @@ def test_crossing_verdict_at_the_bound_and_just_past(capsys, ratio, passes):
 
 
 def test_crossing_verdict_names_what_it_skips_and_fails_with_nothing_to_judge(capsys):
-    assert not checks.print_crossing_verdict([], 0, {"disable": 2, "bare": 3})
+    assert not unseen.print_crossing_verdict([], 0, {"disable": 2, "bare": 3})
     out = capsys.readouterr().out
     assert "2 disable tables carry no ECSM waveform, because their output is released" in out
     assert "3 driven tables are written without ECSM waveforms" in out
@@ -605,7 +605,7 @@ def test_gate_judges_the_crossings_of_driven_tables_and_counts_the_rest(kit_envi
     folder = written_copy(tmp_path / "lib", leave_out=[name for name in BUILT if name not in kept])
     pending = [(number, f"sg13g2:liberty:{name}/tt_1p20V_25C/present", "left out here")
                for number, name in enumerate(BUILT, 1) if name not in kept]
-    read = checks.read_tables
+    read = library.read_tables
     entries = [entry for name in kept for entry in read(folder / f"{name}.lib", 1e-9, 1e-12)]
     bare = sum(entry["waveforms"] is None and entry["type"] != "three_state_disable" for entry in entries)
     [stripped] = [(entry["pin"], entry["when"], entry["edge"]) for entry in entries
@@ -618,7 +618,7 @@ def test_gate_judges_the_crossings_of_driven_tables_and_counts_the_rest(kit_envi
             if entry["cell"] == "sg13g2_a221oi_1" and (entry["pin"], entry["when"], entry["edge"]) == stripped:
                 entry["waveforms"] = None
         return found
-    monkeypatch.setattr(checks, "read_tables", without_one_waveform)
+    monkeypatch.setattr(library, "read_tables", without_one_waveform)
 
     # every driven point as a straight edge with a 50 ps slew, and a released one with no crossings
     def simulate(runner, setup, cell, requests, budget=None, label=""):
@@ -629,7 +629,7 @@ def test_gate_judges_the_crossings_of_driven_tables_and_counts_the_rest(kit_envi
     monkeypatch.setattr(measure, "simulate", simulate)
     arguments = argparse.Namespace(corner="tt_1p20V_25C", build=str(tmp_path / "build"), jobs=1, ceiling=100000,
                                    lib=str(folder))
-    rows, crossings, skipped, _, _, records = checks.unseen_points(arguments, pending)
+    rows, crossings, skipped, _, _, records = unseen.unseen_points(arguments, pending)
     disable = sum(entry["type"] == "three_state_disable" for entry in entries)
     assert disable and skipped == {"disable": disable, "bare": bare + 1}
     assert len(rows) == len(entries)

@@ -145,9 +145,9 @@ def test_shipped_load_index_per_cell(typ_header):
 # staging
 
 def test_cell_is_staged_with_the_subcircuits_it_calls(kit_environment, tmp_path):
-    from opaldrift import characterize, measure, spice
+    from opaldrift import measure, runs, spice
     source = CASES / "buf_two_stages.sp"
-    setup, (cell,) = characterize.make_setup("tt_1p20V_25C", tmp_path, ["sg13g2_buf_8"], netlist=source)
+    setup, (cell,) = runs.make_setup("tt_1p20V_25C", tmp_path, ["sg13g2_buf_8"], netlist=source)
     staged = setup.netlist(cell)
     assert staged.parent == tmp_path / "stage"
     names = [line.split()[1] for line in staged.read_text().splitlines() if line.lower().startswith(".subckt")]

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from opaldrift import cells, checks, decks, kit, liberty, measure, refine
+from opaldrift import cells, decks, kit, liberty, library, measure, refine, unseen
 from tables import linear_crossings
 
 PS = 1e-12
@@ -71,7 +71,7 @@ def test_tables_read_back(tmp_path, table, corner, typ_header):
     cell = table["sg13g2_buf_8"]
     tables = fake_tables(cell, 1.7)
     path = write(tmp_path / "sg13g2_buf_8.lib", cell, corner, typ_header, tables)
-    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    entries = library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
     assert len(entries) == len(tables) == 2
     for written in tables:
         [entry] = [entry for entry in entries if entry["edge"] == written.arc.output_edge]
@@ -146,10 +146,10 @@ def test_when_and_default_groups_written(tmp_path, table, corner, typ_header, na
         assert str(group["sdf_cond"]).startswith('"(') and "1'b" in str(group["sdf_cond"])
         assert len(group.get_groups("cell_rise")) == len(group.get_groups("cell_fall")) == 1
 
-    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    entries = library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
     assert len(entries) == 2 * len(groups)
     for entry in entries:
-        checks.view_of(cell, entry, path)
+        library.view_of(cell, entry, path)
 
 
 def test_xor_default_group_is_non_unate_and_largest(tmp_path, table, corner, typ_header):
@@ -177,7 +177,7 @@ def test_xor_default_group_is_non_unate_and_largest(tmp_path, table, corner, typ
         assert np.abs(largest_slew - state.slew).max() > 10 * PS
 
     path = write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
-    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    entries = library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
     [default] = [entry for entry in entries if entry["pin"] == "A" and not entry["when"] and entry["edge"] == "fall"]
     assert default["sense"] == "non_unate"
     np.testing.assert_allclose(default["delay"], largest_delay, rtol=5e-6)
@@ -222,12 +222,12 @@ def test_group_with_one_edge_left_out_reads_back(tmp_path, table, corner, typ_he
     tables = [table for table in fake_tables_with_defaults(cell, 1.0)
               if table.arc.name != "sg13g2_xor2_1/A-X/default/fall"]
     path = write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
-    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    entries = library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
     assert len(entries) == len(tables) == 11
     defaults = [(entry["pin"], entry["edge"]) for entry in entries if not entry["when"]]
     assert sorted(defaults) == [("A", "rise"), ("B", "fall"), ("B", "rise")]
     for entry in entries:
-        checks.view_of(cell, entry, path)
+        library.view_of(cell, entry, path)
 
 
 @pytest.mark.parametrize("cut", ["fall_transition", "both"])
@@ -241,8 +241,8 @@ def test_group_with_half_an_edge_or_no_table_fails(tmp_path, table, corner, typ_
         end = text.index("\n        }\n", start) + len("\n        }\n")
         text = text[:start] + text[end:]
     path.write_text(text)
-    with pytest.raises(checks.CheckError, match="0 fall_transition tables" if cut != "both" else "no table"):
-        checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    with pytest.raises(library.CheckError, match="0 fall_transition tables" if cut != "both" else "no table"):
+        library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
 
 
 # three-state groups
@@ -379,7 +379,7 @@ def xor_library(tmp_path, table, corner, typ_header, tables=None):
 
 def test_every_driven_table_carries_a_waveform_at_each_point(tmp_path, table, corner, typ_header):
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
-    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    entries = library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
     assert len(entries) == len(tables)
     for entry in entries:
         assert len(entry["waveforms"]) == len(SLEWS) * len(LOADS)
@@ -396,7 +396,7 @@ def test_every_driven_table_carries_a_waveform_at_each_point(tmp_path, table, co
 
 
 def test_released_output_carries_no_waveform(ebufn_file, typ_header):
-    entries = checks.read_tables(ebufn_file, typ_header.time_scale, typ_header.cap_scale)
+    entries = library.read_tables(ebufn_file, typ_header.time_scale, typ_header.cap_scale)
     assert {entry["type"] for entry in entries if entry["waveforms"] is None} == {"three_state_disable"}
     assert all(entry["waveforms"] for entry in entries if entry["type"] != "three_state_disable")
 
@@ -455,8 +455,8 @@ def test_waveform_within_the_rounding_is_written(tmp_path, table, corner, typ_he
 def test_garbled_waveform_fails_naming_the_arc(tmp_path, table, corner, typ_header, garble, words):
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
     path.write_text(garble(path.read_text()))
-    with pytest.raises(checks.CheckError, match=f"sg13g2_xor2_1 [AB] .*: .*{words}"):
-        checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    with pytest.raises(library.CheckError, match=f"sg13g2_xor2_1 [AB] .*: .*{words}"):
+        library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
 
 
 def test_waveform_interpolation_off_the_grid_and_in_the_last_interval():
@@ -470,7 +470,7 @@ def test_waveform_interpolation_off_the_grid_and_in_the_last_interval():
     for slew, load, i, j in ((25 * PS, 2 * FF, 0, 0), (85 * PS, 17 * FF, 1, 1)):
         tx = (slew - slews[i]) / (slews[i + 1] - slews[i])
         ty = (load - loads[j]) / (loads[j + 1] - loads[j])
-        _, found = checks.waveform_at(entry, slew, load)
+        _, found = library.waveform_at(entry, slew, load)
         for level in range(3):
             expected = ((1 - tx) * (1 - ty) * surface(level, i, j) + tx * (1 - ty) * surface(level, i + 1, j)
                         + (1 - tx) * ty * surface(level, i, j + 1) + tx * ty * surface(level, i + 1, j + 1))
@@ -482,8 +482,8 @@ def test_waveforms_with_unequal_voltages_fail_interpolation():
     second = (np.array([0.06, 0.66]), np.array([1 * PS, 2 * PS]))
     entry = {"cell": "c", "pin": "A", "edge": "rise", "slews": [1 * PS, 2 * PS], "loads": [1 * FF],
              "waveforms": [first, second]}
-    with pytest.raises(checks.CheckError, match="differ in their voltages"):
-        checks.waveform_at(entry, 1.5 * PS, 1 * FF)
+    with pytest.raises(library.CheckError, match="differ in their voltages"):
+        library.waveform_at(entry, 1.5 * PS, 1 * FF)
 
 
 def test_driven_table_without_waveforms_needs_its_row(tmp_path, table, corner, typ_header):
@@ -491,17 +491,17 @@ def test_driven_table_without_waveforms_needs_its_row(tmp_path, table, corner, t
     text = re.sub(r"\n {10}ecsm_waveform \(\d+\) \{\n[^}]*\n {10}\}", "", path.read_text())
     assert "ecsm_waveform" not in text
     path.write_text(text)
-    entries = checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+    entries = library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
     assert entries and all(entry["waveforms"] is None for entry in entries)
-    names = checks.unlisted_waveforms(cell, path, corner.name, [])
+    names = library.unlisted_waveforms(cell, path, corner.name, [])
     assert len(names) == len(entries) and "sg13g2_xor2_1/A-X/B0/rise" in names
     rows = [(number, f"opal-drift:left-out-ecsm:{name}/{corner.name}", "playback: by hand")
             for number, name in enumerate(names, 1)]
-    assert checks.unlisted_waveforms(cell, path, corner.name, rows) == []
+    assert library.unlisted_waveforms(cell, path, corner.name, rows) == []
     # a row of another corner, or one that leaves the whole group out, does not excuse the waveforms
     other = [(1, f"opal-drift:left-out-ecsm:{names[0]}/ss_1p08V_125C", "playback: by hand"),
              (2, f"opal-drift:left-out:{names[0]}/{corner.name}", "playback: by hand")]
-    assert checks.unlisted_waveforms(cell, path, corner.name, rows[1:] + other) == [names[0]]
+    assert library.unlisted_waveforms(cell, path, corner.name, rows[1:] + other) == [names[0]]
 
 
 
@@ -527,7 +527,7 @@ def table_text(path, name, kind):
 @pytest.mark.parametrize("order", [1, -1])
 def test_group_that_misses_playback_keeps_its_tables_and_loses_its_waveforms(monkeypatch, tmp_path, table, corner,
                                                                              typ_header, order):
-    from opaldrift import characterize, playback
+    from opaldrift import build, playback
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
     before = path.read_text()
     missing, passing = "sg13g2_xor2_1/A-X/B0/rise", "sg13g2_xor2_1/B-X/A1/rise"
@@ -536,15 +536,15 @@ def test_group_that_misses_playback_keeps_its_tables_and_loses_its_waveforms(mon
     setup = type("Setup", (), {"corner": corner, "header": typ_header})()
     stripped = set()
     capacitances = {pin: CAPACITANCE for pin in cell.inputs}
-    rows = characterize.play_back(None, setup, cell, path, tables, capacitances, 5.4432, None, corner.name,
-                                  "opal-drift characterize", stripped)
+    rows = build.play_back(None, setup, cell, path, tables, capacitances, 5.4432, None, corner.name,
+                           "opal-drift characterize", stripped)
 
     assert stripped == {missing}
     assert list(rows) == [missing]
     assert rows[missing].startswith(f"opal-drift:left-out-ecsm:{missing}/{corner.name}  playback: receiver delay "
                                     f"1.20 times its bound")
-    entries = {checks.view_of(cell, entry, path).name: entry
-               for entry in checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
+    entries = {library.view_of(cell, entry, path).name: entry
+               for entry in library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
     assert len(entries) == len(tables)
     assert entries[missing]["waveforms"] is None
     assert entries[passing]["waveforms"] is not None
@@ -559,19 +559,19 @@ def test_group_that_misses_playback_keeps_its_tables_and_loses_its_waveforms(mon
     assert "ecsm_waveform" not in new[changed[0]].split("fall_transition")[0].split("rise_transition")[1]
     assert re.sub(r"\n {10}ecsm_waveform \(\d+\) \{\n[^}]*\n {10}\}", "", old[changed[0]].split("fall_transition")[0]) \
         == new[changed[0]].split("fall_transition")[0]
-    assert checks.unlisted_waveforms(cell, path, corner.name, [(1, rows[missing].split()[0], "x")]) == []
+    assert library.unlisted_waveforms(cell, path, corner.name, [(1, rows[missing].split()[0], "x")]) == []
 
 
 def test_playback_within_its_bound_rewrites_nothing(monkeypatch, tmp_path, table, corner, typ_header):
-    from opaldrift import characterize, playback
+    from opaldrift import build, playback
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
     before = path.read_text()
     results = [played("sg13g2_xor2_1/A-X/B0/rise", 1.0), played("sg13g2_xor2_1/B-X/A1/rise", 0.3)]
     monkeypatch.setattr(playback, "play_cell", lambda *args: (results, [], []))
     setup = type("Setup", (), {"corner": corner, "header": typ_header})()
     stripped = set()
-    rows = characterize.play_back(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs}, 5.4432,
-                                  None, corner.name, "opal-drift characterize", stripped)
+    rows = build.play_back(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs}, 5.4432,
+                           None, corner.name, "opal-drift characterize", stripped)
     assert rows == {} and stripped == set()
     assert path.read_text() == before
 
@@ -579,8 +579,8 @@ def test_playback_within_its_bound_rewrites_nothing(monkeypatch, tmp_path, table
 # playback and the timed paths of a written file together
 
 def written_groups(cell, path, header):
-    return {checks.view_of(cell, entry, path).name: entry
-            for entry in checks.read_tables(path, header.time_scale, header.cap_scale)}
+    return {library.view_of(cell, entry, path).name: entry
+            for entry in library.read_tables(path, header.time_scale, header.cap_scale)}
 
 
 def judging_stand_ins(monkeypatch, cell, header, ratios, errors):
@@ -609,11 +609,11 @@ def judging_stand_ins(monkeypatch, cell, header, ratios, errors):
 
 
 def judge(tmp_path, cell, path, tables, corner, header):
-    from opaldrift import characterize
+    from opaldrift import build
     setup = type("Setup", (), {"corner": corner, "header": header})()
-    return characterize.judge_written(None, None, None, setup, cell, path, tables,
-                                      {pin: CAPACITANCE for pin in cell.inputs}, 5.4432, corner.name,
-                                      "opal-drift characterize", tmp_path / "paths")
+    return build.judge_written(None, None, None, setup, cell, path, tables,
+                               {pin: CAPACITANCE for pin in cell.inputs}, 5.4432, corner.name,
+                               "opal-drift characterize", tmp_path / "paths")
 
 
 def test_judged_file_loses_the_waveforms_of_one_group_and_the_whole_of_another(monkeypatch, tmp_path, table, corner,
@@ -642,8 +642,8 @@ def test_judged_file_loses_the_waveforms_of_one_group_and_the_whole_of_another(m
         if name != played_out:
             assert entry["waveforms"] is not None, name
     pending = [(number, row.split(None, 1)[0], row.split(None, 1)[1]) for number, row in enumerate(rows, 1)]
-    assert checks.unlisted_groups(cell, path, corner.name, pending) == []
-    assert checks.unlisted_waveforms(cell, path, corner.name, pending) == []
+    assert library.unlisted_groups(cell, path, corner.name, pending) == []
+    assert library.unlisted_waveforms(cell, path, corner.name, pending) == []
 
     # playback runs again once the timed paths have left a group out, and then sees neither group's waveforms
     assert len(seen["played"]) == 2
@@ -664,8 +664,8 @@ def test_group_that_misses_both_stands_once_as_left_out(monkeypatch, tmp_path, t
                                                  f"arrival +10.50%")
     assert name not in written_groups(cell, path, typ_header)
     pending = [(1, rows[0].split(None, 1)[0], "timed path")]
-    assert checks.unlisted_groups(cell, path, corner.name, pending) == []
-    assert checks.unlisted_waveforms(cell, path, corner.name, pending) == []
+    assert library.unlisted_groups(cell, path, corner.name, pending) == []
+    assert library.unlisted_waveforms(cell, path, corner.name, pending) == []
 
 
 def test_judged_file_that_passes_is_written_once(monkeypatch, tmp_path, table, corner, typ_header):
@@ -687,34 +687,34 @@ def test_judged_file_that_passes_is_written_once(monkeypatch, tmp_path, table, c
 @pytest.mark.parametrize("order", [1, -1])
 def test_group_whose_unseen_crossings_miss_loses_only_its_waveforms(monkeypatch, tmp_path, table, corner, typ_header,
                                                                     order):
-    from opaldrift import characterize
+    from opaldrift import build
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
-    entries = {checks.view_of(cell, entry, path).name: entry
-               for entry in checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
+    entries = {library.view_of(cell, entry, path).name: entry
+               for entry in library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
     missing, passing = "sg13g2_xor2_1/A-X/B0/rise", "sg13g2_xor2_1/B-X/A1/rise"
     point = ((SLEWS[1] + SLEWS[2]) / 2, (LOADS[0] + LOADS[1]) / 2)
 
     def run_of(name, shift):
         # the run's own crossings are the written ones, interpolated, with the 20 % crossing moved by shift
         entry = entries[name]
-        volts, times = checks.waveform_at(entry, *point)
+        volts, times = library.waveform_at(entry, *point)
         crossings = {share: time for share, time in zip(decks.ECSM_LEVELS, times)}
         crossings[20] += shift
         return measure.Point(crossings[50], 50 * PS, crossings)
 
     # 5 % of a 50 ps slew is 2.5 ps: 2.6 ps misses and 2.4 ps does not
-    judged = [(checks.view_of(cell, entries[missing], path), [point], entries[missing], {point: run_of(missing, 2.6 * PS)}),
-              (checks.view_of(cell, entries[passing], path), [point], entries[passing], {point: run_of(passing, 2.4 * PS)})]
-    monkeypatch.setattr(checks, "unseen_runs", lambda *args: judged[::order])
+    judged = [(library.view_of(cell, entries[missing], path), [point], entries[missing], {point: run_of(missing, 2.6 * PS)}),
+              (library.view_of(cell, entries[passing], path), [point], entries[passing], {point: run_of(passing, 2.4 * PS)})]
+    monkeypatch.setattr(unseen, "unseen_runs", lambda *args: judged[::order])
     setup = type("Setup", (), {"corner": corner, "header": typ_header, "vdd": corner.vdd})()
     before = path.read_text()
-    rows, worst = characterize.judge_crossings(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs},
-                                               5.4432, None, corner.name, "opal-drift characterize")
+    rows, worst = build.judge_crossings(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs},
+                                        5.4432, None, corner.name, "opal-drift characterize")
     assert worst[1] == missing and worst[0] == pytest.approx(2.6 / 2.5)
     assert len(rows) == 1 and rows[0].startswith(
         f"opal-drift:left-out-ecsm:{missing}/{corner.name}  unseen crossings: the 20 % crossing 1.04 times its bound")
-    after = {checks.view_of(cell, entry, path).name: entry
-             for entry in checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
+    after = {library.view_of(cell, entry, path).name: entry
+             for entry in library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
     assert after[missing]["waveforms"] is None and after[passing]["waveforms"] is not None
     assert set(after) == set(entries)
     for name in entries:
@@ -724,20 +724,20 @@ def test_group_whose_unseen_crossings_miss_loses_only_its_waveforms(monkeypatch,
 
 
 def test_crossings_within_their_bound_rewrite_nothing(monkeypatch, tmp_path, table, corner, typ_header):
-    from opaldrift import characterize
+    from opaldrift import build
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
-    [entry] = [entry for entry in checks.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
-               if checks.view_of(cell, entry, path).name == "sg13g2_xor2_1/A-X/B0/rise"]
+    [entry] = [entry for entry in library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
+               if library.view_of(cell, entry, path).name == "sg13g2_xor2_1/A-X/B0/rise"]
     point = (SLEWS[2] * 0.9, LOADS[2] * 0.9)
-    volts, times = checks.waveform_at(entry, *point)
+    volts, times = library.waveform_at(entry, *point)
     crossings = {share: time for share, time in zip(decks.ECSM_LEVELS, times)}
     # the floor: 5 % of a 30 ps slew is 1.5 ps, so 1.9 ps off stays inside the 2 ps floor
     crossings[95] += 1.9 * PS
-    judged = [(checks.view_of(cell, entry, path), [point], entry, {point: measure.Point(crossings[50], 30 * PS, crossings)})]
-    monkeypatch.setattr(checks, "unseen_runs", lambda *args: judged)
+    judged = [(library.view_of(cell, entry, path), [point], entry, {point: measure.Point(crossings[50], 30 * PS, crossings)})]
+    monkeypatch.setattr(unseen, "unseen_runs", lambda *args: judged)
     setup = type("Setup", (), {"corner": corner, "header": typ_header, "vdd": corner.vdd})()
     before = path.read_text()
-    rows, worst = characterize.judge_crossings(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs},
-                                               5.4432, None, corner.name, "opal-drift characterize")
+    rows, worst = build.judge_crossings(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs},
+                                        5.4432, None, corner.name, "opal-drift characterize")
     assert rows == [] and worst[0] == pytest.approx(0.95)
     assert path.read_text() == before

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from opaldrift import adder, cells, characterize, checks, kit, measure, paths, spice, synth
+from opaldrift import adder, cells, kit, library, measure, paths, runs, spice, synth
 from test_simulation import crossing, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -65,7 +65,7 @@ def mapped(kit_environment, tmp_path_factory):
     files = sorted(BASELINE.glob("*.lib"))
     synth.map_design(files, folder)
     module = json.loads((folder / "mapped.json").read_text())["modules"][adder.TOP]
-    setup, _ = characterize.make_setup(CORNER, folder / "build")
+    setup, _ = runs.make_setup(CORNER, folder / "build")
     runner = spice.Runner(folder / "build", jobs=2, quiet=True)
     return setup, runner, module, folder, files
 
@@ -194,17 +194,17 @@ def test_carry_path_through_a_cell_without_its_groups_fails_naming_it(mapped):
     setup, runner, module, folder, files = mapped
     kinds = {data["type"] for data in module["cells"].values()}
     assert "sg13g2_nand2_1" in kinds
-    library = adder_files(folder / "cut", files, cut="sg13g2_nand2_1")
+    written = adder_files(folder / "cut", files, cut="sg13g2_nand2_1")
     with pytest.raises(adder.AdderError, match=r"finds no rise carry path of adder4; .*sg13g2_nand2_1 lacks "
                                                r"sg13g2_nand2_1/A-Y/B1/rise"):
-        adder.time_adder(runner, setup, library, folder)
+        adder.time_adder(runner, setup, written, folder)
 
 
 def test_carry_path_with_a_mapped_cell_removed_fails(mapped):
     setup, runner, module, folder, files = mapped
-    library = adder_files(folder / "dropped", files, drop="sg13g2_nand2_1")
-    with pytest.raises(checks.CheckError, match="sg13g2_nand2_1"):
-        adder.time_adder(runner, setup, library, folder)
+    written = adder_files(folder / "dropped", files, drop="sg13g2_nand2_1")
+    with pytest.raises(library.CheckError, match="sg13g2_nand2_1"):
+        adder.time_adder(runner, setup, written, folder)
 
 
 def test_sdf_is_written_and_read_back(mapped):
@@ -275,7 +275,7 @@ def test_missing_or_garbled_report_fails(tmp_path):
 @pytest.fixture(scope="module")
 def buffer_chains(kit_environment, tmp_path_factory):
     build = tmp_path_factory.mktemp("chains")
-    setup, (cell,) = characterize.make_setup(CORNER, build, ["sg13g2_buf_8"])
+    setup, (cell,) = runs.make_setup(CORNER, build, ["sg13g2_buf_8"])
     runner = spice.Runner(build, jobs=2, quiet=True)
     found, skipped = paths.time_cell(runner, setup, cell, BASELINE / "sg13g2_buf_8.lib", build / "sta")
     return setup, found, skipped
@@ -295,8 +295,8 @@ def test_arrival_against_a_hand_sum_of_the_written_tables(buffer_chains):
     """
     setup, found, _ = buffer_chains
     header = setup.header
-    entries = {entry["edge"]: entry for entry in checks.read_tables(BASELINE / "sg13g2_buf_8.lib",
-                                                                    header.time_scale, header.cap_scale)}
+    entries = {entry["edge"]: entry for entry in library.read_tables(BASELINE / "sg13g2_buf_8.lib",
+                                                                     header.time_scale, header.cap_scale)}
     text = (BASELINE / "sg13g2_buf_8.lib").read_text()
     pin = {edge: float(re.search(rf"{edge}_capacitance : ([0-9.e-]+);", text)[1]) * header.cap_scale
            for edge in ("rise", "fall")}
@@ -331,7 +331,7 @@ def xor_copy(tmp_path, factor):
 
 
 def test_slower_default_group_leaves_the_timed_chain_alone(kit_environment, tmp_path):
-    setup, (cell,) = characterize.make_setup(CORNER, tmp_path / "build", ["sg13g2_xor2_1"])
+    setup, (cell,) = runs.make_setup(CORNER, tmp_path / "build", ["sg13g2_xor2_1"])
     runner = spice.Runner(tmp_path / "build", jobs=2, quiet=True)
     copy = xor_copy(tmp_path, 2.0)
     assert copy.read_text() != (BASELINE / "sg13g2_xor2_1.lib").read_text()
@@ -350,7 +350,7 @@ class Table:
 
 
 def test_group_whose_chain_misses_is_left_out_until_none_does(monkeypatch, tmp_path):
-    from opaldrift import characterize as characterise, liberty
+    from opaldrift import build, liberty
     # OpenSTA 10.01 % slow and 10.01 % fast both miss; 9.99 % either way does not
     passes = iter([
         [result("keep", 100, 109.99), result("drop", 100, 110.01), result("fast", 100, 89.99),
@@ -363,9 +363,9 @@ def test_group_whose_chain_misses_is_left_out_until_none_does(monkeypatch, tmp_p
                         written.append([table.arc.name for table in tables]))
     setup = type("Setup", (), {"corner": None, "header": None})()
     cell = type("Cell", (), {"name": "sg13g2_nokit_1"})()
-    tables, rows = characterise.time_back(None, setup, cell, tmp_path / "x.lib",
-                                          [Table("keep"), Table("drop"), Table("fast"), Table("near")],
-                                          {}, 1.0, CORNER, "", tmp_path)
+    tables, rows = build.time_back(None, setup, cell, tmp_path / "x.lib",
+                                   [Table("keep"), Table("drop"), Table("fast"), Table("near")],
+                                   {}, 1.0, CORNER, "", tmp_path)
     assert [table.arc.name for table in tables] == ["keep", "near"]
     assert written == [["keep", "near"]]
     assert len(rows) == 2

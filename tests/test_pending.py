@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from opaldrift import cells, characterize, checks, kit
+from opaldrift import build, cells, checks, kit, library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -18,7 +18,7 @@ GATES = [
 
 
 def test_gate_rows_found():
-    rows = checks.pending_rows(CASES / "pending_mixed")
+    rows = library.pending_rows(CASES / "pending_mixed")
     assert [key for _, key, _ in rows] == GATES + [
         "sg13g2:liberty:sg13g2_xor2_1/tt_1p20V_25C/present",
         "opal-drift:ecsm",
@@ -31,17 +31,17 @@ def test_gate_rows_found():
 
 def test_row_without_reason():
     path = CASES / "pending_no_reason"
-    with pytest.raises(checks.CheckError, match=":2:"):
-        checks.pending_rows(path)
+    with pytest.raises(library.CheckError, match=":2:"):
+        library.pending_rows(path)
 
 
 def test_missing_pending_list(tmp_path):
-    with pytest.raises(checks.CheckError, match=str(tmp_path)):
-        checks.pending_rows(tmp_path / "pending")
+    with pytest.raises(library.CheckError, match=str(tmp_path)):
+        library.pending_rows(tmp_path / "pending")
 
 
 def test_committed_pending_has_no_gate_row():
-    rows = checks.pending_rows(ROOT / "signoff" / "pending")
+    rows = library.pending_rows(ROOT / "signoff" / "pending")
     assert checks.gate_rows(rows) == []
 
 
@@ -53,12 +53,12 @@ def test_missed_arc_row_is_not_a_gate_row(tmp_path, monkeypatch, capsys):
     grid = ((0.02, 0.1), (0.001, 0.06))
     header = types.SimpleNamespace(grids={cell.name: {"rise": grid, "fall": grid}})
     setup = types.SimpleNamespace(corner=corner, header=header)
-    monkeypatch.setattr(characterize, "make_setup", lambda *args, **kwargs: (setup, [cell]))
+    monkeypatch.setattr(build, "make_setup", lambda *args, **kwargs: (setup, [cell]))
     disable = [arc for arc in cells.three_state_arcs(cells.load_cells()["sg13g2_ebufn_2"]) if arc.released][0]
-    monkeypatch.setattr(characterize, "characterize_cell", lambda *args: ([], {arc: 1.7}, [disable], {}))
+    monkeypatch.setattr(build, "characterize_cell", lambda *args: ([], {arc: 1.7}, [disable], {}))
     monkeypatch.setattr(kit, "cell_areas", lambda names, kit="ihp-sg13g2": {name: 5.4432 for name in names})
 
-    characterize.characterize("tt_1p20V_25C", build=tmp_path / "build", cell_names=[cell.name])
+    build.characterize("tt_1p20V_25C", build=tmp_path / "build", cell_names=[cell.name])
 
     printed = [line.removeprefix("pending: ") for line in capsys.readouterr().out.splitlines()
                if line.startswith("pending: ")]
@@ -66,7 +66,7 @@ def test_missed_arc_row_is_not_a_gate_row(tmp_path, monkeypatch, capsys):
     assert any(disable.name in line and "no transition" in line for line in printed)
     pending = tmp_path / "pending"
     pending.write_text("\n".join(printed) + "\n")
-    rows = checks.pending_rows(pending)
+    rows = library.pending_rows(pending)
     assert len(rows) == len(printed)
     assert checks.gate_rows(rows) == []
 

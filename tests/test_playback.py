@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from opaldrift import cells, characterize, checks, decks, kit, measure, playback, spice
+from opaldrift import cells, decks, kit, library, measure, playback, runs, spice
 from test_simulation import crossing, run_deck
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -158,7 +158,7 @@ def test_default_group_of_a_state_left_out_meets_the_widest_net(order):
 
 
 def test_nothing_to_judge_fails():
-    with pytest.raises(checks.CheckError):
+    with pytest.raises(library.CheckError):
         playback.worst([])
 
 
@@ -175,7 +175,7 @@ def test_left_out_row_names_the_group_corner_and_error():
 @pytest.fixture(scope="module")
 def buffer(kit_environment, tmp_path_factory):
     build = tmp_path_factory.mktemp("playback")
-    setup, (cell,) = characterize.make_setup(CORNER, build, [BUFFER])
+    setup, (cell,) = runs.make_setup(CORNER, build, [BUFFER])
     runner = spice.Runner(build, jobs=2, quiet=True)
     return setup, cell, runner, build
 
@@ -210,7 +210,7 @@ def test_garbled_waveform_group_fails_playback_naming_the_arc(buffer, tmp_path, 
     setup, cell, runner, _ = buffer
     path = copy_of(tmp_path)
     edit_waveforms(path, "fall", garble)
-    with pytest.raises(checks.CheckError, match=f"{BUFFER} A default fall: .*{words}"):
+    with pytest.raises(library.CheckError, match=f"{BUFFER} A default fall: .*{words}"):
         playback.play_cell(runner, setup, cell, path)
 
 
@@ -249,10 +249,10 @@ def test_default_group_meets_the_state_its_written_slews_name(kit_environment, t
     into the receiver of the state whose written slew is the largest there, found here by hand from the states'
     slew tables."""
     xor = "sg13g2_xor2_1"
-    setup, (cell,) = characterize.make_setup(CORNER, tmp_path, [xor])
+    setup, (cell,) = runs.make_setup(CORNER, tmp_path, [xor])
     path = WAVEFORMS.parent / f"{xor}_waveforms.lib"
-    entries = {checks.view_of(cell, entry, path).name: entry
-               for entry in checks.read_tables(path, setup.header.time_scale, setup.header.cap_scale)}
+    entries = {library.view_of(cell, entry, path).name: entry
+               for entry in library.read_tables(path, setup.header.time_scale, setup.header.cap_scale)}
 
     def reference(runner, setup, cell, requests, label=""):
         return {arc: {point: {"slew": 100e-12, "receiver_span": 50e-12} for point in points}
@@ -364,12 +364,12 @@ def test_played_back_receiver_delay_against_a_hand_ramp(buffer, tmp_path):
     """
     setup, cell, runner, _ = buffer
     corner = setup.corner
-    entry = [entry for entry in checks.read_tables(WAVEFORMS, setup.header.time_scale,
-                                                   setup.header.cap_scale) if entry["edge"] == "rise"][0]
+    entry = [entry for entry in library.read_tables(WAVEFORMS, setup.header.time_scale,
+                                                    setup.header.cap_scale) if entry["edge"] == "rise"][0]
     slew, load = entry["slews"][2], entry["loads"][4]
-    volts, times = checks.waveform_at(entry, slew, load)
+    volts, times = library.waveform_at(entry, slew, load)
     middle, low, high = (times[decks.ECSM_LEVELS.index(share)] for share in (50, 20, 80))
-    receiver = decks.receiver_arc(cell, checks.view_of(cell, entry), "rise")
+    receiver = decks.receiver_arc(cell, library.view_of(cell, entry), "rise")
     pairs, origin = playback.pwl_pairs(volts, times, "rise", corner.vdd, decks.EDGE_START)
     text, _ = decks.render_playback(setup, cell, "hand", [{
         "label": "hand", "receiver": receiver, "pwl": pairs, "span": times[-1] - times[0],
@@ -392,7 +392,7 @@ def test_reference_receiver_delay_matches_fine_step(buffer, tmp_path):
     setup, cell, runner, _ = buffer
     corner = setup.corner
     arc = [arc for arc in cells.combinational_arcs(cell) if arc.output_edge == "rise"][0]
-    pin_load = playback.pin_capacitance(WAVEFORMS, "A", "rise") * setup.header.cap_scale
+    pin_load = library.pin_capacitance(WAVEFORMS, "A", "rise") * setup.header.cap_scale
     slew, load = 96.6e-12, pin_load + 10e-15
     found = playback.run_fixtures(runner, setup, cell, [(arc, [(slew, load)], pin_load)])[arc][(slew, load)]
     start = decks.EDGE_START
@@ -408,14 +408,14 @@ def test_reference_receiver_delay_matches_fine_step(buffer, tmp_path):
 
 @pytest.mark.parametrize("timing_type", ["three_state_enable", "three_state_disable"])
 def test_three_state_fixture_runs_with_a_high(kit_environment, tmp_path, timing_type):
-    setup, (cell,) = characterize.make_setup(CORNER, tmp_path, ["sg13g2_ebufn_2"])
+    setup, (cell,) = runs.make_setup(CORNER, tmp_path, ["sg13g2_ebufn_2"])
     runner = spice.Runner(tmp_path, jobs=2, quiet=True)
     written = BASELINE / "sg13g2_ebufn_2.lib"
     setup.pin_loads[cell.name] = {edge: value * setup.header.cap_scale
-                                  for edge, value in checks.written_pin_loads(written, cell).items()}
+                                  for edge, value in library.written_pin_loads(written, cell).items()}
     arc = [arc for arc in cells.three_state_arcs(cell) if arc.timing_type == timing_type and dict(arc.side) == {"A": 1}][0]
     edge = arc.output_edge
-    pin_load = playback.pin_capacitance(written, "A", edge) * setup.header.cap_scale
+    pin_load = library.pin_capacitance(written, "A", edge) * setup.header.cap_scale
     load = pin_load + setup.own_load(cell, edge) + 5e-15
     found = playback.run_fixtures(runner, setup, cell, [(arc, [(50e-12, load)], pin_load)], driver=50e-12)
     measured = found[arc][(50e-12, load)]

@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from opaldrift import cells, ring, sensitivity
-from opaldrift.characterize import make_setup
+from opaldrift import cells, ring, sensitivity, supply
+from opaldrift.runs import make_setup
 from opaldrift.playback import run_fixtures
 from opaldrift.spice import Runner
 
@@ -141,7 +141,7 @@ def test_sweep_points_run_from_one_and_a_half_vt_to_the_models_range():
     vt, points = ring.sweep_points(fits, 1.2)
     assert vt == pytest.approx(0.33)
     assert points[0] == pytest.approx(1.5 * 0.33)
-    assert points[-1] * 1.05 == pytest.approx(sensitivity.MAX_VDS)
+    assert points[-1] * 1.05 == pytest.approx(supply.MAX_VDS)
     fits = {device: sensitivity.Fit(2.0, 1.0, 1e-4, 0.0, 10, 1.2) for device in fits}
     with pytest.raises(ring.RingError, match="lies above"):
         ring.sweep_points(fits, 1.2)

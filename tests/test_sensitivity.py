@@ -5,8 +5,8 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from opaldrift import cells, decks, kit, sensitivity
-from opaldrift.characterize import make_setup
+from opaldrift import cells, decks, kit, sensitivity, supply
+from opaldrift.runs import make_setup
 from opaldrift.spice import Runner
 from test_simulation import crossing, run_deck
 
@@ -67,13 +67,13 @@ def test_noisy_sweep_fails_the_fit():
     amps = amps.copy()
     middle = int(np.searchsorted(volts, 0.9))
     amps[middle] = amps[middle - 1] * 0.98
-    with pytest.raises(sensitivity.SensitivityError, match="does not rise with the gate voltage at 0.900 V"):
+    with pytest.raises(supply.SensitivityError, match="does not rise with the gate voltage at 0.900 V"):
         sensitivity.fit_alpha(volts, amps, TOP)
 
 
 def test_fit_on_the_bound_of_alpha_fails():
     volts, amps = synthetic(alpha=3.4, vt=0.2)
-    with pytest.raises(sensitivity.SensitivityError, match="bound of alpha"):
+    with pytest.raises(supply.SensitivityError, match="bound of alpha"):
         sensitivity.fit_alpha(volts, amps, TOP)
 
 
@@ -85,13 +85,13 @@ def test_fit_on_the_bound_of_alpha_fails():
     (lambda lines: lines[:2], "2 points"),
 ])
 def test_garbled_sweep_fails_with_a_message(garble, words):
-    with pytest.raises(sensitivity.SensitivityError, match=words):
+    with pytest.raises(supply.SensitivityError, match=words):
         sensitivity.parse_sweep(garble(lines_of(*synthetic())), "garbled sweep")
 
 
 def test_two_point_estimate_refuses_currents_that_do_not_rise():
     volts, amps = synthetic()
-    with pytest.raises(sensitivity.SensitivityError, match="do not rise"):
+    with pytest.raises(supply.SensitivityError, match="do not rise"):
         sensitivity.two_point(volts, amps[::-1], TOP)
 
 
@@ -99,33 +99,33 @@ def test_two_point_estimate_refuses_currents_that_do_not_rise():
 
 def test_closed_form_by_hand():
     # x = 1.2 / 0.4 = 3: -((1.3 - 1) 3 + 2) / (3 - 1) = -2.9 / 2
-    assert sensitivity.closed_form(1.3, 0.4, 1.2) == pytest.approx(-1.45, abs=1e-12)
+    assert supply.closed_form(1.3, 0.4, 1.2) == pytest.approx(-1.45, abs=1e-12)
     # a step input: -((1.3 - 1) 3 + 1) / (3 - 1) = -1.9 / 2
-    assert sensitivity.closed_form(1.3, 0.4, 1.2, step_input=True) == pytest.approx(-0.95, abs=1e-12)
+    assert supply.closed_form(1.3, 0.4, 1.2, step_input=True) == pytest.approx(-0.95, abs=1e-12)
 
 
 def test_closed_form_without_overdrive_fails():
-    with pytest.raises(sensitivity.SensitivityError, match="no overdrive"):
-        sensitivity.closed_form(1.3, 1.2, 1.2)
+    with pytest.raises(supply.SensitivityError, match="no overdrive"):
+        supply.closed_form(1.3, 1.2, 1.2)
 
 
 def test_cascade_of_unequal_stages_in_both_orders():
     first, second = (1e-12, -1.0), (3e-12, -2.0)
     # (1 x -1 + 3 x -2) / 4
-    assert sensitivity.cascade([first, second]) == pytest.approx(-1.75, abs=1e-12)
-    assert sensitivity.cascade([second, first]) == pytest.approx(-1.75, abs=1e-12)
+    assert supply.cascade([first, second]) == pytest.approx(-1.75, abs=1e-12)
+    assert supply.cascade([second, first]) == pytest.approx(-1.75, abs=1e-12)
 
 
 def test_cascade_without_a_stage_fails():
-    with pytest.raises(sensitivity.SensitivityError, match="no stage delay"):
-        sensitivity.cascade([])
+    with pytest.raises(supply.SensitivityError, match="no stage delay"):
+        supply.cascade([])
 
 
 def test_central_difference_by_hand():
     # (9 - 11) / (2 x 0.05 x 10)
-    assert sensitivity.simulated([11e-12, 10e-12, 9e-12], 0.05) == pytest.approx(-2.0, abs=1e-9)
-    with pytest.raises(sensitivity.SensitivityError, match="delay of"):
-        sensitivity.simulated([11e-12, 0.0, 9e-12], 0.05)
+    assert supply.simulated([11e-12, 10e-12, 9e-12], 0.05) == pytest.approx(-2.0, abs=1e-9)
+    with pytest.raises(supply.SensitivityError, match="delay of"):
+        supply.simulated([11e-12, 0.0, 9e-12], 0.05)
 
 
 def test_model_error_is_predicted_less_simulated_over_simulated():
@@ -136,19 +136,19 @@ def test_model_error_is_predicted_less_simulated_over_simulated():
 # the range rule
 
 def test_step_just_past_the_models_range_is_refused():
-    vdd = (sensitivity.MAX_VDS + 0.001) / 1.05
-    fits, reason = sensitivity.in_range(vdd, 0.05)
+    vdd = (supply.MAX_VDS + 0.001) / 1.05
+    fits, reason = supply.in_range(vdd, 0.05)
     assert not fits
     assert "1.5010 V passes the 1.5 V" in reason and "cornerMOSlv.lib" in reason
-    levels, allowed, refused = sensitivity.supplies(vdd)
+    levels, allowed, refused = supply.supplies(vdd)
     assert allowed == [] and set(refused) == {0.05, 0.10}
     assert levels == [vdd]
 
 
 def test_step_just_inside_the_models_range_runs():
-    vdd = (sensitivity.MAX_VDS - 0.001) / 1.05
-    assert sensitivity.in_range(vdd, 0.05) == (True, "")
-    levels, allowed, refused = sensitivity.supplies(vdd)
+    vdd = (supply.MAX_VDS - 0.001) / 1.05
+    assert supply.in_range(vdd, 0.05) == (True, "")
+    levels, allowed, refused = supply.supplies(vdd)
     assert allowed == [0.05] and list(refused) == [0.10]
     assert levels == pytest.approx([vdd, vdd * 0.95, vdd * 1.05])
 
@@ -156,7 +156,7 @@ def test_step_just_inside_the_models_range_runs():
 @pytest.mark.parametrize("corner, runs", [("tt_1p20V_25C", 2), ("ss_1p35V_125C", 2), ("tt_1p50V_25C", 0),
                                           ("ff_1p65V_m40C", 0)])
 def test_corners_outside_the_range(kit_environment, corner, runs):
-    _, allowed, _ = sensitivity.supplies(kit.get_corner(corner).vdd)
+    _, allowed, _ = supply.supplies(kit.get_corner(corner).vdd)
     assert len(allowed) == runs
 
 
@@ -169,7 +169,7 @@ def test_gate_nodes_of_a_flat_cell():
 
 def test_gate_nodes_of_a_hierarchical_cell_fail():
     cell = SimpleNamespace(name="sg13g2_buf_8")
-    with pytest.raises(sensitivity.SensitivityError, match="calls x1, which is not one of the kit's devices"):
+    with pytest.raises(supply.SensitivityError, match="calls x1, which is not one of the kit's devices"):
         sensitivity.gate_nodes(CASES / "buf_two_stages.sp", cell)
 
 
@@ -181,7 +181,7 @@ def test_gate_nodes_of_kit_cells(kit_environment):
 
 
 def test_gate_nodes_of_a_missing_cell_fail():
-    with pytest.raises(sensitivity.SensitivityError, match="no subcircuit nokit_cell"):
+    with pytest.raises(supply.SensitivityError, match="no subcircuit nokit_cell"):
         sensitivity.gate_nodes(CASES / "staged_cell.sp", SimpleNamespace(name="nokit_cell"))
 
 
@@ -215,7 +215,7 @@ def test_simulated_sensitivity_against_three_plain_decks(kit_environment, tmp_pa
     assert result.predicted == pytest.approx(-2.16, abs=1e-9)
 
     corner = setup.corner
-    ramp = decks.ramp_time(setup.header, "rise", sensitivity.DRIVER_SLEW)
+    ramp = decks.ramp_time(setup.header, "rise", supply.DRIVER_SLEW)
     delays = []
     for name, vdd in (("low", corner.vdd * 0.95), ("middle", corner.vdd), ("high", corner.vdd * 1.05)):
         folder = tmp_path / name
@@ -237,13 +237,13 @@ def test_closed_form_against_the_delay_it_comes_from():
     step = lambda v: v / (2 * (v - vt) ** alpha)
     for delay, step_input in ((ramp, False), (step, True)):
         slope = (delay(vdd * (1 + h)) - delay(vdd * (1 - h))) / (2 * h * delay(vdd))
-        assert sensitivity.closed_form(alpha, vt, vdd, step_input) == pytest.approx(slope, rel=1e-6)
+        assert supply.closed_form(alpha, vt, vdd, step_input) == pytest.approx(slope, rel=1e-6)
 
 
 # the report
 
 def refused_at(corner):
-    return sensitivity.supplies(kit.get_corner(corner).vdd)[2]
+    return supply.supplies(kit.get_corner(corner).vdd)[2]
 
 
 def test_corner_outside_the_range_is_reported_as_refused_never_as_zero(kit_environment):

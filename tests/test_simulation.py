@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.interpolate import RegularGridInterpolator
 
-from opaldrift import cells, characterize, decks, kit, measure, refine, spice
+from opaldrift import cells, decks, kit, measure, refine, runs, spice
 
 CASES = Path(__file__).parent / "cases"
 CORNER = "tt_1p20V_25C"
@@ -104,7 +104,7 @@ def crossing(times, volts, level, direction):
 @pytest.fixture(scope="module")
 def product(kit_environment, tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    setup, (cell,) = characterize.make_setup(CORNER, build, [CELL])
+    setup, (cell,) = runs.make_setup(CORNER, build, [CELL])
     runner = spice.Runner(build, jobs=2, quiet=True)
     return setup, cell, runner
 
@@ -226,7 +226,7 @@ def test_inv_1_pin_capacitance_matches_quasi_static_charge(product_pincap, quasi
 @pytest.fixture(scope="module")
 def buffer(kit_environment, tmp_path_factory):
     build = tmp_path_factory.mktemp("buffer")
-    setup, (cell,) = characterize.make_setup(CORNER, build, [BUFFER])
+    setup, (cell,) = runs.make_setup(CORNER, build, [BUFFER])
     runner = spice.Runner(build, jobs=2, quiet=True)
     arcs = {arc.output_edge: arc for arc in cells.combinational_arcs(cell)}
     return setup, cell, runner, arcs
@@ -266,7 +266,7 @@ def test_fast_input_into_a_large_load_matches_fine_step(product, corner, tmp_pat
 
 
 def test_internal_stage_after_the_input_edge_matches_fine_step(kit_environment, corner, tmp_path):
-    setup, (cell,) = characterize.make_setup(CORNER, tmp_path / "build", [FEEDTHROUGH_CELL])
+    setup, (cell,) = runs.make_setup(CORNER, tmp_path / "build", [FEEDTHROUGH_CELL])
     runner = spice.Runner(tmp_path / "build", jobs=2, quiet=True)
     (arc,) = [arc for arc in cells.combinational_arcs(cell)
               if arc.pin == "B" and arc.side == (("A", 0),) and arc.output_edge == "rise"]
@@ -276,7 +276,7 @@ def test_internal_stage_after_the_input_edge_matches_fine_step(kit_environment, 
 
 
 def test_feedthrough_before_the_edge_is_not_a_crossing(kit_environment, corner, tmp_path):
-    setup, (cell,) = characterize.make_setup(CORNER, tmp_path / "build", [FEEDTHROUGH_CELL])
+    setup, (cell,) = runs.make_setup(CORNER, tmp_path / "build", [FEEDTHROUGH_CELL])
     runner = spice.Runner(tmp_path / "build", jobs=2, quiet=True)
     (arc,) = [arc for arc in cells.combinational_arcs(cell)
               if arc.pin == "B" and arc.side == (("A", 0),) and arc.output_edge == "fall"]
@@ -315,7 +315,7 @@ SLOWEST_ARCS = [
 def test_slowest_input_into_the_smallest_load_matches_fine_step(kit_environment, tmp_path, corner_name, name, pin, side,
                                                                 edge):
     corner = kit.get_corner(corner_name)
-    setup, (cell,) = characterize.make_setup(corner_name, tmp_path / "build", [name])
+    setup, (cell,) = runs.make_setup(corner_name, tmp_path / "build", [name])
     runner = spice.Runner(tmp_path / "build", jobs=1, quiet=True)
     (arc,) = [arc for arc in cells.combinational_arcs(cell)
               if arc.pin == pin and arc.side == side and arc.output_edge == edge]
@@ -363,7 +363,7 @@ EARLY_SLEW = 2.5074e-9
 
 
 def test_enable_arc_that_finishes_before_its_input_is_measured(kit_environment, tmp_path):
-    setup, (cell,) = characterize.make_setup(EARLY_CORNER, tmp_path / "build", [THREE_STATE])
+    setup, (cell,) = runs.make_setup(EARLY_CORNER, tmp_path / "build", [THREE_STATE])
     runner = spice.Runner(tmp_path / "build", jobs=1, quiet=True)
     header = setup.header
     first = {edge: header.grids[cell.name][edge][1][0] * header.cap_scale for edge in ("rise", "fall")}
@@ -397,7 +397,7 @@ CROSSING_GRID = ([18.6e-12, 174e-12], [1e-15, 39e-15])
 @pytest.fixture(scope="module")
 def crossing_cell(kit_environment, tmp_path_factory):
     build = tmp_path_factory.mktemp("crossing")
-    setup, (cell,) = characterize.make_setup(CORNER, build, [CROSSING_CELL])
+    setup, (cell,) = runs.make_setup(CORNER, build, [CROSSING_CELL])
     runner = spice.Runner(build, jobs=2, quiet=True)
     states = [arc for arc in cells.combinational_arcs(cell) if arc.pin == "A" and arc.output_edge == "fall"]
     return setup, cell, runner, states
@@ -461,7 +461,7 @@ ZCAP_STOP = 550e-12
 @pytest.fixture(scope="module")
 def three_state(kit_environment, tmp_path_factory):
     build = tmp_path_factory.mktemp("three_state")
-    setup, (cell,) = characterize.make_setup(CORNER, build, [THREE_STATE])
+    setup, (cell,) = runs.make_setup(CORNER, build, [THREE_STATE])
     runner = spice.Runner(build, jobs=2, quiet=True)
     capacitances, states = measure.output_capacitance(runner, setup, cell, THREE_STATE_SLEW, FIRST_INDEX)
     setup.pin_loads[cell.name] = capacitances
@@ -617,7 +617,7 @@ def test_released_outputs_load_a_bus_as_written(three_state, corner, tmp_path, e
 
 def test_run_cut_short_by_a_pending_stop_is_run_again(kit_environment, tmp_path):
     corner = "ss_1p08V_125C"
-    setup, (cell,) = characterize.make_setup(corner, tmp_path, ["sg13g2_a221oi_1"])
+    setup, (cell,) = runs.make_setup(corner, tmp_path, ["sg13g2_a221oi_1"])
     runner = spice.Runner(tmp_path, jobs=2, quiet=True)
     arc = [arc for arc in cells.combinational_arcs(cell)
            if arc.pin == "A1" and arc.output_edge == "rise" and dict(arc.side) == {"A2": 1, "B1": 1, "B2": 0, "C1": 0}][0]
