@@ -1,0 +1,7 @@
+from . import second
+
+WIDTH = 4
+
+
+def total():
+    return WIDTH + second.height()

@@ -1,0 +1,5 @@
+from layers_upward.top import LEVEL
+
+
+def level():
+    return LEVEL - 1
