@@ -441,7 +441,7 @@ The sweep behind R15 and R17 was a scratch script outside the repository, run on
 
 The reviewer of R18 to R21 also found the following sound. Every arc of the three built cells on its full shipped grid (392 points) measured bit for bit the same alone and inside a 49-point deck. 56 points at the grid corners of eight cells and side states agreed with a fixed fine step within 0.28 % in delay and 0.22 % in slew. The step rule's repeat never fired in 28,006 points, and its loop is capped by the retry count. The gate's points stay at least 1/96 of a shipped interval from any point that refinement can simulate.
 
-The runs behind R18 and R21 were scratch scripts outside the repository, run on the project's own ``measure.simulate`` and ``checks.read_tables``. After the fix, the committed library (equal to the one written by ``make lib`` at commit 8b99c26) was scanned at every twelfth of every interval along every grid line (1,042 intervals) and at every sixth of both axes inside every grid cell (11,500 points). The worst errors were 0.716 of the bound along the lines (``sg13g2_nand2_1`` A to Y fall slew at 1 fF, 0.42 of the way from 18.6 to 57.6 ps) and 0.827 inside the cells (``sg13g2_nand2_1`` A to Y fall slew at 38.1 ps and 2.87 fF). The same line scan of the library before the fix found 1.005 of the bound on ``sg13g2_buf_8`` A to X fall, as in R18.
+The runs behind R18 and R21 were scratch scripts outside the repository, run on the project's own ``measure.simulate`` and ``checks.read_tables`` (now ``library.read_tables``). After the fix, the committed library (equal to the one written by ``make lib`` at commit 8b99c26) was scanned at every twelfth of every interval along every grid line (1,042 intervals) and at every sixth of both axes inside every grid cell (11,500 points). The worst errors were 0.716 of the bound along the lines (``sg13g2_nand2_1`` A to Y fall slew at 1 fF, 0.42 of the way from 18.6 to 57.6 ps) and 0.827 inside the cells (``sg13g2_nand2_1`` A to Y fall slew at 38.1 ps and 2.87 fF). The same line scan of the library before the fix found 1.005 of the bound on ``sg13g2_buf_8`` A to X fall, as in R18.
 
 .. list-table::
    :header-rows: 1

@@ -94,3 +94,18 @@ The counts of runs of the same decks are equal to the last time point, while the
 | `results/sensitivity_tt_1p20V_25C.txt` | the supply sensitivity of every driven arc at the typical corner, written by `opal-drift sensitivity --out` |
 | `doc/` | method, the supply-sensitivity study with its derivations, drift, and the design review table |
 | `tests/` | pytest, with `cases/` for inputs the project writes and `faults/` for the planted patches of signoff's `[[fault]]` entries |
+
+## Package layers
+
+The modules of `opaldrift/` stand in eight layers. A module imports from its own layer and the layers below it, and no chain of imports comes back to where it started. `LAYERS` in `opaldrift/__init__.py` holds the table, and `tests/test_layers.py` reads every import of the package, at the top of a module and inside its functions, against it.
+
+| layer | modules |
+|---|---|
+| facts | `kit`, `cells` |
+| runs | `decks`, `spice`, `runs` (run setup and the work count of a step) |
+| models | `measure`, `liberty` (the writer), `library` (written files and the pending list read back) |
+| characterisation | `refine`, `characterize` (the tables of one cell) |
+| gates | `unseen`, `playback`, `paths`, `adder`, `synth`, `convention`, `supply` (the study's supply steps and the paper's closed form) |
+| build | `build` (characterise, write, play back, time, judge the unseen crossings and write again), `checks` (the gates on a written library and the pending rule) |
+| studies | `sensitivity`, `ring`, `drift`, `report` |
+| command line | `cli` |
