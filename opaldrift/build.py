@@ -140,9 +140,12 @@ def judge_crossings(runner, setup, cell, path, tables, capacitances, area, budge
 
 
 def waveform_tables(path):
-    """How many tables of a written file carry ECSM waveforms."""
+    """How many tables of a written file carry ECSM waveforms.
+
+    A group's delay and slew tables may stand on different indices here, as a candidate of drift's
+    planted writer faults writes them, because drift and not this count must report that."""
     try:
-        return sum(1 for entry in read_tables(path, 1.0, 1.0) if entry["waveforms"] is not None)
+        return sum(1 for entry in read_tables(path, 1.0, 1.0, same_index=False) if entry["waveforms"] is not None)
     except CheckError as error:
         raise measure.MeasureError(str(error))
 

@@ -741,3 +741,18 @@ def test_crossings_within_their_bound_rewrite_nothing(monkeypatch, tmp_path, tab
                                         5.4432, None, corner.name, "opal-drift characterize")
     assert rows == [] and worst[0] == pytest.approx(0.95)
     assert path.read_text() == before
+
+
+def test_waveform_count_reads_a_file_whose_delay_and_slew_indices_differ(tmp_path, table, corner, typ_header):
+    from opaldrift import build
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    assert build.waveform_tables(path) == len(tables)
+    text = path.read_text()
+    start = text.index("cell_rise (")
+    index = re.search(r'index_2 \("([^"]*)"\)', text[start:])
+    moved = index[1].replace("0.0234", "0.0235", 1)
+    assert moved != index[1]
+    path.write_text(text[:start] + text[start:].replace(index[1], moved, 1))
+    with pytest.raises(library.CheckError, match="different indices"):
+        library.read_tables(path, 1.0, 1.0)
+    assert build.waveform_tables(path) == len(tables)
