@@ -23,6 +23,9 @@ vrside_{{ name|lower }} rside_{{ name|lower }} 0 {{ level * vdd }}
 vdside_{{ name|lower }} dside_{{ name|lower }} 0 {{ level * vdd }}
 {% endfor -%}
 xdrv {{ driver_ports }} {{ arc.cell }}
+{% for copy in shapers -%}
+{{ copy.name }} {{ copy.ports }} {{ arc.cell }}
+{% endfor -%}
 {% endif -%}
 xcut {{ ports }} {{ arc.cell }}
 xrcv {{ receiver_ports }} {{ arc.cell }}
@@ -35,6 +38,9 @@ cstage_in in 0 {{ stage_load }}
 cstage_net net 0 {{ stage_load }}
 cstage_rcv rcv 0 {{ stage_load }}
 cstage_end end 0 {{ stage_load }}
+{%- for copy in shapers %}
+cstage_{{ copy.output }} {{ copy.output }} 0 {{ stage_load }}
+{%- endfor %}
 {%- endif %}
 {%- if released %}
 * once released, the net is pulled towards the rail it was not driven to

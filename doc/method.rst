@@ -312,7 +312,7 @@ A lumped load cannot carry a receiver's charge as it flows (design review R41). 
 Timed paths
 -----------
 
-Every arc's fixture chain is timed both ways. ngspice runs the fixture with its driver copy, driven by a 100 ps ramp and with no capacitor added, so each net carries exactly the next copy's pin. OpenSTA reads the written file and a Verilog module that holds every chain of the cell side by side, each side input on a port of its own, sets ``set_case_analysis`` on every side port at its copy's state, the same input transition on every source and no load on the ends, and reports each chain's arrival with ``report_checks -unconstrained``. A driven chain is timed from the driver's input to the receiver's output, and a disable chain to its own net, which OpenSTA sees as a port. The figure is OpenSTA's arrival against ngspice's, and the bound is 10 % of ngspice's. A chain that runs through a group left out of the file is not timed, and the check prints it with the groups it misses. It fails when one of those groups has no ``opal-drift:left-out`` row, when no fixture chain is timed at all, and when either edge of the adder's carry path is not timed. A carry path that OpenSTA cannot find fails with the mapped cells whose files lack a group named.
+Every arc's fixture chain is timed both ways. ngspice runs the fixture with its driver copy, driven by a 100 ps ramp and with no capacitor added, so each net carries exactly the next copy's pin. The timed paths and playback keep this single driver copy, without the shaping copies of the supply-sensitivity study, because their figures are delays, not derivatives with respect to the supply. OpenSTA reads the written file and a Verilog module that holds every chain of the cell side by side, each side input on a port of its own, sets ``set_case_analysis`` on every side port at its copy's state, the same input transition on every source and no load on the ends, and reports each chain's arrival with ``report_checks -unconstrained``. A driven chain is timed from the driver's input to the receiver's output, and a disable chain to its own net, which OpenSTA sees as a port. The figure is OpenSTA's arrival against ngspice's, and the bound is 10 % of ngspice's. A chain that runs through a group left out of the file is not timed, and the check prints it with the groups it misses. It fails when one of those groups has no ``opal-drift:left-out`` row, when no fixture chain is timed at all, and when either edge of the adder's carry path is not timed. A carry path that OpenSTA cannot find fails with the mapped cells whose files lack a group named.
 
 ``set_case_analysis`` alone does not keep OpenSTA to the state's ``when`` group. A pin whose conditional groups come with a default group keeps the default in the search, so doubling every ``sg13g2_xor2_1`` A default table moved the chain of A rising with B high from 282.86 to 332.84 ps. The scripts therefore set ``sta_cond_default_arcs_enabled`` to 0, which leaves the default group out wherever a conditional group applies; the same chain then gave 282.80 ps with either default (design review R42).
 

@@ -12,7 +12,9 @@ S is taken by central difference about the corner's supply V,
 
 where T is the delay of the cell under test in the paper's fixture (its Section II, Fig. 2): a driver copy of the cell, the cell under test, a receiver copy and one more copy, every side input at the arc's state and every copy on the varied supply. The fixture is the one that playback and the timed paths use (``decks/fixture.sp.j2``, and the method document, section The fixture and playback). T runs from the cell under test's input 50 % crossing to its output's, both on its own nets, and the thresholds move with the supply. Each supply is a run of its own, with the same stop, largest step and retries as every fixture run, so no figure depends on another run.
 
-The driver is driven by an ideal ramp, 100 ps from 20 to 80 % of the swing, as in the timed paths. One driver does not fully regenerate that edge, so S(0.05) is also taken with a 30 ps ramp into the driver and printed beside it. A figure that moves between the two ramps depends on the source, not only on the cell.
+An ideal ramp, 100 ps from 20 to 80 % of the swing, feeds the fixture, and its time does not change with the supply. One driver copy does not regenerate that edge, so a one-stage cell's S follows the ramp as much as the cell: ``sg13g2_inv_1`` A to Y rising gave S(0.05) -1.537 with the 100 ps ramp straight into the driver and -2.061 with 30 ps, at commit 0a7ae61. The ramp therefore feeds the driver through shaping copies of the same cell, each at the driver's side state and on the varied supply, so that the driver's input edge is a cell's own edge at that supply, as in a chain of equal stages. S is taken with one and two copies, and with three where those two differ at either step by more than 1 % of S. The arc's S is that of the most copies once it lies within 1 % of the one with one copy fewer. An arc whose S still moves by more after three copies is printed with its figures and stands on the pending list as ``opal-drift:sensitivity:source:ARC/CORNER``, and ``opal-drift sensitivity`` fails when that row is missing. The closed-form errors and the paper's claims are taken from the settled figures. The figure with no copy is printed beside them as the source-bound figure, so that the change can be read.
+
+The timed paths and playback keep their single driver copy and their ramp, because their figures are delays of the library against ngspice in one circuit, not derivatives with respect to the supply.
 
 Disable arcs have no figure, because a released output is not a driven stage. The report counts them.
 
@@ -78,7 +80,7 @@ The model error is the predicted S less the simulated S(0.05), over the simulate
 Tests
 -----
 
-``tests/test_sensitivity.py`` holds the fit on synthetic currents with known alpha, VT and K (recovered within 1 %, as is the two-point estimate), noisy and garbled sweeps, the fit ending on its bound, the closed forms and the cascade by hand, the range rule at 1.5 V plus and less one millivolt, the stages of a flat and of a hierarchical netlist, and one arc's S(0.05) against a second simulation: ``sg13g2_inv_1`` A to Y rising at tt_1p20V_25C, whose delay at the three supplies comes from three separate plain decks of four inverters with a fixed 0.05 ps step (``tests/cases/sensitivity_chain.sp.j2``), combined by hand in the test. In a run of this test on the change that built the study, the study gave -1.5365 and the plain decks -1.5370; the test's bound is 1 %.
+``tests/test_sensitivity.py`` holds the fit on synthetic currents with known alpha, VT and K (recovered within 1 %, as is the two-point estimate), noisy and garbled sweeps, the fit ending on its bound, the closed forms and the cascade by hand, the range rule at 1.5 V plus and less one millivolt, the stages of a flat and of a hierarchical netlist, and one arc's S(0.05) against a second simulation: ``sg13g2_inv_1`` A to Y rising at tt_1p20V_25C, whose delay at the three supplies comes from three separate plain decks of four inverters with a fixed 0.05 ps step (``tests/cases/sensitivity_chain.sp.j2``), combined by hand in the test. In a run of this test on the change that built the study, the study gave -1.5365 and the plain decks -1.5370; the test's bound is 1 %. The shaping copies are held to a recorded case of ``sg13g2_inv_1`` A to Y rising (``tests/cases/sensitivity_copies_inv_1.json``), which settles at three copies and not at two, to cases just inside and just past 1 % at either step in both directions, to the pending row of an arc that has not settled, and to garbled or missing fixture runs, which fail with the arc named. The study's S(0.05) with its settled copies agrees within 0.5 % with three fixed-step chains of the same copies run by hand.
 
 Ring oscillator
 ---------------

@@ -70,6 +70,7 @@ def main(argv=None):
                        help="also the paper's claims: load and sizing independence and the ring's VDD sweep")
     study.add_argument("--out", help="also write the table to this file")
     study.add_argument("--run", default="", help="the run the written table names")
+    study.add_argument("--pending", default="signoff/pending")
 
     diff = commands.add_parser("diff", help="drift of a candidate configuration against a reference, worst arc first")
     diff.add_argument("--reference", required=True,

@@ -363,21 +363,40 @@ def _copy_ports(cell, copy, input_net, output_net, side_prefix):
     return ports(cell, names)
 
 
-def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, outputs=None, probes=(), stage_load=0.0):
+def shaping_arcs(cell, drive, count, outputs=None):
+    """The copies that feed a fixture's driver, nearest first: each drives the next one's pin with its input
+    edge, at the driver's own side state."""
+    found, last = [], drive
+    for _ in range(count):
+        last = driver_arc(cell, last, outputs)
+        if last.side != drive.side:
+            raise DeckError(f"{drive.name}: a shaping copy would take the side state {last.side_text}, not the "
+                            f"driver's {drive.side_text}")
+        found.append(last)
+    return found
+
+
+def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, outputs=None, probes=(), stage_load=0.0,
+                   shaping=0):
     """The fixture of one arc over (slew, load) points, the load being the index.
 
     Without a driver the cell under test takes the ramp itself, as the playback reference; with one,
-    driver is the slew of the ramp into the driver copy and the points' slews are not used. The
-    capacitor on the net is the load less the receiver's pin and the output's own capacitance, so
-    the net carries what the load index means. stage_load, where given, is a capacitor on the output of
-    every copy, driver included, for the supply-sensitivity study's load independence.
+    driver is the slew of the ramp into the driver copy and the points' slews are not used. shaping
+    copies of the cell, each at the driver's side state, then stand between the ramp and the driver, so
+    that the driver's input edge is a cell's own. The capacitor on the net is the load less the
+    receiver's pin and the output's own capacitance, so the net carries what the load index means.
+    stage_load, where given, is a capacitor on the output of every copy, driver and shaping copies
+    included, for the supply-sensitivity study's load independence.
     """
     header = setup.header
     ordered = sorted(points)
     own = setup.own_load(cell, arc.output_edge)
     receiver = receiver_arc(cell, arc, arc.output_edge, outputs)
     drive = driver_arc(cell, arc, outputs) if driver is not None else None
-    source_edge = drive.input_edge if drive else arc.input_edge
+    if shaping and drive is None:
+        raise DeckError(f"{arc.name}: shaping copies need a driver copy to feed")
+    shapers = shaping_arcs(cell, drive, shaping, outputs) if shaping else []
+    source_edge = shapers[-1].input_edge if shapers else drive.input_edge if drive else arc.input_edge
     start, end = (0.0, setup.vdd) if source_edge == "rise" else (setup.vdd, 0.0)
     share = ramp_share(header, source_edge)
     rendered = []
@@ -389,7 +408,7 @@ def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, out
         extra = max(extra, 0.0)
         source_slew = driver if driver is not None else slew
         ramp_span = ramp_time(header, source_edge, source_slew)
-        end_of_run = EDGE_START + ramp_span + 2 * RUN_SPAN + RUN_OHMS * (load + receiver_pin_load)
+        end_of_run = EDGE_START + ramp_span + (2 + len(shapers)) * RUN_SPAN + RUN_OHMS * (load + receiver_pin_load)
         if arc.released:
             end_of_run += DISABLE_RC_SHARE * pull_ohms() * (extra + own + receiver_pin_load)
         rendered.append({
@@ -415,7 +434,12 @@ def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, out
         receiver_side=receiver.side,
         driver=drive is not None,
         driver_side=drive.side if drive else (),
-        driver_ports=_copy_ports(cell, drive, "src", "in", "dside") if drive else "",
+        driver_ports=_copy_ports(cell, drive, "s1" if shapers else "src", "in", "dside") if drive else "",
+        shapers=[{"name": f"xshape{number}",
+                  "output": f"s{number}",
+                  "ports": _copy_ports(cell, copy, "src" if number == len(shapers) else f"s{number + 1}",
+                                       f"s{number}", "dside")}
+                 for number, copy in enumerate(shapers, 1)],
         source_node=source_node,
         source_edge=source_edge,
         v_source_mid=number(setup.vdd * threshold(header, "input_threshold_pct", source_edge)),

@@ -271,12 +271,12 @@ def run_fixtures(runner, setup, cell, requests, driver=None, label="fixture", pr
     return found
 
 
-def fixture_jobs(setup, cell, requests, driver=None, probes=(), stage_load=0.0):
+def fixture_jobs(setup, cell, requests, driver=None, probes=(), stage_load=0.0, shaping=0):
     """The fixture decks of requests (arc, points, receiver pin load), one a request, to be run together."""
     jobs = []
     for arc, points, pin_load in requests:
         text, ordered, levels, receiver = decks.render_fixture(setup, cell, arc, points, pin_load, driver=driver,
-                                                               probes=probes, stage_load=stage_load)
+                                                               probes=probes, stage_load=stage_load, shaping=shaping)
         jobs.append({"arc": arc, "ordered": ordered, "levels": levels, "receiver": receiver, "probes": list(probes),
                      "name": f"{arc.name} fixture", "text": text})
     return jobs

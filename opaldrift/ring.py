@@ -249,9 +249,10 @@ def ring_lines(result, refused, corner):
 
 # the paper's two claims, as measured
 
-def load_study(runner, setup, fits, requests, ring, loads=LOADS):
+def load_study(runner, setup, fits, requests, ring, copies, loads=LOADS):
     """S(0.05) of one arc of each cell in the fixture, and of the ring, with the same capacitor on every stage.
 
+    copies holds the shaping copies at which each arc's S settled, and the fixture runs with them.
     Returns {name: [(load, S, delay)]}: the cell under test's (or the ring stage's) delay at each load
     shows that the operating point moved."""
     h = supply.STEPS[0]
@@ -264,7 +265,7 @@ def load_study(runner, setup, fits, requests, ring, loads=LOADS):
             for cell, arc in requests:
                 slew = supply.DRIVER_SLEW
                 for job in playback.fixture_jobs(varied, cell, [(arc, [(slew, 0.0)], 0.0)], driver=slew,
-                                                 stage_load=load):
+                                                 stage_load=load, shaping=copies[arc.name]):
                     job["name"] = f"{job['name']} at {decks.number(level)} V, {load * 1e15:g} fF a stage"
                     jobs.append(((arc.name, load, round(level, 9)), varied, job))
     results = runner.run_all([(job["name"], job["text"]) for _, _, job in jobs], label="load independence")

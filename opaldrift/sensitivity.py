@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import decks, playback, ring
+from . import decks, measure, playback, ring
+from .library import pending_rows
 from .runs import cpu_seconds, make_setup, work_line
-from .spice import Runner
+from .spice import Runner, SpiceError
 from .supply import (DRIVER_SLEW, MAX_VDS, STEPS, SensitivityError, at_supply, cascade, closed_form, simulated,
                      supplies)
 
@@ -20,8 +21,10 @@ FIT_MARGIN = 0.1
 FIT_ROUNDS = 10
 # the bounds of the fitted alpha; a fit that ends on one fails
 ALPHA_RANGE = (0.5, 3.0)
-# the second ramp into the driver, at which S(0.05) is shown beside the first
-SECOND_SLEW = 0.03e-9
+# shaping copies between the ideal ramp and the driver: S settles once one more copy moves it by no
+# more than SETTLE of itself, and the no-copy figure is kept as the source-bound one
+COPIES = (1, 2, 3)
+SETTLE = 0.01
 PAPER_ERRORS = "the paper's own model errors, for comparison only: at most 22 % (Mirror full adder), 18 % (ring oscillator)"
 
 
@@ -196,13 +199,35 @@ class ArcResult:
     predicted: float
     stage_count: int
     delay: float
-    second: float = None
+    copies: int
+    settled: bool
+    source_bound: float = None
+    convergence: dict = None
 
     @property
     def error(self):
         """Predicted less simulated over simulated, at the smaller step."""
         reference = self.steps[STEPS[0]]
         return (self.predicted - reference) / abs(reference)
+
+
+def settle(by_copies, share=SETTLE):
+    """(copies, settled) from {copies: {h: S}}: the fewest copies past the first whose S at every step lies
+    within share of itself from the S with one copy fewer, else the most copies, not settled."""
+    counted = sorted(by_copies)
+    for fewer, more in zip(counted, counted[1:]):
+        if all(abs(by_copies[more][h] - by_copies[fewer][h]) <= share * abs(by_copies[more][h])
+               for h in by_copies[more]):
+            return more, True
+    return counted[-1], False
+
+
+def source_row(result, corner):
+    """The pending row of an arc whose S still moves with the copies that feed its driver."""
+    figures = ", ".join(f"{count} {'copy' if count == 1 else 'copies'} {values[STEPS[0]]:.3f}"
+                        for count, values in sorted(result.convergence.items()))
+    return (f"opal-drift:sensitivity:source:{result.arc}/{corner}  S({STEPS[0]:g}) still moves by more than "
+            f"{SETTLE * 100:g} % with the copies that feed its driver ({figures})")
 
 
 def driven_arcs(cell):
@@ -217,48 +242,63 @@ def sample_arcs(cells):
 def study(runner, setup, requests, fits):
     """S of every requested (cell, arc) at every allowed step, beside the closed form from the fits.
 
-    Every run is its own deck: the fixture at one supply and one ramp into the driver. S(0.05) is
-    also taken at the second ramp, so that a figure that moves with the ideal source is seen to move.
+    Every run is its own deck: the fixture at one supply with 0 to 3 shaping copies between the ideal
+    ramp and the driver. The third copy runs only for an arc whose S moves by more than SETTLE from
+    one copy to two. The closed form takes the stages of the settled run.
     """
     vdd = setup.vdd
     levels, allowed, refused = supplies(vdd)
     if not allowed:
         return [], refused, 0
-    runs = [(level, DRIVER_SLEW) for level in levels]
-    if STEPS[0] in allowed:
-        runs += [(level, SECOND_SLEW) for level in (vdd, vdd * (1 - STEPS[0]), vdd * (1 + STEPS[0]))]
     probes = {cell.name: gate_nodes(setup.netlist(cell), cell) for cell, _ in requests}
-    jobs = []
-    for level, ramp in runs:
-        varied = at_supply(setup, level, requests)
-        for cell, arc in requests:
-            for job in playback.fixture_jobs(varied, cell, [(arc, [(ramp, 0.0)], 0.0)], driver=ramp,
-                                             probes=probes[cell.name]):
-                job["name"] = f"{job['name']} at {decks.number(level)} V, ramp {ramp * 1e12:.0f} ps"
-                jobs.append(((cell.name, arc.name, round(level, 9), ramp), varied, job))
-    results = runner.run_all([(job["name"], job["text"]) for _, _, job in jobs], label="sensitivity")
     measured = {}
-    for (key, varied, job), result in zip(jobs, results):
-        measured[key] = playback.read_fixture(varied, job, result)[(key[3], 0.0)]
 
-    def delays(cell, arc, h, ramp):
-        return [measured[(cell.name, arc.name, round(level, 9), ramp)]["delay"]
-                for level in (vdd * (1 - h), vdd, vdd * (1 + h))]
+    def run(wanted, label):
+        jobs = []
+        for (cell, arc), copies in wanted:
+            for level in levels:
+                varied = at_supply(setup, level, requests)
+                for job in playback.fixture_jobs(varied, cell, [(arc, [(DRIVER_SLEW, 0.0)], 0.0)], driver=DRIVER_SLEW,
+                                                 probes=probes[cell.name], shaping=copies):
+                    job["name"] = f"{job['name']} at {decks.number(level)} V, {copies} shaping copies"
+                    jobs.append(((arc.name, round(level, 9), copies), varied, job))
+        results = runner.run_all([(job["name"], job["text"]) for _, _, job in jobs], label=label)
+        for (key, varied, job), result in zip(jobs, results):
+            try:
+                measured[key] = playback.read_fixture(varied, job, result)[(DRIVER_SLEW, 0.0)]
+            except (SpiceError, measure.MeasureError) as error:
+                raise SensitivityError(f"{key[0]} at {key[1]} V with {key[2]} shaping copies: {error}")
+        return len(jobs)
+
+    def figures(arc, copies):
+        return {h: simulated([measured[(arc.name, round(level, 9), copies)]["delay"]
+                              for level in (vdd * (1 - h), vdd, vdd * (1 + h))], h) for h in allowed}
+
+    count = run([(request, copies) for request in requests for copies in (0,) + COPIES[:2]], "sensitivity")
+    by_arc = {}
+    for cell, arc in requests:
+        by_arc[arc.name] = {copies: figures(arc, copies) for copies in COPIES[:2]}
+    more = [((cell, arc), COPIES[2]) for cell, arc in requests if not settle(by_arc[arc.name])[1]]
+    if more:
+        count += run(more, "sensitivity, third copy")
+        for (_, arc), copies in more:
+            by_arc[arc.name][copies] = figures(arc, copies)
 
     found = []
     for cell, arc in requests:
-        nominal = measured[(cell.name, arc.name, round(vdd, 9), DRIVER_SLEW)]
-        steps = {h: simulated(delays(cell, arc, h, DRIVER_SLEW), h) for h in allowed}
-        second = simulated(delays(cell, arc, STEPS[0], SECOND_SLEW), STEPS[0]) if STEPS[0] in allowed else None
+        copies, settled = settle(by_arc[arc.name])
+        nominal = measured[(arc.name, round(vdd, 9), copies)]
         chain = stages(nominal, arc)
         predicted = cascade([(delay, closed_form(fits[device].alpha, fits[device].vt, vdd)) for delay, device in chain])
-        found.append(ArcResult(setup.corner.name, arc.name, arc.output_edge, steps, predicted, len(chain),
-                               nominal["delay"], second))
-    return found, refused, len(jobs)
+        source = figures(arc, 0)
+        found.append(ArcResult(setup.corner.name, arc.name, arc.output_edge, by_arc[arc.name][copies], predicted,
+                               len(chain), nominal["delay"], copies, settled, source.get(STEPS[0]),
+                               by_arc[arc.name]))
+    return found, refused, count
 
 
-COLUMNS = ["corner", "arc", "S(0.05)", "S(0.10)", "S(0.05) at the second ramp", "predicted S", "model error",
-           "stages", "delay_ps", "note"]
+COLUMNS = ["corner", "arc", "S(0.05)", "S(0.10)", "shaping copies", "settled", "source-bound S(0.05)", "predicted S",
+           "model error", "stages", "delay_ps", "S(0.05) by shaping copies", "note"]
 
 
 def report_rows(results, refused, requests, corner):
@@ -269,12 +309,16 @@ def report_rows(results, refused, requests, corner):
     for _, arc in requests:
         result = by_arc.get(arc.name)
         if result is None:
-            rows.append([corner, arc.name, "refused", "refused", "refused", "none", "none", "", "", note])
+            rows.append([corner, arc.name, "refused", "refused", "", "", "refused", "none", "none", "", "", "", note])
             continue
         rows.append([corner, arc.name] + [f"{result.steps[h]:.4f}" if h in result.steps else "refused" for h in STEPS]
-                    + [f"{result.second:.4f}" if result.second is not None else "refused",
+                    + [result.copies, "yes" if result.settled else "no",
+                       f"{result.source_bound:.4f}" if result.source_bound is not None else "refused",
                        f"{result.predicted:.4f}", f"{result.error:.4f}", result.stage_count,
-                       f"{result.delay * 1e12:.2f}", note])
+                       f"{result.delay * 1e12:.2f}",
+                       "; ".join(f"{count}: {values[STEPS[0]]:.4f}" for count, values in sorted(result.convergence.items())
+                                 if STEPS[0] in values),
+                       note])
     return rows
 
 
@@ -292,10 +336,12 @@ def write_report(rows, corner, folder):
 def table_lines(results, refused, fits, estimates, corner, released=0):
     lines = [f"supply sensitivity at {corner}: S(h) = (T(V(1+h)) - T(V(1-h))) / (2 h T(V)) of the cell under test in "
              f"the supply-sensitivity paper's fixture, every copy on the varied supply, from its input's 50 % crossing "
-             f"to its output's; ramp into the driver {DRIVER_SLEW * 1e12:.0f} ps, and {SECOND_SLEW * 1e12:.0f} ps for "
-             f"the second S(0.05); predicted by the closed form -((alpha - 1) x + 2) / (x - 1), x = VDD/VT, with the "
-             f"fit of the device pulling each stage, combined over stages by their delays; model error = predicted "
-             f"less S(0.05), over S(0.05)"]
+             f"to its output's; a {DRIVER_SLEW * 1e12:.0f} ps ramp feeds the driver through 1, 2 and, where those "
+             f"differ by more than {SETTLE * 100:g} % of S, 3 shaping copies, and S is that of the most copies once it "
+             f"lies within {SETTLE * 100:g} % of the one before; the source-bound figure is S(0.05) with the ramp "
+             f"straight into the driver, for comparison only; predicted by the closed form -((alpha - 1) x + 2) / "
+             f"(x - 1), x = VDD/VT, with the fit of the device pulling each stage, combined over stages by their "
+             f"delays; model error = predicted less S(0.05), over S(0.05), for settled arcs"]
     for device, fit in fits.items():
         lines.append(f"  {DEVICES[device]} fitted over {fit.points} points from VT + {FIT_MARGIN} V to {fit.top} V: "
                      f"alpha {fit.alpha:.3f}, VT {fit.vt:.3f} V, K {fit.k:.4g} A/V^alpha, rms residual "
@@ -310,19 +356,34 @@ def table_lines(results, refused, fits, estimates, corner, released=0):
     if released:
         lines.append(f"  {released} disable arcs have no figure: a released output is not a driven stage")
     if results:
-        lines.append(f"  {'arc':44} {'S(0.05)':>8} {'S(0.10)':>8} {'2nd ramp':>8} {'predicted':>9} {'error':>7} "
-                     f"{'stages':>6}")
+        lines.append(f"  {'arc':44} {'S(0.05)':>8} {'S(0.10)':>8} {'copies':>6} {'source-bound':>12} {'predicted':>9} "
+                     f"{'error':>7} {'stages':>6}")
     for result in results:
         values = [f"{result.steps[h]:8.3f}" if h in result.steps else " refused" for h in STEPS]
-        second = f"{result.second:8.3f}" if result.second is not None else " refused"
-        lines.append(f"  {result.arc:44} {values[0]} {values[1]} {second} {result.predicted:9.3f} "
-                     f"{result.error * 100:6.1f}% {result.stage_count:6d}")
-    if results:
-        errors = sorted(abs(result.error) for result in results)
-        lines.append(f"  model error over {len(errors)} arcs: median {100 * float(np.median(errors)):.1f} %, "
+        source = f"{result.source_bound:12.3f}" if result.source_bound is not None else "     refused"
+        copies = f"{result.copies:6d}" if result.settled else f"{result.copies:>5d}!"
+        error = f"{result.error * 100:6.1f}%" if result.settled else "   none"
+        lines.append(f"  {result.arc:44} {values[0]} {values[1]} {copies} {source} {result.predicted:9.3f} "
+                     f"{error} {result.stage_count:6d}")
+    moving = [result for result in results if not result.settled]
+    for result in moving:
+        lines.append(f"  {result.arc} is not settled (marked !): " + ", ".join(
+            f"{count} {'copy' if count == 1 else 'copies'} {values[STEPS[0]]:.3f}"
+            for count, values in sorted(result.convergence.items())))
+    settled = [result for result in results if result.settled]
+    if settled:
+        errors = sorted(abs(result.error) for result in settled)
+        lines.append(f"  model error over {len(errors)} settled arcs: median {100 * float(np.median(errors)):.1f} %, "
                      f"largest {100 * errors[-1]:.1f} % in magnitude")
     lines.append(f"  {PAPER_ERRORS}")
     return lines
+
+
+def unlisted_sources(results, corner, pending):
+    """The rows of arcs whose S did not settle that the pending list lacks."""
+    listed = {key for _, key, _ in pending}
+    rows = [source_row(result, corner) for result in results if not result.settled]
+    return [row for row in rows if row.split(None, 1)[0] not in listed]
 
 
 def run_sensitivity(arguments):
@@ -344,6 +405,10 @@ def run_sensitivity(arguments):
     results, refused, runs = study(runner, setup, requests, fits)
     lines = table_lines(results, refused, fits, estimates, arguments.corner, released)
     rows = report_rows(results, refused, requests, arguments.corner)
+    for result in results:
+        if not result.settled:
+            print(f"pending: {source_row(result, arguments.corner)}")
+    unlisted = unlisted_sources(results, arguments.corner, pending_rows(arguments.pending))
 
     cells = [ring.ring_cell(name) for name in (ring.SIZING_CELLS if arguments.claims else (ring.RING_CELL,))]
     ringed = ring.ring_setup(setup, cells, arguments.build)
@@ -353,7 +418,9 @@ def run_sensitivity(arguments):
     if arguments.claims:
         if found is None:
             raise SensitivityError(f"the claims need the ring's S, which {arguments.corner} does not run")
-        loads = ring.load_study(runner, ringed, fits, sample_arcs(chosen), cells[0])
+        copies = {result.arc: result.copies for result in results}
+        sample = [(cell, arc) for cell, arc in sample_arcs(chosen) if arc.name in copies]
+        loads = ring.load_study(runner, ringed, fits, sample, cells[0], copies)
         sizing = ring.sizing_study(runner, ringed, fits, cells)
         vt, swept = ring.vdd_sweep(runner, ringed, fits, cells[0])
         plot = ring.plot_sweep(vt, swept, arguments.corner,
@@ -370,4 +437,6 @@ def run_sensitivity(arguments):
                    f"{' --claims' if arguments.claims else ''}")
         Path(arguments.out).write_text(f"written by {command}, {arguments.run or 'an unnamed run'}\n"
                                        + "\n".join(lines) + "\n")
-    return 0
+    for row in unlisted:
+        print(f"FAIL  an arc whose S did not settle is not on the pending list: {row}")
+    return 1 if unlisted else 0

@@ -1,3 +1,4 @@
+import json
 import math
 from pathlib import Path
 from types import SimpleNamespace
@@ -129,7 +130,7 @@ def test_central_difference_by_hand():
 
 
 def test_model_error_is_predicted_less_simulated_over_simulated():
-    result = sensitivity.ArcResult("c", "a", "rise", {0.05: -2.0, 0.10: -2.1}, -2.5, 1, 1e-11)
+    result = sensitivity.ArcResult("c", "a", "rise", {0.05: -2.0, 0.10: -2.1}, -2.5, 1, 1e-11, 2, True)
     assert result.error == pytest.approx(-0.25)
 
 
@@ -202,7 +203,8 @@ def test_one_stage_takes_the_output_edge():
 # a second simulation
 
 def test_simulated_sensitivity_against_three_plain_decks(kit_environment, tmp_path):
-    """S(0.05) of sg13g2_inv_1 A-Y rising, from the study and from three fixed-step chains by hand."""
+    """S(0.05) of sg13g2_inv_1 A-Y rising, from the study and from three fixed-step chains by hand with the same
+    shaping copies."""
     setup, (cell,) = make_setup(CORNER, tmp_path / "build", ["sg13g2_inv_1"])
     arc = [arc for arc in sensitivity.driven_arcs(cell) if arc.output_edge == "rise"][0]
     # the rise is pulled by the pMOS alone: -((1.6 - 1) 1.2 / 0.45 + 2) / (1.2 / 0.45 - 1) = -3.6 / (5 / 3) = -2.16,
@@ -210,7 +212,9 @@ def test_simulated_sensitivity_against_three_plain_decks(kit_environment, tmp_pa
     fits = {"nmos": sensitivity.Fit(1.3, 0.4, 1e-4, 0.0, 10, 1.2), "pmos": sensitivity.Fit(1.6, 0.45, 1e-4, 0.0, 10, 1.2)}
     runner = Runner(tmp_path / "build", jobs=1, quiet=True)
     (result,), refused, runs = sensitivity.study(runner, setup, [(cell, arc)], fits)
-    assert refused == {} and runs == 8
+    # five supplies with no copy, one and two, and the third copy because one and two differ by 8 %
+    assert refused == {} and runs == 20
+    assert result.settled and result.copies == 3
     assert result.stage_count == 1
     assert result.predicted == pytest.approx(-2.16, abs=1e-9)
 
@@ -220,13 +224,79 @@ def test_simulated_sensitivity_against_three_plain_decks(kit_environment, tmp_pa
     for name, vdd in (("low", corner.vdd * 0.95), ("middle", corner.vdd), ("high", corner.vdd * 1.05)):
         folder = tmp_path / name
         run_deck(folder, "sensitivity_chain.sp.j2", section=corner.section, netlist=kit.kit_path("netlist"),
-                 temp=corner.temp, vdd=vdd, start=10e-12, ramp=ramp, cell=cell.name, step=0.05e-12, stop=600e-12)
+                 temp=corner.temp, vdd=vdd, start=10e-12, ramp=ramp, cell=cell.name, step=0.05e-12, stop=700e-12,
+                 shapers=result.copies, first=vdd if result.copies % 2 else 0.0, last=0.0 if result.copies % 2 else vdd)
         wave = np.loadtxt(folder / "wave.txt", skiprows=1)
         times, net_in, net_out = wave[:, 0], wave[:, 1], wave[:, 2]
         delays.append(crossing(times, net_out, vdd / 2, "rise") - crossing(times, net_in, vdd / 2, "fall"))
     by_hand = (delays[2] - delays[0]) / (2 * 0.05 * delays[1])
     assert result.delay == pytest.approx(delays[1], rel=0.005)
-    assert result.steps[0.05] == pytest.approx(by_hand, rel=0.01), f"{result.steps[0.05]:.4f} against {by_hand:.4f}"
+    assert result.steps[0.05] == pytest.approx(by_hand, rel=0.005), f"{result.steps[0.05]:.4f} against {by_hand:.4f}"
+
+
+# shaping copies
+
+def recorded():
+    record = json.loads((CASES / "sensitivity_copies_inv_1.json").read_text())
+    vdd, delays = record["vdd"], record["delays"]
+    return {int(copies): {h: supply.simulated([found[f"{vdd * (1 - h):.4f}"], found[f"{vdd:.4f}"],
+                                               found[f"{vdd * (1 + h):.4f}"]], h) for h in supply.STEPS}
+            for copies, found in delays.items()}
+
+
+def test_recorded_inverter_settles_at_three_copies():
+    figures = recorded()
+    assert abs(figures[2][0.05] - figures[1][0.05]) > 0.01 * abs(figures[2][0.05])
+    assert sensitivity.settle({count: figures[count] for count in (1, 2)}) == (2, False)
+    assert sensitivity.settle({count: figures[count] for count in (1, 2, 3)}) == (3, True)
+    # the ideal ramp straight into the driver stands apart from every settled figure
+    assert figures[0][0.05] == pytest.approx(-1.537, abs=0.001)
+    assert figures[3][0.05] == pytest.approx(-2.057, abs=0.001)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("moved, settled", [(0.0199, True), (0.0201, False)])
+def test_one_percent_just_inside_and_past(sign, moved, settled):
+    figures = {1: {0.05: -2.0 + sign * moved, 0.10: -2.1}, 2: {0.05: -2.0, 0.10: -2.1}}
+    assert sensitivity.settle(figures) == (2, settled)
+    # a step that moves as much decides alike, with the other step still
+    figures = {1: {0.05: -2.0, 0.10: -2.1 + sign * moved * 2.1 / 2.0}, 2: {0.05: -2.0, 0.10: -2.1}}
+    assert sensitivity.settle(figures) == (2, settled)
+
+
+def test_an_arc_that_moves_at_three_copies_stands_on_the_pending_list():
+    figures = {1: {0.05: -1.8}, 2: {0.05: -2.0}, 3: {0.05: -2.0203}}
+    assert sensitivity.settle(figures) == (3, False)
+    result = sensitivity.ArcResult("tt_1p20V_25C", "sg13g2_inv_1/A-Y/none/rise", "rise", figures[3], -2.4, 1, 26e-12,
+                                   3, False, -1.5, figures)
+    row = sensitivity.source_row(result, "tt_1p20V_25C")
+    assert row.startswith("opal-drift:sensitivity:source:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C  S(0.05) still moves "
+                          "by more than 1 % with the copies that feed its driver (1 copy -1.800, 2 copies -2.000, "
+                          "3 copies -2.020)")
+    assert sensitivity.unlisted_sources([result], "tt_1p20V_25C", []) == [row]
+    listed = [(1, row.split(None, 1)[0], "a listed row")]
+    assert sensitivity.unlisted_sources([result], "tt_1p20V_25C", listed) == []
+    other = [(1, "opal-drift:sensitivity:source:sg13g2_inv_1/A-Y/none/rise/ss_1p08V_125C", "another corner")]
+    assert sensitivity.unlisted_sources([result], "tt_1p20V_25C", other) == [row]
+    lines = sensitivity.table_lines([result], {}, {}, {}, "tt_1p20V_25C")
+    assert any("is not settled (marked !)" in line for line in lines)
+    assert not any("model error over" in line for line in lines)
+
+
+@pytest.mark.parametrize("garble", ["no marker", "failed point", "no crossing"])
+def test_a_garbled_or_missing_fixture_run_fails_naming_the_arc(kit_environment, tmp_path, garble):
+    setup, (cell,) = make_setup(CORNER, tmp_path / "build", ["sg13g2_inv_1"])
+    arc = sensitivity.driven_arcs(cell)[0]
+
+    class Broken:
+        def run_all(self, decks_, label=""):
+            markers = {"no marker": [], "failed point": [("point", 0, "done 2 tries 3 step 1e-12")],
+                       "no crossing": [("point", 0, "done 1 tries 0 step 1e-12")]}[garble]
+            return [{"markers": markers, "values": {}} for _ in decks_]
+
+    fits = {"nmos": sensitivity.Fit(1.3, 0.4, 1e-4, 0.0, 10, 1.2), "pmos": sensitivity.Fit(1.6, 0.45, 1e-4, 0.0, 10, 1.2)}
+    with pytest.raises(supply.SensitivityError, match=f"{arc.name} at 1.2 V with 0 shaping copies"):
+        sensitivity.study(Broken(), setup, [(cell, arc)], fits)
 
 
 def test_closed_form_against_the_delay_it_comes_from():
@@ -250,7 +320,8 @@ def test_corner_outside_the_range_is_reported_as_refused_never_as_zero(kit_envir
     refused = refused_at("ff_1p65V_m40C")
     arc = SimpleNamespace(name="sg13g2_inv_1/A-Y/none/rise")
     rows = sensitivity.report_rows([], refused, [(None, arc)], "ff_1p65V_m40C")
-    assert rows[0][:7] == ["ff_1p65V_m40C", arc.name, "refused", "refused", "refused", "none", "none"]
+    assert rows[0][:12] == ["ff_1p65V_m40C", arc.name, "refused", "refused", "", "", "refused", "none", "none", "",
+                            "", ""]
     assert "step 0.05 refused: VDD(1+h) = 1.7325 V passes the 1.5 V" in rows[0][-1]
     fits = {"nmos": sensitivity.Fit(1.3, 0.4, 1e-4, 0.01, 100, 1.5)}
     lines = sensitivity.table_lines([], refused, fits, {}, "ff_1p65V_m40C")
@@ -260,6 +331,8 @@ def test_corner_outside_the_range_is_reported_as_refused_never_as_zero(kit_envir
 
 def test_report_row_of_a_measured_arc():
     arc = SimpleNamespace(name="a/A-Y/none/fall")
-    result = sensitivity.ArcResult("c", arc.name, "fall", {0.05: -2.0, 0.10: -2.2}, -2.5, 2, 12.5e-12, -2.1)
+    result = sensitivity.ArcResult("c", arc.name, "fall", {0.05: -2.0, 0.10: -2.2}, -2.5, 2, 12.5e-12, 2, True, -1.6,
+                                   {1: {0.05: -1.99}, 2: {0.05: -2.0}})
     (row,) = sensitivity.report_rows([result], {}, [(None, arc)], "c")
-    assert row == ["c", arc.name, "-2.0000", "-2.2000", "-2.1000", "-2.5000", "-0.2500", 2, "12.50", ""]
+    assert row == ["c", arc.name, "-2.0000", "-2.2000", 2, "yes", "-1.6000", "-2.5000", "-0.2500", 2, "12.50",
+                   "1: -1.9900; 2: -2.0000", ""]

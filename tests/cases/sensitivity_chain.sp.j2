@@ -1,6 +1,6 @@
-* second calculation for the sensitivity test: a plain chain of four copies of a one-input
-* inverting cell (driver, cell under test, receiver, one more) on one supply, a ramp into the
-* driver, a fixed fine step; the crossings at the cell under test's own nets are found by the test
+* second calculation for the sensitivity test: a plain chain of copies of a one-input inverting
+* cell (shaping copies, driver, cell under test, receiver, one more) on one supply, a ramp into the
+* first, a fixed fine step; the crossings at the cell under test's own nets are found by the test
 .lib cornerMOSlv.lib {{ section }}
 .include {{ netlist }}
 .temp {{ temp }}
@@ -8,8 +8,11 @@
 
 vvdd vdd 0 {{ vdd }}
 vvss vss 0 0
-vsrc src 0 pwl(0 0 {{ start }} 0 {{ start + ramp }} {{ vdd }})
-xdrv in src vdd vss {{ cell }}
+vsrc src 0 pwl(0 {{ first }} {{ start }} {{ first }} {{ start + ramp }} {{ last }})
+{% for k in range(shapers, 0, -1) -%}
+xshape{{ k }} s{{ k }} {{ "src" if k == shapers else "s" ~ (k + 1) }} vdd vss {{ cell }}
+{% endfor -%}
+xdrv in {{ "s1" if shapers else "src" }} vdd vss {{ cell }}
 xcut net in vdd vss {{ cell }}
 xrcv rcv net vdd vss {{ cell }}
 xmore end rcv vdd vss {{ cell }}
