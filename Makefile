@@ -2,7 +2,9 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CORNER ?= tt_1p20V_25C
-RELEASE_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p50V_25C ss_1p35V_125C ff_1p65V_m40C sf_1p20V_25C fs_1p20V_25C
+CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p50V_25C ss_1p35V_125C ff_1p65V_m40C sf_1p20V_25C fs_1p20V_25C
+# the corners of the release: every corner of config/corners.toml that it does not leave out
+RELEASE_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p50V_25C ss_1p35V_125C sf_1p20V_25C fs_1p20V_25C
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -73,7 +75,7 @@ check: test gates signoff report sensitivity-sample drift
 sensitivity-%: $(BIN)/opal-drift
 	$(BIN)/opal-drift sensitivity --corner $* $(JOBS_FLAG)
 
-sensitivity: $(addprefix sensitivity-,$(RELEASE_CORNERS))
+sensitivity: $(addprefix sensitivity-,$(CORNERS))
 
 # the committed report: every driven arc, the ring and the paper's claims at the typical corner; RUN names the run
 sensitivity-report: $(BIN)/opal-drift

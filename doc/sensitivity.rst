@@ -95,16 +95,67 @@ The paper's claims, as measured
 Results at tt_1p20V_25C
 -----------------------
 
-The figures below come from ``make sensitivity-report`` at commit 0a7ae61 on 6 cores (``results/sensitivity_tt_1p20V_25C.txt``, which holds every arc), and the corners from ``make -j3 sensitivity JOBS=2`` at the same commit.
+The figures below come from ``make sensitivity-report`` at commit a25d820 on 2 cores (``results/sensitivity_tt_1p20V_25C.txt``, which holds every arc). The figures of the other corners come from ``make -j3 sensitivity JOBS=2`` at commit 0a7ae61, with the ramp straight into the driver, and have not been run again with the shaping copies.
 
-The fit over VT + 0.1 V to 1.2 V gives, for ``sg13_lv_nmos``, alpha 2.448, VT 0.331 V and K 6.132e-4 A/V^alpha with an rms residual of 3.94 % over 154 points, and for ``sg13_lv_pmos`` alpha 2.136, VT 0.341 V and K 3.057e-4 A/V^alpha with 2.06 % over 152 points. The paper's two-point estimate on the same sweeps gives alpha 2.117 and VT 0.386 V (nMOS), alpha 1.975 and VT 0.371 V (pMOS). Both alphas lie above the paper's range of 1 to 2, because at 1.2 V most of the sweep lies within a few tenths of a volt of VT, where the current rises faster than a power law: a fit from 0.8 V alone gives alpha 1.52 and VT 0.534 V for the nMOS, with a residual of 0.23 % (scipy's curve_fit of the same law on the same sweep, run outside the repository).
+The fit over VT + 0.1 V to 1.2 V gives, for ``sg13_lv_nmos``, alpha 2.448, VT 0.331 V and K 6.132e-4 A/V^alpha with an rms residual of 3.94 % over 154 points, and for ``sg13_lv_pmos`` alpha 2.136, VT 0.341 V and K 3.057e-4 A/V^alpha with 2.06 % over 152 points. The paper's two-point estimate on the same sweeps gives alpha 2.117 and VT 0.386 V (nMOS), alpha 1.975 and VT 0.371 V (pMOS). Both alphas lie above the paper's range of 1 to 2, because the fit range starts near VT, where the law bends.
 
-Over the 80 driven arcs, S(0.05) runs from -1.537 (``sg13g2_inv_1`` A to Y rising) to -2.547 (``sg13g2_a221oi_1`` C1 to Y falling with A2 and B2 high), and the closed form predicts -2.38 to -2.76. The model error has a median of 19.8 % and a largest magnitude of 71.2 %, on ``sg13g2_inv_1`` A to Y falling; the closed form predicts a larger magnitude than the simulation for every arc. The paper's errors, at most 22 % on its Mirror full adders and 18 % on its ring oscillator, are beside them for comparison only.
+Every one of the 80 driven arcs settles: 78 at two shaping copies and the two arcs of ``sg13g2_inv_1`` at three. The convergence of S(0.05) for the first driven arc of each cell is:
 
-The one-stage cells move most with the ideal source. ``sg13g2_inv_1`` A to Y rising has S(0.05) -1.537 with the 100 ps ramp into the driver and -2.061 with 30 ps, while the two-stage cells move by less than 0.06 (``sg13g2_buf_8`` -1.944 and -2.049). So the figure of a one-stage cell depends on the source as well as on the cell.
+.. list-table::
+   :header-rows: 1
 
-The ring of eleven ``sg13g2_inv_1`` has a stage delay of 26.39 ps, S(0.05) -2.074 and S(0.10) -2.146, against a prediction of -2.572, a model error of -24.0 %. At the other corners in range the ring's model error is -21.2 % (ss_1p08V_125C), -25.8 % (ff_1p32V_m40C), -24.0 % (ss_1p35V_125C), -24.7 % (sf_1p20V_25C) and -23.3 % (fs_1p20V_25C), and the arcs' median model error 17.3 % to 25.1 %.
+   * - arc
+     - no copy (source-bound)
+     - 1 copy
+     - 2 copies
+     - 3 copies
+   * - ``sg13g2_inv_1`` A to Y rising
+     - -1.537
+     - -1.891
+     - -2.052
+     - -2.057
+   * - ``sg13g2_nand2_1`` A to Y rising, B high
+     - -1.729
+     - -2.205
+     - -2.215
+     -
+   * - ``sg13g2_buf_8`` A to X rising
+     - -1.944
+     - -2.049
+     - -2.049
+     -
+   * - ``sg13g2_xor2_1`` A to X rising, B low
+     - -2.097
+     - -2.096
+     - -2.097
+     -
+   * - ``sg13g2_mux2_1`` A0 to X rising, A1 high, S low
+     - -2.187
+     - -2.186
+     - -2.186
+     -
+   * - ``sg13g2_a221oi_1`` A1 to Y rising, A2 high, B1, B2 and C1 low
+     - -2.137
+     - -2.091
+     - -2.090
+     -
+   * - ``sg13g2_nand3b_1`` A_N to Y rising, B and C high
+     - -2.075
+     - -2.101
+     - -2.101
+     -
+   * - ``sg13g2_ebufn_2`` A to Z rising, TE_B low
+     - -2.074
+     - -2.081
+     - -2.081
+     -
 
-Load independence, S(0.05) over 0, 4, 16 and 64 fF on every stage: the ring spread by 1.6 % while its stage delay grew from 26.4 to 318.4 ps. Among the fixtures, the multi-stage arcs spread by 2.5 % (``sg13g2_mux2_1``) to 8.8 % (``sg13g2_ebufn_2``), and the one-stage arcs of ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` by 28.2 % and 24.9 %. Their S at 0 fF (-1.537 and -1.729) is the figure that moved most with the source ramp above; from 16 fF on it stays within 0.1 % (``sg13g2_inv_1``, -2.043 and -2.045) and 0.6 % (``sg13g2_nand2_1``). Sizing independence: S(0.05) spread by 1.6 % over the rings of ``sg13g2_inv_1`` to ``sg13g2_inv_8`` (-2.074 to -2.042), and S(0.10) by 1.6 % as well.
+The arcs of ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` follow the ideal ramp most, and their source-bound figure lies 15 to 25 % below the settled one in magnitude. With three copies ``sg13g2_inv_1`` A to Y rising gives -2.057, against the ring's -2.074. Cells of two stages regenerate the edge inside themselves and move by less, though some arcs of ``sg13g2_a221oi_1`` move by up to 0.32 (C1 to Y rising with the other inputs low).
 
-The VDD sweep of the ring runs from VDD/VT 1.50 (0.504 V) to 4.25 (1.429 V). The model error is within 5.1 % up to VDD/VT 2.68 (0.900 V) and grows from there to -40.5 % at 1.429 V: near the threshold the closed form follows the simulation, and the larger VDD/VT, the more it overstates |S|. The paper's ring oscillator error, at most 18 %, is beside it for comparison only.
+Over the 80 settled arcs, S(0.05) runs from -1.934 to -2.420, and the closed form predicts -2.38 to -2.76. The model error has a median of 19.0 % and a largest magnitude of 31.9 %, on ``sg13g2_inv_1`` A to Y falling; the closed form predicts a larger magnitude than the simulation for every arc. Against the source-bound figures of commit 0a7ae61 the same comparison gave a median of 19.8 % and a largest of 71.2 %. The paper's errors of at most 22 % for its full adders and 18 % for its ring are beside them for comparison only.
+
+The ring of eleven ``sg13g2_inv_1`` has a stage delay of 26.39 ps, S(0.05) -2.074 and S(0.10) -2.146, against a prediction of -2.572, a model error of -24.0 %. At the other corners in range the ring's model error is -21.2 % (ss_1p08V_125C), -25.8 % (ff_1p32V_m40C), -24.0 % (ss_1p35V_125C), -24.7 % (sf_1p20V_25C) and -23.3 % (fs_1p20V_25C), from the run at commit 0a7ae61.
+
+Load independence, S(0.05) over 0, 4, 16 and 64 fF on every stage of the fixture, shaping copies included, and on every node of the ring: the ring spread by 1.6 % while its stage delay grew from 26.4 to 318.4 ps. Among the fixtures, ``sg13g2_inv_1`` spread by 1.0 % (its delay from 26.2 to 317.5 ps), ``sg13g2_nand2_1`` by 1.2 % and ``sg13g2_buf_8`` by 1.5 %, and the other cells by 2.4 % (``sg13g2_mux2_1``) to 8.4 % (``sg13g2_ebufn_2``). With the ramp straight into the driver, at commit 0a7ae61, the one-stage arcs had spread by 28.2 and 24.9 %, because the load took over from the source. Sizing independence over rings of ``sg13g2_inv_1`` to ``sg13g2_inv_8`` is 1.6 % at both steps.
+
+The VDD sweep of the ring runs from VDD/VT 1.50 to 4.25. The model error is within about 5 % up to VDD/VT 2.7 and grows from there to -40.5 % at 1.43 V: near the threshold the closed form follows the simulation, and the larger VDD/VT, the more it overstates |S|. The paper's ring oscillator error, at most 18 %, is beside it for comparison only.

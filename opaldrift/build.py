@@ -101,18 +101,27 @@ def judge_written(play_runner, path_runner, played, setup, cell, path, tables, c
     raise measure.MeasureError(f"{cell.name}: playback and the timed paths still leave groups out after every pass")
 
 
-def judge_crossings(runner, setup, cell, path, tables, capacitances, area, budget, corner_name, command):
-    """The ECSM crossings of a written file at its unseen points, and the file written again with the
-    waveforms of every group that misses left out.
+def judge_unseen(runner, setup, cell, path, tables, capacitances, area, budget, corner_name, command):
+    """The tables and ECSM crossings of a written file at its unseen points, and the file written again without
+    every group whose delay or slew misses and without the waveforms of every group whose crossings miss.
 
     These are the runs of the unseen-point gate, which then reads them from the cache. Returns the
-    pending rows of the groups that miss and the worst crossing, as (ratio, group), or None where no
-    written table carries waveforms.
+    tables kept, the pending rows of the groups and waveforms left out, and the worst crossing, as
+    (ratio, group), or None where no written table carries waveforms.
     """
     try:
         judged = unseen.unseen_runs(runner, setup, cell, path, budget)
-        bare, missed, worst = set(), {}, None
+        bare, missed, left, worst = set(), {}, {}, None
         for view, points, entry, simulated in judged:
+            quantities = ("delay",) if view.released else ("delay", "slew")
+            ratio, quantity, point, (table, reference) = unseen.table_error(
+                entry, {point: simulated[point] for point in points}, quantities)
+            if ratio > 1:
+                left[view.name] = (
+                    f"opal-drift:left-out:{view.name}/{corner_name}  unseen points: the {quantity} {ratio:.2f} times "
+                    f"its bound at slew {point[0] * 1e12:.1f} ps, load {point[1] * 1e15:.3f} fF ({table * 1e12:.2f} ps "
+                    f"in the table against {reference * 1e12:.2f} ps in ngspice)")
+                continue
             if view.released:
                 continue
             if entry["waveforms"] is None:
@@ -133,10 +142,13 @@ def judge_crossings(runner, setup, cell, path, tables, capacitances, area, budge
     if worst is not None:
         log(f"  unseen crossings of {cell.name}: worst {worst[0]:.2f} of the bound on {worst[1]}; {len(missed)} groups "
             f"lose their waveforms")
-    if missed:
-        liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances, area, command=command,
+    if left:
+        log(f"  unseen points of {cell.name}: {len(left)} groups miss and are left out")
+    kept = [table for table in tables if table.arc.name not in left]
+    if missed or left:
+        liberty.write_cell_library(path, cell, setup.corner, setup.header, kept, capacitances, area, command=command,
                                    without_waveforms=bare | set(missed))
-    return list(missed.values()), worst
+    return kept, list(left.values()) + list(missed.values()), worst
 
 
 def waveform_tables(path):
@@ -224,8 +236,8 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
             pending += rows
             counted = cpu_seconds()
             try:
-                rows, _ = judge_crossings(unseen_runner, setup, cell, path, tables, capacitances, areas[cell.name],
-                                          crossing_budget, corner_name, command)
+                tables, rows, _ = judge_unseen(unseen_runner, setup, cell, path, tables, capacitances,
+                                               areas[cell.name], crossing_budget, corner_name, command)
             except measure.CountError:
                 raise
             except (SpiceError, measure.MeasureError, decks.DeckError) as error:

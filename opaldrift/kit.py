@@ -71,6 +71,7 @@ class Corner:
     header_from: str
     ci: bool
     ceilings: dict = field(default_factory=dict)
+    left_out: str | None = None
 
 
 def kit_root(kit="ihp-sg13g2"):
@@ -120,7 +121,10 @@ def load_corners(path=None):
             header_from=shipped or entry["header_from"],
             ci=bool(entry.get("ci", False)),
             ceilings={key: int(entry[key]) for key in CEILINGS if key in entry},
+            left_out=entry.get("left_out"),
         )
+        if corners[name].left_out is not None and not str(corners[name].left_out).strip():
+            raise KitError(f"{path}: corner {name} is left out with no reason")
     return corners
 
 

@@ -231,6 +231,7 @@ def left_out_lines(path):
                     else "waveforms by the unseen crossings" if reason.startswith("unseen crossings:") else None)
         else:
             kind = ("groups by the timed paths" if reason.startswith("timed path:")
+                    else "groups by the unseen points" if reason.startswith("unseen points:")
                     else "groups by refinement" if reason.startswith(("centre error", "no transition:")) else None)
         if kind is None:
             raise ReportError(f"{path}:{number}: cannot tell which check left {parts[0]} out")
@@ -398,6 +399,11 @@ def corner_row(build, corner, medians, shipped, pending_rows):
             str(waveforms), str(bare), adder]
 
 
+def left_out_row(corner, reason):
+    """The row of a corner left out of the release, with its reason in the first figure's place."""
+    return [corner, f"left out of the release: {reason}"] + [""] * 11
+
+
 def corners_text(rows, run):
     header = ["corner", "table points", "accepted time points", "CPU s in this run", "kit median", "worst unseen point",
               "worst unseen crossing", "worst playback point", "tables written", "groups left out",
@@ -420,7 +426,8 @@ def run_corners_report(arguments):
     medians = kit_medians(arguments.signoff)
     pending = [line.split(None, 1)[0] for line in Path(arguments.pending).read_text().splitlines()
                if line.strip() and not line.startswith("#")]
-    rows = [corner_row(arguments.build, name, medians, corner.shipped is not None, pending)
+    rows = [left_out_row(name, corner.left_out) if corner.left_out else
+            corner_row(arguments.build, name, medians, corner.shipped is not None, pending)
             for name, corner in corners.items()]
     text = corners_text(rows, arguments.run or "an unnamed run")
     print(text)

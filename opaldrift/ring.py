@@ -366,8 +366,9 @@ def ring_row(result, refused, corner):
     """The ring's row of the sensitivity CSV report, in its columns."""
     name = f"ring of {STAGES} {RING_CELL}"
     note = "; ".join(f"step {h:g} refused: {reason}" for h, reason in refused.items())
+    # a ring has no ideal source, so it has no shaping copies and no source-bound figure
     if result is None:
-        return [corner, name, "refused", "refused", "", "none", "none", "", "", note]
+        return [corner, name, "refused", "refused", "", "", "", "none", "none", "", "", "", note]
     return [corner, name] + [f"{result.steps[h]:.4f}" if h in result.steps else "refused"
                              for h in supply.STEPS] + [
-        "", f"{result.predicted:.4f}", f"{result.error:.4f}", 1, f"{result.stage * 1e12:.2f}", note]
+        "", "", "", f"{result.predicted:.4f}", f"{result.error:.4f}", 1, f"{result.stage * 1e12:.2f}", "", note]

@@ -43,3 +43,20 @@ def test_slow_corner_delay_matches_fine_step(kit_environment, tmp_path, edge):
     reference = fine_edge(corner, tmp_path, cell, arc, slew, load, BUFFER_STEP, BUFFER_STOP)
     assert entry["delay"][2, 3] == pytest.approx(reference["delay"], rel=FINE_SHARE, abs=0)
     assert entry["slew"][2, 3] == pytest.approx(reference["slew"], rel=FINE_SHARE, abs=0)
+
+
+def test_the_release_corners_are_those_not_left_out(tmp_path):
+    import re
+    corners = kit.load_corners()
+    text = (ROOT / "Makefile").read_text()
+    listed = re.search(r"^RELEASE_CORNERS := (.*)$", text, re.M)[1].split()
+    assert listed == [name for name, corner in corners.items() if not corner.left_out]
+    assert re.search(r"^CORNERS := (.*)$", text, re.M)[1].split() == list(corners)
+
+
+def test_a_corner_left_out_without_a_reason_fails(tmp_path):
+    table = tmp_path / "corners.toml"
+    table.write_text('[corner.tt_1p20V_25C]\nsection = "mos_tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+                     'shipped = "typ_1p20V_25C"\nleft_out = " "\n')
+    with pytest.raises(kit.KitError, match="left out with no reason"):
+        kit.load_corners(table)

@@ -682,39 +682,53 @@ def test_judged_file_that_passes_is_written_once(monkeypatch, tmp_path, table, c
     assert len(seen["played"]) == 1 and len(seen["timed"]) == 1
 
 
-# the unseen crossings leave out only the waveforms of a group that misses
+# the unseen points leave out a group whose tables miss, and only the waveforms of one whose crossings miss
+
+def unseen_run(entry, point, crossing_shift=0.0, delay_shift=0.0):
+    """The run at an unseen point as the written tables and waveform give it, interpolated, with the 20 %
+    crossing moved by crossing_shift and the delay by delay_shift."""
+    volts, times = library.waveform_at(entry, *point)
+    crossings = {share: time for share, time in zip(decks.ECSM_LEVELS, times)}
+    crossings[20] += crossing_shift
+    delay = measure.bilinear(entry["slews"], entry["loads"], entry["delay"], *point) + delay_shift
+    slew = measure.bilinear(entry["slews"], entry["loads"], entry["slew"], *point)
+    return measure.Point(delay, slew, crossings)
+
+
+def judge_at_unseen(monkeypatch, cell, path, tables, corner, typ_header, judged):
+    from opaldrift import build
+    monkeypatch.setattr(unseen, "unseen_runs", lambda *args: judged)
+    setup = type("Setup", (), {"corner": corner, "header": typ_header, "vdd": corner.vdd})()
+    return build.judge_unseen(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs}, 5.4432, None,
+                              corner.name, "opal-drift characterize")
+
+
+def written_entries(cell, path, typ_header):
+    return {library.view_of(cell, entry, path).name: entry
+            for entry in library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
+
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_group_whose_unseen_crossings_miss_loses_only_its_waveforms(monkeypatch, tmp_path, table, corner, typ_header,
                                                                     order):
-    from opaldrift import build
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
-    entries = {library.view_of(cell, entry, path).name: entry
-               for entry in library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
+    entries = written_entries(cell, path, typ_header)
     missing, passing = "sg13g2_xor2_1/A-X/B0/rise", "sg13g2_xor2_1/B-X/A1/rise"
     point = ((SLEWS[1] + SLEWS[2]) / 2, (LOADS[0] + LOADS[1]) / 2)
-
-    def run_of(name, shift):
-        # the run's own crossings are the written ones, interpolated, with the 20 % crossing moved by shift
-        entry = entries[name]
-        volts, times = library.waveform_at(entry, *point)
-        crossings = {share: time for share, time in zip(decks.ECSM_LEVELS, times)}
-        crossings[20] += shift
-        return measure.Point(crossings[50], 50 * PS, crossings)
-
-    # 5 % of a 50 ps slew is 2.5 ps: 2.6 ps misses and 2.4 ps does not
-    judged = [(library.view_of(cell, entries[missing], path), [point], entries[missing], {point: run_of(missing, 2.6 * PS)}),
-              (library.view_of(cell, entries[passing], path), [point], entries[passing], {point: run_of(passing, 2.4 * PS)})]
-    monkeypatch.setattr(unseen, "unseen_runs", lambda *args: judged[::order])
-    setup = type("Setup", (), {"corner": corner, "header": typ_header, "vdd": corner.vdd})()
+    # these slews lie below 40 ps, so the bound is 2 ps: 2.1 ps misses and 1.9 ps does not
+    assert unseen_run(entries[missing], point).slew < 40 * PS and unseen_run(entries[passing], point).slew < 40 * PS
+    judged = [(library.view_of(cell, entries[missing], path), [point], entries[missing],
+               {point: unseen_run(entries[missing], point, 2.1 * PS)}),
+              (library.view_of(cell, entries[passing], path), [point], entries[passing],
+               {point: unseen_run(entries[passing], point, 1.9 * PS)})]
     before = path.read_text()
-    rows, worst = build.judge_crossings(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs},
-                                        5.4432, None, corner.name, "opal-drift characterize")
-    assert worst[1] == missing and worst[0] == pytest.approx(2.6 / 2.5)
+    kept, rows, worst = judge_at_unseen(monkeypatch, cell, path, tables, corner, typ_header, judged[::order])
+    assert kept == tables
+    assert worst[1] == missing and worst[0] == pytest.approx(2.1 / 2.0)
     assert len(rows) == 1 and rows[0].startswith(
-        f"opal-drift:left-out-ecsm:{missing}/{corner.name}  unseen crossings: the 20 % crossing 1.04 times its bound")
-    after = {library.view_of(cell, entry, path).name: entry
-             for entry in library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)}
+        f"opal-drift:left-out-ecsm:{missing}/{corner.name}  unseen crossings: the 20 % crossing "
+        f"{2.1e-12 / 2e-12:.2f} times its bound")
+    after = written_entries(cell, path, typ_header)
     assert after[missing]["waveforms"] is None and after[passing]["waveforms"] is not None
     assert set(after) == set(entries)
     for name in entries:
@@ -723,23 +737,40 @@ def test_group_whose_unseen_crossings_miss_loses_only_its_waveforms(monkeypatch,
     assert path.read_text() != before
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_group_whose_unseen_delay_misses_is_left_out_whole(monkeypatch, tmp_path, table, corner, typ_header, order):
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    entries = written_entries(cell, path, typ_header)
+    missing, passing = "sg13g2_xor2_1/A-X/B0/rise", "sg13g2_xor2_1/B-X/A1/rise"
+    point = ((SLEWS[1] + SLEWS[2]) / 2, (LOADS[0] + LOADS[1]) / 2)
+    # these delays lie below 40 ps, so the bound is 2 ps: 2.1 ps misses and 1.9 ps does not
+    assert unseen_run(entries[missing], point).delay < 40 * PS and unseen_run(entries[passing], point).delay < 40 * PS
+    judged = [(library.view_of(cell, entries[missing], path), [point], entries[missing],
+               {point: unseen_run(entries[missing], point, delay_shift=2.1 * PS)}),
+              (library.view_of(cell, entries[passing], path), [point], entries[passing],
+               {point: unseen_run(entries[passing], point, delay_shift=1.9 * PS)})]
+    kept, rows, _ = judge_at_unseen(monkeypatch, cell, path, tables, corner, typ_header, judged[::order])
+    assert [table.arc.name for table in kept] == [table.arc.name for table in tables if table.arc.name != missing]
+    assert len(rows) == 1 and rows[0].startswith(
+        f"opal-drift:left-out:{missing}/{corner.name}  unseen points: the delay {2.1e-12 / 2e-12:.2f} times its bound")
+    after = written_entries(cell, path, typ_header)
+    assert missing not in after and passing in after and after[passing]["waveforms"] is not None
+    assert library.unlisted_groups(cell, path, corner.name, [(1, rows[0].split()[0], "x")]) == []
+
+
 def test_crossings_within_their_bound_rewrite_nothing(monkeypatch, tmp_path, table, corner, typ_header):
-    from opaldrift import build
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
     [entry] = [entry for entry in library.read_tables(path, typ_header.time_scale, typ_header.cap_scale)
                if library.view_of(cell, entry, path).name == "sg13g2_xor2_1/A-X/B0/rise"]
     point = (SLEWS[2] * 0.9, LOADS[2] * 0.9)
-    volts, times = library.waveform_at(entry, *point)
-    crossings = {share: time for share, time in zip(decks.ECSM_LEVELS, times)}
-    # the floor: 5 % of a 30 ps slew is 1.5 ps, so 1.9 ps off stays inside the 2 ps floor
-    crossings[95] += 1.9 * PS
-    judged = [(library.view_of(cell, entry, path), [point], entry, {point: measure.Point(crossings[50], 30 * PS, crossings)})]
-    monkeypatch.setattr(unseen, "unseen_runs", lambda *args: judged)
-    setup = type("Setup", (), {"corner": corner, "header": typ_header, "vdd": corner.vdd})()
+    run = unseen_run(entry, point)
+    # the floor: 5 % of this slew is below 2 ps, so 1.9 ps off stays inside the 2 ps floor
+    assert 0.05 * run.slew < 2 * PS
+    run.crossings[95] += 1.9 * PS
     before = path.read_text()
-    rows, worst = build.judge_crossings(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs},
-                                        5.4432, None, corner.name, "opal-drift characterize")
-    assert rows == [] and worst[0] == pytest.approx(0.95)
+    kept, rows, worst = judge_at_unseen(monkeypatch, cell, path, tables, corner, typ_header,
+                              [(library.view_of(cell, entry, path), [point], entry, {point: run})])
+    assert kept == tables and rows == [] and worst[0] == pytest.approx(0.95)
     assert path.read_text() == before
 
 

@@ -302,3 +302,11 @@ def test_kit_medians_from_signoff_items(tmp_path):
     path.write_text(json.dumps({"checks": {"reference": {"items": [{"name": "tt_1p20V_25C/plain", "text": "n/a"}]}}}))
     with pytest.raises(report.ReportError, match="cannot read reference item"):
         report.kit_medians(path)
+
+
+def test_a_corner_left_out_has_its_reason_in_its_row():
+    row = report.left_out_row("ff_1p65V_m40C", "the adder's carry path cannot be timed")
+    assert row[:2] == ["ff_1p65V_m40C", "left out of the release: the adder's carry path cannot be timed"]
+    text = report.corners_text([row], "a run")
+    header = text.split("   * - corner", 1)[1].split("   * - ", 1)[0]
+    assert len(row) == header.count("     - ") + 1

@@ -1,4 +1,5 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -220,3 +221,15 @@ def test_load_on_every_stage_of_the_fixture(kit_environment, tmp_path):
     assert all(line.split()[3] == "1.6e-14" for line in text.splitlines() if line.startswith("cstage_"))
     plain = decks.render_fixture(setup, cell, arc, [(100e-12, 0.0)], 0.0, driver=100e-12)[0]
     assert "cstage_" not in plain
+
+
+def test_the_ring_row_fits_the_report_columns():
+    from opaldrift import sensitivity, supply
+    result = SimpleNamespace(steps={0.05: -2.074, 0.10: -2.146}, predicted=-2.572, error=0.24, stage=26.39e-12)
+    row = ring.ring_row(result, {}, "tt_1p20V_25C")
+    assert len(row) == len(sensitivity.COLUMNS)
+    named = dict(zip(sensitivity.COLUMNS, row))
+    assert named["S(0.05)"] == "-2.0740" and named["predicted S"] == "-2.5720" and named["model error"] == "0.2400"
+    assert named["delay_ps"] == "26.39" and named["source-bound S(0.05)"] == ""
+    refused = ring.ring_row(None, {0.05: "past 1.5 V"}, "ff_1p65V_m40C")
+    assert len(refused) == len(sensitivity.COLUMNS) and refused[-1] == "step 0.05 refused: past 1.5 V"
