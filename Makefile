@@ -88,9 +88,14 @@ corner-%: $(BIN)/opal-drift
 	$(BIN)/opal-drift characterize --corner $* $(JOBS_FLAG)
 	$(BIN)/opal-drift check --corner $* $(JOBS_FLAG)
 
-corners: $(addprefix corner-,$(RELEASE_CORNERS))
+# a corner that the release leaves out is still characterised, because signoff's locked corner list
+# holds its library, but its own checks, which it misses, are not run
+characterize-%: $(BIN)/opal-drift
+	$(BIN)/opal-drift characterize --corner $* $(JOBS_FLAG)
+
+corners: $(addprefix corner-,$(RELEASE_CORNERS)) $(addprefix characterize-,$(filter-out $(RELEASE_CORNERS),$(CORNERS)))
 	status=0; signoff run signoff/sg13g2_corners.toml || status=$$?; \
-	for corner in $(RELEASE_CORNERS); do \
+	for corner in $(CORNERS); do \
 	  $(BIN)/opal-drift convention --corner $$corner --report build/signoff/sg13g2_corners/report.json || status=1; \
 	done; \
 	exit $$status

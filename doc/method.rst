@@ -140,7 +140,38 @@ A released output has no slew of its own, but OpenSTA needs transition tables in
 
 The resistor sets what a disable delay means. Z moves 10 % of the swing once the driver's resistance has grown to about an eighth of the resistor's, so a small resistor times a driver that is weakening, not one that is off. With 10 kohm, A high, a 2.507 ns TE_B slew and the index 8.4 fF gave -794 ps, in a run of the project's disable deck with that resistor from the Python API outside the repository, before commit 59092b7. With 100 kohm every delay of the grid is positive, and the delay grows by R ln(V0 / (V0 - 0.1 VDD)), 10.72 ps per fF in the second calculation below, because the released net's RC dominates above the smallest loads. The disable tables therefore describe the release into this resistor as much as the cell itself.
 
-The enable rise (TE_B falling with A high) is left out of the written library and stands on the pending list with its centre error. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (the same kind of run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps. After refinement a centre still missed by 5.62 times its bound, and by 5.63 times with the one-run decks of commit 7406af1. With six points per axis in place of four it still missed by 1.73 times, in a run of ``measure.refine`` on that arc alone outside the repository, on the code of this change.
+The enable rise (TE_B falling with A high) is the hardest table of the library. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (a run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps with four points added an axis: a centre still missed by 5.63 times its bound with the one-run decks of commit 7406af1. Refinement may therefore add up to eight points an axis where a centre still misses its bound after four (section Grid refinement). The rise grid of the cell, which its A to Z rise shares, then holds the figures below, from the corners build of CORNERS_RUN. Where the group's tables pass, its waveforms are judged apart, and at each such corner they miss playback at the slowest slew into the fixture's own load (design review R41).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - written rise grid, slews by loads
+     - enable rise
+   * - tt_1p20V_25C
+     - 12 by 15
+     - tables written, worst centre 0.83 of the bound; waveforms left out, playback 1.53 times its bound
+   * - ss_1p08V_125C
+     - 11 by 13
+     - tables written; waveforms left out, playback 1.20 times its bound
+   * - ff_1p32V_m40C
+     - 15 by 15
+     - left out, centre error 1.58 times its bound with eight points an axis
+   * - tt_1p50V_25C
+     - 15 by 15
+     - left out, centre error 1.66 times its bound
+   * - ss_1p35V_125C
+     - 14 by 15
+     - left out, centre error 1.89 times its bound
+   * - sf_1p20V_25C
+     - 13 by 15
+     - left out, centre error 1.18 times its bound
+   * - fs_1p20V_25C
+     - 12 by 12
+     - tables written; waveforms left out, playback 1.57 times its bound
+   * - ff_1p65V_m40C
+     - 15 by 15
+     - left out, centre error 1.78 times its bound; the corner itself is left out of the release (section Corners)
 
 The capacitance of Z is the charge drawn from a ramp on Z over the swing with TE_B high, for both levels of A, and is written as the pin's ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``. The charges in the table below come from the output capacitance deck of the run at commit 42fc734 (Results). Each edge takes the larger of the two charges, because the other drivers of a bus see the released output in either state, unless it lies above the edge's first load index, which must hold the pin (below). With A high the output stage's pMOS conducts once Z passes its threshold and adds its stack node.
 

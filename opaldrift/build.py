@@ -1,10 +1,11 @@
 import json
+import re
 from pathlib import Path
 
 from . import cells as cellmod
 from . import decks, kit, liberty, measure, paths, playback, refine, unseen
 from .characterize import characterize_cell
-from .library import CheckError, read_tables
+from .library import CheckError, pending_rows, read_tables
 from .runs import cpu_seconds, log, make_setup, work_line
 from .spice import Runner, SpiceError
 
@@ -162,9 +163,19 @@ def waveform_tables(path):
         raise measure.MeasureError(str(error))
 
 
+def signoff_misses(pending, corner_name):
+    """{group: pending row} of the groups that a pending list leaves out at a corner for a miss that signoff found."""
+    found = {}
+    for _, key, reason in pending_rows(pending):
+        match = re.match(rf"^opal-drift:left-out:(.+)/{re.escape(corner_name)}$", key)
+        if match and reason.startswith("signoff:"):
+            found[match[1]] = f"{key}  {reason}"
+    return found
+
+
 def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs=None,
                  options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None, playback_ceiling=2000,
-                 grids=None, judge=True):
+                 grids=None, judge=True, signoff_misses=None):
     """Characterise the chosen cells at one corner and write a library file each.
 
     grids ({cell: {edge: (slews, loads)}}) fixes the grids of the cells it names. Without judge the
@@ -213,6 +224,12 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
         for arc in orphans:
             pending.append(f"opal-drift:left-out:{arc.name}/{corner_name}  no transition: every driven group of its "
                            f"edge missed its centre bound after refinement")
+        # a group that signoff's arcs check finds missing, which the project's convention check confirms, is
+        # known only after a first build, so its row on the pending list leaves it out of every later one
+        named = [table for table in tables if table.arc.name in (signoff_misses or {})]
+        if judge and named:
+            tables = [table for table in tables if table not in named]
+            pending += [signoff_misses[table.arc.name] for table in named]
         command = f"opal-drift characterize --corner {corner_name}"
         measured = bool(tables)
         if tables:

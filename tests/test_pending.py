@@ -81,3 +81,41 @@ def test_missed_arc_row_is_not_a_gate_row(tmp_path, monkeypatch, capsys):
 ])
 def test_tool_row_on_one_arcs_item(key, reason, gate):
     assert bool(checks.gate_rows([(1, key, reason)])) is gate
+
+
+# a miss that signoff finds leaves its group out of the next build
+
+def test_signoff_misses_are_read_per_corner(tmp_path):
+    from opaldrift import build
+    pending = tmp_path / "pending"
+    group = "sg13g2_ebufn_2/TE_B-Z/enable/A1/rise"
+    pending.write_text(f"opal-drift:left-out:{group}/ss_1p08V_125C  signoff: slew 1.06 times its bound\n"
+                       f"opal-drift:left-out:{group}/tt_1p20V_25C  centre error 1.20 times its bound\n"
+                       f"opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/ss_1p08V_125C  timed path: +12.40%\n")
+    assert build.signoff_misses(pending, "ss_1p08V_125C") == {
+        group: f"opal-drift:left-out:{group}/ss_1p08V_125C  signoff: slew 1.06 times its bound"}
+    assert build.signoff_misses(pending, "tt_1p20V_25C") == {}
+
+
+def test_a_group_signoff_found_missing_is_left_out_and_listed(tmp_path, monkeypatch, capsys):
+    from opaldrift import build
+    cell = cells.load_cells()["sg13g2_inv_1"]
+    kept, dropped = cells.combinational_arcs(cell)
+    corner = kit.get_corner("tt_1p20V_25C")
+    setup = types.SimpleNamespace(corner=corner, header=None)
+    table = lambda arc: types.SimpleNamespace(arc=arc, slews=[1e-11, 2e-11], loads=[1e-15, 2e-15], worst_centre=0.5)
+    written = []
+    monkeypatch.setattr(build, "make_setup", lambda *args, **kwargs: (setup, [cell]))
+    monkeypatch.setattr(build.refine, "most_of_cells", lambda *args, **kwargs: 100)
+    monkeypatch.setattr(build, "characterize_cell", lambda *args: ([table(kept), table(dropped)], {}, [], {}))
+    monkeypatch.setattr(build, "judge_written", lambda *args: (args[6], [], (0.0, 0.0)))
+    monkeypatch.setattr(build, "judge_unseen", lambda *args: (args[4], [], None))
+    monkeypatch.setattr(build, "waveform_tables", lambda path: 0)
+    monkeypatch.setattr(build.liberty, "write_cell_library",
+                        lambda path, cell, corner, header, tables, *rest, **named: written.append([t.arc.name for t in tables]))
+    monkeypatch.setattr(kit, "cell_areas", lambda names, kit="ihp-sg13g2": {name: 5.4432 for name in names})
+    row = f"opal-drift:left-out:{dropped.name}/tt_1p20V_25C  signoff: delay 1.10 times its bound"
+    build.characterize("tt_1p20V_25C", build=tmp_path / "build", cell_names=[cell.name],
+                       signoff_misses={dropped.name: row})
+    assert written == [[kept.name]]
+    assert f"pending: {row}" in capsys.readouterr().out
