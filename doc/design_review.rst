@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -382,6 +382,26 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - moderate
      - None in the model, because the slew merge is OpenSTA's. As for the B1 group of R42's run, each group whose chain misses is left out whole and stands on the pending list with both arrivals.
      - the timed-path gate of ``opal-drift check`` and the ``opal-drift:left-out`` rows of the timed paths
+   * - R61
+     - At ff_1p65V_m40C the ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` tables run about 12 % slow against their own fixture chains, in OpenSTA and walked through the tables alike (``sg13g2_inv_1`` A to Y rising 59.55 against 52.98 ps). Their groups are left out, and with ``sg13g2_nand2_1`` A to Y falling gone the adder's carry path cannot be timed, so the corner's library misses the timed-path gate.
+     - serious
+     - The corner is left out of the release with its reason in the corner table and a row ``opal-drift:left-out-corner``, as a model that misses is. Its supply, 1.65 V, also lies past the models' 1.5 V. Why the lumped-load tables of one-stage cells run slow in context only at the fast, high-supply corner was not run down.
+     - ``tests/test_corners.py::test_the_release_corners_are_those_not_left_out``; the corners build of ``results/corners.rst``
+   * - R62
+     - signoff's ``liberty`` and ``reference`` checks cannot run at all, for any corner, when one corner of the locked corner list has no library file, and the project cannot drop that corner's ``lib`` from a locked file.
+     - moderate
+     - The left-out corner is still characterised and its library judged by signoff like the others, while the project's own checks, which it misses, are not run for it (``make corners``).
+     - the signoff run of the corners build, SIGNOFF OPEN on tool rows alone
+   * - R63
+     - A miss that only signoff and the convention check find, after a build, has no step that leaves its group out: ``sg13g2_ebufn_2``'s enable rise at ss_1p08V_125C, whose slew at a grid point misses by 1.06 times its bound at the load that OpenSTA sums, passed refinement, the unseen points and the timed paths.
+     - moderate
+     - Its row on the pending list, whose reason starts with 'signoff:', leaves the group out of every later characterisation of that corner.
+     - ``tests/test_pending.py``: ``test_signoff_misses_are_read_per_corner`` and ``test_a_group_signoff_found_missing_is_left_out_and_listed``
+   * - R64
+     - The fixture's ideal ramp does not scale with the supply, and one driver copy does not regenerate the edge, so the S of a one-stage cell followed the ramp: ``sg13g2_inv_1`` A to Y rising gave -1.537 with a 100 ps ramp against the ring's -2.074, and the closed form's largest error, 71.2 %, was taken against such figures.
+     - serious
+     - The driver is fed through one, two and, where needed, three shaping copies, and S settles once one more copy moves it by at most 1 %. All 80 driven arcs settle at tt_1p20V_25C, ``sg13g2_inv_1`` at -2.057 with three copies.
+     - ``tests/test_sensitivity.py``: the recorded ``sg13g2_inv_1`` case, the cases just inside and past 1 %, and the study against fixed-step chains with the same copies
 
 The first set of cases also found no fault in the ramp and threshold definitions (the kit's ``sg13g2_inv_1`` tables were reproduced with a median error of 3 % in delay and 4 % in slew), the count of 82 arc, state and edge sets, the convergence of refinement within four points on ``sg13g2_inv_1`` and ``sg13g2_buf_8``, OpenSTA reading ECSM groups and per-table index overrides without a warning, the closed form of the supply-sensitivity paper following from its assumption, and the time per table point.
 

@@ -8,7 +8,11 @@ Corners
 
 Corners are listed in ``config/corners.toml``. Each names its section of ``cornerMOSlv.lib``, its supply and temperature, and the shipped Liberty of the same conditions, from which the header is read. The kit ships no Liberty for its skewed corners, so sf_1p20V_25C and fs_1p20V_25C take the header, units, thresholds and index grids of ``typ_1p20V_25C``, and signoff claims no kit median for them (``unlike_kit``). tt_1p50V_25C and ff_1p65V_m40C are characterised at the kit's own shipped conditions, although 1.65 V passes the 1.5 V that ``cornerMOSlv.lib`` gives as the largest drain-source voltage of its devices. A corner name that the table lacks, or a shipped Liberty that the kit lacks, stops the run before anything is written, with the known corners or the shipped files listed.
 
-CI characterises ``tt_1p20V_25C`` only. ``make corners`` characterises and checks every corner with the same method and gates, and runs signoff on all eight with ``signoff/sg13g2_corners.toml``. A corner, cell or group that misses a gate is left out of that corner's library and listed by name, as at the typical corner, and nothing is copied from another corner. The count ceilings of the characterisation and of the unseen-point gate follow from each corner's grids and cells (section Grid refinement), and the playback ceiling is the same at every corner. The slow and high-supply corners refine more: 12,511 table points at ss_1p08V_125C against 15,192 at ff_1p65V_m40C. The figures of every corner are in ``results/corners.rst``, and one small sample of each corner's written files in ``results/corners/``.
+CI characterises ``tt_1p20V_25C`` only. ``make corners`` characterises and checks every corner of the release with the same method and gates, and runs signoff on all eight with ``signoff/sg13g2_corners.toml``. A cell or group that misses a gate is left out of that corner's library and listed by name, as at the typical corner, and nothing is copied from another corner. The count ceilings of the characterisation and of the unseen-point gate follow from each corner's grids and cells (section Grid refinement), and the playback ceiling is the same at every corner. The slow and high-supply corners refine more: 12,875 table points at ss_1p08V_125C against 15,389 at tt_1p50V_25C. The figures of every corner are in ``results/corners.rst``, and one small sample of each corner's written files in ``results/corners/``.
+
+A corner whose library as a whole misses a gate is left out of the release, with its reason in ``config/corners.toml`` (``left_out``) and a row ``opal-drift:left-out-corner:CORNER`` on the pending list. At ff_1p65V_m40C the tables of ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` run 12 % slow against their own fixture chains, in OpenSTA and walked alike, so the nand2 group that the adder's carry path needs is left out and the carry path cannot be timed. That corner is left out. ``make corners`` still characterises it, because signoff's locked corner list holds its library and signoff's ``liberty`` and ``reference`` checks cannot run for any corner while one corner has no file, but it does not run the corner's own checks, which it misses.
+
+A group that signoff's ``arcs`` check finds missing, and that ``opal-drift convention`` confirms at the load OpenSTA sums, is known only after a first build. Its row ``opal-drift:left-out:GROUP/CORNER``, whose reason starts with 'signoff:', leaves it out of every later characterisation of that corner (``--pending``). ``sg13g2_ebufn_2``'s enable rise at ss_1p08V_125C is left out this way: its slew at a grid point misses by 1.06 times its bound at the summed load.
 
 Shipped header
 --------------
@@ -140,7 +144,7 @@ A released output has no slew of its own, but OpenSTA needs transition tables in
 
 The resistor sets what a disable delay means. Z moves 10 % of the swing once the driver's resistance has grown to about an eighth of the resistor's, so a small resistor times a driver that is weakening, not one that is off. With 10 kohm, A high, a 2.507 ns TE_B slew and the index 8.4 fF gave -794 ps, in a run of the project's disable deck with that resistor from the Python API outside the repository, before commit 59092b7. With 100 kohm every delay of the grid is positive, and the delay grows by R ln(V0 / (V0 - 0.1 VDD)), 10.72 ps per fF in the second calculation below, because the released net's RC dominates above the smallest loads. The disable tables therefore describe the release into this resistor as much as the cell itself.
 
-The enable rise (TE_B falling with A high) is the hardest table of the library. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (a run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps with four points added an axis: a centre still missed by 5.63 times its bound with the one-run decks of commit 7406af1. Refinement may therefore add up to eight points an axis where a centre still misses its bound after four (section Grid refinement). The rise grid of the cell, which its A to Z rise shares, then holds the figures below, from the corners build of CORNERS_RUN. Where the group's tables pass, its waveforms are judged apart, and at each such corner they miss playback at the slowest slew into the fixture's own load (design review R41).
+The enable rise (TE_B falling with A high) is the hardest table of the library. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (a run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps with four points added an axis: a centre still missed by 5.63 times its bound with the one-run decks of commit 7406af1. Refinement may therefore add up to eight points an axis where a centre still misses its bound after four (section Grid refinement). The rise grid of the cell, which its A to Z rise shares, then holds the figures below, from the corners build on the code of commit 8594fb5 (``results/corners.rst``). Where the group's tables pass, its waveforms are judged apart, and they miss playback at the slowest slew into the fixture's own load (design review R41).
 
 .. list-table::
    :header-rows: 1
@@ -153,7 +157,7 @@ The enable rise (TE_B falling with A high) is the hardest table of the library. 
      - tables written, worst centre 0.83 of the bound; waveforms left out, playback 1.53 times its bound
    * - ss_1p08V_125C
      - 11 by 13
-     - tables written; waveforms left out, playback 1.20 times its bound
+     - passes refinement and playback misses by 1.20 times its bound, but left out, because signoff's slew at one grid point misses by 1.06 times its bound at the summed load
    * - ff_1p32V_m40C
      - 15 by 15
      - left out, centre error 1.58 times its bound with eight points an axis
