@@ -237,7 +237,7 @@ CI budget
 
 ``make check`` installs the virtual environment, runs pytest, writes the library, runs the project's gates, signoff and the report, and ends with the supply-sensitivity sample and the drift table, one after the other. The characterisation and the gates share one pool of as many ngspice runs as the process may use cores, so on two cores the wall time is the pool's CPU time over two, plus the steps that run alone, plus the install. Every pooled step has a ceiling on its simulated points, a count that stops the run with the step and the cell named once it would be passed. Its cost is counted in ngspice's accepted time points, which do not depend on the machine, and CPU seconds follow them at 0.39 to 0.56 ms a time point, depending on the run. Before the one-run decks, the characterisation took 7,095,325 accepted time points for 13,070 table points (543 a point), counted with ``rusage`` added to a copy of the decks of commit 79b6f5b, against 2,169,055 (166 a point) at commit 2c148c5. Every ``sg13g2_xor2_1`` deck of both steps at commit 79b6f5b took 554 a point.
 
-The table gives the figures of ``.ci/run`` on a clean clone of commit 3c8dfd1 on two cores of its own (``taskset -c 2,3``) of an 8-core machine, while other runs used other cores. The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point have moved by a factor of up to 1.46 between runs on these machines. The wall times of the pooled steps are their CPU seconds over two, and the signoff row is what is left of the whole run. At 1.46 times this run's CPU seconds a time point, the slowest speed seen, the whole run would take about 41 minutes, within the 45 minutes that the whole mission must fit.
+The table gives the figures of ``.ci/run`` on a clean clone of commit 3770702 on two cores of its own (``taskset -c 0,1``) of an 8-core machine, while one other run used one other core. The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point move between runs on these machines: this run took 0.507 ms a time point in the characterisation, the run of commit 3c8dfd1 0.405 ms. The budget of the whole mission is 42 minutes on two cores at the speed of that run (design review P5), which is this run's wall time over 1.25. The wall times of the pooled steps are their CPU seconds over two, and the signoff row is what is left of the whole run.
 
 .. list-table::
    :header-rows: 1
@@ -248,54 +248,54 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 3c8dfd1 on
      - accepted time points
      - CPU s
      - wall on 2 cores
-   * - pytest (477 tests and 4 listed misses)
+   * - pytest (646 tests and 4 listed misses)
      - none
      -
      -
      -
-     - 410 s
-   * - characterisation: tables
-     - 14,000 table points
-     - 13,070
-     - 2,203,334 (168.6 a point)
-     - 892.0
-     - 7.4 min
-   * - characterisation: playback, each file played twice where the timed paths left a group out
+     - 621 s
+   * - characterisation: tables, with up to eight points an axis where a centre still misses after four
+     - 68,962 table points, the most that refinement can add
+     - 13,560
+     - 2,288,487 (168.8 a point)
+     - 1,160.0
+     - 9.7 min
+   * - characterisation: playback
      - 2,000 points
-     - 1,470
-     - 335,126 (228.0 a point)
-     - 238.1
-     - 2.0 min
+     - 1,446
+     - 330,596 (228.6 a point)
+     - 339.9
+     - 2.8 min
    * - characterisation: timed paths
      - one run a chain
-     - 77 runs
-     - 21,017
-     - 43.0
-     - 0.4 min
-   * - unseen-point gate and mapping
-     - 20,000 gate points
-     - 12,975
-     - 2,267,507 (174.8 a point)
-     - 894.5
-     - 7.5 min
-   * - playback and timed-path gates, which read the cache, the adder's truth check, carry path and SDF
+     - 130 runs
+     - 33,039
+     - 92.0
+     - 0.8 min
+   * - characterisation: the unseen points, tables and ECSM crossings, which the gate reads from the cache
+     - 55,350 gate points, the most that the cap allows
+     - 18,903
+     - 3,193,251 (168.9 a point)
+     - 1,384.8
+     - 11.5 min
+   * - the gates, which read the cache, the adder's truth check, carry path and SDF
      - the steps' own
      -
-     - 862 simulated, 13,109 with those read from the cache
-     - 41.3
-     - 0.3 min
-   * - install of the virtual environment, signoff with its four fault entries (98 s), ``opal-drift convention`` and the report
+     - 862 simulated
+     - 60.6
+     - 0.5 min
+   * - install of the virtual environment, signoff with its four fault entries (168 s), ``opal-drift convention`` and the report
      - none
      - signoff's own
      -
      -
-     - about 4.1 min, by difference
-   * - supply sensitivity sample: one arc of every cell and the ring at both steps, with the I-V sweeps
+     - about 5.8 min, by difference
+   * - supply sensitivity sample: one arc of every cell with its shaping copies and the ring at both steps, with the I-V sweeps
      - none
-     - 71 runs
-     - 51,310
-     - 50.7
-     - 0.4 min
+     - 132 runs
+     - 74,051
+     - 139.2
+     - 1.2 min
    * - drift of the written library against the committed one
      - none
      - none
@@ -307,9 +307,11 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 3c8dfd1 on
      -
      -
      -
-     - 29 min 19 s
+     - 43 min 39 s, about 34 min 55 s at the speed of the run of commit 3c8dfd1
 
-The release builds all eight corners outside CI with ``make corners``. Its work is 111,351 table points and 42,307,116 accepted time points over the characterisation, playback, the timed paths and the unseen-point gate (``results/corners.rst``). The first runs of the seven corners besides the typical one, one after another on 6 cores of the same machine, took 9,582 CPU seconds of characterisation and about 7,864 of checks, about 4.9 CPU hours, and about 69 minutes; with the typical corner's 2,318 CPU seconds from the CI run at 238b991, the eight corners take about 5.5 CPU hours. ff_1p65V_m40C's first run stopped at its last cell (design review R48 and the disable group left out without a transition), so its characterisation counts that run and its rerun, and its checks, which were cut short and run again, are taken as the mean of the other six, in CPU seconds and in minutes. On 8 cores that is about 41 minutes of pool time; ``make -j4 corners JOBS=2`` took 18 min 19 s when every corner but the typical one read its decks from the cache.
+Against the run of commit 3c8dfd1 the characterisation and the unseen points grew by 490 table points and 5,928 gate points. The two one-stage cells now keep their tables, and the rise grid of ``sg13g2_ebufn_2`` grew to 12 by 15 for its enable rise. The sensitivity sample grew by its shaping copies, and pytest by 169 tests. About 7 minutes of the 42 are left for the pads and the HBT devices at the speed of that run.
+
+The release builds its seven corners outside CI with ``make corners``, which also characterises the left-out ff_1p65V_m40C for signoff. The seven corners' work is 99,868 table points and 42,720,547 accepted time points over the characterisation, playback, the timed paths and the unseen points (``results/corners.rst``), and ff_1p65V_m40C adds 15,864 table points. For this change the six other release corners and ff_1p65V_m40C were characterised three at a time, each with two ngspice runs, on six cores of an 8-core machine that other runs shared, which took about two hours; their CPU seconds were not summed. Their checks and signoff then ran with every deck read from the cache.
 
 Liberty output
 --------------

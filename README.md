@@ -15,7 +15,7 @@ On a fresh machine two commands do everything:
 
 `make check` also prints the drift of the library it has just written against `results/baseline/` (`make drift`). `make drift-check CELLS=...` and `make drift-netlist CELLS=...` are the commands of signoff's planted drift faults.
 
-`make corners` characterises and checks every corner of `config/corners.toml` and runs `signoff run signoff/sg13g2_corners.toml` on all eight. Each corner is a target of its own, so `make -j4 corners JOBS=2` runs four corners side by side in one build folder, each with two ngspice runs at a time. The count ceilings of the characterisation and of the unseen-point gate follow from each corner's grids and cells (method document, section Grid refinement). `make release` does the same with `--release`, which fails while the pending list holds a row.
+`make corners` characterises and checks every corner of the release and runs `signoff run signoff/sg13g2_corners.toml` on all eight corners of `config/corners.toml`. A corner that the release leaves out (`left_out` in the corner table, ff_1p65V_m40C) is characterised for signoff but not checked, because it misses the project's own gates (method document, section Corners). Each corner is a target of its own, so `make -j4 corners JOBS=2` runs four corners side by side in one build folder, each with two ngspice runs at a time. The count ceilings of the characterisation and of the unseen-point gate follow from each corner's grids and cells (method document, section Grid refinement). `make release` does the same with `--release`, which fails while the pending list holds a row.
 
 ## Tools
 
@@ -46,7 +46,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 | `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, the unseen-point gate one third into every interval of the written tables and their ECSM crossings (`--ceiling`, by default the most points it can judge on its cells' grids with eight points added on every axis, 55,350 for CI), the left-out rule, the playback gate at six fixed points of every driven group (`--playback-ceiling`, 2,000 points), and the timed paths: every arc's fixture chain and the mapped adder's carry path by OpenSTA against ngspice, the adder's DC truth check and its SDF written and read back |
 | `opal-drift convention --corner C` | after signoff, every signoff delay and slew of a three-state output judged at its load index plus the pin's own capacitance, within 5 % or 2 ps |
 | `opal-drift corners-report --run R --out results/corners.rst` | after `make corners`, the figures of every corner (table points, time points, CPU seconds, kit median, worst unseen and playback points, groups left out) as a short RST table |
-| `opal-drift sensitivity --corner C` | the supply sensitivity of every driven arc (`--sample`: the first of each cell) in the supply-sensitivity paper's fixture at 5 and 10 % steps, and of a ring oscillator of eleven `sg13g2_inv_1`, beside the paper's closed form from an alpha-power fit of `sg13_lv_nmos` and `sg13_lv_pmos` and the paper's two-point estimate on the same sweep; printed and written to `build/reports/sensitivity_C.csv`. `--claims` adds the paper's load and sizing independence as measured and the ring's VDD sweep, plotted to `build/reports/ring_sweep_C.png`. A step whose VDD(1+h) passes 1.5 V is refused and named (document Supply sensitivity, section The range of the models) |
+| `opal-drift sensitivity --corner C` | the supply sensitivity of every driven arc (`--sample`: the first of each cell) in the supply-sensitivity paper's fixture at 5 and 10 % steps, its driver fed through one, two and, where those differ by more than 1 %, three shaping copies, and of a ring oscillator of eleven `sg13g2_inv_1`, beside the paper's closed form from an alpha-power fit of `sg13_lv_nmos` and `sg13_lv_pmos` and the paper's two-point estimate on the same sweep; printed and written to `build/reports/sensitivity_C.csv`. `--claims` adds the paper's load and sizing independence as measured and the ring's VDD sweep, plotted to `build/reports/ring_sweep_C.png`. A step whose VDD(1+h) passes 1.5 V is refused and named (document Supply sensitivity, section The range of the models). It fails when an arc whose S does not settle has no row `opal-drift:sensitivity:source:ARC/CORNER` on the pending list |
 | `opal-drift diff --reference SPEC --candidate SPEC` | the drift of a candidate configuration against a reference, group by group, worst first, on one common grid: a SPEC is `lib=FOLDER`, `default`, or `reltol=`, `method=`, `corner=` and `netlist=PATCH` joined by commas; printed and written to `build/reports/drift_CANDIDATE.csv`, `--check` exits 1 when a group is out of tolerance (document Drift) |
 | `opal-drift report --corner C` | after signoff, error histograms per arc class and quantity against the kit's tables, signoff's ngspice, the unseen points and playback, printed and written as PNG under `build/reports/C/` |
 
@@ -60,22 +60,23 @@ Every deck ends with ngspice's `rusage`, and the runner adds up the accepted tim
 
 | figure | value | run |
 |---|---|---|
-| table points of the CI library, eight cells | 13,070 in 579 decks (ceiling 14,000) | `.ci/run` on a clean clone of commit 3c8dfd1, on 2 cores of its own (`taskset -c 2,3`) |
-| work of `opal-drift characterize`: tables | 2,203,334 accepted time points, 168.6 a table point, 892.0 CPU s | the same run |
-| work of `opal-drift characterize`: playback, two passes on `sg13g2_a221oi_1` | 335,126 accepted time points over 1,470 points, 238.1 CPU s | the same run |
-| work of `opal-drift characterize`: timed paths | 21,017 accepted time points over 77 fixture runs, 43.0 CPU s | the same run |
-| work of the unseen-point gate | 2,267,507 accepted time points, 174.8 a gate point, 894.5 CPU s | the same run |
-| unseen-point gate | worst 0.848 of 5 % or 2 ps, over 16,260 points of 73 tables from 12,975 simulated points (ceiling 20,000) | the same run |
-| playback gate | worst 0.970 of 5 % or 2 ps, over 426 points of 71 groups, every deck read from the cache | the same run |
-| timed-path gate | worst +7.45 % over 43 fixture chains; the adder's carry path is not timed (see `signoff/pending`) | the same run |
-| signoff | SIGNOFF OPEN on the six 'tool:' rows, kit median 2.35 %, its four planted drift faults caught in 98 s | the same run |
-| supply-sensitivity sample | 51,310 accepted time points over 71 runs, 50.7 CPU s | the same run |
-| pytest | 477 passed and 4 listed misses, 410 s | the same run |
-| `make check` wall time, with the venv install | 29 min 19 s | the same run |
-| the same steps before the sensitivity study and drift | 25 min 38 s at commit 24af6ca | `.ci/run` on a clean clone, on 2 cores of its own (`taskset -c 0,1`) |
+| table points of the CI library, eight cells | 13,560 (computed ceiling 68,962) | `.ci/run` on a clean clone of commit 3770702, on 2 cores of its own (`taskset -c 0,1`) |
+| work of `opal-drift characterize`: tables | 2,288,487 accepted time points, 168.8 a table point, 1,160.0 CPU s | the same run |
+| work of `opal-drift characterize`: playback | 330,596 accepted time points over 1,446 points, 339.9 CPU s | the same run |
+| work of `opal-drift characterize`: timed paths | 33,039 accepted time points over 130 fixture runs, 92.0 CPU s | the same run |
+| work of `opal-drift characterize`: the unseen points, which the gate then reads from the cache | 3,193,251 accepted time points, 168.9 a point, over 18,903 points (computed ceiling 55,350), 1,384.8 CPU s | the same run |
+| unseen-point gate | worst 0.882 of 5 % or 2 ps, over 19,908 points of 87 tables | the same run |
+| ECSM crossings at the unseen points | worst 0.990 of 5 % of the point's slew or 2 ps, over 63,120 crossings of the 27 tables that keep their waveforms; 58 driven tables are written without them (design review R59) | the same run |
+| playback gate | worst 0.804 of 5 % or 2 ps, over 162 points of 27 groups, every deck read from the cache | the same run |
+| timed-path gate | worst +9.13 % over 64 fixture chains; the adder's carry path -0.17 % for a rising cin (455.03 ps in ngspice, 454.27 ps in OpenSTA) and +2.23 % for a falling one (487.44 and 498.32 ps) | the same run |
+| signoff | SIGNOFF OPEN on the eleven 'tool:' rows of the three-state load convention, kit median 2.43 %, its four planted drift faults caught in 168 s | the same run |
+| supply-sensitivity sample, with its shaping copies | 74,051 accepted time points over 132 runs, 139.2 CPU s | the same run |
+| pytest | 646 passed and 4 listed misses, 621 s | the same run |
+| `make check` wall time, with the venv install | 43 min 39 s, about 34 min 55 s at the speed of the run of commit 3c8dfd1 (0.405 ms a time point against this run's 0.507 ms in the characterisation) | the same run |
+| the same work at commit 3c8dfd1 | 29 min 19 s, 13,070 table points and 12,975 unseen points | `.ci/run` on a clean clone, on 2 cores of its own (`taskset -c 2,3`) |
 | work of the characterisation before the one-run decks | 7,095,325 accepted time points, 542.9 a table point | commit 79b6f5b with `rusage` added to a copy of its decks, 8 cores |
 
-The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point differ by up to a factor of 1.5 between runs on these shared machines (0.39 to 0.56 ms in the characterisation). The error summaries, the in-context table and the left-out groups of the run at 238b991 are in `results/report_tt_1p20V_25C.txt`.
+The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point differ by up to a factor of 1.5 between runs on these shared machines (0.39 to 0.56 ms in the characterisation). The error summaries, the in-context table and the left-out groups of the CI library at commit 30c512c are in `results/report_tt_1p20V_25C.txt`.
 
 ## Layout
 
