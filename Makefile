@@ -93,15 +93,22 @@ corner-%: $(BIN)/opal-drift
 characterize-%: $(BIN)/opal-drift
 	$(BIN)/opal-drift characterize --corner $* $(JOBS_FLAG)
 
-corners: $(addprefix corner-,$(RELEASE_CORNERS)) $(addprefix characterize-,$(filter-out $(RELEASE_CORNERS),$(CORNERS)))
-	status=0; signoff run signoff/sg13g2_corners.toml || status=$$?; \
-	for corner in $(CORNERS); do \
-	  $(BIN)/opal-drift convention --corner $$corner --report build/signoff/sg13g2_corners/report.json || status=1; \
-	done; \
-	exit $$status
+CORNER_STEPS := $(addprefix corner-,$(RELEASE_CORNERS)) $(addprefix characterize-,$(filter-out $(RELEASE_CORNERS),$(CORNERS)))
 
-release: $(addprefix corner-,$(RELEASE_CORNERS))
-	signoff run signoff/sg13g2_corners.toml --release
+# signoff on every corner, then every three-state item judged again at the load OpenSTA sums
+define SIGN_CORNERS
+status=0; signoff run signoff/sg13g2_corners.toml $(1) || status=$$?; \
+for corner in $(CORNERS); do \
+  $(BIN)/opal-drift convention --corner $$corner --report build/signoff/sg13g2_corners/report.json || status=1; \
+done; \
+exit $$status
+endef
+
+corners: $(CORNER_STEPS)
+	$(call SIGN_CORNERS,)
+
+release: $(CORNER_STEPS)
+	$(call SIGN_CORNERS,--release)
 
 clean:
 	rm -rf build

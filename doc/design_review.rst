@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R65 to R67, the second part of R63 and the README's claim of a waveform at every point come from one fresh reviewer of this change, who had the requirements, the plan, its review and the change, and who worked each case on a copy of the project and its build with every run read from the cache. The same reviewer found sound that the gates of ``opal-drift check`` read the very runs that ``opal-drift characterize`` judged, that the pending rows of every corner match its characterisation, the cap and the computed ceilings, the distance of the gate points from every point refinement can simulate, the figures of the README, and the edges, side states and stage loads of the shaping copies. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -393,10 +393,10 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - The left-out corner is still characterised and its library judged by signoff like the others, while the project's own checks, which it misses, are not run for it (``make corners``).
      - the signoff run of the corners build, SIGNOFF OPEN on tool rows alone
    * - R63
-     - A miss that only signoff and the convention check find, after a build, has no step that leaves its group out: ``sg13g2_ebufn_2``'s enable rise at ss_1p08V_125C, whose slew at a grid point misses by 1.06 times its bound at the load that OpenSTA sums, passed refinement, the unseen points and the timed paths.
+     - A miss that only signoff and the convention check found, after a build, had no step that left its group out: ``sg13g2_ebufn_2``'s enable rise at ss_1p08V_125C, whose slew at a grid point misses by 1.06 times its bound at the load that OpenSTA sums, passed refinement, the unseen points and the timed paths. A first repair left the group out by its pending row, which then could never be measured again.
      - moderate
-     - Its row on the pending list, whose reason starts with 'signoff:', leaves the group out of every later characterisation of that corner.
-     - ``tests/test_pending.py``: ``test_signoff_misses_are_read_per_corner`` and ``test_a_group_signoff_found_missing_is_left_out_and_listed``
+     - Every driven table of a three-state output is also judged at each grid point at its index plus the output's written capacitance, in the unseen-point runs of every build, and left out where it misses. There the enable rise at ss_1p08V_125C passes: the project's run of signoff's very circuit gives 181.15 ps and a fixed 0.2 ps step 181.07 ps, against the table's 181.08 ps and signoff's 191.21 ps, so that item stands open on a 'tool:' row, with the fine-step run as its own check.
+     - ``tests/test_liberty.py::test_summed_points_by_hand``, ``tests/test_refine.py::test_a_three_state_output_counts_a_fourth_gate_point_for_its_driven_arcs``, ``tests/test_corners.py::test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run`` and ``tests/test_convention.py::test_an_item_past_its_bound_stays_open_only_on_a_row_that_names_signoffs_simulation``
    * - R64
      - The fixture's ideal ramp does not scale with the supply, and one driver copy does not regenerate the edge, so the S of a one-stage cell followed the ramp: ``sg13g2_inv_1`` A to Y rising gave -1.537 with a 100 ps ramp against the ring's -2.074, and the closed form's largest error, 71.2 %, was taken against such figures.
      - serious
@@ -418,6 +418,21 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
    :header-rows: 1
    :widths: 30 25 45
 
+   * - R65
+     - The count ceilings lie above what refinement's cap of eight can add, so they stop a run only on a fault. At the speed of the CI run of commit 3770702 they would allow about 89 minutes of characterisation and unseen points on two cores, so no count keeps CI within its 60 minutes.
+     - moderate
+     - None in the ceilings, which must not stop a run on an arc that needs more points. The budget is held by the counts that each CI run prints and the method document's budget table quotes.
+     - the CI budget table of the method document
+   * - R66
+     - ``make release`` ran neither the left-out corner's characterisation, which signoff's locked corner list needs, nor ``opal-drift convention``, so on a clean tree it failed for a missing file and in a used one it signed off a stale library.
+     - moderate
+     - ``make release`` takes the same steps as ``make corners``, with ``--release``.
+     - ``make -n release``
+   * - R67
+     - A group left out whole at the unseen points after playback had left out its waveforms kept its waveform row (``sg13g2_xor2_1`` B to X default rise at ff_1p65V_m40C), and playback and the timed paths did not run again on the smaller file.
+     - minor
+     - Playback and the timed paths run again after a group is left out at the unseen points, a group left out whole keeps no row for its waveforms, and ``opal-drift check`` fails on a pending row that its corner's written file contradicts.
+     - ``tests/test_liberty.py``: ``test_a_group_left_out_at_the_unseen_points_takes_its_waveform_row_and_runs_the_steps_again`` and ``test_stale_rows_are_found_and_true_rows_pass``
    * - deck
      - measured
      - figure

@@ -12,7 +12,7 @@ CI characterises ``tt_1p20V_25C`` only. ``make corners`` characterises and check
 
 A corner whose library as a whole misses a gate is left out of the release, with its reason in ``config/corners.toml`` (``left_out``) and a row ``opal-drift:left-out-corner:CORNER`` on the pending list. At ff_1p65V_m40C the tables of ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` run 12 % slow against their own fixture chains, in OpenSTA and walked alike, so the nand2 group that the adder's carry path needs is left out and the carry path cannot be timed. That corner is left out. ``make corners`` still characterises it, because signoff's locked corner list holds its library and signoff's ``liberty`` and ``reference`` checks cannot run for any corner while one corner has no file, but it does not run the corner's own checks, which it misses.
 
-A group that signoff's ``arcs`` check finds missing, and that ``opal-drift convention`` confirms at the load OpenSTA sums, is known only after a first build. Its row ``opal-drift:left-out:GROUP/CORNER``, whose reason starts with 'signoff:', leaves it out of every later characterisation of that corner (``--pending``). ``sg13g2_ebufn_2``'s enable rise at ss_1p08V_125C is left out this way: its slew at a grid point misses by 1.06 times its bound at the summed load.
+A driven group of a three-state output is also judged at every grid point at the load that OpenSTA sums, its load index plus the output's written capacitance, in the unseen-point runs (see Checks). A run there has exactly the index as its capacitor, which is the circuit that signoff simulates at that grid point, so a group that would miss signoff's ``arcs`` item at the summed load is found and left out by the project itself. At ss_1p08V_125C signoff's own run of the enable rise at 951.9 ps into 6.296 fF gives a slew of 191.21 ps, 1.06 times the bound from the table's 181.08 ps at the summed load, while the project's run of the same circuit gives 181.15 ps and a fixed 0.2 ps step 181.07 ps. That item stands open on a 'tool:' row whose reason starts with "tool: signoff's ngspice", which ``opal-drift convention`` prints as open rather than failed, and ``tests/test_corners.py::test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run`` stands in for it.
 
 Shipped header
 --------------
@@ -144,7 +144,7 @@ A released output has no slew of its own, but OpenSTA needs transition tables in
 
 The resistor sets what a disable delay means. Z moves 10 % of the swing once the driver's resistance has grown to about an eighth of the resistor's, so a small resistor times a driver that is weakening, not one that is off. With 10 kohm, A high, a 2.507 ns TE_B slew and the index 8.4 fF gave -794 ps, in a run of the project's disable deck with that resistor from the Python API outside the repository, before commit 59092b7. With 100 kohm every delay of the grid is positive, and the delay grows by R ln(V0 / (V0 - 0.1 VDD)), 10.72 ps per fF in the second calculation below, because the released net's RC dominates above the smallest loads. The disable tables therefore describe the release into this resistor as much as the cell itself.
 
-The enable rise (TE_B falling with A high) is the hardest table of the library. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (a run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps with four points added an axis: a centre still missed by 5.63 times its bound with the one-run decks of commit 7406af1. Refinement may therefore add up to eight points an axis where a centre still misses its bound after four (section Grid refinement). The rise grid of the cell, which its A to Z rise shares, then holds the figures below, from the corners build on the code of commit 8594fb5 (``results/corners.rst``). Where the group's tables pass, its waveforms are judged apart, and they miss playback at the slowest slew into the fixture's own load (design review R41).
+The enable rise (TE_B falling with A high) is the hardest table of the library. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (a run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps with four points added an axis: a centre still missed by 5.63 times its bound with the one-run decks of commit 7406af1. Refinement may therefore add up to eight points an axis where a centre still misses its bound after four (section Grid refinement). The rise grid of the cell, which its A to Z rise shares, then holds the figures below, from the corners build that ``results/corners.rst`` names. Where the group's tables pass, its waveforms are judged apart, and they miss playback at the slowest slew into the fixture's own load (design review R41).
 
 .. list-table::
    :header-rows: 1
@@ -157,7 +157,7 @@ The enable rise (TE_B falling with A high) is the hardest table of the library. 
      - tables written, worst centre 0.83 of the bound; waveforms left out, playback 1.53 times its bound
    * - ss_1p08V_125C
      - 11 by 13
-     - passes refinement and playback misses by 1.20 times its bound, but left out, because signoff's slew at one grid point misses by 1.06 times its bound at the summed load
+     - tables written; waveforms left out, playback 1.20 times its bound; one signoff item of it is off in signoff's own run (section Corners)
    * - ff_1p32V_m40C
      - 15 by 15
      - left out, centre error 1.58 times its bound with eight points an axis
@@ -289,7 +289,7 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 3770702 on
      - signoff's own
      -
      -
-     - about 5.8 min, by difference
+     - about 6.5 min, by difference
    * - supply sensitivity sample: one arc of every cell with its shaping copies and the ring at both steps, with the I-V sweeps
      - none
      - 132 runs
@@ -309,7 +309,7 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 3770702 on
      -
      - 43 min 39 s, about 34 min 55 s at the speed of the run of commit 3c8dfd1
 
-Against the run of commit 3c8dfd1 the characterisation and the unseen points grew by 490 table points and 5,928 gate points. The two one-stage cells now keep their tables, and the rise grid of ``sg13g2_ebufn_2`` grew to 12 by 15 for its enable rise. The sensitivity sample grew by its shaping copies, and pytest by 169 tests. About 7 minutes of the 42 are left for the pads and the HBT devices at the speed of that run.
+Against the run of commit 3c8dfd1 the characterisation and the unseen points grew by 490 table points and 5,928 gate points. The two one-stage cells now keep their tables, and the rise grid of ``sg13g2_ebufn_2`` grew to 12 by 15 for its enable rise. The sensitivity sample grew by its shaping copies, and pytest by 169 tests. About 7 minutes of the 42 are left for the pads and the HBT devices at the speed of that run, against the 9 that the plan gave them, so the CI pad sample must fit in about 6 minutes. The count ceilings no longer hold the run within the budget: they lie above what refinement's cap can add, so that they stop a run only on a fault, and at this run's speed they would allow about 89 minutes of characterisation and unseen points on two cores. The budget is held by the counts of the run, which this table gives (design review R65).
 
 The release builds its seven corners outside CI with ``make corners``, which also characterises the left-out ff_1p65V_m40C for signoff. The seven corners' work is 99,868 table points and 42,720,547 accepted time points over the characterisation, playback, the timed paths and the unseen points (``results/corners.rst``), and ff_1p65V_m40C adds 15,864 table points. For this change the six other release corners and ff_1p65V_m40C were characterised three at a time, each with two ngspice runs, on six cores of an 8-core machine that other runs shared, which took about two hours; their CPU seconds were not summed. Their checks and signoff then ran with every deck read from the cache.
 
@@ -365,6 +365,7 @@ Checks
 ``opal-drift check`` reads the written files back with liberty-parser and runs the project's own checks below, playback (see The fixture and playback) and the timed paths (see Timed paths).
 
 * The unseen-point gate judges every written table at points that refinement never simulated. Along each axis it takes the points one third into every interval and two thirds into the last one. It judges the table where both coordinates are such points, and along every grid line, where one coordinate is a written index value and the other such a point. A point off the grid in both axes mixes two rows and two columns, so an error that stands on one row alone shows in full only on that row's line. A table of 8 slews and 10 loads is judged at 240 points. Refinement only halves intervals, so every point it simulates is a dyadic fraction of a shipped interval. The gate fails before it simulates anything if one of its coordinates lies within a millionth of such a fraction, or if the written grid lacks a shipped point. Each point is simulated afresh, and the gate fails when any delay or slew read from the table by bilinear interpolation is off by more than 5 % or 2 ps, whichever is larger. It also fails when a built cell has neither a written file nor a pending row that leaves it out, when a written index cannot be read, and when its points would pass their own count ceiling, naming the cell. That ceiling is 3(S + 8)(L + 8) points an arc on a shipped grid of S slews and L loads, the most the gate can judge on a grid refined to the cap, summed over the arcs of every cell with a written file (55,350 for the eight CI cells). ``--ceiling`` replaces it. A default group is judged against the largest delay and the largest slew over its side states at its points, which are simulated once for all the pin's groups.
+* A driven table of a three-state output is also judged at every grid point at its load index plus the output's written capacitance, which is how OpenSTA reads it and the circuit that signoff simulates at that point (section Corners).
 * The same runs judge the ECSM waveform of every driven table. Each written crossing, interpolated bilinearly, must lie within 5 % of the point's simulated slew or 2 ps, whichever is larger, of the run's own crossing at the same level. The bound follows the slew rather than the crossing's own time, because a crossing is timed from the input's 50 % point and can lie close to it. ``sg13g2_inv_1`` A to Y rise at 1677.8 ps and 1.933 fF crosses 20 % at 15.6 ps with a slew of 187.0 ps, in a run of the project's arc deck on that point alone. The 50 % crossing is the delay and is left to the delay's bound. A default group is judged against the crossings of its largest-slew state, shifted so that its 50 % time is the largest delay, which is how it is written. Each written voltage is mapped back to its share of the supply, and a voltage that matches no level of the run within the writer's rounding fails the gate with the group named, as do times that do not follow the edge. Disable tables and driven tables written without waveforms are not judged for crossings, and the gate prints how many of each it passed over. It fails when the worst crossing is past its bound or when no written table carries waveforms, and it saves every judged crossing with its level and the point's simulated slew under ``crossings`` in ``build/checks/CORNER/unseen.json``. ``opal-drift characterize`` asks for exactly these runs once a cell's file has been played back and timed, and writes the file again with the waveforms of every group whose worst crossing misses left out. Each such group keeps its tables and stands on the pending list as ``opal-drift:left-out-ecsm:GROUP/CORNER`` with the level, point and both times of its worst crossing, and the gate reads the runs from the cache. At a slow input the delay's own interpolation error moves every crossing of a point alike, and 5 % of the output slew is a few picoseconds where 5 % of the delay is tens, so many waveforms miss whose tables pass (design review R59).
 * The mapping gate synthesises ``synth/adder4.v`` (a 4-bit ripple-carry adder whose sum passes a multiplexer, with an AND-OR-INVERT flag) with Yosys and maps it with ABC onto the written cells, with ``synth/map.ys``. It fails when Yosys fails or when any cell of the result is not a written one, and prints the count of each cell. ABC drops a library of one cell ("Library with only 1 cell classes cannot be used"), so the per-cell files are merged into one library for the mapping. Their cell groups are copied unchanged, their headers must agree attribute for attribute, and one template of each shape is kept.
 * The left-out rule fails when a group and edge that the cell's function and ``three_state`` expression give is missing from its written file and no pending row ``opal-drift:left-out:GROUP/CORNER`` leaves it out, and when a driven table is written without ECSM waveforms and no row ``opal-drift:left-out-ecsm:GROUP/CORNER`` leaves them out, so nothing leaves the library unsaid.
@@ -389,7 +390,7 @@ Each class prints its count, its median error size and its largest error with it
 Results
 -------
 
-The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit 2c148c5, on two cores (``taskset -c 0,1``) of a machine whose other cores ran other simulations during the run. The library it wrote equals the committed baseline. The per-cell median errors and pin capacitances further down are from the run at commit 42fc734, whose library the one-run decks moved by 0.065 of the bound at most (see Decks).
+The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit 3770702, on two cores of its own (``taskset -c 0,1``).
 
 .. list-table::
    :header-rows: 1
@@ -398,35 +399,38 @@ The figures below come from ``.ci/run`` (``make check``) on a clean clone of com
      - value
      - made by
    * - kit median error, ``tt_1p20V_25C``, eight cells
-     - 2.68 % of 14,578 entries, ``sg13g2_inv_1`` furthest at 5.94 %
+     - 2.43 % of 12,800 entries, ``sg13g2_inv_1`` furthest at 5.94 %
      - signoff ``reference``
-   * - worst error at the unseen points, 22,398 points of 101 tables from 18,009 simulated points
-     - 0.882 of its bound (``sg13g2_xor2_1`` B to X default group, fall delay at 2507.4 ps and 2.87 fF, table 345.01 ps against 330.44 ps)
+   * - worst error at the unseen points, 19,908 points of 87 tables from 18,903 simulated points
+     - 0.882 of its bound (``sg13g2_xor2_1`` B to X default group, fall)
+     - ``opal-drift check``
+   * - worst ECSM crossing at the unseen points, 63,120 crossings of 27 tables
+     - 0.990 of its bound (``sg13g2_a221oi_1`` A1 to Y rise, 60 % crossing at 848.2 ps and 2.87 fF)
      - ``opal-drift check``
    * - worst centre error after refinement
-     - 0.788 of its bound (``sg13g2_nand2_1``)
+     - 0.83 of its bound (``sg13g2_ebufn_2``, on its 12 by 15 rise grid)
      - ``opal-drift characterize`` (``characterize.json``)
    * - signoff ``arcs`` items
-     - 409 of 415 passed, and the other 6 stand on 'tool:' rows
+     - 348 of 359 passed, and the other 11 stand on 'tool:' rows
      - signoff ``arcs``
    * - signoff items of ``sg13g2_ebufn_2`` at the load OpenSTA sums
-     - 12 of 12 passed, worst 0.47 of the bound
+     - 16 of 16 passed
      - ``opal-drift convention``
-   * - arcs left out
-     - ``sg13g2_ebufn_2`` enable rise, centre error 5.63 times its bound
+   * - groups left out whole, and groups written without waveforms
+     - 15 (the ``sg13g2_a221oi_1`` chains that OpenSTA's slew merge makes miss, design review R60), and 58 (playback 20, unseen crossings 38)
      - ``opal-drift characterize``
    * - cells of ``adder4`` after mapping
      - 25: ``sg13g2_a221oi_1`` 1, ``sg13g2_mux2_1`` 4, ``sg13g2_nand2_1`` 12, ``sg13g2_xor2_1`` 8, none unmapped
      - ``opal-drift check``
-   * - table points of the CI library
-     - 13,070 in 579 decks
-     - ``opal-drift characterize``
-   * - CPU time of the characterisation, ngspice included
-     - 853.1 s, 0.065 s a table point, 166.0 accepted time points a table point
-     - ``opal-drift characterize``
-   * - CPU time of the checks, ngspice and Yosys included
-     - 1,284.1 s, 0.071 s a gate point, 168.0 accepted time points a gate point
+   * - the adder's carry path, ngspice against OpenSTA
+     - 455.03 against 454.27 ps for a rising cin (-0.17 %), 487.44 against 498.32 ps for a falling one (+2.23 %)
      - ``opal-drift check``
+   * - table points of the CI library
+     - 13,560
+     - ``opal-drift characterize``
+   * - CPU time of the characterisation, ngspice included, the unseen points' runs among them
+     - 2,976.7 s, 168.8 accepted time points a table point and 168.9 a gate point
+     - ``opal-drift characterize``
 
 Before the time step was repaired, the three-cell library took 89.7 CPU seconds for 1,238 table points (0.072 s a point) at commit 9fc9776, timed with ``/usr/bin/time`` on a fresh build folder with ``--jobs 4`` on an 8-core machine. The pilot runs took about as much of that time as the measured runs. Over the 49 shipped points of ``sg13g2_a221oi_1`` A1 rise, the pilots took 18,561 time points and the measured runs 15,453, counted with ``length(time)`` after each ``tran`` of the deck of commit f56330a, in a copy of the deck outside the repository. On a deck of ten ``sg13g2_a221oi_1`` points counted the same way, the plain pilot ramp of commit 42fc734 took 2,148 time points against 3,269 before, and the measured runs 3,181.
 

@@ -1,11 +1,10 @@
 import json
-import re
 from pathlib import Path
 
 from . import cells as cellmod
 from . import decks, kit, liberty, measure, paths, playback, refine, unseen
 from .characterize import characterize_cell
-from .library import CheckError, pending_rows, read_tables
+from .library import CheckError, read_tables, view_of
 from .runs import cpu_seconds, log, make_setup, work_line
 from .spice import Runner, SpiceError
 
@@ -66,6 +65,15 @@ def time_back(runner, setup, cell, path, tables, capacitances, area, corner_name
     raise measure.MeasureError(f"{cell.name}: timed paths still miss after every group was left out")
 
 
+def written_without_waveforms(cell, path):
+    """The driven groups of a written file that carry no ECSM waveform, which every rewrite keeps so."""
+    try:
+        return {view_of(cell, entry, path).name for entry in read_tables(path, 1.0, 1.0)
+                if entry["waveforms"] is None and entry["type"] != "three_state_disable"}
+    except CheckError as error:
+        raise measure.MeasureError(str(error))
+
+
 def judge_written(play_runner, path_runner, played, setup, cell, path, tables, capacitances, area, corner_name,
                   command, folder):
     """Playback and the timed paths of a written file, until the timed paths leave no group out.
@@ -76,7 +84,7 @@ def judge_written(play_runner, path_runner, played, setup, cell, path, tables, c
     pass but the last leaves a group out, so the passes are bounded by the count of groups. Returns
     the tables kept, the pending rows and the CPU seconds of each step.
     """
-    rows, waveform_rows, seconds, stripped = [], {}, [0.0, 0.0], set()
+    rows, waveform_rows, seconds, stripped = [], {}, [0.0, 0.0], written_without_waveforms(cell, path)
     for _ in range(len(tables) + 1):
         started = cpu_seconds()
         try:
@@ -152,6 +160,38 @@ def judge_unseen(runner, setup, cell, path, tables, capacitances, area, budget, 
     return kept, list(left.values()) + list(missed.values()), worst
 
 
+def judge_cell(play_runner, path_runner, unseen_runner, played, unseen_budget, setup, cell, path, tables,
+               capacitances, area, corner_name, command, folder):
+    """Playback, the timed paths and the unseen points of a written file, until none leaves a group out.
+
+    A group that the unseen points leave out whole can change what playback and the timed paths
+    judged, so they run again, from the cache where nothing changed. A group left out whole keeps
+    no row for its waveforms. Returns the tables kept, the pending rows and the CPU seconds of
+    playback, the timed paths and the unseen points.
+    """
+    rows, seconds = [], [0.0, 0.0, 0.0]
+    for _ in range(len(tables) + 1):
+        tables, found, spent = judge_written(play_runner, path_runner, played, setup, cell, path, tables,
+                                             capacitances, area, corner_name, command, folder)
+        rows += found
+        seconds[0] += spent[0]
+        seconds[1] += spent[1]
+        counted = cpu_seconds()
+        try:
+            tables, found, _ = judge_unseen(unseen_runner, setup, cell, path, tables, capacitances, area,
+                                            unseen_budget, corner_name, command)
+        finally:
+            seconds[2] += cpu_seconds() - counted
+        rows += found
+        if not any(row.startswith("opal-drift:left-out:") for row in found) or not tables:
+            gone = {row.split(None, 1)[0].split(":", 2)[2].rsplit("/", 1)[0] for row in rows
+                    if row.startswith("opal-drift:left-out:")}
+            kept = [row for row in rows if not (row.startswith("opal-drift:left-out-ecsm:")
+                                                and row.split(None, 1)[0].split(":", 2)[2].rsplit("/", 1)[0] in gone)]
+            return tables, list(dict.fromkeys(kept)), seconds
+    raise measure.MeasureError(f"{cell.name}: the unseen points still leave groups out after every pass")
+
+
 def waveform_tables(path):
     """How many tables of a written file carry ECSM waveforms.
 
@@ -163,19 +203,9 @@ def waveform_tables(path):
         raise measure.MeasureError(str(error))
 
 
-def signoff_misses(pending, corner_name):
-    """{group: pending row} of the groups that a pending list leaves out at a corner for a miss that signoff found."""
-    found = {}
-    for _, key, reason in pending_rows(pending):
-        match = re.match(rf"^opal-drift:left-out:(.+)/{re.escape(corner_name)}$", key)
-        if match and reason.startswith("signoff:"):
-            found[match[1]] = f"{key}  {reason}"
-    return found
-
-
 def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs=None,
                  options=decks.DEFAULT_OPTIONS, netlist=None, out=None, cell_table=None, playback_ceiling=2000,
-                 grids=None, judge=True, signoff_misses=None):
+                 grids=None, judge=True):
     """Characterise the chosen cells at one corner and write a library file each.
 
     grids ({cell: {edge: (slews, loads)}}) fixes the grids of the cells it names. Without judge the
@@ -224,12 +254,6 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
         for arc in orphans:
             pending.append(f"opal-drift:left-out:{arc.name}/{corner_name}  no transition: every driven group of its "
                            f"edge missed its centre bound after refinement")
-        # a group that signoff's arcs check finds missing, which the project's convention check confirms, is
-        # known only after a first build, so its row on the pending list leaves it out of every later one
-        named = [table for table in tables if table.arc.name in (signoff_misses or {})]
-        if judge and named:
-            tables = [table for table in tables if table not in named]
-            pending += [signoff_misses[table.arc.name] for table in named]
         command = f"opal-drift characterize --corner {corner_name}"
         measured = bool(tables)
         if tables:
@@ -238,9 +262,9 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
                                        command=command if judge else command + " (tables as measured, not judged)")
         if tables and judge:
             try:
-                tables, rows, seconds = judge_written(play_runner, path_runner, played, setup, cell, path, tables,
-                                                      capacitances, areas[cell.name], corner_name, command,
-                                                      build / "paths" / corner_name / cell.name)
+                tables, rows, seconds = judge_cell(play_runner, path_runner, unseen_runner, played, crossing_budget,
+                                                   setup, cell, path, tables, capacitances, areas[cell.name],
+                                                   corner_name, command, build / "paths" / corner_name / cell.name)
             except measure.CountError:
                 raise
             except (SpiceError, measure.MeasureError, decks.DeckError) as error:
@@ -250,20 +274,7 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
                 continue
             play_seconds += seconds[0]
             path_seconds += seconds[1]
-            pending += rows
-            counted = cpu_seconds()
-            try:
-                tables, rows, _ = judge_unseen(unseen_runner, setup, cell, path, tables, capacitances,
-                                               areas[cell.name], crossing_budget, corner_name, command)
-            except measure.CountError:
-                raise
-            except (SpiceError, measure.MeasureError, decks.DeckError) as error:
-                path.unlink(missing_ok=True)
-                failed.append(f"{cell.name}: unseen crossings: {error}")
-                log(f"  failed: unseen crossings: {error}")
-                continue
-            finally:
-                unseen_seconds += cpu_seconds() - counted
+            unseen_seconds += seconds[2]
             pending += rows
         if not measured:
             pending.append(f"sg13g2:liberty:{cell.name}/{corner_name}/present  every arc missed its bound")

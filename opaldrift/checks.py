@@ -4,7 +4,7 @@ from pathlib import Path
 
 from . import adder, paths, playback, synth, unseen
 from .convention import tool_item
-from .library import CheckError, built_files, pending_rows, unlisted_groups, unlisted_waveforms
+from .library import CheckError, built_files, pending_rows, stale_rows, unlisted_groups, unlisted_waveforms
 from .runs import cpu_seconds, make_setup, work_line
 from .spice import Runner
 
@@ -105,6 +105,9 @@ def run_checks(arguments):
             failed = True
         for name in unlisted_waveforms(cell, path, arguments.corner, rows):
             print(f"FAIL  {path}: group {name} is written without ECSM waveforms and no pending row leaves them out")
+            failed = True
+        for number, key, what in stale_rows(cell, path, arguments.corner, rows):
+            print(f"FAIL  pending row {number} ({key}) is stale: {what}")
             failed = True
 
     played = cpu_seconds()

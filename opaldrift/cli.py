@@ -2,7 +2,6 @@ import argparse
 import sys
 
 from . import cells, decks, kit, measure
-from . import build
 from .build import characterize
 from .checks import run_checks
 from .convention import run_convention
@@ -35,8 +34,6 @@ def main(argv=None):
     run.add_argument("--cell-table", help="cell table in place of config/cells.toml")
     run.add_argument("--playback-ceiling", type=int,
                      help="most points that the playback of the written waveforms may simulate (default: the corner's own)")
-    run.add_argument("--pending", default="signoff/pending",
-                     help="pending list whose signoff rows leave groups out of this corner")
 
     check = commands.add_parser("check", help="the project's own gates on a written library")
     check.add_argument("--corner", default="tt_1p20V_25C")
@@ -104,7 +101,6 @@ def main(argv=None):
                 arguments.corner, build=arguments.build, cell_names=arguments.cells, ceiling=arguments.ceiling,
                 jobs=arguments.jobs, options=arguments.options, netlist=arguments.netlist, out=arguments.out,
                 cell_table=arguments.cell_table, playback_ceiling=arguments.playback_ceiling,
-                signoff_misses=build.signoff_misses(arguments.pending, arguments.corner),
             )
         elif arguments.command == "check":
             return run_checks(arguments)

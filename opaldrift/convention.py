@@ -24,9 +24,20 @@ def tool_item(key, reason):
     return bool(TOOL_ITEM.match(key)) and reason.startswith("tool:")
 
 
+# a row that starts so says that signoff's own simulation of the item is off, and names the
+# second simulation that stands in for it; the item stays open on that row
+SIGNOFF_OFF = "tool: signoff's ngspice"
+
+
 def tool_item_rows(rows):
     """Pending rows that leave one signoff arcs item open with a 'tool:' reason, keyed by item."""
     return {key.split(":", 2)[2]: number for number, key, reason in rows if tool_item(key, reason)}
+
+
+def signoff_off_rows(rows):
+    """The tool rows, by item, whose reason says that signoff's own simulation of the item is off."""
+    return {key.split(":", 2)[2]: number for number, key, reason in rows
+            if tool_item(key, reason) and reason.startswith(SIGNOFF_OFF)}
 
 
 def report_items(report):
@@ -87,6 +98,7 @@ def run_convention(arguments):
     # rows of other corners are judged by their own runs
     tool_rows = {name: number for name, number in tool_item_rows(rows).items()
                  if name.split("/")[1:2] == [arguments.corner]}
+    off_rows = {name: number for name, number in signoff_off_rows(rows).items() if name in tool_rows}
     items = report_items(arguments.report)
     lib = Path(arguments.lib) if arguments.lib else Path(arguments.build) / "lib" / arguments.corner
     failed = False
@@ -109,9 +121,10 @@ def run_convention(arguments):
             name = str(item["name"])
             judged.add(name)
             passed = ratio <= 1
-            failed |= not passed
+            verdict = "PASS" if passed else "OPEN" if name in off_rows else "FAIL"
+            failed |= verdict == "FAIL"
             row = f" (pending row {tool_rows[name]})" if name in tool_rows else ""
-            print(f"{'PASS' if passed else 'FAIL'}  {name}: table {value / PS:.2f} ps with "
+            print(f"{verdict}  {name}: table {value / PS:.2f} ps with "
                   f"{cell.output}'s own capacitance added, signoff's ngspice {reference / PS:.2f} ps, "
                   f"{ratio:.2f} of the bound; signoff said {item.get('status')}{row}")
 

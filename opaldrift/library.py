@@ -209,6 +209,29 @@ def group_view(cell, entry, path=""):
 
 # pins and units
 
+def stale_rows(cell, path, corner, pending):
+    """Pending rows of a cell at a corner that its written file contradicts, as (number, key, what).
+
+    A row that leaves a group out must name a group that the file lacks, and a row that leaves a
+    group's waveforms out a group that the file holds without them."""
+    written = {}
+    for entry in read_tables(path, 1.0, 1.0):
+        written[view_of(cell, entry, path).name] = entry["waveforms"] is not None
+    found = []
+    for number, key, _ in pending:
+        match = re.match(rf"^opal-drift:(left-out|left-out-ecsm):({re.escape(cell.name)}/.+)/{re.escape(corner)}$", key)
+        if not match:
+            continue
+        kind, group = match[1], match[2]
+        if kind == "left-out" and group in written:
+            found.append((number, key, "the written file holds this group"))
+        elif kind == "left-out-ecsm" and group not in written:
+            found.append((number, key, "the written file lacks this group, so no row of its waveforms belongs here"))
+        elif kind == "left-out-ecsm" and written[group]:
+            found.append((number, key, "the written file holds this group's waveforms"))
+    return found
+
+
 def written_pin_loads(path, cell):
     """Rise and fall capacitance of a three-state output as written, which its load index includes."""
     library = liberty.parse_written(path, CheckError)

@@ -99,7 +99,7 @@ def check_unseen(grid, shipped):
 
 # most points at the cap
 
-def most_refined(grids, arcs, added=CAP_ADDED):
+def most_refined(grids, arcs, added=CAP_ADDED, three_state=False):
     """Most points that refinement can simulate for arcs, each on the grid of its output edge in grids
     ({edge: (slews, loads)}) once every axis has gained added points.
 
@@ -113,12 +113,13 @@ def most_refined(grids, arcs, added=CAP_ADDED):
     return total
 
 
-def most_unseen(grids, arcs, added=CAP_ADDED):
-    """Most points that the unseen-point gate can judge for arcs on such grids: three a table point."""
+def most_unseen(grids, arcs, added=CAP_ADDED, three_state=False):
+    """Most points that the unseen-point gate can judge for arcs on such grids: three a table point, and a
+    fourth for a driven arc of a three-state output, at its load index plus the output's capacitance."""
     total = 0
     for arc in arcs:
         slews, loads = grids[arc.output_edge]
-        total += 3 * (len(slews) + added) * (len(loads) + added)
+        total += (4 if three_state and not arc.released else 3) * (len(slews) + added) * (len(loads) + added)
     return total
 
 
@@ -133,9 +134,9 @@ def most_of_cells(most, header, cells, fixed=None):
         for edge in ("rise", "fall"):
             arcs = [arc for arc in cellmod.all_arcs(cell) if arc.output_edge == edge]
             if edge in own:
-                total += most(own, arcs, added=0)
+                total += most(own, arcs, added=0, three_state=bool(cell.three_state))
             elif edge in shipped:
-                total += most(shipped, arcs)
+                total += most(shipped, arcs, three_state=bool(cell.three_state))
             else:
                 raise MeasureError(f"{cell.name}: no shipped {edge} grid to count its most points on")
     return total

@@ -122,7 +122,10 @@ def unseen_runs(runner, setup, cell, path, budget):
             points = refine.check_unseen(refine.Grid(entry["slews"], entry["loads"]), shipped)
         except measure.MeasureError as error:
             raise CheckError(f"{path}: {entry['pin']} {entry['edge']}: {error}")
-        requests.append((library.view_of(cell, entry, path), points, entry))
+        view = library.view_of(cell, entry, path)
+        if cell.three_state and not view.released:
+            points = points + summed_points(entry, setup.own_load(cell, entry["edge"]))
+        requests.append((view, points, entry))
 
     wanted = {}
     for view, points, _ in requests:
@@ -135,6 +138,15 @@ def unseen_runs(runner, setup, cell, path, budget):
         simulated = measure.measured_views(found, [view])[view]
         judged.append((view, points, entry, {point: simulated[point] for point in points}))
     return judged
+
+
+def summed_points(entry, own):
+    """Every grid point of a three-state output's table at its load index plus the output's own capacitance.
+
+    OpenSTA adds that capacitance to the net, so a net whose other capacitance equals an index reads
+    the table there; the run at such a point has exactly the index as its capacitor, which is the
+    circuit that signoff simulates at that grid point."""
+    return [(slew, load + own) for slew in entry["slews"] for load in entry["loads"]]
 
 
 def crossings_of(setup, view, points, entry, simulated):

@@ -191,3 +191,18 @@ def test_tool_row_of_another_corner_is_left_to_that_corner(tmp_path, written):
     assert convention.run_convention(arguments(tmp_path, written, path, mine)) == 0
     unjudged = other.replace("ss_1p08V_125C", CORNER)
     assert convention.run_convention(arguments(tmp_path, written, path, unjudged)) == 1
+
+
+# an item whose own simulation in signoff is off stays open on its row
+
+def test_an_item_past_its_bound_stays_open_only_on_a_row_that_names_signoffs_simulation(tmp_path, written, capsys):
+    slew, load = 329.4 * PS, 70.0 * FF
+    value = shape("combinational", "rise", slew, load + OWN["rise"])
+    path = report(tmp_path, [item("delay", "A-Z", "rise", slew, load, value / 1.06 / PS)])
+    name = f"{CELL}/{CORNER}/delay/A-Z/rise"
+    off = f"sg13g2_corners:arcs:{name}  tool: signoff's ngspice gives a value a fine-step run does not\n"
+    assert convention.run_convention(arguments(tmp_path, written, path, off)) == 0
+    assert f"OPEN  {name}" in capsys.readouterr().out
+    load_row = f"sg13g2_corners:arcs:{name}  tool: signoff simulates the load index as the capacitor on Z\n"
+    assert convention.run_convention(arguments(tmp_path, written, path, load_row)) == 1
+    assert convention.run_convention(arguments(tmp_path, written, path, "")) == 1

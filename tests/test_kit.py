@@ -110,7 +110,10 @@ def test_default_ceilings_of_the_typical_corner_are_sums_over_its_cells(kit_envi
     arcs = sum(len(cells.all_arcs(cell)) for cell in built)
 
     assert refine.most_of_cells(refine.most_refined, header, built) == arcs * 29 * 29
-    assert refine.most_of_cells(refine.most_unseen, header, built) == arcs * 3 * 15 * 15
+    # a driven arc of a three-state output also has a gate point at its load index plus the output's own capacitance
+    summed = sum(1 for cell in built if cell.three_state for arc in cells.all_arcs(cell) if not arc.released)
+    assert summed == 4
+    assert refine.most_of_cells(refine.most_unseen, header, built) == arcs * 3 * 15 * 15 + summed * 15 * 15
 
 
 # shipped typ header

@@ -787,3 +787,62 @@ def test_waveform_count_reads_a_file_whose_delay_and_slew_indices_differ(tmp_pat
     with pytest.raises(library.CheckError, match="different indices"):
         library.read_tables(path, 1.0, 1.0)
     assert build.waveform_tables(path) == len(tables)
+
+
+# pending rows that the written file contradicts
+
+def test_stale_rows_are_found_and_true_rows_pass(tmp_path, table, corner, typ_header):
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    kept, stripped = "sg13g2_xor2_1/A-X/B0/rise", "sg13g2_xor2_1/B-X/A1/rise"
+    gone = "sg13g2_xor2_1/A-X/B1/fall"
+    write(path, cell, corner, typ_header, [t for t in tables if t.arc.name != gone])
+    liberty.write_cell_library(path, cell, corner, typ_header, [t for t in tables if t.arc.name != gone],
+                               {pin: CAPACITANCE for pin in cell.inputs}, 5.4432, without_waveforms={stripped})
+    name = corner.name
+    true_rows = [(1, f"opal-drift:left-out:{gone}/{name}", "x"), (2, f"opal-drift:left-out-ecsm:{stripped}/{name}", "x"),
+                 (3, f"opal-drift:left-out:{kept}/ss_1p08V_125C", "another corner"),
+                 (4, f"opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/{name}", "another cell")]
+    assert library.stale_rows(cell, path, name, true_rows) == []
+    stale = [(5, f"opal-drift:left-out:{kept}/{name}", "x"), (6, f"opal-drift:left-out-ecsm:{kept}/{name}", "x"),
+             (7, f"opal-drift:left-out-ecsm:{gone}/{name}", "x")]
+    found = library.stale_rows(cell, path, name, true_rows + stale)
+    assert [number for number, _, _ in found] == [5, 6, 7]
+    assert "holds this group" in found[0][2] and "holds this group's waveforms" in found[1][2]
+    assert "lacks this group" in found[2][2]
+
+
+def test_summed_points_by_hand():
+    entry = {"slews": [1e-11, 2e-11], "loads": [3e-15, 4e-15]}
+    found = unseen.summed_points(entry, 0.5e-15)
+    assert [slew for slew, _ in found] == [1e-11, 1e-11, 2e-11, 2e-11]
+    assert [load for _, load in found] == pytest.approx([3.5e-15, 4.5e-15, 3.5e-15, 4.5e-15], rel=1e-12, abs=0)
+
+
+def test_a_group_left_out_at_the_unseen_points_takes_its_waveform_row_and_runs_the_steps_again(
+        monkeypatch, tmp_path, table, corner, typ_header):
+    from opaldrift import build
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    group = "sg13g2_xor2_1/A-X/B0/rise"
+    ecsm = f"opal-drift:left-out-ecsm:{group}/{corner.name}  playback: by a stand-in"
+    whole = f"opal-drift:left-out:{group}/{corner.name}  unseen points: by a stand-in"
+    passes = {"written": 0, "unseen": 0}
+
+    def written(*args):
+        passes["written"] += 1
+        return args[6], [ecsm] if passes["written"] == 1 else [], (1.0, 2.0)
+
+    def judged(*args):
+        passes["unseen"] += 1
+        tables_now = args[4]
+        if passes["unseen"] == 1:
+            return [t for t in tables_now if t.arc.name != group], [whole], None
+        return tables_now, [], None
+
+    monkeypatch.setattr(build, "judge_written", written)
+    monkeypatch.setattr(build, "judge_unseen", judged)
+    kept, rows, seconds = build.judge_cell(None, None, None, None, None, None, cell, path, tables, {}, 5.4432,
+                                          corner.name, "opal-drift characterize", tmp_path)
+    assert passes == {"written": 2, "unseen": 2}
+    assert rows == [whole]
+    assert group not in {t.arc.name for t in kept} and len(kept) == len(tables) - 1
+    assert seconds[:2] == [2.0, 4.0]

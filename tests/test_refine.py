@@ -606,3 +606,16 @@ def test_table_flat_in_load_passes_and_just_falling_fails(nand2_rise_arcs, last,
     else:
         with pytest.raises(measure.MeasureError, match="falls with load at slew 1e-10 s"):
             refine.check_monotonic(arcs[0], grid, values, "delay")
+
+
+def test_a_three_state_output_counts_a_fourth_gate_point_for_its_driven_arcs():
+    from opaldrift import cells as cellmod
+    cell = cellmod.load_cells()["sg13g2_ebufn_2"]
+    arcs = [arc for arc in cellmod.all_arcs(cell) if arc.output_edge == "rise"]
+    grids = {"rise": ([1, 2, 3], [1, 2, 3])}
+    driven = sum(1 for arc in arcs if not arc.released)
+    released = len(arcs) - driven
+    assert driven and released
+    # 11 by 11 with the cap: 121 points, three a point for every arc and a fourth for the driven ones
+    assert refine.most_unseen(grids, arcs) == 3 * 121 * len(arcs)
+    assert refine.most_unseen(grids, arcs, three_state=True) == 4 * 121 * driven + 3 * 121 * released

@@ -1,6 +1,6 @@
 # opal-drift
 
-opal-drift re-characterises IHP SG13G2 standard cells with ngspice 45 on the kit's own transistor netlists and PSP models, writes one Liberty file per cell and corner with NLDM delay and slew tables and an ECSM output waveform at every point of every driven table, and holds the result to the kit's tables and to fresh transistor-level runs. Every number in a written file comes from the project's own ngspice runs. Only the index grids, units and thresholds are read from the kit's shipped Liberty, never its table values.
+opal-drift re-characterises IHP SG13G2 standard cells with ngspice 45 on the kit's own transistor netlists and PSP models, writes one Liberty file per cell and corner with NLDM delay and slew tables and, where they pass playback and the unseen points, ECSM output waveforms at every point of a driven table, and holds the result to the kit's tables and to fresh transistor-level runs. Every number in a written file comes from the project's own ngspice runs. Only the index grids, units and thresholds are read from the kit's shipped Liberty, never its table values.
 
 ## Set-up
 
@@ -15,7 +15,7 @@ On a fresh machine two commands do everything:
 
 `make check` also prints the drift of the library it has just written against `results/baseline/` (`make drift`). `make drift-check CELLS=...` and `make drift-netlist CELLS=...` are the commands of signoff's planted drift faults.
 
-`make corners` characterises and checks every corner of the release and runs `signoff run signoff/sg13g2_corners.toml` on all eight corners of `config/corners.toml`. A corner that the release leaves out (`left_out` in the corner table, ff_1p65V_m40C) is characterised for signoff but not checked, because it misses the project's own gates (method document, section Corners). Each corner is a target of its own, so `make -j4 corners JOBS=2` runs four corners side by side in one build folder, each with two ngspice runs at a time. The count ceilings of the characterisation and of the unseen-point gate follow from each corner's grids and cells (method document, section Grid refinement). `make release` does the same with `--release`, which fails while the pending list holds a row.
+`make corners` characterises and checks every corner of the release and runs `signoff run signoff/sg13g2_corners.toml` on all eight corners of `config/corners.toml`. A corner that the release leaves out (`left_out` in the corner table, ff_1p65V_m40C) is characterised for signoff but not checked, because it misses the project's own gates (method document, section Corners). Each corner is a target of its own, so `make -j4 corners JOBS=2` runs four corners side by side in one build folder, each with two ngspice runs at a time. The count ceilings of the characterisation and of the unseen-point gate follow from each corner's grids and cells (method document, section Grid refinement). `make release` takes the same steps with `--release`, which fails while the pending list holds a row.
 
 ## Tools
 
