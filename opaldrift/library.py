@@ -239,14 +239,19 @@ def written_pin_loads(path, cell):
         for pin in group.get_groups("pin"):
             if str(pin.args[0]) != cell.output:
                 continue
-            found = {}
-            for edge in ("rise", "fall"):
-                value = pin[f"{edge}_capacitance"]
-                if value is None:
-                    raise CheckError(f"{path}: three-state pin {cell.output} has no {edge}_capacitance")
-                found[edge] = float(value)
-            return found
+            return rise_and_fall(pin, path, f"three-state pin {cell.output}")
     raise CheckError(f"{path}: no pin {cell.output} in {cell.name}")
+
+
+def rise_and_fall(pin, path, what):
+    """A written pin's rise_capacitance and fall_capacitance, failing with what names it where one is missing."""
+    found = {}
+    for edge in ("rise", "fall"):
+        value = pin[f"{edge}_capacitance"]
+        if value is None:
+            raise CheckError(f"{path}: {what} has no {edge}_capacitance")
+        found[edge] = float(value)
+    return found
 
 
 def pin_capacitances(path):
@@ -257,13 +262,7 @@ def pin_capacitances(path):
         for group in cell.get_groups("pin"):
             if str(group["direction"]) != "input":
                 continue
-            values = {}
-            for edge in ("rise", "fall"):
-                value = group[f"{edge}_capacitance"]
-                if value is None:
-                    raise CheckError(f"{path}: pin {group.args[0]} has no {edge}_capacitance")
-                values[edge] = float(value)
-            found[str(group.args[0])] = values
+            found[str(group.args[0])] = rise_and_fall(group, path, f"pin {group.args[0]}")
     return found
 
 

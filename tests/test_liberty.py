@@ -846,3 +846,15 @@ def test_a_group_left_out_at_the_unseen_points_takes_its_waveform_row_and_runs_t
     assert rows == [whole]
     assert group not in {t.arc.name for t in kept} and len(kept) == len(tables) - 1
     assert seconds[:2] == [2.0, 4.0]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_written_pin_without_a_capacitance_fails_naming_it(tmp_path, table, corner, typ_header, edge):
+    cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
+    assert library.pin_capacitances(path)["B"]["rise"] == pytest.approx(CAPACITANCE["rise"] / 1e-12, rel=1e-5)
+    text = path.read_text()
+    start = text.index("    pin (B) {")
+    end = text.index("\n", text.index(f"{edge}_capacitance", start))
+    path.write_text(text[:text.index(f"      {edge}_capacitance", start)] + text[end + 1:])
+    with pytest.raises(library.CheckError, match=f"pin B has no {edge}_capacitance"):
+        library.pin_capacitances(path)
