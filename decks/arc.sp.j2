@@ -3,6 +3,9 @@
 * {{ line }}
 {% endfor -%}
 .lib {{ corner_lib }} {{ corner.section }}
+{% for file, section in sections -%}
+.lib {{ file }} {{ section }}
+{% endfor -%}
 .include {{ netlist }}
 .temp {{ corner.temp }}
 .option {{ options }}
@@ -10,9 +13,12 @@
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
+{% for line in supplies -%}
+{{ line }}
+{% endfor -%}
 vin in 0 pwl(0 {{ v_start }} 1 {{ v_start }})
-{% for name, level in side -%}
-vside_{{ name|lower }} side_{{ name|lower }} 0 {{ level * vdd }}
+{% for name, volts in side_volts -%}
+vside_{{ name|lower }} side_{{ name|lower }} 0 {{ volts }}
 {% endfor -%}
 xdut {{ ports }} {{ arc.cell }}
 cload out 0 {{ points[0].load }}

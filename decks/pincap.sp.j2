@@ -3,6 +3,9 @@
 * {{ line }}
 {% endfor -%}
 .lib {{ corner_lib }} {{ corner.section }}
+{% for file, section in sections -%}
+.lib {{ file }} {{ section }}
+{% endfor -%}
 .include {{ netlist }}
 .temp {{ corner.temp }}
 .option {{ options }}
@@ -10,6 +13,9 @@
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
+{% for line in supplies -%}
+{{ line }}
+{% endfor -%}
 {% for name in driven -%}
 vin_{{ name|lower }} in_{{ name|lower }} 0 pwl(0 {start_{{ name|lower }}} {{ tedge }} {start_{{ name|lower }}} {{ '{' }}{{ tedge }}+slew/{{ ramp_share }}{{ '}' }} {end_{{ name|lower }}})
 {% endfor -%}
@@ -24,8 +30,8 @@ let charge = 0
 {% for case in cases %}
 * case {{ loop.index0 }}: pin {{ case.pin }} {{ case.edge }}
 {% for name, levels in case.levels.items() -%}
-alterparam start_{{ name|lower }}={{ levels[0] * vdd }}
-alterparam end_{{ name|lower }}={{ levels[1] * vdd }}
+alterparam start_{{ name|lower }}={{ levels[0] * swings[name] }}
+alterparam end_{{ name|lower }}={{ levels[1] * swings[name] }}
 {% endfor -%}
 reset
 tran {{ step }} {{ stop }}

@@ -3,6 +3,9 @@
 * {{ line }}
 {% endfor -%}
 .lib {{ corner_lib }} {{ corner.section }}
+{% for file, section in sections -%}
+.lib {{ file }} {{ section }}
+{% endfor -%}
 .include {{ netlist }}
 .temp {{ corner.temp }}
 .option {{ options }}
@@ -10,13 +13,16 @@
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
+{% for line in supplies -%}
+{{ line }}
+{% endfor -%}
 {% for name in cell.inputs -%}
 vin_{{ name|lower }} in_{{ name|lower }} 0 {level_{{ name|lower }}}
 {% endfor -%}
 xdut {{ ports }} {{ cell.name }}
 {%- if cell.three_state %}
 * a weak path to mid-rail shows a released output, and moves a driven one by well under 10%
-vmid mid 0 {vdd/2}
+vmid mid 0 {{ v_mid }}
 rmid out mid 1meg
 {%- endif %}
 
@@ -25,7 +31,7 @@ set num_threads=1
 let out = 0
 {% for vector in vectors %}
 {% for name, level in vector.items() -%}
-alterparam level_{{ name|lower }}={{ level * vdd }}
+alterparam level_{{ name|lower }}={{ level * swings[name] }}
 {% endfor -%}
 reset
 op

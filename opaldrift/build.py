@@ -1,4 +1,5 @@
 import json
+import shutil
 from pathlib import Path
 
 from . import cells as cellmod
@@ -137,7 +138,7 @@ def judge_unseen(runner, setup, cell, path, tables, capacitances, area, budget, 
                 bare.add(view.name)
                 continue
             ratio, level, point, (written, reference) = unseen.worst_of(
-                unseen.crossings_of(setup, view, points, entry, simulated))
+                unseen.crossings_of(setup, cell, view, points, entry, simulated))
             if worst is None or ratio > worst[0]:
                 worst = (ratio, view.name)
             if ratio > 1:
@@ -171,11 +172,13 @@ def judge_cell(play_runner, path_runner, unseen_runner, played, unseen_budget, s
     """
     rows, seconds = [], [0.0, 0.0, 0.0]
     for _ in range(len(tables) + 1):
-        tables, found, spent = judge_written(play_runner, path_runner, played, setup, cell, path, tables,
-                                             capacitances, area, corner_name, command, folder)
-        rows += found
-        seconds[0] += spent[0]
-        seconds[1] += spent[1]
+        # a pad has no playback or timed path yet, which its pending rows say
+        if cell.library != "sg13g2_io":
+            tables, found, spent = judge_written(play_runner, path_runner, played, setup, cell, path, tables,
+                                                 capacitances, area, corner_name, command, folder)
+            rows += found
+            seconds[0] += spent[0]
+            seconds[1] += spent[1]
         counted = cpu_seconds()
         try:
             tables, found, _ = judge_unseen(unseen_runner, setup, cell, path, tables, capacitances, area,
@@ -230,12 +233,17 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
     play_seconds = path_seconds = unseen_seconds = 0.0
     out = Path(out) if out else build / "lib" / corner_name
     out.mkdir(parents=True, exist_ok=True)
-    areas = kit.cell_areas([cell.name for cell in chosen])
+    areas = kit.cell_areas([cell.name for cell in chosen], library=setup.corner.library)
     summary = {"corner": corner_name, "options": options, "cells": {}}
     failed = []
     pending = []
 
     for cell in chosen:
+        if cell.library == "sg13g2_io":
+            # signoff simulates the pad on the very netlist staged here, under a name it can find
+            netlist_copy = build / "netlist" / corner_name / f"{cell.name}.sp"
+            netlist_copy.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(setup.netlist(cell), netlist_copy)
         path = out / f"{cell.name}.lib"
         if path.exists():
             path.unlink()

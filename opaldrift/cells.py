@@ -129,6 +129,21 @@ class Cell:
     function: str
     three_state: str | None = None
     built: bool = False
+    library: str = "sg13g2_stdcell"
+    # the power and ground pin of each signal pin whose swing is not VDD to VSS
+    supplies: tuple = ()
+    # load indices added below the kit's grid of the output, in the library's capacitance unit
+    added_loads: tuple = ()
+
+    def supply_of(self, pin):
+        """The power and ground pin whose swing a signal pin takes."""
+        return dict(self.supplies).get(pin, ("VDD", "VSS"))
+
+    @property
+    def supply_pins(self):
+        """The cell's power and ground pins, powers first, in the order its signal pins name them."""
+        pairs = [self.supply_of(pin) for pin in self.inputs + (self.output,)]
+        return tuple(dict.fromkeys([power for power, _ in pairs] + [ground for _, ground in pairs]))
 
     def evaluate(self, levels):
         return Function(self.function)(levels)
@@ -261,9 +276,20 @@ def load_cells(path=None):
         if unused:
             raise CellError(f"{path}: input {', '.join(unused)} of {name} is named by neither its function "
                             f"nor a three_state expression")
-        for pin in list(entry["inputs"]) + [entry["output"], "VDD", "VSS"]:
+        supplies = entry.get("supplies", {})
+        signals = list(entry["inputs"]) + [entry["output"]]
+        for pin, pair in supplies.items():
+            if pin not in signals:
+                raise CellError(f"{path}: supplies of {name} names {pin}, which is not a signal pin")
+            if not isinstance(pair, list) or len(pair) != 2 or not all(isinstance(item, str) for item in pair):
+                raise CellError(f"{path}: supplies of {name} gives {pin} {pair!r}, not a power and a ground pin")
+        named_supplies = [item for pin in signals for item in supplies.get(pin, ("VDD", "VSS"))]
+        for pin in signals + named_supplies:
             if pin not in entry["pins"]:
                 raise CellError(f"{path}: pin {pin} of {name} is not in its subcircuit pin order")
+        added = entry.get("added_loads", [])
+        if not isinstance(added, list) or not all(isinstance(value, (int, float)) and value > 0 for value in added):
+            raise CellError(f"{path}: added_loads of {name} is {added!r}, not a list of positive loads")
         cells[name] = Cell(
             name=name,
             pins=tuple(entry["pins"]),
@@ -272,6 +298,9 @@ def load_cells(path=None):
             function=entry["function"],
             three_state=three_state,
             built=bool(entry.get("built", False)),
+            library=entry.get("library", "sg13g2_stdcell"),
+            supplies=tuple((pin, tuple(pair)) for pin, pair in supplies.items()),
+            added_loads=tuple(float(value) for value in added),
         )
     if not cells:
         raise CellError(f"{path}: no cells")

@@ -100,6 +100,15 @@ class Setup:
                             f"because its load index includes it")
         return self.pin_loads[cell.name][edge]
 
+    def supply(self, pin):
+        """A supply pin's voltage: the setup's own vdd, which the sensitivity study varies, or the corner's."""
+        return self.vdd if pin in ("VDD", "vdd") else self.corner.supply(pin)
+
+    def swing(self, cell, pin):
+        """The voltage swing of a signal pin: its power pin's voltage less its ground pin's."""
+        power, ground = cell.supply_of(pin)
+        return self.supply(power) - self.supply(ground)
+
     def netlist(self, cell):
         if cell.name not in self.netlists:
             raise DeckError(f"{cell.name} has no staged netlist")
@@ -116,11 +125,25 @@ class Setup:
         return {
             "corner": self.corner,
             "corner_lib": self.corner_lib,
+            "sections": self.corner.sections,
+            "supplies": supply_lines(self.corner, cell),
             "netlist": RUN_TO_STAGE + "/" + self.netlist(cell).name,
             "options": self.options,
             "vdd": float(self.vdd),
             "provenance": self.provenance(cell),
         }
+
+
+def supply_lines(corner, cell):
+    """Sources of a cell's supply pins past vdd and vss, and the tie of a pad's resistor body to iovss."""
+    lines = []
+    for pin in cell.supply_pins:
+        if pin.lower() in ("vdd", "vss"):
+            continue
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {number(corner.supply(pin))}")
+    if cell.library == "sg13g2_io":
+        lines.append(f"vbody {kit.BODY_NODE} iovss 0")
+    return lines
 
 
 def ports(cell, names):
@@ -132,7 +155,7 @@ def threshold(header, key, edge):
     return header.thresholds[f"{key}_{edge}"] / 100.0
 
 
-def levels_of(setup, arc):
+def levels_of(setup, cell, arc):
     """Output levels measured at every point: the ECSM levels and the header's thresholds."""
     header = setup.header
     edge = arc.output_edge
@@ -140,10 +163,12 @@ def levels_of(setup, arc):
     shares.add(threshold(header, "output_threshold_pct", edge) * 100)
     shares.add(threshold(header, "slew_lower_threshold_pct", edge) * 100)
     shares.add(threshold(header, "slew_upper_threshold_pct", edge) * 100)
+    swing = setup.swing(cell, arc.output)
     levels = []
     for share in sorted(shares):
-        levels.append({"share": share, "tag": f"{share:g}".replace(".", "p"), "volts": number(setup.vdd * share / 100)})
+        levels.append({"share": share, "tag": f"{share:g}".replace(".", "p"), "volts": number(swing * share / 100)})
     return levels
+
 
 
 def ramp_share(header, edge):
@@ -203,7 +228,8 @@ def external_loads(setup, cell, arc, points):
 def _points(setup, cell, arc, ordered, end_of_run):
     header = setup.header
     share = ramp_share(header, arc.input_edge)
-    start, end = (0.0, setup.vdd) if arc.input_edge == "rise" else (setup.vdd, 0.0)
+    swing = setup.swing(cell, arc.pin)
+    start, end = (0.0, swing) if arc.input_edge == "rise" else (swing, 0.0)
     rendered = []
     for (slew, load), external in zip(ordered, external_loads(setup, cell, arc, ordered)):
         rendered.append({
@@ -224,12 +250,12 @@ def render_arc(setup, cell, arc, points):
     header = setup.header
     ordered = sorted(points)
     rendered = _points(setup, cell, arc, ordered, lambda slew, load, external: run_end(header, arc, slew, external))
-    levels = levels_of(setup, arc)
+    levels = levels_of(setup, cell, arc)
     edge = arc.output_edge
     first, last = (levels[0], levels[-1]) if edge == "rise" else (levels[-1], levels[0])
     initial = None
     if arc.starts_released:
-        initial = number(0.0 if edge == "rise" else setup.vdd)
+        initial = number(0.0 if edge == "rise" else setup.swing(cell, arc.output))
     text = _environment.get_template("arc.sp.j2").render(
         **_stimulus(setup, cell, arc),
         points=rendered,
@@ -239,7 +265,7 @@ def render_arc(setup, cell, arc, points):
         v_last=last["volts"],
         beyond=">" if edge == "rise" else "<",
         ramp_done="ge" if arc.input_edge == "rise" else "le",
-        v_end=number(setup.vdd if arc.input_edge == "rise" else 0.0),
+        v_end=number(setup.swing(cell, arc.pin) if arc.input_edge == "rise" else 0.0),
         initial=initial,
     )
     return text, [(slew, load) for slew, load in ordered], levels
@@ -248,12 +274,14 @@ def render_arc(setup, cell, arc, points):
 def _stimulus(setup, cell, arc):
     names = {arc.pin: "in", cell.output: "out"}
     names.update({name: f"side_{name.lower()}" for name, _ in arc.side})
-    v_in_mid = setup.vdd * threshold(setup.header, "input_threshold_pct", arc.input_edge)
-    start = 0.0 if arc.input_edge == "rise" else setup.vdd
+    swing = setup.swing(cell, arc.pin)
+    v_in_mid = swing * threshold(setup.header, "input_threshold_pct", arc.input_edge)
+    start = 0.0 if arc.input_edge == "rise" else swing
     return dict(
         **setup.common(cell),
         arc=arc,
         side=arc.side,
+        side_volts=[(name, level * setup.swing(cell, name)) for name, level in arc.side],
         ports=ports(cell, names),
         v_in_mid=number(v_in_mid),
         v_start=number(start),
@@ -280,8 +308,8 @@ def render_disable(setup, cell, arc, points):
         points=_points(setup, cell, arc, ordered, end_of_run),
         pull_rail="vdd" if rising else "vss",
         sign="+" if rising else "-",
-        v_early=number(setup.vdd * DISABLE_EARLY),
-        v_move=number(setup.vdd * DISABLE_MOVE),
+        v_early=number(setup.swing(cell, arc.output) * DISABLE_EARLY),
+        v_move=number(setup.swing(cell, arc.output) * DISABLE_MOVE),
     )
     return text, [(slew, load) for slew, load in ordered], []
 
@@ -294,6 +322,8 @@ def render_truth(setup, cell, vectors):
         cell=cell,
         ports=ports(cell, names),
         vectors=[state for state, _ in vectors],
+        swings={name: setup.swing(cell, name) for name in cell.inputs},
+        v_mid=number(setup.swing(cell, cell.output) / 2),
     )
 
 
@@ -314,6 +344,7 @@ def render_pincap(setup, cell, cases, slew, load):
         driven=driven,
         ports=ports(cell, names),
         cases=cases,
+        swings={name: setup.swing(cell, name) for name in driven},
         slew=number(slew),
         load=None if load is None else number(load),
         tedge=number(EDGE_START),
@@ -419,7 +450,7 @@ def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, out
             "step": number((ramp_span + FIRST_STEP_OHMS * load) / STEPS_PER_TRANSITION),
             "run_end": number(end_of_run),
         })
-    levels = levels_of(setup, arc)
+    levels = levels_of(setup, cell, arc)
     edge = arc.output_edge
     first, last = (levels[0], levels[-1]) if edge == "rise" else (levels[-1], levels[0])
     receiver_last = levels[-1] if receiver.output_edge == "rise" else levels[0]
@@ -482,7 +513,7 @@ def render_playback(setup, cell, name, points):
     if len(sides) > 1:
         raise DeckError(f"{name}: receivers of one deck hold different side pins")
     first = points[0]["receiver"]
-    levels = levels_of(setup, first)
+    levels = levels_of(setup, cell, first)
     rendered = []
     for point in points:
         receiver = point["receiver"]

@@ -20,7 +20,25 @@ KITS = {
         "lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef",
         "liberty": "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{name}.lib",
         "corner_lib": "cornerMOSlv.lib",
+        "io_netlist": "libs.ref/sg13g2_io/spice/sg13g2_io.spi",
+        "io_liberty": "libs.ref/sg13g2_io/lib/sg13g2_io_{name}.lib",
+        "io_lef": "libs.ref/sg13g2_io/lef/sg13g2_io.lef",
+        "diodes": "libs.tech/ngspice/models/diodes.lib",
     },
+}
+
+# the libraries of the cell table: the netlist and Liberty keys of KITS that each reads
+LIBRARIES = {
+    "sg13g2_stdcell": {"netlist": "netlist", "liberty": "liberty", "lef": "lef"},
+    "sg13g2_io": {"netlist": "io_netlist", "liberty": "io_liberty", "lef": "io_lef"},
+}
+
+# The pads hold thick-oxide devices, rppd resistors and antenna diodes, so an io corner loads the
+# sections of the high-voltage MOS, resistor and diode libraries that go with its MOS section.
+IO_SECTIONS = {
+    "mos_tt": (("cornerMOShv.lib", "mos_tt"), ("cornerRES.lib", "res_typ"), ("cornerDIO.lib", "dio_tt")),
+    "mos_ss": (("cornerMOShv.lib", "mos_ss"), ("cornerRES.lib", "res_wcs"), ("cornerDIO.lib", "dio_ss")),
+    "mos_ff": (("cornerMOShv.lib", "mos_ff"), ("cornerRES.lib", "res_bcs"), ("cornerDIO.lib", "dio_ff")),
 }
 
 HEADER_UNITS = (
@@ -72,6 +90,27 @@ class Corner:
     ci: bool
     ceilings: dict = field(default_factory=dict)
     left_out: str | None = None
+    library: str = "sg13g2_stdcell"
+    vddio: float | None = None
+
+    @property
+    def sections(self):
+        """The (file, section) of every model library past cornerMOSlv.lib that a deck loads."""
+        if self.library != "sg13g2_io":
+            return ()
+        if self.section not in IO_SECTIONS:
+            raise KitError(f"corner {self.name}: no io model sections go with {self.section}; known: "
+                           f"{', '.join(IO_SECTIONS)}")
+        return IO_SECTIONS[self.section]
+
+    def supply(self, name):
+        """The voltage of a power or ground pin at this corner."""
+        volts = {"VDD": self.vdd, "vdd": self.vdd, "VSS": 0.0, "vss": 0.0, "iovss": 0.0}
+        if self.vddio is not None:
+            volts["iovdd"] = self.vddio
+        if name not in volts:
+            raise KitError(f"corner {self.name} gives no voltage to supply pin {name}")
+        return volts[name]
 
 
 def kit_root(kit="ihp-sg13g2"):
@@ -111,6 +150,11 @@ def load_corners(path=None):
         if hand_set:
             raise KitError(f"{path}: corner {name} sets {', '.join(hand_set)}, which a run takes from its cells' grids")
         shipped = entry.get("shipped")
+        library = entry.get("library", "sg13g2_stdcell")
+        if library not in LIBRARIES:
+            raise KitError(f"{path}: corner {name} names library {library!r}; known: {', '.join(LIBRARIES)}")
+        if (library == "sg13g2_io") != ("vddio" in entry):
+            raise KitError(f"{path}: corner {name} of {library} {'lacks' if library == 'sg13g2_io' else 'sets'} vddio")
         corners[name] = Corner(
             name=name,
             section=entry["section"],
@@ -122,6 +166,8 @@ def load_corners(path=None):
             ci=bool(entry.get("ci", False)),
             ceilings={key: int(entry[key]) for key in CEILINGS if key in entry},
             left_out=entry.get("left_out"),
+            library=library,
+            vddio=float(entry["vddio"]) if "vddio" in entry else None,
         )
         if corners[name].left_out is not None and not str(corners[name].left_out).strip():
             raise KitError(f"{path}: corner {name} is left out with no reason")
@@ -136,9 +182,10 @@ def get_corner(name, corners=None):
 
 
 def shipped_liberty(corner, kit="ihp-sg13g2"):
-    path = kit_path("liberty", kit, name=corner.header_from)
+    item = LIBRARIES[corner.library]["liberty"]
+    path = kit_path(item, kit, name=corner.header_from)
     if not path.exists():
-        pattern = KITS[kit]["liberty"].format(name="*")
+        pattern = KITS[kit][item].format(name="*")
         shipped = sorted(found.name for found in kit_root(kit).glob(pattern))
         raise KitError(f"corner {corner.name}: the kit ships no {path.name}; shipped: {', '.join(shipped) or 'none'}")
     return path
@@ -280,6 +327,18 @@ def read_header(path, cells=()):
     return header
 
 
+def add_loads(header, cell):
+    """Put a cell's added load indices, in the library's unit, below the kit's grid of each output edge."""
+    if not cell.added_loads:
+        return
+    for edge, (slews, loads) in header.grids[cell.name].items():
+        added = tuple(sorted(cell.added_loads))
+        if added[-1] >= loads[0]:
+            raise HeaderError(f"{header.path}: the added load {added[-1]:g} of {cell.name} is not below its first "
+                              f"{edge} index {loads[0]:g}")
+        header.grids[cell.name][edge] = (slews, added + tuple(loads))
+
+
 # staging
 
 def read_subcircuits(path):
@@ -317,13 +376,84 @@ def called_subcircuits(name, blocks):
     return found
 
 
+# The kit's rppd resistors name their body sub!, which ngspice takes as a node of each subcircuit
+# instance, so a staged pad declares it global and every deck ties it to iovss.
+BODY_NODE = "sub!"
+
+# The antenna diode's area and perimeter models carry a transit time of 700 ns and a soft breakdown
+# whose current begins at -3 n Vt in ngspice's piecewise diode, where it steps by two orders of
+# magnitude. The transit time turns that step into a step of charge, and every pad transient stalls
+# on it ("timestep too small"), so the staged pads call a copy of the diode whose models have no
+# transit time. The method document gives the measured effect.
+NO_TRANSIT = ("dantenna",)
+NO_TRANSIT_SUFFIX = "_notransit"
+
+
+def no_transit_diode(name, kit="ihp-sg13g2"):
+    """The kit's diode subcircuit name, renamed, with a local copy of each of its models that has a transit time,
+    set to zero. Models with none stay the kit's own."""
+    text = kit_path("diodes", kit).read_text()
+    blocks = read_subcircuits(kit_path("diodes", kit))
+    if name not in blocks:
+        raise KitError(f"{kit_path('diodes', kit)}: no subcircuit {name}")
+    models = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".model":
+            models[words[1].lower()] = line
+    lines = blocks[name].rstrip("\n").split("\n")
+    copies = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words or words[0][0].lower() != "d" or len(words) < 4:
+            continue
+        model = words[3]
+        if model.lower() not in models:
+            raise KitError(f"{kit_path('diodes', kit)}: {name} calls model {model}, which the file does not define")
+        card = models[model.lower()]
+        match = re.search(r"\btt\s*=\s*([0-9.eE+-]+)", card)
+        if not match or float(match[1]) == 0:
+            continue
+        renamed = model + NO_TRANSIT_SUFFIX
+        words[3] = renamed
+        lines[index] = " ".join(words)
+        card = re.sub(r"(\.model\s+)\S+", lambda found: found[1] + renamed, card, count=1, flags=re.I)
+        copies.append(re.sub(r"\btt\s*=\s*[0-9.eE+-]+", "tt=0", card))
+    if not copies:
+        raise KitError(f"{kit_path('diodes', kit)}: no model of {name} has a transit time to take out")
+    header = lines[0].split()
+    header[1] = name + NO_TRANSIT_SUFFIX
+    ends = lines[-1].split()
+    if len(ends) > 1:
+        ends[1] = name + NO_TRANSIT_SUFFIX
+    return "\n".join([" ".join(header)] + lines[1:-1] + copies + [" ".join(ends)]) + "\n"
+
+
+def pad_netlist(text, kit="ihp-sg13g2"):
+    """A pad's staged text: sub! declared global, and the diodes of NO_TRANSIT called as their copies."""
+    called = set()
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0][0].lower() == "x":
+            names = [word for word in words[1:] if "=" not in word]
+            if names and names[-1] in NO_TRANSIT:
+                called.add(names[-1])
+                position = len(words) - 1 - words[::-1].index(names[-1])
+                words[position] = names[-1] + NO_TRANSIT_SUFFIX
+                line = " ".join(words)
+        lines.append(line)
+    diodes = "".join(no_transit_diode(name, kit) for name in sorted(called))
+    return f".global {BODY_NODE}\n" + "\n".join(lines) + "\n" + diodes
+
+
 def stage_cell(cell, folder, source=None, kit="ihp-sg13g2"):
     """Copy one cell's subcircuit and every one it calls into folder, under a name from the hash of that text.
 
     The file is written under a temporary name and renamed, and left alone when a file of that name
     is already there, so runs side by side in one build folder never see it change.
     """
-    source = Path(source) if source else kit_path("netlist", kit)
+    source = Path(source) if source else kit_path(LIBRARIES[cell.library]["netlist"], kit)
     blocks = read_subcircuits(source)
     if cell.name not in blocks:
         raise KitError(f"{source}: no subcircuit {cell.name}")
@@ -331,6 +461,8 @@ def stage_cell(cell, folder, source=None, kit="ihp-sg13g2"):
     if [port.upper() for port in ports] != [pin.upper() for pin in cell.pins]:
         raise KitError(f"{source}: {cell.name} has ports {' '.join(ports)}, the cell table says {' '.join(cell.pins)}")
     text = "".join(blocks[name] for name in called_subcircuits(cell.name, blocks))
+    if cell.library == "sg13g2_io":
+        text = pad_netlist(text, kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     dest = folder / f"{cell.name}-{hashlib.sha256(text.encode()).hexdigest()[:16]}.sp"
@@ -347,14 +479,14 @@ def copy_spiceinit(folder, kit="ihp-sg13g2"):
     return target
 
 
-def cell_areas(names, kit="ihp-sg13g2"):
+def cell_areas(names, kit="ihp-sg13g2", library="sg13g2_stdcell"):
     """Cell area from the SIZE of each LEF macro."""
-    text = kit_path("lef", kit).read_text()
+    text = kit_path(LIBRARIES[library]["lef"], kit).read_text()
     areas = {}
     for name in names:
         match = re.search(rf"^MACRO {re.escape(name)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)", text, re.M | re.S)
         if not match:
-            raise KitError(f"no SIZE for {name} in the kit LEF")
+            raise KitError(f"no SIZE for {name} in the kit's {library} LEF")
         areas[name] = round(float(match[1]) * float(match[2]), 6)
     return areas
 

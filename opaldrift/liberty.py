@@ -57,18 +57,19 @@ def _table(name, slews, loads, values, time_scale, cap_scale, indent, waveforms=
     )
 
 
-# an ECSM waveform's 50 % time must be the delay and its 20 to 80 % span the slew, to within the
-# rounding of the numbers as they are written
+# an ECSM waveform's time at the delay threshold must be the delay and its span between the slew
+# thresholds the slew, to within the rounding of the numbers as they are written
 WAVEFORM_ROUNDING = 1e-5
 VOLTAGE_SCALE = {"1V": 1.0, "1mV": 1e-3}
 
 
-def ecsm_waveforms(table, header, vdd):
+def ecsm_waveforms(table, header, swing):
     """The ECSM groups of a driven table, one per grid point in row-major order, as written strings.
 
-    Each holds the output levels of decks.ECSM_LEVELS, rising in voltage, and the times at which the
-    output crossed them, from the input's 50 % crossing. A released output has none. The writer
-    refuses a waveform whose 50 % time is not the delay or whose 20 to 80 % span is not the slew.
+    Each holds the output levels of decks.ECSM_LEVELS on the output's swing, rising in voltage, and the
+    times at which the output crossed them, from the input's delay threshold. A released output has
+    none. The writer refuses a waveform whose delay-threshold time is not the delay or whose span
+    between the header's slew thresholds, derated, is not the slew.
     """
     if table.arc.released:
         return []
@@ -81,7 +82,7 @@ def ecsm_waveforms(table, header, vdd):
     volt_unit = header.units["voltage_unit"]
     if volt_unit not in VOLTAGE_SCALE:
         raise LibertyError(f"unknown voltage_unit {volt_unit!r}")
-    volts = ", ".join(f"{vdd * share / 100 / VOLTAGE_SCALE[volt_unit]:.6g}" for share in ECSM_LEVELS)
+    volts = ", ".join(f"{swing * share / 100 / VOLTAGE_SCALE[volt_unit]:.6g}" for share in ECSM_LEVELS)
     if len(table.crossings) != len(table.slews) or any(len(row) != len(table.loads) for row in table.crossings):
         raise LibertyError(f"{table.arc.name}: its crossings do not fit its {len(table.slews)} by "
                            f"{len(table.loads)} grid")
@@ -112,6 +113,30 @@ def _group_name(arc_tables):
     return "non_unate" if len(senses) > 1 else senses.pop()
 
 
+# a pad's pad pin, which Liberty marks with is_pad
+PAD_PIN = "pad"
+
+# the header comment of every written pad, for the change of its netlist that the runs simulate
+PAD_NOTE = ("the antenna diodes (dantenna) of this pad were simulated with the transit time of their "
+            "models set to zero, because the kit's models stall every pad transient in ngspice; "
+            "method document, section Pads")
+
+
+def _supply_groups(cell, corner):
+    """voltage_map and pg_pin lines of the cell's supply pins, powers first."""
+    maps, groups = [], []
+    powers = {power for power, _ in (cell.supply_of(pin) for pin in cell.inputs + (cell.output,))}
+    for pin in cell.supply_pins:
+        maps.append(f"  voltage_map ({pin}, {corner.supply(pin):g});")
+        groups += [
+            f"    pg_pin ({pin}) {{",
+            f"      pg_type : {'primary_power' if pin in powers else 'primary_ground'};",
+            f"      voltage_name : {pin};",
+            "    }",
+        ]
+    return maps, groups
+
+
 def write_cell_library(path, cell, corner, header, tables, capacitances, area, command="", without_waveforms=()):
     """One library per cell and corner, named after both so that no two files share a name.
 
@@ -129,8 +154,11 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
         if np.any(table.slew <= 0):
             raise LibertyError(f"{table.arc.name}: slew table holds a value that is not positive")
 
-    lines = [
-        f"/* written by {command or 'opal-drift characterize'} */",
+    maps, groups = _supply_groups(cell, corner)
+    lines = [f"/* written by {command or 'opal-drift characterize'} */"]
+    if cell.library == "sg13g2_io":
+        lines.append(f"/* {PAD_NOTE} */")
+    lines += [
         f"library ({name}) {{",
         "  delay_model : table_lookup;",
         f'  time_unit : "{units["time_unit"]}";',
@@ -146,8 +174,7 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
         f"  nom_process : {header.nominal['nom_process']:g};",
         f"  nom_temperature : {corner.temp:g};",
         f"  nom_voltage : {corner.vdd:g};",
-        f"  voltage_map (VDD, {corner.vdd:g});",
-        "  voltage_map (VSS, 0);",
+        *maps,
         f"  operating_conditions ({corner.name}) {{",
         f"    process : {header.nominal['nom_process']:g};",
         f"    temperature : {corner.temp:g};",
@@ -173,15 +200,10 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
     lines += [
         f"  cell ({cell.name}) {{",
         f"    area : {area:g};",
-        "    pg_pin (VDD) {",
-        "      pg_type : primary_power;",
-        "      voltage_name : VDD;",
-        "    }",
-        "    pg_pin (VSS) {",
-        "      pg_type : primary_ground;",
-        "      voltage_name : VSS;",
-        "    }",
     ]
+    if cell.library == "sg13g2_io":
+        lines.append("    pad_cell : true;")
+    lines += groups
 
     largest_slew = max(max(table.slews) for table in tables) if tables else None
     for pin in cell.inputs:
@@ -189,11 +211,13 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
             raise LibertyError(f"{cell.name}: no capacitance measured for pin {pin}")
         rise = capacitances[pin]["rise"]
         fall = capacitances[pin]["fall"]
+        power, ground = cell.supply_of(pin)
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        if cell.library == "sg13g2_io" and pin == PAD_PIN:
+            lines.append("      is_pad : true;")
         lines += [
-            f"    pin ({pin}) {{",
-            "      direction : input;",
-            "      related_power_pin : VDD;",
-            "      related_ground_pin : VSS;",
+            f"      related_power_pin : {power};",
+            f"      related_ground_pin : {ground};",
             f"      capacitance : {(rise + fall) / 2 / cap_scale:.6g};",
             f"      rise_capacitance : {rise / cap_scale:.6g};",
             f"      fall_capacitance : {fall / cap_scale:.6g};",
@@ -202,11 +226,10 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
             lines.append(f"      max_transition : {largest_slew / time_scale:.6g};")
         lines.append("    }")
 
-    lines += [
-        f"    pin ({cell.output}) {{",
-        "      direction : output;",
-        f'      function : "{cell.function}";',
-    ]
+    lines += [f"    pin ({cell.output}) {{", "      direction : output;"]
+    if cell.library == "sg13g2_io" and cell.output == PAD_PIN:
+        lines.append("      is_pad : true;")
+    lines.append(f'      function : "{cell.function}";')
     if cell.three_state:
         if cell.output not in capacitances:
             raise LibertyError(f"{cell.name}: no capacitance measured for three-state pin {cell.output}")
@@ -218,9 +241,11 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
             f"      rise_capacitance : {rise / cap_scale:.6g};",
             f"      fall_capacitance : {fall / cap_scale:.6g};",
         ]
+    power, ground = cell.supply_of(cell.output)
+    output_swing = corner.supply(power) - corner.supply(ground)
     lines += [
-        "      related_power_pin : VDD;",
-        "      related_ground_pin : VSS;",
+        f"      related_power_pin : {power};",
+        f"      related_ground_pin : {ground};",
     ]
     if tables:
         largest_load = max(max(table.loads) for table in tables)
@@ -254,7 +279,7 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
                 if edge not in edges:
                     continue
                 table = edges[edge]
-                waveforms = ecsm_waveforms(table, header, corner.vdd)
+                waveforms = ecsm_waveforms(table, header, output_swing)
                 if table.arc.name in without_waveforms:
                     waveforms = []
                 lines.append(_table(f"cell_{edge}", table.slews, table.loads, table.delay, time_scale, cap_scale, 8).rstrip("\n"))

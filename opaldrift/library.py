@@ -291,7 +291,8 @@ def library_folder(arguments):
 
 
 def built_files(arguments, pending=()):
-    built = [cell for cell in cellmod.load_cells().values() if cell.built]
+    library = kit.get_corner(arguments.corner).library
+    built = [cell for cell in cellmod.load_cells().values() if cell.built and cell.library == library]
     return written_files(library_folder(arguments), built, arguments.corner, pending)
 
 

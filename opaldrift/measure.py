@@ -192,11 +192,12 @@ def check_truth(runner, setup, cell):
             volts = float(outputs[index].split()[-1])
         except (ValueError, IndexError):
             raise MeasureError(f"{cell.name}: truth vector {index} output {outputs[index]!r} is not a number")
-        if volts > 0.9 * setup.vdd:
+        swing = setup.swing(cell, cell.output)
+        if volts > 0.9 * swing:
             level = 1
-        elif volts < 0.1 * setup.vdd:
+        elif volts < 0.1 * swing:
             level = 0
-        elif cell.three_state and abs(volts - setup.vdd / 2) < 0.1 * setup.vdd:
+        elif cell.three_state and abs(volts - swing / 2) < 0.1 * swing:
             level = None
         else:
             raise MeasureError(f"{cell.name}: output at {volts:.3f} V for {state}, not within 10% of a rail")
@@ -234,7 +235,7 @@ def _charges(runner, setup, cell, cases, slew, load, label):
         charge = result["values"].get(f"c{index}_charge")
         if charge is None:
             raise MeasureError(f"{cell.name}: no charge measured for {case['pin']} {case['edge']}")
-        capacitance = abs(charge) / setup.vdd
+        capacitance = abs(charge) / setup.swing(cell, case["pin"])
         if capacitance <= 0:
             raise MeasureError(f"{cell.name}: pin {case['pin']} drew no charge on its {case['edge']} edge")
         found.append(capacitance)

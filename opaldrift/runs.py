@@ -35,9 +35,15 @@ def make_setup(corner_name, build, cell_names=None, options=decks.DEFAULT_OPTION
         if unknown:
             raise cellmod.CellError(f"unknown cell {', '.join(unknown)}; known cells: {', '.join(table)}")
         chosen = [table[name] for name in cell_names]
+        foreign = [cell.name for cell in chosen if cell.library != corner.library]
+        if foreign:
+            raise cellmod.CellError(f"{', '.join(foreign)} is not a cell of {corner.library}, the library of corner "
+                                    f"{corner_name}")
     else:
-        chosen = [cell for cell in table.values() if cell.built]
+        chosen = [cell for cell in table.values() if cell.built and cell.library == corner.library]
     header = kit.read_header(kit.shipped_liberty(corner), [cell.name for cell in chosen])
+    for cell in chosen:
+        kit.add_loads(header, cell)
     staged = {cell.name: kit.stage_cell(cell, Path(build) / "stage", source=netlist) for cell in chosen}
     setup = decks.Setup(corner, header, staged, options=options, ngspice_version=ngspice_version())
     return setup, chosen

@@ -8,19 +8,19 @@ from .spice import Runner
 
 # written crossings
 
-def level_share(name, volts, vdd, volt_unit, shares):
-    """The run's level share, in percent, that a written ECSM voltage stands for."""
+def level_share(name, volts, swing, volt_unit, shares):
+    """The run's level share, in percent, that a written ECSM voltage stands for on the output's swing."""
     if volt_unit not in liberty.VOLTAGE_SCALE:
         raise CheckError(f"{name}: unknown voltage_unit {volt_unit!r}")
-    share = volts * liberty.VOLTAGE_SCALE[volt_unit] / vdd * 100
+    share = volts * liberty.VOLTAGE_SCALE[volt_unit] / swing * 100
     for level in shares:
         if abs(share - level) <= liberty.WAVEFORM_ROUNDING * level:
             return level
-    raise CheckError(f"{name}: written ECSM level {volts:g} is {share:.6g} % of {vdd:g} V, no level of the run "
+    raise CheckError(f"{name}: written ECSM level {volts:g} is {share:.6g} % of {swing:g} V, no level of the run "
                      f"({', '.join(f'{level:g}' for level in sorted(shares))} %)")
 
 
-def crossings_at(name, entry, simulated, vdd, volt_unit, delay_share):
+def crossings_at(name, entry, simulated, swing, volt_unit, delay_share):
     """Error of every written ECSM crossing against simulated points: (ratio, level, point, (written, ngspice)).
 
     A crossing is allowed 5 % of the point's simulated slew or 2 ps, whichever is larger, because a
@@ -35,7 +35,7 @@ def crossings_at(name, entry, simulated, vdd, volt_unit, delay_share):
             raise CheckError(f"{name}: its ECSM crossings at ({point[0] * 1e12:.1f} ps, {point[1] * 1e15:.2f} fF) "
                              f"do not follow a {entry['edge']} edge")
         for value, written in zip(volts, times):
-            share = level_share(name, value, vdd, volt_unit, measured.crossings)
+            share = level_share(name, value, swing, volt_unit, measured.crossings)
             if share == delay_share:
                 continue
             reference = measured.crossings[share]
@@ -45,9 +45,9 @@ def crossings_at(name, entry, simulated, vdd, volt_unit, delay_share):
     return found
 
 
-def crossing_error(name, entry, simulated, vdd, volt_unit, delay_share):
+def crossing_error(name, entry, simulated, swing, volt_unit, delay_share):
     """Worst written ECSM crossing against simulated points: (ratio, level, point, (written, ngspice))."""
-    return worst_of(crossings_at(name, entry, simulated, vdd, volt_unit, delay_share))
+    return worst_of(crossings_at(name, entry, simulated, swing, volt_unit, delay_share))
 
 
 # gate runs
@@ -90,7 +90,7 @@ def unseen_points(arguments, pending=()):
             if view.released or entry["waveforms"] is None:
                 skipped["disable" if view.released else "bare"] += 1
                 continue
-            found = crossings_of(setup, view, points, entry, simulated)
+            found = crossings_of(setup, cell, view, points, entry, simulated)
             crossing_rows.append((view.name, len(points), *worst_of(found)))
             for _, level, point, (written, reference) in found:
                 records["crossings"].append({
@@ -149,10 +149,10 @@ def summed_points(entry, own):
     return [(slew, load + own) for slew in entry["slews"] for load in entry["loads"]]
 
 
-def crossings_of(setup, view, points, entry, simulated):
-    """Every written ECSM crossing of a driven group at its unseen points; see crossings_at."""
+def crossings_of(setup, cell, view, points, entry, simulated):
+    """Every written ECSM crossing of a driven group at its unseen points, on its output's swing; see crossings_at."""
     header = setup.header
-    return crossings_at(view.name, entry, {point: simulated[point] for point in points}, setup.vdd,
+    return crossings_at(view.name, entry, {point: simulated[point] for point in points}, setup.swing(cell, cell.output),
                         header.units["voltage_unit"], header.thresholds[f"output_threshold_pct_{entry['edge']}"])
 
 

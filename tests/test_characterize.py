@@ -257,6 +257,9 @@ class TruthRunner:
 class TruthSetup:
     vdd = 1.2
 
+    def swing(self, cell, pin):
+        return self.vdd
+
 
 @pytest.mark.parametrize("high, low, passes", [
     (1.0801, 0.1199, True), (1.0799, 0.1199, False), (1.0801, 0.1201, False),
