@@ -2,6 +2,8 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 CORNER ?= tt_1p20V_25C
+# the io corner of the pads that CI characterises beside the cells
+IO_CORNER ?= typ_1p2V_3p3V_25C
 CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p50V_25C ss_1p35V_125C ff_1p65V_m40C sf_1p20V_25C fs_1p20V_25C
 # the corners of the release: every corner of config/corners.toml that it does not leave out
 RELEASE_CORNERS := tt_1p20V_25C ss_1p08V_125C ff_1p32V_m40C tt_1p50V_25C ss_1p35V_125C sf_1p20V_25C fs_1p20V_25C
@@ -16,6 +18,14 @@ for item in report["checks"]["reference"]["items"]:
 endef
 export PRINT_REFERENCE
 
+# signoff compares no pad with the kit's tables, so the pads' kit median is the one that opal-drift check found
+define PRINT_PAD_MEDIAN
+import json
+summary = json.load(open("build/checks/$(IO_CORNER)/summary.json"))
+print(f"opal-drift kit median of the pads at $(IO_CORNER): {summary['kit_median_pct']:.1f} % (bound 25 %)")
+endef
+export PRINT_PAD_MEDIAN
+
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
@@ -29,19 +39,24 @@ $(BIN)/opal-drift: pyproject.toml
 
 lib: $(BIN)/opal-drift
 	$(BIN)/opal-drift characterize --corner $(CORNER)
+	$(BIN)/opal-drift characterize --corner $(IO_CORNER)
 
 test: $(BIN)/opal-drift
 	$(BIN)/python -m pytest -q
 
 gates: lib
 	$(BIN)/opal-drift check --corner $(CORNER)
+	$(BIN)/opal-drift check --corner $(IO_CORNER)
 
 # the kit median is printed from signoff's report, because signoff prints only passed and failed items;
-# the delays and slews of a three-state output are judged again at the load that OpenSTA sums
+# the delays and slews of a three-state output are judged again at the load that OpenSTA sums; the pads
+# are signed off after the cells
 signoff: lib
 	status=0; signoff run signoff/sg13g2.toml || status=$$?; \
 	$(BIN)/python -c "$$PRINT_REFERENCE" || status=1; \
 	$(BIN)/opal-drift convention --corner $(CORNER) || status=1; \
+	signoff run signoff/sg13g2_io.toml || status=1; \
+	$(BIN)/python -c "$$PRINT_PAD_MEDIAN" || status=1; \
 	exit $$status
 
 # the histograms read signoff's report and the unseen points of the gates

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R65 to R67, the second part of R63 and the README's claim of a waveform at every point come from one fresh reviewer of this change, who had the requirements, the plan, its review and the change, and who worked each case on a copy of the project and its build with every run read from the cache. The same reviewer found sound that the gates of ``opal-drift check`` read the very runs that ``opal-drift characterize`` judged, that the pending rows of every corner match its characterisation, the cap and the computed ceilings, the distance of the gate points from every point refinement can simulate, the figures of the README, and the edges, side states and stage loads of the shaping copies. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R65 to R67, the second part of R63 and the README's claim of a waveform at every point come from one fresh reviewer of this change, who had the requirements, the plan, its review and the change, and who worked each case on a copy of the project and its build with every run read from the cache. The same reviewer found sound that the gates of ``opal-drift check`` read the very runs that ``opal-drift characterize`` judged, that the pending rows of every corner match its characterisation, the cap and the computed ceilings, the distance of the gate points from every point refinement can simulate, the figures of the README, and the edges, side states and stage loads of the shaping copies. Rows P2, P3 and P5 come from the plan's review of the next release, and P6 and P7 were found while the first pads were built. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -433,6 +433,31 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
      - minor
      - Playback and the timed paths run again after a group is left out at the unseen points, a group left out whole keeps no row for its waveforms, and ``opal-drift check`` fails on a pending row that its corner's written file contradicts.
      - ``tests/test_liberty.py``: ``test_a_group_left_out_at_the_unseen_points_takes_its_waveform_row_and_runs_the_steps_again`` and ``test_stale_rows_are_found_and_true_rows_pass``
+   * - P2
+     - The io header's slew runs from 10 to 90 %. A ramp cut for 20 to 80 % gives a 2.5 ns index a 10 to 90 % time of 3.33 ns (about 0.40 ns of extra delay at 1 pF), and the writer's 20 to 80 % span check would refuse every pad file.
+     - serious
+     - The ramp, the measured slew, the writer's span check and the ECSM bound follow the header's thresholds and derate. Nothing assumes 20 and 80 %.
+     - ``tests/test_pads.py``: the ramp of a 2.5 ns index at the io header's thresholds, the writer refusing a pad waveform whose 10 to 90 % span differs from its slew table, and one pad point against a fixed 1 ps step; signoff's ``arcs`` check of the pads
+   * - P3
+     - The bare playback receivers lie below the pads' load grids: ``sg13g2_IOPadIn`` at 0.221 pF against 1 pF, and ``sg13g2_inv_1`` at 2.87 fF against the ``p2c`` index of 24 fF. Playback there either cannot run or extrapolates, and the pad timed path reads ``p2c`` below its range.
+     - serious
+     - The written ``p2c`` axis gains a first index of 2 fF, below the 3.75 fF that the written ``sg13g2_inv_1`` gives its input, with the kit's grid kept. Pad playback points will lie inside the written grid, receiver plus capacitor, when pad playback is built.
+     - ``tests/test_pads.py``, the ``p2c`` grid test; pad playback and the timed path through pads by their pending rows ``opal-drift:playback:pads`` and ``opal-drift:timed-paths:pads``
+   * - P5
+     - The CI budget did not close. At the speed of commit 3c8dfd1 the new parts brought the run to about 40.7 minutes before the input pad, about 60 minutes at the spread of 1.4 seen between runs.
+     - serious
+     - The whole run must fit 42 minutes on two cores at that speed. The pads are counted in points and time points, and both fit, so CI characterises both.
+     - the CI budget table of the method document, renewed with each part's run
+   * - P6
+     - Refinement judges the centre of each grid cell only. Where a delay passes through zero inside an interval its bound falls to 2 ps, and a point along a grid line can miss while the centre passes: ``sg13g2_IOPadIn`` pad to ``p2c`` rise runs from 13.8 ps at a 1.2 ns slew to -305.7 ps at 2.4 ns into 240 fF, and one third into that interval the table gives -92.68 ps against -88.25 ps in ngspice (1.004 times the bound).
+     - serious
+     - None yet. The unseen-point gate leaves the group out, and it stands on the pending list with its figure. Refinement that also judged the middles of the grid lines would cost every cell more points.
+     - the unseen-point gate and the pending row ``opal-drift:left-out:sg13g2_IOPadIn/pad-p2c/none/rise/typ_1p2V_3p3V_25C``
+   * - P7
+     - The kit's ``dantenna`` models stall every pad transient in ngspice 45: their soft breakdown makes the diode current step by two orders of magnitude at -3 n Vt (-0.21 pA at 70 mV of reverse bias, -35 pA at 80 mV), and the 700 ns transit time turns the step into a step of charge. No simulator setting tried ran past it.
+     - serious
+     - The staged pads call a copy of ``dantenna`` whose area and perimeter models have no transit time, measured against runs with the kit's models (method document, section Pads), and signoff simulates the same netlist through its ``netlist`` key. The written files name the change.
+     - ``tests/test_pads.py``: the lone diode that stalls with the kit's model and runs with the copy, and the input pad's fall against the kit's models up to their stall
    * - deck
      - measured
      - figure

@@ -14,24 +14,55 @@ A corner whose library as a whole misses a gate is left out of the release, with
 
 A driven group of a three-state output is also judged at every grid point at the load that OpenSTA sums, its load index plus the output's written capacitance, in the unseen-point runs (see Checks). A run there has exactly the index as its capacitor, which is the circuit that signoff simulates at that grid point, so a group that would miss signoff's ``arcs`` item at the summed load is found and left out by the project itself. At ss_1p08V_125C signoff's own run of the enable rise at 951.9 ps into 6.296 fF gives a slew of 191.21 ps, 1.06 times the bound from the table's 181.08 ps at the summed load, while the project's run of the same circuit gives 181.15 ps and a fixed 0.2 ps step 181.07 ps. That item stands open on a 'tool:' row whose reason starts with "tool: signoff's ngspice", which ``opal-drift convention`` prints as open rather than failed, and ``tests/test_corners.py::test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run`` stands in for it.
 
+Pads
+----
+
+The pads ``sg13g2_IOPadOut4mA`` (``c2p`` in, ``pad`` out, function ``c2p``) and ``sg13g2_IOPadIn`` (``pad`` in, ``p2c`` out, function ``pad``) are characterised at typ_1p2V_3p3V_25C by the method of the cells, on the kit's ``sg13g2_io.spi`` netlist. Their entries in ``config/cells.toml`` name their library (``sg13g2_io``) and, under ``supplies``, the power and ground pin of each signal pin. An io corner in ``config/corners.toml`` names the pad ring's supply (``vddio``), and its decks load the sections of ``cornerMOShv.lib``, ``cornerRES.lib`` and ``cornerDIO.lib`` that go with its MOS section, because the pads hold thick-oxide devices, ``rppd`` resistors and antenna diodes.
+
+=================  ======================  ===============  ===============
+MOS section        ``cornerMOShv.lib``     ``cornerRES.lib``  ``cornerDIO.lib``
+=================  ======================  ===============  ===============
+``mos_tt``         ``mos_tt``              ``res_typ``      ``dio_tt``
+``mos_ss``         ``mos_ss``              ``res_wcs``      ``dio_ss``
+``mos_ff``         ``mos_ff``              ``res_bcs``      ``dio_ff``
+=================  ======================  ===============  ===============
+
+Each signal pin swings between its own supply pins: ``c2p`` and ``p2c`` between ``vss`` and ``vdd`` (1.2 V), ``pad`` between ``iovss`` and ``iovdd`` (3.3 V). Every threshold is taken on the pin's own swing, so a delay of the output pad runs from ``c2p`` crossing 0.6 V to ``pad`` crossing 1.65 V, and the truth check reads each output within 10 % of its own rails. The io header's slew thresholds are 10 and 90 %, so a ramp takes its slew index over 0.8 and the slew is measured from 10 to 90 % of the swing. The pin capacitance is the charge drawn over the pin's own swing.
+
+The kit's ``rppd`` resistors name their body ``sub!``, which ngspice takes as a node of each subcircuit instance, so ``sg13g2_IOPadIn`` fails its operating point with a singular matrix at ``xdut.xleveldown.xsecondprot.sub!``. A staged pad therefore declares ``.global sub!``, and every pad deck ties it to ``iovss``.
+
+The kit's antenna diode ``dantenna`` stalls every pad transient in ngspice 45. Its area and perimeter models carry a soft breakdown (``nbv`` of 48.9 and 112.1) whose matched breakdown voltage comes out below zero, so ngspice's piecewise diode enters its breakdown branch at the very edge of its forward branch, at -3 n Vt, and the current steps there by two orders of magnitude. A DC sweep of the ``dantenna`` of a clamp gate (0.64 by 0.48 um) gives -0.21 pA at 70 mV of reverse bias and -35 pA at 80 mV. The models' transit time of 700 ns turns that step into a step of charge, and no time step resolves it: a lone such diode driven through 1 kohm stops with "timestep too small" at 1.357 ns, and every edge of both pads either stops so or crawls on at steps near 1e-15 s. No simulator setting changed this, because the step lies in the model equations. Gear integration, backward Euler, ``gmin`` of 1e-10 and 1e-9, ``rshunt`` of 1e9 and 1e12, ``reltol`` of 1e-3, ``abstol`` of 1e-9 with ``vntol`` of 1e-4, ``chgtol`` of 1e-11, ``itl4`` of 200, ``xmu`` of 0.3 and the default ``trtol`` all stalled the output pad's rise at 1.146 to 1.149 ns. These runs were made outside the repository on a copy of the kit's pad netlist. The lone diode runs to its end once either the transit time or the breakdown parameters are taken out of its area and perimeter models, in the same kind of run.
+
+The staged pads therefore call ``dantenna_notransit``, a copy of ``dantenna`` built from the kit's ``diodes.lib`` at staging time, whose ``darea`` and ``dperim`` models have their transit time set to zero and every other parameter as the kit gives it. ``dcorner``, which has no transit time, and ``dpantenna``, whose transit time is 1 ps, stay the kit's own. A transit time shapes only a forward-biased junction, and these diodes sit in reverse between the pad and the rails. Against a run with the kit's models that passed its crossings before it stalled, the change moved a delay by 0.36 ps: the input pad's fall, from a pad ramp of 125 ps into 24 fF, crosses 50 % of ``p2c`` at 498.73 ps with the kit's diode and at 498.37 ps with the copy, and the kit's run stalls at 0.711 ns (``tests/test_pads.py``). signoff simulates the same staged netlist, handed to it by ``netlist = "build/netlist/{corner}/{cell}.sp"`` in ``signoff/sg13g2_io.toml`` with the ``sub!`` tie as its ``fixture``, and the header comment of every written pad names the change.
+
+A ``p2c`` output drives core cells of a few femtofarads, below the kit's first ``p2c`` index of 24 fF, so the input pad's load axis gains a first index of 2 fF (``added_loads`` in the cell table), below the 3.75 fF that the written ``sg13g2_inv_1`` gives its input. The kit's grid stays a subset of the written one.
+
+A written pad carries a ``voltage_map`` and a ``pg_pin`` for each of ``vdd``, ``vss``, ``iovdd`` and ``iovss``, each pin's ``related_power_pin`` and ``related_ground_pin``, ``pad_cell`` and, on its ``pad`` pin, ``is_pad``. Its ECSM levels are shares of the output's own swing.
+
+The unseen-point gate and its ECSM crossings judge the pads as they judge the cells. signoff's ``reference`` check compares no pad with the kit, because it looks for the cells' Liberty at tt, 1.2 V and 25 C, so ``opal-drift check`` compares every written delay and slew with the kit's ``sg13g2_io`` tables at the kit's own grid points and fails above a median error of 25 %. The pending row ``opal-drift:signoff-reference:sg13g2_io`` records signoff's side of this. A pad is no cell that a synthesised design maps onto, so the mapping gate is not run at the io corner, and signoff's ``liberty`` check has Yosys read each pad. Pad playback and the timed path through pads are not built yet, and stand on the pending list as ``opal-drift:playback:pads`` and ``opal-drift:timed-paths:pads``.
+
+The power pads, ``sg13g2_IOPadAnalog``, the corner cell and the fillers hold no logic, so they are not characterised. The other eight pads and the five other io corners stand on the pending list as ``opal-drift:release:sg13g2_io/NAME``.
+
+The input pad's rise is left out. Its delay falls from 13.8 ps at a 1.2 ns slew to -305.7 ps at 2.4 ns into 240 fF, because the pad's level shifter switches near 0.6 V while the delay is taken at 1.65 V, so the delay passes through zero inside that interval, where the bound is 2 ps. Refinement judges the centre of each grid cell, which passed, while the unseen point one third into the interval along the 240 fF line missed by 1.004 times its bound (-92.68 ps in the table against -88.25 ps in ngspice, and -88.25 ps again with a fixed 1 ps step). The group stands on the pending list with that figure (design review P6).
+
 Shipped header
 --------------
 
 The header of the matching shipped Liberty is read with liberty-parser. It supplies the units, the delay and slew thresholds, ``slew_derate_from_library`` and each cell's own slew and load indices (``sg13g2_buf_8`` runs to 2.4 pF). Table values are never read. A missing or unreadable attribute stops the run with the file and attribute named.
 
-============================  =====================
-header item                   ``typ_1p20V_25C``
-============================  =====================
-time, capacitance units       1 ns, 1 pF
-delay thresholds              50 % in, 50 % out
-slew thresholds               20 % and 80 %
-``slew_derate_from_library``  1
-============================  =====================
+============================  =====================  ===========================
+header item                   ``typ_1p20V_25C``      ``sg13g2_io`` ``typ_1p2V_3p3V_25C``
+============================  =====================  ===========================
+time, capacitance units       1 ns, 1 pF             1 ns, 1 pF
+delay thresholds              50 % in, 50 % out      50 % in, 50 % out
+slew thresholds               20 % and 80 %          10 % and 90 %
+``slew_derate_from_library``  1                      1
+============================  =====================  ===========================
 
 Stimulus and load
 -----------------
 
-The related pin is driven by a straight ramp whose 20 to 80 % time equals the slew index, so the full swing takes slew/0.6. The output carries one lumped capacitor equal to the load index (``total_output_net_capacitance``). Side inputs are tied to the rails at the arc's side state. Delay runs from the input's 50 % crossing to the output's, and slew from the output's 20 % to its 80 % crossing. The output's crossings of 5, 10, 20 and every tenth up to 90, and 95 % of the swing are measured at every point as well, for the ECSM waveforms.
+The related pin is driven by a straight ramp whose time between the header's slew thresholds, divided by its derate, equals the slew index, so the full swing takes slew/0.6 for the cells and slew/0.8 for the pads. The output carries one lumped capacitor equal to the load index (``total_output_net_capacitance``). Side inputs are tied to the rails at the arc's side state. Delay runs from the input's 50 % crossing to the output's, and slew between the output's crossings of the header's slew thresholds (20 and 80 % for the cells). The output's crossings of 5, 10, 20 and every tenth up to 90, and 95 % of the swing are measured at every point as well, for the ECSM waveforms.
 
 Before any arc runs, a DC run over every input vector must give each output within 10 % of the rail that the function names. A three-state output is tied to mid-rail through 1 Mohm in this run, and it must sit within 10 % of mid-rail exactly where its ``three_state`` expression holds. The side states of each pin are then taken from that simulated truth table by Boolean difference. A state of the other inputs sensitises the pin when the pin's two levels give two output levels, and the arc's timing sense follows from which level gives the high output. An output that moves the other way than its sense never crosses its level, so its measure fails and the run stops.
 
@@ -325,7 +356,7 @@ ECSM waveforms
 
 Every driven table point carries its output voltage waveform as an ``ecsm_waveform (N)`` group inside its ``rise_transition`` or ``fall_transition``, one group a grid point in row-major order (N is the slew's index times the number of loads plus the load's index). ``index_1`` holds the output levels of 5, 10, 20, 30, 40, 50, 60, 70, 80, 90 and 95 % of the swing in volts, rising, and ``values`` the times at which the output crossed them, in nanoseconds from the input's 50 % crossing. They come from the same transient as the point's delay and slew, with each level at its last crossing, so no run is added. The times of a falling output therefore fall as the voltages rise. A default group carries the crossings of its largest-slew state, shifted so that its 50 % time is the largest delay (see State-dependent groups). A disable group carries none, because its output is released, not driven.
 
-The writer refuses a waveform whose 50 % time differs from the delay table, or whose 20 to 80 % span differs from the slew table, by more than 1e-5 of the value, and it refuses a table whose crossings do not fit its grid. OpenSTA reads the groups and ignores their ``index_1`` without a warning, and Yosys and ABC read the files as before. ``opal-drift check`` reads the waveforms back with liberty-parser and fails on a group that is missing, numbered out of order, without its voltages or times, with voltages that do not rise, or with times that do not follow the edge, naming the arc. Between grid points a waveform is interpolated bilinearly in slew and load, crossing time by crossing time.
+The writer refuses a waveform whose 50 % time differs from the delay table, or whose span between the header's slew thresholds (20 and 80 % for the cells, 10 and 90 % for the pads) differs from the slew table, by more than 1e-5 of the value, and it refuses a table whose crossings do not fit its grid. OpenSTA reads the groups and ignores their ``index_1`` without a warning, and Yosys and ABC read the files as before. ``opal-drift check`` reads the waveforms back with liberty-parser and fails on a group that is missing, numbered out of order, without its voltages or times, with voltages that do not rise, or with times that do not follow the edge, naming the arc. Between grid points a waveform is interpolated bilinearly in slew and load, crossing time by crossing time.
 
 The fixture and playback
 ------------------------

@@ -277,6 +277,8 @@ def load_cells(path=None):
             raise CellError(f"{path}: input {', '.join(unused)} of {name} is named by neither its function "
                             f"nor a three_state expression")
         supplies = entry.get("supplies", {})
+        if not isinstance(supplies, dict):
+            raise CellError(f"{path}: supplies of {name} is {supplies!r}, not a table of signal pins")
         signals = list(entry["inputs"]) + [entry["output"]]
         for pin, pair in supplies.items():
             if pin not in signals:
@@ -288,8 +290,11 @@ def load_cells(path=None):
             if pin not in entry["pins"]:
                 raise CellError(f"{path}: pin {pin} of {name} is not in its subcircuit pin order")
         added = entry.get("added_loads", [])
-        if not isinstance(added, list) or not all(isinstance(value, (int, float)) and value > 0 for value in added):
-            raise CellError(f"{path}: added_loads of {name} is {added!r}, not a list of positive loads")
+        if (not isinstance(added, list)
+                or not all(isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+                           for value in added)
+                or len(set(added)) != len(added)):
+            raise CellError(f"{path}: added_loads of {name} is {added!r}, not a list of distinct positive loads")
         cells[name] = Cell(
             name=name,
             pins=tuple(entry["pins"]),

@@ -2,7 +2,7 @@ import json
 import re
 from pathlib import Path
 
-from . import adder, paths, playback, synth, unseen
+from . import adder, kit, library, paths, playback, synth, unseen
 from .convention import tool_item
 from .library import CheckError, built_files, pending_rows, stale_rows, unlisted_groups, unlisted_waveforms
 from .runs import cpu_seconds, make_setup, work_line
@@ -16,9 +16,38 @@ GATE_KEYS = (
 )
 
 
+# the parts of the pads that are not built yet, which stand on the pending list as parts, not as missed figures
+PAD_PARTS = ("opal-drift:playback:pads", "opal-drift:timed-paths:pads")
+
+# the median error of a plain netlist's delays and slews against the kit's tables
+KIT_MEDIAN_PCT = 25.0
+
+
 def gate_rows(rows):
     return [(number, key) for number, key, reason in rows
-            if any(pattern.match(key) for pattern in GATE_KEYS) and not tool_item(key, reason)]
+            if any(pattern.match(key) for pattern in GATE_KEYS) and not tool_item(key, reason)
+            and key not in PAD_PARTS]
+
+
+def missing_pad_parts(rows):
+    """The pad parts not built yet that have no pending row."""
+    listed = {key for _, key, _ in rows}
+    return [key for key in PAD_PARTS if key not in listed]
+
+
+def kit_median(files, corner):
+    """Median error of every written delay and slew against the kit's own tables of the corner, at the kit's grid
+    points: (median in percent, points, {cell: median}), failing where a file or kit table cannot be read."""
+    shipped_path = kit.shipped_liberty(corner)
+    errors, by_cell = [], {}
+    for cell, path in files:
+        time_scale, cap_scale = library.written_scales(path)
+        entries = library.read_tables(path, time_scale, cap_scale)
+        kit_time, kit_cap = library.written_scales(shipped_path)
+        found = library.kit_errors(entries, library.kit_tables(shipped_path, cell.name, kit_time, kit_cap))
+        by_cell[cell.name] = library.median_error(found)
+        errors += found
+    return library.median_error(errors), len(errors), by_cell
 
 
 def timed_paths(arguments, pending=()):
@@ -63,16 +92,28 @@ def run_checks(arguments):
                   f"after signoff runs")
 
     files = built_files(arguments, rows)
-    folder = Path(arguments.build) / "synth" / arguments.corner
-    try:
-        counts = synth.map_design([path for _, path in files], folder)
-    except synth.SynthError as error:
-        print(f"FAIL  yosys mapping: {error}")
-        failed = True
+    corner = kit.get_corner(arguments.corner)
+    pads = corner.library == "sg13g2_io"
+    if pads:
+        print(f"note: yosys mapping is not run at {arguments.corner}, because a pad is no cell that a synthesised "
+              f"design maps onto; signoff's liberty check has Yosys read each pad file")
+        median, count, by_cell = kit_median(files, corner)
+        cells = ", ".join(f"{name} {value:.1f} %" for name, value in by_cell.items())
+        verdict = median <= KIT_MEDIAN_PCT
+        print(f"{'PASS' if verdict else 'FAIL'}  kit median: {median:.1f} % over {count} delays and slews at the "
+              f"kit's grid points of {kit.shipped_liberty(corner).name} (bound {KIT_MEDIAN_PCT:g} %; {cells})")
+        failed |= not verdict
     else:
-        listed = ", ".join(f"{name} {count}" for name, count in counts.items())
-        print(f"PASS  yosys mapping: {synth.TOP} maps onto the written library with {sum(counts.values())} cells "
-              f"and none unmapped ({listed}); script and log in {folder}")
+        folder = Path(arguments.build) / "synth" / arguments.corner
+        try:
+            counts = synth.map_design([path for _, path in files], folder)
+        except synth.SynthError as error:
+            print(f"FAIL  yosys mapping: {error}")
+            failed = True
+        else:
+            listed = ", ".join(f"{name} {count}" for name, count in counts.items())
+            print(f"PASS  yosys mapping: {synth.TOP} maps onto the written library with {sum(counts.values())} cells "
+                  f"and none unmapped ({listed}); script and log in {folder}")
 
     results, crossings, skipped, budget, unseen_runner, records = unseen.unseen_points(arguments, rows)
     simulated = budget.spent
@@ -109,6 +150,20 @@ def run_checks(arguments):
         for number, key, what in stale_rows(cell, path, arguments.corner, rows):
             print(f"FAIL  pending row {number} ({key}) is stale: {what}")
             failed = True
+
+    if pads:
+        for key in missing_pad_parts(rows):
+            print(f"FAIL  {key} is not built and not on the pending list")
+            failed = True
+        print(f"note: the playback and timed-path gates are not run at {arguments.corner}, because pad playback "
+              f"and the timed path through pads are not built; pending rows {' and '.join(PAD_PARTS)}")
+        print(f"checks took {cpu_seconds() - started:.1f} CPU seconds with ngspice's")
+        (Path(arguments.build) / "checks" / arguments.corner / "summary.json").write_text(json.dumps({
+            "corner": arguments.corner, "cpu_seconds": round(cpu_seconds() - started, 1),
+            "unseen_points": simulated, "unseen_time_points": unseen_runner.counts["time_points"],
+            "kit_median_pct": round(median, 2),
+        }) + "\n")
+        return 1 if failed else 0
 
     played = cpu_seconds()
     results, skipped, bare, runner, spent = playback.run_gate(arguments, rows)

@@ -547,7 +547,9 @@ def run_diff(arguments):
     netlists, changes = {}, {}
     for spec, label in zip(specs, SIDES):
         if spec.netlist:
-            cells = arguments.cells or [name for name, cell in table.items() if cell.built]
+            library = kit.get_corner(arguments.corner).library
+            cells = arguments.cells or [name for name, cell in table.items()
+                                        if cell.built and cell.library == library]
             netlists[label] = patched_netlist(spec.netlist, cells, Path(arguments.build) / "diff" / label / "netlist")
             changes[label] = touched(spec.netlist, netlists[label], table)
     folders = {}

@@ -341,3 +341,84 @@ def unlisted_waveforms(cell, path, corner, pending):
         if f"opal-drift:left-out-ecsm:{name}/{corner}" not in listed:
             found.append(name)
     return found
+
+
+# the kit's own tables, for the median error against them
+
+def kit_tables(path, cell_name, time_scale, cap_scale):
+    """The shipped delay and slew tables of one cell: {(related pin, edge, quantity): (slews, loads, values)}.
+
+    An index missing from a table is taken from its lu_table_template, as Liberty allows."""
+    library = liberty.parse_written(path, CheckError)
+    templates = {str(group.args[0]): group for group in library.get_groups("lu_table_template")}
+    cells = [group for group in library.get_groups("cell") if str(group.args[0]) == cell_name]
+    if not cells:
+        raise CheckError(f"{path}: the kit's Liberty has no cell {cell_name}")
+    found = {}
+    for pin in cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            related = str(timing["related_pin"]).strip('"')
+            for edge in ("rise", "fall"):
+                for kind, quantity in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+                    for table in timing.get_groups(kind):
+                        template = templates.get(str(table.args[0]) if table.args else "")
+                        where = f"{cell_name} {kind} of {related}"
+                        indices = []
+                        for index in ("index_1", "index_2"):
+                            value = table[index]
+                            if value is None and template is not None:
+                                value = template[index]
+                            if value is None:
+                                raise CheckError(f"{path}: {where} has no {index}")
+                            indices.append(_index(value, path, f"{index} of {where}"))
+                        slews = [value * time_scale for value in indices[0]]
+                        loads = [value * cap_scale for value in indices[1]]
+                        values = np.array(_floats(table["values"], path, f"values of {where}")) * time_scale
+                        if values.size != len(slews) * len(loads):
+                            raise CheckError(f"{path}: {where} has {values.size} values for a {len(slews)} by "
+                                             f"{len(loads)} index")
+                        found[(related, edge, quantity)] = (slews, loads, values.reshape(len(slews), len(loads)))
+    if not found:
+        raise CheckError(f"{path}: the kit's {cell_name} has no delay or slew table")
+    return found
+
+
+def _position(values, wanted):
+    for index, value in enumerate(values):
+        if abs(value - wanted) <= 1e-9 * abs(wanted):
+            return index
+    return None
+
+
+def kit_errors(entries, shipped):
+    """Relative error of every written delay and slew against the kit's table at the kit's own grid points.
+
+    Only points of a written table's grid that are also the kit's are compared, because the written
+    grid holds the kit's and adds to it. Returns (written group key, quantity, slew, load, written,
+    kit) for each point; a written table with no kit table of its pin and edge fails."""
+    found = []
+    for entry in entries:
+        for quantity in ("delay", "slew"):
+            key = (entry["pin"], entry["edge"], quantity)
+            if key not in shipped:
+                raise CheckError(f"the kit has no {quantity} table of {entry['pin']} {entry['edge']} to compare with")
+            slews, loads, values = shipped[key]
+            for i, slew in enumerate(slews):
+                row = _position(entry["slews"], slew)
+                for j, load in enumerate(loads):
+                    column = _position(entry["loads"], load)
+                    if row is None or column is None:
+                        continue
+                    found.append((key, slew, load, float(entry[quantity][row, column]), float(values[i, j])))
+    if not found:
+        raise CheckError("no written grid point is one of the kit's, so nothing can be compared with the kit")
+    return found
+
+
+def median_error(errors):
+    """Median of |written - kit| / |kit| over the points of kit_errors, in percent."""
+    shares = [abs(written - reference) / abs(reference) * 100 for _, _, _, written, reference in errors
+              if reference != 0]
+    if not shares:
+        raise CheckError("every kit value to compare with is zero")
+    return float(np.median(shares))

@@ -423,7 +423,8 @@ def corners_text(rows, run):
 
 
 def run_corners_report(arguments):
-    corners = kit.load_corners()
+    # the io corners are characterised by their own targets, with their own signoff configuration
+    corners = {name: corner for name, corner in kit.load_corners().items() if corner.library == "sg13g2_stdcell"}
     medians = kit_medians(arguments.signoff)
     pending = [line.split(None, 1)[0] for line in Path(arguments.pending).read_text().splitlines()
                if line.strip() and not line.startswith("#")]

@@ -52,7 +52,7 @@ def ring_cell(name, netlist=None):
     pins = blocks[name].split("\n", 1)[0].split()[2:]
     if sorted(pin.upper() for pin in pins) != ["A", "VDD", "VSS", "Y"]:
         raise RingError(f"{name} has pins {' '.join(pins)}, not an inverter's A, Y, VDD and VSS")
-    return SimpleNamespace(name=name, pins=pins)
+    return SimpleNamespace(name=name, pins=pins, library="sg13g2_stdcell", supply_pins=("VDD", "VSS"))
 
 
 def ring_setup(setup, cells, build):

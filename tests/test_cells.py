@@ -16,6 +16,8 @@ EXPECTED = {
     "sg13g2_a221oi_1": lambda p: not ((p["A1"] and p["A2"]) or (p["B1"] and p["B2"]) or p["C1"]),
     "sg13g2_nand3b_1": lambda p: not ((not p["A_N"]) and p["B"] and p["C"]),
     "sg13g2_ebufn_2": lambda p: p["A"],
+    "sg13g2_IOPadOut4mA": lambda p: p["c2p"],
+    "sg13g2_IOPadIn": lambda p: p["pad"],
 }
 
 # the same functions written with juxtaposition for AND and the postfix ' for NOT

@@ -47,7 +47,7 @@ def test_slow_corner_delay_matches_fine_step(kit_environment, tmp_path, edge):
 
 def test_the_release_corners_are_those_not_left_out(tmp_path):
     import re
-    corners = kit.load_corners()
+    corners = {name: corner for name, corner in kit.load_corners().items() if corner.library == "sg13g2_stdcell"}
     text = (ROOT / "Makefile").read_text()
     listed = re.search(r"^RELEASE_CORNERS := (.*)$", text, re.M)[1].split()
     assert listed == [name for name, corner in corners.items() if not corner.left_out]

@@ -225,7 +225,7 @@ def test_written_grid_without_a_shipped_point_fails():
 ROOT = Path(__file__).resolve().parent.parent
 BASELINE = ROOT / "results" / "baseline" / "tt_1p20V_25C"
 CASES = Path(__file__).parent / "cases"
-BUILT = tuple(name for name, cell in cells.load_cells().items() if cell.built)
+BUILT = tuple(name for name, cell in cells.load_cells().items() if cell.built and cell.library == "sg13g2_stdcell")
 
 
 def written_copy(folder, leave_out=()):

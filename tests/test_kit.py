@@ -51,7 +51,7 @@ def test_unknown_kit_lists_known_kits():
 
 def test_unknown_corner_lists_known_corners():
     known = kit.load_corners()
-    assert len(known) == 8
+    assert len(known) == 9
     with pytest.raises(kit.KitError) as caught:
         kit.get_corner("nokit_1p20V_25C")
     for name in known:
@@ -102,7 +102,7 @@ def test_corner_table_may_not_set_a_grid_ceiling(tmp_path, key):
 
 
 def test_default_ceilings_of_the_typical_corner_are_sums_over_its_cells(kit_environment):
-    built = [cell for cell in cells.load_cells().values() if cell.built]
+    built = [cell for cell in cells.load_cells().values() if cell.built and cell.library == "sg13g2_stdcell"]
     header = kit.read_header(kit.shipped_liberty(kit.get_corner("tt_1p20V_25C")), [cell.name for cell in built])
     for cell in built:
         for edge in ("rise", "fall"):

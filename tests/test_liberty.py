@@ -698,7 +698,8 @@ def unseen_run(entry, point, crossing_shift=0.0, delay_shift=0.0):
 def judge_at_unseen(monkeypatch, cell, path, tables, corner, typ_header, judged):
     from opaldrift import build
     monkeypatch.setattr(unseen, "unseen_runs", lambda *args: judged)
-    setup = type("Setup", (), {"corner": corner, "header": typ_header, "vdd": corner.vdd})()
+    setup = type("Setup", (), {"corner": corner, "header": typ_header, "vdd": corner.vdd,
+                               "swing": lambda self, cell, pin: corner.vdd})()
     return build.judge_unseen(None, setup, cell, path, tables, {pin: CAPACITANCE for pin in cell.inputs}, 5.4432, None,
                               corner.name, "opal-drift characterize")
 

@@ -56,7 +56,7 @@ def test_missed_arc_row_is_not_a_gate_row(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(build, "make_setup", lambda *args, **kwargs: (setup, [cell]))
     disable = [arc for arc in cells.three_state_arcs(cells.load_cells()["sg13g2_ebufn_2"]) if arc.released][0]
     monkeypatch.setattr(build, "characterize_cell", lambda *args: ([], {arc: 1.7}, [disable], {}))
-    monkeypatch.setattr(kit, "cell_areas", lambda names, kit="ihp-sg13g2": {name: 5.4432 for name in names})
+    monkeypatch.setattr(kit, "cell_areas", lambda names, kit="ihp-sg13g2", library="sg13g2_stdcell": {name: 5.4432 for name in names})
 
     build.characterize("tt_1p20V_25C", build=tmp_path / "build", cell_names=[cell.name])
 

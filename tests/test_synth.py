@@ -34,7 +34,7 @@ def written(folder, names, typ_header):
     return paths
 
 
-BUILT = [name for name, cell in cells.load_cells().items() if cell.built]
+BUILT = [name for name, cell in cells.load_cells().items() if cell.built and cell.library == "sg13g2_stdcell"]
 
 
 def test_adder_maps_onto_the_written_cells_only(kit_environment, tmp_path, typ_header):

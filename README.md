@@ -1,15 +1,15 @@
 # opal-drift
 
-opal-drift re-characterises IHP SG13G2 standard cells with ngspice 45 on the kit's own transistor netlists and PSP models, writes one Liberty file per cell and corner with NLDM delay and slew tables and, where they pass playback and the unseen points, ECSM output waveforms at every point of a driven table, and holds the result to the kit's tables and to fresh transistor-level runs. Every number in a written file comes from the project's own ngspice runs. Only the index grids, units and thresholds are read from the kit's shipped Liberty, never its table values.
+opal-drift re-characterises IHP SG13G2 standard cells and I/O pads with ngspice 45 on the kit's own transistor netlists and PSP models, writes one Liberty file per cell and corner with NLDM delay and slew tables and, where they pass playback and the unseen points, ECSM output waveforms at every point of a driven table, and holds the result to the kit's tables and to fresh transistor-level runs. Every number in a written file comes from the project's own ngspice runs. Only the index grids, units and thresholds are read from the kit's shipped Liberty, never its table values.
 
 ## Set-up
 
 On a fresh machine two commands do everything:
 
-    make lib      # installs into .venv and writes the CI library to build/lib/tt_1p20V_25C/
-    make check    # the tests, the project's own gates and signoff on the library just written
+    make lib      # installs into .venv and writes the CI libraries to build/lib/tt_1p20V_25C/ and build/lib/typ_1p2V_3p3V_25C/
+    make check    # the tests, the project's own gates and signoff on the libraries just written
 
-`make check` is also the test command that CI runs (`.ci/run`). It builds the typical corner, tt_1p20V_25C, alone.
+`make check` is also the test command that CI runs (`.ci/run`). It builds the cells' typical corner, tt_1p20V_25C, and the pads `sg13g2_IOPadOut4mA` and `sg13g2_IOPadIn` at the io corner typ_1p2V_3p3V_25C, on two supplies (1.2 V core, 3.3 V pad ring). The pads are simulated with a change of the kit's antenna diodes, without which no pad transient runs in ngspice 45 (method document, section Pads).
 
 `make check` ends with the supply-sensitivity sample: the first driven arc of every cell and a ring oscillator of eleven `sg13g2_inv_1` at tt_1p20V_25C, both steps. `make sensitivity` runs the study on every driven arc and the ring at every corner, each corner a target of its own (`sensitivity-CORNER`), and `make sensitivity-report RUN="..."` writes the committed report of the typical corner with the paper's claims.
 
@@ -34,7 +34,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 
 ## Sign-off
 
-`signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
+`signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written, then `signoff run signoff/sg13g2_io.toml` whole on the pads, which includes `signoff/sg13g2_io.limits.toml`. signoff compares no pad with the kit's tables (its `reference` check says N/A), so `opal-drift check` compares them itself and `make check` prints that kit median after signoff. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
 
 `signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it, and `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates. The one exception is a row whose reason starts with 'tool:' and which names exactly one signoff `arcs` item of a three-state output. signoff simulates such an output's load index without the pin's own capacitance, which OpenSTA adds, and `opal-drift convention` judges each of these items again after signoff runs (the method document, section Load of a three-state output).
 
@@ -43,7 +43,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 | command | does |
 |---|---|
 | `opal-drift characterize --corner C` | truth table, tables with grid refinement, ECSM waveforms and pin capacitances of the built cells, written to `build/lib/C/CELL.lib`; then the playback of every written waveform (`--playback-ceiling`, 2,000 points), the fixture chains and the ECSM crossings at the unseen points, and the file written again without the waveforms of each group that misses playback or its crossings, and without each group whose chain misses, each listed on the pending list |
-| `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, the unseen-point gate one third into every interval of the written tables and their ECSM crossings (`--ceiling`, by default the most points it can judge on its cells' grids with eight points added on every axis, 55,350 for CI), the left-out rule, the playback gate at six fixed points of every driven group (`--playback-ceiling`, 2,000 points), and the timed paths: every arc's fixture chain and the mapped adder's carry path by OpenSTA against ngspice, the adder's DC truth check and its SDF written and read back |
+| `opal-drift check --corner C` | the pending-list rule, the Yosys mapping gate, the unseen-point gate one third into every interval of the written tables and their ECSM crossings (`--ceiling`, by default the most points it can judge on its cells' grids with eight points added on every axis, 55,350 for CI), the left-out rule, the playback gate at six fixed points of every driven group (`--playback-ceiling`, 2,000 points), and the timed paths: every arc's fixture chain and the mapped adder's carry path by OpenSTA against ngspice, the adder's DC truth check and its SDF written and read back. At an io corner it runs the pending-list rule, the kit median of the pads against the kit's `sg13g2_io` tables (at most 25 %), the unseen-point gate and the left-out rule, and fails when the pending rows of the pad parts not built yet are missing |
 | `opal-drift convention --corner C` | after signoff, every signoff delay and slew of a three-state output judged at its load index plus the pin's own capacitance, within 5 % or 2 ps |
 | `opal-drift corners-report --run R --out results/corners.rst` | after `make corners`, the figures of every corner (table points, time points, CPU seconds, kit median, worst unseen and playback points, groups left out) as a short RST table |
 | `opal-drift sensitivity --corner C` | the supply sensitivity of every driven arc (`--sample`: the first of each cell) in the supply-sensitivity paper's fixture at 5 and 10 % steps, its driver fed through one, two and, where those differ by more than 1 %, three shaping copies, and of a ring oscillator of eleven `sg13g2_inv_1`, beside the paper's closed form from an alpha-power fit of `sg13_lv_nmos` and `sg13_lv_pmos` and the paper's two-point estimate on the same sweep; printed and written to `build/reports/sensitivity_C.csv`. `--claims` adds the paper's load and sizing independence as measured and the ring's VDD sweep, plotted to `build/reports/ring_sweep_C.png`. A step whose VDD(1+h) passes 1.5 V is refused and named (document Supply sensitivity, section The range of the models). It fails when an arc whose S does not settle has no row `opal-drift:sensitivity:source:ARC/CORNER` on the pending list |
