@@ -151,10 +151,12 @@ class Runner:
             else:
                 self.from_cache += 1
 
-    def run(self, name, text):
+    def run(self, name, text, outputs=()):
+        """One deck's values, markers and counts, and the text of each file of outputs that the deck writes
+        in its run folder."""
         key = deck_key(text)
         result = self.cached(key)
-        if result is not None and "counts" in result:
+        if result is not None and "counts" in result and all(output in result.get("files", {}) for output in outputs):
             self._count(result, fresh=False)
             return result
         folder = self.runs / key[:20]
@@ -176,12 +178,18 @@ class Runner:
             raise SpiceError(f"{name}: ngspice exited {process.returncode} (see {folder / 'deck.out'})")
         values, markers, counts = parse_output(log, name)
         result = {"values": values, "markers": markers, "counts": counts}
+        if outputs:
+            missing = [output for output in outputs if not (folder / output).is_file()]
+            if missing:
+                raise SpiceError(f"{name}: ngspice wrote no {', '.join(missing)} (see {folder / 'deck.out'})")
+            result["files"] = {output: (folder / output).read_text() for output in outputs}
         self.store(key, result)
         self._count(result, fresh=True)
         return result
 
     def run_all(self, decks, label="decks"):
-        """decks: list of (name, text); returns results in the same order, largest deck first."""
+        """decks: list of (name, text) or (name, text, outputs); returns results in the same order, largest deck
+        first."""
         order = sorted(range(len(decks)), key=lambda index: -len(decks[index][1]))
         results = [None] * len(decks)
         failures = []
