@@ -6,6 +6,6 @@ LAYERS = (
     ("characterisation", ("refine", "characterize")),
     ("gates", ("unseen", "playback", "paths", "adder", "synth", "convention", "supply")),
     ("build", ("build", "checks")),
-    ("studies", ("sensitivity", "ring", "drift", "report")),
+    ("studies", ("sensitivity", "ring", "drift", "report", "devices")),
     ("command line", ("cli",)),
 )

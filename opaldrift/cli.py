@@ -5,6 +5,7 @@ from . import cells, decks, kit, measure
 from .build import characterize
 from .checks import run_checks
 from .convention import run_convention
+from .devices import DeviceError, run_devices
 from .drift import DriftError, run_diff
 from .library import CheckError
 from .liberty import LibertyError
@@ -14,7 +15,7 @@ from .spice import SpiceError
 from .synth import SynthError
 
 FAILURES = (SpiceError, measure.MeasureError, cells.CellError, kit.KitError, decks.DeckError, LibertyError, CheckError,
-            SynthError, ReportError, DriftError)
+            SynthError, ReportError, DriftError, DeviceError)
 
 
 def main(argv=None):
@@ -72,9 +73,16 @@ def main(argv=None):
     study.add_argument("--run", default="", help="the run the written table names")
     study.add_argument("--pending", default="signoff/pending")
 
+    devices = commands.add_parser("devices", help="the process specification's figures of the HBTs at one model section")
+    devices.add_argument("--corner", default="hbt_typ", help="section of cornerHBT.lib: hbt_typ, hbt_bcs or hbt_wcs")
+    devices.add_argument("--build", default="build")
+    devices.add_argument("--jobs", type=int)
+    devices.add_argument("--limits", default="signoff/sg13g2_hbt.limits.toml", help="the specification's limits")
+
     diff = commands.add_parser("diff", help="drift of a candidate configuration against a reference, worst arc first")
     diff.add_argument("--reference", required=True,
-                      help="lib=FOLDER of written Liberty, default, or KEY=VALUE[,KEY=VALUE] of reltol and method")
+                      help="lib=FOLDER of written Liberty, default, or KEY=VALUE[,KEY=VALUE] of reltol and method; "
+                           "hbt=SECTION, with reltol and method, for the HBT figures")
     diff.add_argument("--candidate", required=True, help="a configuration, as --reference")
     diff.add_argument("--corner", default="tt_1p20V_25C", help="the corner of a simulated side")
     diff.add_argument("--cells", nargs="*", help="cells to compare (default: every cell of both sides)")
@@ -110,6 +118,8 @@ def main(argv=None):
             return run_report(arguments)
         elif arguments.command == "sensitivity":
             return run_sensitivity(arguments)
+        elif arguments.command == "devices":
+            return run_devices(arguments)
         elif arguments.command == "diff":
             return run_diff(arguments)
         elif arguments.command == "corners-report":

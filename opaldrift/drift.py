@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import build, decks, kit, library, liberty
+from . import build, decks, devices, kit, library, liberty
 
 # out of tolerance when a delay or slew moves more than 1 % of the reference or 0.5 ps, whichever is
 # larger, or an ECSM crossing more than 1 % of the reference's 10 to 90 % span or 0.5 ps
@@ -32,11 +32,12 @@ class DriftError(Exception):
 @dataclass
 class Spec:
     text: str
-    kind: str                      # "lib" or "simulated"
+    kind: str                      # "lib", "simulated" or "devices"
     folder: Path = None
     corner: str = None
     options: dict = field(default_factory=dict)
     netlist: Path = None
+    section: str = None
 
     def options_text(self):
         """ngspice options: the project's defaults with this configuration's own in their place."""
@@ -46,7 +47,8 @@ class Spec:
 
 
 def parse_spec(text, corner):
-    """A configuration: lib=FOLDER, or default, or comma-separated reltol=, method=, corner= and netlist=PATCH."""
+    """A configuration: lib=FOLDER, or default, or comma-separated reltol=, method=, corner= and netlist=PATCH, or
+    hbt=SECTION with reltol= and method=."""
     text = text.strip()
     if not text:
         raise DriftError("an empty configuration")
@@ -75,6 +77,12 @@ def parse_spec(text, corner):
                 raise DriftError(f"configuration {text!r}: {error}")
             spec.corner = value
             continue
+        if key == "hbt":
+            if value not in devices.SECTIONS:
+                raise DriftError(f"configuration {text!r}: unknown model section {value!r}; known sections: "
+                                 f"{', '.join(devices.SECTIONS)}")
+            spec.kind, spec.section = "devices", value
+            continue
         if key == "netlist":
             patch = Path(value)
             if not patch.is_file():
@@ -92,8 +100,11 @@ def parse_spec(text, corner):
                 raise DriftError(f"configuration {text!r}: method {value!r} is neither trap nor gear")
             spec.options[key] = value
         else:
-            raise DriftError(f"configuration {text!r}: unknown key {key!r}; known: lib, corner, netlist, "
+            raise DriftError(f"configuration {text!r}: unknown key {key!r}; known: lib, corner, netlist, hbt, "
                              f"{', '.join(OPTION_KEYS)}, or default")
+    others = [part.split("=", 1)[0].strip() for part in text.split(",")]
+    if spec.kind == "devices" and not set(others) <= {"hbt", *OPTION_KEYS}:
+        raise DriftError(f"configuration {text!r}: hbt= joins only with {' and '.join(OPTION_KEYS)}")
     return spec
 
 
@@ -538,6 +549,8 @@ def simulate(spec, label, arguments, netlist=None, grids=None):
 
 def run_diff(arguments):
     specs = [parse_spec(text, arguments.corner) for text in (arguments.reference, arguments.candidate)]
+    if any(spec.kind == "devices" for spec in specs):
+        return run_device_diff(specs, arguments)
     kit.get_corner(arguments.corner)
     table = cellmod.load_cells()
     unknown = [name for name in arguments.cells or [] if name not in table]
@@ -601,6 +614,17 @@ def run_diff(arguments):
     if arguments.check and out:
         return 1
     return 0
+
+
+def run_device_diff(specs, arguments):
+    """The HBT figures of two device configurations, each figure's change worst first."""
+    if not all(spec.kind == "devices" for spec in specs):
+        raise DriftError(f"a device configuration (hbt=) compares only with another: {specs[0].text!r} against "
+                         f"{specs[1].text!r}")
+    sides = [(spec.text, spec.section, " ".join(f"{key}={value}" for key, value in spec.options.items()))
+             for spec in specs]
+    path = Path(arguments.build) / "reports" / f"drift_{_slug(specs[1].text)}.csv"
+    return devices.device_diff(sides, arguments.build, arguments.jobs, arguments.check, path)
 
 
 def _slug(text):

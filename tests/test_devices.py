@@ -1,0 +1,315 @@
+import math
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from opaldrift import devices, drift, kit
+from opaldrift.devices import DeviceError
+from opaldrift.spice import Runner
+
+CASES = Path(__file__).parent / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def table(name, bench):
+    return devices.read_data(case(name), bench, name)
+
+
+# fT and fmax
+
+def test_transit_frequency_of_a_single_pole_h21():
+    beta, transit = 500.0, 300e9
+    frequency = devices.FREQUENCY
+    h21 = beta / (1 + 1j * beta * frequency / transit)
+    expected = frequency * beta / math.sqrt(1 + (beta * frequency / transit) ** 2)
+    found = devices.transit_frequency(1e-3, 1e-3 * h21)
+    assert found == pytest.approx(expected, rel=1e-9)
+    assert found == pytest.approx(transit, rel=1e-3)
+
+
+def test_two_port_at_one_point_against_a_hand_calculation():
+    y11, y21 = 2e-3 + 1e-2j, 8e-2 - 2e-2j
+    y12, y22 = -2e-4 - 2e-3j, 5e-4 + 4e-3j
+    # |h21|^2 = (0.08^2 + 0.02^2) / (0.002^2 + 0.01^2)
+    transit = 40e9 * math.sqrt(0.0068 / 1.04e-4)
+    # |y21 - y12|^2 = 0.0802^2 + 0.018^2, 4 (2e-3 * 5e-4 + 2e-4 * 8e-2) = 6.8e-5
+    oscillation = 40e9 * math.sqrt(0.00675604 / 6.8e-5)
+    assert devices.transit_frequency(y11, y21) == pytest.approx(transit, rel=1e-9)
+    assert devices.max_oscillation_frequency(y11, y12, y21, y22) == pytest.approx(oscillation, rel=1e-9)
+    assert transit == pytest.approx(323.44e9, rel=1e-4)
+    assert oscillation == pytest.approx(398.70e9, rel=1e-4)
+    # the collector port's parameters give an h21 below one
+    assert devices.transit_frequency(y22, y12) < transit / 10
+
+
+def test_rf_figures_peak_over_vbe():
+    figures, curves = devices.rf_figures(table("hbt_rf_dc.data", "rf"), table("hbt_rf.data", "rf"))
+    assert figures["ft_npn13g2"] == pytest.approx(350, rel=1e-9)
+    assert figures["ft_npn13g2l"] == pytest.approx(280, rel=1e-9)
+    assert figures["ft_npn13g2v"] == pytest.approx(110, rel=1e-9)
+    # y11 = y22 = 1 mS and y12 = 0 make U = (y21 / 2 mS)^2
+    assert figures["fmax_npn13g2"] == pytest.approx(175, rel=1e-9)
+    assert len(curves["npn13g2"]["ic"]) == 5
+
+
+def test_swapped_ports_change_ft_and_leave_fmax():
+    y11, y21, y12, y22 = 2e-3 + 1e-2j, 8e-2 - 2e-2j, -2e-4 - 2e-3j, 5e-4 + 4e-3j
+    assert devices.max_oscillation_frequency(y22, y21, y12, y11) == pytest.approx(
+        devices.max_oscillation_frequency(y11, y12, y21, y22), rel=1e-12)
+    assert devices.transit_frequency(y22, y12) != pytest.approx(devices.transit_frequency(y11, y21), rel=0.5)
+
+
+# peaks
+
+VBE = np.array([0.80, 0.85, 0.90, 0.95, 1.00])
+
+
+@pytest.mark.parametrize("values, index", [
+    ([1.0, 5.0, 4.0, 3.0, 2.0], 1),
+    ([2.0, 3.0, 4.0, 5.0, 1.0], 3),
+    ([1.0, 2.0, 5.0, 4.9, 3.0], 2),
+    ([3.0, 4.9, 5.0, 2.0, 1.0], 2),
+])
+def test_peak_next_to_either_end_in_both_orders(values, index):
+    assert devices.peak(values, VBE, "rf", "fT") == index
+
+
+@pytest.mark.parametrize("values", [[5.0, 4.0, 3.0, 2.0, 1.0], [1.0, 2.0, 3.0, 4.0, 5.0]])
+def test_peak_at_an_end_of_the_sweep_fails(values):
+    with pytest.raises(DeviceError, match=r"bench rf: fT is greatest at the end of the sweep"):
+        devices.peak(values, VBE, "rf", "fT")
+
+
+def test_peak_that_is_not_a_number_fails():
+    with pytest.raises(DeviceError, match=r"bench rf: fmax is not a number at VBE = 0.9"):
+        devices.peak([1.0, 2.0, math.nan, 2.0, 1.0], VBE, "rf", "fmax")
+
+
+# early voltage
+
+def test_early_voltage_of_a_line_by_hand_leaves_out_the_points_past_the_window():
+    figures, _ = devices.early_figures(table("hbt_early.data", "early"))
+    assert figures["va_npn13g2"] == pytest.approx(180, rel=1e-9)
+    assert figures["va_npn13g2l"] == pytest.approx(250, rel=1e-9)
+    assert figures["va_npn13g2v"] == pytest.approx(120, rel=1e-9)
+
+
+def test_early_voltage_just_past_the_window_is_not_used():
+    vce = [0.699, 0.7, 0.8, 0.9, 1.0, 1.1, 1.101]
+    ic = [2e-8 * (v + 180) for v in vce]
+    ic[0] *= 3
+    ic[-1] *= 3
+    assert devices.early_voltage(vce, ic) == pytest.approx(180, rel=1e-9)
+
+
+def test_early_sweep_short_of_the_window_fails():
+    with pytest.raises(DeviceError, match=r"bench early: the VCE sweep of npn13g2 does not cover 0.7 to 1.1 V"):
+        devices.early_figures(table("hbt_early_short.data", "early"))
+
+
+def test_early_current_that_falls_fails():
+    vce = [0.7, 0.8, 0.9, 1.0, 1.1]
+    with pytest.raises(DeviceError, match=r"bench early: IC of npn13g2 does not rise with VCE"):
+        devices.early_voltage(vce, [3e-6 - 1e-8 * v for v in vce], device="npn13g2")
+
+
+# gummel
+
+def test_gummel_figures_at_07_volt():
+    figures, curves = devices.gummel_figures(table("hbt_gummel.data", "gummel"))
+    assert figures["beta_npn13g2"] == pytest.approx(600, rel=1e-9)
+    assert figures["ic07_npn13g2"] == pytest.approx(3.6, rel=1e-9)
+    assert figures["beta_npn13g2l"] == pytest.approx(500, rel=1e-9)
+    assert figures["beta_npn13g2v"] == pytest.approx(400, rel=1e-9)
+    assert figures["ic07_npn13g2v"] == pytest.approx(5.2, rel=1e-9)
+    assert len(curves["npn13g2v"]["vbe"]) == 3
+
+
+# missing and garbled outputs
+
+@pytest.mark.parametrize("bench, files, message", [
+    ("rf", {"rf_dc.data": "hbt_rf_dc.data", "rf.data": "hbt_rf_no_points.data"}, r"bench rf: rf.data holds no points"),
+    ("rf", {"rf_dc.data": "hbt_rf_dc_negative.data", "rf.data": "hbt_rf.data"},
+     r"bench rf: IC of npn13g2 is not positive"),
+    ("rf", {"rf_dc.data": "hbt_rf_dc.data"}, r"bench rf: no rf.data"),
+    ("gummel", {"gummel.data": "hbt_gummel_negative.data"}, r"bench gummel: IB of npn13g2 is not positive"),
+    ("gummel", {"gummel.data": "hbt_gummel_no_point.data"}, r"bench gummel: gummel.data has no point at VBE = 0.7 V"),
+    ("early", {"early.data": "hbt_early_not_a_number.data"},
+     r"bench early: early.data line 4 holds a value that is not a number"),
+])
+def test_garbled_bench_output_fails_with_the_bench_named(bench, files, message):
+    texts = {name: case(source) for name, source in files.items()}
+    with pytest.raises(DeviceError, match=message):
+        devices.measure(bench, texts)
+
+
+def test_a_column_that_the_extraction_needs_is_missing():
+    text = case("hbt_rf.data").replace("y21_npn13g2v", "y21_other")
+    with pytest.raises(DeviceError, match=r"bench rf: rf.data has no column y21_npn13g2v"):
+        devices.measure("rf", {"rf_dc.data": case("hbt_rf_dc.data"), "rf.data": text})
+
+
+def test_appended_points_out_of_order_fail():
+    blocks = case("hbt_rf_dc.data").splitlines()
+    text = "\n".join(blocks + blocks[:2]) + "\n"
+    with pytest.raises(DeviceError, match=r"bench rf: the VBE points do not rise"):
+        devices.measure("rf", {"rf_dc.data": text, "rf.data": case("hbt_rf.data")})
+
+
+def test_post_script_prints_the_figures(tmp_path, capsys):
+    shutil.copy(CASES / "hbt_rf.data", tmp_path / "rf.data")
+    shutil.copy(CASES / "hbt_rf_dc.data", tmp_path / "rf_dc.data")
+    assert devices.main(["rf", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "ft_npn13g2 = 350" in lines
+    assert "fmax_npn13g2v = 55" in lines
+
+
+def test_post_script_without_output_fails_with_the_bench_named(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert devices.main(["early"]) == 1
+    assert "bench early: no early.data" in capsys.readouterr().err
+
+
+def test_figure_that_is_not_a_number_is_not_printed():
+    with pytest.raises(DeviceError, match=r"bench rf: ft_npn13g2 is not a number"):
+        devices.figure_lines("rf", {"ft_npn13g2": math.nan})
+
+
+# breakdown
+
+def test_breakdown_voltage_interpolates_in_log_current():
+    found = devices.breakdown_voltage([1.4, 1.5, 1.6, 1.7], [1e-10, 1e-8, 1e-4, 1e-3], "breakdown", "BVCEO")
+    assert found.voltage == pytest.approx(1.55, rel=1e-12)
+
+
+def test_breakdown_takes_the_first_crossing():
+    found = devices.breakdown_voltage([1.0, 1.1, 1.2, 1.3], [1e-9, 1e-5, 1e-9, 1e-3], "breakdown", "BVCEO")
+    assert found.voltage == pytest.approx(1.075, rel=1e-12)
+
+
+def test_breakdown_never_reached_reports_the_largest_current():
+    found = devices.breakdown_voltage([1.0, 5.0, 10.0], [1e-12, 3e-11, 2e-11], "breakdown", "BVCBO")
+    assert found.voltage is None
+    assert found.largest == pytest.approx(3e-11)
+    assert found.swept_to == 10.0
+
+
+def test_breakdown_past_the_criterion_at_the_start_fails():
+    with pytest.raises(DeviceError, match=r"bench breakdown: BVCEO passes 1e-06 A at the start of the sweep"):
+        devices.breakdown_voltage([1.0, 1.1], [2e-6, 1e-5], "breakdown", "BVCEO")
+
+
+# model sections and kits
+
+def test_unknown_model_section_lists_the_known_ones():
+    with pytest.raises(DeviceError, match=r"unknown model section 'hbt_nom'; known sections: hbt_typ, hbt_bcs, hbt_wcs"):
+        devices.check_section("hbt_nom")
+
+
+def test_unknown_kit_lists_the_known_ones():
+    with pytest.raises(kit.KitError, match=r"unknown kit 'nokit'; known kits: ihp-sg13g2"):
+        devices.check_section("hbt_typ", kit_name="nokit")
+
+
+def test_drift_configuration_with_an_unknown_section_fails():
+    with pytest.raises(drift.DriftError, match=r"known sections: hbt_typ, hbt_bcs, hbt_wcs"):
+        drift.parse_spec("hbt=hbt_nom", "tt_1p20V_25C")
+
+
+def test_drift_configuration_of_a_device_joins_only_options():
+    spec = drift.parse_spec("hbt=hbt_bcs,reltol=1e-5", "tt_1p20V_25C")
+    assert (spec.kind, spec.section, spec.options) == ("devices", "hbt_bcs", {"reltol": "1e-5"})
+    with pytest.raises(drift.DriftError, match=r"hbt= joins only with reltol and method"):
+        drift.parse_spec("hbt=hbt_typ,corner=tt_1p20V_25C", "tt_1p20V_25C")
+
+
+def test_device_configuration_against_a_cell_configuration_fails():
+    arguments = SimpleNamespace(reference="hbt=hbt_typ", candidate="default", corner="tt_1p20V_25C", build="build",
+                                jobs=1, check=True)
+    with pytest.raises(drift.DriftError, match=r"a device configuration \(hbt=\) compares only with another"):
+        drift.run_diff(arguments)
+
+
+def test_limits_name_every_figure_that_a_bench_prints():
+    rows, temperatures = devices.read_limits()
+    assert temperatures == {"hbt_typ": 27.0, "hbt_bcs": 27.0, "hbt_wcs": 27.0}
+    printed = {f"{bench}.{kind}_{device}" for bench, kinds in (("gummel", ("beta", "ic07")), ("early", ("va",)),
+                                                                ("rf", ("ft", "fmax"))) for kind in kinds
+               for device in devices.DEVICES}
+    assert set(rows) == printed
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(DeviceError, match=r"no limits file"):
+        devices.read_limits(tmp_path / "none.toml")
+
+
+# drift of device figures
+
+def test_drift_just_past_one_percent_is_out_and_just_inside_is_not():
+    changes = devices.compare_figures({"rf.ft_npn13g2": 300.0, "gummel.beta_npn13g2": 700.0},
+                                      {"rf.ft_npn13g2": 303.0001, "gummel.beta_npn13g2": 706.9999})
+    shares = {change.figure: change for change in changes}
+    assert shares["rf.ft_npn13g2"].out
+    assert not shares["gummel.beta_npn13g2"].out
+    assert shares["gummel.beta_npn13g2"].share == pytest.approx(6.9999 / 7.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [((2.0, 5.0), "early.va_npn13g2"), ((5.0, 2.0), "rf.ft_npn13g2")])
+def test_drift_worst_first_in_both_orders(first, second):
+    reference = {"rf.ft_npn13g2": 100.0, "early.va_npn13g2": 100.0}
+    candidate = {"rf.ft_npn13g2": 100.0 + first[0], "early.va_npn13g2": 100.0 + first[1]}
+    changes = devices.compare_figures(reference, candidate)
+    assert changes[0].figure == second
+    assert [change.figure for change in changes] == [second, ({"rf.ft_npn13g2", "early.va_npn13g2"} - {second}).pop()]
+
+
+def test_drift_figure_on_one_side_only_comes_first():
+    changes = devices.compare_figures({"rf.ft_npn13g2": 100.0, "breakdown.bvceo_npn13g2": 1.5},
+                                      {"rf.ft_npn13g2": 150.0})
+    assert changes[0].figure == "breakdown.bvceo_npn13g2"
+    assert changes[0].structural and changes[0].out
+
+
+# the benches in ngspice
+
+# each figure to the last digit that the separate run gave
+@pytest.mark.parametrize("section, current, gain", [
+    ("hbt_typ", (3.687, 0.0005), (722.1, 0.05)),
+    ("hbt_bcs", (4.65, 0.005), (1347, 0.5)),
+    ("hbt_wcs", (2.73, 0.005), (403, 0.5)),
+])
+def test_gummel_bench_gives_the_figures_of_a_separate_run(tmp_path, kit_environment, section, current, gain):
+    _, temperatures = devices.read_limits()
+    runner = Runner(tmp_path, jobs=1, quiet=True)
+    figures, _, _ = devices.measure_section(section, runner, temperatures, benches=("gummel",))
+    assert figures["gummel.ic07_npn13g2"] == pytest.approx(current[0], abs=current[1])
+    assert figures["gummel.beta_npn13g2"] == pytest.approx(gain[0], abs=gain[1])
+    assert runner.counts["time_points"] == 0
+
+
+def test_rf_bench_peaks_where_a_separate_run_did(tmp_path, kit_environment):
+    _, temperatures = devices.read_limits()
+    runner = Runner(tmp_path, jobs=1, quiet=True)
+    figures, curves, _ = devices.measure_section("hbt_typ", runner, temperatures, benches=("rf",))
+    assert figures["rf.ft_npn13g2"] == pytest.approx(353, rel=0.005)
+    curve = curves["rf"]["npn13g2"]
+    assert curve["vbe"][np.argmax(curve["ft"])] == pytest.approx(0.94, abs=0.005)
+
+
+def test_runner_keeps_the_files_a_deck_writes_and_fails_on_a_missing_one(tmp_path, kit_environment):
+    runner = Runner(tmp_path, jobs=1, quiet=True)
+    deck = ("files\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nset wr_vecnames\nwrdata out.data v(a)\n"
+            "rusage accept traniter\necho \"opal deck end\"\nquit\n.endc\n.end\n")
+    result = runner.run("files", deck, outputs=("out.data",))
+    assert "v(a)" in result["files"]["out.data"]
+    with pytest.raises(Exception, match=r"files: ngspice wrote no other.data"):
+        runner.run("files", deck + "* another\n", outputs=("other.data",))
+
