@@ -1,5 +1,7 @@
 import math
 import shutil
+import subprocess
+import tomllib
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -11,6 +13,7 @@ from opaldrift.devices import DeviceError
 from opaldrift.spice import Runner
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 
 
 def case(name):
@@ -313,3 +316,16 @@ def test_runner_keeps_the_files_a_deck_writes_and_fails_on_a_missing_one(tmp_pat
     with pytest.raises(Exception, match=r"files: ngspice wrote no other.data"):
         runner.run("files", deck + "* another\n", outputs=("other.data",))
 
+
+# the planted extraction fault
+
+def test_rf_fault_says_so_and_applies_to_a_copy(tmp_path):
+    config = tomllib.loads((ROOT / "signoff" / "sg13g2_hbt.toml").read_text())
+    (entry,) = config["fault"]
+    assert entry["fails"] == "spec:ft_npn13g2"
+    patch = ROOT / entry["patch"]
+    assert patch.read_text().splitlines()[0].startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "opaldrift", tmp_path / "opaldrift")
+    result = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert '("22", "12", "21", "11")' in (tmp_path / "opaldrift" / "devices.py").read_text()

@@ -304,7 +304,8 @@ WRITER_FAULTS = ("a221oi_rise_fall_swap", "ecsm_time_scale", "inverted_sense")
 
 
 def test_every_planted_fault_is_listed():
-    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(WRITER_FAULTS + ("nand3b_long_channel",))
+    listed = WRITER_FAULTS + ("nand3b_long_channel", "rf_ports_swapped")
+    assert sorted(path.stem for path in FAULTS.glob("*.patch")) == sorted(listed)
 
 
 @pytest.mark.parametrize("name", WRITER_FAULTS)
