@@ -319,6 +319,12 @@ def read_limits(path=LIMITS):
     return rows, temperatures
 
 
+def check_measured(figures, rows, path):
+    unmeasured = sorted(figure for figure in rows if figure not in figures)
+    if unmeasured:
+        raise DeviceError(f"{path}: no bench measures {', '.join(unmeasured)}")
+
+
 # decks
 
 def check_section(section, kit_name="ihp-sg13g2"):
@@ -475,9 +481,7 @@ def run_devices(arguments):
     runner = Runner(arguments.build, jobs=arguments.jobs, quiet=True)
     started = cpu_seconds()
     figures, curves, breakdowns = measure_section(arguments.corner, runner, temperatures)
-    unmeasured = sorted(figure for figure in rows if figure not in figures)
-    if unmeasured:
-        raise DeviceError(f"{arguments.limits}: no bench measures {', '.join(unmeasured)}")
+    check_measured(figures, rows, arguments.limits)
     print("\n".join(table_lines(arguments.corner, figures, rows) + breakdown_lines(breakdowns)))
     reports = Path(arguments.build) / "reports"
     written = [write_csv(reports / f"devices_{arguments.corner}.csv", figures, rows)]

@@ -204,6 +204,28 @@ def test_breakdown_never_reached_reports_the_largest_current():
     assert found.swept_to == 10.0
 
 
+def test_breakdown_current_just_below_the_criterion_is_not_reached_and_just_past_is():
+    voltage = [1.0, 1.1, 1.2]
+    assert devices.breakdown_voltage(voltage, [1e-9, 1e-8, 0.999e-6], "breakdown", "BVCEO").voltage is None
+    found = devices.breakdown_voltage(voltage, [1e-9, 1e-8, 1.001e-6], "breakdown", "BVCEO")
+    assert found.voltage == pytest.approx(1.2, abs=1e-4)
+
+
+def test_bvceo_never_reached_fails_with_the_bench_named():
+    def text(header, rows):
+        return "\n".join([" ".join(header)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]) + "\n"
+    tables = {f"bvceo_{device}.data": devices.read_data(
+        text(["v-sweep", "vce", "ic"], [[1.0, 1.0, 1e-10], [2.0, 2.0, 1e-7]]), "breakdown", "bvceo")
+        for device in devices.DEVICES}
+    for name, swept, current in (("bvcbo", "vcb", "ic"), ("bvebo", "veb", "ie")):
+        header = ["v-sweep", swept] + [f"{current}_{device}" for device in devices.DEVICES]
+        tables[f"{name}.data"] = devices.read_data(text(header, [[1.0, 1.0, 1e-12, 1e-12, 1e-12],
+                                                                 [5.0, 5.0, 2e-12, 2e-12, 2e-12]]), "breakdown", name)
+    with pytest.raises(DeviceError, match=r"bench breakdown: IC of npn13g2 with its base open stays below 1e-06 A "
+                                          r"up to VCE = 2 V"):
+        devices.breakdown_figures(tables)
+
+
 def test_breakdown_past_the_criterion_at_the_start_fails():
     with pytest.raises(DeviceError, match=r"bench breakdown: BVCEO passes 1e-06 A at the start of the sweep"):
         devices.breakdown_voltage([1.0, 1.1], [2e-6, 1e-5], "breakdown", "BVCEO")
@@ -247,6 +269,13 @@ def test_limits_name_every_figure_that_a_bench_prints():
                                                                 ("rf", ("ft", "fmax"))) for kind in kinds
                for device in devices.DEVICES}
     assert set(rows) == printed
+
+
+def test_a_limit_that_no_bench_measures_fails():
+    rows, _ = devices.read_limits()
+    figures = {figure: 1.0 for figure in rows if figure != "rf.fmax_npn13g2v"}
+    with pytest.raises(DeviceError, match=r"limits.toml: no bench measures rf.fmax_npn13g2v"):
+        devices.check_measured(figures, rows, devices.LIMITS)
 
 
 def test_missing_limits_file_fails(tmp_path):
