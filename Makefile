@@ -29,7 +29,7 @@ export PRINT_PAD_MEDIAN
 JOBS ?=
 JOBS_FLAG := $(if $(JOBS),--jobs $(JOBS),)
 
-.PHONY: lib check test gates signoff report sensitivity sensitivity-sample sensitivity-report drift drift-check drift-netlist corners release clean
+.PHONY: lib check test gates signoff report sensitivity sensitivity-sample sensitivity-report drift drift-check drift-netlist devices corners release clean
 
 $(BIN)/opal-drift: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -84,7 +84,15 @@ drift: $(BIN)/opal-drift
 	$(BIN)/python -m opaldrift.cli diff --reference lib=results/baseline/$(CORNER) \
 	  --candidate lib=build/lib/$(CORNER) --corner $(CORNER) --check
 
-check: test gates signoff report sensitivity-sample drift
+# the HBT figures at the three model sections, printed beside the specification's limits and plotted, then
+# signoff's benches of the same figures, whose post scripts run the package from .venv
+HBT_CORNERS := hbt_typ hbt_bcs hbt_wcs
+
+devices: $(BIN)/opal-drift
+	for corner in $(HBT_CORNERS); do $(BIN)/opal-drift devices --corner $$corner || exit 1; done
+	signoff run signoff/sg13g2_hbt.toml
+
+check: test gates signoff report sensitivity-sample drift devices
 
 # every driven arc at every corner; the corners outside the models' range print so and simulate nothing
 sensitivity-%: $(BIN)/opal-drift

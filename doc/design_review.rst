@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R65 to R67, the second part of R63 and the README's claim of a waveform at every point come from one fresh reviewer of this change, who had the requirements, the plan, its review and the change, and who worked each case on a copy of the project and its build with every run read from the cache. The same reviewer found sound that the gates of ``opal-drift check`` read the very runs that ``opal-drift characterize`` judged, that the pending rows of every corner match its characterisation, the cap and the computed ceilings, the distance of the gate points from every point refinement can simulate, the figures of the README, and the edges, side states and stage loads of the shaping copies. Rows P2, P3 and P5 come from the plan's review of the next release, and P6 and P7 were found while the first pads were built. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R65 to R67, the second part of R63 and the README's claim of a waveform at every point come from one fresh reviewer of this change, who had the requirements, the plan, its review and the change, and who worked each case on a copy of the project and its build with every run read from the cache. The same reviewer found sound that the gates of ``opal-drift check`` read the very runs that ``opal-drift characterize`` judged, that the pending rows of every corner match its characterisation, the cap and the computed ceilings, the distance of the gate points from every point refinement can simulate, the figures of the README, and the edges, side states and stage loads of the shaping copies. Rows P2, P3 and P5 come from the plan's review of the next release, P6 and P7 were found while the first pads were built, and H1 to H6 while the HBT benches were built. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -458,6 +458,36 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
      - serious
      - The staged pads call a copy of ``dantenna`` whose area and perimeter models have no transit time, measured against runs with the kit's models (method document, section Pads), and signoff simulates the same netlist through its ``netlist`` key. The written files name the change.
      - ``tests/test_pads.py``: the lone diode that stalls with the kit's model and runs with the copy, and the input pad's fall against the kit's models up to their stall
+   * - H1
+     - With IB held at its value at VBE = 0.7 V, the model's base-collector avalanche adds to the base drive as VCE rises, and at an IB of about 5 nA it sets the slope: VA of ``npn13G2`` comes out 18.62 V at ``hbt_typ`` against at least 150 V, and 217 V with ``avc1`` set to zero.
+     - serious
+     - None in the project, because the bench follows the specification's condition and the figure is the model's. The figure stands on the pending list with its value, as does VA of ``npn13G2l`` (19.04 V).
+     - signoff's ``spec`` items ``va_npn13g2`` and ``va_npn13g2l`` and their pending rows
+   * - H2
+     - A peak of fT or fmax at an end of the VBE sweep would be reported at that end, below the true peak.
+     - moderate
+     - A peak at either end fails the bench, and the sweep runs from 0.6 to 1.098 V.
+     - ``tests/test_devices.py::test_peak_at_an_end_of_the_sweep_fails``
+   * - H3
+     - With 10 mV steps the sharp fmax peak of ``npn13G2v`` (VBE = 0.826 V) read 0.8 % low.
+     - minor
+     - The rf sweep takes 2 mV steps. The peak then stays at 267.7 GHz at 1 mV steps. It misses its limit of 280 GHz and stands on the pending list.
+     - signoff's ``spec`` item ``fmax_npn13g2v`` and its pending row
+   * - H4
+     - Swapping the two ports leaves fmax unchanged, because U is the same with either port first, so a fault planted on the fmax row could not be caught.
+     - moderate
+     - The planted port swap is judged on the fT row (28.36 GHz against at least 300).
+     - the ``rf-ports-swapped`` fault of ``signoff/sg13g2_hbt.toml``; ``tests/test_devices.py::test_swapped_ports_change_ft_and_leave_fmax``
+   * - H5
+     - A data file that a rerun of a deck appends to holds two sweeps, and the extraction would mix them.
+     - minor
+     - VBE and VCE must rise through a file, and a header repeated inside one fails.
+     - ``tests/test_devices.py::test_appended_points_out_of_order_fail``
+   * - H6
+     - With the base open the self-heating runs away near 3 V and aborts the breakdown deck.
+     - minor
+     - Each device is swept only as far as its BVCEO needs, and a sweep that never reaches 1 uA reports the figure as not reached.
+     - ``tests/test_devices.py``, the breakdown criterion just below and just past, and a BVCEO never reached
    * - deck
      - measured
      - figure

@@ -406,6 +406,70 @@ A disable group is judged by its delay alone, because its transition tables are 
 
 signoff then reads every file with OpenSTA and Yosys, checks the logic, simulates delays and slews at grid points, between points and at sharp bends, compares pin capacitances roughly, and takes the median error against the kit's shipped tables.
 
+HBT devices
+-----------
+
+The npn devices ``npn13G2``, ``npn13G2l`` and ``npn13G2v`` are characterised as devices, by the figures of the SG13G2 Process Specification (section Bipolar Parameters) under the conditions of its attachment of measurement conditions, at the model sections ``hbt_typ``, ``hbt_bcs`` and ``hbt_wcs`` of ``cornerHBT.lib`` and 27 C. The models are VBIC with self-heating, built into ngspice, so no OSDI is loaded. One device is the kit's subcircuit with ``Nx=1``, with its default emitter length for ``npn13G2`` and ``le=1u`` for ``npn13G2l`` and ``npn13G2v`` (0.07 by 0.9, 0.07 by 1 and 0.12 by 1 um2 of emitter), and fT and fmax are taken on four devices (``Nx=4``).
+
+Three benches in ``benches/`` hold the circuits. Each writes its sweeps with ``wrdata`` and prints no figure itself. ``python -m opaldrift.devices BENCH`` reads the written data back and prints the figures as ``NAME = VALUE``, as the ``post`` script of signoff's ``[[bench]]`` entries and inside ``opal-drift devices``, so signoff and the project measure with the same code. ``opal-drift devices`` prepends the ``.lib cornerHBT.lib SECTION`` and ``.temp`` lines that signoff supplies.
+
+=========  ==================================  ==================================================================
+bench      figure                              circuit and extraction
+=========  ==================================  ==================================================================
+gummel     ``beta_DEVICE``, ``ic07_DEVICE``    the collector held at the base's voltage through an ammeter (VCB = 0), VBE swept from 0.3 to 1.0 V in 10 mV steps; IC and IC / IB at 0.7 V
+early      ``va_DEVICE``                       a bias copy at VBE = 0.7 V and VCB = 0 gives IB, which an output copy takes from a current source while VCE is swept; VA of the least-squares line IC = g (VCE + VA) over 0.7 to 1.1 V
+rf         ``ft_DEVICE``, ``fmax_DEVICE``      each device placed twice at VCE = 1.2 V, one driven at the base with the collector AC-grounded and one driven at the collector with the base AC-grounded, so one AC run at 40 GHz gives Y11, Y21, Y12 and Y22; VBE from 0.6 to 1.098 V in 2 mV steps
+=========  ==================================  ==================================================================
+
+fT is 40 GHz times abs(h21), with h21 = Y21 / Y11, and fmax is 40 GHz times the square root of Mason's unilateral gain U = abs(Y21 - Y12)^2 / (4 (Re Y11 Re Y22 - Re Y12 Re Y21)), each at its peak over VBE. A peak that lies at either end of the sweep fails the bench, because the sweep would then under-report it. With 10 mV steps the sharp fmax peak of ``npn13G2v`` (at VBE = 0.826 V) read 0.8 % low, so the sweep takes 2 mV steps. An Early sweep that does not reach both ends of its window fails, and points outside the window are not used. A missing data file, a point that is not a number, a current of the wrong sign and VBE points of the two runs that differ fail with the bench named.
+
+The figures of the three devices at the three sections are below, from ``make devices`` at commit 2334431 on two cores. The specification's limits hold at ``hbt_typ``. ``signoff/sg13g2_hbt.toml`` prints the other two sections beside them with rows that gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ``npn13G2`` typ / bcs / wcs
+     - ``npn13G2l`` typ / bcs / wcs
+     - ``npn13G2v`` typ / bcs / wcs
+     - limit at ``hbt_typ``
+   * - BETA
+     - 722.1 / 1,347 / 403.4
+     - 717.6 / 1,336 / 401.4
+     - 772.9 / 1,439 / 432.4
+     - 300 to 1,200
+   * - IC07 (uA)
+     - 3.687 / 4.648 / 2.729
+     - 3.824 / 4.821 / 2.830
+     - 4.724 / 5.955 / 3.497
+     - 2.6 to 5.2 (``npn13G2v`` 3.4 to 6.2)
+   * - VA (V)
+     - 18.62 / 9.92 / 31.82
+     - 19.04 / 10.16 / 32.50
+     - 231.8 / 230.4 / 229.1
+     - at least 150
+   * - fT (GHz)
+     - 353.3 / 429.1 / 295.9
+     - 351.9 / 428.2 / 294.2
+     - 105.2 / 124.4 / 90.5
+     - at least 300, 280 and 90
+   * - fmax (GHz)
+     - 456.4 / 591.3 / 361.3
+     - 457.2 / 591.8 / 363.1
+     - 267.7 / 341.2 / 215.0
+     - at least 400, 380 and 280
+   * - BVCEO (V), base open, IC = 1 uA
+     - 1.560 / 1.449 / 1.680
+     - 1.558 / 1.448 / 1.678
+     - 2.486 / 2.332 / 2.650
+     - none
+
+Three figures miss their limits at ``hbt_typ`` and stand on the pending list with their values: VA of ``npn13G2`` and ``npn13G2l``, and fmax of ``npn13G2v``. With IB held, the model's base-collector avalanche (``avc1``, ``avc2``) adds to the base drive as VCE rises, and at an IB of about 5 nA that sets the slope. On a copy of the model file outside the repository with ``avc1`` set to zero, VA came out 217 V for ``npn13G2`` and 227 V for ``npn13G2l``.
+
+Breakdown is measured in ``opal-drift devices`` only, because the specification's limits hold no breakdown row. BVCEO is the collector voltage at which IC reaches 1 uA with the base open, on one device. Each device is swept only as far as it needs, because with the base open the self-heating runs away near 3 V and stops the sweep. BVCBO and BVEBO cannot be given by these models. In VBIC the avalanche current is the base-collector junction current times a finite factor, and with the emitter open no transistor gain feeds it back, so IC reaches only 3e-11 A at 10 V, which is ngspice's ``gmin`` (4e-14 A with ``gmin`` at 1e-15 S). VBIC has no base-emitter breakdown, and the base-emitter current reaches 1e-11 A at 5 V. The ``gmin`` runs were made outside the repository.
+
+``opal-drift devices --corner SECTION`` prints every figure beside the specification's limits, the breakdown figures and the reasons for the ones not given, and writes them to ``build/reports/devices_SECTION.csv`` with the Gummel plot and fT against IC as PNG. ``opal-drift diff`` with two ``hbt=SECTION`` configurations, each of which may be joined with ``reltol=`` and ``method=``, prints every figure's change worst first, with a tolerance of 1 % per figure, and ``--check`` exits 1 when a figure passes it. The planted fault ``rf-ports-swapped`` of ``signoff/sg13g2_hbt.toml`` swaps the two ports in a copy of the extraction. fT of ``npn13G2`` then falls to 28.36 GHz, against at least 300, and signoff catches it on that row. fmax does not change, because U is the same with either port first. The benches are DC and AC runs, with no transient, so they add no accepted time points. ``make devices`` took 5.5 to 5.8 CPU seconds a section and signoff's run of the benches, with the fault, about 29 s on two cores, at commit 2334431.
+
 Error histograms
 ----------------
 

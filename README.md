@@ -34,7 +34,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 
 ## Sign-off
 
-`signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written, then `signoff run signoff/sg13g2_io.toml` whole on the pads, which includes `signoff/sg13g2_io.limits.toml`. signoff compares no pad with the kit's tables (its `reference` check says N/A), so `opal-drift check` compares them itself and `make check` prints that kit median after signoff. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
+`signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written, then `signoff run signoff/sg13g2_io.toml` whole on the pads, which includes `signoff/sg13g2_io.limits.toml`. signoff compares no pad with the kit's tables (its `reference` check says N/A), so `opal-drift check` compares them itself and `make check` prints that kit median after signoff. `make check` ends with `make devices`, which prints the HBT figures at the three model sections and runs `signoff run signoff/sg13g2_hbt.toml` whole, which includes `signoff/sg13g2_hbt.limits.toml`. Three HBT figures miss the specification's limits in the kit's models and stand on the pending list with their values. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
 
 `signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it, and `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates. The one exception is a row whose reason starts with 'tool:' and which names exactly one signoff `arcs` item of a three-state output. signoff simulates such an output's load index without the pin's own capacitance, which OpenSTA adds, and `opal-drift convention` judges each of these items again after signoff runs (the method document, section Load of a three-state output).
 
@@ -48,6 +48,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 | `opal-drift corners-report --run R --out results/corners.rst` | after `make corners`, the figures of every corner (table points, time points, CPU seconds, kit median, worst unseen and playback points, groups left out) as a short RST table |
 | `opal-drift sensitivity --corner C` | the supply sensitivity of every driven arc (`--sample`: the first of each cell) in the supply-sensitivity paper's fixture at 5 and 10 % steps, its driver fed through one, two and, where those differ by more than 1 %, three shaping copies, and of a ring oscillator of eleven `sg13g2_inv_1`, beside the paper's closed form from an alpha-power fit of `sg13_lv_nmos` and `sg13_lv_pmos` and the paper's two-point estimate on the same sweep; printed and written to `build/reports/sensitivity_C.csv`. `--claims` adds the paper's load and sizing independence as measured and the ring's VDD sweep, plotted to `build/reports/ring_sweep_C.png`. A step whose VDD(1+h) passes 1.5 V is refused and named (document Supply sensitivity, section The range of the models). It fails when an arc whose S does not settle has no row `opal-drift:sensitivity:source:ARC/CORNER` on the pending list |
 | `opal-drift diff --reference SPEC --candidate SPEC` | the drift of a candidate configuration against a reference, group by group, worst first, on one common grid: a SPEC is `lib=FOLDER`, `default`, or `reltol=`, `method=`, `corner=` and `netlist=PATCH` joined by commas; printed and written to `build/reports/drift_CANDIDATE.csv`, `--check` exits 1 when a group is out of tolerance (document Drift) |
+| `opal-drift devices --corner SECTION` | the process specification's figures of `npn13G2`, `npn13G2l` and `npn13G2v` at an HBT model section of `cornerHBT.lib` (`hbt_typ`, `hbt_bcs`, `hbt_wcs`) from the benches in `benches/`, printed beside the specification's limits with BVCEO and the reasons why the models give no BVCBO or BVEBO, and written to `build/reports/devices_SECTION.csv` with the Gummel plot and fT against IC as PNG (method document, section HBT devices); `opal-drift diff` with two `hbt=SECTION` configurations, each joined only with `reltol=` or `method=`, prints every figure's change worst first, and `--check` exits 1 past 1 % on any figure |
 | `opal-drift report --corner C` | after signoff, error histograms per arc class and quantity against the kit's tables, signoff's ngspice, the unseen points and playback, printed and written as PNG under `build/reports/C/` |
 
 `characterize` exits 1 and writes nothing for a cell when an ngspice run fails, a measure still fails after its retries, or an output line does not parse. It also fails, naming the cell, when the run would pass its count of table points (`--ceiling`, by default the most that its cells can need with eight points added on every axis, 68,962 for CI).
@@ -84,6 +85,7 @@ The counts of runs of the same decks are equal to the last time point, while the
 |---|---|
 | `opaldrift/` | the Python package |
 | `decks/` | Jinja2 SPICE deck templates |
+| `benches/` | the HBT benches, plain ngspice decks with a title line that signoff and `opal-drift devices` run |
 | `sta/` | Jinja2 templates of the OpenSTA scripts |
 | `synth/` | the small design that Yosys maps, and its Yosys script |
 | `config/` | cell and corner tables |
@@ -108,5 +110,5 @@ The modules of `opaldrift/` stand in eight layers. A module imports from its own
 | characterisation | `refine`, `characterize` (the tables of one cell) |
 | gates | `unseen`, `playback`, `paths`, `adder`, `synth`, `convention`, `supply` (the study's supply steps and the paper's closed form) |
 | build | `build` (characterise, write, play back, time, judge the unseen crossings and write again), `checks` (the gates on a written library and the pending rule) |
-| studies | `sensitivity`, `ring`, `drift`, `report` |
+| studies | `sensitivity`, `ring`, `drift`, `report`, `devices` (the HBT figures) |
 | command line | `cli` |
