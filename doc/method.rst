@@ -268,7 +268,7 @@ CI budget
 
 ``make check`` installs the virtual environment, runs pytest, writes the library, runs the project's gates, signoff and the report, and ends with the supply-sensitivity sample and the drift table, one after the other. The characterisation and the gates share one pool of as many ngspice runs as the process may use cores, so on two cores the wall time is the pool's CPU time over two, plus the steps that run alone, plus the install. Every pooled step has a ceiling on its simulated points, a count that stops the run with the step and the cell named once it would be passed. Its cost is counted in ngspice's accepted time points, which do not depend on the machine, and CPU seconds follow them at 0.39 to 0.56 ms a time point, depending on the run. Before the one-run decks, the characterisation took 7,095,325 accepted time points for 13,070 table points (543 a point), counted with ``rusage`` added to a copy of the decks of commit 79b6f5b, against 2,169,055 (166 a point) at commit 2c148c5. Every ``sg13g2_xor2_1`` deck of both steps at commit 79b6f5b took 554 a point.
 
-The table gives the figures of ``.ci/run`` on a clean clone of commit 3770702 on two cores of its own (``taskset -c 0,1``) of an 8-core machine, while one other run used one other core. The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point move between runs on these machines: this run took 0.507 ms a time point in the characterisation, the run of commit 3c8dfd1 0.405 ms. The budget of the whole mission is 42 minutes on two cores at the speed of that run (design review P5), which is this run's wall time over 1.25. The wall times of the pooled steps are their CPU seconds over two, and the signoff row is what is left of the whole run.
+The table gives the figures of ``.ci/run`` on a clean clone of commit b6bda82 on two cores of its own (``taskset -c 0,1``) of an 8-core machine, while the other six cores ran other simulations. The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point move between runs on these machines: this run took 0.498 ms a time point in the characterisation, the run of commit 3c8dfd1 0.405 ms. The budget of the whole mission is 42 minutes on two cores at the speed of that run (design review P5), which is this run's wall time over 1.23. The wall times of the pooled steps are their CPU seconds over two, and the row of the install and signoff is what is left of the whole run.
 
 .. list-table::
    :header-rows: 1
@@ -279,54 +279,66 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 3770702 on
      - accepted time points
      - CPU s
      - wall on 2 cores
-   * - pytest (646 tests and 4 listed misses)
+   * - pytest (696 tests and 4 listed misses)
      - none
      -
      -
      -
-     - 621 s
-   * - characterisation: tables, with up to eight points an axis where a centre still misses after four
+     - 653 s
+   * - characterisation of the cells: tables, with up to eight points an axis where a centre still misses after four
      - 68,962 table points, the most that refinement can add
      - 13,560
      - 2,288,487 (168.8 a point)
-     - 1,160.0
-     - 9.7 min
-   * - characterisation: playback
+     - 1,140.4
+     - 9.5 min
+   * - characterisation of the cells: playback
      - 2,000 points
      - 1,446
      - 330,596 (228.6 a point)
-     - 339.9
-     - 2.8 min
-   * - characterisation: timed paths
+     - 323.7
+     - 2.7 min
+   * - characterisation of the cells: timed paths
      - one run a chain
      - 130 runs
      - 33,039
-     - 92.0
-     - 0.8 min
-   * - characterisation: the unseen points, tables and ECSM crossings, which the gate reads from the cache
-     - 55,350 gate points, the most that the cap allows
-     - 18,903
-     - 3,193,251 (168.9 a point)
-     - 1,384.8
-     - 11.5 min
-   * - the gates, which read the cache, the adder's truth check, carry path and SDF
+     - 83.5
+     - 0.7 min
+   * - characterisation of the cells: the unseen points, tables and ECSM crossings, which the gate reads from the cache
+     - 56,250 gate points, the most that the cap allows
+     - 19,375
+     - 3,289,075 (169.8 a point)
+     - 1,449.5
+     - 12.1 min
+   * - the cells' gates, which read the cache, the adder's truth check, carry path and SDF
      - the steps' own
      -
      - 862 simulated
-     - 60.6
-     - 0.5 min
-   * - install of the virtual environment, signoff with its four fault entries (168 s), ``opal-drift convention`` and the report
+     - 69.0
+     - 0.6 min
+   * - characterisation of the two pads at typ_1p2V_3p3V_25C: tables
+     - 3,248 table points
+     - 383
+     - 148,449 (387.6 a point)
+     - 83.3
+     - 0.7 min
+   * - characterisation of the two pads: the unseen points, which the gate reads from the cache
+     - 2,610 gate points
+     - 762
+     - 280,921 (368.7 a point)
+     - 133.6
+     - 1.1 min
+   * - install of the virtual environment, signoff of the cells with its four fault entries (170 s) and of the pads, ``opal-drift convention`` and the report
      - none
      - signoff's own
      -
      -
-     - about 6.5 min, by difference
+     - about 7.4 min, by difference
    * - supply sensitivity sample: one arc of every cell with its shaping copies and the ring at both steps, with the I-V sweeps
      - none
      - 132 runs
      - 74,051
-     - 139.2
-     - 1.2 min
+     - 154.3
+     - 1.3 min
    * - drift of the written library against the committed one
      - none
      - none
@@ -338,9 +350,9 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 3770702 on
      -
      -
      -
-     - 43 min 39 s, about 34 min 55 s at the speed of the run of commit 3c8dfd1
+     - 47 min 19 s, about 38 min 29 s at the speed of the run of commit 3c8dfd1
 
-Against the run of commit 3c8dfd1 the characterisation and the unseen points grew by 490 table points and 5,928 gate points. The two one-stage cells now keep their tables, and the rise grid of ``sg13g2_ebufn_2`` grew to 12 by 15 for its enable rise. The sensitivity sample grew by its shaping copies, and pytest by 169 tests. About 7 minutes of the 42 are left for the pads and the HBT devices at the speed of that run, against the 9 that the plan gave them, so the CI pad sample must fit in about 6 minutes. The count ceilings no longer hold the run within the budget: they lie above what refinement's cap can add, so that they stop a run only on a fault, and at this run's speed they would allow about 89 minutes of characterisation and unseen points on two cores. The budget is held by the counts of the run, which this table gives (design review R65).
+A pad point costs 369 to 388 accepted time points, about 2.3 times a cell's, because its slews run to 2.5 and 3.5 ns into loads of up to 10 pF, and the output pad's edge takes several nanoseconds. Both pads fit, so CI characterises both. The HBT benches came after this run. They are DC and AC runs with no transient, and ``make devices`` with signoff's run of the benches took about 51 s on two cores at commit 2334431 (method section HBT devices), which brings the whole to about 39 minutes at the speed of the run of commit 3c8dfd1. The count ceilings no longer hold the run within the budget: they lie above what refinement's cap can add, so that they stop a run only on a fault, and at this run's speed they would allow about 98 minutes of characterisation and unseen points on two cores, pads included. The budget is held by the counts of the run, which this table gives (design review R65).
 
 The release builds its seven corners outside CI with ``make corners``, which also characterises the left-out ff_1p65V_m40C for signoff. The seven corners' work is 99,868 table points and 42,720,547 accepted time points over the characterisation, playback, the timed paths and the unseen points (``results/corners.rst``), and ff_1p65V_m40C adds 15,864 table points. For this change the six other release corners and ff_1p65V_m40C were characterised three at a time, each with two ngspice runs, on six cores of an 8-core machine that other runs shared, which took about two hours; their CPU seconds were not summed. Their checks and signoff then ran with every deck read from the cache.
 
@@ -485,7 +497,7 @@ Each class prints its count, its median error size and its largest error with it
 Results
 -------
 
-The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit 3770702, on two cores of its own (``taskset -c 0,1``).
+The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit b6bda82, on two cores of its own (``taskset -c 0,1``).
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +508,7 @@ The figures below come from ``.ci/run`` (``make check``) on a clean clone of com
    * - kit median error, ``tt_1p20V_25C``, eight cells
      - 2.43 % of 12,800 entries, ``sg13g2_inv_1`` furthest at 5.94 %
      - signoff ``reference``
-   * - worst error at the unseen points, 19,908 points of 87 tables from 18,903 simulated points
+   * - worst error at the unseen points, 20,380 points of 87 tables from 19,375 simulated points
      - 0.882 of its bound (``sg13g2_xor2_1`` B to X default group, fall)
      - ``opal-drift check``
    * - worst ECSM crossing at the unseen points, 63,120 crossings of 27 tables
@@ -524,7 +536,19 @@ The figures below come from ``.ci/run`` (``make check``) on a clean clone of com
      - 13,560
      - ``opal-drift characterize``
    * - CPU time of the characterisation, ngspice included, the unseen points' runs among them
-     - 2,976.7 s, 168.8 accepted time points a table point and 168.9 a gate point
+     - 2,997.2 s, 168.8 accepted time points a table point and 169.8 a gate point
+     - ``opal-drift characterize``
+   * - kit median error of the pads, ``typ_1p2V_3p3V_25C``
+     - 4.1 % of 252 delays and slews at the kit's grid points (``sg13g2_IOPadOut4mA`` 4.0 %, ``sg13g2_IOPadIn`` 5.1 %)
+     - ``opal-drift check``
+   * - worst error of the pads at the unseen points, 399 points of 3 tables, and their worst ECSM crossing over 3,990 crossings
+     - 0.609 of its bound (``sg13g2_IOPadIn`` fall slew at 2,766.7 ps and 2.00 fF), and 0.764 (its 80 % crossing at 3,133.3 ps and 9.33 fF)
+     - ``opal-drift check``
+   * - signoff of the pads
+     - SIGNOFF PASS: ``liberty`` 10 of 10, ``logic`` 2 of 2, ``arcs`` 14 of 14 items, ``reference`` N/A (section Pads)
+     - signoff
+   * - pad groups left out
+     - 1, ``sg13g2_IOPadIn`` rise (design review P6)
      - ``opal-drift characterize``
 
 Before the time step was repaired, the three-cell library took 89.7 CPU seconds for 1,238 table points (0.072 s a point) at commit 9fc9776, timed with ``/usr/bin/time`` on a fresh build folder with ``--jobs 4`` on an 8-core machine. The pilot runs took about as much of that time as the measured runs. Over the 49 shipped points of ``sg13g2_a221oi_1`` A1 rise, the pilots took 18,561 time points and the measured runs 15,453, counted with ``length(time)`` after each ``tran`` of the deck of commit f56330a, in a copy of the deck outside the repository. On a deck of ten ``sg13g2_a221oi_1`` points counted the same way, the plain pilot ramp of commit 42fc734 took 2,148 time points against 3,269 before, and the measured runs 3,181.

@@ -61,19 +61,21 @@ Every deck ends with ngspice's `rusage`, and the runner adds up the accepted tim
 
 | figure | value | run |
 |---|---|---|
-| table points of the CI library, eight cells | 13,560 (computed ceiling 68,962) | `.ci/run` on a clean clone of commit 3770702, on 2 cores of its own (`taskset -c 0,1`) |
-| work of `opal-drift characterize`: tables | 2,288,487 accepted time points, 168.8 a table point, 1,160.0 CPU s | the same run |
-| work of `opal-drift characterize`: playback | 330,596 accepted time points over 1,446 points, 339.9 CPU s | the same run |
-| work of `opal-drift characterize`: timed paths | 33,039 accepted time points over 130 fixture runs, 92.0 CPU s | the same run |
-| work of `opal-drift characterize`: the unseen points, which the gate then reads from the cache | 3,193,251 accepted time points, 168.9 a point, over 18,903 points (computed ceiling 55,350), 1,384.8 CPU s | the same run |
-| unseen-point gate | worst 0.882 of 5 % or 2 ps, over 19,908 points of 87 tables | the same run |
+| table points of the CI library, eight cells | 13,560 (computed ceiling 68,962) | `.ci/run` on a clean clone of commit b6bda82, on 2 cores of its own (`taskset -c 0,1`) |
+| work of `opal-drift characterize`: tables | 2,288,487 accepted time points, 168.8 a table point, 1,140.4 CPU s | the same run |
+| work of `opal-drift characterize`: playback | 330,596 accepted time points over 1,446 points, 323.7 CPU s | the same run |
+| work of `opal-drift characterize`: timed paths | 33,039 accepted time points over 130 fixture runs, 83.5 CPU s | the same run |
+| work of `opal-drift characterize`: the unseen points, which the gate then reads from the cache | 3,289,075 accepted time points, 169.8 a point, over 19,375 points (computed ceiling 56,250), 1,449.5 CPU s | the same run |
+| unseen-point gate | worst 0.882 of 5 % or 2 ps, over 20,380 points of 87 tables | the same run |
 | ECSM crossings at the unseen points | worst 0.990 of 5 % of the point's slew or 2 ps, over 63,120 crossings of the 27 tables that keep their waveforms; 58 driven tables are written without them (design review R59) | the same run |
 | playback gate | worst 0.804 of 5 % or 2 ps, over 162 points of 27 groups, every deck read from the cache | the same run |
-| timed-path gate | worst +9.13 % over 64 fixture chains; the adder's carry path -0.17 % for a rising cin (455.03 ps in ngspice, 454.27 ps in OpenSTA) and +2.23 % for a falling one (487.44 and 498.32 ps) | the same run |
-| signoff | SIGNOFF OPEN on the eleven 'tool:' rows of the three-state load convention, kit median 2.43 %, its four planted drift faults caught in 168 s | the same run |
-| supply-sensitivity sample, with its shaping copies | 74,051 accepted time points over 132 runs, 139.2 CPU s | the same run |
-| pytest | 646 passed and 4 listed misses, 621 s | the same run |
-| `make check` wall time, with the venv install | 43 min 39 s, about 34 min 55 s at the speed of the run of commit 3c8dfd1 (0.405 ms a time point against this run's 0.507 ms in the characterisation) | the same run |
+| timed-path gate | worst +9.13 % over 64 fixture chains; the adder's carry path +2.23 % for a falling cin | the same run |
+| signoff of the cells | SIGNOFF OPEN on the eleven 'tool:' rows of the three-state load convention, kit median 2.43 %, its four planted drift faults caught in 170 s | the same run |
+| the two pads at typ_1p2V_3p3V_25C | 383 table points and 762 unseen points, 429,370 accepted time points, 216.9 CPU s; kit median 4.1 %, worst unseen point 0.609 and crossing 0.764 of their bounds; `sg13g2_IOPadIn` rise left out (design review P6); signoff SIGNOFF PASS | the same run |
+| supply-sensitivity sample, with its shaping copies | 74,051 accepted time points over 132 runs, 154.3 CPU s | the same run |
+| pytest | 696 passed and 4 listed misses, 653 s | the same run |
+| `make check` wall time, with the venv install | 47 min 19 s, about 38 min 29 s at the speed of the run of commit 3c8dfd1 (0.405 ms a time point against this run's 0.498 ms in the characterisation) | the same run |
+| the HBT figures at three model sections and signoff's benches | about 51 s on 2 cores, no transient run; three figures miss the specification's limits (method document, section HBT devices) | `make devices` at commit 2334431 |
 | the same work at commit 3c8dfd1 | 29 min 19 s, 13,070 table points and 12,975 unseen points | `.ci/run` on a clean clone, on 2 cores of its own (`taskset -c 2,3`) |
 | work of the characterisation before the one-run decks | 7,095,325 accepted time points, 542.9 a table point | commit 79b6f5b with `rusage` added to a copy of its decks, 8 cores |
 
@@ -93,6 +95,7 @@ The counts of runs of the same decks are equal to the last time point, while the
 | `results/baseline/` | the committed CI library, held equal to a fresh build by signoff's `rebuilt` check |
 | `results/corners.rst` | the figures of every corner from one `make corners` run, written by `opal-drift corners-report` |
 | `results/corners/` | the written `sg13g2_inv_1` and `sg13g2_buf_8` of every corner but the typical one, whose whole library is in `results/baseline/` |
+| `results/pads/typ_1p2V_3p3V_25C/` | the two pads as written by `opal-drift characterize --corner typ_1p2V_3p3V_25C` in the CI run of commit b6bda82 |
 | `results/report_tt_1p20V_25C.txt` | error summaries per arc class, the in-context table and the left-out groups of one CI run, written by `opal-drift report --out` |
 | `results/sensitivity_tt_1p20V_25C.txt` | the supply sensitivity of every driven arc at the typical corner, written by `opal-drift sensitivity --out` |
 | `doc/` | method, the supply-sensitivity study with its derivations, drift, and the design review table |
