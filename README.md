@@ -81,6 +81,21 @@ Every deck ends with ngspice's `rusage`, and the runner adds up the accepted tim
 
 The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point differ by up to a factor of 1.5 between runs on these shared machines (0.39 to 0.56 ms in the characterisation). The error summaries, the in-context table and the left-out groups of the CI library at commit 30c512c are in `results/report_tt_1p20V_25C.txt`.
 
+## HBT figures
+
+`make devices` at commit 2334431 gave these figures at 27 C, one device (`Nx=1`) for BETA, IC07, VA and BVCEO and four (`Nx=4`) for fT and fmax. The specification's limits hold at `hbt_typ` (method document, section HBT devices). The misses at `hbt_typ` are in bold, and they stand on the pending list.
+
+| figure | `npn13G2` typ / bcs / wcs | `npn13G2l` typ / bcs / wcs | `npn13G2v` typ / bcs / wcs | limit at `hbt_typ` |
+|---|---|---|---|---|
+| BETA at VBE = 0.7 V, VCB = 0 | 722.1 / 1,347 / 403.4 | 717.6 / 1,336 / 401.4 | 772.9 / 1,439 / 432.4 | 300 to 1,200 |
+| IC07 (uA) | 3.687 / 4.648 / 2.729 | 3.824 / 4.821 / 2.830 | 4.724 / 5.955 / 3.497 | 2.6 to 5.2 (`npn13G2v` 3.4 to 6.2) |
+| VA (V), IB held | **18.62** / 9.92 / 31.82 | **19.04** / 10.16 / 32.50 | 231.8 / 230.4 / 229.1 | at least 150 |
+| fT (GHz), VCE = 1.2 V | 353.3 / 429.1 / 295.9 | 351.9 / 428.2 / 294.2 | 105.2 / 124.4 / 90.5 | at least 300, 280, 90 |
+| fmax (GHz), VCE = 1.2 V | 456.4 / 591.3 / 361.3 | 457.2 / 591.8 / 363.1 | **267.7** / 341.2 / 215.0 | at least 400, 380, 280 |
+| BVCEO (V), base open, IC = 1 uA | 1.560 / 1.449 / 1.680 | 1.558 / 1.448 / 1.678 | 2.486 / 2.332 / 2.650 | none |
+
+The models give no BVCBO or BVEBO, because VBIC feeds no avalanche back with the emitter open and has no base-emitter breakdown.
+
 ## Layout
 
 | path | contents |
