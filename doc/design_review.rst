@@ -456,7 +456,7 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
    * - P7
      - The kit's ``dantenna`` models stall every pad transient in ngspice 45: their soft breakdown makes the diode current step by two orders of magnitude at -3 n Vt (-0.21 pA at 70 mV of reverse bias, -35 pA at 80 mV), and the 700 ns transit time turns the step into a step of charge. No simulator setting tried ran past it.
      - serious
-     - The staged pads call a copy of ``dantenna`` whose area and perimeter models have no transit time, measured against runs with the kit's models (method document, section Pads), and signoff simulates the same netlist through its ``netlist`` key. The written files name the change.
+     - The staged pads call a copy of ``dantenna`` whose area and perimeter models have no transit time. Against the 45 grid points at which runs with the kit's models reached their 50 % crossing before they stalled, the copy moved the delay by at most 0.35 ps (0.084 %) and the slew by at most 0.055 ps (method document, section Pads). signoff simulates the same netlist through its ``netlist`` key, and the written files name the change.
      - ``tests/test_pads.py``: the lone diode that stalls with the kit's model and runs with the copy, and the input pad's fall against the kit's models up to their stall
    * - H1
      - With IB held at its value at VBE = 0.7 V, the model's base-collector avalanche adds to the base drive as VCE rises, and at an IB of about 5 nA it sets the slope: VA of ``npn13G2`` comes out 18.62 V at ``hbt_typ`` against at least 150 V, and 217 V with ``avc1`` set to zero.
