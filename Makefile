@@ -18,7 +18,8 @@ for item in report["checks"]["reference"]["items"]:
 endef
 export PRINT_REFERENCE
 
-# signoff compares no pad with the kit's tables, so the pads' kit median is the one that opal-drift check found
+# signoff compares no pad with the kit's tables, so the pads' kit median is the one that opal-drift check found,
+# which is why signoff runs after the gates
 define PRINT_PAD_MEDIAN
 import json
 summary = json.load(open("build/checks/$(IO_CORNER)/summary.json"))
@@ -51,7 +52,7 @@ gates: lib
 # the kit median is printed from signoff's report, because signoff prints only passed and failed items;
 # the delays and slews of a three-state output are judged again at the load that OpenSTA sums; the pads
 # are signed off after the cells
-signoff: lib
+signoff: gates
 	status=0; signoff run signoff/sg13g2.toml || status=$$?; \
 	$(BIN)/python -c "$$PRINT_REFERENCE" || status=1; \
 	$(BIN)/opal-drift convention --corner $(CORNER) || status=1; \

@@ -27,13 +27,13 @@ MOS section        ``cornerMOShv.lib``     ``cornerRES.lib``  ``cornerDIO.lib``
 ``mos_ff``         ``mos_ff``              ``res_bcs``      ``dio_ff``
 =================  ======================  ===============  ===============
 
-Each signal pin swings between its own supply pins: ``c2p`` and ``p2c`` between ``vss`` and ``vdd`` (1.2 V), ``pad`` between ``iovss`` and ``iovdd`` (3.3 V). Every threshold is taken on the pin's own swing, so a delay of the output pad runs from ``c2p`` crossing 0.6 V to ``pad`` crossing 1.65 V, and the truth check reads each output within 10 % of its own rails. The io header's slew thresholds are 10 and 90 %, so a ramp takes its slew index over 0.8 and the slew is measured from 10 to 90 % of the swing. The pin capacitance is the charge drawn over the pin's own swing.
+Each signal pin swings between its own supply pins: ``c2p`` and ``p2c`` between ``vss`` and ``vdd`` (1.2 V), ``pad`` between ``iovss`` and ``iovdd`` (3.3 V). Every threshold is taken on the pin's own swing, so a delay of the output pad runs from ``c2p`` crossing 0.6 V to ``pad`` crossing 1.65 V, and the truth check reads each output within 10 % of its own rails, on either side of each rail. The io header's slew thresholds are 10 and 90 %, so a ramp takes its slew index over 0.8 and the slew is measured from 10 to 90 % of the swing. The pin capacitance is the charge drawn over the pin's own swing. The written ``pad`` pin of ``sg13g2_IOPadIn`` is 0.110 pF against the kit's 0.221 pF, while ``c2p`` of the output pad agrees with the kit (39.34 against 39.22 fF), and signoff's own charge measurement on the same netlist gives 0.111 pF. No run here explains the kit's figure, and no check compares a pin capacitance with the kit.
 
 The kit's ``rppd`` resistors name their body ``sub!``, which ngspice takes as a node of each subcircuit instance, so ``sg13g2_IOPadIn`` fails its operating point with a singular matrix at ``xdut.xleveldown.xsecondprot.sub!``. A staged pad therefore declares ``.global sub!``, and every pad deck ties it to ``iovss``.
 
 The kit's antenna diode ``dantenna`` stalls every pad transient in ngspice 45. Its area and perimeter models carry a soft breakdown (``nbv`` of 48.9 and 112.1) whose matched breakdown voltage comes out below zero, so ngspice's piecewise diode enters its breakdown branch at the very edge of its forward branch, at -3 n Vt, and the current steps there by two orders of magnitude. A DC sweep of the ``dantenna`` of a clamp gate (0.64 by 0.48 um) gives -0.21 pA at 70 mV of reverse bias and -35 pA at 80 mV. The models' transit time of 700 ns turns that step into a step of charge, and no time step resolves it: a lone such diode driven through 1 kohm stops with "timestep too small" at 1.357 ns, and every edge of both pads either stops so or crawls on at steps near 1e-15 s. No simulator setting changed this, because the step lies in the model equations. Gear integration, backward Euler, ``gmin`` of 1e-10 and 1e-9, ``rshunt`` of 1e9 and 1e12, ``reltol`` of 1e-3, ``abstol`` of 1e-9 with ``vntol`` of 1e-4, ``chgtol`` of 1e-11, ``itl4`` of 200, ``xmu`` of 0.3 and the default ``trtol`` all stalled the output pad's rise at 1.146 to 1.149 ns. These runs were made outside the repository on a copy of the kit's pad netlist. The lone diode runs to its end once either the transit time or the breakdown parameters are taken out of its area and perimeter models, in the same kind of run.
 
-The staged pads therefore call ``dantenna_notransit``, a copy of ``dantenna`` built from the kit's ``diodes.lib`` at staging time, whose ``darea`` and ``dperim`` models have their transit time set to zero and every other parameter as the kit gives it. ``dcorner``, which has no transit time, and ``dpantenna``, whose transit time is 1 ps, stay the kit's own. A transit time shapes only a forward-biased junction, and these diodes sit in reverse between the pad and the rails. The effect of the change was measured at every grid point of both pads on the project's own arc decks, one point a deck, once with the copy and once with every call changed back to the kit's ``dantenna``, each run bounded to 20,000 written time points (``stop after``). Every grid point was run with the copy, and 146 with the kit's models: all of the input pad, every output-pad rise point and six output-pad fall points, because the kit's output-pad fall crawls at about 5 ps of simulated time for 20,000 points. No kit run reached its end. They reached the output's 50 % crossing at 45 points (the input pad's fall at 38, the output pad's rise into 1 pF at 7), and the 10 and 90 % crossings together at 19, all on the input pad's fall. At those points the copy moved the delay by at most 0.35 ps (0.084 %, 0.331 ps of 393 ps at 0.12 ns into 2 fF) and the slew by at most 0.055 ps (0.05 %), and no crossing that both runs reached moved by more than 0.39 ps. The kit's runs were the later ones at every point. The kit's output-pad rise stopped with "timestep too small" at the clamp gate's diode (``d.xdut.xnclamp.xdgate.d1#internal``) between 1.46 and 4.23 ns, once the output had reached 5 to 60 % of its swing, the input pad's rise stopped before its output moved, and its fall stopped with the output between 80 and 20 % of its swing at its heavier loads. These runs were made outside the repository on the decks of commit b6bda82. ``tests/test_pads.py`` repeats one of the points: the input pad's fall from a pad ramp of 125 ps into 24 fF crosses 50 % of ``p2c`` at 498.73 ps with the kit's diode and at 498.37 ps with the copy. signoff simulates the same staged netlist, handed to it by ``netlist = "build/netlist/{corner}/{cell}.sp"`` in ``signoff/sg13g2_io.toml`` with the ``sub!`` tie as its ``fixture``, and the header comment of every written pad names the change.
+The staged pads therefore call ``dantenna_notransit``, a copy of ``dantenna`` built from the kit's ``diodes.lib`` at staging time, whose ``darea`` and ``dperim`` models have their transit time set to zero and every other parameter as the kit gives it. ``dcorner``, which has no transit time, and ``dpantenna``, whose transit time is 1 ps, stay the kit's own. A transit time shapes only a forward-biased junction, and these diodes sit in reverse between the pad and the rails. The effect of the change was measured at every grid point of both pads on the project's own arc decks, one point a deck, once with the copy and once with every call changed back to the kit's ``dantenna``, each run bounded to 20,000 written time points (``stop after``). Every grid point was run with the copy, and 146 with the kit's models: all of the input pad, every output-pad rise point and six output-pad fall points, because the kit's output-pad fall crawls at about 5 ps of simulated time for 20,000 points. No kit run reached its end. They reached the output's 50 % crossing at 45 points (the input pad's fall at 38, the output pad's rise into 1 pF at 7), and the 10 and 90 % crossings together at 19, all on the input pad's fall. At those points the copy moved the delay by at most 0.35 ps (0.084 %, 0.331 ps of 393 ps at 0.12 ns into 2 fF) and the slew by at most 0.055 ps (0.05 %), and no crossing that both runs reached moved by more than 0.39 ps. The kit's runs were the later ones at every point. The kit's output-pad rise stopped with "timestep too small" at the clamp gate's diode (``d.xdut.xnclamp.xdgate.d1#internal``) between 1.46 and 4.23 ns, once the output had reached 5 to 60 % of its swing, the input pad's rise stopped before its output moved, and its fall stopped with the output between 80 and 20 % of its swing at its heavier loads. These runs were made outside the repository on the decks of commit b6bda82. ``tests/test_pads.py`` repeats one of the points: the input pad's fall from a pad ramp of 125 ps into 24 fF crosses 50 % of ``p2c`` at 498.73 ps with the kit's diode and at 498.37 ps with the copy. The shift lies in the kit's runs near their stall rather than in the transit time: a third variant whose diodes keep the kit's transit time but lose the breakdown parameters gave 498.376 ps on that deck, and at 11 points over both pads and both edges it agreed with the copy within 0.005 ps in delay and 0.01 ps in slew, in runs outside the repository on the decks of commit b6bda82. signoff simulates the same staged netlist, handed to it by ``netlist = "build/netlist/{corner}/{cell}.sp"`` in ``signoff/sg13g2_io.toml`` with the ``sub!`` tie as its ``fixture``, and the header comment of every written pad names the change.
 
 A ``p2c`` output drives core cells of a few femtofarads, below the kit's first ``p2c`` index of 24 fF, so the input pad's load axis gains a first index of 2 fF (``added_loads`` in the cell table), below the 3.75 fF that the written ``sg13g2_inv_1`` gives its input. The kit's grid stays a subset of the written one.
 

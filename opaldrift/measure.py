@@ -193,9 +193,9 @@ def check_truth(runner, setup, cell):
         except (ValueError, IndexError):
             raise MeasureError(f"{cell.name}: truth vector {index} output {outputs[index]!r} is not a number")
         swing = setup.swing(cell, cell.output)
-        if volts > 0.9 * swing:
+        if abs(volts - swing) < 0.1 * swing:
             level = 1
-        elif volts < 0.1 * swing:
+        elif abs(volts) < 0.1 * swing:
             level = 0
         elif cell.three_state and abs(volts - swing / 2) < 0.1 * swing:
             level = None

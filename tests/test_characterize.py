@@ -261,8 +261,10 @@ class TruthSetup:
         return self.vdd
 
 
+# a level is read within 10 % of its rail on either side, so an output on another supply fails
 @pytest.mark.parametrize("high, low, passes", [
     (1.0801, 0.1199, True), (1.0799, 0.1199, False), (1.0801, 0.1201, False),
+    (1.3199, -0.1199, True), (1.3201, 0.0, False), (1.2, -0.1201, False), (3.3, 0.0, False),
 ])
 def test_truth_check_rail_windows_just_inside_and_just_past(monkeypatch, high, low, passes):
     monkeypatch.setattr(measure.decks, "render_truth", lambda setup, cell, vectors: "")
