@@ -472,7 +472,7 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
      - The written ``pad`` pin of ``sg13g2_IOPadIn`` is 0.110 pF against the kit's 0.221 pF, and nothing compares a pin capacitance with the kit. signoff's charge measurement on the same netlist gives 0.111 pF.
      - minor
      - None. The figure is the netlist's, and the method document states the difference.
-     - signoff's ``arcs`` capacitance item of the pin, within its factor of 1.35 of the written value
+     - not covered: no check compares a pin capacitance with the kit (signoff's ``arcs`` capacitance item holds the written value to signoff's own run of the same netlist)
    * - H1
      - With IB held at its value at VBE = 0.7 V, the model's base-collector avalanche adds to the base drive as VCE rises, and at an IB of about 5 nA it sets the slope: VA of ``npn13G2`` comes out 18.62 V at ``hbt_typ`` against at least 150 V, and 217 V with ``avc1`` set to zero.
      - serious
