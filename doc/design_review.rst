@@ -474,8 +474,8 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
      - None. The figure is the netlist's, and the method document states the difference.
      - not covered: no check compares a pin capacitance with the kit (signoff's ``arcs`` capacitance item holds the written value to signoff's own run of the same netlist)
    * - H1
-     - With IB held at its value at VBE = 0.7 V, the model's base-collector avalanche adds to the base drive as VCE rises, and at an IB of about 5 nA it sets the slope: VA of ``npn13G2`` comes out 18.62 V at ``hbt_typ`` against at least 150 V, and 217 V with ``avc1`` set to zero.
-     - serious
+     - With IB held at its value at VBE = 0.7 V, the model's base-collector avalanche adds to the base drive as VCE rises, and at an IB of about 5 nA it sets the slope: VA of ``npn13G2`` comes out 18.62 V at ``hbt_typ`` against the limits file's minimum of 150 V, which the SG13G2 Process Specification gives as a target, and 217 V with ``avc1`` set to zero. Over the window the local VA falls from 190 V at 0.7 V to 2.5 V at 1.1 V, so the figure also depends on the fit.
+     - moderate
      - None in the project, because the bench follows the specification's condition and the figure is the model's. The figure stands on the pending list with its value, as does VA of ``npn13G2l`` (19.04 V).
      - signoff's ``spec`` items ``va_npn13g2`` and ``va_npn13g2l`` and their pending rows
    * - H2
@@ -501,7 +501,7 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
    * - H6
      - With the base open the self-heating runs away near 3 V and aborts the breakdown deck.
      - minor
-     - Each device is swept only as far as its BVCEO needs, and a sweep that never reaches 1 uA reports the figure as not reached.
+     - Superseded by H7, whose forced collector current stays below the runaway.
      - ``tests/test_devices.py``, the breakdown criterion just below and just past, and a BVCEO never reached
    * - deck
      - measured

@@ -421,7 +421,7 @@ signoff then reads every file with OpenSTA and Yosys, checks the logic, simulate
 HBT devices
 -----------
 
-The npn devices ``npn13G2``, ``npn13G2l`` and ``npn13G2v`` are characterised as devices, by the figures of the SG13G2 Process Specification (section Bipolar Parameters) under the conditions of its attachment of measurement conditions, at the model sections ``hbt_typ``, ``hbt_bcs`` and ``hbt_wcs`` of ``cornerHBT.lib`` and 27 C. The models are VBIC with self-heating, built into ngspice, so no OSDI is loaded. One device is the kit's subcircuit with ``Nx=1``, with its default emitter length for ``npn13G2`` and ``le=1u`` for ``npn13G2l`` and ``npn13G2v`` (0.07 by 0.9, 0.07 by 1 and 0.12 by 1 um2 of emitter), and fT and fmax are taken on four devices (``Nx=4``).
+The npn devices ``npn13G2``, ``npn13G2l`` and ``npn13G2v`` are characterised as devices, by the figures of the SG13G2 Process Specification (section Bipolar Parameters) under the conditions of its attachment of measurement conditions, at the model sections ``hbt_typ``, ``hbt_bcs`` and ``hbt_wcs`` of ``cornerHBT.lib`` and 27 C. The models are VBIC with self-heating, built into ngspice, so they need no OSDI library, although the kit's ``.spiceinit`` beside each deck still loads its four. One device is the kit's subcircuit with ``Nx=1``, with its default emitter length for ``npn13G2`` and ``le=1u`` for ``npn13G2l`` and ``npn13G2v`` (0.07 by 0.9, 0.07 by 1 and 0.12 by 1 um2 of emitter), and fT and fmax are taken on four devices (``Nx=4``).
 
 Three benches in ``benches/`` hold the circuits. Each writes its sweeps with ``wrdata`` and prints no figure itself. ``python -m opaldrift.devices BENCH`` reads the written data back and prints the figures as ``NAME = VALUE``, as the ``post`` script of signoff's ``[[bench]]`` entries and inside ``opal-drift devices``, so signoff and the project measure with the same code. ``opal-drift devices`` prepends the ``.lib cornerHBT.lib SECTION`` and ``.temp`` lines that signoff supplies.
 
@@ -476,7 +476,7 @@ The figures of the three devices at the three sections are below, from ``make de
      - 2.486 / 2.332 / 2.650
      - none
 
-Three figures miss their limits at ``hbt_typ`` and stand on the pending list with their values: VA of ``npn13G2`` and ``npn13G2l``, and fmax of ``npn13G2v``. With IB held, the model's base-collector avalanche (``avc1``, ``avc2``) adds to the base drive as VCE rises, and at an IB of about 5 nA that sets the slope. On a copy of the model file outside the repository with ``avc1`` set to zero, VA came out 217 V for ``npn13G2`` and 227 V for ``npn13G2l``.
+Three figures miss the limits of ``signoff/sg13g2_hbt.limits.toml`` at ``hbt_typ`` and stand on the pending list with their values: VA of ``npn13G2`` and ``npn13G2l``, and fmax of ``npn13G2v``. The limits file gives VA a minimum of 150 V, where the SG13G2 Process Specification (section Bipolar Parameters) gives 150 V in its target column and no minimum, as read from the text positions of the kit's copy; the figure is judged by the limits file, which the project copies unchanged. With IB held, the model's base-collector avalanche (``avc1``, ``avc2``) adds to the base drive as VCE rises, and at an IB of about 5 nA that sets the slope. On a copy of the model file outside the repository with ``avc1`` set to zero, VA came out 217 V for ``npn13G2`` and 227 V for ``npn13G2l``.
 
 Breakdown is measured in ``opal-drift devices`` only, because the specification's limits hold no breakdown row. BVCEO is the collector voltage at which IC reaches 1 uA with the base open, on one device. Each device is swept only as far as it needs, because with the base open the self-heating runs away near 3 V and stops the sweep. BVCBO and BVEBO cannot be given by these models. In VBIC the avalanche current is the base-collector junction current times a finite factor, and with the emitter open no transistor gain feeds it back, so IC reaches only 3e-11 A at 10 V, which is ngspice's ``gmin`` (4e-14 A with ``gmin`` at 1e-15 S). VBIC has no base-emitter breakdown, and the base-emitter current reaches 1e-11 A at 5 V. The ``gmin`` runs were made outside the repository.
 

@@ -34,7 +34,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 
 ## Sign-off
 
-`signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written, then `signoff run signoff/sg13g2_io.toml` whole on the pads, which includes `signoff/sg13g2_io.limits.toml`. signoff compares no pad with the kit's tables (its `reference` check says N/A), so `opal-drift check` compares them itself and `make check` prints that kit median after signoff. `make check` ends with `make devices`, which prints the HBT figures at the three model sections and runs `signoff run signoff/sg13g2_hbt.toml` whole, which includes `signoff/sg13g2_hbt.limits.toml`. Three HBT figures miss the specification's limits in the kit's models and stand on the pending list with their values. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
+`signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written, then `signoff run signoff/sg13g2_io.toml` whole on the pads, which includes `signoff/sg13g2_io.limits.toml`. signoff compares no pad with the kit's tables (its `reference` check says N/A), so `opal-drift check` compares them itself and `make check` prints that kit median after signoff. `make check` ends with `make devices`, which prints the HBT figures at the three model sections and runs `signoff run signoff/sg13g2_hbt.toml` whole, which includes `signoff/sg13g2_hbt.limits.toml`. Three HBT figures of the kit's models miss the limits of `signoff/sg13g2_hbt.limits.toml` and stand on the pending list with their values; the two VA rows hold as a minimum the 150 V that the SG13G2 Process Specification gives as a target. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
 
 `signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it, and `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates. The one exception is a row whose reason starts with 'tool:' and which names exactly one signoff `arcs` item of a three-state output. signoff simulates such an output's load index without the pin's own capacitance, which OpenSTA adds, and `opal-drift convention` judges each of these items again after signoff runs (the method document, section Load of a three-state output).
 
@@ -83,7 +83,7 @@ The counts of runs of the same decks are equal to the last time point, while the
 
 ## HBT figures
 
-`make devices` at commit 2334431 gave these figures at 27 C, one device (`Nx=1`) for BETA, IC07, VA and BVCEO and four (`Nx=4`) for fT and fmax. The specification's limits hold at `hbt_typ` (method document, section HBT devices). The misses at `hbt_typ` are in bold, and they stand on the pending list.
+`make devices` at commit 2334431 gave these figures at 27 C, one device (`Nx=1`) for BETA, IC07, VA and BVCEO and four (`Nx=4`) for fT and fmax. The specification's limits hold at `hbt_typ` (method document, section HBT devices). The misses of the limits file at `hbt_typ` are in bold, and they stand on the pending list.
 
 | figure | `npn13G2` typ / bcs / wcs | `npn13G2l` typ / bcs / wcs | `npn13G2v` typ / bcs / wcs | limit at `hbt_typ` |
 |---|---|---|---|---|
