@@ -1,11 +1,14 @@
 opal-drift breakdown bench of npn13G2, npn13G2l and npn13G2v
 
-* BVCEO: base open, collector swept
-vceo_npn13g2 ceo_c_npn13g2 0 0
+* BVCEO: base open, collector current forced
+iceo_npn13g2 0 ceo_f_npn13g2 dc 0
+vceo_npn13g2 ceo_f_npn13g2 ceo_c_npn13g2 0
 xceo_npn13g2 ceo_c_npn13g2 ceo_b_npn13g2 0 0 npn13G2 Nx=1
-vceo_npn13g2l ceo_c_npn13g2l 0 0
+iceo_npn13g2l 0 ceo_f_npn13g2l dc 0
+vceo_npn13g2l ceo_f_npn13g2l ceo_c_npn13g2l 0
 xceo_npn13g2l ceo_c_npn13g2l ceo_b_npn13g2l 0 0 npn13G2l Nx=1 le=1u
-vceo_npn13g2v ceo_c_npn13g2v 0 0
+iceo_npn13g2v 0 ceo_f_npn13g2v dc 0
+vceo_npn13g2v ceo_f_npn13g2v ceo_c_npn13g2v 0
 xceo_npn13g2v ceo_c_npn13g2v ceo_b_npn13g2v 0 0 npn13G2v Nx=1 le=1u
 
 * BVCBO: base grounded, collector swept, emitter open but for 1 Tohm, which the matrix needs
@@ -38,20 +41,21 @@ set numdgt=12
 set wr_vecnames
 set wr_singlescale
 
-* past about 3 V with the base open the self-heating runs away and the sweep stops, so each
-* device is swept only as far as it needs
-dc vceo_npn13g2 1.0 2.2 0.005
+* JC of 0.27 to 0.78 mA/um2 in steps of 0.03 over emitter areas of 0.063, 0.07 and 0.12 um2, which puts
+* 16 points on the 0.3 to 0.75 mA/um2 of the BVCEO line and one past each end. The forced current also keeps
+* clear of the base-open self-heating runaway that a swept VCE meets near 3 V.
+dc iceo_npn13g2 17.01u 49.14u 1.89u
+let ic = i(vceo_npn13g2)
 let vce = v(ceo_c_npn13g2)
-let ic = -i(vceo_npn13g2)
-wrdata bvceo_npn13g2.data vce ic
-dc vceo_npn13g2l 1.0 2.2 0.005
+wrdata bvceo_npn13g2.data ic vce
+dc iceo_npn13g2l 18.9u 54.6u 2.1u
+let ic = i(vceo_npn13g2l)
 let vce = v(ceo_c_npn13g2l)
-let ic = -i(vceo_npn13g2l)
-wrdata bvceo_npn13g2l.data vce ic
-dc vceo_npn13g2v 1.8 3.0 0.005
+wrdata bvceo_npn13g2l.data ic vce
+dc iceo_npn13g2v 32.4u 93.6u 3.6u
+let ic = i(vceo_npn13g2v)
 let vce = v(ceo_c_npn13g2v)
-let ic = -i(vceo_npn13g2v)
-wrdata bvceo_npn13g2v.data vce ic
+wrdata bvceo_npn13g2v.data ic vce
 
 dc vcbo 0.1 10 0.1
 let vcb = v(cbo_collector)

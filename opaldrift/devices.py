@@ -30,7 +30,15 @@ OUTPUTS = {
 GUMMEL_VBE = 0.7
 EARLY_WINDOW = (0.7, 1.1)
 FREQUENCY = 40e9
-BREAKDOWN_CURRENT = 1e-6
+# emitter area AE of one device (um2)
+EMITTER_AREA = {"npn13g2": 0.07 * 0.9, "npn13g2l": 0.07 * 1.0, "npn13g2v": 0.12 * 1.0}
+# BVCEO is extrapolated from this part of VCE(IC), JC in mA/um2, SG13G2 Process Specification, attachment of
+# measurement conditions, condition A.p
+BVCEO_WINDOW = (0.3, 0.75)
+# the sweep's own points at the window's ends count as inside within this share
+WINDOW_SHARE = 1e-9
+# ICB of condition A.q for BVCBO; BVEBO keeps the project's own 1 uA
+CRITERIA = {"bvcbo": 1e-7, "bvebo": 1e-6}
 # a swept voltage counts as a named one within this
 MATCH = 1e-9
 DRIFT_SHARE = 0.01
@@ -217,13 +225,40 @@ def rf_figures(dc_table, ac_table, bench="rf", sources=("rf_dc.data", "rf.data")
 
 @dataclass
 class Breakdown:
-    """A breakdown voltage at the current criterion, or where the sweep never reached it, the largest current."""
+    """A breakdown voltage, or where a sweep never reached its criterion, the largest current and the last
+    voltage of the sweep."""
     voltage: float | None
-    largest: float
-    swept_to: float
+    largest: float | None = None
+    swept_to: float | None = None
 
 
-def breakdown_voltage(voltage, current, bench, figure, criterion=BREAKDOWN_CURRENT):
+def collector_emitter_breakdown(current, voltage, device, bench="breakdown"):
+    """BVCEO: the intercept at IC = 0 of the least-squares line of VCE against IC over the JC window. Points
+    outside the window are not used, and the forced currents must reach both of its ends."""
+    current, voltage = np.asarray(current, float), np.asarray(voltage, float)
+    for values, name in ((current, "IC"), (voltage, "VCE")):
+        if not np.all(np.isfinite(values)):
+            raise DeviceError(f"bench {bench}: {name} of {device} is not a number at every point")
+    rising(current, bench, f"IC of {device}")
+    area = EMITTER_AREA[device]
+    low, high = (density * 1e-3 * area for density in BVCEO_WINDOW)
+    inside = (current >= low * (1 - WINDOW_SHARE)) & (current <= high * (1 + WINDOW_SHARE))
+    if not len(current) or current[0] > low * (1 + WINDOW_SHARE) or current[-1] < high * (1 - WINDOW_SHARE):
+        raise DeviceError(f"bench {bench}: the IC sweep of {device} does not cover JC = {BVCEO_WINDOW[0]} to "
+                          f"{BVCEO_WINDOW[1]} mA/um2 ({low * 1e6:.4g} to {high * 1e6:.4g} uA over {area:.4g} um2)")
+    if inside.sum() < 3:
+        raise DeviceError(f"bench {bench}: the IC sweep of {device} has {inside.sum()} points in the JC window, "
+                          f"too few for a line")
+    slope, intercept = np.polyfit(current[inside], voltage[inside], 1)
+    if not slope > 0:
+        raise DeviceError(f"bench {bench}: VCE of {device} does not rise with IC over the JC window, so the line "
+                          f"gives no BVCEO")
+    if not intercept > 0:
+        raise DeviceError(f"bench {bench}: the line through VCE of {device} gives a BVCEO of {intercept:.4g} V")
+    return float(intercept)
+
+
+def breakdown_voltage(voltage, current, bench, figure, criterion):
     """The voltage at which the current first reaches the criterion, interpolated in log current."""
     voltage, current = np.asarray(voltage, float), np.asarray(current, float)
     rising(voltage, bench, f"{figure} voltage")
@@ -245,25 +280,21 @@ def breakdown_voltage(voltage, current, bench, figure, criterion=BREAKDOWN_CURRE
 
 
 def breakdown_figures(tables, bench="breakdown"):
-    """{figure: Breakdown}; BVCEO must be reached, because the model carries avalanche at the base-collector
+    """{figure: Breakdown}; BVCEO must be found, because the model carries avalanche at the base-collector
     junction."""
     found = {}
     for device in DEVICES:
         source = f"bvceo_{device}.data"
         table = tables[source]
-        result = breakdown_voltage(column(table, "vce", bench, source), column(table, "ic", bench, source), bench,
-                                   f"BVCEO of {device}")
-        if result.voltage is None:
-            raise DeviceError(f"bench {bench}: IC of {device} with its base open stays below {BREAKDOWN_CURRENT:g} A "
-                              f"up to VCE = {result.swept_to:g} V")
-        found[f"bvceo_{device}"] = result
+        found[f"bvceo_{device}"] = Breakdown(collector_emitter_breakdown(
+            column(table, "ic", bench, source), column(table, "vce", bench, source), device, bench))
     for name, swept, current in (("bvcbo", "vcb", "ic"), ("bvebo", "veb", "ie")):
         source = f"{name}.data"
         table = tables[source]
         for device in DEVICES:
             found[f"{name}_{device}"] = breakdown_voltage(
                 column(table, swept, bench, source), column(table, f"{current}_{device}", bench, source), bench,
-                f"{name.upper()} of {device}")
+                f"{name.upper()} of {device}", CRITERIA[name])
     return found
 
 
@@ -406,10 +437,14 @@ def table_lines(section, figures, rows):
 
 
 def breakdown_lines(breakdowns):
-    lines = [f"breakdown at a current of {BREAKDOWN_CURRENT * 1e6:g} uA, one device (Nx = 1)"]
-    for kind in ("bvceo", "bvcbo", "bvebo"):
+    lines = [f"BVCEO from the line of VCE against IC over JC = {BVCEO_WINDOW[0]} to {BVCEO_WINDOW[1]} mA/um2, "
+             f"base open, at IC = 0, one device (Nx = 1)"]
+    lines += [f"  {name:16} {result.voltage:7.3f} V" for name, result in sorted(breakdowns.items())
+              if name.startswith("bvceo_")]
+    for kind, criterion in (("bvcbo", "ICB"), ("bvebo", "IEB")):
         found = {name: result for name, result in sorted(breakdowns.items()) if name.split("_")[0] == kind}
         missed = {name: result for name, result in found.items() if result.voltage is None}
+        lines.append(f"{kind.upper()} at {criterion} = {CRITERIA[kind] * 1e6:g} uA, one device (Nx = 1)")
         for name, result in found.items():
             if result.voltage is not None:
                 lines.append(f"  {name:16} {result.voltage:7.3f} V")

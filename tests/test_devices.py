@@ -187,48 +187,170 @@ def test_figure_that_is_not_a_number_is_not_printed():
 
 # breakdown
 
+# npn13G2 over its 0.063 um2: JC = 0.3 and 0.75 mA/um2 are 18.9 and 47.25 uA
+LOW, HIGH = 18.9e-6, 47.25e-6
+
+
+def line(currents, intercept=1.6, slope=800.0):
+    return [intercept + slope * current for current in currents]
+
+
+def text(header, rows):
+    return "\n".join([" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]) + "\n"
+
+
+def bvceo_text(currents):
+    return text(["i-sweep", "ic", "vce"], [[current, current, vce] for current, vce in zip(currents, line(currents))])
+
+
+def breakdown_files(**changed):
+    """The written files of a breakdown bench, each BVCEO on the line VCE = 1.6 V + 800 ohm IC, and no BVCBO or
+    BVEBO."""
+    files = {}
+    for device, area in devices.EMITTER_AREA.items():
+        currents = [density * 1e-3 * area for density in (0.27, 0.3, 0.45, 0.6, 0.75, 0.78)]
+        files[f"bvceo_{device}.data"] = bvceo_text(currents)
+    for name, swept, current in (("bvcbo", "vcb", "ic"), ("bvebo", "veb", "ie")):
+        header = ["v-sweep", swept] + [f"{current}_{device}" for device in devices.DEVICES]
+        files[f"{name}.data"] = text(header, [[1.0, 1.0, 1e-12, 1e-12, 1e-12], [5.0, 5.0, 3e-11, 2e-12, 2e-12]])
+    files.update(changed)
+    return files
+
+
+def test_bvceo_of_a_line_by_hand():
+    # 800 ohm times 18.9, 30 and 47.25 uA above 1.6 V
+    vce = [1.61512, 1.624, 1.6378]
+    assert devices.collector_emitter_breakdown([LOW, 30e-6, HIGH], vce, "npn13g2") == pytest.approx(1.6, rel=1e-9)
+
+
+def test_bvceo_of_every_device_from_the_written_files():
+    found, _ = devices.measure("breakdown", breakdown_files())
+    for device in devices.DEVICES:
+        assert found[f"bvceo_{device}"].voltage == pytest.approx(1.6, rel=1e-9)
+    assert found["bvcbo_npn13g2"].voltage is None
+    assert found["bvebo_npn13g2v"].voltage is None
+
+
+@pytest.mark.parametrize("point, used", [
+    (LOW * (1 - 1e-8), False), (LOW * (1 + 1e-8), True), (HIGH * (1 + 1e-8), False), (HIGH * (1 - 1e-8), True),
+])
+def test_bvceo_point_just_past_the_window_is_not_used_and_just_inside_is(point, used):
+    currents = sorted([LOW, 30e-6, HIGH, point])
+    vce = line(currents)
+    vce[currents.index(point)] += 0.01
+    found = devices.collector_emitter_breakdown(currents, vce, "npn13g2")
+    assert (found != pytest.approx(1.6, abs=1e-4)) == used
+
+
+@pytest.mark.parametrize("currents", [
+    [LOW * (1 + 1e-8), 30e-6, HIGH, 50e-6],
+    [17e-6, LOW, 30e-6, HIGH * (1 - 1e-8)],
+])
+def test_bvceo_sweep_short_of_the_window_fails(currents):
+    with pytest.raises(DeviceError, match=r"bench breakdown: the IC sweep of npn13g2 does not cover JC = 0.3 to "
+                                          r"0.75 mA/um2 \(18.9 to 47.25 uA over 0.063 um2\)"):
+        devices.collector_emitter_breakdown(currents, line(currents), "npn13g2")
+
+
+def test_bvceo_file_short_of_the_window_fails_with_the_bench_named():
+    short = bvceo_text([40e-6, 60e-6, 80e-6, 90e-6, 95e-6])
+    with pytest.raises(DeviceError, match=r"bench breakdown: the IC sweep of npn13g2v does not cover JC = 0.3 to "
+                                          r"0.75 mA/um2 \(36 to 90 uA over 0.12 um2\)"):
+        devices.measure("breakdown", breakdown_files(**{"bvceo_npn13g2v.data": short}))
+
+
+def test_bvceo_needs_three_points_in_the_window():
+    currents = [17e-6, LOW, HIGH, 50e-6]
+    with pytest.raises(DeviceError, match=r"bench breakdown: the IC sweep of npn13g2 has 2 points in the JC window"):
+        devices.collector_emitter_breakdown(currents, line(currents), "npn13g2")
+    currents = [17e-6, LOW, 30e-6, HIGH, 50e-6]
+    assert devices.collector_emitter_breakdown(currents, line(currents), "npn13g2") == pytest.approx(1.6, rel=1e-9)
+
+
+def test_bvceo_of_a_falling_vce_fails():
+    currents = [LOW, 30e-6, HIGH]
+    with pytest.raises(DeviceError, match=r"bench breakdown: VCE of npn13g2 does not rise with IC over the JC window"):
+        devices.collector_emitter_breakdown(currents, line(currents, slope=-800.0), "npn13g2")
+
+
+@pytest.mark.parametrize("quantity, index", [("VCE", 1), ("IC", 1), ("VCE", 2)])
+def test_bvceo_of_a_value_that_is_not_a_number_fails(quantity, index):
+    currents = [LOW, 30e-6, HIGH]
+    vce = line(currents)
+    (vce if quantity == "VCE" else currents)[index] = math.nan
+    with pytest.raises(DeviceError, match=rf"bench breakdown: {quantity} of npn13g2 is not a number"):
+        devices.collector_emitter_breakdown(currents, vce, "npn13g2")
+
+
+def test_bvceo_just_below_zero_fails_and_just_above_does_not():
+    currents = [LOW, 30e-6, HIGH]
+    assert devices.collector_emitter_breakdown(currents, line(currents, 1e-3), "npn13g2") == pytest.approx(1e-3)
+    with pytest.raises(DeviceError, match=r"bench breakdown: the line through VCE of npn13g2 gives a BVCEO of "
+                                          r"-0.001 V"):
+        devices.collector_emitter_breakdown(currents, line(currents, -1e-3), "npn13g2")
+
+
+def test_bvceo_currents_out_of_order_fail():
+    currents = [LOW, HIGH, 30e-6]
+    with pytest.raises(DeviceError, match=r"bench breakdown: the IC of npn13g2 points do not rise"):
+        devices.collector_emitter_breakdown(currents, line(currents), "npn13g2")
+
+
+@pytest.mark.parametrize("files, message", [
+    ({"bvceo_npn13g2v.data": None}, r"bench breakdown: no bvceo_npn13g2v.data"),
+    ({"bvceo_npn13g2l.data": "i-sweep ic vce\n2.1e-05 2.1e-05 nan\n"},
+     r"bench breakdown: bvceo_npn13g2l.data line 2 holds a value that is not a number"),
+    ({"bvceo_npn13g2.data": "i-sweep ic\n2.1e-05 2.1e-05\n"}, r"bench breakdown: bvceo_npn13g2.data has no column vce"),
+])
+def test_garbled_breakdown_output_fails_with_the_bench_named(files, message):
+    with pytest.raises(DeviceError, match=message):
+        devices.measure("breakdown", breakdown_files(**files))
+
+
 def test_breakdown_voltage_interpolates_in_log_current():
-    found = devices.breakdown_voltage([1.4, 1.5, 1.6, 1.7], [1e-10, 1e-8, 1e-4, 1e-3], "breakdown", "BVCEO")
+    found = devices.breakdown_voltage([1.4, 1.5, 1.6, 1.7], [1e-10, 1e-8, 1e-4, 1e-3], "breakdown", "BVCBO", 1e-6)
     assert found.voltage == pytest.approx(1.55, rel=1e-12)
 
 
 def test_breakdown_takes_the_first_crossing():
-    found = devices.breakdown_voltage([1.0, 1.1, 1.2, 1.3], [1e-9, 1e-5, 1e-9, 1e-3], "breakdown", "BVCEO")
+    found = devices.breakdown_voltage([1.0, 1.1, 1.2, 1.3], [1e-9, 1e-5, 1e-9, 1e-3], "breakdown", "BVCBO", 1e-6)
     assert found.voltage == pytest.approx(1.075, rel=1e-12)
 
 
 def test_breakdown_never_reached_reports_the_largest_current():
-    found = devices.breakdown_voltage([1.0, 5.0, 10.0], [1e-12, 3e-11, 2e-11], "breakdown", "BVCBO")
+    found = devices.breakdown_voltage([1.0, 5.0, 10.0], [1e-12, 3e-11, 2e-11], "breakdown", "BVCBO", 1e-7)
     assert found.voltage is None
     assert found.largest == pytest.approx(3e-11)
     assert found.swept_to == 10.0
 
 
-def test_breakdown_current_just_below_the_criterion_is_not_reached_and_just_past_is():
+def test_bvcbo_current_just_below_its_criterion_is_not_reached_and_just_past_is():
     voltage = [1.0, 1.1, 1.2]
-    assert devices.breakdown_voltage(voltage, [1e-9, 1e-8, 0.999e-6], "breakdown", "BVCEO").voltage is None
-    found = devices.breakdown_voltage(voltage, [1e-9, 1e-8, 1.001e-6], "breakdown", "BVCEO")
+    criterion = devices.CRITERIA["bvcbo"]
+    assert criterion == 1e-7
+    assert devices.breakdown_voltage(voltage, [1e-9, 1e-8, 0.999e-7], "breakdown", "BVCBO", criterion).voltage is None
+    found = devices.breakdown_voltage(voltage, [1e-9, 1e-8, 1.001e-7], "breakdown", "BVCBO", criterion)
     assert found.voltage == pytest.approx(1.2, abs=1e-4)
 
 
-def test_bvceo_never_reached_fails_with_the_bench_named():
-    def text(header, rows):
-        return "\n".join([" ".join(header)] + [" ".join(f"{value:.6e}" for value in row) for row in rows]) + "\n"
-    tables = {f"bvceo_{device}.data": devices.read_data(
-        text(["v-sweep", "vce", "ic"], [[1.0, 1.0, 1e-10], [2.0, 2.0, 1e-7]]), "breakdown", "bvceo")
-        for device in devices.DEVICES}
-    for name, swept, current in (("bvcbo", "vcb", "ic"), ("bvebo", "veb", "ie")):
-        header = ["v-sweep", swept] + [f"{current}_{device}" for device in devices.DEVICES]
-        tables[f"{name}.data"] = devices.read_data(text(header, [[1.0, 1.0, 1e-12, 1e-12, 1e-12],
-                                                                 [5.0, 5.0, 2e-12, 2e-12, 2e-12]]), "breakdown", name)
-    with pytest.raises(DeviceError, match=r"bench breakdown: IC of npn13g2 with its base open stays below 1e-06 A "
-                                          r"up to VCE = 2 V"):
-        devices.breakdown_figures(tables)
-
-
 def test_breakdown_past_the_criterion_at_the_start_fails():
-    with pytest.raises(DeviceError, match=r"bench breakdown: BVCEO passes 1e-06 A at the start of the sweep"):
-        devices.breakdown_voltage([1.0, 1.1], [2e-6, 1e-5], "breakdown", "BVCEO")
+    with pytest.raises(DeviceError, match=r"bench breakdown: BVCBO passes 1e-07 A at the start of the sweep"):
+        devices.breakdown_voltage([1.0, 1.1], [2e-7, 1e-5], "breakdown", "BVCBO", 1e-7)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_breakdown_lines_give_the_largest_current_and_the_least_voltage_in_both_orders(order):
+    missed = [devices.Breakdown(None, 3e-11, 10.0), devices.Breakdown(None, 2e-11, 8.0)][::order]
+    breakdowns = {"bvceo_npn13g2": devices.Breakdown(1.60286), "bvcbo_npn13g2": missed[0],
+                  "bvcbo_npn13g2l": missed[1], "bvebo_npn13g2": devices.Breakdown(4.25, 2e-6, 5.0)}
+    lines = devices.breakdown_lines(breakdowns)
+    assert lines[0].startswith("BVCEO from the line of VCE against IC over JC = 0.3 to 0.75 mA/um2")
+    assert "  bvceo_npn13g2      1.603 V" in lines
+    assert "BVCBO at ICB = 0.1 uA, one device (Nx = 1)" in lines
+    assert lines[lines.index("BVCBO at ICB = 0.1 uA, one device (Nx = 1)") + 1].endswith(
+        "the current reaches at most 3e-11 A up to 8 V")
+    assert "BVEBO at IEB = 1 uA, one device (Nx = 1)" in lines
+    assert "  bvebo_npn13g2      4.250 V" in lines
 
 
 # model sections and kits
@@ -334,6 +456,27 @@ def test_rf_bench_peaks_where_a_separate_run_did(tmp_path, kit_environment):
     assert figures["rf.ft_npn13g2"] == pytest.approx(353, rel=0.005)
     curve = curves["rf"]["npn13g2"]
     assert curve["vbe"][np.argmax(curve["ft"])] == pytest.approx(0.94, abs=0.005)
+
+
+def test_bvceo_agrees_with_a_voltage_forced_collector(tmp_path, kit_environment):
+    _, temperatures = devices.read_limits()
+    runner = Runner(tmp_path, jobs=1, quiet=True)
+    figures, _, breakdowns = devices.measure_section("hbt_typ", runner, temperatures, benches=("breakdown",))
+    assert all(breakdowns[f"{kind}_{device}"].voltage is None for kind in ("bvcbo", "bvebo")
+               for device in devices.DEVICES)
+
+    # the collector voltage swept, base open, and VCE read off at the bench's forced currents
+    deck = ("forced collector voltage\n.lib cornerHBT.lib hbt_typ\n.temp 27\nvc c 0 0\nx c b 0 0 npn13G2 Nx=1\n"
+            ".control\nset num_threads=1\nset numdgt=12\nset wr_vecnames\nset wr_singlescale\n"
+            "dc vc 1.6 1.66 0.5m\nlet vce = v(c)\nlet ic = -i(vc)\nwrdata forced.data vce ic\n"
+            "rusage accept traniter\necho \"opal deck end\"\nquit\n.endc\n.end\n")
+    swept = devices.read_data(runner.run("forced", deck, ("forced.data",))["files"]["forced.data"], "forced", "forced")
+    assert np.all(np.diff(swept["ic"]) > 0)
+    currents = 0.063e-3 * np.linspace(0.3, 0.75, 16)
+    assert swept["ic"][0] < currents[0] and swept["ic"][-1] > currents[-1]
+    slope, intercept = np.polyfit(currents, np.interp(currents, swept["ic"], swept["vce"]), 1)
+    assert slope > 0
+    assert figures["breakdown.bvceo_npn13g2"] == pytest.approx(intercept, rel=0.01)
 
 
 def test_runner_keeps_the_files_a_deck_writes_and_fails_on_a_missing_one(tmp_path, kit_environment):
