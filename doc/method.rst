@@ -435,7 +435,7 @@ rf         ``ft_DEVICE``, ``fmax_DEVICE``      each device placed twice at VCE =
 
 fT is 40 GHz times abs(h21), with h21 = Y21 / Y11, and fmax is 40 GHz times the square root of Mason's unilateral gain U = abs(Y21 - Y12)^2 / (4 (Re Y11 Re Y22 - Re Y12 Re Y21)), each at its peak over VBE. A peak that lies at either end of the sweep fails the bench, because the sweep would then under-report it. With 10 mV steps the sharp fmax peak of ``npn13G2v`` (at VBE = 0.826 V) read 0.8 % low, so the sweep takes 2 mV steps. An Early sweep that does not reach both ends of its window fails, and points outside the window are not used. A missing data file, a point that is not a number, a current of the wrong sign and VBE points of the two runs that differ fail with the bench named.
 
-The figures of the three devices at the three sections are below, from ``make devices`` at commit 2334431 on two cores. The specification's limits hold at ``hbt_typ``. ``signoff/sg13g2_hbt.toml`` prints the other two sections beside them with rows that gate nothing.
+The figures of the three devices at the three sections are below, from ``make devices`` at commit 2334431 on two cores, and BVCEO from ``opal-drift devices`` at commit ec6e5d6. The specification's limits hold at ``hbt_typ``. ``signoff/sg13g2_hbt.toml`` prints the other two sections beside them with rows that gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -470,15 +470,15 @@ The figures of the three devices at the three sections are below, from ``make de
      - 457.2 / 591.8 / 363.1
      - 267.7 / 341.2 / 215.0
      - at least 400, 380 and 280
-   * - BVCEO (V), base open, IC = 1 uA
-     - 1.560 / 1.449 / 1.680
-     - 1.558 / 1.448 / 1.678
-     - 2.486 / 2.332 / 2.650
-     - none
+   * - BVCEO (V), base open, extrapolated over JC = 0.3 to 0.75 mA/um2
+     - 1.603 / 1.492 / 1.721
+     - 1.608 / 1.497 / 1.727
+     - 2.540 / 2.386 / 2.705
+     - none in the limits file (the specification: at least 1.4 V, target 1.6 V; ``npn13G2v`` at least 2.2 V, target 2.5 V)
 
 Three figures miss the limits of ``signoff/sg13g2_hbt.limits.toml`` at ``hbt_typ`` and stand on the pending list with their values: VA of ``npn13G2`` and ``npn13G2l``, and fmax of ``npn13G2v``. The limits file gives VA a minimum of 150 V, where the SG13G2 Process Specification (section Bipolar Parameters) gives 150 V in its target column and no minimum, as read from the text positions of the kit's copy; the figure is judged by the limits file, which the project copies unchanged. With IB held, the model's base-collector avalanche (``avc1``, ``avc2``) adds to the base drive as VCE rises, and at an IB of about 5 nA that sets the slope. On a copy of the model file outside the repository with ``avc1`` set to zero, VA came out 217 V for ``npn13G2`` and 227 V for ``npn13G2l``.
 
-Breakdown is measured in ``opal-drift devices`` only, because the specification's limits hold no breakdown row. BVCEO is the collector voltage at which IC reaches 1 uA with the base open, on one device. Each device is swept only as far as it needs, because with the base open the self-heating runs away near 3 V and stops the sweep. BVCBO and BVEBO cannot be given by these models. In VBIC the avalanche current is the base-collector junction current times a finite factor, and with the emitter open no transistor gain feeds it back, so IC reaches only 3e-11 A at 10 V, which is ngspice's ``gmin`` (4e-14 A with ``gmin`` at 1e-15 S). VBIC has no base-emitter breakdown, and the base-emitter current reaches 1e-11 A at 5 V. The ``gmin`` runs were made outside the repository.
+Breakdown is measured in ``opal-drift devices`` only, because ``signoff/sg13g2_hbt.limits.toml`` holds no breakdown row, and the table gives the specification's own figures beside it as read from the kit's copy. BVCEO follows the specification's condition: the collector current of one device is forced with the base open, from 0.27 to 0.78 mA/um2 of emitter in steps of 0.03, and BVCEO is the intercept at IC = 0 of the least-squares line of VCE against IC over 0.3 to 0.75 mA/um2. A forced current keeps the base-open device clear of the thermal runaway that a voltage sweep met near 3 V, and the figure does not depend on ngspice's ``gmin`` (1.602856 V for ``npn13G2`` at the default and at 1e-12, 1.602858 V at 1e-15), where the collector voltage at which a voltage sweep reaches 1 uA moved from 1.560 V at 1e-12 to 2.048 V at 1e-15. BVCBO and BVEBO cannot be given by these models. In VBIC the avalanche current is the base-collector junction current times a finite factor, and with the emitter open no transistor gain feeds it back, so IC reaches only 3e-11 A at 10 V, short of the specification's 0.1 uA, and that current is ngspice's ``gmin`` (4e-14 A with ``gmin`` at 1e-15 S). VBIC has no base-emitter breakdown, and the base-emitter current reaches 1e-11 A at 5 V. The ``gmin`` runs were made outside the repository on copies of the benches.
 
 ``opal-drift devices --corner SECTION`` prints every figure beside the specification's limits, the breakdown figures and the reasons for the ones not given, and writes them to ``build/reports/devices_SECTION.csv`` with the Gummel plot and fT against IC as PNG. ``opal-drift diff`` with two ``hbt=SECTION`` configurations, each of which may be joined with ``reltol=`` and ``method=``, prints every figure's change worst first, with a tolerance of 1 % per figure, and ``--check`` exits 1 when a figure passes it. The planted fault ``rf-ports-swapped`` of ``signoff/sg13g2_hbt.toml`` swaps the two ports in a copy of the extraction. fT of ``npn13G2`` then falls to 28.36 GHz, against at least 300, and signoff catches it on that row. fmax does not change, because U is the same with either port first. The benches are DC and AC runs, with no transient, so they add no accepted time points. ``make devices`` took 5.5 to 5.8 CPU seconds a section and signoff's run of the benches, with the fault, about 29 s on two cores, at commit 2334431.
 

@@ -83,7 +83,7 @@ The counts of runs of the same decks are equal to the last time point, while the
 
 ## HBT figures
 
-`make devices` at commit 2334431 gave these figures at 27 C, one device (`Nx=1`) for BETA, IC07, VA and BVCEO and four (`Nx=4`) for fT and fmax. The specification's limits hold at `hbt_typ` (method document, section HBT devices). The misses of the limits file at `hbt_typ` are in bold, and they stand on the pending list.
+`make devices` at commit 2334431 gave these figures at 27 C (BVCEO at commit ec6e5d6), one device (`Nx=1`) for BETA, IC07, VA and BVCEO and four (`Nx=4`) for fT and fmax. The specification's limits hold at `hbt_typ` (method document, section HBT devices). The misses of the limits file at `hbt_typ` are in bold, and they stand on the pending list.
 
 | figure | `npn13G2` typ / bcs / wcs | `npn13G2l` typ / bcs / wcs | `npn13G2v` typ / bcs / wcs | limit at `hbt_typ` |
 |---|---|---|---|---|
@@ -92,7 +92,7 @@ The counts of runs of the same decks are equal to the last time point, while the
 | VA (V), IB held | **18.62** / 9.92 / 31.82 | **19.04** / 10.16 / 32.50 | 231.8 / 230.4 / 229.1 | at least 150 |
 | fT (GHz), VCE = 1.2 V | 353.3 / 429.1 / 295.9 | 351.9 / 428.2 / 294.2 | 105.2 / 124.4 / 90.5 | at least 300, 280, 90 |
 | fmax (GHz), VCE = 1.2 V | 456.4 / 591.3 / 361.3 | 457.2 / 591.8 / 363.1 | **267.7** / 341.2 / 215.0 | at least 400, 380, 280 |
-| BVCEO (V), base open, IC = 1 uA | 1.560 / 1.449 / 1.680 | 1.558 / 1.448 / 1.678 | 2.486 / 2.332 / 2.650 | none |
+| BVCEO (V), base open, extrapolated over JC = 0.3 to 0.75 mA/um2 | 1.603 / 1.492 / 1.721 | 1.608 / 1.497 / 1.727 | 2.540 / 2.386 / 2.705 | none |
 
 The models give no BVCBO or BVEBO, because VBIC feeds no avalanche back with the emitter open and has no base-emitter breakdown.
 
