@@ -502,7 +502,7 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
      - With the base open the self-heating runs away near 3 V and aborts the breakdown deck.
      - minor
      - Superseded by H7, whose forced collector current stays below the runaway.
-     - ``tests/test_devices.py``, the breakdown criterion just below and just past, and a BVCEO never reached
+     - the tests of H7
    * - H7
      - BVCEO was the collector voltage at which a base-open voltage sweep reached 1 uA, which is not the specification's condition (extrapolation from JC = 0.3 to 0.75 mA/um2 of the VCE(IC) characteristic): ``npn13G2`` gave 1.560 V against 1.603 V, and the crossing moved to 2.048 V with ``gmin`` at 1e-15.
      - moderate
