@@ -352,7 +352,7 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit b6bda82 on
      -
      - 47 min 19 s, about 38 min 29 s at the speed of the run of commit 3c8dfd1
 
-A pad point costs 369 to 388 accepted time points, about 2.3 times a cell's, because its slews run to 2.5 and 3.5 ns into loads of up to 10 pF, and the output pad's edge takes several nanoseconds. Both pads fit, so CI characterises both. The HBT benches came after this run. They are DC and AC runs with no transient, and ``make devices`` with signoff's run of the benches took about 51 s on two cores at commit 2334431 (method section HBT devices), which brings the whole to about 39 minutes at the speed of the run of commit 3c8dfd1. The count ceilings no longer hold the run within the budget: they lie above what refinement's cap can add, so that they stop a run only on a fault, and at this run's speed they would allow about 98 minutes of characterisation and unseen points on two cores, pads included. The budget is held by the counts of the run, which this table gives (design review R65).
+A pad point costs 369 to 388 accepted time points, about 2.3 times a cell's, because its slews run to 2.5 and 3.5 ns into loads of up to 10 pF, and the output pad's edge takes several nanoseconds. Both pads fit, so CI characterises both. The HBT benches came after this run. They are DC and AC runs with no transient, and ``make devices`` with signoff's run of the benches took about 51 s on two cores at commit 2334431 (method section HBT devices), which would bring the whole to about 39 minutes at the speed of the run of commit 3c8dfd1. ``.ci/run`` on a clean clone of commit 65d6e49, with the HBT benches, took 48 min 22 s on two cores of its own at 0.482 ms a time point in the characterisation, which is about 40 min 40 s at the speed of that run, so 1 min 20 s of the 42 are left for the next pad issue. Its step times were not broken down. The count ceilings no longer hold the run within the budget: they lie above what refinement's cap can add, so that they stop a run only on a fault, and at this run's speed they would allow about 98 minutes of characterisation and unseen points on two cores, pads included. The budget is held by the counts of the run, which this table gives (design review R65).
 
 The release builds its seven corners outside CI with ``make corners``, which also characterises the left-out ff_1p65V_m40C for signoff. The seven corners' work is 99,868 table points and 42,720,547 accepted time points over the characterisation, playback, the timed paths and the unseen points (``results/corners.rst``), and ff_1p65V_m40C adds 15,864 table points. For this change the six other release corners and ff_1p65V_m40C were characterised three at a time, each with two ngspice runs, on six cores of an 8-core machine that other runs shared, which took about two hours; their CPU seconds were not summed. Their checks and signoff then ran with every deck read from the cache.
 

@@ -39,11 +39,11 @@ def kit_median(files, corner):
     """Median error of every written delay and slew against the kit's own tables of the corner, at the kit's grid
     points: (median in percent, points, {cell: median}), failing where a file or kit table cannot be read."""
     shipped_path = kit.shipped_liberty(corner)
+    kit_time, kit_cap = library.written_scales(shipped_path)
     errors, by_cell = [], {}
     for cell, path in files:
         time_scale, cap_scale = library.written_scales(path)
         entries = library.read_tables(path, time_scale, cap_scale)
-        kit_time, kit_cap = library.written_scales(shipped_path)
         found = library.kit_errors(entries, library.kit_tables(shipped_path, cell.name, kit_time, kit_cap))
         by_cell[cell.name] = library.median_error(found)
         errors += found

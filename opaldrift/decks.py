@@ -170,7 +170,6 @@ def levels_of(setup, cell, arc):
     return levels
 
 
-
 def ramp_share(header, edge):
     """Share of the swing that a slew index spans, so the full ramp is slew over it."""
     lower = threshold(header, "slew_lower_threshold_pct", edge)

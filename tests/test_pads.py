@@ -5,11 +5,11 @@ import re
 import subprocess
 from pathlib import Path
 
-import jinja2
 import numpy as np
 import pytest
 
 from opaldrift import cells, decks, kit, liberty, library, measure, refine, runs, spice
+from test_simulation import templates
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parent.parent
@@ -42,11 +42,6 @@ FINE_SHARE = 0.2
 FALL_STOP = "0.6n"
 DIODE_BOUND = 1e-12
 
-templates = jinja2.Environment(
-    loader=jinja2.FileSystemLoader(str(CASES)),
-    undefined=jinja2.StrictUndefined,
-    keep_trailing_newline=True,
-)
 
 
 @pytest.fixture(scope="module")

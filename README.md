@@ -75,6 +75,7 @@ Every deck ends with ngspice's `rusage`, and the runner adds up the accepted tim
 | supply-sensitivity sample, with its shaping copies | 74,051 accepted time points over 132 runs, 154.3 CPU s | the same run |
 | pytest | 696 passed and 4 listed misses, 653 s | the same run |
 | `make check` wall time, with the venv install | 47 min 19 s, about 38 min 29 s at the speed of the run of commit 3c8dfd1 (0.405 ms a time point against this run's 0.498 ms in the characterisation) | the same run |
+| `make check` wall time with the HBT benches | 48 min 22 s, about 40 min 40 s at the speed of the run of commit 3c8dfd1 (0.482 ms a time point in the characterisation) | `.ci/run` on a clean clone of commit 65d6e49, on 2 cores of its own |
 | the HBT figures at three model sections and signoff's benches | about 51 s on 2 cores, no transient run; three figures miss the specification's limits (method document, section HBT devices) | `make devices` at commit 2334431 |
 | the same work at commit 3c8dfd1 | 29 min 19 s, 13,070 table points and 12,975 unseen points | `.ci/run` on a clean clone, on 2 cores of its own (`taskset -c 2,3`) |
 | work of the characterisation before the one-run decks | 7,095,325 accepted time points, 542.9 a table point | commit 79b6f5b with `rusage` added to a copy of its decks, 8 cores |
