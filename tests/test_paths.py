@@ -391,3 +391,48 @@ def test_adder_chains_are_not_explained_by_a_row():
     skipped = [("adder4/cin-cout/rise", ["sg13g2_nand2_1/A-Y/B1/rise"])]
     [row] = paths.unexplained(skipped, CORNER, [(1, f"opal-drift:untimed:adder4/cin-cout/{CORNER}", "by hand")])
     assert "sg13g2_nand2_1/A-Y/B1/rise" in row
+
+
+# a pin whose side inputs are constant keeps an arc on both edges
+
+HELD_STATES = [
+    ("B1", {"A1": 0, "A2": 0, "B2": 1, "C1": 0}),
+    ("C1", {"A1": 0, "A2": 1, "B1": 1, "B2": 0}),
+    ("C1", {"A1": 1, "A2": 0, "B1": 0, "B2": 1}),
+]
+
+
+def held_pin_reports(folder, pin, levels):
+    """OpenSTA's four reports of sg13g2_inv_1 -> sg13g2_a221oi_1 pin -> sg13g2_inv_1 on the committed files,
+    every other input of the cell held by case analysis, by input edge and path delay."""
+    ports = ", ".join(name.lower() for name in levels)
+    connections = ", ".join([f".{pin}(x)"] + [f".{name}({name.lower()})" for name in levels] + [".Y(y)"])
+    (folder / "held.v").write_text(
+        f"module held (in, {ports}, out);\n  input in, {ports};\n  output out;\n  wire x, y;\n"
+        f"  sg13g2_inv_1 drv (.A(in), .Y(x));\n  sg13g2_a221oi_1 cut ({connections});\n"
+        f"  sg13g2_inv_1 rcv (.A(y), .Y(out));\nendmodule\n")
+    lines = [f"read_liberty {BASELINE / name}.lib" for name in ("sg13g2_inv_1", "sg13g2_a221oi_1")]
+    lines += ["read_verilog held.v", "link_design held", "set_input_transition 0.1 [get_ports in]",
+              "set_load 0.005 [get_ports out]"]
+    lines += [f"set_case_analysis {level} [get_ports {name.lower()}]" for name, level in levels.items()]
+    cases = [(edge, delay) for edge in ("rise", "fall") for delay in ("max", "min")]
+    for edge, delay in cases:
+        lines += [f'puts "opal {edge} {delay} begin"',
+                  f"report_checks -unconstrained -path_delay {delay} -{edge}_from [get_ports in] "
+                  f"-to [get_ports out] -format full -fields input_pins -digits 6",
+                  f'puts "opal {edge} {delay} end"']
+    output = paths.run_script(folder, "held.tcl", "\n".join(lines) + "\n")
+    return {case: re.search(rf"^opal {case[0]} {case[1]} begin$(.*?)^opal {case[0]} {case[1]} end$", output,
+                            re.M | re.S)[1] for case in cases}
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: a when group written with one edge takes the pin's default group out for "
+                          "both edges when its side inputs are constant, so OpenSTA has no path for one input edge")
+@pytest.mark.parametrize("pin, levels", HELD_STATES, ids=["B1", "C1-A2-B1", "C1-A1-B2"])
+def test_held_side_inputs_leave_a_path_on_both_edges(tmp_path, pin, levels):
+    reports = held_pin_reports(tmp_path, pin, levels)
+    missing = [case for case, report in reports.items() if len(paths.ARRIVAL.findall(report)) != 1]
+    assert not missing, f"{pin} with {levels}: no path for {missing}"
+    for report in reports.values():
+        assert f"cut/{pin} (sg13g2_a221oi_1)" in report
