@@ -10,6 +10,18 @@ from .runs import cpu_seconds, log, make_setup, work_line
 from .spice import Runner, SpiceError
 
 
+def whole_groups(cell, tables, corner_name):
+    """The tables less the edge of each when group whose other edge is left out, and a pending row for each.
+
+    A when group written with one edge would take its pin's default group out for both edges once its
+    side inputs are constant, so the state is left to the default group on both."""
+    half = liberty.half_groups(cell, tables)
+    rows = [f"opal-drift:left-out:{table.arc.name}/{corner_name}  other edge: the "
+            f"{'fall' if table.arc.output_edge == 'rise' else 'rise'} edge of its state is left out, so the state is "
+            f"left to the pin's default group on both edges" for table in half]
+    return [table for table in tables if table not in half], rows
+
+
 def play_back(runner, setup, cell, path, tables, capacitances, area, budget, corner_name, command, stripped):
     """Play back every driven group of a written file that still carries waveforms, and write it again
     with the waveforms of the groups that miss left out.
@@ -49,6 +61,7 @@ def time_back(runner, setup, cell, path, tables, capacitances, area, corner_name
             results, _ = paths.time_cell(runner, setup, cell, path, folder)
         except paths.PathError as error:
             raise measure.MeasureError(str(error))
+        results = [result for result in results if result.kind == "fixture"]
         missed = [result for result in results if abs(result.error) * 100 > paths.PATH_PCT]
         if not results:
             log(f"  timed paths of {cell.name}: no chain left to time")
@@ -60,7 +73,8 @@ def time_back(runner, setup, cell, path, tables, capacitances, area, corner_name
             return tables, rows
         names = {result.name for result in missed}
         rows += [paths.left_out_row(result, corner_name) for result in missed]
-        tables = [table for table in tables if table.arc.name not in names]
+        tables, others = whole_groups(cell, [table for table in tables if table.arc.name not in names], corner_name)
+        rows += others
         liberty.write_cell_library(path, cell, setup.corner, setup.header, tables, capacitances, area, command=command,
                                    without_waveforms=stripped)
     raise measure.MeasureError(f"{cell.name}: timed paths still miss after every group was left out")
@@ -154,7 +168,8 @@ def judge_unseen(runner, setup, cell, path, tables, capacitances, area, budget, 
             f"lose their waveforms")
     if left:
         log(f"  unseen points of {cell.name}: {len(left)} groups miss and are left out")
-    kept = [table for table in tables if table.arc.name not in left]
+    kept, others = whole_groups(cell, [table for table in tables if table.arc.name not in left], corner_name)
+    left.update({row.split(None, 1)[0].split(":", 2)[2].rsplit("/", 1)[0]: row for row in others})
     if missed or left:
         liberty.write_cell_library(path, cell, setup.corner, setup.header, kept, capacitances, area, command=command,
                                    without_waveforms=bare | set(missed))
@@ -193,6 +208,28 @@ def judge_cell(play_runner, path_runner, unseen_runner, played, unseen_budget, s
                                                 and row.split(None, 1)[0].split(":", 2)[2].rsplit("/", 1)[0] in gone)]
             return tables, list(dict.fromkeys(kept)), seconds
     raise measure.MeasureError(f"{cell.name}: the unseen points still leave groups out after every pass")
+
+
+def with_default_figures(runner, setup, cell, path, rows, corner_name, folder):
+    """The pending rows, each row of a group left out whole with its chain's figure through the written file.
+
+    OpenSTA with its own settings times a state whose when group is left out by the pin's default
+    group, so that figure is what a user of the file gets for the state."""
+    try:
+        results, _ = paths.time_cell(runner, setup, cell, path, folder)
+    except (paths.PathError, SpiceError, measure.MeasureError, decks.DeckError) as error:
+        raise measure.MeasureError(f"timed paths through the default groups: {error}")
+    found = {result.name: result for result in results if result.kind == "default"}
+    amended = []
+    for row in rows:
+        key = row.split(None, 1)[0]
+        result = found.get(key.split(":", 2)[2].rsplit("/", 1)[0]) if key.startswith("opal-drift:left-out:") else None
+        if result is not None:
+            row += (f"; through the written file, which times the state by the pin's default group, OpenSTA's arrival "
+                    f"{result.error * 100:+.2f}% from ngspice's ({result.sta * 1e12:.2f} against "
+                    f"{result.spice * 1e12:.2f} ps)")
+        amended.append(row)
+    return amended
 
 
 def waveform_tables(path):
@@ -248,6 +285,7 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
         if path.exists():
             path.unlink()
         log(f"{cell.name} at {corner_name}")
+        first_row = len(pending)
         try:
             tables, misses, orphans, capacitances = characterize_cell(
                 runner, setup, cell, budget, grids.get(cell.name) if grids else None)
@@ -262,6 +300,8 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
         for arc in orphans:
             pending.append(f"opal-drift:left-out:{arc.name}/{corner_name}  no transition: every driven group of its "
                            f"edge missed its centre bound after refinement")
+        tables, others = whole_groups(cell, tables, corner_name)
+        pending += others
         command = f"opal-drift characterize --corner {corner_name}"
         measured = bool(tables)
         if tables:
@@ -280,6 +320,19 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
                 failed.append(f"{cell.name}: {error}")
                 log(f"  failed: {error}")
                 continue
+            if cell.library != "sg13g2_io" and tables:
+                started_paths = cpu_seconds()
+                try:
+                    rows = with_default_figures(path_runner, setup, cell, path, pending[first_row:] + rows,
+                                                corner_name, build / "paths" / corner_name / cell.name)
+                    del pending[first_row:]
+                except measure.MeasureError as error:
+                    path.unlink(missing_ok=True)
+                    failed.append(f"{cell.name}: {error}")
+                    log(f"  failed: {error}")
+                    continue
+                finally:
+                    seconds[1] += cpu_seconds() - started_paths
             play_seconds += seconds[0]
             path_seconds += seconds[1]
             unseen_seconds += seconds[2]

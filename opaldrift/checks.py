@@ -4,7 +4,8 @@ from pathlib import Path
 
 from . import adder, kit, library, paths, playback, synth, unseen
 from .convention import tool_item
-from .library import CheckError, built_files, pending_rows, stale_rows, unlisted_groups, unlisted_waveforms
+from .library import (CheckError, built_files, pending_rows, stale_rows, uncovered_states, unlisted_groups,
+                      unlisted_waveforms)
 from .runs import cpu_seconds, make_setup, work_line
 from .spice import Runner
 
@@ -143,6 +144,10 @@ def run_checks(arguments):
     for cell, path in built_files(arguments, rows):
         for name in unlisted_groups(cell, path, arguments.corner, rows):
             print(f"FAIL  {path}: group {name} is neither written nor left out by a pending row")
+            failed = True
+        for name in uncovered_states(cell, path):
+            print(f"FAIL  {path}: OpenSTA has no group for {name} once its side inputs are constant, because its "
+                  f"state's when group is written without this edge or the pin's default group lacks it")
             failed = True
         for name in unlisted_waveforms(cell, path, arguments.corner, rows):
             print(f"FAIL  {path}: group {name} is written without ECSM waveforms and no pending row leaves them out")

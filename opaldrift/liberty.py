@@ -137,11 +137,30 @@ def _supply_groups(cell, corner):
     return maps, groups
 
 
+def half_groups(cell, tables):
+    """The tables of when groups that lack their other output edge.
+
+    OpenSTA takes a when group that case analysis makes true as the pin's only group for both edges, so
+    a when group with one edge leaves its state with no arc on the other."""
+    groups = {}
+    for table in tables:
+        arc = table.arc
+        if arc.timing_type == "combinational" and arc.when and len(cellmod.side_states(cell, arc.pin)) > 1:
+            groups.setdefault((arc.pin, arc.when), []).append(table)
+    return [group[0] for group in groups.values() if len(group) == 1]
+
+
 def write_cell_library(path, cell, corner, header, tables, capacitances, area, command="", without_waveforms=()):
     """One library per cell and corner, named after both so that no two files share a name.
 
     The groups named in without_waveforms keep their tables and are written with no ECSM waveform,
-    because playback judges a group's waveforms apart from its tables."""
+    because playback judges a group's waveforms apart from its tables. A when group is written with
+    both output edges or not at all."""
+    half = half_groups(cell, tables)
+    if half:
+        other = "fall" if half[0].arc.output_edge == "rise" else "rise"
+        raise LibertyError(f"{half[0].arc.name}: its when group has no {other} edge, so OpenSTA would time its state "
+                           f"with no arc on that edge once the side inputs are constant")
     time_scale = header.time_scale
     cap_scale = header.cap_scale
     units = header.units

@@ -326,6 +326,24 @@ def unlisted_groups(cell, path, corner, pending):
     return [name for name in expected if name not in written and f"opal-drift:left-out:{name}/{corner}" not in listed]
 
 
+def uncovered_states(cell, path):
+    """Arcs of a pin with several side states that OpenSTA has no group for once the side inputs are constant.
+
+    A state whose when group is written is timed by that group alone on both edges, and a state whose
+    group is not written by the pin's default group, so either must hold the edge."""
+    written = {view_of(cell, entry, path).name for entry in read_tables(path, 1.0, 1.0)}
+    found = []
+    for arc in cellmod.combinational_arcs(cell):
+        if len(cellmod.side_states(cell, arc.pin)) < 2 or arc.name in written:
+            continue
+        own = [other for other in cellmod.combinational_arcs(cell)
+               if (other.pin, other.side) == (arc.pin, arc.side) and other.name in written]
+        default = cellmod.DefaultGroup(cell.name, arc.pin, arc.output, arc.output_edge, ()).name
+        if own or default not in written:
+            found.append(arc.name)
+    return found
+
+
 def unlisted_waveforms(cell, path, corner, pending):
     """Driven groups written without ECSM waveforms and with no pending row that leaves their waveforms out.
 

@@ -44,11 +44,11 @@ class Chain:
         # a released net is timed at itself, a driven one at the receiver's output
         return f"n{self.index}" if self.arc.released else f"r{self.index}"
 
-    def groups(self):
-        """The written groups the timed path runs through."""
+    def arcs(self):
+        """The arcs whose written groups the timed path runs through."""
         if self.arc.released:
-            return [self.driver.name, self.arc.name]
-        return [self.driver.name, self.arc.name, self.receiver.name]
+            return [self.driver, self.arc]
+        return [self.driver, self.arc, self.receiver]
 
 
 @dataclass
@@ -153,14 +153,17 @@ def run_script(folder, name, script):
     return output
 
 
-def run_sta(folder, libraries, verilog, top, chains, slew, time_scale, disables=()):
-    """OpenSTA over the chains; returns each chain's report, failing on any warning or error."""
+def run_sta(folder, libraries, verilog, top, chains, slew, time_scale, disables=(), defaults=False):
+    """OpenSTA over the chains; returns each chain's report, failing on any warning or error.
+
+    With defaults, OpenSTA keeps its own setting of sta_cond_default_arcs_enabled, as a user of the
+    library would, so a state whose own group is left out is timed by its pin's default group."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{top}.v").write_text(verilog)
     script = render_sta(
         "fixture.tcl.j2", libraries=[str(Path(path).resolve()) for path in libraries], verilog=f"{top}.v", top=top,
-        slew=f"{slew / time_scale:.6g}", sources=[chain.source for chain in chains],
+        defaults=defaults, slew=f"{slew / time_scale:.6g}", sources=[chain.source for chain in chains],
         ends=sorted({port for chain in chains for port in (chain.end, f"r{chain.index}", f"t{chain.index}")}),
         cases=case_levels(chains), disables=disables,
         paths=[{"edge": chain.driver.input_edge, "source": chain.source, "end": chain.end} for chain in chains],
@@ -199,20 +202,31 @@ def walk(stages, slew):
     return arrival
 
 
-def entry_of(entries, cell, arc, path):
-    """The written table of an arc's group under case analysis: its when group, or its only group."""
-    for entry in entries:
-        view = library.view_of(cell, entry, path)
-        if view.name == arc.name:
-            return entry
-    raise PathError(f"{path}: no written group {arc.name}")
+def entry_of(entries, cell, arc, path, default=False):
+    """The written table of an arc's group under case analysis: its when group, or its only group.
+
+    With default, a state whose own group is not written takes its pin's default group of the same
+    edge, as OpenSTA does."""
+    names = [arc.name] + ([default_name(arc)] if default else [])
+    for name in names:
+        for entry in entries:
+            if library.view_of(cell, entry, path).name == name:
+                return entry
+    raise PathError(f"{path}: no written group {' or '.join(names)}")
+
+
+def default_name(arc):
+    """The default group that stands for an arc's state where its own group is not written."""
+    return cellmod.DefaultGroup(arc.cell, arc.pin, arc.output, arc.output_edge, ()).name
 
 
 def time_cell(runner, setup, cell, path, folder, slew=FIXTURE_SLEW):
     """Every fixture chain of a written cell, by ngspice and by OpenSTA.
 
     Returns the results of the chains whose groups are all written, and the chains left out with the
-    groups they miss.
+    groups they miss. A chain left out only for when groups whose pin's default group is written is
+    also timed through that default group, as OpenSTA times the state with its own settings, and its
+    result, of kind "default", is reported and never judged.
     """
     header = setup.header
     entries = library.read_tables(path, header.time_scale, header.cap_scale)
@@ -221,48 +235,58 @@ def time_cell(runner, setup, cell, path, folder, slew=FIXTURE_SLEW):
         setup.pin_loads[cell.name] = {edge: value * header.cap_scale
                                       for edge, value in library.written_pin_loads(path, cell).items()}
     capacitances = library.pin_capacitances(path)
-    chains, skipped = [], []
+    several = {pin for pin in cell.inputs if len(cellmod.side_states(cell, pin)) > 1}
+    chains, skipped, by_default = [], [], []
     for chain in chains_of(cell):
-        missing = [name for name in chain.groups() if name not in written]
-        if missing:
-            skipped.append((chain.arc.name, missing))
-        else:
+        missing = [arc for arc in chain.arcs() if arc.name not in written]
+        if not missing:
             chains.append(chain)
-    if not chains:
+            continue
+        skipped.append((chain.arc.name, [arc.name for arc in missing]))
+        if all(arc.timing_type == "combinational" and arc.pin in several and default_name(arc) in written
+               for arc in missing):
+            by_default.append(chain)
+    if not chains and not by_default:
         return [], skipped
-    for number, chain in enumerate(chains):
-        chain.index = number
+    for group in (chains, by_default):
+        for number, chain in enumerate(group):
+            chain.index = number
 
-    requests = []
-    for chain in chains:
+    requests = {}
+    for chain in chains + by_default:
         pin_load = capacitances[chain.receiver.pin][chain.arc.output_edge] * header.cap_scale
         load = pin_load + setup.own_load(cell, chain.arc.output_edge)
-        requests.append((chain.arc, [(slew, load)], pin_load))
-    simulated = playback.run_fixtures(runner, setup, cell, requests, driver=slew, label=f"{cell.name} fixture paths")
+        requests[chain.arc] = (chain.arc, [(slew, load)], pin_load)
+    simulated = playback.run_fixtures(runner, setup, cell, list(requests.values()), driver=slew,
+                                      label=f"{cell.name} fixture paths")
 
-    top = "fixture"
-    reports = run_sta(folder, [path], fixture_verilog(cell, chains, top), top, chains, slew, header.time_scale,
-                      held_arcs(cell, chains))
     results = []
-    for chain, report, (arc, points, pin_load) in zip(chains, reports, requests):
-        where = f"{folder / top}.log: {chain.arc.name}"
-        arrival, cut_delay, cut_slew = read_report(report, f"cut{chain.index}", cell.output, where)
-        measured = simulated[chain.arc][points[0]]
-        spice = measured["end"] - measured["source"]
+    for group, top, kind in ((chains, "fixture", "fixture"), (by_default, "by_default", "default")):
+        if not group:
+            continue
+        reports = run_sta(folder, [path], fixture_verilog(cell, group, top), top, group, slew, header.time_scale,
+                          held_arcs(cell, group), defaults=kind == "default")
+        for chain, report in zip(group, reports):
+            where = f"{folder / top}.log: {chain.arc.name}"
+            arrival, cut_delay, cut_slew = read_report(report, f"cut{chain.index}", cell.output, where)
+            point = requests[chain.arc][1][0]
+            measured = simulated[chain.arc][point]
+            spice = measured["end"] - measured["source"]
 
-        # the same path walked through the written tables by hand, with each pin's load on its edge
-        load_in = (capacitances[chain.arc.pin][chain.arc.input_edge] * header.cap_scale
-                   + setup.own_load(cell, chain.driver.output_edge))
-        stages = [(entry_of(entries, cell, chain.driver, path), load_in),
-                  (entry_of(entries, cell, chain.arc, path), points[0][1])]
-        if not chain.arc.released:
-            load_out = (capacitances[chain.receiver.pin][chain.receiver.output_edge] * header.cap_scale
-                        + setup.own_load(cell, chain.receiver.output_edge))
-            stages.append((entry_of(entries, cell, chain.receiver, path), load_out))
-        results.append(PathResult(chain.arc.name, "fixture", chain.arc.timing_type, chain.arc.output_edge, spice,
-                                  arrival * header.time_scale, walk(stages, slew), measured["delay"],
-                                  measured.get("slew", 0.0), cut_delay * header.time_scale,
-                                  cut_slew * header.time_scale))
+            # the same path walked through the written tables by hand, with each pin's load on its edge
+            default = kind == "default"
+            load_in = (capacitances[chain.arc.pin][chain.arc.input_edge] * header.cap_scale
+                       + setup.own_load(cell, chain.driver.output_edge))
+            stages = [(entry_of(entries, cell, chain.driver, path, default), load_in),
+                      (entry_of(entries, cell, chain.arc, path, default), point[1])]
+            if not chain.arc.released:
+                load_out = (capacitances[chain.receiver.pin][chain.receiver.output_edge] * header.cap_scale
+                            + setup.own_load(cell, chain.receiver.output_edge))
+                stages.append((entry_of(entries, cell, chain.receiver, path, default), load_out))
+            results.append(PathResult(chain.arc.name, kind, chain.arc.timing_type, chain.arc.output_edge, spice,
+                                      arrival * header.time_scale, walk(stages, slew), measured["delay"],
+                                      measured.get("slew", 0.0), cut_delay * header.time_scale,
+                                      cut_slew * header.time_scale))
     return results, skipped
 
 
@@ -309,12 +333,21 @@ def print_gate(results, skipped, failures=()):
     print(f"  {'path':44} {'ngspice':>9} {'OpenSTA':>9} {'walked':>9} {'error':>7}   cell delay ngspice / OpenSTA ps"
           f"   cell slew ngspice / OpenSTA ps")
     for result in results:
+        if result.kind == "default":
+            continue
         slew = f"{result.spice_slew * 1e12:8.2f}" if result.type != "three_state_disable" else "    none"
         print(f"  {result.name:44} {result.spice * 1e12:9.2f} {result.sta * 1e12:9.2f} {result.walked * 1e12:9.2f} "
               f"{result.error * 100:6.2f}%   {result.spice_delay * 1e12:8.2f} / {result.sta_delay * 1e12:8.2f}"
               f"            {slew} / {result.sta_slew * 1e12:8.2f}")
     for name, missing in skipped:
         print(f"  {name:44} not timed: runs through {', '.join(sorted(set(missing)))}, left out")
+    defaults = [result for result in results if result.kind == "default"]
+    if defaults:
+        print("  chains not timed, through the written file with OpenSTA's own settings, which time a state whose "
+              "group is left out by its pin's default group; reported, not judged")
+    for result in defaults:
+        print(f"  {result.name:44} {result.spice * 1e12:9.2f} {result.sta * 1e12:9.2f} {result.walked * 1e12:9.2f} "
+              f"{result.error * 100:6.2f}%   by the default group")
     passed = not failures
     for failure in failures:
         print(f"FAIL  timed paths: {failure}")
@@ -329,5 +362,6 @@ def print_gate(results, skipped, failures=()):
         passed &= abs(top.error) * 100 <= PATH_PCT
         print(f"{'PASS' if abs(top.error) * 100 <= PATH_PCT else 'FAIL'}  timed paths ({kind}): worst "
               f"{top.error * 100:+.2f}% on {top.name}, over {len(found)} paths")
-    print(f"timed paths: {len(results)} timed, {len(skipped)} not timed")
+    print(f"timed paths: {len(results) - len(defaults)} timed, {len(skipped)} not timed, {len(defaults)} of them "
+          f"through default groups")
     return passed

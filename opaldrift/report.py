@@ -233,6 +233,7 @@ def left_out_lines(path):
             kind = ("groups by the timed paths" if reason.startswith("timed path:")
                     else "groups by the unseen points" if reason.startswith("unseen points:")
                     else "groups by signoff" if reason.startswith("signoff:")
+                    else "groups with the other edge of their state" if reason.startswith("other edge:")
                     else "groups by refinement" if reason.startswith(("centre error", "no transition:")) else None)
         if kind is None:
             raise ReportError(f"{path}:{number}: cannot tell which check left {parts[0]} out")

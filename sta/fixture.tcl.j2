@@ -5,8 +5,10 @@ read_liberty {{ path }}
 read_verilog {{ verilog }}
 link_design {{ top }}
 
+{% if not defaults -%}
 # a default group stands for its when groups, so it is left out where case analysis picks one of them
 set sta_cond_default_arcs_enabled 0
+{% endif -%}
 
 {% for port in sources -%}
 set_input_transition {{ slew }} [get_ports {{ port }}]

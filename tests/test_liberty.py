@@ -626,15 +626,19 @@ def test_judged_file_loses_the_waveforms_of_one_group_and_the_whole_of_another(m
 
     kept, rows, seconds = judge(tmp_path, cell, path, tables, corner, typ_header)
 
-    assert [table.arc.name for table in kept] == [table.arc.name for table in tables if table.arc.name != timed_out]
-    assert len(rows) == 2
+    # the rise edge of the state goes with its fall, so that the default group times the state on both
+    other = "sg13g2_xor2_1/B-X/A1/rise"
+    assert [table.arc.name for table in kept] == [table.arc.name for table in tables
+                                                  if table.arc.name not in (timed_out, other)]
+    assert len(rows) == 3
     assert rows[0].startswith(f"opal-drift:left-out:{timed_out}/{corner.name}  timed path: OpenSTA's arrival -10.50%")
-    assert rows[1].startswith(f"opal-drift:left-out-ecsm:{played_out}/{corner.name}  playback: receiver delay 1.20 "
+    assert rows[1].startswith(f"opal-drift:left-out:{other}/{corner.name}  other edge: the fall edge of its state")
+    assert rows[2].startswith(f"opal-drift:left-out-ecsm:{played_out}/{corner.name}  playback: receiver delay 1.20 "
                               f"times its bound")
     assert len(seconds) == 2 and all(value >= 0 for value in seconds)
 
     after = written_groups(cell, path, typ_header)
-    assert set(after) == set(before) - {timed_out}
+    assert set(after) == set(before) - {timed_out, other}
     assert after[played_out]["waveforms"] is None
     for name, entry in after.items():
         np.testing.assert_array_equal(entry["delay"], before[name]["delay"])
@@ -650,6 +654,7 @@ def test_judged_file_loses_the_waveforms_of_one_group_and_the_whole_of_another(m
     assert played_out in seen["played"][0] and timed_out in seen["played"][0]
     assert played_out not in seen["played"][1] and timed_out not in seen["played"][1]
     assert [timed_out in names for names in seen["timed"]] == [True, False, False]
+    assert [other in names for names in seen["timed"]] == [True, False, False]
 
 
 def test_group_that_misses_both_stands_once_as_left_out(monkeypatch, tmp_path, table, corner, typ_header):
@@ -659,11 +664,13 @@ def test_group_that_misses_both_stands_once_as_left_out(monkeypatch, tmp_path, t
 
     kept, rows, _ = judge(tmp_path, cell, path, tables, corner, typ_header)
 
-    assert name not in [table.arc.name for table in kept]
-    assert len(rows) == 1 and rows[0].startswith(f"opal-drift:left-out:{name}/{corner.name}  timed path: OpenSTA's "
+    other = "sg13g2_xor2_1/A-X/B0/fall"
+    assert name not in [table.arc.name for table in kept] and other not in [table.arc.name for table in kept]
+    assert len(rows) == 2 and rows[0].startswith(f"opal-drift:left-out:{name}/{corner.name}  timed path: OpenSTA's "
                                                  f"arrival +10.50%")
+    assert rows[1].startswith(f"opal-drift:left-out:{other}/{corner.name}  other edge:")
     assert name not in written_groups(cell, path, typ_header)
-    pending = [(1, rows[0].split(None, 1)[0], "timed path")]
+    pending = [(number, row.split(None, 1)[0], "timed path") for number, row in enumerate(rows, 1)]
     assert library.unlisted_groups(cell, path, corner.name, pending) == []
     assert library.unlisted_waveforms(cell, path, corner.name, pending) == []
 
@@ -751,12 +758,17 @@ def test_group_whose_unseen_delay_misses_is_left_out_whole(monkeypatch, tmp_path
               (library.view_of(cell, entries[passing], path), [point], entries[passing],
                {point: unseen_run(entries[passing], point, delay_shift=1.9 * PS)})]
     kept, rows, _ = judge_at_unseen(monkeypatch, cell, path, tables, corner, typ_header, judged[::order])
-    assert [table.arc.name for table in kept] == [table.arc.name for table in tables if table.arc.name != missing]
-    assert len(rows) == 1 and rows[0].startswith(
+    other = "sg13g2_xor2_1/A-X/B0/fall"
+    assert [table.arc.name for table in kept] == [table.arc.name for table in tables
+                                                  if table.arc.name not in (missing, other)]
+    assert len(rows) == 2 and rows[0].startswith(
         f"opal-drift:left-out:{missing}/{corner.name}  unseen points: the delay {2.1e-12 / 2e-12:.2f} times its bound")
+    assert rows[1].startswith(f"opal-drift:left-out:{other}/{corner.name}  other edge: the rise edge of its state")
     after = written_entries(cell, path, typ_header)
-    assert missing not in after and passing in after and after[passing]["waveforms"] is not None
-    assert library.unlisted_groups(cell, path, corner.name, [(1, rows[0].split()[0], "x")]) == []
+    assert missing not in after and other not in after
+    assert passing in after and after[passing]["waveforms"] is not None
+    assert library.unlisted_groups(cell, path, corner.name, [(number, row.split()[0], "x")
+                                                             for number, row in enumerate(rows, 1)]) == []
 
 
 def test_crossings_within_their_bound_rewrite_nothing(monkeypatch, tmp_path, table, corner, typ_header):
@@ -795,9 +807,8 @@ def test_waveform_count_reads_a_file_whose_delay_and_slew_indices_differ(tmp_pat
 def test_stale_rows_are_found_and_true_rows_pass(tmp_path, table, corner, typ_header):
     cell, tables, path = xor_library(tmp_path, table, corner, typ_header)
     kept, stripped = "sg13g2_xor2_1/A-X/B0/rise", "sg13g2_xor2_1/B-X/A1/rise"
-    gone = "sg13g2_xor2_1/A-X/B1/fall"
-    write(path, cell, corner, typ_header, [t for t in tables if t.arc.name != gone])
-    liberty.write_cell_library(path, cell, corner, typ_header, [t for t in tables if t.arc.name != gone],
+    gone, other = "sg13g2_xor2_1/A-X/B1/fall", "sg13g2_xor2_1/A-X/B1/rise"
+    liberty.write_cell_library(path, cell, corner, typ_header, [t for t in tables if t.arc.name not in (gone, other)],
                                {pin: CAPACITANCE for pin in cell.inputs}, 5.4432, without_waveforms={stripped})
     name = corner.name
     true_rows = [(1, f"opal-drift:left-out:{gone}/{name}", "x"), (2, f"opal-drift:left-out-ecsm:{stripped}/{name}", "x"),
@@ -859,3 +870,72 @@ def test_a_written_pin_without_a_capacitance_fails_naming_it(tmp_path, table, co
     path.write_text(text[:text.index(f"      {edge}_capacitance", start)] + text[end + 1:])
     with pytest.raises(library.CheckError, match=f"pin B has no {edge}_capacitance"):
         library.pin_capacitances(path)
+
+
+# a when group is written with both edges or not at all
+
+@pytest.mark.parametrize("gone, kept", [("rise", "fall"), ("fall", "rise")])
+def test_writer_refuses_a_when_group_with_one_edge(tmp_path, table, corner, typ_header, gone, kept):
+    cell = table["sg13g2_xor2_1"]
+    tables = [t for t in fake_tables_with_defaults(cell, 1.0) if t.arc.name != f"sg13g2_xor2_1/A-X/B1/{gone}"]
+    with pytest.raises(liberty.LibertyError, match=f"sg13g2_xor2_1/A-X/B1/{kept}: its when group has no {gone} edge"):
+        write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
+
+
+def test_writer_takes_a_default_group_or_a_lone_group_with_one_edge(tmp_path, table, corner, typ_header):
+    cell = table["sg13g2_xor2_1"]
+    tables = [t for t in fake_tables_with_defaults(cell, 1.0) if t.arc.name != "sg13g2_xor2_1/A-X/default/rise"]
+    assert liberty.half_groups(cell, tables) == []
+    write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, tables)
+    inverter = table["sg13g2_inv_1"]
+    tables = [t for t in fake_tables(inverter, 1.0) if t.arc.output_edge == "fall"]
+    assert liberty.half_groups(inverter, tables) == []
+    write(tmp_path / "sg13g2_inv_1.lib", inverter, corner, typ_header, tables)
+
+
+@pytest.mark.parametrize("gone, other", [("sg13g2_xor2_1/B-X/A0/rise", "sg13g2_xor2_1/B-X/A0/fall"),
+                                         ("sg13g2_xor2_1/B-X/A0/fall", "sg13g2_xor2_1/B-X/A0/rise")])
+def test_the_other_edge_of_a_state_goes_with_a_row(table, corner, gone, other):
+    from opaldrift import build
+    cell = table["sg13g2_xor2_1"]
+    tables = fake_tables_with_defaults(cell, 1.0)
+    kept, rows = build.whole_groups(cell, [t for t in tables if t.arc.name != gone], corner.name)
+    assert [t.arc.name for t in kept] == [t.arc.name for t in tables if t.arc.name not in (gone, other)]
+    edge = gone.rsplit("/", 1)[1]
+    assert rows == [f"opal-drift:left-out:{other}/{corner.name}  other edge: the {edge} edge of its state is left "
+                    f"out, so the state is left to the pin's default group on both edges"]
+    assert build.whole_groups(cell, tables, corner.name) == (tables, [])
+
+
+def test_a_state_without_its_group_is_covered_by_the_whole_default_group(tmp_path, table, corner, typ_header):
+    cell = table["sg13g2_xor2_1"]
+    tables = fake_tables_with_defaults(cell, 1.0)
+    state = ("sg13g2_xor2_1/A-X/B1/rise", "sg13g2_xor2_1/A-X/B1/fall")
+    path = write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header, [t for t in tables if t.arc.name not in state])
+    assert library.uncovered_states(cell, path) == []
+    write(path, cell, corner, typ_header, tables)
+    assert library.uncovered_states(cell, path) == []
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_state_without_its_group_and_a_default_without_the_edge_is_uncovered(tmp_path, table, corner, typ_header,
+                                                                                edge):
+    cell = table["sg13g2_xor2_1"]
+    gone = {"sg13g2_xor2_1/A-X/B1/rise", "sg13g2_xor2_1/A-X/B1/fall", f"sg13g2_xor2_1/A-X/default/{edge}"}
+    path = write(tmp_path / "sg13g2_xor2_1.lib", cell, corner, typ_header,
+                 [t for t in fake_tables_with_defaults(cell, 1.0) if t.arc.name not in gone])
+    assert library.uncovered_states(cell, path) == [f"sg13g2_xor2_1/A-X/B1/{edge}"]
+
+
+def test_a_when_group_with_one_edge_in_a_file_is_uncovered(tmp_path, table, corner, typ_header):
+    cell, _, path = xor_library(tmp_path, table, corner, typ_header)
+    text = path.read_text()
+    blocks = text.split("      timing () {")
+    [number] = [index for index, block in enumerate(blocks)
+                if 'related_pin : "A"' in block.split("\n      }\n")[0] and 'when : "B"' in block]
+    blocks[number] = re.sub(r"\n {8}cell_rise \(.*?\n {8}\}(?=\n)|\n {8}rise_transition \(.*?\n {8}\}(?=\n)", "",
+                            blocks[number], flags=re.S)
+    path.write_text("      timing () {".join(blocks))
+    assert "sg13g2_xor2_1/A-X/B1/rise" not in {library.view_of(cell, entry, path).name
+                                               for entry in library.read_tables(path, 1.0, 1.0)}
+    assert library.uncovered_states(cell, path) == ["sg13g2_xor2_1/A-X/B1/rise"]

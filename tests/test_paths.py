@@ -346,7 +346,7 @@ def test_slower_default_group_leaves_the_timed_chain_alone(kit_environment, tmp_
 
 class Table:
     def __init__(self, name):
-        self.arc = type("Arc", (), {"name": name})()
+        self.arc = type("Arc", (), {"name": name, "timing_type": "combinational", "when": ""})()
 
 
 def test_group_whose_chain_misses_is_left_out_until_none_does(monkeypatch, tmp_path):
@@ -426,9 +426,6 @@ def held_pin_reports(folder, pin, levels):
                             re.M | re.S)[1] for case in cases}
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: a when group written with one edge takes the pin's default group out for "
-                          "both edges when its side inputs are constant, so OpenSTA has no path for one input edge")
 @pytest.mark.parametrize("pin, levels", HELD_STATES, ids=["B1", "C1-A2-B1", "C1-A1-B2"])
 def test_held_side_inputs_leave_a_path_on_both_edges(tmp_path, pin, levels):
     reports = held_pin_reports(tmp_path, pin, levels)
@@ -436,3 +433,78 @@ def test_held_side_inputs_leave_a_path_on_both_edges(tmp_path, pin, levels):
     assert not missing, f"{pin} with {levels}: no path for {missing}"
     for report in reports.values():
         assert f"cut/{pin} (sg13g2_a221oi_1)" in report
+
+
+def without_state(tmp_path, name, pin, when):
+    """A written file with the when group of one state cut, as a file that leaves the state out."""
+    blocks = (BASELINE / f"{name}.lib").read_text().split("      timing () {")
+    kept = [blocks[0]] + [block for block in blocks[1:] if not (
+        f'related_pin : "{pin}"' in block.split("\n      }\n")[0] and f'when : "{when}"' in block)]
+    assert len(kept) == len(blocks) - 1
+    path = tmp_path / f"{name}.lib"
+    path.write_text("      timing () {".join(kept))
+    return path
+
+
+def test_a_state_left_out_is_timed_through_the_default_group_and_not_judged(kit_environment, tmp_path):
+    """The chains of sg13g2_mux2_1 A0 with A1 high and S low through a file that lacks that state's group:
+    OpenSTA with its own settings times them by A0's default groups, which a hand sum of those tables
+    gives. The sum with every edge swapped differs by more than 2 %, so a swapped edge shows."""
+    setup, (cell,) = runs.make_setup(CORNER, tmp_path / "build", ["sg13g2_mux2_1"])
+    runner = spice.Runner(tmp_path / "build", jobs=2, quiet=True)
+    path = without_state(tmp_path, "sg13g2_mux2_1", "A0", "A1&!S")
+    found, skipped = paths.time_cell(runner, setup, cell, path, tmp_path / "sta")
+    state = ["sg13g2_mux2_1/A0-X/A11_S0/fall", "sg13g2_mux2_1/A0-X/A11_S0/rise"]
+    assert sorted(name for name, _ in skipped) == state
+    defaults = {result.name: result for result in found if result.kind == "default"}
+    assert sorted(defaults) == state
+    assert len(found) == 12 and all(result.kind == "fixture" for result in found if result.name not in defaults)
+
+    header = setup.header
+    entries = {entry["edge"]: entry for entry in library.read_tables(path, header.time_scale, header.cap_scale)
+               if entry["pin"] == "A0" and not entry["when"]}
+    pins = library.pin_capacitances(path)
+
+    def by_hand(edge):
+        # A0 and X move alike with A1 high and S low, so every stage takes the chain's edge
+        entry, slew, arrival = entries[edge], paths.FIXTURE_SLEW, 0.0
+        load = pins["A0"][edge] * header.cap_scale
+        for _ in range(3):
+            arrival += measure.bilinear(entry["slews"], entry["loads"], entry["delay"], slew, load)
+            slew = measure.bilinear(entry["slews"], entry["loads"], entry["slew"], slew, load)
+        return arrival
+
+    for name, result in defaults.items():
+        edge = name.rsplit("/", 1)[1]
+        arrival, swapped = by_hand(edge), by_hand("fall" if edge == "rise" else "rise")
+        assert result.walked == pytest.approx(arrival, rel=1e-9), name
+        assert result.sta == pytest.approx(arrival, rel=0.005), name
+        assert abs(swapped - arrival) > 0.02 * arrival, name
+    # the gate judges only the fixture chains, and prints the default ones apart
+    assert paths.worst([result for result in found if result.kind == "fixture"]).name not in defaults
+
+
+def test_rows_of_a_state_left_out_take_its_chain_through_the_default_group(monkeypatch, tmp_path):
+    from opaldrift import build
+    gone, other, kept = "sg13g2_nokit_1/A-Y/B1/rise", "sg13g2_nokit_1/A-Y/B1/fall", "sg13g2_nokit_1/A-Y/B0/rise"
+    found = [result(kept, 100, 103), result(gone, 150, 240, "default"), result(other, 200, 180, "default")]
+    monkeypatch.setattr(paths, "time_cell", lambda *args: (found, []))
+    rows = [f"opal-drift:left-out:{gone}/{CORNER}  timed path: by a stand-in",
+            f"opal-drift:left-out:{other}/{CORNER}  other edge: by a stand-in",
+            f"opal-drift:left-out-ecsm:{kept}/{CORNER}  playback: by a stand-in"]
+    amended = build.with_default_figures(None, None, None, tmp_path / "x.lib", rows, CORNER, tmp_path)
+    assert amended[0] == rows[0] + ("; through the written file, which times the state by the pin's default group, "
+                                    "OpenSTA's arrival +60.00% from ngspice's (240.00 against 150.00 ps)")
+    assert amended[1].endswith("OpenSTA's arrival -10.00% from ngspice's (180.00 against 200.00 ps)")
+    assert amended[2] == rows[2]
+
+
+def test_a_chain_through_the_default_group_that_cannot_be_timed_fails(monkeypatch, tmp_path):
+    from opaldrift import build
+
+    def time_cell(*args):
+        raise paths.PathError("by_default.log: 0 data arrival times in its report")
+
+    monkeypatch.setattr(paths, "time_cell", time_cell)
+    with pytest.raises(measure.MeasureError, match="through the default groups: by_default.log: 0 data arrival"):
+        build.with_default_figures(None, None, None, tmp_path / "x.lib", [], CORNER, tmp_path)

@@ -171,12 +171,13 @@ def test_left_out_groups_are_counted_by_the_check_that_left_them_out(tmp_path):
                     "opal-drift:left-out:sg13g2_xor2_1/B-X/default/rise/tt_1p20V_25C  unseen points: the delay 1.07\n"
                     "opal-drift:left-out:sg13g2_ebufn_2/TE_B-Z/enable/A1/rise/ss_1p08V_125C  signoff: its arcs item\n"
                     "opal-drift:left-out-ecsm:sg13g2_buf_8/A-X/none/rise/tt_1p20V_25C  unseen crossings: the 70 %\n"
-                    "opal-drift:left-out-corner:ff_1p65V_m40C  timed paths: the adder's carry path\n")
+                    "opal-drift:left-out-corner:ff_1p65V_m40C  timed paths: the adder's carry path\n"
+                    "opal-drift:left-out:sg13g2_a221oi_1/B1-Y/A10_A20_B21_C10/fall/tt_1p20V_25C  other edge: rise\n")
     lines = report.left_out_lines(path)
     assert lines[0] == ("left out of the written library: 2 waveforms by playback, 1 groups by the timed paths, "
                         "1 groups by refinement, 1 groups by the unseen points, 1 groups by signoff, "
-                        "1 waveforms by the unseen crossings")
-    assert len(lines) == 8
+                        "1 waveforms by the unseen crossings, 1 groups with the other edge of their state")
+    assert len(lines) == 9
 
 
 @pytest.mark.parametrize("text", ["opal-drift:left-out:sg13g2_inv_1/A-Y/none/rise/tt_1p20V_25C\n",
