@@ -508,3 +508,64 @@ def test_a_chain_through_the_default_group_that_cannot_be_timed_fails(monkeypatc
     monkeypatch.setattr(paths, "time_cell", time_cell)
     with pytest.raises(measure.MeasureError, match="through the default groups: by_default.log: 0 data arrival"):
         build.with_default_figures(None, None, None, tmp_path / "x.lib", [], CORNER, tmp_path)
+
+
+# a three-state bus: as one sg13g2_ebufn_2 releases the net, the other drives it
+
+BUS_SLEW = 0.1e-9
+BUS_LOAD = 5e-15
+BUS_EDGE_START = 50e-12
+
+
+def bus_spice(folder, corner, edge, wire):
+    """ngspice's delay of the bus from in to out, 50 % to 50 %, from the operating point; out moves with in."""
+    start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    run_deck(folder, "three_state_bus.sp.j2", section=corner.section, netlist=kit.kit_path("netlist"),
+             temp=corner.temp, vdd=corner.vdd, start=start, end=end, edge_start=BUS_EDGE_START,
+             edge_end=BUS_EDGE_START + BUS_SLEW / 0.6, wire=wire, load=BUS_LOAD, step=0.2e-12, stop=1.5e-9)
+    wave = np.loadtxt(folder / "wave.txt", skiprows=1)
+    times, source, end_volts = wave[:, 0], wave[:, 1], wave[:, 2]
+    return crossing(times, end_volts, corner.vdd / 2, edge) - crossing(times, source, corner.vdd / 2, edge)
+
+
+def bus_sta(folder, edge, wire):
+    """OpenSTA's longest and shortest arrival at out for an edge of in, on the committed files, in seconds."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bus.v").write_text(
+        "module bus (in, a1, a2, out);\n  input in, a1, a2;\n  output out;\n  wire z, teb;\n"
+        "  sg13g2_ebufn_2 u1 (.A(a1), .TE_B(in), .Z(z));\n  sg13g2_inv_1 flip (.A(in), .Y(teb));\n"
+        "  sg13g2_ebufn_2 u2 (.A(a2), .TE_B(teb), .Z(z));\n  sg13g2_inv_1 receiver (.A(z), .Y(out));\nendmodule\n")
+    lines = [f"read_liberty {BASELINE / name}.lib" for name in ("sg13g2_inv_1", "sg13g2_ebufn_2")]
+    lines += ["read_verilog bus.v", "link_design bus", f"set_input_transition {BUS_SLEW * 1e9:g} [get_ports in]",
+              f"set_load {BUS_LOAD * 1e12:g} [get_ports out]", f"set_load {wire * 1e12:g} [get_nets z]",
+              "set_case_analysis 1 [get_ports a1]", "set_case_analysis 0 [get_ports a2]"]
+    for delay in ("max", "min"):
+        lines += [f'puts "opal {delay} begin"',
+                  f"report_checks -unconstrained -path_delay {delay} -{edge}_from [get_ports in] -to [get_ports out] "
+                  f"-format full -fields input_pins -digits 6",
+                  f'puts "opal {delay} end"']
+    output = paths.run_script(folder, "bus.tcl", "\n".join(lines) + "\n")
+    found = {}
+    for delay in ("max", "min"):
+        report = re.search(rf"^opal {delay} begin$(.*?)^opal {delay} end$", output, re.M | re.S)[1]
+        arrivals = paths.ARRIVAL.findall(report)
+        assert len(arrivals) == 1, f"{edge} {delay}: {len(arrivals)} paths"
+        found[delay] = float(arrivals[0]) * 1e-9
+    return found
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the disable tables time the pull resistor's RC, so OpenSTA's longest path "
+                          "through a three-state bus runs 1.9 to 2.9 times ngspice's")
+@pytest.mark.parametrize("wire", [5e-15, 50e-15], ids=["5fF", "50fF"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_three_state_bus_longest_path_within_ten_percent(kit_environment, tmp_path, edge, wire):
+    corner = kit.get_corner(CORNER)
+    spice_delay = bus_spice(tmp_path / "spice", corner, edge, wire)
+    sta = bus_sta(tmp_path / "sta", edge, wire)
+    longest = (sta["max"] - spice_delay) / spice_delay
+    shortest = (sta["min"] - spice_delay) / spice_delay
+    print(f"bus, {wire * 1e15:g} fF on z, in {edge}: ngspice {spice_delay * 1e12:.1f} ps, OpenSTA longest "
+          f"{sta['max'] * 1e12:.1f} ps ({longest * 100:+.1f} %), shortest {sta['min'] * 1e12:.1f} ps "
+          f"({shortest * 100:+.1f} %)")
+    assert abs(longest) * 100 <= paths.PATH_PCT, f"longest {longest * 100:+.1f} %, shortest {shortest * 100:+.1f} %"
