@@ -320,7 +320,9 @@ def characterize(corner_name, build="build", cell_names=None, ceiling=None, jobs
                 failed.append(f"{cell.name}: {error}")
                 log(f"  failed: {error}")
                 continue
-            if cell.library != "sg13g2_io" and tables:
+            # only a group left out whole can leave a state to its pin's default group
+            if cell.library != "sg13g2_io" and tables and any(
+                    row.startswith("opal-drift:left-out:") for row in pending[first_row:] + rows):
                 started_paths = cpu_seconds()
                 try:
                     rows = with_default_figures(path_runner, setup, cell, path, pending[first_row:] + rows,
