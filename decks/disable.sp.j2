@@ -10,7 +10,6 @@
 .temp {{ corner.temp }}
 .option {{ options }}
 .param vdd={{ vdd }}
-.param pull_ohms=100k
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -22,9 +21,9 @@ vin in 0 pwl(0 {{ v_start }} 1 {{ v_start }})
 vside_{{ name|lower }} side_{{ name|lower }} 0 {{ volts }}
 {% endfor -%}
 xdut {{ ports }} {{ arc.cell }}
-cload out 0 {{ points[0].load }}
-* once released, the output is pulled towards the rail it was not driven to
-rpull out {{ pull_rail }} {pull_ohms}
+* the output is held at mid-rail, as a driver that takes the net over would pull it, and the current
+* that the released driver still sinks or sources there is what is timed
+vclamp out 0 {{ v_clamp }}
 
 .control
 set num_threads=1
@@ -38,39 +37,36 @@ let tries = 0
 let done = 0
 let ok = 0
 
-* Points are set with alter, because a reset reads the models again. The level a disable arc is
-* timed to is relative to the output's driven level, which is known only once the run has begun,
-* so a run lasts a span estimated from the pull resistor and the load and is doubled when the
-* output has not moved far enough by its end. The largest step starts from the point's own input
-* ramp and load, and the run is repeated once that step proves larger than twice the share of the
-* input ramp and the output motion that the run itself measured.
-{%- for point in points %}
-{% set p = 'p' ~ loop.index0 -%}
-* point {{ p }}: slew {{ point.slew }} load {{ point.load }}
-alter cload = {{ point.load }}
-alter @vin[pwl] = [ {{ point.ramp }} ]
-let step = {{ point.step }}
-let run_end = {{ point.run_end }}
+* Runs are set with alter, because a reset reads the models again. The load index does not enter
+* the circuit, so the points of one slew share one run. A run is doubled in length when the current
+* has not fallen far enough by its end, and repeated once its largest step proves larger than twice
+* the share of the input ramp and the current's fall that the run itself measured.
+{%- for run in runs %}
+{% set r = 'r' ~ loop.index0 -%}
+* run {{ r }}: slew {{ run.slew }}
+alter @vin[pwl] = [ {{ run.ramp }} ]
+let step = {{ run.step }}
+let run_end = {{ run.run_end }}
 let tries = 0
 let done = 0
 while done = 0
   tran $&step $&run_end 0 $&step
-  let {{ p }}_tin = -1
-  let {{ p }}_tearly = -1
-  let {{ p }}_tmove = -1
-  meas tran {{ p }}_tin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
-  meas tran {{ p }}_vstart find v(out) at={{ tedge }}
-  let early = {{ p }}_vstart {{ sign }} {{ v_early }}
-  let target = {{ p }}_vstart {{ sign }} {{ v_move }}
-  meas tran {{ p }}_tearly when v(out)=$&early {{ arc.output_edge }}=last
-  meas tran {{ p }}_tmove when v(out)=$&target {{ arc.output_edge }}=last
-  let ok = ({{ p }}_tin gt 0) * ({{ p }}_tearly gt 0) * ({{ p }}_tmove gt 0)
+  let {{ r }}_tin = -1
+  let {{ r }}_tearly = -1
+  let {{ r }}_toff = -1
+  meas tran {{ r }}_tin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
+  meas tran {{ r }}_istart find i(vclamp) at={{ tedge }}
+  let early = {{ r }}_istart * {{ early_share }}
+  let target = {{ r }}_istart * {{ off_share }}
+  meas tran {{ r }}_tearly when i(vclamp)=$&early cross=last
+  meas tran {{ r }}_toff when i(vclamp)=$&target cross=last
+  let ok = ({{ r }}_tin gt 0) * ({{ r }}_tearly gt 0) * ({{ r }}_toff gt 0)
   * a missing input crossing is an error in the deck, never a retry
-  if {{ p }}_tin lt 0
+  if {{ r }}_tin lt 0
     let done = 3
   else
     if ok gt 0
-      let bound = ({{ point.ramp_time }} + mag({{ p }}_tmove - {{ p }}_tearly)) / {{ steps_per_transition }}
+      let bound = ({{ run.ramp_time }} + mag({{ r }}_toff - {{ r }}_tearly)) / {{ steps_per_transition }}
       if step gt 2 * bound
         let step = bound
         let tries = tries + 1
@@ -87,9 +83,15 @@ while done = 0
       let done = 2
     end
   end
+{%- for index in run.points %}
+  echo "p{{ index }}_tin = $&{{ r }}_tin"
+  echo "p{{ index }}_toff = $&{{ r }}_toff"
+{%- endfor %}
   destroy all
 end
-echo "opal point {{ p[1:] }} done $&done tries $&tries step $&step"
+{%- for index in run.points %}
+echo "opal point {{ index }} done $&done tries $&tries step $&step"
+{%- endfor %}
 {% endfor %}
 rusage accept traniter
 echo "opal deck end"

@@ -7,7 +7,6 @@
 .temp {{ corner.temp }}
 .option {{ options }}
 .param vdd={{ vdd }}
-.param pull_ohms={{ pull_ohms }}
 
 vvdd vdd 0 {vdd}
 vvss vss 0 0
@@ -43,8 +42,8 @@ cstage_{{ copy.output }} {{ copy.output }} 0 {{ stage_load }}
 {%- endfor %}
 {%- endif %}
 {%- if released %}
-* once released, the net is pulled towards the rail it was not driven to
-rpull net {{ pull_rail }} {pull_ohms}
+* the net is held at mid-rail, as in the disable deck, and the cell under test's current there is timed
+vclamp net 0 {{ v_clamp }}
 {%- endif %}
 {%- if initial is not none %}
 * the net starts released and held at the other rail
@@ -67,7 +66,7 @@ let ok = 0
 * has ended, the net has passed its last level and the receiver's output its own, and is repeated
 * once its largest step proves more than twice the share of the source ramp and the net's
 * transition that the run itself measured, or with a doubled end when a level was not reached.
-* A released net runs to its end, as in the disable deck, because its level is known only then.
+* A released net runs to its end, as in the disable deck, because its current is known only then.
 {%- for point in points %}
 {% set p = 'p' ~ loop.index0 -%}
 * point {{ p }}: slew {{ point.slew }} extra {{ point.extra }}
@@ -89,13 +88,13 @@ while done = 0
   meas tran {{ p }}_tin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=last
 {%- if released %}
   let {{ p }}_tearly = -1
-  let {{ p }}_tmove = -1
-  meas tran {{ p }}_vstart find v(net) at={{ tedge }}
-  let early = {{ p }}_vstart {{ sign }} {{ v_early }}
-  let target = {{ p }}_vstart {{ sign }} {{ v_move }}
-  meas tran {{ p }}_tearly when v(net)=$&early {{ arc.output_edge }}=last
-  meas tran {{ p }}_tmove when v(net)=$&target {{ arc.output_edge }}=last
-  let ok = ({{ p }}_tin gt 0) * ({{ p }}_tearly gt 0) * ({{ p }}_tmove gt 0)
+  let {{ p }}_toff = -1
+  meas tran {{ p }}_istart find i(vclamp) at={{ tedge }}
+  let early = {{ p }}_istart * {{ early_share }}
+  let target = {{ p }}_istart * {{ off_share }}
+  meas tran {{ p }}_tearly when i(vclamp)=$&early cross=last
+  meas tran {{ p }}_toff when i(vclamp)=$&target cross=last
+  let ok = ({{ p }}_tin gt 0) * ({{ p }}_tearly gt 0) * ({{ p }}_toff gt 0)
 {%- else %}
 
   * levels take their last crossing, because an input couples through and the receiver's
@@ -123,7 +122,7 @@ while done = 0
   else
     if ok gt 0
 {%- if released %}
-      let bound = ({{ point.ramp_time }} + mag({{ p }}_tmove - {{ p }}_tearly)) / {{ steps_per_transition }}
+      let bound = ({{ point.ramp_time }} + mag({{ p }}_toff - {{ p }}_tearly)) / {{ steps_per_transition }}
 {%- else %}
       let bound = ({{ point.ramp_time }} + mag({{ p }}_t{{ last_tag }} - {{ p }}_t{{ first_tag }})) / {{ steps_per_transition }}
 {%- endif %}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R65 to R67, the second part of R63 and the README's claim of a waveform at every point come from one fresh reviewer of this change, who had the requirements, the plan, its review and the change, and who worked each case on a copy of the project and its build with every run read from the cache. The same reviewer found sound that the gates of ``opal-drift check`` read the very runs that ``opal-drift characterize`` judged, that the pending rows of every corner match its characterisation, the cap and the computed ceilings, the distance of the gate points from every point refinement can simulate, the figures of the README, and the edges, side states and stage loads of the shaping copies. Rows P2, P3 and P5 come from the plan's review of the next release, P6 and P7 were found while the first pads were built, and H1 to H6 while the HBT benches were built. Row H7, the target reading of H1 and the wording of H6 come from one fresh reviewer of the HBT change, who had the code, the method document and the change, read the limits of the kit's copy of the SG13G2 Process Specification from the text positions of its PDF, and worked each case with the project's benches and decks of its own, at commit 8eb86e7. The same reviewer found sound the bench circuits, IC07 and BETA, fT and fmax against separate decks of other topologies, the peak rule and step, the avalanche origin of the low VA, the match of signoff's runs with ``opal-drift devices``, the planted fault, the Runner's unchanged cache entries for the cells, and the device drift. Rows P8 to P10 come from one fresh reviewer of the pads change, who had the code, the method document and the change, and who worked each case with runs of the project's own code and signoff on a copy at commit b6bda82. The same reviewer found sound the standard-cell libraries (all eight rebuilt byte-equal to the committed baseline), the thresholds and ramp on two swings, 12 pad points against a fixed 2 ps step (within 0.007 of the bound), the staged netlist and its tie, the diode copy, the added ``p2c`` load, signoff's circuit against the project's, the kit median at the kit's grid points and the pad pending rows. Row R68 was reported in the project's issues and reproduced with OpenSTA on the committed file. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R65 to R67, the second part of R63 and the README's claim of a waveform at every point come from one fresh reviewer of this change, who had the requirements, the plan, its review and the change, and who worked each case on a copy of the project and its build with every run read from the cache. The same reviewer found sound that the gates of ``opal-drift check`` read the very runs that ``opal-drift characterize`` judged, that the pending rows of every corner match its characterisation, the cap and the computed ceilings, the distance of the gate points from every point refinement can simulate, the figures of the README, and the edges, side states and stage loads of the shaping copies. Rows P2, P3 and P5 come from the plan's review of the next release, P6 and P7 were found while the first pads were built, and H1 to H6 while the HBT benches were built. Row H7, the target reading of H1 and the wording of H6 come from one fresh reviewer of the HBT change, who had the code, the method document and the change, read the limits of the kit's copy of the SG13G2 Process Specification from the text positions of its PDF, and worked each case with the project's benches and decks of its own, at commit 8eb86e7. The same reviewer found sound the bench circuits, IC07 and BETA, fT and fmax against separate decks of other topologies, the peak rule and step, the avalanche origin of the low VA, the match of signoff's runs with ``opal-drift devices``, the planted fault, the Runner's unchanged cache entries for the cells, and the device drift. Rows P8 to P10 come from one fresh reviewer of the pads change, who had the code, the method document and the change, and who worked each case with runs of the project's own code and signoff on a copy at commit b6bda82. The same reviewer found sound the standard-cell libraries (all eight rebuilt byte-equal to the committed baseline), the thresholds and ramp on two swings, 12 pad points against a fixed 2 ps step (within 0.007 of the bound), the staged netlist and its tie, the diode copy, the added ``p2c`` load, signoff's circuit against the project's, the kit median at the kit's grid points and the pad pending rows. Rows R68 and R69 were reported in the project's issues and reproduced with OpenSTA and ngspice on the committed files. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -34,13 +34,13 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R4
      - Senses read from simulated edges made both three-state groups of ``sg13g2_ebufn_2`` ``non_unate``. OpenSTA then timed a rising ``TE_B``, which turns the output off, with the enable table and gave no warning. The Boolean difference of ``Z = A`` with respect to ``TE_B`` is zero, so no side state was derived for ``TE_B``.
      - serious
-     - Senses and side states of three-state groups are taken from the ``three_state`` expression. The enable group is ``negative_unate`` and the disable group ``positive_unate``, each with both output edges.
+     - Senses and side states of three-state groups are taken from the ``three_state`` expression. The enable groups are ``negative_unate`` and the disable groups ``positive_unate``, one for each level of A (R69).
      - ``tests/test_cells.py``: ``test_ebufn_enable_and_disable_arcs`` and ``test_three_state_senses_ignore_the_simulated_output_edges``, and ``tests/test_liberty.py::test_opensta_enables_only_on_falling_and_disables_only_on_rising_te_b``
    * - R5
      - The fixture fed the released ``Z`` of ``sg13g2_ebufn_2`` into the receiver's ``TE_B``. With A high the disable run never reached its 10 % point (``Z`` stayed near 1.28 V for 100 ns), and the enable run left the receiver floating.
      - serious
-     - The receiver chain takes the net under test on pin ``A`` with ``TE_B`` low. A disable arc's fixture carries the pull resistor and is timed at its own net. Disable arcs have no playback or sensitivity figure, and the reports state this.
-     - the disable run with A high reaching its 10 % point through the pull resistor, and the enable run with A high, in ``tests/test_simulation.py`` (``test_disable_delay_matches_fine_step_reference``, ``test_enable_with_a_high_matches_fine_step_reference``), and both three-state arcs with A high in the fixture with its driver copy, in ``tests/test_playback.py::test_three_state_fixture_runs_with_a_high``
+     - The receiver chain takes the net under test on pin ``A`` with ``TE_B`` low. A disable arc's fixture holds its own net at mid-rail and is timed there (R36). Disable arcs have no playback or sensitivity figure, and the reports state this.
+     - the disable run with A high, and the enable run with A high, in ``tests/test_simulation.py`` (``test_disable_delay_matches_fine_step_reference``, ``test_enable_with_a_high_matches_fine_step_reference``), and both three-state arcs with A high in the fixture with its driver copy, in ``tests/test_playback.py::test_three_state_fixture_runs_with_a_high``
    * - R6
      - A default group that took its slew from the state with the largest delay had a step in the ``sg13g2_xor2_1`` A to X fall slews near 28.9 fF (about 100 ps to 181 ps at an input slew of 18.6 ps). Refinement used up its four points there and the cell was left out.
      - serious
@@ -191,7 +191,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R31
      - A disable arc timed with a 10 kohm pull resistor measured a driver that is weakening, not one that is off. As TE_B rises the driver's resistance grows, and Z moved 10 % of the swing while TE_B was still below its 50 % point. ``sg13g2_ebufn_2`` A high at 2.507 ns and the index 8.4 fF gave -794 ps, and the disable transition tables, which then held the delay, had slews below zero.
      - serious
-     - 100 kohm, and the 10 % is counted from the level Z is driven to, measured just before the edge. Every delay of the grid is then positive.
+     - Superseded by R36: Z is held at mid-rail and the delay runs to the driver's current falling to a tenth of its driven value, so no resistor is chosen.
      - ``tests/test_simulation.py``: ``test_disable_delay_matches_fine_step_reference`` and ``test_disable_edges_differ_beyond_tolerance``
    * - R32
      - signoff's ``arcs`` re-simulation places a three-state output's load index as its capacitor, while OpenSTA adds the pin's own capacitance to the net and the kit's index includes it. Six ``sg13g2_ebufn_2`` items failed at small loads by -5.1 to -25.1 % although the tables are right under OpenSTA's convention.
@@ -214,10 +214,10 @@ A row whose part is not built yet is covered by its row in the pending list, nam
      - A disable group's transition tables hold, at each load, the smallest slew of the same output edge over the slew index of the driven table.
      - ``tests/test_liberty.py::test_disable_transition_leaves_the_data_path_slew``, which fails with the delay in the tables, and ``tests/test_refine.py::test_disable_transition_is_the_least_driven_slew_at_each_load`` in both row orders
    * - R36
-     - The disable delay measures the pull resistor's RC as much as the cell. With A high at 18.6 ps it is 18.6, 177 and 1,689 ps at 1 fF and 0.79, 6.61 and 65.0 ns at 600 fF, for 10 kohm, 100 kohm and 1 Mohm. The written table grows 10.6 ps per fF, against 10.64 ps per fF from R ln(V0 / (V0 - 0.1 VDD)), while the kit's disable tables are flat in load.
-     - moderate
-     - None. The plan defines the delay with the load capacitor and one named resistor, and a smaller resistor times a driver that is still on (R31). The method document states what the tables measure.
-     - ``tests/test_simulation.py::test_disable_delay_grows_with_the_rc_of_the_released_net``, which holds the slope to the hand figure within 2 %
+     - The disable delay measured the pull resistor's RC as much as the cell. With A high at 18.6 ps it was 18.6, 177 and 1,689 ps at 1 fF and 0.79, 6.61 and 65.0 ns at 600 fF, for 10 kohm, 100 kohm and 1 Mohm, while the kit's disable tables are flat in load.
+     - serious
+     - The disable delay runs to the driver's current into Z, held at mid-rail, falling to a tenth of its driven value. It times the driver alone and is flat in load (method document, section Three-state outputs).
+     - ``tests/test_simulation.py``: ``test_disable_delay_matches_fine_step_reference`` and ``test_disable_delay_does_not_depend_on_the_load``; ``tests/test_paths.py::test_three_state_bus_longest_path_within_ten_percent``
    * - R37
      - Charge over the swing understates what released outputs load a bus with. ``sg13g2_inv_1`` at 18.6 ps driving three released ``sg13g2_ebufn_2`` outputs was 12.0 % (fall, A high) and 8.0 % (rise, A low) slower in ngspice than OpenSTA predicted from the capacitance then written, 4.86 fF fall and 4.42 fF rise, both with A low, because with A high the stack node gives up 6.25 to 6.69 fF of charge before the 50 % point at 100 to 400 ps ramps.
      - moderate
@@ -246,8 +246,8 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - C4
      - A disable arc's last level is relative to its driven start voltage (1.1795 V, so the 10 % point is 1.0595 V), which a stop condition set before the run cannot hold. ``stop when v(out) < 1.08`` stopped at 1.0799 V and the measure failed on every retry.
      - moderate
-     - A disable run keeps its own rule. It lasts its ramp plus a quarter of the pull resistor's time constant with the load, and is doubled when the output has not moved far enough.
-     - ``tests/test_simulation.py``: ``test_disable_delay_matches_fine_step_reference`` and ``test_disable_delay_grows_with_the_rc_of_the_released_net``
+     - A disable run keeps its own rule. It lasts its ramp plus 200 ps, and is doubled when the driver's current has not fallen far enough (R36).
+     - ``tests/test_simulation.py::test_disable_delay_matches_fine_step_reference``
    * - C5
      - Staged files shared by corners running side by side were rewritten in place. A file rewritten every 5 ms while ngspice read it gave "unknown subckt" in 4 of 40 runs.
      - moderate
@@ -513,6 +513,11 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
      - serious
      - Both edges or none, so the default group times the state.
      - ``tests/test_paths.py::test_held_side_inputs_leave_a_path_on_both_edges``
+   * - R69
+     - OpenSTA timed a bus of two ``sg13g2_ebufn_2`` 1.9 to 2.9 times slow through disable arcs holding the pull resistor's RC, and took an enable edge that A held off.
+     - serious
+     - R36's current criterion, and a ``when`` on every three-state group.
+     - ``tests/test_paths.py::test_three_state_bus_longest_path_within_ten_percent``
    * - deck
      - measured
      - figure

@@ -12,7 +12,7 @@ CI characterises ``tt_1p20V_25C`` only. ``make corners`` characterises and check
 
 A corner whose library as a whole misses a gate is left out of the release, with its reason in ``config/corners.toml`` (``left_out``) and a row ``opal-drift:left-out-corner:CORNER`` on the pending list. At ff_1p65V_m40C the tables of ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` run 12 % slow against their own fixture chains, in OpenSTA and walked alike, so the nand2 group that the adder's carry path needs is left out and the carry path cannot be timed. That corner is left out. ``make corners`` still characterises it, because signoff's locked corner list holds its library and signoff's ``liberty`` and ``reference`` checks cannot run for any corner while one corner has no file, but it does not run the corner's own checks, which it misses.
 
-A driven group of a three-state output is also judged at every grid point at the load that OpenSTA sums, its load index plus the output's written capacitance, in the unseen-point runs (see Checks). A run there has exactly the index as its capacitor, which is the circuit that signoff simulates at that grid point, so a group that would miss signoff's ``arcs`` item at the summed load is found and left out by the project itself. At ss_1p08V_125C signoff's own run of the enable rise at 951.9 ps into 6.296 fF gives a slew of 191.21 ps, 1.06 times the bound from the table's 181.08 ps at the summed load, while the project's run of the same circuit gives 181.15 ps and a fixed 0.2 ps step 181.07 ps. That item stands open on a 'tool:' row whose reason starts with "tool: signoff's ngspice", which ``opal-drift convention`` prints as open rather than failed, and ``tests/test_corners.py::test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run`` stands in for it.
+A driven group of a three-state output is also judged at every grid point at the load that OpenSTA sums, its load index plus the output's written capacitance, in the unseen-point runs (see Checks). A run there has exactly the index as its capacitor, which is the circuit that signoff simulates at that grid point, so a group that would miss signoff's ``arcs`` item at the summed load is found and left out by the project itself. At tt_1p20V_25C signoff's own run of the enable rise at 2196.3 ps into 5.499 fF, A high and Z starting at 0 V, gives a delay of -21.76 ps and a slew of 311.2 ps, where a fixed 0.2 ps step run of the same circuit gives -3.81 and 292.58 ps and the table at the summed load -3.99 and 292.70 ps. At ss_1p08V_125C signoff's own run of the enable rise at 951.9 ps into 6.296 fF gives a slew of 191.21 ps, 1.06 times the bound from the table's 181.08 ps at the summed load, while the project's run of the same circuit gives 181.15 ps and a fixed 0.2 ps step 181.07 ps. Each such item stands open on a 'tool:' row whose reason starts with "tool: signoff's ngspice", which ``opal-drift convention`` prints as open rather than failed, and ``tests/test_corners.py::test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run`` stands in for it.
 
 Pads
 ----
@@ -87,7 +87,7 @@ template           purpose
 truth.sp.j2        DC truth table of a cell
 arc.sp.j2          one arc, side state and edge over a list of slew and load points
 pincap.sp.j2       charge over the swing, for each input and edge, or for a three-state output
-disable.sp.j2      a disable arc, released into its load and the pull resistor
+disable.sp.j2      a disable arc, its output held at mid-rail
 fixture.sp.j2      the supply-sensitivity paper's fixture of one arc (see The fixture and playback)
 playback.sp.j2     written waveforms as PWL sources into the fixture's receiver chain
 adder_truth.sp.j2  the mapped adder's DC truth table
@@ -131,51 +131,90 @@ A ``when`` group is written with both output edges or not at all. OpenSTA takes 
 Three-state outputs
 -------------------
 
-``sg13g2_ebufn_2`` drives Z from A while TE_B is low and releases it while TE_B is high, as its ``three_state`` expression (``TE_B``) states. Its A to Z arc is simulated with TE_B low, the only state in which Z follows A. The groups of TE_B take their side states and senses from the ``three_state`` expression, never from the simulated edges, because Z = A does not depend on TE_B. The edge of TE_B that makes the expression true disables Z and the other edge enables it. Each group holds both output edges, with A as its only side input, so it needs no ``when``.
+``sg13g2_ebufn_2`` drives Z from A while TE_B is low and releases it while TE_B is high, as its ``three_state`` expression (``TE_B``) states. Its A to Z arc is simulated with TE_B low, the only state in which Z follows A. The groups of TE_B take their side states and senses from the ``three_state`` expression, never from the simulated edges, because Z = A does not depend on TE_B. The edge of TE_B that makes the expression true disables Z and the other edge enables it. Each level of A gives one output edge of each type, and each is written as a group of its own whose ``when`` names that level. The A to Z group names TE_B low as its ``when``.
 
 .. list-table::
    :header-rows: 1
 
    * - group
+     - ``when``
      - sense
      - TE_B
-     - A
      - Z
      - tables
+   * - ``combinational`` (A)
+     - ``!TE_B``
+     - ``positive_unate``
+     - low
+     - follows A
+     - all four
    * - ``three_state_enable``
+     - ``A``
      - ``negative_unate``
      - falls
-     - high
      - rises from 0 V (Z1)
      - ``cell_rise``, ``rise_transition``
    * - ``three_state_enable``
+     - ``!A``
      - ``negative_unate``
      - falls
-     - low
      - falls from VDD (Z0)
      - ``cell_fall``, ``fall_transition``
    * - ``three_state_disable``
+     - ``!A``
      - ``positive_unate``
      - rises
-     - low
      - released from 0 V (0Z)
      - ``cell_rise``, ``rise_transition``
    * - ``three_state_disable``
+     - ``A``
      - ``positive_unate``
      - rises
-     - high
      - released from VDD (1Z)
      - ``cell_fall``, ``fall_transition``
 
-OpenSTA reads the groups so. On a written file, ``report_edges`` lists ``v -> Z1`` and ``v -> Z0`` as the enable arcs and ``^ -> 0Z`` and ``^ -> 1Z`` as the disable arcs, and a test keeps this.
+With A held, an enable or disable group without a ``when`` would still give OpenSTA the edge that A holds off. On the bus below at 50 fF, the same tables written without a ``when`` on the TE_B groups, by a script outside the repository, gave a longest path 10.7 % slow for a rising input, through the enable rise of the output whose A is low. OpenSTA also takes a group with no ``when`` beside conditional groups of the same output for a default group, so ``sta_cond_default_arcs_enabled 0`` would leave the A to Z group out (section Timed paths). OpenSTA reads the groups so. On a written file, ``report_edges`` lists ``v -> Z1`` and ``v -> Z0`` as the enable arcs and ``^ -> 0Z`` and ``^ -> 1Z`` as the disable arcs, and a test keeps this.
 
 An enable arc starts with Z released and held at the other rail by an initial condition (``.ic``), and is then measured like a combinational arc.
 
-A disable arc starts with Z driven. When TE_B rises, Z is released into its load capacitor and a 100 kohm resistor to the rail it was not driven to, the constant ``pull_ohms`` of ``disable.sp.j2``. The delay runs from TE_B's 50 % crossing until Z has moved 10 % of the swing away from its driven level. That level is measured just before the edge, because the resistor holds Z off the rail (1.7 % below VDD with A high, 1.0 % above 0 V with A low, in the fine-step runs of the second calculations below at commit 42fc734). Because the level is known only once the run has begun, a disable run keeps a stop rule of its own. It lasts the ramp plus 200 ps plus a quarter of the time constant of the resistor and the load, in which Z moves about a fifth of the swing, and is doubled when Z has not moved far enough. Its step follows the same tolerance as an arc run, with a largest step of a quarter of the ramp plus the time Z takes to move from 5 to 10 % of the swing.
+A disable arc starts with Z driven and held at mid-rail by a voltage source, as a driver that takes the net over would pull it through its edge. As TE_B rises, the current that the cell still sinks or sources into Z falls, and the delay runs from TE_B's 50 % crossing until that current has fallen to a tenth of its value before the edge. The load index does not enter this circuit, so a disable table is flat in load, as the kit's are, and the points of one slew in a deck share one run. A disable run lasts the ramp plus 200 ps and is doubled while the current has not fallen far enough. Its largest step is a quarter of the ramp plus the time from the current's fall to a half to its fall to a tenth.
 
 A released output has no slew of its own, but OpenSTA needs transition tables in every group (it warns "missing rise_transition" without them), and it takes the largest slew over every arc into Z for every path through Z. A disable group's transition tables therefore hold, at each load, the smallest slew of the same output edge over the slew index of the A to Z table, so that a disable arc never slows a data path. With the delay in them, ``sg13g2_ebufn_2`` driving ``sg13g2_inv_1`` at 5 fF came out 48 % slower in OpenSTA than in ngspice, because Z's slew became 194.9 ps against 29.9 ps (design review R35).
 
-The resistor sets what a disable delay means. Z moves 10 % of the swing once the driver's resistance has grown to about an eighth of the resistor's, so a small resistor times a driver that is weakening, not one that is off. With 10 kohm, A high, a 2.507 ns TE_B slew and the index 8.4 fF gave -794 ps, in a run of the project's disable deck with that resistor from the Python API outside the repository, before commit 59092b7. With 100 kohm every delay of the grid is positive, and the delay grows by R ln(V0 / (V0 - 0.1 VDD)), 10.72 ps per fF in the second calculation below, because the released net's RC dominates above the smallest loads. The disable tables therefore describe the release into this resistor as much as the cell itself.
+How far Z moves once it is released, and how fast, is set by whatever else holds the net (a keeper, a pull resistor or another driver), not by the cell. A disable delay timed to Z moving a tenth of the swing into its load and a 100 kohm resistor was mostly that resistor's RC, 10.7 ps per fF and 0.16 to 6.66 ns over the grid, and OpenSTA, which times a disable arc into the data path through Z like any other arc, then timed a bus of two ``sg13g2_ebufn_2`` 1.9 to 2.9 times slow. The current criterion times the driver itself. At tt_1p20V_25C the written 0Z delay is 39.2 ps at 18.6 ps and 226.6 ps at 2.507 ns, against the kit's 46.1 and 236.9 ps, and the 1Z delay 25.5 and 134.7 ps, against the kit's 27.6 and 95.6 ps.
+
+``tests/test_paths.py`` times that bus by OpenSTA on the committed files against ngspice on the kit's netlists: u1 with A high and TE_B on the input, u2 with A low and TE_B on the input through an ``sg13g2_inv_1``, both on net z, which drives an ``sg13g2_inv_1`` with 5 fF on its output, at 5 and 50 fF of wire on z and an input transition of 0.1 ns. For a rising input u1 releases z and u2 pulls it low, and for a falling input u1 starts to drive before u2 has let go.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wire on z
+     - input
+     - ngspice
+     - OpenSTA longest path
+     - shortest path
+   * - 5 fF
+     - rise
+     - 193.2 ps
+     - 192.9 ps (-0.2 %)
+     - 70.6 ps (-63.5 %)
+   * - 5 fF
+     - fall
+     - 177.3 ps
+     - 164.3 ps (-7.3 %)
+     - 141.4 ps (-20.3 %)
+   * - 50 fF
+     - rise
+     - 321.0 ps
+     - 320.2 ps (-0.3 %)
+     - 104.6 ps (-67.4 %)
+   * - 50 fF
+     - fall
+     - 333.6 ps
+     - 313.1 ps (-6.1 %)
+     - 205.3 ps (-38.4 %)
+
+The longest path runs through the enable arc of the output that takes the net, and must lie within 10 % of ngspice. The shortest path runs through the disable arc of the output that lets go, which moves no data onto the net, and is recorded, not judged. For the falling input the two drivers overlap, which no table of either holds, so the longest path is fast.
 
 The enable rise (TE_B falling with A high) is the hardest table of the library. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (a run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps with four points added an axis: a centre still missed by 5.63 times its bound with the one-run decks of commit 7406af1. Refinement may therefore add up to eight points an axis where a centre still misses its bound after four (section Grid refinement). The rise grid of the cell, which its A to Z rise shares, then holds the figures below, from the corners build that ``results/corners.rst`` names. Where the group's tables pass, its waveforms are judged apart, and they miss playback at the slowest slew into the fixture's own load (design review R41).
 
@@ -375,7 +414,7 @@ The writer refuses a waveform whose 50 % time differs from the delay table, or w
 The fixture and playback
 ------------------------
 
-``decks/fixture.sp.j2`` is the supply-sensitivity paper's fixture (its Fig. 2) for one arc: a driver copy of the cell, the cell under test, a receiver copy whose related pin is the net under test, and one more copy after the receiver, every side input at its own arc's state. The driver copy drives the cell under test's pin with the arc's input edge from a ramp into its own pin. Without the driver, the cell under test takes the ramp itself, which is the reference of playback. ``sg13g2_ebufn_2``'s receiver and the copy after it take the net on pin ``A`` with ``TE_B`` low, and so does its driver, because a released ``Z`` on an enable pin would leave the copy's output floating. A disable arc's fixture carries the disable deck's pull resistor on the net, runs to its end as the disable deck does, and is timed to the net's move of a tenth of the swing. A capacitor on the net makes up the load index: the index less the receiver's written pin capacitance on the net's edge and, for a three-state output, less the output's own written capacitance, which the index includes. Each point is one run, with the arc deck's stop, largest step and retries; the run halts once the net and the receiver's output have passed their last levels. For the supply-sensitivity study the deck also takes the last mid-rail crossing of each internal gate net of the cell under test, and the net's level at the start of the input edge, so that the study can split the delay into stages (document Supply sensitivity, section A cascade).
+``decks/fixture.sp.j2`` is the supply-sensitivity paper's fixture (its Fig. 2) for one arc: a driver copy of the cell, the cell under test, a receiver copy whose related pin is the net under test, and one more copy after the receiver, every side input at its own arc's state. The driver copy drives the cell under test's pin with the arc's input edge from a ramp into its own pin. Without the driver, the cell under test takes the ramp itself, which is the reference of playback. ``sg13g2_ebufn_2``'s receiver and the copy after it take the net on pin ``A`` with ``TE_B`` low, and so does its driver, because a released ``Z`` on an enable pin would leave the copy's output floating. A disable arc's fixture holds the net at mid-rail as the disable deck does, runs to its end, and is timed to the fall of the cell's current there to a tenth of its driven value. A capacitor on the net makes up the load index: the index less the receiver's written pin capacitance on the net's edge and, for a three-state output, less the output's own written capacitance, which the index includes. Each point is one run, with the arc deck's stop, largest step and retries; the run halts once the net and the receiver's output have passed their last levels. For the supply-sensitivity study the deck also takes the last mid-rail crossing of each internal gate net of the cell under test, and the net's level at the start of the input edge, so that the study can split the delay into stages (document Supply sensitivity, section A cascade).
 
 ``decks/playback.sp.j2`` plays a written waveform into the same receiver chain as an ideal PWL source on the net. The waveform is read back from the written file with liberty-parser and interpolated bilinearly in slew and load, crossing time by crossing time. It is carried on to both rails along the slope of its outermost segment, and its times, which run from the input's 50 % crossing, are shifted so that the source starts flat. Its corners are breakpoints of the run, and its largest step is a quarter of its own 5 to 95 % span.
 
@@ -764,14 +803,14 @@ Second calculations in the tests compare one point of each kind of figure with a
      - OpenSTA's own lookup (``report_dcalc``) against the project's bilinear interpolation (``tests/test_characterize.py``)
      - 3e-6
      - 0.1 %
-   * - ``sg13g2_ebufn_2`` disable delays at 18.6 ps and the first load index, both edges (162.17 ps 0Z, 206.65 ps 1Z)
-     - fixed 0.05 ps step, the pull resistor, the driven level and the 10 % crossing found in Python (``tests/test_simulation.py``)
-     - 0.008 % at most
+   * - ``sg13g2_ebufn_2`` disable delays at 18.6 ps, both edges (39.18 ps 0Z, 25.52 ps 1Z)
+     - fixed 0.05 ps step with Z held at mid-rail, the driven current and its last crossing of a tenth of it found in Python (``tests/test_simulation.py``)
+     - 0.042 % at most
      - 1 % or 0.3 ps, and the two edges must differ by more than both bounds
-   * - ``sg13g2_ebufn_2`` disable delay's growth with load, 1Z at 18.6 ps between 367.4 and 607.4 fF
-     - R ln(V0 / (V0 - 0.1 VDD)) with R = 100 kohm and V0 = 1.1795 V from the fine-step run, 10.729 ps per fF
-     - 10.720 ps per fF, -0.09 %
-     - 2 %
+   * - ``sg13g2_ebufn_2`` disable delay, 1Z at 18.6 ps, at 8.4, 367.4 and 607.4 fF
+     - the same point at every load, and the largest load alone in its deck
+     - none (equal to the last printed digit)
+     - equal
    * - ``sg13g2_ebufn_2`` enable rise with A high at 18.6 ps and 5.4993 fF, from Z held at 0 V
      - fixed 0.05 ps step with the same initial condition
      - 0.069 % at most (slew)

@@ -167,8 +167,6 @@ class Arc:
 
     @property
     def when(self):
-        if self.timing_type != "combinational":
-            return ""
         return "&".join(name if level else f"!{name}" for name, level in self.side)
 
     @property
@@ -362,8 +360,8 @@ def three_state_arcs(cell, outputs=None):
 
     Side states and senses come from the expression, never from simulated edges, because the output
     function does not depend on an enable pin. The edge of the pin that makes the expression true
-    disables the output and the other edge enables it. Both output edges share one group of each
-    type, so a group may hold one side state per output edge only.
+    disables the output and the other edge enables it. Each side state gives one output edge of each
+    type and is written as its own when group, so an output edge may come from one side state only.
     """
     if not cell.three_state:
         return []

@@ -7,8 +7,8 @@ from . import measure
 from .library import CheckError, pending_rows, read_tables, written_pin_loads, written_scales
 
 ITEM = re.compile(
-    r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/(?P<pin>[^-/~]+)-(?P<output>[^/~]+)"
-    r"(?P<negative>~neg)?/(?P<edge>rise|fall)(?P<between>/between)?$"
+    r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<quantity>delay|slew)/(?P<pin>[^-/~@]+)-(?P<output>[^/~@]+)"
+    r"(?P<negative>~neg)?(?:@(?P<when>[^/]+))?/(?P<edge>rise|fall)(?P<between>/between)?$"
 )
 POINT = re.compile(r"at slew (?P<slew>[-+0-9.eE]+) ps \(a straight ramp\), load (?P<load>[-+0-9.eE]+) fF")
 
@@ -54,13 +54,16 @@ def report_items(report):
 
 
 def group_of(entries, match, path):
-    """The written table behind a signoff item: negative_unate groups carry ~neg in its name."""
+    """The written table behind a signoff item: a when group carries @WHEN in its name, and a group with no
+    when that is negative_unate ~neg."""
     wanted = [entry for entry in entries
               if entry["pin"] == match["pin"] and entry["output"] == match["output"] and entry["edge"] == match["edge"]
-              and (entry["sense"] == "negative_unate") == bool(match["negative"])]
+              and entry["when"] == (match["when"] or "")
+              and (match["when"] or (entry["sense"] == "negative_unate") == bool(match["negative"]))]
     if len(wanted) != 1:
         raise CheckError(f"{path}: {len(wanted)} written {match['edge']} tables fit signoff's "
-                         f"{match['pin']}-{match['output']}{match['negative'] or ''}")
+                         f"{match['pin']}-{match['output']}{match['negative'] or ''}"
+                         f"{'@' + match['when'] if match['when'] else ''}")
     return wanted[0]
 
 

@@ -1,6 +1,5 @@
 from pathlib import Path
 
-import re
 
 import jinja2
 
@@ -39,14 +38,11 @@ FIRST_STEP_OHMS = 1e3
 RUN_SPAN = 200e-12
 RUN_OHMS = 40e3
 
-# a disable arc is timed to its output moving this share of the swing from where it was driven;
-# the earlier level bounds the time step
-DISABLE_MOVE = 0.10
-DISABLE_EARLY = 0.05
-
-# a disable run lasts its ramp and this share of the time constant of the pull resistor and the load,
-# in which the released output moves about a fifth of the swing
-DISABLE_RC_SHARE = 0.25
+# a disable arc holds its output at this share of the swing and is timed to the driver's current there
+# falling to a tenth of its driven value; the fall to a half bounds the time step
+DISABLE_CLAMP = 0.5
+DISABLE_OFF = 0.10
+DISABLE_EARLY = 0.5
 
 
 # a deck runs in build/runs/KEY/ and its cell's netlist is staged in build/stage/
@@ -192,15 +188,6 @@ def first_step(header, arc, slew, load):
     return (ramp_time(header, arc.input_edge, slew) + FIRST_STEP_OHMS * load) / STEPS_PER_TRANSITION
 
 
-def pull_ohms():
-    """The pull resistor of the disable deck, a named constant in its template."""
-    text = (TEMPLATES / "disable.sp.j2").read_text()
-    match = re.search(r"^\.param pull_ohms=([0-9.]+)(k?)\s*$", text, re.M)
-    if not match:
-        raise DeckError("disable.sp.j2 has no .param pull_ohms line")
-    return float(match[1]) * (1e3 if match[2] else 1)
-
-
 def ramp(slew, share, start, end):
     """PWL pairs of an input edge that starts at EDGE_START.
 
@@ -291,24 +278,30 @@ def _stimulus(setup, cell, arc):
 
 
 def render_disable(setup, cell, arc, points):
-    """A disable arc: the output is released into its load and the pull resistor, and timed to moving DISABLE_MOVE."""
+    """A disable arc: the output is held at mid-rail and timed to the driver's current there falling to
+    DISABLE_OFF of its driven value.
+
+    The load index does not enter the circuit, so every point of one slew takes the same run, and
+    its value never depends on the other points of the deck."""
     header = setup.header
     ordered = sorted(points)
-    resistance = pull_ohms()
-    own = setup.own_load(cell, arc.output_edge)
-
-    def end_of_run(slew, load, external):
-        return (EDGE_START + ramp_time(header, arc.input_edge, slew) + RUN_SPAN
-                + DISABLE_RC_SHARE * resistance * (external + own))
-
-    rising = arc.output_edge == "rise"
+    share = ramp_share(header, arc.input_edge)
+    swing = setup.swing(cell, arc.pin)
+    start, end = (0.0, swing) if arc.input_edge == "rise" else (swing, 0.0)
+    runs = []
+    for index, (slew, _) in enumerate(ordered):
+        if not runs or runs[-1]["slew"] != number(slew):
+            span = ramp_time(header, arc.input_edge, slew)
+            runs.append({"slew": number(slew), "ramp": ramp(slew, share, start, end), "ramp_time": number(span),
+                         "step": number(span / STEPS_PER_TRANSITION),
+                         "run_end": number(EDGE_START + span + RUN_SPAN), "points": []})
+        runs[-1]["points"].append(index)
     text = _environment.get_template("disable.sp.j2").render(
         **_stimulus(setup, cell, arc),
-        points=_points(setup, cell, arc, ordered, end_of_run),
-        pull_rail="vdd" if rising else "vss",
-        sign="+" if rising else "-",
-        v_early=number(setup.swing(cell, arc.output) * DISABLE_EARLY),
-        v_move=number(setup.swing(cell, arc.output) * DISABLE_MOVE),
+        runs=runs,
+        v_clamp=number(setup.swing(cell, arc.output) * DISABLE_CLAMP),
+        off_share=number(DISABLE_OFF),
+        early_share=number(DISABLE_EARLY),
     )
     return text, [(slew, load) for slew, load in ordered], []
 
@@ -439,8 +432,6 @@ def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, out
         source_slew = driver if driver is not None else slew
         ramp_span = ramp_time(header, source_edge, source_slew)
         end_of_run = EDGE_START + ramp_span + (2 + len(shapers)) * RUN_SPAN + RUN_OHMS * (load + receiver_pin_load)
-        if arc.released:
-            end_of_run += DISABLE_RC_SHARE * pull_ohms() * (extra + own + receiver_pin_load)
         rendered.append({
             "slew": number(slew),
             "extra": number(extra),
@@ -486,11 +477,9 @@ def render_fixture(setup, cell, arc, points, receiver_pin_load, driver=None, out
         ramp_done="ge" if source_edge == "rise" else "le",
         v_end=number(end),
         released=arc.released,
-        pull_ohms=number(pull_ohms()),
-        pull_rail="vdd" if rising else "vss",
-        sign="+" if rising else "-",
-        v_early=number(setup.vdd * DISABLE_EARLY),
-        v_move=number(setup.vdd * DISABLE_MOVE),
+        v_clamp=number(setup.vdd * DISABLE_CLAMP),
+        off_share=number(DISABLE_OFF),
+        early_share=number(DISABLE_EARLY),
         initial=number(0.0 if rising else setup.vdd) if arc.starts_released else None,
         probes=list(probes),
         v_probe=number(setup.vdd / 2),

@@ -278,7 +278,10 @@ def write_cell_library(path, cell, corner, header, tables, capacitances, area, c
             if table.arc.pin != pin:
                 continue
             kind = table.arc.timing_type
-            when = table.arc.when if several and kind == "combinational" else ""
+            # every group of a three-state output names its side state: an enable or disable group holds
+            # the one output edge that the data input gives, so OpenSTA never times an edge that the
+            # data input holds off, and a data group with no when would be taken for a default group
+            when = table.arc.when if several or cell.three_state else ""
             edges = groups.setdefault((TIMING_TYPES.index(kind), when), {})
             if table.arc.output_edge in edges:
                 raise LibertyError(f"{table.arc.name}: two {table.arc.output_edge} tables for one timing group")

@@ -83,10 +83,10 @@ def _point_from(values, index, levels, arc, header):
     if arc.released:
         # a released output has no slew of its own, so refinement judges the delay twice; the written
         # transition is taken from the driven tables (released_transitions)
-        moved = values.get(prefix + "tmove")
-        if moved is None:
+        off = values.get(prefix + "toff")
+        if off is None:
             return None
-        return Point(delay=moved - tin, slew=moved - tin, crossings={})
+        return Point(delay=off - tin, slew=off - tin, crossings={})
     crossings = {}
     for level in levels:
         value = values.get(prefix + "t" + level["tag"].lower())

@@ -260,8 +260,9 @@ def run_fixtures(runner, setup, cell, requests, driver=None, label="fixture", pr
 
     A driven arc's point holds the receiver's delay, the arrival at its output from the cell under
     test's input, the net's delay from that input and its slew; a disable arc's holds the delay to
-    the net's move of a tenth of the swing. Each also holds the source's 50 % crossing and the time
-    at which the path ends (the receiver's output, or the released net's move).
+    the fall of the cell's current into the net held at mid-rail to a tenth of its driven value. Each
+    also holds the source's 50 % crossing and the time at which the path ends (the receiver's
+    output, or the released driver's fall of current).
     """
     jobs = fixture_jobs(setup, cell, requests, driver=driver, probes=probes)
     results = runner.run_all([(job["name"], job["text"]) for job in jobs], label=label)
@@ -293,8 +294,8 @@ def read_fixture(setup, job, result):
         start = _crossing(values, f"p{index}_t", "in", where)
         source = _crossing(values, f"p{index}_t", "src", where)
         if arc.released:
-            moved = _crossing(values, f"p{index}_t", "move", where)
-            table[point] = {"delay": moved - start, "source": source, "end": moved}
+            off = _crossing(values, f"p{index}_t", "off", where)
+            table[point] = {"delay": off - start, "source": source, "end": off}
             continue
         table[point] = _measured(values, f"p{index}_", job["levels"], arc, job["receiver"], setup.header, where,
                                  start)

@@ -196,7 +196,7 @@ def test_ebufn_enable_and_disable_arcs(table):
                          for edge in ("rise", "fall")}
     for (kind, edge), arc in arcs.items():
         assert arc.pin == "TE_B"
-        assert arc.when == ""
+        assert arc.when == ("A" if dict(arc.side)["A"] else "!A")
         if kind == "three_state_enable":
             assert (arc.input_edge, arc.sense) == ("fall", "negative_unate")
             assert arc.side == (("A", 1 if edge == "rise" else 0),)

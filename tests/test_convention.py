@@ -90,7 +90,7 @@ def judged(written, cell, entry):
 def test_shifted_lookup_matches_hand_calculation(written, cell):
     slew, load = 57.6 * PS, 23.4 * FF
     expected = shape("combinational", "fall", slew, load + OWN["fall"], "slew")
-    ratio, value, reference = judged(written, cell, item("slew", "A-Z", "fall", slew, load, expected / PS))
+    ratio, value, reference = judged(written, cell, item("slew", "A-Z@!TE_B", "fall", slew, load, expected / PS))
     assert value == pytest.approx(expected, rel=1e-5, abs=0)
     assert ratio < 0.01
     unshifted = shape("combinational", "fall", slew, load, "slew")
@@ -100,11 +100,18 @@ def test_shifted_lookup_matches_hand_calculation(written, cell):
 def test_negative_group_is_the_enable_table(written, cell):
     slew, load = 96.6 * PS, 31.3 * FF
     expected = shape("three_state_enable", "fall", slew, load + OWN["fall"])
-    entry = item("delay", "TE_B-Z~neg", "fall", slew, load, [expected / PS])
+    entry = item("delay", "TE_B-Z@!A", "fall", slew, load, [expected / PS])
     entry["text"] = entry["text"].replace(" fF;", " fF, Z starting at 1.2 V;")
     ratio, value, _ = judged(written, cell, entry)
     assert value == pytest.approx(expected, rel=1e-5, abs=0)
     assert ratio < 0.01
+
+
+@pytest.mark.parametrize("group", ["TE_B-Z@B", "TE_B-Z/X", "TE_B-Z~neg"])
+def test_item_that_fits_no_written_group_fails(written, cell, group):
+    entry = item("delay", group, "fall", 96.6 * PS, 31.3 * FF, [100.0])
+    with pytest.raises(library.CheckError, match="written fall tables fit|cannot read signoff item"):
+        judged(written, cell, entry)
 
 
 @pytest.mark.parametrize("share, code", [(0.049, 0), (0.051, 1)])
@@ -113,7 +120,7 @@ def test_just_within_and_just_past_five_percent(tmp_path, written, share, code):
     value = shape("combinational", "rise", slew, load + OWN["rise"])
     reference = value / (1 + share)
     assert 0.05 * reference > 2 * PS
-    path = report(tmp_path, [item("delay", "A-Z", "rise", slew, load, reference / PS)])
+    path = report(tmp_path, [item("delay", "A-Z@!TE_B", "rise", slew, load, reference / PS)])
     assert convention.run_convention(arguments(tmp_path, written, path)) == code
 
 
@@ -122,7 +129,7 @@ def test_just_within_and_just_past_two_picoseconds(tmp_path, written, offset, co
     slew, load = 18.6 * PS, 5.4993 * FF
     value = shape("three_state_enable", "rise", slew, load + OWN["rise"])
     assert 0.05 * value < 2 * PS
-    entry = item("delay", "TE_B-Z~neg", "rise", slew, load, (value - offset) / PS)
+    entry = item("delay", "TE_B-Z@A", "rise", slew, load, (value - offset) / PS)
     assert convention.run_convention(arguments(tmp_path, written, report(tmp_path, [entry]))) == code
 
 
@@ -133,7 +140,7 @@ def test_worst_of_several_ngspice_values(written, cell, order):
     values = [value / PS, value * 1.2 / PS]
     if order:
         values.reverse()
-    ratio, _, reference = judged(written, cell, item("delay", "A-Z", "rise", slew, load, values))
+    ratio, _, reference = judged(written, cell, item("delay", "A-Z@!TE_B", "rise", slew, load, values))
     assert reference == pytest.approx(value * 1.2, rel=1e-9, abs=0)
     assert ratio > 1
 
@@ -153,14 +160,14 @@ def test_report_without_arcs(tmp_path, written):
 
 
 def test_garbled_item(tmp_path, written):
-    entry = item("delay", "A-Z", "rise", 96.6 * PS, 51.3 * FF, 100.0)
+    entry = item("delay", "A-Z@!TE_B", "rise", 96.6 * PS, 51.3 * FF, 100.0)
     entry["text"] = "the table gives 1 ps somewhere"
     with pytest.raises(library.CheckError, match="cannot read signoff item"):
         convention.run_convention(arguments(tmp_path, written, report(tmp_path, [entry])))
 
 
 def test_item_without_ngspice_value(tmp_path, written):
-    entry = item("delay", "A-Z", "rise", 96.6 * PS, 51.3 * FF, [])
+    entry = item("delay", "A-Z@!TE_B", "rise", 96.6 * PS, 51.3 * FF, [])
     with pytest.raises(library.CheckError, match="no ngspice value"):
         convention.run_convention(arguments(tmp_path, written, report(tmp_path, [entry])))
 
@@ -174,7 +181,7 @@ def test_no_item_of_the_three_state_cell(tmp_path, written):
 
 def test_tool_row_that_no_check_judges_fails(tmp_path, written, capsys):
     slew, load = 96.6 * PS, 51.2993 * FF
-    entry = item("delay", "A-Z", "rise", slew, load, shape("combinational", "rise", slew, load + OWN["rise"]) / PS)
+    entry = item("delay", "A-Z@!TE_B", "rise", slew, load, shape("combinational", "rise", slew, load + OWN["rise"]) / PS)
     rows = "sg13g2:arcs:sg13g2_inv_1/tt_1p20V_25C/delay/A-Y/rise  tool: a row on a cell with no three-state output\n"
     assert convention.run_convention(arguments(tmp_path, written, report(tmp_path, [entry]), rows)) == 1
     assert "pending row 1 leaves signoff item sg13g2_inv_1" in capsys.readouterr().out
@@ -183,11 +190,11 @@ def test_tool_row_that_no_check_judges_fails(tmp_path, written, capsys):
 def test_tool_row_of_another_corner_is_left_to_that_corner(tmp_path, written):
     slew, load = 329.4 * PS, 70.0 * FF
     value = shape("combinational", "rise", slew, load + OWN["rise"])
-    path = report(tmp_path, [item("delay", "A-Z", "rise", slew, load, value / PS)])
-    other = (f"sg13g2_corners:arcs:{CELL}/ss_1p08V_125C/delay/A-Z/fall  tool: signoff simulates the load index as "
+    path = report(tmp_path, [item("delay", "A-Z@!TE_B", "rise", slew, load, value / PS)])
+    other = (f"sg13g2_corners:arcs:{CELL}/ss_1p08V_125C/delay/A-Z@!TE_B/fall  tool: signoff simulates the load index as "
              f"the capacitor on Z\n")
     assert convention.run_convention(arguments(tmp_path, written, path, other)) == 0
-    mine = other.replace("ss_1p08V_125C", CORNER).replace("A-Z/fall", "A-Z/rise")
+    mine = other.replace("ss_1p08V_125C", CORNER).replace("A-Z@!TE_B/fall", "A-Z@!TE_B/rise")
     assert convention.run_convention(arguments(tmp_path, written, path, mine)) == 0
     unjudged = other.replace("ss_1p08V_125C", CORNER)
     assert convention.run_convention(arguments(tmp_path, written, path, unjudged)) == 1
@@ -198,8 +205,8 @@ def test_tool_row_of_another_corner_is_left_to_that_corner(tmp_path, written):
 def test_an_item_past_its_bound_stays_open_only_on_a_row_that_names_signoffs_simulation(tmp_path, written, capsys):
     slew, load = 329.4 * PS, 70.0 * FF
     value = shape("combinational", "rise", slew, load + OWN["rise"])
-    path = report(tmp_path, [item("delay", "A-Z", "rise", slew, load, value / 1.06 / PS)])
-    name = f"{CELL}/{CORNER}/delay/A-Z/rise"
+    path = report(tmp_path, [item("delay", "A-Z@!TE_B", "rise", slew, load, value / 1.06 / PS)])
+    name = f"{CELL}/{CORNER}/delay/A-Z@!TE_B/rise"
     off = f"sg13g2_corners:arcs:{name}  tool: signoff's ngspice gives a value a fine-step run does not\n"
     assert convention.run_convention(arguments(tmp_path, written, path, off)) == 0
     assert f"OPEN  {name}" in capsys.readouterr().out

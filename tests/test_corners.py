@@ -62,31 +62,38 @@ def test_a_corner_left_out_without_a_reason_fails(tmp_path):
         kit.load_corners(table)
 
 
-# signoff's own run of one enable rise item at ss_1p08V_125C is off, and a fine-step run stands in for it
+# signoff's own runs of enable rise items at a slow TE_B into a small load are off, and a fine-step run of the
+# same circuit stands in for each: the item's slew and capacitor, A high, Z starting at 0 V, and the
+# quantities that signoff's ngspice gave
+SIGNOFF_OFF = [
+    ("tt_1p20V_25C", ROOT / "results" / "baseline", 2196.3e-12, 5.4993e-15, {"delay": -21.76e-12, "slew": 311.2e-12}),
+    ("ss_1p08V_125C", SAMPLES, 951.9e-12, 6.296e-15, {"slew": 191.21e-12}),
+]
 
-def test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run(kit_environment, tmp_path):
+
+@pytest.mark.parametrize("corner_name, folder, slew, capacitor, signoff", SIGNOFF_OFF, ids=["tt", "ss"])
+def test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run(kit_environment, tmp_path, corner_name, folder,
+                                                                        slew, capacitor, signoff):
     from test_simulation import EDGE_START, RAMP_SHARE, crossing, three_state_reference
-    corner = kit.get_corner("ss_1p08V_125C")
+    corner = kit.get_corner(corner_name)
     cell = cells.load_cells()["sg13g2_ebufn_2"]
     header = kit.read_header(kit.shipped_liberty(corner), [cell.name])
-    path = SAMPLES / corner.name / f"{cell.name}.lib"
+    path = folder / corner.name / f"{cell.name}.lib"
     arc = [arc for arc in cells.three_state_arcs(cell)
            if arc.timing_type == "three_state_enable" and arc.output_edge == "rise"][0]
     [entry] = [entry for entry in library.read_tables(path, header.time_scale, header.cap_scale)
                if entry["type"] == "three_state_enable" and entry["edge"] == "rise"]
     own = library.written_pin_loads(path, cell)["rise"] * header.cap_scale
-    # signoff's item slew/TE_B-Z~neg/rise: 951.9 ps into its capacitor of 6.296 fF, A high, Z starting at 0 V,
-    # where signoff's ngspice gave a slew of 191.21 ps
-    slew, capacitor, signoff_slew = 951.9e-12, 6.296e-15, 191.21e-12
     table = {quantity: measure.bilinear(entry["slews"], entry["loads"], entry[quantity], slew, capacitor + own)
              for quantity in ("delay", "slew")}
     vdd = corner.vdd
     te = f"pwl(0 {vdd} {EDGE_START} {vdd} {EDGE_START + slew / RAMP_SHARE} 0)"
-    wave = three_state_reference(corner, tmp_path, arc, capacitor, 0.2e-12, 2.5e-9, initial=0, te=te)
+    wave = three_state_reference(corner, tmp_path, arc, capacitor, 0.2e-12, 2 * slew / RAMP_SHARE, initial=0, te=te)
     times, volts_in, volts_out = wave[:, 0], wave[:, 1], wave[:, 2]
     time_in = crossing(times, volts_in, 0.5 * vdd, "fall")
     levels = {share: crossing(times, volts_out, share / 100 * vdd, "rise") - time_in for share in (20, 50, 80)}
     fine = {"delay": levels[50], "slew": levels[80] - levels[20]}
     for quantity in ("delay", "slew"):
         assert measure.error_ratio(table[quantity], fine[quantity]) < 0.2, quantity
-    assert measure.error_ratio(signoff_slew, fine["slew"]) > 1
+    for quantity, value in signoff.items():
+        assert measure.error_ratio(value, fine[quantity]) > 1, quantity

@@ -279,13 +279,17 @@ def test_three_state_groups_written(ebufn_file):
     assert float(pin["rise_capacitance"]) == pytest.approx(4.41597e-3, rel=5e-6)
     assert float(pin["fall_capacitance"]) == pytest.approx(4.86171e-3, rel=5e-6)
     groups = [(str(timing["related_pin"]).strip('"'), str(timing["timing_type"]), str(timing["timing_sense"]),
-               timing["when"], sorted(group.group_name for group in timing.groups))
+               str(timing["when"]).strip('"'), sorted(group.group_name for group in timing.groups))
               for timing in pin.get_groups("timing")]
     tables = ["cell_fall", "cell_rise", "fall_transition", "rise_transition"]
+    # each three-state group holds the output edge that its level of A gives, and the data group names
+    # the level of TE_B that drives Z
     assert groups == [
-        ("A", "combinational", "positive_unate", None, tables),
-        ("TE_B", "three_state_enable", "negative_unate", None, tables),
-        ("TE_B", "three_state_disable", "positive_unate", None, tables),
+        ("A", "combinational", "positive_unate", "!TE_B", tables),
+        ("TE_B", "three_state_enable", "negative_unate", "!A", ["cell_fall", "fall_transition"]),
+        ("TE_B", "three_state_enable", "negative_unate", "A", ["cell_rise", "rise_transition"]),
+        ("TE_B", "three_state_disable", "positive_unate", "!A", ["cell_rise", "rise_transition"]),
+        ("TE_B", "three_state_disable", "positive_unate", "A", ["cell_fall", "fall_transition"]),
     ]
 
 
@@ -308,7 +312,7 @@ def test_opensta_enables_only_on_falling_and_disables_only_on_rising_te_b(ebufn_
     for kind, input_edge, output in found:
         if kind:
             current = kind
-            kinds[current] = set()
+            kinds.setdefault(current, set())
         else:
             kinds[current].add((input_edge, output))
     assert kinds == {"enable": {("v", "Z1"), ("v", "Z0")}, "disable": {("^", "0Z"), ("^", "1Z")}}

@@ -554,9 +554,6 @@ def bus_sta(folder, edge, wire):
     return found
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="listed miss: the disable tables time the pull resistor's RC, so OpenSTA's longest path "
-                          "through a three-state bus runs 1.9 to 2.9 times ngspice's")
 @pytest.mark.parametrize("wire", [5e-15, 50e-15], ids=["5fF", "50fF"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_three_state_bus_longest_path_within_ten_percent(kit_environment, tmp_path, edge, wire):

@@ -446,15 +446,11 @@ def test_refinement_converges_where_the_slowest_state_changes(crossing_cell):
 # three-state output: the disable and enable runs, and the output's capacitance with its driver off
 
 THREE_STATE = "sg13g2_ebufn_2"
-PULL_OHMS = 100e3
 THREE_STATE_SLEW = 18.6e-12
 FIRST_INDEX = {"rise": 5.4993e-15, "fall": 8.40361e-15}
 LARGE_INDICES = (367.404e-15, 607.404e-15)
 THREE_STATE_STEP = 0.05e-12
 THREE_STATE_STOP = 1.5e-9
-RC_STEP = 1e-12
-RC_STOP = 12e-9
-RC_SHARE = 0.02
 ZCAP_STOP = 550e-12
 
 
@@ -479,43 +475,41 @@ def three_state_reference(corner, folder, arc, load, step, stop, **values):
     """Waveforms of one TE_B edge of the kit's sg13g2_ebufn_2 at a fixed step, read back here."""
     start, end = (0.0, corner.vdd) if arc.input_edge == "rise" else (corner.vdd, 0.0)
     settings = dict(
-        pull_rail=None, initial=None, z=None, load=load, a=dict(arc.side)["A"] * corner.vdd,
+        initial=None, z=None, load=load, a=dict(arc.side)["A"] * corner.vdd,
         te=f"pwl(0 {start} {EDGE_START} {start} {EDGE_START + THREE_STATE_SLEW / RAMP_SHARE} {end})",
     )
     settings.update(values)
     run_deck(
         folder, "three_state_reference.sp.j2",
         section=corner.section, netlist=kit.kit_path("netlist"), temp=corner.temp, vdd=corner.vdd,
-        pull_ohms=PULL_OHMS, step=step, stop=stop, **settings,
+        step=step, stop=stop, **settings,
     )
     wave = np.loadtxt(folder / "wave.txt", skiprows=1)
     assert np.diff(wave[:, 0]).max() <= step * 1.001
     return wave
 
 
-def disable_reference(corner, folder, arc, external, step, stop):
-    """Delay to the output moving 10 % of the swing from its driven level, and that level."""
-    rail = "vdd" if arc.output_edge == "rise" else "vss"
-    wave = three_state_reference(corner, folder, arc, external, step, stop, pull_rail=rail)
-    times, volts_in, volts_out = wave[:, 0], wave[:, 1], wave[:, 2]
-    driven = float(np.interp(EDGE_START, times, volts_out))
-    sign = 1 if arc.output_edge == "rise" else -1
-    moved = crossing(times, volts_out, driven + sign * 0.1 * corner.vdd, arc.output_edge)
-    return moved - crossing(times, volts_in, 0.5 * corner.vdd, "rise"), driven
-
-
-def test_pull_resistor_is_the_template_constant():
-    assert decks.pull_ohms() == PULL_OHMS
+def disable_reference(corner, folder, arc, step, stop):
+    """Delay to the driver's current into Z held at mid-rail falling to a tenth of its driven value, and that
+    driven current."""
+    wave = three_state_reference(corner, folder, arc, 0, step, stop, z=0.5 * corner.vdd)
+    times, volts_in, current = wave[:, 0], wave[:, 1], wave[:, 3]
+    driven = float(np.interp(EDGE_START, times, current))
+    # the last time the current passes a tenth of its driven value, either way
+    beyond = current - 0.1 * driven
+    last = np.nonzero(np.sign(beyond[:-1]) != np.sign(beyond[1:]))[0][-1]
+    off = times[last] - beyond[last] * (times[last + 1] - times[last]) / (beyond[last + 1] - beyond[last])
+    return off - crossing(times, volts_in, 0.5 * corner.vdd, "rise"), driven
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_disable_delay_matches_fine_step_reference(three_state, corner, tmp_path, edge):
-    setup, cell, _, arcs, _ = three_state
+    _, _, _, arcs, _ = three_state
     point = (THREE_STATE_SLEW, FIRST_INDEX[edge])
     measured = three_state_point(three_state, "three_state_disable", edge, [point])[point]
-    external = FIRST_INDEX[edge] - setup.pin_loads[cell.name][edge]
-    reference, _ = disable_reference(corner, tmp_path, arcs[("three_state_disable", edge)], external,
-                                     THREE_STATE_STEP, THREE_STATE_STOP)
+    reference, driven = disable_reference(corner, tmp_path, arcs[("three_state_disable", edge)], THREE_STATE_STEP,
+                                          THREE_STATE_STOP)
+    assert abs(driven) > 1e-4
     assert measured.delay == pytest.approx(reference, rel=DELAY_SHARE, abs=0)
 
 
@@ -526,18 +520,14 @@ def test_disable_edges_differ_beyond_tolerance(three_state):
     assert abs(delays["rise"] - delays["fall"]) > delay_tolerance(delays["rise"]) + delay_tolerance(delays["fall"])
 
 
-# once released, the output moves as the pull resistor discharges the load, so between two
-# large loads the delay grows by R ln(V0 / (V0 - 0.1 VDD)) per farad
-def test_disable_delay_grows_with_the_rc_of_the_released_net(three_state, corner, tmp_path):
-    setup, cell, _, arcs, _ = three_state
-    points = [(THREE_STATE_SLEW, index) for index in LARGE_INDICES]
+# the output is held at mid-rail, so the load index does not enter the circuit and every load of a slew
+# gives the same delay, from the first index to the largest
+def test_disable_delay_does_not_depend_on_the_load(three_state):
+    points = [(THREE_STATE_SLEW, FIRST_INDEX["fall"])] + [(THREE_STATE_SLEW, index) for index in LARGE_INDICES]
     found = three_state_point(three_state, "three_state_disable", "fall", points)
-    slope = (found[points[1]].delay - found[points[0]].delay) / (LARGE_INDICES[1] - LARGE_INDICES[0])
-    _, driven = disable_reference(corner, tmp_path, arcs[("three_state_disable", "fall")],
-                                  LARGE_INDICES[0] - setup.pin_loads[cell.name]["fall"], RC_STEP, RC_STOP)
-    assert driven > 0.95 * corner.vdd
-    expected = PULL_OHMS * np.log(driven / (driven - 0.1 * corner.vdd))
-    assert slope == pytest.approx(expected, rel=RC_SHARE, abs=0)
+    assert len({found[point].delay for point in points}) == 1
+    alone = three_state_point(three_state, "three_state_disable", "fall", [points[-1]])
+    assert alone[points[-1]].delay == found[points[-1]].delay
 
 
 def test_enable_with_a_high_matches_fine_step_reference(three_state, corner, tmp_path):

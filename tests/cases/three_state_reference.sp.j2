@@ -1,4 +1,4 @@
-* sg13g2_ebufn_2 at a fixed fine time step: one edge of TE_B, or a ramp on Z with the driver off
+* sg13g2_ebufn_2 at a fixed fine time step: one edge of TE_B, or a source on Z
 .lib cornerMOSlv.lib {{ section }}
 .include {{ netlist }}
 .temp {{ temp }}
@@ -13,9 +13,6 @@ xdut z a te vdd vss sg13g2_ebufn_2
 vz z 0 {{ z }}
 {% else -%}
 cload z 0 {{ load }}
-{% endif -%}
-{% if pull_rail is not none -%}
-rpull z {{ pull_rail }} {{ pull_ohms }}
 {% endif -%}
 {% if initial is not none -%}
 .ic v(z)={{ initial }}

@@ -33,10 +33,10 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
     index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
     index_2 ("0.0054993, 0.00693055, 0.0083618, 0.00979305, 0.0112243, 0.0140868, 0.0169493, 0.0226743, 0.0283993, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
   }
-  lu_table_template (delay_template_7x8) {
+  lu_table_template (delay_template_9x8) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
   }
   cell (sg13g2_ebufn_2) {
@@ -81,6 +81,8 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
         related_pin : "A";
         timing_sense : positive_unate;
         timing_type : combinational;
+        when : "!TE_B";
+        sdf_cond : "(TE_B == 1'b0)";
         cell_rise (delay_template_12x15) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.0054993, 0.00693055, 0.0083618, 0.00979305, 0.0112243, 0.0140868, 0.0169493, 0.0226743, 0.0283993, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
@@ -117,11 +119,13 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
             "0.082367, 0.087175, 0.092156, 0.097084, 0.101888, 0.110921, 0.119326, 0.135109, 0.150854, 0.223227, 0.338498, 0.540857, 0.884228, 1.45902, 2.41858" \
           );
         }
-        cell_fall (delay_template_7x8) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        cell_fall (delay_template_9x8) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
           values ( \
             "0.0657398, 0.117403, 0.164569, 0.228229, 0.333187, 0.508713, 0.801112, 1.28838", \
+            "0.0737756, 0.125423, 0.17264, 0.236323, 0.341297, 0.516838, 0.809236, 1.2965", \
+            "0.0819347, 0.133578, 0.180859, 0.244593, 0.3496, 0.525149, 0.817591, 1.30487", \
             "0.0976798, 0.149263, 0.196661, 0.260476, 0.365553, 0.541162, 0.833604, 1.32092", \
             "0.122774, 0.174881, 0.222246, 0.286096, 0.391221, 0.566872, 0.859335, 1.34666", \
             "0.157617, 0.211267, 0.258773, 0.322594, 0.427553, 0.603137, 0.895595, 1.38285", \
@@ -130,11 +134,13 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
             "0.322784, 0.402603, 0.45442, 0.518024, 0.622179, 0.797015, 1.08864, 1.57524" \
           );
         }
-        fall_transition (delay_template_7x8) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        fall_transition (delay_template_9x8) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
           values ( \
             "0.0223207, 0.0825976, 0.144323, 0.228687, 0.368268, 0.601965, 0.991507, 1.64073", \
+            "0.0223501, 0.0825995, 0.144328, 0.228687, 0.368277, 0.60198, 0.991568, 1.64077", \
+            "0.0224074, 0.0826, 0.144325, 0.228684, 0.368258, 0.602036, 0.991513, 1.64075", \
             "0.0228581, 0.0826465, 0.144322, 0.228697, 0.368269, 0.601989, 0.99157, 1.64074", \
             "0.0262681, 0.0833505, 0.144448, 0.228689, 0.368287, 0.601963, 0.991609, 1.6408", \
             "0.0327384, 0.0860994, 0.146035, 0.229513, 0.368559, 0.60202, 0.991562, 1.64082", \
@@ -148,6 +154,45 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
         related_pin : "TE_B";
         timing_sense : negative_unate;
         timing_type : three_state_enable;
+        when : "!A";
+        sdf_cond : "(A == 1'b0)";
+        cell_fall (delay_template_9x8) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
+          values ( \
+            "0.0544651, 0.10405, 0.150878, 0.214372, 0.319213, 0.494678, 0.787017, 1.27426", \
+            "0.0627707, 0.112362, 0.159186, 0.22268, 0.327534, 0.50298, 0.795349, 1.28261", \
+            "0.0706317, 0.120243, 0.167075, 0.23057, 0.335424, 0.510868, 0.803252, 1.29049", \
+            "0.083459, 0.133367, 0.180231, 0.243738, 0.348597, 0.524063, 0.816425, 1.30367", \
+            "0.101547, 0.152606, 0.19958, 0.26313, 0.368013, 0.543474, 0.835874, 1.32313", \
+            "0.125965, 0.178864, 0.226183, 0.290027, 0.394963, 0.570473, 0.862859, 1.35009", \
+            "0.156777, 0.213817, 0.261513, 0.325419, 0.430678, 0.606472, 0.898901, 1.38616", \
+            "0.192807, 0.25832, 0.307528, 0.371897, 0.477319, 0.653241, 0.946074, 1.4335", \
+            "0.229928, 0.311012, 0.364621, 0.431006, 0.53783, 0.714697, 1.00784, 1.49562" \
+          );
+        }
+        fall_transition (delay_template_9x8) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
+          values ( \
+            "0.021495, 0.0826574, 0.144331, 0.228697, 0.368293, 0.601978, 0.991605, 1.64082", \
+            "0.0214978, 0.0826561, 0.144337, 0.2287, 0.368264, 0.60202, 0.991574, 1.64076", \
+            "0.0214907, 0.0826584, 0.144332, 0.228699, 0.36827, 0.602038, 0.991501, 1.64074", \
+            "0.0219838, 0.082706, 0.144352, 0.228685, 0.368264, 0.601948, 0.99152, 1.64079", \
+            "0.0230964, 0.0832649, 0.144574, 0.228711, 0.368265, 0.602035, 0.991535, 1.64067", \
+            "0.0254696, 0.0841823, 0.145218, 0.229212, 0.368554, 0.602048, 0.99162, 1.64091", \
+            "0.0301276, 0.0863209, 0.146012, 0.229646, 0.369039, 0.60255, 0.991804, 1.64081", \
+            "0.038305, 0.092092, 0.149169, 0.231025, 0.369521, 0.603077, 0.992407, 1.64139", \
+            "0.052089, 0.105097, 0.158592, 0.237293, 0.373284, 0.605182, 0.993554, 1.64209" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : negative_unate;
+        timing_type : three_state_enable;
+        when : "A";
+        sdf_cond : "(A == 1'b1)";
         cell_rise (delay_template_12x15) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.0054993, 0.00693055, 0.0083618, 0.00979305, 0.0112243, 0.0140868, 0.0169493, 0.0226743, 0.0283993, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
@@ -184,53 +229,29 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
             "0.268371, 0.288887, 0.307202, 0.323678, 0.338327, 0.36433, 0.387313, 0.427051, 0.461161, 0.571063, 0.692762, 0.87094, 1.14901, 1.61452, 2.47793" \
           );
         }
-        cell_fall (delay_template_7x8) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
-          values ( \
-            "0.0544651, 0.10405, 0.150878, 0.214372, 0.319213, 0.494678, 0.787017, 1.27426", \
-            "0.083459, 0.133367, 0.180231, 0.243738, 0.348597, 0.524063, 0.816425, 1.30367", \
-            "0.101547, 0.152606, 0.19958, 0.26313, 0.368013, 0.543474, 0.835874, 1.32313", \
-            "0.125965, 0.178864, 0.226183, 0.290027, 0.394963, 0.570473, 0.862859, 1.35009", \
-            "0.156777, 0.213817, 0.261513, 0.325419, 0.430678, 0.606472, 0.898901, 1.38616", \
-            "0.192807, 0.25832, 0.307528, 0.371897, 0.477319, 0.653241, 0.946074, 1.4335", \
-            "0.229928, 0.311012, 0.364621, 0.431006, 0.53783, 0.714697, 1.00784, 1.49562" \
-          );
-        }
-        fall_transition (delay_template_7x8) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
-          values ( \
-            "0.021495, 0.0826574, 0.144331, 0.228697, 0.368293, 0.601978, 0.991605, 1.64082", \
-            "0.0219838, 0.082706, 0.144352, 0.228685, 0.368264, 0.601948, 0.99152, 1.64079", \
-            "0.0230964, 0.0832649, 0.144574, 0.228711, 0.368265, 0.602035, 0.991535, 1.64067", \
-            "0.0254696, 0.0841823, 0.145218, 0.229212, 0.368554, 0.602048, 0.99162, 1.64091", \
-            "0.0301276, 0.0863209, 0.146012, 0.229646, 0.369039, 0.60255, 0.991804, 1.64081", \
-            "0.038305, 0.092092, 0.149169, 0.231025, 0.369521, 0.603077, 0.992407, 1.64139", \
-            "0.052089, 0.105097, 0.158592, 0.237293, 0.373284, 0.605182, 0.993554, 1.64209" \
-          );
-        }
       }
       timing () {
         related_pin : "TE_B";
         timing_sense : positive_unate;
         timing_type : three_state_disable;
+        when : "!A";
+        sdf_cond : "(A == 1'b0)";
         cell_rise (delay_template_12x15) {
           index_1 ("0.0186, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 0.9519, 1.263, 1.5741, 1.8852, 2.1963, 2.5074");
           index_2 ("0.0054993, 0.00693055, 0.0083618, 0.00979305, 0.0112243, 0.0140868, 0.0169493, 0.0226743, 0.0283993, 0.0512993, 0.0824993, 0.134099, 0.220499, 0.364499, 0.604499");
           values ( \
-            "0.162207, 0.181025, 0.198831, 0.215954, 0.232598, 0.264939, 0.296505, 0.358439, 0.419635, 0.662441, 0.992668, 1.5394, 2.45616, 3.9858, 6.53718", \
-            "0.17075, 0.188959, 0.20656, 0.223687, 0.240479, 0.273404, 0.305629, 0.36897, 0.431429, 0.677638, 1.01032, 1.55915, 2.47755, 4.00844, 6.56068", \
-            "0.177291, 0.195241, 0.212491, 0.229447, 0.246127, 0.278904, 0.311142, 0.374634, 0.437301, 0.68448, 1.01807, 1.56783, 2.48708, 4.01874, 6.57155", \
-            "0.188836, 0.206109, 0.223038, 0.239686, 0.256082, 0.288634, 0.320673, 0.384059, 0.446614, 0.694168, 1.02833, 1.57885, 2.49885, 4.03127, 6.58483", \
-            "0.206912, 0.223602, 0.239951, 0.256129, 0.272157, 0.304496, 0.33609, 0.39872, 0.461136, 0.708131, 1.04229, 1.59307, 2.51349, 4.04651, 6.60061", \
-            "0.2351, 0.250912, 0.26658, 0.282176, 0.297701, 0.328623, 0.359494, 0.421052, 0.482609, 0.72806, 1.06113, 1.6117, 2.53164, 4.06508, 6.61934", \
-            "0.256776, 0.272072, 0.287288, 0.302483, 0.317657, 0.347995, 0.378274, 0.439016, 0.499788, 0.743305, 1.07563, 1.625, 2.54499, 4.07723, 6.6315", \
-            "0.274625, 0.289723, 0.304646, 0.319537, 0.334447, 0.36429, 0.394241, 0.454261, 0.514445, 0.756391, 1.08735, 1.63588, 2.55477, 4.08664, 6.64003", \
-            "0.289371, 0.304886, 0.319761, 0.334473, 0.349169, 0.378634, 0.408225, 0.467667, 0.527447, 0.767944, 1.0978, 1.64526, 2.5634, 4.0951, 6.64849", \
-            "0.301178, 0.317829, 0.333095, 0.347827, 0.362404, 0.391552, 0.420841, 0.479788, 0.539164, 0.778477, 1.10722, 1.6533, 2.57081, 4.10151, 6.65477", \
-            "0.310947, 0.328658, 0.344762, 0.359825, 0.374458, 0.403406, 0.432424, 0.49094, 0.54991, 0.788104, 1.11585, 1.66096, 2.57754, 4.10731, 6.66005", \
-            "0.319941, 0.33795, 0.354853, 0.370534, 0.385445, 0.414407, 0.443216, 0.501302, 0.559915, 0.797175, 1.12391, 1.6681, 2.58339, 4.11298, 6.66301" \
+            "0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801, 0.0391801", \
+            "0.055607, 0.055607, 0.055607, 0.055607, 0.055607, 0.055607, 0.055607, 0.055607, 0.055607, 0.055607, 0.055607, 0.055607, 0.055607, 0.055607, 0.055607", \
+            "0.067404, 0.067404, 0.067404, 0.067404, 0.067404, 0.067404, 0.067404, 0.067404, 0.067404, 0.067404, 0.067404, 0.067404, 0.067404, 0.067404, 0.067404", \
+            "0.082036, 0.082036, 0.082036, 0.082036, 0.082036, 0.082036, 0.082036, 0.082036, 0.082036, 0.082036, 0.082036, 0.082036, 0.082036, 0.082036, 0.082036", \
+            "0.102584, 0.102584, 0.102584, 0.102584, 0.102584, 0.102584, 0.102584, 0.102584, 0.102584, 0.102584, 0.102584, 0.102584, 0.102584, 0.102584, 0.102584", \
+            "0.132854, 0.132854, 0.132854, 0.132854, 0.132854, 0.132854, 0.132854, 0.132854, 0.132854, 0.132854, 0.132854, 0.132854, 0.132854, 0.132854, 0.132854", \
+            "0.155187, 0.155187, 0.155187, 0.155187, 0.155187, 0.155187, 0.155187, 0.155187, 0.155187, 0.155187, 0.155187, 0.155187, 0.155187, 0.155187, 0.155187", \
+            "0.17343, 0.17343, 0.17343, 0.17343, 0.17343, 0.17343, 0.17343, 0.17343, 0.17343, 0.17343, 0.17343, 0.17343, 0.17343, 0.17343, 0.17343", \
+            "0.18896, 0.18896, 0.18896, 0.18896, 0.18896, 0.18896, 0.18896, 0.18896, 0.18896, 0.18896, 0.18896, 0.18896, 0.18896, 0.18896, 0.18896", \
+            "0.20272, 0.20272, 0.20272, 0.20272, 0.20272, 0.20272, 0.20272, 0.20272, 0.20272, 0.20272, 0.20272, 0.20272, 0.20272, 0.20272, 0.20272", \
+            "0.21522, 0.21522, 0.21522, 0.21522, 0.21522, 0.21522, 0.21522, 0.21522, 0.21522, 0.21522, 0.21522, 0.21522, 0.21522, 0.21522, 0.21522", \
+            "0.2266, 0.2266, 0.2266, 0.2266, 0.2266, 0.2266, 0.2266, 0.2266, 0.2266, 0.2266, 0.2266, 0.2266, 0.2266, 0.2266, 0.2266" \
           );
         }
         rise_transition (delay_template_12x15) {
@@ -251,30 +272,41 @@ library (sg13g2_ebufn_2_tt_1p20V_25C) {
             "0.0195, 0.024943, 0.0305074, 0.0361198, 0.0418008, 0.0532006, 0.0646374, 0.08757, 0.110486, 0.202194, 0.32713, 0.533747, 0.87964, 1.4562, 2.41739" \
           );
         }
-        cell_fall (delay_template_7x8) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+      }
+      timing () {
+        related_pin : "TE_B";
+        timing_sense : positive_unate;
+        timing_type : three_state_disable;
+        when : "A";
+        sdf_cond : "(A == 1'b1)";
+        cell_fall (delay_template_9x8) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
           values ( \
-            "0.206688, 0.463776, 0.710499, 1.04504, 1.59771, 2.52314, 4.06614, 6.63884", \
-            "0.181046, 0.439962, 0.689974, 1.02696, 1.58174, 2.50877, 4.05296, 6.62642", \
-            "0.178913, 0.428018, 0.676754, 1.01362, 1.5687, 2.49626, 4.04091, 6.61471", \
-            "0.167602, 0.4205, 0.662413, 0.994993, 1.54738, 2.47338, 4.01744, 6.59101", \
-            "0.183664, 0.42009, 0.658925, 0.980536, 1.52189, 2.43912, 3.97688, 6.54673", \
-            "0.239084, 0.456128, 0.67565, 0.991133, 1.51186, 2.40431, 3.92205, 6.47514", \
-            "0.346987, 0.577626, 0.783071, 1.06539, 1.55655, 2.41457, 3.88123, 6.38784" \
+            "0.0255153, 0.0255153, 0.0255153, 0.0255153, 0.0255153, 0.0255153, 0.0255153, 0.0255153", \
+            "0.0317511, 0.0317511, 0.0317511, 0.0317511, 0.0317511, 0.0317511, 0.0317511, 0.0317511", \
+            "0.0283196, 0.0283196, 0.0283196, 0.0283196, 0.0283196, 0.0283196, 0.0283196, 0.0283196", \
+            "0.026297, 0.026297, 0.026297, 0.026297, 0.026297, 0.026297, 0.026297, 0.026297", \
+            "0.028478, 0.028478, 0.028478, 0.028478, 0.028478, 0.028478, 0.028478, 0.028478", \
+            "0.035148, 0.035148, 0.035148, 0.035148, 0.035148, 0.035148, 0.035148, 0.035148", \
+            "0.049322, 0.049322, 0.049322, 0.049322, 0.049322, 0.049322, 0.049322, 0.049322", \
+            "0.07783, 0.07783, 0.07783, 0.07783, 0.07783, 0.07783, 0.07783, 0.07783", \
+            "0.13468, 0.13468, 0.13468, 0.13468, 0.13468, 0.13468, 0.13468, 0.13468" \
           );
         }
-        fall_transition (delay_template_7x8) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+        fall_transition (delay_template_9x8) {
+          index_1 ("0.0186, 0.0381, 0.0576, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.00840361, 0.0313036, 0.0542036, 0.0854036, 0.137004, 0.223404, 0.367404, 0.607404");
           values ( \
-            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
-            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
-            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
-            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
-            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
-            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073", \
-            "0.0223207, 0.0825976, 0.144322, 0.228687, 0.368268, 0.601963, 0.991507, 1.64073" \
+            "0.0223207, 0.0825976, 0.144322, 0.228684, 0.368258, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228684, 0.368258, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228684, 0.368258, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228684, 0.368258, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228684, 0.368258, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228684, 0.368258, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228684, 0.368258, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228684, 0.368258, 0.601963, 0.991507, 1.64073", \
+            "0.0223207, 0.0825976, 0.144322, 0.228684, 0.368258, 0.601963, 0.991507, 1.64073" \
           );
         }
       }

@@ -36,7 +36,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 
 `signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written, then `signoff run signoff/sg13g2_io.toml` whole on the pads, which includes `signoff/sg13g2_io.limits.toml`. signoff compares no pad with the kit's tables (its `reference` check says N/A), so `opal-drift check` compares them itself and `make check` prints that kit median after signoff. `make check` ends with `make devices`, which prints the HBT figures at the three model sections and runs `signoff run signoff/sg13g2_hbt.toml` whole, which includes `signoff/sg13g2_hbt.limits.toml`. Three HBT figures of the kit's models miss the limits of `signoff/sg13g2_hbt.limits.toml` and stand on the pending list with their values; the two VA rows hold as a minimum the 150 V that the SG13G2 Process Specification gives as a target. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
 
-`signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it, and `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates. The one exception is a row whose reason starts with 'tool:' and which names exactly one signoff `arcs` item of a three-state output. signoff simulates such an output's load index without the pin's own capacitance, which OpenSTA adds, and `opal-drift convention` judges each of these items again after signoff runs (the method document, section Load of a three-state output).
+`signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it, and `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates. The one exception is a row whose reason starts with 'tool:' and which names exactly one signoff `arcs` item of a three-state output. signoff simulates such an output's load index without the pin's own capacitance, which OpenSTA adds, and `opal-drift convention` judges each of these items again after signoff runs (the method document, section Load of a three-state output). An item that still misses there stays open only on a row that names the fixed-step run of the same circuit which contradicts signoff's own simulation, and the test that keeps that run.
 
 ## Commands
 
