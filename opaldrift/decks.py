@@ -1,6 +1,5 @@
 from pathlib import Path
 
-
 import jinja2
 
 from . import cells as cellmod
