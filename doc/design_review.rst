@@ -277,7 +277,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R42
      - ``set_case_analysis`` on every side input did not keep OpenSTA to the state's ``when`` group. With every ``sg13g2_xor2_1`` A default table doubled, the fixture chain of A rising with B high moved from 282.86 to 332.84 ps, because OpenSTA keeps a pin's default group beside its conditional ones.
      - serious
-     - Every OpenSTA script of the project sets ``sta_cond_default_arcs_enabled`` to 0, which drops a default group wherever one of its conditional groups applies. The same chain then gave 282.80 ps with either default.
+     - Every OpenSTA script of the project sets ``sta_cond_default_arcs_enabled`` to 0, which drops a pin's default group wherever the pin has conditional groups. The same chain then gave 282.80 ps with either default.
      - ``tests/test_paths.py::test_slower_default_group_leaves_the_timed_chain_alone``
 
    * - R43

@@ -126,7 +126,7 @@ Each sensitising side state of a pin is simulated on both output edges and writt
 
 signoff's ``arcs`` items compare a default group with the range over its side states. For the ``sg13g2_xor2_1`` default groups they print, for example, ``ngspice 907.5 to 1650 ps`` against a table slew of 1648 ps (A to X fall at 96.6 ps and 300 fF). No single state's slew is compared: a copy of the file whose default slew tables held the smallest slew over the states passed every item, and so did a copy whose default delay tables held the smallest delay, although signoff's manual says that a delay must be that of the slowest state its ``when`` allows. A default group is what a timing tool uses when no state is known, so it must bound every state, and the bench keeps the largest. The pending row ``opal-drift:default-groups`` records this with a reason that starts with 'tool:', and the unseen-point gate below stands in for it. These two copies were checked with ``signoff run --only arcs`` on a one-cell configuration outside the repository, on the file written at commit f04b5fc.
 
-A ``when`` group is written with both output edges or not at all. OpenSTA takes a ``when`` group that case analysis makes true as the pin's only group, for both edges, so a group written with one edge would leave its state with no arc on the other once the side inputs are constant. When one edge of a state is left out, the other edge is left out with it, on a pending row whose reason starts with 'other edge:', and the pin's default group then times the state on both edges. The writer refuses a ``when`` group with one edge, and ``opal-drift check`` fails when a state of a pin with several states has neither a ``when`` group nor a default group that holds an edge. ``tests/test_paths.py`` times ``sg13g2_a221oi_1`` B1 and C1 in the three states that had been written with their fall edge alone, with OpenSTA's own settings and the side inputs held, and finds a path for both input edges, longest and shortest.
+A ``when`` group is written with both output edges or not at all. OpenSTA takes a ``when`` group that case analysis makes true as the pin's only group, for both edges, so a group written with one edge would leave its state with no arc on the other once the side inputs are constant. When one edge of a state is left out, the other edge is left out with it, on a pending row whose reason starts with 'other edge:', and the pin's default group then times the state on both edges. A state whose group is left out is timed by its pin's default group, which holds the slowest state, so a path through it runs late, and the shortest path through the pin is that of the fastest written group. The writer refuses a ``when`` group with one edge, and ``opal-drift check`` fails when a state of a pin with several states has neither a ``when`` group nor a default group that holds an edge. ``tests/test_paths.py`` times ``sg13g2_a221oi_1`` B1 and C1 in the three states that had been written with their fall edge alone, with OpenSTA's own settings and the side inputs held, and finds a path for both input edges, longest and shortest.
 
 Three-state outputs
 -------------------
@@ -435,11 +435,11 @@ Timed paths
 
 Every arc's fixture chain is timed both ways. ngspice runs the fixture with its driver copy, driven by a 100 ps ramp and with no capacitor added, so each net carries exactly the next copy's pin. The timed paths and playback keep this single driver copy, without the shaping copies of the supply-sensitivity study, because their figures are delays, not derivatives with respect to the supply. OpenSTA reads the written file and a Verilog module that holds every chain of the cell side by side, each side input on a port of its own, sets ``set_case_analysis`` on every side port at its copy's state, the same input transition on every source and no load on the ends, and reports each chain's arrival with ``report_checks -unconstrained``. A driven chain is timed from the driver's input to the receiver's output, and a disable chain to its own net, which OpenSTA sees as a port. The figure is OpenSTA's arrival against ngspice's, and the bound is 10 % of ngspice's. A chain that runs through a group left out of the file is not timed, and the check prints it with the groups it misses. Where every group it misses is a ``when`` group whose pin's default group is written, the chain is also timed through the written file with OpenSTA's own settings, which time the state by that default group as a user of the file would get it. That figure is printed apart and not judged, and ``opal-drift characterize`` adds it to the pending rows of the state's groups. It fails when one of those groups has no ``opal-drift:left-out`` row, when no fixture chain is timed at all, and when either edge of the adder's carry path is not timed. A carry path that OpenSTA cannot find fails with the mapped cells whose files lack a group named.
 
-``set_case_analysis`` alone does not keep OpenSTA to the state's ``when`` group. A pin whose conditional groups come with a default group keeps the default in the search, so doubling every ``sg13g2_xor2_1`` A default table moved the chain of A rising with B high from 282.86 to 332.84 ps. The scripts therefore set ``sta_cond_default_arcs_enabled`` to 0, which leaves the default group out wherever a conditional group applies; the same chain then gave 282.80 ps with either default (design review R42).
+``set_case_analysis`` alone does not keep OpenSTA to the state's ``when`` group. A pin whose conditional groups come with a default group keeps the default in the search, so doubling every ``sg13g2_xor2_1`` A default table moved the chain of A rising with B high from 282.86 to 332.84 ps. The scripts therefore set ``sta_cond_default_arcs_enabled`` to 0, which leaves a pin's default group out wherever the pin has conditional groups, so a state whose own group is left out has no arc. The same chain then gave 282.80 ps with either default (design review R42).
 
 OpenSTA 3.1.0 still takes the slew of a pin over every arc into it, including arcs from pins that case analysis holds and conditional groups that it disables. An arc from a held pin is read at that pin's transition of zero: in the ``sg13g2_xor2_1`` chain of B falling with A low, the A to X group with B high gave the cell's output a fall slew of 51.39 ps against 33.49 ps in ngspice, and the chain came out 4.3 % slow. Every script therefore also sets ``set_disable_timing`` on each arc from a held pin of every copy, because a held pin never switches, and that chain then came out 0.6 % slow. The conditional groups of the switching pin itself still lend their slews: in the chain of A falling with B low, the A to X group with B high gave 56.52 ps against 35.65 ps, and the chain came out 5.4 % slow in OpenSTA and 1.0 % slow walked through the tables of its own groups alone. The report gives both figures for every chain, and the delay and slew of the cell under test in its fixture beside OpenSTA's.
 
-``opal-drift characterize`` times every chain of a cell once its file has been played back, and writes the file again without the group under test of each chain that misses the bound, and without the other edge of its state where that is a ``when`` group (section State-dependent groups), each listed as ``opal-drift:left-out:GROUP/CORNER``, the group that misses with both arrivals. Leaving a group out can change which state a default group's waveform meets, so playback and the timed paths run again, in turn, until neither leaves a group out. The ``sg13g2_a221oi_1`` chain in which a falling B1 raises Y, with A1, A2 and C1 low and B2 high, came out 10.20 % slow in OpenSTA (270.31 against 245.29 ps) and 4.0 % slow walked, so that group is left out. Its sibling chains then came out at most 7.45 % slow.
+``opal-drift characterize`` times every chain of a cell once its file has been played back, and writes the file again without the group under test of each chain that misses the bound, and without the other edge of its state where that is a ``when`` group (section State-dependent groups), each listed as ``opal-drift:left-out:GROUP/CORNER``, the group that misses with both arrivals. Leaving a group out can change which state a default group's waveform meets, so playback and the timed paths run again, in turn, until neither leaves a group out. The ``sg13g2_a221oi_1`` chain in which a falling B1 raises Y, with A1, A2 and C1 low and B2 high, came out 10.20 % slow in OpenSTA (270.31 against 245.29 ps) and 4.0 % slow walked, so that group is left out, and the fall edge of its state with it. The chains of the other B1 states then came out at most 7.45 % slow, and through the written file, which times the left-out state by B1's default group, that chain comes out 24.06 % slow (304.30 against 245.29 ps).
 
 The mapped adder (see Checks) is written as a SPICE netlist from Yosys's ``write_json``, each instance with the kit's subcircuit pin order and the supplies tied, because ``write_spice`` uses Liberty's pin order without VDD and VSS. A DC run over 14 fixed input vectors must give every output within 10 % of the rail that the Verilog gives before any timing. The carry path runs in propagate mode (a = 1111, b = 0000, so a XOR b is high in every bit, with select and bypass low), from a 100 ps ramp on ``cin`` to ``cout`` loaded by 5 fF, for both edges of ``cin``. OpenSTA times the same netlist with ``set_case_analysis`` on every ``a``, ``b``, ``bypass`` and ``select`` input, writes its SDF with ``write_sdf``, and a second OpenSTA run reads the SDF back onto the netlist; any warning or error fails the check. ABC maps the carry onto ``sg13g2_nand2_1``, whose tables every corner keeps, so the carry path is timed at every corner that is built.
 
