@@ -566,3 +566,148 @@ def test_three_state_bus_longest_path_within_ten_percent(kit_environment, tmp_pa
           f"{sta['max'] * 1e12:.1f} ps ({longest * 100:+.1f} %), shortest {sta['min'] * 1e12:.1f} ps "
           f"({shortest * 100:+.1f} %)")
     assert abs(longest) * 100 <= paths.PATH_PCT, f"longest {longest * 100:+.1f} %, shortest {shortest * 100:+.1f} %"
+
+
+# one-gate paths and long chains whose nets carry real receivers, not lumped capacitors
+
+INV, NAND = ("sg13g2_inv_1", "A", {}), ("sg13g2_nand2_1", "A", {"B": 1})
+GATE_SLEW_SHARE = 0.6
+
+
+def gate_chain(stages, fanout, ends):
+    """Instances of a chain of inverting cells from n0: each stage drives the next on its own pin, every net
+    past the first carries fanout copies of its receiver, and the last net carries the end cells. Returns
+    (name, cell, {pin: net}) for each instance and the last net."""
+    table = cells.load_cells()
+    found = []
+
+    def place(name, stage, net_in, net_out):
+        cell, pin, sides = stage
+        nets = {pin: net_in, table[cell].output: net_out}
+        # a side pin without a level is a free input of the chain
+        nets.update({side: side.lower() if level is None else "hi" if level else "lo" for side, level in sides.items()})
+        found.append((name, cell, nets))
+
+    for index, stage in enumerate(stages):
+        place(f"s{index}", stage, f"n{index}", f"n{index + 1}")
+        if index:
+            for copy in range(fanout - 1):
+                place(f"f{index}_{copy}", stage, f"n{index}", f"f{index}_{copy}_y")
+    for copy, stage in enumerate(ends):
+        place(f"e{copy}", stage, f"n{len(stages)}", f"e{copy}_y")
+    return found, f"n{len(stages)}"
+
+
+def chain_spice(folder, corner, instances, last, end_cap, slew, edge, inverting, stop=2e-9):
+    """ngspice's delay from n0 to the last net, 50 % to 50 %, from the operating point, at a fixed 0.5 ps step."""
+    table = cells.load_cells()
+    lines = []
+    for name, cell, nets in instances:
+        supplies = {"VDD": "vdd", "VSS": "vss"}
+        lines.append(f"x{name} " + " ".join({**supplies, **nets}.get(pin, pin).replace("hi", "vdd").replace("lo", "vss")
+                                            for pin in table[cell].pins) + f" {cell}")
+    start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
+    run_deck(folder, "gate_chain.sp.j2", section=corner.section, netlist=kit.kit_path("netlist"), temp=corner.temp,
+             vdd=corner.vdd, start=start, end=end, edge_start=BUS_EDGE_START,
+             edge_end=BUS_EDGE_START + slew / GATE_SLEW_SHARE, instances=lines, last=last, end_cap=end_cap,
+             step=0.5e-12, stop=stop)
+    wave = np.loadtxt(folder / "wave.txt", skiprows=1)
+    out_edge = edge if not inverting else ("fall" if edge == "rise" else "rise")
+    return (crossing(wave[:, 0], wave[:, 2], corner.vdd / 2, out_edge)
+            - crossing(wave[:, 0], wave[:, 1], corner.vdd / 2, edge))
+
+
+def chain_sta(folder, instances, last, end_cap, slew, edge):
+    """OpenSTA's longest and shortest arrival at the last net for an edge of n0, on the committed files; hi and lo
+    are held by case analysis, and any other input is free."""
+    folder.mkdir(parents=True, exist_ok=True)
+    table = cells.load_cells()
+    nets = sorted({net for _, _, pins in instances for net in pins.values()} - {"n0", "hi", "lo"})
+    outputs = [net for net in nets if net == last or net.endswith("_y")]
+    free = sorted({net for _, cell, pins in instances for pin, net in pins.items()
+                   if pin != table[cell].output and net not in ("n0", "hi", "lo") and not net.startswith(("n", "f"))})
+    wires = [net for net in nets if net not in outputs and net not in free]
+    inputs = ["n0", "hi", "lo"] + free
+    ports = inputs + outputs
+    verilog = [f"module chain ({', '.join(ports)});", f"  input {', '.join(inputs)};",
+               f"  output {', '.join(outputs)};"]
+    if wires:
+        verilog.append(f"  wire {', '.join(wires)};")
+    verilog += [f"  {cell} {name} ({', '.join(f'.{pin}({net})' for pin, net in pins.items())});"
+                for name, cell, pins in instances] + ["endmodule", ""]
+    (folder / "chain.v").write_text("\n".join(verilog))
+    names = sorted({cell for _, cell, _ in instances})
+    lines = [f"read_liberty {BASELINE / name}.lib" for name in names]
+    lines += ["read_verilog chain.v", "link_design chain", f"set_input_transition {slew * 1e9:g} [get_ports n0]",
+              "set_load 0 [all_outputs]", f"set_load {end_cap * 1e12:g} [get_ports {last}]"]
+    lines += ["set_case_analysis 1 [get_ports hi]", "set_case_analysis 0 [get_ports lo]"]
+    for delay in ("max", "min"):
+        lines += [f'puts "opal {delay} begin"',
+                  f"report_checks -unconstrained -path_delay {delay} -{edge}_from [get_ports n0] "
+                  f"-to [get_ports {last}] -format full -digits 6",
+                  f'puts "opal {delay} end"']
+    output = paths.run_script(folder, "chain.tcl", "\n".join(lines) + "\n")
+    found = {}
+    for delay in ("max", "min"):
+        report = re.search(rf"^opal {delay} begin$(.*?)^opal {delay} end$", output, re.M | re.S)[1]
+        arrivals = paths.ARRIVAL.findall(report)
+        assert len(arrivals) == 1, f"{edge} {delay}: {len(arrivals)} paths"
+        found[delay] = float(arrivals[0]) * 1e-9
+    return found
+
+
+# stages, fan-out, cells on the last net, capacitor on the last net, input transition and run length
+GATE_PATHS = {
+    "inv_1-into-one-inv_1": ([INV], 1, [INV], 0.0, 0.1e-9, 0.5e-9),
+    "inv_1-into-three-nand2_1": ([INV], 1, [NAND] * 3, 0.0, 0.3e-9, 1e-9),
+    "eight-inv_1": ([INV] * 8, 1, [], 4e-15, 60e-12, 1e-9),
+    "ten-inv_1-fanout-4": ([INV] * 10, 4, [INV] * 4, 0.0, 60e-12, 1.5e-9),
+    "eight-nand2_1-fanout-3": ([NAND] * 8, 3, [NAND] * 3, 0.0, 100e-12, 1.5e-9),
+}
+ONE_GATE_MISS = pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="listed miss: the written input capacitance is the charge over the whole swing, so a driver's delay "
+           "into one receiver reads 11 to 15 % slow; no single capacitance of the pin meets both these paths and "
+           "the long chains with tables that signoff re-simulates as a ramp into a lumped capacitor")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("name", [pytest.param(name, marks=ONE_GATE_MISS) if name.startswith("inv_1-into") else name
+                                  for name in GATE_PATHS])
+def test_gate_paths_through_real_receivers_within_ten_percent(kit_environment, tmp_path, name, edge):
+    stages, fanout, ends, end_cap, slew, stop = GATE_PATHS[name]
+    instances, last = gate_chain(stages, fanout, ends)
+    corner = kit.get_corner(CORNER)
+    spice_delay = chain_spice(tmp_path / "spice", corner, instances, last, end_cap, slew, edge, len(stages) % 2 == 1,
+                              stop)
+    sta = chain_sta(tmp_path / "sta", instances, last, end_cap, slew, edge)
+    error = (sta["max"] - spice_delay) / spice_delay
+    print(f"{name}, in {edge}: ngspice {spice_delay * 1e12:.2f} ps, OpenSTA {sta['max'] * 1e12:.2f} ps "
+          f"({error * 100:+.1f} %)")
+    assert abs(error) * 100 <= paths.PATH_PCT, f"{error * 100:+.1f} %"
+
+
+C1_STATES = [{"A1": a1, "A2": a2, "B1": b1, "B2": b2} for a1 in (0, 1) for a2 in (0, 1) for b1 in (0, 1) for b2 in (0, 1)
+             if not (a1 and a2) and not (b1 and b2)]
+C1_MISS = pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="listed miss: through the written input capacitances the longest path through C1 with its side inputs "
+           "free reads 11.8 % slow against the slowest state for a falling input")
+
+
+@pytest.mark.parametrize("edge", ["rise", pytest.param("fall", marks=C1_MISS)])
+def test_a221oi_c1_with_free_side_inputs_against_its_slowest_state(kit_environment, tmp_path, edge):
+    corner = kit.get_corner(CORNER)
+    assert len(C1_STATES) == 9
+    slowest = 0.0
+    for number, state in enumerate(C1_STATES):
+        instances, last = gate_chain([INV, ("sg13g2_a221oi_1", "C1", state), INV], 1, [])
+        slowest = max(slowest, chain_spice(tmp_path / f"spice{number}", corner, instances, last, 5e-15, 0.1e-9, edge,
+                                           True, 0.6e-9))
+    free = ("sg13g2_a221oi_1", "C1", {side: None for side in C1_STATES[0]})
+    instances, last = gate_chain([INV, free, INV], 1, [])
+    sta = chain_sta(tmp_path / "sta", instances, last, 5e-15, 0.1e-9, edge)["max"]
+    error = (sta - slowest) / slowest
+    print(f"C1 with free side inputs, in {edge}: slowest state in ngspice {slowest * 1e12:.2f} ps, OpenSTA longest "
+          f"{sta * 1e12:.2f} ps ({error * 100:+.1f} %)")
+    assert abs(error) * 100 <= paths.PATH_PCT, f"{error * 100:+.1f} %"
