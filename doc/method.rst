@@ -295,6 +295,35 @@ Pin capacitance
 
 The capacitance of an input is the charge drawn from its ramp source over the swing, divided by VDD, with the other inputs at the pin's first sensitising state and the output loaded by the first load index. This charge includes the Miller charge of the switching output. ``capacitance`` is the mean of ``rise_capacitance`` and ``fall_capacitance``.
 
+A real receiver draws most of its Miller charge after its net has crossed 50 %, so it slows its driver's delay less than its written capacitance does and slows the net's tail more than any lumped capacitor. The written capacitance trades one against the other. ``tests/test_paths.py`` times paths through real receivers by OpenSTA on the committed files against ngspice at tt_1p20V_25C (input transition in parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - rise
+     - fall
+   * - ``sg13g2_inv_1`` into one ``sg13g2_inv_1`` (0.1 ns)
+     - +11.1 %
+     - +11.3 %
+   * - ``sg13g2_inv_1`` into three ``sg13g2_nand2_1`` A inputs, B high (0.3 ns)
+     - +13.1 %
+     - +13.1 %
+   * - ``sg13g2_inv_1``, ``sg13g2_a221oi_1`` C1 and ``sg13g2_inv_1`` with 5 fF, side inputs free, against the slowest state (0.1 ns)
+     - +6.9 %
+     - +11.8 %
+   * - eight ``sg13g2_inv_1``, fan-out 1, 4 fF at the end (60 ps)
+     - +1.5 %
+     - +1.1 %
+   * - ten ``sg13g2_inv_1``, fan-out 4 (60 ps)
+     - -4.8 %
+     - -5.6 %
+   * - eight ``sg13g2_nand2_1``, fan-out 3, B high (100 ps)
+     - +0.2 %
+     - +0.5 %
+
+The first two paths and the C1 fall miss the bound of 10 % and stand as listed misses (design review R70). No pin capacitance was found that meets all of them, because the tables must stay what signoff re-simulates, a straight ramp into a lumped capacitor, and OpenSTA reads one capacitance a pin and edge. Three were tried on these paths with every table point simulated at exactly the slew and load that the lookups read, by a script outside the repository: the charge up to the input's 50 % crossing (``sg13g2_inv_1`` A 2.54 and 2.49 fF) left the long chains 14 to 31 % fast, the charge between the input's 20 and 80 % crossings of a 60 ps ramp (3.56 and 3.44 fF) left them 10.1 to 10.7 % fast, and the capacitance fitted to a driver copy's delay and slew into one to four real receivers at five shipped slews (3.61 and 3.43 fF) left a one-gate path 12.2 % slow.
+
 Runs and cache
 --------------
 

@@ -667,8 +667,8 @@ GATE_PATHS = {
 ONE_GATE_MISS = pytest.mark.xfail(
     strict=True, raises=AssertionError,
     reason="listed miss: the written input capacitance is the charge over the whole swing, so a driver's delay "
-           "into one receiver reads 11 to 15 % slow; no single capacitance of the pin meets both these paths and "
-           "the long chains with tables that signoff re-simulates as a ramp into a lumped capacitor")
+           "into one receiver reads 11 to 13 % slow; of three other capacitances tried, the best missed a long "
+           "chain by 10.7 % (design review R70)")
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -692,7 +692,7 @@ C1_STATES = [{"A1": a1, "A2": a2, "B1": b1, "B2": b2} for a1 in (0, 1) for a2 in
 C1_MISS = pytest.mark.xfail(
     strict=True, raises=AssertionError,
     reason="listed miss: through the written input capacitances the longest path through C1 with its side inputs "
-           "free reads 11.8 % slow against the slowest state for a falling input")
+           "free reads 11.8 % slow against the slowest state for a falling input (design review R70)")
 
 
 @pytest.mark.parametrize("edge", ["rise", pytest.param("fall", marks=C1_MISS)])
