@@ -284,7 +284,7 @@ signoff's report shows which three-state items it simulates. It simulated the A 
 Grid refinement
 ---------------
 
-Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. Refinement aims at 0.8 of the bound (5 % or 2 ps, whichever is larger), and a centre needs a point when its delay or slew error is larger than that. The share is below 1 because the error between points peaks away from the centre where the delay bends near the smallest load. On ``sg13g2_buf_8`` A to X fall, a centre at 0.90 of the bound left 1.005 of it a quarter of the way into the load interval from 1 to 94.1 fF, on the 18.6 ps row. For a centre that needs a point, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre is within 0.8 of the bound. A default group is judged with its states on the grid they share, from the largest delay and slew over its states at each point, so a bend where the slowest state changes gains points like any other. The shipped grid always stays a subset of the written one.
+Tables are first measured on the shipped grid. The centre of every grid cell is then simulated and compared with bilinear interpolation of the table, which is how OpenSTA reads between points. Refinement aims at 0.8 of the bound (5 % or 2 ps, whichever is larger), and a centre needs a point when its delay or slew error is larger than that. A disable table aims at 0.5 of the bound, because it is a function of the slew alone whose bumps can put the largest error well off the centre: at tt_1p50V_25C the 1Z delay rises to 22.70 ps at 31.6 ps and falls back to 22.30 ps at 38.1 ps, so a centre at 0.58 of the bound left 1.08 of it one third into its interval. The share is below 1 because the error between points peaks away from the centre where the delay bends near the smallest load. On ``sg13g2_buf_8`` A to X fall, a centre at 0.90 of the bound left 1.005 of it a quarter of the way into the load interval from 1 to 94.1 fF, on the 18.6 ps row. For a centre that needs a point, the four midpoints of the cell's edges are simulated as well. The axis whose edge midpoints miss more gains the centre's coordinate, because a centre's error is the sum of both axes' errors. The new points and centres are simulated, and the loop runs until every centre is within 0.8 of the bound. A default group is judged with its states on the grid they share, from the largest delay and slew over its states at each point, so a bend where the slowest state changes gains points like any other. The shipped grid always stays a subset of the written one.
 
 Each axis gains up to four points towards 0.8 of the bound. Past four, and up to eight in all, an axis gains a point only for a centre that misses the bound itself. The grid of an output edge therefore differs from what four points give only where one of its arcs still misses the bound after them. In every pass the candidates of an axis are taken worst centre first, as far as the axis has room, and the others wait for the next pass. Once the axis that a centre needs has no point left for it, an arc whose centre is within the bound is kept, and the unseen-point gate judges it. An arc whose centre still misses the bound is left out of the written library and printed as a pending row with its measured error. A default group that misses is left out by its own name, and its states are kept.
 

@@ -15,6 +15,11 @@ CAP_ADDED = 8
 # sg13g2_buf_8 a centre at 0.90 of the bound left 1.005 a quarter of the way into its load interval.
 REFINE_SHARE = 0.8
 
+# A disable table is a function of the slew alone, and its bumps can put the largest error well off
+# the centre of an interval: at tt_1p50V_25C the 1Z delay rises to 22.70 ps at 31.6 ps and falls back
+# to 22.30 ps at 38.1 ps, so a centre at 0.58 of the bound left 1.08 a third of the way in.
+RELEASED_SHARE = 0.5
+
 
 @dataclass
 class ArcTable:
@@ -241,9 +246,10 @@ def refine(runner, setup, cell, arcs, grid, budget, log=print):
             if view in misses:
                 continue
             delay, slew = table_of(current[view], grid)
+            share = RELEASED_SHARE if view.released else REFINE_SHARE
             for cell_index, point in centres(grid):
                 ratio = centre_ratio(current[view], grid, delay, slew, point)
-                if ratio > REFINE_SHARE:
+                if ratio > share:
                     failing.setdefault(cell_index, []).append((view, ratio))
         if not failing:
             break

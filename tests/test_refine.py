@@ -619,3 +619,26 @@ def test_a_three_state_output_counts_a_fourth_gate_point_for_its_driven_arcs():
     # 11 by 11 with the cap: 121 points, three a point for every arc and a fourth for the driven ones
     assert refine.most_unseen(grids, arcs) == 3 * 121 * len(arcs)
     assert refine.most_unseen(grids, arcs, three_state=True) == 4 * 121 * driven + 3 * 121 * released
+
+
+# a disable table is refined to a smaller share of its bound, because its bumps in slew can put the
+# largest error off the centre of an interval
+
+@pytest.mark.parametrize("share, gains", [(0.49, False), (0.51, True), (0.79, True)])
+def test_disable_centre_past_its_smaller_share_gains_a_slew(monkeypatch, share, gains):
+    cell = cells.load_cells()["sg13g2_ebufn_2"]
+    [arc] = [arc for arc in cells.three_state_arcs(cell) if arc.released and arc.output_edge == "fall"]
+    # a driven table at any of these shares would gain nothing
+    assert share < refine.REFINE_SHARE
+    bent = exchanged(bent_in_load(height_for(share)))
+    models = {arc: point_of(bent, bent)}
+    monkeypatch.setattr(measure, "simulate", fake_simulate(models))
+    grid = on_grid()
+
+    tables, misses = refine.refine(None, None, cell, [arc], grid, measure.Budget(10_000), log=lambda text: None)
+
+    assert misses == {} and [table.arc for table in tables] == [arc]
+    assert (grid.added_slews >= 1) is gains
+    assert grid.added_loads == 0
+    if gains:
+        assert worst_centre(models[arc], grid.slews, grid.loads) <= refine.RELEASED_SHARE
