@@ -30,8 +30,6 @@ set num_threads=1
 
 let step = 0
 let run_end = 0
-let bound = 0
-let early = 0
 let target = 0
 let tries = 0
 let done = 0
@@ -39,8 +37,7 @@ let ok = 0
 
 * Runs are set with alter, because a reset reads the models again. The load index does not enter
 * the circuit, so the points of one slew share one run. A run is doubled in length when the current
-* has not fallen far enough by its end, and repeated once its largest step proves larger than twice
-* the share of the input ramp and the current's fall that the run itself measured.
+* has not fallen far enough by its end.
 {%- for run in runs %}
 {% set r = 'r' ~ loop.index0 -%}
 * run {{ r }}: slew {{ run.slew }}
@@ -52,27 +49,17 @@ let done = 0
 while done = 0
   tran $&step $&run_end 0 $&step
   let {{ r }}_tin = -1
-  let {{ r }}_tearly = -1
   let {{ r }}_toff = -1
   meas tran {{ r }}_tin when v(in)={{ v_in_mid }} {{ arc.input_edge }}=1
   meas tran {{ r }}_istart find i(vclamp) at={{ tedge }}
-  let early = {{ r }}_istart * {{ early_share }}
   let target = {{ r }}_istart * {{ off_share }}
-  meas tran {{ r }}_tearly when i(vclamp)=$&early cross=last
   meas tran {{ r }}_toff when i(vclamp)=$&target cross=last
-  let ok = ({{ r }}_tin gt 0) * ({{ r }}_tearly gt 0) * ({{ r }}_toff gt 0)
   * a missing input crossing is an error in the deck, never a retry
   if {{ r }}_tin lt 0
     let done = 3
   else
-    if ok gt 0
-      let bound = ({{ run.ramp_time }} + mag({{ r }}_toff - {{ r }}_tearly)) / {{ steps_per_transition }}
-      if step gt 2 * bound
-        let step = bound
-        let tries = tries + 1
-      else
-        let done = 1
-      end
+    if {{ r }}_toff gt 0
+      let done = 1
     else
       let run_end = run_end * 2
       let tries = tries + 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R65 to R67, the second part of R63 and the README's claim of a waveform at every point come from one fresh reviewer of this change, who had the requirements, the plan, its review and the change, and who worked each case on a copy of the project and its build with every run read from the cache. The same reviewer found sound that the gates of ``opal-drift check`` read the very runs that ``opal-drift characterize`` judged, that the pending rows of every corner match its characterisation, the cap and the computed ceilings, the distance of the gate points from every point refinement can simulate, the figures of the README, and the edges, side states and stage loads of the shaping copies. Rows P2, P3 and P5 come from the plan's review of the next release, P6 and P7 were found while the first pads were built, and H1 to H6 while the HBT benches were built. Row H7, the target reading of H1 and the wording of H6 come from one fresh reviewer of the HBT change, who had the code, the method document and the change, read the limits of the kit's copy of the SG13G2 Process Specification from the text positions of its PDF, and worked each case with the project's benches and decks of its own, at commit 8eb86e7. The same reviewer found sound the bench circuits, IC07 and BETA, fT and fmax against separate decks of other topologies, the peak rule and step, the avalanche origin of the low VA, the match of signoff's runs with ``opal-drift devices``, the planted fault, the Runner's unchanged cache entries for the cells, and the device drift. Rows P8 to P10 come from one fresh reviewer of the pads change, who had the code, the method document and the change, and who worked each case with runs of the project's own code and signoff on a copy at commit b6bda82. The same reviewer found sound the standard-cell libraries (all eight rebuilt byte-equal to the committed baseline), the thresholds and ramp on two swings, 12 pad points against a fixed 2 ps step (within 0.007 of the bound), the staged netlist and its tie, the diode copy, the added ``p2c`` load, signoff's circuit against the project's, the kit median at the kit's grid points and the pad pending rows. Rows R68 to R70 were reported in the project's issues and reproduced with OpenSTA and ngspice on the committed files. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
+This table holds the faults found in the architecture, each with the concrete case that shows it. Rows R1 to R14 come from the plan's review by reviewers who had only the requirements, the plan, the supply-sensitivity paper, signoff's manual and the kit, and each is fixed in the architecture. Rows D1 to D4 come from a second set of cases read from the plan. D1 to D3 were reproduced with short ngspice runs or a few lines of arithmetic (see `Runs behind the figures`_), and D4 follows from the plan's text. Their fixes are rules for parts that are not built yet. Rows R15 and R16 were found in the first three-cell library, and R17 while R15 was repaired. Rows R18 to R21 come from one fresh reviewer of that repair, who had the requirements, the plan, the method document's sections on decks and checks, and the code, and who worked each case with ngspice 45 runs of the project's own code. Rows R22 to R26 were found while the multi-input cells were built, and R30 by reading the tests after R28. Rows R27 to R29 come from one fresh reviewer of that work, who had the code, the method document and the last three commits' changes, and who worked each case with ngspice 45, OpenSTA and Yosys runs of the project's own code. Rows R31 to R34 and R38 were found while ``sg13g2_ebufn_2`` was built. Rows R35 to R37 come from one fresh reviewer of that work, who had the requirements, the plan, the change and a signoff report of the cell, and who worked each case with ngspice 45 and OpenSTA runs of the project's own code. The same reviewer found the enable start, the truth check of a released output (within 0.77 % of mid-rail at every corner it tried), the load convention and ``opal-drift convention`` sound. Rows C1 to C6 come from one fresh reviewer of the plan's change that cuts the work of a point and budgets CI for the whole mission, who checked each case with short ngspice runs or the measured figures. Row R41 was found while the ECSM waveforms were written, with a first playback deck that was not kept in the repository, and its figures were made again with the playback decks of the change that builds the gate. Row R42 was found while the timed paths were built. Rows R43 to R46 come from one fresh reviewer of the playback change, who had the code, the method document and the change, and who worked each case with ngspice 45 runs of the project's own code. The same reviewer found sound the independence of a point from the others in its deck (every point run alone gave the same figures), the step (25 times finer moved a receiver delay by at most 0.011 ps), the stop of all 385 fresh decks, the ideal source, the edges and states of the receivers, the wiring of the three-state fixture and the left-out rule. Rows R47 and R48 were found while the other corners were characterised, and R49 and R50 while the sensitivity study was built. Rows R51 to R58 come from one fresh reviewer of the drift change, who had the requirements of its two issues, the code, the tests, the planted faults and the drift document, and who worked each case with runs of the project's own code, one cell at a time, on a copy of a CI run's cache; R58 was read from the code and not run. The same reviewer found the tolerance limits sound for zero and negative references and for negative crossing times, found each writer fault caught with its own line, and found no group of the committed libraries that the pending list leaves out. Rows P1 and P4 come from one fresh reviewer of the plan's change that judges a group's tables and waveforms apart and lets refinement add up to eight points an axis, and R59 and R60 were found while that change was built. Rows R61 to R63 were found while every corner was built again with it, and R64 is the supply-sensitivity study's finding that its repair fixes. Rows R65 to R67, the second part of R63 and the README's claim of a waveform at every point come from one fresh reviewer of this change, who had the requirements, the plan, its review and the change, and who worked each case on a copy of the project and its build with every run read from the cache. The same reviewer found sound that the gates of ``opal-drift check`` read the very runs that ``opal-drift characterize`` judged, that the pending rows of every corner match its characterisation, the cap and the computed ceilings, the distance of the gate points from every point refinement can simulate, the figures of the README, and the edges, side states and stage loads of the shaping copies. Rows P2, P3 and P5 come from the plan's review of the next release, P6 and P7 were found while the first pads were built, and H1 to H6 while the HBT benches were built. Row H7, the target reading of H1 and the wording of H6 come from one fresh reviewer of the HBT change, who had the code, the method document and the change, read the limits of the kit's copy of the SG13G2 Process Specification from the text positions of its PDF, and worked each case with the project's benches and decks of its own, at commit 8eb86e7. The same reviewer found sound the bench circuits, IC07 and BETA, fT and fmax against separate decks of other topologies, the peak rule and step, the avalanche origin of the low VA, the match of signoff's runs with ``opal-drift devices``, the planted fault, the Runner's unchanged cache entries for the cells, and the device drift. Rows P8 to P10 come from one fresh reviewer of the pads change, who had the code, the method document and the change, and who worked each case with runs of the project's own code and signoff on a copy at commit b6bda82. The same reviewer found sound the standard-cell libraries (all eight rebuilt byte-equal to the committed baseline), the thresholds and ramp on two swings, 12 pad points against a fixed 2 ps step (within 0.007 of the bound), the staged netlist and its tie, the diode copy, the added ``p2c`` load, signoff's circuit against the project's, the kit median at the kit's grid points and the pad pending rows. Rows R68 to R70 were reported in the project's issues and reproduced with OpenSTA and ngspice on the committed files. Rows R71 and R72 come from one fresh reviewer of those repairs, who had the code, the method document and the change, and who worked each case with OpenSTA and ngspice runs of the project's own code on a copy at commit 094ba55. The same reviewer found sound the disable current at a fixed 0.1 ps step at four corners (one crossing of the tenth in each run, and the written tables matched), the refinement share of the disable tables at tt_1p50V_25C, the figures through the default groups on the typical corner's pending rows, the two OpenSTA settings behind R42 and R69, ``uncovered_states`` on the baseline and on a copy stripped of a default edge, and the written ``sg13g2_a221oi_1`` against commit 7434904. Rows R39 and R40 come from one fresh reviewer of the one-run decks that the change built, who had the requirements, the plan's sections on decks and budgets, the change and the method document, and who compared 226 points of six cells at tt_1p20V_25C, ss_1p08V_125C and ff_1p32V_m40C with a fixed fine step, all with ngspice 45 runs of the project's own code.
 
 The bound written "5 % or 2 ps" means whichever of the two is larger, and the drift tolerance "1 % or 0.5 ps" likewise.
 
@@ -523,6 +523,16 @@ The ``sg13g2_inv_1`` decks simulate the four corners of the first grid cell (sle
      - moderate
      - None, because each of three capacitances tried missed a path (method document, section Pin capacitance).
      - listed misses in ``tests/test_paths.py``
+   * - R71
+     - A disable arc ends when the released driver lets go, before the net crosses 50 % under a driver still turning on. The bus reads 14.0 to 18.4 % fast at 1 and 2.5 ns inputs, and 12.4 % with a third released output.
+     - serious
+     - None yet, and the cases stand as listed misses.
+     - ``tests/test_paths.py::test_three_state_bus_at_slow_inputs_and_with_a_third_output``
+   * - R72
+     - OpenSTA writes a disable group's ``sdf_cond`` as one conditional IOPATH and reads it back onto both disable arcs, so an SDF round trip of the bus gave u1's 1Z 0.08 ns against 0.03 ns from Liberty.
+     - minor
+     - None. The project's SDF check covers the adder alone.
+     - not covered
    * - deck
      - measured
      - figure

@@ -177,7 +177,7 @@ With A held, an enable or disable group without a ``when`` would still give Open
 
 An enable arc starts with Z released and held at the other rail by an initial condition (``.ic``), and is then measured like a combinational arc.
 
-A disable arc starts with Z driven and held at mid-rail by a voltage source, as a driver that takes the net over would pull it through its edge. As TE_B rises, the current that the cell still sinks or sources into Z falls, and the delay runs from TE_B's 50 % crossing until that current has fallen to a tenth of its value before the edge. The load index does not enter this circuit, so a disable table is flat in load, as the kit's are, and the points of one slew in a deck share one run. A disable run lasts the ramp plus 200 ps and is doubled while the current has not fallen far enough. Its largest step is a quarter of the ramp plus the time from the current's fall to a half to its fall to a tenth.
+A disable arc starts with Z driven and held at mid-rail by a voltage source, as a driver that takes the net over would pull it through its edge. As TE_B rises, the current that the cell still sinks or sources into Z falls, and the delay runs from TE_B's 50 % crossing until that current has fallen to a tenth of its value before the edge. The load index does not enter this circuit, so a disable table is flat in load, as the kit's are, and the points of one slew in a deck share one run. A disable run lasts the ramp plus 200 ps and is doubled while the current has not fallen far enough. Its largest step is a quarter of the ramp, and the truncation error sets the step where the current falls.
 
 A released output has no slew of its own, but OpenSTA needs transition tables in every group (it warns "missing rise_transition" without them), and it takes the largest slew over every arc into Z for every path through Z. A disable group's transition tables therefore hold, at each load, the smallest slew of the same output edge over the slew index of the A to Z table, so that a disable arc never slows a data path. With the delay in them, ``sg13g2_ebufn_2`` driving ``sg13g2_inv_1`` at 5 fF came out 48 % slower in OpenSTA than in ngspice, because Z's slew became 194.9 ps against 29.9 ps (design review R35).
 
@@ -210,11 +210,11 @@ How far Z moves once it is released, and how fast, is set by whatever else holds
      - 104.6 ps (-67.4 %)
    * - 50 fF
      - fall
-     - 333.6 ps
-     - 313.1 ps (-6.1 %)
-     - 205.3 ps (-38.4 %)
+     - 334.1 ps
+     - 313.1 ps (-6.3 %)
+     - 205.3 ps (-38.5 %)
 
-The longest path runs through the enable arc of the output that takes the net, and must lie within 10 % of ngspice. The shortest path runs through the disable arc of the output that lets go, which moves no data onto the net, and is recorded, not judged. For the falling input the two drivers overlap, which no table of either holds, so the longest path is fast.
+The longest path must lie within 10 % of ngspice, and the shortest is recorded, not judged. For a rising input the longest path runs through u2's enable arc and the shortest through u1's disable arc, which moves no data onto the net. For a falling input the two drivers overlap, which no table of either holds: at 5 fF the longest path runs through u2's disable arc and at 50 fF through u1's enable arc, and both come out fast. No table holds the time the net takes to cross 50 % once the released driver has let go while the other is still turning on, so the falling input at 1 and 2.5 ns comes out 14.0 to 18.4 % fast, and with a third, released output on the net at 0.1 ns and 5 fF 12.4 and 12.6 % fast, while the rising input at 1 and 2.5 ns lies within +3.2 %. The test keeps these cases, the fast ones as listed misses (design review R71).
 
 The enable rise (TE_B falling with A high) is the hardest table of the library. Nothing opposes the pull-up of a released output, so Z starts to rise as soon as TE_B falls below VDD less the pMOS threshold. With a 2.507 ns TE_B slew the delay runs from -185 ps at the index 5.5 fF to +107 ps at 17 fF (a run outside the repository, before commit 59092b7), and the bend is too sharp for bilinear interpolation within 2 ps with four points added an axis: a centre still missed by 5.63 times its bound with the one-run decks of commit 7406af1. Refinement may therefore add up to eight points an axis where a centre still misses its bound after four (section Grid refinement). The rise grid of the cell, which its A to Z rise shares, then holds the figures below, from the corners build that ``results/corners.rst`` names. Where the group's tables pass, its waveforms are judged apart, and they miss playback at the slowest slew into the fixture's own load (design review R41).
 

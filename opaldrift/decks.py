@@ -38,7 +38,7 @@ RUN_SPAN = 200e-12
 RUN_OHMS = 40e3
 
 # a disable arc holds its output at this share of the swing and is timed to the driver's current there
-# falling to a tenth of its driven value; the fall to a half bounds the time step
+# falling to a tenth of its driven value; in the fixture the fall to a half bounds the time step
 DISABLE_CLAMP = 0.5
 DISABLE_OFF = 0.10
 DISABLE_EARLY = 0.5
@@ -300,7 +300,6 @@ def render_disable(setup, cell, arc, points):
         runs=runs,
         v_clamp=number(setup.swing(cell, arc.output) * DISABLE_CLAMP),
         off_share=number(DISABLE_OFF),
-        early_share=number(DISABLE_EARLY),
     )
     return text, [(slew, load) for slew, load in ordered], []
 

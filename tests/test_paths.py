@@ -517,28 +517,34 @@ BUS_LOAD = 5e-15
 BUS_EDGE_START = 50e-12
 
 
-def bus_spice(folder, corner, edge, wire):
-    """ngspice's delay of the bus from in to out, 50 % to 50 %, from the operating point; out moves with in."""
+def bus_spice(folder, corner, edge, wire, slew=BUS_SLEW, third=None):
+    """ngspice's delay of the bus from in to out, 50 % to 50 %, from the operating point; out moves with in. third
+    is the level of A of a third output on the net, released throughout, or None."""
     start, end = (0.0, corner.vdd) if edge == "rise" else (corner.vdd, 0.0)
     run_deck(folder, "three_state_bus.sp.j2", section=corner.section, netlist=kit.kit_path("netlist"),
              temp=corner.temp, vdd=corner.vdd, start=start, end=end, edge_start=BUS_EDGE_START,
-             edge_end=BUS_EDGE_START + BUS_SLEW / 0.6, wire=wire, load=BUS_LOAD, step=0.2e-12, stop=1.5e-9)
+             edge_end=BUS_EDGE_START + slew / 0.6, wire=wire, load=BUS_LOAD,
+             third=None if third is None else ("vdd" if third else "0"), step=0.5e-12,
+             stop=BUS_EDGE_START + slew / 0.6 + 1.5e-9)
     wave = np.loadtxt(folder / "wave.txt", skiprows=1)
     times, source, end_volts = wave[:, 0], wave[:, 1], wave[:, 2]
     return crossing(times, end_volts, corner.vdd / 2, edge) - crossing(times, source, corner.vdd / 2, edge)
 
 
-def bus_sta(folder, edge, wire):
+def bus_sta(folder, edge, wire, slew=BUS_SLEW, third=None):
     """OpenSTA's longest and shortest arrival at out for an edge of in, on the committed files, in seconds."""
     folder.mkdir(parents=True, exist_ok=True)
+    extra = "" if third is None else "  sg13g2_ebufn_2 u3 (.A(a3), .TE_B(te3), .Z(z));\n"
     (folder / "bus.v").write_text(
-        "module bus (in, a1, a2, out);\n  input in, a1, a2;\n  output out;\n  wire z, teb;\n"
+        "module bus (in, a1, a2, a3, te3, out);\n  input in, a1, a2, a3, te3;\n  output out;\n  wire z, teb;\n"
         "  sg13g2_ebufn_2 u1 (.A(a1), .TE_B(in), .Z(z));\n  sg13g2_inv_1 flip (.A(in), .Y(teb));\n"
-        "  sg13g2_ebufn_2 u2 (.A(a2), .TE_B(teb), .Z(z));\n  sg13g2_inv_1 receiver (.A(z), .Y(out));\nendmodule\n")
+        f"  sg13g2_ebufn_2 u2 (.A(a2), .TE_B(teb), .Z(z));\n{extra}  sg13g2_inv_1 receiver (.A(z), .Y(out));\n"
+        "endmodule\n")
     lines = [f"read_liberty {BASELINE / name}.lib" for name in ("sg13g2_inv_1", "sg13g2_ebufn_2")]
-    lines += ["read_verilog bus.v", "link_design bus", f"set_input_transition {BUS_SLEW * 1e9:g} [get_ports in]",
+    lines += ["read_verilog bus.v", "link_design bus", f"set_input_transition {slew * 1e9:g} [get_ports in]",
               f"set_load {BUS_LOAD * 1e12:g} [get_ports out]", f"set_load {wire * 1e12:g} [get_nets z]",
-              "set_case_analysis 1 [get_ports a1]", "set_case_analysis 0 [get_ports a2]"]
+              "set_case_analysis 1 [get_ports a1]", "set_case_analysis 0 [get_ports a2]",
+              f"set_case_analysis {third or 0} [get_ports a3]", "set_case_analysis 1 [get_ports te3]"]
     for delay in ("max", "min"):
         lines += [f'puts "opal {delay} begin"',
                   f"report_checks -unconstrained -path_delay {delay} -{edge}_from [get_ports in] -to [get_ports out] "
@@ -554,18 +560,42 @@ def bus_sta(folder, edge, wire):
     return found
 
 
+def bus_case(tmp_path, edge, wire, slew=BUS_SLEW, third=None):
+    corner = kit.get_corner(CORNER)
+    spice_delay = bus_spice(tmp_path / "spice", corner, edge, wire, slew, third)
+    sta = bus_sta(tmp_path / "sta", edge, wire, slew, third)
+    longest = (sta["max"] - spice_delay) / spice_delay
+    shortest = (sta["min"] - spice_delay) / spice_delay
+    print(f"bus, {wire * 1e15:g} fF on z, in {edge} at {slew * 1e12:g} ps, third output {third}: ngspice "
+          f"{spice_delay * 1e12:.1f} ps, OpenSTA longest {sta['max'] * 1e12:.1f} ps ({longest * 100:+.1f} %), shortest "
+          f"{sta['min'] * 1e12:.1f} ps ({shortest * 100:+.1f} %)")
+    assert abs(longest) * 100 <= paths.PATH_PCT, f"longest {longest * 100:+.1f} %, shortest {shortest * 100:+.1f} %"
+
+
 @pytest.mark.parametrize("wire", [5e-15, 50e-15], ids=["5fF", "50fF"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_three_state_bus_longest_path_within_ten_percent(kit_environment, tmp_path, edge, wire):
-    corner = kit.get_corner(CORNER)
-    spice_delay = bus_spice(tmp_path / "spice", corner, edge, wire)
-    sta = bus_sta(tmp_path / "sta", edge, wire)
-    longest = (sta["max"] - spice_delay) / spice_delay
-    shortest = (sta["min"] - spice_delay) / spice_delay
-    print(f"bus, {wire * 1e15:g} fF on z, in {edge}: ngspice {spice_delay * 1e12:.1f} ps, OpenSTA longest "
-          f"{sta['max'] * 1e12:.1f} ps ({longest * 100:+.1f} %), shortest {sta['min'] * 1e12:.1f} ps "
-          f"({shortest * 100:+.1f} %)")
-    assert abs(longest) * 100 <= paths.PATH_PCT, f"longest {longest * 100:+.1f} %, shortest {shortest * 100:+.1f} %"
+    bus_case(tmp_path, edge, wire)
+
+
+HAND_OVER_MISS = pytest.mark.xfail(
+    strict=True, raises=AssertionError,
+    reason="listed miss: a disable arc ends when the released driver's current has fallen to a tenth, and no "
+           "table holds the time the net then takes to cross 50 % under a driver that is still turning on or "
+           "that a third released output loads (design review R71)")
+
+
+@pytest.mark.parametrize("edge, wire, slew, third", [
+    ("rise", 5e-15, 1e-9, None), ("rise", 50e-15, 2.5e-9, None),
+    pytest.param("fall", 5e-15, 1e-9, None, marks=HAND_OVER_MISS),
+    pytest.param("fall", 5e-15, 2.5e-9, None, marks=HAND_OVER_MISS),
+    pytest.param("fall", 50e-15, 2.5e-9, None, marks=HAND_OVER_MISS),
+    pytest.param("fall", 5e-15, BUS_SLEW, 0, marks=HAND_OVER_MISS),
+    pytest.param("fall", 5e-15, BUS_SLEW, 1, marks=HAND_OVER_MISS),
+], ids=["rise-5fF-1ns", "rise-50fF-2.5ns", "fall-5fF-1ns", "fall-5fF-2.5ns", "fall-50fF-2.5ns", "fall-third-A-low",
+        "fall-third-A-high"])
+def test_three_state_bus_at_slow_inputs_and_with_a_third_output(kit_environment, tmp_path, edge, wire, slew, third):
+    bus_case(tmp_path, edge, wire, slew, third)
 
 
 # one-gate paths and long chains whose nets carry real receivers, not lumped capacitors

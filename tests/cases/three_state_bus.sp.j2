@@ -11,6 +11,10 @@ vin in 0 pwl(0 {{ start }} {{ edge_start }} {{ start }} {{ edge_end }} {{ end }}
 xu1 z vdd in vdd vss sg13g2_ebufn_2
 xflip teb in vdd vss sg13g2_inv_1
 xu2 z 0 teb vdd vss sg13g2_ebufn_2
+{% if third is not none -%}
+* a third output on the net, released throughout
+xu3 z {{ third }} vdd vdd vss sg13g2_ebufn_2
+{% endif -%}
 cwire z 0 {{ wire }}
 xreceiver out z vdd vss sg13g2_inv_1
 cout out 0 {{ load }}
