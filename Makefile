@@ -81,7 +81,7 @@ drift-netlist: $(BIN)/opal-drift
 	  --candidate $(if $(wildcard build/candidate.patch),netlist=build/candidate.patch,default)
 
 # the drift table of the library just written against the committed one
-drift: $(BIN)/opal-drift
+drift: lib
 	$(BIN)/python -m opaldrift.cli diff --reference lib=results/baseline/$(CORNER) \
 	  --candidate lib=build/lib/$(CORNER) --corner $(CORNER) --check
 
@@ -93,6 +93,7 @@ devices: $(BIN)/opal-drift
 	for corner in $(HBT_CORNERS); do $(BIN)/opal-drift devices --corner $$corner || exit 1; done
 	signoff run signoff/sg13g2_hbt.toml
 
+# pytest keeps one core busy for most of its run, so make -j2 check runs it beside the characterisation
 check: test gates signoff report sensitivity-sample drift devices
 
 # every driven arc at every corner; the corners outside the models' range print so and simulate nothing

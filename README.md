@@ -7,9 +7,9 @@ opal-drift re-characterises IHP SG13G2 standard cells and I/O pads with ngspice 
 On a fresh machine two commands do everything:
 
     make lib      # installs into .venv and writes the CI libraries to build/lib/tt_1p20V_25C/ and build/lib/typ_1p2V_3p3V_25C/
-    make check    # the tests, the project's own gates and signoff on the libraries just written
+    make -j2 check    # the tests, the project's own gates and signoff on the libraries just written
 
-`make check` is also the test command that CI runs (`.ci/run`). It builds the cells' typical corner, tt_1p20V_25C, and the pads `sg13g2_IOPadOut4mA` and `sg13g2_IOPadIn` at the io corner typ_1p2V_3p3V_25C, on two supplies (1.2 V core, 3.3 V pad ring). The pads are simulated with a change of the kit's antenna diodes, without which no pad transient runs in ngspice 45 (method document, section Pads).
+`make -j2 check` is also the test command that CI runs (`.ci/run`, which adds `--output-sync=target` to keep each step's output together). With two jobs pytest runs beside the characterisation, because it keeps one core busy for most of its run; `make check` takes the same steps one after the other. It builds the cells' typical corner, tt_1p20V_25C, and the pads `sg13g2_IOPadOut4mA` and `sg13g2_IOPadIn` at the io corner typ_1p2V_3p3V_25C, on two supplies (1.2 V core, 3.3 V pad ring). The pads are simulated with a change of the kit's antenna diodes, without which no pad transient runs in ngspice 45 (method document, section Pads).
 
 `make check` ends with the supply-sensitivity sample: the first driven arc of every cell and a ring oscillator of eleven `sg13g2_inv_1` at tt_1p20V_25C, both steps. `make sensitivity` runs the study on every driven arc and the ring at every corner, each corner a target of its own (`sensitivity-CORNER`), and `make sensitivity-report RUN="..."` writes the committed report of the typical corner with the paper's claims.
 
