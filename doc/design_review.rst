@@ -395,7 +395,7 @@ A row whose part is not built yet is covered by its row in the pending list, nam
    * - R63
      - A miss that only signoff and the convention check found, after a build, had no step that left its group out: ``sg13g2_ebufn_2``'s enable rise at ss_1p08V_125C, whose slew at a grid point misses by 1.06 times its bound at the load that OpenSTA sums, passed refinement, the unseen points and the timed paths. A first repair left the group out by its pending row, which then could never be measured again.
      - moderate
-     - Every driven table of a three-state output is also judged at each grid point at its index plus the output's written capacitance, in the unseen-point runs of every build, and left out where it misses. There the enable rise at ss_1p08V_125C passes: the project's run of signoff's very circuit gives 181.15 ps and a fixed 0.2 ps step 181.07 ps, against the table's 181.08 ps and signoff's 191.21 ps, so that item stands open on a 'tool:' row, with the fine-step run as its own check.
+     - Every driven table of a three-state output is also judged at each grid point at its index plus the output's written capacitance, in the unseen-point runs of every build, and left out where it misses. There the enable rise at ss_1p08V_125C passed: the project's run of signoff's very circuit gave 181.15 ps and a fixed 0.2 ps step 181.07 ps, against the table's 181.08 ps and signoff's 191.21 ps. Since R69 named the three-state groups by their ``when``, signoff no longer simulates that point, and at tt_1p20V_25C two items of the enable rise stand open on 'tool:' rows in the same way, with a fine-step run as their own check.
      - ``tests/test_liberty.py::test_summed_points_by_hand``, ``tests/test_refine.py::test_a_three_state_output_counts_a_fourth_gate_point_for_its_driven_arcs``, ``tests/test_corners.py::test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run`` and ``tests/test_convention.py::test_an_item_past_its_bound_stays_open_only_on_a_row_that_names_signoffs_simulation``
    * - R64
      - The fixture's ideal ramp does not scale with the supply, and one driver copy does not regenerate the edge, so the S of a one-stage cell followed the ramp: ``sg13g2_inv_1`` A to Y rising gave -1.537 with a 100 ps ramp against the ring's -2.074, and the closed form's largest error, 71.2 %, was taken against such figures.

@@ -8,11 +8,11 @@ Corners
 
 Corners are listed in ``config/corners.toml``. Each names its section of ``cornerMOSlv.lib``, its supply and temperature, and the shipped Liberty of the same conditions, from which the header is read. The kit ships no Liberty for its skewed corners, so sf_1p20V_25C and fs_1p20V_25C take the header, units, thresholds and index grids of ``typ_1p20V_25C``, and signoff claims no kit median for them (``unlike_kit``). tt_1p50V_25C and ff_1p65V_m40C are characterised at the kit's own shipped conditions, although 1.65 V passes the 1.5 V that ``cornerMOSlv.lib`` gives as the largest drain-source voltage of its devices. A corner name that the table lacks, or a shipped Liberty that the kit lacks, stops the run before anything is written, with the known corners or the shipped files listed.
 
-CI characterises ``tt_1p20V_25C`` only. ``make corners`` characterises and checks every corner of the release with the same method and gates, and runs signoff on all eight with ``signoff/sg13g2_corners.toml``. A cell or group that misses a gate is left out of that corner's library and listed by name, as at the typical corner, and nothing is copied from another corner. The count ceilings of the characterisation and of the unseen-point gate follow from each corner's grids and cells (section Grid refinement), and the playback ceiling is the same at every corner. The slow and high-supply corners refine more: 12,875 table points at ss_1p08V_125C against 15,389 at tt_1p50V_25C. The figures of every corner are in ``results/corners.rst``, and one small sample of each corner's written files in ``results/corners/``.
+CI characterises ``tt_1p20V_25C`` only. ``make corners`` characterises and checks every corner of the release with the same method and gates, and runs signoff on all eight with ``signoff/sg13g2_corners.toml``. A cell or group that misses a gate is left out of that corner's library and listed by name, as at the typical corner, and nothing is copied from another corner. The count ceilings of the characterisation and of the unseen-point gate follow from each corner's grids and cells (section Grid refinement), and the playback ceiling is the same at every corner. The slow and high-supply corners refine more: 13,004 table points at ss_1p08V_125C against 15,609 at tt_1p50V_25C. The figures of every corner are in ``results/corners.rst``, and one small sample of each corner's written files in ``results/corners/``.
 
 A corner whose library as a whole misses a gate is left out of the release, with its reason in ``config/corners.toml`` (``left_out``) and a row ``opal-drift:left-out-corner:CORNER`` on the pending list. At ff_1p65V_m40C the tables of ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` run 12 % slow against their own fixture chains, in OpenSTA and walked alike, so the nand2 group that the adder's carry path needs is left out and the carry path cannot be timed. That corner is left out. ``make corners`` still characterises it, because signoff's locked corner list holds its library and signoff's ``liberty`` and ``reference`` checks cannot run for any corner while one corner has no file, but it does not run the corner's own checks, which it misses.
 
-A driven group of a three-state output is also judged at every grid point at the load that OpenSTA sums, its load index plus the output's written capacitance, in the unseen-point runs (see Checks). A run there has exactly the index as its capacitor, which is the circuit that signoff simulates at that grid point, so a group that would miss signoff's ``arcs`` item at the summed load is found and left out by the project itself. At tt_1p20V_25C signoff's own run of the enable rise at 2196.3 ps into 5.499 fF, A high and Z starting at 0 V, gives a delay of -21.76 ps and a slew of 311.2 ps, where a fixed 0.2 ps step run of the same circuit gives -3.81 and 292.58 ps and the table at the summed load -3.99 and 292.70 ps. At ss_1p08V_125C signoff's own run of the enable rise at 951.9 ps into 6.296 fF gives a slew of 191.21 ps, 1.06 times the bound from the table's 181.08 ps at the summed load, while the project's run of the same circuit gives 181.15 ps and a fixed 0.2 ps step 181.07 ps. Each such item stands open on a 'tool:' row whose reason starts with "tool: signoff's ngspice", which ``opal-drift convention`` prints as open rather than failed, and ``tests/test_corners.py::test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run`` stands in for it.
+A driven group of a three-state output is also judged at every grid point at the load that OpenSTA sums, its load index plus the output's written capacitance, in the unseen-point runs (see Checks). A run there has exactly the index as its capacitor, which is the circuit that signoff simulates at that grid point, so a group that would miss signoff's ``arcs`` item at the summed load is found and left out by the project itself. At tt_1p20V_25C signoff's own run of the enable rise at 2196.3 ps into 5.499 fF, A high and Z starting at 0 V, gives a delay of -21.76 ps and a slew of 311.2 ps, where a fixed 0.2 ps step run of the same circuit gives -3.81 and 292.58 ps and the table at the summed load -3.99 and 292.70 ps. Each such item stands open on a 'tool:' row whose reason starts with "tool: signoff's ngspice", which ``opal-drift convention`` prints as open rather than failed, and ``tests/test_corners.py::test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run`` stands in for it.
 
 Pads
 ----
@@ -226,10 +226,10 @@ The enable rise (TE_B falling with A high) is the hardest table of the library. 
      - enable rise
    * - tt_1p20V_25C
      - 12 by 15
-     - tables written, worst centre 0.83 of the bound; waveforms left out, playback 1.53 times its bound
+     - tables written, worst centre 0.83 of the bound; waveforms left out, playback 1.53 times its bound; two signoff items of it are off in signoff's own run (section Corners)
    * - ss_1p08V_125C
      - 11 by 13
-     - tables written; waveforms left out, playback 1.20 times its bound; one signoff item of it is off in signoff's own run (section Corners)
+     - tables written; waveforms left out, playback 1.20 times its bound
    * - ff_1p32V_m40C
      - 15 by 15
      - left out, centre error 1.58 times its bound with eight points an axis
@@ -424,7 +424,7 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit b6bda82 on
 
 A pad point costs 369 to 388 accepted time points, about 2.3 times a cell's, because its slews run to 2.5 and 3.5 ns into loads of up to 10 pF, and the output pad's edge takes several nanoseconds. Both pads fit, so CI characterises both. The HBT benches came after this run. They are DC and AC runs with no transient, and ``make devices`` with signoff's run of the benches took about 51 s on two cores at commit 2334431 (method section HBT devices), which would bring the whole to about 39 minutes at the speed of the run of commit 3c8dfd1. ``.ci/run`` on a clean clone of commit 65d6e49, with the HBT benches, took 48 min 22 s on two cores of its own at 0.482 ms a time point in the characterisation, which is about 40 min 40 s at the speed of that run, so 1 min 20 s of the 42 are left for the next pad issue. Its step times were not broken down. The count ceilings no longer hold the run within the budget: they lie above what refinement's cap can add, so that they stop a run only on a fault, and at this run's speed they would allow about 98 minutes of characterisation and unseen points on two cores, pads included. The budget is held by the counts of the run, which this table gives (design review R65).
 
-The release builds its seven corners outside CI with ``make corners``, which also characterises the left-out ff_1p65V_m40C for signoff. The seven corners' work is 99,868 table points and 42,720,547 accepted time points over the characterisation, playback, the timed paths and the unseen points (``results/corners.rst``), and ff_1p65V_m40C adds 15,864 table points. For this change the six other release corners and ff_1p65V_m40C were characterised three at a time, each with two ngspice runs, on six cores of an 8-core machine that other runs shared, which took about two hours; their CPU seconds were not summed. Their checks and signoff then ran with every deck read from the cache.
+The release builds its seven corners outside CI with ``make corners``, which also characterises the left-out ff_1p65V_m40C for signoff. The seven corners' work is 101,207 table points and 42,638,318 accepted time points over the characterisation, playback, the timed paths and the unseen points (``results/corners.rst``), and ff_1p65V_m40C adds 15,942 table points. For the build that ``results/corners.rst`` names, the corners were characterised four at a time, each with two ngspice runs, on six cores of an 8-core machine that other runs shared, most decks read from the cache of two earlier builds, and their CPU seconds were not summed. Their checks and signoff then ran with every deck read from the cache.
 
 Liberty output
 --------------

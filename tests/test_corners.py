@@ -67,11 +67,10 @@ def test_a_corner_left_out_without_a_reason_fails(tmp_path):
 # quantities that signoff's ngspice gave
 SIGNOFF_OFF = [
     ("tt_1p20V_25C", ROOT / "results" / "baseline", 2196.3e-12, 5.4993e-15, {"delay": -21.76e-12, "slew": 311.2e-12}),
-    ("ss_1p08V_125C", SAMPLES, 951.9e-12, 6.296e-15, {"slew": 191.21e-12}),
 ]
 
 
-@pytest.mark.parametrize("corner_name, folder, slew, capacitor, signoff", SIGNOFF_OFF, ids=["tt", "ss"])
+@pytest.mark.parametrize("corner_name, folder, slew, capacitor, signoff", SIGNOFF_OFF, ids=["tt"])
 def test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run(kit_environment, tmp_path, corner_name, folder,
                                                                         slew, capacitor, signoff):
     from test_simulation import EDGE_START, RAMP_SHARE, crossing, three_state_reference
@@ -88,7 +87,8 @@ def test_slow_enable_rise_where_signoff_differs_matches_a_fine_step_run(kit_envi
              for quantity in ("delay", "slew")}
     vdd = corner.vdd
     te = f"pwl(0 {vdd} {EDGE_START} {vdd} {EDGE_START + slew / RAMP_SHARE} 0)"
-    wave = three_state_reference(corner, tmp_path, arc, capacitor, 0.2e-12, 2 * slew / RAMP_SHARE, initial=0, te=te)
+    wave = three_state_reference(corner, tmp_path, arc, capacitor, 0.2e-12, EDGE_START + slew / RAMP_SHARE + 0.5e-9,
+                                 initial=0, te=te)
     times, volts_in, volts_out = wave[:, 0], wave[:, 1], wave[:, 2]
     time_in = crossing(times, volts_in, 0.5 * vdd, "fall")
     levels = {share: crossing(times, volts_out, share / 100 * vdd, "rise") - time_in for share in (20, 50, 80)}

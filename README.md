@@ -109,7 +109,7 @@ The models give no BVCBO or BVEBO, because VBIC feeds no avalanche back with the
 | `config/` | cell and corner tables |
 | `signoff/` | signoff configurations, the locked limits and `pending` |
 | `results/baseline/` | the committed CI library, held equal to a fresh build by signoff's `rebuilt` check |
-| `results/corners.rst` | the figures of every corner from one `make corners` run, written by `opal-drift corners-report` |
+| `results/corners.rst` | the figures of every corner from one build of `make corners`, written by `opal-drift corners-report` |
 | `results/corners/` | the written `sg13g2_inv_1` and `sg13g2_buf_8` of every corner but the typical one, whose whole library is in `results/baseline/` |
 | `results/pads/typ_1p2V_3p3V_25C/` | the two pads as written by `opal-drift characterize --corner typ_1p2V_3p3V_25C` in the CI run of commit b6bda82 |
 | `results/report_tt_1p20V_25C.txt` | error summaries per arc class, the in-context table and the left-out groups of one CI run, written by `opal-drift report --out` |
