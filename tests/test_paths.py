@@ -517,6 +517,24 @@ BUS_LOAD = 5e-15
 BUS_EDGE_START = 50e-12
 
 
+def longest_and_shortest(folder, name, lines, edge, source, end):
+    """OpenSTA's longest and shortest arrival at port end for an edge of port source, in seconds, after the
+    script lines that read the design and set its constraints."""
+    for delay in ("max", "min"):
+        lines = lines + [f'puts "opal {delay} begin"',
+                         f"report_checks -unconstrained -path_delay {delay} -{edge}_from [get_ports {source}] "
+                         f"-to [get_ports {end}] -format full -digits 6",
+                         f'puts "opal {delay} end"']
+    output = paths.run_script(folder, f"{name}.tcl", "\n".join(lines) + "\n")
+    found = {}
+    for delay in ("max", "min"):
+        report = re.search(rf"^opal {delay} begin$(.*?)^opal {delay} end$", output, re.M | re.S)[1]
+        arrivals = paths.ARRIVAL.findall(report)
+        assert len(arrivals) == 1, f"{edge} {delay}: {len(arrivals)} paths"
+        found[delay] = float(arrivals[0]) * 1e-9
+    return found
+
+
 def bus_spice(folder, corner, edge, wire, slew=BUS_SLEW, third=None):
     """ngspice's delay of the bus from in to out, 50 % to 50 %, from the operating point; out moves with in. third
     is the level of A of a third output on the net, released throughout, or None."""
@@ -545,19 +563,7 @@ def bus_sta(folder, edge, wire, slew=BUS_SLEW, third=None):
               f"set_load {BUS_LOAD * 1e12:g} [get_ports out]", f"set_load {wire * 1e12:g} [get_nets z]",
               "set_case_analysis 1 [get_ports a1]", "set_case_analysis 0 [get_ports a2]",
               f"set_case_analysis {third or 0} [get_ports a3]", "set_case_analysis 1 [get_ports te3]"]
-    for delay in ("max", "min"):
-        lines += [f'puts "opal {delay} begin"',
-                  f"report_checks -unconstrained -path_delay {delay} -{edge}_from [get_ports in] -to [get_ports out] "
-                  f"-format full -fields input_pins -digits 6",
-                  f'puts "opal {delay} end"']
-    output = paths.run_script(folder, "bus.tcl", "\n".join(lines) + "\n")
-    found = {}
-    for delay in ("max", "min"):
-        report = re.search(rf"^opal {delay} begin$(.*?)^opal {delay} end$", output, re.M | re.S)[1]
-        arrivals = paths.ARRIVAL.findall(report)
-        assert len(arrivals) == 1, f"{edge} {delay}: {len(arrivals)} paths"
-        found[delay] = float(arrivals[0]) * 1e-9
-    return found
+    return longest_and_shortest(folder, "bus", lines, edge, "in", "out")
 
 
 def bus_case(tmp_path, edge, wire, slew=BUS_SLEW, third=None):
@@ -671,19 +677,7 @@ def chain_sta(folder, instances, last, end_cap, slew, edge):
     lines += ["read_verilog chain.v", "link_design chain", f"set_input_transition {slew * 1e9:g} [get_ports n0]",
               "set_load 0 [all_outputs]", f"set_load {end_cap * 1e12:g} [get_ports {last}]"]
     lines += ["set_case_analysis 1 [get_ports hi]", "set_case_analysis 0 [get_ports lo]"]
-    for delay in ("max", "min"):
-        lines += [f'puts "opal {delay} begin"',
-                  f"report_checks -unconstrained -path_delay {delay} -{edge}_from [get_ports n0] "
-                  f"-to [get_ports {last}] -format full -digits 6",
-                  f'puts "opal {delay} end"']
-    output = paths.run_script(folder, "chain.tcl", "\n".join(lines) + "\n")
-    found = {}
-    for delay in ("max", "min"):
-        report = re.search(rf"^opal {delay} begin$(.*?)^opal {delay} end$", output, re.M | re.S)[1]
-        arrivals = paths.ARRIVAL.findall(report)
-        assert len(arrivals) == 1, f"{edge} {delay}: {len(arrivals)} paths"
-        found[delay] = float(arrivals[0]) * 1e-9
-    return found
+    return longest_and_shortest(folder, "chain", lines, edge, "n0", last)
 
 
 # stages, fan-out, cells on the last net, capacitor on the last net, input transition and run length
