@@ -336,9 +336,9 @@ Every deck ends with ngspice's ``rusage``, and the runner adds up its accepted t
 CI budget
 ---------
 
-``make check`` installs the virtual environment, runs pytest, writes the library, runs the project's gates, signoff and the report, and ends with the supply-sensitivity sample and the drift table, one after the other. The characterisation and the gates share one pool of as many ngspice runs as the process may use cores, so on two cores the wall time is the pool's CPU time over two, plus the steps that run alone, plus the install. Every pooled step has a ceiling on its simulated points, a count that stops the run with the step and the cell named once it would be passed. Its cost is counted in ngspice's accepted time points, which do not depend on the machine, and CPU seconds follow them at 0.39 to 0.56 ms a time point, depending on the run. Before the one-run decks, the characterisation took 7,095,325 accepted time points for 13,070 table points (543 a point), counted with ``rusage`` added to a copy of the decks of commit 79b6f5b, against 2,169,055 (166 a point) at commit 2c148c5. Every ``sg13g2_xor2_1`` deck of both steps at commit 79b6f5b took 554 a point.
+``make -j2 check`` installs the virtual environment, then runs pytest beside the characterisation, and the project's gates, signoff, the report, the supply-sensitivity sample, the drift table and the HBT benches as their inputs are written, at most two steps at a time. pytest keeps one core busy for most of its run, so the characterisation takes the other and both when pytest waits. The characterisation and the gates share one pool of as many ngspice runs as the process may use cores. Every pooled step has a ceiling on its simulated points, a count that stops the run with the step and the cell named once it would be passed. Its cost is counted in ngspice's accepted time points, which do not depend on the machine, and CPU seconds follow them at 0.36 to 0.56 ms a time point, depending on the run. Before the one-run decks, the characterisation took 7,095,325 accepted time points for 13,070 table points (543 a point), counted with ``rusage`` added to a copy of the decks of commit 79b6f5b, against 2,169,055 (166 a point) at commit 2c148c5. Every ``sg13g2_xor2_1`` deck of both steps at commit 79b6f5b took 554 a point.
 
-The table gives the figures of ``.ci/run`` on a clean clone of commit b6bda82 on two cores of its own (``taskset -c 0,1``) of an 8-core machine, while the other six cores ran other simulations. The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point move between runs on these machines: this run took 0.498 ms a time point in the characterisation, the run of commit 3c8dfd1 0.405 ms. The budget of the whole mission is 42 minutes on two cores at the speed of that run (design review P5), which is this run's wall time over 1.23. The wall times of the pooled steps are their CPU seconds over two, and the row of the install and signoff is what is left of the whole run.
+The table gives the figures of ``.ci/run`` on a clean clone of commit 9082e80 on two cores of its own (``taskset -c 0,1``) of an 8-core machine, while the other six cores ran other simulations. The counts of runs of the same decks are equal to the last time point, while their CPU seconds a time point move between runs on these machines: this run took 0.382 ms a time point in the characterisation, which pytest shared, the run of commit 47f55e4 on the same machine, whose steps ran one after the other, 0.362 ms, and the run of commit 3c8dfd1 0.405 ms. The budget of the whole mission is 42 minutes on two cores at the speed of that run (design review P5). The steps overlap, so the table gives their work and CPU seconds, and the wall time of the whole.
 
 .. list-table::
    :header-rows: 1
@@ -348,81 +348,58 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit b6bda82 on
      - simulated points
      - accepted time points
      - CPU s
-     - wall on 2 cores
-   * - pytest (696 tests and 4 listed misses)
+   * - pytest (805 tests and 14 listed misses), beside the characterisation
      - none
      -
      -
-     -
-     - 653 s
+     - 892 s wall
    * - characterisation of the cells: tables, with up to eight points an axis where a centre still misses after four
      - 68,962 table points, the most that refinement can add
-     - 13,560
-     - 2,288,487 (168.8 a point)
-     - 1,140.4
-     - 9.5 min
+     - 13,722
+     - 2,247,770 (163.8 a point)
+     - 859.7
    * - characterisation of the cells: playback
      - 2,000 points
-     - 1,446
-     - 330,596 (228.6 a point)
-     - 323.7
-     - 2.7 min
-   * - characterisation of the cells: timed paths
+     - 1,428
+     - 326,439 (228.6 a point)
+     - 256.5
+   * - characterisation of the cells: timed paths, with the chains through default groups
      - one run a chain
-     - 130 runs
-     - 33,039
-     - 83.5
-     - 0.7 min
+     - 208 runs
+     - 49,808
+     - 91.4
    * - characterisation of the cells: the unseen points, tables and ECSM crossings, which the gate reads from the cache
      - 56,250 gate points, the most that the cap allows
-     - 19,375
-     - 3,289,075 (169.8 a point)
-     - 1,449.5
-     - 12.1 min
-   * - the cells' gates, which read the cache, the adder's truth check, carry path and SDF
-     - the steps' own
-     -
-     - 862 simulated
-     - 69.0
-     - 0.6 min
+     - 19,551
+     - 3,206,690 (164.0 a point)
+     - 1,152.3
    * - characterisation of the two pads at typ_1p2V_3p3V_25C: tables
      - 3,248 table points
      - 383
      - 148,449 (387.6 a point)
-     - 83.3
-     - 0.7 min
+     - 65.2
    * - characterisation of the two pads: the unseen points, which the gate reads from the cache
      - 2,610 gate points
      - 762
      - 280,921 (368.7 a point)
-     - 133.6
-     - 1.1 min
-   * - install of the virtual environment, signoff of the cells with its four fault entries (170 s) and of the pads, ``opal-drift convention`` and the report
-     - none
-     - signoff's own
-     -
-     -
-     - about 7.4 min, by difference
+     - 125.1
    * - supply sensitivity sample: one arc of every cell with its shaping copies and the ring at both steps, with the I-V sweeps
      - none
      - 132 runs
      - 74,051
-     - 154.3
-     - 1.3 min
-   * - drift of the written library against the committed one
-     - none
-     - none
-     - none
-     -
-     - about 0.3 min
-   * - total
+     - 115.3
+   * - the gates, which read the cache, the adder's truth check, carry path and SDF, signoff of the cells with its four fault entries (113 s) and of the pads, ``opal-drift convention``, the report, the drift table and the HBT benches
+     - the steps' own
      -
      -
      -
+   * - total, wall time with the install
      -
-     - 47 min 19 s, about 38 min 29 s at the speed of the run of commit 3c8dfd1
+     -
+     -
+     - 33 min 11 s, about 35 min 10 s at the speed of the run of commit 3c8dfd1, and about 37 min 8 s at the 0.362 ms of the run of commit 47f55e4
 
-A pad point costs 369 to 388 accepted time points, about 2.3 times a cell's, because its slews run to 2.5 and 3.5 ns into loads of up to 10 pF, and the output pad's edge takes several nanoseconds. Both pads fit, so CI characterises both. The HBT benches came after this run. They are DC and AC runs with no transient, and ``make devices`` with signoff's run of the benches took about 51 s on two cores at commit 2334431 (method section HBT devices), which would bring the whole to about 39 minutes at the speed of the run of commit 3c8dfd1. ``.ci/run`` on a clean clone of commit 65d6e49, with the HBT benches, took 48 min 22 s on two cores of its own at 0.482 ms a time point in the characterisation, which is about 40 min 40 s at the speed of that run, so 1 min 20 s of the 42 are left for the next pad issue. Its step times were not broken down. The count ceilings no longer hold the run within the budget: they lie above what refinement's cap can add, so that they stop a run only on a fault, and at this run's speed they would allow about 98 minutes of characterisation and unseen points on two cores, pads included. The budget is held by the counts of the run, which this table gives (design review R65).
+A pad point costs 369 to 388 accepted time points, about 2.3 times a cell's, because its slews run to 2.5 and 3.5 ns into loads of up to 10 pF, and the output pad's edge takes several nanoseconds. Both pads fit, so CI characterises both. The same work with its steps one after the other, at commit 47f55e4, took 38 min 4 s on two cores of its own at 0.362 ms a time point, about 42 min 30 s at the speed of the run of commit 3c8dfd1, past the budget; pytest alone took 722 s of it. The count ceilings do not hold the run within the budget: they lie above what refinement's cap can add, so that they stop a run only on a fault, and at the speed of the CI run of commit 65d6e49 (0.482 ms a time point) they would allow about 98 minutes of characterisation and unseen points on two cores, pads included. The budget is held by the counts of the run, which this table gives (design review R65).
 
 The release builds its seven corners outside CI with ``make corners``, which also characterises the left-out ff_1p65V_m40C for signoff. The seven corners' work is 101,207 table points and 42,638,318 accepted time points over the characterisation, playback, the timed paths and the unseen points (``results/corners.rst``), and ff_1p65V_m40C adds 15,942 table points. For the build that ``results/corners.rst`` names, the corners were characterised four at a time, each with two ngspice runs, on six cores of an 8-core machine that other runs shared, most decks read from the cache of two earlier builds, and their CPU seconds were not summed. Their checks and signoff then ran with every deck read from the cache.
 
@@ -567,7 +544,7 @@ Each class prints its count, its median error size and its largest error with it
 Results
 -------
 
-The figures below come from ``.ci/run`` (``make check``) on a clean clone of commit b6bda82, on two cores of its own (``taskset -c 0,1``).
+The figures below come from ``.ci/run`` (``make -j2 check``) on a clean clone of commit 9082e80, on two cores of its own (``taskset -c 0,1``).
 
 .. list-table::
    :header-rows: 1
@@ -576,25 +553,25 @@ The figures below come from ``.ci/run`` (``make check``) on a clean clone of com
      - value
      - made by
    * - kit median error, ``tt_1p20V_25C``, eight cells
-     - 2.43 % of 12,800 entries, ``sg13g2_inv_1`` furthest at 5.94 %
+     - 2.35 % of 12,384 entries, ``sg13g2_inv_1`` furthest at 5.94 %
      - signoff ``reference``
-   * - worst error at the unseen points, 20,380 points of 87 tables from 19,375 simulated points
+   * - worst error at the unseen points, 19,836 points of 84 tables from 19,551 simulated points
      - 0.882 of its bound (``sg13g2_xor2_1`` B to X default group, fall)
      - ``opal-drift check``
-   * - worst ECSM crossing at the unseen points, 63,120 crossings of 27 tables
+   * - worst ECSM crossing at the unseen points, 55,920 crossings of 24 tables
      - 0.990 of its bound (``sg13g2_a221oi_1`` A1 to Y rise, 60 % crossing at 848.2 ps and 2.87 fF)
      - ``opal-drift check``
    * - worst centre error after refinement
      - 0.83 of its bound (``sg13g2_ebufn_2``, on its 12 by 15 rise grid)
      - ``opal-drift characterize`` (``characterize.json``)
    * - signoff ``arcs`` items
-     - 348 of 359 passed, and the other 11 stand on 'tool:' rows
+     - 336 of 347 passed, and the other 11 stand on 'tool:' rows
      - signoff ``arcs``
    * - signoff items of ``sg13g2_ebufn_2`` at the load OpenSTA sums
-     - 16 of 16 passed
+     - 14 of 16 passed, and the other 2 stand open on rows that name the fixed-step run which contradicts signoff's own simulation (section Corners)
      - ``opal-drift convention``
    * - groups left out whole, and groups written without waveforms
-     - 15 (the ``sg13g2_a221oi_1`` chains that OpenSTA's slew merge makes miss, design review R60), and 58 (playback 20, unseen crossings 38)
+     - 18 (the 15 ``sg13g2_a221oi_1`` chains that OpenSTA's slew merge makes miss, design review R60, and the other edge of three of their states), and 58 (playback 20, unseen crossings 38)
      - ``opal-drift characterize``
    * - cells of ``adder4`` after mapping
      - 25: ``sg13g2_a221oi_1`` 1, ``sg13g2_mux2_1`` 4, ``sg13g2_nand2_1`` 12, ``sg13g2_xor2_1`` 8, none unmapped
@@ -603,10 +580,10 @@ The figures below come from ``.ci/run`` (``make check``) on a clean clone of com
      - 455.03 against 454.27 ps for a rising cin (-0.17 %), 487.44 against 498.32 ps for a falling one (+2.23 %)
      - ``opal-drift check``
    * - table points of the CI library
-     - 13,560
+     - 13,722
      - ``opal-drift characterize``
    * - CPU time of the characterisation, ngspice included, the unseen points' runs among them
-     - 2,997.2 s, 168.8 accepted time points a table point and 169.8 a gate point
+     - 2,359.9 s, 163.8 accepted time points a table point and 164.0 a gate point
      - ``opal-drift characterize``
    * - kit median error of the pads, ``typ_1p2V_3p3V_25C``
      - 4.1 % of 252 delays and slews at the kit's grid points (``sg13g2_IOPadOut4mA`` 4.0 %, ``sg13g2_IOPadIn`` 5.1 %)

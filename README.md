@@ -61,21 +61,20 @@ Every deck ends with ngspice's `rusage`, and the runner adds up the accepted tim
 
 | figure | value | run |
 |---|---|---|
-| table points of the CI library, eight cells | 13,560 (computed ceiling 68,962) | `.ci/run` on a clean clone of commit b6bda82, on 2 cores of its own (`taskset -c 0,1`) |
-| work of `opal-drift characterize`: tables | 2,288,487 accepted time points, 168.8 a table point, 1,140.4 CPU s | the same run |
-| work of `opal-drift characterize`: playback | 330,596 accepted time points over 1,446 points, 323.7 CPU s | the same run |
-| work of `opal-drift characterize`: timed paths | 33,039 accepted time points over 130 fixture runs, 83.5 CPU s | the same run |
-| work of `opal-drift characterize`: the unseen points, which the gate then reads from the cache | 3,289,075 accepted time points, 169.8 a point, over 19,375 points (computed ceiling 56,250), 1,449.5 CPU s | the same run |
-| unseen-point gate | worst 0.882 of 5 % or 2 ps, over 20,380 points of 87 tables | the same run |
-| ECSM crossings at the unseen points | worst 0.990 of 5 % of the point's slew or 2 ps, over 63,120 crossings of the 27 tables that keep their waveforms; 58 driven tables are written without them (design review R59) | the same run |
-| playback gate | worst 0.804 of 5 % or 2 ps, over 162 points of 27 groups, every deck read from the cache | the same run |
-| timed-path gate | worst +9.13 % over 64 fixture chains; the adder's carry path +2.23 % for a falling cin | the same run |
-| signoff of the cells | SIGNOFF OPEN on the eleven 'tool:' rows of the three-state load convention, kit median 2.43 %, its four planted drift faults caught in 170 s | the same run |
-| the two pads at typ_1p2V_3p3V_25C | 383 table points and 762 unseen points, 429,370 accepted time points, 216.9 CPU s; kit median 4.1 %, worst unseen point 0.609 and crossing 0.764 of their bounds; `sg13g2_IOPadIn` rise left out (design review P6); signoff SIGNOFF PASS | the same run |
-| supply-sensitivity sample, with its shaping copies | 74,051 accepted time points over 132 runs, 154.3 CPU s | the same run |
-| pytest | 696 passed and 4 listed misses, 653 s | the same run |
-| `make check` wall time, with the venv install | 47 min 19 s, about 38 min 29 s at the speed of the run of commit 3c8dfd1 (0.405 ms a time point against this run's 0.498 ms in the characterisation) | the same run |
-| `make check` wall time with the HBT benches | 48 min 22 s, about 40 min 40 s at the speed of the run of commit 3c8dfd1 (0.482 ms a time point in the characterisation) | `.ci/run` on a clean clone of commit 65d6e49, on 2 cores of its own |
+| table points of the CI library, eight cells | 13,722 (computed ceiling 68,962) | `.ci/run` on a clean clone of commit 9082e80, on 2 cores of its own (`taskset -c 0,1`) |
+| work of `opal-drift characterize`: tables | 2,247,770 accepted time points, 163.8 a table point, 859.7 CPU s | the same run |
+| work of `opal-drift characterize`: playback | 326,439 accepted time points over 1,428 points, 256.5 CPU s | the same run |
+| work of `opal-drift characterize`: timed paths, with the chains through default groups | 49,808 accepted time points over 208 fixture runs, 91.4 CPU s | the same run |
+| work of `opal-drift characterize`: the unseen points, which the gate then reads from the cache | 3,206,690 accepted time points, 164.0 a point, over 19,551 points (computed ceiling 56,250), 1,152.3 CPU s | the same run |
+| unseen-point gate | worst 0.882 of 5 % or 2 ps, over 19,836 points of 84 tables | the same run |
+| ECSM crossings at the unseen points | worst 0.990 of 5 % of the point's slew or 2 ps, over 55,920 crossings of the 24 tables that keep their waveforms; 58 driven tables are written without them (design review R59) | the same run |
+| playback gate | worst 0.804 of 5 % or 2 ps, over 144 points of 24 groups, every deck read from the cache | the same run |
+| timed-path gate | worst +9.13 % over 64 fixture chains; the adder's carry path +2.23 % for a falling cin; 18 chains of states left out timed through the default groups and not judged | the same run |
+| signoff of the cells | SIGNOFF OPEN on eleven 'tool:' rows of `sg13g2_ebufn_2`, nine of the three-state load convention and two whose own simulation a fixed-step run contradicts; kit median 2.35 %, its four planted drift faults caught in 113 s | the same run |
+| the two pads at typ_1p2V_3p3V_25C | 383 table points and 762 unseen points, 429,370 accepted time points, 190.3 CPU s; kit median 4.1 %, worst unseen point 0.609 and crossing 0.764 of their bounds; `sg13g2_IOPadIn` rise left out (design review P6); signoff SIGNOFF PASS | the same run |
+| supply-sensitivity sample, with its shaping copies | 74,051 accepted time points over 132 runs, 115.3 CPU s | the same run |
+| pytest | 805 passed and 14 listed misses, 892 s beside the characterisation | the same run |
+| `make -j2 check` wall time, with the venv install and the HBT benches | 33 min 11 s, about 35 min 10 s at the speed of the run of commit 3c8dfd1 (0.405 ms a time point against this run's 0.382 ms in the characterisation), and about 37 min 8 s at this machine's 0.362 ms of the run of commit 47f55e4, whose steps ran one after the other | the same run |
 | the HBT figures at three model sections and signoff's benches | about 51 s on 2 cores, no transient run; three figures miss the specification's limits (method document, section HBT devices) | `make devices` at commit 2334431 |
 | the same work at commit 3c8dfd1 | 29 min 19 s, 13,070 table points and 12,975 unseen points | `.ci/run` on a clean clone, on 2 cores of its own (`taskset -c 2,3`) |
 | work of the characterisation before the one-run decks | 7,095,325 accepted time points, 542.9 a table point | commit 79b6f5b with `rusage` added to a copy of its decks, 8 cores |
