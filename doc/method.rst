@@ -183,7 +183,7 @@ A released output has no slew of its own, but OpenSTA needs transition tables in
 
 How far Z moves once it is released, and how fast, is set by whatever else holds the net (a keeper, a pull resistor or another driver), not by the cell. A disable delay timed to Z moving a tenth of the swing into its load and a 100 kohm resistor was mostly that resistor's RC, 10.7 ps per fF and 0.16 to 6.66 ns over the grid, and OpenSTA, which times a disable arc into the data path through Z like any other arc, then timed a bus of two ``sg13g2_ebufn_2`` 1.9 to 2.9 times slow. The current criterion times the driver itself. At tt_1p20V_25C the written 0Z delay is 39.2 ps at 18.6 ps and 226.6 ps at 2.507 ns, against the kit's 46.1 and 236.9 ps, and the 1Z delay 25.5 and 134.7 ps, against the kit's 27.6 and 95.6 ps.
 
-``tests/test_paths.py`` times that bus by OpenSTA on the committed files against ngspice on the kit's netlists: u1 with A high and TE_B on the input, u2 with A low and TE_B on the input through an ``sg13g2_inv_1``, both on net z, which drives an ``sg13g2_inv_1`` with 5 fF on its output, at 5 and 50 fF of wire on z and an input transition of 0.1 ns. For a rising input u1 releases z and u2 pulls it low, and for a falling input u1 starts to drive before u2 has let go.
+``tests/test_paths.py`` times that bus by OpenSTA on the committed files against ngspice on the kit's netlists (the figures below from a run of the test with its printed output at commit 47f55e4): u1 with A high and TE_B on the input, u2 with A low and TE_B on the input through an ``sg13g2_inv_1``, both on net z, which drives an ``sg13g2_inv_1`` with 5 fF on its output, at 5 and 50 fF of wire on z and an input transition of 0.1 ns. For a rising input u1 releases z and u2 pulls it low, and for a falling input u1 starts to drive before u2 has let go.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +295,7 @@ Pin capacitance
 
 The capacitance of an input is the charge drawn from its ramp source over the swing, divided by VDD, with the other inputs at the pin's first sensitising state and the output loaded by the first load index. This charge includes the Miller charge of the switching output. ``capacitance`` is the mean of ``rise_capacitance`` and ``fall_capacitance``.
 
-A real receiver draws most of its Miller charge after its net has crossed 50 %, so it slows its driver's delay less than its written capacitance does and slows the net's tail more than any lumped capacitor. The written capacitance trades one against the other. ``tests/test_paths.py`` times paths through real receivers by OpenSTA on the committed files against ngspice at tt_1p20V_25C (input transition in parentheses):
+A real receiver draws most of its Miller charge after its net has crossed 50 %, so it slows its driver's delay less than its written capacitance does and slows the net's tail more than any lumped capacitor. The written capacitance trades one against the other. ``tests/test_paths.py`` times paths through real receivers by OpenSTA on the committed files against ngspice at tt_1p20V_25C (input transition in parentheses; the figures from a run of the test with its printed output at commit 3fd6897):
 
 .. list-table::
    :header-rows: 1
