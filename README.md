@@ -36,7 +36,7 @@ The Python dependencies are numpy, scipy, lmfit, Jinja2, liberty-parser, matplot
 
 `signoff` is the sign-off command installed on the machine. The project configures it in `signoff/sg13g2.toml`, which includes the specification's limits in `signoff/sg13g2.limits.toml`, and `make check` runs `signoff run signoff/sg13g2.toml` whole on the library it has just written, then `signoff run signoff/sg13g2_io.toml` whole on the pads, which includes `signoff/sg13g2_io.limits.toml`. signoff compares no pad with the kit's tables (its `reference` check says N/A), so `opal-drift check` compares them itself and `make check` prints that kit median after signoff. `make check` ends with `make devices`, which prints the HBT figures at the three model sections and runs `signoff run signoff/sg13g2_hbt.toml` whole, which includes `signoff/sg13g2_hbt.limits.toml`. Three HBT figures of the kit's models miss the limits of `signoff/sg13g2_hbt.limits.toml` and stand on the pending list with their values; the two VA rows hold as a minimum the 150 V that the SG13G2 Process Specification gives as a target. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which CI prints.
 
-`signoff/pending` is the one list of what is not built or not met yet. An accuracy gate never stands on it, and `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates. The one exception is a row whose reason starts with 'tool:' and which names exactly one signoff `arcs` item of a three-state output. signoff simulates such an output's load index without the pin's own capacitance, which OpenSTA adds, and `opal-drift convention` judges each of these items again after signoff runs (the method document, section Load of a three-state output). An item that still misses there stays open only on a row that names the fixed-step run of the same circuit which contradicts signoff's own simulation, and the test that keeps that run.
+`signoff/pending` is the one list of what is not built or not met yet, except timed paths that miss. The tests keep those as listed misses, because an accuracy gate never stands on the pending list (design review R70 and R71). `opal-drift check` fails when a row names signoff's `arcs` or `reference` checks or one of the project's own accuracy gates. The one exception is a row whose reason starts with 'tool:' and which names exactly one signoff `arcs` item of a three-state output. signoff simulates such an output's load index without the pin's own capacitance, which OpenSTA adds, and `opal-drift convention` judges each of these items again after signoff runs (the method document, section Load of a three-state output). An item that still misses there stays open only on a row that names the fixed-step run of the same circuit which contradicts signoff's own simulation, and the test that keeps that run.
 
 ## Commands
 
@@ -69,7 +69,7 @@ Every deck ends with ngspice's `rusage`, and the runner adds up the accepted tim
 | unseen-point gate | worst 0.882 of 5 % or 2 ps, over 19,836 points of 84 tables | the same run |
 | ECSM crossings at the unseen points | worst 0.990 of 5 % of the point's slew or 2 ps, over 55,920 crossings of the 24 tables that keep their waveforms; 58 driven tables are written without them (design review R59) | the same run |
 | playback gate | worst 0.804 of 5 % or 2 ps, over 144 points of 24 groups, every deck read from the cache | the same run |
-| timed-path gate | worst +9.13 % over 64 fixture chains; the adder's carry path +2.23 % for a falling cin; 18 chains of states left out timed through the default groups and not judged | the same run |
+| timed-path gate | worst +9.13 % over 64 fixture chains; one-gate paths through real receivers miss by up to +13.1 %, and a bus whose drivers overlap reads up to 18.4 % fast, both listed misses; the adder's carry path +2.23 % for a falling cin; 18 chains of states left out timed through the default groups and not judged | the same run; the listed misses from runs of `tests/test_paths.py` with printed output at commits 3fd6897 and 47f55e4 |
 | signoff of the cells | SIGNOFF OPEN on eleven 'tool:' rows of `sg13g2_ebufn_2`, nine of the three-state load convention and two whose own simulation a fixed-step run contradicts; kit median 2.35 %, its four planted drift faults caught in 113 s | the same run |
 | the two pads at typ_1p2V_3p3V_25C | 383 table points and 762 unseen points, 429,370 accepted time points, 190.3 CPU s; kit median 4.1 %, worst unseen point 0.609 and crossing 0.764 of their bounds; `sg13g2_IOPadIn` rise left out (design review P6); signoff SIGNOFF PASS | the same run |
 | supply-sensitivity sample, with its shaping copies | 74,051 accepted time points over 132 runs, 115.3 CPU s | the same run |
