@@ -33,7 +33,6 @@ let run_end = 0
 let target = 0
 let tries = 0
 let done = 0
-let ok = 0
 
 * Runs are set with alter, because a reset reads the models again. The load index does not enter
 * the circuit, so the points of one slew share one run. A run is doubled in length when the current
